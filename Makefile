@@ -1,0 +1,49 @@
+CXX      := g++
+CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror
+DEPFLAGS := -MMD -MP
+LDFLAGS  :=
+
+BUILD := build
+BIN   := $(BUILD)/bin
+OBJ   := $(BUILD)/obj
+
+MEASURE_SOURCES := $(filter-out src/measure/main.cpp,$(wildcard src/measure/*.cpp))
+MEASURE_OBJECTS := $(MEASURE_SOURCES:%.cpp=$(OBJ)/%.o)
+MEASURE_MAIN    := $(OBJ)/src/measure/main.o
+MEASURE_BIN     := $(BIN)/measure
+
+TEST_SOURCES := $(wildcard tests/measure/*.cpp)
+TEST_OBJECTS := $(TEST_SOURCES:%.cpp=$(OBJ)/%.o)
+TEST_BIN     := $(BUILD)/tests/measure/run_tests
+TEST_DIR     := $(BUILD)/tests/measure/work
+
+MAKEFLAGS += --no-print-directory
+
+.PHONY: all measure test clean
+
+all: measure
+
+measure: $(MEASURE_BIN)
+
+$(MEASURE_BIN): $(MEASURE_MAIN) $(MEASURE_OBJECTS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDFLAGS)
+
+$(TEST_BIN): $(TEST_OBJECTS) $(MEASURE_OBJECTS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDFLAGS)
+
+$(OBJ)/tests/measure/%.o: CXXFLAGS += -Isrc/measure
+
+$(OBJ)/%.o: %.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -c -o $@ $<
+
+test: $(MEASURE_BIN) $(TEST_BIN)
+	@rm -rf $(TEST_DIR) && mkdir -p $(TEST_DIR)
+	@$(TEST_BIN) $(MEASURE_BIN) $(TEST_DIR)
+
+clean:
+	rm -rf $(BIN) $(OBJ) $(BUILD)/tests
+
+-include $(MEASURE_OBJECTS:.o=.d) $(MEASURE_MAIN:.o=.d) $(TEST_OBJECTS:.o=.d)

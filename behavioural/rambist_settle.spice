@@ -1,0 +1,36 @@
+* SETTLING TOP LEVEL
+* rambist with the oscillator, its buffer and the divider chain replaced by
+* vco_divider_behav; every other block is the transistor netlist.
+
+.subckt rambist_settle ref_in clk_ctl fb_half wide cp_en hold en vdd vss
++ f0=4.97664e9 v0=0.7 kvco=110e6 kvco2=0 c_vctrl=100e-15 t_release=30e-9 latency=0.6e-9
+
+* BIAS
+xbias en ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
+xload_vco ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_cml ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* REFERENCE AND DETECTOR
+xref ref_in ref clk_ctl vdd vss ref_buf
+xpfd ref fb up upb dn dnb vdd vss pfd
+xdet up dn ref wide ib_det vdd vss phase_det
+
+* PUMP AND FILTER
+xcp up upb dn dnb vctrl_cp cp_en hold ib_cp vdd vss cp
+xfilter vctrl_cp vctrl vss loop_filter
+
+* OSCILLATOR AND DIVIDERS
+xosc vctrl fb fb_half vdd vss vco_divider_behav f0={f0} v0={v0} kvco={kvco} kvco2={kvco2}
++ c_vctrl={c_vctrl} t_release={t_release} latency={latency}
+
+* WIRE LOADS BETWEEN BLOCKS
+cw_ref ref vss 15f
+cw_fb fb vss 20f
+cw_up up vss 5f
+cw_upb upb vss 5f
+cw_dn dn vss 5f
+cw_dnb dnb vss 5f
+cw_vctrl_cp vctrl_cp vss 10f
+cw_vctrl vctrl vss 10f
+.ends rambist_settle

@@ -1,0 +1,115 @@
+"""Shared plumbing for the command benches: decks, ngspice runs and figures."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+MEASURE = os.path.join(ROOT, "build/bin/measure")
+
+CONTROL_PRE = "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get("SIGNOFF_" + name)
+    if value is None or value == "":
+        raise BenchError("SIGNOFF_%s is not set: run the bench through signoff" % name)
+    return value
+
+
+CORNER = os.environ.get("SIGNOFF_CORNER", "")
+VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
+TEMP = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+SEED = os.environ.get("SIGNOFF_SEED", "")
+
+
+def workdir(name):
+    path = os.path.join(env("DIR"), name)
+    os.makedirs(path, exist_ok=True)
+    return path
+
+
+def run(name, body, kit_cells=False, timeout=3600):
+    """Write NAME/deck.sp around BODY with the corner's header and netlist, run it, return its folder.
+
+    BODY holds the devices and the .control block; paths written by wrdata are relative to the folder.
+    """
+    folder = workdir(name)
+    lines = ["* %s" % name, ".include %s" % env("HEADER")]
+    if kit_cells:
+        lines.append(".include %s" % KIT_CELLS)
+    lines.append(".include %s" % env("NETLIST"))
+    lines.append(body)
+    lines.append(".end")
+    deck = os.path.join(folder, "deck.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    log = os.path.join(folder, "ngspice.log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = open(log, errors="replace").read()
+    bad = [line for line in text.splitlines()
+           if re.match(r"\s*(Error|error:|.*[Tt]imestep too small|.*singular matrix)", line)]
+    if result.returncode != 0 or bad:
+        raise BenchError("ngspice failed in %s: %s" % (folder, (bad or ["exit %d" % result.returncode])[0]))
+    return folder
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    if not os.path.exists(path):
+        raise BenchError("no output file %s" % path)
+    with open(path) as handle:
+        names = handle.readline().split()
+        columns = {name: [] for name in names}
+        for number, line in enumerate(handle, 2):
+            fields = line.split()
+            if len(fields) != len(names):
+                raise BenchError("%s:%d: %d fields, %d names" % (path, number, len(fields), len(names)))
+            for name, field in zip(names, fields):
+                columns[name].append(float(field))
+    if not names or not columns[names[0]]:
+        raise BenchError("empty table %s" % path)
+    return columns
+
+
+def measure(*args):
+    """Run the C++ measurement tool and return the figures it printed as name = value."""
+    if not os.path.exists(MEASURE):
+        raise BenchError("%s is missing: run make first" % MEASURE)
+    result = subprocess.run([MEASURE] + [str(a) for a in args], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("measure %s: %s" % (" ".join(map(str, args)), result.stderr.strip()))
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            raise BenchError("measure printed an unparsed line: %r" % line)
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def emit(name, value, digits=6):
+    """Print one figure for signoff; a value that is not finite stops the bench."""
+    if value is None or not math.isfinite(value):
+        raise BenchError("figure %s has no finite value (%r)" % (name, value))
+    print("%s = %.*g" % (name, digits, value))
+    sys.stdout.flush()
+
+
+def main(body):
+    """Run a bench's main function and exit non-zero on any failure."""
+    try:
+        body()
+    except (BenchError, subprocess.TimeoutExpired, OSError, ValueError) as error:
+        print("bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+"""Phase-error comparator testbench: threshold, single hits against the controller's reads, reset overlap."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
+
+PERIOD = 1.0 / 155.52e6
+REF_RAMP = 190e-12          # 150 ps from 10 to 90 percent
+REF_SOURCE_OHMS = 100
+REF_PAD_CAP = "0.3p"
+FB_RAMP = 40e-12
+FB_SOURCE_OHMS = 1000
+VCTRL_START = 0.9
+REF_BUF_DELAY_GUESS = 150e-12
+
+WARMUP_CYCLES = 3
+LOCK_CYCLES = 3
+SEARCH_LOW = 15e-12
+SEARCH_HIGH = 155e-12
+SEARCH_POINTS = 6
+SEARCH_PASSES = 3
+LOCKED_ERROR = 20e-12
+
+HIT_WIDTH = 110e-12
+HIT_POSITIONS = (-300e-12, 0.0, 300e-12)
+HIT_SPACING = (3, 4)
+
+MAX_STEP = 2e-12
+
+
+def square_pwl(rises, ramp):
+    """PWL points of a square wave with the given rising edges, each high for half a period."""
+    points = [(0.0, "0")]
+    for rise in rises:
+        fall = rise + PERIOD / 2
+        points += [(rise, "0"), (rise + ramp, "{vdd}"), (fall, "{vdd}"), (fall + ramp, "0")]
+    return "pwl(" + " ".join("%.6e %s" % point for point in points) + ")"
+
+
+def deck(ref_rises, fb_rises, stop):
+    return f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+
+* CLOCKS
+vref ref_src 0 {square_pwl(ref_rises, REF_RAMP)}
+rref ref_src ref_in {REF_SOURCE_OHMS}
+cref_pad ref_in 0 {REF_PAD_CAP}
+vfb fb_src 0 {square_pwl(fb_rises, FB_RAMP)}
+rfb fb_src fb {FB_SOURCE_OHMS}
+
+* BLOCKS
+xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
+xref ref_in ref clk_ctl vdd vss ref_buf
+xpfd ref fb up upb dn dnb vdd vss pfd
+xpump up upb dn dnb vctrl_cp vdd vss ib_cp vdd vss cp
+xfilter vctrl_cp vctrl vss loop_filter
+xdet up dn ref wide ib_det vdd vss phase_det
+
+* LOADS
+* Bias outputs of other blocks end in diode nfets like their own inputs.
+xload_vco ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_cml ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctl_clk clk_ctl vss vss vdd vdd ctl_clk_buf sky130_fd_sc_hd__clkbuf_1
+xctl_wide clk_ctl wide vss vss vdd vdd ctl_wide sky130_fd_sc_hd__dfxtp_1
+cclk_tree clk_ctl 0 10f
+
+.ic v(vctrl_cp)={VCTRL_START} v(vctrl)={VCTRL_START}
+.options method=trap
+.control
+{benchlib.CONTROL_PRE}
+tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}
+wrdata wave.txt v(ref) v(fb) v(up) v(dn) v(wide) v(clk_ctl) v(xdet.cap1)
+.endc
+"""
+
+
+def simulate(name, ref_rises, fb_rises):
+    stop = max(ref_rises) + PERIOD
+    folder = benchlib.run(name, deck(ref_rises, fb_rises, stop), kit_cells=True)
+    return os.path.join(folder, "wave.txt")
+
+
+def edges(wave, column, start=None, stop=None, falling=False):
+    args = ["edges", wave, column, "--level", benchlib.VDD / 2]
+    if start is not None:
+        args += ["--from", start]
+    if stop is not None:
+        args += ["--to", stop]
+    if falling:
+        args.append("--falling")
+    figures = benchlib.measure(*args)
+    return [figures["edge_%d" % index] for index in range(int(figures["count"]))]
+
+
+def nearest(times, target, window):
+    found = [time for time in times if abs(time - target) < window]
+    if len(found) != 1:
+        raise benchlib.BenchError("expected one edge near %.4g s, found %d" % (target, len(found)))
+    return found[0]
+
+
+def level_at(table, column, time):
+    """Logic level of a column at a time, from the samples around it."""
+    times = table["time"]
+    values = table[column]
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    return values[low] > benchlib.VDD / 2
+
+
+# THRESHOLD SEARCH
+
+def run_trials(name, offset, errors):
+    """One transient: lock cycles, then one cycle per requested phase error (fb minus ref), then lock.
+
+    Returns the measured error of every cycle at the pfd outputs, whether it set the capture flop,
+    and the up and dn pulse widths of the closing lock cycles.
+    """
+    plan = [0.0] * WARMUP_CYCLES + list(errors) + [0.0] * LOCK_CYCLES
+    ref_rises = [PERIOD * (index + 1) for index in range(len(plan))]
+    fb_rises = [rise + offset + error for rise, error in zip(ref_rises, plan)]
+    wave = simulate(name, ref_rises, fb_rises)
+
+    up_rises = edges(wave, "v(up)")
+    dn_rises = edges(wave, "v(dn)")
+    table = benchlib.read_table(wave)
+    results = []
+    for rise, error in zip(ref_rises, plan):
+        up = nearest(up_rises, rise + offset + 0.5e-9, 1.2e-9)
+        dn = nearest(dn_rises, rise + offset + error + 0.5e-9, 1.2e-9)
+        captured = level_at(table, "v(xdet.cap1)", rise + PERIOD - 0.2e-9)
+        results.append((error, dn - up, captured))
+
+    lock_start = ref_rises[-LOCK_CYCLES] - 1e-9
+    widths = []
+    for column in ("v(up)", "v(dn)"):
+        figures = benchlib.measure("pulse", wave, column, "--level", benchlib.VDD / 2, "--from", lock_start)
+        if figures["pulses"] < LOCK_CYCLES - 1:
+            raise benchlib.BenchError("%s: %d pulses in lock" % (column, figures["pulses"]))
+        widths.append(figures["min_width_ps"])
+    return results, widths
+
+
+def threshold_search():
+    """Count-limited search of the narrowest error that sets the flag, fb late (up) and fb early (dn)."""
+    offset = REF_BUF_DELAY_GUESS
+    brackets = {1: [SEARCH_LOW, SEARCH_HIGH], -1: [SEARCH_LOW, SEARCH_HIGH]}
+    found = {1: [0.0, None], -1: [0.0, None]}
+    false_sets = 0
+    overlap = None
+    for step in range(SEARCH_PASSES):
+        errors = []
+        for sign in (1, -1):
+            low, high = brackets[sign]
+            span = (high - low) / (SEARCH_POINTS + 1)
+            errors += [sign * (low + span * (index + 1)) for index in range(SEARCH_POINTS)]
+        if step == 0:
+            errors += [LOCKED_ERROR, -LOCKED_ERROR]
+        order = sorted(errors, key=abs)
+        plan = [value for pair in zip(order[0::2], order[1::2]) for value in pair]
+        results, widths = run_trials("search%d" % step, offset, plan)
+
+        lock = [measured - requested for requested, measured, _ in results if requested == 0.0]
+        offset -= sum(lock) / len(lock)
+        overlap = min(widths)
+
+        for requested, measured, captured in results:
+            if requested == 0.0:
+                if captured:
+                    raise benchlib.BenchError("flag set in a locked cycle")
+                continue
+            if abs(requested) <= LOCKED_ERROR:
+                false_sets += captured
+                continue
+            sign = 1 if requested > 0 else -1
+            size = abs(requested)
+            if captured and size < brackets[sign][1]:
+                brackets[sign][1] = size
+                found[sign][1] = abs(measured)
+            if not captured and size > brackets[sign][0]:
+                brackets[sign][0] = size
+                found[sign][0] = abs(measured)
+    thresholds = {}
+    for sign in (1, -1):
+        passed, failed = found[sign]
+        if failed is None:
+            raise benchlib.BenchError("no error up to %.0f ps set the flag" % (SEARCH_HIGH * 1e12))
+        thresholds[sign] = (passed + failed) / 2 if passed else failed
+    return thresholds, false_sets, overlap, offset
+
+
+# SINGLE HITS AGAINST THE CONTROLLER'S READS
+
+def hit_run(offset):
+    """Single hits of HIT_WIDTH at several positions and both signs, on even and odd reference edges.
+
+    A hit cycle has its ref and fb edges moved together by the position; the controller's
+    read of wide on every rising clk_ctl edge must see each hit exactly once.
+    """
+    hits = []
+    cycle = WARMUP_CYCLES + 1
+    for position in HIT_POSITIONS:
+        for sign in (1, -1):
+            for spacing in HIT_SPACING:
+                hits.append((cycle, position, sign))
+                cycle += spacing
+    cycles = cycle + 2
+    ref_rises = [PERIOD * (index + 1) for index in range(cycles)]
+    fb_rises = [rise + offset for rise in ref_rises]
+    for index, position, sign in hits:
+        ref_rises[index] += position
+        fb_rises[index] += position + sign * HIT_WIDTH
+    wave = simulate("hits", ref_rises, fb_rises)
+
+    reads = edges(wave, "v(clk_ctl)", start=PERIOD)
+    table = benchlib.read_table(wave)
+    seen = [read for read in reads if level_at(table, "v(wide)", read)]
+    missed = doubled = even = 0
+    bounds = [PERIOD * (index + 1) for index, _, _ in hits] + [ref_rises[-1]]
+    if [read for read in seen if read < bounds[0]]:
+        raise benchlib.BenchError("wide read high before the first hit")
+    for number, (index, _, _) in enumerate(hits):
+        count = len([read for read in seen if bounds[number] < read < bounds[number + 1]])
+        missed += count == 0
+        doubled += count > 1
+        even += any(abs(read - ref_rises[index] - 0.5e-9) < 0.5e-9 for read in reads)
+    if even in (0, len(hits)):
+        raise benchlib.BenchError("hits fell on one parity of the reference only")
+    return missed, doubled, len(hits)
+
+
+def bench():
+    thresholds, false_sets, overlap, offset = threshold_search()
+    benchlib.emit("threshold_ps", max(thresholds.values()) * 1e12)
+    benchlib.emit("threshold_up_ps", thresholds[1] * 1e12)
+    benchlib.emit("threshold_dn_ps", thresholds[-1] * 1e12)
+    benchlib.emit("locked_false_sets", false_sets)
+    benchlib.emit("reset_overlap_ps", overlap)
+
+    missed, doubled, count = hit_run(offset)
+    benchlib.emit("hits", count)
+    benchlib.emit("hits_missed", missed)
+    benchlib.emit("hits_doubled", doubled)
+
+
+if __name__ == "__main__":
+    benchlib.main(bench)

@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""Divider chain testbench: ratios, release latency, supply current and input capacitance."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
+
+F_NOMINAL = 4.97664e9
+F_CHECK = (4.60e9, 5.35e9)
+INPUT_COMMON_MODE = 0.9
+INPUT_PEAK = 0.25
+SOURCE_OHMS = 200
+RELEASE_PHASES = 6
+SETTLE_S = 2e-9
+HOLD_S = 1.5e-9
+LOW_S = 2.5e-9
+RATIO_PERIODS = 2
+STEPS_PER_CYCLE = 50
+
+
+def chain(freq, reset_source):
+    """Devices of the chain with its drive and loads; reset_source drives node div_rst."""
+    return f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vload vdd_load 0 {{vdd}}
+vbias vdd_bias 0 {{vdd}}
+
+* DRIVE
+* The oscillator buffer's followers: sine, 200 ohm each side.
+iib vdd_bias ib_cml 20u
+vdrive_p drive_p 0 sin({INPUT_COMMON_MODE} {INPUT_PEAK} {freq} 0 0 0)
+vdrive_n drive_n 0 sin({INPUT_COMMON_MODE} {INPUT_PEAK} {freq} 0 0 180)
+rsource_p drive_p inp {SOURCE_OHMS}
+rsource_n drive_n inn {SOURCE_OHMS}
+{reset_source}
+
+* CHAIN
+xcml inp inn i_p i_n q_p q_n ib_cml vdd vss div2_cml
+xlevel i_p i_n clk2 vdd vss cml2cmos
+xtspc clk2 clk4 vdd vss div2_tspc
+xcount clk4 div_rst fb fb_half vdd vss div8
+
+* LOADS
+xpfd_flop fb vss vdd_load vss vss vdd_load vdd_load pfd_q sky130_fd_sc_hd__dfrtp_1
+cfb fb 0 10f
+cfb_half fb_half 0 10f
+"""
+
+
+def transient(name, freq, reset_source, stop):
+    step = 1.0 / (freq * STEPS_PER_CYCLE)
+    body = chain(freq, reset_source) + f"""
+.options method=trap
+.control
+{benchlib.CONTROL_PRE}
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+wrdata wave.txt v(inp) v(inn) v(div_rst) v(fb) v(fb_half) i(vdd)
+.endc
+"""
+    folder = benchlib.run(name, body, kit_cells=True)
+    return os.path.join(folder, "wave.txt")
+
+
+def edges(wave, column, level, start=None, stop=None, falling=False):
+    args = ["edges", wave, column, "--level", level]
+    if start is not None:
+        args += ["--from", start]
+    if stop is not None:
+        args += ["--to", stop]
+    if falling:
+        args.append("--falling")
+    figures = benchlib.measure(*args)
+    return [figures["edge_%d" % index] for index in range(int(figures["count"]))]
+
+
+def period(wave, column, level, start, minus=None):
+    args = ["freq", wave, column, "--level", level, "--from", start]
+    if minus:
+        args += ["--minus", minus]
+    figures = benchlib.measure(*args)
+    if figures.get("edges", 0) < 2:
+        raise benchlib.BenchError("too few edges of %s in %s" % (column, wave))
+    return figures["period_s"]
+
+
+def average(wave, column, start, stop):
+    table = benchlib.read_table(wave)
+    time, value = table["time"], table[column]
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right > left:
+            total += 0.5 * (value[index - 1] + value[index]) * (right - left)
+    return total / (stop - start)
+
+
+def ratios(wave, freq, vdd, release):
+    """fb and fb_half periods in input periods, skipping the first period after release."""
+    input_period = period(wave, "v(inp)", 0, release, minus="v(inn)")
+    fb_edges = edges(wave, "v(fb)", vdd / 2, release)
+    half_edges = edges(wave, "v(fb_half)", vdd / 2, release)
+    if len(fb_edges) < 3 or len(half_edges) < 2 + RATIO_PERIODS:
+        raise benchlib.BenchError("too few fb or fb_half edges at %.4g Hz" % freq)
+    fb_ratio = period(wave, "v(fb)", vdd / 2, fb_edges[1] - 0.1e-9) / input_period
+    half_ratio = period(wave, "v(fb_half)", vdd / 2, half_edges[1] - 0.1e-9) / input_period
+    return fb_ratio, half_ratio, half_edges
+
+
+def release_run(vdd):
+    """Release div_rst at several phases of the divider clock, then let the chain run."""
+    clock_period = 4.0 / F_NOMINAL
+    points = ["0 {vdd}"]
+    releases = []
+    time = SETTLE_S
+    for phase in range(RELEASE_PHASES + 1):
+        release = time + clock_period * phase / RELEASE_PHASES
+        releases.append(release)
+        points.append("%.6g {vdd} %.6g 0" % (release, release + 20e-12))
+        if phase < RELEASE_PHASES:
+            points.append("%.6g 0 %.6g {vdd}" % (release + LOW_S, release + LOW_S + 20e-12))
+            time = release + LOW_S + HOLD_S
+    source = "vreset div_rst 0 pwl(%s)" % " ".join(points)
+    stop = releases[-1] + (1 + RATIO_PERIODS) * 64 / F_NOMINAL + 1.5e-9
+    return transient("release", F_NOMINAL, source, stop), releases
+
+
+def check_run(freq):
+    release = SETTLE_S
+    source = "vreset div_rst 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 20e-12)
+    stop = release + (1 + RATIO_PERIODS) * 64 / freq + 1.5e-9
+    return transient("check_%.0fmhz" % (freq / 1e6), freq, source, stop), release
+
+
+def input_capacitance():
+    """Small-signal capacitance at inp with both inputs at the common mode."""
+    body = f"""
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vbias vdd_bias 0 {{vdd}}
+iib vdd_bias ib_cml 20u
+vin inp 0 dc {INPUT_COMMON_MODE} ac 1
+vinn inn 0 dc {INPUT_COMMON_MODE}
+xcml inp inn i_p i_n q_p q_n ib_cml vdd vss div2_cml
+xlevel i_p i_n clk2 vdd vss cml2cmos
+.control
+{benchlib.CONTROL_PRE}
+ac lin 1 {F_NOMINAL} {F_NOMINAL}
+let cin = -imag(i(vin)) / (2 * pi * {F_NOMINAL})
+wrdata cin.txt cin
+.endc
+"""
+    folder = benchlib.run("input_cap", body)
+    table = benchlib.read_table(os.path.join(folder, "cin.txt"))
+    values = [value for name, value in table.items() if name.startswith("cin")]
+    if not values or not values[0]:
+        raise benchlib.BenchError("no input capacitance in %s" % folder)
+    return values[0][0]
+
+
+def bench():
+    vdd = float(benchlib.env("VDD"))
+    wave, releases = release_run(vdd)
+
+    # RELEASE LATENCY
+    falls = edges(wave, "v(div_rst)", vdd / 2, falling=True)
+    if len(falls) != len(releases):
+        raise benchlib.BenchError("saw %d releases of div_rst, expected %d" % (len(falls), len(releases)))
+    rises = edges(wave, "v(div_rst)", vdd / 2)
+    fb_edges = edges(wave, "v(fb)", vdd / 2)
+    half_edges = edges(wave, "v(fb_half)", vdd / 2)
+    latency = 0.0
+    for fall in falls[:RELEASE_PHASES]:
+        first_fb = [edge for edge in fb_edges if edge > fall]
+        first_half = [edge for edge in half_edges if edge > fall]
+        if not first_fb or not first_half:
+            raise benchlib.BenchError("no fb or fb_half edge after the release at %.4g s" % fall)
+        latency = max(latency, first_fb[0] - fall, first_half[0] - fall)
+
+    # FB_HALF STILL WHILE HELD
+    half_falls = edges(wave, "v(fb_half)", vdd / 2, falling=True)
+    held_still = True
+    for rise, fall in zip(rises, falls[1:]):
+        moved = [edge for edge in half_edges + half_falls if rise + 0.3e-9 < edge < fall]
+        held_still = held_still and not moved
+
+    # RATIOS AND CURRENT AT THE NOMINAL INPUT
+    fb_ratio, half_ratio, last_half = ratios(wave, F_NOMINAL, vdd, falls[-1])
+    current = -average(wave, "i(vdd)", last_half[1], last_half[1 + RATIO_PERIODS])
+
+    # RATIOS AT THE BANK ENDS
+    divide_ok = held_still and abs(fb_ratio - 32) < 0.01 and abs(half_ratio - 64) < 0.02
+    for freq in F_CHECK:
+        check_wave, release = check_run(freq)
+        check_fb, check_half, _ = ratios(check_wave, freq, vdd, release)
+        divide_ok = divide_ok and abs(check_fb - 32) < 0.01 and abs(check_half - 64) < 0.02
+
+    capacitance = input_capacitance()
+
+    benchlib.emit("release_latency_ns", latency * 1e9)
+    benchlib.emit("fb_ratio", fb_ratio)
+    benchlib.emit("fb_half_ratio", half_ratio)
+    benchlib.emit("divide_ok", 1 if divide_ok else 0)
+    benchlib.emit("current_ma", current * 1e3)
+    benchlib.emit("div2_cml_input_cap_ff", capacitance * 1e15)
+
+
+if __name__ == "__main__":
+    benchlib.main(bench)

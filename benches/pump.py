@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+import cmath
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib as bl
+
+F_REF = 155.52e6
+T_REF = 1.0 / F_REF
+DIVIDE = 32
+F_TARGET = F_REF * DIVIDE
+VSEARCH_NOMINAL = 0.86
+WINDOW = (0.3, 1.1)
+DIVIDER_DELAY = 1e-9
+EDGE = 60e-12
+SOURCE_OHMS = 50
+
+LOCK_CYCLES = 14
+AVERAGE_CYCLES = 6
+SEARCH_STEPS = 6
+OFFSET_TOLERANCE = 0.05e-12
+
+BIAS_LOADS = """
+* BIAS TERMINATIONS
+xload_vco ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_cml ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+"""
+
+
+def band_nodes(band):
+    return " ".join("vdd" if band & (1 << bit) else "vss" for bit in (3, 2, 1, 0))
+
+
+# OSCILLATOR
+
+def own_frequency(name, band, vctrl, stop_ns=30):
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vtune vctrl 0 {vctrl}
+xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
+xload_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore outp outn vctrl {bands} ib_vco vdd vdd vss vco_core
+xcoil outp outn vss coil
+xbuffer outp outn clk_p clk_n dp dn ib_buf vdd vss vco_buffer
+xdivider dp dn i_p i_n q_p q_n ib_cml vdd vss div2_cml
+cclk_p clk_p 0 50f
+cclk_n clk_n 0 50f
+.ic v(outp)=0.75 v(outn)=0.55
+.options method=trap
+.control
+{pre}tran 4p {stop}n 0 4p
+wrdata wave.txt v(clk_p) v(clk_n)
+.endc
+""".format(vctrl=vctrl, bands=band_nodes(band), pre=bl.CONTROL_PRE, stop=stop_ns)
+    folder = bl.run(name, body)
+    figures = bl.measure("freq", os.path.join(folder, "wave.txt"), "v(clk_p)", "--minus", "v(clk_n)",
+                         "--from", "%g" % (stop_ns * 0.5e-9))
+    if figures.get("edges", 0) < 20:
+        raise bl.BenchError("%s: the oscillator did not run" % name)
+    return figures["freq_hz"]
+
+
+def frequency(name, band, vctrl):
+    """The oscillator bench's own measurement where it is importable, else the same deck here."""
+    try:
+        import vco
+        measure_frequency = vco.measure_frequency
+    except (ImportError, AttributeError):
+        measure_frequency = None
+    if measure_frequency is None:
+        return own_frequency("pump_" + name, band, vctrl)
+    return measure_frequency("pump_" + name, band, vctrl)
+
+
+def lock_point():
+    """Band by successive approximation at vsearch, then the lock vctrl and the local gain."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        if frequency("search_%02d" % trial, trial, VSEARCH_NOMINAL) >= F_TARGET:
+            code = trial
+    low = frequency("tune_low", code, 0.55)
+    high = frequency("tune_high", code, 0.95)
+    if high == low:
+        raise bl.BenchError("flat tuning curve in band %d" % code)
+    guess = 0.55 + (F_TARGET - low) * 0.4 / (high - low)
+    guess = min(max(guess, WINDOW[0] + 0.1), WINDOW[1] - 0.1)
+    below = frequency("gain_low", code, guess - 0.05)
+    above = frequency("gain_high", code, guess + 0.05)
+    kvco = (above - below) / 0.1
+    if kvco <= 0:
+        raise bl.BenchError("oscillator gain %g Hz/V is not positive at %.3f V" % (kvco, guess))
+    vlock = guess + (F_TARGET - 0.5 * (above + below)) / kvco
+    vlock = min(max(vlock, WINDOW[0]), WINDOW[1])
+    return code, vlock, kvco
+
+
+def vctrl_capacitance(band, vlock):
+    """Small-signal capacitance of the oscillator's vctrl port at its operating point."""
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vtune vctrl 0 {vlock} ac 1
+xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
+xload_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_cml ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore outp outn vctrl {bands} ib_vco vdd vdd vss vco_core
+xcoil outp outn vss coil
+.control
+{pre}ac lin 1 10meg 10meg
+let cap = imag(-i(vtune)) / (2 * pi * 10e6)
+wrdata cap.txt cap
+.endc
+""".format(vlock=vlock, bands=band_nodes(band), pre=bl.CONTROL_PRE)
+    folder = bl.run("pump_vctrl_cap", body)
+    table = bl.read_table(os.path.join(folder, "cap.txt"))
+    cap = table["cap"][-1]
+    if not 1e-15 < cap < 5e-12:
+        raise bl.BenchError("vctrl capacitance %g F is out of range" % cap)
+    return cap
+
+
+# PUMP DC
+
+def termination(pin):
+    return ("xload_%s %s %s vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+            % (pin, pin, pin))
+
+
+def pump_levels(c_vco):
+    """Clamp level with up held on, and vsearch with hold high, each into the loaded filter."""
+    pins = ["ib_vco", "ib_buf", "ib_cml", "ib_det"]
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+xbias_cl vdd {cl} ib_cl vdd vss ptat_bias
+xbias_se vdd {se} ib_se vdd vss ptat_bias
+{loads}
+xclamp vdd vss vss vdd clamp vdd vss ib_cl vdd vss cp
+xfilter_cl clamp clamp_vco vss loop_filter
+cvco_cl clamp_vco 0 {cvco}
+xsearch vss vdd vss vdd search vss vdd ib_se vdd vss cp
+xfilter_se search search_vco vss loop_filter
+cvco_se search_vco 0 {cvco}
+.control
+{pre}op
+let clamp_v = v(clamp)
+let vref = v(xclamp.vclamp)
+let cmpo = v(xclamp.cmpo)
+let casm = v(xclamp.vcasp_main)
+let vsearch_v = v(search)
+wrdata levels.txt clamp_v vsearch_v vref cmpo casm
+.endc
+""".format(cl=" ".join(p + "_cl" for p in pins[:3]) + " ib_det_cl",
+           se=" ".join(p + "_se" for p in pins[:3]) + " ib_det_se",
+           loads="".join(termination(p + s) for s in ("_cl", "_se") for p in pins),
+           cvco=c_vco, pre=bl.CONTROL_PRE)
+    folder = bl.run("pump_levels", body)
+    levels = bl.read_table(os.path.join(folder, "levels.txt"))
+    return levels["clamp_v"][-1], levels["vsearch_v"][-1]
+
+
+def pump_sweep():
+    """Up and down currents over vctrl, each pump with its own bias."""
+    pins = ["ib_vco", "ib_buf", "ib_cml", "ib_det"]
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vout out 0 0.7
+vprobe_up out out_up 0
+vprobe_dn out out_dn 0
+xbias_up vdd {up} ib_up vdd vss ptat_bias
+xbias_dn vdd {dn} ib_dn vdd vss ptat_bias
+{loads}
+xup vdd vss vss vdd out_up vdd vss ib_up vdd vss cp
+xdn vss vdd vdd vss out_dn vdd vss ib_dn vdd vss cp
+.control
+{pre}dc vout {start} {stop} 0.01
+let up = -i(vprobe_up)
+let dn = i(vprobe_dn)
+wrdata sweep.txt up dn
+.endc
+""".format(up=" ".join(p + "_up" for p in pins[:3]) + " ib_det_up",
+           dn=" ".join(p + "_dn" for p in pins[:3]) + " ib_det_dn",
+           loads="".join(termination(p + s) for s in ("_up", "_dn") for p in pins),
+           pre=bl.CONTROL_PRE, start=WINDOW[0] - 0.1, stop=WINDOW[1] + 0.1)
+    folder = bl.run("pump_sweep", body)
+    sweep = bl.read_table(os.path.join(folder, "sweep.txt"))
+    return sweep[list(sweep)[0]], sweep["up"], sweep["dn"]
+
+
+def interpolate(xs, ys, x):
+    for index in range(1, len(xs)):
+        if xs[index] >= x:
+            x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise bl.BenchError("%g lies outside the sweep" % x)
+
+
+# FILTER AND LINEAR LOOP
+
+def filter_response(c_vco):
+    """Transimpedance from the pump current into vctrl_cp to vctrl, and the pump-node impedance."""
+    body = """
+iinject 0 vctrl_cp dc 0 ac 1
+xfilter vctrl_cp vctrl vss loop_filter
+vground vss 0 0
+cvco vctrl 0 {cvco}
+.control
+{pre}ac dec 40 10k 1g
+let zr = real(v(vctrl))
+let zi = imag(v(vctrl))
+let pr = real(v(vctrl_cp))
+let pi_ = imag(v(vctrl_cp))
+wrdata filter.txt zr zi pr pi_
+.endc
+""".format(cvco=c_vco, pre=bl.CONTROL_PRE)
+    folder = bl.run("pump_filter", body)
+    table = bl.read_table(os.path.join(folder, "filter.txt"))
+    freqs = table[list(table)[0]]
+    z = [complex(a, b) for a, b in zip(table["zr"], table["zi"])]
+    zcp = [complex(a, b) for a, b in zip(table["pr"], table["pi_"])]
+    return freqs, z, zcp
+
+
+def linear_loop(icp, kvco, freqs, z):
+    """Unity-gain frequency and phase margin of the exact open loop with the sampling lag."""
+    delay = T_REF / 2 + DIVIDER_DELAY
+    gains = []
+    for f, zf in zip(freqs, z):
+        s = 2j * math.pi * f
+        gains.append(icp / (2 * math.pi) * zf * 2 * math.pi * kvco / s / DIVIDE * cmath.exp(-s * delay))
+    for index in range(1, len(freqs)):
+        if abs(gains[index - 1]) >= 1 > abs(gains[index]):
+            a0, a1 = math.log(abs(gains[index - 1])), math.log(abs(gains[index]))
+            share = a0 / (a0 - a1)
+            f = freqs[index - 1] * (freqs[index] / freqs[index - 1]) ** share
+            phase = math.degrees(cmath.phase(gains[index - 1])) * (1 - share) + \
+                math.degrees(cmath.phase(gains[index])) * share
+            while phase > 0:
+                phase -= 360
+            return f, 180 + phase
+    raise bl.BenchError("the open loop never crosses unity gain")
+
+
+# LOCK
+
+def lock_deck(offset, vlock, c_vco, stop):
+    return """
+vpump vdd 0 {{vdd}}
+vlogic vddl 0 {{vdd}}
+vground vss 0 0
+
+* REFERENCE AND FEEDBACK, REAL EDGES THROUGH A SOURCE RESISTANCE
+vref ref_source 0 pulse(0 {{vdd}} 1n {edge} {edge} {high} {period})
+rref ref_source ref {ohms}
+vfb fb_source 0 pulse(0 {{vdd}} {fb_delay} {edge} {edge} {high} {period})
+rfb fb_source fb {ohms}
+
+* DETECTOR, PUMP AND FILTER
+xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
+{loads}
+xpfd ref fb up upb dn dnb vddl vss pfd
+xdetector up dn ref wide ib_det vddl vss phase_det
+cwide wide 0 5f
+xpump up upb dn dnb out vdd vss ib_cp vdd vss cp
+vprobe out vctrl_cp 0
+xfilter vctrl_cp vctrl vss loop_filter
+cvco vctrl 0 {cvco}
+
+.ic v(vctrl_cp)={vlock} v(vctrl)={vlock} v(xfilter.zero)={vlock} v(out)={vlock}
+.options method=trap
+.control
+{pre}tran 2p {stop} 0 10p
+wrdata lock.txt v(ref) v(fb) v(up) v(dn) v(vctrl) i(vprobe) i(vpump)
+.endc
+""".format(edge=EDGE, high=T_REF / 2 - EDGE, period=T_REF, ohms=SOURCE_OHMS,
+           fb_delay=1e-9 + offset, loads=BIAS_LOADS, cvco=c_vco, vlock=vlock,
+           pre=bl.CONTROL_PRE, stop=stop)
+
+
+def lock_run(name, offset, vlock, c_vco):
+    stop = 1e-9 + LOCK_CYCLES * T_REF
+    folder = bl.run(name, lock_deck(offset, vlock, c_vco, stop), kit_cells=True)
+    wave = os.path.join(folder, "lock.txt")
+    start = 1e-9 + (LOCK_CYCLES - AVERAGE_CYCLES) * T_REF - 0.5e-9
+    end = start + AVERAGE_CYCLES * T_REF
+    pump = bl.measure("tone", wave, "i(vprobe)", "--freq", F_REF, "--from", start, "--to", end)
+    return folder, start, end, pump["mean"]
+
+
+def detrended(folder, start, end):
+    """vctrl with the residual ramp of the window taken out, so the ramp does not read as a tone."""
+    table = bl.read_table(os.path.join(folder, "lock.txt"))
+    time, vctrl = table["time"], table["v(vctrl)"]
+    first, last = interpolate(time, vctrl, start), interpolate(time, vctrl, end)
+    slope = (last - first) / (end - start)
+    path = os.path.join(folder, "vctrl_flat.txt")
+    with open(path, "w") as handle:
+        handle.write("time vflat\n")
+        for t, v in zip(time, vctrl):
+            handle.write("%.12e %.9e\n" % (t, v - slope * (t - start)))
+    return path
+
+
+def static_offset(vlock, c_vco):
+    """Feedback delay that gives zero net pump charge per cycle, by secant steps."""
+    points = []
+    for step, offset in enumerate((0.0, 20e-12)):
+        points.append((offset, lock_run("pump_lock_%d" % step, offset, vlock, c_vco)))
+    for step in range(2, SEARCH_STEPS + 2):
+        (x0, r0), (x1, r1) = points[-2], points[-1]
+        if r1[3] == r0[3]:
+            raise bl.BenchError("net pump current does not move with the phase offset")
+        guess = x1 - r1[3] * (x1 - x0) / (r1[3] - r0[3])
+        guess = min(max(guess, -0.5e-9), 0.5e-9)
+        points.append((guess, lock_run("pump_lock_%d" % step, guess, vlock, c_vco)))
+        if abs(guess - x1) < OFFSET_TOLERANCE:
+            break
+    else:
+        raise bl.BenchError("zero-charge offset search did not converge in %d steps" % SEARCH_STEPS)
+    return points[-1]
+
+
+# BENCH
+
+def bench():
+    band, vlock, kvco = lock_point()
+    c_vco = vctrl_capacitance(band, vlock)
+
+    clamp_v, vsearch_v = pump_levels(c_vco)
+    voltage, up, dn = pump_sweep()
+    icp_up, icp_dn = interpolate(voltage, up, vlock), interpolate(voltage, dn, vlock)
+    worst = 0.0
+    for v, iu, idn in zip(voltage, up, dn):
+        if WINDOW[0] - 1e-9 <= v <= WINDOW[1] + 1e-9:
+            mismatch = 200.0 * (iu - idn) / (iu + idn)
+            worst = max(worst, abs(mismatch))
+
+    freqs, z, zcp = filter_response(c_vco)
+    r1 = interpolate(freqs, [value.real for value in zcp], 1e6)
+    bandwidth, margin = linear_loop(0.5 * (icp_up + icp_dn), kvco, freqs, z)
+
+    offset, (folder, start, end, net) = static_offset(vlock, c_vco)
+    wave = os.path.join(folder, "lock.txt")
+    level = bl.VDD / 2
+    phase = bl.measure("phase", wave, "v(ref)", "v(fb)", "--level", level, "--from", start)
+    tone = bl.measure("tone", detrended(folder, start, end), "vflat", "--freq", F_REF,
+                      "--from", start, "--to", end)
+    supply = bl.measure("tone", wave, "i(vpump)", "--freq", F_REF, "--from", start, "--to", end)
+    pulses = bl.measure("pulse", wave, "v(dn)", "--level", level, "--from", start, "--to", end)
+    if tone["amplitude"] <= 0:
+        raise bl.BenchError("no reference tone on vctrl")
+    spur = 20 * math.log10(kvco * tone["amplitude"] / (2 * F_REF))
+
+    bl.emit("ref_spur_dbc", spur)
+    bl.emit("static_phase_error_ps", phase["mean_phase_error_ps"])
+    bl.emit("zero_charge_offset_ps", offset * 1e12)
+    bl.emit("icp_up_ua", icp_up * 1e6)
+    bl.emit("icp_dn_ua", icp_dn * 1e6)
+    bl.emit("icp_mismatch_pct", worst)
+    bl.emit("reset_overlap_ps", pulses["min_width_ps"])
+    bl.emit("kvco_mhz_v", kvco / 1e6)
+    bl.emit("lock_band", band)
+    bl.emit("lock_vctrl_v", vlock)
+    bl.emit("vctrl_cap_ff", c_vco * 1e15)
+    bl.emit("clamp_v", clamp_v)
+    bl.emit("vsearch_v", vsearch_v)
+    bl.emit("current_ma", -supply["mean"] * 1e3)
+    bl.emit("ripple_mv", tone["amplitude"] * 1e3)
+    bl.emit("filter_r1_kohm", r1 / 1e3)
+    bl.emit("linear_bandwidth_mhz", bandwidth / 1e6)
+    bl.emit("linear_phase_margin_deg", margin)
+
+
+if __name__ == "__main__":
+    bl.main(bench)

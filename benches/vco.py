@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib as bl
+
+F_TARGET = 4.97664e9
+WINDOW = (0.3, 1.1)
+BANDS = range(16)
+CENTRE_BAND = 8
+STEP_PS = 4
+
+# The staircase starts at 0 V and ends at the supply. Each level is held long enough for the
+# tank and the tail node to settle after the step before its frequency is taken.
+SWEEP_LEVELS = (0.0, 0.3, 0.5, 0.7, 0.9, 1.1, 1.25, 1.4, 1.55, None)
+START_NS = 4.0
+RAMP_NS = 0.1
+SETTLE_NS = 0.8
+MEASURE_NS = 1.5
+DRIFT_TEMPS = (-40.0, 105.0)
+
+
+# DECK
+
+def band_sources(band):
+    lines = []
+    for bit in (3, 2, 1, 0):
+        level = "{vdd}" if band & (1 << bit) else "0"
+        lines.append("vband%d band%d 0 %s" % (bit, bit, level))
+    return "\n".join(lines)
+
+
+def deck(band, tune, stop_ns, temp=None):
+    """Oscillator, coil, buffer and its loads: 50 fF per clock output and div2_cml on dp, dn."""
+    return """
+{temp}
+vsupply vdd 0 {{vdd}}
+vdivider vdd_div 0 {{vdd}}
+vtune vctrl 0 {tune}
+venable en 0 {{vdd}}
+{bands}
+ivco vdd ib_vco 20u
+ibuf vdd ib_buf 20u
+icml vdd_div ib_cml 20u
+
+xcore outp outn vctrl band3 band2 band1 band0 ib_vco en vdd 0 vco_core
+xcoil outp outn 0 coil
+xbuffer outp outn clk_p clk_n dp dn ib_buf vdd 0 vco_buffer
+xdivider dp dn i_p i_n q_p q_n ib_cml vdd_div 0 div2_cml
+
+* LOADS
+cclk_p clk_p 0 50f
+cclk_n clk_n 0 50f
+cnext_i_p i_p 0 5f
+cnext_i_n i_n 0 5f
+cnext_q_p q_p 0 5f
+cnext_q_n q_n 0 5f
+
+* Unequal starting voltages on the tank let the oscillation build up without a kick source.
+.ic v(outp)=1.0 v(outn)=0.8
+.options method=trap
+.control
+{pre}tran {step}p {stop}n 0 {step}p
+let vdiff = v(outp) - v(outn)
+let isupply = -i(vsupply)
+let itune = -i(vtune)
+wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) isupply itune
+.endc
+""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune,
+           bands=band_sources(band), pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns)
+
+
+def frequency(folder, start_s, stop_s, name):
+    figures = bl.measure("freq", os.path.join(folder, "wave.txt"), "vdiff",
+                         "--from", "%.6g" % start_s, "--to", "%.6g" % stop_s)
+    cycles_expected = 3.5e9 * (stop_s - start_s)
+    if figures.get("edges", 0) < cycles_expected:
+        raise bl.BenchError("%s: the oscillator did not run (%d edges)" % (name, figures.get("edges", 0)))
+    return figures["freq_hz"]
+
+
+def measure_frequency(name, band, vctrl, stop_ns=12.0, temp=None):
+    """Frequency in Hz with band and vctrl held, over the second half of the run."""
+    folder = bl.run(name, deck(band, "%.6g" % vctrl, stop_ns, temp))
+    return frequency(folder, 0.5e-9 * stop_ns, 1e-9 * stop_ns, name)
+
+
+# STAIRCASE SWEEP
+
+def staircase(levels):
+    """PWL source text and the measurement window of every level."""
+    points = ["0 %.6g" % levels[0]]
+    windows = []
+    time = 0.0
+    for index, level in enumerate(levels):
+        if index:
+            time += RAMP_NS
+            points.append("%.6gn %.6g" % (time, level))
+        time += (0.0 if index else START_NS) + SETTLE_NS + MEASURE_NS
+        points.append("%.6gn %.6g" % (time, level))
+        windows.append(((time - MEASURE_NS) * 1e-9, time * 1e-9))
+    return "pwl(%s)" % " ".join(points), windows, time
+
+
+def sweep(band, levels, name=None):
+    """One transient per band. Returns the folder and, per level, vctrl, frequency and window."""
+    name = name or "sweep_band%02d" % band
+    source, windows, stop_ns = staircase(levels)
+    folder = bl.run(name, deck(band, source, stop_ns))
+    result = []
+    for level, (start, stop) in zip(levels, windows):
+        result.append((level, frequency(folder, start, stop, name), start, stop))
+    return folder, result
+
+
+def band_sweep(band, points):
+    """(vctrl, frequency in Hz) pairs for a band, at the given vctrl values or at that many even steps."""
+    if isinstance(points, int):
+        top = bl.VDD
+        points = [top * index / (points - 1) for index in range(points)]
+    _, result = sweep(band, list(points), "band_sweep%02d" % band)
+    return [(level, freq) for level, freq, _, _ in result]
+
+
+# ANALYSIS
+
+def in_window(curve):
+    return [(v, f) for v, f in curve if WINDOW[0] - 1e-9 <= v <= WINDOW[1] + 1e-9]
+
+
+def slope_at(curve, vctrl):
+    """Local gain from a parabola through the three samples nearest vctrl."""
+    nearest = sorted(curve, key=lambda point: abs(point[0] - vctrl))[:3]
+    (x0, y0), (x1, y1), (x2, y2) = sorted(nearest)
+    a = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+    b = (y1 - y0) / (x1 - x0) - a * (x0 + x1)
+    return 2 * a * vctrl + b
+
+
+def lock_vctrl(curve):
+    """vctrl inside the window where the band gives the target, or None."""
+    inside = in_window(curve)
+    for (v0, f0), (v1, f1) in zip(inside, inside[1:]):
+        if (f0 - F_TARGET) * (f1 - F_TARGET) <= 0 and f1 != f0:
+            return v0 + (F_TARGET - f0) * (v1 - v0) / (f1 - f0)
+    return None
+
+
+def peak_vctrl(curve):
+    """vctrl of the frequency maximum over the whole sweep, by a parabola around the best sample."""
+    index = max(range(len(curve)), key=lambda k: curve[k][1])
+    if index == 0 or index == len(curve) - 1:
+        return curve[index][0]
+    (x0, y0), (x1, y1), (x2, y2) = curve[index - 1:index + 2]
+    a = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+    b = (y1 - y0) / (x1 - x0) - a * (x0 + x1)
+    return -b / (2 * a) if a < 0 else x1
+
+
+def window_mean(table, column, start, stop):
+    values = [value for time, value in zip(table["time"], table[column]) if start <= time <= stop]
+    if not values:
+        raise bl.BenchError("no samples of %s between %g and %g" % (column, start, stop))
+    return sum(values) / len(values)
+
+
+def charge_mean(table, start, stop):
+    """Mean over a window of the charge delivered by the vctrl source since time zero."""
+    time, current = table["time"], table["itune"]
+    charge, total, count = 0.0, 0.0, 0
+    for k in range(1, len(time)):
+        charge += 0.5 * (current[k] + current[k - 1]) * (time[k] - time[k - 1])
+        if start <= time[k] <= stop:
+            total += charge
+            count += 1
+    if not count:
+        raise bl.BenchError("no samples of itune between %g and %g" % (start, stop))
+    return total / count
+
+
+def tone(folder, column, freq, start, stop):
+    return bl.measure("tone", os.path.join(folder, "wave.txt"), column, "--freq", "%.8g" % freq,
+                      "--from", "%.6g" % start, "--to", "%.6g" % stop)
+
+
+# BENCH
+
+def main():
+    levels = [bl.VDD if level is None else level for level in SWEEP_LEVELS]
+    curves, records = {}, {}
+    for band in BANDS:
+        folder, result = sweep(band, levels)
+        curves[band] = [(level, freq) for level, freq, _, _ in result]
+        records[band] = (folder, result)
+
+    # range and bands
+    ranges = {}
+    for band in BANDS:
+        inside = [f for _, f in in_window(curves[band])]
+        ranges[band] = (min(inside), max(inside))
+    centres = {band: 0.5 * sum(ranges[band]) for band in BANDS}
+    steps = [centres[band] - centres[band + 1] for band in list(BANDS)[:-1]]
+    mean_step = sum(steps) / len(steps)
+    overlaps = [(ranges[band + 1][1] - ranges[band][0]) / steps[band] for band in list(BANDS)[:-1]]
+    bl.emit("fmin_ghz", min(low for low, _ in ranges.values()) / 1e9)
+    bl.emit("fmax_ghz", max(high for _, high in ranges.values()) / 1e9)
+    bl.emit("overlap_steps", min(overlaps))
+    bl.emit("band_step_mhz", mean_step / 1e6)
+    bl.emit("band_step_min_mhz", min(steps) / 1e6)
+    bl.emit("band_step_max_mhz", max(steps) / 1e6)
+    bl.emit("band_span_steps_min", min((high - low) / mean_step for low, high in ranges.values()))
+
+    # gain at the lock point
+    locks = {}
+    for band in BANDS:
+        vlock = lock_vctrl(curves[band])
+        if vlock is not None:
+            locks[band] = (vlock, slope_at(curves[band], vlock))
+    if not locks:
+        raise bl.BenchError("no band reaches %.5f GHz inside the window" % (F_TARGET / 1e9))
+    gains = [gain / 1e6 for _, gain in locks.values()]
+    bl.emit("kvco_min_mhz_v", min(gains))
+    bl.emit("kvco_max_mhz_v", max(gains))
+    for band in sorted(locks):
+        bl.emit("kvco_band%d_mhz_v" % band, locks[band][1] / 1e6)
+        bl.emit("lock_band%d_v" % band, locks[band][0])
+    average = [(high - low) / (WINDOW[1] - WINDOW[0]) / 1e6 for low, high in ranges.values()]
+    bl.emit("kvco_mean_mhz_v", sum(average) / len(average))
+
+    # varactor minimum and sign of the gain
+    bl.emit("cv_min_v", min(peak_vctrl(curves[band]) for band in BANDS))
+    signs = set()
+    for band in BANDS:
+        inside = in_window(curves[band])
+        for (v0, f0), (v1, f1) in zip(inside, inside[1:]):
+            signs.add(1 if f1 > f0 else -1)
+    bl.emit("kvco_sign", signs.pop() if len(signs) == 1 else 0)
+    bl.emit("window_low_v", WINDOW[0])
+    bl.emit("window_high_v", WINDOW[1])
+
+    # swing, supply current and vctrl load in the centre band
+    folder, result = records[CENTRE_BAND]
+    table = bl.read_table(os.path.join(folder, "wave.txt"))
+    middle = min(result, key=lambda item: abs(item[0] - 0.5 * sum(WINDOW)))
+    _, freq, start, stop = middle
+    bl.emit("amplitude_v", tone(folder, "vdiff", freq, start, stop)["amplitude"])
+    bl.emit("current_ma", window_mean(table, "isupply", start, stop) * 1e3)
+    charges = {level: charge_mean(table, start, stop) for level, _, start, stop in result}
+    inside = [level for level in levels if WINDOW[0] - 1e-9 <= level <= WINDOW[1] + 1e-9]
+    increments = [(charges[b] - charges[a]) / (b - a) for a, b in zip(inside, inside[1:])]
+    bl.emit("vctrl_cap_ff", max(increments) * 1e15)
+    bl.emit("vctrl_cap_mean_ff", (charges[inside[-1]] - charges[inside[0]]) / (inside[-1] - inside[0]) * 1e15)
+
+    # divider drive at the top of the range
+    folder, result = records[0]
+    top = max(result, key=lambda item: item[1] if WINDOW[0] <= item[0] <= WINDOW[1] + 1e-9 else 0.0)
+    _, freq, start, stop = top
+    dp = tone(folder, "v(dp)", freq, start, stop)
+    bl.emit("dp_peak_v", dp["amplitude"])
+    bl.emit("dp_mean_v", dp["mean"])
+    bl.emit("clk_peak_v", tone(folder, "v(clk_p)", freq, start, stop)["amplitude"])
+
+    # held-code drift over temperature
+    band = min(locks, key=lambda k: abs(locks[k][0] - 0.5 * sum(WINDOW)))
+    vlock = locks[band][0]
+    cold, hot = (measure_frequency("drift_%s" % ("cold" if temp < 0 else "hot"), band, vlock, temp=temp)
+                 for temp in DRIFT_TEMPS)
+    bl.emit("drift_band", band)
+    bl.emit("drift_mhz", (hot - cold) / 1e6)
+
+
+if __name__ == "__main__":
+    bl.main(main)

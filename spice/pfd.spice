@@ -1,0 +1,42 @@
+.subckt pfd ref fb up upb dn dnb vdd vss
+* Oscillator gain is positive (frequency rises with vctrl), so up is asserted
+* when the ref edge comes first (fb lags) and the pump raises vctrl.
+
+* STATE FLOPS
+xup_ff ref vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
+xdn_ff fb vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
+
+* RESET AND DEAD-ZONE DELAY
+xrst_nand qup qdn vss vss vdd vdd rst0 sky130_fd_sc_hd__nand2_1
+xrst_d1 rst0 vss vss vdd vdd rst1 sky130_fd_sc_hd__inv_1
+xrst_d2 rst1 vss vss vdd vdd rst2 sky130_fd_sc_hd__inv_1
+xrst_d3 rst2 vss vss vdd vdd rst3 sky130_fd_sc_hd__inv_1
+xrst_d4 rst3 vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
+cw_rstb rstb vss 3f $ 30 um route back to both flops
+
+* UP PAIR
+xup_a qup vss vss vdd vdd upi sky130_fd_sc_hd__inv_1
+xup_b upi vss vss vdd vdd up sky130_fd_sc_hd__inv_4
+xup_tn qup vdd upt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass gate matches one inverter stage
+xup_tp qup vss upt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for a flat on-resistance
+xup_c upt vss vss vdd vdd upb sky130_fd_sc_hd__inv_4
+xup_kn1 upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple aligns the crossings
+xup_kp1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple
+xup_kn2 up upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple
+xup_kp2 up upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple
+cw_up up vss 5f $ 50 um route to the pump
+cw_upb upb vss 5f $ 50 um route to the pump
+
+* DOWN PAIR
+xdn_a qdn vss vss vdd vdd dni sky130_fd_sc_hd__inv_1
+xdn_b dni vss vss vdd vdd dn sky130_fd_sc_hd__inv_4
+xdn_tn qdn vdd dnt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass gate matches one inverter stage
+xdn_tp qdn vss dnt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for a flat on-resistance
+xdn_c dnt vss vss vdd vdd dnb sky130_fd_sc_hd__inv_4
+xdn_kn1 dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple aligns the crossings
+xdn_kp1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple
+xdn_kn2 dn dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple
+xdn_kp2 dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple
+cw_dn dn vss 5f $ 50 um route to the pump
+cw_dnb dnb vss 5f $ 50 um route to the pump
+.ends
