@@ -19,7 +19,7 @@ TEST_DIR     := $(BUILD)/tests/measure/work
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all measure test clean
+.PHONY: all measure test clean loop signoff plots
 
 all: measure
 
@@ -45,5 +45,19 @@ test: $(MEASURE_BIN) $(TEST_BIN)
 
 clean:
 	rm -rf $(BIN) $(OBJ) $(BUILD)/tests
+
+# SIGN-OFF RUNS
+CONFIG := signoff/rambist.toml
+CORNER ?= tt
+
+loop: $(MEASURE_BIN)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+signoff: $(MEASURE_BIN)
+	signoff run $(CONFIG)
+
+plots: $(MEASURE_BIN)
+	python3 doc/plots/make_plots.py $(BUILD)/signoff/rambist/spec/vco/tt $(BUILD)/signoff/rambist/spec/loop/tt \
+	  "tt, schematic, signoff run"
 
 -include $(MEASURE_OBJECTS:.o=.d) $(MEASURE_MAIN:.o=.d) $(TEST_OBJECTS:.o=.d)

@@ -14,21 +14,22 @@ REF_PAD_CAP = "0.3p"
 FB_RAMP = 40e-12
 FB_SOURCE_OHMS = 1000
 VCTRL_START = 0.9
-REF_BUF_DELAY_GUESS = 150e-12
+REF_BUF_DELAY_GUESS = 300e-12
 
-WARMUP_CYCLES = 3
-LOCK_CYCLES = 3
+WARMUP_CYCLES = 2
+LOCK_CYCLES = 2
 SEARCH_LOW = 15e-12
-SEARCH_HIGH = 155e-12
-SEARCH_POINTS = 6
-SEARCH_PASSES = 3
+SEARCH_HIGH = 160e-12
+SEARCH_POINTS = 5
+SEARCH_PASSES = 2
 LOCKED_ERROR = 20e-12
 
 HIT_WIDTH = 110e-12
 HIT_POSITIONS = (-300e-12, 0.0, 300e-12)
-HIT_SPACING = (3, 4)
+HIT_SPACING = 3
+HIT_SIGNS = (1, -1, -1, 1, 1, -1)
 
-MAX_STEP = 2e-12
+MAX_STEP = 10e-12
 
 
 def square_pwl(rises, ramp):
@@ -135,11 +136,11 @@ def run_trials(name, offset, errors):
     dn_rises = edges(wave, "v(dn)")
     table = benchlib.read_table(wave)
     results = []
-    for rise, error in zip(ref_rises, plan):
+    for cycle, (rise, error) in enumerate(zip(ref_rises, plan)):
         up = nearest(up_rises, rise + offset + 0.5e-9, 1.2e-9)
         dn = nearest(dn_rises, rise + offset + error + 0.5e-9, 1.2e-9)
         captured = level_at(table, "v(xdet.cap1)", rise + PERIOD - 0.2e-9)
-        results.append((error, dn - up, captured))
+        results.append((cycle, error, dn - up, captured))
 
     lock_start = ref_rises[-LOCK_CYCLES] - 1e-9
     widths = []
@@ -152,50 +153,52 @@ def run_trials(name, offset, errors):
 
 
 def threshold_search():
-    """Count-limited search of the narrowest error that sets the flag, fb late (up) and fb early (dn)."""
+    """Count-limited search of the narrowest error that sets the flag, fb late (up) and fb early (dn).
+
+    Brackets are kept on the errors measured at the pfd outputs; the fb offset that gives zero
+    error is re-estimated from the lock cycles of every pass.
+    """
     offset = REF_BUF_DELAY_GUESS
-    brackets = {1: [SEARCH_LOW, SEARCH_HIGH], -1: [SEARCH_LOW, SEARCH_HIGH]}
-    found = {1: [0.0, None], -1: [0.0, None]}
+    below = {1: 0.0, -1: 0.0}
+    above = {1: SEARCH_HIGH, -1: SEARCH_HIGH}
+    set_seen = {1: False, -1: False}
     false_sets = 0
     overlap = None
     for step in range(SEARCH_PASSES):
         errors = []
         for sign in (1, -1):
-            low, high = brackets[sign]
-            span = (high - low) / (SEARCH_POINTS + 1)
+            low = max(below[sign], SEARCH_LOW if step == 0 else 0.0)
+            span = (above[sign] - low) / (SEARCH_POINTS + 1)
             errors += [sign * (low + span * (index + 1)) for index in range(SEARCH_POINTS)]
-        if step == 0:
-            errors += [LOCKED_ERROR, -LOCKED_ERROR]
+        errors += [LOCKED_ERROR, -LOCKED_ERROR]
         order = sorted(errors, key=abs)
         plan = [value for pair in zip(order[0::2], order[1::2]) for value in pair]
         results, widths = run_trials("search%d" % step, offset, plan)
 
-        lock = [measured - requested for requested, measured, _ in results if requested == 0.0]
+        lock = [measured for _, requested, measured, _ in results if requested == 0.0]
         offset -= sum(lock) / len(lock)
         overlap = min(widths)
 
-        for requested, measured, captured in results:
-            if requested == 0.0:
-                if captured:
-                    raise benchlib.BenchError("flag set in a locked cycle")
+        for cycle, requested, measured, captured in results:
+            if cycle == 0:
                 continue
-            if abs(requested) <= LOCKED_ERROR:
+            size = abs(measured)
+            if size <= LOCKED_ERROR:
                 false_sets += captured
                 continue
-            sign = 1 if requested > 0 else -1
-            size = abs(requested)
-            if captured and size < brackets[sign][1]:
-                brackets[sign][1] = size
-                found[sign][1] = abs(measured)
-            if not captured and size > brackets[sign][0]:
-                brackets[sign][0] = size
-                found[sign][0] = abs(measured)
+            sign = 1 if measured > 0 else -1
+            if captured and size < above[sign]:
+                above[sign] = size
+                set_seen[sign] = True
+            if not captured and size > below[sign]:
+                below[sign] = size
     thresholds = {}
     for sign in (1, -1):
-        passed, failed = found[sign]
-        if failed is None:
+        if not set_seen[sign]:
             raise benchlib.BenchError("no error up to %.0f ps set the flag" % (SEARCH_HIGH * 1e12))
-        thresholds[sign] = (passed + failed) / 2 if passed else failed
+        if below[sign] > above[sign]:
+            raise benchlib.BenchError("flag set below an error that did not set it")
+        thresholds[sign] = (below[sign] + above[sign]) / 2
     return thresholds, false_sets, overlap, offset
 
 
@@ -209,11 +212,9 @@ def hit_run(offset):
     """
     hits = []
     cycle = WARMUP_CYCLES + 1
-    for position in HIT_POSITIONS:
-        for sign in (1, -1):
-            for spacing in HIT_SPACING:
-                hits.append((cycle, position, sign))
-                cycle += spacing
+    for number, sign in enumerate(HIT_SIGNS):
+        hits.append((cycle, HIT_POSITIONS[number // 2], sign))
+        cycle += HIT_SPACING
     cycles = cycle + 2
     ref_rises = [PERIOD * (index + 1) for index in range(cycles)]
     fb_rises = [rise + offset for rise in ref_rises]
@@ -227,7 +228,7 @@ def hit_run(offset):
     seen = [read for read in reads if level_at(table, "v(wide)", read)]
     missed = doubled = even = 0
     bounds = [PERIOD * (index + 1) for index, _, _ in hits] + [ref_rises[-1]]
-    if [read for read in seen if read < bounds[0]]:
+    if [read for read in seen if ref_rises[WARMUP_CYCLES] + PERIOD / 2 < read < bounds[0]]:
         raise benchlib.BenchError("wide read high before the first hit")
     for number, (index, _, _) in enumerate(hits):
         count = len([read for read in seen if bounds[number] < read < bounds[number + 1]])

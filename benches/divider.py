@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Divider chain testbench: ratios, release latency, supply current and input capacitance."""
-
-import math
 import os
 import sys
 
@@ -15,8 +12,8 @@ INPUT_PEAK = 0.25
 SOURCE_OHMS = 200
 RELEASE_PHASES = 6
 SETTLE_S = 2e-9
-HOLD_S = 1.5e-9
 LOW_S = 2.5e-9
+RELEASE_CYCLES = 5
 RATIO_PERIODS = 2
 STEPS_PER_CYCLE = 50
 
@@ -117,12 +114,12 @@ def release_run(vdd):
     releases = []
     time = SETTLE_S
     for phase in range(RELEASE_PHASES + 1):
-        release = time + clock_period * phase / RELEASE_PHASES
+        # Release spacing is a whole number of divider clocks plus 1/RELEASE_PHASES of one.
+        release = time + phase * clock_period * (RELEASE_CYCLES + 1.0 / RELEASE_PHASES)
         releases.append(release)
         points.append("%.6g {vdd} %.6g 0" % (release, release + 20e-12))
         if phase < RELEASE_PHASES:
             points.append("%.6g 0 %.6g {vdd}" % (release + LOW_S, release + LOW_S + 20e-12))
-            time = release + LOW_S + HOLD_S
     source = "vreset div_rst 0 pwl(%s)" % " ".join(points)
     stop = releases[-1] + (1 + RATIO_PERIODS) * 64 / F_NOMINAL + 1.5e-9
     return transient("release", F_NOMINAL, source, stop), releases

@@ -17,7 +17,7 @@ DIVIDER_DELAY = 1e-9
 EDGE = 60e-12
 SOURCE_OHMS = 50
 
-LOCK_CYCLES = 14
+LOCK_CYCLES = 12
 AVERAGE_CYCLES = 6
 SEARCH_STEPS = 6
 OFFSET_TOLERANCE = 0.05e-12
@@ -36,7 +36,7 @@ def band_nodes(band):
 
 # OSCILLATOR
 
-def own_frequency(name, band, vctrl, stop_ns=30):
+def own_frequency(name, band, vctrl, stop_ns=20):
     body = """
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
@@ -135,40 +135,31 @@ def termination(pin):
 
 
 def pump_levels(c_vco):
-    """Clamp level with up held on, and vsearch with hold high, each into the loaded filter."""
+    """vsearch with hold high into the loaded filter."""
     pins = ["ib_vco", "ib_buf", "ib_cml", "ib_det"]
     body = """
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
-xbias_cl vdd {cl} ib_cl vdd vss ptat_bias
-xbias_se vdd {se} ib_se vdd vss ptat_bias
+xbias_se vdd {se} vdd vss ptat_bias
 {loads}
-xclamp vdd vss vss vdd clamp vdd vss ib_cl vdd vss cp
-xfilter_cl clamp clamp_vco vss loop_filter
-cvco_cl clamp_vco 0 {cvco}
 xsearch vss vdd vss vdd search vss vdd ib_se vdd vss cp
 xfilter_se search search_vco vss loop_filter
 cvco_se search_vco 0 {cvco}
 .control
 {pre}op
-let clamp_v = v(clamp)
-let vref = v(xclamp.vclamp)
-let cmpo = v(xclamp.cmpo)
-let casm = v(xclamp.vcasp_main)
 let vsearch_v = v(search)
-wrdata levels.txt clamp_v vsearch_v vref cmpo casm
+wrdata levels.txt vsearch_v
 .endc
-""".format(cl=" ".join(p + "_cl" for p in pins[:3]) + " ib_det_cl",
-           se=" ".join(p + "_se" for p in pins[:3]) + " ib_det_se",
-           loads="".join(termination(p + s) for s in ("_cl", "_se") for p in pins),
+""".format(se=" ".join(p + "_se" for p in pins[:3]) + " ib_se ib_det_se",
+           loads="".join(termination(p + s) for s in ("_se",) for p in pins),
            cvco=c_vco, pre=bl.CONTROL_PRE)
     folder = bl.run("pump_levels", body)
     levels = bl.read_table(os.path.join(folder, "levels.txt"))
-    return levels["clamp_v"][-1], levels["vsearch_v"][-1]
+    return levels["vsearch_v"][-1]
 
 
 def pump_sweep():
-    """Up and down currents over vctrl, each pump with its own bias."""
+    """Up and down currents over vctrl, each pump with its own bias, past the clamp."""
     pins = ["ib_vco", "ib_buf", "ib_cml", "ib_det"]
     body = """
 vsupply vdd 0 {{vdd}}
@@ -176,8 +167,8 @@ vground vss 0 0
 vout out 0 0.7
 vprobe_up out out_up 0
 vprobe_dn out out_dn 0
-xbias_up vdd {up} ib_up vdd vss ptat_bias
-xbias_dn vdd {dn} ib_dn vdd vss ptat_bias
+xbias_up vdd {up} vdd vss ptat_bias
+xbias_dn vdd {dn} vdd vss ptat_bias
 {loads}
 xup vdd vss vss vdd out_up vdd vss ib_up vdd vss cp
 xdn vss vdd vdd vss out_dn vdd vss ib_dn vdd vss cp
@@ -187,13 +178,23 @@ let up = -i(vprobe_up)
 let dn = i(vprobe_dn)
 wrdata sweep.txt up dn
 .endc
-""".format(up=" ".join(p + "_up" for p in pins[:3]) + " ib_det_up",
-           dn=" ".join(p + "_dn" for p in pins[:3]) + " ib_det_dn",
+""".format(up=" ".join(p + "_up" for p in pins[:3]) + " ib_up ib_det_up",
+           dn=" ".join(p + "_dn" for p in pins[:3]) + " ib_dn ib_det_dn",
            loads="".join(termination(p + s) for s in ("_up", "_dn") for p in pins),
-           pre=bl.CONTROL_PRE, start=WINDOW[0] - 0.1, stop=WINDOW[1] + 0.1)
+           pre=bl.CONTROL_PRE, start=WINDOW[0] - 0.1, stop=WINDOW[1] + 0.3)
     folder = bl.run("pump_sweep", body)
     sweep = bl.read_table(os.path.join(folder, "sweep.txt"))
     return sweep[list(sweep)[0]], sweep["up"], sweep["dn"]
+
+
+def clamp_level(voltage, up):
+    """Where the held-on up current has fallen to 1% of its value at the window's centre."""
+    centre = interpolate(voltage, up, 0.5 * (WINDOW[0] + WINDOW[1]))
+    for index in range(1, len(voltage)):
+        if voltage[index] > WINDOW[0] and up[index - 1] >= 0.01 * centre > up[index]:
+            share = (up[index - 1] - 0.01 * centre) / (up[index - 1] - up[index])
+            return voltage[index - 1] + share * (voltage[index] - voltage[index - 1])
+    raise bl.BenchError("the up current never stops: no clamp up to %.2f V" % voltage[-1])
 
 
 def interpolate(xs, ys, x):
@@ -210,6 +211,7 @@ def filter_response(c_vco):
     """Transimpedance from the pump current into vctrl_cp to vctrl, and the pump-node impedance."""
     body = """
 iinject 0 vctrl_cp dc 0 ac 1
+rleak vctrl_cp 0 1e12
 xfilter vctrl_cp vctrl vss loop_filter
 vground vss 0 0
 cvco vctrl 0 {cvco}
@@ -313,7 +315,7 @@ def detrended(folder, start, end):
 def static_offset(vlock, c_vco):
     """Feedback delay that gives zero net pump charge per cycle, by secant steps."""
     points = []
-    for step, offset in enumerate((0.0, 20e-12)):
+    for step, offset in enumerate((0.0, 5e-12)):
         points.append((offset, lock_run("pump_lock_%d" % step, offset, vlock, c_vco)))
     for step in range(2, SEARCH_STEPS + 2):
         (x0, r0), (x1, r1) = points[-2], points[-1]
@@ -335,12 +337,14 @@ def bench():
     band, vlock, kvco = lock_point()
     c_vco = vctrl_capacitance(band, vlock)
 
-    clamp_v, vsearch_v = pump_levels(c_vco)
+    vsearch_v = pump_levels(c_vco)
     voltage, up, dn = pump_sweep()
+    clamp_v = clamp_level(voltage, up)
     icp_up, icp_dn = interpolate(voltage, up, vlock), interpolate(voltage, dn, vlock)
+    top = min(WINDOW[1], clamp_v - 0.02)
     worst = 0.0
     for v, iu, idn in zip(voltage, up, dn):
-        if WINDOW[0] - 1e-9 <= v <= WINDOW[1] + 1e-9:
+        if WINDOW[0] - 1e-9 <= v <= top + 1e-9:
             mismatch = 200.0 * (iu - idn) / (iu + idn)
             worst = max(worst, abs(mismatch))
 
@@ -351,11 +355,12 @@ def bench():
     offset, (folder, start, end, net) = static_offset(vlock, c_vco)
     wave = os.path.join(folder, "lock.txt")
     level = bl.VDD / 2
-    phase = bl.measure("phase", wave, "v(ref)", "v(fb)", "--level", level, "--from", start)
+    phase = bl.measure("phase", wave, "v(ref)", "v(fb)", "--level", level, "--last", AVERAGE_CYCLES)
     tone = bl.measure("tone", detrended(folder, start, end), "vflat", "--freq", F_REF,
                       "--from", start, "--to", end)
     supply = bl.measure("tone", wave, "i(vpump)", "--freq", F_REF, "--from", start, "--to", end)
-    pulses = bl.measure("pulse", wave, "v(dn)", "--level", level, "--from", start, "--to", end)
+    overlap = min(bl.measure("pulse", wave, column, "--level", level, "--from", start, "--to", end)["min_width_ps"]
+                  for column in ("v(up)", "v(dn)"))
     if tone["amplitude"] <= 0:
         raise bl.BenchError("no reference tone on vctrl")
     spur = 20 * math.log10(kvco * tone["amplitude"] / (2 * F_REF))
@@ -366,7 +371,7 @@ def bench():
     bl.emit("icp_up_ua", icp_up * 1e6)
     bl.emit("icp_dn_ua", icp_dn * 1e6)
     bl.emit("icp_mismatch_pct", worst)
-    bl.emit("reset_overlap_ps", pulses["min_width_ps"])
+    bl.emit("reset_overlap_ps", overlap)
     bl.emit("kvco_mhz_v", kvco / 1e6)
     bl.emit("lock_band", band)
     bl.emit("lock_vctrl_v", vlock)

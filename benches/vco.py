@@ -14,7 +14,7 @@ STEP_PS = 4
 # The staircase starts at 0 V and ends at the supply. Each level is held long enough for the
 # tank and the tail node to settle after the step before its frequency is taken.
 SWEEP_LEVELS = (0.0, 0.3, 0.5, 0.7, 0.9, 1.1, 1.25, 1.4, 1.55, None)
-START_NS = 4.0
+START_NS = 6.0
 RAMP_NS = 0.1
 SETTLE_NS = 0.8
 MEASURE_NS = 1.5
@@ -36,17 +36,18 @@ def deck(band, tune, stop_ns, temp=None):
     return """
 {temp}
 vsupply vdd 0 {{vdd}}
+vbuffer vdd_buf 0 {{vdd}}
 vdivider vdd_div 0 {{vdd}}
 vtune vctrl 0 {tune}
 venable en 0 {{vdd}}
 {bands}
 ivco vdd ib_vco 20u
-ibuf vdd ib_buf 20u
+ibuf vdd_buf ib_buf 20u
 icml vdd_div ib_cml 20u
 
 xcore outp outn vctrl band3 band2 band1 band0 ib_vco en vdd 0 vco_core
 xcoil outp outn 0 coil
-xbuffer outp outn clk_p clk_n dp dn ib_buf vdd 0 vco_buffer
+xbuffer outp outn clk_p clk_n dp dn ib_buf vdd_buf 0 vco_buffer
 xdivider dp dn i_p i_n q_p q_n ib_cml vdd_div 0 div2_cml
 
 * LOADS
@@ -63,9 +64,10 @@ cnext_q_n q_n 0 5f
 .control
 {pre}tran {step}p {stop}n 0 {step}p
 let vdiff = v(outp) - v(outn)
-let isupply = -i(vsupply)
+let icore = -i(vsupply)
+let ibuffer = -i(vbuffer)
 let itune = -i(vtune)
-wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) isupply itune
+wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune
 .endc
 """.format(temp=".temp %g" % temp if temp is not None else "", tune=tune,
            bands=band_sources(band), pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns)
@@ -80,7 +82,7 @@ def frequency(folder, start_s, stop_s, name):
     return figures["freq_hz"]
 
 
-def measure_frequency(name, band, vctrl, stop_ns=12.0, temp=None):
+def measure_frequency(name, band, vctrl, stop_ns=16.0, temp=None):
     """Frequency in Hz with band and vctrl held, over the second half of the run."""
     folder = bl.run(name, deck(band, "%.6g" % vctrl, stop_ns, temp))
     return frequency(folder, 0.5e-9 * stop_ns, 1e-9 * stop_ns, name)
@@ -245,7 +247,11 @@ def main():
     middle = min(result, key=lambda item: abs(item[0] - 0.5 * sum(WINDOW)))
     _, freq, start, stop = middle
     bl.emit("amplitude_v", tone(folder, "vdiff", freq, start, stop)["amplitude"])
-    bl.emit("current_ma", window_mean(table, "isupply", start, stop) * 1e3)
+    core = window_mean(table, "icore", start, stop)
+    buffer = window_mean(table, "ibuffer", start, stop)
+    bl.emit("current_ma", (core + buffer) * 1e3)
+    bl.emit("core_current_ma", core * 1e3)
+    bl.emit("buffer_current_ma", buffer * 1e3)
     charges = {level: charge_mean(table, start, stop) for level, _, start, stop in result}
     inside = [level for level in levels if WINDOW[0] - 1e-9 <= level <= WINDOW[1] + 1e-9]
     increments = [(charges[b] - charges[a]) / (b - a) for a, b in zip(inside, inside[1:])]

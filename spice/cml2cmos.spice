@@ -3,9 +3,9 @@
 * DIFFERENTIAL AMPLIFIER
 * The tail is a kit resistor, so the current follows the input common mode
 * that div2_cml sets from its own poly loads.
-xtail tail vss vss sky130_fd_pr__res_high_po_1p41 l=6 $ about 0.45 mA at 1.5 V input common mode
-xn_p mir inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain near 3 at 0.22 mA
-xn_n amp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain near 3 at 0.22 mA
+xtail tail vss vss sky130_fd_pr__res_high_po_1p41 l=6 $ 1.7 kOhm, about 0.3 mA at 1.5 V input common mode
+xn_p mir inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain near 3 with the mirror load
+xn_n amp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain near 3 with the mirror load
 xp_dio mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror pole far above 2.5 GHz
 xp_mir amp mir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror pole far above 2.5 GHz
 

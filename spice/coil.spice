@@ -2,8 +2,8 @@
 * Lumped R, L and C are used on purpose: the coil lies outside every drawn block and this is its model.
 
 * SERIES BRANCH
-l1 p mid 1.6n
-r1 mid n 3.83 tc1=3e-3
+l1 p mid 1.6n $ differential inductance
+r1 mid n 3.83 tc1=3e-3 $ Q of 11 at 4.98 GHz with the substrate branches, aluminium-like tempco
 
 * OXIDE AND SUBSTRATE, P END
 cox_p p sub_p 40f

@@ -1,22 +1,68 @@
 .subckt phase_det up dn ref wide ib_det vdd vss
 
 * BIAS
-xbias_d ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ diode for the 10 uA from ptat_bias
-xbias_c ib_det vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the bias against the starve gate's kickback
+xbias_d ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode for the 10 uA from ptat_bias, short for a high current density
+xbias_c ib_det vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 800 fF holds the bias against the starve gate's kickback
 
 * ERROR PULSE
-xerr up dn vss vss vdd vdd err sky130_fd_sc_hd__xor2_1
+xupn_p upn up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small local inverter, light load on up
+xupn_n upn up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small local inverter
+xdnn_p dnn dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small local inverter, light load on dn
+xdnn_n dnn dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small local inverter
+* Single-stage XNOR (AOI22), because the kit xor2 swallows pulses near 100 ps.
+xx_n1 xn up xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high stack, fast falling edge
+xx_n2 xa dnn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high stack
+xx_n3 xn dn xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high stack
+xx_n4 xb upn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high stack
+* The pull-up is split into two halves with the input pairs stacked in opposite
+* order, so the closing edge of the pulse sees the same stack for either sign.
+xx_p1 xc up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high stack, matched to the pull-down
+xx_p2 xc dnn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high stack
+xx_p3 xn dn xc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high stack
+xx_p4 xn upn xc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high stack
+xx_p5 xd dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrored half
+xx_p6 xd upn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrored half
+xx_p7 xn up xd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrored half
+xx_p8 xn dnn xd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrored half
+xerr_p err xn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the delay and the set stack
+xerr_n err xn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output inverter
 
 * STARVED DELAY
 xdl_p errs err vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast precharge after the pulse
-xdl_t errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 times the diode, about 80 uA while switching
-xdl_n tail err vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch below the starve device keeps charge sharing small
-xdl_o errs vss vss vdd vdd errd sky130_fd_sc_hd__inv_1
+* Twenty single devices as narrow as the diode carry its current density. Fingers
+* (nf) and wider devices give far less current per width in these models.
+xdl_t1 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 12 uA each, 240 uA in all
+xdl_t2 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t3 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t4 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t5 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t6 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t7 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t8 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t9 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t10 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t11 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t12 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t13 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t14 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t15 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t16 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t17 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t18 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t19 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_t20 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
+xdl_n tail err vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch below the starve device keeps charge sharing small
+xdo_p errd errs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up, turns early on the slow edge
+xdo_n errd errs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, only resets errd after the pulse
 
 * COINCIDENCE AND LATCH
-xand err errd vss vss vdd vdd setb sky130_fd_sc_hd__nand2_1
-xlat_s setb clrb_q vss vss vdd vdd hit sky130_fd_sc_hd__nand2_1
-xlat_r hit clrb vss vss vdd vdd clrb_q sky130_fd_sc_hd__nand2_1
+xset_a hitb err hs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3 $ set stack, strong against the keeper
+xset_b hs errd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=2.3 ps=4.58 $ set stack
+xclr hitb clrb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clear, stronger than the keeper nfet
+xhit_p hit hitb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch forward inverter
+xhit_n hit hitb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ latch forward inverter
+xkeep_p hitb hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, the set stack overrides it
+xkeep_n hitb hit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, the clear pfet overrides it
 
 * CLEAR PULSE AFTER THE FALLING REF EDGE
 xclk ref vss vss vdd vdd refb sky130_fd_sc_hd__inv_2
@@ -25,7 +71,9 @@ xc2 c1 vss vss vdd vdd c2 sky130_fd_sc_hd__inv_1
 xc3 c2 vss vss vdd vdd c3 sky130_fd_sc_hd__inv_1
 xc4 c3 vss vss vdd vdd c4 sky130_fd_sc_hd__inv_1
 xc5 c4 vss vss vdd vdd c5 sky130_fd_sc_hd__inv_1
-xclr c2 c5 vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_1
+xc6 c5 vss vss vdd vdd c6 sky130_fd_sc_hd__inv_1
+xc7 c6 vss vss vdd vdd c7 sky130_fd_sc_hd__inv_1
+xclr_g c2 c7 vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_1
 
 * CAPTURE AND HOLD ON THE FALLING REF EDGE
 xcap refb hit vss vss vdd vdd cap1 sky130_fd_sc_hd__dfxtp_1

@@ -10,9 +10,9 @@ xoffn gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * DELTA-VBE CORE
 xmp1 ptat ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA unit mirror, long for output resistance
 xmp2 gate ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to xmp1
-xmn1 gate gate emit1 vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ long pair, its mismatch adds to delta-Vbe
-xmn2 ptat gate deg vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xmn1
-xrptat deg emit8 vss sky130_fd_pr__res_high_po_0p69 l=9.6 $ 4.6 kohm sets 10 uA from Vt ln 8
+xmn1 gate gate emit1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt keeps the gate low enough for xmp2 to stay saturated, long against offset
+xmn2 ptat gate deg vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xmn1
+xrptat deg emit8 vss sky130_fd_pr__res_high_po_0p69 l=8.9 $ 4.2 kohm sets 10 uA from Vt ln 8 and the pair offset
 xq1 vss vss emit1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ unit emitter
 xq8a vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units, ratio 8
 xq8b vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -25,7 +25,7 @@ xq8h vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * START-UP
 xsmir sense ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA copy raises sense once the core runs
-xsbld sense en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 4 uA bleed, pulls sense low while the core is off
+xsbld sense en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 2.4 uA bleed, w=0.42 hits a bad ss model bin, pulls sense low while the core is off
 xshdr kickp enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter header, off while disabled
 xsinp kick sense kickp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
 xsinn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
@@ -33,7 +33,7 @@ xsoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xskick ptat kick gate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injects current into the core while kick is high
 
 * VBE CURRENT
-xmn3 ctat gate vbe vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ follower at the core density, copies Vbe of xq1
+xmn3 ctat gate vbe vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ follower at the core density, copies Vbe of xq1
 xrctat vbe vss vss sky130_fd_pr__res_high_po_0p69 l=124 $ 60 kohm, about 11 uA from Vbe
 xmp3 ctat ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ CTAT mirror diode
 
@@ -42,7 +42,7 @@ xovco ib_vco ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3
 xobuf ib_buf ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 uA
 xocml ib_cml ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 uA
 xodet ib_det ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA
-xocpp ib_cp ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=2 nf=2 ad=1.058 as=2.117 pd=7.88 ps=15.76 $ PTAT share of the pump reference, 9 uA
-xocpc ib_cp ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ Vbe share of the pump reference, 11 uA
+xocpp ib_cp ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.95 l=2 nf=2 ad=0.718 as=1.435 pd=5.53 ps=11.06 $ PTAT share of the pump reference, 6 uA
+xocpc ib_cp ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.75 l=2 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66 $ Vbe share of the pump reference, 14 uA, the split that keeps the clamp level flat over corners
 
 .ends ptat_bias

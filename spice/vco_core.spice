@@ -17,15 +17,17 @@ xupb b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 xbias ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the 20 uA input, long for matching
 xmirror mir ib_vco vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 5x, 100 uA into the pmos diode
 xenable pdio en mir vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ opens the mirror branch when en is low
-xpdio pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 m=2 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ two tail units, 100 uA
+xpdio pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ one tail unit, 100 uA
 xoff pdio en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the tail gate to vdd when disabled
-xtail tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 m=34 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 17 copies of xpdio, 1.7 mA, long for low flicker noise and wide for a small vdsat
-xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF shunts the tail noise near 2f
+* The tail stays at l = 0.5 um: at l = 1 um its 18 pF of gate held the bias node's time
+* constant near 20 ns and the frequency crept for 30 ns after every start.
+xtail tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 m=17 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 17x xpdio, 1.7 mA, 3x minimum length against flicker noise, wide for a small vdsat at ss
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF shunts the tail noise near twice the oscillation frequency
 
 * CROSS-COUPLED PAIRS
-xp1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 m=16 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ wide for a low vsg, which leaves the tail its headroom
+xp1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 m=16 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ wide, body on the tail, for a low vsg that leaves the tail its headroom
 xp2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 m=16 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matched to xp1
-xn1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ narrow, so its vgs lifts the tank common mode
+xn1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ narrow, so its vgs lifts the tank common mode and the varactor minimum
 xn2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to xn1
 
 * VARACTORS
@@ -35,8 +37,8 @@ xvarn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=8 ad=0.87 as=0.
 * FIXED CAPACITANCE
 * The kit model puts a fixed body resistance in every instance whatever its nf, so the
 * capacitors are built from narrow single-finger devices with m, which keeps their Q near 100.
-xpadp vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=14 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ accumulation cap, its tox corner offsets the mim bank
-xpadn vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=14 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xpadp
+xpadp vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ accumulation cap, its tox corner offsets the mim bank
+xpadn vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xpadp
 
 * BAND BANK
 xb3a outp outn band3 vdd vss vco_bank_unit
