@@ -19,7 +19,7 @@ TEST_DIR     := $(BUILD)/tests/measure/work
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all measure test clean loop signoff plots
+.PHONY: all measure test clean loop loop-whole signoff plots
 
 all: measure
 
@@ -55,6 +55,21 @@ loop: $(MEASURE_BIN)
 
 signoff: $(MEASURE_BIN)
 	signoff run $(CONFIG)
+
+# The whole transistor loop until it settles takes about an hour at tt, over the bench's
+# 30 minutes, so it runs outside signoff on the header and netlist of the last make loop.
+WHOLE_CYCLES ?= 80
+LOOP_RUN := $(BUILD)/signoff/rambist.sim.loop/spec/loop/$(CORNER)
+
+loop-whole: $(MEASURE_BIN)
+	@test -f $(LOOP_RUN)/header.spice || { echo "run make loop CORNER=$(CORNER) first"; exit 1; }
+	@mkdir -p $(BUILD)/loop-whole/$(CORNER) doc/runs
+	SIGNOFF_HEADER=$(abspath $(LOOP_RUN)/header.spice) SIGNOFF_NETLIST=$(abspath $(LOOP_RUN)/cells.spice) \
+	  SIGNOFF_DIR=$(abspath $(BUILD)/loop-whole/$(CORNER)) SIGNOFF_CORNER=$(CORNER) \
+	  SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $(LOOP_RUN)/header.spice) \
+	  SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' $(LOOP_RUN)/header.spice) \
+	  LOOP_WHOLE_CYCLES=$(WHOLE_CYCLES) python3 benches/loop.py > doc/runs/loop-whole-$(CORNER).txt 2>&1; \
+	  status=$$?; cat doc/runs/loop-whole-$(CORNER).txt; exit $$status
 
 plots: $(MEASURE_BIN)
 	python3 doc/plots/make_plots.py $(BUILD)/signoff/rambist/spec/vco/tt $(BUILD)/signoff/rambist/spec/loop/tt \

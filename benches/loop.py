@@ -110,9 +110,9 @@ def filter_ic(vctrl, prefix):
 
 # TEN REFERENCE CYCLES ON TRANSISTORS
 
-def transistor_deck(band, vctrl):
+def transistor_deck(band, vctrl, cycles):
     bits = ["vdd" if band & (1 << index) else "vss" for index in (3, 2, 1, 0)]
-    stop = T_ARM + 2 * T_REF + (TRANSISTOR_CYCLES + 1) * T_REF
+    stop = T_ARM + 2 * T_REF + (cycles + 1) * T_REF
     return """
 .include {top}
 xdut ref_in clk_p clk_n clk_ctl fb_half wide {bits} cp_en hold div_rst en vdd vss rambist
@@ -140,8 +140,8 @@ def release_time(table):
     return release["edge_0"]
 
 
-def transistor_run(band, vctrl):
-    folder = bl.run("transistors", transistor_deck(band, vctrl), kit_cells=True)
+def transistor_run(band, vctrl, cycles=TRANSISTOR_CYCLES, name="transistors"):
+    folder = bl.run(name, transistor_deck(band, vctrl, cycles), kit_cells=True)
     table = os.path.join(folder, "loop.txt")
     t_release = release_time(table)
     first_fb = bl.measure("edges", table, "v(xdut.fb)", "--level", bl.VDD / 2, "--from", t_release)
@@ -159,11 +159,11 @@ def transistor_run(band, vctrl):
 
     # correction: the error shrinks and vctrl moves to shorten it
     phase = bl.measure("phase", table, "v(xdut.ref)", "v(xdut.fb)", "--from", t_release - T_REF / 2,
-                       "--last", TRANSISTOR_CYCLES - 1, "--dump", os.path.join(folder, "phase.txt"))
+                       "--last", min(cycles - 1, WANDER_CYCLES), "--dump", os.path.join(folder, "phase.txt"))
     start_error = phase["start_phase_error_ps"]
     final_error = phase["final_phase_error_ps"]
     vctrl_end = bl.measure("tone", table, "v(xdut.vctrl)", "--freq", F_REF,
-                           "--from", first_fb["edge_0"] + (TRANSISTOR_CYCLES - 1) * T_REF)["mean"]
+                           "--from", first_fb["edge_0"] + (cycles - 1) * T_REF)["mean"]
     errors = read_errors(os.path.join(folder, "phase.txt"))
     vctrl_second = bl.measure("tone", table, "v(xdut.vctrl)", "--freq", F_REF,
                               "--from", first_fb["edge_1"], "--to", first_fb["edge_1"] + T_REF)["mean"]
@@ -173,7 +173,8 @@ def transistor_run(band, vctrl):
     return {"t_release": t_release, "latency": latency, "grid_latency": grid_latency, "count": count,
             "start_error": start_error,
             "final_error": final_error, "vctrl_step": vctrl_end - vctrl_second,
-            "right_sign": 1 if right_sign else 0, "power_mw": -supply["mean"] * bl.VDD * 1e3}
+            "right_sign": 1 if right_sign else 0, "power_mw": -supply["mean"] * bl.VDD * 1e3,
+            "wander": phase["phase_wander_ps"], "mean_error": phase["mean_phase_error_ps"]}
 
 
 def read_errors(dump):
@@ -225,7 +226,21 @@ def settling_run(vlock, slope, curvature, c_vctrl, t_release, latency):
                       "--last", WANDER_CYCLES, "--dump", os.path.join(folder, "phase.txt"))
 
 
+def whole_loop(cycles):
+    """The whole transistor loop until it settles: a long run for the record, outside CI."""
+    band = pick_band()
+    vlock, slope, _ = quadratic(tuning_points(band))
+    result = transistor_run(band, vlock, cycles, "whole")
+    bl.emit("whole_start_phase_error_ps", result["start_error"])
+    bl.emit("whole_phase_wander_ps", result["wander"])
+    bl.emit("whole_mean_phase_error_ps", result["mean_error"])
+    bl.emit("whole_power_mw", result["power_mw"])
+
+
 def main():
+    if os.environ.get("LOOP_WHOLE_CYCLES"):
+        whole_loop(int(os.environ["LOOP_WHOLE_CYCLES"]))
+        return
     band = pick_band()
     points = tuning_points(band)
     vlock, slope, curvature = quadratic(points)

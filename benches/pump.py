@@ -20,7 +20,7 @@ SOURCE_OHMS = 50
 LOCK_CYCLES = 12
 AVERAGE_CYCLES = 6
 SEARCH_STEPS = 6
-OFFSET_TOLERANCE = 0.05e-12
+OFFSET_TOLERANCE = 0.2e-12
 
 BIAS_LOADS = """
 * BIAS TERMINATIONS
@@ -232,6 +232,15 @@ wrdata filter.txt zr zi pr pi_
     return freqs, z, zcp
 
 
+def series_resistance(freqs, zcp):
+    """R1 from the pump-node admittance at 1 MHz, less the shunt capacitance seen at 100 MHz."""
+    admittance = [1 / value for value in zcp]
+    high = interpolate(freqs, admittance, 1e8)
+    shunt = high.imag / (2 * math.pi * 1e8)
+    rest = interpolate(freqs, admittance, 1e6) - 2j * math.pi * 1e6 * shunt
+    return (1 / rest).real
+
+
 def linear_loop(icp, kvco, freqs, z):
     """Unity-gain frequency and phase margin of the exact open loop with the sampling lag."""
     delay = T_REF / 2 + DIVIDER_DELAY
@@ -312,11 +321,13 @@ def detrended(folder, start, end):
     return path
 
 
-def static_offset(vlock, c_vco):
-    """Feedback delay that gives zero net pump charge per cycle, by secant steps."""
-    points = []
-    for step, offset in enumerate((0.0, 5e-12)):
-        points.append((offset, lock_run("pump_lock_%d" % step, offset, vlock, c_vco)))
+def static_offset(vlock, c_vco, icp):
+    """Feedback delay that gives zero net pump charge per cycle: one step on the pump current, then secant steps."""
+    points = [(0.0, lock_run("pump_lock_0", 0.0, vlock, c_vco))]
+    guess = min(max(-points[0][1][3] * T_REF / icp, -0.5e-9), 0.5e-9)
+    if guess == 0.0:
+        guess = 1e-12
+    points.append((guess, lock_run("pump_lock_1", guess, vlock, c_vco)))
     for step in range(2, SEARCH_STEPS + 2):
         (x0, r0), (x1, r1) = points[-2], points[-1]
         if r1[3] == r0[3]:
@@ -349,10 +360,10 @@ def bench():
             worst = max(worst, abs(mismatch))
 
     freqs, z, zcp = filter_response(c_vco)
-    r1 = interpolate(freqs, [value.real for value in zcp], 1e6)
+    r1 = series_resistance(freqs, zcp)
     bandwidth, margin = linear_loop(0.5 * (icp_up + icp_dn), kvco, freqs, z)
 
-    offset, (folder, start, end, net) = static_offset(vlock, c_vco)
+    offset, (folder, start, end, net) = static_offset(vlock, c_vco, 0.5 * (icp_up + icp_dn))
     wave = os.path.join(folder, "lock.txt")
     level = bl.VDD / 2
     phase = bl.measure("phase", wave, "v(ref)", "v(fb)", "--level", level, "--last", AVERAGE_CYCLES)

@@ -15,19 +15,19 @@ xpcg vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xncm vcasp_main ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ separate 20 uA generator, so the clamp never lifts the replica
 xpcm vcasp_main vcasp_main vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xpcg
 xccasp vcasp_main vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ filters the main cascode gate
-xpng vcasn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA for the nfet cascode bias
+xpng vcasn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9 uA for the nfet cascode bias
 xntl ptail ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA for the amplifier tails
 xptl ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide diode, about 0.1 V of overdrive for the tails
 xcptl ptail vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF keeps dump steps off the tail gate
-xnng vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode sets the nfet cascode gate near 0.85 V
+xnng vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode sets the nfet cascode gate near 0.9 V
 
 * MAIN UP SOURCE
 xpus psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ 500 uA, ten times the reference
 xpuc pcas vcasp_main psrc vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ cascode, output resistance
-xpuo out upb pen vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ steers to out while up is high, lvt because its source sits near 1.2 V
-xpuoe pen cp_enb pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ series enable, as wide as xpuo
-xpudo dump cp_en pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ dumps while disabled, so the source stays biased
+xpuo upo upb pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ steers to out while up is high, lvt because its source sits near 1.2 V
+xpuoe out cp_enb upo vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ series enable
 xpud dump up pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ steers to dump while up is low
+xpudo dump cp_en pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ dumps while disabled, so the source stays biased for the first up pulse
 
 * MAIN DOWN SINK
 xnds nsrc ib_cp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ fixed 400 uA, twenty times ib_cp
@@ -41,14 +41,14 @@ xnddo dump cp_enb ncas vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 p
 * REPLICA
 xprs prsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ one tenth of the up source
 xprc prcas vcasp prsrc vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ cascode
-xprw rep vss prmid vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ closed switch, one tenth of xpuo
-xprw2 prmid vss prcas vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ closed switch, one tenth of xpuoe
+xprw prsw vss prcas vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ closed switch, one tenth of xpuo
+xprw2 rep vss prsw vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ closed switch, one tenth of xpuoe
 xnrw nrsw vdd nrcas vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ closed switch, one tenth of xndo
 xnrw2 rep vdd nrsw vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ closed switch, one tenth of xndoe
 xnrc nrcas vcasn nrsrc vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ cascode
 xnrs nrsrc ib_cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ one tenth of xnds
 xnrt nrsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ one tenth of xndt
-xrrep rep out vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ about 100 kohm to out sets a low replica node impedance, so the amplifier output keeps the only slow pole
+xrrep rep out vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 660 kohm to out gives the replica node a finite impedance, so the amplifier output keeps the only slow pole
 
 * REPLICA AMPLIFIER
 xpat ota1 ptail vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 20 uA tail, low drop keeps the input range
@@ -58,7 +58,7 @@ xnaa ota1a ota1a vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd
 xnab amp ota1a vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ mirror load
 xpfs nbias amp vss nbias sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower in its own well lifts amp to the sink gate, so the pair stays saturated at 0.3 V
 xpfl nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ 5 uA follower load from the quiet source gate, because a few mV on nbias move the sink by tens of uA
-xrcomp amp comp vss sky130_fd_pr__res_high_po_0p35 l=6 $ 6 kohm zero for the two-integrator loop
+xrcomp amp comp vss sky130_fd_pr__res_high_po_0p35 l=6 $ 7 kohm zero in the replica loop
 xccomp comp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
 
 * DUMP BUFFER
@@ -70,8 +70,8 @@ xnbb dump ota2a vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF holds dump through single-sided pulses
 
 * CLAMP
-xpcr vclamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 17 uA copy of the bandgap-like reference
-xrcl vclamp vss vss sky130_fd_pr__res_high_po_0p35 l=63.1 $ about 60 kohm with the narrow-line bias of the reference resistor type, 1.1 V flat over corners
+xpcr vclamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 18 uA copy of the bandgap-like reference
+xrcl vclamp vss vss sky130_fd_pr__res_high_po_0p35 l=63.1 $ 64 kohm of the reference resistor type, so vclamp stays near 1.12 V at every corner
 xnct cmpt ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA comparator tail
 xnca cmpa vclamp cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
 xncb cmpo out cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair

@@ -1,7 +1,7 @@
 .subckt loop_filter vctrl_cp vctrl vss
 
 * ZERO BRANCH
-xr1 vctrl_cp zero vss sky130_fd_pr__res_high_po_1p41 l=69.4 $ R1 16 kohm, 49 squares at 327 ohm/sq with ends
+xr1 vctrl_cp zero vss sky130_fd_pr__res_high_po_1p41 l=68.3 $ R1 16 kohm, 48 squares
 xc1a zero vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ C1 half, 20 pF
 xc1b zero vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ C1 half, 20 pF
 
@@ -9,7 +9,7 @@ xc1b zero vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ C1 half, 20 pF
 xc2 vctrl_cp vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ C2 0.35 pF
 
 * THIRD POLE
-xr3 vctrl_cp vctrl vss sky130_fd_pr__res_high_po_1p41 l=8.6 $ R3 2 kohm, 6.1 squares
+xr3 vctrl_cp vctrl vss sky130_fd_pr__res_high_po_1p41 l=7.6 $ R3 2 kohm, 5.4 squares
 xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 $ 0.18 pF, the varactor wells and the route bring C3 to 0.3 pF
 cw_vctrl vctrl vss 20f $ 200 um of metal2 to the oscillator
 

@@ -15,7 +15,7 @@ xrst_d4 rst3 vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
 cw_rstb rstb vss 3f $ 30 um route back to both flops
 
 * UP PAIR
-* The pump's up switches load up and upb about six times as much as dn and dnb.
+* The pump's up switches load up and upb about twice as much as dn and dnb.
 * Each side is sized to its load so that the four edges match.
 xup_q qup vss vss vdd vdd upq sky130_fd_sc_hd__buf_4 $ isolates the flop from the large drivers
 xup_a upq vss vss vdd vdd upi sky130_fd_sc_hd__inv_4
@@ -31,16 +31,16 @@ cw_up up vss 5f $ 50 um route to the pump
 cw_upb upb vss 5f $ 50 um route to the pump
 
 * DOWN PAIR
-xdn_q qdn vss vss vdd vdd dnq sky130_fd_sc_hd__buf_1 $ same flop load and fanout as the up side
-xdn_a dnq vss vss vdd vdd dni sky130_fd_sc_hd__inv_1
-xdn_b dni vss vss vdd vdd dn sky130_fd_sc_hd__inv_4
-xdn_tn dnq vdd dnt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pass gate matches one inverter stage
-xdn_tp dnq vss dnt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for a flat on-resistance
-xdn_c dnt vss vss vdd vdd dnb sky130_fd_sc_hd__inv_4
-xdn_kn1 dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple aligns the crossings
-xdn_kp1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple
-xdn_kn2 dn dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple
-xdn_kp2 dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-couple
+xdn_q qdn vss vss vdd vdd dnq sky130_fd_sc_hd__buf_2 $ same flop load and fanout as the up side
+xdn_a dnq vss vss vdd vdd dni sky130_fd_sc_hd__inv_2
+xdn_b dni vss vss vdd vdd dn sky130_fd_sc_hd__inv_8
+xdn_tn dnq vdd dnt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pass gate matches one inverter stage
+xdn_tp dnq vss dnt vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=5.02 ps=5.02 $ twice the nfet for a flat on-resistance
+xdn_c dnt vss vss vdd vdd dnb sky130_fd_sc_hd__inv_8
+xdn_kn1 dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak cross-couple aligns the crossings
+xdn_kp1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak cross-couple
+xdn_kn2 dn dnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak cross-couple
+xdn_kp2 dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak cross-couple
 cw_dn dn vss 5f $ 50 um route to the pump
 cw_dnb dnb vss 5f $ 50 um route to the pump
 .ends

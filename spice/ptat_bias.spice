@@ -15,17 +15,17 @@ xmn2 ptat gate deg vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 
 xrptat deg emit8 vss sky130_fd_pr__res_high_po_0p69 l=8.9 $ 4.2 kohm sets 10 uA from Vt ln 8 and the pair offset
 xq1 vss vss emit1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ unit emitter
 xq8a vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units, ratio 8
-xq8b vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8c vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8d vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8e vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8f vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8g vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq8h vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8b vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+xq8c vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+xq8d vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+xq8e vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+xq8f vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+xq8g vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
+xq8h vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
 
 * START-UP
 xsmir sense ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA copy raises sense once the core runs
-xsbld sense en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 2.4 uA bleed, w=0.42 hits a bad ss model bin, pulls sense low while the core is off
+xsbld sense en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.4 uA bleed pulls sense low while the core is off, w=0.42 hits a bad ss model bin
 xshdr kickp enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter header, off while disabled
 xsinp kick sense kickp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
 xsinn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
@@ -34,7 +34,7 @@ xskick ptat kick gate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 
 * VBE CURRENT
 xmn3 ctat gate vbe vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ follower at the core density, copies Vbe of xq1
-xrctat vbe vss vss sky130_fd_pr__res_high_po_0p69 l=124 $ 60 kohm, about 11 uA from Vbe
+xrctat vbe vss vss sky130_fd_pr__res_high_po_0p69 l=124 $ 59 kohm, about 12 uA from Vbe
 xmp3 ctat ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ CTAT mirror diode
 
 * OUTPUTS

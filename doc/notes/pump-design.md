@@ -1,0 +1,68 @@
+# Charge pump and loop filter
+
+The pump follows the replica-feedback scheme of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). Both sources are cascoded and always conduct. Current-steering switches send each current either to out or to a dump node, and a unity-gain buffer holds the dump node at out so that the cascode drains do not jump when a switch changes side. A 1:10 replica of both sources, with the same cascodes and the same switches held closed, feeds a replica node that a transistor amplifier compares with out. The amplifier trims the down sink until the replica currents agree at the output voltage, so the main currents agree too.
+
+| port | direction | function |
+|---|---|---|
+| up, upb | in | pfd pair, up high sources current into out |
+| dn, dnb | in | pfd pair, dn high sinks current from out |
+| out | inout | vctrl_cp of the loop filter |
+| cp_en | in | low steers both currents to dump, and out is driven by nothing |
+| hold | in | high connects out to vsearch through a transmission gate |
+| ib_cp | in | 20 uA from ptat_bias into a diode nfet |
+| vdd, vss | supply | |
+
+## Sources and replica
+
+The up source is about nine times a pfet reference that carries three times ib_cp. The down sink is a fixed 400 uA mirrored from ib_cp plus a 100 uA trim device of length 2 um on nbias, so the replica amplifier moves only a fifth of the sink. An lvt source follower in its own well lifts the amplifier output to nbias, which keeps the lvt input pair saturated from 0.3 to 1.1 V. The replica node has no capacitor and is tied to out through 660 kohm, so the amplifier output, compensated by 4 pF and a 7 kohm zero, carries the only slow pole.
+
+The up switches are lvt pfets (w = 48 um, l = 0.35 um), because the source side of the switch sits near 1.2 V and a standard pfet would have only 0.2 V of overdrive. A series lvt pfet on cp_enb and a dump pfet on cp_en keep the up source biased while the pump is disabled. The down side has the same pair of series and dump nfets.
+
+## Clamp and search voltage
+
+A copy of the pfet reference current into 64 kohm of res_high_po gives vclamp near 1.12 V. Because ib_cp is a bandgap-like voltage over the same resistor type, vclamp holds within 5 mV over the corners. A comparator (nfet pair, 10 uA) compares out with vclamp and pulls the main up cascode gate to vdd above it. The main cascode gate has its own bias generator, so the replica keeps working above the clamp and the down current still flows there.
+
+vsearch comes from a 10 kohm divider of res_high_po_1p41 that draws current only while hold is high. Its source resistance is about 2.5 kohm, which charges C1 in about 0.1 us.
+
+## Loop filter
+
+| element | value | kit device |
+|---|---|---|
+| R1 | 16 kohm | res_high_po_1p41, l = 68.3 um |
+| C1 | 40 pF | two cap_mim_m3_1 of 100 x 100 um |
+| C2 | 0.35 pF | cap_mim_m3_1, 13.1 x 13.1 um |
+| R3 | 2 kohm | res_high_po_1p41, l = 7.6 um |
+| C3 | 0.18 pF plus 20 fF of route | cap_mim_m3_1, 9.4 x 9.4 um |
+
+The oscillator's vctrl port adds 0.1 to 0.17 pF (measured by the pump testbench at the lock point), so the whole vctrl node is 0.3 to 0.37 pF.
+
+## Testbench
+
+benches/pump.py runs, at one corner:
+- a band search and two gain points on the transistor oscillator (vco_core, coil, vco_buffer, div2_cml) for the lock vctrl and Kvco;
+- an .ac run for the capacitance of the oscillator's vctrl port at that point;
+- a DC sweep of the held-on up and down currents from 0.2 to 1.4 V, each pump with its own ptat_bias, which gives Icp, the mismatch over the window and the clamp level (where the up current falls to 1% of its mid-window value);
+- an operating point with hold high for vsearch;
+- an .ac run of loop_filter loaded by the measured port capacitance, for R1 and the exact open loop with a lag of Tref/2 plus 1 ns;
+- transient runs of ptat_bias, pfd, phase_det, cp and loop_filter with ref and fb as 155.52 MHz clocks (60 ps edges through 50 ohm), started at the lock vctrl, with the fb delay searched until the mean pump current over the last six cycles is zero (a step on the measured Icp, then secant steps, eight runs at most).
+
+The spur is the 155.52 MHz component of vctrl over the last six cycles, with the residual ramp of the window removed first, taken as 20 log10(Kvco A / 2 fref). Static phase error is the mean fb-minus-ref edge offset over the same cycles.
+
+## Results
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ref_spur_dbc | -58.6 | -55.7 | FF |
+| static_phase_error_ps | 33.5 | 39.3 | FF |
+| icp_up_ua, icp_dn_ua | 500.4, 501.1 | 443.9, 446.4 | FF |
+| icp_mismatch_pct, 0.3 to 1.1 V | 1.29 | 1.83 | FF |
+| reset_overlap_ps | 307 | 427 | FF |
+| kvco_mhz_v | 127.4 | 140.3 | FF |
+| clamp_v | 1.120 | 1.130 | FF |
+| vsearch_v | 0.854 | 0.814 | FF |
+| current_ma (pump and bias) | 0.92 | 0.83 | FF |
+| filter_r1_kohm | 15.95 | 18.86 | FF |
+| linear_bandwidth_mhz | 4.72 | 5.26 | FF |
+| linear_phase_margin_deg | 60.1 | 54.5 | FF |
+
+All three were run through signoff with no mismatch samples. The 8-sample mismatch run at tt and the temperature crossings (ss at -40 C, ff at 105 C and 1.71 V) have not been run yet. At ss the linear estimate falls outside the 3 to 5 MHz window and below 55 degrees, because Kvco at the lock point is 140 MHz/V. That is the case the band-dependent Icp code is for.
