@@ -25,9 +25,9 @@ xnng vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.
 xpus psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ 500 uA, ten times the reference
 xpuc pcas vcasp_main psrc vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ cascode, output resistance
 xpuo upo upb pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ steers to out while up is high, lvt because its source sits near 1.2 V
-xpuoe out cp_enb upo vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ series enable
+xpuoe out upen_b upo vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ series enable
 xpud dump up pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ steers to dump while up is low
-xpudo dump cp_en pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ dumps while disabled, so the source stays biased for the first up pulse
+xpudo dump upen pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ dumps while disabled, so the source stays biased for the first up pulse
 
 * MAIN DOWN SINK
 xnds nsrc ib_cp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ fixed 400 uA, twenty times ib_cp
@@ -74,10 +74,21 @@ xpcr vclamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32
 xrcl vclamp vss vss sky130_fd_pr__res_high_po_0p35 l=63.1 $ 64 kohm of the reference resistor type, so vclamp stays near 1.12 V at every corner
 xnct cmpt ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA comparator tail
 xnca cmpa vclamp cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
-xncb cmpo out cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
+xrsense out sense vss sky130_fd_pr__res_xhigh_po_0p35 l=27 $ about 200 kohm, with xcsense a 40 ns mean of out, so the R1 kicks of each pulse do not trip it
+xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+xncb cmpo sense cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
 xpca cmpa cmpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 xpcb cmpo cmpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xpclamp vcasp_main cmpo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the main cascode gate above the clamp
+
+* UP ENABLE
+* The clamp steers the up current to dump, as cp_en low does, and leaves the source and its
+* cascode biased, so the first up pulse after the clamp lets go is a full one.
+xuenp1 upen_b cp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand of cp_en and cmpo
+xuenp2 upen_b cmpo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+xuenn1 upen_b cp_en uenm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+xuenn2 uenm cmpo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+xuenip upen upen_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
+xuenin upen upen_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
 
 * SEARCH VOLTAGE
 xpsh stop holdb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ divider header, on only while hold is high

@@ -52,17 +52,17 @@ The spur is the 155.52 MHz component of vctrl over the last six cycles, with the
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ref_spur_dbc | -58.6 | -55.7 | FF |
-| static_phase_error_ps | 33.5 | 39.3 | FF |
-| icp_up_ua, icp_dn_ua | 500.4, 501.1 | 443.9, 446.4 | FF |
-| icp_mismatch_pct, 0.3 to 1.1 V | 1.29 | 1.83 | FF |
-| reset_overlap_ps | 307 | 427 | FF |
-| kvco_mhz_v | 127.4 | 140.3 | FF |
-| clamp_v | 1.120 | 1.130 | FF |
-| vsearch_v | 0.854 | 0.814 | FF |
-| current_ma (pump and bias) | 0.92 | 0.83 | FF |
-| filter_r1_kohm | 15.95 | 18.86 | FF |
-| linear_bandwidth_mhz | 4.72 | 5.26 | FF |
-| linear_phase_margin_deg | 60.1 | 54.5 | FF |
+| ref_spur_dbc | -58.6 | -55.7 | -61.6 |
+| static_phase_error_ps | 33.5 | 39.3 | 19.7 |
+| icp_up_ua, icp_dn_ua | 500.4, 501.1 | 443.9, 446.4 | 574.4, 571.8 |
+| icp_mismatch_pct, 0.3 to 1.1 V | 1.29 | 1.83 | 0.48 |
+| reset_overlap_ps | 307 | 427 | 220 |
+| kvco_mhz_v | 127.4 | 140.3 | 116.3 |
+| clamp_v | 1.120 | 1.130 | 1.130 |
+| vsearch_v | 0.854 | 0.814 | 0.894 |
+| current_ma (pump and bias) | 0.92 | 0.83 | 1.05 |
+| filter_r1_kohm | 15.95 | 18.86 | 13.34 |
+| linear_bandwidth_mhz | 4.72 | 5.26 | 4.24 |
+| linear_phase_margin_deg | 60.1 | 54.5 | 65.1 |
 
 All three were run through signoff with no mismatch samples. The 8-sample mismatch run at tt and the temperature crossings (ss at -40 C, ff at 105 C and 1.71 V) have not been run yet. At ss the linear estimate falls outside the 3 to 5 MHz window and below 55 degrees, because Kvco at the lock point is 140 MHz/V. That is the case the band-dependent Icp code is for.

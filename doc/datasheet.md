@@ -1,0 +1,57 @@
+# Rambist datasheet
+
+Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It multiplies a 155.52 MHz reference by 32 to make the half-rate clock of an OC-192 (9.953 Gb/s) clock-and-data-recovery receiver. This sheet describes the analog loop as it stands. The controller (pll_ctl), its monitor, the loop model and the drawn oscillator core are not built yet, and their figures are listed as open in `signoff/pending`.
+
+Every figure below comes from the schematic (SPICE netlists with junction areas and estimated wire loads, no extracted layout) and names the bench that produced it. The benches ran through `signoff sim` at the three corners of the locked limits file:
+
+| corner | process | supply | temperature | resistors and MIM |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 °C | nominal |
+| ss | ss | 1.71 V | 105 °C | high |
+| ff | ff | 1.89 V | -40 °C | low |
+
+## Pins of rambist
+
+| pin | direction | function |
+|---|---|---|
+| ref_in | in | 155.52 MHz reference, CMOS levels |
+| clk_p, clk_n | out | 4.97664 GHz differential clock from NMOS followers (about 0.26 V peak each into 50 fF) |
+| clk_ctl | out | reference divided by 2 (77.76 MHz), clock of pll_ctl |
+| fb_half | out | oscillator divided by 64 (77.76 MHz), for the band search and monitor |
+| wide | out | phase-error comparator output, OR of the last two captures on the falling edge of ref |
+| band3 to band0 | in | oscillator band code, 1 adds bank capacitance |
+| cp_en | in | high enables the charge pump, low steers both currents to dump |
+| hold | in | high holds vctrl_cp at vsearch |
+| div_rst | in | high holds the divider just before fb and fb_half rise |
+| en | in | bias enable |
+| vdd, vss | supply | 1.8 V ±5% |
+
+## Performance
+
+PERFORMANCE_TABLE
+
+## Oscillator
+
+The oscillator is a complementary cross-coupled LC VCO with current reuse. An NMOS and a PMOS cross-coupled pair share about 1.65 mA from a PMOS tail with a 1.8 pF MIM capacitor on the tail node, following the current-reuse oscillator of "Design of a New LC VCO with Low Phase Noise and Wide Tuning Range in the 8 to 10.9 GHz Band for SONET Communication Systems" (Section III). The 1.6 nH coil is a pi model with a Q of 11 at 4.98 GHz and lies outside every drawn block. Tuning uses pfet_01v8 varactors with source, drain and body on vctrl, and a bank of 15 repeated MIM units with NMOS switches (8, 4, 2 and 1 units).
+
+The varactor's C-V curve has its minimum near vctrl 1.23 to 1.26 V at the three corners, so the gain is positive over the vctrl window of 0.3 to 1.1 V. The pump's clamp holds vctrl at 1.12 to 1.13 V. Note that the minimum moves to 1.12 V at ff, 105 °C and 1.71 V (a crossing run outside signoff), where the clamp margin is gone.
+
+With the code and vctrl held, the frequency falls by 77 to 107 MHz from -40 to 105 °C (vco bench, drift_mhz), about three band steps. A code calibrated at one end of the temperature range therefore does not hold lock at the other end, and the controller must recalibrate.
+
+## Divider
+
+A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by-2 and a Johnson counter of kit flip-flops divide by 32 to fb and by 64 to fb_half. div_rst holds the counter just after fb and fb_half rise, so both rise again about 0.2 ns after release (divider bench, release_latency_ns: 0.18 ns at tt, 0.23 ns at ss, 0.16 ns at ff, worst of six release phases). Only that first edge comes from the release gate. Later edges fall on the 1.244 GHz grid, so the first fb_half period after release is 0.24 ns short to 0.56 ns long.
+
+## Detector, pump and filter
+
+The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 220 to 430 ps over the corners. The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). The up and down currents agree within 1.3% at tt and 1.8% at ss over the window (pump bench, icp_mismatch_pct). ptat_bias makes the pump reference as a bandgap-like voltage over res_high_po, so Icp·R1 stays at about 8 V over the corners.
+
+The loop filter is passive and third order: R1 16 kΩ and C1 40 pF, C2 0.35 pF, R3 2 kΩ and C3 0.18 pF of MIM, to which the oscillator's vctrl port adds 0.1 to 0.17 pF.
+
+## Closed loop
+
+LOOP_TEXT
+
+## Open items
+
+Everything that is not built or not met is listed in `signoff/pending`, and CI prints that list after the sign-off run. Only a run whose last line is SIGNOFF PASS is signed off.
