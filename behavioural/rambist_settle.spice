@@ -17,8 +17,8 @@ xpfd ref fb up upb dn dnb vdd vss pfd
 xdet up dn ref wide ib_det vdd vss phase_det
 
 * PUMP AND FILTER
-xcp up upb dn dnb vctrl_cp cp_en hold ib_cp vdd vss cp
-xfilter vctrl_cp vctrl vss loop_filter
+xcp up upb dn dnb vctrl_cp vint cp_en hold ib_cp vdd vss cp
+xfilter vctrl_cp vctrl vint vss loop_filter
 
 * OSCILLATOR AND DIVIDERS
 xosc vctrl fb fb_half vdd vss vco_divider_behav f0={f0} v0={v0} kvco={kvco} kvco2={kvco2}

@@ -98,6 +98,19 @@ def measure(*args):
     return figures
 
 
+def edge_times(wave, column, level, start=None, stop=None, falling=False):
+    """Crossing times of a column through level, from the measurement tool."""
+    args = ["edges", wave, column, "--level", level]
+    if start is not None:
+        args += ["--from", start]
+    if stop is not None:
+        args += ["--to", stop]
+    if falling:
+        args.append("--falling")
+    figures = measure(*args)
+    return [figures["edge_%d" % index] for index in range(int(figures["count"]))]
+
+
 def emit(name, value, digits=6):
     """Print one figure for signoff; a value that is not finite stops the bench."""
     if value is None or not math.isfinite(value):

@@ -57,8 +57,8 @@ rfb fb_src fb {FB_SOURCE_OHMS}
 xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
 xref ref_in ref clk_ctl vdd vss ref_buf
 xpfd ref fb up upb dn dnb vdd vss pfd
-xpump up upb dn dnb vctrl_cp vdd vss ib_cp vdd vss cp
-xfilter vctrl_cp vctrl vss loop_filter
+xpump up upb dn dnb vctrl_cp vint vdd vss ib_cp vdd vss cp
+xfilter vctrl_cp vctrl vint vss loop_filter
 xdet up dn ref wide ib_det vdd vss phase_det
 
 * LOADS
@@ -87,15 +87,7 @@ def simulate(name, ref_rises, fb_rises):
 
 
 def edges(wave, column, start=None, stop=None, falling=False):
-    args = ["edges", wave, column, "--level", benchlib.VDD / 2]
-    if start is not None:
-        args += ["--from", start]
-    if stop is not None:
-        args += ["--to", stop]
-    if falling:
-        args.append("--falling")
-    figures = benchlib.measure(*args)
-    return [figures["edge_%d" % index] for index in range(int(figures["count"]))]
+    return benchlib.edge_times(wave, column, benchlib.VDD / 2, start, stop, falling)
 
 
 def nearest(times, target, window):

@@ -62,16 +62,7 @@ wrdata wave.txt v(inp) v(inn) v(div_rst) v(fb) v(fb_half) i(vdd)
     return os.path.join(folder, "wave.txt")
 
 
-def edges(wave, column, level, start=None, stop=None, falling=False):
-    args = ["edges", wave, column, "--level", level]
-    if start is not None:
-        args += ["--from", start]
-    if stop is not None:
-        args += ["--to", stop]
-    if falling:
-        args.append("--falling")
-    figures = benchlib.measure(*args)
-    return [figures["edge_%d" % index] for index in range(int(figures["count"]))]
+edges = benchlib.edge_times
 
 
 def period(wave, column, level, start, minus=None):

@@ -102,8 +102,8 @@ def filter_ic(vctrl, prefix):
         fields = line.split("$")[0].split()
         if fields and fields[0][0].lower() in "rcx":
             nodes.update(fields[1:3])
-    nodes -= {"vctrl_cp", "vctrl", "vss", "0"}
-    names = ["v(%s.vctrl)" % prefix, "v(%s.vctrl_cp)" % prefix]
+    nodes -= {"vctrl_cp", "vctrl", "vint", "vss", "0"}
+    names = ["v(%s.vctrl)" % prefix, "v(%s.vctrl_cp)" % prefix, "v(%s.vint)" % prefix]
     names += ["v(%s.xfilter.%s)" % (prefix, node) for node in sorted(nodes)]
     return " ".join("%s=%.6g" % (name, vctrl) for name in names)
 

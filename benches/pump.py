@@ -142,8 +142,8 @@ vsupply vdd 0 {{vdd}}
 vground vss 0 0
 xbias_se vdd {se} vdd vss ptat_bias
 {loads}
-xsearch vss vdd vss vdd search vss vdd ib_se vdd vss cp
-xfilter_se search search_vco vss loop_filter
+xsearch vss vdd vss vdd search vint_se vss vdd ib_se vdd vss cp
+xfilter_se search search_vco vint_se vss loop_filter
 cvco_se search_vco 0 {cvco}
 .control
 {pre}op
@@ -170,8 +170,8 @@ vprobe_dn out out_dn 0
 xbias_up vdd {up} vdd vss ptat_bias
 xbias_dn vdd {dn} vdd vss ptat_bias
 {loads}
-xup vdd vss vss vdd out_up vdd vss ib_up vdd vss cp
-xdn vss vdd vdd vss out_dn vdd vss ib_dn vdd vss cp
+xup vdd vss vss vdd out_up out vdd vss ib_up vdd vss cp
+xdn vss vdd vdd vss out_dn out vdd vss ib_dn vdd vss cp
 .control
 {pre}dc vout {start} {stop} 0.01
 let up = -i(vprobe_up)
@@ -212,7 +212,7 @@ def filter_response(c_vco):
     body = """
 iinject 0 vctrl_cp dc 0 ac 1
 rleak vctrl_cp 0 1e12
-xfilter vctrl_cp vctrl vss loop_filter
+xfilter vctrl_cp vctrl vint vss loop_filter
 vground vss 0 0
 cvco vctrl 0 {cvco}
 .control
@@ -281,12 +281,12 @@ xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
 xpfd ref fb up upb dn dnb vddl vss pfd
 xdetector up dn ref wide ib_det vddl vss phase_det
 cwide wide 0 5f
-xpump up upb dn dnb out vdd vss ib_cp vdd vss cp
+xpump up upb dn dnb out vint vdd vss ib_cp vdd vss cp
 vprobe out vctrl_cp 0
-xfilter vctrl_cp vctrl vss loop_filter
+xfilter vctrl_cp vctrl vint vss loop_filter
 cvco vctrl 0 {cvco}
 
-.ic v(vctrl_cp)={vlock} v(vctrl)={vlock} v(xfilter.zero)={vlock} v(out)={vlock}
+.ic v(vctrl_cp)={vlock} v(vctrl)={vlock} v(vint)={vlock} v(out)={vlock}
 .options method=trap
 .control
 {pre}tran 2p {stop} 0 10p

@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb out cp_en hold ib_cp vdd vss
+.subckt cp up upb dn dnb out vint cp_en hold ib_cp vdd vss
 
 * CONTROL INVERTERS
 xenp cp_enb cp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
@@ -74,9 +74,7 @@ xpcr vclamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32
 xrcl vclamp vss vss sky130_fd_pr__res_high_po_0p35 l=63.1 $ 64 kohm of the reference resistor type, so vclamp stays near 1.12 V at every corner
 xnct cmpt ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA comparator tail
 xnca cmpa vclamp cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
-xrsense out sense vss sky130_fd_pr__res_xhigh_po_0p35 l=27 $ about 200 kohm, with xcsense a 40 ns mean of out, so the R1 kicks of each pulse do not trip it
-xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
-xncb cmpo sense cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
+xncb cmpo vint cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
 xpca cmpa cmpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 xpcb cmpo cmpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 

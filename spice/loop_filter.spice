@@ -1,9 +1,9 @@
-.subckt loop_filter vctrl_cp vctrl vss
+.subckt loop_filter vctrl_cp vctrl vint vss
 
 * ZERO BRANCH
-xr1 vctrl_cp zero vss sky130_fd_pr__res_high_po_1p41 l=68.3 $ R1 16 kohm, 48 squares
-xc1a zero vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ C1 half, 20 pF
-xc1b zero vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ C1 half, 20 pF
+xr1 vctrl_cp vint vss sky130_fd_pr__res_high_po_1p41 l=68.3 $ R1 16 kohm, 48 squares
+xc1a vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ C1 half, 20 pF
+xc1b vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ C1 half, 20 pF
 
 * RIPPLE CAPACITOR
 xc2 vctrl_cp vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ C2 0.35 pF

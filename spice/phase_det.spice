@@ -42,8 +42,8 @@ xdl_t5 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xdl_t6 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
 xdl_t7 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
 xdl_t8 errs ib_det tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve device
-* The starve devices run a few tens of mV above threshold, so any voltage on tail
-* costs them most of their current. The switches are wide to hold tail near 30 mV.
+* The starve devices run close to threshold, so even 90 mV on tail halves their
+* current. The switches are wide to hold tail near 30 mV.
 xs_n1 tail up sa vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ opening device on top for either sign
 xs_n2 sa dnn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide switch, low tail voltage
 xs_n3 tail dn sb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ opening device on top for either sign

@@ -10,8 +10,8 @@ xdet up dn ref wide ib_det vdd vss phase_det
 
 * PUMP AND FILTER
 * Kvco is positive below the varactor's C-V minimum, so up (fb late) charges vctrl.
-xcp up upb dn dnb vctrl_cp cp_en hold ib_cp vdd vss cp
-xfilter vctrl_cp vctrl vss loop_filter
+xcp up upb dn dnb vctrl_cp vint cp_en hold ib_cp vdd vss cp
+xfilter vctrl_cp vctrl vint vss loop_filter
 
 * OSCILLATOR
 xvco outp outn vctrl band3 band2 band1 band0 ib_vco en vdd vss vco_core

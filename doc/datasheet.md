@@ -46,7 +46,7 @@ A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by
 
 The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 220 to 430 ps over the corners. The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). The up and down currents agree within 1.3% at tt and 1.8% at ss over the window (pump bench, icp_mismatch_pct). ptat_bias makes the pump reference as a bandgap-like voltage over res_high_po, so Icp·R1 stays at about 8 V over the corners.
 
-The loop filter is passive and third order: R1 16 kΩ and C1 40 pF, C2 0.35 pF, R3 2 kΩ and C3 0.18 pF of MIM, to which the oscillator's vctrl port adds 0.1 to 0.17 pF.
+The loop filter is passive and third order: R1 16 kΩ and C1 40 pF, C2 0.35 pF, R3 2 kΩ and C3 0.18 pF of MIM, to which the oscillator's vctrl port adds 0.1 to 0.17 pF. The filter brings out its C1 node as vint, and the pump's clamp compares vint, not the pump output, with a bandgap-like 1.12 V. Each up pulse lifts the pump output by up to Icp·R1, so a clamp on the output would block acquisition from a large phase error. Above the clamp the up current is steered to dump.
 
 ## Closed loop
 

@@ -30,3 +30,18 @@ With ideal, equal drivers the phase_det alone now gives a lower threshold at ss 
 |---|---|---|---|---|---|
 | tt | 68.1 | 65.2 | 68.1 | 0 | 0, 0 |
 | ss | 53.6 | 60.2 | 60.2 | 0 | 0, 0 |
+| ff | 68.3 | 69.1 | 69.1 | 0 | 0, 0 |
+
+Every corner is now inside the 45 to 90 ps budget and the two signs agree within 7 ps. The tt figure is still 8 ps above the 60 ps aim. Ten starve devices would lower it by a few ps, at the cost of the same at ss.
+
+Because the delay now follows ib_det, the slow-cold crossing is the risk. A DC sweep of ptat_bias into the 0.42 um diode gives only 3.8 uA at ss and -40 C (7.0 uA at tt and -40 C), so the threshold there is expected to be well above the corner figures. The crossings have not been run on this design yet. The eight mismatch samples at tt fail the row (see edge-starve-mismatch.md):
+
+| sample | fb late (ps) | fb early (ps) | threshold_ps | locked_false_sets |
+|---|---|---|---|---|
+| 1 | 12.4 | 23.9 | 23.9 | 2 |
+| 2 | no set up to 160 ps | | | |
+| 3 | 80.1 | 83.9 | 83.9 | 0 |
+| 4 | 34.9 | 39.3 | 39.3 | 0 |
+| 5 | 75.0 | 86.4 | 86.4 | 0 |
+
+Samples 6 to 8 did not simulate, because the pump and filter ports changed while they were queued.

@@ -7,6 +7,7 @@ The pump follows the replica-feedback scheme of "Design of a Low-Power Low-Noise
 | up, upb | in | pfd pair, up high sources current into out |
 | dn, dnb | in | pfd pair, dn high sinks current from out |
 | out | inout | vctrl_cp of the loop filter |
+| vint | in | C1 node of the loop filter, watched by the clamp |
 | cp_en | in | low steers both currents to dump, and out is driven by nothing |
 | hold | in | high connects out to vsearch through a transmission gate |
 | ib_cp | in | 20 uA from ptat_bias into a diode nfet |
@@ -20,7 +21,7 @@ The up switches are lvt pfets (w = 48 um, l = 0.35 um), because the source side 
 
 ## Clamp and search voltage
 
-A copy of the pfet reference current into 64 kohm of res_high_po gives vclamp near 1.12 V. Because ib_cp is a bandgap-like voltage over the same resistor type, vclamp holds within 5 mV over the corners. A comparator (nfet pair, 10 uA) compares out with vclamp and pulls the main up cascode gate to vdd above it. The main cascode gate has its own bias generator, so the replica keeps working above the clamp and the down current still flows there.
+A copy of the pfet reference current into 64 kohm of res_high_po gives vclamp near 1.12 V. Because ib_cp is a bandgap-like voltage over the same resistor type, vclamp holds within 5 mV over the corners. A comparator (nfet pair, 10 uA) compares vint, the C1 node that loop_filter brings out, with vclamp. Above it, a nand with cp_en steers the up current to dump, as cp_en low does, and the down current still flows. The comparator must not watch out, because every up pulse lifts out by up to Icp·R1 and the clamp would then block acquisition (see pump-clamp-on-kicks.md).
 
 vsearch comes from a 10 kohm divider of res_high_po_1p41 that draws current only while hold is high. Its source resistance is about 2.5 kohm, which charges C1 in about 0.1 us.
 
