@@ -72,7 +72,7 @@ loop-whole: $(MEASURE_BIN)
 	  status=$$?; cat doc/runs/loop-whole-$(CORNER).txt; exit $$status
 
 plots: $(MEASURE_BIN)
-	python3 doc/plots/make_plots.py $(BUILD)/signoff/rambist/spec/vco/tt $(BUILD)/signoff/rambist/spec/loop/tt \
+	SIGNOFF_VDD=1.8 python3 doc/plots/make_plots.py $(BUILD)/signoff/rambist/spec/vco/tt $(BUILD)/signoff/rambist/spec/loop/tt \
 	  "tt, schematic, signoff run"
 
 -include $(MEASURE_OBJECTS:.o=.d) $(MEASURE_MAIN:.o=.d) $(TEST_OBJECTS:.o=.d)

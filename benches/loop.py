@@ -5,7 +5,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
 import pump
-import vco
 
 F_TARGET = 4.97664e9
 F_REF = 155.52e6
@@ -26,24 +25,59 @@ TOP = os.path.join(bl.ROOT, "spice", "rambist.spice")
 
 # BAND AND PRESET FROM THE OSCILLATOR
 
+def oscillator_deck(band, vctrl, stop_ns):
+    """Oscillator, buffer and divider input on ptat_bias, as in the loop, with band and vctrl held."""
+    bits = ["vdd" if band & (1 << index) else "vss" for index in (3, 2, 1, 0)]
+    return """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vtune vctrl 0 {vctrl:.6g}
+xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
+xload_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore outp outn vctrl {bits} ib_vco vdd vdd vss vco_core
+xcoil outp outn vss coil
+xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
+xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
+cclk_p clk_p 0 50f
+cclk_n clk_n 0 50f
+.ic v(outp)=1.0 v(outn)=0.8
+.options method=trap
+.control
+{pre}tran {step}p {stop}n 0 {step}p
+let osc = v(outp) - v(outn)
+wrdata wave.txt osc
+.endc
+""".format(vctrl=vctrl, bits=" ".join(bits), pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns)
+
+
+def frequency(name, band, vctrl, stop_ns=16):
+    """Frequency over the second half of a run with band and vctrl held."""
+    folder = bl.run(name, oscillator_deck(band, vctrl, stop_ns))
+    figures = bl.measure("freq", os.path.join(folder, "wave.txt"), "osc", "--from", 0.5e-9 * stop_ns)
+    if figures["edges"] < 3e9 * 0.5e-9 * stop_ns:
+        raise bl.BenchError("%s: the oscillator did not run" % name)
+    return figures["freq_hz"]
+
+
 def pick_band():
     """Successive approximation from the MSB at vsearch, as the controller runs it."""
     code = 0
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        if vco.measure_frequency("search_%02d" % trial, trial, VSEARCH) >= F_TARGET:
+        if frequency("search_%02d" % trial, trial, VSEARCH) >= F_TARGET:
             code = trial
     return code
 
 
 def tuning_points(band):
     """Three points of the band's curve around the target: two fixed and one secant step."""
-    points = [(v, vco.measure_frequency("preset_%.2f" % v, band, v)) for v in PRESET_POINTS]
+    points = [(v, frequency("preset_%.2f" % v, band, v)) for v in PRESET_POINTS]
     (v1, f1), (v2, f2) = points
     if f2 <= f1:
         raise bl.BenchError("band %d does not tune upwards between %.2f and %.2f V" % (band, v1, v2))
     guess = min(max(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), 0.1), 1.3)
-    points.append((guess, vco.measure_frequency("preset_secant", band, guess)))
+    points.append((guess, frequency("preset_secant", band, guess)))
     return sorted(points)
 
 
@@ -157,22 +191,25 @@ def transistor_run(band, vctrl, cycles=TRANSISTOR_CYCLES, name="transistors"):
     feedback = bl.measure("freq", table, "v(xdut.fb)", "--level", bl.VDD / 2, *window)
     count = feedback["period_s"] / oscillator["period_s"]
 
-    # correction: the error shrinks and vctrl moves to shorten it
+    # correction
     phase = bl.measure("phase", table, "v(xdut.ref)", "v(xdut.fb)", "--from", t_release - T_REF / 2,
                        "--last", min(cycles - 1, WANDER_CYCLES), "--dump", os.path.join(folder, "phase.txt"))
     start_error = phase["start_phase_error_ps"]
     final_error = phase["final_phase_error_ps"]
-    vctrl_end = bl.measure("tone", table, "v(xdut.vctrl)", "--freq", F_REF,
-                           "--from", first_fb["edge_0"] + (cycles - 1) * T_REF)["mean"]
+
+    # The error passes through zero within ten cycles at a 4 MHz bandwidth, so the sign is
+    # judged on the first cycles after release, while the error keeps its first sign.
     errors = read_errors(os.path.join(folder, "phase.txt"))
     vctrl_second = bl.measure("tone", table, "v(xdut.vctrl)", "--freq", F_REF,
-                              "--from", first_fb["edge_1"], "--to", first_fb["edge_1"] + T_REF)["mean"]
-    right_sign = (vctrl_end - vctrl_second) * errors[1] > 0 and abs(errors[-1]) < abs(errors[1])
+                              "--from", first_fb["edge_1"], "--to", first_fb["edge_1"] + 1.01 * T_REF)["mean"]
+    vctrl_fourth = bl.measure("tone", table, "v(xdut.vctrl)", "--freq", F_REF,
+                              "--from", first_fb["edge_3"], "--to", first_fb["edge_3"] + 1.01 * T_REF)["mean"]
+    right_sign = (vctrl_fourth - vctrl_second) * errors[1] > 0 and errors[3] * errors[1] > 0
     supply = bl.measure("tone", table, "i(vsupply)", "--freq", F_REF,
                         "--from", first_fb["edge_0"] + 2 * T_REF)
     return {"t_release": t_release, "latency": latency, "grid_latency": grid_latency, "count": count,
             "start_error": start_error,
-            "final_error": final_error, "vctrl_step": vctrl_end - vctrl_second,
+            "final_error": final_error, "vctrl_step": vctrl_fourth - vctrl_second,
             "right_sign": 1 if right_sign else 0, "power_mw": -supply["mean"] * bl.VDD * 1e3,
             "wander": phase["phase_wander_ps"], "mean_error": phase["mean_phase_error_ps"]}
 

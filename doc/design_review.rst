@@ -43,8 +43,8 @@ Findings on the plan
    * - R6
      - vctrl crosses the varactor's C-V minimum, the loop gain changes sign and the loop latches at a rail, and nothing times out.
      - serious
-     - A clamp in the pump below the measured minimum at every corner, and a 4 us lock time-out.
-     - ``vco`` bench: cv_min_v and kvco_sign from a 0 V to supply sweep at every corner. ``pump`` bench: clamp_v at every corner. The time-out comes with pll_ctl.
+     - A clamp in the pump below the measured minimum at every corner, and a 4 us lock time-out. The clamp watches the filter's C1 node, because the pump output carries kicks of up to Icp·R1 that would block acquisition.
+     - ``vco`` bench: cv_min_v (1.23 to 1.26 V) and kvco_sign from a 0 V to supply sweep at every corner. ``pump`` bench: clamp_v (1.12 to 1.13 V) at every corner. The minimum falls to 1.12 V at ff, 105 C and 1.71 V (a crossing outside CI), where the margin is gone; that stays open in ``signoff/pending``. The time-out comes with pll_ctl.
    * - R7
      - Kvco spread across bands breaks the 3 to 5 MHz window.
      - moderate
@@ -54,7 +54,7 @@ Findings on the plan
      - A plain CMOS delay puts the comparator threshold above 100 ps at ss, and the pfd's reset overlap with pump mismatch gives up to 35 ps of static error.
      - moderate
      - Bias the comparator delay from ib_det and hold pump mismatch within 2.5%.
-     - ``detector`` bench: threshold_ps at every corner and over 8 mismatch samples. ``pump`` bench: static_phase_error_ps, icp_mismatch_pct and reset_overlap_ps at every corner.
+     - ``detector`` bench: threshold_ps at every corner (68, 60 and 69 ps) and over 8 mismatch samples, which still fail and stay open. ``pump`` bench: static_phase_error_ps, icp_mismatch_pct and reset_overlap_ps at every corner. The overlap is 220 to 430 ps and the mismatch below 1.9%, but the locked error is 20 to 45 ps against the 20 ps budget, which stays open.
    * - R9
      - The wide latch is set and sampled on the same reference edge, so a wide pulse can be lost.
      - moderate
@@ -82,7 +82,7 @@ Cases from the second reading
      - A band calibrated at one temperature end can run out of tuning range at the other with the code held, and an error well under 1% never starts auto_recal.
      - moderate
      - Measure the held-code drift and budget it in the vctrl window, and let lock lost and not regained within 4 us start auto_recal too.
-     - ``vco`` bench: drift_mhz from -40 to 105 C with the code and vctrl held, at every corner. The model cases calibrated at one end and run at the other come with the model; the trigger rule is in doc/pll_ctl.md.
+     - ``vco`` bench: drift_mhz from -40 to 105 C with the code and vctrl held, at every corner. It is -77 to -107 MHz, about three band steps, so the case holds and stays open. The model cases calibrated at one end and run at the other come with the model; the trigger rule is in doc/pll_ctl.md.
    * - S3
      - Every CLEAR write restarts the monitor window, so a host clearing phase_err every 6 us hides a 1% error, and one CLEAR late in a window delays the flag past 13.2 us.
      - serious

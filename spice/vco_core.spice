@@ -21,24 +21,112 @@ xpdio pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.4
 xoff pdio en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the tail gate to vdd when disabled
 * The tail stays at l = 0.5 um: at l = 1 um its 18 pF of gate held the bias node's time
 * constant near 20 ns and the frequency crept for 30 ns after every start.
-xtail tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 m=17 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 17x xpdio, 1.7 mA, 3x minimum length against flicker noise, wide for a small vdsat at ss
+xtail_1 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 17x xpdio, 1.7 mA, 3x minimum length against flicker noise, wide for a small vdsat at ss
+xtail_2 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 2 of 17, as xtail_1
+xtail_3 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 3 of 17, as xtail_1
+xtail_4 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 4 of 17, as xtail_1
+xtail_5 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 5 of 17, as xtail_1
+xtail_6 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 6 of 17, as xtail_1
+xtail_7 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 7 of 17, as xtail_1
+xtail_8 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 8 of 17, as xtail_1
+xtail_9 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 9 of 17, as xtail_1
+xtail_10 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 10 of 17, as xtail_1
+xtail_11 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 11 of 17, as xtail_1
+xtail_12 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 12 of 17, as xtail_1
+xtail_13 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 13 of 17, as xtail_1
+xtail_14 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 14 of 17, as xtail_1
+xtail_15 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 15 of 17, as xtail_1
+xtail_16 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 16 of 17, as xtail_1
+xtail_17 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 17 of 17, as xtail_1
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF shunts the tail noise near twice the oscillation frequency
 
 * CROSS-COUPLED PAIRS
-xp1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 m=16 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ wide, body on the tail, for a low vsg that leaves the tail its headroom
-xp2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 m=16 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matched to xp1
+xp1_1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ wide, body on the tail, for a low vsg that leaves the tail its headroom
+xp1_2 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 2 of 16, as xp1_1
+xp1_3 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 3 of 16, as xp1_1
+xp1_4 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 4 of 16, as xp1_1
+xp1_5 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 5 of 16, as xp1_1
+xp1_6 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 6 of 16, as xp1_1
+xp1_7 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 7 of 16, as xp1_1
+xp1_8 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 8 of 16, as xp1_1
+xp1_9 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 9 of 16, as xp1_1
+xp1_10 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 10 of 16, as xp1_1
+xp1_11 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 11 of 16, as xp1_1
+xp1_12 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 12 of 16, as xp1_1
+xp1_13 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 13 of 16, as xp1_1
+xp1_14 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 14 of 16, as xp1_1
+xp1_15 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 15 of 16, as xp1_1
+xp1_16 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 16 of 16, as xp1_1
+xp2_1 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matched to xp1
+xp2_2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 2 of 16, as xp2_1
+xp2_3 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 3 of 16, as xp2_1
+xp2_4 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 4 of 16, as xp2_1
+xp2_5 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 5 of 16, as xp2_1
+xp2_6 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 6 of 16, as xp2_1
+xp2_7 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 7 of 16, as xp2_1
+xp2_8 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 8 of 16, as xp2_1
+xp2_9 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 9 of 16, as xp2_1
+xp2_10 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 10 of 16, as xp2_1
+xp2_11 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 11 of 16, as xp2_1
+xp2_12 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 12 of 16, as xp2_1
+xp2_13 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 13 of 16, as xp2_1
+xp2_14 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 14 of 16, as xp2_1
+xp2_15 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 15 of 16, as xp2_1
+xp2_16 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 16 of 16, as xp2_1
 xn1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ narrow, so its vgs lifts the tank common mode and the varactor minimum
 xn2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to xn1
 
 * VARACTORS
-xvarp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the gain, about 110 MHz/V
-xvarn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xvarp
+xvarp_1 vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the gain, about 110 MHz/V
+xvarp_2 vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 8, as xvarp_1
+xvarp_3 vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 8, as xvarp_1
+xvarp_4 vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 8, as xvarp_1
+xvarp_5 vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 8, as xvarp_1
+xvarp_6 vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 8, as xvarp_1
+xvarp_7 vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 8, as xvarp_1
+xvarp_8 vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 8, as xvarp_1
+xvarn_1 vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xvarp
+xvarn_2 vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 8, as xvarn_1
+xvarn_3 vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 8, as xvarn_1
+xvarn_4 vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 8, as xvarn_1
+xvarn_5 vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 8, as xvarn_1
+xvarn_6 vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 8, as xvarn_1
+xvarn_7 vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 8, as xvarn_1
+xvarn_8 vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 8, as xvarn_1
 
 * FIXED CAPACITANCE
 * The kit model puts a fixed body resistance in every instance whatever its nf, so the
 * capacitors are built from narrow single-finger devices with m, which keeps their Q near 100.
-xpadp vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ accumulation cap, its tox corner offsets the mim bank
-xpadn vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xpadp
+xpadp_1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ accumulation cap, its tox corner offsets the mim bank
+xpadp_2 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 15, as xpadp_1
+xpadp_3 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 15, as xpadp_1
+xpadp_4 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 15, as xpadp_1
+xpadp_5 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 15, as xpadp_1
+xpadp_6 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 15, as xpadp_1
+xpadp_7 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 15, as xpadp_1
+xpadp_8 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 15, as xpadp_1
+xpadp_9 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 15, as xpadp_1
+xpadp_10 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 10 of 15, as xpadp_1
+xpadp_11 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 11 of 15, as xpadp_1
+xpadp_12 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 12 of 15, as xpadp_1
+xpadp_13 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 13 of 15, as xpadp_1
+xpadp_14 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 14 of 15, as xpadp_1
+xpadp_15 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 15 of 15, as xpadp_1
+xpadn_1 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xpadp
+xpadn_2 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 15, as xpadn_1
+xpadn_3 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 15, as xpadn_1
+xpadn_4 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 15, as xpadn_1
+xpadn_5 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 15, as xpadn_1
+xpadn_6 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 15, as xpadn_1
+xpadn_7 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 15, as xpadn_1
+xpadn_8 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 15, as xpadn_1
+xpadn_9 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 15, as xpadn_1
+xpadn_10 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 10 of 15, as xpadn_1
+xpadn_11 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 11 of 15, as xpadn_1
+xpadn_12 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 12 of 15, as xpadn_1
+xpadn_13 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 13 of 15, as xpadn_1
+xpadn_14 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 14 of 15, as xpadn_1
+xpadn_15 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 15 of 15, as xpadn_1
 
 * BAND BANK
 xb3a outp outn band3 vdd vss vco_bank_unit

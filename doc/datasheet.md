@@ -28,7 +28,35 @@ Every figure below comes from the schematic (SPICE netlists with junction areas 
 
 ## Performance
 
-PERFORMANCE_TABLE
+| figure | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| lowest frequency in the vctrl window (GHz) | ≤ 4.85 | 4.694 | 4.599 | 4.774 | vco |
+| highest frequency in the vctrl window (GHz) | ≥ 5.10 | 5.276 | 5.243 | 5.320 | vco |
+| least overlap of adjacent bands (steps) | ≥ 0.25 | 1.77 | 1.57 | 1.89 | vco |
+| mean band step (MHz) | | 32.6 | 36.6 | 30.4 | vco |
+| Kvco at the lock point (MHz/V) | | 110 to 129 | 131 to 138 | 102 to 119 | vco |
+| varactor C-V minimum (V) | | 1.257 | 1.234 | 1.252 | vco |
+| held-code drift, -40 to 105 °C (MHz) | | -97 | -77 | -107 | vco |
+| oscillator and buffer current (mA) | | 3.72 | 3.75 | 3.63 | vco |
+| divider release latency (ns) | ≤ 1 | 0.18 | 0.23 | 0.16 | divider |
+| divider chain current (mA) | | 2.58 | 2.42 | 2.76 | divider |
+| reference spur (dBc) | ≤ -40 | -59.3 | -56.5 | -62.2 | pump |
+| static phase error, pump bench (ps) | reported | 34.3 | 41.4 | 19.3 | pump |
+| Icp up / down (uA) | | 500 / 501 | 444 / 446 | 574 / 572 | pump |
+| Icp mismatch over 0.3 to 1.1 V (%) | | 1.29 | 1.83 | 0.48 | pump |
+| clamp level (V) | | 1.120 | 1.130 | 1.130 | pump |
+| linear-loop phase margin (deg), an estimate | | 60.1 | 54.5 | 65.1 | pump |
+| linear-loop bandwidth (MHz), an estimate | | 4.72 | 5.26 | 4.24 | pump |
+| comparator threshold (ps) | 40 to 100 | 68.1 | 60.2 | 69.1 | detector |
+| up and dn reset overlap (ps) | | 308 | 429 | 218 | detector |
+| single 110 ps hits missed / doubled | | 0 / 0 | 0 / 0 | 0 / 0 | detector |
+| phase wander, last 32 cycles (ps) | ≤ 10 | 4.5 | 4.1 | 1.9 | loop, settling run |
+| phase error at start (ps) | ≥ 100 | 812 | 1447 | 626 | loop, settling run |
+| locked phase error (ps) | reported | 39 | 45 | 20 | loop, settling run |
+| oscillator periods per fb period | 32 | 31.995 | 31.997 | 31.980 | loop, ten transistor cycles |
+| supply power (mW) | ≤ 36 | 13.6 | | | loop, ten transistor cycles |
+
+The vco, divider and pump rows come from one `signoff sim` run of each bench at each corner; the detector rows from the comparator's third design (doc/notes/edge-threshold-slow.md). Over eight mismatch samples at tt the comparator threshold spreads from 24 to 86 ps and one sample sets nothing, so that row is open. The linear-loop figures are estimates from the exact third-order transfer function with the measured filter, Icp and Kvco. The rows that judge phase margin and bandwidth belong to the loop model, which is not built yet.
 
 ## Oscillator
 
@@ -50,7 +78,12 @@ The loop filter is passive and third order: R1 16 kΩ and C1 40 pF, C2 0.35 pF, 
 
 ## Closed loop
 
-LOOP_TEXT
+The loop bench picks the band by a successive approximation at vsearch and the preset vctrl from three points of the oscillator's tuning curve, both measured at the run's corner on the transistor oscillator biased by ptat_bias. It then makes two runs:
+
+- Ten reference cycles of the whole transistor loop, started from the preset with div_rst and cp_en released by kit flip-flops on clk_ctl, as the controller does. The first fb edge follows the release by about 0.2 ns, and the error at the first edge is 0.8 to 1.4 ns. The run checks that the oscillator makes 32 periods per fb period and that vctrl moves to shorten the error. At tt the error falls from 1012 ps to 317 ps in ten cycles, at ff from 805 ps through zero to -187 ps, and at ss it still grows from 1363 ps to 1611 ps while vctrl rises. Those runs took the preset from the oscillator on an ideal 20 uA bias, which left it slow on ptat_bias (27 MHz at tt, measured afterwards). The bench now measures the oscillator on ptat_bias.
+- A settling run of 160 reference cycles with the behavioural oscillator and dividers of `behavioural/`, fitted to the three tuning points, the transistor vctrl load and the release latency of the transistor run, with every other block on transistors. The phase wander over the last 32 cycles is 4.5 ps at tt, 4.1 ps at ss and 1.9 ps at ff, against 10 ps.
+
+Both runs start with the phase error left by the release, which at 0.8 to 1.4 ns is far above the locked error. Each up pulse of such an error lifts the pump output by up to Icp·R1, and vctrl crosses the varactor's C-V minimum for a few ns at a time at ss. This is why the clamp watches the C1 node and not the pump output.
 
 ## Open items
 
