@@ -19,7 +19,7 @@ Every block is one hand-written subcircuit in `spice/`, and `spice/rambist.spice
 
 ## Results
 
-Every figure comes from the schematic (SPICE with junction areas and estimated wire loads; nothing is drawn yet) and from `signoff sim` runs of the named bench at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). CI's own run of every bench at every corner leaves its table in `build/signoff/rambist/spec/table.md`.
+Every figure comes from the schematic (SPICE with junction areas and estimated wire loads; nothing is drawn yet) and from the CI sign-off run (`signoff run signoff/rambist.toml` in a clean clone) of the named bench at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each CI run leaves its own table in `build/signoff/rambist/spec/table.md`.
 
 | row | limit | tt | ss | ff | bench and run |
 |---|---|---|---|---|---|
@@ -27,12 +27,12 @@ Every figure comes from the schematic (SPICE with junction areas and estimated w
 | highest frequency in the window | ≥ 5.10 GHz | 5.276 | 5.243 | 5.320 | vco |
 | least band overlap | ≥ 0.25 steps | 1.77 | 1.57 | 1.89 | vco |
 | reference spur | ≤ -40 dBc | -59.3 | -56.5 | -62.2 | pump, pfd, pump and filter in lock with the measured Kvco |
-| comparator threshold | 40 to 100 ps | 68.1 | 60.2 | 69.1 | detector, search on pulse width |
-| phase wander, last 32 cycles | ≤ 10 ps | 4.5 | 4.1 | 1.9 | loop, settling run (behavioural oscillator and dividers, other blocks transistors) |
-| phase error at start | ≥ 100 ps | 812 | 1447 | 626 | loop, settling run |
-| oscillator periods per fb period | 32 | 31.995 | 31.997 | 31.980 | loop, ten reference cycles of the whole transistor loop |
+| comparator threshold | 40 to 100 ps | 68.2 | 60.3 | 69.1 | detector, search on pulse width (over eight mismatch samples at tt: 10.6 to 100.3, open) |
+| phase wander, last 32 cycles | ≤ 10 ps | 4.7 | 3.8 | 12.8 (missed, open) | loop, settling run (behavioural oscillator and dividers, other blocks transistors) |
+| phase error at start | ≥ 100 ps | 807 | 1353 | 707 | loop, settling run |
+| oscillator periods per fb period | 32 | 31.996 | 31.997 | 31.999 | loop, ten reference cycles of the whole transistor loop |
 | supply power | ≤ 36 mW | 13.6 | | | loop, whole transistor loop |
-| static phase error, no trim | reported | 39 | 45 | 20 | loop, settling run (ps) |
+| static phase error, no trim | reported | 36 | 49 | 10 | loop, settling run (ps) |
 
 Other figures at the same corners: Kvco at the lock point 110 to 129 MHz/V at tt, 131 to 138 at ss and 102 to 119 at ff; the varactor's C-V minimum at 1.257, 1.234 and 1.252 V; the clamp at 1.120, 1.130 and 1.130 V; pump current mismatch over the window 1.3%, 1.8% and 0.5%; divider release latency 0.18, 0.23 and 0.16 ns; linear-loop estimates of 60.1°, 54.5° and 65.1° phase margin at 4.72, 5.26 and 4.24 MHz bandwidth (pump bench). The datasheet in `doc/datasheet.md` has the rest.
 
@@ -70,4 +70,4 @@ The project needs these tools, which the machine image carries:
 
 ## Status
 
-The loop settles at tt, ss and ff in the loop bench's settling run (behavioural oscillator and dividers, every other block on transistors), and ten cycles of the whole transistor loop show the count of 32 and a correction of the right sign at each corner. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the controller pll_ctl with its band search, lock detector, monitor and register block; the C++ loop model that runs the cold start, relock, phase margin, bandwidth, jitter and monitor rows; the OpenROAD flow of pll_ctl; the drawn oscillator core; and three of the four planted faults. The comparator threshold misses its row over mismatch samples after three recorded attempts, and the held-code drift over temperature, the locked phase error budget and the temperature crossings of some benches are open too. The rules that pll_ctl must keep, including the cases found on a second reading of the plan, are in `doc/pll_ctl.md`, and `doc/design_review.rst` lists each finding with the test or run that covers it.
+The loop settles at tt and ss in the loop bench's settling run (behavioural oscillator and dividers, every other block on transistors), and at ff its locked error still creeps at the end of the run, so the wander row misses there. Ten cycles of the whole transistor loop show the count of 32 and a correction of the right sign at each corner. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the controller pll_ctl with its band search, lock detector, monitor and register block; the C++ loop model that runs the cold start, relock, phase margin, bandwidth, jitter and monitor rows; the OpenROAD flow of pll_ctl; the drawn oscillator core; and three of the four planted faults. The comparator threshold misses its row over mismatch samples after three recorded attempts, and the held-code drift over temperature, the locked phase error budget and the temperature crossings of some benches are open too. The rules that pll_ctl must keep, including the cases found on a second reading of the plan, are in `doc/pll_ctl.md`, and `doc/design_review.rst` lists each finding with the test or run that covers it.

@@ -47,16 +47,16 @@ Every figure below comes from the schematic (SPICE netlists with junction areas 
 | clamp level (V) | | 1.120 | 1.130 | 1.130 | pump |
 | linear-loop phase margin (deg), an estimate | | 60.1 | 54.5 | 65.1 | pump |
 | linear-loop bandwidth (MHz), an estimate | | 4.72 | 5.26 | 4.24 | pump |
-| comparator threshold (ps) | 40 to 100 | 68.1 | 60.2 | 69.1 | detector |
+| comparator threshold (ps) | 40 to 100 | 68.2 | 60.3 | 69.1 | detector |
 | up and dn reset overlap (ps) | | 308 | 429 | 218 | detector |
 | single 110 ps hits missed / doubled | | 0 / 0 | 0 / 0 | 0 / 0 | detector |
-| phase wander, last 32 cycles (ps) | ≤ 10 | 4.5 | 4.1 | 1.9 | loop, settling run |
-| phase error at start (ps) | ≥ 100 | 812 | 1447 | 626 | loop, settling run |
-| locked phase error (ps) | reported | 39 | 45 | 20 | loop, settling run |
-| oscillator periods per fb period | 32 | 31.995 | 31.997 | 31.980 | loop, ten transistor cycles |
-| supply power (mW) | ≤ 36 | 13.6 | | | loop, ten transistor cycles |
+| phase wander, last 32 cycles (ps) | ≤ 10 | 4.7 | 3.8 | 12.8 | loop, settling run |
+| phase error at start (ps) | ≥ 100 | 807 | 1353 | 707 | loop, settling run |
+| locked phase error (ps) | reported | 36 | 49 | 10 | loop, settling run |
+| oscillator periods per fb period | 32 | 31.996 | 31.997 | 31.999 | loop, ten transistor cycles |
+| supply power (mW) | ≤ 36 | 13.6 | 13.4 | 13.6 | loop, ten transistor cycles |
 
-The vco, divider and pump rows come from one `signoff sim` run of each bench at each corner; the detector rows from the comparator's third design (doc/notes/edge-threshold-slow.md). Over eight mismatch samples at tt the comparator threshold spreads from 24 to 86 ps and one sample sets nothing, so that row is open. The linear-loop figures are estimates from the exact third-order transfer function with the measured filter, Icp and Kvco. The rows that judge phase margin and bandwidth belong to the loop model, which is not built yet.
+Every row comes from CI's sign-off run of the bench at that corner. Over eight mismatch samples at tt the comparator threshold spreads from 10.6 to 100.3 ps, four of them outside the row, so that row is open, as is the phase wander at ff. The linear-loop figures are estimates from the exact third-order transfer function with the measured filter, Icp and Kvco. The rows that judge phase margin and bandwidth belong to the loop model, which is not built yet.
 
 ## Oscillator
 
@@ -80,10 +80,10 @@ The loop filter is passive and third order: R1 16 kΩ and C1 40 pF, C2 0.35 pF, 
 
 The loop bench picks the band by a successive approximation at vsearch and the preset vctrl from three points of the oscillator's tuning curve, both measured at the run's corner on the transistor oscillator biased by ptat_bias. It then makes two runs:
 
-- Ten reference cycles of the whole transistor loop, started from the preset with div_rst and cp_en released by kit flip-flops on clk_ctl, as the controller does. The first fb edge follows the release by about 0.2 ns, and the error at the first edge is 0.8 to 1.4 ns. The run checks that the oscillator makes 32 periods per fb period and that vctrl moves to shorten the error. At tt the error falls from 1012 ps to 317 ps in ten cycles, at ff from 805 ps through zero to -187 ps, and at ss it still grows from 1363 ps to 1611 ps while vctrl rises. Those runs took the preset from the oscillator on an ideal 20 uA bias, which left it slow on ptat_bias (27 MHz at tt, measured afterwards). The bench now measures the oscillator on ptat_bias.
-- A settling run of 160 reference cycles with the behavioural oscillator and dividers of `behavioural/`, fitted to the three tuning points, the transistor vctrl load and the release latency of the transistor run, with every other block on transistors. The phase wander over the last 32 cycles is 4.5 ps at tt, 4.1 ps at ss and 1.9 ps at ff, against 10 ps.
+- Ten reference cycles of the whole transistor loop, started from the preset with div_rst and cp_en released by kit flip-flops on clk_ctl, as the controller does. The first fb edge follows the release by about 0.2 ns, and the error at the first edge is 0.8 to 1.4 ns. The run checks that the oscillator makes 32 periods per fb period and that vctrl moves to shorten the error. In CI the error fell from 1011 to 271 ps at tt (band 7), from 1363 to 926 ps at ss (band 5) and from 803 to 489 ps at ff (band 11), with vctrl rising by about 0.18 V each time.
+- A settling run of 160 reference cycles with the behavioural oscillator and dividers of `behavioural/`, fitted to the three tuning points, the transistor vctrl load and the release latency of the transistor run, with every other block on transistors. The phase wander over the last 32 cycles was 4.7 ps at tt and 3.8 ps at ss. At ff it was 12.8 ps, against 10 ps, because the locked error was still creeping by about 0.5 ps a cycle at the end of the run.
 
-Both runs start with the phase error left by the release, which at 0.8 to 1.4 ns is far above the locked error. Each up pulse of such an error lifts the pump output by up to Icp·R1, and vctrl crosses the varactor's C-V minimum for a few ns at a time at ss. This is why the clamp watches the C1 node and not the pump output.
+Both runs start with the phase error left by the release, which at 0.8 to 1.4 ns is far above the locked error. Each up pulse of such an error lifts the pump output by up to Icp·R1, and vctrl crosses the varactor's C-V minimum for a few ns at a time. This is why the clamp watches the C1 node and not the pump output.
 
 ## Open items
 
