@@ -6,6 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
+import vco
 
 F_REF = 155.52e6
 T_REF = 1.0 / F_REF
@@ -36,45 +37,9 @@ def band_nodes(band):
 
 # OSCILLATOR
 
-def own_frequency(name, band, vctrl, stop_ns=20):
-    body = """
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-vtune vctrl 0 {vctrl}
-xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
-xload_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcore outp outn vctrl {bands} ib_vco vdd vdd vss vco_core
-xcoil outp outn vss coil
-xbuffer outp outn clk_p clk_n dp dn ib_buf vdd vss vco_buffer
-xdivider dp dn i_p i_n q_p q_n ib_cml vdd vss div2_cml
-cclk_p clk_p 0 50f
-cclk_n clk_n 0 50f
-.ic v(outp)=0.75 v(outn)=0.55
-.options method=trap
-.control
-{pre}tran 4p {stop}n 0 4p
-wrdata wave.txt v(clk_p) v(clk_n)
-.endc
-""".format(vctrl=vctrl, bands=band_nodes(band), pre=bl.CONTROL_PRE, stop=stop_ns)
-    folder = bl.run(name, body)
-    figures = bl.measure("freq", os.path.join(folder, "wave.txt"), "v(clk_p)", "--minus", "v(clk_n)",
-                         "--from", "%g" % (stop_ns * 0.5e-9))
-    if figures.get("edges", 0) < 20:
-        raise bl.BenchError("%s: the oscillator did not run" % name)
-    return figures["freq_hz"]
-
-
 def frequency(name, band, vctrl):
-    """The oscillator bench's own measurement where it is importable, else the same deck here."""
-    try:
-        import vco
-        measure_frequency = vco.measure_frequency
-    except (ImportError, AttributeError):
-        measure_frequency = None
-    if measure_frequency is None:
-        return own_frequency("pump_" + name, band, vctrl)
-    return measure_frequency("pump_" + name, band, vctrl)
+    """The oscillator bench's own measurement, with the same loads."""
+    return vco.measure_frequency("pump_" + name, band, vctrl)
 
 
 def lock_point():
