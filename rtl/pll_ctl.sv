@@ -1,0 +1,476 @@
+// Band-calibrating controller of the Rambist PLL.
+module pll_ctl #(
+  parameter int BIAS_WAIT      = 39,   // clk_ctl cycles from bias_en to osc_en (0.5 us)
+  parameter int SETTLE_WAIT    = 8,    // div_rst high before each trial and at loop close (0.1 us), at least 2
+  parameter int WINDOW         = 32,   // race length in clk_ctl cycles and in whole fb_half periods
+  parameter int LOCK_QUIET     = 32,   // consecutive quiet reads that declare lock
+  parameter int LOSS_READS     = 4,    // wide reads that lose lock ...
+  parameter int LOSS_SPAN      = 16,   // ... within this many reads
+  parameter int TIMEOUT        = 311,  // lock time-out, relock wait and auto_recal hold-off (4 us)
+  parameter int REF_LOSS_EDGES = 4     // fb_half edges tolerated without a reference toggle
+) (
+  input  logic       clk_ctl,          // ref / 2, 77.76 MHz
+  input  logic       fb_half,          // oscillator / 64, stops while div_rst is high or the oscillator is off
+  input  logic       rst_n,
+  input  logic       wide,
+  input  logic [2:0] reg_addr,
+  input  logic       reg_write,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic       bias_en,
+  output logic       osc_en,
+  output logic [3:0] band,             // larger code = more capacitance = lower frequency
+  output logic       hold,
+  output logic       cp_en,
+  output logic       div_rst,
+  output logic       lock
+);
+
+  localparam int STEP_MAX    = (BIAS_WAIT > TIMEOUT) ? BIAS_WAIT : TIMEOUT;
+  localparam int STEP_WIDTH  = $clog2(STEP_MAX + 1);
+  localparam int RACE_WIDTH  = $clog2(WINDOW + 1);
+  localparam int QUIET_WIDTH = $clog2(LOCK_QUIET);
+  localparam int SUM_WIDTH   = $clog2(LOSS_SPAN);
+  localparam int EDGE_WIDTH  = $clog2(REF_LOSS_EDGES + 1);
+
+  localparam logic [STEP_WIDTH-1:0]  BIAS_LAST    = STEP_WIDTH'(BIAS_WAIT - 1);
+  localparam logic [STEP_WIDTH-1:0]  ENABLE_STEP  = STEP_WIDTH'(SETTLE_WAIT - 2);
+  localparam logic [STEP_WIDTH-1:0]  SETTLE_LAST  = STEP_WIDTH'(SETTLE_WAIT - 1);
+  localparam logic [STEP_WIDTH-1:0]  DECIDE_STEP  = STEP_WIDTH'(WINDOW + 1);
+  localparam logic [STEP_WIDTH-1:0]  TIMEOUT_LAST = STEP_WIDTH'(TIMEOUT - 1);
+  localparam logic [STEP_WIDTH-1:0]  TIMEOUT_FULL = STEP_WIDTH'(TIMEOUT);
+  localparam logic [RACE_WIDTH-1:0]  RACE_LAST    = RACE_WIDTH'(WINDOW);
+  localparam logic [QUIET_WIDTH-1:0] QUIET_LAST   = QUIET_WIDTH'(LOCK_QUIET - 1);
+  localparam logic [SUM_WIDTH-1:0]   DROP_SUM     = SUM_WIDTH'(LOSS_READS - 1);
+  localparam logic [EDGE_WIDTH-1:0]  EDGES_FULL   = EDGE_WIDTH'(REF_LOSS_EDGES);
+
+  typedef enum logic [2:0] {
+    IDLE,
+    BIAS,
+    SETTLE,
+    RACE,
+    CLOSE,
+    ACQUIRE,
+    TRACK,
+    FAILED
+  } state_t;
+
+  // RESET SYNCHRONISERS
+
+  logic rst_ctl_n;
+  logic rst_fb_n;
+
+  reset_sync u_reset_ctl (
+    .clk        (clk_ctl),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_ctl_n)
+  );
+
+  reset_sync u_reset_fb (
+    .clk        (fb_half),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_fb_n)
+  );
+
+  // REGISTER WRITES
+
+  logic       auto_recal;
+  logic       force_band;
+  logic       monitor_en;
+  logic [3:0] forced_band;
+  logic [7:0] freq_threshold;
+  logic       start_request;
+  logic       write_ctrl;
+  logic       write_clear;
+
+  assign write_ctrl  = reg_write && reg_addr == 3'd0;
+  assign write_clear = reg_write && reg_addr == 3'd3;
+
+  always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
+    if (!rst_ctl_n) begin
+      auto_recal     <= 1'b0;
+      force_band     <= 1'b0;
+      monitor_en     <= 1'b0;
+      forced_band    <= 4'd0;
+      freq_threshold <= 8'd3;
+      start_request  <= 1'b0;
+    end else begin
+      start_request <= write_ctrl && reg_wdata[0];
+      if (write_ctrl) begin
+        auto_recal <= reg_wdata[1];
+        force_band <= reg_wdata[2];
+        monitor_en <= reg_wdata[3];
+      end
+      if (reg_write && reg_addr == 3'd1) forced_band <= reg_wdata[3:0];
+      if (reg_write && reg_addr == 3'd6) freq_threshold <= reg_wdata;
+    end
+  end
+
+  // REFERENCE-LOSS HANDSHAKE
+
+  // The fb_half side keeps ref_missing set until loss_ack comes back, so lock
+  // stays low until lock_state has been cleared here.
+  logic                  ref_toggle;
+  logic                  ref_missing;
+  logic                  ref_loss_seen;
+  logic                  loss_ack;
+  logic                  loss_event;
+  logic [STEP_WIDTH-1:0] holdoff_count;
+
+  sync_2ff u_sync_ref_loss (
+    .clk   (clk_ctl),
+    .rst_n (rst_ctl_n),
+    .d     (ref_missing),
+    .q     (ref_loss_seen)
+  );
+
+  assign loss_event = ref_loss_seen && !loss_ack;
+
+  always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
+    if (!rst_ctl_n) begin
+      ref_toggle    <= 1'b0;
+      loss_ack      <= 1'b0;
+      holdoff_count <= '0;
+    end else begin
+      ref_toggle <= !ref_toggle;
+      loss_ack   <= ref_loss_seen;
+      if (loss_event) holdoff_count <= TIMEOUT_FULL;
+      else if (holdoff_count != '0) holdoff_count <= holdoff_count - 1'b1;
+    end
+  end
+
+  // SEQUENCER EVENTS
+
+  state_t                 state;
+  logic [STEP_WIDTH-1:0]  step_count;
+  logic [3:0]             result;
+  logic [3:0]             trial_mask;
+  logic                   fb_enable;
+  logic                   retried;
+  logic                   cal_done;
+  logic                   cal_fail;
+  logic                   armed;
+  logic                   race_fast;
+
+  logic                   wide_read;
+  logic                   lock_state;
+  logic [QUIET_WIDTH-1:0] quiet_count;
+  logic [LOSS_SPAN-2:0]   wide_history;
+  logic [SUM_WIDTH-1:0]   wide_sum;
+
+  logic       detect_active;
+  logic       lock_declare;
+  logic       lock_drop;
+  logic       timeout;
+  logic       auto_trigger;
+  logic       start_now;
+  logic       bias_done;
+  logic       calibrate;
+  logic [3:0] kept;
+
+  assign detect_active = state == ACQUIRE || state == TRACK;
+  assign lock_declare  = detect_active && !lock_state && !wide_read && quiet_count == QUIET_LAST;
+  assign lock_drop     = lock_state && wide_read && wide_sum >= DROP_SUM;
+  assign timeout       = state == ACQUIRE && step_count == TIMEOUT_LAST && !lock_declare && !loss_event;
+  assign auto_trigger  = state == TRACK && auto_recal && !lock_state && step_count == TIMEOUT_FULL
+                         && holdoff_count == '0;
+  assign start_now     = start_request && state != IDLE && state != BIAS;
+  assign bias_done     = state == BIAS && step_count == BIAS_LAST;
+  assign calibrate     = start_now || bias_done || auto_trigger || (timeout && !retried);
+  assign kept          = race_fast ? (result | trial_mask) : result;
+
+  // SEQUENCER
+
+  always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
+    if (!rst_ctl_n) begin
+      state      <= IDLE;
+      step_count <= '0;
+      bias_en    <= 1'b0;
+      osc_en     <= 1'b0;
+      band       <= 4'd0;
+      hold       <= 1'b0;
+      cp_en      <= 1'b0;
+      div_rst    <= 1'b1;
+      fb_enable  <= 1'b0;
+      result     <= 4'd0;
+      trial_mask <= 4'd0;
+      retried    <= 1'b0;
+      cal_done   <= 1'b0;
+      cal_fail   <= 1'b0;
+      armed      <= 1'b0;
+    end else if (calibrate) begin
+      // Calibration start
+      osc_en     <= 1'b1;
+      cp_en      <= 1'b0;
+      div_rst    <= 1'b1;
+      fb_enable  <= 1'b0;
+      step_count <= '0;
+      retried    <= timeout && !start_now;
+      cal_done   <= 1'b0;
+      cal_fail   <= 1'b0;
+      armed      <= 1'b0;
+      if (force_band) begin
+        band  <= forced_band;
+        hold  <= 1'b0;
+        state <= CLOSE;
+      end else begin
+        band       <= 4'b1000;
+        result     <= 4'd0;
+        trial_mask <= 4'b1000;
+        hold       <= 1'b1;
+        state      <= SETTLE;
+      end
+    end else begin
+      case (state)
+        IDLE: begin
+          bias_en <= 1'b1;
+          state   <= BIAS;
+        end
+
+        BIAS: step_count <= step_count + 1'b1;
+
+        // Trial code settles with the divider held
+        SETTLE: begin
+          if (loss_event) begin
+            fb_enable  <= 1'b0;
+            step_count <= '0;
+          end else if (step_count == SETTLE_LAST) begin
+            div_rst    <= 1'b0;
+            step_count <= '0;
+            state      <= RACE;
+          end else begin
+            if (step_count == ENABLE_STEP) fb_enable <= 1'b1;
+            step_count <= step_count + 1'b1;
+          end
+        end
+
+        // Decide one bit from the captured race flag
+        RACE: begin
+          if (loss_event) begin
+            div_rst    <= 1'b1;
+            fb_enable  <= 1'b0;
+            step_count <= '0;
+            state      <= SETTLE;
+          end else if (step_count == DECIDE_STEP) begin
+            result     <= kept;
+            step_count <= '0;
+            if ((trial_mask == 4'b0001 && kept == 4'b1111) || (trial_mask == 4'b0000 && !race_fast)) begin
+              band     <= kept;
+              cal_fail <= 1'b1;
+              state    <= FAILED;
+            end else if (trial_mask == 4'b0001 && kept == 4'b0000) begin
+              trial_mask <= 4'b0000;
+              band       <= 4'b0000;
+              div_rst    <= 1'b1;
+              fb_enable  <= 1'b0;
+              state      <= SETTLE;
+            end else if (trial_mask == 4'b0001 || trial_mask == 4'b0000) begin
+              band      <= kept;
+              hold      <= 1'b0;
+              div_rst   <= 1'b1;
+              fb_enable <= 1'b0;
+              state     <= CLOSE;
+            end else begin
+              trial_mask <= trial_mask >> 1;
+              band       <= kept | (trial_mask >> 1);
+              div_rst    <= 1'b1;
+              fb_enable  <= 1'b0;
+              state      <= SETTLE;
+            end
+          end else begin
+            step_count <= step_count + 1'b1;
+          end
+        end
+
+        // Loop close, pump enabled on the release edge
+        CLOSE: begin
+          if (step_count == SETTLE_LAST) begin
+            div_rst    <= 1'b0;
+            cp_en      <= 1'b1;
+            cal_done   <= 1'b1;
+            step_count <= '0;
+            state      <= ACQUIRE;
+          end else begin
+            if (step_count == ENABLE_STEP) fb_enable <= 1'b1;
+            step_count <= step_count + 1'b1;
+          end
+        end
+
+        ACQUIRE: begin
+          if (loss_event) begin
+            step_count <= '0;
+          end else if (lock_declare) begin
+            armed      <= 1'b1;
+            step_count <= '0;
+            state      <= TRACK;
+          end else if (timeout) begin
+            cp_en    <= 1'b0;
+            hold     <= 1'b1;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b1;
+            state    <= FAILED;
+          end else begin
+            step_count <= step_count + 1'b1;
+          end
+        end
+
+        // Time since lock fell, for auto_recal
+        TRACK: begin
+          if (lock_state || loss_event) step_count <= '0;
+          else if (step_count != TIMEOUT_FULL) step_count <= step_count + 1'b1;
+        end
+
+        FAILED: ;
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  // LOCK DETECTOR
+
+  // wide is registered once and every read counts as one pulse. phase_det
+  // already keeps each capture for exactly one read, so no edge detection.
+  logic detect_restart;
+
+  assign detect_restart = !detect_active || calibrate || loss_event;
+
+  always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
+    if (!rst_ctl_n) begin
+      wide_read    <= 1'b0;
+      lock_state   <= 1'b0;
+      quiet_count  <= '0;
+      wide_history <= '0;
+      wide_sum     <= '0;
+    end else begin
+      wide_read <= wide;
+      if (detect_restart) begin
+        lock_state   <= 1'b0;
+        quiet_count  <= '0;
+        wide_history <= '0;
+        wide_sum     <= '0;
+      end else begin
+        if (lock_declare) lock_state <= 1'b1;
+        else if (lock_drop) lock_state <= 1'b0;
+
+        if (wide_read) quiet_count <= '0;
+        else if (quiet_count != QUIET_LAST) quiet_count <= quiet_count + 1'b1;
+
+        wide_history <= {wide_history[LOSS_SPAN-3:0], wide_read};
+        wide_sum     <= wide_sum + SUM_WIDTH'(wide_read) - SUM_WIDTH'(wide_history[LOSS_SPAN-2]);
+      end
+    end
+  end
+
+  assign lock = lock_state && !ref_missing;
+
+  // STATUS
+
+  logic lost_lock;
+  logic ref_lost;
+  logic phase_err;
+  logic freq_err;
+
+  assign freq_err = 1'b0;
+
+  always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
+    if (!rst_ctl_n) begin
+      lost_lock <= 1'b0;
+      ref_lost  <= 1'b0;
+      phase_err <= 1'b0;
+    end else begin
+      if (lock_drop || (loss_event && lock_state)) lost_lock <= 1'b1;
+      else if (write_clear && reg_wdata[3]) lost_lock <= 1'b0;
+
+      if (loss_event) ref_lost <= 1'b1;
+      else if (write_clear && reg_wdata[4]) ref_lost <= 1'b0;
+
+      if (armed && wide_read) phase_err <= 1'b1;
+      else if (write_clear && reg_wdata[6]) phase_err <= 1'b0;
+    end
+  end
+
+  // READ PORT
+
+  always_comb begin
+    case (reg_addr)
+      3'd0:    reg_rdata = {4'd0, monitor_en, force_band, auto_recal, 1'b0};
+      3'd1:    reg_rdata = {4'd0, band};
+      3'd2:    reg_rdata = {1'b0, phase_err, freq_err, ref_lost, lost_lock, cal_fail, cal_done, lock};
+      3'd6:    reg_rdata = freq_threshold;
+      default: reg_rdata = 8'h00;
+    endcase
+  end
+
+  // BAND SEARCH RACE (fb_half)
+
+  // fb_enable clears the counter asynchronously and is released one clk_ctl
+  // cycle before div_rst falls, while fb_half is still held, so the first
+  // edge never meets the recovery window. The domain reset is not used here
+  // because it releases on fb_half edges inside the first trial.
+  logic [RACE_WIDTH-1:0] race_edges;
+  logic                  race_done;
+
+  always_ff @(posedge fb_half or negedge fb_enable) begin
+    if (!fb_enable) begin
+      race_edges <= '0;
+      race_done  <= 1'b0;
+    end else if (!race_done) begin
+      race_edges <= race_edges + 1'b1;
+      if (race_edges == RACE_LAST) race_done <= 1'b1;
+    end
+  end
+
+  // Sampled every cycle, read only on the decision step, two edges after the
+  // window's last edge.
+  sync_2ff u_sync_race_done (
+    .clk   (clk_ctl),
+    .rst_n (rst_ctl_n),
+    .d     (race_done),
+    .q     (race_fast)
+  );
+
+  // REFERENCE-LOSS DETECTOR (fb_half)
+
+  logic                  toggle_fb;
+  logic                  toggle_last;
+  logic                  toggle_changed;
+  logic                  ack_fb;
+  logic [EDGE_WIDTH-1:0] quiet_edges;
+
+  sync_2ff u_sync_ref_toggle (
+    .clk   (fb_half),
+    .rst_n (rst_fb_n),
+    .d     (ref_toggle),
+    .q     (toggle_fb)
+  );
+
+  sync_2ff u_sync_loss_ack (
+    .clk   (fb_half),
+    .rst_n (rst_fb_n),
+    .d     (loss_ack),
+    .q     (ack_fb)
+  );
+
+  assign toggle_changed = toggle_fb != toggle_last;
+
+  // Edge count cleared while div_rst holds fb_half, because the stale
+  // synchroniser stages can show no change for two edges after a restart.
+  always_ff @(posedge fb_half or negedge fb_enable) begin
+    if (!fb_enable) begin
+      toggle_last <= 1'b0;
+      quiet_edges <= '0;
+    end else begin
+      toggle_last <= toggle_fb;
+      if (toggle_changed) quiet_edges <= '0;
+      else if (quiet_edges != EDGES_FULL) quiet_edges <= quiet_edges + 1'b1;
+    end
+  end
+
+  always_ff @(posedge fb_half or negedge rst_fb_n) begin
+    if (!rst_fb_n) ref_missing <= 1'b0;
+    else if (ack_fb) ref_missing <= 1'b0;
+    else if (!toggle_changed && quiet_edges == EDGES_FULL) ref_missing <= 1'b1;
+  end
+
+endmodule
