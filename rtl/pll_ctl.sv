@@ -7,7 +7,7 @@ module pll_ctl #(
   parameter int LOSS_READS     = 4,    // wide reads that lose lock ...
   parameter int LOSS_SPAN      = 16,   // ... within this many reads
   parameter int TIMEOUT        = 311,  // lock time-out, relock wait and auto_recal hold-off (4 us)
-  parameter int REF_LOSS_EDGES = 4     // fb_half edges tolerated without a reference toggle
+  parameter int REF_LOSS_EDGES = 4     // fb_half edges tolerated without a change of the reference count
 ) (
   input  logic       clk_ctl,          // ref / 2, 77.76 MHz
   input  logic       fb_half,          // oscillator / 64, stops while div_rst is high or the oscillator is off
@@ -110,7 +110,7 @@ module pll_ctl #(
 
   // The fb_half side keeps ref_missing set until loss_ack comes back, so lock
   // stays low until lock_state has been cleared here.
-  logic                  ref_toggle;
+  logic [1:0]            ref_gray;
   logic                  ref_missing;
   logic                  ref_loss_seen;
   logic                  loss_ack;
@@ -128,11 +128,11 @@ module pll_ctl #(
 
   always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
     if (!rst_ctl_n) begin
-      ref_toggle    <= 1'b0;
+      ref_gray      <= 2'b00;
       loss_ack      <= 1'b0;
       holdoff_count <= '0;
     end else begin
-      ref_toggle <= !ref_toggle;
+      ref_gray   <= {ref_gray[0], !ref_gray[1]};
       loss_ack   <= ref_loss_seen;
       if (loss_event) holdoff_count <= TIMEOUT_FULL;
       else if (holdoff_count != '0) holdoff_count <= holdoff_count - 1'b1;
@@ -254,22 +254,26 @@ module pll_ctl #(
           end else if (step_count == DECIDE_STEP) begin
             result     <= kept;
             step_count <= '0;
+            // Target outside the bank
             if ((trial_mask == 4'b0001 && kept == 4'b1111) || (trial_mask == 4'b0000 && !race_fast)) begin
               band     <= kept;
               cal_fail <= 1'b1;
               state    <= FAILED;
+            // Every trial slow, so try code 0 itself
             end else if (trial_mask == 4'b0001 && kept == 4'b0000) begin
               trial_mask <= 4'b0000;
               band       <= 4'b0000;
               div_rst    <= 1'b1;
               fb_enable  <= 1'b0;
               state      <= SETTLE;
+            // Search done
             end else if (trial_mask == 4'b0001 || trial_mask == 4'b0000) begin
               band      <= kept;
               hold      <= 1'b0;
               div_rst   <= 1'b1;
               fb_enable <= 1'b0;
               state     <= CLOSE;
+            // Next bit
             end else begin
               trial_mask <= trial_mask >> 1;
               band       <= kept | (trial_mask >> 1);
@@ -303,6 +307,7 @@ module pll_ctl #(
             armed      <= 1'b1;
             step_count <= '0;
             state      <= TRACK;
+          // Second time-out
           end else if (timeout) begin
             cp_en    <= 1'b0;
             hold     <= 1'b1;
@@ -321,8 +326,6 @@ module pll_ctl #(
         end
 
         FAILED: ;
-
-        default: state <= IDLE;
       endcase
     end
   end
@@ -432,17 +435,22 @@ module pll_ctl #(
 
   // REFERENCE-LOSS DETECTOR (fb_half)
 
-  logic                  toggle_fb;
-  logic                  toggle_last;
-  logic                  toggle_changed;
+  // fb_half and clk_ctl rise almost together in lock, so the sampled count
+  // often sits on its own transition. A single toggle read there can look
+  // still for any number of edges. A 2-bit Gray count reads as the old or the
+  // new value and never stands still for two edges while clk_ctl runs.
+  logic [1:0]            gray_fb;
+  logic [1:0]            gray_last;
+  logic                  gray_changed;
   logic                  ack_fb;
+  logic [1:0]            warm_edges;
   logic [EDGE_WIDTH-1:0] quiet_edges;
 
-  sync_2ff u_sync_ref_toggle (
+  sync_2ff #(.WIDTH(2)) u_sync_ref_gray (
     .clk   (fb_half),
-    .rst_n (rst_fb_n),
-    .d     (ref_toggle),
-    .q     (toggle_fb)
+    .rst_n (fb_enable),
+    .d     (ref_gray),
+    .q     (gray_fb)
   );
 
   sync_2ff u_sync_loss_ack (
@@ -452,17 +460,19 @@ module pll_ctl #(
     .q     (ack_fb)
   );
 
-  assign toggle_changed = toggle_fb != toggle_last;
+  assign gray_changed = gray_fb != gray_last;
 
-  // Edge count cleared while div_rst holds fb_half, because the stale
-  // synchroniser stages can show no change for two edges after a restart.
+  // Cleared while div_rst holds fb_half. The first three edges after a
+  // restart compare stale synchroniser stages and are not counted.
   always_ff @(posedge fb_half or negedge fb_enable) begin
     if (!fb_enable) begin
-      toggle_last <= 1'b0;
+      gray_last   <= 2'b00;
+      warm_edges  <= 2'd0;
       quiet_edges <= '0;
     end else begin
-      toggle_last <= toggle_fb;
-      if (toggle_changed) quiet_edges <= '0;
+      gray_last <= gray_fb;
+      if (warm_edges != 2'd3) warm_edges <= warm_edges + 1'b1;
+      if (gray_changed || warm_edges != 2'd3) quiet_edges <= '0;
       else if (quiet_edges != EDGES_FULL) quiet_edges <= quiet_edges + 1'b1;
     end
   end
@@ -470,7 +480,7 @@ module pll_ctl #(
   always_ff @(posedge fb_half or negedge rst_fb_n) begin
     if (!rst_fb_n) ref_missing <= 1'b0;
     else if (ack_fb) ref_missing <= 1'b0;
-    else if (!toggle_changed && quiet_edges == EDGES_FULL) ref_missing <= 1'b1;
+    else if (!gray_changed && quiet_edges == EDGES_FULL) ref_missing <= 1'b1;
   end
 
 endmodule

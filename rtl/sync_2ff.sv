@@ -1,17 +1,19 @@
-// Two-flop synchroniser for a level that crosses into the clk domain.
-module sync_2ff (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic d,
-  output logic q
+// Two-flop synchroniser for levels that cross into the clk domain.
+module sync_2ff #(
+  parameter int WIDTH = 1   // more than one bit only for a Gray-coded value
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic [WIDTH-1:0] d,
+  output logic [WIDTH-1:0] q
 );
 
-  logic stage1;
+  logic [WIDTH-1:0] stage1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      stage1 <= 1'b0;
-      q      <= 1'b0;
+      stage1 <= '0;
+      q      <= '0;
     end else begin
       stage1 <= d;
       q      <= stage1;

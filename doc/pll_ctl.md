@@ -1,21 +1,170 @@
 # pll_ctl
 
-pll_ctl is the controller of Rambist, written in SystemVerilog and clocked by clk_ctl (the reference divided by 2, 77.76 MHz) and fb_half (77.76 MHz, unrelated in phase). It is not written yet. This note holds the rules that the RTL, its self-checking bench and the loop model must keep, so that the cases found while reviewing the plan are built in from the start.
+pll_ctl is the controller of Rambist. It brings up the bias and the oscillator, picks the band with a 4-bit successive approximation, closes the loop, declares and watches lock, and holds the register block. It is synthesisable SystemVerilog in `rtl/pll_ctl.sv`, with the two-flop synchroniser `rtl/sync_2ff.sv` and the reset synchroniser `rtl/reset_sync.sv`.
 
-## Start-up and band search
+Two clocks drive it. clk_ctl is the reference divided by 2 (77.76 MHz). fb_half is the oscillator divided by 64 (77.76 MHz in lock, unrelated in phase) and stops while div_rst is high, while the oscillator is off, and whenever the divider stops. Each clock has its own reset synchroniser, which asserts with rst_n and releases on the second edge of its clock.
 
-After reset the sequencer enables the bias, waits 0.5 us, enables the oscillator, holds vctrl at vsearch (hold high, cp_en low) and runs a 4-bit successive approximation from the MSB. A trial code waits 0.1 us, pulses div_rst and releases it on a clk_ctl edge, then races a 32-cycle clk_ctl window against 32 whole periods of fb_half. One flop captures the fb_half flag on the window's last clk_ctl edge and gets one more cycle to resolve. The fb_half counter is cleared asynchronously while div_rst holds its clock still.
+## Ports
 
-- A search that ends at code 0 still slow, or at code 15 still fast, sets cal_fail, keeps the pump off and vctrl at vsearch, and never declares lock.
-- Otherwise hold falls, div_rst pulses once more and the pump is enabled.
-- Lock is declared after 32 clk_ctl cycles without a wide pulse and lost after 4 wide pulses within 16 cycles.
-- Lock not declared within 4 us of loop close reruns the search once; a second time-out sets cal_fail.
+| port | direction | width | function |
+|---|---|---|---|
+| clk_ctl | in | 1 | ref / 2, 77.76 MHz |
+| fb_half | in | 1 | oscillator / 64 |
+| rst_n | in | 1 | asynchronous reset, active low |
+| wide | in | 1 | phase_det output, read on every rising clk_ctl edge |
+| reg_addr | in | 3 | register address, synchronous to clk_ctl |
+| reg_write | in | 1 | write strobe |
+| reg_wdata | in | 8 | write data |
+| reg_rdata | out | 8 | addressed register, combinational from flops |
+| bias_en | out | 1 | ptat_bias enable |
+| osc_en | out | 1 | vco_core enable |
+| band | out | 4 | bank code, band[3] is the MSB (8 units), a larger code gives a lower frequency |
+| hold | out | 1 | cp holds vctrl at vsearch |
+| cp_en | out | 1 | pump enable |
+| div_rst | out | 1 | holds div8 just before fb and fb_half rise |
+| lock | out | 1 | STATUS.lock |
 
-## Reading the phase comparator
+Every output except lock and reg_rdata comes straight from a clk_ctl flop.
 
-phase_det captures its latch on every falling edge of ref and keeps the previous capture in a second flop. Its output wide is the OR of the two, so a read on every rising clk_ctl edge sees each reference cycle's capture exactly once. pll_ctl must count one wide read as one wide pulse and must not add its own edge detection on wide, because two consecutive captures of 1 are two pulses.
+## Timing parameters
+
+The module parameters carry the product values. A bench may shorten BIAS_WAIT when the bias is already on, and must say so.
+
+| parameter | value | time at 77.76 MHz | use |
+|---|---|---|---|
+| BIAS_WAIT | 39 | 0.50 us | bias_en to osc_en |
+| SETTLE_WAIT | 8 | 0.10 us | div_rst high before each trial and at loop close (at least 2) |
+| WINDOW | 32 | 0.41 us | race window in clk_ctl cycles and in whole fb_half periods |
+| LOCK_QUIET | 32 | 0.41 us | quiet reads that declare lock |
+| LOSS_READS, LOSS_SPAN | 4, 16 | | wide reads within a span of reads that lose lock |
+| TIMEOUT | 311 | 4.00 us | lock time-out, relock wait before auto_recal, hold-off after a reference gap |
+| REF_LOSS_EDGES | 4 | | fb_half edges tolerated without a change of the reference count |
+
+## Start-up
+
+After reset the sequencer starts by itself. bias_en rises on the first clk_ctl edge after the reset synchroniser releases, and osc_en rises BIAS_WAIT cycles later. div_rst is high from reset, so fb_half stays still until the first trial releases it. With force_band clear, hold rises with osc_en and cp_en stays low, so vctrl sits at vsearch for the whole search.
+
+## Band search
+
+The search decides one bit per trial, from band[3] down to band[0]. A trial sets the band to the kept bits plus the trial bit and waits SETTLE_WAIT cycles with div_rst high. It then releases div_rst on a clk_ctl edge and races two counts from that edge:
+
+- clk_ctl counts WINDOW cycles;
+- fb_half counts WINDOW + 1 rising edges, that is WINDOW whole periods from the first edge after release, and then sets race_done.
+
+The first fb_half edge starts the count, so only the fixed release latency of the divider (about 0.2 ns) biases the threshold, and not a whole or half period. u_sync_race_done samples race_done on every clk_ctl edge. Its first stage takes the flag on the window's last edge (WINDOW cycles after release), its second stage gives that sample one more cycle to resolve, and the sequencer reads it on the next edge. A trial takes SETTLE_WAIT + WINDOW + 2 = 42 cycles (0.54 us).
+
+A set flag means the oscillator is fast, so the trial bit is kept, because more capacitance lowers the frequency. The search therefore ends on the largest code that is still at or above the target at vsearch.
+
+The race counter and race_done are cleared asynchronously by fb_enable, a clk_ctl flop that is low while div_rst holds fb_half still. fb_enable rises one clk_ctl cycle before div_rst falls, while fb_half is still held, so the first fb_half edge never meets the counter's recovery window. The fb_half reset synchroniser is not used there, because it releases on fb_half edges inside the first trial.
+
+A target outside the bank ends the search in cal_fail:
+
+- the search ends at code 15 with the last trial still fast (target below the bank);
+- every trial was slow, so code 0 is tried as a fifth trial, and it is slow too (target above the bank).
+
+With cal_fail the pump stays off, hold stays high (vctrl at vsearch), the band stays at 0 or 15, and lock is never declared. Only a start write or a reset leaves this state.
+
+## Loop close and lock
+
+After a successful search, hold falls and div_rst goes high once more for SETTLE_WAIT cycles with the pump off. div_rst is released on a clk_ctl edge, so the first fb edge follows a reference edge by the divider latency, and cp_en rises on the same edge. cal_done is set there.
+
+The lock detector runs from that edge on. It registers wide on every rising clk_ctl edge and counts each read of 1 as one wide pulse.
+
+- Lock is declared after LOCK_QUIET (32) consecutive reads of 0.
+- Lock is lost when a read of 1 makes LOSS_READS (4) reads of 1 within the last LOSS_SPAN (16) reads.
+- After a loss, lock is declared again after 32 quiet reads.
+
+phase_det captures its latch on every falling edge of ref and keeps the previous capture in a second flop. Its output wide is the OR of the two, so a read on every rising clk_ctl edge sees each reference cycle's capture exactly once. pll_ctl must count one wide read as one wide pulse and must not add its own edge detection on wide, because two consecutive captures of 1 are two pulses. wide goes straight into one flop (wide_read), which makes it a half-cycle path from the falling ref edge and keeps it short.
+
+## Lock time-out
+
+If lock is not declared within TIMEOUT cycles (4 us) of loop close, the calibration runs once more from the start. If the second attempt times out too, cal_fail is set, the pump is turned off and hold goes high. The retry budget is one per requested calibration (reset, start write or automatic recalibration). A reference gap while waiting for lock restarts the 4 us.
+
+## Reference loss
+
+When the reference stops, clk_ctl stops with it and every code is held, because nothing in the clk_ctl domain can change. The loss is detected in the fb_half domain:
+
+- ref_gray, a 2-bit Gray count in clk_ctl, steps on every cycle and is synchronised into fb_half by u_sync_ref_gray;
+- more than REF_LOSS_EDGES (4) fb_half edges without a change of the synchronised count set ref_missing;
+- the lock pin is lock_state AND NOT ref_missing, so lock falls within about 8 fb_half periods (100 ns) of the last clk_ctl edge, without any help from clk_ctl.
+
+When the reference returns, u_sync_ref_loss brings ref_missing into clk_ctl. The clk_ctl domain then sets ref_lost (sticky), sets lost_lock if lock was declared, clears lock_state and restarts lock detection, and holds auto_recal off for TIMEOUT cycles (4 us). It also returns loss_ack through u_sync_loss_ack, and only that acknowledge clears ref_missing. This way the lock pin never rises briefly between the flag clearing and lock_state clearing.
+
+A gap during a trial makes the race meaningless, so the trial is repeated from its settle step. A gap while div_rst is high is not seen at all, because fb_half is still.
+
+We use a Gray count rather than a single toggle because fb_half and clk_ctl rise within a fraction of a nanosecond of each other in lock. The synchroniser then samples the count on its own transition, and a toggle sampled there can read the same value for any number of edges, which looks like a stopped reference. A Gray count sampled on a transition reads as the old or the new value, so it cannot stand still for two edges while clk_ctl runs (doc/notes/ctl-ref-loss-aligned-clocks.md). Away from lock, a sweep of the sampling ratio (arithmetic, not a circuit run) gives at most 3 edges without a change for fb_half between about 25 and 250 MHz, against a threshold of 5. The whole bank lies between 73 and 85 MHz.
+
+The edge count, the count synchroniser and the last sample are cleared by fb_enable while div_rst holds fb_half, and the first three edges after a restart are not counted, because they compare stale synchroniser stages (doc/notes/ctl-ref-loss-first-trial.md).
+
+## Recalibration
+
+A recalibration runs the whole calibration again (search, or forced band, then loop close). It starts:
+
+- on a start write (CTRL bit 0) in any state after the bias wait;
+- with auto_recal set, when lock has been lost and not regained within TIMEOUT cycles (4 us), and the hold-off after a reference gap has run out;
+- on the frequency flag with auto_recal set, once the monitor exists.
+
+A band calibrated at one temperature can run out of tuning range at the other end of the range while the code is held, and the resulting frequency error (well under 1%) never reaches the frequency flag. That is why a lasting loss of lock also starts a recalibration. The vco bench measures the held-code drift (drift_mhz, from -40 to 105 C at each corner), and the vctrl window budget must hold it.
+
+A start write during the bias wait is ignored, since the calibration starts by itself at its end.
+
+## Forced band
+
+With CTRL.force_band set, a calibration skips the search and applies the forced code from the BAND register. hold stays low, and the loop closes exactly as after a search: div_rst is high for SETTLE_WAIT cycles with the pump off, and cp_en rises on the release edge. The lock time-out and its one retry apply as usual.
+
+We read force_band and the forced code only when a calibration starts, that is at the end of the bias wait, on a start write, on the time-out retry and on an automatic recalibration. Writing force_band or BAND while the loop runs changes nothing in the running loop. In particular, setting force_band while locked leaves the calibrated code and the lock in place, and the forced code takes effect on the next start write. This lets a host prepare a forced code without disturbing a locked loop, and it means that a register write can never open the loop by itself.
+
+hold stays low with a forced band, so vctrl starts from wherever the filter holds it. A forced band applied to a running loop keeps its vctrl, and a loop bench that starts from a preset vctrl is not pulled to vsearch.
+
+## Registers
+
+Writes take effect on the clk_ctl edge. Writes in the first two clk_ctl cycles after rst_n rises are lost, because the clk_ctl domain is still held by its reset synchroniser.
+
+| addr | name | bits | access | reset |
+|---|---|---|---|---|
+| 0 | CTRL | [0] start, [1] auto_recal, [2] force_band, [3] monitor_en | start writes 1 to recalibrate and reads 0, the rest read and write | 0 |
+| 1 | BAND | [3:0] forced code on write, code on the band pins on read | read and write | 0 |
+| 2 | STATUS | see below | read | 0 |
+| 3 | CLEAR | [3] lost_lock, [4] ref_lost, [5] freq_err, [6] phase_err | writing 1 clears that bit only, reads 0 | |
+| 4 | FCOUNT_LOW | [7:0] of the last monitor count | read, 0 until the monitor exists | 0 |
+| 5 | FCOUNT_HIGH | [2:0] count bits 10:8 | read, 0 until the monitor exists | 0 |
+| 6 | FTHR | [7:0] frequency flag threshold | read and write | 3 |
+| 7 | | | reads 0 | |
+
+BAND reads the trial code during the search, the calibrated code after it and the forced code once applied. monitor_en is stored and has no effect until the monitor exists.
+
+| STATUS bit | name | set | cleared |
+|---|---|---|---|
+| 0 | lock | lock declared, and no reference loss in fb_half | loss of lock, reference loss, any calibration start |
+| 1 | cal_done | loop closed after a search or with a forced code | calibration start, cal_fail |
+| 2 | cal_fail | target outside the bank, or a second lock time-out | calibration start |
+| 3 | lost_lock | lock falls on wide reads or on a reference loss (sticky) | CLEAR bit 3 |
+| 4 | ref_lost | reference loss seen when the reference returns (sticky) | CLEAR bit 4 |
+| 5 | freq_err | reads 0 until the monitor exists | |
+| 6 | phase_err | a wide read after the first lock of a calibration (sticky) | CLEAR bit 6 |
+
+A calibration or a reset that opens the loop on purpose does not set lost_lock. phase_err is armed when lock is first declared and disarmed when a calibration starts, so it is never set during the search. A set event and a CLEAR of the same bit on one edge leave the bit set, so no event is lost.
+
+## Clock-domain crossings
+
+| signal | from | to | synchroniser | why it is safe |
+|---|---|---|---|---|
+| rst_n | pin | clk_ctl | u_reset_ctl | asserts asynchronously, releases on the second clk_ctl edge |
+| rst_n | pin | fb_half | u_reset_fb | as above on fb_half. Only ref_missing and u_sync_loss_ack use it, and neither acts before the first trial |
+| race_done | fb_half | clk_ctl | u_sync_race_done | rises once per trial and then stays set until the next div_rst. The sample taken on the window's last edge has one cycle to resolve before it is used |
+| fb_enable | clk_ctl | fb_half (asynchronous clear) | none | asserted and released only while div_rst holds fb_half still, and released one clk_ctl cycle before div_rst falls, so no fb_half edge meets its recovery time |
+| ref_gray | clk_ctl | fb_half | u_sync_ref_gray | Gray code, so only one bit moves at a time and a metastable sample reads as the old or the new count. Only changes are counted, against a threshold of five edges |
+| ref_missing | fb_half | clk_ctl | u_sync_ref_loss | a level held until loss_ack returns |
+| loss_ack | clk_ctl | fb_half | u_sync_loss_ack | a level held until ref_missing falls (four-phase handshake) |
+| ref_missing | fb_half | lock pin and STATUS.lock | none | gates an output only. lock_state is cleared before ref_missing falls, so lock cannot pulse high |
+| wide | phase_det (falling ref edge) | clk_ctl | none (wide_read flop) | same reference, so a half-cycle path and not a crossing |
+| register port | host | clk_ctl | none | synchronous to clk_ctl by definition |
+
+For the OpenROAD flow the two clocks are asynchronous groups. The fb_half domain holds the race counter, the loss detector, the reset synchroniser and the synchronisers of ref_gray and loss_ack, and runs at up to about 85 MHz.
 
 ## Monitor
+
+This section is the rule for the monitor that comes later. The phase monitor (phase_err) is already in the RTL.
 
 The frequency monitor keeps a free-running Gray counter of fb_half edges and samples it into the clk_ctl domain every 512 clk_ctl cycles (1024 reference cycles, 6.584 us). A locked loop gives 512 +- 1 counts and a 1% error gives 5.12 counts more or less. freq_err is set when a full window differs from 512 by FTHR (default 3) or more.
 
@@ -24,23 +173,6 @@ The frequency monitor keeps a free-running Gray counter of fb_half edges and sam
 - phase_err is sticky and is set by any wide read after lock.
 - Both monitors are armed when lock is first declared and disarmed while the band search runs.
 
-## Reference loss and recalibration
-
-When the reference stops, clk_ctl stops and every code is held. A detector in the fb_half domain counts more than 4 fb_half edges without a synchronised clk_ctl toggle, sets ref_lost and drops lock. On the reference's return the window restarts and auto_recal is held off for 4 us.
-
-A band calibrated at one temperature can run out of tuning range at the other end of the range while the code is held, and the resulting frequency error (well under 1%) never reaches the frequency flag. With auto_recal set, recalibration therefore starts on a frequency flag and also on lock lost and not regained within 4 us. The vco bench measures the held-code drift (drift_mhz, from -40 to 105 C at each corner), and the vctrl window budget must hold it.
-
-## Registers
-
-| address | name | fields |
-|---|---|---|
-| 0 | CTRL | start, auto_recal, force_band, monitor_en |
-| 1 | BAND | forced code (write), calibrated code (read) |
-| 2 | STATUS | lock, cal_done, cal_fail, lost_lock, ref_lost, freq_err, phase_err |
-| 3 | CLEAR | write 1 to clear lost_lock, ref_lost, freq_err, phase_err |
-| 4, 5 | FCOUNT | last monitor count, 11 bits |
-| 6 | FTHR | frequency flag threshold, default 3 |
-
 ## Cases the bench and the model must hold
 
 - a single wide pulse in an even and in an odd reference cycle after lock sets phase_err;
@@ -48,3 +180,25 @@ A band calibrated at one temperature can run out of tuning range at the other en
 - a CLEAR write at 11 us after the onset of a 1% error does not delay the flag past 13.2 us;
 - a band calibrated at -40 C and run at 105 C, and the reverse, keeps lock or recalibrates with auto_recal set;
 - a target above and below the bank ends in cal_fail.
+
+## Reset test
+
+`tests/logic/reset_tb.sv` is an Icarus test of the reset. It holds 18 copies of pll_ctl on one clk_ctl (12.860 ns) and one free-running fb_half (12.577 ns). Every input is driven from time zero, the register port walks all addresses with writes held off, and wide follows a pseudo-random pattern. Each copy releases rst_n at its own time: 16 releases spread over one clk_ctl period (the first exactly on a rising edge) and two exactly on a rising and a falling fb_half edge. Every output bit of every copy is checked on each of the first 500 rising clk_ctl edges after its release, which covers the bias wait and the first trials of the search. The test prints one line, `reset_unknown_outputs = N`, with N the number of output bits (of 18) that were X or Z at any checked edge in any copy. It exits non-zero only when it cannot run (a copy that did not see all 500 edges).
+
+```
+iverilog -g2012 -o DIR/reset_tb.vvp tests/logic/reset_tb.sv rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv
+vvp -n DIR/reset_tb.vvp
+```
+
+`vvp -n DIR/reset_tb.vvp +phases` adds one line per release with its clk_ctl and fb_half phase and the bits seen unknown. The current RTL gives `reset_unknown_outputs = 0` at all 18 releases. A copy of the RTL with the reset of hold removed gives 1, and one without the reset of race_done gives 8 (band and BAND), so the test sees an unreset flop.
+
+Simulators apply an asynchronous reset only on a falling edge of rst_n or on a clock edge while it is low. A bench that holds rst_n low from time zero with fb_half stopped leaves the fb_half domain unknown in simulation, which silicon would not (doc/notes/ctl-reset-without-edge.md).
+
+## Lint and synthesis
+
+```
+verilator --lint-only -Wall rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --top-module pll_ctl
+yosys -p "read_slang rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --top pll_ctl; synth -top pll_ctl"
+```
+
+Verilator gives no warning. Yosys synth gives 519 generic cells, 119 of them flops, with no latch and no problem reported by its check pass.
