@@ -44,11 +44,23 @@ The module parameters carry the product values. A bench may shorten BIAS_WAIT wh
 
 After reset the sequencer starts by itself. bias_en rises on the first clk_ctl edge after the reset synchroniser releases, and osc_en rises BIAS_WAIT cycles later. div_rst is high from reset, so fb_half stays still until the first trial releases it. With force_band clear, hold rises with osc_en and cp_en stays low, so vctrl sits at vsearch for the whole search.
 
+The cold start follows from the parameters. The table counts clk_ctl edges after rst_n rises.
+
+| event | edge | time |
+|---|---|---|
+| bias_en rises | 3 | 0.04 us |
+| osc_en and hold rise, first trial | 42 | 0.54 us |
+| loop close (cp_en rises), four trials | 218 | 2.80 us |
+| loop close when code 0 needs its own trial | 260 | 3.34 us |
+| earliest lock after a four-trial search | 250 | 3.21 us |
+| cal_fail for a target above the bank | 252 | 3.24 us |
+| cal_fail for a target below the bank | 210 | 2.70 us |
+
 ## Band search
 
 The search decides one bit per trial, from band[3] down to band[0]. A trial sets the band to the kept bits plus the trial bit and waits SETTLE_WAIT cycles with div_rst high. It then releases div_rst on a clk_ctl edge and races two counts from that edge:
 
-- clk_ctl counts WINDOW cycles;
+- clk_ctl counts WINDOW cycles.
 - fb_half counts WINDOW + 1 rising edges, that is WINDOW whole periods from the first edge after release, and then sets race_done.
 
 The first fb_half edge starts the count, so only the fixed release latency of the divider (about 0.2 ns) biases the threshold, and not a whole or half period. u_sync_race_done samples race_done on every clk_ctl edge. Its first stage takes the flag on the window's last edge (WINDOW cycles after release), its second stage gives that sample one more cycle to resolve, and the sequencer reads it on the next edge. A trial takes SETTLE_WAIT + WINDOW + 2 = 42 cycles (0.54 us).
@@ -59,8 +71,8 @@ The race counter and race_done are cleared asynchronously by fb_enable, a clk_ct
 
 A target outside the bank ends the search in cal_fail:
 
-- the search ends at code 15 with the last trial still fast (target below the bank);
-- every trial was slow, so code 0 is tried as a fifth trial, and it is slow too (target above the bank).
+- The search ends at code 15 with the last trial still fast (target below the bank).
+- Every trial was slow, so code 0 is tried as a fifth trial, and it is slow too (target above the bank).
 
 With cal_fail the pump stays off, hold stays high (vctrl at vsearch), the band stays at 0 or 15, and lock is never declared. Only a start write or a reset leaves this state.
 
@@ -70,7 +82,7 @@ After a successful search, hold falls and div_rst goes high once more for SETTLE
 
 The lock detector runs from that edge on. It registers wide on every rising clk_ctl edge and counts each read of 1 as one wide pulse.
 
-- Lock is declared after LOCK_QUIET (32) consecutive reads of 0.
+- Lock is declared after LOCK_QUIET (32) consecutive reads of 0. The read taken on the release edge counts, and lock rises on the edge after the 32nd quiet read, so a loop that is quiet from the start locks 32 cycles after loop close.
 - Lock is lost when a read of 1 makes LOSS_READS (4) reads of 1 within the last LOSS_SPAN (16) reads.
 - After a loss, lock is declared again after 32 quiet reads.
 
@@ -84,9 +96,9 @@ If lock is not declared within TIMEOUT cycles (4 us) of loop close, the calibrat
 
 When the reference stops, clk_ctl stops with it and every code is held, because nothing in the clk_ctl domain can change. The loss is detected in the fb_half domain:
 
-- ref_gray, a 2-bit Gray count in clk_ctl, steps on every cycle and is synchronised into fb_half by u_sync_ref_gray;
-- more than REF_LOSS_EDGES (4) fb_half edges without a change of the synchronised count set ref_missing;
-- the lock pin is lock_state AND NOT ref_missing, so lock falls within about 8 fb_half periods (100 ns) of the last clk_ctl edge, without any help from clk_ctl.
+- ref_gray, a 2-bit Gray count in clk_ctl, steps on every cycle and is synchronised into fb_half by u_sync_ref_gray.
+- More than REF_LOSS_EDGES (4) fb_half edges without a change of the synchronised count set ref_missing.
+- The lock pin is lock_state AND NOT ref_missing, so lock falls within about 8 fb_half periods (100 ns) of the last clk_ctl edge, without any help from clk_ctl.
 
 When the reference returns, u_sync_ref_loss brings ref_missing into clk_ctl. The clk_ctl domain then sets ref_lost (sticky), sets lost_lock if lock was declared, clears lock_state and restarts lock detection, and holds auto_recal off for TIMEOUT cycles (4 us). It also returns loss_ack through u_sync_loss_ack, and only that acknowledge clears ref_missing. This way the lock pin never rises briefly between the flag clearing and lock_state clearing.
 
@@ -100,9 +112,9 @@ The edge count, the count synchroniser and the last sample are cleared by fb_ena
 
 A recalibration runs the whole calibration again (search, or forced band, then loop close). It starts:
 
-- on a start write (CTRL bit 0) in any state after the bias wait;
-- with auto_recal set, when lock has been lost and not regained within TIMEOUT cycles (4 us), and the hold-off after a reference gap has run out;
-- on the frequency flag with auto_recal set, once the monitor exists.
+- on a start write (CTRL bit 0) in any state after the bias wait
+- with auto_recal set, when lock has been lost and not regained within TIMEOUT cycles (4 us) and the hold-off after a reference gap has run out
+- on the frequency flag with auto_recal set, once the monitor exists
 
 A band calibrated at one temperature can run out of tuning range at the other end of the range while the code is held, and the resulting frequency error (well under 1%) never reaches the frequency flag. That is why a lasting loss of lock also starts a recalibration. The vco bench measures the held-code drift (drift_mhz, from -40 to 105 C at each corner), and the vctrl window budget must hold it.
 
@@ -183,7 +195,7 @@ The frequency monitor keeps a free-running Gray counter of fb_half edges and sam
 
 ## Reset test
 
-`tests/logic/reset_tb.sv` is an Icarus test of the reset. It holds 18 copies of pll_ctl on one clk_ctl (12.860 ns) and one free-running fb_half (12.577 ns). Every input is driven from time zero, the register port walks all addresses with writes held off, and wide follows a pseudo-random pattern. Each copy releases rst_n at its own time: 16 releases spread over one clk_ctl period (the first exactly on a rising edge) and two exactly on a rising and a falling fb_half edge. Every output bit of every copy is checked on each of the first 500 rising clk_ctl edges after its release, which covers the bias wait and the first trials of the search. The test prints one line, `reset_unknown_outputs = N`, with N the number of output bits (of 18) that were X or Z at any checked edge in any copy. It exits non-zero only when it cannot run (a copy that did not see all 500 edges).
+`tests/logic/reset_tb.sv` is an Icarus test of the reset. It holds 18 copies of pll_ctl on one clk_ctl (12.860 ns) and one free-running fb_half (12.577 ns). Every input is driven from time zero, the register port walks all addresses with writes held off, and wide follows a pseudo-random pattern. Each copy releases rst_n at its own time: 16 releases spread over one clk_ctl period (the first exactly on a rising edge) and two exactly on a rising and a falling fb_half edge. Every output bit of every copy is checked on each of the first 500 rising clk_ctl edges after its release, which covers the bias wait and a whole search. The search ends in cal_fail, because fb_half does not follow the band here. The test prints one line, `reset_unknown_outputs = N`, with N the number of output bits (of 18) that were X or Z at any checked edge in any copy. It exits non-zero only when it cannot run (a copy that did not see all 500 edges).
 
 ```
 iverilog -g2012 -o DIR/reset_tb.vvp tests/logic/reset_tb.sv rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv
