@@ -19,9 +19,30 @@ TEST_DIR     := $(BUILD)/tests/measure/work
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all measure test clean loop loop-whole signoff plots
+MODEL_SOURCES := $(filter-out src/model/main.cpp src/model/logic_bench.cpp,$(wildcard src/model/*.cpp))
+MODEL_OBJECTS := $(MODEL_SOURCES:%.cpp=$(OBJ)/%.o)
+MODEL_MAIN    := $(OBJ)/src/model/main.o
+MODEL_BIN     := $(BIN)/loop_model
+LOGIC_MAIN    := $(OBJ)/src/model/logic_bench.o
+LOGIC_BIN     := $(BIN)/logic_bench
 
-all: measure
+MODEL_TEST_SOURCES := $(wildcard tests/model/*.cpp)
+MODEL_TEST_OBJECTS := $(MODEL_TEST_SOURCES:%.cpp=$(OBJ)/%.o)
+MODEL_TEST_BIN     := $(BUILD)/tests/model/run_tests
+MODEL_TEST_DIR     := $(BUILD)/tests/model/work
+
+# Verilated pll_ctl
+VERILATOR      ?= verilator
+RTL_DIR        ?= rtl
+RTL_SOURCES     = $(sort $(wildcard $(RTL_DIR)/*.sv))
+VERILATED_DIR  := $(BUILD)/verilated
+VERILATED_LIBS := $(VERILATED_DIR)/Vpll_ctl__ALL.a $(VERILATED_DIR)/libverilated.a
+VERILATOR_ROOT  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+VERILATED_FLAGS = -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd -isystem $(VERILATED_DIR)
+
+.PHONY: all measure model test clean loop loop-whole signoff plots logic
+
+all: measure model
 
 measure: $(MEASURE_BIN)
 
@@ -39,12 +60,44 @@ $(OBJ)/%.o: %.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -c -o $@ $<
 
-test: $(MEASURE_BIN) $(TEST_BIN)
-	@rm -rf $(TEST_DIR) && mkdir -p $(TEST_DIR)
-	@$(TEST_BIN) $(MEASURE_BIN) $(TEST_DIR)
+# LOOP MODEL AND LOGIC BENCH
+model: $(MODEL_BIN) $(LOGIC_BIN)
+
+# Verilator's own makefile compiles the model with its default flags, two jobs, no threads
+$(VERILATED_LIBS) &: $(RTL_SOURCES)
+	@test -n "$(RTL_SOURCES)" || { echo "no SystemVerilog sources in $(RTL_DIR)"; exit 1; }
+	@rm -rf $(VERILATED_DIR)
+	$(VERILATOR) --cc --build -j 2 --Mdir $(VERILATED_DIR) --top-module pll_ctl -Wno-fatal \
+	  -CFLAGS "-std=c++17 -O2" $(RTL_SOURCES)
+
+$(OBJ)/src/model/controller.o: CXXFLAGS += $(VERILATED_FLAGS)
+$(OBJ)/src/model/controller.o: $(VERILATED_LIBS)
+
+$(MODEL_BIN): $(MODEL_MAIN) $(MODEL_OBJECTS) $(VERILATED_LIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDFLAGS) -pthread
+
+$(LOGIC_BIN): $(LOGIC_MAIN) $(MODEL_OBJECTS) $(VERILATED_LIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDFLAGS) -pthread
+
+$(MODEL_TEST_BIN): $(MODEL_TEST_OBJECTS) $(MODEL_OBJECTS) $(VERILATED_LIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDFLAGS) -pthread
+
+$(OBJ)/tests/model/%.o: CXXFLAGS += -Isrc/model
+
+logic: $(LOGIC_BIN)
+	$(LOGIC_BIN) tests/cases/*.case
+
+test: $(MEASURE_BIN) $(TEST_BIN) $(MODEL_BIN) $(MODEL_TEST_BIN)
+	@rm -rf $(TEST_DIR) $(MODEL_TEST_DIR) && mkdir -p $(TEST_DIR) $(MODEL_TEST_DIR)
+	@$(TEST_BIN) $(MEASURE_BIN) $(TEST_DIR); measure=$$?; \
+	  $(MODEL_TEST_BIN) $(MODEL_BIN) $(MODEL_TEST_DIR) tests/cases; model=$$?; \
+	  test $$measure -eq 0 -a $$model -eq 0
 
 clean:
-	rm -rf $(BIN) $(OBJ) $(BUILD)/tests
+	rm -rf $(BIN) $(OBJ) $(BUILD)/tests $(VERILATED_DIR)
 
 # SIGN-OFF RUNS
 CONFIG := signoff/rambist.toml
@@ -76,3 +129,4 @@ plots: $(MEASURE_BIN)
 	  "tt, schematic, signoff run"
 
 -include $(MEASURE_OBJECTS:.o=.d) $(MEASURE_MAIN:.o=.d) $(TEST_OBJECTS:.o=.d)
+-include $(MODEL_OBJECTS:.o=.d) $(MODEL_MAIN:.o=.d) $(LOGIC_MAIN:.o=.d) $(MODEL_TEST_OBJECTS:.o=.d)

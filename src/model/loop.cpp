@@ -1,0 +1,774 @@
+#include "loop.h"
+
+#include "controller.h"
+#include "filter.h"
+#include "tuning.h"
+
+#include <algorithm>
+#include <cstdio>
+#include <fstream>
+#include <limits>
+#include <set>
+
+namespace model {
+
+void Figures::set(const std::string& name, double value)
+{
+    for (auto& entry : list_)
+        if (entry.first == name) {
+            entry.second = value;
+            return;
+        }
+    list_.emplace_back(name, value);
+}
+
+bool Figures::has(const std::string& name) const
+{
+    for (const auto& entry : list_)
+        if (entry.first == name)
+            return true;
+    return false;
+}
+
+double Figures::get(const std::string& name) const
+{
+    for (const auto& entry : list_)
+        if (entry.first == name)
+            return entry.second;
+    throw Error("no figure " + name);
+}
+
+double offset_charge(const Params& params, double f_ref_hz)
+{
+    Pump pump(params);
+    double v = params.pump_vsearch_v;
+    double up = pump.up(v);
+    double down = pump.down(v);
+    double overlap = params.pfd_reset_s;
+    double offset = params.pfd_offset_s;
+    double charge = pump.leak(v) / f_ref_hz;
+    if (offset >= 0.0)
+        charge += up * (offset + overlap) - down * overlap;
+    else
+        charge += up * overlap - down * (overlap - offset);
+    return -charge;
+}
+
+namespace {
+
+constexpr double never = std::numeric_limits<double>::infinity();
+constexpr double step_pulse_s = 10e-12;
+constexpr double step_idle_s = 40e-12;
+constexpr double step_off_s = 1e-9;
+constexpr double reference_phase_s = 1e-9;
+constexpr double settled_s = 2e-6;
+constexpr double fail_settled_s = 1e-6;
+constexpr double quiet_s = 2e-6;
+constexpr double cap_s = 40e-6;
+
+enum : int { ctrl_address = 0, band_address = 1, status_address = 2 };
+
+class Simulation {
+public:
+    Simulation(const Params& params, const Stimulus& stimulus, std::vector<CycleRecord>* cycles)
+        : params_(params), stimulus_(stimulus), tuning_(params), pump_(params), filter_(filter_values(params)),
+          cycles_(cycles)
+    {
+        target_hz_ = stimulus.target_hz > 0.0 ? stimulus.target_hz : params.f_ref_hz * params.divide;
+        period_ = params.divide / target_hz_;
+        offset_charge_ = offset_charge(params, 1.0 / period_);
+        temp_start_c_ = std::isnan(stimulus.temp_c) ? params.temp_c : stimulus.temp_c;
+
+        if (stimulus.preset) {
+            if (stimulus.preset_band < 0 || stimulus.preset_band >= band_count)
+                throw Error("preset band must lie in 0 to 15");
+            state_ = {stimulus.preset_vctrl_v, stimulus.preset_vctrl_v, stimulus.preset_vctrl_v};
+            frozen_ = true;
+        }
+        for (const auto& gap : stimulus.gaps)
+            if (!(gap.at_s >= 0.0) || !(gap.length_s > 0.0))
+                throw Error("a gap needs a start of at least 0 and a positive length");
+        for (const auto& ramp : stimulus.ramps)
+            if (!(ramp.at_s >= 0.0) || !(ramp.over_s > 0.0))
+                throw Error("a ramp needs a start of at least 0 and a positive duration");
+        for (int cycle : stimulus.wide_after_lock)
+            if (cycle < 0)
+                throw Error("an injected wide read needs a cycle of at least 0");
+
+        // Temperature corners of the ramps, in time order
+        std::vector<Ramp> ramps = stimulus.ramps;
+        std::sort(ramps.begin(), ramps.end(), [](const Ramp& a, const Ramp& b) { return a.at_s < b.at_s; });
+        double temp = temp_start_c_;
+        double time = 0.0;
+        for (const auto& ramp : ramps) {
+            if (ramp.at_s < time)
+                throw Error("temperature ramps overlap");
+            temp_points_.push_back({ramp.at_s, temp});
+            temp = ramp.to_c;
+            time = ramp.at_s + ramp.over_s;
+            temp_points_.push_back({time, temp});
+        }
+
+        // Resets: the power-on one and the requested ones
+        reset_events_.push_back({0.0, false});
+        reset_events_.push_back({reset_release_s, true});
+        for (double at : stimulus.resets_s) {
+            if (!(at > reset_release_s))
+                throw Error("a reset must come after the power-on reset");
+            reset_events_.push_back({at, false});
+            reset_events_.push_back({at + reset_pulse_s, true});
+        }
+        std::sort(reset_events_.begin(), reset_events_.end());
+
+        for (const auto& write : stimulus.writes) {
+            if (write.address < 0 || write.address > 7 || write.data < 0 || write.data > 255)
+                throw Error("a register write needs an address of 0 to 7 and data of 0 to 255");
+            timed_writes_.push_back(write);
+        }
+        std::sort(timed_writes_.begin(), timed_writes_.end(),
+                  [](const RegisterWrite& a, const RegisterWrite& b) { return a.at_s < b.at_s; });
+
+        next_rise_ = reference_phase_s;
+        skip_gaps();
+    }
+
+    Figures run();
+
+private:
+    // STIMULUS
+    bool in_gap(double t) const
+    {
+        for (const auto& gap : stimulus_.gaps)
+            if (t >= gap.at_s && t < gap.at_s + gap.length_s)
+                return true;
+        return false;
+    }
+
+    double period_at(double t) const
+    {
+        if (stimulus_.ref_step_at_s >= 0.0 && t >= stimulus_.ref_step_at_s)
+            return params_.divide / stimulus_.ref_step_target_hz;
+        return period_;
+    }
+
+    void skip_gaps()
+    {
+        while (in_gap(next_rise_))
+            next_rise_ += period_at(next_rise_);
+    }
+
+    double temperature(double t) const
+    {
+        if (temp_points_.empty() || t <= temp_points_.front().first)
+            return temp_start_c_;
+        for (size_t index = 1; index < temp_points_.size(); ++index) {
+            const auto& a = temp_points_[index - 1];
+            const auto& b = temp_points_[index];
+            if (t <= b.first) {
+                if (b.first == a.first)
+                    return b.second;
+                return a.second + (b.second - a.second) * (t - a.first) / (b.first - a.first);
+            }
+        }
+        return temp_points_.back().second;
+    }
+
+    // ANALOG
+    bool running() const { return outputs_.osc_en && outputs_.bias_en; }
+    bool pumping() const { return outputs_.cp_en && outputs_.bias_en && !stimulus_.hold_pump_off; }
+
+    double frequency(const FilterState& state, double temp_c) const
+    {
+        if (!running())
+            return 0.0;
+        return tuning_.frequency(outputs_.band, state.vctrl, temp_c);
+    }
+
+    double pump_current(const FilterState& state) const
+    {
+        if (!pumping())
+            return 0.0;
+        double v = state.vctrl_cp;
+        double current = pump_.leak(v);
+        if (up_ && state.vint <= params_.pump_clamp_v)
+            current += pump_.up(v);
+        if (down_)
+            current -= pump_.down(v);
+        return current;
+    }
+
+    FilterState move(const FilterState& state, double h, double current) const
+    {
+        if (frozen_)
+            return state;
+        return filter_.advance(state, h, current, outputs_.hold);
+    }
+
+    // Advance to t_end, or stop early at the divider's next threshold. Returns true at a divider edge.
+    bool advance(double t_end)
+    {
+        while (time_ < t_end) {
+            double h_max = step_idle_s;
+            if (!running() && !pumping())
+                h_max = step_off_s;
+            else if (pumping() && (up_ || down_))
+                h_max = step_pulse_s;
+            double h = std::min(h_max, t_end - time_);
+            if (t_end - time_ - h < 1e-15)
+                h = t_end - time_;
+
+            double temp = temperature(time_ + 0.5 * h);
+            double current = pump_current(state_);
+            FilterState middle = move(state_, 0.5 * h, current);
+            FilterState end = move(state_, h, current);
+            double f0 = frequency(state_, temp);
+            double fm = frequency(middle, temp);
+            double f1 = frequency(end, temp);
+            double gained = h / 6.0 * (f0 + 4.0 * fm + f1);
+
+            if (divider_active_ && phase_ + gained >= threshold_) {
+                double tau = crossing(threshold_ - phase_, h, f0, fm, f1);
+                state_ = move(state_, tau, current);
+                phase_ = threshold_;
+                time_ = tau >= h ? time_ + h : time_ + tau;
+                track_vctrl();
+                return true;
+            }
+            state_ = end;
+            phase_ += gained;
+            time_ = (t_end - time_ <= h) ? t_end : time_ + h;
+            track_vctrl();
+        }
+        return false;
+    }
+
+    // Time at which the quadratic frequency through f0, fm, f1 has gained the phase wanted
+    static double crossing(double wanted, double h, double f0, double fm, double f1)
+    {
+        double a = (4.0 * fm - 3.0 * f0 - f1) / h;
+        double b = 2.0 * (f0 + f1 - 2.0 * fm) / (h * h);
+        auto integral = [&](double tau) { return tau * (f0 + tau * (0.5 * a + tau * b / 3.0)); };
+        double low = 0.0;
+        double high = h;
+        double tau = f0 > 0.0 ? std::min(h, wanted / f0) : 0.5 * h;
+        for (int iteration = 0; iteration < 60; ++iteration) {
+            double value = integral(tau) - wanted;
+            if (value > 0.0)
+                high = tau;
+            else
+                low = tau;
+            double rate = f0 + tau * (a + tau * b);
+            double next = rate > 0.0 ? tau - value / rate : 0.5 * (low + high);
+            if (!(next > low && next < high))
+                next = 0.5 * (low + high);
+            if (std::fabs(next - tau) < 1e-18)
+                return next;
+            tau = next;
+        }
+        return tau;
+    }
+
+    void track_vctrl()
+    {
+        if (acquiring_)
+            peak_vctrl_ = std::max(peak_vctrl_, state_.vctrl);
+    }
+
+    // CONTROLLER
+    void evaluate()
+    {
+        for (int pass = 0; pass < 4; ++pass) {
+            ControllerOutputs next = controller_.evaluate(inputs_);
+            if (inputs_.reg_addr == status_address && !inputs_.reg_write)
+                status_ = next.reg_rdata;
+            ControllerOutputs previous = outputs_;
+            outputs_ = next;
+            if (!apply(previous))
+                return;
+        }
+    }
+
+    // React to changed outputs; true when an input changed in turn
+    bool apply(const ControllerOutputs& previous)
+    {
+        bool inputs_changed = false;
+        // A search is counted at its first trial, because hold also rises when a time-out fails
+        if (outputs_.hold && !previous.hold)
+            search_pending_ = true;
+        if (!outputs_.div_rst && previous.div_rst && outputs_.hold && search_pending_) {
+            search_pending_ = false;
+            ++searches_;
+        }
+        if (outputs_.cp_en && !previous.cp_en) {
+            acquiring_ = true;
+            if (frozen_)
+                frozen_ = false;
+        }
+        if (outputs_.div_rst && !previous.div_rst) {
+            divider_active_ = false;
+            first_edge_ = never;
+            if (inputs_.fb_half) {
+                inputs_.fb_half = false;
+                inputs_changed = true;
+            }
+        }
+        if (!outputs_.div_rst && previous.div_rst) {
+            first_edge_ = time_ + params_.divider_latency_s;
+            // A preset step starts the pfd afresh, so that the first cycle's error is the step alone
+            if (stimulus_.preset && !std::isnan(stimulus_.step_s) && !step_used_) {
+                step_used_ = true;
+                up_ = false;
+                down_ = false;
+                reset_at_ = never;
+                wide_check_ = never;
+                first_edge_ = next_rise_ + stimulus_.step_s;
+                if (first_edge_ <= time_)
+                    throw Error("the preset step puts the first feedback edge before the release");
+            }
+        }
+        if (outputs_.lock != previous.lock) {
+            if (outputs_.lock) {
+                lock_rises_.push_back(time_);
+                if (acquiring_) {
+                    acquiring_ = false;
+                    if (first_lock_vctrl_ < 0)
+                        first_lock_vctrl_ = state_.vctrl;
+                }
+                if (first_lock_ == never)
+                    first_lock_ = time_;
+            } else {
+                lock_falls_.push_back(time_);
+            }
+        }
+        if (status_ & 4) {
+            if (fail_time_ == never)
+                fail_time_ = time_;
+        } else {
+            fail_time_ = never;
+        }
+        return inputs_changed;
+    }
+
+    // Port for the coming rising clk_ctl edge
+    void drive_port()
+    {
+        inputs_.reg_write = false;
+        inputs_.reg_addr = status_address;
+        inputs_.reg_wdata = 0;
+        if (!inputs_.rst_n)
+            return;
+        if (!host_writes_.empty() && host_writes_.front().at_s <= time_) {
+            inputs_.reg_write = true;
+            inputs_.reg_addr = uint8_t(host_writes_.front().address);
+            inputs_.reg_wdata = uint8_t(host_writes_.front().data);
+            host_writes_.erase(host_writes_.begin());
+            return;
+        }
+        if (!timed_writes_.empty() && timed_writes_.front().at_s <= time_) {
+            inputs_.reg_write = true;
+            inputs_.reg_addr = uint8_t(timed_writes_.front().address);
+            inputs_.reg_wdata = uint8_t(timed_writes_.front().data);
+            timed_writes_.erase(timed_writes_.begin());
+        }
+    }
+
+    // Host set-up after every reset release
+    void queue_setup()
+    {
+        host_writes_.clear();
+        double at = time_ + 4 * period_;
+        int ctrl = 8;   // monitor_en
+        if (stimulus_.auto_recal)
+            ctrl |= 2;
+        int forced = stimulus_.preset ? stimulus_.preset_band : stimulus_.force_band;
+        if (forced >= 0) {
+            host_writes_.push_back({at, band_address, forced});
+            ctrl |= 4;
+        }
+        host_writes_.push_back({at, ctrl_address, ctrl});
+    }
+
+    // EVENTS
+    void reference_rise()
+    {
+        last_rise_ = time_;
+        rises_.push_back(time_);
+        double period = period_at(time_);
+        pending_fall_ = time_ + 0.5 * period;
+        pending_toggle_ = time_ + clk_ctl_delay_s;
+        next_rise_ = time_ + period;
+        skip_gaps();
+
+        // Forced wide reads after the first lock
+        if (first_lock_ != never) {
+            int cycle = cycles_since_lock_++;
+            if (std::find(stimulus_.wide_after_lock.begin(), stimulus_.wide_after_lock.end(), cycle) !=
+                stimulus_.wide_after_lock.end())
+                hit_ = true;
+        }
+
+        samples_.push_back({time_, 0.0, state_.vctrl, int(outputs_.band), outputs_.lock, inputs_.wide});
+
+        // pfd
+        if (reset_at_ != never || up_)
+            return;
+        up_ = true;
+        up_time_ = time_;
+        if (down_)
+            start_reset();
+        else
+            wide_check_ = time_ + params_.comparator_up_s;
+    }
+
+    void feedback_rise()
+    {
+        feedback_.push_back(time_);
+        if (reset_at_ != never || down_)
+            return;
+        down_ = true;
+        down_time_ = time_;
+        if (up_)
+            start_reset();
+        else
+            wide_check_ = time_ + params_.comparator_dn_s;
+    }
+
+    void start_reset()
+    {
+        reset_at_ = time_ + params_.pfd_reset_s;
+        wide_check_ = never;
+        double error = down_time_ - up_time_;
+        if (error > params_.comparator_up_s || -error > params_.comparator_dn_s)
+            hit_ = true;
+    }
+
+    void pfd_reset()
+    {
+        up_ = false;
+        down_ = false;
+        reset_at_ = never;
+        if (pumping())
+            state_ = frozen_ ? state_ : filter_.kick(state_, offset_charge_);
+    }
+
+    void reference_fall()
+    {
+        pending_fall_ = never;
+        capture_second_ = capture_first_;
+        capture_first_ = hit_;
+        hit_ = false;
+        inputs_.wide = capture_first_ || capture_second_;
+    }
+
+    void clock_toggle()
+    {
+        pending_toggle_ = never;
+        inputs_.clk_ctl = !inputs_.clk_ctl;
+        if (inputs_.clk_ctl) {
+            if (first_lock_ != never && inputs_.wide)
+                ++wide_reads_;
+            evaluate();
+        } else {
+            evaluate();
+            drive_port();
+            evaluate();
+        }
+    }
+
+    void divider_edge(bool first)
+    {
+        if (first) {
+            first_edge_ = never;
+            divider_active_ = true;
+            edge_count_ = 0;
+            threshold_ = phase_ + params_.divide;
+        } else {
+            ++edge_count_;
+            threshold_ += params_.divide;
+        }
+        feedback_rise();
+        inputs_.fb_half = edge_count_ % 2 == 0;
+        evaluate();
+    }
+
+    void reset_event(bool release)
+    {
+        inputs_.rst_n = release;
+        if (release) {
+            last_release_ = time_;
+            first_lock_ = never;
+            first_lock_vctrl_ = -1.0;
+            cycles_since_lock_ = 0;
+            lock_rises_.clear();
+            lock_falls_.clear();
+            queue_setup();
+        }
+        evaluate();
+    }
+
+    // STOP RULE
+    double quiet_time() const
+    {
+        double quiet = last_release_;
+        for (const auto& event : reset_events_)
+            quiet = std::max(quiet, event.first);
+        for (const auto& gap : stimulus_.gaps)
+            quiet = std::max(quiet, gap.at_s + gap.length_s);
+        if (!temp_points_.empty())
+            quiet = std::max(quiet, temp_points_.back().first);
+        for (const auto& write : stimulus_.writes)
+            quiet = std::max(quiet, write.at_s);
+        quiet = std::max(quiet, stimulus_.ref_step_at_s);
+        if (!stimulus_.wide_after_lock.empty()) {
+            if (first_lock_ == never)
+                return never;
+            int last = *std::max_element(stimulus_.wide_after_lock.begin(), stimulus_.wide_after_lock.end());
+            quiet = std::max(quiet, first_lock_ + (last + 2) * period_);
+        }
+        return quiet;
+    }
+
+    bool decided() const
+    {
+        double quiet = quiet_time();
+        double base = quiet == never ? last_release_ : quiet;
+        for (const auto& event : reset_events_)
+            base = std::max(base, event.first);
+        if (time_ >= base + cap_s)
+            return true;
+        if (quiet == never || time_ < quiet + quiet_s)
+            return false;
+        if (outputs_.lock && !lock_rises_.empty() && time_ - lock_rises_.back() >= settled_s)
+            return true;
+        return fail_time_ != never && time_ - fail_time_ >= fail_settled_s;
+    }
+
+    Figures figures();
+
+    const Params& params_;
+    const Stimulus& stimulus_;
+    Tuning tuning_;
+    Pump pump_;
+    Filter filter_;
+    std::vector<CycleRecord>* cycles_;
+    Controller controller_;
+
+    double target_hz_ = 0.0;
+    double period_ = 0.0;
+    double offset_charge_ = 0.0;
+    double temp_start_c_ = 0.0;
+    std::vector<std::pair<double, double>> temp_points_;
+    std::vector<std::pair<double, bool>> reset_events_;
+    std::vector<RegisterWrite> timed_writes_;
+    std::vector<RegisterWrite> host_writes_;
+
+    double time_ = 0.0;
+    FilterState state_;
+    bool frozen_ = false;
+    double phase_ = 0.0;
+
+    ControllerInputs inputs_;
+    ControllerOutputs outputs_;
+    uint8_t status_ = 0;
+
+    double next_rise_ = 0.0;
+    double last_rise_ = 0.0;
+    double pending_fall_ = never;
+    double pending_toggle_ = never;
+
+    bool up_ = false;
+    bool down_ = false;
+    double up_time_ = 0.0;
+    double down_time_ = 0.0;
+    double reset_at_ = never;
+    double wide_check_ = never;
+    bool hit_ = false;
+    bool capture_first_ = false;
+    bool capture_second_ = false;
+
+    bool divider_active_ = false;
+    double first_edge_ = never;
+    double threshold_ = 0.0;
+    long edge_count_ = 0;
+    bool step_used_ = false;
+
+    double last_release_ = 0.0;
+    double first_lock_ = never;
+    double first_lock_vctrl_ = -1.0;
+    double fail_time_ = never;
+    int cycles_since_lock_ = 0;
+    long wide_reads_ = 0;
+    int searches_ = 0;
+    bool search_pending_ = false;
+    bool acquiring_ = false;
+    double peak_vctrl_ = -never;
+    std::vector<double> lock_rises_;
+    std::vector<double> lock_falls_;
+    std::vector<double> rises_;
+    std::vector<double> feedback_;
+    std::vector<CycleRecord> samples_;
+};
+
+Figures Simulation::run()
+{
+    double stop = stimulus_.stop_s > 0.0 ? stimulus_.stop_s : never;
+    size_t next_reset = 0;
+    evaluate();
+
+    while (true) {
+        double next = std::min({next_rise_, pending_fall_, pending_toggle_, reset_at_, wide_check_, first_edge_});
+        if (next_reset < reset_events_.size())
+            next = std::min(next, reset_events_[next_reset].first);
+        if (next > stop)
+            next = stop;
+        if (advance(next)) {
+            divider_edge(false);
+            continue;
+        }
+        if (time_ >= stop)
+            break;
+
+        // Events due now, in a fixed order
+        while (next_reset < reset_events_.size() && reset_events_[next_reset].first <= time_)
+            reset_event(reset_events_[next_reset++].second);
+        if (pending_fall_ <= time_)
+            reference_fall();
+        if (next_rise_ <= time_) {
+            reference_rise();
+            if (stimulus_.stop_s <= 0.0 && decided())
+                break;
+        }
+        if (pending_toggle_ <= time_)
+            clock_toggle();
+        if (reset_at_ <= time_)
+            pfd_reset();
+        if (wide_check_ <= time_) {
+            wide_check_ = never;
+            if (up_ != down_)
+                hit_ = true;
+        }
+        if (first_edge_ <= time_) {
+            if (running())
+                divider_edge(true);
+            else
+                first_edge_ = never;
+        }
+    }
+    return figures();
+}
+
+Figures Simulation::figures()
+{
+    Figures out;
+    out.set("target_hz", target_hz_);
+    out.set("stop_us", time_ * 1e6);
+    out.set("band", outputs_.band);
+    out.set("searches", searches_);
+    out.set("lock", outputs_.lock);
+    out.set("cal_done", (status_ >> 1) & 1);
+    out.set("cal_fail", (status_ >> 2) & 1);
+    out.set("lost_lock", (status_ >> 3) & 1);
+    out.set("ref_lost", (status_ >> 4) & 1);
+    out.set("freq_err", (status_ >> 5) & 1);
+    out.set("phase_err", (status_ >> 6) & 1);
+    out.set("pump_on", outputs_.cp_en);
+    out.set("hold", outputs_.hold);
+
+    if (first_lock_ != never)
+        out.set("cold_lock_us", (first_lock_ - last_release_) * 1e6);
+    if (outputs_.lock && !lock_rises_.empty())
+        out.set("lock_us", (lock_rises_.back() - last_release_) * 1e6);
+    out.set("lock_falls", double(lock_falls_.size()));
+
+    // Relock after each gap, the worst of them
+    if (!stimulus_.gaps.empty()) {
+        double worst = 0.0;
+        bool every = true;
+        for (const auto& gap : stimulus_.gaps) {
+            double back = gap.at_s + gap.length_s;
+            auto rise = std::lower_bound(lock_rises_.begin(), lock_rises_.end(), back);
+            if (rise == lock_rises_.end()) {
+                every = false;
+                break;
+            }
+            worst = std::max(worst, *rise - back);
+        }
+        if (every)
+            out.set("relock_us", worst * 1e6);
+    }
+
+    if (peak_vctrl_ > -never)
+        out.set("vctrl_peak_v", peak_vctrl_);
+    if (first_lock_vctrl_ >= 0.0)
+        out.set("vctrl_lock_v", first_lock_vctrl_);
+    out.set("vctrl_final_v", state_.vctrl);
+    out.set("vint_final_v", state_.vint);
+    out.set("wide_reads_after_lock", double(wide_reads_));
+    out.set("temp_final_c", temperature(time_));
+    out.set("osc_final_hz", frequency(state_, temperature(time_)));
+
+    // Pair every reference edge with the nearest feedback edge within half a period
+    std::vector<CycleRecord> paired;
+    for (auto& sample : samples_) {
+        double half = 0.5 * period_at(sample.time_s);
+        auto upper = std::lower_bound(feedback_.begin(), feedback_.end(), sample.time_s);
+        double best = never;
+        if (upper != feedback_.end())
+            best = *upper - sample.time_s;
+        if (upper != feedback_.begin() && std::fabs(*(upper - 1) - sample.time_s) < std::fabs(best))
+            best = *(upper - 1) - sample.time_s;
+        if (std::fabs(best) <= half) {
+            sample.phase_error_s = best;
+            paired.push_back(sample);
+        }
+    }
+    if (!paired.empty()) {
+        out.set("phase_error_final_ps", paired.back().phase_error_s * 1e12);
+        size_t count = std::min<size_t>(32, paired.size());
+        double sum = 0.0;
+        double low = never;
+        double high = -never;
+        for (size_t index = paired.size() - count; index < paired.size(); ++index) {
+            double error = paired[index].phase_error_s;
+            sum += error;
+            low = std::min(low, error);
+            high = std::max(high, error);
+        }
+        out.set("phase_error_mean_ps", sum / double(count) * 1e12);
+        out.set("phase_wander_ps", (high - low) * 1e12);
+    }
+
+    if (!stimulus_.dump_path.empty()) {
+        std::ofstream dump(stimulus_.dump_path);
+        if (!dump)
+            throw Error("cannot write " + stimulus_.dump_path);
+        dump << "time_s phase_error_s vctrl_v band lock wide\n";
+        char line[160];
+        for (const auto& record : paired) {
+            std::snprintf(line, sizeof line, "%.12e %.6e %.6f %d %d %d\n", record.time_s, record.phase_error_s,
+                          record.vctrl_v, record.band, int(record.lock), int(record.wide));
+            dump << line;
+        }
+        dump.close();
+        if (!dump)
+            throw Error("cannot write " + stimulus_.dump_path);
+    }
+    if (cycles_)
+        *cycles_ = paired;
+    return out;
+}
+
+}
+
+Figures run_loop(const Params& params, const Stimulus& stimulus, std::vector<CycleRecord>* cycles)
+{
+    Simulation simulation(params, stimulus, cycles);
+    return simulation.run();
+}
+
+Figures run_loop(const Params& params, const Stimulus& stimulus)
+{
+    return run_loop(params, stimulus, nullptr);
+}
+
+}
