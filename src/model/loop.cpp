@@ -288,7 +288,7 @@ private:
         }
     }
 
-    // React to changed outputs; true when an input changed in turn
+    // React to changed outputs, and say whether an input changed in turn
     bool apply(const ControllerOutputs& previous)
     {
         bool inputs_changed = false;
