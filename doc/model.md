@@ -130,7 +130,7 @@ A figure that cannot be defined in a run (cold_lock_us without a lock, relock_us
 
 ## Logic bench
 
-`build/bin/logic_bench` runs case files through the same model and checks what each file expects. `benches/logic.py` (the `logic` command bench) compiles and runs the Icarus reset test of pll_ctl into its run folder, runs logic_bench over every `tests/cases/*.case`, and prints reset_unknown_outputs, failures (failed checks over all cases) and cases. A case that fails stays in and is counted.
+`build/bin/logic_bench` runs case files through the same model and checks what each file expects. `make model` builds it with loop_model and the Verilated pll_ctl (Verilator from `rtl/*.sv` into `build/verilated`, two jobs, no threads), and `make logic` runs it over every case. `benches/logic.py` (the `logic` command bench) compiles and runs the Icarus reset test of pll_ctl into its run folder, runs logic_bench over every `tests/cases/*.case`, and prints reset_unknown_outputs, failures (failed checks over all cases) and cases. A case that fails stays in and is counted.
 
 A case file holds `key = value` lines for the stimulus and `expect` lines for the outcome:
 
