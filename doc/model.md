@@ -8,7 +8,7 @@ The loop model (`build/bin/loop_model`, sources in `src/model/`) runs the closed
 
     C dv/dt = -G v + b,   b = (I_pump + hold * vsearch / R_hold, 0, 0)
 
-C^-1/2 G C^-1/2 is symmetric, so we diagonalise it once for hold low and once for hold high. For a constant b each mode advances exactly, z(t + h) = exp(-λh) z + h (1 - exp(-λh)) / (λh) β. Without hold the slowest rate is exactly zero, because the network keeps its charge.
+C^-1/2 G C^-1/2 is symmetric, so we diagonalise it once for hold low and once for hold high. For a constant b each mode advances exactly, z(t + h) = exp(-λh) z + h (1 - exp(-λh)) / (λh) β. Without hold the slowest rate is zero, because the network keeps its charge.
 
 **Pump.** With cp_en high (and bias_en high), the current into vctrl_cp is
 
@@ -29,7 +29,7 @@ The tables change little over the window, so the loop settles within a fraction 
 
 and the phase is integrated by Simpson's rule over each sub-step, with vctrl taken from the filter's exact solution at the start, middle and end. The oscillator runs while osc_en and bias_en are both high.
 
-**Divider.** div_rst high holds the divider with fb and fb_half low. The first rising edges of fb and fb_half come divider_latency_s after div_rst falls. After that fb rises every 32 oscillator cycles and fb_half toggles every 32, measured from the phase at the first edge. A crossing is found inside the sub-step by solving the quadratic frequency through the three Simpson points, never by rounding to a step.
+**Divider.** div_rst high holds the divider with fb and fb_half low. The first rising edges of fb and fb_half come divider_latency_s after div_rst falls. After that fb rises every 32 oscillator cycles and fb_half toggles every 32, measured from the phase at the first edge. An edge is placed inside its sub-step by integrating the quadratic frequency through the three Simpson points, not by rounding to a step.
 
 **Reference and clk_ctl.** The reference rises at 1 ns plus whole periods of divide / target. A gap removes every cycle whose rising edge falls inside it, so clk_ctl stops too. clk_ctl toggles 300 ps after every reference rising edge.
 
@@ -143,15 +143,15 @@ A case file holds `key = value` lines for the stimulus and `expect` lines for th
 | force_band | a code, or `rule` for the band the search would pick |
 | ref_step | AT_US followed by a target |
 
-`expect NAME = V`, `<= V`, `>= V` and `in V...` compare a printed figure. `lock_by_us = T` means cold_lock_us ≤ T. `only = BITS` means that exactly those STATUS bits are set, and with cal_fail among them also that the pump is off, hold is high and vctrl sits within 20 mV of vsearch. The value `rule` for band is the largest code whose frequency at vsearch is at or above the target, for the final target and temperature. `start_rule` takes the starting target and temperature instead, and `forced` the forced code. Any band that the rule gives for the target moved by up to ±0.25% is accepted, which covers the restart alignment and the divider latency. `lock = reach` expects lock exactly when the band in use reaches the target between 0 V and the clamp at the final temperature, and fails as undecided within a tenth of a step of that edge.
+`expect NAME = V`, `<= V`, `>= V` and `in V...` compare a printed figure. `lock_by_us = T` means cold_lock_us ≤ T. `only = BITS` means that those STATUS bits are set and no others, and with cal_fail among them also that the pump is off, hold is high and vctrl sits within 20 mV of vsearch. The value `rule` for band is the largest code whose frequency at vsearch is at or above the target, for the final target and temperature. `start_rule` takes the starting target and temperature instead, and `forced` the forced code. Any band that the rule gives for the target moved by up to ±0.25% is accepted, which covers the restart alignment and the divider latency. `lock = reach` expects lock when the band in use reaches the target between 0 V and the clamp at the final temperature and no lock otherwise, and fails as undecided within a tenth of a step of that edge.
 
 Band edges are thus taken from the parameter file at run time, and no case depends on one file's numbers.
 
 ## Tests
 
-`make test` runs the model's tests (tests/model) after the measurement tool's. They use the synthetic loop in `tests/cases/model_test_params.txt`, whose bands rise by exactly 110 MHz/V.
+`make test` runs the model's tests (tests/model) after the measurement tool's. They use the synthetic loop in `tests/cases/model_test_params.txt`, whose bands rise by 110 MHz/V.
 
-- Linear loop: with C3 negligible and no delay the margin is atan(ωa) - atan(ωτp) at a unity-gain frequency set by Icp, and the model must match it to 1e-4 degree. A delay must cost exactly ωτ of margin and nothing else, and the full third-order result must match the filter computed as a network of impedances.
+- Linear loop: with C3 negligible and no delay the margin is atan(ωa) - atan(ωτp) at a unity-gain frequency set by Icp, and the model must match it to 1e-4 degree. A delay must cost ωτ of margin and leave the bandwidth alone, and the full third-order result must match the filter computed as a network of impedances.
 - Phase step: a preset at band 6's lock point with the first edge 30 ps beyond the offset, in both directions, against the linear closed loop's step response integrated on a fine grid. The linear loop lumps the pfd's sampling into the T_ref/2 delay, which the event model does not have, so the first 30 cycles may differ by 15% of the step (they differ by 12.7%), later cycles by 1.5%, and the undershoot by 0.02 of the step. Half the pump current misses by 31%.
 - Locked offset: the loop settles at pfd_offset_s within 0.1 ps, and within 0.5 ps with 4% pump mismatch and a leak that alone would put it 27 ps away.
 - Filter: charge kept under a constant current, C1 and C3 charging from a stiff node, charge shared between C2 and C1, the hold path, and one step against two.
