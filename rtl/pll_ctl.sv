@@ -227,7 +227,12 @@ module pll_ctl #(
           state   <= BIAS;
         end
 
-        BIAS: step_count <= step_count + 1'b1;
+        // vint charges through R1 far slower than one trial, so hold starts
+        // with the bias wait unless a forced band will skip the search.
+        BIAS: begin
+          hold       <= !force_band;
+          step_count <= step_count + 1'b1;
+        end
 
         // Trial code settles with the divider held
         SETTLE: begin

@@ -42,14 +42,14 @@ The module parameters carry the product values. A bench may shorten BIAS_WAIT wh
 
 ## Start-up
 
-After reset the sequencer starts by itself. bias_en rises on the first clk_ctl edge after the reset synchroniser releases, and osc_en rises BIAS_WAIT cycles later. div_rst is high from reset, so fb_half stays still until the first trial releases it. With force_band clear, hold rises with osc_en and cp_en stays low, so vctrl sits at vsearch for the whole search.
+After reset the sequencer starts by itself. bias_en rises on the first clk_ctl edge after the reset synchroniser releases, and osc_en rises BIAS_WAIT cycles later. div_rst is high from reset, so fb_half stays still until the first trial releases it. cp_en stays low. With force_band clear, hold rises with bias_en, so vctrl sits at vsearch for the whole search. Raising hold at the start of the bias wait matters because vint follows vsearch only through R1 (R1·C1 is about 0.7 us), and a vint still far below vsearch at the first trial pulls vctrl_cp down through the hold source and biases the MSB decision (doc/notes/model-search-vint.md). With force_band set, hold stays low.
 
 The cold start follows from the parameters. The table counts clk_ctl edges after rst_n rises.
 
 | event | edge | time |
 |---|---|---|
-| bias_en rises | 3 | 0.04 us |
-| osc_en and hold rise, first trial | 42 | 0.54 us |
+| bias_en rises, hold rises one edge later | 3 | 0.04 us |
+| osc_en rises, first trial | 42 | 0.54 us |
 | loop close (cp_en rises), four trials | 218 | 2.80 us |
 | loop close when code 0 needs its own trial | 260 | 3.34 us |
 | earliest lock after a four-trial search | 250 | 3.21 us |
