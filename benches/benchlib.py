@@ -13,6 +13,10 @@ MEASURE = os.path.join(ROOT, "build/bin/measure")
 
 CONTROL_PRE = "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit\n"
 
+# KLU runs these transients about 15% faster with the same results. It breaks .noise, so
+# only transient decks take it.
+TRANSIENT_PRE = CONTROL_PRE + "option klu\n"
+
 
 class BenchError(RuntimeError):
     pass
@@ -53,9 +57,14 @@ def run(name, body, kit_cells=False, timeout=3600):
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     log = os.path.join(folder, "ngspice.log")
+    before = os.times()
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, timeout=timeout)
+    after = os.times()
+    with open(os.path.join(folder, "cpu_s.txt"), "w") as handle:
+        handle.write("%.2f\n" % (after.children_user + after.children_system
+                                  - before.children_user - before.children_system))
     text = open(log, errors="replace").read()
     bad = [line for line in text.splitlines()
            if re.match(r"\s*(Error|error:|.*[Tt]imestep too small|.*singular matrix)", line)]
@@ -119,10 +128,21 @@ def emit(name, value, digits=6):
     sys.stdout.flush()
 
 
+def cpu_seconds():
+    """CPU time of this bench and every simulation and measurement it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main(body):
-    """Run a bench's main function and exit non-zero on any failure."""
+    """Run a bench's main function and exit non-zero on any failure.
+
+    cpu_s is printed last, also after a failure, so that CI can list what each run cost.
+    """
     try:
         body()
     except (BenchError, subprocess.TimeoutExpired, OSError, ValueError) as error:
         print("bench failed: %s" % error, file=sys.stderr)
+        print("cpu_s = %.1f" % cpu_seconds())
         sys.exit(1)
+    emit("cpu_s", cpu_seconds(), 5)

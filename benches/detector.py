@@ -23,13 +23,18 @@ SEARCH_HIGH = 160e-12
 SEARCH_POINTS = 5
 SEARCH_PASSES = 2
 LOCKED_ERROR = 20e-12
+THRESHOLD_BOUNDS_PS = (40, 100)
 
 HIT_WIDTH = 110e-12
 HIT_POSITIONS = (-300e-12, 0.0, 300e-12)
 HIT_SPACING = 3
 HIT_SIGNS = (1, -1, -1, 1, 1, -1)
 
-MAX_STEP = 10e-12
+# Largest time steps. Against 10 ps the errors measured at the pfd outputs move by up to
+# 1.6 ps at 20 ps steps and 9 ps at 50 ps. The hits lie 40 ps past the threshold, so the hit
+# run takes the longer step.
+SEARCH_STEP = 20e-12
+HIT_STEP = 50e-12
 
 
 def square_pwl(rises, ramp):
@@ -41,7 +46,7 @@ def square_pwl(rises, ramp):
     return "pwl(" + " ".join("%.6e %s" % point for point in points) + ")"
 
 
-def deck(ref_rises, fb_rises, stop):
+def deck(ref_rises, fb_rises, stop, step):
     return f"""
 vdd vdd 0 {{vdd}}
 vss vss 0 0
@@ -73,16 +78,16 @@ cclk_tree clk_ctl 0 10f
 .ic v(vctrl_cp)={VCTRL_START} v(vctrl)={VCTRL_START}
 .options method=trap
 .control
-{benchlib.CONTROL_PRE}
-tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}
+{benchlib.TRANSIENT_PRE}
+tran {step:.3g} {stop:.6g} 0 {step:.3g}
 wrdata wave.txt v(ref) v(fb) v(up) v(dn) v(wide) v(clk_ctl) v(xdet.cap1)
 .endc
 """
 
 
-def simulate(name, ref_rises, fb_rises):
+def simulate(name, ref_rises, fb_rises, step):
     stop = max(ref_rises) + PERIOD
-    folder = benchlib.run(name, deck(ref_rises, fb_rises, stop), kit_cells=True)
+    folder = benchlib.run(name, deck(ref_rises, fb_rises, stop, step), kit_cells=True)
     return os.path.join(folder, "wave.txt")
 
 
@@ -113,7 +118,7 @@ def level_at(table, column, time):
 
 # THRESHOLD SEARCH
 
-def run_trials(name, offset, errors):
+def run_trials(name, offset, errors, step):
     """One transient: lock cycles, then one cycle per requested phase error (fb minus ref), then lock.
 
     Returns the measured error of every cycle at the pfd outputs, whether it set the capture flop,
@@ -122,7 +127,7 @@ def run_trials(name, offset, errors):
     plan = [0.0] * WARMUP_CYCLES + list(errors) + [0.0] * LOCK_CYCLES
     ref_rises = [PERIOD * (index + 1) for index in range(len(plan))]
     fb_rises = [rise + offset + error for rise, error in zip(ref_rises, plan)]
-    wave = simulate(name, ref_rises, fb_rises)
+    wave = simulate(name, ref_rises, fb_rises, step)
 
     up_rises = edges(wave, "v(up)")
     dn_rises = edges(wave, "v(dn)")
@@ -144,28 +149,60 @@ def run_trials(name, offset, errors):
     return results, widths
 
 
+def error_map(results, offset):
+    """Per sign, a line from the fb delay (offset plus requested error) to the error measured
+    at the pfd outputs, or None where a sign has fewer than two cycles past LOCKED_ERROR.
+
+    The two signs take different lines, because the pfd does not pass the error with unit gain
+    and its fb-early side starts about 10 ps away from its fb-late side.
+    """
+    lines = {}
+    for sign in (1, -1):
+        points = [(offset + requested, measured) for cycle, requested, measured, _ in results
+                  if cycle and sign * measured > LOCKED_ERROR]
+        if len(points) < 2:
+            lines[sign] = None
+            continue
+        count = len(points)
+        mean_x = sum(x for x, _ in points) / count
+        mean_y = sum(y for _, y in points) / count
+        spread = sum((x - mean_x) ** 2 for x, _ in points)
+        slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread if spread else 0.0
+        lines[sign] = (slope, mean_y - slope * mean_x) if slope > 0.5 else None
+    return lines
+
+
 def threshold_search():
     """Count-limited search of the narrowest error that sets the flag, fb late (up) and fb early (dn).
 
-    Brackets are kept on the errors measured at the pfd outputs; the fb offset that gives zero
-    error is re-estimated from the lock cycles of every pass.
+    Brackets are kept on the errors measured at the pfd outputs. The fb offset that gives zero
+    error is re-estimated from the lock cycles of every pass, and each later pass places its
+    trial errors through the line that the pass before found from requested to measured error.
     """
     offset = REF_BUF_DELAY_GUESS
     below = {1: 0.0, -1: 0.0}
     above = {1: SEARCH_HIGH, -1: SEARCH_HIGH}
     set_seen = {1: False, -1: False}
+    lines = {1: None, -1: None}
     false_sets = 0
     overlap = None
-    for step in range(SEARCH_PASSES):
+    for number in range(SEARCH_PASSES):
         errors = []
         for sign in (1, -1):
-            low = max(below[sign], SEARCH_LOW if step == 0 else 0.0)
+            low = max(below[sign], SEARCH_LOW if number == 0 else 0.0)
             span = (above[sign] - low) / (SEARCH_POINTS + 1)
-            errors += [sign * (low + span * (index + 1)) for index in range(SEARCH_POINTS)]
+            for index in range(SEARCH_POINTS):
+                target = sign * (low + span * (index + 1))
+                if lines[sign]:
+                    slope, intercept = lines[sign]
+                    errors.append((target - intercept) / slope - offset)
+                else:
+                    errors.append(target)
         errors += [LOCKED_ERROR, -LOCKED_ERROR]
         order = sorted(errors, key=abs)
         plan = [value for pair in zip(order[0::2], order[1::2]) for value in pair]
-        results, widths = run_trials("search%d" % step, offset, plan)
+        results, widths = run_trials("search%d" % number, offset, plan, SEARCH_STEP)
+        lines = error_map(results, offset)
 
         lock = [measured for _, requested, measured, _ in results if requested == 0.0]
         offset -= sum(lock) / len(lock)
@@ -213,7 +250,7 @@ def hit_run(offset):
     for index, position, sign in hits:
         ref_rises[index] += position
         fb_rises[index] += position + sign * HIT_WIDTH
-    wave = simulate("hits", ref_rises, fb_rises)
+    wave = simulate("hits", ref_rises, fb_rises, HIT_STEP)
 
     reads = edges(wave, "v(clk_ctl)", start=PERIOD)
     table = benchlib.read_table(wave)
@@ -234,9 +271,15 @@ def hit_run(offset):
 
 def bench():
     thresholds, false_sets, overlap, offset = threshold_search()
-    benchlib.emit("threshold_ps", max(thresholds.values()) * 1e12)
-    benchlib.emit("threshold_up_ps", thresholds[1] * 1e12)
-    benchlib.emit("threshold_dn_ps", thresholds[-1] * 1e12)
+    # The row takes the side with the least margin to either bound, so a low threshold on
+    # one side is not hidden by a larger one on the other.
+    up_ps, dn_ps = thresholds[1] * 1e12, thresholds[-1] * 1e12
+    low, high = THRESHOLD_BOUNDS_PS
+    worst = benchlib.measure("worst", "--min", low, "--max", high, up_ps, dn_ps)
+    benchlib.emit("threshold_ps", worst["worst"])
+    benchlib.emit("threshold_side", 1 if worst["index"] == 0 else -1)
+    benchlib.emit("threshold_up_ps", up_ps)
+    benchlib.emit("threshold_dn_ps", dn_ps)
     benchlib.emit("locked_false_sets", false_sets)
     benchlib.emit("reset_overlap_ps", overlap)
 

@@ -14,7 +14,7 @@ RELEASE_PHASES = 6
 SETTLE_S = 2e-9
 LOW_S = 2.5e-9
 RELEASE_CYCLES = 5
-RATIO_PERIODS = 2
+RATIO_PERIODS = 1
 STEPS_PER_CYCLE = 50
 
 
@@ -53,7 +53,7 @@ def transient(name, freq, reset_source, stop):
     body = chain(freq, reset_source) + f"""
 .options method=trap
 .control
-{benchlib.CONTROL_PRE}
+{benchlib.TRANSIENT_PRE}
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
 wrdata wave.txt v(inp) v(inn) v(div_rst) v(fb) v(fb_half) i(vdd)
 .endc
@@ -94,7 +94,7 @@ def ratios(wave, freq, vdd, release):
     if len(fb_edges) < 3 or len(half_edges) < 2 + RATIO_PERIODS:
         raise benchlib.BenchError("too few fb or fb_half edges at %.4g Hz" % freq)
     fb_ratio = period(wave, "v(fb)", vdd / 2, fb_edges[1] - 0.1e-9) / input_period
-    half_ratio = period(wave, "v(fb_half)", vdd / 2, half_edges[1] - 0.1e-9) / input_period
+    half_ratio = (half_edges[1 + RATIO_PERIODS] - half_edges[1]) / RATIO_PERIODS / input_period
     return fb_ratio, half_ratio, half_edges
 
 

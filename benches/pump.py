@@ -18,10 +18,18 @@ DIVIDER_DELAY = 1e-9
 EDGE = 60e-12
 SOURCE_OHMS = 50
 
-LOCK_CYCLES = 12
-AVERAGE_CYCLES = 6
-SEARCH_STEPS = 6
-OFFSET_TOLERANCE = 0.2e-12
+SEARCH_STOP_NS = 12.0
+TUNE_START_NS = 6.0
+GAIN_STEP = 0.05
+
+# Zero-charge search: one transient through the trial offsets, then a confirming run. The
+# trials stay near the zero, because a large net charge takes some cycles to settle.
+TRIAL_OFFSETS = (25e-12, 45e-12)
+TRIAL_CYCLES = 3
+SETTLE_CYCLES = 2
+AVERAGE_CYCLES = 4
+EXTRA_RUNS = 2
+OFFSET_TOLERANCE = 1e-12    # 0.5 fC a cycle, about the cycle-to-cycle wobble of the net charge
 
 BIAS_LOADS = """
 * BIAS TERMINATIONS
@@ -37,27 +45,26 @@ def band_nodes(band):
 
 # OSCILLATOR
 
-def frequency(name, band, vctrl):
-    """The oscillator bench's own measurement, with the same loads."""
-    return vco.measure_frequency("pump_" + name, band, vctrl)
-
-
 def lock_point():
     """Band by successive approximation at vsearch, then the lock vctrl and the local gain."""
     code = 0
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        if frequency("search_%02d" % trial, trial, VSEARCH_NOMINAL) >= F_TARGET:
+        freq = vco.measure_frequency("pump_search_%02d" % trial, trial, VSEARCH_NOMINAL, SEARCH_STOP_NS)
+        if freq >= F_TARGET:
             code = trial
-    low = frequency("tune_low", code, 0.55)
-    high = frequency("tune_high", code, 0.95)
+
+    _, (low, high), _ = vco.point_sweep([(code, 0.55), (code, 0.95)], "pump_tune", TUNE_START_NS)
     if high == low:
         raise bl.BenchError("flat tuning curve in band %d" % code)
     guess = 0.55 + (F_TARGET - low) * 0.4 / (high - low)
     guess = min(max(guess, WINDOW[0] + 0.1), WINDOW[1] - 0.1)
-    below = frequency("gain_low", code, guess - 0.05)
-    above = frequency("gain_high", code, guess + 0.05)
-    kvco = (above - below) / 0.1
+
+    # The gain points are separate runs. A step of vctrl within one run reads about 9% short
+    # of the held gain for several ns, because the tail bias follows it slowly.
+    below, above = (vco.measure_frequency("pump_gain_%s" % side, code, guess + sign * GAIN_STEP, SEARCH_STOP_NS)
+                    for side, sign in (("low", -1), ("high", 1)))
+    kvco = (above - below) / (2 * GAIN_STEP)
     if kvco <= 0:
         raise bl.BenchError("oscillator gain %g Hz/V is not positive at %.3f V" % (kvco, guess))
     vlock = guess + (F_TARGET - 0.5 * (above + below)) / kvco
@@ -228,7 +235,18 @@ def linear_loop(icp, kvco, freqs, z):
 
 # LOCK
 
-def lock_deck(offset, vlock, c_vco, stop):
+def clock_pwl(rises):
+    """PWL text of a clock with the given rising edges, each high for half a reference period."""
+    points = ["0 0"]
+    for rise in rises:
+        fall = rise + T_REF / 2
+        points.append("%.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" % (rise, rise + EDGE, fall, fall + EDGE))
+    return "pwl(%s)" % " ".join(points)
+
+
+def lock_deck(offsets, vlock, c_vco, stop):
+    """Detector, pump and filter at vlock, with the fb edge of cycle k at the ref edge plus offsets[k]."""
+    fb = clock_pwl([1e-9 + index * T_REF + offset for index, offset in enumerate(offsets)])
     return """
 vpump vdd 0 {{vdd}}
 vlogic vddl 0 {{vdd}}
@@ -237,7 +255,7 @@ vground vss 0 0
 * REFERENCE AND FEEDBACK, REAL EDGES THROUGH A SOURCE RESISTANCE
 vref ref_source 0 pulse(0 {{vdd}} 1n {edge} {edge} {high} {period})
 rref ref_source ref {ohms}
-vfb fb_source 0 pulse(0 {{vdd}} {fb_delay} {edge} {edge} {high} {period})
+vfb fb_source 0 {fb}
 rfb fb_source fb {ohms}
 
 * DETECTOR, PUMP AND FILTER
@@ -258,18 +276,24 @@ cvco vctrl 0 {cvco}
 wrdata lock.txt v(ref) v(fb) v(up) v(dn) v(vctrl) i(vprobe) i(vpump)
 .endc
 """.format(edge=EDGE, high=T_REF / 2 - EDGE, period=T_REF, ohms=SOURCE_OHMS,
-           fb_delay=1e-9 + offset, loads=BIAS_LOADS, cvco=c_vco, vlock=vlock,
-           pre=bl.CONTROL_PRE, stop=stop)
+           fb=fb, loads=BIAS_LOADS, cvco=c_vco, vlock=vlock,
+           pre=bl.TRANSIENT_PRE, stop=stop)
 
 
-def lock_run(name, offset, vlock, c_vco):
-    stop = 1e-9 + LOCK_CYCLES * T_REF
-    folder = bl.run(name, lock_deck(offset, vlock, c_vco, stop), kit_cells=True)
-    wave = os.path.join(folder, "lock.txt")
-    start = 1e-9 + (LOCK_CYCLES - AVERAGE_CYCLES) * T_REF - 0.5e-9
-    end = start + AVERAGE_CYCLES * T_REF
-    pump = bl.measure("tone", wave, "i(vprobe)", "--freq", F_REF, "--from", start, "--to", end)
-    return folder, start, end, pump["mean"]
+def cycle_window(first, count):
+    """From half a ns before the ref edge of cycle first, over count cycles."""
+    start = 1e-9 + first * T_REF - 0.5e-9
+    return start, start + count * T_REF
+
+
+def net_current(wave, start, end):
+    return bl.measure("tone", wave, "i(vprobe)", "--freq", F_REF, "--from", start, "--to", end)["mean"]
+
+
+def lock_run(name, offsets, vlock, c_vco):
+    stop = 1e-9 + len(offsets) * T_REF
+    folder = bl.run(name, lock_deck(offsets, vlock, c_vco, stop), kit_cells=True)
+    return folder, os.path.join(folder, "lock.txt")
 
 
 def detrended(folder, start, end):
@@ -286,25 +310,35 @@ def detrended(folder, start, end):
     return path
 
 
-def static_offset(vlock, c_vco, icp):
-    """Feedback delay that gives zero net pump charge per cycle: one step on the pump current, then secant steps."""
-    points = [(0.0, lock_run("pump_lock_0", 0.0, vlock, c_vco))]
-    guess = min(max(-points[0][1][3] * T_REF / icp, -0.5e-9), 0.5e-9)
-    if guess == 0.0:
-        guess = 1e-12
-    points.append((guess, lock_run("pump_lock_1", guess, vlock, c_vco)))
-    for step in range(2, SEARCH_STEPS + 2):
-        (x0, r0), (x1, r1) = points[-2], points[-1]
-        if r1[3] == r0[3]:
-            raise bl.BenchError("net pump current does not move with the phase offset")
-        guess = x1 - r1[3] * (x1 - x0) / (r1[3] - r0[3])
-        guess = min(max(guess, -0.5e-9), 0.5e-9)
-        points.append((guess, lock_run("pump_lock_%d" % step, guess, vlock, c_vco)))
-        if abs(guess - x1) < OFFSET_TOLERANCE:
-            break
-    else:
-        raise bl.BenchError("zero-charge offset search did not converge in %d steps" % SEARCH_STEPS)
-    return points[-1]
+def static_offset(vlock, c_vco):
+    """Feedback delay that gives zero net pump charge per cycle.
+
+    One transient holds each trial offset for a few cycles, a line through the net currents gives
+    the zero, and a confirming run at that offset gives the lock figures.
+    """
+    plan = [offset for offset in TRIAL_OFFSETS for _ in range(TRIAL_CYCLES)]
+    _, wave = lock_run("pump_trials", plan, vlock, c_vco)
+    points = []
+    for index, offset in enumerate(TRIAL_OFFSETS):
+        start, end = cycle_window(index * TRIAL_CYCLES + 1, TRIAL_CYCLES - 1)
+        points.append((offset, net_current(wave, start, end)))
+    (x0, y0), (x1, y1) = points[0], points[-1]
+    if y1 == y0:
+        raise bl.BenchError("net pump current does not move with the phase offset")
+    slope = (y1 - y0) / (x1 - x0)
+    offset = x0 - y0 / slope
+
+    for attempt in range(EXTRA_RUNS + 1):
+        offset = min(max(offset, -0.5e-9), 0.5e-9)
+        name = "pump_lock" if attempt == 0 else "pump_lock_%d" % attempt
+        folder, wave = lock_run(name, [offset] * (SETTLE_CYCLES + AVERAGE_CYCLES), vlock, c_vco)
+        start, end = cycle_window(SETTLE_CYCLES, AVERAGE_CYCLES)
+        net = net_current(wave, start, end)
+        step = -net / slope
+        if abs(step) < OFFSET_TOLERANCE:
+            return offset, folder, start, end
+        offset += step
+    raise bl.BenchError("net charge at the fitted offset stays %.3g A after %d runs" % (net, EXTRA_RUNS + 1))
 
 
 # BENCH
@@ -328,7 +362,7 @@ def bench():
     r1 = series_resistance(freqs, zcp)
     bandwidth, margin = linear_loop(0.5 * (icp_up + icp_dn), kvco, freqs, z)
 
-    offset, (folder, start, end, net) = static_offset(vlock, c_vco, 0.5 * (icp_up + icp_dn))
+    offset, folder, start, end = static_offset(vlock, c_vco)
     wave = os.path.join(folder, "lock.txt")
     level = bl.VDD / 2
     phase = bl.measure("phase", wave, "v(ref)", "v(fb)", "--level", level, "--last", AVERAGE_CYCLES)

@@ -20,13 +20,29 @@ SETTLE_NS = 0.8
 MEASURE_NS = 1.5
 DRIFT_TEMPS = (-40.0, 105.0)
 
+# The whole bank runs as one transient, its bands in Gray order so that one bit switches at a
+# time. A band switch moves the frequency for some ns while the tail bias settles, about 6 ns
+# for eight units switched on and 10 ns for four units switched off, so the first point after
+# a switch is held for a time that grows with the units switched.
+BANK_ORDER = [band ^ (band >> 1) for band in BANDS]
+HOLD_START_NS = 12.0
+HOLD_SWITCH_NS = 2.0
+HOLD_ON_UNIT_NS = 0.55
+HOLD_OFF_UNIT_NS = 1.9
+HOLD_SETTLE_NS = 0.15
+POINT_MEASURE_NS = 0.7
+
 
 # DECK
 
 def band_sources(band):
+    """Held code from an integer, or one source text per bit from a dict."""
     lines = []
     for bit in (3, 2, 1, 0):
-        level = "{vdd}" if band & (1 << bit) else "0"
+        if isinstance(band, dict):
+            level = band[bit]
+        else:
+            level = "{vdd}" if band & (1 << bit) else "0"
         lines.append("vband%d band%d 0 %s" % (bit, bit, level))
     return "\n".join(lines)
 
@@ -70,7 +86,7 @@ let itune = -i(vtune)
 wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune
 .endc
 """.format(temp=".temp %g" % temp if temp is not None else "", tune=tune,
-           bands=band_sources(band), pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns)
+           bands=band_sources(band), pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns)
 
 
 def frequency(folder, start_s, stop_s, name):
@@ -116,6 +132,77 @@ def sweep(band, levels, name=None):
     return folder, result
 
 
+# POINTS IN ONE TRANSIENT
+
+def bit_level(band, bit):
+    return "{vdd}" if band & (1 << bit) else "0"
+
+
+def switch_hold(previous, band):
+    if band == previous:
+        return HOLD_SETTLE_NS
+    units_on, units_off = band & ~previous, previous & ~band
+    return HOLD_SWITCH_NS + HOLD_ON_UNIT_NS * units_on + HOLD_OFF_UNIT_NS * units_off
+
+
+def point_staircase(points, start_ns=HOLD_START_NS):
+    """PWL sources for vctrl and the band bits, and the measurement window of every (band, vctrl) point."""
+    tune = []
+    bits = {bit: [] for bit in range(4)}
+
+    def hold_from(time, band, level):
+        tune.append("%.6gn %.6g" % (time, level))
+        for bit in bits:
+            bits[bit].append("%.6gn %s" % (time, bit_level(band, bit)))
+
+    windows = []
+    time = 0.0
+    for index, (band, level) in enumerate(points):
+        if index == 0:
+            hold = start_ns
+        else:
+            time += RAMP_NS
+            hold = switch_hold(points[index - 1][0], band)
+        hold_from(time, band, level)
+        time += hold + POINT_MEASURE_NS
+        hold_from(time, band, level)
+        windows.append(((time - POINT_MEASURE_NS) * 1e-9, time * 1e-9))
+    sources = {bit: "pwl(%s)" % " ".join(bits[bit]) for bit in bits}
+    return "pwl(%s)" % " ".join(tune), sources, windows, time
+
+
+def point_sweep(points, name, start_ns=HOLD_START_NS):
+    """One transient through the points in order. Returns the folder, the frequencies and the windows."""
+    tune, bits, windows, stop_ns = point_staircase(points, start_ns)
+    folder = bl.run(name, deck(bits, tune, stop_ns))
+    return folder, [frequency(folder, start, stop, name) for start, stop in windows], windows
+
+
+def bank_points(bands, levels):
+    return [(band, level) for band in bands for level in sorted(levels)]
+
+
+def bank_sweep(bands, levels, name="bank_sweep"):
+    """Every band at every level in one transient. Returns the folder and, per band, the sweep() records.
+
+    Each band is swept upwards like a band of its own, because the frequency lags a vctrl step
+    by a few MHz for some ns and a falling sweep would read high where a rising one reads low.
+    """
+    tune, bits, windows, stop_ns = point_staircase(bank_points(bands, levels))
+    folder = bl.run(name, deck(bits, tune, stop_ns))
+    return folder, bank_records(folder, bands, levels)
+
+
+def bank_records(folder, bands, levels):
+    """Per band, (vctrl, frequency, start, stop) of every level, read back from a bank_sweep() folder."""
+    points = bank_points(bands, levels)
+    _, _, windows, _ = point_staircase(points)
+    records = {band: [] for band in bands}
+    for (band, level), (start, stop) in zip(points, windows):
+        records[band].append((level, frequency(folder, start, stop, folder), start, stop))
+    return records
+
+
 def band_sweep(band, points):
     """(vctrl, frequency in Hz) pairs for a band, at the given vctrl values or at that many even steps."""
     if isinstance(points, int):
@@ -132,8 +219,11 @@ def in_window(curve):
 
 
 def slope_at(curve, vctrl):
-    """Local gain from a parabola through the three samples nearest vctrl."""
-    nearest = sorted(curve, key=lambda point: abs(point[0] - vctrl))[:3]
+    """Local gain from a parabola through the three samples inside the window nearest vctrl.
+
+    The 0 V point is the first after each band switch and still carries some of its settling.
+    """
+    nearest = sorted(in_window(curve), key=lambda point: abs(point[0] - vctrl))[:3]
     (x0, y0), (x1, y1), (x2, y2) = sorted(nearest)
     a = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
     b = (y1 - y0) / (x1 - x0) - a * (x0 + x1)
@@ -190,11 +280,11 @@ def tone(folder, column, freq, start, stop):
 
 def main():
     levels = [bl.VDD if level is None else level for level in SWEEP_LEVELS]
+    folder, results = bank_sweep(BANK_ORDER, levels)
     curves, records = {}, {}
     for band in BANDS:
-        folder, result = sweep(band, levels)
-        curves[band] = [(level, freq) for level, freq, _, _ in result]
-        records[band] = (folder, result)
+        curves[band] = [(level, freq) for level, freq, _, _ in results[band]]
+        records[band] = (folder, results[band])
 
     # range and bands
     ranges = {}

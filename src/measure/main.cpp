@@ -1,5 +1,6 @@
-#include "waveform.h"
+#include "bounds.h"
 #include "table.h"
+#include "waveform.h"
 
 #include <cmath>
 #include <cstdio>
@@ -18,6 +19,7 @@ struct Command {
     size_t positional;
     std::set<std::string> valued;
     std::set<std::string> flags;
+    bool more = false;   // positional is a least count
 };
 
 const std::map<std::string, Command> commands = {
@@ -26,6 +28,7 @@ const std::map<std::string, Command> commands = {
     {"phase", {3, {"--level", "--last", "--from", "--dump"}, {}}},
     {"tone", {2, {"--freq", "--from", "--to"}, {}}},
     {"pulse", {2, {"--level", "--from", "--to"}, {}}},
+    {"worst", {2, {"--min", "--max"}, {}, true}},
 };
 
 struct Arguments {
@@ -67,9 +70,10 @@ Arguments parse_arguments(const Command& command, int argc, char** argv)
             arguments.positional.push_back(word);
         }
     }
-    if (arguments.positional.size() != command.positional)
-        throw Error(std::string(argv[1]) + " takes " + std::to_string(command.positional) + " arguments, got " +
-                    std::to_string(arguments.positional.size()));
+    size_t count = arguments.positional.size();
+    if (count != command.positional && !(command.more && count > command.positional))
+        throw Error(std::string(argv[1]) + " takes " + (command.more ? "at least " : "") +
+                    std::to_string(command.positional) + " arguments, got " + std::to_string(count));
     return arguments;
 }
 
@@ -201,17 +205,35 @@ void run_pulse(const Arguments& arguments)
     print("mean_width_ps", result.mean_width * 1e12);
 }
 
+void run_worst(const Arguments& arguments)
+{
+    Bounds bounds{arguments.number("--min", -std::numeric_limits<double>::infinity()),
+                  arguments.number("--max", std::numeric_limits<double>::infinity())};
+    std::vector<double> values;
+    for (const auto& word : arguments.positional) {
+        double value = 0.0;
+        if (!parse_number(word, value))
+            throw Error("worst needs finite numbers, got " + word);
+        values.push_back(value);
+    }
+
+    Worst result = worst(values, bounds);
+    print("worst", result.value);
+    print("index", double(result.index));
+    print("margin", result.margin);
+}
+
 }
 
 int main(int argc, char** argv)
 {
     try {
         if (argc < 2)
-            throw Error("no subcommand (freq, edges, phase, tone or pulse)");
+            throw Error("no subcommand (freq, edges, phase, tone, pulse or worst)");
         std::string name = argv[1];
         auto found = commands.find(name);
         if (found == commands.end())
-            throw Error("unknown subcommand " + name + " (freq, edges, phase, tone or pulse)");
+            throw Error("unknown subcommand " + name + " (freq, edges, phase, tone, pulse or worst)");
         Arguments arguments = parse_arguments(found->second, argc, argv);
 
         if (name == "freq")
@@ -222,8 +244,10 @@ int main(int argc, char** argv)
             run_phase(arguments);
         else if (name == "tone")
             run_tone(arguments);
-        else
+        else if (name == "pulse")
             run_pulse(arguments);
+        else
+            run_worst(arguments);
     } catch (const std::exception& error) {
         std::fflush(stdout);
         std::fprintf(stderr, "measure: %s\n", error.what());

@@ -470,3 +470,48 @@ TEST(cli_rejects_bad_arguments)
     EXPECT_FAILURE("phase", phase_table(), "v(ref)", "v(xdiv.fb)", "--dump", check::work_dir + "/no_dir/dump.txt");
     EXPECT_FAILURE("pulse", path, "v(x1.ck#2)", "--to");
 }
+
+// WORST OF SEVERAL FIGURES
+TEST(cli_worst_picks_the_least_margin)
+{
+    auto first = RUN("worst", "--min", "40", "--max", "100", "12.2", "28.5");
+    CHECK(first.lines.size() == 3);
+    CHECK_NEAR(first["worst"], 12.2, 1e-12);
+    CHECK_NEAR(first["index"], 0, 0);
+    CHECK_NEAR(first["margin"], -27.8, 1e-9);
+
+    auto second = RUN("worst", "28.5", "12.2", "--max", "100", "--min", "40");
+    CHECK_NEAR(second["worst"], 12.2, 1e-12);
+    CHECK_NEAR(second["index"], 1, 0);
+
+    auto high = RUN("worst", "--min", "40", "--max", "100", "42", "99");
+    CHECK_NEAR(high["worst"], 99, 1e-12);
+    CHECK_NEAR(high["index"], 1, 0);
+    CHECK_NEAR(high["margin"], 1, 1e-12);
+
+    auto low = RUN("worst", "--min", "40", "--max", "100", "98", "41");
+    CHECK_NEAR(low["worst"], 41, 1e-12);
+    CHECK_NEAR(low["index"], 1, 0);
+
+    auto one_sided = RUN("worst", "--max", "0", "-3e-12", "-8e-12");
+    CHECK_NEAR(one_sided["worst"], -3e-12, 1e-24);
+    CHECK_NEAR(one_sided["index"], 0, 0);
+}
+
+TEST(cli_worst_rejects_bad_input)
+{
+    EXPECT_FAILURE("worst", "--min", "40", "--max", "100", "55");
+    EXPECT_FAILURE("worst", "--min", "40", "--max", "100");
+    EXPECT_FAILURE("worst", "55", "60");
+    EXPECT_FAILURE("worst", "--min", "40", "--max", "100", "55", "6O");
+    EXPECT_FAILURE("worst", "--min", "40", "--max", "100", "55", "");
+    EXPECT_FAILURE("worst", "--min", "40", "--max", "100", "nan", "60");
+    EXPECT_FAILURE("worst", "--min", "40", "--max", "100", "55", "inf");
+    EXPECT_FAILURE("worst", "--min", "40", "--max", "100", "55", "1e999");
+    EXPECT_FAILURE("worst", "--min", "40", "--max", "100", "55", "60 70");
+    EXPECT_FAILURE("worst", "--min", "100", "--max", "40", "55", "60");
+    EXPECT_FAILURE("worst", "--min", "forty", "55", "60");
+    EXPECT_FAILURE("worst", "--min", "40", "--min", "45", "55", "60");
+    EXPECT_FAILURE("worst", "--min", "40", "--falling", "55", "60");
+    EXPECT_FAILURE("worst", "--min");
+}
