@@ -63,10 +63,10 @@ def main():
 
     # TOTALS
     timed = [cpu for cpu, _, _ in rows if cpu is not None]
-    print("CPU time of %d runs: %.1f minutes" % (len(timed), sum(timed) / 60))
+    print("CPU time of the runs with cpu_s (%d): %.1f minutes" % (len(timed), sum(timed) / 60))
     missing = len(rows) - len(timed)
     if missing:
-        print("%d runs printed no cpu_s, so their CPU time is not in the sum" % missing)
+        print("Runs without cpu_s, left out of the sum: %d" % missing)
     report = os.path.join(folder, "report.json")
     if os.path.exists(report):
         with open(report) as handle:

@@ -21,7 +21,6 @@ LOCK_CYCLES = 2
 SEARCH_LOW = 15e-12
 SEARCH_HIGH = 160e-12
 SEARCH_POINTS = 5
-SEARCH_PASSES = 2
 LOCKED_ERROR = 20e-12
 THRESHOLD_BOUNDS_PS = (40, 100)
 
@@ -30,10 +29,10 @@ HIT_POSITIONS = (-300e-12, 0.0, 300e-12)
 HIT_SPACING = 3
 HIT_SIGNS = (1, -1, -1, 1, 1, -1)
 
-# Largest time steps. Against 10 ps the errors measured at the pfd outputs move by up to
-# 1.6 ps at 20 ps steps and 9 ps at 50 ps. The hits lie 40 ps past the threshold, so the hit
-# run takes the longer step.
-SEARCH_STEP = 20e-12
+# Largest time step of each search pass and of the hit run. Against 10 ps the errors measured
+# at the pfd outputs move by up to 1.6 ps at 20 ps, 3.6 ps at 30 ps and 9 ps at 50 ps. The
+# first pass only narrows the bracket to 24 ps, and the hits lie 40 ps past the threshold.
+SEARCH_STEPS = (30e-12, 20e-12)
 HIT_STEP = 50e-12
 
 
@@ -186,7 +185,7 @@ def threshold_search():
     lines = {1: None, -1: None}
     false_sets = 0
     overlap = None
-    for number in range(SEARCH_PASSES):
+    for number, step in enumerate(SEARCH_STEPS):
         errors = []
         for sign in (1, -1):
             low = max(below[sign], SEARCH_LOW if number == 0 else 0.0)
@@ -198,10 +197,12 @@ def threshold_search():
                     errors.append((target - intercept) / slope - offset)
                 else:
                     errors.append(target)
-        errors += [LOCKED_ERROR, -LOCKED_ERROR]
+        # The first pass runs on the guessed offset, so its small errors are not locked ones.
+        if number == len(SEARCH_STEPS) - 1:
+            errors += [LOCKED_ERROR, -LOCKED_ERROR]
         order = sorted(errors, key=abs)
         plan = [value for pair in zip(order[0::2], order[1::2]) for value in pair]
-        results, widths = run_trials("search%d" % number, offset, plan, SEARCH_STEP)
+        results, widths = run_trials("search%d" % number, offset, plan, step)
         lines = error_map(results, offset)
 
         lock = [measured for _, requested, measured, _ in results if requested == 0.0]

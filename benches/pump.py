@@ -18,18 +18,18 @@ DIVIDER_DELAY = 1e-9
 EDGE = 60e-12
 SOURCE_OHMS = 50
 
-SEARCH_STOP_NS = 12.0
+HELD_STOP_NS = 12.0
 TUNE_START_NS = 6.0
 GAIN_STEP = 0.05
 
-# Zero-charge search: one transient through the trial offsets, then a confirming run. The
-# trials stay near the zero, because a large net charge takes some cycles to settle.
+# Zero-charge search: a short run at each trial offset, then a confirming run. The trials
+# stay near the zero, because a large net charge takes some cycles to settle.
 TRIAL_OFFSETS = (25e-12, 45e-12)
 TRIAL_CYCLES = 3
 SETTLE_CYCLES = 2
 AVERAGE_CYCLES = 4
 EXTRA_RUNS = 2
-OFFSET_TOLERANCE = 1e-12    # 0.5 fC a cycle, about the cycle-to-cycle wobble of the net charge
+OFFSET_TOLERANCE = 1.5e-12    # the line through the trials misses the zero by up to about 1.3 ps
 
 BIAS_LOADS = """
 * BIAS TERMINATIONS
@@ -50,7 +50,7 @@ def lock_point():
     code = 0
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        freq = vco.measure_frequency("pump_search_%02d" % trial, trial, VSEARCH_NOMINAL, SEARCH_STOP_NS)
+        freq = vco.measure_frequency("pump_search_%02d" % trial, trial, VSEARCH_NOMINAL, HELD_STOP_NS)
         if freq >= F_TARGET:
             code = trial
 
@@ -62,7 +62,7 @@ def lock_point():
 
     # The gain points are separate runs. A step of vctrl within one run reads about 9% short
     # of the held gain for several ns, because the tail bias follows it slowly.
-    below, above = (vco.measure_frequency("pump_gain_%s" % side, code, guess + sign * GAIN_STEP, SEARCH_STOP_NS)
+    below, above = (vco.measure_frequency("pump_gain_%s" % side, code, guess + sign * GAIN_STEP, HELD_STOP_NS)
                     for side, sign in (("low", -1), ("high", 1)))
     kvco = (above - below) / (2 * GAIN_STEP)
     if kvco <= 0:
@@ -313,16 +313,15 @@ def detrended(folder, start, end):
 def static_offset(vlock, c_vco):
     """Feedback delay that gives zero net pump charge per cycle.
 
-    One transient holds each trial offset for a few cycles, a line through the net currents gives
-    the zero, and a confirming run at that offset gives the lock figures.
+    A line through the net currents of the trial runs gives the zero, and a confirming run at
+    that offset gives the lock figures. The trials are separate runs, because in one transient
+    the second offset inherits some of the net charge of the first and the zero moved by 2 ps.
     """
-    plan = [offset for offset in TRIAL_OFFSETS for _ in range(TRIAL_CYCLES)]
-    _, wave = lock_run("pump_trials", plan, vlock, c_vco)
     points = []
     for index, offset in enumerate(TRIAL_OFFSETS):
-        start, end = cycle_window(index * TRIAL_CYCLES + 1, TRIAL_CYCLES - 1)
-        points.append((offset, net_current(wave, start, end)))
-    (x0, y0), (x1, y1) = points[0], points[-1]
+        _, wave = lock_run("pump_trial_%d" % index, [offset] * TRIAL_CYCLES, vlock, c_vco)
+        points.append((offset, net_current(wave, *cycle_window(1, TRIAL_CYCLES - 1))))
+    (x0, y0), (x1, y1) = points
     if y1 == y0:
         raise bl.BenchError("net pump current does not move with the phase offset")
     slope = (y1 - y0) / (x1 - x0)

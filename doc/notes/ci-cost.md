@@ -1,0 +1,160 @@
+# CI cost of the block benches
+
+## What was seen
+
+Run one at a time at tt with `signoff sim signoff/rambist.toml BENCH --corner tt --samples 0` under `/usr/bin/time`, the block benches took the CPU time below (one thread, user plus system). CI runs the pump and detector benches eleven times each (three corners and eight mismatch samples) and reruns the vco bench at every corner for the bank fault, so these four benches came to about 310 CPU-minutes of a CI run, counted at their tt figures.
+
+| bench | CPU at tt | time steps | runs in CI |
+|---|---|---|---|
+| vco | 12.2 min | 128,600 | 3, and 3 for the fault |
+| pump | 11.7 min | 64,800 | 11 |
+| detector | 9.4 min | 38,700 | 11 |
+| divider | 3.4 min | 37,700 | 3 |
+
+Time steps are the data rows of every ngspice run of the bench. They do not depend on the load of the machine, while the CPU time moved by up to 30% between runs of the same deck while other benches ran beside it.
+
+## Cause
+
+Most of the work decided nothing that a shorter run would not decide:
+
+- The vco bench started the oscillator sixteen times, once for each band, and held each start for 6 ns.
+- The pump bench ran the oscillator eight times for 16 ns to find the band, the tuning and the gain, and searched the zero-charge offset with four lock runs of twelve reference cycles.
+- The detector bench took 10 ps steps over the whole reference cycle, where nothing moves for most of the 6.4 ns.
+- The divider bench measured two fb_half periods after each release where one decides the ratio.
+
+## Slow settling of the oscillator
+
+Before cutting the oscillator runs we measured how the frequency settles. Held runs of 30 ns at tt, with band and vctrl fixed, settle to within 0.1 MHz only after about 20 ns, because the tail bias node follows every change of swing with a time constant near 4 ns. The same holds after a vctrl step or a band switch within a run:
+
+- After a vctrl step of 0.2 V the frequency moves within one period, and then lags by about 9% of the step for several ns. Two points 0.1 V apart taken 1 ns apart in one run gave a gain of 116.5 MHz/V, where two separate held runs gave 128.3 MHz/V.
+- After a band switch at 0.7 V the frequency is still 22 MHz high 2 ns after eight units switch on, and 9 MHz low 4 ns after four units switch off. It comes within 1 MHz after about 6 and 10 ns.
+- Each band of the old sweep started from rest, so its first levels read low while the tail bias was still settling.
+
+Neither the old sweep nor the new one is settled, so we compared both with held runs at five points of the tuning curve (frequency of the old and new sweep minus the held run, in MHz):
+
+| band, vctrl | held run, 26 to 30 ns | old sweep | new sweep |
+|---|---|---|---|
+| 0, 1.1 V | 5.27672 GHz | -1.2 | -3.8 |
+| 1, 0.3 V | 5.14336 GHz | -5.0 | -0.6 |
+| 7, 0.5 V | 4.96184 GHz | -2.9 | -3.3 |
+| 8, 0.7 V | 4.95444 GHz | -2.3 | -5.4 |
+| 15, 0.3 V | 4.69737 GHz | -3.4 | -0.8 |
+
+Both sweeps read up to about 5 MHz low, so we take ±5 MHz as the resolution of every swept frequency. Over a band step of 32.5 MHz that is ±0.3 steps on an overlap, which is the difference of two band edges. The local gain taken from three swept points 0.2 V apart has a resolution of about ±10%. At band 6 and 0.36 V two held runs 0.1 V apart gave 104.6 MHz/V, where the old sweep gave 115.4 and the new sweep 93.8.
+
+## Fix
+
+### vco
+
+The sixteen bands run as one transient. The bands follow a Gray code, so one bit switches at a time, and each band is swept upwards from 0 V to the supply like a band of its own, because a falling sweep reads high where a rising one reads low. The first point after a band switch is held for 2 ns plus 0.55 ns for each unit switched on and 1.9 ns for each unit switched off. The run starts with a hold of 12 ns, and every other level is held for 0.15 ns after its 0.1 ns ramp and measured over the next 0.7 ns, which holds the three rising edges that the measurement needs at 4.3 GHz. Steps stay at 4 ps with trap.
+
+The 0 V point is the first after each band switch, so the local gain at the lock point now takes its three points from inside the vctrl window.
+
+### pump
+
+- The band search keeps its four held runs, each 12 ns long and measured over its second half, because band 8 lies only 6.5 MHz below the target at vsearch.
+- The tuning guess takes 0.55 and 0.95 V in one run with a 6 ns start.
+- The gain keeps two separate held runs, because a step within one run reads about 9% short.
+- The zero-charge offset comes from two runs of three cycles that hold the fb offset at 25 and 45 ps, a line through the net charge of the last two cycles of each, and a confirming run of six cycles at the zero of that line. The lock figures come from the last four cycles of that run. A second confirming run follows if the net charge there still calls for more than 1.5 ps of correction.
+
+The trial offsets stay near the zero, because a net charge of 17 fC a cycle takes several cycles to settle. The trials are separate runs. In one transient through both offsets the second inherited some of the net charge of the first, and the zero moved by 2 ps at ss.
+
+### detector
+
+The search's first pass takes 30 ps steps and the second pass 20 ps. The hit run takes 50 ps. Against 10 ps steps, the errors measured at the pfd outputs moved by up to 3.6 ps at 30 ps and 1.6 ps at 20 ps, and every capture was the same. At 50 ps they moved by up to 9 ps, which the hit run can take because its 110 ps hits lie 40 ps past the threshold. The ±20 ps cycles run in the second pass only, because in the first pass the guessed offset moves them far from zero.
+
+The old second pass placed its errors through the offset alone, but the pfd passes the error with a gain near 1.05 on the fb-early side, which starts about 10 ps from the fb-late side. At tt the old second pass therefore found no fb-early error below the threshold, and its bracket was 12 ps wide. The second pass now places its errors through a line fitted to each side of the first pass.
+
+### divider
+
+The ratio is taken from one fb_half period after the first, which decides the count of 64 and 32 just as two did.
+
+### All benches
+
+Transient decks use KLU, which ran the oscillator deck 15% faster with the same frequencies to five digits and the pump deck with the same net charge. The .noise analyses keep the default solver.
+
+## Results
+
+Every figure below comes from the schematic through `signoff sim signoff/rambist.toml BENCH --corner CORNER --samples 0`. The tt column before is our own run of the old benches, and the ss and ff columns before are CI's figures in doc/datasheet.md. CPU times are user plus system time of the whole bench under `/usr/bin/time`, with other benches running beside it.
+
+| bench | CPU before, tt | CPU after, tt | after, ss | after, ff | time steps before, tt | after, tt |
+|---|---|---|---|---|---|---|
+| vco | 12.2 min | 4.9 min | 6.0 min | 5.0 min | 128,600 | 65,200 |
+| pump | 11.7 min | 3.9 min | 3.3 min | 4.4 min | 64,800 | 28,800 |
+| detector | 9.4 min | 3.1 min | 3.2 min | 4.8 min | 38,700 | 13,500 |
+| divider | 3.4 min | 2.4 min | 2.1 min | 2.7 min | 37,700 | 28,100 |
+
+The ff corner costs more CPU per step than tt in the detector, and ss more in the vco bench, with the same number of steps.
+
+### vco
+
+| figure | resolution | before tt | after tt | before ss | after ss | before ff | after ff |
+|---|---|---|---|---|---|---|---|
+| fmin_ghz | ±0.005 | 4.694 | 4.697 | 4.599 | 4.599 | 4.774 | 4.777 |
+| fmax_ghz | ±0.005 | 5.275 | 5.273 | 5.243 | 5.241 | 5.320 | 5.317 |
+| overlap_steps | ±0.3 | 1.77 | 1.50 | 1.57 | 1.43 | 1.89 | 1.65 |
+| band_step_mhz | ±1 | 32.6 | 32.5 | 36.6 | 36.6 | 30.4 | 30.3 |
+| Kvco at the lock point (MHz/V) | ±10% | 110 to 129 | 94 to 123 | 131 to 138 | 128 to 137 | 102 to 119 | 99 to 115 |
+| cv_min_v | ±0.01 | 1.257 | 1.262 | 1.234 | 1.238 | 1.252 | 1.254 |
+| drift_mhz | ±5 | -97.4 | -97.2 | -77 | -77.0 | -107 | -107.1 |
+| current_ma | ±0.02 | 3.72 | 3.73 | 3.75 | 3.75 | 3.63 | 3.62 |
+
+The overlap falls by 0.15 to 0.27 steps at every corner. The new sweep reads the 0.3 V end of each band up to 5 MHz higher than the old one, which read it low while the band was still starting, and the 1.1 V end up to 3 MHz lower. Against the held runs the new 0.3 V points are the closer ones. The lowest Kvco at tt falls from 110 to 94 MHz/V. It belongs to band 6, whose lock point lies at 0.35 V, where the three points of the parabola span the bottom of the window, and the held runs there give 105 MHz/V.
+
+### pump
+
+| figure | resolution | before tt | after tt | before ss | after ss | before ff | after ff |
+|---|---|---|---|---|---|---|---|
+| ref_spur_dbc | ±0.1 | -59.3 | -59.3 | -56.5 | -56.6 | -62.2 | -62.2 |
+| static_phase_error_ps | ±1.5 | 34.3 | 35.0 | 41.4 | 42.4 | 19.3 | 19.3 |
+| zero_charge_offset_ps | ±1.5 | 34.6 | 35.2 | | 42.6 | | 19.5 |
+| icp_up_ua, icp_dn_ua | | 500, 501 | 500, 501 | 444, 446 | 444, 446 | 574, 572 | 574, 572 |
+| icp_mismatch_pct | | 1.29 | 1.29 | 1.83 | 1.83 | 0.48 | 0.48 |
+| kvco_mhz_v | ±2% | 127.4 | 128.4 | | 139.6 | | 114.8 |
+| lock_vctrl_v | ±0.02 | 0.632 | 0.649 | | 0.760 | | 0.653 |
+| clamp_v | | 1.120 | 1.120 | 1.130 | 1.130 | 1.130 | 1.130 |
+| ripple_mv | ±0.03 | 2.65 | 2.63 | | 3.31 | | 2.11 |
+| linear_phase_margin_deg | ±0.3 | 60.1 | 60.0 | 54.5 | 54.7 | 65.1 | 65.3 |
+| linear_bandwidth_mhz | ±0.05 | 4.72 | 4.75 | 5.26 | 5.24 | 4.24 | 4.19 |
+
+The lock vctrl rises by 17 mV at tt, because the gain runs now end at 12 ns, where the oscillator still runs about 2 MHz below its frequency at 16 ns. The zero-charge offset moves by 0.6 ps at tt and 1.0 ps at ss, within the 1.5 ps at which the confirming run is accepted. The DC figures of the pump do not move, because the sweep is unchanged.
+
+### detector
+
+| figure | before tt | after tt | before ss | after ss | before ff | after ff |
+|---|---|---|---|---|---|---|
+| threshold_ps | 68.2 | 68.4 (fb early) | 60.3 | 55.1 (fb late) | 69.1 | 67.5 (fb late) |
+| threshold_up_ps | 68.2 | 69.7 | 53.6 | 55.1 | 68.3 | 67.5 |
+| threshold_dn_ps | 65.2 | 68.4 | 60.2 | 60.9 | 69.1 | 72.4 |
+| reset_overlap_ps | 308 | 311 | 429 | 430 | 218 | 225 |
+| hits missed, doubled | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+The thresholds keep a resolution of about ±4 ps. The bracket of the second pass is near 4 ps wide, and the error measured at the pfd outputs for the same fb delay differs by up to 5 ps between the two passes. The fb-early threshold at tt rises by 3 ps because the old bracket on that side was 12 ps wide. At ss the printed figure is now the fb-late side, 55.1 ps, which has the least margin to the 40 ps bound.
+
+### divider
+
+| figure | before tt | after tt | before ss | after ss | before ff | after ff |
+|---|---|---|---|---|---|---|
+| release_latency_ns | 0.183 | 0.183 | 0.23 | 0.227 | 0.16 | 0.157 |
+| divide_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| current_ma | 2.581 | 2.581 | 2.42 | 2.416 | 2.76 | 2.759 |
+
+The divider's figures do not move, because the release run is unchanged up to its last fb_half period and the current is averaged over one whole fb_half period.
+
+The bank_bit_order fault still fails band_overlap with the new vco bench (-1.39 steps at tt).
+
+## Comparator figure
+
+detector.threshold_ps was the larger of the fb-late and fb-early thresholds, so a low threshold on one side was hidden from the row's 40 ps bound. It is now the side with the least margin to either bound of the row (40 and 100 ps), chosen by `measure worst --min 40 --max 100 UP DN`, which prints the value, its position among the values and its margin. threshold_side is 1 when the fb-late side was chosen and -1 otherwise, and threshold_up_ps and threshold_dn_ps are printed as before.
+
+## Bench times in the CI log
+
+signoff's report.json records the wall time of each check as a whole (checks.spec.seconds), not of each bench or corner, and `signoff sim` writes no report.json. Every bench built on benchlib therefore prints `cpu_s` as its last figure, from os.times of the bench and every process it waited for, also when it fails. `python3 .ci/bench_times.py [NAME]` reads every command.log under build/signoff/NAME (default rambist), and prints each run with its CPU and wall time, longest CPU first, and the summed CPU time. The wall time is the time between signoff's command.log.cmd and the end of command.log. benchlib also leaves the CPU time of each ngspice run in cpu_s.txt in the run's folder.
+
+## Open
+
+- At ff the detector bench takes 4.8 CPU-minutes and at ss the vco bench takes 6.0, over their budgets of 3 and 5, with the same number of steps as at tt.
+- The swept frequencies keep their ±5 MHz of settling error, and the gain from three swept points its ±10%. A sweep that settles within 1 MHz would need about 10 ns a point.
+- The pump's DC sweep takes about 350 Newton iterations a point under signoff's start-up file (ngbehavior=hsa), against 6 without it, which costs 26 to 47 s a run. The cause is not known.
+- `make loop-whole` runs ngspice without signoff's start-up file, so its decks run without ngbehavior=hsa. The oscillator deck then starts from a DC point with 5% more core and buffer current, and band 1 at 0.3 V settles 17 MHz lower than under signoff.
+- `make plots` still reads one folder per band. It must read the bank_sweep folder through vco.bank_records with vco.BANK_ORDER.
