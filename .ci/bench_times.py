@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Print the CPU and wall time of every bench run that signoff left, longest first."""
-
 import json
 import os
 import re
@@ -27,11 +25,22 @@ def cpu_seconds(log):
 
 
 def wall_seconds(path):
-    """signoff writes command.log.cmd when it starts a run and command.log until the run ends."""
-    start = os.path.join(path, "command.log.cmd")
-    if not os.path.exists(start):
-        return None
-    return os.path.getmtime(os.path.join(path, "command.log")) - os.path.getmtime(start)
+    """From the first file that the bench wrote in a folder of its own to the end of command.log.
+
+    signoff writes command.log.cmd before a queued run starts, so that file only stands in when
+    the bench made no folder.
+    """
+    starts = []
+    for entry in os.scandir(path):
+        if entry.is_dir():
+            for folder, _, files in os.walk(entry.path):
+                starts += [os.path.getmtime(os.path.join(folder, name)) for name in files]
+    if not starts:
+        start = os.path.join(path, "command.log.cmd")
+        if not os.path.exists(start):
+            return None
+        starts.append(os.path.getmtime(start))
+    return os.path.getmtime(os.path.join(path, "command.log")) - min(starts)
 
 
 def main():

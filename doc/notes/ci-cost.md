@@ -145,11 +145,11 @@ The bank_bit_order fault still fails band_overlap with the new vco bench (-1.39 
 
 ## Comparator figure
 
-detector.threshold_ps was the larger of the fb-late and fb-early thresholds, so a low threshold on one side was hidden from the row's 40 ps bound. It is now the side with the least margin to either bound of the row (40 and 100 ps), chosen by `measure worst --min 40 --max 100 UP DN`, which prints the value, its position among the values and its margin. threshold_side is 1 when the fb-late side was chosen and -1 otherwise, and threshold_up_ps and threshold_dn_ps are printed as before.
+detector.threshold_ps was the larger of the fb-late and fb-early thresholds, so a low threshold on one side was hidden from the row's 40 ps bound. It is now the side with the least margin to either bound of the row (40 and 100 ps), chosen by `measure worst --min 40 --max 100 UP DN`, which prints the value, its position among the values and its margin. threshold_side is 1 when the fb-late side was chosen and -1 otherwise, and threshold_up_ps and threshold_dn_ps are printed as before. The first two mismatch samples at tt (`--samples 2`) gave 95.8 ps fb late and 89.0 ps fb early, and 55.1 and 55.9 ps, and printed the fb-late side both times.
 
 ## Bench times in the CI log
 
-signoff's report.json records the wall time of each check as a whole (checks.spec.seconds), not of each bench or corner, and `signoff sim` writes no report.json. Every bench built on benchlib therefore prints `cpu_s` as its last figure, from os.times of the bench and every process it waited for, also when it fails. `python3 .ci/bench_times.py [NAME]` reads every command.log under build/signoff/NAME (default rambist), and prints each run with its CPU and wall time, longest CPU first, and the summed CPU time. The wall time is the time between signoff's command.log.cmd and the end of command.log. benchlib also leaves the CPU time of each ngspice run in cpu_s.txt in the run's folder.
+signoff's report.json records the wall time of each check as a whole (checks.spec.seconds), not of each bench or corner, and `signoff sim` writes no report.json. Every bench built on benchlib therefore prints `cpu_s` as its last figure, from os.times of the bench and every process it waited for, also when it fails. `python3 .ci/bench_times.py [NAME]` reads every command.log under build/signoff/NAME (default rambist), and prints each run with its CPU and wall time, longest CPU first, and the summed CPU time. The wall time runs from the first file that the bench writes in a folder of its own to the end of command.log, because signoff writes command.log.cmd before a queued run starts. benchlib also leaves the CPU time of each ngspice run in cpu_s.txt in the run's folder.
 
 ## Open
 
