@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib as bl
+import blocks
+
+LOOP_MODEL = os.path.join(bl.ROOT, "build", "bin", "loop_model")
+T_CLK = 2 * blocks.T_REF
+GAP_AT_US = 12.0
+GAP_US = 1.0
+GAP_PHASES = 8
+LOCKED_RUN_US = 100.0
+SWEEP_TARGETS = 9
+SWEEP_STEPS = 2.0
+DECISION_SHARE = 0.0025
+DECISION_SPLITS = 6
+SLOPE_RANGE = (0.5, 1.5)
+STATUS_BITS = ("lock", "cal_done", "cal_fail", "lost_lock", "ref_lost", "freq_err", "phase_err")
+
+
+# BLOCKS AT THE CORNER
+
+def lock_points(grid, table):
+    """vctrl where each band reaches the target inside the window, by straight lines between grid points."""
+    points = {}
+    for band, freqs in table.items():
+        inside = [(v, f) for v, f in zip(grid, freqs) if blocks.WINDOW[0] - 1e-9 <= v <= blocks.WINDOW[1] + 1e-9]
+        edges = [blocks.WINDOW[0]] + [v for v, _ in inside] + [blocks.WINDOW[1]]
+        values = [blocks.interpolate(grid, freqs, v) for v in edges]
+        found = blocks.crossing(edges, values, blocks.F_TARGET)
+        if found is not None:
+            points[band] = found
+    return points
+
+
+def turn_over(grid, freqs):
+    """vctrl of the frequency maximum, from a parabola through the highest grid point and its neighbours."""
+    index = max(range(len(freqs)), key=lambda k: freqs[k])
+    if index in (0, len(freqs) - 1):
+        return grid[index]
+    (x0, y0), (x1, y1), (x2, y2) = zip(grid[index - 1:index + 2], freqs[index - 1:index + 2])
+    curve = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+    slope = (y1 - y0) / (x1 - x0) - curve * (x0 + x1)
+    return -slope / (2 * curve) if curve < 0 else x1
+
+
+def measure(bands=None):
+    """Every block at the corner: the values of the parameter file and the figures behind them."""
+    vdd = bl.VDD
+    pump, clamp, vsearch, hold_ohm = blocks.pump_dc(vdd)
+    grid = blocks.tuning_grid(vdd, vsearch)
+    table, charges, fit_error = blocks.tuning(grid, bands)
+
+    points = lock_points(grid, table)
+    if not points:
+        raise bl.BenchError("no band reaches %.5f GHz inside the vctrl window" % (blocks.F_TARGET / 1e9))
+    centre = 0.5 * sum(blocks.WINDOW)
+    middle = min(points, key=lambda band: abs(points[band] - centre))
+    port = max(blocks.port_capacitance(grid, charges[measured], vctrl)
+               for measured in charges for vctrl in points.values())
+
+    filter_values, filter_error = blocks.filter_values(port, points[middle])
+    drift = blocks.drift(middle, points[middle])
+    detector = blocks.detector(port, points[middle])
+    icp = 0.5 * (blocks.interpolate(pump["vctrl"], pump["up"], points[middle])
+                 + blocks.interpolate(pump["vctrl"], pump["dn"], points[middle]))
+    if not SLOPE_RANGE[0] < detector["slope"] / icp < SLOPE_RANGE[1]:
+        raise bl.BenchError("charge per cycle grows by %.0f uA with the phase error against %.0f uA of pump current"
+                            % (detector["slope"] * 1e6, icp * 1e6))
+    latencies = blocks.divider_latency()
+
+    return {"grid": grid, "table": table, "measured": sorted(charges), "fit_error": fit_error,
+            "pump": pump, "clamp": clamp, "vsearch": vsearch, "hold_ohm": hold_ohm,
+            "points": points, "port": port, "filter": filter_values, "filter_error": filter_error,
+            "drift": drift, "detector": detector, "latencies": latencies}
+
+
+# PARAMETER FILE
+
+def numbers(values):
+    return " ".join("%.9g" % value for value in values)
+
+
+def parameter_text(blocks_found, bench):
+    found = blocks_found
+    corner = bl.env("CORNER")
+    fitted = [band for band in range(16) if band not in found["measured"]]
+    lines = [
+        "# Loop model parameters measured by the %s bench at %s (%g V, %g C)." % (bench, corner, bl.VDD, bl.TEMP),
+        "# Generated, do not edit: python3 benches/%s.py under signoff sim signoff/rambist.toml %s --corner %s."
+        % (bench, bench, corner),
+    ]
+    if fitted:
+        lines.append("# Bands %s were measured; the others come from 1/f^2 fitted as a quadratic in the code."
+                     % ", ".join(str(band) for band in found["measured"]))
+    lines += [
+        "corner = %s" % corner,
+        "temp_c = %g" % bl.TEMP,
+        "vdd_v = %g" % bl.VDD,
+        "f_ref_hz = %.9g" % blocks.F_REF,
+        "divide = %d" % blocks.DIVIDE,
+        "window_v = %s" % numbers(blocks.WINDOW),
+        "tuning_vctrl_v = %s" % numbers(found["grid"]),
+    ]
+    for band in sorted(found["table"]):
+        lines.append("tuning_band_%d_hz = %s" % (band, numbers(found["table"][band])))
+    pump = found["pump"]
+    values = found["filter"]
+    detector = found["detector"]
+    lines += [
+        "tuning_drift_ppm_k = %.6g" % found["drift"],
+        "pump_vctrl_v = %s" % numbers(pump["vctrl"]),
+        "pump_up_a = %s" % numbers(pump["up"]),
+        "pump_dn_a = %s" % numbers(pump["dn"]),
+        "pump_leak_a = %s" % numbers(pump["leak"]),
+        "pump_clamp_v = %.6g" % found["clamp"],
+        "pump_vsearch_v = %.6g" % found["vsearch"],
+        "pump_hold_ohm = %.6g" % found["hold_ohm"],
+        "filter_r1_ohm = %.6g" % values["r1"],
+        "filter_c1_f = %.6g" % values["c1"],
+        "filter_c2_f = %.6g" % values["c2"],
+        "filter_r3_ohm = %.6g" % values["r3"],
+        "filter_c3_f = %.6g" % values["c3"],
+        "pfd_reset_s = %.6g" % detector["reset"],
+        "pfd_offset_s = %.6g" % detector["offset"],
+        "divider_latency_s = %.6g" % max(found["latencies"]),
+        "comparator_up_s = %.6g" % detector["up"],
+        "comparator_dn_s = %.6g" % detector["dn"],
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_parameters(folder, found, bench="model"):
+    path = os.path.join(folder, "params.txt")
+    with open(path, "w") as handle:
+        handle.write(parameter_text(found, bench))
+    return path
+
+
+def fit(folder, bands=None, bench="model"):
+    """Measure the blocks (only the given bands of the oscillator) and write folder/params.txt."""
+    return write_parameters(folder, measure(bands), bench)
+
+
+# MODEL RUNS
+
+def loop_model(*args):
+    """Run the loop model and return its figures; a failure or an unparsed line stops the bench."""
+    if not os.path.exists(LOOP_MODEL):
+        raise bl.BenchError("%s is missing: run make first" % LOOP_MODEL)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run([LOOP_MODEL] + [str(arg) for arg in args], capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    blocks.cpu_log.append(("loop_model " + args[0], after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
+    if result.returncode != 0:
+        raise bl.BenchError("loop_model %s: %s" % (" ".join(map(str, args)), result.stderr.strip()))
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            raise bl.BenchError("loop_model printed an unparsed line: %r" % line)
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def figure(figures, name, case):
+    if name not in figures:
+        raise bl.BenchError("the model gave no %s in the %s case" % (name, case))
+    return figures[name]
+
+
+def only_cal_fail(figures):
+    """The search reported failure and nothing else: no other STATUS bit, the pump off and hold high."""
+    bits = {name: figure(figures, name, "out-of-bank") for name in STATUS_BITS}
+    return (bits.pop("cal_fail") == 1 and not any(bits.values())
+            and figure(figures, "pump_on", "out-of-bank") == 0 and figure(figures, "hold", "out-of-bank") == 1)
+
+
+def bench():
+    found = measure()
+    params = write_parameters(bl.env("DIR"), found)
+    grid, table = found["grid"], found["table"]
+    at_search = {band: blocks.interpolate(grid, freqs, found["vsearch"]) for band, freqs in table.items()}
+    step = (at_search[0] - at_search[15]) / 15
+    turns = {band: turn_over(grid, freqs) for band, freqs in table.items()}
+
+    # cold start
+    cold = loop_model("run", params)
+    peaks = [(figure(cold, "vctrl_peak_v", "cold"), turns[int(figure(cold, "band", "cold"))])]
+    bl.emit("cold_lock_us", figure(cold, "cold_lock_us", "cold"))
+    bl.emit("cold_band", figure(cold, "band", "cold"))
+
+    # relock after a gap, eight phases against clk_ctl
+    relocks = []
+    for phase in range(GAP_PHASES):
+        start = GAP_AT_US + phase * T_CLK * 1e6 / GAP_PHASES
+        gap = loop_model("run", params, "--gap", "%.6f:%g" % (start, GAP_US))
+        relocks.append(figure(gap, "relock_us", "relock"))
+    bl.emit("relock_us", max(relocks))
+    bl.emit("relock_best_us", min(relocks))
+
+    # linear loop at the lock points
+    linear = loop_model("linear", params)
+    bl.emit("phase_margin_deg", figure(linear, "phase_margin_deg", "linear"))
+    bl.emit("phase_margin_band", figure(linear, "phase_margin_band", "linear"))
+    bl.emit("bandwidth_mhz", figure(linear, "bandwidth_mhz", "linear"))
+    bl.emit("bandwidth_band", figure(linear, "bandwidth_band", "linear"))
+
+    # targets beyond the bank
+    failures = 0
+    for target in (at_search[0] + step, at_search[15] - step):
+        failures += only_cal_fail(loop_model("run", params, "--target-hz", "%.9g" % target))
+    bl.emit("out_of_bank_failures", failures)
+
+    # a long locked run
+    locked = loop_model("run", params, "--stop-us", LOCKED_RUN_US)
+    bl.emit("locked_wide_reads", figure(locked, "wide_reads_after_lock", "locked"))
+
+    # targets over two band steps
+    outside, unlocked, distance = 0, 0, 0.0
+    for index in range(SWEEP_TARGETS):
+        target = blocks.F_TARGET + (index / (SWEEP_TARGETS - 1) - 0.5) * SWEEP_STEPS * step
+        run = loop_model("run", params, "--target-hz", "%.9g" % target)
+        if run.get("lock") != 1 or "vctrl_peak_v" not in run:
+            unlocked += 1
+            continue
+        vctrl = figure(run, "vctrl_final_v", "sweep")
+        outside += not blocks.WINDOW[0] <= vctrl <= blocks.WINDOW[1]
+        distance = max(distance, abs(vctrl - 0.5 * sum(blocks.WINDOW)))
+        peaks.append((run["vctrl_peak_v"], turns[int(figure(run, "band", "sweep"))]))
+    bl.emit("sweep_targets", SWEEP_TARGETS)
+    bl.emit("sweep_unlocked", unlocked)
+    bl.emit("sweep_outside_window", outside)
+    bl.emit("sweep_centre_distance_v", distance)
+    bl.emit("vctrl_peak_v", max(peak for peak, _ in peaks))
+    bl.emit("turn_over_margin_v", min(turn - peak for peak, turn in peaks))
+
+    # band decision with the oscillator just above and just below the target
+    band = int(figure(cold, "band", "cold"))
+    if band == 0:
+        raise bl.BenchError("the nominal target lies in band 0, so no decision below it can be checked")
+    fast = at_search[band] / (1 + DECISION_SHARE)
+    slow = at_search[band] / (1 - DECISION_SHARE)
+    decisions = [int(figure(loop_model("run", params, "--target-hz", "%.9g" % target), "band", "decision"))
+                 for target in (fast, slow)]
+    bl.emit("decision_opposite", 1 if decisions == [band, band - 1] else 0)
+    low, high = fast, slow
+    for _ in range(DECISION_SPLITS):
+        middle = 0.5 * (low + high)
+        if figure(loop_model("run", params, "--target-hz", "%.9g" % middle), "band", "decision") == band:
+            low = middle
+        else:
+            high = middle
+    bl.emit("decision_threshold_pct", (at_search[band] / (0.5 * (low + high)) - 1) * 100)
+
+    report(found)
+
+
+def report(found):
+    """Figures behind the parameter file, for the design review."""
+    if found["fit_error"] is not None:
+        bl.emit("tuning_fit_error_mhz", found["fit_error"] / 1e6)
+    bl.emit("tuning_drift_ppm_k", found["drift"])
+    bl.emit("vctrl_port_ff", found["port"] * 1e15)
+    values = found["filter"]
+    bl.emit("filter_r1_kohm", values["r1"] / 1e3)
+    bl.emit("filter_c1_pf", values["c1"] * 1e12)
+    bl.emit("filter_c2_pf", values["c2"] * 1e12)
+    bl.emit("filter_r3_kohm", values["r3"] / 1e3)
+    bl.emit("filter_c3_pf", values["c3"] * 1e12)
+    bl.emit("filter_fit_error_pct", found["filter_error"] * 100)
+    bl.emit("pump_clamp_v", found["clamp"])
+    bl.emit("vsearch_v", found["vsearch"])
+    bl.emit("hold_kohm", found["hold_ohm"] / 1e3)
+    detector = found["detector"]
+    bl.emit("pfd_offset_ps", detector["offset"] * 1e12)
+    bl.emit("pfd_reset_ps", detector["reset"] * 1e12)
+    bl.emit("comparator_up_ps", detector["up"] * 1e12)
+    bl.emit("comparator_dn_ps", detector["dn"] * 1e12)
+    fb, half = found["latencies"]
+    bl.emit("divider_latency_fb_ns", fb * 1e9)
+    bl.emit("divider_latency_fb_half_ns", half * 1e9)
+    for name, seconds in blocks.cpu_log:
+        print("cpu %s: %.1f s" % (name, seconds), file=sys.stderr)
+    bl.emit("cpu_s", sum(seconds for _, seconds in blocks.cpu_log))
+
+
+if __name__ == "__main__":
+    bl.main(bench)
