@@ -49,14 +49,15 @@ FB_RAMP = 40e-12
 FB_SOURCE_OHMS = 100
 LOCK_STEP_PS = 20
 SKEW_GUESS = 30e-12
-WARMUP_CYCLES = 5
-SEGMENT_CYCLES = 4
-SETTLING_CYCLES = 2
-OFFSET_STEPS = (0.0, -35e-12, 35e-12, 0.0)
+CENTRE_CYCLES = 8
+STEP_CYCLES = 5
+KEPT_CYCLES = (3, 2)
+OFFSET_STEP = 20e-12
+OFFSET_REACH = 10e-12
 WIDTH_GUESS = (82e-12, 42e-12)          # up over dn, and dn over up, that set wide at tt
 TRIAL_SPAN = 36e-12
 TRIAL_STEP = 8e-12
-TRIAL_COUNT = 5
+TRIAL_COUNT = 4
 TRIAL_PASSES = 3
 TRIAL_WARMUP = 2
 
@@ -728,18 +729,18 @@ wrdata wave.txt v(div_rst) v(fb) v(fb_half)
     return latencies
 
 
-def zero_charge(points):
-    """Error at zero net charge from (time, error, charge) of settled cycles.
+def zero_charge(centre, step):
+    """Error at zero net charge from two sets of (error, charge) cycles, one near it and one a step away.
 
-    The fit is charge = slope * error + intercept + drift * (time - last time), so a slow drift
-    of the pump's own state is taken out, and the answer holds at the last cycle.
+    The cycles near zero give the charge there and the step gives the slope, so an error in the
+    slope only scales the short way from the centre to the answer.
     """
-    last = max(time for time, _, _ in points)
-    rows = [[error * 1e12, 1.0, (time - last) * 1e9] for time, error, _ in points]
-    slope, intercept, _ = least_squares(rows, [charge * 1e15 for _, _, charge in points])
+    mean = lambda cycles, index: sum(cycle[index] for cycle in cycles) / len(cycles)
+    error, charge = mean(centre, 0), mean(centre, 1)
+    slope = (mean(step, 1) - charge) / (mean(step, 0) - error)
     if slope <= 0:
         raise bl.BenchError("the pump charge per cycle does not rise with the phase error")
-    return -intercept / slope * 1e-12, slope * 1e-3
+    return error - charge / slope, slope
 
 
 def threshold(trials, sign):
@@ -779,40 +780,37 @@ def interleave(ups, downs):
 
 
 def offset_run(name, centre, skew, port_farads, vctrl):
-    """Zero-charge error, reset overlap and the pfd's own skews from one run of offset segments."""
-    plan, settled = [], []
-    for number, step in enumerate(OFFSET_STEPS):
-        count = WARMUP_CYCLES if number == 0 else SEGMENT_CYCLES
-        for index in range(count):
-            if index >= count - (SEGMENT_CYCLES - SETTLING_CYCLES):
-                settled.append(len(plan))
-            plan.append(centre + step)
+    """Zero-charge error, reset overlap and the up and dn width asymmetry from one run.
+
+    The error is held at the centre until the pump has settled and then stepped once.
+    """
+    plan = [centre] * CENTRE_CYCLES + [centre + OFFSET_STEP] * STEP_CYCLES
     cycles = lock_cycles(name, plan, port_farads, vctrl, skew)
-    offset, slope = zero_charge([(index * T_REF, cycles[index]["error"], cycles[index]["charge"])
-                                 for index in settled])
-    middle = [index for index in settled if plan[index] == centre]
-    errors = [cycles[index]["error"] for index in settled]
-    return {"offset": offset, "slope": slope, "span": (min(errors), max(errors)),
-            "reset": sum(min(cycles[index]["up"], cycles[index]["dn"]) for index in middle) / len(middle),
-            "lag": sum(cycles[index]["error"] - plan[index] for index in settled) / len(settled),
-            "asymmetry": sum(cycles[index]["up"] - cycles[index]["dn"] - cycles[index]["error"]
-                             for index in middle) / len(middle)}
+    middle = cycles[CENTRE_CYCLES - KEPT_CYCLES[0]:CENTRE_CYCLES]
+    stepped = cycles[-KEPT_CYCLES[1]:]
+    offset, slope = zero_charge([(cycle["error"], cycle["charge"]) for cycle in middle],
+                                [(cycle["error"], cycle["charge"]) for cycle in stepped])
+    count = len(middle)
+    return {"offset": offset, "slope": slope, "error": sum(cycle["error"] for cycle in middle) / count,
+            "reset": sum(min(cycle["up"], cycle["dn"]) for cycle in middle) / count,
+            "lag": sum(cycle["error"] for cycle in middle) / count - centre,
+            "asymmetry": sum(cycle["up"] - cycle["dn"] - cycle["error"] for cycle in middle) / count}
 
 
 def detector(port_farads, vctrl):
     """Locked offset, reset overlap and comparator thresholds of pfd, pump, filter and phase_det.
 
-    A run of offset segments finds the zero-charge error, a second run centred on it follows
-    only when the first did not bracket it. Short trial runs then bracket each comparator
+    A run held near zero error and then stepped once finds the zero-charge error, and a second
+    run centred on it follows only when it lies more than OFFSET_REACH from the first centre. Short trial runs then bracket each comparator
     threshold to TRIAL_STEP, starting from guesses that follow the up and dn width asymmetry.
     """
     found = offset_run("detector_offset", 0.0, SKEW_GUESS, port_farads, vctrl)
     skew = SKEW_GUESS - found["lag"]
-    if not found["span"][0] <= found["offset"] <= found["span"][1]:
+    if abs(found["offset"] - found["error"]) > OFFSET_REACH:
         found = offset_run("detector_offset_again", found["offset"], skew, port_farads, vctrl)
-        if not found["span"][0] <= found["offset"] <= found["span"][1]:
-            raise bl.BenchError("zero-charge error %.1f ps lies outside the errors run, %.1f to %.1f ps"
-                                % tuple(1e12 * value for value in (found["offset"],) + found["span"]))
+        if abs(found["offset"] - found["error"]) > OFFSET_REACH:
+            raise bl.BenchError("zero-charge error %.1f ps lies %.1f ps from the centre of its second run"
+                                % (found["offset"] * 1e12, (found["offset"] - found["error"]) * 1e12))
     offset = found["offset"]
 
     guesses = {1: WIDTH_GUESS[0] - found["asymmetry"], -1: WIDTH_GUESS[1] + found["asymmetry"]}

@@ -59,16 +59,20 @@ def measure(bands=None):
     points = lock_points(grid, table)
     if not points:
         raise bl.BenchError("no band reaches %.5f GHz inside the vctrl window" % (blocks.F_TARGET / 1e9))
-    centre = 0.5 * sum(blocks.WINDOW)
-    middle = min(points, key=lambda band: abs(points[band] - centre))
-    port = max(blocks.port_capacitance(grid, charges[measured], vctrl)
-               for measured in charges for vctrl in points.values())
+    # The detector and filter depend on vctrl through the pump, so they are measured at the lock
+    # point of the band that the search picks, or of the band locking nearest the window centre.
+    chosen = [band for band in table if blocks.interpolate(grid, table[band], vsearch) >= blocks.F_TARGET]
+    band = max(chosen) if chosen and max(chosen) in points else \
+        min(points, key=lambda code: abs(points[code] - 0.5 * sum(blocks.WINDOW)))
+    vctrl = points[band]
+    port = max(blocks.port_capacitance(grid, charges[measured], point)
+               for measured in charges for point in points.values())
 
-    filter_values, filter_error = blocks.filter_values(port, points[middle])
-    drift = blocks.drift(middle, points[middle])
-    detector = blocks.detector(port, points[middle])
-    icp = 0.5 * (blocks.interpolate(pump["vctrl"], pump["up"], points[middle])
-                 + blocks.interpolate(pump["vctrl"], pump["dn"], points[middle]))
+    filter_values, filter_error = blocks.filter_values(port, vctrl)
+    drift = blocks.drift(band, vctrl)
+    detector = blocks.detector(port, vctrl)
+    icp = 0.5 * (blocks.interpolate(pump["vctrl"], pump["up"], vctrl)
+                 + blocks.interpolate(pump["vctrl"], pump["dn"], vctrl))
     if not SLOPE_RANGE[0] < detector["slope"] / icp < SLOPE_RANGE[1]:
         raise bl.BenchError("charge per cycle grows by %.0f uA with the phase error against %.0f uA of pump current"
                             % (detector["slope"] * 1e6, icp * 1e6))
@@ -76,7 +80,8 @@ def measure(bands=None):
 
     return {"grid": grid, "table": table, "measured": sorted(charges), "fit_error": fit_error,
             "pump": pump, "clamp": clamp, "vsearch": vsearch, "hold_ohm": hold_ohm,
-            "points": points, "port": port, "filter": filter_values, "filter_error": filter_error,
+            "points": points, "band": band, "vctrl": vctrl, "port": port,
+            "filter": filter_values, "filter_error": filter_error,
             "drift": drift, "detector": detector, "latencies": latencies}
 
 
@@ -149,6 +154,9 @@ def fit(folder, bands=None, bench="model"):
 
 # MODEL RUNS
 
+model_cpu = []
+
+
 def loop_model(*args):
     """Run the loop model and return its figures; a failure or an unparsed line stops the bench."""
     if not os.path.exists(LOOP_MODEL):
@@ -156,7 +164,7 @@ def loop_model(*args):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run([LOOP_MODEL] + [str(arg) for arg in args], capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    blocks.cpu_log.append(("loop_model " + args[0], after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
+    model_cpu.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
     if result.returncode != 0:
         raise bl.BenchError("loop_model %s: %s" % (" ".join(map(str, args)), result.stderr.strip()))
     figures = {}
@@ -210,6 +218,8 @@ def bench():
     bl.emit("phase_margin_band", figure(linear, "phase_margin_band", "linear"))
     bl.emit("bandwidth_mhz", figure(linear, "bandwidth_mhz", "linear"))
     bl.emit("bandwidth_band", figure(linear, "bandwidth_band", "linear"))
+    bl.emit("kvco_margin_band_mhz_v", figure(linear, "kvco_mhz_v_margin_band", "linear"))
+    bl.emit("icp_margin_band_ua", figure(linear, "icp_ua_margin_band", "linear"))
 
     # targets beyond the bank
     failures = 0
@@ -266,6 +276,8 @@ def report(found):
     if found["fit_error"] is not None:
         bl.emit("tuning_fit_error_mhz", found["fit_error"] / 1e6)
     bl.emit("tuning_drift_ppm_k", found["drift"])
+    bl.emit("operating_band", found["band"])
+    bl.emit("operating_vctrl_v", found["vctrl"])
     bl.emit("vctrl_port_ff", found["port"] * 1e15)
     values = found["filter"]
     bl.emit("filter_r1_kohm", values["r1"] / 1e3)
@@ -280,6 +292,7 @@ def report(found):
     detector = found["detector"]
     bl.emit("pfd_offset_ps", detector["offset"] * 1e12)
     bl.emit("pfd_reset_ps", detector["reset"] * 1e12)
+    bl.emit("pfd_width_asymmetry_ps", detector["asymmetry"] * 1e12)
     bl.emit("comparator_up_ps", detector["up"] * 1e12)
     bl.emit("comparator_dn_ps", detector["dn"] * 1e12)
     fb, half = found["latencies"]
@@ -287,7 +300,8 @@ def report(found):
     bl.emit("divider_latency_fb_half_ns", half * 1e9)
     for name, seconds in blocks.cpu_log:
         print("cpu %s: %.1f s" % (name, seconds), file=sys.stderr)
-    bl.emit("cpu_s", sum(seconds for _, seconds in blocks.cpu_log))
+    print("cpu loop_model, %d runs: %.1f s" % (len(model_cpu), sum(model_cpu)), file=sys.stderr)
+    bl.emit("cpu_s", sum(seconds for _, seconds in blocks.cpu_log) + sum(model_cpu))
 
 
 if __name__ == "__main__":

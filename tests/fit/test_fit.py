@@ -142,17 +142,18 @@ class Filter(unittest.TestCase):
 
 
 class Detector(unittest.TestCase):
-    def test_zero_charge_with_drift(self):
-        points = []
-        for index, error in enumerate([5e-12, 5e-12, -20e-12, -20e-12, 30e-12, 30e-12, 5e-12, 5e-12]):
-            time = index * 2 * blocks.T_REF
-            charge = 600e-6 * (error - 8e-12) + 0.2e-15 * (time - 7 * 2 * blocks.T_REF) / blocks.T_REF
-            points.append((time, error, charge))
-        offset, slope = blocks.zero_charge(points)
+    def test_zero_charge(self):
+        charge = lambda error: 500e-6 * (error - 8e-12)
+        centre = [(3e-12, charge(3e-12)), (3e-12, charge(3e-12) + 0.2e-15), (3e-12, charge(3e-12) - 0.2e-15)]
+        step = [(23e-12, charge(23e-12))] * 2
+        offset, slope = blocks.zero_charge(centre, step)
         self.assertAlmostEqual(offset * 1e12, 8.0, places=6)
-        self.assertAlmostEqual(slope / 600e-6, 1.0, places=6)
+        self.assertAlmostEqual(slope / 500e-6, 1.0, places=6)
+        # a slope 20% low only scales the 5 ps from the centre
+        low = [(23e-12, charge(3e-12) + 0.8 * (charge(23e-12) - charge(3e-12)))] * 2
+        self.assertAlmostEqual(blocks.zero_charge(centre, low)[0] * 1e12, 3.0 + 5.0 / 0.8, places=6)
         with self.assertRaises(bl.BenchError):
-            blocks.zero_charge([(t, e, -q) for t, e, q in points])
+            blocks.zero_charge(centre, [(23e-12, charge(3e-12) - 1e-15)] * 2)
 
     def test_threshold_brackets_either_order(self):
         trials = [(30e-12, False), (50e-12, True), (40e-12, False), (45e-12, True), (-80e-12, False), (-90e-12, True)]
