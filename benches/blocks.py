@@ -31,7 +31,7 @@ GRID_CLEARANCE = 0.05
 BASIS_BANDS = (0, 8, 15)
 CHECK_BAND = 12
 DRIFT_TEMPS = (-40.0, 105.0)
-DRIFT_NS = 15.0
+DRIFT_NS = 13.0
 
 # Pump and filter
 PUMP_STEP = 0.1
@@ -52,20 +52,20 @@ SKEW_GUESS = 30e-12
 CENTRE_CYCLES = 8
 STEP_CYCLES = 5
 KEPT_CYCLES = (3, 2)
-OFFSET_STEP = 20e-12
-OFFSET_REACH = 10e-12
-WIDTH_GUESS = (82e-12, 42e-12)          # up over dn, and dn over up, that set wide at tt
+OFFSET_STEP = -20e-12
+OFFSET_REACH = 25e-12
+WIDTH_GUESS = (76e-12, 38e-12)          # up over dn, and dn over up, that set wide
 TRIAL_SPAN = 36e-12
 TRIAL_STEP = 8e-12
 TRIAL_COUNT = 4
 TRIAL_PASSES = 3
-TRIAL_WARMUP = 2
+TRIAL_WARMUP = 1
 
 # Divider release
 DIVIDER_DRIVE = (0.9, 0.25)
 DIVIDER_SOURCE_OHMS = 200
-DIVIDER_SETTLE = 2e-9
-DIVIDER_AFTER = 1.5e-9
+DIVIDER_SETTLE = 1e-9
+DIVIDER_AFTER = 1e-9
 
 
 # RUNS

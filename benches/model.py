@@ -94,7 +94,7 @@ def numbers(values):
 def parameter_text(blocks_found, bench):
     found = blocks_found
     corner = bl.env("CORNER")
-    fitted = [band for band in range(16) if band not in found["measured"]]
+    fitted = [band for band in found["table"] if band not in found["measured"]]
     lines = [
         "# Loop model parameters measured by the %s bench at %s (%g V, %g C)." % (bench, corner, bl.VDD, bl.TEMP),
         "# Generated, do not edit: python3 benches/%s.py under signoff sim signoff/rambist.toml %s --corner %s."

@@ -210,6 +210,14 @@ class ParameterFile(unittest.TestCase):
         self.assertAlmostEqual(float(keys["divider_latency_s"][0]), 0.21e-9)
         self.assertAlmostEqual(float(keys["comparator_dn_s"][0]), 85e-12)
         self.assertTrue(text.startswith("# "))
+        self.assertIn("fitted", text)
+        found = self.found()
+        found["table"] = {7: found["table"][7]}
+        found["measured"] = [7]
+        text = model.parameter_text(found, "loop")
+        self.assertNotIn("fitted", text)
+        self.assertEqual([line.split()[0] for line in text.splitlines() if line.startswith("tuning_band")],
+                         ["tuning_band_7_hz"])
 
 
 class ModelRuns(unittest.TestCase):

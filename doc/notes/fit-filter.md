@@ -1,0 +1,22 @@
+# Loop filter values for the loop model
+
+The model bench fits R1, C1, C2, R3 and C3 to an .ac run of loop_filter as the loop sees it. The pump sits on vctrl_cp with cp_en high and up and dn off, the top level's wire loads sit on vctrl_cp and vctrl, and vctrl carries a capacitor equal to the oscillator port's capacitance measured in the tuning run. A unit current goes into vctrl_cp, and 10 MΩ to a source at the lock vctrl holds the operating point without touching the response above 100 kHz.
+
+With a, n and b the voltages of vctrl_cp, vint and vctrl from 100 kHz to 200 MHz, the fit works in three steps:
+
+- R1·C1 from (a - n)/n = jωR1C1, and R3·C3 from (a - b)/b = jωR3C3, each by least squares over frequency.
+- C1, C2, C3 and a shunt conductance G at vctrl_cp from the current balance 1 = G·a + jω(C2·a + C1·n + C3·b), by least squares with each frequency weighted by 1/|a|.
+- R1 and R3 from the time constants and the capacitors.
+
+C2 thus holds the pump output's capacitance and C3 the oscillator port and every wire on vctrl, as the parameter file asks. The fitted network reproduces the measured vctrl within 1.4% up to 10 MHz at tt. Near 30 MHz the pump output's admittance has a bump that a single capacitor cannot follow, and the error there reaches about 5%, well above the loop's unity-gain frequency.
+
+| value | design | tt | ss | ff |
+|---|---|---|---|---|
+| R1 (kΩ) | 16 | | | |
+| C1 (pF) | 40 | | | |
+| C2 (pF) | 0.35 of MIM | | | |
+| R3 (kΩ) | 2 | | | |
+| C3 (pF) | 0.18 of MIM | | | |
+| largest error on vctrl, 0.1 to 200 MHz (%) | | | | |
+
+The figures come from the model bench on the schematic (`signoff sim signoff/rambist.toml model --corner C`).
