@@ -32,6 +32,9 @@ BASIS_BANDS = (0, 8, 15)
 CHECK_BAND = 12
 DRIFT_TEMPS = (-40.0, 105.0)
 DRIFT_NS = 13.0
+DRIFT_SETTLED = 3e6
+DRIFT_LONG_NS = 34.0
+DRIFT_AVERAGE_NS = 18.0
 
 # Pump and filter
 PUMP_STEP = 0.1
@@ -54,7 +57,7 @@ STEP_CYCLES = 5
 KEPT_CYCLES = (3, 2)
 OFFSET_STEP = -20e-12
 OFFSET_REACH = 25e-12
-WIDTH_GUESS = (76e-12, 38e-12)          # up over dn, and dn over up, that set wide
+WIDTH_GUESS = (81e-12, 38e-12)          # up over dn, and dn over up, that set wide
 TRIAL_SPAN = 36e-12
 TRIAL_STEP = 8e-12
 TRIAL_COUNT = 4
@@ -344,18 +347,35 @@ def port_capacitance(grid, charges, vctrl):
     raise bl.BenchError("%.3f V lies outside the tuning grid" % vctrl)
 
 
+def windows(table, stop_ns, span_ns):
+    """Frequencies of the MEASURE_NS windows that tile the last span_ns of a run."""
+    count = int(round(span_ns / MEASURE_NS))
+    return [frequency(table["time"], table["vdiff"], (stop_ns - (index + 1) * MEASURE_NS) * 1e-9,
+                      (stop_ns - index * MEASURE_NS) * 1e-9) for index in range(count)]
+
+
 def drift(band, vctrl):
-    """Fractional frequency change per kelvin, from a cold and a hot run with band and vctrl held."""
+    """Fractional frequency change per kelvin from a cold and a hot run with band and vctrl held.
+
+    Returns the drift in ppm/K and the largest spread of the window frequencies that went into it.
+    A run whose last two windows disagree by more than DRIFT_SETTLED is run again for
+    DRIFT_LONG_NS and averaged over its last DRIFT_AVERAGE_NS, because its amplitude is
+    still swinging.
+    """
     sources = "\n".join("vband%d band%d 0 %s" % (bit, bit, level)
                         for bit, level in zip((3, 2, 1, 0), band_levels(band)))
-    freqs = []
+    freqs, spread = [], 0.0
     for temp in DRIFT_TEMPS:
         name = "drift_%s" % ("cold" if temp < 0 else "hot")
         folder = simulate(name, oscillator_deck("%.6g" % vctrl, sources, DRIFT_NS, temp))
-        table = bl.read_table(os.path.join(folder, "wave.txt"))
-        freqs.append(frequency(table["time"], table["vdiff"], (DRIFT_NS - 2 * MEASURE_NS) * 1e-9, DRIFT_NS * 1e-9))
+        last = windows(bl.read_table(os.path.join(folder, "wave.txt")), DRIFT_NS, 2 * MEASURE_NS)
+        if abs(last[0] - last[1]) > DRIFT_SETTLED:
+            folder = simulate(name + "_long", oscillator_deck("%.6g" % vctrl, sources, DRIFT_LONG_NS, temp))
+            last = windows(bl.read_table(os.path.join(folder, "wave.txt")), DRIFT_LONG_NS, DRIFT_AVERAGE_NS)
+        freqs.append(sum(last) / len(last))
+        spread = max(spread, max(last) - min(last))
     cold, hot = freqs
-    return (hot - cold) / (0.5 * (hot + cold)) / (DRIFT_TEMPS[1] - DRIFT_TEMPS[0]) * 1e6
+    return (hot - cold) / (0.5 * (hot + cold)) / (DRIFT_TEMPS[1] - DRIFT_TEMPS[0]) * 1e6, spread
 
 
 # PUMP
@@ -674,61 +694,6 @@ def lock_cycles(name, offsets, port_farads, vctrl, skew):
     return cycles
 
 
-# DIVIDER
-
-def divider_latency():
-    """div_rst falling to the first rising edges of fb and fb_half, the chain driven at the target."""
-    common, peak = DIVIDER_DRIVE
-    release = DIVIDER_SETTLE
-    step = 1.0 / (F_TARGET * 50)
-    body = """
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-
-* DRIVE
-vdrive_p drive_p 0 sin({common} {peak} {freq} 0 0 0)
-vdrive_n drive_n 0 sin({common} {peak} {freq} 0 0 180)
-rsource_p drive_p div_p {ohms}
-rsource_n drive_n div_n {ohms}
-vcontrol release_b 0 pwl(0 0 {release:.6e} 0 {ramp_end:.6e} {{vdd}})
-xcontrol release_b vss vss vdd vdd div_rst sky130_fd_sc_hd__inv_1
-
-* CHAIN
-{bias}
-xcml div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
-xconv i_p i_n clk_half vdd vss cml2cmos
-xtspc clk_half clk_quarter vdd vss div2_tspc
-xdiv8 clk_quarter div_rst fb fb_half vdd vss div8
-
-* LOADS
-xpfd_flop fb vdd vdd vss vss vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
-xctl_flop fb_half vss vss vss vdd vdd ctl_q sky130_fd_sc_hd__dfxtp_1
-cnext_q_p q_p 0 5f
-cnext_q_n q_n 0 5f
-{wires}
-
-.options method=trap
-.control
-{pre}tran {step:.4g} {stop:.6e} 0 {step:.4g}
-wrdata wave.txt v(div_rst) v(fb) v(fb_half)
-.endc
-""".format(common=common, peak=peak, freq=F_TARGET, ohms=DIVIDER_SOURCE_OHMS, release=release,
-           ramp_end=release + 20e-12, bias=bias(("ib_cml",)),
-           wires=wire_loads(("fb", "div_p", "div_n", "clk_half", "clk_quarter")),
-           pre=bl.CONTROL_PRE, step=step, stop=release + DIVIDER_AFTER)
-    folder = simulate("divider", body, kit_cells=True)
-    wave = os.path.join(folder, "wave.txt")
-    level = bl.VDD / 2
-    falls = bl.edge_times(wave, "v(div_rst)", level, falling=True)
-    if len(falls) != 1:
-        raise bl.BenchError("div_rst fell %d times" % len(falls))
-    latencies = []
-    for column in ("v(fb)", "v(fb_half)"):
-        later = [edge for edge in bl.edge_times(wave, column, level, start=falls[0])]
-        latencies.append(later[0] - falls[0])
-    return latencies
-
-
 def zero_charge(centre, step):
     """Error at zero net charge from two sets of (error, charge) cycles, one near it and one a step away.
 
@@ -835,3 +800,57 @@ def detector(port_farads, vctrl):
     return {"offset": offset, "slope": found["slope"], "reset": found["reset"], "asymmetry": found["asymmetry"],
             "up": 0.5 * sum(brackets[1]), "dn": 0.5 * sum(brackets[-1]),
             "up_bracket": brackets[1], "dn_bracket": brackets[-1]}
+
+
+# DIVIDER
+
+def divider_latency():
+    """div_rst falling to the first rising edges of fb and fb_half, the chain driven at the target."""
+    common, peak = DIVIDER_DRIVE
+    release = DIVIDER_SETTLE
+    step = 1.0 / (F_TARGET * 50)
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+
+* DRIVE
+vdrive_p drive_p 0 sin({common} {peak} {freq} 0 0 0)
+vdrive_n drive_n 0 sin({common} {peak} {freq} 0 0 180)
+rsource_p drive_p div_p {ohms}
+rsource_n drive_n div_n {ohms}
+vcontrol release_b 0 pwl(0 0 {release:.6e} 0 {ramp_end:.6e} {{vdd}})
+xcontrol release_b vss vss vdd vdd div_rst sky130_fd_sc_hd__inv_1
+
+* CHAIN
+{bias}
+xcml div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
+xconv i_p i_n clk_half vdd vss cml2cmos
+xtspc clk_half clk_quarter vdd vss div2_tspc
+xdiv8 clk_quarter div_rst fb fb_half vdd vss div8
+
+* LOADS
+xpfd_flop fb vdd vdd vss vss vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
+xctl_flop fb_half vss vss vss vdd vdd ctl_q sky130_fd_sc_hd__dfxtp_1
+cnext_q_p q_p 0 5f
+cnext_q_n q_n 0 5f
+{wires}
+
+.options method=trap
+.control
+{pre}tran {step:.4g} {stop:.6e} 0 {step:.4g}
+wrdata wave.txt v(div_rst) v(fb) v(fb_half)
+.endc
+""".format(common=common, peak=peak, freq=F_TARGET, ohms=DIVIDER_SOURCE_OHMS, release=release,
+           ramp_end=release + 20e-12, bias=bias(("ib_cml",)),
+           wires=wire_loads(("fb", "div_p", "div_n", "clk_half", "clk_quarter")),
+           pre=bl.CONTROL_PRE, step=step, stop=release + DIVIDER_AFTER)
+    folder = simulate("divider", body, kit_cells=True)
+    wave = os.path.join(folder, "wave.txt")
+    level = bl.VDD / 2
+    falls = bl.edge_times(wave, "v(div_rst)", level, falling=True)
+    if len(falls) != 1:
+        raise bl.BenchError("div_rst fell %d times" % len(falls))
+    latencies = []
+    for column in ("v(fb)", "v(fb_half)"):
+        latencies.append(bl.edge_times(wave, column, level, start=falls[0])[0] - falls[0])
+    return latencies

@@ -69,7 +69,7 @@ def measure(bands=None):
                for measured in charges for point in points.values())
 
     filter_values, filter_error = blocks.filter_values(port, vctrl)
-    drift = blocks.drift(band, vctrl)
+    drift, drift_spread = blocks.drift(band, vctrl)
     detector = blocks.detector(port, vctrl)
     icp = 0.5 * (blocks.interpolate(pump["vctrl"], pump["up"], vctrl)
                  + blocks.interpolate(pump["vctrl"], pump["dn"], vctrl))
@@ -82,7 +82,7 @@ def measure(bands=None):
             "pump": pump, "clamp": clamp, "vsearch": vsearch, "hold_ohm": hold_ohm,
             "points": points, "band": band, "vctrl": vctrl, "port": port,
             "filter": filter_values, "filter_error": filter_error,
-            "drift": drift, "detector": detector, "latencies": latencies}
+            "drift": drift, "drift_spread": drift_spread, "detector": detector, "latencies": latencies}
 
 
 # PARAMETER FILE
@@ -276,6 +276,7 @@ def report(found):
     if found["fit_error"] is not None:
         bl.emit("tuning_fit_error_mhz", found["fit_error"] / 1e6)
     bl.emit("tuning_drift_ppm_k", found["drift"])
+    bl.emit("drift_window_spread_mhz", found["drift_spread"] / 1e6)
     bl.emit("operating_band", found["band"])
     bl.emit("operating_vctrl_v", found["vctrl"])
     bl.emit("vctrl_port_ff", found["port"] * 1e15)

@@ -30,6 +30,13 @@ class Tables(unittest.TestCase):
         with self.assertRaises(bl.BenchError):
             blocks.frequency(time, [0.5] * len(time), 0.0, 3e-9)
 
+    def test_windows_tile_the_end_of_a_run(self):
+        time, values = sine(5e9, 4e-12, 4e-9)
+        found = blocks.windows({"time": time, "vdiff": values}, 4.0, 1.2)
+        self.assertEqual(len(found), 2)
+        for freq in found:
+            self.assertAlmostEqual(freq / 5e9, 1.0, delta=2e-4)
+
     def test_crossing_direction(self):
         xs, ys = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 4.0, 2.0]
         self.assertAlmostEqual(blocks.crossing(xs, ys, 2.5), 1.5)
