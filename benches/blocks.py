@@ -33,8 +33,8 @@ CHECK_BAND = 12
 DRIFT_TEMPS = (-40.0, 105.0)
 DRIFT_NS = 13.0
 DRIFT_SETTLED = 3e6
-DRIFT_LONG_NS = 34.0
-DRIFT_AVERAGE_NS = 18.0
+DRIFT_LONG_NS = 28.0
+DRIFT_AVERAGE_NS = 16.0
 
 # Pump and filter
 PUMP_STEP = 0.1
@@ -728,9 +728,9 @@ def trial_errors(bracket, guess):
     """TRIAL_COUNT sizes across a bracket, or across TRIAL_SPAN beyond the side that was reached."""
     low, high = bracket
     if low is None and high is None:
-        low, high = max(guess - 0.5 * TRIAL_SPAN, 2e-12), max(guess + 0.5 * TRIAL_SPAN, TRIAL_SPAN)
+        low, high = max(guess - 0.5 * TRIAL_SPAN, 1e-12), max(guess + 0.5 * TRIAL_SPAN, TRIAL_SPAN)
     elif low is None:
-        low = max(high - TRIAL_SPAN, 2e-12)
+        low = max(high - TRIAL_SPAN, 1e-12)
     elif high is None:
         high = low + TRIAL_SPAN
     span = (high - low) / (TRIAL_COUNT + 1)

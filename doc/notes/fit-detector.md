@@ -1,6 +1,6 @@
 # Locked offset, reset overlap and comparator thresholds for the loop model
 
-The model bench measures pfd_offset_s, pfd_reset_s, comparator_up_s and comparator_dn_s on one deck of the pfd, the pump, the loop filter and phase_det with their real neighbours. ref reaches the pfd through ref_buf from a 190 ps edge behind 100 Ω and a 0.3 pF pad, and fb comes from div8's output gate (a kit nor2_2). The top level's wire loads sit on ref, fb, up, upb, dn, dnb, vctrl_cp and vctrl, a kit flop on clk_ctl reads wide, and vctrl carries the oscillator port's measured capacitance. Every error is taken at the pfd pins, fb rising minus ref rising at half the supply, as the model defines it. The time step is at most 20 ps, which moved the zero-charge error by less than 0.5 ps against 10 ps at tt, while 50 ps made pulse widths alternate by 13 ps from cycle to cycle.
+The model bench measures pfd_offset_s, pfd_reset_s, comparator_up_s and comparator_dn_s on one deck of the pfd, the pump, the loop filter and phase_det with their real neighbours. ref reaches the pfd through ref_buf from a 190 ps edge behind 100 Ω and a 0.3 pF pad, and fb comes from div8's output gate (a kit nor2_2). The top level's wire loads sit on ref, fb, up, upb, dn, dnb, vctrl_cp and vctrl, a kit flop on clk_ctl reads wide, and vctrl carries the oscillator port's measured capacitance. Every error is taken at the pfd pins, fb rising minus ref rising at half the supply, as the model defines it. The time step is at most 20 ps. In an early comparison at tt (made without signoff's start-up file) 20 ps gave the zero-charge error of 10 ps steps within 0.5 ps and 50 ps made pulse widths alternate by 13 ps from cycle to cycle, and on the final deck 25 ps moved the error by 4 ps and the slope by 30%.
 
 ## Zero-charge error and reset overlap
 
@@ -22,9 +22,9 @@ Note that the drivers move the answer a long way. With ref_buf and the nor2_2 fb
 
 ## Comparator thresholds
 
-After the offset, short runs of two settling cycles and then single cycles of alternating sign bracket each threshold, four trials a side over 36 ps, then further passes until each bracket is 8 ps wide or less (at most three runs). A cycle counts as a hit when phase_det's capture flop (cap1) holds one just before the next rising ref edge. The threshold is the middle of the bracket, so it is good to 4 ps.
+After the offset, short runs of one settling cycle and then single cycles of alternating sign bracket each threshold, four trials a side over 36 ps, then further passes until each bracket is 8 ps wide or less (at most three runs). A cycle counts as a hit when phase_det's capture flop (cap1) holds one just before the next rising ref edge. The threshold is the middle of the bracket, so it is good to 4 ps.
 
-In errors at the pfd pins the two thresholds differ widely, because at zero error the up pulse comes out wider than dn, by 37 ps at tt and about 70 ps at ss. In the width difference of the two pulses they move much less, 71 to 82 ps with up wider and 35 to 42 ps with dn wider, so the first trials are placed from the width asymmetry measured in the offset run.
+In errors at the pfd pins the two thresholds differ widely, because at zero error the up pulse comes out wider than dn, by 37 ps at tt and about 70 ps at ss. In the width difference of the two pulses they move much less, 76 to 88 ps with up wider and 31 to 45 ps with dn wider, so the first trials are placed from the width asymmetry measured in the offset run.
 
 ## Dependence on vctrl
 
@@ -32,7 +32,7 @@ The figures move with the pump output's voltage, so the bench takes them at the 
 
 | vctrl | zero-charge error | up width less dn width | comparator_up_s | comparator_dn_s |
 |---|---|---|---|---|
-| 0.797 V (band 7's lock point) | 0.0 ps | 37.4 ps | 44.7 ps | 79.4 ps |
+| 0.797 V (band 7's lock point) | 0.0 ps | 37.4 ps | 45.8 ps | 82.7 ps |
 | 1.0 V | -7.4 ps | 29.0 ps | 60.1 ps | 70.7 ps |
 
 The model carries one value of each, so a band that locks far from the searched band's lock point sees a locked offset and thresholds several ps away from its own.
@@ -41,11 +41,12 @@ The model carries one value of each, so a band that locks far from the searched 
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pfd_offset_s (ps) | | | |
-| pfd_reset_s (ps) | | | |
-| comparator_up_s (ps) | | | |
-| comparator_dn_s (ps) | | | |
-| up minus dn width at zero error (ps) | | | |
-| CPU of the detector runs (s) | | | |
+| lock point of the searched band, where the deck sits (V) | 0.797 | 0.561 | 0.642 |
+| pfd_offset_s (ps) | 0.0 | -6.3 | 5.2 |
+| pfd_reset_s (ps) | 304.8 | 419.1 | 216.0 |
+| comparator_up_s (ps) | 43.6 | 6.7 | 51.1 |
+| comparator_dn_s (ps) | 82.7 | 100.3 | 75.1 |
+| up width less dn width at zero error (ps) | 37.4 | 69.5 | 37.3 |
+| CPU of the detector runs (s) | 152 | 129 | 137 |
 
 The figures come from the model bench on the schematic (`signoff sim signoff/rambist.toml model --corner C`). The detector bench reports its thresholds in the rise-time difference at the pfd outputs and the larger of the two sides, so its figures differ from these by the pfd's own skew.

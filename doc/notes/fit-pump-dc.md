@@ -9,6 +9,6 @@ Earlier development runs, made outside signoff, gave 645 µA up and 664 µA down
 signoff runs ngspice with SPICE_USERINIT_DIR pointing at its own `.spiceinit`, which sets `ngbehavior=hsa` among other things. Under that mode the kit's devices are scaled as the kit intends, and the DC sweep's continuation from point to point converges badly in this pump. A run without that start-up file reads the kit differently.
 
 ## Fix
-The bench solves one pump on its own bias as separate operating points. `alter` sets the inputs for each table in turn (up on, dn on, both off, hold on with cp_en low), a `foreach` loop steps the output over a 0.1 V grid, and the clamp is bisected on vint in 12 operating points to a fraction of a millivolt. The whole set of 76 points takes 7 to 10 s.
+The bench solves one pump on its own bias as separate operating points. `alter` sets the inputs for each table in turn (up on, dn on, both off, hold on with cp_en low), a `foreach` loop steps the output over a 0.1 V grid, and the clamp is bisected on vint in 12 operating points to a fraction of a millivolt. The whole set of about 75 points takes 7 to 20 s.
 
 Any run of a bench outside signoff must set SPICE_USERINIT_DIR to a copy of signoff's start-up file, or its figures do not match. Note that `make loop-whole` runs the loop bench outside signoff without it.

@@ -24,13 +24,16 @@ The run covers 40 levels in 76.5 ns of simulated time, where a staircase of all 
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| fit error on band 12, largest over the grid (MHz) | | | |
-| vctrl port capacitance at the lock points, largest (fF) | | | |
-| held-code drift (ppm/K) | | | |
-| CPU time of the staircase (s) | | | |
+| vsearch, a grid point (V) | 0.859 | 0.817 | 0.895 |
+| fit error on band 12, largest over the grid (MHz) | 0.97 | 0.59 | 1.02 |
+| vctrl port capacitance at the lock points, largest (fF) | 141 | 143 | 152 |
+| turn-over of the searched band's curve (V) | 1.276 | 1.273 | 1.243 |
+| turn-over over all bands (V) | 1.259 to 1.282 | 1.259 to 1.289 | 1.233 to 1.243 |
+| held-code drift (ppm/K) | -469 | -298, averaged over a swinging amplitude | -423 |
+| CPU time of the staircase (s) | 76 | 96 | 120 |
 
-The figures come from the model bench on the schematic (`signoff sim signoff/rambist.toml model --corner C`).
+The figures come from the model bench on the schematic (`signoff sim signoff/rambist.toml model --corner C`). CPU times were taken on a machine shared with other runs and moved by up to 60% between runs of the same deck.
 
 The vctrl port capacitance is taken from the same run. The charge that the vctrl source delivers is averaged over each level's measurement window, and the difference between two levels over their voltage difference gives the large-signal capacitance of that interval. The largest value over the intervals that hold a lock point goes into C3, because a larger C3 costs phase margin.
 
-The held-code drift comes from two 13 ns runs at -40 and 105 °C with the band and vctrl of the band locking nearest the window centre held. With ptat_bias in the deck the tail current follows temperature, so this drift is several times the one that the oscillator bench reports with its ideal 20 µA bias (see fit-held-code-drift.md).
+The held-code drift comes from two 13 ns runs at -40 and 105 °C, with the band that the search picks for the nominal target held at its lock point. A run whose last two windows differ by more than 3 MHz is run again for 28 ns and averaged over its last 16 ns, which so far happens only at ss and -40 °C (see fit-ss-cold-oscillator.md). With ptat_bias in the deck the tail current follows temperature, so this drift is several times the one that the oscillator bench reports with its ideal 20 µA bias (see fit-held-code-drift.md).

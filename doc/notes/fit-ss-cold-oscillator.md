@@ -1,0 +1,10 @@
+# Oscillator amplitude swinging at ss and -40 °C
+
+## What was seen
+The model bench's cold drift run at the ss corner (ss devices, 1.71 V, high R and C, with .temp -40) never settled. Over a 34 ns run of band 4 with vctrl held at 0.561 V, the frequency in 0.6 ns windows swung between 5150 and 5275 MHz with a period of about 8 ns, and the swing did not decay. In the other drift runs the last two 0.6 ns windows agree within 1 MHz at tt and ff, and within the bench's 3 MHz test at ss and 105 °C.
+
+## Cause
+Not yet found. The swing looks like a slow amplitude oscillation (squegging) of the tank and its tail. A likely cause is the bias: with ptat_bias in the deck the tail current at -40 °C is about 0.6 times that at 105 °C, and the slow devices have the least gain to spare at that crossing. The oscillator bench's bias is an ideal 20 µA source, which does not fall when cold.
+
+## Status
+Open. The model bench now reruns an unsettled drift run for 28 ns and averages the frequency over its last 16 ns, two periods of the swing, and prints the spread of the 0.6 ns windows that went into the drift (drift_window_spread_mhz), so the swing shows in every run at ss. The averaged drift at ss (-298 ppm/K, about 215 MHz over the range) is therefore uncertain by several MHz.
