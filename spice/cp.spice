@@ -24,9 +24,12 @@ xnng vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.
 * MAIN UP SOURCE
 xpus psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ 500 uA, ten times the reference
 xpuc pcas vcasp_main psrc vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ cascode, output resistance
+* The dump paths copy the series enable devices, so pcas and ncas stay put when the current
+* changes side. With a single dump switch they moved by a switch drop at every pulse edge.
 xpuo upo upb pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ steers to out while up is high, lvt because its source sits near 1.2 V
 xpuoe out upen_b upo vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ series enable
-xpud dump up pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ steers to dump while up is low
+xpud upd up pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ steers to dump while up is low
+xpude dump upen_b upd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ copy of xpuoe, so pcas sits at the same level on either side
 xpudo dump upen pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ dumps while disabled, so the source stays biased for the first up pulse
 
 * MAIN DOWN SINK
@@ -35,7 +38,8 @@ xndt nsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd
 xndc ncas vcasn nsrc vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18 $ cascode, 3 um fingers like the replica
 xndo dno dn ncas vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ steers from out while dn is high
 xndoe out cp_en dno vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series enable
-xndd dump dnb ncas vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ steers from dump while dn is low
+xndd dnd dnb ncas vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ steers from dump while dn is low
+xndde dump cp_en dnd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xndoe, so ncas sits at the same level on either side
 xnddo dump cp_enb ncas vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ dumps while disabled
 
 * REPLICA

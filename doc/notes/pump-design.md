@@ -17,7 +17,7 @@ The pump follows the replica-feedback scheme of "Design of a Low-Power Low-Noise
 
 The up source is about nine times a pfet reference that carries three times ib_cp. The down sink is a fixed 400 uA mirrored from ib_cp plus a 100 uA trim device of length 2 um on nbias, so the replica amplifier moves only a fifth of the sink. An lvt source follower in its own well lifts the amplifier output to nbias, which keeps the lvt input pair saturated from 0.3 to 1.1 V. The replica node has no capacitor and is tied to out through 660 kohm, so the amplifier output, compensated by 4 pF and a 7 kohm zero, carries the only slow pole.
 
-The up switches are lvt pfets (w = 48 um, l = 0.35 um), because the source side of the switch sits near 1.2 V and a standard pfet would have only 0.2 V of overdrive. A series lvt pfet on cp_enb and a dump pfet on cp_en keep the up source biased while the pump is disabled. The down side has the same pair of series and dump nfets.
+The up switches are lvt pfets (w = 48 um, l = 0.35 um), because the source side of the switch sits near 1.2 V and a standard pfet would have only 0.2 V of overdrive. A series lvt pfet on cp_enb and a dump pfet on cp_en keep the up source biased while the pump is disabled. The down side has the same pair of series and dump nfets. The dump path carries a copy of the series device as well, so the cascode drains stay at the same level whichever way the current is steered (see pump-static-phase.md).
 
 ## Clamp and search voltage
 
@@ -29,13 +29,13 @@ vsearch comes from a 10 kohm divider of res_high_po_1p41 that draws current only
 
 | element | value | kit device |
 |---|---|---|
-| R1 | 16 kohm | res_high_po_1p41, l = 68.3 um |
-| C1 | 40 pF | two cap_mim_m3_1 of 100 x 100 um |
-| C2 | 0.35 pF | cap_mim_m3_1, 13.1 x 13.1 um |
+| R1 | 13.8 kohm | res_high_po_1p41, l = 58.74 um |
+| C1 | 80 pF | four cap_mim_m3_1 of 100 x 100 um |
+| C2 | 0.15 pF | cap_mim_m3_1, 8.6 x 8.6 um |
 | R3 | 2 kohm | res_high_po_1p41, l = 7.6 um |
-| C3 | 0.18 pF plus 20 fF of route | cap_mim_m3_1, 9.4 x 9.4 um |
+| C3 | 0.1 pF plus 20 fF of route | cap_mim_m3_1, 7 x 7 um |
 
-The oscillator's vctrl port adds 0.1 to 0.17 pF (measured by the pump testbench at the lock point), so the whole vctrl node is 0.3 to 0.37 pF.
+The pump's output adds 0.17 to 0.3 pF to C2 and the oscillator's vctrl port adds 0.085 to 0.19 pF to C3, depending on the band's lock point. filter-recentre.md gives the sizing and the loop at every band.
 
 ## Testbench
 
@@ -51,19 +51,22 @@ The spur is the 155.52 MHz component of vctrl over the last six cycles, with the
 
 ## Results
 
+Pump bench through signoff sim with no mismatch samples (schematic), after the dump-path and filter changes:
+
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ref_spur_dbc | -58.6 | -55.7 | -61.6 |
-| static_phase_error_ps | 33.5 | 39.3 | 19.7 |
+| ref_spur_dbc | -57.6 | -53.5 | -60.4 |
+| static_phase_error_ps | 3.1 | 8.1 | -6.0 |
+| zero_charge_offset_ps | 3.3 | 8.3 | -5.8 |
 | icp_up_ua, icp_dn_ua | 500.4, 501.1 | 443.9, 446.4 | 574.4, 571.8 |
 | icp_mismatch_pct, 0.3 to 1.1 V | 1.29 | 1.83 | 0.48 |
-| reset_overlap_ps | 307 | 427 | 220 |
+| reset_overlap_ps | 315 | 435 | 231 |
 | kvco_mhz_v | 127.4 | 140.3 | 116.3 |
 | clamp_v | 1.120 | 1.130 | 1.130 |
 | vsearch_v | 0.854 | 0.814 | 0.894 |
 | current_ma (pump and bias) | 0.92 | 0.83 | 1.05 |
-| filter_r1_kohm | 15.95 | 18.86 | 13.34 |
-| linear_bandwidth_mhz | 4.72 | 5.26 | 4.24 |
-| linear_phase_margin_deg | 60.1 | 54.5 | 65.1 |
+| filter_r1_kohm | 13.79 | 16.30 | 11.52 |
+| linear_bandwidth_mhz | 4.29 | 4.93 | 3.78 |
+| linear_phase_margin_deg | 71.4 | 68.5 | 74.2 |
 
-All three were run through signoff with no mismatch samples. The 8-sample mismatch run at tt and the temperature crossings (ss at -40 C, ff at 105 C and 1.71 V) have not been run yet. At ss the linear estimate falls outside the 3 to 5 MHz window and below 55 degrees, because Kvco at the lock point is 140 MHz/V. That is the case the band-dependent Icp code is for.
+The linear figures leave out the pump's own output capacitance. The loop at every band's lock point with it included is in filter-recentre.md, and it meets 55 deg and 3 to 5 MHz at every band without a band-dependent Icp code. The 8-sample mismatch run at tt and the temperature crossings (ss at -40 C, ff at 105 C and 1.71 V) have not been run with these changes.
