@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-import cmath
 import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
+import blocks
+import model
 import vco
 
 F_REF = 155.52e6
@@ -177,60 +178,17 @@ def interpolate(xs, ys, x):
     raise bl.BenchError("%g lies outside the sweep" % x)
 
 
-# FILTER AND LINEAR LOOP
+# LINEAR LOOP
 
-def filter_response(c_vco):
-    """Transimpedance from the pump current into vctrl_cp to vctrl, and the pump-node impedance."""
-    body = """
-iinject 0 vctrl_cp dc 0 ac 1
-rleak vctrl_cp 0 1e12
-xfilter vctrl_cp vctrl vint vss loop_filter
-vground vss 0 0
-cvco vctrl 0 {cvco}
-.control
-{pre}ac dec 40 10k 1g
-let zr = real(v(vctrl))
-let zi = imag(v(vctrl))
-let pr = real(v(vctrl_cp))
-let pi_ = imag(v(vctrl_cp))
-wrdata filter.txt zr zi pr pi_
-.endc
-""".format(cvco=c_vco, pre=bl.CONTROL_PRE)
-    folder = bl.run("pump_filter", body)
-    table = bl.read_table(os.path.join(folder, "filter.txt"))
-    freqs = table[list(table)[0]]
-    z = [complex(a, b) for a, b in zip(table["zr"], table["zi"])]
-    zcp = [complex(a, b) for a, b in zip(table["pr"], table["pi_"])]
-    return freqs, z, zcp
-
-
-def series_resistance(freqs, zcp):
-    """R1 from the pump-node admittance at 1 MHz, less the shunt capacitance seen at 100 MHz."""
-    admittance = [1 / value for value in zcp]
-    high = interpolate(freqs, admittance, 1e8)
-    shunt = high.imag / (2 * math.pi * 1e8)
-    rest = interpolate(freqs, admittance, 1e6) - 2j * math.pi * 1e6 * shunt
-    return (1 / rest).real
-
-
-def linear_loop(icp, kvco, freqs, z):
-    """Unity-gain frequency and phase margin of the exact open loop with the sampling lag."""
-    delay = T_REF / 2 + DIVIDER_DELAY
-    gains = []
-    for f, zf in zip(freqs, z):
-        s = 2j * math.pi * f
-        gains.append(icp / (2 * math.pi) * zf * 2 * math.pi * kvco / s / DIVIDE * cmath.exp(-s * delay))
-    for index in range(1, len(freqs)):
-        if abs(gains[index - 1]) >= 1 > abs(gains[index]):
-            a0, a1 = math.log(abs(gains[index - 1])), math.log(abs(gains[index]))
-            share = a0 / (a0 - a1)
-            f = freqs[index - 1] * (freqs[index] / freqs[index - 1]) ** share
-            phase = math.degrees(cmath.phase(gains[index - 1])) * (1 - share) + \
-                math.degrees(cmath.phase(gains[index])) * share
-            while phase > 0:
-                phase -= 360
-            return f, 180 + phase
-    raise bl.BenchError("the open loop never crosses unity gain")
+def linear_estimate(icp, kvco, c_vco, vlock):
+    """The model's linear loop on the filter fitted with the idle pump and the oscillator port on it."""
+    values, _ = blocks.filter_values(c_vco, vlock)
+    figures = model.loop_model("linear", "--icp-a", icp, "--kvco-hz-v", kvco,
+                               "--r1-ohm", values["r1"], "--c1-f", values["c1"], "--c2-f", values["c2"],
+                               "--r3-ohm", values["r3"], "--c3-f", values["c3"],
+                               "--f-ref-hz", F_REF, "--divide", DIVIDE, "--delay-s", DIVIDER_DELAY)
+    return values, model.figure(figures, "bandwidth_mhz", "linear") * 1e6, \
+        model.figure(figures, "phase_margin_deg", "linear")
 
 
 # LOCK
@@ -357,9 +315,7 @@ def bench():
             mismatch = 200.0 * (iu - idn) / (iu + idn)
             worst = max(worst, abs(mismatch))
 
-    freqs, z, zcp = filter_response(c_vco)
-    r1 = series_resistance(freqs, zcp)
-    bandwidth, margin = linear_loop(0.5 * (icp_up + icp_dn), kvco, freqs, z)
+    filter_fit, bandwidth, margin = linear_estimate(0.5 * (icp_up + icp_dn), kvco, c_vco, vlock)
 
     offset, folder, start, end = static_offset(vlock, c_vco)
     wave = os.path.join(folder, "lock.txt")
@@ -389,7 +345,7 @@ def bench():
     bl.emit("vsearch_v", vsearch_v)
     bl.emit("current_ma", -supply["mean"] * 1e3)
     bl.emit("ripple_mv", tone["amplitude"] * 1e3)
-    bl.emit("filter_r1_kohm", r1 / 1e3)
+    bl.emit("filter_r1_kohm", filter_fit["r1"] / 1e3)
     bl.emit("linear_bandwidth_mhz", bandwidth / 1e6)
     bl.emit("linear_phase_margin_deg", margin)
 
