@@ -19,9 +19,9 @@ TEST_DIR     := $(BUILD)/tests/measure/work
 
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all measure test clean loop loop-whole signoff plots
+.PHONY: all measure cosim test clean loop loop-whole signoff plots
 
-all: measure
+all: measure cosim
 
 measure: $(MEASURE_BIN)
 
@@ -39,19 +39,41 @@ $(OBJ)/%.o: %.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -c -o $@ $<
 
+# CONTROLLER FOR D_COSIM
+# vlnggen writes its inputs.h and objects into the working folder, so it runs in a
+# fresh folder of its own. It exits 0 even when Verilator fails, hence the test.
+COSIM_DIR     := $(BUILD)/cosim
+COSIM_LIB     := $(COSIM_DIR)/pll_ctl_cosim.so
+COSIM_SOURCES := behavioural/pll_ctl_cosim.v rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv
+
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(COSIM_SOURCES)
+	@rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice -b vlnggen -- --top-module pll_ctl_cosim $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) \
+	  > vlnggen.log 2>&1
+	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+
 test: $(MEASURE_BIN) $(TEST_BIN)
 	@rm -rf $(TEST_DIR) && mkdir -p $(TEST_DIR)
 	@$(TEST_BIN) $(MEASURE_BIN) $(TEST_DIR)
+	@python3 tests/loop/test_loop_bench.py
 
 clean:
-	rm -rf $(BIN) $(OBJ) $(BUILD)/tests
+	rm -rf $(BIN) $(OBJ) $(BUILD)/tests $(COSIM_DIR)
 
 # SIGN-OFF RUNS
 CONFIG := signoff/rambist.toml
 CORNER ?= tt
 
-loop: $(MEASURE_BIN)
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+# The loop bench prints each run and its progress on stderr, which signoff keeps in
+# the run's command.log, so that log is followed here while signoff runs.
+LOOP_RUN := $(BUILD)/signoff/rambist.sim.loop/spec/loop/$(CORNER)
+
+loop: $(MEASURE_BIN) $(COSIM_LIB)
+	@rm -f $(LOOP_RUN)/command.log; signoff sim $(CONFIG) loop --corner $(CORNER) & sim=$$!; \
+	  tail -F -n +1 --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null | grep --line-buffered '^loop ' >&2; \
+	  wait $$sim
 
 signoff: $(MEASURE_BIN)
 	signoff run $(CONFIG)
@@ -59,7 +81,6 @@ signoff: $(MEASURE_BIN)
 # The whole transistor loop until it settles takes about an hour at tt, over the bench's
 # 30 minutes, so it runs outside signoff on the header and netlist of the last make loop.
 WHOLE_CYCLES ?= 80
-LOOP_RUN := $(BUILD)/signoff/rambist.sim.loop/spec/loop/$(CORNER)
 
 loop-whole: $(MEASURE_BIN)
 	@test -f $(LOOP_RUN)/header.spice || { echo "run make loop CORNER=$(CORNER) first"; exit 1; }

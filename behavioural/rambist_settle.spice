@@ -1,12 +1,12 @@
 * SETTLING TOP LEVEL
-* rambist with the oscillator, its buffer and the divider chain replaced by
-* vco_divider_behav; every other block is the transistor netlist.
+* spice/rambist.spice with vco_divider_behav in place of the oscillator, its buffer and
+* the divider chain.
 
-.subckt rambist_settle ref_in clk_ctl fb_half wide cp_en hold en vdd vss
-+ f0=4.97664e9 v0=0.7 kvco=110e6 kvco2=0 c_vctrl=100e-15 t_release=30e-9 latency=0.6e-9
+.subckt rambist_settle ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en vdd vss
++ first_latency=0.2e-9 grid_latency=0 t_armed=5e-9
 
 * BIAS
-xbias en ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
+xbias bias_en ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
 xload_vco ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_cml ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,8 +21,9 @@ xcp up upb dn dnb vctrl_cp vint cp_en hold ib_cp vdd vss cp
 xfilter vctrl_cp vctrl vint vss loop_filter
 
 * OSCILLATOR AND DIVIDERS
-xosc vctrl fb fb_half vdd vss vco_divider_behav f0={f0} v0={v0} kvco={kvco} kvco2={kvco2}
-+ c_vctrl={c_vctrl} t_release={t_release} latency={latency}
+xosc vctrl div_rst fb fb_half vdd vss vco_divider_behav first_latency={first_latency}
++ grid_latency={grid_latency} t_armed={t_armed}
+cdiv_rst div_rst vss 3f $ div8 reset inverter input
 
 * WIRE LOADS BETWEEN BLOCKS
 cw_ref ref vss 15f

@@ -1,127 +1,447 @@
 #!/usr/bin/env python3
 import os
+import re
+import subprocess
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
-import pump
 
-F_TARGET = 4.97664e9
 F_REF = 155.52e6
 T_REF = 1.0 / F_REF
-VSEARCH = 0.86
+DIVIDE = 32
+F_TARGET = F_REF * DIVIDE
 RAMP = 150e-12
-T_ARM = 14e-9
-TRANSISTOR_CYCLES = 10
-SETTLE_CYCLES = 160
-WANDER_CYCLES = 32
+REF_DELAY = 5e-9
+
 STEP_PS = 4
-SETTLE_STEP_PS = 20
-PRESET_POINTS = (0.55, 0.95)
+SETTLE_STEP_PS = 50
+TRANSISTOR_CYCLES = 10
+WANDER_CYCLES = 32
+LOCK_CAP_CYCLES = 200
+WANDER_LIMIT_PS = 10.0
+
+# Release stand-ins and bridges. The controller's flops are taken as 300 ps from clk_ctl
+# to output and 100 ps edges, the same in both runs.
+CONTROLLER_DELAY = 300e-12
+CONTROLLER_EDGE = 100e-12
+CTRL_ADDRESS = 0
+BAND_ADDRESS = 1
+FORCE_BAND = 0x04
+
+# Staircases hold the first level while the tail bias settles after start-up.
+START_NS = 8.0
+RAMP_NS = 0.1
+SETTLE_NS = 0.6
+MEASURE_NS = 1.2
+TUNING_LEVELS = (0.0, 0.15, 0.3, 0.45, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.65, None)
+WELLS_SPAN_V = 0.25
+WINDOW_NS = 2.0
+HELD_NS = 12.0
+HELD_FROM_NS = 7.0
 
 BEHAVIOURAL = os.path.join(bl.ROOT, "behavioural")
 TOP = os.path.join(bl.ROOT, "spice", "rambist.spice")
+COSIM_LIBRARY = os.path.join(bl.ROOT, "build", "cosim", "pll_ctl_cosim.so")
+
+ERROR_LINE = re.compile(r"\s*(Error|error:|.*[Tt]imestep too small|.*singular matrix)")
+PROGRESS_LINE = re.compile(r"Reference value\s*:\s*(\S+)")
 
 
-# BAND AND PRESET FROM THE OSCILLATOR
+# PROGRESS AND RUNS
 
-def oscillator_deck(band, vctrl, stop_ns):
-    """Oscillator, buffer and divider input on ptat_bias, as in the loop, with band and vctrl held."""
-    bits = ["vdd" if band & (1 << index) else "vss" for index in (3, 2, 1, 0)]
+def note(text):
+    print("loop %s: %s" % (bl.CORNER, text), file=sys.stderr, flush=True)
+
+
+def progress_environment():
+    """The start-up file that signoff gives ngspice, less the line that hides its progress.
+
+    signoff's .spiceinit sets norefvalue, which an unset in the deck does not undo, so
+    the long runs read a copy without it.
+    """
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    environment = dict(os.environ)
+    if folder and os.path.exists(os.path.join(folder, ".spiceinit")):
+        lines = open(os.path.join(folder, ".spiceinit")).read().splitlines()
+        copy = bl.workdir("spiceinit")
+        with open(os.path.join(copy, ".spiceinit"), "w") as handle:
+            handle.write("\n".join(line for line in lines if line.split()[:2] != ["set", "norefvalue"]) + "\n")
+        environment["SPICE_USERINIT_DIR"] = copy
+    return environment
+
+
+def cpu_seconds(pid):
+    """User and system time of a running process, from /proc."""
+    try:
+        with open("/proc/%d/stat" % pid) as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return 0.0
+
+
+class Simulation:
+    """One ngspice run in its own folder, reporting progress on stderr as it goes."""
+
+    def __init__(self, name, body, kit_cells=False, stop=None, marker=None):
+        self.name = name
+        self.stop = stop
+        self.marker = marker
+        self.marked = threading.Event()
+        self.folder = bl.workdir(name)
+        self.cpu = None
+        lines = ["* %s" % name, ".include %s" % bl.env("HEADER")]
+        if kit_cells:
+            lines.append(".include %s" % bl.KIT_CELLS)
+        lines += [".include %s" % bl.env("NETLIST"), body, ".end"]
+        deck = os.path.join(self.folder, "deck.sp")
+        with open(deck, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        note("%s started" % name)
+        self.log = open(os.path.join(self.folder, "ngspice.log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT,
+                                        env=progress_environment() if stop else None)
+        self.reader = threading.Thread(target=self.read, daemon=True)
+        self.reader.start()
+        RUNNING.append(self)
+
+    def read(self):
+        reported = 0.0
+        pending = b""
+        while True:
+            chunk = self.process.stdout.read1(65536)
+            if not chunk:
+                break
+            pending += chunk
+            pieces = re.split(rb"[\r\n]", pending)
+            pending = pieces.pop()
+            for piece in pieces:
+                line = piece.decode(errors="replace")
+                match = PROGRESS_LINE.search(line)
+                if match:
+                    if self.stop:
+                        reached = float(match.group(1))
+                        if reached >= reported + 0.1 * self.stop:
+                            reported = reached
+                            note("%s at %.1f of %.1f ns, %.1f min CPU"
+                                 % (self.name, reached * 1e9, self.stop * 1e9,
+                                    cpu_seconds(self.process.pid) / 60))
+                    continue
+                self.log.write(line + "\n")
+                if self.marker and self.marker in line:
+                    self.marked.set()
+        self.log.write(pending.decode(errors="replace"))
+        self.log.close()
+
+    def wait_marker(self):
+        """Block until ngspice prints the marker line; fail if it ends first."""
+        while not self.marked.wait(1.0):
+            if not self.reader.is_alive():
+                raise bl.BenchError("%s ended before it wrote its early data" % self.name)
+
+    def wait(self):
+        self.reader.join()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        RUNNING.remove(self)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu = usage.ru_utime + usage.ru_stime
+        note("%s done, %.1f s CPU" % (self.name, self.cpu))
+        text = open(os.path.join(self.folder, "ngspice.log"), errors="replace").read()
+        bad = [line for line in text.splitlines() if ERROR_LINE.match(line)]
+        if self.process.returncode != 0 or bad:
+            raise bl.BenchError("ngspice failed in %s: %s"
+                                % (self.folder, (bad or ["exit %d" % self.process.returncode])[0]))
+        return self.folder
+
+
+def stop_running():
+    """Ends the bench's own simulations that are still running after a failure."""
+    for run in list(RUNNING):
+        run.process.terminate()
+        os.wait4(run.process.pid, 0)
+        RUNNING.remove(run)
+
+
+def simulate(name, body, **options):
+    run = Simulation(name, body, **options)
+    run.wait()
+    CPU[name] = run.cpu
+    return run.folder
+
+
+CPU = {}
+RUNNING = []
+
+
+# OSCILLATOR MEASUREMENTS
+
+def bits(band):
+    return ["vdd" if band & (1 << index) else "vss" for index in (3, 2, 1, 0)]
+
+
+def band_sources(band):
+    return "\n".join("vband%d band%d 0 %s" % (bit, bit, "{vdd}" if band & (1 << bit) else "0")
+                     for bit in (3, 2, 1, 0))
+
+
+def staircase(levels):
+    """PWL points of a staircase and the measurement window of each level."""
+    points = [(0.0, levels[0])]
+    windows = []
+    now = 0.0
+    for index, level in enumerate(levels):
+        if index:
+            now += RAMP_NS
+            points.append((now, level))
+        now += (0.0 if index else START_NS) + SETTLE_NS + MEASURE_NS
+        points.append((now, level))
+        windows.append(((now - MEASURE_NS) * 1e-9, now * 1e-9))
+    text = "pwl(%s)" % " ".join("%.6gn %.6g" % point for point in points)
+    return text, windows, now
+
+
+def oscillator_deck(band_sources, vctrl_source, stop_ns):
+    """Oscillator, buffer and divider input on ptat_bias as in the loop, with driven band and vctrl."""
     return """
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
-vtune vctrl 0 {vctrl:.6g}
+vtune vctrl 0 {vctrl}
+{bands}
 xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
 xload_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcore outp outn vctrl {bits} ib_vco vdd vdd vss vco_core
+xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vss vco_core
 xcoil outp outn vss coil
 xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
+xconverter i_p i_n clk_half vdd vss cml2cmos
+
+* LOADS
+* The tank and divider wires of spice/rambist.spice: without the 8 fF on each tank
+* node the oscillator ran 15 MHz faster here than in the loop.
+cw_outp outp vss 8f
+cw_outn outn vss 8f
+cw_div_p div_p vss 5f
+cw_div_n div_n vss 5f
+cw_clk_half clk_half vss 6f
 cclk_p clk_p 0 50f
 cclk_n clk_n 0 50f
 .ic v(outp)=1.0 v(outn)=0.8
 .options method=trap
 .control
-{pre}tran {step}p {stop}n 0 {step}p
+{pre}tran {step}p {stop:.6g}n 0 {step}p
 let osc = v(outp) - v(outn)
-wrdata wave.txt osc
+let itune = -i(vtune)
+wrdata wave.txt osc itune
 .endc
-""".format(vctrl=vctrl, bits=" ".join(bits), pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns)
+""".format(vctrl=vctrl_source, bands=band_sources, pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns)
 
 
-def frequency(name, band, vctrl, stop_ns=16):
-    """Frequency over the second half of a run with band and vctrl held."""
-    folder = bl.run(name, oscillator_deck(band, vctrl, stop_ns))
-    figures = bl.measure("freq", os.path.join(folder, "wave.txt"), "osc", "--from", 0.5e-9 * stop_ns)
-    if figures["edges"] < 3e9 * 0.5e-9 * stop_ns:
-        raise bl.BenchError("%s: the oscillator did not run" % name)
+def window_frequency(wave, start, stop, name):
+    figures = bl.measure("freq", wave, "osc", "--from", start, "--to", stop)
+    if figures["edges"] < 3.5e9 * (stop - start):
+        raise bl.BenchError("%s: the oscillator did not run between %.3g and %.3g s" % (name, start, stop))
     return figures["freq_hz"]
 
 
-def pick_band():
-    """Successive approximation from the MSB at vsearch, as the controller runs it."""
+def held_frequency(name, band, vctrl):
+    """Frequency with band and vctrl held, over the end of a short run."""
+    folder = simulate(name, oscillator_deck(band_sources(band), "%.6g" % vctrl, HELD_NS))
+    return window_frequency(os.path.join(folder, "wave.txt"), HELD_FROM_NS * 1e-9, HELD_NS * 1e-9, name)
+
+
+def pick_band(vsearch):
+    """Successive approximation from the MSB at the hold level, as the controller runs it.
+
+    Each trial is its own run. Stepping the code inside one run reads up to 45 MHz off,
+    because a bank unit that turns off leaves its plates low until the weak pull-ups
+    recharge them.
+    """
     code = 0
+    freqs = {}
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        if frequency("search_%02d" % trial, trial, VSEARCH) >= F_TARGET:
+        freqs[trial] = held_frequency("search_%02d" % trial, trial, vsearch)
+        if freqs[trial] >= F_TARGET:
             code = trial
-    return code
+    if code == 0:
+        freqs[0] = held_frequency("search_00", 0, vsearch)
+        if freqs[0] < F_TARGET:
+            raise bl.BenchError("no band reaches %.5f GHz at the hold level %.3f V" % (F_TARGET / 1e9, vsearch))
+    return code, freqs
 
 
-def tuning_points(band):
-    """Three points of the band's curve around the target: two fixed and one secant step."""
-    points = [(v, frequency("preset_%.2f" % v, band, v)) for v in PRESET_POINTS]
-    (v1, f1), (v2, f2) = points
-    if f2 <= f1:
-        raise bl.BenchError("band %d does not tune upwards between %.2f and %.2f V" % (band, v1, v2))
-    guess = min(max(v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1), 0.1), 1.3)
-    points.append((guess, frequency("preset_secant", band, guess)))
-    return sorted(points)
+def tuning_curve(band):
+    """The band's frequency and vctrl charge from 0 V to the supply, from one staircase run.
+
+    The vctrl charge is the mean over each window of the charge that the vctrl source has
+    delivered since the start, so its slope is the oscillating varactor wells' capacitance.
+    """
+    levels = [bl.VDD if level is None else level for level in TUNING_LEVELS]
+    source, windows, stop_ns = staircase(levels)
+    folder = simulate("tuning_band%02d" % band, oscillator_deck(band_sources(band), source, stop_ns))
+    wave = os.path.join(folder, "wave.txt")
+    table = bl.read_table(wave)
+    freqs = [window_frequency(wave, start, stop, "tuning") for start, stop in windows]
+    charges = [mean_charge(table, start, stop) for start, stop in windows]
+    return {"vctrl": levels, "freq": freqs, "charge": charges}
 
 
-def quadratic(points):
-    """f(v) = f0 + k1 (v - v0) + k2 (v - v0)^2 through three points, expanded about the last secant point."""
-    (x0, y0), (x1, y1), (x2, y2) = points
-    k2 = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
-    k1 = (y1 - y0) / (x1 - x0) - k2 * (x0 + x1)
-    k0 = y0 - k1 * x0 - k2 * x0 * x0
-    if abs(k2) > 1e-9 and (k1 * k1 - 4 * k2 * (k0 - F_TARGET)) >= 0:
-        roots = [(-k1 + sign * (k1 * k1 - 4 * k2 * (k0 - F_TARGET)) ** 0.5) / (2 * k2) for sign in (1, -1)]
-        vlock = min(roots, key=lambda root: abs(root - x1))
-    else:
-        vlock = (F_TARGET - k0) / k1
-    slope = k1 + 2 * k2 * vlock
-    return vlock, slope, k2
+def mean_charge(table, start, stop):
+    time_points, current = table["time"], table["itune"]
+    charge, total, count = 0.0, 0.0, 0
+    for k in range(1, len(time_points)):
+        charge += 0.5 * (current[k] + current[k - 1]) * (time_points[k] - time_points[k - 1])
+        if start <= time_points[k] <= stop:
+            total += charge
+            count += 1
+    if not count:
+        raise bl.BenchError("no samples of itune between %g and %g" % (start, stop))
+    return total / count
+
+
+def wells_capacitance(curve, vctrl):
+    """Least-squares slope of the vctrl charge over the levels near vctrl."""
+    points = [(v, q) for v, q in zip(curve["vctrl"], curve["charge"]) if abs(v - vctrl) <= WELLS_SPAN_V + 1e-9]
+    if len(points) < 3:
+        raise bl.BenchError("too few staircase levels near %.3f V" % vctrl)
+    mean_v = sum(v for v, _ in points) / len(points)
+    mean_q = sum(q for _, q in points) / len(points)
+    slope = sum((v - mean_v) * (q - mean_q) for v, q in points) / sum((v - mean_v) ** 2 for v, _ in points)
+    if not 1e-15 < slope < 5e-12:
+        raise bl.BenchError("vctrl wells capacitance %g F is out of range" % slope)
+    return slope
+
+
+def hold_level():
+    """vctrl that the pump's hold path sets with cp_en low, into the loop filter."""
+    body = """
+vsupply vdd 0 {vdd}
+vground vss 0 0
+xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
+xload_vco ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_cml ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpump vss vdd vss vdd vctrl_cp vint vss vdd ib_cp vdd vss cp
+xfilter vctrl_cp vctrl vint vss loop_filter
+.control
+%sop
+wrdata level.txt v(vctrl)
+.endc
+""" % bl.CONTROL_PRE
+    folder = simulate("hold_level", body)
+    level = bl.read_table(os.path.join(folder, "level.txt"))["v(vctrl)"][-1]
+    if not 0.1 < level < bl.VDD - 0.1:
+        raise bl.BenchError("hold level %.3f V is off the supply range" % level)
+    return level
+
+
+# TUNING TABLE
+
+def spline(xs, ys):
+    """Natural cubic spline: one (x0, a, b, c, d) per interval, y = a + b t + c t^2 + d t^3 with t = x - x0."""
+    n = len(xs) - 1
+    h = [xs[i + 1] - xs[i] for i in range(n)]
+    if min(h) <= 0:
+        raise bl.BenchError("tuning grid is not increasing")
+    alpha = [0.0] + [3 * ((ys[i + 1] - ys[i]) / h[i] - (ys[i] - ys[i - 1]) / h[i - 1]) for i in range(1, n)]
+    low, mu, z = [1.0] + [0.0] * n, [0.0] * (n + 1), [0.0] * (n + 1)
+    for i in range(1, n):
+        low[i] = 2 * (xs[i + 1] - xs[i - 1]) - h[i - 1] * mu[i - 1]
+        mu[i] = h[i] / low[i]
+        z[i] = (alpha[i] - h[i - 1] * z[i - 1]) / low[i]
+    c = [0.0] * (n + 1)
+    pieces = [None] * n
+    for j in range(n - 1, -1, -1):
+        c[j] = z[j] - mu[j] * c[j + 1]
+        b = (ys[j + 1] - ys[j]) / h[j] - h[j] * (c[j + 1] + 2 * c[j]) / 3
+        d = (c[j + 1] - c[j]) / (3 * h[j])
+        pieces[j] = (xs[j], ys[j], b, c[j], d)
+    return pieces
+
+
+def piece_for(pieces, x):
+    for piece in reversed(pieces):
+        if x >= piece[0]:
+            return piece
+    return pieces[0]
+
+
+def spline_value(pieces, x):
+    x0, a, b, c, d = piece_for(pieces, x)
+    t = x - x0
+    return a + t * (b + t * (c + t * d))
+
+
+def spline_slope(pieces, x):
+    x0, _, b, c, d = piece_for(pieces, x)
+    t = x - x0
+    return b + t * (2 * c + 3 * t * d)
+
+
+def table_function(name, pieces):
+    """.func NAME(v) for the deck, one cubic per staircase interval."""
+    terms = []
+    for x0, a, b, c, d in pieces:
+        terms.append("(%.12e + (v - %.6g) * (%.9e + (v - %.6g) * (%.9e + (v - %.6g) * %.9e)))"
+                     % (a, x0, b, x0, c, x0, d))
+    text = terms[-1]
+    for (x0, _, _, _, _), term, (x1, _, _, _, _) in reversed(list(zip(pieces, terms, pieces[1:]))):
+        text = "v < %.6g ? %s\n+ : %s" % (x1, term, text)
+    return ".func %s(v) {%s}" % (name, text)
+
+
+def lock_point(pieces, start):
+    """vctrl where the table reaches the target, searching down from start on the rising side."""
+    step = 0.001
+    v = start
+    while v > 0.0:
+        if spline_value(pieces, v - step) <= F_TARGET <= spline_value(pieces, v):
+            low, high = v - step, v
+            for _ in range(40):
+                middle = 0.5 * (low + high)
+                if spline_value(pieces, middle) < F_TARGET:
+                    low = middle
+                else:
+                    high = middle
+            return 0.5 * (low + high)
+        v -= step
+    raise bl.BenchError("the tuning table never falls to the target below %.3f V" % start)
+
+
+def peak(pieces, curve):
+    """vctrl of the table's maximum, to 1/1000 of the intervals around the highest level."""
+    top = max(range(len(curve["freq"])), key=lambda k: curve["freq"][k])
+    low = curve["vctrl"][max(top - 1, 0)]
+    high = curve["vctrl"][min(top + 1, len(curve["vctrl"]) - 1)]
+    return max((low + (high - low) * k / 1000 for k in range(1001)), key=lambda v: spline_value(pieces, v))
 
 
 # SHARED STIMULUS
 
-def stimulus():
-    """Reference through its source resistance, and the controller's flops on clk_ctl."""
+def reference():
+    """Reference through its source resistance; clk_ctl rises on its even edges."""
     return """
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
-vref ref_source 0 pulse(0 {{vdd}} 2n {ramp} {ramp} {high} {period})
+vref ref_source 0 pulse(0 {{vdd}} {delay} {ramp} {ramp} {high} {period})
 rref ref_source ref_in 50
+""".format(delay=REF_DELAY, ramp=RAMP, high=T_REF / 2 - RAMP, period=T_REF)
 
-* CONTROLLER OUTPUTS
-* Kit flops on clk_ctl release div_rst and enable the pump on the same edge, as the controller does.
-* The bias is on from the start: its own start-up belongs to the sequencer's 0.5 us wait.
-ven en_source 0 {{vdd}}
-ren en_source en 1k
-vreset reset_b 0 pwl(0 0 1n 0 1.1n {{vdd}})
-vstart start 0 pwl(0 0 {arm} 0 {arm_end} {{vdd}})
-xrelease clk_ctl start reset_b vss vss vdd vdd cp_en sky130_fd_sc_hd__dfrtp_1
-xreset cp_en vss vss vdd vdd div_rst sky130_fd_sc_hd__inv_1
-xhold vdd vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
 
-* LOADS
-cfb_half fb_half 0 10f
-cwide wide 0 10f
-cclk_ctl clk_ctl 0 10f
-""".format(ramp=RAMP, high=T_REF / 2 - RAMP, period=T_REF, arm=T_ARM, arm_end=T_ARM + 0.1e-9)
+def bridges():
+    return """
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=%g t_fall=%g
+""" % (CONTROLLER_EDGE, CONTROLLER_EDGE)
+
+
+def ref_edge(k):
+    return REF_DELAY + k * T_REF
 
 
 def filter_ic(vctrl, prefix):
@@ -142,51 +462,130 @@ def filter_ic(vctrl, prefix):
     return " ".join("%s=%.6g" % (name, vctrl) for name in names)
 
 
+def filter_state(table, moment):
+    """Loop filter ports averaged over the nanosecond before a moment."""
+    state = {}
+    for port in ("vctrl", "vctrl_cp", "vint"):
+        state[port] = bl.measure("tone", table, "v(xdut.%s)" % port, "--freq", 1e9,
+                                 "--from", moment - 1e-9, "--to", moment)["mean"]
+    return state
+
+
 # TEN REFERENCE CYCLES ON TRANSISTORS
 
 def transistor_deck(band, vctrl, cycles):
-    bits = ["vdd" if band & (1 << index) else "vss" for index in (3, 2, 1, 0)]
-    stop = T_ARM + 2 * T_REF + (cycles + 1) * T_REF
+    """Whole transistor loop, released on the clk_ctl edge of the third reference edge."""
+    release = ref_edge(2)
+    stop = release + cycles * T_REF + 1.5e-9
+    early = release + T_REF + 2e-9
     return """
 .include {top}
-xdut ref_in clk_p clk_n clk_ctl fb_half wide {bits} cp_en hold div_rst en vdd vss rambist
-{stimulus}
+xdut ref_in clk_p clk_n clk_ctl fb_half wide {bits} cp_en vss div_rst bias_en osc_en vdd vss rambist
+{reference}
+* ENABLES
+* Bias and oscillator run from the start, so the tail bias has settled by the release.
+vbias_en bias_source 0 {{vdd}}
+rbias_en bias_source bias_en 1k
+vosc_en osc_source 0 {{vdd}}
+rosc_en osc_source osc_en 1k
+
+* RELEASE
+* A flop on clk_ctl with the controller's delays takes div_rst low and cp_en high on
+* one edge, as pll_ctl does with a forced band. hold stays low, as it does there.
+{bridges}
+varm arm 0 pwl(0 0 {arm} 0 {arm_end} {{vdd}})
+aclock [clk_ctl] [clock_d] bridge_in
+aarm [arm] [arm_d] bridge_in
+arelease arm_d clock_d NULL NULL released_d held_d release_flop
+.model release_flop d_dff(clk_delay={flop_delay} rise_delay=1p fall_delay=1p ic=0)
+aoutputs [released_d held_d] [cp_en div_rst] bridge_out
+
+* LOADS
+cfb_half fb_half 0 10f
+cwide wide 0 10f
+cclk_ctl clk_ctl 0 10f
 cclk_p clk_p 0 50f
 cclk_n clk_n 0 50f
 
 * The tank starts unbalanced so that the oscillator starts at once.
-.ic {ic} v(xdut.outp)=0.75 v(xdut.outn)=0.55
-.options method=trap
+.ic {ic} v(xdut.outp)=1.0 v(xdut.outn)=0.8 v(xdut.xref.divq)=0
+.options method=trap klu
 .control
-{pre}save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(xdut.outp) v(xdut.outn) i(vsupply)
+{pre}save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vctrl_cp) v(xdut.vint) v(div_rst) v(xdut.outp) v(xdut.outn)
++ i(vsupply) v(clk_ctl)
+stop when time > {early:.6g}
 tran {step}p {stop:.6g} 0 {step}p
 let osc = v(xdut.outp) - v(xdut.outn)
-wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) osc i(vsupply)
+wrdata early.txt v(xdut.ref) v(xdut.fb) v(div_rst) osc v(clk_ctl)
+echo early window written
+delete all
+resume
+let osc = v(xdut.outp) - v(xdut.outn)
+wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vctrl_cp) v(xdut.vint) v(div_rst) osc i(vsupply)
 .endc
-""".format(top=TOP, bits=" ".join(bits), stimulus=stimulus(), ic=filter_ic(vctrl, "xdut"),
-           pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop)
+""".format(top=TOP, bits=" ".join(bits(band)), reference=reference(), bridges=bridges(),
+           arm=release - 1.5 * T_REF, arm_end=release - 1.5 * T_REF + 0.1e-9,
+           flop_delay=CONTROLLER_DELAY - 1e-12, ic=filter_ic(vctrl, "xdut"), pre=bl.CONTROL_PRE,
+           step=STEP_PS, stop=stop, early=early)
 
 
-def release_time(table):
-    release = bl.measure("edges", table, "v(div_rst)", "--falling", "--level", bl.VDD / 2)
-    if release["count"] != 1:
-        raise bl.BenchError("div_rst fell %d times" % release["count"])
-    return release["edge_0"]
+def release_time(table, start=0.0):
+    edges = bl.edge_times(table, "v(div_rst)", bl.VDD / 2, start=start, falling=True)
+    if len(edges) != 1:
+        raise bl.BenchError("div_rst fell %d times in %s" % (len(edges), table))
+    return edges[0]
 
 
-def transistor_run(band, vctrl, cycles=TRANSISTOR_CYCLES, name="transistors"):
-    folder = bl.run(name, transistor_deck(band, vctrl, cycles), kit_cells=True)
-    table = os.path.join(folder, "loop.txt")
+def oscillator_cycles(crossings, moment):
+    """Oscillator cycles from the first crossing to a moment, interpolated between crossings."""
+    for index in range(1, len(crossings)):
+        if crossings[index] >= moment:
+            return index - 1 + (moment - crossings[index - 1]) / (crossings[index] - crossings[index - 1])
+    raise bl.BenchError("no oscillator crossing after %.4g s" % moment)
+
+
+def divider_latencies(table):
+    """First fb edge after the release, and the grid of the later edges, from the oscillator's own phase."""
     t_release = release_time(table)
-    first_fb = bl.measure("edges", table, "v(xdut.fb)", "--level", bl.VDD / 2, "--from", t_release)
-    latency = first_fb["edge_0"] - t_release
+    fb = bl.edge_times(table, "v(xdut.fb)", bl.VDD / 2, start=t_release)
+    if len(fb) < 2:
+        raise bl.BenchError("fewer than two fb edges after the release in %s" % table)
+    crossings = bl.edge_times(table, "osc", 0.0, start=t_release - 1e-9)
+    cycles = oscillator_cycles(crossings, fb[1]) - oscillator_cycles(crossings, t_release)
+    return t_release, fb[0] - t_release, (cycles - DIVIDE) / F_TARGET
 
-    # Only the first edge comes from the release gate; later ones fall on the divided clock's grid.
-    grid = (first_fb["edge_%d" % (first_fb["count"] - 1)] - first_fb["edge_1"]) / (first_fb["count"] - 2)
-    grid_latency = first_fb["edge_1"] - grid - t_release
+
+def clock_delay(table):
+    """clk_ctl rising at vdd/2 after the reference source's edge that releases the loop."""
+    edges = bl.edge_times(table, "v(clk_ctl)", bl.VDD / 2, start=ref_edge(2))
+    return edges[0] - ref_edge(2)
+
+
+def transistor_analysis(folder, cycles):
+    table = os.path.join(folder, "loop.txt")
+    t_release, first, grid = divider_latencies(table)
+    first_fb = bl.edge_times(table, "v(xdut.fb)", bl.VDD / 2, start=t_release)
+
+    # oscillator before the release
+    windows = []
+    start = 2e-9
+    while start + WINDOW_NS * 1e-9 <= t_release - 0.1e-9:
+        windows.append((start, start + WINDOW_NS * 1e-9))
+        start += WINDOW_NS * 1e-9
+    if len(windows) < 2:
+        raise bl.BenchError("the release leaves fewer than two oscillator windows before it")
+    pre_release = []
+    with open(os.path.join(folder, "pre_release.txt"), "w") as handle:
+        handle.write("from_ns to_ns freq_ghz vctrl_v\n")
+        for a, b in windows:
+            freq = window_frequency(table, a, b, "transistors")
+            level = bl.measure("tone", table, "v(xdut.vctrl)", "--freq", 1e9, "--from", a, "--to", b)["mean"]
+            pre_release.append((freq, level))
+            handle.write("%.2f %.2f %.6f %.5f\n" % (a * 1e9, b * 1e9, freq / 1e9, level))
+            note("transistors before release, %.1f to %.1f ns: %.5f GHz at %.4f V" % (a * 1e9, b * 1e9, freq / 1e9, level))
 
     # count: oscillator periods in a feedback period, after the first feedback edge
-    window = ("--from", first_fb["edge_0"] + 0.5 * T_REF)
+    window = ("--from", first_fb[0] + 0.5 * T_REF)
     oscillator = bl.measure("freq", table, "osc", *window)
     feedback = bl.measure("freq", table, "v(xdut.fb)", "--level", bl.VDD / 2, *window)
     count = feedback["period_s"] / oscillator["period_s"]
@@ -194,24 +593,29 @@ def transistor_run(band, vctrl, cycles=TRANSISTOR_CYCLES, name="transistors"):
     # correction
     phase = bl.measure("phase", table, "v(xdut.ref)", "v(xdut.fb)", "--from", t_release - T_REF / 2,
                        "--last", min(cycles - 1, WANDER_CYCLES), "--dump", os.path.join(folder, "phase.txt"))
-    start_error = phase["start_phase_error_ps"]
-    final_error = phase["final_phase_error_ps"]
-
-    # The error passes through zero within ten cycles at a 4 MHz bandwidth, so the sign is
-    # judged on the first cycles after release, while the error keeps its first sign.
     errors = read_errors(os.path.join(folder, "phase.txt"))
-    vctrl_second = bl.measure("tone", table, "v(xdut.vctrl)", "--freq", F_REF,
-                              "--from", first_fb["edge_1"], "--to", first_fb["edge_1"] + 1.01 * T_REF)["mean"]
-    vctrl_fourth = bl.measure("tone", table, "v(xdut.vctrl)", "--freq", F_REF,
-                              "--from", first_fb["edge_3"], "--to", first_fb["edge_3"] + 1.01 * T_REF)["mean"]
-    right_sign = (vctrl_fourth - vctrl_second) * errors[1] > 0 and errors[3] * errors[1] > 0
-    supply = bl.measure("tone", table, "i(vsupply)", "--freq", F_REF,
-                        "--from", first_fb["edge_0"] + 2 * T_REF)
-    return {"t_release": t_release, "latency": latency, "grid_latency": grid_latency, "count": count,
-            "start_error": start_error,
-            "final_error": final_error, "vctrl_step": vctrl_fourth - vctrl_second,
-            "right_sign": 1 if right_sign else 0, "power_mw": -supply["mean"] * bl.VDD * 1e3,
-            "wander": phase["phase_wander_ps"], "mean_error": phase["mean_phase_error_ps"]}
+
+    # The error crosses zero within ten cycles at a 4 MHz bandwidth, so the sign is
+    # judged on the first cycles after release, while the error keeps its first sign.
+    vctrl_at = []
+    for edge in (first_fb[1], first_fb[3]):
+        vctrl_at.append(bl.measure("tone", table, "v(xdut.vctrl)", "--freq", F_REF,
+                                   "--from", edge, "--to", edge + 1.01 * T_REF)["mean"])
+    vctrl_step = vctrl_at[1] - vctrl_at[0]
+    right_sign = vctrl_step * errors[1] > 0 and errors[3] * errors[1] > 0 and abs(errors[3]) < abs(errors[1])
+    supply = bl.measure("tone", table, "i(vsupply)", "--freq", F_REF, "--from", first_fb[0] + 2 * T_REF)
+    return {"t_release": t_release, "first_latency": first, "grid_latency": grid, "count": count,
+            "start_error": phase["start_phase_error_ps"], "final_error": phase["final_phase_error_ps"],
+            "vctrl_step": vctrl_step, "right_sign": 1 if right_sign else 0,
+            "power_mw": -supply["mean"] * bl.VDD * 1e3, "wander": phase["phase_wander_ps"],
+            "mean_error": phase["mean_phase_error_ps"], "pre_release": pre_release,
+            "state": filter_state(table, t_release), "offset": release_offset(table, t_release)}
+
+
+def release_offset(table, t_release):
+    """Release after the last rising reference edge at the pfd."""
+    edges = bl.edge_times(table, "v(xdut.ref)", bl.VDD / 2, stop=t_release)
+    return t_release - edges[-1]
 
 
 def read_errors(dump):
@@ -222,52 +626,207 @@ def read_errors(dump):
             if len(fields) != 2:
                 raise bl.BenchError("unreadable phase dump %s" % dump)
             errors.append(float(fields[1]))
-    if len(errors) < 3:
+    if len(errors) < 4:
         raise bl.BenchError("too few cycles in %s" % dump)
     return errors
 
 
 # SETTLING RUN, BEHAVIOURAL OSCILLATOR AND DIVIDERS
 
-def settling_deck(vlock, slope, curvature, c_vctrl, t_release, latency):
-    stop = t_release + SETTLE_CYCLES * T_REF
+def register_writes(band):
+    """rst_n and the register port as a d_source table.
+
+    rst_n rises half a reference cycle after the first clk_ctl edge, so every flop sees a
+    clk_ctl edge in reset. Each write is held for one clk_ctl period, so it holds exactly one
+    clk_ctl edge whichever reference edges clk_ctl follows. BAND lands on the sequencer's
+    first edge out of IDLE at the latest, and CTRL one edge later, before the bias wait ends.
+    """
+    rows = [(0.0, 0, 0, 0, 0),
+            (ref_edge(0.5), 1, 0, 0, 0),
+            (ref_edge(5.5), 1, BAND_ADDRESS, 1, band),
+            (ref_edge(7.5), 1, CTRL_ADDRESS, 1, FORCE_BAND),
+            (ref_edge(9.5), 1, 0, 0, 0)]
+    lines = []
+    for moment, reset_n, address, write, data in rows:
+        states = [reset_n] + [(address >> k) & 1 for k in (2, 1, 0)] + [write] + \
+                 [(data >> k) & 1 for k in range(7, -1, -1)]
+        lines.append("%.9e %s" % (moment, " ".join("%ds" % state for state in states)))
+    return "\n".join(lines) + "\n", ref_edge(0.5)
+
+
+def clock_comb(delay, stop):
+    """Breakpoints around every rising clk_ctl edge.
+
+    adc_bridge passes an edge on at the first time point after its crossing, so with
+    50 ps steps the release would wander by up to a step. Points every 2 ps from 6 ps
+    before to 10 ps after the crossing seen on transistors hold it within 2 ps.
+    """
+    points = []
+    k = 0
+    while ref_edge(2 * k) + delay < stop:
+        for offset in range(-6, 12, 2):
+            points.append(ref_edge(2 * k) + delay + offset * 1e-12)
+        k += 1
+    values = ["%.6e %d" % (moment, index % 2) for index, moment in enumerate(points)]
+    lines = [" ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
+    return "vcomb comb 0 pwl(%s)" % "\n+ ".join(lines)
+
+
+def settling_deck(curve, vctrl, first, grid, t_armed, stop, delay):
     return """
 .include {behavioural}/vco_divider.spice
 .include {behavioural}/rambist_settle.spice
-xdut ref_in clk_ctl fb_half wide cp_en hold en vdd vss rambist_settle
-+ f0={f0:.9g} v0={v0:.9g} kvco={kvco:.6g} kvco2={kvco2:.6g} c_vctrl={cvar:.6g}
-+ t_release={t_release:.9g} latency={latency:.6g}
-{stimulus}
-.ic {ic}
-.options method=trap
+{ftune}
+{qwells}
+xdut ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en vdd vss rambist_settle
++ first_latency={first:.6g} grid_latency={grid:.6g} t_armed={armed:.6g}
+{reference}
+* BIAS
+* ptat_bias is on from the start, as after the controller's bias wait.
+vbias_en bias_source 0 {{vdd}}
+rbias_en bias_source bias_en 1k
+
+* CONTROLLER
+* pll_ctl, Verilated, with BIAS_WAIT cut from 39 to 3 cycles in behavioural/pll_ctl_cosim.v,
+* because the bias here is on from the start and the full wait would be idle simulation.
+* The run ends 32 reference cycles after lock rises, and the wander is taken over them.
+{bridges}
+.model controller d_cosim simulation="{library}" delay={delay}
+.model registers d_source input_file="registers.txt"
+ainputs [clk_ctl fb_half wide] [clock_d half_d wide_d] bridge_in
+aregisters [rst_n_d addr2_d addr1_d addr0_d write_d data7_d data6_d data5_d data4_d data3_d data2_d
++ data1_d data0_d] registers
+acontroller [clock_d half_d rst_n_d wide_d addr2_d addr1_d addr0_d write_d data7_d data6_d data5_d
++ data4_d data3_d data2_d data1_d data0_d] [read7_d read6_d read5_d read4_d read3_d read2_d read1_d
++ read0_d bias_en_d osc_en_d band3_d band2_d band1_d band0_d hold_d cp_en_d div_rst_d lock_d] controller
+aoutputs [cp_en_d hold_d div_rst_d lock_d osc_en_d band3_d band2_d band1_d band0_d]
++ [cp_en hold div_rst lock osc_en band3 band2 band1 band0] bridge_out
+
+* LOADS
+cwide wide 0 10f
+cclk_ctl clk_ctl 0 10f
+cfb_half fb_half 0 10f
+clock_load lock 0 10f
+
+* TIME STEPS AT CLK_CTL EDGES
+{comb}
+
+.ic {ic} v(xdut.xref.divq)=0
+.options method=trap klu
 .control
-{pre}save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) i(vsupply)
+{pre}save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold) v(cp_en) v(osc_en) v(band3) v(band2) v(band1) v(band0) v(clk_ctl)
+stop when v(lock) > {half_vdd:.6g}
 tran {step}p {stop:.6g} 0 {step}p
-wrdata settle.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst)
+let lock_seen = v(lock)[length(time) - 1]
+if lock_seen > {half_vdd:.6g}
+  let wander_end = time[length(time) - 1] + {window:.6g}
+  delete all
+  stop when time > $&wander_end
+  resume
+end
+wrdata settle.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold) v(cp_en) v(band3) v(band2) v(band1) v(band0) v(clk_ctl)
 .endc
-""".format(behavioural=BEHAVIOURAL, f0=F_TARGET, v0=vlock, kvco=slope, kvco2=curvature, cvar=c_vctrl,
-           t_release=t_release, latency=latency, stimulus=stimulus(), ic=filter_ic(vlock, "xdut"),
-           pre=bl.CONTROL_PRE, step=SETTLE_STEP_PS, stop=stop)
+""".format(behavioural=BEHAVIOURAL, ftune=table_function("ftune", spline(curve["vctrl"], curve["freq"])),
+           qwells=table_function("qwells", spline(curve["vctrl"], curve["charge"])), first=first, grid=grid,
+           armed=t_armed, reference=reference(), bridges=bridges(), library=COSIM_LIBRARY,
+           delay=CONTROLLER_DELAY, ic=filter_ic(vctrl, "xdut"), pre=bl.CONTROL_PRE,
+           half_vdd=bl.VDD / 2, window=(WANDER_CYCLES + 1) * T_REF + 1e-9, step=SETTLE_STEP_PS, stop=stop,
+           comb=clock_comb(delay, stop))
 
 
-def settling_run(vlock, slope, curvature, c_vctrl, t_release, latency):
-    folder = bl.run("settling", settling_deck(vlock, slope, curvature, c_vctrl, t_release, latency),
-                    kit_cells=True)
+def start_settling(curve, vctrl, band, first, grid, delay):
+    if not os.path.exists(COSIM_LIBRARY):
+        raise bl.BenchError("%s is missing: run make first" % COSIM_LIBRARY)
+    writes, t_armed = register_writes(band)
+    folder = bl.workdir("settling")
+    with open(os.path.join(folder, "registers.txt"), "w") as handle:
+        handle.write(writes)
+    stop = ref_edge(40) + LOCK_CAP_CYCLES * T_REF
+    return Simulation("settling", settling_deck(curve, vctrl, first, grid, t_armed + T_REF, stop, delay),
+                      kit_cells=True, stop=stop)
+
+
+def settled_cycle(errors, limit):
+    """First cycle, counted from 1, from which every later error lies inside a band of limit."""
+    first = len(errors)
+    low = high = errors[-1]
+    while first > 1:
+        low, high = min(low, errors[first - 2]), max(high, errors[first - 2])
+        if high - low > limit:
+            break
+        first -= 1
+    return first
+
+
+def settling_analysis(folder, band):
     table = os.path.join(folder, "settle.txt")
-    # The release flop sees a different supply and load here, so a few tens of ps apart is normal.
-    own_release = release_time(table)
-    if abs(own_release - t_release) > 0.5 * T_REF:
-        raise bl.BenchError("the settling run released at %.4g s, the transistors at %.4g s"
-                            % (own_release, t_release))
-    return bl.measure("phase", table, "v(xdut.ref)", "v(xdut.fb)", "--from", t_release - T_REF / 2,
-                      "--last", WANDER_CYCLES, "--dump", os.path.join(folder, "phase.txt"))
+    t_release = release_time(table, start=ref_edge(1))
+    columns = bl.read_table(table)
+
+    # controller state at the release
+    index = next(k for k, moment in enumerate(columns["time"]) if moment >= t_release)
+    code = sum(1 << bit for bit in range(4) if columns["v(band%d)" % bit][index] > bl.VDD / 2)
+    if code != band:
+        raise bl.BenchError("pll_ctl closed the loop on band %d, not the preset %d" % (code, band))
+    if max(columns["v(hold)"]) > bl.VDD / 2:
+        raise bl.BenchError("pll_ctl raised hold, so it ran a band search instead of the forced band")
+    if max(columns["v(lock)"]) < bl.VDD / 2:
+        raise bl.BenchError("pll_ctl never declared lock within %d cycles of the release" % LOCK_CAP_CYCLES)
+    lock = bl.edge_times(table, "v(lock)", bl.VDD / 2, start=t_release)
+
+    phase = bl.measure("phase", table, "v(xdut.ref)", "v(xdut.fb)", "--from", t_release - T_REF / 2,
+                       "--last", WANDER_CYCLES, "--dump", os.path.join(folder, "phase.txt"))
+    errors = read_errors(os.path.join(folder, "phase.txt"))
+    with open(os.path.join(folder, "phase.txt")) as handle:
+        after_lock = sum(1 for line in handle if float(line.split()[0]) > lock[0])
+    if after_lock < WANDER_CYCLES:
+        raise bl.BenchError("the settling run ends %d cycles after lock, fewer than the wander window" % after_lock)
+    settled = settled_cycle(errors, WANDER_LIMIT_PS)
+    vctrl = [v for moment, v in zip(columns["time"], columns["v(xdut.vctrl)"]) if moment >= t_release]
+    return {"t_release": t_release, "phase": phase, "lock_us": (lock[0] - t_release) * 1e6,
+            "settled": settled, "cycles": len(errors), "vctrl_peak": max(vctrl),
+            "offset": release_offset(table, t_release)}
+
+
+# BENCH
+
+def record_step(band, vctrl, transistors, settle):
+    """The step both runs were given, for the model comparison."""
+    state = transistors["state"]
+    lines = ["preset_band = %d" % band,
+             "preset_vctrl_v = %.6f" % vctrl,
+             "release_vctrl_v = %.6f" % state["vctrl"],
+             "release_vctrl_cp_v = %.6f" % state["vctrl_cp"],
+             "release_vint_v = %.6f" % state["vint"],
+             "divider_latency_s = %.6e" % transistors["first_latency"],
+             "divider_grid_latency_s = %.6e" % transistors["grid_latency"],
+             "transistor_release_s = %.9e" % transistors["t_release"],
+             "settling_release_s = %.9e" % settle["t_release"],
+             "transistor_release_after_ref_s = %.6e" % transistors["offset"],
+             "settling_release_after_ref_s = %.6e" % settle["offset"]]
+    with open(os.path.join(bl.env("DIR"), "step.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def preset():
+    """The band that the search picks at the hold level, and its lock point from its tuning table."""
+    vsearch = hold_level()
+    band, _ = pick_band(vsearch)
+    curve = tuning_curve(band)
+    pieces = spline(curve["vctrl"], curve["freq"])
+    vctrl = lock_point(pieces, peak(pieces, curve))
+    note("preset band %d at %.4f V, hold level %.4f V" % (band, vctrl, vsearch))
+    return {"vsearch": vsearch, "band": band, "curve": curve, "pieces": pieces, "vctrl": vctrl,
+            "wells": wells_capacitance(curve, vctrl)}
 
 
 def whole_loop(cycles):
     """The whole transistor loop until it settles: a long run for the record, outside CI."""
-    band = pick_band()
-    vlock, slope, _ = quadratic(tuning_points(band))
-    result = transistor_run(band, vlock, cycles, "whole")
+    chosen = preset()
+    band, vctrl = chosen["band"], chosen["vctrl"]
+    folder = simulate("whole", transistor_deck(band, vctrl, cycles), kit_cells=True,
+                      stop=ref_edge(2) + cycles * T_REF)
+    result = transistor_analysis(folder, cycles)
     bl.emit("whole_start_phase_error_ps", result["start_error"])
     bl.emit("whole_phase_wander_ps", result["wander"])
     bl.emit("whole_mean_phase_error_ps", result["mean_error"])
@@ -278,30 +837,74 @@ def main():
     if os.environ.get("LOOP_WHOLE_CYCLES"):
         whole_loop(int(os.environ["LOOP_WHOLE_CYCLES"]))
         return
-    band = pick_band()
-    points = tuning_points(band)
-    vlock, slope, curvature = quadratic(points)
+
+    chosen = preset()
+    band, vctrl, pieces, curve = chosen["band"], chosen["vctrl"], chosen["pieces"], chosen["curve"]
+
+    # settling run beside the transistor run, once the transistor divider's latencies are known
+    stop = ref_edge(2) + TRANSISTOR_CYCLES * T_REF + 1.5e-9
+    transistors = Simulation("transistors", transistor_deck(band, vctrl, TRANSISTOR_CYCLES), kit_cells=True,
+                             stop=stop, marker="early window written")
+    transistors.wait_marker()
+    early = os.path.join(transistors.folder, "early.txt")
+    t_release, first, grid = divider_latencies(early)
+    delay = clock_delay(early)
+    note("from the transistors: first fb edge %.1f ps, grid %.1f ps, clk_ctl %.1f ps after the reference"
+         % (first * 1e12, grid * 1e12, delay * 1e12))
+    settling = start_settling(curve, vctrl, band, first, grid, delay)
+    transistors.wait()
+    CPU["transistors"] = transistors.cpu
+    settling.wait()
+    CPU["settling"] = settling.cpu
+
+    tran = transistor_analysis(transistors.folder, TRANSISTOR_CYCLES)
+    settle = settling_analysis(settling.folder, band)
+    record_step(band, vctrl, tran, settle)
+
+    # preset and oscillator table
     bl.emit("band", band)
-    bl.emit("preset_vctrl_v", vlock)
-    bl.emit("kvco_mhz_v", slope / 1e6)
+    bl.emit("preset_vctrl_v", vctrl)
+    bl.emit("hold_level_v", chosen["vsearch"])
+    bl.emit("kvco_mhz_v", spline_slope(pieces, vctrl) / 1e6)
+    bl.emit("tuning_peak_v", peak(pieces, curve))
+    bl.emit("wells_cap_ff", chosen["wells"] * 1e15)
 
-    transistors = transistor_run(band, vlock)
-    bl.emit("transistor_release_latency_ns", transistors["latency"] * 1e9)
-    bl.emit("transistor_grid_latency_ns", transistors["grid_latency"] * 1e9)
-    bl.emit("transistor_count", transistors["count"])
-    bl.emit("transistor_start_error_ps", transistors["start_error"])
-    bl.emit("transistor_final_error_ps", transistors["final_error"])
-    bl.emit("transistor_vctrl_step_mv", transistors["vctrl_step"] * 1e3)
-    bl.emit("transistor_right_sign", transistors["right_sign"])
-    bl.emit("power_mw", transistors["power_mw"])
+    # ten cycles on transistors
+    (freq_before, _), (freq_last, vctrl_last) = tran["pre_release"][-2:]
+    bl.emit("transistor_pre_release_ghz", freq_last / 1e9)
+    bl.emit("transistor_pre_release_drift_mhz", (freq_last - freq_before) / 1e6)
+    bl.emit("transistor_against_table_mhz", (freq_last - spline_value(pieces, vctrl_last)) / 1e6)
+    bl.emit("transistor_release_vctrl_v", tran["state"]["vctrl"])
+    bl.emit("transistor_release_after_ref_ps", tran["offset"] * 1e12)
+    bl.emit("transistor_release_latency_ns", tran["first_latency"] * 1e9)
+    bl.emit("transistor_grid_latency_ns", tran["grid_latency"] * 1e9)
+    bl.emit("transistor_count", tran["count"])
+    bl.emit("transistor_start_error_ps", tran["start_error"])
+    bl.emit("transistor_final_error_ps", tran["final_error"])
+    bl.emit("transistor_vctrl_step_mv", tran["vctrl_step"] * 1e3)
+    bl.emit("transistor_right_sign", tran["right_sign"])
+    bl.emit("power_mw", tran["power_mw"])
 
-    c_vctrl = pump.vctrl_capacitance(band, vlock)
-    settle = settling_run(vlock, slope, curvature, c_vctrl, transistors["t_release"],
-                          transistors["grid_latency"])
-    bl.emit("start_phase_error_ps", settle["start_phase_error_ps"])
-    bl.emit("phase_wander_ps", settle["phase_wander_ps"])
-    bl.emit("mean_phase_error_ps", settle["mean_phase_error_ps"])
+    # settling run
+    phase = settle["phase"]
+    bl.emit("settling_release_after_ref_ps", settle["offset"] * 1e12)
+    bl.emit("start_phase_error_ps", phase["start_phase_error_ps"])
+    bl.emit("phase_wander_ps", phase["phase_wander_ps"])
+    bl.emit("mean_phase_error_ps", phase["mean_phase_error_ps"])
+    bl.emit("settle_cycles", settle["settled"])
+    bl.emit("settling_cycles", settle["cycles"])
+    bl.emit("lock_flag_us", settle["lock_us"])
+    bl.emit("settling_vctrl_peak_v", settle["vctrl_peak"])
+    bl.emit("cpu_minutes", sum(CPU.values()) / 60)
+    note("CPU by run: " + ", ".join("%s %.0f s" % item for item in CPU.items()))
+
+
+def bench():
+    try:
+        main()
+    finally:
+        stop_running()
 
 
 if __name__ == "__main__":
-    bl.main(main)
+    bl.main(bench)

@@ -1,0 +1,47 @@
+// pll_ctl packed into one input and one output vector for ngspice's d_cosim.
+//
+// vlnggen lists a Verilated module's ports in its own order, so the bench sees
+// exactly two vectors here and the bit order below is the only contract. Index 0
+// of a d_cosim port list is the most significant bit of the vector.
+//
+// BIAS_WAIT is cut from 39 cycles to 3 for the loop bench's settling run only.
+// ptat_bias is on from the start of that run, so the 0.5 us wait would only add
+// idle simulation. Three cycles still let the bench write BAND and CTRL before the
+// sequencer leaves its bias wait, whichever reference edges clk_ctl follows.
+module pll_ctl_cosim (
+  input  [15:0] stimulus,   // clk_ctl fb_half rst_n wide reg_addr[2:0] reg_write reg_wdata[7:0]
+  output [17:0] response    // reg_rdata[7:0] bias_en osc_en band[3:0] hold cp_en div_rst lock
+);
+
+  wire [7:0] reg_rdata;
+  wire [3:0] band;
+  wire       bias_en;
+  wire       osc_en;
+  wire       hold;
+  wire       cp_en;
+  wire       div_rst;
+  wire       lock;
+
+  pll_ctl #(
+    .BIAS_WAIT (3)
+  ) controller (
+    .clk_ctl   (stimulus[15]),
+    .fb_half   (stimulus[14]),
+    .rst_n     (stimulus[13]),
+    .wide      (stimulus[12]),
+    .reg_addr  (stimulus[11:9]),
+    .reg_write (stimulus[8]),
+    .reg_wdata (stimulus[7:0]),
+    .reg_rdata (reg_rdata),
+    .bias_en   (bias_en),
+    .osc_en    (osc_en),
+    .band      (band),
+    .hold      (hold),
+    .cp_en     (cp_en),
+    .div_rst   (div_rst),
+    .lock      (lock)
+  );
+
+  assign response = {reg_rdata, bias_en, osc_en, band, hold, cp_en, div_rst, lock};
+
+endmodule
