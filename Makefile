@@ -78,9 +78,10 @@ loop: $(MEASURE_BIN) $(COSIM_LIB)
 signoff: $(MEASURE_BIN)
 	signoff run $(CONFIG)
 
-# The whole transistor loop until it settles takes about an hour at tt, over the bench's
-# 30 minutes, so it runs outside signoff on the header and netlist of the last make loop.
-WHOLE_CYCLES ?= 80
+# The whole transistor loop through 140 reference cycles, as long as the settling run
+# takes at tt to lock and a wander window, is about 1.5 CPU-hours, over the bench's 30
+# minutes, so it runs outside signoff on the header and netlist of the last make loop.
+WHOLE_CYCLES ?= 140
 
 loop-whole: $(MEASURE_BIN)
 	@test -f $(LOOP_RUN)/header.spice || { echo "run make loop CORNER=$(CORNER) first"; exit 1; }

@@ -516,7 +516,7 @@ cclk_n clk_n 0 50f
 stop when time > {early:.6g}
 tran {step}p {stop:.6g} 0 {step}p
 let osc = v(xdut.outp) - v(xdut.outn)
-wrdata early.txt v(xdut.ref) v(xdut.fb) v(div_rst) osc v(clk_ctl)
+wrdata early.txt v(xdut.ref) v(xdut.fb) v(div_rst) osc v(clk_ctl) v(xdut.vctrl)
 echo early window written
 delete all
 resume
@@ -561,26 +561,31 @@ def clock_delay(table):
     return edges[0] - ref_edge(2)
 
 
+def pre_release_windows(table, t_release):
+    """Oscillator frequency and vctrl over every 2 ns window from 2 ns to the release."""
+    windows = []
+    start = 2e-9
+    while start + WINDOW_NS * 1e-9 <= t_release - 0.1e-9:
+        freq = window_frequency(table, start, start + WINDOW_NS * 1e-9, "transistors")
+        level = bl.measure("tone", table, "v(xdut.vctrl)", "--freq", 1e9,
+                           "--from", start, "--to", start + WINDOW_NS * 1e-9)["mean"]
+        windows.append((start, start + WINDOW_NS * 1e-9, freq, level))
+        start += WINDOW_NS * 1e-9
+    if len(windows) < 2:
+        raise bl.BenchError("the release leaves fewer than two oscillator windows before it")
+    return windows
+
+
 def transistor_analysis(folder, cycles):
     table = os.path.join(folder, "loop.txt")
     t_release, first, grid = divider_latencies(table)
     first_fb = bl.edge_times(table, "v(xdut.fb)", bl.VDD / 2, start=t_release)
 
     # oscillator before the release
-    windows = []
-    start = 2e-9
-    while start + WINDOW_NS * 1e-9 <= t_release - 0.1e-9:
-        windows.append((start, start + WINDOW_NS * 1e-9))
-        start += WINDOW_NS * 1e-9
-    if len(windows) < 2:
-        raise bl.BenchError("the release leaves fewer than two oscillator windows before it")
-    pre_release = []
+    pre_release = pre_release_windows(table, t_release)
     with open(os.path.join(folder, "pre_release.txt"), "w") as handle:
         handle.write("from_ns to_ns freq_ghz vctrl_v\n")
-        for a, b in windows:
-            freq = window_frequency(table, a, b, "transistors")
-            level = bl.measure("tone", table, "v(xdut.vctrl)", "--freq", 1e9, "--from", a, "--to", b)["mean"]
-            pre_release.append((freq, level))
+        for a, b, freq, level in pre_release:
             handle.write("%.2f %.2f %.6f %.5f\n" % (a * 1e9, b * 1e9, freq / 1e9, level))
             note("transistors before release, %.1f to %.1f ns: %.5f GHz at %.4f V" % (a * 1e9, b * 1e9, freq / 1e9, level))
 
@@ -726,7 +731,8 @@ if lock_seen > {half_vdd:.6g}
 end
 wrdata settle.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold) v(cp_en) v(band3) v(band2) v(band1) v(band0) v(clk_ctl)
 .endc
-""".format(behavioural=BEHAVIOURAL, ftune=table_function("ftune", spline(curve["vctrl"], curve["freq"])),
+""".format(behavioural=BEHAVIOURAL,
+           ftune=table_function("ftune", spline(curve["vctrl"], curve["freq"])),
            qwells=table_function("qwells", spline(curve["vctrl"], curve["charge"])), first=first, grid=grid,
            armed=t_armed, reference=reference(), bridges=bridges(), library=COSIM_LIBRARY,
            delay=CONTROLLER_DELAY, ic=filter_ic(vctrl, "xdut"), pre=bl.CONTROL_PRE,
@@ -790,7 +796,7 @@ def settling_analysis(folder, band):
 
 # BENCH
 
-def record_step(band, vctrl, transistors, settle):
+def record_step(band, vctrl, offset, transistors, settle):
     """The step both runs were given, for the model comparison."""
     state = transistors["state"]
     lines = ["preset_band = %d" % band,
@@ -798,6 +804,7 @@ def record_step(band, vctrl, transistors, settle):
              "release_vctrl_v = %.6f" % state["vctrl"],
              "release_vctrl_cp_v = %.6f" % state["vctrl_cp"],
              "release_vint_v = %.6f" % state["vint"],
+             "table_offset_hz = %.6e" % offset,
              "divider_latency_s = %.6e" % transistors["first_latency"],
              "divider_grid_latency_s = %.6e" % transistors["grid_latency"],
              "transistor_release_s = %.9e" % transistors["t_release"],
@@ -849,8 +856,10 @@ def main():
     early = os.path.join(transistors.folder, "early.txt")
     t_release, first, grid = divider_latencies(early)
     delay = clock_delay(early)
-    note("from the transistors: first fb edge %.1f ps, grid %.1f ps, clk_ctl %.1f ps after the reference"
-         % (first * 1e12, grid * 1e12, delay * 1e12))
+    _, _, freq, level = pre_release_windows(early, t_release)[-1]
+    offset = freq - spline_value(pieces, level)
+    note("from the transistors: first fb edge %.1f ps, grid %.1f ps, clk_ctl %.1f ps after the reference, "
+         "oscillator %.2f MHz above its table" % (first * 1e12, grid * 1e12, delay * 1e12, offset / 1e6))
     settling = start_settling(curve, vctrl, band, first, grid, delay)
     transistors.wait()
     CPU["transistors"] = transistors.cpu
@@ -859,7 +868,7 @@ def main():
 
     tran = transistor_analysis(transistors.folder, TRANSISTOR_CYCLES)
     settle = settling_analysis(settling.folder, band)
-    record_step(band, vctrl, tran, settle)
+    record_step(band, vctrl, offset, tran, settle)
 
     # preset and oscillator table
     bl.emit("band", band)
@@ -870,10 +879,10 @@ def main():
     bl.emit("wells_cap_ff", chosen["wells"] * 1e15)
 
     # ten cycles on transistors
-    (freq_before, _), (freq_last, vctrl_last) = tran["pre_release"][-2:]
+    (_, _, freq_before, _), (_, _, freq_last, _) = tran["pre_release"][-2:]
     bl.emit("transistor_pre_release_ghz", freq_last / 1e9)
     bl.emit("transistor_pre_release_drift_mhz", (freq_last - freq_before) / 1e6)
-    bl.emit("transistor_against_table_mhz", (freq_last - spline_value(pieces, vctrl_last)) / 1e6)
+    bl.emit("table_offset_mhz", offset / 1e6)
     bl.emit("transistor_release_vctrl_v", tran["state"]["vctrl"])
     bl.emit("transistor_release_after_ref_ps", tran["offset"] * 1e12)
     bl.emit("transistor_release_latency_ns", tran["first_latency"] * 1e9)

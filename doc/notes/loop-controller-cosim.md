@@ -21,18 +21,18 @@ with absolute paths to the sources. vlnggen lists a Verilated module's ports in 
 | output | use |
 |---|---|
 | div_rst, cp_en, hold | dac_bridge, 100 ps edges, into the behavioural divider and the transistor pump |
-| lock | dac_bridge, ends the run when it rises |
+| lock | dac_bridge, ends the run 32 cycles after it rises |
 | band, osc_en | dac_bridge, checked and recorded only |
 | bias_en, reg_rdata | unused: ptat_bias is on from the start |
 
 d_cosim's delay is 300 ps, taken as a flop's clock-to-output time. The XSPICE defaults of 1 ns on every bridge and on d_cosim would have moved the release by several hundred ps.
 
 ## Sequence
-rst_n is held low through the first clk_ctl edge and released half a reference cycle later. The bench then writes BAND with the preset code and CTRL with force_band, each held over one whole clk_ctl period. pll_ctl leaves its bias wait, loads the forced band, holds div_rst for SETTLE_WAIT (8 cycles) and releases it with cp_en on one clk_ctl edge, 199 ns into the run. The run stops when lock rises.
+rst_n is held low through the first clk_ctl edge and released half a reference cycle later. The bench then writes BAND with the preset code and CTRL with force_band, each held over one whole clk_ctl period. pll_ctl leaves its bias wait, loads the forced band, holds div_rst for SETTLE_WAIT (8 cycles) and releases it with cp_en on one clk_ctl edge, 186 ns into the run. The run ends 32 reference cycles after lock rises.
 
 BIAS_WAIT is cut from 39 to 3 cycles in the wrapper for this bench only, because the bias is on from the start and the 0.5 us wait would be idle simulation. Three cycles still let both writes land before the wait ends, whichever reference edges clk_ctl follows.
 
 With force_band set, pll_ctl never raises hold (it leaves reset low and the forced path clears it), so hold cannot drag vctrl from the preset. The bench fails if hold rises or if the band at the release is not the preset.
 
 ## Hazard
-Verilated flops start at zero, and d_cosim evaluates the model only on an input change. Until the first clk_ctl edge every output is therefore low, div_rst included, which the behavioural divider would take as a release. The divider ignores div_rst before t_armed, one and a half reference cycles after the start.
+Verilated flops start at zero, and d_cosim evaluates the model only on an input change. Until the first clk_ctl edge every output is therefore low, div_rst included, which the behavioural divider would take as a release. The divider ignores div_rst before t_armed, one and a half reference cycles after the reference's first edge.

@@ -23,10 +23,37 @@ At tt the ten transistor cycles started 1011 ps off and the settling run 807 ps 
 | first fb edge after release | 209.6 ps | same, from the transistor run |
 | grid of the later fb edges | 250.9 ps | same, from the transistor run |
 | phase error, cycles 1 to 5 (ps) | 929.0, 949.9, 910.4, 868.4, 828.0 | 928.9, 953.3, 911.7, 869.0, 828.5 |
-| phase error, cycles 6 to 10 (ps) | 788.9, 750.3, 711.7, 672.7, 633.0 | 789.3, 750.6, 711.9, 672.8, 633.6 |
+| phase error, cycles 6 to 10 (ps) | 788.9, 750.3, 711.7, 672.7, 633.0 | 789.3, 750.6, 711.9, 672.8, 632.8 |
 
 The transistor oscillator read 4.97857 and 4.97868 GHz over the last two 2 ns windows before the release, so it had settled to 0.1 MHz. It ran 1.5 MHz above the tuning table at the same vctrl.
 
 The varactors' start-up charge leaves vctrl 3.6 mV above the preset at the release in the transistor run (0.8207 V against 0.8170 V, decaying through R1 into C1). The settling run and the model start with every filter node at the preset, which is worth about 0.4 MHz for some 10 ns.
 
-Each run keeps its per-cycle phase error in its own folder (transistors/phase.txt, settling/phase.txt), and step.txt in the bench's folder records the preset, the release instants and the divider latencies for the model comparison.
+## Corners
+`signoff sim signoff/rambist.toml loop --corner C`, schematic:
+
+| corner | band | preset vctrl | release after reference, transistors and settling | first edge, grid | start error, transistors and settling |
+|---|---|---|---|---|---|
+| tt | 7 | 0.8170 V | 721.4, 719.7 ps | 209.6, 250.9 ps | 929.0, 928.9 ps |
+| ss | 4 | 0.5795 V | 859.9, 858.2 ps | 255.0, -126.3 ps | 1112.6, 1112.4 ps |
+| ff | 10 | 0.6758 V | 637.1, 638.1 ps | 181.8, 282.8 ps | 817.1, 819.4 ps |
+
+Over the ten transistor cycles the two runs stay within 3.4 ps of each other at tt and 5.3 ps at ff, where vctrl runs up to the top of the tuning curve. At ss the loop stays in the linear part of the curve and the runs drift apart by about 5 ps a cycle, 49 ps at cycle 10.
+
+## Open difference at ss
+Two effects remain, and neither is removed:
+
+- The staircase reads the oscillator 1.4 to 1.6 MHz below the transistor loop at the same vctrl near the preset (table_offset_mhz, from the last 2 ns before the release). Shifting the whole table by that amount brought ss to 35 ps at cycle 10 but moved tt from 3.4 to 19.5 ps, because near the top of the curve the table and the transistors agree. The table is therefore used as measured.
+- From the first pump pulse on, vctrl on transistors sits about 50 mV above the settling run (11 mV of it is the start-up charge of the varactors). The staircase's vctrl charge gives the same capacitance within 2% whether it is read 0.1 ns or 1.7 ns after a step, so a slow part of the varactor charge does not explain it.
+
+## Record for the comparison
+Each run keeps its per-cycle phase error in its own folder, as time in s and error in ps (transistors/phase.txt, settling/phase.txt), and step.txt in the bench's folder holds the step that both were given:
+
+| key | meaning |
+|---|---|
+| preset_band, preset_vctrl_v | forced band, every filter node at t = 0 |
+| release_vctrl_v, release_vctrl_cp_v, release_vint_v | filter nodes at the transistor run's release |
+| divider_latency_s | div_rst release to the first fb edge |
+| divider_grid_latency_s | release to the grid of the later fb edges |
+| transistor_release_s, settling_release_s | div_rst falling at mid-rail in each run |
+| transistor_release_after_ref_s, settling_release_after_ref_s | the same after the last rising ref edge at the pfd |
