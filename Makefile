@@ -40,9 +40,9 @@ VERILATED_LIBS := $(VERILATED_DIR)/Vpll_ctl__ALL.a $(VERILATED_DIR)/libverilated
 VERILATOR_ROOT  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 VERILATED_FLAGS = -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd -isystem $(VERILATED_DIR)
 
-.PHONY: all measure model test clean loop loop-whole signoff plots logic
+.PHONY: all measure model cosim test clean loop loop-whole signoff plots logic
 
-all: measure model
+all: measure model cosim
 
 measure: $(MEASURE_BIN)
 
@@ -59,6 +59,21 @@ $(OBJ)/tests/measure/%.o: CXXFLAGS += -Isrc/measure
 $(OBJ)/%.o: %.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -c -o $@ $<
+
+# CONTROLLER FOR D_COSIM
+# vlnggen writes its inputs.h and objects into the working folder, so it runs in a
+# fresh folder of its own. It exits 0 even when Verilator fails, hence the test.
+COSIM_DIR     := $(BUILD)/cosim
+COSIM_LIB     := $(COSIM_DIR)/pll_ctl_cosim.so
+COSIM_SOURCES := behavioural/pll_ctl_cosim.v rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv
+
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(COSIM_SOURCES)
+	@rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice -b vlnggen -- --top-module pll_ctl_cosim $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) \
+	  > vlnggen.log 2>&1
+	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
 
 # LOOP MODEL AND LOGIC BENCH
 model: $(MODEL_BIN) $(LOGIC_BIN)
@@ -94,25 +109,32 @@ test: $(MEASURE_BIN) $(TEST_BIN) $(MODEL_BIN) $(MODEL_TEST_BIN)
 	@rm -rf $(TEST_DIR) $(MODEL_TEST_DIR) && mkdir -p $(TEST_DIR) $(MODEL_TEST_DIR)
 	@$(TEST_BIN) $(MEASURE_BIN) $(TEST_DIR); measure=$$?; \
 	  $(MODEL_TEST_BIN) $(MODEL_BIN) $(MODEL_TEST_DIR) tests/cases; model=$$?; \
-	  test $$measure -eq 0 -a $$model -eq 0
+	  python3 tests/loop/test_loop_bench.py; loop=$$?; \
+	  test $$measure -eq 0 -a $$model -eq 0 -a $$loop -eq 0
 
 clean:
-	rm -rf $(BIN) $(OBJ) $(BUILD)/tests $(VERILATED_DIR)
+	rm -rf $(BIN) $(OBJ) $(BUILD)/tests $(VERILATED_DIR) $(COSIM_DIR)
 
 # SIGN-OFF RUNS
 CONFIG := signoff/rambist.toml
 CORNER ?= tt
 
-loop: $(MEASURE_BIN)
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+# The loop bench prints each run and its progress on stderr, which signoff keeps in
+# the run's command.log, so that log is followed here while signoff runs.
+LOOP_RUN := $(BUILD)/signoff/rambist.sim.loop/spec/loop/$(CORNER)
 
-signoff: $(MEASURE_BIN)
+loop: $(MEASURE_BIN) $(COSIM_LIB)
+	@rm -f $(LOOP_RUN)/command.log; signoff sim $(CONFIG) loop --corner $(CORNER) & sim=$$!; \
+	  tail -F -n +1 --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null | grep --line-buffered '^loop ' >&2; \
+	  wait $$sim
+
+signoff: all
 	signoff run $(CONFIG)
 
-# The whole transistor loop until it settles takes about an hour at tt, over the bench's
-# 30 minutes, so it runs outside signoff on the header and netlist of the last make loop.
-WHOLE_CYCLES ?= 80
-LOOP_RUN := $(BUILD)/signoff/rambist.sim.loop/spec/loop/$(CORNER)
+# The whole transistor loop through 140 reference cycles, as long as the settling run
+# takes at tt to lock and a wander window, is about 1.5 CPU-hours, over the bench's 30
+# minutes, so it runs outside signoff on the header and netlist of the last make loop.
+WHOLE_CYCLES ?= 140
 
 loop-whole: $(MEASURE_BIN)
 	@test -f $(LOOP_RUN)/header.spice || { echo "run make loop CORNER=$(CORNER) first"; exit 1; }

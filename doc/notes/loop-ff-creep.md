@@ -33,3 +33,7 @@ The loop bench itself after the change (signoff sim, schematic, final filter wit
 The wander row now passes at ff with a wide margin. Note that the mean error at cycle 160 is not the static error yet. The tail decays with R1·C1 (0.81 us at ff, 1.1 us at tt), and after a start error of 0.7 to 0.9 ns it still holds the error 10 to 20 ps below its final value at the end of a 160-cycle run. Copies of the settling run started close to lock (same band, preset and fitted oscillator, divider latency shifted by the start error, first error -12 ps at ff and -126 ps at tt) settled to -1.2 ps at ff, flat to 0.1 ps over the last 32 of 70 cycles, and to 20 to 22 ps at tt, so the tail was about -19 ps at ff and -15 ps at tt. A smaller C1 shortens the tail but lets the undershoot after pull-in reach the phase comparator's threshold, and a larger one barely changes the error at cycle 160, so the mean error of this run is left to carry the tail.
 
 CPU times: open-loop 1 us run 21.5 min, offset step 12.9 min, each 160-cycle settling copy 17.5 min, each 70-cycle copy 6 min, loop bench 34.6 min at ff and 30.9 min at tt.
+
+## Wander window after the loop bench change
+
+The loop bench now takes the wander over the 32 cycles after pll_ctl declares lock, and stops the settling run there, with the old filter and pump. At ff (band 10, preset 0.676 V) that window held cycles 103 to 135, where the error still rose by about 0.25 ps a cycle, and the wander was 8.9 ps. A 280-cycle run at tt with the measured tuning table (loop-slew-settling.md) showed the rise ending near the static error after some 250 cycles, so it is the tail of the settling after the release step rather than a node that drifts on its own. Those runs predate the filter above, and the loop bench's figures with it are in README.md.
