@@ -120,12 +120,14 @@ CONFIG := signoff/rambist.toml
 CORNER ?= tt
 
 # The loop bench prints each run and its progress on stderr, which signoff keeps in
-# the run's command.log, so that log is followed here while signoff runs.
+# the run's command.log, so that log is followed here while signoff runs. The model
+# fit's block runs print one line each as they end.
 LOOP_RUN := $(BUILD)/signoff/rambist.sim.loop/spec/loop/$(CORNER)
 
-loop: $(MEASURE_BIN) $(COSIM_LIB)
+loop: $(MEASURE_BIN) $(MODEL_BIN) $(COSIM_LIB)
 	@rm -f $(LOOP_RUN)/command.log; signoff sim $(CONFIG) loop --corner $(CORNER) & sim=$$!; \
-	  tail -F -n +1 --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null | grep --line-buffered '^loop ' >&2; \
+	  tail -F -n +1 --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null \
+	  | grep --line-buffered -E '^loop |^[a-z_0-9]+: [0-9.]+ s CPU$$' >&2; \
 	  wait $$sim
 
 signoff: all
@@ -136,11 +138,18 @@ signoff: all
 # minutes, so it runs outside signoff on the header and netlist of the last make loop.
 WHOLE_CYCLES ?= 140
 
+# ngspice reads the start-up file that signoff wrote for that run, because without
+# ngbehavior=hsa the oscillator decks start from another operating point.
+LOOP_SPICEINIT := $(BUILD)/signoff/rambist.sim.loop/spice/.spiceinit
+WHOLE_DIR      := $(BUILD)/loop-whole/$(CORNER)
+
 loop-whole: $(MEASURE_BIN)
-	@test -f $(LOOP_RUN)/header.spice || { echo "run make loop CORNER=$(CORNER) first"; exit 1; }
-	@mkdir -p $(BUILD)/loop-whole/$(CORNER) doc/runs
-	SIGNOFF_HEADER=$(abspath $(LOOP_RUN)/header.spice) SIGNOFF_NETLIST=$(abspath $(LOOP_RUN)/cells.spice) \
-	  SIGNOFF_DIR=$(abspath $(BUILD)/loop-whole/$(CORNER)) SIGNOFF_CORNER=$(CORNER) \
+	@test -f $(LOOP_RUN)/header.spice -a -f $(LOOP_SPICEINIT) || { echo "run make loop CORNER=$(CORNER) first"; exit 1; }
+	@mkdir -p $(WHOLE_DIR)/spice doc/runs
+	cp $(LOOP_SPICEINIT) $(WHOLE_DIR)/spice/.spiceinit
+	SPICE_USERINIT_DIR=$(abspath $(WHOLE_DIR)/spice) \
+	  SIGNOFF_HEADER=$(abspath $(LOOP_RUN)/header.spice) SIGNOFF_NETLIST=$(abspath $(LOOP_RUN)/cells.spice) \
+	  SIGNOFF_DIR=$(abspath $(WHOLE_DIR)) SIGNOFF_CORNER=$(CORNER) \
 	  SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $(LOOP_RUN)/header.spice) \
 	  SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' $(LOOP_RUN)/header.spice) \
 	  LOOP_WHOLE_CYCLES=$(WHOLE_CYCLES) python3 benches/loop.py > doc/runs/loop-whole-$(CORNER).txt 2>&1; \

@@ -8,6 +8,8 @@
 // ptat_bias is on from the start of that run, so the 0.5 us wait would only add
 // idle simulation. Three cycles still let the bench write BAND and CTRL before the
 // sequencer leaves its bias wait, whichever reference edges clk_ctl follows.
+// SETTLE_WAIT is cut from 8 to its least value of 2 for the same reason, because
+// the behavioural oscillator has no bank plates to settle before the loop closes.
 module pll_ctl_cosim (
   input  [15:0] stimulus,   // clk_ctl fb_half rst_n wide reg_addr[2:0] reg_write reg_wdata[7:0]
   output [17:0] response    // reg_rdata[7:0] bias_en osc_en band[3:0] hold cp_en div_rst lock
@@ -23,7 +25,8 @@ module pll_ctl_cosim (
   wire       lock;
 
   pll_ctl #(
-    .BIAS_WAIT (3)
+    .BIAS_WAIT   (3),
+    .SETTLE_WAIT (2)
   ) controller (
     .clk_ctl   (stimulus[15]),
     .fb_half   (stimulus[14]),

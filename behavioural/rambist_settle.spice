@@ -1,9 +1,9 @@
 * SETTLING TOP LEVEL
 * spice/rambist.spice with vco_divider_behav in place of the oscillator, its buffer and
-* the divider chain.
+* the divider chain up to div8's output gate.
 
 .subckt rambist_settle ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en vdd vss
-+ first_latency=0.2e-9 grid_latency=0 t_armed=5e-9
++ grid_latency=0 t_armed=5e-9
 
 * BIAS
 xbias bias_en ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
@@ -21,9 +21,9 @@ xcp up upb dn dnb vctrl_cp vint cp_en hold ib_cp vdd vss cp
 xfilter vctrl_cp vctrl vint vss loop_filter
 
 * OSCILLATOR AND DIVIDERS
-xosc vctrl div_rst fb fb_half vdd vss vco_divider_behav first_latency={first_latency}
-+ grid_latency={grid_latency} t_armed={t_armed}
-cdiv_rst div_rst vss 3f $ div8 reset inverter input
+xosc vctrl div_rst stage0_n fb_half vdd vss vco_divider_behav grid_latency={grid_latency} t_armed={t_armed}
+xrst_inv div_rst vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1 $ div8's reset inverter as a load
+xfb_gate stage0_n div_rst vss vss vdd vdd fb sky130_fd_sc_hd__nor2_2 $ copy of div8's fb output gate
 
 * WIRE LOADS BETWEEN BLOCKS
 cw_ref ref vss 15f

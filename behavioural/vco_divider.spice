@@ -1,10 +1,10 @@
 * BEHAVIOURAL OSCILLATOR AND DIVIDERS
 * Settling run only, never part of the IP. The deck defines ftune(v) and qwells(v),
-* the preset band's measured frequency and vctrl charge.
+* the preset band's measured frequency and vctrl charge. fb leaves through a copy of
+* div8's output gate in rambist_settle, so this block stops at the gate's input.
 
-.subckt vco_divider_behav vctrl div_rst fb fb_half vdd vss
-+ f_nominal=4.97664e9 first_latency=0.2e-9 grid_latency=0 t_armed=5e-9
-+ sharpness=30
+.subckt vco_divider_behav vctrl div_rst stage0_n fb_half vdd vss
++ f_nominal=4.97664e9 grid_latency=0 t_armed=5e-9 sharpness=30
 
 * RELEASE
 * The cosimulated controller drives every output low until its first clk_ctl edge,
@@ -22,15 +22,16 @@ cdeviation deviation vss 1e-12
 rdeviation deviation vss 1e15
 
 * DIVIDED PHASE
-* elapsed is in volts per ns. The first edge comes first_latency after the release, as
-* through the div8 output gates, and the later ones on the grid of the free-running
-* stages at grid_latency. The phase moves onto that grid between 20 and 28 cycles,
-* while fb is low and fb_half high, so the move makes no edge.
-bfirst first vss v='f_nominal * (v(elapsed) * 1e-9 - first_latency) + v(deviation)'
-bphase phase vss v='v(first) + f_nominal * (first_latency - grid_latency)
-+ * (v(first) <= 20 ? 0 : v(first) >= 28 ? 1 : ((v(first) - 20) / 8) * ((v(first) - 20) / 8) * (3 - (v(first) - 20) / 4))'
-bfb fb vss v='v(vdd) * (0.5 + 0.5 * tanh(sharpness * sin(2 * pi * v(phase) / 32)))'
-bhalf fb_half vss v='v(vdd) * (0.5 + 0.5 * tanh(sharpness * sin(2 * pi * v(phase) / 64)))'
+* elapsed is in volts per ns. phase reaches 32 k on the k-th falling edge of stage0_n after
+* the release, which grid_latency places as on transistors.
+bphase phase vss v='f_nominal * (v(elapsed) * 1e-9 - grid_latency) + v(deviation)'
+
+* COUNTER OUTPUTS
+* div8 holds its counter in the state just after fb rises, so stage0_n sits low and
+* fb_half high through the reset, and the first edges come from div_rst. The phase is
+* held at the top of each sine until the count passes it.
+bstage stage0_n vss v='v(vdd) * (0.5 - 0.5 * tanh(sharpness * sin(2 * pi * max(v(phase), 8) / 32)))'
+bhalf fb_half vss v='v(vdd) * v(released) * (0.5 + 0.5 * tanh(sharpness * sin(2 * pi * max(v(phase), 16) / 64)))'
 
 * VARACTOR WELLS
 * A 1 pF capacitor driven with the port charge in volts; its current, drawn from vctrl,

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import subprocess
@@ -7,6 +8,7 @@ import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
+import model
 
 F_REF = 155.52e6
 T_REF = 1.0 / F_REF
@@ -512,11 +514,11 @@ cclk_n clk_n 0 50f
 .options method=trap klu
 .control
 {pre}save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vctrl_cp) v(xdut.vint) v(div_rst) v(xdut.outp) v(xdut.outn)
-+ i(vsupply) v(clk_ctl)
++ i(vsupply) v(clk_ctl) v(xdut.xdiv8.stage0_n)
 stop when time > {early:.6g}
 tran {step}p {stop:.6g} 0 {step}p
 let osc = v(xdut.outp) - v(xdut.outn)
-wrdata early.txt v(xdut.ref) v(xdut.fb) v(div_rst) osc v(clk_ctl) v(xdut.vctrl)
+wrdata early.txt v(xdut.ref) v(xdut.fb) v(div_rst) osc v(clk_ctl) v(xdut.vctrl) v(xdut.xdiv8.stage0_n)
 echo early window written
 delete all
 resume
@@ -553,6 +555,14 @@ def divider_latencies(table):
     crossings = bl.edge_times(table, "osc", 0.0, start=t_release - 1e-9)
     cycles = oscillator_cycles(crossings, fb[1]) - oscillator_cycles(crossings, t_release)
     return t_release, fb[0] - t_release, (cycles - DIVIDE) / F_TARGET
+
+
+def gate_grid(table, t_release):
+    """Grid of the later fb edges at the input of div8's output gate, where stage0_n falls."""
+    falls = bl.edge_times(table, "v(xdut.xdiv8.stage0_n)", bl.VDD / 2, start=t_release, falling=True)
+    crossings = bl.edge_times(table, "osc", 0.0, start=t_release - 1e-9)
+    cycles = oscillator_cycles(crossings, falls[0]) - oscillator_cycles(crossings, t_release)
+    return (cycles - DIVIDE) / F_TARGET
 
 
 def clock_delay(table):
@@ -623,14 +633,23 @@ def release_offset(table, t_release):
     return t_release - edges[-1]
 
 
-def read_errors(dump):
-    errors = []
+def read_cycles(dump):
+    """(reference edge, phase error in s) from the measurement tool's dump, which holds the error in ps."""
+    points = []
     with open(dump) as handle:
-        for line in handle:
+        for number, line in enumerate(handle, 1):
             fields = line.split()
-            if len(fields) != 2:
-                raise bl.BenchError("unreadable phase dump %s" % dump)
-            errors.append(float(fields[1]))
+            try:
+                if len(fields) != 2:
+                    raise ValueError
+                points.append((float(fields[0]), float(fields[1]) * 1e-12))
+            except ValueError:
+                raise bl.BenchError("%s:%d: unreadable phase dump line %r" % (dump, number, line.strip()))
+    return points
+
+
+def read_errors(dump):
+    errors = [error * 1e12 for _, error in read_cycles(dump)]
     if len(errors) < 4:
         raise bl.BenchError("too few cycles in %s" % dump)
     return errors
@@ -643,14 +662,16 @@ def register_writes(band):
 
     rst_n rises half a reference cycle after the first clk_ctl edge, so every flop sees a
     clk_ctl edge in reset. Each write is held for one clk_ctl period, so it holds exactly one
-    clk_ctl edge whichever reference edges clk_ctl follows. BAND lands on the sequencer's
-    first edge out of IDLE at the latest, and CTRL one edge later, before the bias wait ends.
+    clk_ctl edge whichever reference edges clk_ctl follows. CTRL must land on the sequencer's
+    first edge out of IDLE, the third after rst_n, because pll_ctl raises hold on the next
+    edge unless force_band is set by then. BAND follows one edge later, before the bias wait
+    ends.
     """
     rows = [(0.0, 0, 0, 0, 0),
             (ref_edge(0.5), 1, 0, 0, 0),
-            (ref_edge(5.5), 1, BAND_ADDRESS, 1, band),
-            (ref_edge(7.5), 1, CTRL_ADDRESS, 1, FORCE_BAND),
-            (ref_edge(9.5), 1, 0, 0, 0)]
+            (ref_edge(4.5), 1, CTRL_ADDRESS, 1, FORCE_BAND),
+            (ref_edge(6.5), 1, BAND_ADDRESS, 1, band),
+            (ref_edge(8.5), 1, 0, 0, 0)]
     lines = []
     for moment, reset_n, address, write, data in rows:
         states = [reset_n] + [(address >> k) & 1 for k in (2, 1, 0)] + [write] + \
@@ -677,14 +698,14 @@ def clock_comb(delay, stop):
     return "vcomb comb 0 pwl(%s)" % "\n+ ".join(lines)
 
 
-def settling_deck(curve, vctrl, first, grid, t_armed, stop, delay):
+def settling_deck(curve, vctrl, gate_grid, t_armed, stop, delay):
     return """
 .include {behavioural}/vco_divider.spice
 .include {behavioural}/rambist_settle.spice
 {ftune}
 {qwells}
 xdut ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en vdd vss rambist_settle
-+ first_latency={first:.6g} grid_latency={grid:.6g} t_armed={armed:.6g}
++ grid_latency={grid:.6g} t_armed={armed:.6g}
 {reference}
 * BIAS
 * ptat_bias is on from the start, as after the controller's bias wait.
@@ -692,8 +713,9 @@ vbias_en bias_source 0 {{vdd}}
 rbias_en bias_source bias_en 1k
 
 * CONTROLLER
-* pll_ctl, Verilated, with BIAS_WAIT cut from 39 to 3 cycles in behavioural/pll_ctl_cosim.v,
-* because the bias here is on from the start and the full wait would be idle simulation.
+* pll_ctl, Verilated, with BIAS_WAIT cut from 39 to 3 cycles and SETTLE_WAIT from 8 to 2 in
+* behavioural/pll_ctl_cosim.v, because the bias here is on from the start and the behavioural
+* oscillator has no plates to settle, so the full waits would be idle simulation.
 * The run ends 32 reference cycles after lock rises, and the wander is taken over them.
 {bridges}
 .model controller d_cosim simulation="{library}" delay={delay}
@@ -733,14 +755,58 @@ wrdata settle.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold
 .endc
 """.format(behavioural=BEHAVIOURAL,
            ftune=table_function("ftune", spline(curve["vctrl"], curve["freq"])),
-           qwells=table_function("qwells", spline(curve["vctrl"], curve["charge"])), first=first, grid=grid,
+           qwells=table_function("qwells", spline(curve["vctrl"], curve["charge"])), grid=gate_grid,
            armed=t_armed, reference=reference(), bridges=bridges(), library=COSIM_LIBRARY,
            delay=CONTROLLER_DELAY, ic=filter_ic(vctrl, "xdut"), pre=bl.CONTROL_PRE,
            half_vdd=bl.VDD / 2, window=(WANDER_CYCLES + 1) * T_REF + 1e-9, step=SETTLE_STEP_PS, stop=stop,
            comb=clock_comb(delay, stop))
 
 
-def start_settling(curve, vctrl, band, first, grid, delay):
+def subcircuit(text, name):
+    """Instance lines of one .subckt, continuation lines joined and comments dropped."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1].lower() == name
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0] == "+" and lines:
+            lines[-1] += " " + " ".join(fields[1:])
+        elif inside:
+            lines.append(" ".join(fields))
+    if not lines:
+        raise bl.BenchError("subcircuit %s is missing" % name)
+    return lines
+
+
+def gate_chain(lines, start, end):
+    """Kit cells from net start to net end, each entered on its first pin and left on its last."""
+    chain, net = [], start
+    while net != end:
+        found = [line.split() for line in lines if line.startswith("x") and line.split()[1] == net]
+        if len(found) != 1 or len(chain) > 8:
+            raise bl.BenchError("no single gate path from %s to %s" % (start, end))
+        chain.append(found[0][-1])
+        net = found[0][-2]
+    return chain
+
+
+def check_output_stage():
+    """The settling run's copy of div8's fb gates must match the netlist's own."""
+    real = gate_chain(subcircuit(open(bl.env("NETLIST")).read(), "div8"), "stage0_n", "fb")
+    copy = gate_chain(subcircuit(open(os.path.join(BEHAVIOURAL, "rambist_settle.spice")).read(),
+                                 "rambist_settle"), "stage0_n", "fb")
+    if real != copy:
+        raise bl.BenchError("div8 drives fb through %s, the settling run through %s"
+                            % (" ".join(real), " ".join(copy)))
+
+
+def start_settling(curve, vctrl, band, gate_grid, delay):
+    check_output_stage()
     if not os.path.exists(COSIM_LIBRARY):
         raise bl.BenchError("%s is missing: run make first" % COSIM_LIBRARY)
     writes, t_armed = register_writes(band)
@@ -748,7 +814,7 @@ def start_settling(curve, vctrl, band, first, grid, delay):
     with open(os.path.join(folder, "registers.txt"), "w") as handle:
         handle.write(writes)
     stop = ref_edge(40) + LOCK_CAP_CYCLES * T_REF
-    return Simulation("settling", settling_deck(curve, vctrl, first, grid, t_armed + T_REF, stop, delay),
+    return Simulation("settling", settling_deck(curve, vctrl, gate_grid, t_armed + T_REF, stop, delay),
                       kit_cells=True, stop=stop)
 
 
@@ -762,6 +828,16 @@ def settled_cycle(errors, limit):
             break
         first -= 1
     return first
+
+
+def window_slope(errors):
+    """Least-squares slope of the errors against their cycle number, per cycle."""
+    count = len(errors)
+    if count < 2:
+        raise bl.BenchError("a slope needs two cycles or more")
+    middle = (count - 1) / 2
+    mean = sum(errors) / count
+    return sum((k - middle) * (e - mean) for k, e in enumerate(errors)) / sum((k - middle) ** 2 for k in range(count))
 
 
 def settling_analysis(folder, band):
@@ -791,7 +867,119 @@ def settling_analysis(folder, band):
     vctrl = [v for moment, v in zip(columns["time"], columns["v(xdut.vctrl)"]) if moment >= t_release]
     return {"t_release": t_release, "phase": phase, "lock_us": (lock[0] - t_release) * 1e6,
             "settled": settled, "cycles": len(errors), "vctrl_peak": max(vctrl),
+            "slope": window_slope(errors[-WANDER_CYCLES:]),
             "offset": release_offset(table, t_release)}
+
+
+# MODEL COMPARISON
+
+MODEL_COLUMNS = ["time_s", "phase_error_s", "vctrl_v", "band", "lock", "wide"]
+
+
+def read_model_cycles(dump):
+    """(reference edge, phase error in s, lock) from the loop model's dump."""
+    with open(dump) as handle:
+        lines = handle.read().splitlines()
+    if not lines or lines[0].split() != MODEL_COLUMNS:
+        raise bl.BenchError("%s does not start with the loop model's columns" % dump)
+    points = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            if len(fields) != len(MODEL_COLUMNS):
+                raise ValueError
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise bl.BenchError("%s:%d: unreadable model dump line %r" % (dump, number, line.strip()))
+        points.append((values[0], values[1], values[4] > 0.5))
+    return points
+
+
+def by_cycle(points, release, name):
+    """Phase errors keyed by reference cycle, the reference edge at or before the release being cycle 1."""
+    cycles = {}
+    for point in points:
+        cycle = math.floor((point[0] - release) / T_REF) + 2
+        if cycle < 1:
+            raise bl.BenchError("%s has a phase error before the release, at %.6g s" % (name, point[0]))
+        if cycle in cycles:
+            raise bl.BenchError("%s has two phase errors in cycle %d" % (name, cycle))
+        cycles[cycle] = point[1]
+    return cycles
+
+
+def step_difference(run, modelled):
+    """Largest model-minus-run difference over every cycle of the run, as (difference, cycle).
+
+    Both sides are phase errors by cycle. The run must hold every cycle from 1 to its last,
+    and the model every one of those too.
+    """
+    if not run:
+        raise bl.BenchError("the run has no cycles to compare")
+    worst = None
+    for cycle in range(1, max(run) + 1):
+        for name, side in (("the run", run), ("the model", modelled)):
+            if cycle not in side:
+                raise bl.BenchError("cycle %d is missing from %s" % (cycle, name))
+        difference = modelled[cycle] - run[cycle]
+        if worst is None or abs(difference) > abs(worst[0]):
+            worst = (difference, cycle)
+    return worst
+
+
+def release_timing(table, t_release, first):
+    """The step as the cosimulated pll_ctl sees it on transistors.
+
+    clk_ctl after the last reference edge at the pfd, the release (div_rst at mid-rail)
+    after that clk_ctl edge, and the first fb edge after the reference edge.
+    """
+    reference = bl.edge_times(table, "v(xdut.ref)", bl.VDD / 2, stop=t_release)[-1]
+    clock = bl.edge_times(table, "v(clk_ctl)", bl.VDD / 2, stop=t_release)[-1]
+    if not t_release - T_REF / 2 < clock < t_release:
+        raise bl.BenchError("no clk_ctl edge in the half period before the release")
+    return {"reference": reference, "clock": clock - reference, "controller": t_release - clock,
+            "step": t_release + first - reference}
+
+
+def fit_model(chosen):
+    """Parameter file of the loop model at this corner, on the preset band's staircase."""
+    band, curve = chosen["band"], chosen["curve"]
+    oscillator = {
+        "grid": curve["vctrl"], "table": {band: curve["freq"]}, "charges": {band: curve["charge"]},
+        "origin": ["Band %d's tuning row and the vctrl port capacitance come from the loop bench's own staircase"
+                   % band,
+                   "of that band; every other value comes from the model bench's block runs, made by the loop",
+                   "bench at this corner."]}
+    note("model fit started: pump, filter, drift, detector and divider runs")
+    path, found = model.fit(bl.env("DIR"), bench="loop", oscillator=oscillator)
+    CPU.update(("fit " + name, seconds) for name, seconds in model.blocks.cpu_log)
+    note("model fit done, %.1f s CPU" % sum(seconds for _, seconds in model.blocks.cpu_log))
+    return path, found
+
+
+def model_step(params, band, vctrl, timing, grid):
+    """The loop model given the transistor run's preset and step; its cycles and figures."""
+    dump = os.path.join(bl.workdir("model"), "phase.txt")
+    figures = model.loop_model("run", params, "--preset", "%d:%.6f" % (band, vctrl),
+                               "--step-ps", "%.3f" % (timing["step"] * 1e12),
+                               "--grid-latency-ps", "%.3f" % (grid * 1e12),
+                               "--clk-ctl-delay-ps", "%.3f" % (timing["clock"] * 1e12),
+                               "--controller-delay-ps", "%.3f" % (timing["controller"] * 1e12), "--dump", dump)
+    release = model.figure(figures, "div_release_us", "step") * 1e-6
+    points = read_model_cycles(dump)
+    locked = [time for time, _, lock in points if lock]
+    if not locked:
+        raise bl.BenchError("the loop model never declared lock after the step")
+    return {"cycles": by_cycle(points, release, "the model"), "lock_us": (locked[0] - release) * 1e6,
+            "figures": figures}
+
+
+def compare(folder, release, modelled, step, name):
+    """Largest per-cycle difference between the model and one run, as a share of the step in %."""
+    run = by_cycle(read_cycles(os.path.join(folder, "phase.txt")), release, name)
+    difference, cycle = step_difference(run, modelled)
+    note("model against the %s: %.1f ps at cycle %d of %d" % (name, difference * 1e12, cycle, max(run)))
+    return abs(difference) / step * 100, cycle
 
 
 # BENCH
@@ -848,27 +1036,39 @@ def main():
     chosen = preset()
     band, vctrl, pieces, curve = chosen["band"], chosen["vctrl"], chosen["pieces"], chosen["curve"]
 
-    # settling run beside the transistor run, once the transistor divider's latencies are known
+    # transistor run, with the model fit in the second slot until its early window is written
     stop = ref_edge(2) + TRANSISTOR_CYCLES * T_REF + 1.5e-9
     transistors = Simulation("transistors", transistor_deck(band, vctrl, TRANSISTOR_CYCLES), kit_cells=True,
                              stop=stop, marker="early window written")
+    params, found = fit_model(chosen)
     transistors.wait_marker()
     early = os.path.join(transistors.folder, "early.txt")
     t_release, first, grid = divider_latencies(early)
     delay = clock_delay(early)
+    timing = release_timing(early, t_release, first)
     _, _, freq, level = pre_release_windows(early, t_release)[-1]
     offset = freq - spline_value(pieces, level)
     note("from the transistors: first fb edge %.1f ps, grid %.1f ps, clk_ctl %.1f ps after the reference, "
          "oscillator %.2f MHz above its table" % (first * 1e12, grid * 1e12, delay * 1e12, offset / 1e6))
-    settling = start_settling(curve, vctrl, band, first, grid, delay)
+    note("step for the model: clk_ctl %.1f ps after ref at the pfd, release %.1f ps later, first fb edge "
+         "%.1f ps after ref" % (timing["clock"] * 1e12, timing["controller"] * 1e12, timing["step"] * 1e12))
+
+    # settling run beside it, and the model given the same step
+    settling = start_settling(curve, vctrl, band, gate_grid(early, t_release), delay)
+    modelled = model_step(params, band, vctrl, timing, grid)
     transistors.wait()
     CPU["transistors"] = transistors.cpu
     settling.wait()
     CPU["settling"] = settling.cpu
+    CPU["loop_model"] = sum(model.model_cpu)
 
     tran = transistor_analysis(transistors.folder, TRANSISTOR_CYCLES)
     settle = settling_analysis(settling.folder, band)
     record_step(band, vctrl, offset, tran, settle)
+    settling_pct, settling_cycle = compare(settling.folder, settle["t_release"], modelled["cycles"],
+                                           timing["step"], "settling run")
+    transistor_pct, transistor_cycle = compare(transistors.folder, tran["t_release"], modelled["cycles"],
+                                               timing["step"], "transistor run")
 
     # preset and oscillator table
     bl.emit("band", band)
@@ -904,6 +1104,17 @@ def main():
     bl.emit("settling_cycles", settle["cycles"])
     bl.emit("lock_flag_us", settle["lock_us"])
     bl.emit("settling_vctrl_peak_v", settle["vctrl_peak"])
+    bl.emit("wander_slope_ps_cycle", settle["slope"])
+
+    # model against both runs
+    bl.emit("model_step_ps", timing["step"] * 1e12)
+    bl.emit("step_error_settling_pct", settling_pct)
+    bl.emit("step_error_settling_cycle", settling_cycle)
+    bl.emit("step_error_transistor_pct", transistor_pct)
+    bl.emit("step_error_transistor_cycle", transistor_cycle)
+    bl.emit("step_error_pct", max(settling_pct, transistor_pct))
+    bl.emit("model_lock_flag_us", modelled["lock_us"])
+    bl.emit("model_pfd_offset_ps", found["detector"]["offset"] * 1e12)
     bl.emit("cpu_minutes", sum(CPU.values()) / 60)
     note("CPU by run: " + ", ".join("%s %.0f s" % item for item in CPU.items()))
 

@@ -49,12 +49,20 @@ def turn_over(grid, freqs):
     return -slope / (2 * curve) if curve < 0 else x1
 
 
-def measure(bands=None):
-    """Every block at the corner: the values of the parameter file and the figures behind them."""
+def measure(bands=None, oscillator=None):
+    """Every block at the corner: the values of the parameter file and the figures behind them.
+
+    oscillator, when given, holds a tuning table measured by another bench at this corner
+    (grid, table and charges by band, and origin for the file's header), and takes the place
+    of the tuning run.
+    """
     vdd = bl.VDD
     pump, clamp, vsearch, hold_ohm = blocks.pump_dc(vdd)
-    grid = blocks.tuning_grid(vdd, vsearch)
-    table, charges, fit_error = blocks.tuning(grid, bands)
+    if oscillator is None:
+        grid = blocks.tuning_grid(vdd, vsearch)
+        table, charges, fit_error = blocks.tuning(grid, bands)
+    else:
+        grid, table, charges, fit_error = oscillator["grid"], oscillator["table"], oscillator["charges"], None
 
     points = lock_points(grid, table)
     if not points:
@@ -82,7 +90,8 @@ def measure(bands=None):
             "pump": pump, "clamp": clamp, "vsearch": vsearch, "hold_ohm": hold_ohm,
             "points": points, "band": band, "vctrl": vctrl, "port": port,
             "filter": filter_values, "filter_error": filter_error,
-            "drift": drift, "drift_spread": drift_spread, "detector": detector, "latencies": latencies}
+            "drift": drift, "drift_spread": drift_spread, "detector": detector, "latencies": latencies,
+            "origin": oscillator["origin"] if oscillator else []}
 
 
 # PARAMETER FILE
@@ -103,6 +112,7 @@ def parameter_text(blocks_found, bench):
     if fitted:
         lines.append("# Bands %s were measured; the others come from 1/f^2 fitted as a quadratic in the code."
                      % ", ".join(str(band) for band in found["measured"]))
+    lines += ["# " + line for line in found.get("origin", [])]
     lines += [
         "corner = %s" % corner,
         "temp_c = %g" % bl.TEMP,
@@ -147,9 +157,13 @@ def write_parameters(folder, found, bench="model"):
     return path
 
 
-def fit(folder, bands=None, bench="model"):
-    """Measure the blocks (only the given bands of the oscillator) and write folder/params.txt."""
-    return write_parameters(folder, measure(bands), bench)
+def fit(folder, bands=None, bench="model", oscillator=None):
+    """Measure the blocks (only the given bands of the oscillator) and write folder/params.txt.
+
+    Returns the file's path and the figures behind it.
+    """
+    found = measure(bands, oscillator)
+    return write_parameters(folder, found, bench), found
 
 
 # MODEL RUNS

@@ -85,6 +85,14 @@ public:
             state_ = {stimulus.preset_vctrl_v, stimulus.preset_vctrl_v, stimulus.preset_vctrl_v};
             frozen_ = true;
         }
+        // pll_ctl's flops are ideal, so its output delay is taken as a later clock edge
+        clock_delay_ = stimulus.clock_delay_s + stimulus.controller_delay_s;
+        if (!(stimulus.clock_delay_s >= 0.0) || !(stimulus.controller_delay_s >= 0.0) ||
+            !(clock_delay_ < 0.5 * period_))
+            throw Error("the clk_ctl and controller delays must be at least 0 and add up to less than half a "
+                        "reference period");
+        if (!std::isnan(stimulus.grid_latency_s) && (!stimulus.preset || std::isnan(stimulus.step_s)))
+            throw Error("a grid latency needs a preset and a step");
         for (const auto& gap : stimulus.gaps)
             if (!(gap.at_s >= 0.0) || !(gap.length_s > 0.0))
                 throw Error("a gap needs a start of at least 0 and a positive length");
@@ -313,15 +321,24 @@ private:
             }
         }
         if (!outputs_.div_rst && previous.div_rst) {
+            divider_release_ = time_;
             first_edge_ = time_ + params_.divider_latency_s;
-            // A preset step starts the pfd afresh, so that the first cycle's error is the step alone
+            grid_phase_ = std::nan("");
             if (stimulus_.preset && !std::isnan(stimulus_.step_s) && !step_used_) {
                 step_used_ = true;
-                up_ = false;
-                down_ = false;
-                reset_at_ = never;
-                wide_check_ = never;
-                first_edge_ = next_rise_ + stimulus_.step_s;
+                if (std::isnan(stimulus_.grid_latency_s)) {
+                    // A bare step starts the pfd afresh, so that the first cycle's error is the step alone
+                    up_ = false;
+                    down_ = false;
+                    reset_at_ = never;
+                    wide_check_ = never;
+                    first_edge_ = next_rise_ + stimulus_.step_s;
+                } else {
+                    // As on transistors: the pfd keeps the reference edge before the release, and the
+                    // later fb edges follow the oscillator's phase from the release
+                    first_edge_ = last_rise_ + stimulus_.step_s;
+                    grid_phase_ = phase_ + params_.divide + stimulus_.grid_latency_s * target_hz_;
+                }
                 if (first_edge_ <= time_)
                     throw Error("the preset step puts the first feedback edge before the release");
             }
@@ -395,7 +412,7 @@ private:
         rises_.push_back(time_);
         double period = period_at(time_);
         pending_fall_ = time_ + 0.5 * period;
-        pending_toggle_ = time_ + clk_ctl_delay_s;
+        pending_toggle_ = time_ + clock_delay_;
         next_rise_ = time_ + period;
         skip_gaps();
 
@@ -482,6 +499,11 @@ private:
             divider_active_ = true;
             edge_count_ = 0;
             threshold_ = phase_ + params_.divide;
+            if (!std::isnan(grid_phase_)) {
+                if (grid_phase_ <= phase_)
+                    throw Error("the grid latency puts the second feedback edge before the first");
+                threshold_ = grid_phase_;
+            }
         } else {
             ++edge_count_;
             threshold_ += params_.divide;
@@ -556,6 +578,7 @@ private:
     double target_hz_ = 0.0;
     double period_ = 0.0;
     double offset_charge_ = 0.0;
+    double clock_delay_ = 0.0;
     double temp_start_c_ = 0.0;
     std::vector<std::pair<double, double>> temp_points_;
     std::vector<std::pair<double, bool>> reset_events_;
@@ -591,6 +614,8 @@ private:
     double threshold_ = 0.0;
     long edge_count_ = 0;
     bool step_used_ = false;
+    double grid_phase_ = std::nan("");
+    double divider_release_ = never;
 
     double last_release_ = 0.0;
     double first_lock_ = never;
@@ -679,6 +704,8 @@ Figures Simulation::figures()
     if (outputs_.lock && !lock_rises_.empty())
         out.set("lock_us", (lock_rises_.back() - last_release_) * 1e6);
     out.set("lock_falls", double(lock_falls_.size()));
+    if (divider_release_ != never)
+        out.set("div_release_us", divider_release_ * 1e6);
 
     // Relock after each gap, the worst of them
     if (!stimulus_.gaps.empty()) {

@@ -38,6 +38,9 @@ struct Stimulus {
     int preset_band = 0;
     double preset_vctrl_v = 0.0;
     double step_s = std::nan("");             // first fb edge after a reference edge at loop close
+    double grid_latency_s = std::nan("");     // release to the grid of the later fb edges, with step_s
+    double clock_delay_s = 300e-12;           // reference edge to clk_ctl
+    double controller_delay_s = 0.0;          // clk_ctl edge to pll_ctl's outputs
     bool hold_pump_off = false;
     std::vector<int> wide_after_lock;         // reference cycles after the first lock
     std::vector<double> resets_s;
@@ -76,8 +79,7 @@ struct CycleRecord {
 
 Figures run_loop(const Params& params, const Stimulus& stimulus, std::vector<CycleRecord>* cycles);
 
-// Timing of the reference buffer's clk_ctl flop and of the reset
-constexpr double clk_ctl_delay_s = 300e-12;
+// Timing of the reset
 constexpr double reset_release_s = 50e-9;
 constexpr double reset_pulse_s = 20e-9;
 

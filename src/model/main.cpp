@@ -111,7 +111,8 @@ int run_command(int argc, char** argv)
 {
     Arguments arguments = parse_arguments(
         argc, argv,
-        {"--target-hz", "--stop-us", "--force-band", "--temp-c", "--preset", "--step-ps", "--dump", "--ref-step"},
+        {"--target-hz", "--stop-us", "--force-band", "--temp-c", "--preset", "--step-ps", "--grid-latency-ps",
+         "--clk-ctl-delay-ps", "--controller-delay-ps", "--dump", "--ref-step"},
         {"--gap", "--temp-ramp", "--wide-after-lock", "--reset-at-us", "--write"},
         {"--auto-recal", "--hold-pump-off"});
     if (arguments.positional.size() != 1)
@@ -160,6 +161,15 @@ int run_command(int argc, char** argv)
             throw Error("option --step-ps needs --preset");
         stimulus.step_s = arguments.number("--step-ps") * 1e-12;
     }
+    if (arguments.has("--grid-latency-ps")) {
+        if (!arguments.has("--step-ps"))
+            throw Error("option --grid-latency-ps needs --step-ps");
+        stimulus.grid_latency_s = arguments.number("--grid-latency-ps") * 1e-12;
+    }
+    if (arguments.has("--clk-ctl-delay-ps"))
+        stimulus.clock_delay_s = arguments.number("--clk-ctl-delay-ps") * 1e-12;
+    if (arguments.has("--controller-delay-ps"))
+        stimulus.controller_delay_s = arguments.number("--controller-delay-ps") * 1e-12;
     for (const auto& text : arguments.all("--wide-after-lock")) {
         double cycle = fields("--wide-after-lock", text, 1)[0];
         if (cycle != std::floor(cycle) || cycle < 0 || cycle > 1e6)

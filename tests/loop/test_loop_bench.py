@@ -104,25 +104,157 @@ class Settling(unittest.TestCase):
             shutil.rmtree(folder)
 
 
+class Comparison(unittest.TestCase):
+    """A run released at 18.8 ns and a model released at 0.68 us, both 720 ps after a reference edge.
+
+    The model differs from the run by +30 ps in cycle 2 and by -45 ps in cycle 4.
+    """
+
+    RUN = [929.0, 950.0, 910.0, 868.0, 828.0]
+    MODEL = [929.0, 980.0, 910.0, 823.0, 828.0, 790.0, 752.0]
+
+    def points(self, errors, release):
+        first = release - 720e-12
+        return [(first + k * loop.T_REF, error * 1e-12) for k, error in enumerate(errors)]
+
+    def cycles(self, errors, release):
+        return loop.by_cycle(self.points(errors, release), release, "test")
+
+    def test_worst_difference_both_orders(self):
+        run = self.cycles(self.RUN, 18.8e-9)
+        modelled = self.cycles(self.MODEL, 0.68e-6)
+        difference, cycle = loop.step_difference(run, modelled)
+        self.assertAlmostEqual(difference * 1e12, -45.0, delta=1e-6)
+        self.assertEqual(cycle, 4)
+        swapped = [929.0, 995.0, 910.0, 838.0, 828.0]
+        difference, cycle = loop.step_difference(run, self.cycles(swapped, 0.68e-6))
+        self.assertAlmostEqual(difference * 1e12, 45.0, delta=1e-6)
+        self.assertEqual(cycle, 2)
+        reversed_model = self.cycles([929.0, 905.0, 910.0, 898.0, 828.0], 0.68e-6)
+        difference, cycle = loop.step_difference(run, reversed_model)
+        self.assertAlmostEqual(difference * 1e12, -45.0, delta=1e-6)
+        self.assertEqual(cycle, 2)
+
+    def test_cycles_by_reference_edge(self):
+        cycles = self.cycles(self.RUN, 18.8e-9)
+        self.assertEqual(sorted(cycles), [1, 2, 3, 4, 5])
+        late = loop.by_cycle(self.points(self.RUN, 18.8e-9)[2:], 18.8e-9, "test")
+        self.assertEqual(sorted(late), [3, 4, 5])
+        self.assertAlmostEqual(late[3] * 1e12, 910.0, delta=1e-6)
+
+    def test_missing_cycles_fail(self):
+        run = self.cycles(self.RUN, 18.8e-9)
+        short = self.cycles(self.MODEL[:4], 0.68e-6)
+        with self.assertRaises(bl.BenchError):
+            loop.step_difference(run, short)
+        gap = loop.by_cycle([p for k, p in enumerate(self.points(self.MODEL, 0.68e-6)) if k != 2], 0.68e-6, "test")
+        with self.assertRaises(bl.BenchError):
+            loop.step_difference(run, gap)
+        with self.assertRaises(bl.BenchError):
+            loop.step_difference(gap, self.cycles(self.MODEL, 0.68e-6))
+        late = loop.by_cycle(self.points(self.RUN, 18.8e-9)[1:], 18.8e-9, "test")
+        with self.assertRaises(bl.BenchError):
+            loop.step_difference(late, self.cycles(self.MODEL, 0.68e-6))
+        with self.assertRaises(bl.BenchError):
+            loop.step_difference({}, self.cycles(self.MODEL, 0.68e-6))
+
+    def test_two_errors_in_a_cycle_fail(self):
+        points = self.points(self.RUN, 18.8e-9)
+        with self.assertRaises(bl.BenchError):
+            loop.by_cycle(points + [(points[2][0] + 1e-9, 0.0)], 18.8e-9, "test")
+        with self.assertRaises(bl.BenchError):
+            loop.by_cycle(points, 18.8e-9 + 2 * loop.T_REF, "test")
+
+    def test_dumps(self):
+        folder = tempfile.mkdtemp()
+        try:
+            run = os.path.join(folder, "phase.txt")
+            with open(run, "w") as handle:
+                handle.write("1.9e-08 929.5\n2.55e-08 950.25\n")
+            points = loop.read_cycles(run)
+            self.assertEqual([time for time, _ in points], [1.9e-08, 2.55e-08])
+            self.assertAlmostEqual(points[0][1] * 1e12, 929.5, delta=1e-9)
+            self.assertAlmostEqual(points[1][1] * 1e12, 950.25, delta=1e-9)
+            modelled = os.path.join(folder, "model.txt")
+            with open(modelled, "w") as handle:
+                handle.write("time_s phase_error_s vctrl_v band lock wide\n"
+                             "6.8e-07 9.29e-10 0.817 7 0 1\n6.864e-07 9.5e-10 1.1 7 1 0\n")
+            self.assertEqual(loop.read_model_cycles(modelled), [(6.8e-07, 9.29e-10, False),
+                                                               (6.864e-07, 9.5e-10, True)])
+            for text in ("1.9e-08 929.5\n2.55e-08\n", "1.9e-08 929.5 3\n", "1.9e-08 nine\n"):
+                with open(run, "w") as handle:
+                    handle.write(text)
+                with self.assertRaises(bl.BenchError):
+                    loop.read_cycles(run)
+            for text in ("6.8e-07 9.29e-10 0.817 7 0 1\n",
+                         "time_s phase_error_s vctrl_v band lock wide\n6.8e-07 9.29e-10 0.817 7 0\n",
+                         "time_s phase_error_s vctrl_v band lock wide\n6.8e-07 x 0.817 7 0 1\n"):
+                with open(modelled, "w") as handle:
+                    handle.write(text)
+                with self.assertRaises(bl.BenchError):
+                    loop.read_model_cycles(modelled)
+        finally:
+            shutil.rmtree(folder)
+
+    def test_window_slope(self):
+        self.assertAlmostEqual(loop.window_slope([10.0 + 0.25 * k for k in range(32)]), 0.25, delta=1e-12)
+        self.assertAlmostEqual(loop.window_slope([10.0 - 0.5 * k + (k % 2) for k in range(32)]), -0.5, delta=0.01)
+        with self.assertRaises(bl.BenchError):
+            loop.window_slope([1.0])
+
+
+class OutputStage(unittest.TestCase):
+    DIV8 = """* a counter
+.subckt div8 clk div_rst fb fb_half vdd vss
+xstage0 clk stage3 rst_b vss vss vdd vdd stage0_n stage0 sky130_fd_sc_hd__dfrbp_1
+xfb_gate stage0_n div_rst vss vss vdd vdd fb_gated sky130_fd_sc_hd__nor2_1 $ light load
+xfb_a fb_gated vss vss vdd vdd
++ fb_a sky130_fd_sc_hd__inv_2
+xfb_b fb_a vss vss vdd vdd fb sky130_fd_sc_hd__inv_8
+.ends div8
+.subckt other a fb
+xfb_c stage0_n vss vss vdd vdd fb sky130_fd_sc_hd__inv_1
+.ends other
+"""
+
+    def test_chain_from_stage0_n(self):
+        lines = loop.subcircuit(self.DIV8, "div8")
+        self.assertEqual(loop.gate_chain(lines, "stage0_n", "fb"),
+                         ["sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_8"])
+        self.assertEqual(loop.gate_chain(loop.subcircuit(self.DIV8, "other"), "stage0_n", "fb"),
+                         ["sky130_fd_sc_hd__inv_1"])
+
+    def test_broken_chain_fails(self):
+        lines = [line for line in loop.subcircuit(self.DIV8, "div8") if not line.startswith("xfb_a")]
+        with self.assertRaises(bl.BenchError):
+            loop.gate_chain(lines, "stage0_n", "fb")
+        with self.assertRaises(bl.BenchError):
+            loop.subcircuit(self.DIV8, "div16")
+
+
 class Divider(unittest.TestCase):
     """A synthetic release: div_rst falls at 5.05 ns, fb rises 0.2 ns later and again one grid
-    period after a 0.25 ns grid latency, on an oscillator exactly at the target."""
+    period after a 0.25 ns grid latency, on an oscillator exactly at the target. stage0_n
+    leads fb by 40 ps."""
 
     RELEASE = 5.05e-9
     FIRST = 0.2e-9
     GRID = 0.25e-9
+    GATE = 40e-12
 
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         self.table = os.path.join(self.folder, "early.txt")
         second = self.RELEASE + self.GRID + loop.DIVIDE / loop.F_TARGET
         with open(self.table, "w") as handle:
-            handle.write("time v(xdut.fb) v(div_rst) osc\n")
+            handle.write("time v(xdut.fb) v(div_rst) osc v(xdut.xdiv8.stage0_n)\n")
             for k in range(16000):
                 t = k * 1e-12
                 reset = min(1.8, max(0.0, 1.8 * (self.RELEASE + 50e-12 - t) / 100e-12))
                 fb = 1.8 * (edge(t, self.RELEASE + self.FIRST) - edge(t, self.RELEASE + 3e-9) + edge(t, second))
-                handle.write("%.6e %.6f %.6f %.6f\n" % (t, fb, reset, math.sin(2 * math.pi * loop.F_TARGET * t)))
+                stage = 1.8 * (edge(t, self.RELEASE + 3e-9 - self.GATE) - edge(t, second - self.GATE))
+                handle.write("%.6e %.6f %.6f %.6f %.6f\n"
+                             % (t, fb, reset, math.sin(2 * math.pi * loop.F_TARGET * t), stage))
 
     def tearDown(self):
         shutil.rmtree(self.folder)
@@ -132,6 +264,11 @@ class Divider(unittest.TestCase):
         self.assertAlmostEqual(release, self.RELEASE, delta=1e-12)
         self.assertAlmostEqual(first, self.FIRST, delta=1e-12)
         self.assertAlmostEqual(grid, self.GRID, delta=2e-12)
+
+    def test_grid_at_the_gate_input(self):
+        self.assertAlmostEqual(loop.gate_grid(self.table, self.RELEASE), self.GRID - self.GATE, delta=2e-12)
+        with self.assertRaises(bl.BenchError):
+            loop.gate_grid(self.table, self.RELEASE + 7e-9)
 
     def test_missing_column(self):
         with open(self.table) as handle:

@@ -135,6 +135,10 @@ TEST(cli_run_rejects_bad_input)
     CHECK(failed_with(run({"run", params, "--stop-us", "5", "--stop-us", "6"}), "given twice"));
     CHECK(failed_with(run({"run", params, "--speed"}), "unknown option --speed"));
     CHECK(failed_with(run({"run", params, "--step-ps", "30"}), "--step-ps needs --preset"));
+    CHECK(failed_with(run({"run", params, "--preset", "6:0.8", "--grid-latency-ps", "250"}),
+                      "--grid-latency-ps needs --step-ps"));
+    CHECK(failed_with(run({"run", params, "--preset", "6:0.8", "--step-ps", "930", "--clk-ctl-delay-ps", "3300"}),
+                      "add up to less than half a reference period"));
     CHECK(failed_with(run({"run"}), "run takes one parameter file"));
     CHECK(failed_with(run({}), "usage"));
 }

@@ -161,6 +161,70 @@ TEST(loop_step_response_sees_pump_current)
     CHECK(difference > 0.3 * 30e-12);
 }
 
+// STEP TIMED AS ON TRANSISTORS
+// With the pump off and vctrl at the lock point the oscillator runs exactly at the target, so
+// the first error is the step and every later one is the release delay plus the grid latency.
+TEST(loop_step_with_grid_latency)
+{
+    auto params = test_params();
+    model::Tuning tuning(params);
+    double target = params.f_ref_hz * params.divide;
+    double vctrl = 0.0;
+    CHECK(tuning.lock_vctrl(6, target, params.temp_c, vctrl));
+
+    for (double grid : {250e-12, -120e-12}) {
+        Stimulus stimulus;
+        stimulus.preset = true;
+        stimulus.preset_band = 6;
+        stimulus.preset_vctrl_v = vctrl;
+        stimulus.hold_pump_off = true;
+        stimulus.clock_delay_s = 380e-12;
+        stimulus.controller_delay_s = 340e-12;
+        stimulus.step_s = 930e-12;
+        stimulus.grid_latency_s = grid;
+        stimulus.stop_s = 2e-6;
+        std::vector<CycleRecord> cycles;
+        auto figures = model::run_loop(params, stimulus, &cycles);
+        CHECK(cycles.size() > 20);
+        if (cycles.size() <= 20)
+            return;
+        CHECK_NEAR(figures.get("div_release_us") * 1e-6 - cycles[0].time_s, 720e-12, 1e-15);
+        CHECK_NEAR(cycles[0].phase_error_s, 930e-12, 1e-15);
+        for (size_t k = 1; k < 20; ++k)
+            CHECK_NEAR(cycles[k].phase_error_s, 720e-12 + grid, 0.05e-12);
+    }
+}
+
+TEST(loop_step_timing_rejected)
+{
+    auto params = test_params();
+    Stimulus stimulus;
+    stimulus.preset = true;
+    stimulus.preset_band = 6;
+    stimulus.preset_vctrl_v = 0.8;
+    stimulus.step_s = 500e-12;
+    stimulus.grid_latency_s = 250e-12;
+    stimulus.clock_delay_s = 380e-12;
+    stimulus.controller_delay_s = 340e-12;
+    bool thrown = false;
+    try {
+        model::run_loop(params, stimulus);
+    } catch (const model::Error&) {
+        thrown = true;
+    }
+    CHECK(thrown);
+
+    stimulus.step_s = 930e-12;
+    stimulus.controller_delay_s = 3e-9;
+    thrown = false;
+    try {
+        model::run_loop(params, stimulus);
+    } catch (const model::Error&) {
+        thrown = true;
+    }
+    CHECK(thrown);
+}
+
 // LOCKED OFFSET
 TEST(loop_settles_at_pfd_offset)
 {

@@ -31,7 +31,9 @@ and the phase is integrated by Simpson's rule over each sub-step, with vctrl tak
 
 **Divider.** div_rst high holds the divider with fb and fb_half low. The first rising edges of fb and fb_half come divider_latency_s after div_rst falls. After that fb rises every 32 oscillator cycles and fb_half toggles every 32, measured from the phase at the first edge. An edge is placed inside its sub-step by integrating the quadratic frequency through the three Simpson points, not by rounding to a step.
 
-**Reference and clk_ctl.** The reference rises at 1 ns plus whole periods of divide / target. A gap removes every cycle whose rising edge falls inside it, so clk_ctl stops too. clk_ctl toggles 300 ps after every reference rising edge.
+**Preset step.** With `--preset` the filter nodes stay at the preset until cp_en rises, and the controller is forced to the preset band. `--step-ps` alone clears the pfd at the release and puts the first fb edge S after the next reference edge, which gives a clean phase step for tests against the linear loop. With `--grid-latency-ps` as well, the step is taken as the transistor loop takes it. The pfd keeps the reference edge that came before the release, so up is already set when cp_en rises, the first fb edge comes S after that reference edge, and the later fb edges come when the oscillator has run 32 cycles plus G times the target frequency from the release, then every 32 cycles.
+
+**Reference and clk_ctl.** The reference rises at 1 ns plus whole periods of divide / target. A gap removes every cycle whose rising edge falls inside it, so clk_ctl stops too. clk_ctl toggles 300 ps after every reference rising edge, or after the sum of `--clk-ctl-delay-ps` and `--controller-delay-ps` when either is given. pll_ctl's flops are ideal in the model, so a delay of its outputs is the same as a later clock edge.
 
 **pfd and phase_det.** A reference edge sets up, an fb edge sets dn, and when both are set they clear pfd_reset_s later. Edges that arrive while a flag is set or the reset is pending are lost. During a gap the fb edges set dn and nothing clears it. A cycle is a hit when e > comparator_up_s or -e > comparator_dn_s, and also when one flag stays alone longer than its threshold. On every falling reference edge cap2 takes cap1, cap1 takes the hit, and wide = cap1 | cap2.
 
@@ -93,6 +95,9 @@ In the explicit form `--delay-s` is the divider latency, and T_ref/2 from `--f-r
 | --temp-ramp AT:TO:OVER | linear ramp to TO °C starting at AT, lasting OVER (µs), repeatable |
 | --preset BAND:VCTRL | every filter node held at VCTRL until the loop closes, with BAND forced |
 | --step-ps S | with --preset, the first fb edge comes S after a reference edge and the pfd starts cleared |
+| --grid-latency-ps G | with --step-ps, the step as on transistors: the pfd keeps its state through the release and the later fb edges follow the oscillator from the release on a grid at G |
+| --clk-ctl-delay-ps D | clk_ctl after each reference edge (default 300) |
+| --controller-delay-ps C | pll_ctl's outputs after its clk_ctl edge (default 0) |
 | --hold-pump-off | pump never drives |
 | --wide-after-lock N | a hit in reference cycle N after the first lock (cycle 0 is the first reference edge after it), repeatable |
 | --reset-at-us T | rst_n low for 20 ns at T, repeatable |
@@ -110,6 +115,7 @@ Without `--stop-us` a run ends 2 µs after the last stimulus once lock has held 
 | cold_lock_us | last reset release to the first lock |
 | lock_us | last reset release to the rise of the lock held at the end |
 | lock_falls | falls of lock after the first lock |
+| div_release_us | last fall of div_rst |
 | relock_us | end of a gap to the next lock, the worst over the gaps |
 | vctrl_peak_v | highest vctrl from each loop close to the following lock |
 | vctrl_lock_v, vctrl_final_v, vint_final_v | vctrl at the first lock, and the nodes at the end |
@@ -124,7 +130,7 @@ A figure that cannot be defined in a run (cold_lock_us without a lock, relock_us
 - Noise of any kind. The jitter estimate is separate and uses the loop's transfer functions.
 - Metastability. Verilator resolves every crossing the same way each run, so the controller's synchronisers are exercised but never see a late sample.
 - Oscillator start-up and amplitude settling, and bias start-up. The oscillator runs at its table frequency as soon as osc_en and bias_en are high.
-- The divider's first period after release, which the divider bench measures at 0.24 ns short to 0.56 ns long. Only the fixed release latency is carried.
+- The divider's first period after release, which the divider bench measures at 0.24 ns short to 0.56 ns long. Only the fixed release latency is carried, unless a preset step gives the grid latency.
 - The pump's switching transients, apart from the fixed charge that places the locked offset.
 - Temperature effects other than the oscillator's drift, and the supply.
 
