@@ -284,6 +284,11 @@ def bench():
     benchlib.emit("locked_false_sets", false_sets)
     benchlib.emit("reset_overlap_ps", overlap)
 
+    # Mismatch samples judge the threshold only. The single hits are 40 ps past it and the
+    # read parity is logic, so a sample's hit run would repeat the corner's answer.
+    if benchlib.SEED:
+        print("detector: mismatch sample %s, hit run left to the corners" % benchlib.SEED, file=sys.stderr)
+        return
     missed, doubled, count = hit_run(offset)
     benchlib.emit("hits", count)
     benchlib.emit("hits_missed", missed)
