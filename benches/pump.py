@@ -300,10 +300,34 @@ def static_offset(vlock, c_vco):
 
 # BENCH
 
+def locked_spur(vlock, c_vco, kvco):
+    """The zero-charge lock run and the reference tone that it leaves on vctrl."""
+    offset, folder, start, end = static_offset(vlock, c_vco)
+    tone = bl.measure("tone", detrended(folder, start, end), "vflat", "--freq", F_REF,
+                      "--from", start, "--to", end)
+    if tone["amplitude"] <= 0:
+        raise bl.BenchError("no reference tone on vctrl")
+    return offset, folder, start, end, tone, 20 * math.log10(kvco * tone["amplitude"] / (2 * F_REF))
+
+
+def sample(vlock, c_vco, kvco):
+    """A mismatch sample measures only what its row reads, the spur of the locked pump."""
+    print("pump: mismatch sample %s, DC sweep and linear estimate left to the corners" % bl.SEED, file=sys.stderr)
+    offset, _, _, _, tone, spur = locked_spur(vlock, c_vco, kvco)
+    bl.emit("ref_spur_dbc", spur)
+    bl.emit("zero_charge_offset_ps", offset * 1e12)
+    bl.emit("ripple_mv", tone["amplitude"] * 1e3)
+    bl.emit("kvco_mhz_v", kvco / 1e6)
+    bl.emit("lock_vctrl_v", vlock)
+
+
 def bench():
     band, vlock, kvco = lock_point()
     c_vco = vctrl_capacitance(band, vlock)
 
+    if bl.SEED:
+        sample(vlock, c_vco, kvco)
+        return
     vsearch_v = pump_levels(c_vco)
     voltage, up, dn = pump_sweep()
     clamp_v = clamp_level(voltage, up)
@@ -317,18 +341,13 @@ def bench():
 
     filter_fit, bandwidth, margin = linear_estimate(0.5 * (icp_up + icp_dn), kvco, c_vco, vlock)
 
-    offset, folder, start, end = static_offset(vlock, c_vco)
+    offset, folder, start, end, tone, spur = locked_spur(vlock, c_vco, kvco)
     wave = os.path.join(folder, "lock.txt")
     level = bl.VDD / 2
     phase = bl.measure("phase", wave, "v(ref)", "v(fb)", "--level", level, "--last", AVERAGE_CYCLES)
-    tone = bl.measure("tone", detrended(folder, start, end), "vflat", "--freq", F_REF,
-                      "--from", start, "--to", end)
     supply = bl.measure("tone", wave, "i(vpump)", "--freq", F_REF, "--from", start, "--to", end)
     overlap = min(bl.measure("pulse", wave, column, "--level", level, "--from", start, "--to", end)["min_width_ps"]
                   for column in ("v(up)", "v(dn)"))
-    if tone["amplitude"] <= 0:
-        raise bl.BenchError("no reference tone on vctrl")
-    spur = 20 * math.log10(kvco * tone["amplitude"] / (2 * F_REF))
 
     bl.emit("ref_spur_dbc", spur)
     bl.emit("static_phase_error_ps", phase["mean_phase_error_ps"])

@@ -16,13 +16,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def tuning(vco_folder, label, output):
     levels = [bl.VDD if level is None else level for level in vco.SWEEP_LEVELS]
-    _, windows, _ = vco.staircase(levels)
+    records = vco.bank_records(os.path.join(vco_folder, "bank_sweep"), vco.BANK_ORDER, levels)
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     for band in vco.BANDS:
-        wave = os.path.join(vco_folder, "sweep_band%02d" % band, "wave.txt")
-        points = []
-        for level, (start, stop) in zip(levels, windows):
-            points.append((level, vco.frequency(os.path.dirname(wave), start, stop, "plot") / 1e9))
+        points = [(level, freq / 1e9) for level, freq, _, _ in records[band]]
         axes.plot([v for v, _ in points], [f for _, f in points], marker=".", linewidth=1)
     axes.axvspan(*vco.WINDOW, color="0.9", zorder=0)
     axes.axhline(4.97664, color="k", linewidth=0.6, linestyle="--")
