@@ -11,6 +11,9 @@ import benchlib as bl
 LOGIC_BENCH = os.path.join(bl.ROOT, "build/bin/logic_bench")
 RESET_TEST = os.path.join(bl.ROOT, "tests/logic/reset_tb.sv")
 CASES = os.path.join(bl.ROOT, "tests/cases")
+PENDING = os.path.join(bl.ROOT, "signoff/pending")
+MISS_PREFIX = "case_"
+CASE_LINE = re.compile(r"^(\S+)\s+(pass|FAIL)\s+\d+ checks, (\d+) failed", re.MULTILINE)
 
 
 def figure(text, name, source):
@@ -54,7 +57,7 @@ def cases(folder):
                          timeout=1800)
     with open(os.path.join(folder, "logic_bench.log"), "w") as out:
         out.write(ran.stdout)
-    sys.stderr.write(ran.stdout)
+    sys.stderr.write("".join("logic_bench: " + line + "\n" for line in ran.stdout.splitlines()))
 
     # Failed checks are figures; a case that could not run stops the bench
     if ran.returncode not in (0, 1):
@@ -62,15 +65,59 @@ def cases(folder):
     count = figure(ran.stdout, "cases", "logic_bench")
     if count != len(files):
         raise bl.BenchError("logic_bench ran %d of %d cases" % (count, len(files)))
-    return figure(ran.stdout, "failures", "logic_bench"), count
+    total = figure(ran.stdout, "failures", "logic_bench")
+    return case_lines(ran.stdout, files), total, count
+
+
+def case_lines(text, files):
+    """Failed checks by case name, from the line that logic_bench prints for each case."""
+    failed = {}
+    for match in CASE_LINE.finditer(text):
+        failed[match.group(1)] = int(match.group(3)) if match.group(2) == "FAIL" else 0
+    names = [os.path.splitext(os.path.basename(path))[0] for path in files]
+    if sorted(failed) != sorted(names):
+        raise bl.BenchError("logic_bench printed results for %d of %d cases" % (len(set(failed) & set(names)), len(names)))
+    return failed
+
+
+# LISTED MISSES
+
+def listed_misses():
+    """Cases that signoff/pending lists as known misses, under keys case_NAME."""
+    misses = set()
+    with open(PENDING) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].startswith(MISS_PREFIX):
+                misses.add(words[0][len(MISS_PREFIX):])
+    return misses
 
 
 def bench():
     folder = bl.workdir("logic")
     unknown = reset_test(folder)
-    failures, count = cases(folder)
+    failed, total, count = cases(folder)
+    if sum(failed.values()) != total:
+        raise bl.BenchError("logic_bench counted %d failed checks, its case lines %d" % (total, sum(failed.values())))
+
+    # A listed miss does not count; one that passes again must leave the list.
+    misses = listed_misses()
+    unknown_misses = sorted(misses - set(failed))
+    if unknown_misses:
+        raise bl.BenchError("signoff/pending lists cases that do not exist: %s" % ", ".join(unknown_misses))
+    failures = 0
+    for name, checks in sorted(failed.items()):
+        if name in misses and checks:
+            print("logic: %s fails %d checks, a listed miss" % (name, checks), file=sys.stderr)
+        elif name in misses:
+            print("logic: %s passes but is listed as a miss in signoff/pending" % name, file=sys.stderr)
+            failures += 1
+        else:
+            failures += checks
+
     bl.emit("reset_unknown_outputs", unknown)
     bl.emit("failures", failures)
+    bl.emit("listed_misses", sum(1 for name in misses if failed[name]))
     bl.emit("cases", count)
 
 
