@@ -100,4 +100,30 @@ xnsh sbot hold vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.
 xtgn out hold vsearch vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ hold gate
 xtgp out holdb vsearch vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ hold gate
 
+* SEARCH VOLTAGE ON VINT
+* vint gets its own divider, four copies of the one above in parallel, so that C1 charges in
+* about 60 ns and the vctrl_cp level does not move while vint is still low.
+xhvp holdv_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ local inverter for the wide gates
+xhvn holdv_b hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local inverter
+xhwp holdv holdv_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ local inverter
+xhwn holdv holdv_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local inverter
+xpih1 itop holdv_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xpsh, repeated because a 40 um device falls in another model bin
+xpih2 itop holdv_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xpsh
+xpih3 itop holdv_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xpsh
+xpih4 itop holdv_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xpsh
+xrit1 itop vsearch_int vss sky130_fd_pr__res_high_po_1p41 l=22 $ copy of xrst
+xrit2 itop vsearch_int vss sky130_fd_pr__res_high_po_1p41 l=22 $ copy of xrst
+xrit3 itop vsearch_int vss sky130_fd_pr__res_high_po_1p41 l=22 $ copy of xrst
+xrit4 itop vsearch_int vss sky130_fd_pr__res_high_po_1p41 l=22 $ copy of xrst
+xrib1 vsearch_int ibot vss sky130_fd_pr__res_high_po_1p41 l=20.4 $ copy of xrsb
+xrib2 vsearch_int ibot vss sky130_fd_pr__res_high_po_1p41 l=20.4 $ copy of xrsb
+xrib3 vsearch_int ibot vss sky130_fd_pr__res_high_po_1p41 l=20.4 $ copy of xrsb
+xrib4 vsearch_int ibot vss sky130_fd_pr__res_high_po_1p41 l=20.4 $ copy of xrsb
+xnih1 ibot holdv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xnsh
+xnih2 ibot holdv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xnsh
+xnih3 ibot holdv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xnsh
+xnih4 ibot holdv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xnsh
+xtin vint holdv vsearch_int vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ vint hold gate
+xtip vint holdv_b vsearch_int vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ vint hold gate
+
 .ends cp

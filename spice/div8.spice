@@ -18,8 +18,12 @@ xhalf stage0 half rst_b vss vss vdd vdd half_n half sky130_fd_sc_hd__dfrbp_1 $ s
 
 * OUTPUT GATES
 * div_rst forces both outputs low while the flops already hold the high state,
-* so the first rising edges follow the release by one gate delay.
-xfb_gate stage0_n div_rst vss vss vdd vdd fb sky130_fd_sc_hd__nor2_2 $ drives the pfd flip-flop clock and phase logic
+* so the first rising edges follow the release by a few gate delays.
+* fb is buffered so that its edge matches ref at the pfd. A nor2_2 alone rose in 360 ps into
+* the route, and the pfd flop, which switches above mid-rail, read that edge about 25 ps late.
+xfb_gate stage0_n div_rst vss vss vdd vdd fb_gated sky130_fd_sc_hd__nor2_1 $ light load on stage0_n
+xfb_a fb_gated vss vss vdd vdd fb_a sky130_fd_sc_hd__inv_2
+xfb_b fb_a vss vss vdd vdd fb sky130_fd_sc_hd__inv_8 $ two thirds of ref_buf's inv_12 for two thirds of its load
 xhalf_gate half_n div_rst vss vss vdd vdd fb_half sky130_fd_sc_hd__nor2_1 $ drives the controller only
 
 * WIRE LOADS

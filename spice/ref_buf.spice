@@ -1,8 +1,8 @@
 .subckt ref_buf ref_in ref clk_ctl vdd vss
 
 * INPUT BUFFER
-xin_a ref_in vss vss vdd vdd refi sky130_fd_sc_hd__inv_2
-xin_b refi vss vss vdd vdd ref sky130_fd_sc_hd__inv_4
+xin_a ref_in vss vss vdd vdd refi sky130_fd_sc_hd__inv_4 $ sharpens the pad edge for the last stage
+xin_b refi vss vss vdd vdd ref sky130_fd_sc_hd__inv_12 $ matches the fb edge from div8's inv_8 under a half larger load
 cw_ref ref vss 10f $ 100 um route to pfd and phase_det
 
 * DIVIDE BY TWO
