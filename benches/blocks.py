@@ -606,7 +606,7 @@ def square(rises, ramp, inverted=False):
 
 
 def lock_deck(ref_rises, fb_rises, port_farads, vctrl, stop):
-    """ref through ref_buf and fb from div8's output gate into pfd, pump and filter, with phase_det."""
+    """ref through ref_buf and fb from div8's output stage into pfd, pump and filter, with phase_det."""
     return """
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
@@ -618,7 +618,7 @@ cref_pad ref_in 0 {ref_pad:g}
 xref ref_in ref clk_ctl vdd vss ref_buf
 vfb fb_source 0 {fb}
 rfb fb_source fb_drive {fb_ohms}
-xfb_gate fb_drive vss vss vss vdd vdd fb sky130_fd_sc_hd__nor2_2
+xfb_out fb_drive vss fb vdd vss div8_fb_out
 
 * DETECTOR, PUMP AND FILTER
 {bias}

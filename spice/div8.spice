@@ -19,11 +19,7 @@ xhalf stage0 half rst_b vss vss vdd vdd half_n half sky130_fd_sc_hd__dfrbp_1 $ s
 * OUTPUT GATES
 * div_rst forces both outputs low while the flops already hold the high state,
 * so the first rising edges follow the release by a few gate delays.
-* fb is buffered so that its edge matches ref at the pfd. A nor2_2 alone rose in 360 ps into
-* the route, and the pfd flop, which switches above mid-rail, read that edge about 25 ps late.
-xfb_gate stage0_n div_rst vss vss vdd vdd fb_gated sky130_fd_sc_hd__nor2_1 $ light load on stage0_n
-xfb_a fb_gated vss vss vdd vdd fb_a sky130_fd_sc_hd__inv_2
-xfb_b fb_a vss vss vdd vdd fb sky130_fd_sc_hd__inv_8 $ two thirds of ref_buf's inv_12 for two thirds of its load
+xfb_out stage0_n div_rst fb vdd vss div8_fb_out
 xhalf_gate half_n div_rst vss vss vdd vdd fb_half sky130_fd_sc_hd__nor2_1 $ drives the controller only
 
 * WIRE LOADS
@@ -31,3 +27,13 @@ cw_clk clk vss 3f $ 30 um clock spine over four flops
 cw_stage0 stage0 vss 2f $ 20 um to stage 1 and the toggle flop
 
 .ends div8
+
+* FB OUTPUT STAGE
+* fb is buffered so that its edge matches ref at the pfd. A nor2_2 alone rose in 360 ps into
+* the route, and the pfd flop, which switches above mid-rail, read that edge about 25 ps late.
+* The model bench drives this stage from a source to place fb edges at will.
+.subckt div8_fb_out fb_n div_rst fb vdd vss
+xfb_gate fb_n div_rst vss vss vdd vdd fb_gated sky130_fd_sc_hd__nor2_1 $ light load on stage0_n
+xfb_a fb_gated vss vss vdd vdd fb_a sky130_fd_sc_hd__inv_2
+xfb_b fb_a vss vss vdd vdd fb sky130_fd_sc_hd__inv_8 $ two thirds of ref_buf's inv_12 for two thirds of its load
+.ends div8_fb_out
