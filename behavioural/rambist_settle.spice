@@ -1,6 +1,6 @@
 * SETTLING TOP LEVEL
 * spice/rambist.spice with vco_divider_behav in place of the oscillator, its buffer and
-* the divider chain up to div8's output gate.
+* the divider chain up to div8's fb output stage.
 
 .subckt rambist_settle ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en vdd vss
 + grid_latency=0 t_armed=5e-9
@@ -23,7 +23,7 @@ xfilter vctrl_cp vctrl vint vss loop_filter
 * OSCILLATOR AND DIVIDERS
 xosc vctrl div_rst stage0_n fb_half vdd vss vco_divider_behav grid_latency={grid_latency} t_armed={t_armed}
 xrst_inv div_rst vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1 $ div8's reset inverter as a load
-xfb_gate stage0_n div_rst vss vss vdd vdd fb sky130_fd_sc_hd__nor2_2 $ copy of div8's fb output gate
+xfb_out stage0_n div_rst fb vdd vss div8_fb_out $ div8's own fb output stage
 
 * WIRE LOADS BETWEEN BLOCKS
 cw_ref ref vss 15f

@@ -1,7 +1,7 @@
 * BEHAVIOURAL OSCILLATOR AND DIVIDERS
 * Settling run only, never part of the IP. The deck defines ftune(v) and qwells(v),
-* the preset band's measured frequency and vctrl charge. fb leaves through a copy of
-* div8's output gate in rambist_settle, so this block stops at the gate's input.
+* the preset band's measured frequency and vctrl charge. fb leaves through div8's own
+* output stage in rambist_settle, so this block stops at that stage's input.
 
 .subckt vco_divider_behav vctrl div_rst stage0_n fb_half vdd vss
 + f_nominal=4.97664e9 grid_latency=0 t_armed=5e-9 sharpness=30

@@ -783,26 +783,21 @@ def subcircuit(text, name):
     return lines
 
 
-def gate_chain(lines, start, end):
-    """Kit cells from net start to net end, each entered on its first pin and left on its last."""
-    chain, net = [], start
-    while net != end:
-        found = [line.split() for line in lines if line.startswith("x") and line.split()[1] == net]
-        if len(found) != 1 or len(chain) > 8:
-            raise bl.BenchError("no single gate path from %s to %s" % (start, end))
-        chain.append(found[0][-1])
-        net = found[0][-2]
-    return chain
+def fb_stage(lines):
+    """Cell of the one instance that joins stage0_n to fb."""
+    found = [line.split() for line in lines
+             if line.startswith("x") and {"stage0_n", "fb"} <= set(line.split()[1:-1])]
+    if len(found) != 1:
+        raise bl.BenchError("%d instances join stage0_n to fb" % len(found))
+    return found[0][-1]
 
 
 def check_output_stage():
-    """The settling run's copy of div8's fb gates must match the netlist's own."""
-    real = gate_chain(subcircuit(open(bl.env("NETLIST")).read(), "div8"), "stage0_n", "fb")
-    copy = gate_chain(subcircuit(open(os.path.join(BEHAVIOURAL, "rambist_settle.spice")).read(),
-                                 "rambist_settle"), "stage0_n", "fb")
-    if real != copy:
-        raise bl.BenchError("div8 drives fb through %s, the settling run through %s"
-                            % (" ".join(real), " ".join(copy)))
+    """The settling run must drive fb through the output stage that div8 itself uses."""
+    real = fb_stage(subcircuit(open(bl.env("NETLIST")).read(), "div8"))
+    used = fb_stage(subcircuit(open(os.path.join(BEHAVIOURAL, "rambist_settle.spice")).read(), "rambist_settle"))
+    if real != used:
+        raise bl.BenchError("div8 drives fb through %s, the settling run through %s" % (real, used))
 
 
 def start_settling(curve, vctrl, band, gate_grid, delay):

@@ -207,27 +207,31 @@ class OutputStage(unittest.TestCase):
     DIV8 = """* a counter
 .subckt div8 clk div_rst fb fb_half vdd vss
 xstage0 clk stage3 rst_b vss vss vdd vdd stage0_n stage0 sky130_fd_sc_hd__dfrbp_1
-xfb_gate stage0_n div_rst vss vss vdd vdd fb_gated sky130_fd_sc_hd__nor2_1 $ light load
-xfb_a fb_gated vss vss vdd vdd
-+ fb_a sky130_fd_sc_hd__inv_2
-xfb_b fb_a vss vss vdd vdd fb sky130_fd_sc_hd__inv_8
+xfb_out stage0_n div_rst
++ fb vdd vss div8_fb_out $ buffered
+xhalf_gate half_n div_rst vss vss vdd vdd fb_half sky130_fd_sc_hd__nor2_1
 .ends div8
+.subckt div8_fb_out fb_n div_rst fb vdd vss
+xfb_gate fb_n div_rst vss vss vdd vdd fb_gated sky130_fd_sc_hd__nor2_1
+.ends div8_fb_out
 .subckt other a fb
-xfb_c stage0_n vss vss vdd vdd fb sky130_fd_sc_hd__inv_1
+xfb_c stage0_n vss vss vdd vdd fb sky130_fd_sc_hd__nor2_2
+xfb_d stage0_n vss vss vdd vdd fb sky130_fd_sc_hd__nor2_2
 .ends other
 """
 
-    def test_chain_from_stage0_n(self):
+    def test_stage_between_stage0_n_and_fb(self):
         lines = loop.subcircuit(self.DIV8, "div8")
-        self.assertEqual(loop.gate_chain(lines, "stage0_n", "fb"),
-                         ["sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_8"])
-        self.assertEqual(loop.gate_chain(loop.subcircuit(self.DIV8, "other"), "stage0_n", "fb"),
-                         ["sky130_fd_sc_hd__inv_1"])
+        self.assertEqual(len(lines), 3)
+        self.assertEqual(loop.fb_stage(lines), "div8_fb_out")
+        gate = ["xfb stage0_n div_rst vss vss vdd vdd fb sky130_fd_sc_hd__nor2_2"]
+        self.assertEqual(loop.fb_stage(gate), "sky130_fd_sc_hd__nor2_2")
 
-    def test_broken_chain_fails(self):
-        lines = [line for line in loop.subcircuit(self.DIV8, "div8") if not line.startswith("xfb_a")]
+    def test_no_single_stage_fails(self):
         with self.assertRaises(bl.BenchError):
-            loop.gate_chain(lines, "stage0_n", "fb")
+            loop.fb_stage(loop.subcircuit(self.DIV8, "other"))
+        with self.assertRaises(bl.BenchError):
+            loop.fb_stage(loop.subcircuit(self.DIV8, "div8_fb_out"))
         with self.assertRaises(bl.BenchError):
             loop.subcircuit(self.DIV8, "div16")
 

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (`build/bin/loop_model`, sources in `src/model/`) runs the closed loop from reset to lock and beyond with the Verilated pll_ctl in it. It is event driven and deterministic. Between events it advances the loop filter exactly and integrates the oscillator's phase, and at each event it updates the pfd, phase_det, the divider and the controller. Every analog figure comes from a parameter file that the model bench measures at one corner, so the model's results are model figures fitted to the schematic at that corner.
+The loop model (`build/bin/loop_model`, sources in `src/model/`) runs the closed loop from reset to lock and beyond with the Verilated pll_ctl in it. It is event driven and deterministic. Between events it advances the loop filter exactly and integrates the oscillator's phase, and at each event it updates the pfd, phase_det, the divider and the controller. Every analog figure comes from a parameter file that the model bench measures at one corner, so the model's results are model figures fitted to the schematic at that corner. The loop bench writes its own file with the same script for its step comparison (doc/notes/loop-model-agreement.md).
 
 ## Equations
 
@@ -159,6 +159,7 @@ Band edges are thus taken from the parameter file at run time, and no case depen
 
 - Linear loop: with C3 negligible and no delay the margin is atan(ωa) - atan(ωτp) at a unity-gain frequency set by Icp, and the model must match it to 1e-4 degree. A delay must cost ωτ of margin and leave the bandwidth alone, and the full third-order result must match the filter computed as a network of impedances.
 - Phase step: a preset at band 6's lock point with the first edge 30 ps beyond the offset, in both directions, against the linear closed loop's step response integrated on a fine grid. The linear loop lumps the pfd's sampling into the T_ref/2 delay, which the event model does not have, so the first 30 cycles may differ by 15% of the step (they differ by 12.7%), later cycles by 1.5%, and the undershoot by 0.02 of the step. Half the pump current misses by 31%.
+- Step timed as on transistors: with the pump off at band 6's lock point, the first error is the step and every later one is the release delay plus the grid latency, for a grid latency of either sign, to 0.05 ps. A step whose first fb edge would come before the release, and clk_ctl and controller delays that add up to half a reference period or more, each fail.
 - Locked offset: the loop settles at pfd_offset_s within 0.1 ps, and within 0.5 ps with 4% pump mismatch and a leak that alone would put it 27 ps away.
 - Filter: charge kept under a constant current, C1 and C3 charging from a stiff node, charge shared between C2 and C1, the hold path, and one step against two.
 - Tuning: the curve passes its points, keeps a straight line, keeps a turn-over flat and never overshoots. A band between measured ones follows 1/f², and the drift scales the frequency.

@@ -28,9 +28,11 @@ with absolute paths to the sources. vlnggen lists a Verilated module's ports in 
 d_cosim's delay is 300 ps, taken as a flop's clock-to-output time. The XSPICE defaults of 1 ns on every bridge and on d_cosim would have moved the release by several hundred ps.
 
 ## Sequence
-rst_n is held low through the first clk_ctl edge and released half a reference cycle later. The bench then writes BAND with the preset code and CTRL with force_band, each held over one whole clk_ctl period. pll_ctl leaves its bias wait, loads the forced band, holds div_rst for SETTLE_WAIT (8 cycles) and releases it with cp_en on one clk_ctl edge, 186 ns into the run. The run ends 32 reference cycles after lock rises.
+rst_n is held low through the first clk_ctl edge and released half a reference cycle later. The bench then writes CTRL with force_band and BAND with the preset code, each held over one whole clk_ctl period. pll_ctl leaves its bias wait, loads the forced band, holds div_rst for SETTLE_WAIT and releases it with cp_en on one clk_ctl edge, about 109 ns into the run. The run ends 32 reference cycles after lock rises.
 
-BIAS_WAIT is cut from 39 to 3 cycles in the wrapper for this bench only, because the bias is on from the start and the 0.5 us wait would be idle simulation. Three cycles still let both writes land before the wait ends, whichever reference edges clk_ctl follows.
+CTRL must come first. The sequencer leaves IDLE on the third clk_ctl edge after rst_n, and from the next edge on pll_ctl raises hold in its bias wait unless force_band is already set. A hold pulse there would pull vctrl_cp towards vsearch before the release.
+
+The wrapper cuts two waits for this bench only. BIAS_WAIT goes from 39 to 3 cycles, because the bias is on from the start and the 0.5 us wait would be idle simulation. Three cycles still let both writes land before the wait ends, whichever reference edges clk_ctl follows. SETTLE_WAIT goes from 8 to its least value of 2, because the behavioural oscillator has no bank plates to settle, and this moves the release from 186 ns to 109 ns.
 
 With force_band set, pll_ctl never raises hold (it leaves reset low and the forced path clears it), so hold cannot drag vctrl from the preset. The bench fails if hold rises or if the band at the release is not the preset.
 
