@@ -3,7 +3,7 @@
 * the divider chain up to div8's fb output stage.
 
 .subckt rambist_settle ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en vdd vss
-+ grid_latency=0 t_armed=5e-9
++ grid_latency=0 sharpness=30 t_armed=5e-9
 
 * BIAS
 xbias bias_en ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
@@ -21,7 +21,8 @@ xcp up upb dn dnb vctrl_cp vint cp_en hold ib_cp vdd vss cp
 xfilter vctrl_cp vctrl vint vss loop_filter
 
 * OSCILLATOR AND DIVIDERS
-xosc vctrl div_rst stage0_n fb_half vdd vss vco_divider_behav grid_latency={grid_latency} t_armed={t_armed}
+xosc vctrl div_rst stage0_n fb_half vdd vss vco_divider_behav grid_latency={grid_latency}
++ sharpness={sharpness} t_armed={t_armed}
 xrst_inv div_rst vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1 $ div8's reset inverter as a load
 xfb_out stage0_n div_rst fb vdd vss div8_fb_out $ div8's own fb output stage
 

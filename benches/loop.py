@@ -565,6 +565,20 @@ def gate_grid(table, t_release):
     return (cycles - DIVIDE) / F_TARGET
 
 
+def stage_sharpness(table, t_release):
+    """sharpness of the behavioural stage0_n that gives the transistor run's first 90 to 10% fall.
+
+    The stage's nor2_1 switches below mid-rail on a falling input, so an edge slower than the
+    flop's would delay every later fb edge by several ps.
+    """
+    column = "v(xdut.xdiv8.stage0_n)"
+    high = bl.edge_times(table, column, 0.9 * bl.VDD, start=t_release, falling=True)
+    low = bl.edge_times(table, column, 0.1 * bl.VDD, start=t_release, falling=True)
+    if not high or not low or not 0 < low[0] - high[0] < 0.5 / F_TARGET:
+        raise bl.BenchError("no clean fall of stage0_n after the release in %s" % table)
+    return 2 * math.atanh(0.8) / (2 * math.pi / DIVIDE * F_TARGET * (low[0] - high[0]))
+
+
 def clock_delay(table):
     """clk_ctl rising at vdd/2 after the reference source's edge that releases the loop."""
     edges = bl.edge_times(table, "v(clk_ctl)", bl.VDD / 2, start=ref_edge(2))
@@ -698,14 +712,14 @@ def clock_comb(delay, stop):
     return "vcomb comb 0 pwl(%s)" % "\n+ ".join(lines)
 
 
-def settling_deck(curve, vctrl, gate_grid, t_armed, stop, delay):
+def settling_deck(curve, vctrl, gate_grid, sharpness, t_armed, stop, delay):
     return """
 .include {behavioural}/vco_divider.spice
 .include {behavioural}/rambist_settle.spice
 {ftune}
 {qwells}
 xdut ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en vdd vss rambist_settle
-+ grid_latency={grid:.6g} t_armed={armed:.6g}
++ grid_latency={grid:.6g} sharpness={sharpness:.4g} t_armed={armed:.6g}
 {reference}
 * BIAS
 * ptat_bias is on from the start, as after the controller's bias wait.
@@ -755,7 +769,8 @@ wrdata settle.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold
 .endc
 """.format(behavioural=BEHAVIOURAL,
            ftune=table_function("ftune", spline(curve["vctrl"], curve["freq"])),
-           qwells=table_function("qwells", spline(curve["vctrl"], curve["charge"])), grid=gate_grid,
+           qwells=table_function("qwells", spline(curve["vctrl"], curve["charge"])),
+           grid=gate_grid, sharpness=sharpness,
            armed=t_armed, reference=reference(), bridges=bridges(), library=COSIM_LIBRARY,
            delay=CONTROLLER_DELAY, ic=filter_ic(vctrl, "xdut"), pre=bl.CONTROL_PRE,
            half_vdd=bl.VDD / 2, window=(WANDER_CYCLES + 1) * T_REF + 1e-9, step=SETTLE_STEP_PS, stop=stop,
@@ -800,7 +815,7 @@ def check_output_stage():
         raise bl.BenchError("div8 drives fb through %s, the settling run through %s" % (real, used))
 
 
-def start_settling(curve, vctrl, band, gate_grid, delay):
+def start_settling(curve, vctrl, band, gate_grid, sharpness, delay):
     check_output_stage()
     if not os.path.exists(COSIM_LIBRARY):
         raise bl.BenchError("%s is missing: run make first" % COSIM_LIBRARY)
@@ -809,7 +824,7 @@ def start_settling(curve, vctrl, band, gate_grid, delay):
     with open(os.path.join(folder, "registers.txt"), "w") as handle:
         handle.write(writes)
     stop = ref_edge(40) + LOCK_CAP_CYCLES * T_REF
-    return Simulation("settling", settling_deck(curve, vctrl, gate_grid, t_armed + T_REF, stop, delay),
+    return Simulation("settling", settling_deck(curve, vctrl, gate_grid, sharpness, t_armed + T_REF, stop, delay),
                       kit_cells=True, stop=stop)
 
 
@@ -1049,7 +1064,8 @@ def main():
          "%.1f ps after ref" % (timing["clock"] * 1e12, timing["controller"] * 1e12, timing["step"] * 1e12))
 
     # settling run beside it, and the model given the same step
-    settling = start_settling(curve, vctrl, band, gate_grid(early, t_release), delay)
+    sharpness = stage_sharpness(early, t_release)
+    settling = start_settling(curve, vctrl, band, gate_grid(early, t_release), sharpness, delay)
     modelled = model_step(params, band, vctrl, timing, grid)
     transistors.wait()
     CPU["transistors"] = transistors.cpu

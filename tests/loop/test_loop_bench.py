@@ -274,6 +274,13 @@ class Divider(unittest.TestCase):
         with self.assertRaises(bl.BenchError):
             loop.gate_grid(self.table, self.RELEASE + 7e-9)
 
+    def test_stage_sharpness(self):
+        # a 50 ps linear ramp falls from 90 to 10% in 40 ps
+        expected = 2 * math.atanh(0.8) / (2 * math.pi / loop.DIVIDE * loop.F_TARGET * 40e-12)
+        self.assertAlmostEqual(loop.stage_sharpness(self.table, self.RELEASE), expected, delta=0.02 * expected)
+        with self.assertRaises(bl.BenchError):
+            loop.stage_sharpness(self.table, self.RELEASE + 7e-9)
+
     def test_missing_column(self):
         with open(self.table) as handle:
             lines = [" ".join(line.split()[:3]) for line in handle]
