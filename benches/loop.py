@@ -558,7 +558,7 @@ def divider_latencies(table):
 
 
 def gate_grid(table, t_release):
-    """Grid of the later fb edges at the input of div8's output gate, where stage0_n falls."""
+    """Grid of the later fb edges at the input of div8's output stage, where stage0_n falls."""
     falls = bl.edge_times(table, "v(xdut.xdiv8.stage0_n)", bl.VDD / 2, start=t_release, falling=True)
     crossings = bl.edge_times(table, "osc", 0.0, start=t_release - 1e-9)
     cycles = oscillator_cycles(crossings, falls[0]) - oscillator_cycles(crossings, t_release)
@@ -956,10 +956,10 @@ def fit_model(chosen):
     band, curve = chosen["band"], chosen["curve"]
     oscillator = {
         "grid": curve["vctrl"], "table": {band: curve["freq"]}, "charges": {band: curve["charge"]},
-        "origin": ["Band %d's tuning row and the vctrl port capacitance come from the loop bench's own staircase"
+        "origin": ["Band %d is the band that the loop bench's own search picks at the hold level. Its tuning row"
                    % band,
-                   "of that band; every other value comes from the model bench's block runs, made by the loop",
-                   "bench at this corner."]}
+                   "and the vctrl port capacitance come from the loop bench's staircase of that band. Every other",
+                   "value comes from the model bench's block runs, made by the loop bench at this corner."]}
     note("model fit started: pump, filter, drift, detector and divider runs")
     path, found = model.fit(bl.env("DIR"), bench="loop", oscillator=oscillator)
     CPU.update(("fit " + name, seconds) for name, seconds in model.blocks.cpu_log)
