@@ -25,3 +25,20 @@ Each side's phase errors are keyed by reference cycle, the ref edge at or before
 | step_error_pct | the worse of the two | |
 
 The row model_agreement is step_error_pct at most 20%.
+
+## Results
+`signoff sim signoff/rambist.toml loop --corner C` (tt through `make loop`), schematic, with the matched fb and ref output stages:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| step (first fb edge after ref, ps) | 926.8 | 1120.0 | 809.0 |
+| step_error_settling_pct, at cycle | 6.82, 19 | 5.00, 9 | 4.84, 12 |
+| step_error_transistor_pct, at cycle | 3.78, 10 | 4.60, 8 | 5.24, 10 |
+| step_error_pct | 6.82 | 5.00 | 5.24 |
+| settling run cycles | 163 | 111 | 163 |
+| lock flag, settling run and model (us) | 0.836, 0.906 | 0.502, 0.507 | 0.836, 0.880 |
+| pfd_offset_s of the fit (ps) | -0.7 | 2.4 | -12.9 |
+
+At tt and ff, where vctrl runs past the top of the tuning curve during the slew, the model pulls in more slowly than the settling run, and its worst cycle comes late in the slew (63 ps behind at cycle 19 at tt, 39 ps at cycle 12 at ff). At ss vctrl stays on the rising part of the curve and the model runs ahead, by 56 ps at cycle 9. After pull-in the model's tail at tt runs up to 16 ps below the settling run's. Against the ten transistor cycles the worst differences are 35.0 ps at tt, -51.5 ps at ss and 42.4 ps at ff. Note that the transistor oscillator runs 1.6 to 2.0 MHz above the staircase that the model and the settling run both use (table_offset_mhz, loop-same-step.md).
+
+Before the matched output stages the same comparison gave 7.2% at tt (67.3 ps at cycle 19 of the settling run, 43.0 ps at cycle 10 of the transistor run) and 4.9% at ss.

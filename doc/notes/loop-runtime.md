@@ -11,22 +11,37 @@ That is over the 30 minutes a corner allowed for the closed-loop run, so the loo
 Each figure of the loop bench names its run.
 
 ## Cost
-`make loop` at tt, with five to seven other simulation jobs on the 8 cores:
+The bench now also fits the loop model at its corner and runs it once (loop-model-agreement.md). The fit repeats the model bench's pump, filter, drift, detector and divider runs and takes the oscillator from the bench's own band search and staircase.
 
-| run | simulated | CPU time |
-|---|---|---|
-| hold level, one operating point | | 1 s |
-| band search, four held oscillator runs of 12 ns | 48 ns | 64 s |
-| tuning staircase of the preset band | 38 ns | 63 s |
-| transistor run, 4 ps steps, KLU | 83.7 ns | 469 s |
-| settling run, 50 ps steps, KLU, to 32 cycles after lock | 1080 ns | 451 s |
-| whole bench | | 17.5 min (12.4 min wall) |
+CPU time by run, from `signoff sim signoff/rambist.toml loop --corner C` (tt through `make loop`), schematic, with other benches running beside it on the 8 cores:
 
-The transistor run and the settling run run side by side, one thread each, and the settling run starts when the transistor run has passed its first two fb edges. The settling run is capped at 200 reference cycles after the release.
+| run | simulated | tt | ss | ff |
+|---|---|---|---|---|
+| hold level and band search, held oscillator runs of 12 ns | 48 to 60 ns | 92 s | 80 s | 78 s |
+| tuning staircase of the preset band | 38 ns | 71 s | 60 s | 73 s |
+| fit: pump, filter, drift and divider | | 68 s | 75 s | 81 s |
+| fit: detector, of which the second zero-charge run | | 263 s, 86 s | 319 s, 108 s | 369 s, 102 s |
+| transistor run, 4 ps steps | 83.7 ns | 509 s | 519 s | 551 s |
+| settling run, 50 ps steps, to 32 cycles after lock | | 776 s | 597 s | 840 s |
+| loop model, one run | | 0 s | 0 s | 0 s |
+| whole bench | | 29.6 min | 27.5 min | 33.2 min |
 
-The settling run has 460 MOSFETs with the kit cells against about 840 in the whole loop, and both cost about 30 us a MOSFET and a step, so the step count is what there is to save. The same settling run took 501 s at 20 ps steps, 375 to 402 s at 50 ps and 448 s at 200 ps, because most steps are then spent on the edges of every cycle. At 50 ps every cycle's error stays within 1.5 ps of the 20 ps run. chgtol = 1e-15 or 1e-16 made it 1.8 times slower.
+The settling run now takes 267 time steps a reference cycle at tt against 251 before the matched output stages, whose faster edges need more steps. The CPU time of the same run moves by 30 to 40% with the load on the machine. The first tt run of this bench with the model fit, before the new output stages and on a quieter machine, took 22.6 CPU-minutes (search and staircase 100 s, fit 241 s, transistor run 441 s, settling run 568 s).
 
-The same tt bench took 19.5 CPU-minutes on a second run, with the settling run at 549 s, so the figures move by 10 to 20% with the load on the machine. ss took 16.0 CPU-minutes (11.1 wall) and ff 21.4 (15.6 wall). The bench is over its share of CI's budget, 15 CPU-minutes a corner, at every corner, and the two long runs make up 88% of it.
+The bench is over its budget of 20 CPU-minutes a corner at every corner. The two long runs alone take 19 to 23 minutes here and took 17 minutes on the quieter machine. The fit's detector runs a second zero-charge run at every corner, because blocks.SKEW_GUESS (30 ps, fb source to pfd pin) dates from the single nor2_2 gate, while div8_fb_out now adds about 40 ps more. The first run is therefore centred 41.5 ps late at tt, more than the 25 ps from which it recentres. A guess that follows div8_fb_out would save the second run (82 to 100 s a corner) here and in the model bench.
+
+## What did not help
+Copies of the tt settling run before the new output stages, each against the run as the bench makes it (trtol 1 because the deck holds XSPICE devices, 50 ps steps):
+
+| change | CPU per simulated us | lock_flag_us | largest change of a cycle's error | wander |
+|---|---|---|---|---|
+| none | 490 to 672 s | 0.836 | | 8.04 ps |
+| `set xtrtol=7` | 429 s | 0.990 | 28.3 ps | 17.8 ps |
+| `set xtrtol=3` | 475 s | 0.887 | 13.5 ps | 8.8 ps |
+| 100 ps steps, `set xtrtol=2` | 467 s | 0.913 | 8.0 ps | 12.9 ps |
+| 100 ps steps | 612 s | 0.900 | 10.1 ps | 10.9 ps |
+
+A looser truncation limit saves up to a third of the time but moves the error by 8 to 28 ps and the lock flag by up to 24 cycles, so the run keeps its settings. The transistor run takes a 4 ps step nearly everywhere (21,000 points in 83.7 ns), so it is limited by its step and not by the truncation error.
 
 ## Progress
 The bench prints each run's start, end and CPU time on stderr, and the two long runs' simulated time and CPU time at every tenth of their length. signoff keeps stderr in the run's command.log, and `make loop` follows that file while `signoff sim` runs. signoff's start-up file sets norefvalue, which hides ngspice's progress and which an unset in the deck does not undo, so the long runs read a copy of that file without that line.
