@@ -43,15 +43,16 @@ HOLD_SPAN = (0.75, 0.95)
 FIT_BAND = (1e5, 2e8)
 PIN_OHMS = 10e6
 
-# Detector, pump and filter in lock. The fb source lags the ref source by SKEW_GUESS, about the
-# extra delay of ref_buf at tt, so that the planned errors are close to those at the pfd pins.
+# Detector, pump and filter in lock. The fb source lags the ref source by the corner's SKEW_GUESS,
+# the difference of the ref_buf and div8 output stage delays that the model bench found, so that the
+# planned errors are close to those at the pfd pins. A wrong guess costs one more offset run.
 REF_RAMP = 190e-12
 REF_SOURCE_OHMS = 100
 REF_PAD = 0.3e-12
 FB_RAMP = 40e-12
 FB_SOURCE_OHMS = 100
 LOCK_STEP_PS = 20                       # 25 ps moved the zero-charge error by 4 ps
-SKEW_GUESS = 30e-12
+SKEW_GUESS = {"tt": -7e-12, "ss": -63e-12, "ff": 2e-12}
 CENTRE_CYCLES = 8
 STEP_CYCLES = 5
 KEPT_CYCLES = (3, 2)
@@ -769,8 +770,9 @@ def detector(port_farads, vctrl):
     run centred on it follows only when it lies more than OFFSET_REACH from the first centre. Short trial runs then bracket each comparator
     threshold to TRIAL_STEP, starting from guesses that follow the up and dn width asymmetry.
     """
-    found = offset_run("detector_offset", 0.0, SKEW_GUESS, port_farads, vctrl)
-    skew = SKEW_GUESS - found["lag"]
+    guess = SKEW_GUESS.get(bl.CORNER, SKEW_GUESS["tt"])
+    found = offset_run("detector_offset", 0.0, guess, port_farads, vctrl)
+    skew = guess - found["lag"]
     if abs(found["offset"] - found["error"]) > OFFSET_REACH:
         found = offset_run("detector_offset_again", found["offset"], skew, port_farads, vctrl)
         if abs(found["offset"] - found["error"]) > OFFSET_REACH:
