@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -57,20 +58,40 @@ def run(name, body, kit_cells=False, timeout=3600):
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     log = os.path.join(folder, "ngspice.log")
-    before = os.times()
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
-    after = os.times()
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        returncode, seconds = wait(process, timeout)
     with open(os.path.join(folder, "cpu_s.txt"), "w") as handle:
-        handle.write("%.2f\n" % (after.children_user + after.children_system
-                                  - before.children_user - before.children_system))
+        handle.write("%.2f\n" % seconds)
     text = open(log, errors="replace").read()
     bad = [line for line in text.splitlines()
            if re.match(r"\s*(Error|error:|.*[Tt]imestep too small|.*singular matrix)", line)]
-    if result.returncode != 0 or bad:
-        raise BenchError("ngspice failed in %s: %s" % (folder, (bad or ["exit %d" % result.returncode])[0]))
+    if returncode != 0 or bad:
+        raise BenchError("ngspice failed in %s: %s" % (folder, (bad or ["exit %d" % returncode])[0]))
     return folder
+
+
+def wait(process, timeout):
+    """Exit code and CPU seconds of one child, also while other runs of this bench go on beside it."""
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise subprocess.TimeoutExpired(process.args, timeout)
+        time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_cpu(folder):
+    """CPU seconds of the ngspice run in a folder that run() made."""
+    with open(os.path.join(folder, "cpu_s.txt")) as handle:
+        return float(handle.read())
 
 
 def read_table(path):

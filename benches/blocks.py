@@ -1,6 +1,5 @@
 import math
 import os
-import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -78,11 +77,9 @@ cpu_log = []
 
 
 def simulate(name, body, kit_cells=False):
-    """bl.run with the run's CPU time logged; runs are sequential, so the children's total is this run's."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """bl.run with the run's own CPU time logged."""
     folder = bl.run(name, body, kit_cells=kit_cells)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    seconds = bl.run_cpu(folder)
     cpu_log.append((name, seconds))
     print("%s: %.1f s CPU" % (name, seconds), file=sys.stderr)
     sys.stderr.flush()
