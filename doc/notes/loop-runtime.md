@@ -28,7 +28,7 @@ CPU time by run, from `signoff sim signoff/rambist.toml loop --corner C` (tt thr
 
 The settling run now takes 267 time steps a reference cycle at tt against 251 before the matched output stages, whose faster edges need more steps. The CPU time of the same run moves by 30 to 40% with the load on the machine. The first tt run of this bench with the model fit, before the new output stages and on a quieter machine, took 22.6 CPU-minutes (search and staircase 100 s, fit 241 s, transistor run 441 s, settling run 568 s).
 
-The bench is over its budget of 20 CPU-minutes a corner at every corner. The two long runs alone take 19 to 23 minutes here and took 17 minutes on the quieter machine. The fit's detector runs a second zero-charge run at every corner, because blocks.SKEW_GUESS (30 ps, fb source to pfd pin) dates from the single nor2_2 gate, while div8_fb_out now adds about 40 ps more. The first run is therefore centred 41.5 ps late at tt, more than the 25 ps from which it recentres. A guess that follows div8_fb_out would save the second run (82 to 100 s a corner) here and in the model bench.
+The bench is over its budget of 20 CPU-minutes a corner at every corner. The two long runs alone take 19 to 23 minutes here and took 17 minutes on the quieter machine. In those runs the fit's detector ran a second zero-charge run at every corner, because its skew guess (30 ps, fb source to pfd pin) dated from the single nor2_2 gate and div8_fb_out added about 40 ps more. The first run was therefore centred 41.5 ps late at tt, more than the 25 ps from which it recentres. With the per-corner skew guesses now in blocks.py the second run is gone. A rerun at tt with them (`make loop`) took 189 s for the fit and 28.1 CPU-minutes for the whole bench, of which the settling run took 865 s. The transistor and settling runs do not depend on the fit, so their figures did not change, and step_error_pct went from 6.82 to 6.80% with pfd_offset_s at -0.45 ps.
 
 ## What did not help
 Copies of the tt settling run before the new output stages, each against the run as the bench makes it (trtol 1 because the deck holds XSPICE devices, 50 ps steps):
