@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
@@ -15,6 +16,7 @@ GAP_AT_US = 12.0
 GAP_US = 1.0
 GAP_PHASES = 8
 LOCKED_RUN_US = 100.0
+SIDE_BY_SIDE = 2                        # runs beside the main sequence: divider, then filter and drift
 SWEEP_TARGETS = 9
 SWEEP_STEPS = 2.0
 DECISION_SHARE = 0.0025
@@ -57,34 +59,40 @@ def measure(bands=None, oscillator=None):
     of the tuning run.
     """
     vdd = bl.VDD
-    pump, clamp, vsearch, hold_ohm = blocks.pump_dc(vdd)
-    if oscillator is None:
-        grid = blocks.tuning_grid(vdd, vsearch)
-        table, charges, fit_error = blocks.tuning(grid, bands)
-    else:
-        grid, table, charges, fit_error = oscillator["grid"], oscillator["table"], oscillator["charges"], None
+    # Runs that do not wait on each other go side by side, one ngspice thread each.
+    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+        divider_job = pool.submit(blocks.divider_latency)
+        pump, clamp, vsearch, hold_ohm = blocks.pump_dc(vdd)
+        if oscillator is None:
+            grid = blocks.tuning_grid(vdd, vsearch)
+            table, charges, fit_error = blocks.tuning(grid, bands)
+        else:
+            grid, table, charges, fit_error = oscillator["grid"], oscillator["table"], oscillator["charges"], None
 
-    points = lock_points(grid, table)
-    if not points:
-        raise bl.BenchError("no band reaches %.5f GHz inside the vctrl window" % (blocks.F_TARGET / 1e9))
-    # The detector and filter depend on vctrl through the pump, so they are measured at the lock
-    # point of the band that the search picks, or of the band locking nearest the window centre.
-    chosen = [band for band in table if blocks.interpolate(grid, table[band], vsearch) >= blocks.F_TARGET]
-    band = max(chosen) if chosen and max(chosen) in points else \
-        min(points, key=lambda code: abs(points[code] - 0.5 * sum(blocks.WINDOW)))
-    vctrl = points[band]
-    port = max(blocks.port_capacitance(grid, charges[measured], point)
-               for measured in charges for point in points.values())
+        points = lock_points(grid, table)
+        if not points:
+            raise bl.BenchError("no band reaches %.5f GHz inside the vctrl window" % (blocks.F_TARGET / 1e9))
+        # The detector and filter depend on vctrl through the pump, so they are measured at the lock
+        # point of the band that the search picks, or of the band locking nearest the window centre.
+        chosen = [band for band in table if blocks.interpolate(grid, table[band], vsearch) >= blocks.F_TARGET]
+        band = max(chosen) if chosen and max(chosen) in points else \
+            min(points, key=lambda code: abs(points[code] - 0.5 * sum(blocks.WINDOW)))
+        vctrl = points[band]
+        port = max(blocks.port_capacitance(grid, charges[measured], point)
+                   for measured in charges for point in points.values())
 
-    filter_values, filter_error = blocks.filter_values(port, vctrl)
-    drift, drift_spread = blocks.drift(band, vctrl)
-    detector = blocks.detector(port, vctrl)
+        filter_job = pool.submit(blocks.filter_values, port, vctrl)
+        drift_job = pool.submit(blocks.drift, band, vctrl)
+        detector = blocks.detector(port, vctrl)
+        filter_values, filter_error = filter_job.result()
+        drift, drift_spread = drift_job.result()
+        latencies = divider_job.result()
+
     icp = 0.5 * (blocks.interpolate(pump["vctrl"], pump["up"], vctrl)
                  + blocks.interpolate(pump["vctrl"], pump["dn"], vctrl))
     if not SLOPE_RANGE[0] < detector["slope"] / icp < SLOPE_RANGE[1]:
         raise bl.BenchError("charge per cycle grows by %.0f uA with the phase error against %.0f uA of pump current"
                             % (detector["slope"] * 1e6, icp * 1e6))
-    latencies = blocks.divider_latency()
 
     return {"grid": grid, "table": table, "measured": sorted(charges), "fit_error": fit_error,
             "pump": pump, "clamp": clamp, "vsearch": vsearch, "hold_ohm": hold_ohm,

@@ -1,12 +1,12 @@
 # Rambist
 
-Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V (±5%, -40 to 105 °C). It makes the half-rate clock of a 9.953 Gb/s OC-192 clock-and-data-recovery receiver from a 155.52 MHz reference divided by 32. The oscillator is a complementary cross-coupled LC VCO with current reuse, a long-channel PMOS tail and a tail capacitor, tuned by pfet_01v8 varactors and a 4-bit MIM bank that covers 4.85 to 5.10 GHz at every corner. The loop bandwidth is 3 to 5 MHz. A band-calibrating controller and a lock monitor complete the IP; they are not built yet (see Status).
+Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V (±5%, -40 to 105 °C). It makes the half-rate clock of a 9.953 Gb/s OC-192 clock-and-data-recovery receiver from a 155.52 MHz reference divided by 32. The oscillator is a complementary cross-coupled LC VCO with current reuse, a long-channel PMOS tail and a tail capacitor, tuned by pfet_01v8 varactors and a 4-bit MIM bank that covers 4.85 to 5.10 GHz at every corner. The loop bandwidth is 3 to 5 MHz. A band-calibrating controller, pll_ctl, brings the loop up, picks the band and watches lock; its frequency monitor is not built yet (see Status).
 
 ## Block diagram
 
 ```
 ref_in ─► ref_buf ─┬─ ref ─────────────────► pfd ─ up, dn ─► cp ─► vctrl_cp ─► loop_filter ─► vctrl
-                   └─ clk_ctl = ref/2 ─► pll_ctl (not built yet)                                 │
+                   └─ clk_ctl = ref/2 ─► pll_ctl (rtl/)                                          │
                                           band[3:0], cp_en, hold, div_rst ◄─ wide ◄─ phase_det    ▼
   clk_p, clk_n ◄─ vco_buffer ◄──────────────────────────────── vco_core + coil (pi model) ◄──────┘
                       │
@@ -15,59 +15,73 @@ ref_in ─► ref_buf ─┬─ ref ──────────────�
 ptat_bias ─► every analog block
 ```
 
-Every block is one hand-written subcircuit in `spice/`, and `spice/rambist.spice` only wires them. The behavioural oscillator and dividers in `behavioural/` are used by the loop bench's settling run and are never part of the IP.
+Every analog block is one hand-written subcircuit in `spice/`, and `spice/rambist.spice` only wires them. pll_ctl is synthesisable SystemVerilog in `rtl/`, with its rules in `doc/pll_ctl.md`. The behavioural oscillator and dividers in `behavioural/` are used by the loop bench's settling run and are never part of the IP. The C++ loop model in `src/model/` closes the Verilated pll_ctl around the loop's measured blocks for cold start, relock, calibration and long runs (`doc/model.md`).
 
 ## Results
 
-Every figure comes from the schematic (SPICE with junction areas and estimated wire loads; nothing is drawn yet) and from the CI sign-off run (`signoff run signoff/rambist.toml` in a clean clone) of the named bench at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each CI run leaves its own table in `build/signoff/rambist/spec/table.md`.
+Every figure comes from the schematic (SPICE with junction areas and estimated wire loads; nothing is drawn yet), either directly or through the loop model fitted to it, at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The runs are `signoff sim signoff/rambist.toml BENCH --corner C` on the final netlists; doc/datasheet.md names each one. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
 
-| row | limit | tt | ss | ff | bench and run |
+| row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency in the window | ≤ 4.85 GHz | 4.694 | 4.599 | 4.774 | vco, transient sweep of every band |
-| highest frequency in the window | ≥ 5.10 GHz | 5.276 | 5.243 | 5.320 | vco |
-| least band overlap | ≥ 0.25 steps | 1.77 | 1.57 | 1.89 | vco |
-| reference spur | ≤ -40 dBc | -59.3 | -56.5 | -62.2 | pump, pfd, pump and filter in lock with the measured Kvco |
-| comparator threshold | 40 to 100 ps | 68.2 | 60.3 | 69.1 | detector, search on pulse width (over eight mismatch samples at tt: 10.6 to 100.3, open) |
-| phase wander, last 32 cycles | ≤ 10 ps | 4.7 | 3.8 | 12.8 (missed, open) | loop, settling run (behavioural oscillator and dividers, other blocks transistors) |
-| phase error at start | ≥ 100 ps | 807 | 1353 | 707 | loop, settling run |
-| oscillator periods per fb period | 32 | 31.996 | 31.997 | 31.999 | loop, ten reference cycles of the whole transistor loop |
-| supply power | ≤ 36 mW | 13.6 | | | loop, whole transistor loop |
-| static phase error, no trim | reported | 36 | 49 | 10 | loop, settling run (ps) |
+| lowest frequency in the window | ≤ 4.85 GHz | 4.697 | 4.599 | 4.777 | vco, schematic |
+| highest frequency in the window | ≥ 5.10 GHz | 5.273 | 5.241 | 5.317 | vco, schematic |
+| least band overlap | ≥ 0.25 steps | 1.50 | 1.43 | 1.65 | vco, schematic |
+| reference spur | ≤ -40 dBc | -57.2 | -53.3 | -60.0 | pump, schematic |
+| comparator threshold, least margin | 40 to 100 ps | 91.6 | 51.3 | 81.0 | detector, schematic (over eight mismatch samples at tt: 12.7 to 113.2 and two with no flag up to 160 ps, open) |
+| cold lock | ≤ 8 us | 3.29 | 4.21 | 4.03 | model, fitted to the schematic |
+| relock after a 1 us reference gap | ≤ 3 us | 2.11 | 2.55 | 1.43 | model, fitted to the schematic |
+| phase margin, worst band | ≥ 55° | 67.8 | 63.1 | 71.1 | model, fitted to the schematic |
+| bandwidth, worst band | 3 to 5 MHz | 3.94 | 4.52 | 3.41 | model, fitted to the schematic |
+| out-of-bank targets ending in cal_fail | 2 | 2 | 2 | 2 | model, fitted to the schematic |
+| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 12.16 (missed, open) | 7.16 | 9.67 | loop, settling run (behavioural oscillator and dividers, every other block on transistors, pll_ctl cosimulated) |
+| phase error at start | ≥ 100 ps | 928 | 1121 | 809 | loop, settling run |
+| oscillator periods per fb period | 32 | 31.996 | 31.991 | 31.993 | loop, ten reference cycles of the whole transistor loop |
+| model against the transistors, worst cycle | ≤ 20% of the step | 6.8 | 5.0 | 5.2 | loop, model against both runs |
+| supply power | ≤ 36 mW | 13.6 | 13.5 | 13.6 | loop, ten transistor cycles |
+| controller cases failed | 0 | 0 of 37 | | | logic, model at each case's corner |
+| outputs unknown after reset | 0 | 0 | | | logic, Icarus |
 
-Other figures at the same corners: Kvco at the lock point 110 to 129 MHz/V at tt, 131 to 138 at ss and 102 to 119 at ff; the varactor's C-V minimum at 1.257, 1.234 and 1.252 V; the clamp at 1.120, 1.130 and 1.130 V; pump current mismatch over the window 1.3%, 1.8% and 0.5%; divider release latency 0.18, 0.23 and 0.16 ns; linear-loop estimates of 60.1°, 54.5° and 65.1° phase margin at 4.72, 5.26 and 4.24 MHz bandwidth (pump bench). The datasheet in `doc/datasheet.md` has the rest.
+The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, which releases div_rst, enables the pump and declares lock, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model, fitted by the model bench's own code at the corner, is given the same preset and step and follows both runs within 6.8% of the step. `make loop-whole` runs the whole transistor loop until it settles, outside CI.
 
-The whole transistor loop (646 MOSFETs at 4 ps steps) took about 20 ms a time step in a 30 ns run at tt, so a settling run on transistors would take about 45 minutes a corner, over the 30 minutes allowed. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner, and ten reference cycles of the whole transistor loop started from the preset band and vctrl, which show the count of 32 and a correction of the right sign. `make loop-whole` runs the whole transistor loop until it settles, outside CI.
+The wander row misses at tt. The window of 32 cycles after pll_ctl declares lock still lies on the slow tail that follows pull-in from the 0.93 ns release error (0.29 ps a cycle at tt, 0.26 at ff), and an alternation of about 4.7 ps between even and odd reference cycles, which follows clk_ctl, adds to it (doc/notes/loop-wander-window.md).
 
 ## Running it
 
-Both commands do all the set-up on a fresh machine of this project's kind (Debian with the chip tools):
+Every command below does all the set-up on a fresh machine of this project's kind (Debian with the chip tools):
 
 | job | command |
 |---|---|
-| closed loop at tt, printing its lock figures | `bash .ci/setup && make loop` |
-| tests of the measurement code | `bash .ci/setup && make test` |
+| closed loop at tt, printing its progress and its lock figures | `bash .ci/setup && make loop` |
+| tests of the measurement code, the loop model and the loop bench | `bash .ci/setup && make test` |
+| every case of the controller's bench on the loop model | `bash .ci/setup && make logic` |
+| every bench at every corner, as CI runs them | `bash .ci/setup && make signoff` |
 
-`make signoff` runs every bench at every corner, as CI does, and `make plots` redraws the PNG files in `doc/plots/` from that run (it needs matplotlib, which CI does not install). `make loop CORNER=ss` runs the loop at another corner.
+`make loop CORNER=ss` runs the loop at another corner. `make model-params` reruns the model bench at tt, ss and ff and rewrites the parameter files in `tests/cases/` that the logic bench reads; they are generated files and are committed with that command. `make loop-whole` runs the whole transistor loop until it settles, outside CI, and `make plots` redraws the PNG files in `doc/plots/` from the last `make signoff` (it needs matplotlib, which CI does not install).
 
 ## Tools
 
-The project needs these tools, which the machine image carries:
+The project needs these tools. The machine image carries the first two, and `.ci/setup` installs the rest from Debian when they are missing:
 
 - `signoff`, the sign-off command, which runs the benches at the corners of `signoff/rambist.limits.toml` and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`, whose combined model library and `sky130_fd_sc_hd` cells are used.
-- g++, make and python3 (standard library only), which `.ci/setup` installs from Debian when they are missing.
+- Verilator, which builds pll_ctl into the loop model and into the settling run's cosimulation, and Icarus Verilog, which runs the reset test.
+- g++, make and python3 (standard library only).
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `spice/` | one subcircuit per block, and the top level `rambist` |
-| `behavioural/` | behavioural oscillator and dividers for the settling run |
-| `benches/` | command benches `vco`, `divider`, `pump`, `detector` and `loop`, and their shared plumbing |
-| `src/measure/`, `tests/measure/` | the C++ measurement tool (edges, periods, phase error, wander, pulse widths, Fourier components) and its tests |
+| `spice/` | one subcircuit per analog block, and the top level `rambist` |
+| `rtl/` | pll_ctl and its synchronisers |
+| `behavioural/` | behavioural oscillator and dividers for the settling run, and the pll_ctl cosimulation wrapper |
+| `benches/` | command benches `loop`, `model`, `pump`, `detector`, `vco`, `divider` and `logic`, and their shared plumbing |
+| `src/measure/`, `tests/measure/` | the C++ measurement tool (edges, periods, phase error, wander, pulse widths, Fourier components, worst of a set) and its tests |
+| `src/model/`, `tests/model/` | the C++ loop model, the controller's self-checking bench, and their tests |
+| `tests/cases/` | the controller's case files and each corner's parameter file |
+| `tests/logic/`, `tests/faults/` | the Icarus reset test, and the planted faults that signoff applies to a copy |
 | `signoff/` | the locked limits, the configuration and the list of open items |
-| `doc/` | datasheet, design review table, controller rules, design notes and plots |
+| `doc/` | datasheet, design review table, controller rules, model description, design notes and plots |
 
 ## Status
 
-The loop settles at tt and ss in the loop bench's settling run (behavioural oscillator and dividers, every other block on transistors), and at ff its locked error still creeps at the end of the run, so the wander row misses there. Ten cycles of the whole transistor loop show the count of 32 and a correction of the right sign at each corner. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the controller pll_ctl with its band search, lock detector, monitor and register block; the C++ loop model that runs the cold start, relock, phase margin, bandwidth, jitter and monitor rows; the OpenROAD flow of pll_ctl; the drawn oscillator core; and three of the four planted faults. The comparator threshold misses its row over mismatch samples after three recorded attempts, and the held-code drift over temperature, the locked phase error budget and the temperature crossings of some benches are open too. The rules that pll_ctl must keep, including the cases found on a second reading of the plan, are in `doc/pll_ctl.md`, and `doc/design_review.rst` lists each finding with the test or run that covers it.
+The analog loop, pll_ctl and the loop model are built. The model, fitted to the schematic at each corner, meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, and the controller passes its 37 cases and its reset test. The loop bench's settling run locks at every corner and the model follows the transistors within 6.8% of the step, but the wander row misses at tt (12.16 ps) and passes at ff within 2 ps of its limit, on a tail that has not settled when lock is declared. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the frequency monitor in pll_ctl and its rows, the jitter estimate, the OpenROAD flow of pll_ctl, and the drawn oscillator core with its layout fault. The comparator threshold misses its row over mismatch samples after three recorded attempts, and the temperature crossings of some benches are open too. doc/design_review.rst lists each finding with the test or run that covers it.

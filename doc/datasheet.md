@@ -1,8 +1,8 @@
 # Rambist datasheet
 
-Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It multiplies a 155.52 MHz reference by 32 to make the half-rate clock of an OC-192 (9.953 Gb/s) clock-and-data-recovery receiver. This sheet describes the analog loop as it stands. The controller (pll_ctl), its monitor, the loop model and the drawn oscillator core are not built yet, and their figures are listed as open in `signoff/pending`.
+Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It multiplies a 155.52 MHz reference by 32 to make the half-rate clock of an OC-192 (9.953 Gb/s) clock-and-data-recovery receiver. This sheet describes the analog loop, its controller pll_ctl and the loop model. The frequency monitor of pll_ctl, the jitter estimate, pll_ctl's OpenROAD flow and the drawn oscillator core are not built yet, and their figures are listed as open in `signoff/pending`.
 
-Every figure below comes from the schematic (SPICE netlists with junction areas and estimated wire loads, no extracted layout) and names the bench that produced it. The benches ran through `signoff sim` at the three corners of the locked limits file:
+Every figure below comes from the schematic (SPICE netlists with junction areas and estimated wire loads, no extracted layout), directly or through the loop model fitted to it, and names the bench that produced it. The benches ran through `signoff sim` at the three corners of the locked limits file:
 
 | corner | process | supply | temperature | resistors and MIM |
 |---|---|---|---|---|
@@ -23,40 +23,61 @@ Every figure below comes from the schematic (SPICE netlists with junction areas 
 | cp_en | in | high enables the charge pump, low steers both currents to dump |
 | hold | in | high holds vctrl_cp at vsearch |
 | div_rst | in | high holds the divider just before fb and fb_half rise |
-| en | in | bias enable |
+| bias_en | in | ptat_bias enable |
+| osc_en | in | vco_core enable |
 | vdd, vss | supply | 1.8 V ±5% |
 
 ## Performance
 
-| figure | limit | tt | ss | ff | bench |
+| figure | limit | tt | ss | ff | bench, run |
 |---|---|---|---|---|---|
-| lowest frequency in the vctrl window (GHz) | ≤ 4.85 | 4.694 | 4.599 | 4.774 | vco |
-| highest frequency in the vctrl window (GHz) | ≥ 5.10 | 5.276 | 5.243 | 5.320 | vco |
-| least overlap of adjacent bands (steps) | ≥ 0.25 | 1.77 | 1.57 | 1.89 | vco |
-| mean band step (MHz) | | 32.6 | 36.6 | 30.4 | vco |
-| Kvco at the lock point (MHz/V) | | 110 to 129 | 131 to 138 | 102 to 119 | vco |
-| varactor C-V minimum (V) | | 1.257 | 1.234 | 1.252 | vco |
-| held-code drift, -40 to 105 °C (MHz) | | -97 | -77 | -107 | vco |
-| oscillator and buffer current (mA) | | 3.72 | 3.75 | 3.63 | vco |
-| divider release latency (ns) | ≤ 1 | 0.18 | 0.23 | 0.16 | divider |
-| divider chain current (mA) | | 2.58 | 2.42 | 2.76 | divider |
-| reference spur (dBc) | ≤ -40 | -59.3 | -56.5 | -62.2 | pump |
-| static phase error, pump bench (ps) | reported | 34.3 | 41.4 | 19.3 | pump |
-| Icp up / down (uA) | | 500 / 501 | 444 / 446 | 574 / 572 | pump |
-| Icp mismatch over 0.3 to 1.1 V (%) | | 1.29 | 1.83 | 0.48 | pump |
-| clamp level (V) | | 1.120 | 1.130 | 1.130 | pump |
-| linear-loop phase margin (deg), an estimate | | 60.1 | 54.5 | 65.1 | pump |
-| linear-loop bandwidth (MHz), an estimate | | 4.72 | 5.26 | 4.24 | pump |
-| comparator threshold (ps) | 40 to 100 | 68.2 | 60.3 | 69.1 | detector |
-| up and dn reset overlap (ps) | | 308 | 429 | 218 | detector |
-| single 110 ps hits missed / doubled | | 0 / 0 | 0 / 0 | 0 / 0 | detector |
-| phase wander, last 32 cycles (ps) | ≤ 10 | 4.7 | 3.8 | 12.8 | loop, settling run |
-| phase error at start (ps) | ≥ 100 | 807 | 1353 | 707 | loop, settling run |
-| locked phase error (ps) | reported | 36 | 49 | 10 | loop, settling run |
-| oscillator periods per fb period | 32 | 31.996 | 31.997 | 31.999 | loop, ten transistor cycles |
-| supply power (mW) | ≤ 36 | 13.6 | 13.4 | 13.6 | loop, ten transistor cycles |
+| lowest frequency in the vctrl window (GHz) | ≤ 4.85 | 4.697 | 4.599 | 4.777 | vco, A |
+| highest frequency in the vctrl window (GHz) | ≥ 5.10 | 5.273 | 5.241 | 5.317 | vco, A |
+| least overlap of adjacent bands (steps) | ≥ 0.25 | 1.50 | 1.43 | 1.65 | vco, A |
+| mean band step (MHz) | | 32.5 | 36.6 | 30.3 | vco, A |
+| Kvco at the lock point (MHz/V) | | 94 to 123 | 128 to 137 | 99 to 115 | vco, A |
+| varactor C-V minimum (V) | | 1.262 | 1.238 | 1.254 | vco, A |
+| held-code drift, -40 to 105 °C (MHz) | | -97 | -77 | -107 | vco, A |
+| oscillator and buffer current (mA) | | 3.73 | 3.75 | 3.62 | vco, A |
+| divider release latency (ns) | ≤ 1 | 0.198 | 0.258 | 0.159 | divider, B |
+| divider chain current (mA) | | 2.59 | 2.42 | 2.77 | divider, B |
+| reference spur (dBc) | ≤ -40 | -57.2 | -53.3 | -60.0 | pump, C |
+| static phase error, pump bench (ps) | reported | 2.1 | 7.0 | -7.4 | pump, C |
+| Icp up / down (uA) | | 500 / 501 | 444 / 446 | 574 / 572 | pump, C |
+| Icp mismatch over 0.3 to 1.1 V (%) | | 1.29 | 1.83 | 0.48 | pump, C |
+| clamp level (V) | | 1.120 | 1.130 | 1.130 | pump, C |
+| comparator threshold, fb late / fb early (ps) | 40 to 100 | 75.0 / 91.6 | 51.3 / 83.4 | 71.1 / 81.0 | detector, C |
+| up and dn reset overlap (ps) | | 309 | 427 | 220 | detector, C |
+| single 110 ps hits missed / doubled | | 0 / 0 | 0 / 0 | 0 / 0 | detector, C |
+| cold lock, reset to lock flag (us) | ≤ 8 | 3.29 | 4.21 | 4.03 | model, D |
+| relock after a 1 us reference gap (us) | ≤ 3 | 2.11 | 2.55 | 1.43 | model, D |
+| phase margin, worst band (deg) | ≥ 55 | 67.8 | 63.1 | 71.1 | model, D |
+| bandwidth, worst band (MHz) | 3 to 5 | 3.94 | 4.52 | 3.41 | model, D |
+| out-of-bank targets ending in cal_fail | 2 of 2 | 2 | 2 | 2 | model, D |
+| locked offset at the pfd pins (ps) | | -0.3 | 1.3 | -11.6 | model, D |
+| comparator threshold at the pfd pins, fb late / fb early (ps) | | 81.6 / 66.8 | 58.8 / 60.8 | 80.2 / 72.0 | model, D |
+| phase wander, 32 cycles after the lock flag (ps) | ≤ 10 | 12.16 | 7.16 | 9.67 | loop, F |
+| slope of the error over that window (ps/cycle) | | 0.286 | 0.139 | 0.258 | loop, F |
+| lock flag after release (us) | | 0.836 | 0.502 | 0.836 | loop, F |
+| phase error at start (ps) | ≥ 100 | 928 | 1121 | 809 | loop, F |
+| model against the settling run, worst cycle (% of the step) | | 6.8 | 5.0 | 4.8 | loop, F |
+| model against the transistor cycles, worst cycle (% of the step) | | 3.8 | 4.6 | 5.2 | loop, F |
+| model agreement, the worse of the two (% of the step) | ≤ 20 | 6.8 | 5.0 | 5.2 | loop, F |
+| oscillator periods per fb period | 32 | 31.996 | 31.991 | 31.993 | loop, F |
+| supply power (mW) | ≤ 36 | 13.6 | 13.5 | 13.6 | loop, F |
+| controller cases failed / run | 0 | 0 / 37 | | | logic, E |
+| outputs unknown after reset | 0 | 0 | | | logic, E |
 
-Every row comes from CI's sign-off run of the bench at that corner. Over eight mismatch samples at tt the comparator threshold spreads from 10.6 to 100.3 ps, four of them outside the row, so that row is open, as is the phase wander at ff. The linear-loop figures are estimates from the exact third-order transfer function with the measured filter, Icp and Kvco. The rows that judge phase margin and bandwidth belong to the loop model, which is not built yet.
+The runs:
+
+- A: `signoff sim signoff/rambist.toml vco --corner C --samples 0` at each corner, recorded in doc/notes/ci-cost.md. The oscillator's netlists have not changed since.
+- B: `signoff sim ... divider` at each corner on the final div8 (doc/notes/edge-pfd-input-edges.md).
+- C: `signoff sim ... pump` and `... detector` at each corner on the final netlists, with C1 at 48 pF.
+- D: `make model-params`, the model bench at tt, ss and ff on the final netlists. These rows come from the loop model with the parameters that the bench measured on the schematic at that corner (`tests/cases/params_*.txt`).
+- F: `make loop` at tt and `signoff sim ... loop` at ss and ff on the final netlists. The settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop.
+- E: `signoff sim ... logic`, the controller's 37 cases on the parameter files of run D, and the Icarus reset test.
+
+Over eight mismatch samples at tt the comparator threshold spreads from 12.7 to 113.2 ps, and two samples set no flag up to 160 ps, so that row is open. The reference spur stays under -54.7 dBc over the eight mismatch samples of the pump bench at tt (a run before C1 changed). The linear-loop estimates of the pump bench (66.5, 60.6 and 69.8 deg, 4.23, 4.74 and 3.70 MHz) take the band that the pump bench locks on, and the model's rows take the worst band.
 
 ## Oscillator
 
@@ -68,22 +89,34 @@ With the code and vctrl held, the frequency falls by 77 to 107 MHz from -40 to 1
 
 ## Divider
 
-A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by-2 and a Johnson counter of kit flip-flops divide by 32 to fb and by 64 to fb_half. div_rst holds the counter just after fb and fb_half rise, so both rise again about 0.2 ns after release (divider bench, release_latency_ns: 0.18 ns at tt, 0.23 ns at ss, 0.16 ns at ff, worst of six release phases). Only that first edge comes from the release gate. Later edges fall on the 1.244 GHz grid, so the first fb_half period after release is 0.24 ns short to 0.56 ns long.
+A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by-2 and a Johnson counter of kit flip-flops divide by 32 to fb and by 64 to fb_half. div_rst holds the counter just after fb and fb_half rise, so both rise again about 0.2 ns after release (divider bench, release_latency_ns: 0.198 ns at tt, 0.258 ns at ss, 0.159 ns at ff, worst of six release phases, run B). fb leaves through a nor2_1, an inv_2 and an inv_8, whose edge into the pfd matches ref's from ref_buf's inv_12 (about 60 to 80 ps, 10 to 90%), because a slow fb edge moves the pfd's zero-charge point by tens of ps. Only that first edge comes from the release gate. Later edges fall on the 1.244 GHz grid, so the first fb_half period after release is 0.24 ns short to 0.56 ns long.
 
 ## Detector, pump and filter
 
-The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 220 to 430 ps over the corners. The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). The up and down currents agree within 1.3% at tt and 1.8% at ss over the window (pump bench, icp_mismatch_pct). ptat_bias makes the pump reference as a bandgap-like voltage over res_high_po, so Icp·R1 stays at about 8 V over the corners.
+The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 220 to 430 ps over the corners. The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). The up and down currents agree within 1.3% at tt and 1.8% at ss over the window (pump bench, icp_mismatch_pct), and the dump paths copy the series enable switches of the output paths, so both paths see the same stack. While hold is high, one transmission gate holds vctrl_cp at vsearch and a second, with a divider of a quarter of the source resistance, drives vint there too, so the C1 node is at vsearch before the first band trial. ptat_bias makes the pump reference as a bandgap-like voltage over res_high_po, so Icp·R1 stays at about 8 V over the corners.
 
-The loop filter is passive and third order: R1 16 kΩ and C1 40 pF, C2 0.35 pF, R3 2 kΩ and C3 0.18 pF of MIM, to which the oscillator's vctrl port adds 0.1 to 0.17 pF. The filter brings out its C1 node as vint, and the pump's clamp compares vint, not the pump output, with a bandgap-like 1.12 V. Each up pulse lifts the pump output by up to Icp·R1, so a clamp on the output would block acquisition from a large phase error. Above the clamp the up current is steered to dump.
+The loop filter is passive and third order: R1 13.8 kΩ and C1 48 pF, C2 0.15 pF, R3 2 kΩ and C3 0.1 pF of MIM. The pump's output adds 0.25 to 0.3 pF to C2, and the oscillator's varactor wells and the route bring C3 to 0.25 to 0.3 pF, so C3 stays below C2. The zero sits near 240 kHz, low enough for the phase margin and high enough that the settling tail after a reference gap has decayed when lock is declared again (doc/notes/filter-c1-relock.md). The filter brings out its C1 node as vint, and the pump's clamp compares vint, not the pump output, with a bandgap-like 1.12 V. Each up pulse lifts the pump output by up to Icp·R1, so a clamp on the output would block acquisition from a large phase error. Above the clamp the up current is steered to dump.
+
+## Controller
+
+pll_ctl runs on clk_ctl (the reference divided by 2) and reads fb_half (the oscillator divided by 64) through named synchronisers. After reset it enables the bias, raises hold, waits 0.5 us and enables the oscillator. It then decides the four band bits one trial at a time, each by racing 32 clk_ctl cycles against 32 whole fb_half periods from div_rst's release, with vctrl held at vsearch, so the search ends on the largest code at or above the target. It closes the loop, declares lock after 32 quiet reads of wide, and drops lock on four wide reads in sixteen. A lock time-out of 4 us reruns the search once and then sets cal_fail, which also ends a search whose target lies above or below the bank. A reference-loss detector in the fb_half domain holds every code through a gap and relocks on the return, and with auto_recal a lock that is lost and not regained within 4 us starts a new calibration. The rules, registers and clock-domain crossings are in doc/pll_ctl.md. The frequency monitor's fields read 0 until the monitor is built.
+
+The controller's bench closes the Verilated pll_ctl around the loop model at each corner's parameters and checks 37 cases, each with its expected outcome in its case file (tests/cases): cold starts across the bank and a tenth of a step from band edges, targets above and below the bank, a reset during the search, reference gaps of 1 and 20 us, a forced band, single and repeated wide reads after lock, a time-out with the pump held off, auto_recal after a lasting loss, temperature steps and ramps between -40 and 105 °C with the code held and with auto_recal, and 100 us in lock at every corner with no wide read. All 37 pass (run E). An Icarus test releases reset at eighteen phases of clk_ctl and fb_half and finds no output unknown at any clk_ctl edge after release.
+
+## Loop model
+
+The loop model in src/model integrates the oscillator's phase from the measured tuning table f(band, vctrl) at the corner, including its turn-over past the varactor's minimum, holds the filter's exact state between pump events, and takes the pfd's reset delay, the pump's measured up and down currents over vctrl with their mismatch, leakage and clamp, the dividers' release latency, the comparator's thresholds and the locked offset from the model bench. The model bench measures every block at the corner through the same netlists and writes the parameter file, then runs the cold start, the relock, nine targets over two band steps, the two out-of-bank targets, and the linear loop at every band whose window holds the target (doc/model.md). In the cold starts vctrl passes the turn-over by up to 0.21 V at ff for a few ns, and every start still locks.
 
 ## Closed loop
 
-The loop bench picks the band by a successive approximation at vsearch and the preset vctrl from three points of the oscillator's tuning curve, both measured at the run's corner on the transistor oscillator biased by ptat_bias. It then makes two runs:
+The loop bench measures the band search and the preset band's tuning staircase on the transistor oscillator at the run's corner, fits the loop model with the model bench's own code, and makes two runs from the same preset band and vctrl and the same phase step:
 
-- Ten reference cycles of the whole transistor loop, started from the preset with div_rst and cp_en released by kit flip-flops on clk_ctl, as the controller does. The first fb edge follows the release by about 0.2 ns, and the error at the first edge is 0.8 to 1.4 ns. The run checks that the oscillator makes 32 periods per fb period and that vctrl moves to shorten the error. In CI the error fell from 1011 to 271 ps at tt (band 7), from 1363 to 926 ps at ss (band 5) and from 803 to 489 ps at ff (band 11), with vctrl rising by about 0.18 V each time.
-- A settling run of 160 reference cycles with the behavioural oscillator and dividers of `behavioural/`, fitted to the three tuning points, the transistor vctrl load and the release latency of the transistor run, with every other block on transistors. The phase wander over the last 32 cycles was 4.7 ps at tt and 3.8 ps at ss. At ff it was 12.8 ps, against 10 ps, because the locked error was still creeping by about 0.5 ps a cycle at the end of the run.
+- Ten reference cycles of the whole transistor loop, released by kit flip-flops on clk_ctl as pll_ctl does. The run checks that the oscillator makes 32 periods per fb period and that vctrl moves to shorten the error, and it gives the supply power (13.5 to 13.6 mW).
+- A settling run with the behavioural oscillator and dividers of `behavioural/`, which follow the preset band's measured tuning curve through its turn-over and the measured varactor charge, with fb leaving through div8's own output stage and every other block on transistors. pll_ctl runs in it through Verilator, forced to the preset band: it releases div_rst, enables the pump, reads wide and declares lock at 0.84, 0.50 and 0.84 us at tt, ss and ff. The run ends 32 cycles after the lock flag, and the wander row takes those cycles.
 
-Both runs start with the phase error left by the release, which at 0.8 to 1.4 ns is far above the locked error. Each up pulse of such an error lifts the pump output by up to Icp·R1, and vctrl crosses the varactor's C-V minimum for a few ns at a time. This is why the clamp watches the C1 node and not the pump output.
+The model follows both runs cycle by cycle within 6.8% of the start error at every corner. The wander is 7.16 ps at ss and 9.67 ps at ff, and it misses at tt with 12.16 ps. At tt and ff the window still lies on the slow tail that follows pull-in from a release error of 0.8 to 1.1 ns (0.29 and 0.26 ps a cycle), and an alternation of about 4.7 ps between even and odd reference cycles adds to it. A copy of the tt run extended by 128 cycles, outside CI, flattened the tail to 0.06 ps a cycle by cycle 293, but the alternation held the wander near 10 ps (doc/notes/loop-wander-window.md).
+
+Both runs start with the phase error left by the release, which is far above the locked error. Each up pulse of such an error lifts the pump output by up to Icp·R1, and vctrl crosses the varactor's C-V minimum for a few ns at a time. This is why the clamp watches the C1 node and not the pump output.
 
 ## Open items
 

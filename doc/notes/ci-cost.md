@@ -155,6 +155,7 @@ signoff's report.json records the wall time of each check as a whole (checks.spe
 
 - At ff the detector bench takes 4.8 CPU-minutes and at ss the vco bench takes 6.0, over their budgets of 3 and 5, with the same number of steps as at tt.
 - The swept frequencies keep their ±5 MHz of settling error, and the gain from three swept points its ±10%. A sweep that settles within 1 MHz would need about 10 ns a point.
+- Mismatch samples of the pump bench now skip its DC sweep and linear estimate, which their row does not read.
 - The pump's DC sweep takes about 350 Newton iterations a point under signoff's start-up file (ngbehavior=hsa), against 6 without it, which costs 26 to 47 s a run. The cause is not known.
-- `make loop-whole` runs ngspice without signoff's start-up file, so its decks run without ngbehavior=hsa. The oscillator deck then starts from a DC point with 5% more core and buffer current, and band 1 at 0.3 V settles 17 MHz lower than under signoff.
-- `make plots` still reads one folder per band. It must read the bank_sweep folder through vco.bank_records with vco.BANK_ORDER.
+- `make loop-whole` ran ngspice without signoff's start-up file, so its decks ran without ngbehavior=hsa. The oscillator deck then started from a DC point with 5% more core and buffer current, and band 1 at 0.3 V settled 17 MHz lower than under signoff. It now uses the start-up file of the last `make loop`.
+- `make plots` read one folder per band. It now reads the bank_sweep folder through vco.bank_records with vco.BANK_ORDER.

@@ -1,6 +1,6 @@
 # Locked offset, reset overlap and comparator thresholds for the loop model
 
-The model bench measures pfd_offset_s, pfd_reset_s, comparator_up_s and comparator_dn_s on one deck of the pfd, the pump, the loop filter and phase_det with their real neighbours. ref reaches the pfd through ref_buf from a 190 ps edge behind 100 Ω and a 0.3 pF pad, and fb comes from div8's output gate (a kit nor2_2). The top level's wire loads sit on ref, fb, up, upb, dn, dnb, vctrl_cp and vctrl, a kit flop on clk_ctl reads wide, and vctrl carries the oscillator port's measured capacitance. Every error is taken at the pfd pins, fb rising minus ref rising at half the supply, as the model defines it. The time step is at most 20 ps. In an early comparison at tt (made without signoff's start-up file) 20 ps gave the zero-charge error of 10 ps steps within 0.5 ps and 50 ps made pulse widths alternate by 13 ps from cycle to cycle, and on the final deck 25 ps moved the error by 4 ps and the slope by 30%.
+The model bench measures pfd_offset_s, pfd_reset_s, comparator_up_s and comparator_dn_s on one deck of the pfd, the pump, the loop filter and phase_det with their real neighbours. ref reaches the pfd through ref_buf from a 190 ps edge behind 100 Ω and a 0.3 pF pad, and fb comes from div8's own output stage (div8_fb_out: a kit nor2_1, inv_2 and inv_8), driven from a source. The offset run starts from each corner's measured skew between the two paths, and a second offset run follows only when the zero-charge error lies more than 25 ps from the first run's centre. The top level's wire loads sit on ref, fb, up, upb, dn, dnb, vctrl_cp and vctrl, a kit flop on clk_ctl reads wide, and vctrl carries the oscillator port's measured capacitance. Every error is taken at the pfd pins, fb rising minus ref rising at half the supply, as the model defines it. The time step is at most 20 ps. In an early comparison at tt (made without signoff's start-up file) 20 ps gave the zero-charge error of 10 ps steps within 0.5 ps and 50 ps made pulse widths alternate by 13 ps from cycle to cycle, and on the final deck 25 ps moved the error by 4 ps and the slope by 30%.
 
 ## Zero-charge error and reset overlap
 

@@ -11,4 +11,4 @@ signoff runs ngspice with SPICE_USERINIT_DIR pointing at its own `.spiceinit`, w
 ## Fix
 The bench solves one pump on its own bias as separate operating points. `alter` sets the inputs for each table in turn (up on, dn on, both off, hold on with cp_en low), a `foreach` loop steps the output over a 0.1 V grid, and the clamp is bisected on vint in 12 operating points to a fraction of a millivolt. The whole set of about 75 points takes 7 to 20 s.
 
-Any run of a bench outside signoff must set SPICE_USERINIT_DIR to a copy of signoff's start-up file, or its figures do not match. Note that `make loop-whole` runs the loop bench outside signoff without it.
+Any run of a bench outside signoff must set SPICE_USERINIT_DIR to a copy of signoff's start-up file, or its figures do not match. `make loop-whole` does so with the start-up file that signoff wrote for the last `make loop`.
