@@ -24,6 +24,9 @@ A copy of the tt settling run (same deck before the stage0_n sharpness was match
 
 Lock came at cycle 133. The slope falls to 0.06 ps a cycle by cycle 293, but the wander stays near 10 ps. The rest is an alternation between even and odd reference cycles of about 4.7 ps over the last window (even cycles -9.8 ps on average, odd cycles -5.1 ps), with single cycles off by 3 to 4 ps on top. It follows clk_ctl, which toggles on every other reference edge. Before the matched output stages the same alternation was 0.4 ps at tt and 3.1 ps at ss.
 
+## Attempt on the time steps
+The settling run forces 2 ps time points around the clk_ctl crossing, which falls inside the pump pulses of every other reference cycle only. To test whether those fine steps made the alternation, a run at tt placed the same points after every reference edge (signoff sim loop --corner tt, the wander window and everything else unchanged). The wander rose to 14.53 ps and the slope to 0.33 ps a cycle, and the alternation over the window stayed at 3.9 ps once the slope was taken out. The fine steps are therefore not its cause, and the bench keeps them at clk_ctl edges only. That run also took 1079 s of CPU for the settling run against 776 s.
+
 ## Status
 The row misses at tt and passes within 2 ps of its limit at ff, both on a loop that is not settled, and at tt a settled loop would still sit near the limit because of the alternation. No circuit was changed for it. Two things are open:
 
