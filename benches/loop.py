@@ -1046,11 +1046,10 @@ def main():
     chosen = preset()
     band, vctrl, pieces, curve = chosen["band"], chosen["vctrl"], chosen["pieces"], chosen["curve"]
 
-    # transistor run, with the model fit in the second slot until its early window is written
+    # transistor run, and the settling run beside it once the release is written
     stop = ref_edge(2) + TRANSISTOR_CYCLES * T_REF + 1.5e-9
     transistors = Simulation("transistors", transistor_deck(band, vctrl, TRANSISTOR_CYCLES), kit_cells=True,
                              stop=stop, marker="early window written")
-    params, found = fit_model(chosen)
     transistors.wait_marker()
     early = os.path.join(transistors.folder, "early.txt")
     t_release, first, grid = divider_latencies(early)
@@ -1063,9 +1062,10 @@ def main():
     note("step for the model: clk_ctl %.1f ps after ref at the pfd, release %.1f ps later, first fb edge "
          "%.1f ps after ref" % (timing["clock"] * 1e12, timing["controller"] * 1e12, timing["step"] * 1e12))
 
-    # settling run beside it, and the model given the same step
+    # settling run, then the model fit beside both and the model given the same step
     sharpness = stage_sharpness(early, t_release)
     settling = start_settling(curve, vctrl, band, gate_grid(early, t_release), sharpness, delay)
+    params, found = fit_model(chosen)
     modelled = model_step(params, band, vctrl, timing, grid)
     transistors.wait()
     CPU["transistors"] = transistors.cpu

@@ -45,3 +45,6 @@ A looser truncation limit saves up to a third of the time but moves the error by
 
 ## Progress
 The bench prints each run's start, end and CPU time on stderr, and the two long runs' simulated time and CPU time at every tenth of their length. signoff keeps stderr in the run's command.log, and `make loop` follows that file while `signoff sim` runs. signoff's start-up file sets norefvalue, which hides ngspice's progress and which an unset in the deck does not undo, so the long runs read a copy of that file without that line.
+
+## Order of the runs
+The settling run needs only the release timing from the transistor run's early window, not the model fit, so it now starts as soon as that window is written, and the fit follows beside both long runs with its own independent runs side by side (the divider, then the filter and drift beside the detector). The bench's wall time is then the search and staircase, the transistor run up to its early window, and the settling run, which is the longest. CPU time does not change with the order.
