@@ -77,7 +77,7 @@ The runs:
 - F: `make loop` at tt and `signoff sim ... loop` at ss and ff on the final netlists. The settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop.
 - E: `signoff sim ... logic`, the controller's 37 cases on the parameter files of run D, and the Icarus reset test.
 
-Over eight mismatch samples at tt the comparator threshold spreads from 12.7 to 113.2 ps, and two samples set no flag up to 160 ps, so that row is open. The reference spur stays under -54.7 dBc over the eight mismatch samples of the pump bench at tt (a run before C1 changed). The linear-loop estimates of the pump bench (66.5, 60.6 and 69.8 deg, 4.23, 4.74 and 3.70 MHz) take the band that the pump bench locks on, and the model's rows take the worst band.
+Over eight mismatch samples at tt the comparator threshold spreads from 12.7 to 113.2 ps, and two samples set no flag up to 160 ps, so that row is open. The reference spur stays between -64.2 and -54.4 dBc over the eight mismatch samples of the pump bench at tt (CI's clean-clone sign-off run of d3f6a05), and the comparator's samples in that run are those above. The linear-loop estimates of the pump bench (66.5, 60.6 and 69.8 deg, 4.23, 4.74 and 3.70 MHz) take the band that the pump bench locks on, and the model's rows take the worst band.
 
 ## Oscillator
 
