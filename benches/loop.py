@@ -753,9 +753,13 @@ clock_load lock 0 10f
 {comb}
 
 .ic {ic} v(xdut.xref.divq)=0
-.options method=trap klu
+* At the default reltol of 1e-3 the error of each cycle carried 2 to 4 ps of numerical
+* noise. reltol 1e-4 takes it near 1 ps, and xtrtol 7, ngspice's own default in place of
+* the 1 that XSPICE forces, keeps the cost within 25% (doc/notes/loop-settling-tolerance.md).
+.options method=trap klu reltol=1e-4
 .control
-{pre}save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold) v(cp_en) v(osc_en) v(band3) v(band2) v(band1) v(band0) v(clk_ctl)
+{pre}set xtrtol=7
+save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold) v(cp_en) v(osc_en) v(band3) v(band2) v(band1) v(band0) v(clk_ctl)
 stop when v(lock) > {half_vdd:.6g}
 tran {step}p {stop:.6g} 0 {step}p
 let lock_seen = v(lock)[length(time) - 1]

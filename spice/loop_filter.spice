@@ -2,9 +2,7 @@
 
 * ZERO BRANCH
 xr1 vctrl_cp vint vss sky130_fd_pr__res_high_po_1p41 l=58.74 $ R1 13.8 kohm, 41 squares
-xc1a vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=80 $ C1 third, 16 pF
-xc1b vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=80 $ C1 48 pF puts the zero near 240 kHz, so the tail after a reference gap has decayed when relock is declared
-xc1c vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=80 $ C1 third
+xc1 vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=80 $ C1 16 pF puts the zero near 720 kHz, so the settling tail has decayed within 32 cycles of the lock flag at 59 deg or more of margin
 
 * RIPPLE CAPACITOR
 xc2 vctrl_cp vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ C2 0.15 pF, the pump output adds 0.25 to 0.3 pF

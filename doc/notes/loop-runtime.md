@@ -30,6 +30,19 @@ The settling run now takes 267 time steps a reference cycle at tt against 251 be
 
 The bench is over its budget of 20 CPU-minutes a corner at every corner. The two long runs alone take 19 to 23 minutes here and took 17 minutes on the quieter machine. In those runs the fit's detector ran a second zero-charge run at every corner, because its skew guess (30 ps, fb source to pfd pin) dated from the single nor2_2 gate and div8_fb_out added about 40 ps more. The first run was therefore centred 41.5 ps late at tt, more than the 25 ps from which it recentres. With the per-corner skew guesses now in blocks.py the second run is gone. A rerun at tt with them (`make loop`) took 189 s for the fit and 28.1 CPU-minutes for the whole bench, of which the settling run took 865 s. The transistor and settling runs do not depend on the fit, so their figures did not change, and step_error_pct went from 6.82 to 6.80% with pfd_offset_s at -0.45 ps.
 
+## With C1 at 16 pF and the tighter tolerances
+`signoff sim signoff/rambist.toml loop --corner tt,ss,ff -j 3`, schematic, three loop benches and the pump and detector benches at three corners side by side on the 8 cores:
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| hold level, band search and staircase | 124 s | 128 s | 131 s |
+| fit: pump, filter, drift, divider and detector | 241 s | 305 s | 308 s |
+| transistor run | 480 s | 461 s | 498 s |
+| settling run, reltol 1e-4 and xtrtol 7 | 942 s (175 cycles) | 717 s (139 cycles) | 943 s (161 cycles) |
+| whole bench | 29.8 min | 26.8 min | 31.3 min |
+
+The bench is still over its budget of 20 CPU-minutes at every corner. The settling run takes 5.4, 5.2 and 5.9 s of CPU a reference cycle, against 4.7 s at tt before.
+
 ## What did not help
 Copies of the tt settling run before the new output stages, each against the run as the bench makes it (trtol 1 because the deck holds XSPICE devices, 50 ps steps):
 
@@ -41,7 +54,7 @@ Copies of the tt settling run before the new output stages, each against the run
 | 100 ps steps, `set xtrtol=2` | 467 s | 0.913 | 8.0 ps | 12.9 ps |
 | 100 ps steps | 612 s | 0.900 | 10.1 ps | 10.9 ps |
 
-A looser truncation limit saves up to a third of the time but moves the error by 8 to 28 ps and the lock flag by up to 24 cycles, so the run keeps its settings. The transistor run takes a 4 ps step nearly everywhere (21,000 points in 83.7 ns), so it is limited by its step and not by the truncation error.
+A looser truncation limit saves up to a third of the time but moves the error by 8 to 28 ps and the lock flag by up to 24 cycles, so the run kept its settings then. Most of those moves turned out to be numerical noise at the default reltol, and the settling run now uses reltol 1e-4 with xtrtol 7 (loop-settling-tolerance.md). The transistor run takes a 4 ps step nearly everywhere (21,000 points in 83.7 ns), so it is limited by its step and not by the truncation error.
 
 ## Progress
 The bench prints each run's start, end and CPU time on stderr, and the two long runs' simulated time and CPU time at every tenth of their length. signoff keeps stderr in the run's command.log, and `make loop` follows that file while `signoff sim` runs. signoff's start-up file sets norefvalue, which hides ngspice's progress and which an unset in the deck does not undo, so the long runs read a copy of that file without that line.

@@ -27,7 +27,15 @@ Lock came at cycle 133. The slope falls to 0.06 ps a cycle by cycle 293, but the
 ## Attempt on the time steps
 The settling run forces 2 ps time points around the clk_ctl crossing, which falls inside the pump pulses of every other reference cycle only. To test whether those fine steps made the alternation, a run at tt placed the same points after every reference edge (signoff sim loop --corner tt, the wander window and everything else unchanged). The wander rose to 14.53 ps and the slope to 0.33 ps a cycle, and the alternation over the window stayed at 3.9 ps once the slope was taken out. The fine steps are therefore not its cause, and the bench keeps them at clk_ctl edges only. That run also took 1079 s of CPU for the settling run against 776 s.
 
-## Status
+## Third attempt
+Two causes were found and mended, each in its own note:
+
+- Most of the alternation and the single odd cycles were numerical noise of the settling run at the default reltol. The second difference of the error swung by up to 4.8 ps from cycle to cycle, where the ten transistor cycles stayed within 0.7 ps (loop-settling-tolerance.md).
+- The tail is the other lobe of the pull-in, and it decays with R1·C1. The lock flag rises at about the same point on it whatever the step, so only a faster tail helps. C1 went from 48 to 16 pF (filter-c1-wander.md).
+
+With both, the wander is 3.75, 6.44 and 1.27 ps at tt, ss and ff, and the slopes are 0.114, 0.192 and 0.012 ps a cycle. Those are `signoff sim signoff/rambist.toml loop --corner tt,ss,ff -j 3` on the final netlists, schematic. The row is met at every corner.
+
+## Status before the third attempt
 The row misses at tt and passes within 2 ps of its limit at ff, both on a loop that is not settled, and at tt a settled loop would still sit near the limit because of the alternation. No circuit was changed for it. Two things are open:
 
 - the tail itself, which follows R1·C1 after the 0.93 ns release error and takes some 250 cycles to flatten at tt,
