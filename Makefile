@@ -179,7 +179,12 @@ model-params: $(MEASURE_BIN) $(MODEL_BIN)
 test-fit:
 	python3 -m unittest discover -s tests/fit
 
-test: test-fit
+test: test-fit check-bank
+
+# The band bank's capacitance against its code, one short ngspice run at tt; the bank fault's check
+.PHONY: check-bank
+check-bank:
+	python3 tests/bank/bank_order.py
 
 -include $(MEASURE_OBJECTS:.o=.d) $(MEASURE_MAIN:.o=.d) $(TEST_OBJECTS:.o=.d)
 -include $(MODEL_OBJECTS:.o=.d) $(MODEL_MAIN:.o=.d) $(LOGIC_MAIN:.o=.d) $(MODEL_TEST_OBJECTS:.o=.d)

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -42,8 +41,11 @@ def workdir(name):
     return path
 
 
-def run(name, body, kit_cells=False, timeout=3600):
-    """Write NAME/deck.sp around BODY with the corner's header and netlist, run it, return its folder.
+ERROR_LINE = re.compile(r"\s*(Error|error:|.*[Tt]imestep too small|.*singular matrix)")
+
+
+def write_deck(name, body, kit_cells=False):
+    """NAME/deck.sp around BODY with the corner's header and netlist; returns the folder and the deck.
 
     BODY holds the devices and the .control block; paths written by wrdata are relative to the folder.
     """
@@ -51,41 +53,42 @@ def run(name, body, kit_cells=False, timeout=3600):
     lines = ["* %s" % name, ".include %s" % env("HEADER")]
     if kit_cells:
         lines.append(".include %s" % KIT_CELLS)
-    lines.append(".include %s" % env("NETLIST"))
-    lines.append(body)
-    lines.append(".end")
+    lines += [".include %s" % env("NETLIST"), body, ".end"]
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    log = os.path.join(folder, "ngspice.log")
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        returncode, seconds = wait(process, timeout)
-    with open(os.path.join(folder, "cpu_s.txt"), "w") as handle:
-        handle.write("%.2f\n" % seconds)
-    text = open(log, errors="replace").read()
-    bad = [line for line in text.splitlines()
-           if re.match(r"\s*(Error|error:|.*[Tt]imestep too small|.*singular matrix)", line)]
-    if returncode != 0 or bad:
-        raise BenchError("ngspice failed in %s: %s" % (folder, (bad or ["exit %d" % returncode])[0]))
-    return folder
+    return folder, deck
 
 
-def wait(process, timeout):
-    """Exit code and CPU seconds of one child, also while other runs of this bench go on beside it."""
-    deadline = time.monotonic() + timeout
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            break
-        if time.monotonic() > deadline:
-            process.kill()
-            os.wait4(process.pid, 0)
-            process.returncode = -9
-            raise subprocess.TimeoutExpired(process.args, timeout)
-        time.sleep(0.2)
+def wait(process):
+    """Exit code and CPU seconds of one child, also while other runs of this bench go on beside it.
+
+    There is no time-out here: signoff limits every run of a bench, and a wall-clock limit of
+    our own would fail a slower machine that signoff lets finish.
+    """
+    _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def check_log(folder, returncode):
+    """A non-zero exit or an error line in FOLDER/ngspice.log stops the bench."""
+    text = open(os.path.join(folder, "ngspice.log"), errors="replace").read()
+    bad = [line for line in text.splitlines() if ERROR_LINE.match(line)]
+    if returncode != 0 or bad:
+        raise BenchError("ngspice failed in %s: %s" % (folder, (bad or ["exit %d" % returncode])[0]))
+
+
+def run(name, body, kit_cells=False):
+    """Write NAME/deck.sp around BODY, run it, record its CPU time and return its folder."""
+    folder, deck = write_deck(name, body, kit_cells)
+    with open(os.path.join(folder, "ngspice.log"), "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        returncode, seconds = wait(process)
+    with open(os.path.join(folder, "cpu_s.txt"), "w") as handle:
+        handle.write("%.2f\n" % seconds)
+    check_log(folder, returncode)
+    return folder
 
 
 def run_cpu(folder):
@@ -162,7 +165,7 @@ def main(body):
     """
     try:
         body()
-    except (BenchError, subprocess.TimeoutExpired, OSError, ValueError) as error:
+    except (BenchError, OSError, ValueError) as error:
         print("bench failed: %s" % error, file=sys.stderr)
         print("cpu_s = %.1f" % cpu_seconds())
         sys.exit(1)

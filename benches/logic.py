@@ -34,11 +34,10 @@ def reset_test(folder):
     log = os.path.join(folder, "reset_tb.log")
     with open(log, "w") as out:
         compiled = subprocess.run(["iverilog", "-g2012", "-o", program, RESET_TEST] + sources,
-                                  stdout=out, stderr=subprocess.STDOUT, timeout=600)
+                                  stdout=out, stderr=subprocess.STDOUT)
         if compiled.returncode != 0:
             raise bl.BenchError("iverilog failed, see %s" % log)
-        ran = subprocess.run(["vvp", "-n", program], stdout=subprocess.PIPE, stderr=out, text=True,
-                             timeout=600)
+        ran = subprocess.run(["vvp", "-n", program], stdout=subprocess.PIPE, stderr=out, text=True)
         out.write(ran.stdout)
     if ran.returncode != 0:
         raise bl.BenchError("vvp failed, see %s" % log)
@@ -53,8 +52,7 @@ def cases(folder):
     files = sorted(glob.glob(os.path.join(CASES, "*.case")))
     if not files:
         raise bl.BenchError("no case files in %s" % CASES)
-    ran = subprocess.run([LOGIC_BENCH] + files, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                         timeout=1800)
+    ran = subprocess.run([LOGIC_BENCH] + files, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(os.path.join(folder, "logic_bench.log"), "w") as out:
         out.write(ran.stdout)
     sys.stderr.write("".join("logic_bench: " + line + "\n" for line in ran.stdout.splitlines()))

@@ -47,7 +47,6 @@ BEHAVIOURAL = os.path.join(bl.ROOT, "behavioural")
 TOP = os.path.join(bl.ROOT, "spice", "rambist.spice")
 COSIM_LIBRARY = os.path.join(bl.ROOT, "build", "cosim", "pll_ctl_cosim.so")
 
-ERROR_LINE = re.compile(r"\s*(Error|error:|.*[Tt]imestep too small|.*singular matrix)")
 PROGRESS_LINE = re.compile(r"Reference value\s*:\s*(\S+)")
 
 
@@ -92,15 +91,8 @@ class Simulation:
         self.stop = stop
         self.marker = marker
         self.marked = threading.Event()
-        self.folder = bl.workdir(name)
         self.cpu = None
-        lines = ["* %s" % name, ".include %s" % bl.env("HEADER")]
-        if kit_cells:
-            lines.append(".include %s" % bl.KIT_CELLS)
-        lines += [".include %s" % bl.env("NETLIST"), body, ".end"]
-        deck = os.path.join(self.folder, "deck.sp")
-        with open(deck, "w") as handle:
-            handle.write("\n".join(lines) + "\n")
+        self.folder, deck = bl.write_deck(name, body, kit_cells)
         note("%s started" % name)
         self.log = open(os.path.join(self.folder, "ngspice.log"), "w")
         self.process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=subprocess.PIPE,
@@ -146,16 +138,10 @@ class Simulation:
 
     def wait(self):
         self.reader.join()
-        _, status, usage = os.wait4(self.process.pid, 0)
+        returncode, self.cpu = bl.wait(self.process)
         RUNNING.remove(self)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu = usage.ru_utime + usage.ru_stime
         note("%s done, %.1f s CPU" % (self.name, self.cpu))
-        text = open(os.path.join(self.folder, "ngspice.log"), errors="replace").read()
-        bad = [line for line in text.splitlines() if ERROR_LINE.match(line)]
-        if self.process.returncode != 0 or bad:
-            raise bl.BenchError("ngspice failed in %s: %s"
-                                % (self.folder, (bad or ["exit %d" % self.process.returncode])[0]))
+        bl.check_log(self.folder, returncode)
         return self.folder
 
 

@@ -19,17 +19,17 @@ Findings on the plan
      - A third-order filter sized from separated poles, with C3 above C2 and the varactor wells on vctrl, leaves 41 to 47 degrees of phase margin.
      - serious
      - Size on the exact transfer function with C3 as the whole vctrl node and below C2 (16 kohm, 40 pF, 0.35 pF, 2 kohm, 0.3 pF at 500 uA).
-     - ``pump`` bench: an .ac run of loop_filter loaded by the oscillator's measured vctrl port, and the exact loop gain from the measured Kvco and Icp through the model's linear loop (66.5 deg and 4.23 MHz at tt). ``model`` bench: phase_margin_deg and bandwidth_mhz, the worst over every band whose window holds the target (67.8, 63.1 and 71.1 deg, 3.94, 4.52 and 3.41 MHz at tt, ss and ff). The transistor step comparison is the loop bench's model_agreement.
+     - ``pump`` bench: an .ac run of loop_filter loaded by the oscillator's measured vctrl port, and the exact loop gain from the measured Kvco and Icp through the model's linear loop (60.6 deg and 4.18 MHz at tt). ``model`` bench: phase_margin_deg and bandwidth_mhz, the worst over every band whose window holds the target (61.5, 59.2 and 61.7 deg, 3.91, 4.45 and 3.44 MHz at tt, ss and ff), with C1 now 16 pF (doc/notes/filter-c1-wander.md). The transistor step comparison is the loop bench's model_agreement.
    * - R2
      - div_rst released fb_half low, biasing the band-search race by half a period and putting the first feedback edge 180 degrees off.
      - serious
      - div8 holds the state just before fb and fb_half rise, the race counts whole fb_half periods from the first edge after release, and the release-to-edge latency is held to 1 ns and carried in the model.
-     - ``divider`` bench: release_latency_ns at every corner, over six release phases (0.198, 0.258 and 0.159 ns at tt, ss and ff). ``model`` bench: the oscillator at the target ±0.25% gives opposite decisions at tt, ss and ff (decision_opposite = 1), and over a sweep of ±3 band steps the decision threshold lies 0.074%, 0.199% and 0.058% from the target, within 0.3 of a band step. ``logic`` bench: cold starts at the nominal target at every corner, at four targets across the bank, and at targets a tenth of a step from the edges of bands 4, 7, 8 and 11 end on the band that the rule gives.
+     - ``divider`` bench: release_latency_ns at every corner, over six release phases (0.198, 0.258 and 0.159 ns at tt, ss and ff). ``model`` bench: the oscillator at the target ±0.25% gives opposite decisions at tt, ss and ff (decision_opposite = 1), and over a sweep of ±3 band steps the decision threshold lies 0.050%, 0.081% and 0.042% from the target, within 0.3 of a band step. ``logic`` bench: cold starts at the nominal target at every corner, at four targets across the bank, and at targets a tenth of a step from the edges of bands 4, 7, 8 and 11 end on the band that the rule gives.
    * - R3
      - A truncating search at the window centre leaves the lock point outside a 2.5-step band's reach.
      - serious
      - Hold vctrl at vsearch, half a band step above the window centre, during the search. hold also drives vint to vsearch, so the filter's C1 node does not pull vctrl down at the first trial.
-     - ``model`` bench: nine targets over two band steps at every corner all lock with the lock vctrl inside the window (sweep_unlocked = 0, sweep_outside_window = 0), at most 0.174, 0.214 and 0.151 V from the window centre at tt, ss and ff. ``pump`` bench: vsearch_v (0.854 V at tt).
+     - ``model`` bench: nine targets over two band steps at every corner all lock with the lock vctrl inside the window (sweep_unlocked = 0, sweep_outside_window = 0), at most 0.108, 0.146 and 0.151 V from the window centre at tt, ss and ff. ``pump`` bench: vsearch_v (0.854 V at tt).
    * - R4
      - The first monitor window spans the calibration and flags a locked loop.
      - serious
@@ -39,22 +39,22 @@ Findings on the plan
      - A reference gap freezes clk_ctl, corrupts the window and, with auto_recal, discards the held codes.
      - serious with auto_recal
      - A reference-loss detector in the fb_half domain sets ref_lost, drops lock with every code held, and holds auto_recal off for 4 us.
-     - ``model`` bench: relock_us, the worst of 1 us gaps at eight phases of clk_ctl with the codes held and auto_recal clear (2.11, 2.55 and 1.43 us at tt, ss and ff). ``logic`` bench: a 1 us gap at tt, a 1 us gap at ss with auto_recal set and a 20 us gap at ff, each relocking on the band found at the start with one search. The window restart waits for the monitor.
+     - ``model`` bench: relock_us, the worst of 1 us gaps at eight phases of clk_ctl with the codes held and auto_recal clear (1.24, 1.50 and 0.86 us at tt, ss and ff). ``logic`` bench: a 1 us gap at tt, a 1 us gap at ss with auto_recal set and a 20 us gap at ff, each relocking on the band found at the start with one search. The window restart waits for the monitor.
    * - R6
      - vctrl crosses the varactor's C-V minimum, the loop gain changes sign and the loop latches at a rail, and nothing times out.
      - serious
      - A clamp in the pump below the measured minimum at every corner, and a 4 us lock time-out. The clamp watches the filter's C1 node, because the pump output carries kicks of up to Icp·R1 that would block acquisition.
-     - ``vco`` bench: cv_min_v (1.23 to 1.26 V) and kvco_sign from a 0 V to supply sweep at every corner. ``pump`` bench: clamp_v (1.12 V at tt). The model carries the measured tuning table past the turn-over, and in its cold starts vctrl peaks at 1.35, 1.30 and 1.45 V at tt, ss and ff, past the turn-over by up to 0.21 V at ff for a few ns, and every start and all nine sweep targets still lock. ``logic`` bench: timeout_pump_off_ff (pump held off, one retry, then cal_fail and nothing else). The minimum falls to 1.12 V at ff, 105 C and 1.71 V (a crossing outside CI), where the margin is gone; that stays open in ``signoff/pending``.
+     - ``vco`` bench: cv_min_v (1.23 to 1.26 V) and kvco_sign from a 0 V to supply sweep at every corner. ``pump`` bench: clamp_v (1.12 V at tt). The model carries the measured tuning table past the turn-over, and in its cold starts vctrl peaks at 1.38, 1.35 and 1.47 V at tt, ss and ff, past the turn-over by up to 0.23 V at ff for a few ns, and every start and all nine sweep targets still lock. ``logic`` bench: timeout_pump_off_ff (pump held off, one retry, then cal_fail and nothing else). The minimum falls to 1.12 V at ff, 105 C and 1.71 V (a crossing outside CI), where the margin is gone; that stays open in ``signoff/pending``.
    * - R7
      - Kvco spread across bands breaks the 3 to 5 MHz window.
      - moderate
      - Report Kvco at every band's lock point and scale Icp by band if needed.
-     - ``vco`` bench: kvco_band<N>_mhz_v, kvco_min_mhz_v and kvco_max_mhz_v at every corner. ``model`` bench: the bandwidth row at the worst band, 3.41 to 4.52 MHz over the corners with one Icp for every band, so the band-dependent Icp code was not needed.
+     - ``vco`` bench: kvco_band<N>_mhz_v, kvco_min_mhz_v and kvco_max_mhz_v at every corner. ``model`` bench: the bandwidth row at the worst band, 3.44 to 4.45 MHz over the corners with one Icp for every band, so the band-dependent Icp code was not needed.
    * - R8
      - A plain CMOS delay puts the comparator threshold above 100 ps at ss, and the pfd's reset overlap with pump mismatch gives up to 35 ps of static error.
      - moderate
      - Bias the comparator delay from ib_det and hold pump mismatch within 2.5%.
-     - ``detector`` bench: threshold_ps at every corner, the side with the least margin (75.0, 51.3 and 71.1 ps at tt, ss and ff, the other side 91.6, 83.4 and 81.0 ps), and over eight mismatch samples, which still fail and stay open. ``model`` bench: pfd_offset_s with ref through ref_buf and fb through div8's output stage (-0.3, 1.3 and -11.6 ps) and the comparator thresholds referred to the pfd's pins (58.8 to 81.6 ps). ``pump`` bench: static_phase_error_ps (2.1 ps at tt), icp_mismatch_pct (1.3%) and reset_overlap_ps.
+     - ``detector`` bench: threshold_ps at every corner, the side with the least margin (75.2, 51.5 and 71.1 ps at tt, ss and ff, the other side 91.0, 83.7 and 78.0 ps), and over eight mismatch samples, which still fail and stay open. ``model`` bench: pfd_offset_s with ref through ref_buf and fb through div8's output stage (-0.3, 1.3 and -11.6 ps) and the comparator thresholds referred to the pfd's pins (58.9 to 81.6 ps). ``pump`` bench: static_phase_error_ps (2.1 ps at tt), icp_mismatch_pct (1.3%) and reset_overlap_ps.
    * - R9
      - The wide latch is set and sampled on the same reference edge, so a wide pulse can be lost.
      - moderate
@@ -106,13 +106,13 @@ The first closed loop and its CI run were reviewed in the same way. Each row giv
    * - F1
      - In CI's settling run at ff the locked error rose by about 0.5 ps a cycle until the run ended (12.8 ps of wander against 10 ps), and the same creep set 36 and 49 ps of locked error at tt and ss.
      - serious
-     - The slow node is the filter's C1 node, not the pump (an open-loop run of pfd, pump and filter over 1 us at ff, doc/notes/loop-ff-creep.md). The filter was re-centred with the pump's output capacitance counted (doc/notes/filter-recentre.md), and C1 later went to 48 pF (doc/notes/filter-c1-relock.md).
-     - ``loop`` bench, settling run on the final netlists: the error settles at every corner and pll_ctl declares lock at 0.84, 0.50 and 0.84 us after release, with no creep beyond the filter's own tail (0.29, 0.14 and 0.26 ps a cycle over the 32 cycles after lock at tt, ss and ff). The wander row is met at ss (7.16 ps) and ff (9.67 ps) and misses at tt (12.16 ps), where the tail and an even and odd alternation of about 4.7 ps add up; that stays open in ``signoff/pending`` (doc/notes/loop-wander-window.md).
+     - The slow node is the filter's C1 node, not the pump (an open-loop run of pfd, pump and filter over 1 us at ff, doc/notes/loop-ff-creep.md). The filter was re-centred with the pump's output capacitance counted (doc/notes/filter-recentre.md), C1 later went to 48 pF (doc/notes/filter-c1-relock.md), and then to 16 pF so that the pull-in's tail decays before the lock flag (doc/notes/filter-c1-wander.md).
+     - ``loop`` bench, settling run on the final netlists: the error settles at every corner and pll_ctl declares lock at 0.91, 0.68 and 0.82 us after release, with no creep beyond the filter's own tail (0.11, 0.19 and 0.01 ps a cycle over the 32 cycles after lock at tt, ss and ff). The wander row is met at every corner: 3.75, 6.44 and 1.27 ps (doc/notes/loop-wander-window.md, doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md).
    * - F2
      - The transistor run and the settling run started from different phase steps (1011 and 807 ps at tt), because the behavioural divider's first edge used the grid latency, and the transistor oscillator was still drifting before release.
      - moderate
      - Both runs release on the same clk_ctl edge after the oscillator has settled, through the same controller delay, with the behavioural divider's first edge at the transistor divider's measured release latency (doc/notes/loop-same-step.md). The model gets the same preset and step.
-     - ``loop`` bench: the transistor cycles, the settling run and the model start from the same step (928, 1121 and 809 ps at tt, ss and ff), and the model follows the settling run within 6.8, 5.0 and 4.8% of it and the transistor cycles within 3.8, 4.6 and 5.2% (step_error_pct, row model_agreement).
+     - ``loop`` bench: the transistor cycles, the settling run and the model start from the same step (927, 1119 and 810 ps at tt, ss and ff), and the model follows the settling run within 12.6, 5.1 and 7.4% of it and the transistor cycles within 4.1, 4.8 and 6.4% (step_error_pct, row model_agreement).
    * - F3
      - The locked phase error (36, 49 and 10 ps) used up the comparator's margin (threshold 68, 60 and 69 ps), so lock could drop in a locked loop.
      - serious
@@ -122,24 +122,24 @@ The first closed loop and its CI run were reviewed in the same way. Each row giv
      - The linear estimates at ss gave 54.5 deg and 5.26 MHz with Kvco 140 MHz/V.
      - serious
      - The filter was re-centred on every band with the pump's output capacitance (R1 13.8 kohm, C2 0.15 pF, R3 2 kohm, C3 0.1 pF), so one Icp serves every band.
-     - ``model`` bench: the worst band gives 63.1 deg and 4.52 MHz at ss, 67.8 deg and 3.94 MHz at tt, 71.1 deg and 3.41 MHz at ff.
+     - ``model`` bench: the worst band gives 59.2 deg and 4.45 MHz at ss, 61.5 deg and 3.91 MHz at tt, 61.7 deg and 3.44 MHz at ff.
    * - F5
      - vctrl ran past the varactor's C-V minimum during acquisition, where the behavioural oscillator did not turn over.
      - serious
      - The settling run's oscillator and the model follow the preset band's measured tuning curve from 0 V to the supply, through the turn-over (doc/notes/loop-tuning-turnover.md, doc/notes/fit-turn-over.md).
-     - ``model`` bench: vctrl peaks 0.08, 0.02 and 0.21 V past the turn-over at tt, ss and ff during cold starts, and every cold start and sweep target still locks (sweep_unlocked = 0), so acquisition does not stall there. The vctrl window was therefore not lowered.
+     - ``model`` bench: vctrl peaks 0.11, 0.07 and 0.23 V past the turn-over at tt, ss and ff during cold starts, and every cold start and sweep target still locks (sweep_unlocked = 0), so acquisition does not stall there. The vctrl window was therefore not lowered.
    * - F6
      - CI used 449 CPU-minutes and up to 87 minutes, with mismatch samples repeating oscillator runs and searches in coarse long steps.
      - serious
-     - Oscillator bands in one transient, shorter holds, two-point zero-charge searches, coarser detector steps, mismatch samples that run only what their row reads, KLU, each bench's CPU time in the CI log, and the loop bench first (doc/notes/ci-cost.md, doc/notes/loop-runtime.md).
-     - ``.ci/bench_times.py`` after each sign-off run, which prints every run's CPU and wall time, longest first. The loop bench still takes 27 to 33 CPU-minutes a corner against a budget of 20, and the whole CI run is timed in ``signoff/pending`` (ci_time).
+     - Oscillator bands in one transient, shorter holds, two-point zero-charge searches, coarser detector steps, mismatch samples that run only what their row reads, KLU, each bench's CPU time in the CI log, the loop bench first, and the bank fault caught by a check of the bank's capacitance against its code in place of three vco runs (doc/notes/ci-cost.md, doc/notes/loop-runtime.md).
+     - ``.ci/bench_times.py`` after each sign-off run, which prints every run's CPU and wall time, longest first. The loop bench still takes 28.6 to 33.0 CPU-minutes a corner against a budget of 20 (clean-clone CI run of 3657d3d), and the whole CI run, 46.8 minutes, is timed in ``signoff/pending`` (ci_time), where it stays open (doc/notes/ci-cost.md).
    * - F7
      - detector.threshold_ps printed the larger threshold, hiding a low side from the 40 ps bound.
      - moderate
      - The bench prints the side with the least margin to either bound, with threshold_side, chosen by ``measure worst``, which has tests with unequal values in both orders.
-     - ``detector`` bench: 51.3 ps fb late at ss is printed where the fb-early side is 83.4 ps. ``make test``: the measure tests of ``worst``.
+     - ``detector`` bench: 51.5 ps fb late at ss is printed where the fb-early side is 83.7 ps. ``make test``: the measure tests of ``worst``.
    * - F8
      - ``bash .ci/setup && make loop`` printed nothing for 25 minutes and then ended in an error, because model_agreement gave no value.
      - moderate
      - The loop bench prints each run's name and the simulated time of the long runs on stderr as it goes, and model_agreement is built.
-     - ``make loop`` at tt printed each run's name and progress as it went and ended with the loop rows. It exits 0 at ss and ff where every loop row is met, and non-zero at tt, where the wander row misses.
+     - ``make loop`` at tt printed each run's name and progress as it went and ended with the loop rows; it then exited non-zero because the wander row missed at tt. With every loop row now met at every corner (``signoff sim ... loop --corner tt,ss,ff``), ``make loop`` was not rerun on the final netlists.

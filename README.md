@@ -27,23 +27,23 @@ Every figure comes from the schematic (SPICE with junction areas and estimated w
 | highest frequency in the window | ≥ 5.10 GHz | 5.273 | 5.241 | 5.317 | vco, schematic |
 | least band overlap | ≥ 0.25 steps | 1.50 | 1.43 | 1.65 | vco, schematic |
 | reference spur | ≤ -40 dBc | -57.2 | -53.3 | -60.0 | pump, schematic |
-| comparator threshold, least margin | 40 to 100 ps | 91.6 | 51.3 | 81.0 | detector, schematic (over eight mismatch samples at tt: 12.7 to 113.2 and two with no flag up to 160 ps, open) |
-| cold lock | ≤ 8 us | 3.29 | 4.21 | 4.03 | model, fitted to the schematic |
-| relock after a 1 us reference gap | ≤ 3 us | 2.11 | 2.55 | 1.43 | model, fitted to the schematic |
-| phase margin, worst band | ≥ 55° | 67.8 | 63.1 | 71.1 | model, fitted to the schematic |
-| bandwidth, worst band | 3 to 5 MHz | 3.94 | 4.52 | 3.41 | model, fitted to the schematic |
+| comparator threshold, least margin | 40 to 100 ps | 91.0 | 51.5 | 78.0 | detector, schematic (over eight mismatch samples at tt: 10.8 to 137.4 in six, one with no flag up to 160 ps and one that stopped the bench, open) |
+| cold lock | ≤ 8 us | 3.53 | 3.71 | 3.56 | model, fitted to the schematic |
+| relock after a 1 us reference gap | ≤ 3 us | 1.24 | 1.50 | 0.86 | model, fitted to the schematic |
+| phase margin, worst band | ≥ 55° | 61.5 | 59.2 | 61.7 | model, fitted to the schematic |
+| bandwidth, worst band | 3 to 5 MHz | 3.91 | 4.45 | 3.44 | model, fitted to the schematic |
 | out-of-bank targets ending in cal_fail | 2 | 2 | 2 | 2 | model, fitted to the schematic |
-| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 12.16 (missed, open) | 7.16 | 9.67 | loop, settling run (behavioural oscillator and dividers, every other block on transistors, pll_ctl cosimulated) |
-| phase error at start | ≥ 100 ps | 928 | 1121 | 809 | loop, settling run |
-| oscillator periods per fb period | 32 | 31.996 | 31.991 | 31.993 | loop, ten reference cycles of the whole transistor loop |
-| model against the transistors, worst cycle | ≤ 20% of the step | 6.8 | 5.0 | 5.2 | loop, model against both runs |
+| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 3.75 | 6.44 | 1.27 | loop, settling run (behavioural oscillator and dividers, every other block on transistors, pll_ctl cosimulated) |
+| phase error at start | ≥ 100 ps | 927 | 1119 | 810 | loop, settling run |
+| oscillator periods per fb period | 32 | 31.996 | 31.991 | 31.994 | loop, ten reference cycles of the whole transistor loop |
+| model against the transistors, worst cycle | ≤ 20% of the step | 12.6 | 5.1 | 7.4 | loop, model against both runs |
 | supply power | ≤ 36 mW | 13.6 | 13.5 | 13.6 | loop, ten transistor cycles |
 | controller cases failed | 0 | 0 of 37 | | | logic, model at each case's corner |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
 
-The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, which releases div_rst, enables the pump and declares lock, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model, fitted by the model bench's own code at the corner, is given the same preset and step and follows both runs within 6.8% of the step. `make loop-whole` runs the whole transistor loop until it settles, outside CI.
+The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, which releases div_rst, enables the pump and declares lock, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model, fitted by the model bench's own code at the corner, is given the same preset and step and follows both runs within 12.6% of the step. `make loop-whole` runs the whole transistor loop until it settles, outside CI. It has not been run on the final netlists, so no record of it is committed yet (own row loop_whole in `signoff/pending`).
 
-The wander row misses at tt. The window of 32 cycles after pll_ctl declares lock still lies on the slow tail that follows pull-in from the 0.93 ns release error (0.29 ps a cycle at tt, 0.26 at ff), and an alternation of about 4.7 ps between even and odd reference cycles, which follows clk_ctl, adds to it (doc/notes/loop-wander-window.md).
+The wander row is met at every corner. The window of 32 cycles after pll_ctl declares lock used to lie on the tail of the pull-in, which decays with R1·C1, and the settling run carried up to 4 ps of numerical noise a cycle. C1 is now 16 pF and the settling run uses tighter tolerances (doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md).
 
 ## Running it
 
@@ -79,9 +79,11 @@ The project needs these tools. The machine image carries the first two, and `.ci
 | `src/model/`, `tests/model/` | the C++ loop model, the controller's self-checking bench, and their tests |
 | `tests/cases/` | the controller's case files and each corner's parameter file |
 | `tests/logic/`, `tests/faults/` | the Icarus reset test, and the planted faults that signoff applies to a copy |
+| `tests/fit/`, `tests/loop/` | Python tests of the benches' fitting code and of the loop bench's helpers |
+| `tests/bank/` | `make check-bank`: the band bank's capacitance against its code in one short ngspice run, the check that catches the bank fault |
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `doc/` | datasheet, design review table, controller rules, model description, design notes and plots |
 
 ## Status
 
-The analog loop, pll_ctl and the loop model are built. The model, fitted to the schematic at each corner, meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, and the controller passes its 37 cases and its reset test. The loop bench's settling run locks at every corner and the model follows the transistors within 6.8% of the step, but the wander row misses at tt (12.16 ps) and passes at ff within 2 ps of its limit, on a tail that has not settled when lock is declared. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the frequency monitor in pll_ctl and its rows, the jitter estimate, the OpenROAD flow of pll_ctl, and the drawn oscillator core with its layout fault. The comparator threshold misses its row over mismatch samples after three recorded attempts, and the temperature crossings of some benches are open too. doc/design_review.rst lists each finding with the test or run that covers it.
+The analog loop, pll_ctl and the loop model are built. The model, fitted to the schematic at each corner, meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, and the controller passes its 37 cases and its reset test. The loop bench's settling run locks at every corner with 1.3 to 6.4 ps of wander after the lock flag, and the model follows the transistors within 12.6% of the step. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the frequency monitor in pll_ctl and its rows, the jitter estimate, the OpenROAD flow of pll_ctl, and the drawn oscillator core with its layout fault. The comparator threshold misses its row over mismatch samples after three recorded attempts, the temperature crossings of some benches are open, and CI takes longer than its aim of 30 minutes. doc/design_review.rst lists each finding with the test or run that covers it.

@@ -42,28 +42,28 @@ Every figure below comes from the schematic (SPICE netlists with junction areas 
 | divider release latency (ns) | ≤ 1 | 0.198 | 0.258 | 0.159 | divider, B |
 | divider chain current (mA) | | 2.59 | 2.42 | 2.77 | divider, B |
 | reference spur (dBc) | ≤ -40 | -57.2 | -53.3 | -60.0 | pump, C |
-| static phase error, pump bench (ps) | reported | 2.1 | 7.0 | -7.4 | pump, C |
+| static phase error, pump bench (ps) | reported | 2.1 | 7.0 | -7.5 | pump, C |
 | Icp up / down (uA) | | 500 / 501 | 444 / 446 | 574 / 572 | pump, C |
 | Icp mismatch over 0.3 to 1.1 V (%) | | 1.29 | 1.83 | 0.48 | pump, C |
 | clamp level (V) | | 1.120 | 1.130 | 1.130 | pump, C |
-| comparator threshold, fb late / fb early (ps) | 40 to 100 | 75.0 / 91.6 | 51.3 / 83.4 | 71.1 / 81.0 | detector, C |
-| up and dn reset overlap (ps) | | 309 | 427 | 220 | detector, C |
+| comparator threshold, fb late / fb early (ps) | 40 to 100 | 75.2 / 91.0 | 51.5 / 83.7 | 71.1 / 78.0 | detector, C |
+| up and dn reset overlap (ps) | | 309 | 427 | 223 | detector, C |
 | single 110 ps hits missed / doubled | | 0 / 0 | 0 / 0 | 0 / 0 | detector, C |
-| cold lock, reset to lock flag (us) | ≤ 8 | 3.29 | 4.21 | 4.03 | model, D |
-| relock after a 1 us reference gap (us) | ≤ 3 | 2.11 | 2.55 | 1.43 | model, D |
-| phase margin, worst band (deg) | ≥ 55 | 67.8 | 63.1 | 71.1 | model, D |
-| bandwidth, worst band (MHz) | 3 to 5 | 3.94 | 4.52 | 3.41 | model, D |
+| cold lock, reset to lock flag (us) | ≤ 8 | 3.53 | 3.71 | 3.56 | model, D |
+| relock after a 1 us reference gap (us) | ≤ 3 | 1.24 | 1.50 | 0.86 | model, D |
+| phase margin, worst band (deg) | ≥ 55 | 61.5 | 59.2 | 61.7 | model, D |
+| bandwidth, worst band (MHz) | 3 to 5 | 3.91 | 4.45 | 3.44 | model, D |
 | out-of-bank targets ending in cal_fail | 2 of 2 | 2 | 2 | 2 | model, D |
 | locked offset at the pfd pins (ps) | | -0.3 | 1.3 | -11.6 | model, D |
-| comparator threshold at the pfd pins, fb late / fb early (ps) | | 81.6 / 66.8 | 58.8 / 60.8 | 80.2 / 72.0 | model, D |
-| phase wander, 32 cycles after the lock flag (ps) | ≤ 10 | 12.16 | 7.16 | 9.67 | loop, F |
-| slope of the error over that window (ps/cycle) | | 0.286 | 0.139 | 0.258 | loop, F |
-| lock flag after release (us) | | 0.836 | 0.502 | 0.836 | loop, F |
-| phase error at start (ps) | ≥ 100 | 928 | 1121 | 809 | loop, F |
-| model against the settling run, worst cycle (% of the step) | | 6.8 | 5.0 | 4.8 | loop, F |
-| model against the transistor cycles, worst cycle (% of the step) | | 3.8 | 4.6 | 5.2 | loop, F |
-| model agreement, the worse of the two (% of the step) | ≤ 20 | 6.8 | 5.0 | 5.2 | loop, F |
-| oscillator periods per fb period | 32 | 31.996 | 31.991 | 31.993 | loop, F |
+| comparator threshold at the pfd pins, fb late / fb early (ps) | | 81.6 / 66.8 | 58.9 / 60.8 | 80.2 / 72.0 | model, D |
+| phase wander, 32 cycles after the lock flag (ps) | ≤ 10 | 3.75 | 6.44 | 1.27 | loop, F |
+| slope of the error over that window (ps/cycle) | | 0.114 | 0.192 | 0.012 | loop, F |
+| lock flag after release (us) | | 0.913 | 0.682 | 0.823 | loop, F |
+| phase error at start (ps) | ≥ 100 | 927 | 1119 | 810 | loop, F |
+| model against the settling run, worst cycle (% of the step) | | 12.6 | 5.1 | 7.4 | loop, F |
+| model against the transistor cycles, worst cycle (% of the step) | | 4.1 | 4.8 | 6.4 | loop, F |
+| model agreement, the worse of the two (% of the step) | ≤ 20 | 12.6 | 5.1 | 7.4 | loop, F |
+| oscillator periods per fb period | 32 | 31.996 | 31.991 | 31.994 | loop, F |
 | supply power (mW) | ≤ 36 | 13.6 | 13.5 | 13.6 | loop, F |
 | controller cases failed / run | 0 | 0 / 37 | | | logic, E |
 | outputs unknown after reset | 0 | 0 | | | logic, E |
@@ -72,12 +72,12 @@ The runs:
 
 - A: `signoff sim signoff/rambist.toml vco --corner C --samples 0` at each corner, recorded in doc/notes/ci-cost.md. The oscillator's netlists have not changed since.
 - B: `signoff sim ... divider` at each corner on the final div8 (doc/notes/edge-pfd-input-edges.md).
-- C: `signoff sim ... pump` and `... detector` at each corner on the final netlists, with C1 at 48 pF.
-- D: `make model-params`, the model bench at tt, ss and ff on the final netlists. These rows come from the loop model with the parameters that the bench measured on the schematic at that corner (`tests/cases/params_*.txt`).
-- F: `make loop` at tt and `signoff sim ... loop` at ss and ff on the final netlists. The settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop.
+- C: `signoff sim ... pump --corner tt,ss,ff -j 3` and the same for `detector`, on the final netlists with C1 at 16 pF.
+- D: `make model-params`, the model bench at tt, ss and ff on the final netlists, with C1 at 16 pF. These rows come from the loop model with the parameters that the bench measured on the schematic at that corner (`tests/cases/params_*.txt`).
+- F: `signoff sim ... loop --corner tt,ss,ff -j 3` on the final netlists. The settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop.
 - E: `signoff sim ... logic`, the controller's 37 cases on the parameter files of run D, and the Icarus reset test.
 
-Over eight mismatch samples at tt the comparator threshold spreads from 12.7 to 113.2 ps, and two samples set no flag up to 160 ps, so that row is open. The reference spur stays between -64.2 and -54.4 dBc over the eight mismatch samples of the pump bench at tt (CI's clean-clone sign-off run of d3f6a05), and the comparator's samples in that run are those above. The linear-loop estimates of the pump bench (66.5, 60.6 and 69.8 deg, 4.23, 4.74 and 3.70 MHz) take the band that the pump bench locks on, and the model's rows take the worst band.
+Over the eight mismatch samples at tt of the clean-clone CI run of 3657d3d, the comparator's printed side spreads from 10.8 to 137.4 ps in six samples, four of them outside 40 to 100 ps. One sample sets no flag up to 160 ps, and in one the flag is set below an error that does not set it, so the bench stops there. That row stays open. In the same run the reference spur stays between -64.2 and -54.5 dBc over the eight mismatch samples of the pump bench. The linear-loop estimates of the pump bench (60.6, 56.9 and 60.4 deg, 4.18, 4.67 and 3.72 MHz, run C) take the band that the pump bench locks on, with its gain from two held oscillator runs. The model's rows take the worst band with the gain from the model bench's tuning table. At ss the pump bench's estimate, 56.9 deg on its band 6 with the held gain, lies 2.3 deg below the model's worst band (59.2 deg on band 4), so the margin over the 55 deg row is 2 to 4 deg there.
 
 ## Oscillator
 
@@ -95,7 +95,7 @@ A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by
 
 The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 220 to 430 ps over the corners. The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). The up and down currents agree within 1.3% at tt and 1.8% at ss over the window (pump bench, icp_mismatch_pct), and the dump paths copy the series enable switches of the output paths, so both paths see the same stack. While hold is high, one transmission gate holds vctrl_cp at vsearch and a second, with a divider of a quarter of the source resistance, drives vint there too, so the C1 node is at vsearch before the first band trial. ptat_bias makes the pump reference as a bandgap-like voltage over res_high_po, so Icp·R1 stays at about 8 V over the corners.
 
-The loop filter is passive and third order: R1 13.8 kΩ and C1 48 pF, C2 0.15 pF, R3 2 kΩ and C3 0.1 pF of MIM. The pump's output adds 0.25 to 0.3 pF to C2, and the oscillator's varactor wells and the route bring C3 to 0.25 to 0.3 pF, so C3 stays below C2. The zero sits near 240 kHz, low enough for the phase margin and high enough that the settling tail after a reference gap has decayed when lock is declared again (doc/notes/filter-c1-relock.md). The filter brings out its C1 node as vint, and the pump's clamp compares vint, not the pump output, with a bandgap-like 1.12 V. Each up pulse lifts the pump output by up to Icp·R1, so a clamp on the output would block acquisition from a large phase error. Above the clamp the up current is steered to dump.
+The loop filter is passive and third order: R1 13.8 kΩ and C1 16 pF, C2 0.15 pF, R3 2 kΩ and C3 0.1 pF of MIM. The pump's output adds 0.25 to 0.3 pF to C2, and the oscillator's varactor wells and the route bring C3 to 0.25 to 0.3 pF, so C3 stays below C2. The zero sits near 720 kHz. After a phase step the error's integral comes back to zero, so the pull-in leaves a tail of the other sign that decays with R1·C1, and the lock flag rises at about the same point on it whatever the step. With C1 at 48 pF (zero near 240 kHz) the 32 cycles after the lock flag still drifted by up to 9 ps on that tail. At 16 pF the tail has mostly decayed before the flag, relock is faster, and the worst phase margin is 59.2 deg at ss (doc/notes/filter-c1-wander.md). The filter brings out its C1 node as vint, and the pump's clamp compares vint, not the pump output, with a bandgap-like 1.12 V. Each up pulse lifts the pump output by up to Icp·R1, so a clamp on the output would block acquisition from a large phase error. Above the clamp the up current is steered to dump.
 
 ## Controller
 
@@ -105,16 +105,16 @@ The controller's bench closes the Verilated pll_ctl around the loop model at eac
 
 ## Loop model
 
-The loop model in src/model integrates the oscillator's phase from the measured tuning table f(band, vctrl) at the corner, including its turn-over past the varactor's minimum, holds the filter's exact state between pump events, and takes the pfd's reset delay, the pump's measured up and down currents over vctrl with their mismatch, leakage and clamp, the dividers' release latency, the comparator's thresholds and the locked offset from the model bench. The model bench measures every block at the corner through the same netlists and writes the parameter file, then runs the cold start, the relock, nine targets over two band steps, the two out-of-bank targets, and the linear loop at every band whose window holds the target (doc/model.md). In the cold starts vctrl passes the turn-over by up to 0.21 V at ff for a few ns, and every start still locks.
+The loop model in src/model integrates the oscillator's phase from the measured tuning table f(band, vctrl) at the corner, including its turn-over past the varactor's minimum, holds the filter's exact state between pump events, and takes the pfd's reset delay, the pump's measured up and down currents over vctrl with their mismatch, leakage and clamp, the dividers' release latency, the comparator's thresholds and the locked offset from the model bench. The model bench measures every block at the corner through the same netlists and writes the parameter file, then runs the cold start, the relock, nine targets over two band steps, the two out-of-bank targets, and the linear loop at every band whose window holds the target (doc/model.md). In the cold starts vctrl passes the turn-over by 0.11, 0.07 and 0.23 V at tt, ss and ff for a few ns, and every start still locks (run D).
 
 ## Closed loop
 
 The loop bench measures the band search and the preset band's tuning staircase on the transistor oscillator at the run's corner, fits the loop model with the model bench's own code, and makes two runs from the same preset band and vctrl and the same phase step:
 
 - Ten reference cycles of the whole transistor loop, released by kit flip-flops on clk_ctl as pll_ctl does. The run checks that the oscillator makes 32 periods per fb period and that vctrl moves to shorten the error, and it gives the supply power (13.5 to 13.6 mW).
-- A settling run with the behavioural oscillator and dividers of `behavioural/`, which follow the preset band's measured tuning curve through its turn-over and the measured varactor charge, with fb leaving through div8's own output stage and every other block on transistors. pll_ctl runs in it through Verilator, forced to the preset band: it releases div_rst, enables the pump, reads wide and declares lock at 0.84, 0.50 and 0.84 us at tt, ss and ff. The run ends 32 cycles after the lock flag, and the wander row takes those cycles.
+- A settling run with the behavioural oscillator and dividers of `behavioural/`, which follow the preset band's measured tuning curve through its turn-over and the measured varactor charge, with fb leaving through div8's own output stage and every other block on transistors. pll_ctl runs in it through Verilator, forced to the preset band: it releases div_rst, enables the pump, reads wide and declares lock at 0.91, 0.68 and 0.82 us at tt, ss and ff. The run uses reltol 1e-4 and xtrtol 7, because at the default tolerances its error carried up to 4 ps of numerical noise from cycle to cycle (doc/notes/loop-settling-tolerance.md). The run ends 32 cycles after the lock flag, and the wander row takes those cycles.
 
-The model follows both runs cycle by cycle within 6.8% of the start error at every corner. The wander is 7.16 ps at ss and 9.67 ps at ff, and it misses at tt with 12.16 ps. At tt and ff the window still lies on the slow tail that follows pull-in from a release error of 0.8 to 1.1 ns (0.29 and 0.26 ps a cycle), and an alternation of about 4.7 ps between even and odd reference cycles adds to it. A copy of the tt run extended by 128 cycles, outside CI, flattened the tail to 0.06 ps a cycle by cycle 293, but the alternation held the wander near 10 ps (doc/notes/loop-wander-window.md).
+The model follows both runs cycle by cycle within 12.6% of the start error at every corner. Its largest gap, at tt, falls at cycle 27, where the error crosses zero at the end of the slew. The wander is 3.75, 6.44 and 1.27 ps at tt, ss and ff, on a tail that still moves by 0.11, 0.19 and 0.01 ps a cycle (run F).
 
 Both runs start with the phase error left by the release, which is far above the locked error. Each up pulse of such an error lifts the pump output by up to Icp·R1, and vctrl crosses the varactor's C-V minimum for a few ns at a time. This is why the clamp watches the C1 node and not the pump output.
 

@@ -42,7 +42,7 @@ The module parameters carry the product values. A bench may shorten BIAS_WAIT wh
 
 ## Start-up
 
-After reset the sequencer starts by itself. bias_en rises on the first clk_ctl edge after the reset synchroniser releases, and osc_en rises BIAS_WAIT cycles later. div_rst is high from reset, so fb_half stays still until the first trial releases it. cp_en stays low. With force_band clear, hold rises with bias_en, so vctrl sits at vsearch for the whole search. Raising hold at the start of the bias wait matters because vint follows vsearch only through R1 (R1·C1 is about 0.7 us), and a vint still far below vsearch at the first trial pulls vctrl_cp down through the hold source and biases the MSB decision (doc/notes/model-search-vint.md). With force_band set, hold stays low.
+After reset the sequencer starts by itself. bias_en rises on the first clk_ctl edge after the reset synchroniser releases, and osc_en rises BIAS_WAIT cycles later. div_rst is high from reset, so fb_half stays still until the first trial releases it. cp_en stays low. With force_band clear, hold rises with bias_en, so vctrl sits at vsearch for the whole search. Raising hold at the start of the bias wait matters because vint follows vsearch only through R1 (R1·C1 was about 0.7 us with C1 at 48 pF, 0.22 us now; cp's second hold gate on vint now drives it too), and a vint still far below vsearch at the first trial pulls vctrl_cp down through the hold source and biases the MSB decision (doc/notes/model-search-vint.md). With force_band set, hold stays low.
 
 The cold start follows from the parameters. The table counts clk_ctl edges after rst_n rises.
 

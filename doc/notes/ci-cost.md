@@ -159,3 +159,17 @@ signoff's report.json records the wall time of each check as a whole (checks.spe
 - The pump's DC sweep takes about 350 Newton iterations a point under signoff's start-up file (ngbehavior=hsa), against 6 without it, which costs 26 to 47 s a run. The cause is not known.
 - `make loop-whole` ran ngspice without signoff's start-up file, so its decks ran without ngbehavior=hsa. The oscillator deck then started from a DC point with 5% more core and buffer current, and band 1 at 0.3 V settled 17 MHz lower than under signoff. It now uses the start-up file of the last `make loop`.
 - `make plots` read one folder per band. It now reads the bank_sweep folder through vco.bank_records with vco.BANK_ORDER.
+
+## Where the wall time goes
+The clean-clone CI run of 3657d3d (`.ci/run` with an empty HOME) took 46.8 minutes. signoff took 45.9 minutes: 35.5 for the spec check and 10.4 for the faults. The runs used 245.7 CPU-minutes. The times below come from the run folders' file times and from `.ci/bench_times.py`.
+
+- signoff starts eight runs at once and queues the benches in the order in which the locked limits file first names them: vco, model, pump with its eight samples, detector with its eight samples, then loop, logic and divider. The 28 runs ahead of the loop bench take about 105 CPU-minutes, so the three loop runs started 13.1 to 14.2 minutes in.
+- Each loop run is a chain: band search and staircase (about 2 minutes), the transistor run up to its release window (about 3 minutes), then the settling run, which needs that window's release timing (12 to 16 minutes). The three took 21.5, 17.6 and 21.2 minutes at tt, ss and ff. After 16.8 minutes only the three loop runs were left, so five cores stood idle for the last 18 minutes of the spec check.
+- The faults check ran each fault's corners two at a time: the model bench for the R1 fault (5.3 and 5.6 minutes, then 5.0) and the vco bench for the bank fault (5.0 and 5.1, then 4.2).
+
+So the spec check cannot end before about 32 minutes unless the runs ahead of the loop bench, or the loop bench's own chain, get much cheaper. No sample, corner or row can be dropped to get there. On a 2-core machine the 245.7 CPU-minutes alone would take about 123 minutes. The cuts left are in CPU time.
+
+## The bank fault on a check of its own
+The bank_bit_order fault swaps band3 and band2 at vco_core's ports. It used to be caught by the band_overlap row, so the faults check reran the whole vco bench at three corners for it, 14 CPU-minutes in the run above. It is now caught by `make check-bank` (tests/bank/bank_order.py), which is also part of `make test`. That is one ngspice run at tt, about 7 s: vco_core with its tail off, both tank nodes held at 0.9 V with a differential AC drive at 4.97664 GHz, and the code stepped from 0 to 15. The differential capacitance must rise by one unit, within 30%, at every step. On the netlist it rises by 9.53 fF at every step. With the fault's patch the capacitance rises by five units at codes 4 and 12 and falls by seven at code 8, and the check prints "bank capacitance out of code order". The band_overlap row itself still runs at every corner in the spec check.
+
+The loop bench's fit still repeats the model bench's detector and drift runs at every corner (4 to 5 CPU-minutes).
