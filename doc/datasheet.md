@@ -77,7 +77,7 @@ The runs:
 - F: `signoff sim ... loop --corner tt,ss,ff -j 3` on the final netlists. The settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop.
 - E: `signoff sim ... logic`, the controller's 37 cases on the parameter files of run D, and the Icarus reset test.
 
-Over the eight mismatch samples at tt of the clean-clone CI run of 3657d3d, the comparator's printed side spreads from 10.8 to 137.4 ps in six samples, four of them outside 40 to 100 ps. One sample sets no flag up to 160 ps, and in one the flag is set below an error that does not set it, so the bench stops there. That row stays open. In the same run the reference spur stays between -64.2 and -54.5 dBc over the eight mismatch samples of the pump bench. The linear-loop estimates of the pump bench (60.6, 56.9 and 60.4 deg, 4.18, 4.67 and 3.72 MHz, run C) take the band that the pump bench locks on, with its gain from two held oscillator runs. The model's rows take the worst band with the gain from the model bench's tuning table. At ss the pump bench's estimate, 56.9 deg on its band 6 with the held gain, lies 2.3 deg below the model's worst band (59.2 deg on band 4), so the margin over the 55 deg row is 2 to 4 deg there.
+Over the eight mismatch samples at tt of the clean-clone CI runs of 3657d3d and 0c78d77 (the same figures in both), the comparator's printed side spreads from 10.8 to 137.4 ps in six samples, four of them outside 40 to 100 ps. One sample sets no flag up to 160 ps, and in one the flag is set below an error that does not set it, so the bench stops there. That row stays open. In the same run the reference spur stays between -64.2 and -54.5 dBc over the eight mismatch samples of the pump bench. The linear-loop estimates of the pump bench (60.6, 56.9 and 60.4 deg, 4.18, 4.67 and 3.72 MHz, run C) take the band that the pump bench locks on, with its gain from two held oscillator runs. The model's rows take the worst band with the gain from the model bench's tuning table. At ss the pump bench's estimate, 56.9 deg on its band 6 with the held gain, lies 2.3 deg below the model's worst band (59.2 deg on band 4), so the margin over the 55 deg row is 2 to 4 deg there.
 
 ## Oscillator
 

@@ -173,3 +173,6 @@ So the spec check cannot end before about 32 minutes unless the runs ahead of th
 The bank_bit_order fault swaps band3 and band2 at vco_core's ports. It used to be caught by the band_overlap row, so the faults check reran the whole vco bench at three corners for it, 14 CPU-minutes in the run above. It is now caught by `make check-bank` (tests/bank/bank_order.py), which is also part of `make test`. That is one ngspice run at tt, about 7 s: vco_core with its tail off, both tank nodes held at 0.9 V with a differential AC drive at 4.97664 GHz, and the code stepped from 0 to 15. The differential capacitance must rise by one unit, within 30%, at every step. On the netlist it rises by 9.53 fF at every step. With the fault's patch the capacitance rises by five units at codes 4 and 12 and falls by seven at code 8, and the check prints "bank capacitance out of code order". The band_overlap row itself still runs at every corner in the spec check.
 
 The loop bench's fit still repeats the model bench's detector and drift runs at every corner (4 to 5 CPU-minutes).
+
+## The run after it
+The clean-clone CI run of 0c78d77, which has the bank check and the same netlists, took 40.4 minutes: signoff 39.4, of which 28.7 for the spec check and 10.6 for the faults, and 181.0 CPU-minutes. Its figures equal those of the run of 3657d3d (the same spec/values.csv), but every run took about a quarter less CPU time: the pump samples 2.2 to 2.8 CPU-minutes against 3.4 to 4.5, the loop runs 22.4 to 27.6 against 28.6 to 33.0. The host's load moves CPU times by that much between runs, so a single run's time is not a fixed figure. The loop runs started 9.0 to 10.0 minutes in and took 13.8 to 18.7 minutes. The faults check was the R1 fault's three model runs, two at a time (4.8 and 5.1 minutes, then 5.8), and the bank check took 0.2 minutes.

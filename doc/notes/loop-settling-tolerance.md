@@ -3,7 +3,7 @@
 ## What was seen
 The even and odd alternation in the settling run's wander window (loop-wander-window.md) is not steady. At tt its size went from 1 to 3 ps over cycles 101 to 127, to 4 to 5 ps over cycles 128 to 149, and back to 2 to 4 ps, with single cycles off by 3 to 4 ps. The fb periods of the last 20 cycles alternated by 2 to 4 ps. That is 0.05% of a reference period, which would need about 19 mV of vctrl over a whole cycle, and the vctrl read before each reference edge alternated by only 1.4 mV. The reference edges at the pfd alternated by 0.6 ps. So most of it lay in how fb's edge was computed, not in the loop.
 
-The first cycles after the release showed the same thing. Take the second difference of the error from cycle to cycle, which takes out the smooth pull-in. Over cycles 3 to 10 of the tt run in CI it swung by up to 4.8 ps. Over the same cycles of the ten-cycle transistor run it stayed within 0.7 ps, and that run takes 4 ps steps.
+The first cycles after the release showed the same thing. Take the second difference of the error from cycle to cycle, which takes out the smooth pull-in. Over cycles 3 to 10 of the tt run in CI it swung by up to 4.7 ps. Over the same cycles of the ten-cycle transistor run it stayed within 0.7 ps, and that run takes 4 ps steps.
 
 ## Runs
 Copies of the tt settling deck from the clean-clone CI run of e5df9dc ran to 0.215 us, which is the release and sixteen cycles, one ngspice thread each, with one change at a time. "Noise" is the standard deviation of the second difference over cycles 3 to 16. The CPU time is user time for the whole run.

@@ -30,7 +30,7 @@ The settling run forces 2 ps time points around the clk_ctl crossing, which fall
 ## Third attempt
 Two causes were found and mended, each in its own note:
 
-- Most of the alternation and the single odd cycles were numerical noise of the settling run at the default reltol. The second difference of the error swung by up to 4.8 ps from cycle to cycle, where the ten transistor cycles stayed within 0.7 ps (loop-settling-tolerance.md).
+- Most of the alternation and the single odd cycles were numerical noise of the settling run at the default reltol. The second difference of the error swung by up to 4.7 ps from cycle to cycle, where the ten transistor cycles stayed within 0.7 ps (loop-settling-tolerance.md).
 - The tail is the other lobe of the pull-in, and it decays with R1·C1. The lock flag rises at about the same point on it whatever the step, so only a faster tail helps. C1 went from 48 to 16 pF (filter-c1-wander.md).
 
 With both, the wander is 3.75, 6.44 and 1.27 ps at tt, ss and ff, and the slopes are 0.114, 0.192 and 0.012 ps a cycle. Those are `signoff sim signoff/rambist.toml loop --corner tt,ss,ff -j 3` on the final netlists, schematic. The row is met at every corner.
