@@ -3,8 +3,8 @@
 
 One ngspice run at tt: vco_core with its tail off, both tank nodes held at 0.9 V by
 sources that carry a differential AC drive at the target frequency, and the band code
-stepped from 0 to 15. The differential capacitance must rise at every step, by one
-unit within 30%. A bank whose bits reach the wrong groups of units breaks that order.
+stepped from 0 to 15. The capacitance that the drive sees at outp must rise at every
+step, by one unit within 30%. A bank whose bits reach the wrong groups of units breaks that order.
 Exits 1 on a failed check and 2 when the run itself fails.
 """
 
@@ -15,6 +15,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import benchlib as bl  # noqa: E402  the benches' own check of an ngspice log
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_LIB = os.path.join(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
 RUN_DIR = os.path.join(ROOT, "build/tests/bank")
@@ -23,7 +26,7 @@ STEP_TOLERANCE = 0.3
 
 
 def deck():
-    # One op and ac per code; the band sources are altered between them.
+    # One ac run per code, each from its own operating point; the band sources are altered between them.
     runs = "\n".join(
         "alter vb3 dc = {b3}\nalter vb2 dc = {b2}\nalter vb1 dc = {b1}\nalter vb0 dc = {b0}\n"
         "ac lin 1 {f} {f}\nprint imag(i(vp)) > code_{code:02d}.txt".format(
@@ -55,12 +58,12 @@ set num_threads=1
 
 
 def capacitance(path):
-    """Differential capacitance from the current into outp under a 1 V differential drive."""
+    """Capacitance that the drive sees at outp: the units between outp and outn, plus half of outp's to ground."""
     text = open(path).read()
     values = re.findall(r"imag\(i\(vp\)\)\s*=\s*(\S+)", text)
     if len(values) != 1:
         raise RuntimeError("no current in %s" % path)
-    # vp carries half the drive, so i = j w C_diff (0.5 - (-0.5)) into the differential capacitance
+    # i = j w (C_diff (0.5 - (-0.5)) + C_ground 0.5); a unit's step is mostly C_diff
     return -float(values[0]) / (2 * math.pi * FREQ)
 
 
@@ -72,12 +75,10 @@ def main():
         handle.write(deck())
     with open(os.path.join(RUN_DIR, "ngspice.log"), "w") as log:
         ran = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=RUN_DIR, stdout=log, stderr=subprocess.STDOUT)
-    if ran.returncode != 0:
-        print("bank order: ngspice failed, see %s" % os.path.join(RUN_DIR, "ngspice.log"))
-        return 2
     try:
+        bl.check_log(RUN_DIR, ran.returncode)
         caps = [capacitance(os.path.join(RUN_DIR, "code_%02d.txt" % code)) for code in range(16)]
-    except (OSError, RuntimeError, ValueError) as error:
+    except (bl.BenchError, OSError, RuntimeError, ValueError) as error:
         print("bank order: %s" % error)
         return 2
     steps = [b - a for a, b in zip(caps, caps[1:])]

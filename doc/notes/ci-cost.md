@@ -170,7 +170,7 @@ The clean-clone CI run of 3657d3d (`.ci/run` with an empty HOME) took 46.8 minut
 So the spec check cannot end before about 32 minutes unless the runs ahead of the loop bench, or the loop bench's own chain, get much cheaper. No sample, corner or row can be dropped to get there. On a 2-core machine the 245.7 CPU-minutes alone would take about 123 minutes. The cuts left are in CPU time.
 
 ## The bank fault on a check of its own
-The bank_bit_order fault swaps band3 and band2 at vco_core's ports. It used to be caught by the band_overlap row, so the faults check reran the whole vco bench at three corners for it, 14 CPU-minutes in the run above. It is now caught by `make check-bank` (tests/bank/bank_order.py), which is also part of `make test`. That is one ngspice run at tt, about 7 s: vco_core with its tail off, both tank nodes held at 0.9 V with a differential AC drive at 4.97664 GHz, and the code stepped from 0 to 15. The differential capacitance must rise by one unit, within 30%, at every step. On the netlist it rises by 9.53 fF at every step. With the fault's patch the capacitance rises by five units at codes 4 and 12 and falls by seven at code 8, and the check prints "bank capacitance out of code order". The band_overlap row itself still runs at every corner in the spec check.
+The bank_bit_order fault swaps band3 and band2 at vco_core's ports. It used to be caught by the band_overlap row, so the faults check reran the whole vco bench at three corners for it, 14 CPU-minutes in the run above. It is now caught by `make check-bank` (tests/bank/bank_order.py), which is also part of `make test`. That is one ngspice run at tt, about 7 s: vco_core with its tail off, both tank nodes held at 0.9 V with a differential AC drive at 4.97664 GHz, and the code stepped from 0 to 15. The capacitance that the drive sees at outp must rise by one unit, within 30%, at every step, and an error line in ngspice's log stops the check as it stops a bench. On the netlist it rises by 9.53 fF at every step. With the fault's patch the capacitance rises by five units at codes 4 and 12 and falls by seven at code 8, and the check prints "bank capacitance out of code order". The band_overlap row itself still runs at every corner in the spec check.
 
 The loop bench's fit still repeats the model bench's detector and drift runs at every corner (4 to 5 CPU-minutes).
 
