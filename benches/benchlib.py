@@ -13,6 +13,18 @@ MEASURE = os.path.join(ROOT, "build/bin/measure")
 
 CONTROL_PRE = "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit\n"
 
+# Every simulation of a bench runs at this niceness, except the loop bench's serial chain
+# (its band search, its transistor run up to the release and its settling run), which is the
+# longest path of CI. When the runs that signoff starts side by side, and the runs that a bench
+# starts beside its own, outnumber the cores, the chain keeps a whole core (doc/notes/ci-cost.md).
+SIDE_NICE = 5
+
+
+def ngspice_command(deck, nice=SIDE_NICE):
+    """ngspice in batch mode at the given niceness; nice replaces itself with ngspice, so the pid is ngspice's."""
+    return ["nice", "-n", str(nice), "ngspice", "-b", deck]
+
+
 # KLU runs these transients about 15% faster with the same results. It breaks .noise, so
 # only transient decks take it.
 TRANSIENT_PRE = CONTROL_PRE + "option klu\n"
@@ -83,7 +95,7 @@ def run(name, body, kit_cells=False):
     """Write NAME/deck.sp around BODY, run it, record its CPU time and return its folder."""
     folder, deck = write_deck(name, body, kit_cells)
     with open(os.path.join(folder, "ngspice.log"), "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(ngspice_command(deck), cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         returncode, seconds = wait(process)
     with open(os.path.join(folder, "cpu_s.txt"), "w") as handle:
         handle.write("%.2f\n" % seconds)

@@ -578,9 +578,9 @@ def filter_response(values, freq):
     return a, a / (s * values["c3"]) / third
 
 
-def filter_values(port_farads, vctrl):
+def filter_values(port_farads, vctrl, name="filter_ac"):
     """Filter values with the pump output and the oscillator port, and the fit's largest error on vctrl."""
-    folder = simulate("filter_ac", filter_deck(port_farads, vctrl))
+    folder = simulate(name, filter_deck(port_farads, vctrl))
     table = bl.read_table(os.path.join(folder, "filter.txt"))
     freqs = table[list(table)[0]]
     a = [complex(x, y) for x, y in zip(table["a_re"], table["a_im"])]

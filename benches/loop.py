@@ -95,7 +95,9 @@ class Simulation:
         self.folder, deck = bl.write_deck(name, body, kit_cells)
         note("%s started" % name)
         self.log = open(os.path.join(self.folder, "ngspice.log"), "w")
-        self.process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=subprocess.PIPE,
+        # The loop bench's own runs are its serial chain, so they keep the default priority
+        # until side_priority lowers them (benchlib.SIDE_NICE).
+        self.process = subprocess.Popen(bl.ngspice_command(deck, 0), cwd=self.folder, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT,
                                         env=progress_environment() if stop else None)
         self.reader = threading.Thread(target=self.read, daemon=True)
@@ -135,6 +137,13 @@ class Simulation:
         while not self.marked.wait(1.0):
             if not self.reader.is_alive():
                 raise bl.BenchError("%s ended before it wrote its early data" % self.name)
+
+    def side_priority(self):
+        """Lower the run to the niceness of side runs, once nothing on the chain waits for it."""
+        try:
+            os.setpriority(os.PRIO_PROCESS, self.process.pid, bl.SIDE_NICE)
+        except (ProcessLookupError, PermissionError):
+            pass    # ended already, or not ours to change: the priority decides no figure
 
     def wait(self):
         self.reader.join()
@@ -1041,6 +1050,7 @@ def main():
     transistors = Simulation("transistors", transistor_deck(band, vctrl, TRANSISTOR_CYCLES), kit_cells=True,
                              stop=stop, marker="early window written")
     transistors.wait_marker()
+    transistors.side_priority()
     early = os.path.join(transistors.folder, "early.txt")
     t_release, first, grid = divider_latencies(early)
     delay = clock_delay(early)

@@ -40,6 +40,21 @@ def lock_points(grid, table):
     return points
 
 
+def operating_point(grid, table, vsearch):
+    """Lock points of every band, and the band and vctrl at which the detector and filter are measured.
+
+    The detector and filter depend on vctrl through the pump, so they are measured at the lock
+    point of the band that the search picks, or of the band locking nearest the window centre.
+    """
+    points = lock_points(grid, table)
+    if not points:
+        raise bl.BenchError("no band reaches %.5f GHz inside the vctrl window" % (blocks.F_TARGET / 1e9))
+    chosen = [band for band in table if blocks.interpolate(grid, table[band], vsearch) >= blocks.F_TARGET]
+    band = max(chosen) if chosen and max(chosen) in points else \
+        min(points, key=lambda code: abs(points[code] - 0.5 * sum(blocks.WINDOW)))
+    return points, band, points[band]
+
+
 def turn_over(grid, freqs):
     """vctrl of the frequency maximum, from a parabola through the highest grid point and its neighbours."""
     index = max(range(len(freqs)), key=lambda k: freqs[k])
@@ -69,15 +84,7 @@ def measure(bands=None, oscillator=None):
         else:
             grid, table, charges, fit_error = oscillator["grid"], oscillator["table"], oscillator["charges"], None
 
-        points = lock_points(grid, table)
-        if not points:
-            raise bl.BenchError("no band reaches %.5f GHz inside the vctrl window" % (blocks.F_TARGET / 1e9))
-        # The detector and filter depend on vctrl through the pump, so they are measured at the lock
-        # point of the band that the search picks, or of the band locking nearest the window centre.
-        chosen = [band for band in table if blocks.interpolate(grid, table[band], vsearch) >= blocks.F_TARGET]
-        band = max(chosen) if chosen and max(chosen) in points else \
-            min(points, key=lambda code: abs(points[code] - 0.5 * sum(blocks.WINDOW)))
-        vctrl = points[band]
+        points, band, vctrl = operating_point(grid, table, vsearch)
         port = max(blocks.port_capacitance(grid, charges[measured], point)
                    for measured in charges for point in points.values())
 

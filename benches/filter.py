@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Loop filter bench: the filter of the netlist in the loop of the committed parameter file.
+
+At the corner it is given, the bench measures the loop filter with the idle pump on it, as
+the model bench does (blocks.filter_values), at the vctrl where the model bench measured it:
+the lock point that model.operating_point finds in the committed tuning table of
+tests/cases/params_CORNER.txt. The file's C3 holds the oscillator's vctrl port, which only the
+model bench's tuning run measures, so a first run without the port gives the filter's own C3,
+and the port is the file's C3 less that. It then runs the loop model's linear loop on a copy
+of the file with R1, C1, C2 and R3 of the second run, with the port on vctrl. C3 stays the
+file's, so a slip in C3 alone does not show here.
+
+It prints the linear loop's phase margin and bandwidth, the worst over the bands whose window
+holds the target, as the model bench does, and the largest difference between the measured
+R1, C1, C2 and R3 and the file's. One AC run a corner, so a slip in the filter shows in
+seconds where the model bench takes minutes.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib as bl
+import blocks
+import model
+
+MEASURED = ("r1", "c1", "c2", "r3")
+KEYS = {"r1": "filter_r1_ohm", "c1": "filter_c1_f", "c2": "filter_c2_f", "r3": "filter_r3_ohm"}
+
+
+def committed_file():
+    path = os.path.join(bl.ROOT, "tests", "cases", "params_%s.txt" % bl.env("CORNER"))
+    if not os.path.exists(path):
+        raise bl.BenchError("%s is missing: make model-params writes it" % path)
+    return path
+
+
+def read_parameters(path):
+    """The file's lines and its values by key; a line that is not KEY = NUMBERS stops the bench."""
+    lines, values = [], {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            lines.append(line)
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            key, equals, rest = text.partition("=")
+            if not equals:
+                raise bl.BenchError("%s:%d: no '='" % (path, number))
+            key = key.strip()
+            if key == "corner":
+                values[key] = rest.strip()
+                continue
+            try:
+                values[key] = [float(word) for word in rest.split()]
+            except ValueError:
+                raise bl.BenchError("%s:%d: %s is not a list of numbers" % (path, number, key))
+    return lines, values
+
+
+def tuning_table(values):
+    grid = values["tuning_vctrl_v"]
+    table = {int(key[len("tuning_band_"):-len("_hz")]): freqs for key, freqs in values.items()
+             if key.startswith("tuning_band_") and key.endswith("_hz")}
+    if not table:
+        raise bl.BenchError("the parameter file holds no tuning row")
+    return grid, table
+
+
+def write_copy(lines, measured):
+    """The committed file with the measured R1, C1, C2 and R3 in place of its own."""
+    out, replaced = [], set()
+    for line in lines:
+        key = line.split("=")[0].strip()
+        for name in MEASURED:
+            if key == KEYS[name]:
+                line = "%s = %.6g\n" % (key, measured[name])
+                replaced.add(name)
+        out.append(line)
+    if replaced != set(MEASURED):
+        raise bl.BenchError("the parameter file lacks %s" % ", ".join(KEYS[n] for n in set(MEASURED) - replaced))
+    path = os.path.join(bl.env("DIR"), "params.txt")
+    with open(path, "w") as handle:
+        handle.write("# The committed parameter file with the loop filter measured by the filter bench.\n")
+        handle.writelines(out)
+    return path
+
+
+def bench():
+    source = committed_file()
+    lines, values = read_parameters(source)
+    if values.get("corner") != bl.env("CORNER"):
+        raise bl.BenchError("%s is written for corner %s" % (source, values.get("corner")))
+    grid, table = tuning_table(values)
+    _, band, vctrl = model.operating_point(grid, table, values["pump_vsearch_v"][0])
+
+    # The port is the file's C3 less the filter's own C3 and wires, which a first run without it gives.
+    bare, _ = blocks.filter_values(0.0, vctrl, name="filter_ac_bare")
+    port = values["filter_c3_f"][0] - bare["c3"]
+    if port <= 0:
+        raise bl.BenchError("the file's C3 of %.4g F is not above the filter's own %.4g F" % (values["filter_c3_f"][0], bare["c3"]))
+    measured, error = blocks.filter_values(port, vctrl)
+    params = write_copy(lines, measured)
+    linear = model.loop_model("linear", params)
+
+    difference = max(abs(measured[name] / values[KEYS[name]][0] - 1) for name in MEASURED)
+    bl.emit("operating_band", band)
+    bl.emit("operating_vctrl_v", vctrl)
+    bl.emit("vctrl_port_ff", port * 1e15)
+    bl.emit("r1_kohm", measured["r1"] / 1e3)
+    bl.emit("c1_pf", measured["c1"] * 1e12)
+    bl.emit("c2_pf", measured["c2"] * 1e12)
+    bl.emit("r3_kohm", measured["r3"] / 1e3)
+    bl.emit("fit_error_pct", error * 100)
+    bl.emit("params_difference_pct", difference * 100)
+    bl.emit("linear_phase_margin_deg", model.figure(linear, "phase_margin_deg", "linear"))
+    bl.emit("linear_bandwidth_mhz", model.figure(linear, "bandwidth_mhz", "linear"))
+
+
+if __name__ == "__main__":
+    bl.main(bench)
