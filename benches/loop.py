@@ -244,10 +244,17 @@ def window_frequency(wave, start, stop, name):
     return figures["freq_hz"]
 
 
-def held_frequency(name, band, vctrl):
-    """Frequency with band and vctrl held, over the end of a short run."""
-    folder = simulate(name, oscillator_deck(band_sources(band), "%.6g" % vctrl, HELD_NS))
-    return window_frequency(os.path.join(folder, "wave.txt"), HELD_FROM_NS * 1e-9, HELD_NS * 1e-9, name)
+def held_frequencies(bands, vctrl):
+    """Frequency of each band with band and vctrl held, over the end of a short run; the runs go side by side."""
+    runs = {band: Simulation("search_%02d" % band, oscillator_deck(band_sources(band), "%.6g" % vctrl, HELD_NS))
+            for band in bands}
+    freqs = {}
+    for band, run in runs.items():
+        run.wait()
+        CPU[run.name] = run.cpu
+        freqs[band] = window_frequency(os.path.join(run.folder, "wave.txt"), HELD_FROM_NS * 1e-9, HELD_NS * 1e-9,
+                                       run.name)
+    return freqs
 
 
 def pick_band(vsearch):
@@ -255,17 +262,20 @@ def pick_band(vsearch):
 
     Each trial is its own run. Stepping the code inside one run reads up to 45 MHz off,
     because a bank unit that turns off leaves its plates low until the weak pull-ups
-    recharge them.
+    recharge them. The search is on the loop bench's serial chain, so each pair of bits is
+    decided from three runs side by side, the trial of the upper bit and both trials that can
+    follow it, which gives the serial search's answer in two rounds where it takes four.
     """
     code = 0
     freqs = {}
-    for bit in (8, 4, 2, 1):
-        trial = code | bit
-        freqs[trial] = held_frequency("search_%02d" % trial, trial, vsearch)
-        if freqs[trial] >= F_TARGET:
-            code = trial
+    for upper, lower in ((8, 4), (2, 1)):
+        freqs.update(held_frequencies([code | upper, code | lower, code | upper | lower], vsearch))
+        if freqs[code | upper] >= F_TARGET:
+            code |= upper
+        if freqs[code | lower] >= F_TARGET:
+            code |= lower
     if code == 0:
-        freqs[0] = held_frequency("search_00", 0, vsearch)
+        freqs.update(held_frequencies([0], vsearch))
         if freqs[0] < F_TARGET:
             raise bl.BenchError("no band reaches %.5f GHz at the hold level %.3f V" % (F_TARGET / 1e9, vsearch))
     return code, freqs

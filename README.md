@@ -33,6 +33,9 @@ Every figure comes from the schematic (SPICE with junction areas and estimated w
 | phase margin, worst band | ≥ 55° | 61.5 | 59.2 | 61.7 | model, fitted to the schematic |
 | bandwidth, worst band | 3 to 5 MHz | 3.91 | 4.45 | 3.44 | model, fitted to the schematic |
 | out-of-bank targets ending in cal_fail | 2 | 2 | 2 | 2 | model, fitted to the schematic |
+| phase margin, filter of the netlist in the committed parameter file (own row) | ≥ 55° | 61.5 | 59.2 | 61.7 | filter, linear loop of the model with the schematic's filter |
+| bandwidth, the same (own row) | 3 to 5 MHz | 3.91 | 4.45 | 3.44 | filter, the same |
+| filter against the committed parameter file (own row) | ≤ 1% | 0.03 | 0.14 | 0.02 | filter, schematic |
 | phase wander, 32 cycles after the lock flag | ≤ 10 ps | 3.75 | 6.44 | 1.27 | loop, settling run (behavioural oscillator and dividers, every other block on transistors, pll_ctl cosimulated) |
 | phase error at start | ≥ 100 ps | 927 | 1119 | 810 | loop, settling run |
 | oscillator periods per fb period | 32 | 31.996 | 31.991 | 31.994 | loop, ten reference cycles of the whole transistor loop |
@@ -74,13 +77,15 @@ The project needs these tools. The machine image carries the first two, and `.ci
 | `spice/` | one subcircuit per analog block, and the top level `rambist` |
 | `rtl/` | pll_ctl and its synchronisers |
 | `behavioural/` | behavioural oscillator and dividers for the settling run, and the pll_ctl cosimulation wrapper |
-| `benches/` | command benches `loop`, `model`, `pump`, `detector`, `vco`, `divider` and `logic`, and their shared plumbing |
+| `benches/` | command benches `loop`, `model`, `pump`, `detector`, `vco`, `divider`, `filter` and `logic`, and their shared plumbing |
 | `src/measure/`, `tests/measure/` | the C++ measurement tool (edges, periods, phase error, wander, pulse widths, Fourier components, worst of a set) and its tests |
 | `src/model/`, `tests/model/` | the C++ loop model, the controller's self-checking bench, and their tests |
 | `tests/cases/` | the controller's case files and each corner's parameter file |
 | `tests/logic/`, `tests/faults/` | the Icarus reset test, and the planted faults that signoff applies to a copy |
 | `tests/fit/`, `tests/loop/` | Python tests of the benches' fitting code and of the loop bench's helpers |
 | `tests/bank/` | `make check-bank`: the band bank's capacitance against its code in one short ngspice run, the check that catches the bank fault |
+
+The filter bench (`benches/filter.py`) measures the loop filter of the netlist with the idle pump on it at each corner, two AC runs of about a second, and puts it into the linear loop of that corner's committed parameter file. Its own rows hold the phase margin and bandwidth to the specification's bounds and the measured R1, C1, C2 and R3 within 1% of the file, so a slip in the filter, or a filter changed without `make model-params`, fails in seconds. It is the row that the R1 fault of `tests/faults/` fails; the model bench still judges the specification's phase margin and bandwidth rows at every corner.
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `doc/` | datasheet, design review table, controller rules, model description, design notes and plots |
 

@@ -56,6 +56,9 @@ Every figure below comes from the schematic (SPICE netlists with junction areas 
 | out-of-bank targets ending in cal_fail | 2 of 2 | 2 | 2 | 2 | model, D |
 | locked offset at the pfd pins (ps) | | -0.3 | 1.3 | -11.6 | model, D |
 | comparator threshold at the pfd pins, fb late / fb early (ps) | | 81.6 / 66.8 | 58.9 / 60.8 | 80.2 / 72.0 | model, D |
+| phase margin, filter of the netlist in the committed parameter file (deg) | ≥ 55 (own row) | 61.5 | 59.2 | 61.7 | filter, G |
+| bandwidth, the same (MHz) | 3 to 5 (own row) | 3.91 | 4.45 | 3.44 | filter, G |
+| R1, C1, C2 and R3 against the committed parameter file, largest difference (%) | ≤ 1 (own row) | 0.03 | 0.14 | 0.02 | filter, G |
 | phase wander, 32 cycles after the lock flag (ps) | ≤ 10 | 3.75 | 6.44 | 1.27 | loop, F |
 | slope of the error over that window (ps/cycle) | | 0.114 | 0.192 | 0.012 | loop, F |
 | lock flag after release (us) | | 0.913 | 0.682 | 0.823 | loop, F |
@@ -76,6 +79,7 @@ The runs:
 - D: `make model-params`, the model bench at tt, ss and ff on the final netlists, with C1 at 16 pF. These rows come from the loop model with the parameters that the bench measured on the schematic at that corner (`tests/cases/params_*.txt`).
 - F: `signoff sim ... loop --corner tt,ss,ff -j 3` on the final netlists. The settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop.
 - E: `signoff sim ... logic`, the controller's 37 cases on the parameter files of run D, and the Icarus reset test.
+- G: the filter bench in the clean-clone CI run of ba2a1ed. It measures the loop filter with the idle pump on it from the schematic at the corner, at the lock point that the committed parameter file gives, and runs the loop model's linear loop on that file with the measured R1, C1, C2 and R3. Its phase margin and bandwidth are therefore the model's, with the filter taken fresh from the netlist; they agree with run D within 0.01 deg and 0.001 MHz.
 
 Over the eight mismatch samples at tt of the clean-clone CI runs of 3657d3d and 0c78d77 (the same figures in both), the comparator's printed side spreads from 10.8 to 137.4 ps in six samples, four of them outside 40 to 100 ps. One sample sets no flag up to 160 ps, and in one the flag is set below an error that does not set it, so the bench stops there. That row stays open. In the same run the reference spur stays between -64.2 and -54.5 dBc over the eight mismatch samples of the pump bench. The linear-loop estimates of the pump bench (60.6, 56.9 and 60.4 deg, 4.18, 4.67 and 3.72 MHz, run C) take the band that the pump bench locks on, with its gain from two held oscillator runs. The model's rows take the worst band with the gain from the model bench's tuning table. At ss the pump bench's estimate, 56.9 deg on its band 6 with the held gain, lies 2.3 deg below the model's worst band (59.2 deg on band 4), so the margin over the 55 deg row is 2 to 4 deg there.
 

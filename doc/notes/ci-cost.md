@@ -172,7 +172,43 @@ So the spec check cannot end before about 32 minutes unless the runs ahead of th
 ## The bank fault on a check of its own
 The bank_bit_order fault swaps band3 and band2 at vco_core's ports. It used to be caught by the band_overlap row, so the faults check reran the whole vco bench at three corners for it, 14 CPU-minutes in the run above. It is now caught by `make check-bank` (tests/bank/bank_order.py), which is also part of `make test`. That is one ngspice run at tt, about 7 s: vco_core with its tail off, both tank nodes held at 0.9 V with a differential AC drive at 4.97664 GHz, and the code stepped from 0 to 15. The capacitance that the drive sees at outp must rise by one unit, within 30%, at every step, and an error line in ngspice's log stops the check as it stops a bench. On the netlist it rises by 9.53 fF at every step. With the fault's patch the capacitance rises by five units at codes 4 and 12 and falls by seven at code 8, and the check prints "bank capacitance out of code order". The band_overlap row itself still runs at every corner in the spec check.
 
-The loop bench's fit still repeats the model bench's detector and drift runs at every corner (4 to 5 CPU-minutes).
+The loop bench's fit still repeats the model bench's detector and drift runs at every corner (2 to 4 CPU-minutes a corner).
 
 ## The run after it
 The clean-clone CI run of 0c78d77, which has the bank check and the same netlists, took 40.4 minutes: signoff 39.4, of which 28.7 for the spec check and 10.6 for the faults, and 181.0 CPU-minutes. Its figures equal those of the run of 3657d3d (the same spec/values.csv), but every run took about a quarter less CPU time: the pump samples 2.2 to 2.8 CPU-minutes against 3.4 to 4.5, the loop runs 22.4 to 27.6 against 28.6 to 33.0. The host's load moves CPU times by that much between runs, so a single run's time is not a fixed figure. The loop runs started 9.0 to 10.0 minutes in and took 13.8 to 18.7 minutes. The faults check was the R1 fault's three model runs, two at a time (4.8 and 5.1 minutes, then 5.8), and the bank check took 0.2 minutes.
+
+## The R1 fault on the filter bench
+After the bank check, the faults check was the R1 fault's three model runs, two at a time, about 10.6 minutes of every CI run. The R1 fault moves the loop's phase margin and bandwidth, and the model bench takes them from its linear loop with the filter that it measures in one AC run of about a second. The rest of its four CPU-minutes goes to the oscillator, pump, detector and divider runs, which the fault does not touch.
+
+The filter bench (benches/filter.py) makes that one measurement on its own. At the corner it is given, it takes the lock point from the committed parameter file's tuning table with the model bench's own code (model.operating_point), measures the filter with the idle pump on it through blocks.filter_values, once without the oscillator's port to find the port in the file's C3 and once with it, and runs `loop_model linear` on a copy of the file with the measured R1, C1, C2 and R3. Three own rows judge it at every corner: the phase margin (at least 55 deg) and bandwidth (3 to 5 MHz) with the bounds of the specification's rows, and the largest difference of the four measured values from the file (at most 1%), so a filter changed without `make model-params` fails too. C3 stays the file's, so a slip in C3 alone does not show there. The model bench still judges the specification's phase margin and bandwidth rows at every corner.
+
+On the netlists the filter bench gives 61.54, 59.16 and 61.66 deg and 3.906, 4.454 and 3.444 MHz at tt, ss and ff, within 0.01 deg and 0.001 MHz of the model bench, and the measured values lie within 0.03, 0.14 and 0.02% of the files. With the R1 fault's patch applied to a copy it gives 9.6 to 15.8 deg and 1.58 to 1.82 MHz, and the values differ from the files by 88%. The model bench on a patched copy at ss (`signoff sim ... model --corner ss`) missed its own rows with the same figures, 15.78 deg and 1.583 MHz, where the filter bench gives 15.78 deg and 1.583 MHz at ss. The fault now fails filter_loop_bandwidth, and in the CI run below the faults check took 23 s in all.
+
+## The loop bench's chain at a higher priority
+The loop bench is a chain: the band search and the preset band's staircase, the transistor run up to its release window, and the settling run. Its other runs, the model fit and the rest of the transistor run, go beside it. Alone on the machine, at tt, the bench took 12.5 minutes and 18.9 CPU-minutes, of which the search and staircase took 1.35 minutes, the transistor run to its window 1.8 and the settling run 557 s (our own run with `signoff sim signoff/rambist.toml loop --corner tt --samples 0`).
+
+In CI the chain shares the machine with signoff's other runs and with the bench's own side runs, so there are more runnable simulations than cores, and in earlier CI runs the chain took 13.8 to 21.5 minutes. Every simulation of a bench now runs at niceness 5 (benchlib.SIDE_NICE), except the loop bench's chain, which keeps the default, and its transistor run, which is lowered to 5 once its release window is written. The figures do not depend on it: the CI run below gave the same spec/values.csv as the runs of 3657d3d and 0c78d77 in every row that both hold.
+
+We also checked that the cores themselves do not slow each other much: eight copies of one 8.5 s oscillator run, run side by side, took 8.7 to 9.5 s of CPU each.
+
+After that run, the band search of the loop bench was changed to decide each pair of bits from three runs side by side, the trial of the upper bit and both trials that can follow it, so it takes two rounds of held runs where it took four. It gives the serial search's answer, from two more runs a corner.
+
+## Tolerances of the settling run, again
+The settling run is most of the chain. Copies of its tt deck ran to 400 ns with one change each, alone on the machine:
+
+| tolerances | CPU (s) | time points | rejected |
+|---|---|---|---|
+| reltol 1e-4, xtrtol 7, 50 ps largest step (the bench's) | 188 | 23,080 | 4,842 |
+| reltol 1e-3, xtrtol 7 | 97 | 11,785 | 873 |
+| reltol 1e-4, xtrtol 7, 100 ps largest step | 172 | 20,779 | 5,042 |
+
+The default reltol halves the cost, but it was the cause of the numerical noise of up to 4 ps a cycle in the wander window (loop-settling-tolerance.md), so the bench keeps its tolerances.
+
+## The run of ba2a1ed
+The clean-clone CI run of ba2a1ed, with the filter bench and the priorities but still the serial band search, took 25.6 minutes: set-up, build and `make test` 0.9, the spec check 24.3, the faults 0.4. The runs used 147.6 CPU-minutes. The figures equal those of the earlier runs.
+
+- The 28 runs ahead of the loop bench ended by 10.6 minutes, and the three loop runs started 9.0 to 9.8 minutes in, as before.
+- The loop runs took 13.3 to 15.7 minutes and 22.1 to 24.2 CPU-minutes. At tt the search and staircase took 1.7 minutes, the transistor run to its window 2.3, and the settling run the rest, about 12.
+- From 10.6 minutes on, only the three loop runs were left.
+
+CPU times have moved by about a quarter between CI runs with the load on the host, so a run on a busier host would take longer than this one. The loop bench's own CPU time, 22 to 24 minutes a corner, is still over its budget of 20.
