@@ -212,3 +212,8 @@ The clean-clone CI run of ba2a1ed, with the filter bench and the priorities but 
 - From 10.6 minutes on, only the three loop runs were left.
 
 CPU times have moved by about a quarter between CI runs with the load on the host, so a run on a busier host would take longer than this one. The loop bench's own CPU time, 22 to 24 minutes a corner, is still over its budget of 20.
+
+## The run of a452222
+The clean-clone CI run of a452222, which adds the band search in two rounds, took 26.9 minutes: set-up, build and `make test` 0.9, the spec check 25.5, the faults 0.45. The runs used 151.8 CPU-minutes, and the figures equal those of the run of ba2a1ed (the same spec/values.csv). The host was slower than in that run, and the model runs took 4.1 to 5.1 minutes against 3.8 to 4.6, so the loop runs started 9.6 to 10.6 minutes in and ended at 21.9 to 26.4 minutes, after 11.9 to 15.8 minutes and 20.6 to 25.1 CPU-minutes each.
+
+Both runs are within the aim of 30 minutes, with 3 to 4 minutes to spare. What sets the end is the start of the loop runs, behind 28 runs of about 75 CPU-minutes in the locked row order, and the settling run of about 12 minutes at the end of each loop run's chain. A host that slows every run by a quarter, as the earlier CI runs saw, would take the run to about 32 minutes. The loop bench's CPU time is still over its budget of 20 minutes a corner.

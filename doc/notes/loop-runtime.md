@@ -61,3 +61,5 @@ The bench prints each run's start, end and CPU time on stderr, and the two long 
 
 ## Order of the runs
 The settling run needs only the release timing from the transistor run's early window, not the model fit, so it now starts as soon as that window is written, and the fit follows beside both long runs with its own independent runs side by side (the divider, then the filter and drift beside the detector). The bench's wall time is then the search and staircase, the transistor run up to its early window, and the settling run, which is the longest. CPU time does not change with the order.
+
+The band search then decides each pair of bits from three held runs side by side, so it takes two rounds where it took four, and the chain's runs keep the default priority while every other simulation runs at niceness 5, the transistor run from its early window on (ci-cost.md). `signoff sim signoff/rambist.toml loop` took 12.5 minutes at tt with the serial search, alone on the machine, and 12.5 minutes at ff with the two rounds, beside a model bench run for part of it. Both gave the figures of the CI runs.
