@@ -13,10 +13,8 @@ MEASURE = os.path.join(ROOT, "build/bin/measure")
 
 CONTROL_PRE = "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit\n"
 
-# Every simulation of a bench runs at this niceness, except the loop bench's serial chain
-# (its band search, its transistor run up to the release and its settling run), which is the
-# longest path of CI. When the runs that signoff starts side by side, and the runs that a bench
-# starts beside its own, outnumber the cores, the chain keeps a whole core (doc/notes/ci-cost.md).
+# Every simulation runs at this niceness except the loop bench's serial chain, the longest
+# path of CI, so the chain keeps a whole core when runs outnumber the cores (doc/notes/ci-cost.md).
 SIDE_NICE = 5
 
 

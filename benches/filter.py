@@ -1,20 +1,4 @@
 #!/usr/bin/env python3
-"""Loop filter bench: the filter of the netlist in the loop of the committed parameter file.
-
-At the corner it is given, the bench measures the loop filter with the idle pump on it, as
-the model bench does (blocks.filter_values), at the vctrl where the model bench measured it:
-the lock point that model.operating_point finds in the committed tuning table of
-tests/cases/params_CORNER.txt. The file's C3 holds the oscillator's vctrl port, which only the
-model bench's tuning run measures, so a first run without the port gives the filter's own C3,
-and the port is the file's C3 less that. It then runs the loop model's linear loop on a copy
-of the file with R1, C1, C2 and R3 of the second run, with the port on vctrl. C3 stays the
-file's, so a slip in C3 alone does not show here.
-
-It prints the linear loop's phase margin and bandwidth, the worst over the bands whose window
-holds the target, as the model bench does, and the largest difference between the measured
-R1, C1, C2 and R3 and the file's. One AC run a corner, so a slip in the filter shows in
-seconds where the model bench takes minutes.
-"""
 
 import os
 import sys
@@ -94,11 +78,17 @@ def bench():
     grid, table = tuning_table(values)
     _, band, vctrl = model.operating_point(grid, table, values["pump_vsearch_v"][0])
 
-    # The port is the file's C3 less the filter's own C3 and wires, which a first run without it gives.
+    # OSCILLATOR PORT
+    # Only the model bench's tuning run measures the vctrl port, so it is taken as the file's C3
+    # less the filter's own C3 from a run without it. C3 then stays the file's, and a slip in C3
+    # alone does not show here.
     bare, _ = blocks.filter_values(0.0, vctrl, name="filter_ac_bare")
-    port = values["filter_c3_f"][0] - bare["c3"]
+    c3 = values["filter_c3_f"][0]
+    port = c3 - bare["c3"]
     if port <= 0:
-        raise bl.BenchError("the file's C3 of %.4g F is not above the filter's own %.4g F" % (values["filter_c3_f"][0], bare["c3"]))
+        raise bl.BenchError("the file's C3 of %.4g F is not above the filter's own %.4g F" % (c3, bare["c3"]))
+
+    # FILTER IN THE FILE'S LOOP
     measured, error = blocks.filter_values(port, vctrl)
     params = write_copy(lines, measured)
     linear = model.loop_model("linear", params)
