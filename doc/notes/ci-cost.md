@@ -217,3 +217,8 @@ CPU times have moved by about a quarter between CI runs with the load on the hos
 The clean-clone CI run of a452222, which adds the band search in two rounds, took 26.9 minutes: set-up, build and `make test` 0.9, the spec check 25.5, the faults 0.45. The runs used 151.8 CPU-minutes, and the figures equal those of the run of ba2a1ed (the same spec/values.csv). The host was slower than in that run, and the model runs took 4.1 to 5.1 minutes against 3.8 to 4.6, so the loop runs started 9.6 to 10.6 minutes in and ended at 21.9 to 26.4 minutes, after 11.9 to 15.8 minutes and 20.6 to 25.1 CPU-minutes each.
 
 Both runs are within the aim of 30 minutes, with 3 to 4 minutes to spare. What sets the end is the start of the loop runs, behind 28 runs of about 75 CPU-minutes in the locked row order, and the settling run of about 12 minutes at the end of each loop run's chain. A host that slows every run by a quarter, as the earlier CI runs saw, would take the run to about 32 minutes. The loop bench's CPU time is still over its budget of 20 minutes a corner.
+
+## The run of d8d650c
+The clean-clone CI run of d8d650c, whose only changes to code were a comment and the layout of the filter bench, took 38.7 minutes: set-up, build and `make test` 1.3, the spec check 36.9, the faults 0.6. The runs used 213.8 CPU-minutes for the same work and gave the same spec/values.csv. Every run was slower: the model runs took 5.9 to 7.6 minutes, the vco runs 5.9, and the loop runs started 13.5 to 14.7 minutes in and ended at 32.0 to 38.1. During that run the 12 ns oscillator deck that took 8.45 s of CPU alone earlier in the day took 19.0 s with only the three settling runs beside it, and the virtual machine showed no stolen time, so the host itself ran about twice as slow.
+
+So the aim of 30 minutes holds at the host's usual speed, with 3 to 4 minutes to spare, and not when the host slows like this. At half speed the loop bench's chain alone, about 3 minutes of search and transistor run and 9 CPU-minutes of settling run at the usual speed, would take some 25 minutes. It stays open in signoff/pending (ci_time).
