@@ -187,7 +187,7 @@ On the netlists the filter bench gives 61.54, 59.16 and 61.66 deg and 3.906, 4.4
 ## The loop bench's chain at a higher priority
 The loop bench is a chain: the band search and the preset band's staircase, the transistor run up to its release window, and the settling run. Its other runs, the model fit and the rest of the transistor run, go beside it. Alone on the machine, at tt, the bench took 12.5 minutes and 18.9 CPU-minutes, of which the search and staircase took 1.35 minutes, the transistor run to its window 1.8 and the settling run 557 s (our own run with `signoff sim signoff/rambist.toml loop --corner tt --samples 0`).
 
-In CI the chain shares the machine with signoff's other runs and with the bench's own side runs, so there are more runnable simulations than cores, and in earlier CI runs the chain took 13.8 to 21.5 minutes. Every simulation of a bench now runs at niceness 5 (benchlib.SIDE_NICE), except the loop bench's chain, which keeps the default, and its transistor run, which is lowered to 5 once its release window is written. The figures do not depend on it: the CI run below gave the same spec/values.csv as the runs of 3657d3d and 0c78d77 in every row that both hold.
+In CI the chain shares the machine with signoff's other runs and with the bench's own side runs, so there are more runnable simulations than cores, and in earlier CI runs the chain took 13.8 to 21.5 minutes. Every simulation of a bench now runs at niceness 5 (benchlib.SIDE_NICE), except the loop bench's chain, which keeps the default, and its transistor run, which is lowered to 5 once its release window is written. The figures do not depend on it: every figure of the CI run below equals, to its printed digits, the figure that doc/datasheet.md and the README give from the runs of 3657d3d and 0c78d77.
 
 We also checked that the cores themselves do not slow each other much: eight copies of one 8.5 s oscillator run, run side by side, took 8.7 to 9.5 s of CPU each.
 
@@ -205,7 +205,7 @@ The settling run is most of the chain. Copies of its tt deck ran to 400 ns with 
 The default reltol halves the cost, but it was the cause of the numerical noise of up to 4 ps a cycle in the wander window (loop-settling-tolerance.md), so the bench keeps its tolerances.
 
 ## The run of ba2a1ed
-The clean-clone CI run of ba2a1ed, with the filter bench and the priorities but still the serial band search, took 25.6 minutes: set-up, build and `make test` 0.9, the spec check 24.3, the faults 0.4. The runs used 147.6 CPU-minutes. The figures equal those of the earlier runs.
+The clean-clone CI run of ba2a1ed, with the filter bench and the priorities but still the serial band search, took 25.6 minutes: set-up, build and `make test` 0.9, the spec check 24.3, the faults 0.4. The runs used 147.6 CPU-minutes. Its figures equal those of doc/datasheet.md, from the earlier runs, to their printed digits.
 
 - The 28 runs ahead of the loop bench ended by 10.6 minutes, and the three loop runs started 9.0 to 9.8 minutes in, as before.
 - The loop runs took 13.3 to 15.7 minutes and 22.1 to 24.2 CPU-minutes. At tt the search and staircase took 1.7 minutes, the transistor run to its window 2.3, and the settling run the rest, about 12.
