@@ -8,7 +8,6 @@ import benchlib as bl
 import blocks
 import model
 
-MEASURED = ("r1", "c1", "c2", "r3")
 KEYS = {"r1": "filter_r1_ohm", "c1": "filter_c1_f", "c2": "filter_c2_f", "r3": "filter_r3_ohm"}
 
 
@@ -19,50 +18,18 @@ def committed_file():
     return path
 
 
-def read_parameters(path):
-    """The file's lines and its values by key; a line that is not KEY = NUMBERS stops the bench."""
-    lines, values = [], {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            lines.append(line)
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            key, equals, rest = text.partition("=")
-            if not equals:
-                raise bl.BenchError("%s:%d: no '='" % (path, number))
-            key = key.strip()
-            if key == "corner":
-                values[key] = rest.strip()
-                continue
-            try:
-                values[key] = [float(word) for word in rest.split()]
-            except ValueError:
-                raise bl.BenchError("%s:%d: %s is not a list of numbers" % (path, number, key))
-    return lines, values
-
-
-def tuning_table(values):
-    grid = values["tuning_vctrl_v"]
-    table = {int(key[len("tuning_band_"):-len("_hz")]): freqs for key, freqs in values.items()
-             if key.startswith("tuning_band_") and key.endswith("_hz")}
-    if not table:
-        raise bl.BenchError("the parameter file holds no tuning row")
-    return grid, table
-
-
 def write_copy(lines, measured):
     """The committed file with the measured R1, C1, C2 and R3 in place of its own."""
+    names = {key: name for name, key in KEYS.items()}
     out, replaced = [], set()
     for line in lines:
         key = line.split("=")[0].strip()
-        for name in MEASURED:
-            if key == KEYS[name]:
-                line = "%s = %.6g\n" % (key, measured[name])
-                replaced.add(name)
+        if key in names:
+            line = "%s = %.6g\n" % (key, measured[names[key]])
+            replaced.add(key)
         out.append(line)
-    if replaced != set(MEASURED):
-        raise bl.BenchError("the parameter file lacks %s" % ", ".join(KEYS[n] for n in set(MEASURED) - replaced))
+    if replaced != set(names):
+        raise bl.BenchError("the parameter file lacks %s" % ", ".join(sorted(set(names) - replaced)))
     path = os.path.join(bl.env("DIR"), "params.txt")
     with open(path, "w") as handle:
         handle.write("# The committed parameter file with the loop filter measured by the filter bench.\n")
@@ -72,10 +39,10 @@ def write_copy(lines, measured):
 
 def bench():
     source = committed_file()
-    lines, values = read_parameters(source)
+    lines, values = model.read_parameter_file(source)
     if values.get("corner") != bl.env("CORNER"):
         raise bl.BenchError("%s is written for corner %s" % (source, values.get("corner")))
-    grid, table = tuning_table(values)
+    grid, table = model.tuning_table(values)
     _, band, vctrl = model.operating_point(grid, table, values["pump_vsearch_v"][0])
 
     # OSCILLATOR PORT
@@ -93,7 +60,7 @@ def bench():
     params = write_copy(lines, measured)
     linear = model.loop_model("linear", params)
 
-    difference = max(abs(measured[name] / values[KEYS[name]][0] - 1) for name in MEASURED)
+    difference = max(abs(measured[name] / values[key][0] - 1) for name, key in KEYS.items())
     bl.emit("operating_band", band)
     bl.emit("operating_vctrl_v", vctrl)
     bl.emit("vctrl_port_ff", port * 1e15)

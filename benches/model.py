@@ -165,6 +165,39 @@ def parameter_text(blocks_found, bench):
     return "\n".join(lines) + "\n"
 
 
+def read_parameter_file(path):
+    """Lines and values by key of a file that parameter_text wrote; a line that is not KEY = NUMBERS stops the bench."""
+    lines, values = [], {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            lines.append(line)
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            key, equals, rest = text.partition("=")
+            if not equals:
+                raise bl.BenchError("%s:%d: no '='" % (path, number))
+            key = key.strip()
+            if key == "corner":
+                values[key] = rest.strip()
+                continue
+            try:
+                values[key] = [float(word) for word in rest.split()]
+            except ValueError:
+                raise bl.BenchError("%s:%d: %s is not a list of numbers" % (path, number, key))
+    return lines, values
+
+
+def tuning_table(values):
+    """Grid and tuning rows by band, from read_parameter_file's values."""
+    grid = values["tuning_vctrl_v"]
+    table = {int(key[len("tuning_band_"):-len("_hz")]): freqs for key, freqs in values.items()
+             if key.startswith("tuning_band_") and key.endswith("_hz")}
+    if not table:
+        raise bl.BenchError("the parameter file holds no tuning row")
+    return grid, table
+
+
 def write_parameters(folder, found, bench="model"):
     path = os.path.join(folder, "params.txt")
     with open(path, "w") as handle:

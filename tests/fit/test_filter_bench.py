@@ -43,10 +43,10 @@ def sample_file():
 class CommittedFile(unittest.TestCase):
     def test_values_and_operating_point(self):
         _, path = write(sample_file())
-        lines, values = filter_bench.read_parameters(path)
+        lines, values = model.read_parameter_file(path)
         self.assertEqual(values["corner"], "tt")
         self.assertEqual(values["filter_r1_ohm"], [13800.0])
-        grid, table = filter_bench.tuning_table(values)
+        grid, table = model.tuning_table(values)
         self.assertEqual(sorted(table), [3, 4])
         points, band, vctrl = model.operating_point(grid, table, values["pump_vsearch_v"][0])
         self.assertEqual(band, 3)
@@ -56,20 +56,20 @@ class CommittedFile(unittest.TestCase):
         for bad in ("filter_r1_ohm 13800\n", "filter_r1_ohm = 13.8k\n"):
             _, path = write(sample_file() + bad)
             with self.assertRaises(bl.BenchError):
-                filter_bench.read_parameters(path)
+                model.read_parameter_file(path)
 
     def test_no_tuning_row_fails(self):
         _, path = write("corner = tt\ntuning_vctrl_v = 0 1\n")
-        _, values = filter_bench.read_parameters(path)
+        _, values = model.read_parameter_file(path)
         with self.assertRaises(bl.BenchError):
-            filter_bench.tuning_table(values)
+            model.tuning_table(values)
 
     def test_copy_takes_the_measured_filter(self):
         folder, path = write(sample_file())
         os.environ["SIGNOFF_DIR"] = folder
-        lines, _ = filter_bench.read_parameters(path)
+        lines, _ = model.read_parameter_file(path)
         measured = {"r1": 1400.0, "c1": 1.7e-11, "c2": 4e-13, "r3": 2100.0}
-        _, values = filter_bench.read_parameters(filter_bench.write_copy(lines, measured))
+        _, values = model.read_parameter_file(filter_bench.write_copy(lines, measured))
         for name, key in filter_bench.KEYS.items():
             self.assertAlmostEqual(values[key][0] / measured[name], 1.0, delta=1e-6)
         self.assertEqual(values["filter_c3_f"], [2.8e-13])
@@ -77,7 +77,7 @@ class CommittedFile(unittest.TestCase):
     def test_copy_needs_every_filter_key(self):
         folder, path = write(sample_file().replace("filter_r3_ohm = 2000\n", ""))
         os.environ["SIGNOFF_DIR"] = folder
-        lines, _ = filter_bench.read_parameters(path)
+        lines, _ = model.read_parameter_file(path)
         with self.assertRaises(bl.BenchError):
             filter_bench.write_copy(lines, {"r1": 1.0, "c1": 1.0, "c2": 1.0, "r3": 1.0})
 

@@ -227,6 +227,25 @@ class ParameterFile(unittest.TestCase):
                          ["tuning_band_7_hz"])
 
 
+    def test_file_reads_back(self):
+        os.environ["SIGNOFF_CORNER"] = "tt"
+        found = self.found()
+        folder = tempfile.mkdtemp()
+        os.environ["SIGNOFF_DIR"] = folder
+        path = model.write_parameters(folder, found)
+        lines, values = model.read_parameter_file(path)
+        self.assertEqual(values["corner"], "tt")
+        self.assertEqual(len(lines), len(model.parameter_text(found, "model").splitlines()))
+        grid, table = model.tuning_table(values)
+        self.assertEqual(grid, found["grid"])
+        self.assertEqual(sorted(table), list(range(16)))
+        for band in (0, 9, 15):
+            for read, written in zip(table[band], found["table"][band]):
+                self.assertAlmostEqual(read / written, 1.0, delta=1e-8)
+        self.assertAlmostEqual(values["filter_r1_ohm"][0], 16e3)
+        self.assertAlmostEqual(values["pump_vsearch_v"][0], 0.8546)
+
+
 class ModelRuns(unittest.TestCase):
     def fake(self, text):
         folder = tempfile.mkdtemp()
