@@ -132,7 +132,7 @@ The first closed loop and its CI run were reviewed in the same way. Each row giv
      - CI used 449 CPU-minutes and up to 87 minutes, with mismatch samples repeating oscillator runs and searches in coarse long steps.
      - serious
      - Oscillator bands in one transient, shorter holds, two-point zero-charge searches, coarser detector steps, mismatch samples that run only what their row reads, KLU, each bench's CPU time in the CI log, the loop bench first, the bank fault caught by a check of the bank's capacitance against its code in place of three vco runs, the R1 fault caught by the filter bench's own row (two AC runs a corner) in place of three model runs, every simulation off the loop bench's chain at a lower priority, and the loop bench's band search in two rounds of side-by-side runs (doc/notes/ci-cost.md, doc/notes/loop-runtime.md).
-     - ``.ci/bench_times.py`` after each sign-off run, which prints every run's CPU and wall time, longest first. The clean-clone CI runs of ba2a1ed and a452222 took 25.6 and 26.9 minutes and 147.6 and 151.8 CPU-minutes, where the runs of 3657d3d and 0c78d77 took 46.8 and 40.4, with the figures of the datasheet in both. A third, of d8d650c, took 38.7 minutes and 213.8 CPU-minutes while the host ran about twice as slow, so the aim of 30 minutes stays open in ``signoff/pending`` (ci_time). The loop bench still takes 20.6 to 25.1 CPU-minutes a corner against a budget of 20, in 11.9 to 15.8 minutes (doc/notes/ci-cost.md).
+     - ``.ci/bench_times.py`` after each sign-off run, which prints every run's CPU and wall time, longest first. The clean-clone CI runs of ba2a1ed and a452222 took 25.6 and 26.9 minutes and 147.6 and 151.8 CPU-minutes, where the runs of 3657d3d and 0c78d77 took 46.8 and 40.4, with the figures of the datasheet in both. Later runs of d8d650c and 3faa474 took 38.7 and 36.7 minutes and 213.8 and 205.7 CPU-minutes while the host ran 1.7 to 2.3 times as slow, so the aim of 30 minutes stays open in ``signoff/pending`` (ci_time). The loop bench still takes 20.6 to 25.1 CPU-minutes a corner against a budget of 20, in 11.9 to 15.8 minutes (doc/notes/ci-cost.md).
    * - F7
      - detector.threshold_ps printed the larger threshold, hiding a low side from the 40 ps bound.
      - moderate

@@ -222,3 +222,6 @@ Both runs are within the aim of 30 minutes, with 3 to 4 minutes to spare. What s
 The clean-clone CI run of d8d650c, whose only changes to code were a comment and the layout of the filter bench, took 38.7 minutes: set-up, build and `make test` 1.3, the spec check 36.9, the faults 0.6. The runs used 213.8 CPU-minutes for the same work and gave the same spec/values.csv. Every run was slower: the model runs took 5.9 to 7.6 minutes, the vco runs 5.9, and the loop runs started 13.5 to 14.7 minutes in and ended at 32.0 to 38.1. During that run the 12 ns oscillator deck that took 8.45 s of CPU alone earlier in the day took 19.0 s with only the three settling runs beside it, and the virtual machine showed no stolen time, so the host itself ran about twice as slow.
 
 So the aim of 30 minutes holds at the host's usual speed, with 3 to 4 minutes to spare, and not when the host slows like this. At half speed the loop bench's chain alone, about 3 minutes of search and transistor run and 9 CPU-minutes of settling run at the usual speed, would take some 25 minutes. It stays open in signoff/pending (ci_time).
+
+## The run of 3faa474
+The clean-clone CI run of 3faa474, which moves the parameter file's reader into model.py beside its writer, took 36.7 minutes: the spec check 34.9 and the faults 0.5, with 205.7 CPU-minutes and the same spec/values.csv. The host was still slow. The reference oscillator deck took 14.7 s of CPU at the start of that run, beside its first runs, and the model runs took 6.0 to 7.0 minutes. The loop runs started 12.0 to 13.1 minutes in and ended at 29.9 to 36.1.
