@@ -73,7 +73,10 @@ std::vector<std::string> split(const std::string& text)
 
 // Frequencies at vsearch and the mean band step there
 struct Bank {
-    Bank(const Params& params, double temp_c) : params_(params), tuning_(params), temp_c_(temp_c) {}
+    Bank(const Process& process, double temp_c)
+        : params_(process.at(temp_c)), tuning_(process), temp_c_(temp_c)
+    {
+    }
 
     double at_vsearch(int band) const { return tuning_.frequency(band, params_.pump_vsearch_v, temp_c_); }
     double step() const { return (at_vsearch(0) - at_vsearch(band_count - 1)) / (band_count - 1); }
@@ -91,7 +94,7 @@ struct Bank {
         return 0.0;
     }
 
-    const Params& params_;
+    Params params_;
     Tuning tuning_;
     double temp_c_;
 };
@@ -100,11 +103,11 @@ struct Bank {
 // and the divider latency, taken together as 0.25% of the target
 constexpr double search_tolerance = 0.0025;
 
-std::set<int> rule_set(const Params& params, double target_hz, double temp_c)
+std::set<int> rule_set(const Process& process, double target_hz, double temp_c)
 {
     std::set<int> bands;
     for (int index = -4; index <= 4; ++index)
-        bands.insert(search_rule(params, target_hz * (1.0 + search_tolerance * index / 4.0), temp_c));
+        bands.insert(search_rule(process, target_hz * (1.0 + search_tolerance * index / 4.0), temp_c));
     return bands;
 }
 
@@ -126,14 +129,15 @@ std::string show(const std::set<int>& values)
 
 }
 
-int search_rule(const Params& params, double target_hz, double temp_c)
+int search_rule(const Process& process, double target_hz, double temp_c)
 {
-    Tuning tuning(params);
+    Tuning tuning(process);
+    double vsearch = process.at(temp_c).pump_vsearch_v;
     int chosen = -1;
     for (int band = 0; band < band_count; ++band)
-        if (tuning.frequency(band, params.pump_vsearch_v, temp_c) >= target_hz)
+        if (tuning.frequency(band, vsearch, temp_c) >= target_hz)
             chosen = band;
-    if (chosen == band_count - 1 && tuning.frequency(chosen, params.pump_vsearch_v, temp_c) > target_hz)
+    if (chosen == band_count - 1 && tuning.frequency(chosen, vsearch, temp_c) > target_hz)
         return -1;
     return chosen;
 }
@@ -188,9 +192,8 @@ CaseFile read_case(const std::string& path, const std::string& params_dir)
 
         Stimulus& stimulus = file.stimulus;
         if (key == "params") {
-            if (values.size() != 1)
-                fail(path, line, "params takes one file name");
-            file.params_path = values[0][0] == '/' ? values[0] : folder + "/" + values[0];
+            for (const auto& name : values)
+                file.params_paths.push_back(name[0] == '/' ? name : folder + "/" + name);
         } else if (key == "target") {
             file.target = target_spec(path, line, values);
         } else if (key == "temp_c") {
@@ -238,7 +241,7 @@ CaseFile read_case(const std::string& path, const std::string& params_dir)
             fail(path, line, "unknown key " + key);
         }
     }
-    if (file.params_path.empty())
+    if (file.params_paths.empty())
         throw Error(path + ": no params line");
     if (file.expectations.empty())
         throw Error(path + ": no expectations");
@@ -247,10 +250,10 @@ CaseFile read_case(const std::string& path, const std::string& params_dir)
 
 CaseResult run_case(const CaseFile& file)
 {
-    Params params = read_params(file.params_path);
+    Process process = Process::read(file.params_paths);
     Stimulus stimulus = file.stimulus;
-    double start_temp = std::isnan(stimulus.temp_c) ? params.temp_c : stimulus.temp_c;
-    Bank bank(params, start_temp);
+    double start_temp = std::isnan(stimulus.temp_c) ? process.home().temp_c : stimulus.temp_c;
+    Bank bank(process, start_temp);
     stimulus.target_hz = bank.resolve(file.target);
     double final_target = stimulus.target_hz;
     if (file.has_ref_step) {
@@ -260,7 +263,7 @@ CaseResult run_case(const CaseFile& file)
     }
     int forced = -1;
     if (file.force_band == "rule") {
-        forced = search_rule(params, stimulus.target_hz, start_temp);
+        forced = search_rule(process, stimulus.target_hz, start_temp);
         if (forced < 0)
             throw Error(file.path + ": force_band rule has no band for the target");
     } else if (!file.force_band.empty()) {
@@ -269,7 +272,7 @@ CaseResult run_case(const CaseFile& file)
     stimulus.force_band = forced;
 
     CaseResult result;
-    result.figures = run_loop(params, stimulus);
+    result.figures = run_loop(process, stimulus, nullptr);
     const Figures& figures = result.figures;
 
     for (const auto& expectation : file.expectations) {
@@ -288,6 +291,7 @@ CaseResult run_case(const CaseFile& file)
         };
         double value = 0.0;
         double final_temp = figures.get("temp_final_c");
+        Params final_params = process.at(final_temp);
 
         // Special names
         if (expectation.name == "lock_by_us") {
@@ -316,7 +320,7 @@ CaseResult run_case(const CaseFile& file)
             if (wanted.count("cal_fail")) {
                 double vctrl = figures.get("vctrl_final_v");
                 if (figures.get("pump_on") != 0.0 || figures.get("hold") != 1.0 ||
-                    std::fabs(vctrl - params.pump_vsearch_v) > 0.02) {
+                    std::fabs(vctrl - final_params.pump_vsearch_v) > 0.02) {
                     check.passed = false;
                     check.detail += "pump_on = " + show(figures.get("pump_on")) + " hold = " +
                                     show(figures.get("hold")) + " vctrl_final_v = " + show(vctrl);
@@ -325,8 +329,8 @@ CaseResult run_case(const CaseFile& file)
         } else if (expectation.values.size() == 1 &&
                    (expectation.values[0] == "rule" || expectation.values[0] == "start_rule")) {
             bool at_start = expectation.values[0] == "start_rule";
-            std::set<int> allowed = at_start ? rule_set(params, stimulus.target_hz, start_temp)
-                                             : rule_set(params, final_target, final_temp);
+            std::set<int> allowed = at_start ? rule_set(process, stimulus.target_hz, start_temp)
+                                             : rule_set(process, final_target, final_temp);
             if (figure(expectation.name, value)) {
                 check.passed = allowed.count(int(value)) == 1 && allowed.count(-1) == 0;
                 check.detail = expectation.name + " = " + show(value) + ", rule gives " + show(allowed);
@@ -338,10 +342,10 @@ CaseResult run_case(const CaseFile& file)
             }
         } else if (expectation.values.size() == 1 && expectation.values[0] == "reach") {
             // Lock holds where the band in use meets the target between 0 V and the clamp
-            Tuning tuning(params);
+            Tuning tuning(process);
             int band = int(figures.get("band"));
             double low = tuning.frequency(band, 0.0, final_temp);
-            double high = tuning.frequency(band, params.pump_clamp_v, final_temp);
+            double high = tuning.frequency(band, final_params.pump_clamp_v, final_temp);
             double margin = std::min(final_target - low, high - final_target) / bank.step();
             if (figure(expectation.name, value)) {
                 if (std::fabs(margin) < 0.1) {

@@ -2,6 +2,7 @@
 
 #include "loop.h"
 #include "params.h"
+#include "process.h"
 
 #include <string>
 #include <vector>
@@ -27,7 +28,7 @@ struct Expectation {
 struct CaseFile {
     std::string path;
     std::string name;
-    std::string params_path;
+    std::vector<std::string> params_paths;   // one process, one file for each temperature
     TargetSpec target;
     std::string force_band;            // empty, a code or "rule"
     bool has_ref_step = false;
@@ -55,6 +56,6 @@ CaseResult run_case(const CaseFile& file);
 
 // Band the search picks by the design rule: the largest code whose frequency at
 // vsearch is at or above the target, or -1 when the target lies beyond the bank
-int search_rule(const Params& params, double target_hz, double temp_c);
+int search_rule(const Process& process, double target_hz, double temp_c);
 
 }

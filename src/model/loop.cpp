@@ -65,19 +65,26 @@ constexpr double settled_s = 2e-6;
 constexpr double fail_settled_s = 1e-6;
 constexpr double quiet_s = 2e-6;
 constexpr double cap_s = 40e-6;
+constexpr double follow_step_c = 0.02;
 
 enum : int { ctrl_address = 0, band_address = 1, status_address = 2 };
 
 class Simulation {
 public:
-    Simulation(const Params& params, const Stimulus& stimulus, std::vector<CycleRecord>* cycles)
-        : params_(params), stimulus_(stimulus), tuning_(params), pump_(params), filter_(filter_values(params)),
-          cycles_(cycles)
+    Simulation(const Process& process, const Stimulus& stimulus, std::vector<CycleRecord>* cycles)
+        : process_(process), stimulus_(stimulus), tuning_(process), params_(process.home()), pump_(params_),
+          filter_(filter_values(params_)), cycles_(cycles)
     {
-        target_hz_ = stimulus.target_hz > 0.0 ? stimulus.target_hz : params.f_ref_hz * params.divide;
-        period_ = params.divide / target_hz_;
-        offset_charge_ = offset_charge(params, 1.0 / period_);
-        temp_start_c_ = std::isnan(stimulus.temp_c) ? params.temp_c : stimulus.temp_c;
+        target_hz_ = stimulus.target_hz > 0.0 ? stimulus.target_hz : params_.f_ref_hz * params_.divide;
+        period_ = params_.divide / target_hz_;
+        temp_start_c_ = std::isnan(stimulus.temp_c) ? params_.temp_c : stimulus.temp_c;
+        process_.check_range(temp_start_c_);
+        for (const auto& ramp : stimulus.ramps)
+            process_.check_range(ramp.to_c);
+        params_ = process_.at(temp_start_c_);
+        pump_ = Pump(params_);
+        filter_ = Filter(filter_values(params_));
+        offset_charge_ = offset_charge(params_, 1.0 / period_);
 
         if (stimulus.preset) {
             if (stimulus.preset_band < 0 || stimulus.preset_band >= band_count)
@@ -182,6 +189,18 @@ private:
     }
 
     // ANALOG
+    // Every value but the oscillator's frequency is taken afresh once the temperature has
+    // moved by follow_step_c, because the filter's modes are decomposed again each time.
+    void follow(double temp_c)
+    {
+        if (process_.single() || std::fabs(temp_c - params_.temp_c) < follow_step_c)
+            return;
+        params_ = process_.at(temp_c);
+        pump_ = Pump(params_);
+        filter_ = Filter(filter_values(params_));
+        offset_charge_ = offset_charge(params_, 1.0 / period_);
+    }
+
     bool running() const { return outputs_.osc_en && outputs_.bias_en; }
     bool pumping() const { return outputs_.cp_en && outputs_.bias_en && !stimulus_.hold_pump_off; }
 
@@ -226,6 +245,7 @@ private:
                 h = t_end - time_;
 
             double temp = temperature(time_ + 0.5 * h);
+            follow(temp);
             double current = pump_current(state_);
             FilterState middle = move(state_, 0.5 * h, current);
             FilterState end = move(state_, h, current);
@@ -567,9 +587,10 @@ private:
 
     Figures figures();
 
-    const Params& params_;
+    const Process& process_;
     const Stimulus& stimulus_;
     Tuning tuning_;
+    Params params_;   // at the temperature of the last follow()
     Pump pump_;
     Filter filter_;
     std::vector<CycleRecord>* cycles_;
@@ -787,15 +808,20 @@ Figures Simulation::figures()
 
 }
 
+Figures run_loop(const Process& process, const Stimulus& stimulus, std::vector<CycleRecord>* cycles)
+{
+    Simulation simulation(process, stimulus, cycles);
+    return simulation.run();
+}
+
 Figures run_loop(const Params& params, const Stimulus& stimulus, std::vector<CycleRecord>* cycles)
 {
-    Simulation simulation(params, stimulus, cycles);
-    return simulation.run();
+    return run_loop(Process(params), stimulus, cycles);
 }
 
 Figures run_loop(const Params& params, const Stimulus& stimulus)
 {
-    return run_loop(params, stimulus, nullptr);
+    return run_loop(Process(params), stimulus, nullptr);
 }
 
 }

@@ -1,6 +1,7 @@
 #pragma once
 
 #include "params.h"
+#include "process.h"
 
 #include <cmath>
 #include <string>
@@ -32,7 +33,7 @@ struct Stimulus {
     bool auto_recal = false;
     int force_band = -1;
     std::vector<Gap> gaps;
-    double temp_c = std::nan("");             // nan takes the corner temperature
+    double temp_c = std::nan("");             // nan takes the first parameter file's temperature
     std::vector<Ramp> ramps;
     bool preset = false;
     int preset_band = 0;
@@ -78,6 +79,7 @@ struct CycleRecord {
 };
 
 Figures run_loop(const Params& params, const Stimulus& stimulus, std::vector<CycleRecord>* cycles);
+Figures run_loop(const Process& process, const Stimulus& stimulus, std::vector<CycleRecord>* cycles);
 
 // Timing of the reset
 constexpr double reset_release_s = 50e-9;

@@ -1,6 +1,7 @@
 #include "linear.h"
 #include "loop.h"
 #include "params.h"
+#include "process.h"
 #include "tuning.h"
 
 #include <cmath>
@@ -115,9 +116,10 @@ int run_command(int argc, char** argv)
          "--clk-ctl-delay-ps", "--controller-delay-ps", "--dump", "--ref-step"},
         {"--gap", "--temp-ramp", "--wide-after-lock", "--reset-at-us", "--write"},
         {"--auto-recal", "--hold-pump-off"});
-    if (arguments.positional.size() != 1)
-        throw Error("run takes one parameter file");
-    Params params = read_params(arguments.positional[0]);
+    if (arguments.positional.empty())
+        throw Error("run takes the parameter files of one process");
+    Process process = Process::read(arguments.positional);
+    const Params& params = process.home();
 
     Stimulus stimulus;
     if (arguments.has("--target-hz")) {
@@ -194,7 +196,7 @@ int run_command(int argc, char** argv)
     if (arguments.has("--dump"))
         stimulus.dump_path = arguments.text("--dump");
 
-    Figures figures = run_loop(params, stimulus);
+    Figures figures = run_loop(process, stimulus, nullptr);
     for (const auto& [name, value] : figures.list())
         print(name, value);
     return 0;
@@ -211,7 +213,8 @@ int linear_command(int argc, char** argv)
 {
     Arguments arguments = parse_arguments(argc, argv,
                                           {"--band", "--target-hz", "--icp-a", "--kvco-hz-v", "--r1-ohm", "--c1-f",
-                                           "--c2-f", "--r3-ohm", "--c3-f", "--f-ref-hz", "--divide", "--delay-s"},
+                                           "--c2-f", "--r3-ohm", "--c3-f", "--f-ref-hz", "--divide", "--delay-s",
+                                           "--temp-c"},
                                           {}, {});
     const std::vector<std::string> explicit_values = {"--icp-a", "--kvco-hz-v", "--r1-ohm",   "--c1-f",
                                                       "--c2-f",  "--r3-ohm",    "--c3-f",     "--f-ref-hz",
@@ -222,8 +225,8 @@ int linear_command(int argc, char** argv)
         for (const auto& name : explicit_values)
             if (!arguments.has(name))
                 throw Error("linear without a parameter file needs " + name);
-        if (arguments.has("--band") || arguments.has("--target-hz"))
-            throw Error("--band and --target-hz need a parameter file");
+        if (arguments.has("--band") || arguments.has("--target-hz") || arguments.has("--temp-c"))
+            throw Error("--band, --target-hz and --temp-c need a parameter file");
         LinearLoop loop{arguments.number("--icp-a"),  arguments.number("--kvco-hz-v"),
                         arguments.number("--r1-ohm"), arguments.number("--c1-f"),
                         arguments.number("--c2-f"),   arguments.number("--r3-ohm"),
@@ -236,12 +239,11 @@ int linear_command(int argc, char** argv)
         return 0;
     }
 
-    if (arguments.positional.size() != 1)
-        throw Error("linear takes one parameter file");
     for (const auto& name : explicit_values)
         if (arguments.has(name))
             throw Error("option " + name + " does not go with a parameter file");
-    Params params = read_params(arguments.positional[0]);
+    Process process = Process::read(arguments.positional);
+    Params params = process.at(arguments.has("--temp-c") ? arguments.number("--temp-c") : process.home().temp_c);
     Tuning tuning(params);
     Pump pump(params);
     double target = params.f_ref_hz * params.divide;
@@ -305,7 +307,7 @@ int main(int argc, char** argv)
             return run_command(argc, argv);
         if (command == "linear")
             return linear_command(argc, argv);
-        throw Error("usage: loop_model run PARAMS [options] | loop_model linear PARAMS [--band N]");
+        throw Error("usage: loop_model run PARAMS... [options] | loop_model linear PARAMS... [--band N] [--temp-c T]");
     } catch (const std::exception& error) {
         std::fprintf(stderr, "loop_model: %s\n", error.what());
         return 1;

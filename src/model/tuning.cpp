@@ -4,23 +4,22 @@
 
 namespace model {
 
-Tuning::Tuning(const Params& params)
-    : temp_c_(params.temp_c), drift_(params.tuning_drift_ppm_k * 1e-6), window_low_(params.window_low_v),
-      window_high_(params.window_high_v)
+Tuning::Table Tuning::build(const Params& params)
 {
+    Table table;
     std::vector<int> known;
     for (int band = 0; band < band_count; ++band)
         if (!params.tuning_band_hz[band].empty()) {
             known.push_back(band);
-            measured_[band] = true;
+            table.measured[band] = true;
         }
     if (known.empty())
         throw Error("no band is measured");
 
     const auto& grid = params.tuning_vctrl_v;
     for (int band = 0; band < band_count; ++band) {
-        if (measured_[band]) {
-            curves_[band] = Curve(grid, params.tuning_band_hz[band]);
+        if (table.measured[band]) {
+            table.curves[band] = Curve(grid, params.tuning_band_hz[band]);
             continue;
         }
         if (known.size() < 2)
@@ -54,34 +53,71 @@ Tuning::Tuning(const Params& params)
                             std::to_string(low) + " and " + std::to_string(high));
             values.push_back(1.0 / std::sqrt(inverse));
         }
-        curves_[band] = Curve(grid, values);
+        table.curves[band] = Curve(grid, values);
     }
+    return table;
+}
+
+Tuning::Tuning(const Params& params) : Tuning(Process(params))
+{
+}
+
+Tuning::Tuning(const Process& process)
+    : process_(process), temp_c_(process.home().temp_c), drift_(process.home().tuning_drift_ppm_k * 1e-6),
+      window_low_(process.home().window_low_v), window_high_(process.home().window_high_v)
+{
+    for (size_t index = 0; index < process.files().size(); ++index) {
+        tables_.push_back(build(process.files()[index]));
+        if (process.files()[index].temp_c == temp_c_)
+            home_ = index;
+    }
+}
+
+const Curve& Tuning::band_curve(size_t table, int band) const
+{
+    const Curve& curve = tables_[table].curves[size_t(band)];
+    if (curve.empty())
+        throw Error("band " + std::to_string(band) + " is not in the tuning table");
+    return curve;
 }
 
 double Tuning::drift_scale(double temp_c) const
 {
+    if (!process_.single())
+        return 1.0;
     return 1.0 + drift_ * (temp_c - temp_c_);
 }
 
 double Tuning::frequency(int band, double vctrl, double temp_c) const
 {
-    const Curve& table = curves_[size_t(band)];
-    if (table.empty())
-        throw Error("band " + std::to_string(band) + " is not in the tuning table");
-    return table(vctrl) * drift_scale(temp_c);
+    if (process_.single())
+        return band_curve(0, band)(vctrl) * drift_scale(temp_c);
+    Process::Span where = process_.span(temp_c);
+    if (where.weight == 1.0)
+        return band_curve(where.high, band)(vctrl);
+    double low = band_curve(where.low, band)(vctrl);
+    double high = band_curve(where.high, band)(vctrl);
+    return low + (high - low) * where.weight;
 }
 
 double Tuning::slope(int band, double vctrl) const
 {
-    const Curve& table = curves_[size_t(band)];
-    if (table.empty())
-        throw Error("band " + std::to_string(band) + " is not in the tuning table");
-    return table.slope(vctrl);
+    return band_curve(home_, band).slope(vctrl);
+}
+
+double Tuning::slope(int band, double vctrl, double temp_c) const
+{
+    if (process_.single())
+        return band_curve(0, band).slope(vctrl);
+    Process::Span where = process_.span(temp_c);
+    double low = band_curve(where.low, band).slope(vctrl);
+    double high = band_curve(where.high, band).slope(vctrl);
+    return low + (high - low) * where.weight;
 }
 
 bool Tuning::lock_vctrl(int band, double target_hz, double temp_c, double& vctrl) const
 {
-    if (curves_[size_t(band)].empty())
+    if (tables_[home_].curves[size_t(band)].empty())
         return false;
     double low = window_low_;
     double high = window_high_;

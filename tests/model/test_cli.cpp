@@ -139,7 +139,7 @@ TEST(cli_run_rejects_bad_input)
                       "--grid-latency-ps needs --step-ps"));
     CHECK(failed_with(run({"run", params, "--preset", "6:0.8", "--step-ps", "930", "--clk-ctl-delay-ps", "3300"}),
                       "add up to less than half a reference period"));
-    CHECK(failed_with(run({"run"}), "run takes one parameter file"));
+    CHECK(failed_with(run({"run"}), "run takes the parameter files of one process"));
     CHECK(failed_with(run({}), "usage"));
 }
 
