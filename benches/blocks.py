@@ -114,6 +114,11 @@ def band_levels(band):
     return ["{vdd}" if band & (1 << bit) else "0" for bit in (3, 2, 1, 0)]
 
 
+def temperature_line(temp):
+    """A .temp line that overrides the corner's temperature, or nothing."""
+    return "" if temp is None else ".temp %g\n" % temp
+
+
 # TABLES
 
 def interpolate(xs, ys, x):
@@ -287,11 +292,11 @@ def window_mean(time, values, start, stop):
     return sum(picked) / len(picked)
 
 
-def tuning_run(name, bands, grid):
+def tuning_run(name, bands, grid, temp=None):
     """Frequency and vctrl charge of every band at every grid point, from one staircase run."""
     levels = staircase(bands, grid)
     tune, band_sources = staircase_sources(levels)
-    folder = simulate(name, oscillator_deck(tune, band_sources, levels[-1][3]))
+    folder = simulate(name, oscillator_deck(tune, band_sources, levels[-1][3], temp))
     wave = os.path.join(folder, "wave.txt")
     table = bl.read_table(wave)
     charge = running_charge(table)
@@ -411,21 +416,22 @@ def read_pairs(path):
     return [pair[0] for pair in pairs], [pair[1] for pair in pairs]
 
 
-def pump_dc(vdd):
+def pump_dc(vdd, temp=None, name="pump_dc"):
     """DC tables of one pump on its own bias, its input levels set in turn by alter.
 
     Returns the vctrl_cp grid with the up, dn and leakage currents, the clamp level on vint
     (bisected to a fraction of a millivolt), vsearch and the hold path's source resistance.
+    temp, when given, overrides the corner's temperature.
     """
     grid = [PUMP_STEP * index for index in range(int(round(vdd / PUMP_STEP)))] + [vdd]
     holds = [HOLD_SPAN[0] + (HOLD_SPAN[1] - HOLD_SPAN[0]) * index / 4 for index in range(5)]
-    folder = bl.workdir("pump_dc")
+    folder = bl.workdir(name)
     outputs = ("leak.txt", "up.txt", "dn.txt", "clamp.txt", "hold.txt")
-    for name in outputs:
-        if os.path.exists(os.path.join(folder, name)):
-            os.remove(os.path.join(folder, name))
+    for output in outputs:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
     body = """
-vsupply vdd 0 {{vdd}}
+{temp}vsupply vdd 0 {{vdd}}
 vground vss 0 0
 {bias}
 vup up 0 0
@@ -477,11 +483,12 @@ alter vsense = {low}
 alter venable = 0
 alter vhold = {vdd}
 {hold}.endc
-""".format(bias=bias(("ib_cp",)), low=WINDOW[0], centre=0.5 * sum(WINDOW), vdd=vdd,
+""".format(temp=temperature_line(temp), bias=bias(("ib_cp",)), low=WINDOW[0],
+           centre=0.5 * sum(WINDOW), vdd=vdd,
            leak=op_loop("vout", grid, "leak.txt"), up=op_loop("vout", grid, "up.txt"),
            dn=op_loop("vout", grid, "dn.txt"), hold=op_loop("vout", holds, "hold.txt"),
            clamp_to=vdd - 0.2, splits=CLAMP_SPLITS, pre=bl.CONTROL_PRE)
-    folder = simulate("pump_dc", body)
+    folder = simulate(name, body)
 
     grid, leak = read_pairs(os.path.join(folder, "leak.txt"))
     # The loop model adds the leakage to the switched currents, so it comes out of them here. Where
@@ -508,10 +515,10 @@ alter vhold = {vdd}
 
 # FILTER
 
-def filter_deck(port_farads, vctrl):
+def filter_deck(port_farads, vctrl, temp=None):
     """Current into vctrl_cp of the filter with the idle pump on it and the oscillator port as a capacitor."""
     return """
-vsupply vdd 0 {{vdd}}
+{temp}vsupply vdd 0 {{vdd}}
 vground vss 0 0
 {bias}
 xpump vss vdd vss vdd vctrl_cp vint vdd vss ib_cp vdd vss cp
@@ -531,7 +538,8 @@ let b_re = real(v(vctrl))
 let b_im = imag(v(vctrl))
 wrdata filter.txt a_re a_im n_re n_im b_re b_im
 .endc
-""".format(bias=bias(("ib_cp",)), port=port_farads, wires=wire_loads(("vctrl_cp", "vctrl")),
+""".format(temp=temperature_line(temp), bias=bias(("ib_cp",)), port=port_farads,
+           wires=wire_loads(("vctrl_cp", "vctrl")),
            pin_ohms=PIN_OHMS, vctrl=vctrl, low=FIT_BAND[0], high=FIT_BAND[1], pre=bl.CONTROL_PRE)
 
 
@@ -578,9 +586,9 @@ def filter_response(values, freq):
     return a, a / (s * values["c3"]) / third
 
 
-def filter_values(port_farads, vctrl, name="filter_ac"):
+def filter_values(port_farads, vctrl, name="filter_ac", temp=None):
     """Filter values with the pump output and the oscillator port, and the fit's largest error on vctrl."""
-    folder = simulate(name, filter_deck(port_farads, vctrl))
+    folder = simulate(name, filter_deck(port_farads, vctrl, temp))
     table = bl.read_table(os.path.join(folder, "filter.txt"))
     freqs = table[list(table)[0]]
     a = [complex(x, y) for x, y in zip(table["a_re"], table["a_im"])]
@@ -760,7 +768,7 @@ def offset_run(name, centre, skew, port_farads, vctrl):
             "asymmetry": sum(cycle["up"] - cycle["dn"] - cycle["error"] for cycle in middle) / count}
 
 
-def detector(port_farads, vctrl):
+def detector(port_farads, vctrl, passes=TRIAL_PASSES):
     """Locked offset, reset overlap and comparator thresholds of pfd, pump, filter and phase_det.
 
     A run held near zero error and then stepped once finds the zero-charge error, and a second
@@ -780,7 +788,7 @@ def detector(port_farads, vctrl):
     guesses = {1: WIDTH_GUESS[0] - found["asymmetry"], -1: WIDTH_GUESS[1] + found["asymmetry"]}
     brackets = {1: (None, None), -1: (None, None)}
     results = {1: [], -1: []}
-    for number in range(TRIAL_PASSES):
+    for number in range(passes):
         open_sides = [sign for sign in (1, -1)
                       if None in brackets[sign] or brackets[sign][1] - brackets[sign][0] > TRIAL_STEP]
         if not open_sides:
@@ -794,7 +802,7 @@ def detector(port_farads, vctrl):
     else:
         if any(None in brackets[sign] or brackets[sign][1] - brackets[sign][0] > TRIAL_STEP for sign in (1, -1)):
             raise bl.BenchError("comparator threshold not bracketed within %.0f ps in %d passes"
-                                % (TRIAL_STEP * 1e12, TRIAL_PASSES))
+                                % (TRIAL_STEP * 1e12, passes))
 
     return {"offset": offset, "slope": found["slope"], "reset": found["reset"], "asymmetry": found["asymmetry"],
             "up": 0.5 * sum(brackets[1]), "dn": 0.5 * sum(brackets[-1]),

@@ -12,7 +12,7 @@ KEYS = {"r1": "filter_r1_ohm", "c1": "filter_c1_f", "c2": "filter_c2_f", "r3": "
 
 
 def committed_file():
-    path = os.path.join(bl.ROOT, "tests", "cases", "params_%s.txt" % bl.env("CORNER"))
+    path = model.parameter_file(bl.env("CORNER"), bl.TEMP)
     if not os.path.exists(path):
         raise bl.BenchError("%s is missing: make model-params writes it" % path)
     return path

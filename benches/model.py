@@ -16,13 +16,29 @@ GAP_AT_US = 12.0
 GAP_US = 1.0
 GAP_PHASES = 8
 LOCKED_RUN_US = 100.0
-SIDE_BY_SIDE = 2                        # runs beside the main sequence: divider, then filter and drift
+SIDE_BY_SIDE = 2                        # runs beside the main sequence in measure(), and all runs at once in measure_span()
 SWEEP_TARGETS = 9
 SWEEP_STEPS = 2.0
 DECISION_SHARE = 0.0025
 DECISION_SPLITS = 6
 SLOPE_RANGE = (0.5, 1.5)
 STATUS_BITS = ("lock", "cal_done", "cal_fail", "lost_lock", "ref_lost", "freq_err", "phase_err")
+ENDS_C = (-40.0, 105.0)
+PARAMS_TRIAL_PASSES = 8                 # the comparator thresholds lie past 110 ps at -40 C
+HOLD_START_C = 27.0
+HOLD_STEP_C = 5.0
+HOLD_RAMP_AT_US = 8.0
+HOLD_RAMP_US = 20.0
+HOLD_STOP_US = 32.0
+
+
+def temperature_label(temp):
+    return "%sc" % ("m%g" % -temp if temp < 0 else "%g" % temp)
+
+
+def parameter_file(corner, temp):
+    """Committed parameter file of a process at a temperature, as make model-params names it."""
+    return os.path.join(bl.ROOT, "tests", "cases", "params_%s_%s.txt" % (corner, temperature_label(temp)))
 
 
 # BLOCKS AT THE CORNER
@@ -45,10 +61,16 @@ def operating_point(grid, table, vsearch):
 
     The detector and filter depend on vctrl through the pump, so they are measured at the lock
     point of the band that the search picks, or of the band locking nearest the window centre.
+    Where no band reaches the target inside the window, as far from a corner's own temperature
+    the bank can fall short, they are measured at the window's end nearest the target in the
+    band that comes closest.
     """
     points = lock_points(grid, table)
     if not points:
-        raise bl.BenchError("no band reaches %.5f GHz inside the vctrl window" % (blocks.F_TARGET / 1e9))
+        ends = [(abs(blocks.interpolate(grid, freqs, edge) - blocks.F_TARGET), band, edge)
+                for band, freqs in table.items() for edge in blocks.WINDOW]
+        _, band, edge = min(ends)
+        return points, band, edge
     chosen = [band for band in table if blocks.interpolate(grid, table[band], vsearch) >= blocks.F_TARGET]
     band = max(chosen) if chosen and max(chosen) in points else \
         min(points, key=lambda code: abs(points[code] - 0.5 * sum(blocks.WINDOW)))
@@ -66,7 +88,15 @@ def turn_over(grid, freqs):
     return -slope / (2 * curve) if curve < 0 else x1
 
 
-def measure(bands=None, oscillator=None):
+def check_slope(pump, vctrl, detector):
+    icp = 0.5 * (blocks.interpolate(pump["vctrl"], pump["up"], vctrl)
+                 + blocks.interpolate(pump["vctrl"], pump["dn"], vctrl))
+    if not SLOPE_RANGE[0] < detector["slope"] / icp < SLOPE_RANGE[1]:
+        raise bl.BenchError("charge per cycle grows by %.0f uA with the phase error against %.0f uA of pump current"
+                            % (detector["slope"] * 1e6, icp * 1e6))
+
+
+def measure(bands=None, oscillator=None, side_by_side=SIDE_BY_SIDE, passes=blocks.TRIAL_PASSES):
     """Every block at the corner: the values of the parameter file and the figures behind them.
 
     oscillator, when given, holds a tuning table measured by another bench at this corner
@@ -75,7 +105,7 @@ def measure(bands=None, oscillator=None):
     """
     vdd = bl.VDD
     # Runs that do not wait on each other go side by side, one ngspice thread each.
-    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+    with ThreadPoolExecutor(side_by_side) as pool:
         divider_job = pool.submit(blocks.divider_latency)
         pump, clamp, vsearch, hold_ohm = blocks.pump_dc(vdd)
         if oscillator is None:
@@ -86,21 +116,16 @@ def measure(bands=None, oscillator=None):
 
         points, band, vctrl = operating_point(grid, table, vsearch)
         port = max(blocks.port_capacitance(grid, charges[measured], point)
-                   for measured in charges for point in points.values())
+                   for measured in charges for point in list(points.values()) or [vctrl])
 
         filter_job = pool.submit(blocks.filter_values, port, vctrl)
         drift_job = pool.submit(blocks.drift, band, vctrl)
-        detector = blocks.detector(port, vctrl)
+        detector = blocks.detector(port, vctrl, passes)
         filter_values, filter_error = filter_job.result()
         drift, drift_spread = drift_job.result()
         latencies = divider_job.result()
 
-    icp = 0.5 * (blocks.interpolate(pump["vctrl"], pump["up"], vctrl)
-                 + blocks.interpolate(pump["vctrl"], pump["dn"], vctrl))
-    if not SLOPE_RANGE[0] < detector["slope"] / icp < SLOPE_RANGE[1]:
-        raise bl.BenchError("charge per cycle grows by %.0f uA with the phase error against %.0f uA of pump current"
-                            % (detector["slope"] * 1e6, icp * 1e6))
-
+    check_slope(pump, vctrl, detector)
     return {"grid": grid, "table": table, "measured": sorted(charges), "fit_error": fit_error,
             "pump": pump, "clamp": clamp, "vsearch": vsearch, "hold_ohm": hold_ohm,
             "points": points, "band": band, "vctrl": vctrl, "port": port,
@@ -109,18 +134,100 @@ def measure(bands=None, oscillator=None):
             "origin": oscillator["origin"] if oscillator else []}
 
 
+# BLOCKS AT THE CORNER AND AT THE OTHER ENDS OF THE TEMPERATURE RANGE
+
+def other_ends():
+    """Ends of -40 to 105 C away from the corner's own temperature."""
+    return [temp for temp in ENDS_C if abs(temp - bl.TEMP) > 1e-6]
+
+
+def code_fit(freqs):
+    """Sixteen tuning rows from the basis bands, by 1/f^2 quadratic in the code."""
+    coefficients = blocks.quadratic_in_code({band: freqs[band] for band in blocks.BASIS_BANDS})
+    return {band: freqs[band] if band in freqs else blocks.code_table(coefficients, band) for band in range(16)}
+
+
+def measure_span():
+    """Every block at the corner, and what temperature moves at each other end of the range.
+
+    At the other ends the pump (currents, clamp, vsearch and hold path), the oscillator's basis
+    bands on the corner's grid and the filter at the corner's lock vctrl are measured again. The detector and divider
+    values stay at the corner's temperature, because the ramps of the held span leave the loop
+    locked within a few tens of picoseconds and the divider acts only at a release. The drift
+    coefficient comes from the coldest and hottest tuning tables at the operating band and vctrl.
+    Returns the corner's figures and, by temperature, those of each other end.
+    """
+    vdd = bl.VDD
+    ends = other_ends()
+    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+        pump_job = pool.submit(blocks.pump_dc, vdd)
+        divider_job = pool.submit(blocks.divider_latency)
+        end_pumps = {temp: pool.submit(blocks.pump_dc, vdd, temp, "pump_dc_" + temperature_label(temp))
+                     for temp in ends}
+        pump, clamp, vsearch, hold_ohm = pump_job.result()
+        grid = blocks.tuning_grid(vdd, vsearch)
+        tuning_job = pool.submit(blocks.tuning, grid)
+        end_tunings = {temp: pool.submit(blocks.tuning_run, "tuning_" + temperature_label(temp),
+                                         list(blocks.BASIS_BANDS), grid, temp) for temp in ends}
+
+        table, charges, fit_error = tuning_job.result()
+        points, band, vctrl = operating_point(grid, table, vsearch)
+        port_points = list(points.values()) or [vctrl]
+        port = max(blocks.port_capacitance(grid, charges[measured], point)
+                   for measured in charges for point in port_points)
+        detector_job = pool.submit(blocks.detector, port, vctrl)
+        filter_job = pool.submit(blocks.filter_values, port, vctrl)
+
+        found_ends, end_filters = {}, {}
+        for temp in ends:
+            end_pump, end_clamp, end_vsearch, end_hold = end_pumps[temp].result()
+            freqs, end_charges = end_tunings[temp].result()
+            end_port = max(blocks.port_capacitance(grid, end_charges[measured], point)
+                           for measured in end_charges for point in port_points)
+            end_filters[temp] = pool.submit(blocks.filter_values, end_port, vctrl,
+                                            "filter_ac_" + temperature_label(temp), temp)
+            found_ends[temp] = {"grid": grid, "table": code_fit(freqs), "measured": sorted(end_charges),
+                                "fit_error": None, "pump": end_pump, "clamp": end_clamp, "vsearch": end_vsearch,
+                                "hold_ohm": end_hold, "port": end_port}
+        for temp in ends:
+            found_ends[temp]["filter"], found_ends[temp]["filter_error"] = end_filters[temp].result()
+        filter_values, filter_error = filter_job.result()
+        detector = detector_job.result()
+        latencies = divider_job.result()
+
+    check_slope(pump, vctrl, detector)
+    tables = {bl.TEMP: table}
+    tables.update((temp, found["table"]) for temp, found in found_ends.items())
+    cold, hot = min(tables), max(tables)
+    f_cold, f_hot = (blocks.interpolate(grid, tables[temp][band], vctrl) for temp in (cold, hot))
+    drift = (f_hot - f_cold) / (0.5 * (f_hot + f_cold)) / (hot - cold) * 1e6
+
+    found = {"grid": grid, "table": table, "measured": sorted(charges), "fit_error": fit_error,
+             "pump": pump, "clamp": clamp, "vsearch": vsearch, "hold_ohm": hold_ohm,
+             "points": points, "band": band, "vctrl": vctrl, "port": port,
+             "filter": filter_values, "filter_error": filter_error,
+             "drift": drift, "drift_spread": None, "detector": detector, "latencies": latencies, "origin": []}
+    for temp, end in found_ends.items():
+        end.update(drift=drift, detector=detector, latencies=latencies, origin=[
+            "Measured at %g C: the pump, bands %s of the oscillator on the grid of %g C, and the filter at %.3f V."
+            % (temp, ", ".join(str(code) for code in blocks.BASIS_BANDS), bl.TEMP, vctrl),
+            "pfd, comparator and divider values and the drift are those of %g C." % bl.TEMP])
+    return found, found_ends
+
+
 # PARAMETER FILE
 
 def numbers(values):
     return " ".join("%.9g" % value for value in values)
 
 
-def parameter_text(blocks_found, bench):
+def parameter_text(blocks_found, bench, temp=None):
     found = blocks_found
     corner = bl.env("CORNER")
+    temp = bl.TEMP if temp is None else temp
     fitted = [band for band in found["table"] if band not in found["measured"]]
     lines = [
-        "# Loop model parameters measured by the %s bench at %s (%g V, %g C)." % (bench, corner, bl.VDD, bl.TEMP),
+        "# Loop model parameters measured by the %s bench at %s (%g V, %g C)." % (bench, corner, bl.VDD, temp),
         "# Generated, do not edit: python3 benches/%s.py under signoff sim signoff/rambist.toml %s --corner %s."
         % (bench, bench, corner),
     ]
@@ -130,7 +237,7 @@ def parameter_text(blocks_found, bench):
     lines += ["# " + line for line in found.get("origin", [])]
     lines += [
         "corner = %s" % corner,
-        "temp_c = %g" % bl.TEMP,
+        "temp_c = %g" % temp,
         "vdd_v = %g" % bl.VDD,
         "f_ref_hz = %.9g" % blocks.F_REF,
         "divide = %d" % blocks.DIVIDE,
@@ -198,10 +305,10 @@ def tuning_table(values):
     return grid, table
 
 
-def write_parameters(folder, found, bench="model"):
-    path = os.path.join(folder, "params.txt")
+def write_parameters(folder, found, bench="model", temp=None, name="params.txt"):
+    path = os.path.join(folder, name)
     with open(path, "w") as handle:
-        handle.write(parameter_text(found, bench))
+        handle.write(parameter_text(found, bench, temp))
     return path
 
 
@@ -251,9 +358,49 @@ def only_cal_fail(figures):
             and figure(figures, "pump_on", "out-of-bank") == 0 and figure(figures, "hold", "out-of-bank") == 1)
 
 
+def held_span(files):
+    """Highest and lowest temperature, in HOLD_STEP_C steps from HOLD_START_C, at which lock holds with the code held.
+
+    Each run locks at HOLD_START_C and ramps to one temperature over HOLD_RAMP_US. Lock holds when it came
+    before the ramp, never fell and stands at the end with one search. The steps in each direction stop
+    at the first that loses lock, because a ramp further out passes through it.
+    """
+    found = {}
+    for sign, end in ((1, max(ENDS_C)), (-1, min(ENDS_C))):
+        held = HOLD_START_C
+        step = 1
+        while sign * (held - end) < 0:
+            temp = HOLD_START_C + sign * HOLD_STEP_C * step
+            temp = min(temp, end) if sign > 0 else max(temp, end)
+            run = loop_model("run", *files, "--temp-c", "%g" % HOLD_START_C, "--stop-us", "%g" % HOLD_STOP_US,
+                             "--temp-ramp", "%g:%g:%g" % (HOLD_RAMP_AT_US, temp, HOLD_RAMP_US))
+            case = "held ramp to %g C" % temp
+            locked = run.get("cold_lock_us", float("inf")) < HOLD_RAMP_AT_US
+            if step == 1 and not locked:
+                raise bl.BenchError("the loop did not lock at %g C before the ramp" % HOLD_START_C)
+            if not (locked and figure(run, "lock", case) == 1 and figure(run, "lock_falls", case) == 0
+                    and figure(run, "searches", case) == 1):
+                break
+            held = temp
+            step += 1
+        found[sign] = held
+    return found[1], found[-1]
+
+
 def bench():
-    found = measure()
-    params = write_parameters(bl.env("DIR"), found)
+    # make model-params wants the parameter file alone, with every block at the run's own temperature
+    if os.environ.get("MODEL_PARAMS_ONLY") == "1":
+        found = measure(side_by_side=1, passes=PARAMS_TRIAL_PASSES)
+        write_parameters(bl.env("DIR"), found)
+        print("model bench: parameter file only (MODEL_PARAMS_ONLY=1)", file=sys.stderr)
+        report(found)
+        return
+
+    found, ends = measure_span()
+    folder = bl.env("DIR")
+    params = write_parameters(folder, found)
+    files = [params] + [write_parameters(folder, end, temp=temp, name="params_%s.txt" % temperature_label(temp))
+                        for temp, end in sorted(ends.items())]
     grid, table = found["grid"], found["table"]
     at_search = {band: blocks.interpolate(grid, freqs, found["vsearch"]) for band, freqs in table.items()}
     step = (at_search[0] - at_search[15]) / 15
@@ -330,6 +477,18 @@ def bench():
             high = middle
     bl.emit("decision_threshold_pct", (at_search[band] / (0.5 * (low + high)) - 1) * 100)
 
+    # held code over temperature, with the files of both ends
+    runs = len(model_cpu)
+    high, low = held_span(files)
+    bl.emit("hold_high_c", high)
+    bl.emit("hold_low_c", low)
+    print("cpu loop_model, held span, %d runs: %.1f s" % (len(model_cpu) - runs, sum(model_cpu[runs:])),
+          file=sys.stderr)
+    for temp, end in sorted(ends.items()):
+        label = temperature_label(temp)
+        bl.emit("pump_clamp_v_%s" % label, end["clamp"])
+        bl.emit("filter_r1_kohm_%s" % label, end["filter"]["r1"] / 1e3)
+
     report(found)
 
 
@@ -338,7 +497,8 @@ def report(found):
     if found["fit_error"] is not None:
         bl.emit("tuning_fit_error_mhz", found["fit_error"] / 1e6)
     bl.emit("tuning_drift_ppm_k", found["drift"])
-    bl.emit("drift_window_spread_mhz", found["drift_spread"] / 1e6)
+    if found["drift_spread"] is not None:
+        bl.emit("drift_window_spread_mhz", found["drift_spread"] / 1e6)
     bl.emit("operating_band", found["band"])
     bl.emit("operating_vctrl_v", found["vctrl"])
     bl.emit("vctrl_port_ff", found["port"] * 1e15)

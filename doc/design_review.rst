@@ -82,7 +82,7 @@ Cases from the second reading
      - A band calibrated at one temperature end can run out of tuning range at the other with the code held, and an error well under 1% never starts auto_recal.
      - moderate
      - Let lock lost and not regained within 4 us start auto_recal too. The held-code drift is measured, and recalibration is the remedy, because it exceeds the vctrl window.
-     - ``vco`` bench: drift_mhz from -40 to 105 C with the code and vctrl held, at every corner (-77 to -107 MHz, about three band steps). ``logic`` bench: a band calibrated at -40 C and run at 105 C, and the reverse, over a 20 us ramp: with the code held the loop ends where the band's reach allows, and with auto_recal it recalibrates and relocks on the band that the rule gives at the final temperature (also over a 200 us ramp and a step). The model takes the drift from the model bench's hot and cold runs (tuning_drift_ppm_k, -469, -299 and -423 ppm/K at tt, ss and ff).
+     - ``vco`` bench: drift_mhz from -40 to 105 C with the code and vctrl held, at every corner (-77 to -107 MHz, about three band steps). ``logic`` bench: a band calibrated at -40 C and run at 105 C, and the reverse, over a 20 us ramp: with the code held the loop ends where the band's reach allows, and with auto_recal it recalibrates and relocks on the band that the rule gives at the final temperature (also over a 200 us ramp and a step). The model takes each process's parameter files at -40 and 105 C (and 27 C at tt) and interpolates every value linearly in temperature between them (doc/model.md), and the ``model`` bench prints the span of a held code from a lock at 27 C (hold_high_c, hold_low_c).
    * - S3
      - Every CLEAR write restarts the monitor window, so a host clearing phase_err every 6 us hides a 1% error, and one CLEAR late in a window delays the flag past 13.2 us.
      - serious

@@ -59,7 +59,7 @@ Every command below does all the set-up on a fresh machine of this project's kin
 | every case of the controller's bench on the loop model | `bash .ci/setup && make logic` |
 | every bench at every corner, as CI runs them | `bash .ci/setup && make signoff` |
 
-`make loop CORNER=ss` runs the loop at another corner. `make model-params` reruns the model bench at tt, ss and ff and rewrites the parameter files in `tests/cases/` that the logic bench reads; they are generated files and are committed with that command. `make loop-whole` runs the whole transistor loop until it settles, outside CI, and `make plots` redraws the PNG files in `doc/plots/` from the last `make signoff` (it needs matplotlib, which CI does not install).
+`make loop CORNER=ss` runs the loop at another corner. `make model-params` reruns the model bench for each process at its own corner temperature and at the other end of -40 to 105 °C, and tt at both ends as well, and rewrites the seven parameter files `tests/cases/params_PROCESS_TEMPc.txt` that the logic and filter benches read; they are generated files and are committed with that command. `make model-params MODEL_PARAMS_JOBS=1` runs one bench at a time. `make loop-whole` runs the whole transistor loop until it settles, outside CI, and `make plots` redraws the PNG files in `doc/plots/` from the last `make signoff` (it needs matplotlib, which CI does not install).
 
 ## Tools
 
@@ -80,12 +80,12 @@ The project needs these tools. The machine image carries the first two, and `.ci
 | `benches/` | command benches `loop`, `model`, `pump`, `detector`, `vco`, `divider`, `filter` and `logic`, and their shared plumbing |
 | `src/measure/`, `tests/measure/` | the C++ measurement tool (edges, periods, phase error, wander, pulse widths, Fourier components, worst of a set) and its tests |
 | `src/model/`, `tests/model/` | the C++ loop model, the controller's self-checking bench, and their tests |
-| `tests/cases/` | the controller's case files and each corner's parameter file |
+| `tests/cases/` | the controller's case files and each process's parameter files at its temperatures |
 | `tests/logic/`, `tests/faults/` | the Icarus reset test, and the planted faults that signoff applies to a copy |
 | `tests/fit/`, `tests/loop/` | Python tests of the benches' fitting code and of the loop bench's helpers |
 | `tests/bank/` | `make check-bank`: the band bank's capacitance against its code in one short ngspice run, the check that catches the bank fault |
 
-The filter bench (`benches/filter.py`) measures the loop filter of the netlist with the idle pump on it at each corner, two AC runs of about a second, and puts it into the linear loop of that corner's committed parameter file. Its own rows hold the phase margin and bandwidth to the specification's bounds and the measured R1, C1, C2 and R3 within 1% of the file, so a slip in the filter, or a filter changed without `make model-params`, fails in seconds. It is the row that the R1 fault of `tests/faults/` fails; the model bench still judges the specification's phase margin and bandwidth rows at every corner.
+The filter bench (`benches/filter.py`) measures the loop filter of the netlist with the idle pump on it at each corner, two AC runs of about a second, and puts it into the linear loop of the committed parameter file of that corner's process at the run's temperature. Its own rows hold the phase margin and bandwidth to the specification's bounds and the measured R1, C1, C2 and R3 within 1% of the file, so a slip in the filter, or a filter changed without `make model-params`, fails in seconds. It is the row that the R1 fault of `tests/faults/` fails; the model bench still judges the specification's phase margin and bandwidth rows at every corner.
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `doc/` | datasheet, design review table, controller rules, model description, design notes and plots |
 

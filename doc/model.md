@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (`build/bin/loop_model`, sources in `src/model/`) runs the closed loop from reset to lock and beyond with the Verilated pll_ctl in it. It is event driven and deterministic. Between events it advances the loop filter exactly and integrates the oscillator's phase, and at each event it updates the pfd, phase_det, the divider and the controller. Every analog figure comes from a parameter file that the model bench measures at one corner, so the model's results are model figures fitted to the schematic at that corner. The loop bench writes its own file with the same script for its step comparison (doc/notes/loop-model-agreement.md).
+The loop model (`build/bin/loop_model`, sources in `src/model/`) runs the closed loop from reset to lock and beyond with the Verilated pll_ctl in it. It is event driven and deterministic. Between events it advances the loop filter exactly and integrates the oscillator's phase, and at each event it updates the pfd, phase_det, the divider and the controller. Every analog figure comes from parameter files that the model bench measures, one for each temperature of a process, so the model's results are model figures fitted to the schematic at that process and supply. The loop bench writes its own file with the same script for its step comparison (doc/notes/loop-model-agreement.md).
 
 ## Equations
 
@@ -27,7 +27,7 @@ The tables change little over the window, so the loop settles within a fraction 
 
     f = f_band(vctrl) * (1 + tuning_drift_ppm_k * 1e-6 * (T - temp_c))
 
-and the phase is integrated by Simpson's rule over each sub-step, with vctrl taken from the filter's exact solution at the start, middle and end. The oscillator runs while osc_en and bias_en are both high.
+with one parameter file. With several, the frequency is blended between the two files around T as described under Temperature, and the drift coefficient is not used. The phase is integrated by Simpson's rule over each sub-step, with vctrl taken from the filter's exact solution at the start, middle and end. The oscillator runs while osc_en and bias_en are both high.
 
 **Divider.** div_rst high holds the divider with fb and fb_half low. The first rising edges of fb and fb_half come divider_latency_s after div_rst falls. After that fb rises every 32 oscillator cycles and fb_half toggles every 32, measured from the phase at the first edge. An edge is placed inside its sub-step by integrating the quadratic frequency through the three Simpson points, not by rounding to a step.
 
@@ -38,6 +38,42 @@ and the phase is integrated by Simpson's rule over each sub-step, with vctrl tak
 **pfd and phase_det.** A reference edge sets up, an fb edge sets dn, and when both are set they clear pfd_reset_s later. Edges that arrive while a flag is set or the reset is pending are lost. During a gap the fb edges set dn and nothing clears it. A cycle is a hit when e > comparator_up_s or -e > comparator_dn_s, and also when one flag stays alone longer than its threshold. On every falling reference edge cap2 takes cap1, cap1 takes the hit, and wide = cap1 | cap2.
 
 **Controller.** The Verilated pll_ctl is evaluated at every clk_ctl edge, every fb_half edge and every change of rst_n, and its outputs act at once. rst_n is low from 0 to 50 ns. After every release the model writes BAND and CTRL on the register port (at clk_ctl falling edges, for the following rising edge), with monitor_en always set and auto_recal and force_band as asked. Between writes the port addresses STATUS, which is read back after every evaluation.
+
+## Temperature
+
+A process is given as one parameter file or as several, each measured at its own temperature (`temp_c`). The first file named is the home file, whose temperature is the default one. With one file every value stays at that file's temperature and only the oscillator moves, by tuning_drift_ppm_k.
+
+With several files, every value at a temperature T is linear in T between the two files whose temperatures lie on either side of it, with the weight w = (T - T_low) / (T_high - T_low) on the upper file:
+
+- Scalars (clamp, vsearch, hold resistance, R1, C1, C2, R3, C3, pfd reset and offset, divider latency and both comparator thresholds) are blended directly.
+- The pump tables are blended point by point. When the grids differ, the upper file's table is first resampled onto the lower file's grid through its own curve.
+- The tuning table is evaluated on each file's own curve at the band and vctrl, and the two frequencies are blended. At a grid point shared by both files this is the point-by-point blend, and the frequency is continuous in time during a ramp.
+
+A temperature outside the files' range stops the run, because nothing would stand behind an extrapolation. The files of a process must agree on corner, supply, reference, divide ratio, window and the set of bands given, and no two may share a temperature. During a ramp the run takes every value other than the frequency afresh each time the temperature has moved by 0.02 K, and decomposes the filter again, so the filter's charge is carried over as node voltages.
+
+### Where the files come from
+
+`make model-params` runs the model bench through signoff once at each corner's own temperature and once with `--at temp=-40` (tt, ss) and `--at temp=105` (tt, ff), and writes each bench's parameter file to `tests/cases/params_PROCESS_TEMPc.txt` (m for minus, so params_ss_m40c.txt is ss at -40 °C) with the command in its first line. Every value in those seven files comes from block simulations at that process, supply and temperature. It takes about 25 minutes with three runs at once.
+
+| file | corner run | temperature |
+|---|---|---|
+| params_tt_27c.txt, params_tt_m40c.txt, params_tt_105c.txt | tt, 1.8 V | 27, -40, 105 °C |
+| params_ss_105c.txt, params_ss_m40c.txt | ss, 1.71 V | 105, -40 °C |
+| params_ff_m40c.txt, params_ff_105c.txt | ff, 1.89 V | -40, 105 °C |
+
+Within a run the model bench also needs its process at the other end of -40 to 105 °C, for the held span below, and it measures that end itself so that the figure rests on the same run's simulations. At each other end it measures only what temperature moves and the held span uses:
+
+| measured again at the other end | left at the corner's temperature |
+|---|---|
+| pump tables, clamp, vsearch and hold path (pump_dc) | pfd reset and locked offset, comparator thresholds (detector runs) |
+| oscillator bands 0, 8 and 15 on the corner's vctrl grid, the rest from the 1/f² fit in the code | divider latency |
+| loop filter with the pump and the oscillator port at that end's lock point | |
+
+The detector runs are almost half the bench's CPU time. In the held ramps the loop tracks with a standing error of a few picoseconds, well inside the comparator thresholds, so lock is lost where the band runs out of reach, which the tuning table, the clamp and the pump set. The divider latency acts only at a release. The bench writes these end files beside its own as params_TEMPc.txt in its run folder, and their header says which values were copied. tuning_drift_ppm_k in the bench's files is now the chord from the coldest to the hottest tuning table at the operating band and vctrl, not a separate pair of held runs.
+
+## Held span
+
+The model bench prints hold_high_c and hold_low_c at each corner. The loop starts cold at 27 °C with the process's files, locks, and from 8 µs the temperature ramps over 20 µs to a target that steps by 5 K from 27 °C (32, 37 and so on up to 102 and then 105, and 22 down to -38 and then -40). Lock holds when it came before the ramp, never fell, and stands at 32 µs after one band search, with auto_recal clear. The figure is the last target in each direction at which lock holds, and the steps in a direction stop at the first that loses lock.
 
 ## Linear loop
 
@@ -61,7 +97,7 @@ One `name = value [value ...]` entry a line, `#` starts a comment. Every key is 
 | window_v | 2 | vctrl window, low and high (V) |
 | tuning_vctrl_v | K ≥ 4 | vctrl grid of the tuning table, increasing (V) |
 | tuning_band_N_hz | K | frequency of band N (0 to 15) on that grid |
-| tuning_drift_ppm_k | 1 | frequency change per kelvin with band and vctrl held |
+| tuning_drift_ppm_k | 1 | frequency change per kelvin with band and vctrl held, used only when a process has one file |
 | pump_vctrl_v | J ≥ 4 | vctrl_cp grid of the pump tables, increasing (V) |
 | pump_up_a | J | up current into vctrl_cp |
 | pump_dn_a | J | down current out of vctrl_cp (positive) |
@@ -77,12 +113,12 @@ One `name = value [value ...]` entry a line, `#` starts a comment. Every key is 
 
 ## Command line
 
-    loop_model run PARAMS [options]
-    loop_model linear PARAMS [--band N] [--target-hz F]
+    loop_model run PARAMS... [options]
+    loop_model linear PARAMS... [--band N] [--target-hz F] [--temp-c T]
     loop_model linear --icp-a I --kvco-hz-v K --r1-ohm R1 --c1-f C1 --c2-f C2 --r3-ohm R3 --c3-f C3
                       --f-ref-hz F --divide N --delay-s D
 
-In the explicit form `--delay-s` is the divider latency, and T_ref/2 from `--f-ref-hz` is added to it. Without `--band`, `linear` takes every band whose window holds the target and prints the least phase margin and the bandwidth nearest either end of 3 to 5 MHz, each with its band, lock vctrl, Kvco and Icp.
+PARAMS are the files of one process, the home file first. `linear` takes the values at `--temp-c` (default the home file's temperature). In the explicit form `--delay-s` is the divider latency, and T_ref/2 from `--f-ref-hz` is added to it. Without `--band`, `linear` takes every band whose window holds the target and prints the least phase margin and the bandwidth nearest either end of 3 to 5 MHz, each with its band, lock vctrl, Kvco and Icp.
 
 | option of run | meaning |
 |---|---|
@@ -91,7 +127,7 @@ In the explicit form `--delay-s` is the divider latency, and T_ref/2 from `--f-r
 | --auto-recal | CTRL.auto_recal set after every reset |
 | --force-band N | BAND written with N and CTRL.force_band set after every reset |
 | --gap AT:LENGTH | no reference from AT for LENGTH (µs), repeatable |
-| --temp-c T | temperature at reset (default temp_c) |
+| --temp-c T | temperature at reset (default the home file's temp_c) |
 | --temp-ramp AT:TO:OVER | linear ramp to TO °C starting at AT, lasting OVER (µs), repeatable |
 | --preset BAND:VCTRL | every filter node held at VCTRL until the loop closes, with BAND forced |
 | --step-ps S | with --preset, the first fb edge comes S after a reference edge and the pfd starts cleared |
@@ -132,7 +168,7 @@ A figure that cannot be defined in a run (cold_lock_us without a lock, relock_us
 - Oscillator start-up and amplitude settling, and bias start-up. The oscillator runs at its table frequency as soon as osc_en and bias_en are high.
 - The divider's first period after release, which the divider bench measures at 0.24 ns short to 0.56 ns long. Only the fixed release latency is carried, unless a preset step gives the grid latency.
 - The pump's switching transients, apart from the fixed charge that places the locked offset.
-- Temperature effects other than the oscillator's drift, and the supply.
+- Temperature effects other than the oscillator's drift when a process has one file, and the supply. With several files, every value is linear in temperature between them.
 
 ## Logic bench
 
@@ -142,7 +178,7 @@ A case file holds `key = value` lines for the stimulus and `expect` lines for th
 
 | key | value |
 |---|---|
-| params | parameter file, relative to the case file (params_tt.txt, params_ss.txt, params_ff.txt) |
+| params | the process's parameter files, relative to the case file, the home file first |
 | target | `nominal`, a frequency, or `band B X`: band B's frequency at vsearch plus X mean band steps |
 | temp_c, temp_ramp, gap, reset_at_us, wide_after_lock, stop_us | as the run options, in µs and °C |
 | auto_recal, hold_pump_off | 0 or 1 |
@@ -163,4 +199,5 @@ Band edges are thus taken from the parameter file at run time, and no case depen
 - Locked offset: the loop settles at pfd_offset_s within 0.1 ps, and within 0.5 ps with 4% pump mismatch and a leak that alone would put it 27 ps away.
 - Filter: charge kept under a constant current, C1 and C3 charging from a stiff node, charge shared between C2 and C1, the hold path, and one step against two.
 - Tuning: the curve passes its points, keeps a straight line, keeps a turn-over flat and never overshoots. A band between measured ones follows 1/f², and the drift scales the frequency.
-- Parameter file: a missing, repeated, unknown, garbled, miscounted or non-increasing entry each fails and names its line. The command line rejects bad options, and `linear` picks the worse band with the steep band either way round.
+- Parameter file: a missing, repeated, unknown, garbled, miscounted or non-increasing entry each fails and names its line.
+- Temperature: two files at -40 and 60 °C, the hot one with 600 µA of up current against 500, R1 of 20k against 16k, the clamp at 1.02 V against 1.12, the fb-late threshold at 80 ps against 60, the divider latency at 0.3 ns against 0.2 and every band 100 MHz lower. At 10 °C the values must be the hand-worked midpoints (550 µA, 18k, 1.07 V, 70 ps, 0.25 ns, 4.94 GHz for band 6 at 0.7 V), at 35 °C the three-quarter points, and the search rule picks band 6 at -40 °C and band 5 at 10 °C, as a run and a case file with both files do. A missing, garbled or incomplete second file, one at the same temperature, one of another corner or with another set of bands, and a ramp past the files each fail. The command line rejects bad options, and `linear` picks the worse band with the steep band either way round.
