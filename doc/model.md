@@ -53,13 +53,15 @@ A temperature outside the files' range stops the run, because nothing would stan
 
 ### Where the files come from
 
-`make model-params` runs the model bench through signoff once at each corner's own temperature and once with `--at temp=-40` (tt, ss) and `--at temp=105` (tt, ff), and writes each bench's parameter file to `tests/cases/params_PROCESS_TEMPc.txt` (m for minus, so params_ss_m40c.txt is ss at -40 °C) with the command in its first line. Every value in those seven files comes from block simulations at that process, supply and temperature. It takes about 25 minutes with three runs at once.
+`make model-params` runs the model bench through signoff once at each corner's own temperature and once with `--at temp=-40` (tt, ss) and `--at temp=105` (tt, ff), and writes each bench's parameter file to `tests/cases/params_PROCESS_TEMPc.txt` (m for minus, so params_ss_m40c.txt is ss at -40 °C) with the command in its first line. Every value in those files comes from block simulations at that process, supply and temperature. The bench runs with MODEL_PARAMS_ONLY=1 there, so it stops once its file is written and searches the comparator thresholds over eight passes. One run takes 2 to 3.5 CPU-minutes, so the seven take about 20 minutes with `MODEL_PARAMS_JOBS=1` (one run at a time). A run that fails leaves its file as it was, and the target fails at the end and names it.
 
 | file | corner run | temperature |
 |---|---|---|
 | params_tt_27c.txt, params_tt_m40c.txt, params_tt_105c.txt | tt, 1.8 V | 27, -40, 105 °C |
-| params_ss_105c.txt, params_ss_m40c.txt | ss, 1.71 V | 105, -40 °C |
+| params_ss_105c.txt (params_ss_m40c.txt not made yet) | ss, 1.71 V | 105 °C |
 | params_ff_m40c.txt, params_ff_105c.txt | ff, 1.89 V | -40, 105 °C |
+
+The ss run at -40 °C has no comparator threshold to give today (doc/notes/fit-cold-comparator.md), so the ss cases still name their one file at 105 °C and move only by its drift coefficient.
 
 Within a run the model bench also needs its process at the other end of -40 to 105 °C, for the held span below, and it measures that end itself so that the figure rests on the same run's simulations. At each other end it measures only what temperature moves and the held span uses:
 
@@ -69,11 +71,11 @@ Within a run the model bench also needs its process at the other end of -40 to 1
 | oscillator bands 0, 8 and 15 on the corner's vctrl grid, the rest from the 1/f² fit in the code | divider latency |
 | loop filter with the pump and the oscillator port at that end's lock point | |
 
-The detector runs are almost half the bench's CPU time. In the held ramps the loop tracks with a standing error of a few picoseconds, well inside the comparator thresholds, so lock is lost where the band runs out of reach, which the tuning table, the clamp and the pump set. The divider latency acts only at a release. The bench writes these end files beside its own as params_TEMPc.txt in its run folder, and their header says which values were copied. tuning_drift_ppm_k in the bench's files is now the chord from the coldest to the hottest tuning table at the operating band and vctrl, not a separate pair of held runs.
+The detector runs are almost half the bench's CPU time. In the held ramps the loop tracks with a standing error of a few picoseconds, well inside the comparator thresholds, so lock is lost where the band runs out of reach, which the tuning table, the clamp and the pump set. The divider latency acts only at a release. The bench writes these end files beside its own as params_TEMPc.txt in its run folder, and their header says which values were copied. In a signoff run, tuning_drift_ppm_k in the bench's files is the chord from the coldest to the hottest tuning table at the operating band and vctrl. The committed files and the loop bench's fit keep the pair of held runs at -40 and 105 °C for it. Only a process given as one file uses it.
 
 ## Held span
 
-The model bench prints hold_high_c and hold_low_c at each corner. The loop starts cold at 27 °C with the process's files, locks, and from 8 µs the temperature ramps over 20 µs to a target that steps by 5 K from 27 °C (32, 37 and so on up to 102 and then 105, and 22 down to -38 and then -40). Lock holds when it came before the ramp, never fell, and stands at 32 µs after one band search, with auto_recal clear. The figure is the last target in each direction at which lock holds, and the steps in a direction stop at the first that loses lock.
+The model bench prints hold_high_c and hold_low_c at each corner. The loop starts cold at 27 °C with the process's files, locks, and from 8 µs the temperature ramps over 20 µs to a target that steps by 5 K from 27 °C (32, 37 and so on up to 102 and then 105, and 22 down to -38 and then -40). Lock holds when it came before the ramp, never fell, and stands at 32 µs after one band search, with auto_recal clear. The figure is the last target in each direction at which lock holds, and the steps in a direction stop at the first that loses lock. The runs take about 2 s of CPU a corner.
 
 ## Linear loop
 
