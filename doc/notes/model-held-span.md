@@ -9,7 +9,7 @@ The model bench's held span (doc/model.md) gives these figures on the final netl
 | ss | 4 | 62 | -3 |
 | ff | 10 | 42 | 7 |
 
-The rows ask for at least 67 °C and at most -13 °C. The committed files give the same 42 and 7 °C at tt and ff (`loop_model run tests/cases/params_tt_27c.txt tests/cases/params_tt_m40c.txt tests/cases/params_tt_105c.txt --temp-c 27 --stop-us 32 --temp-ramp 8:T:20`, and the two ff files). In the tt run towards 47 °C lock falls at 24.9 µs, at 43.9 °C, with vctrl at 1.17 V, and in the run towards 2 °C it falls at 27.9 µs, at 2.1 °C, with vctrl at 0.14 V. Both are the ends of the band's reach, where the clamp stops the up current and the down current runs out of headroom.
+The rows ask for at least 67 °C and at most -13 °C. The ss figures rest on a tuning table at -40 °C that the swinging cold oscillator leaves scattered by up to 180 MHz between grid points (fit-ss-cold-oscillator.md), so they say little until that oscillator settles. The committed files give the same 42 and 7 °C at tt and ff (`loop_model run tests/cases/params_tt_27c.txt tests/cases/params_tt_m40c.txt tests/cases/params_tt_105c.txt --temp-c 27 --stop-us 32 --temp-ramp 8:T:20`, and the two ff files). In the tt run towards 47 °C lock falls at 24.9 µs, at 43.9 °C, with vctrl at 1.17 V, and in the run towards 2 °C it falls at 27.9 µs, at 2.1 °C, with vctrl at 0.14 V. Both are the ends of the band's reach, where the clamp stops the up current and the down current runs out of headroom.
 
 ## Cause
 A band covers about 100 MHz between those two vctrl levels, and the oscillator on ptat_bias moves by -420 to -520 ppm/K with the code held, depending on band and temperature (fit-held-code-drift.md), about 2.4 MHz/K at tt (-479 ppm/K in the tt run above). That leaves some 40 K of temperature for a held code, centred on where it was calibrated. The standing phase error of the ramps, a few picoseconds, plays no part.
