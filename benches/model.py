@@ -16,7 +16,7 @@ GAP_AT_US = 12.0
 GAP_US = 1.0
 GAP_PHASES = 8
 LOCKED_RUN_US = 100.0
-SIDE_BY_SIDE = 2                        # runs beside the main sequence in measure(), and all runs at once in measure_span()
+SIDE_BY_SIDE = 2                        # runs beside measure()'s main sequence; measure_span()'s runs at once
 SWEEP_TARGETS = 9
 SWEEP_STEPS = 2.0
 DECISION_SHARE = 0.0025
@@ -151,11 +151,12 @@ def measure_span():
     """Every block at the corner, and what temperature moves at each other end of the range.
 
     At the other ends the pump (currents, clamp, vsearch and hold path), the oscillator's basis
-    bands on the corner's grid and the filter at the corner's lock vctrl are measured again. The detector and divider
-    values stay at the corner's temperature, because the ramps of the held span leave the loop
-    locked within a few tens of picoseconds and the divider acts only at a release. The drift
-    coefficient comes from the coldest and hottest tuning tables at the operating band and vctrl.
-    Returns the corner's figures and, by temperature, those of each other end.
+    bands on the corner's grid and the filter at the corner's lock vctrl are measured again. The
+    detector and divider values stay at the corner's temperature, because the held span's ramps
+    leave a phase error of a few picoseconds, far inside the comparator thresholds, and the divider
+    acts only at a release. The drift coefficient comes from the coldest and hottest tuning tables
+    at the operating band and vctrl. Returns the corner's figures and, by temperature, those of
+    each other end.
     """
     vdd = bl.VDD
     ends = other_ends()
@@ -359,11 +360,11 @@ def only_cal_fail(figures):
 
 
 def held_span(files):
-    """Highest and lowest temperature, in HOLD_STEP_C steps from HOLD_START_C, at which lock holds with the code held.
+    """Highest and lowest temperature, in HOLD_STEP_C steps from HOLD_START_C, at which a held code keeps lock.
 
-    Each run locks at HOLD_START_C and ramps to one temperature over HOLD_RAMP_US. Lock holds when it came
-    before the ramp, never fell and stands at the end with one search. The steps in each direction stop
-    at the first that loses lock, because a ramp further out passes through it.
+    Each run locks at HOLD_START_C and ramps to one temperature over HOLD_RAMP_US. Lock holds when
+    it came before the ramp, never fell and stands at the end after one search. The steps in each
+    direction stop at the first that loses lock, because a ramp further out passes through it.
     """
     found = {}
     for sign, end in ((1, max(ENDS_C)), (-1, min(ENDS_C))):

@@ -49,11 +49,11 @@ With several files, every value at a temperature T is linear in T between the tw
 - The pump tables are blended point by point. When the grids differ, the upper file's table is first resampled onto the lower file's grid through its own curve.
 - The tuning table is evaluated on each file's own curve at the band and vctrl, and the two frequencies are blended. At a grid point shared by both files this is the point-by-point blend, and the frequency is continuous in time during a ramp.
 
-A temperature outside the files' range stops the run, because nothing would stand behind an extrapolation. The files of a process must agree on corner, supply, reference, divide ratio, window and the set of bands given, and no two may share a temperature. During a ramp the run takes every value other than the frequency afresh each time the temperature has moved by 0.02 K, and decomposes the filter again, so the filter's charge is carried over as node voltages.
+A temperature outside the files' range stops the run, because nothing would stand behind an extrapolation. The files of a process must agree on corner, supply, reference, divide ratio, window and the set of bands given, and no two may share a temperature. During a ramp the run takes every value other than the frequency afresh each time the temperature has moved by 0.02 K, and decomposes the filter again. The filter's node voltages carry over.
 
 ### Where the files come from
 
-`make model-params` runs the model bench through signoff once at each corner's own temperature and once with `--at temp=-40` (tt, ss) and `--at temp=105` (tt, ff), and writes each bench's parameter file to `tests/cases/params_PROCESS_TEMPc.txt` (m for minus, so params_ss_m40c.txt is ss at -40 °C) with the command in its first line. Every value in those files comes from block simulations at that process, supply and temperature. The bench runs with MODEL_PARAMS_ONLY=1 there, so it stops once its file is written and searches the comparator thresholds over eight passes. One run takes 2 to 3.5 CPU-minutes, so the seven take about 20 minutes with `MODEL_PARAMS_JOBS=1` (one run at a time). A run that fails leaves its file as it was, and the target fails at the end and names it.
+`make model-params` runs the model bench through signoff once at each corner's own temperature and once with `--at temp=-40` (tt, ss) and `--at temp=105` (tt, ff), and writes each bench's parameter file to `tests/cases/params_PROCESS_TEMPc.txt` (m for minus, so params_ss_m40c.txt is ss at -40 °C) with the command in its first line. Every value in those files comes from block simulations at that process, supply and temperature. The bench runs with MODEL_PARAMS_ONLY=1 there, so it stops once its file is written and searches the comparator thresholds over eight passes. One run takes 2 to 3.5 CPU-minutes, so the seven runs take about 20 minutes with `MODEL_PARAMS_JOBS=1` (one run at a time). A run that fails leaves its file as it was, and the target fails at the end and names it.
 
 | file | corner run | temperature |
 |---|---|---|
@@ -69,9 +69,9 @@ Within a run the model bench also needs its process at the other end of -40 to 1
 |---|---|
 | pump tables, clamp, vsearch and hold path (pump_dc) | pfd reset and locked offset, comparator thresholds (detector runs) |
 | oscillator bands 0, 8 and 15 on the corner's vctrl grid, the rest from the 1/f² fit in the code | divider latency |
-| loop filter with the pump and the oscillator port at that end's lock point | |
+| loop filter with the pump and the oscillator port at the corner's lock vctrl | |
 
-The detector runs are almost half the bench's CPU time. In the held ramps the loop tracks with a standing error of a few picoseconds, well inside the comparator thresholds, so lock is lost where the band runs out of reach, which the tuning table, the clamp and the pump set. The divider latency acts only at a release. The bench writes these end files beside its own as params_TEMPc.txt in its run folder, and their header says which values were copied. In a signoff run, tuning_drift_ppm_k in the bench's files is the chord from the coldest to the hottest tuning table at the operating band and vctrl. The committed files and the loop bench's fit keep the pair of held runs at -40 and 105 °C for it. Only a process given as one file uses it.
+The detector runs take about 50 s of CPU at tt, more than the pump, oscillator and filter at one other end together (about 35 s). In the held ramps the loop tracks with a phase error of a few picoseconds (2.3 ps on the way to 42 °C and -5.3 ps on the way to 7 °C at tt, with the committed files), well inside the comparator thresholds, so lock is lost where the band runs out of reach, which the tuning table, the clamp and the pump set. The divider latency acts only at a release. The bench writes these end files beside its own as params_TEMPc.txt in its run folder, and their header says which values were copied. In a signoff run, tuning_drift_ppm_k in the bench's files is the chord from the coldest to the hottest tuning table at the operating band and vctrl. The committed files and the loop bench's fit keep the pair of held runs at -40 and 105 °C for it. Only a process given as one file uses it.
 
 ## Held span
 
