@@ -124,6 +124,10 @@ Params Process::at(double temp_c) const
     const Params& low = files_[where.low];
     const Params& high = files_[where.high];
     double w = where.weight;
+    if (w == 0.0)
+        return low;
+    if (w == 1.0)
+        return high;
 
     Params out = low;
     out.temp_c = temp_c;
