@@ -231,6 +231,13 @@ CaseFile read_case(const std::string& path, const std::string& params_dir)
             stimulus.stop_s = number(path, line, values[0]) * 1e-6;
             if (!(stimulus.stop_s > 0.0))
                 fail(path, line, "stop_us must be positive");
+        } else if (key == "osc_offset") {
+            if (values.size() != 2)
+                fail(path, line, "osc_offset takes HZ UNTIL_US");
+            stimulus.osc_offset_hz = number(path, line, values[0]);
+            stimulus.osc_offset_until_s = number(path, line, values[1]) * 1e-6;
+            if (!(stimulus.osc_offset_until_s > 0.0))
+                fail(path, line, "osc_offset needs a positive UNTIL_US");
         } else if (key == "ref_step") {
             if (values.size() < 2)
                 fail(path, line, "ref_step takes AT_US and a target");

@@ -204,11 +204,12 @@ private:
     bool running() const { return outputs_.osc_en && outputs_.bias_en; }
     bool pumping() const { return outputs_.cp_en && outputs_.bias_en && !stimulus_.hold_pump_off; }
 
-    double frequency(const FilterState& state, double temp_c) const
+    double frequency(const FilterState& state, double temp_c, double t) const
     {
         if (!running())
             return 0.0;
-        return tuning_.frequency(outputs_.band, state.vctrl, temp_c);
+        double offset = t < stimulus_.osc_offset_until_s ? stimulus_.osc_offset_hz : 0.0;
+        return tuning_.frequency(outputs_.band, state.vctrl, temp_c) + offset;
     }
 
     double pump_current(const FilterState& state) const
@@ -249,9 +250,9 @@ private:
             double current = pump_current(state_);
             FilterState middle = move(state_, 0.5 * h, current);
             FilterState end = move(state_, h, current);
-            double f0 = frequency(state_, temp);
-            double fm = frequency(middle, temp);
-            double f1 = frequency(end, temp);
+            double f0 = frequency(state_, temp, time_);
+            double fm = frequency(middle, temp, time_ + 0.5 * h);
+            double f1 = frequency(end, temp, time_ + h);
             double gained = h / 6.0 * (f0 + 4.0 * fm + f1);
 
             if (divider_active_ && phase_ + gained >= threshold_) {
@@ -753,7 +754,7 @@ Figures Simulation::figures()
     out.set("vint_final_v", state_.vint);
     out.set("wide_reads_after_lock", double(wide_reads_));
     out.set("temp_final_c", temperature(time_));
-    out.set("osc_final_hz", frequency(state_, temperature(time_)));
+    out.set("osc_final_hz", frequency(state_, temperature(time_), time_));
 
     // Pair every reference edge with the nearest feedback edge within half a period
     std::vector<CycleRecord> paired;

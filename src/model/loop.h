@@ -48,6 +48,8 @@ struct Stimulus {
     std::vector<RegisterWrite> writes;
     double ref_step_at_s = -1.0;
     double ref_step_target_hz = 0.0;
+    double osc_offset_hz = 0.0;               // added to the oscillator until osc_offset_until_s, a bias still settling
+    double osc_offset_until_s = 0.0;
     std::string dump_path;
 };
 

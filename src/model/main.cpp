@@ -113,7 +113,7 @@ int run_command(int argc, char** argv)
     Arguments arguments = parse_arguments(
         argc, argv,
         {"--target-hz", "--stop-us", "--force-band", "--temp-c", "--preset", "--step-ps", "--grid-latency-ps",
-         "--clk-ctl-delay-ps", "--controller-delay-ps", "--dump", "--ref-step"},
+         "--clk-ctl-delay-ps", "--controller-delay-ps", "--dump", "--ref-step", "--osc-offset"},
         {"--gap", "--temp-ramp", "--wide-after-lock", "--reset-at-us", "--write"},
         {"--auto-recal", "--hold-pump-off"});
     if (arguments.positional.empty())
@@ -192,6 +192,13 @@ int run_command(int argc, char** argv)
             throw Error("option --ref-step needs a time of at least 0 and a positive target");
         stimulus.ref_step_at_s = values[0] * 1e-6;
         stimulus.ref_step_target_hz = values[1];
+    }
+    if (arguments.has("--osc-offset")) {
+        auto values = fields("--osc-offset", arguments.text("--osc-offset"), 2);
+        if (!(values[1] > 0.0))
+            throw Error("option --osc-offset needs a positive UNTIL_US");
+        stimulus.osc_offset_hz = values[0];
+        stimulus.osc_offset_until_s = values[1] * 1e-6;
     }
     if (arguments.has("--dump"))
         stimulus.dump_path = arguments.text("--dump");
