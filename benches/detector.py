@@ -14,13 +14,14 @@ REF_PAD_CAP = "0.3p"
 FB_RAMP = 40e-12
 FB_SOURCE_OHMS = 1000
 VCTRL_START = 0.9
-REF_BUF_DELAY_GUESS = 300e-12
+REF_BUF_DELAY_GUESS = 225e-12    # zero error at tt; 261 ps at ss and 199 ps at ff
 
 WARMUP_CYCLES = 2
 LOCK_CYCLES = 2
 SEARCH_LOW = 15e-12
 SEARCH_HIGH = 160e-12
-SEARCH_POINTS = 5
+SEARCH_POINTS = (5, 8)      # trials a side in each pass
+SEARCH_MARGIN = 12e-12      # added to either end of the first pass's bracket
 LOCKED_ERROR = 20e-12
 THRESHOLD_BOUNDS_PS = (40, 100)
 
@@ -29,10 +30,11 @@ HIT_POSITIONS = (-300e-12, 0.0, 300e-12)
 HIT_SPACING = 3
 HIT_SIGNS = (1, -1, -1, 1, 1, -1)
 
-# Largest time step of each search pass and of the hit run. Against 10 ps the errors measured
-# at the pfd outputs move by up to 1.6 ps at 20 ps, 3.6 ps at 30 ps and 9 ps at 50 ps. The
-# first pass only narrows the bracket to 24 ps, and the hits lie 40 ps past the threshold.
-SEARCH_STEPS = (30e-12, 20e-12)
+# Largest time step of each search pass and of the hit run. With the RC delay a 20 ps step
+# moved the fb-early threshold by up to 8 ps against 5 ps steps, and 10 ps stays within 1 ps.
+# The first pass only places the second, which searches its bracket widened by SEARCH_MARGIN
+# and alone gives the threshold. The hits lie 40 ps past the threshold.
+SEARCH_STEPS = (30e-12, 10e-12)
 HIT_STEP = 50e-12
 
 
@@ -175,22 +177,20 @@ def threshold_search():
     """Count-limited search of the narrowest error that sets the flag, fb late (up) and fb early (dn).
 
     Brackets are kept on the errors measured at the pfd outputs. The fb offset that gives zero
-    error is re-estimated from the lock cycles of every pass, and each later pass places its
-    trial errors through the line that the pass before found from requested to measured error.
+    error is re-estimated from the lock cycles of every pass, and the second pass places its
+    trial errors through the line that the first pass found from requested to measured error.
     """
     offset = REF_BUF_DELAY_GUESS
-    below = {1: 0.0, -1: 0.0}
-    above = {1: SEARCH_HIGH, -1: SEARCH_HIGH}
-    set_seen = {1: False, -1: False}
+    window = {1: (SEARCH_LOW, SEARCH_HIGH), -1: (SEARCH_LOW, SEARCH_HIGH)}
     lines = {1: None, -1: None}
     false_sets = 0
     overlap = None
-    for number, step in enumerate(SEARCH_STEPS):
+    for number, (step, points) in enumerate(zip(SEARCH_STEPS, SEARCH_POINTS)):
         errors = []
         for sign in (1, -1):
-            low = max(below[sign], SEARCH_LOW if number == 0 else 0.0)
-            span = (above[sign] - low) / (SEARCH_POINTS + 1)
-            for index in range(SEARCH_POINTS):
+            low, high = window[sign]
+            span = (high - low) / (points + 1)
+            for index in range(points):
                 target = sign * (low + span * (index + 1))
                 if lines[sign]:
                     slope, intercept = lines[sign]
@@ -209,6 +209,8 @@ def threshold_search():
         offset -= sum(lock) / len(lock)
         overlap = min(widths)
 
+        below = {1: 0.0, -1: 0.0}
+        above = {1: None, -1: None}
         for cycle, requested, measured, captured in results:
             if cycle == 0:
                 continue
@@ -217,15 +219,23 @@ def threshold_search():
                 false_sets += captured
                 continue
             sign = 1 if measured > 0 else -1
-            if captured and size < above[sign]:
+            if captured and (above[sign] is None or size < above[sign]):
                 above[sign] = size
-                set_seen[sign] = True
             if not captured and size > below[sign]:
                 below[sign] = size
+        for sign in (1, -1):
+            if above[sign] is None:
+                above[sign] = SEARCH_HIGH
+            low, high = sorted((below[sign], above[sign]))
+            window[sign] = (max(low - SEARCH_MARGIN, LOCKED_ERROR), high + SEARCH_MARGIN)
+
+    # The last pass alone gives the thresholds, so its bracket must be closed and in order.
     thresholds = {}
     for sign in (1, -1):
-        if not set_seen[sign]:
-            raise benchlib.BenchError("no error up to %.0f ps set the flag" % (SEARCH_HIGH * 1e12))
+        if above[sign] >= SEARCH_HIGH:
+            raise benchlib.BenchError("no error of the last pass set the flag")
+        if below[sign] == 0.0:
+            raise benchlib.BenchError("every error of the last pass set the flag")
         if below[sign] > above[sign]:
             raise benchlib.BenchError("flag set below an error that did not set it")
         thresholds[sign] = (below[sign] + above[sign]) / 2
