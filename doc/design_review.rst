@@ -53,8 +53,8 @@ Findings on the plan
    * - R8
      - A plain CMOS delay puts the comparator threshold above 100 ps at ss, and the pfd's reset overlap with pump mismatch gives up to 35 ps of static error.
      - moderate
-     - Bias the comparator delay from ib_det and hold pump mismatch within 2.5%.
-     - ``detector`` bench: threshold_ps at every corner, the side with the least margin (75.2, 51.5 and 71.1 ps at tt, ss and ff, the other side 91.0, 83.7 and 78.0 ps), and over eight mismatch samples, which still fail and stay open. ``model`` bench: pfd_offset_s with ref through ref_buf and fb through div8's output stage (-0.3, 1.3 and -11.6 ps) and the comparator thresholds referred to the pfd's pins (58.9 to 81.6 ps). ``pump`` bench: static_phase_error_ps (2.1 ps at tt), icp_mismatch_pct (1.3%) and reset_overlap_ps.
+     - Set the comparator delay with a poly resistor into gate capacitance, sized by area, and hold pump mismatch within 2.5%. A delay biased from ib_det through minimum starve devices failed over mismatch (doc/notes/edge-starve-mismatch.md, doc/notes/edge-rc-comparator.md).
+     - ``detector`` bench: threshold_ps at every corner, the side with the least margin (61.5, 86.8 and 47.1 ps at tt, ss and ff, the other side 70.6, 76.5 and 53.8 ps), and over eight mismatch samples 59.6 to 76.9 ps, with a sigma of 2.9 and 1.6 ps on the two sides (rows detector_threshold_up_sigma and detector_threshold_dn_sigma). ``model`` bench: pfd_offset_s with ref through ref_buf and fb through div8's output stage (1.3, 2.8 and -8.1 ps) and the comparator thresholds referred to the pfd's pins (39.8 to 87.2 ps). ``pump`` bench: static_phase_error_ps (3.7 ps at tt), icp_mismatch_pct (1.3%) and reset_overlap_ps.
    * - R9
      - The wide latch is set and sampled on the same reference edge, so a wide pulse can be lost.
      - moderate
@@ -116,8 +116,8 @@ The first closed loop and its CI run were reviewed in the same way. Each row giv
    * - F3
      - The locked phase error (36, 49 and 10 ps) used up the comparator's margin (threshold 68, 60 and 69 ps), so lock could drop in a locked loop.
      - serious
-     - fb and ref reach the pfd with matched fast edges (div8's nor2_1, inv_2 and inv_8, ref_buf's inv_4 and inv_12), and dn reaches phase_det through a 508 ohm resistor that centres the comparator on the locked point (doc/notes/edge-pfd-input-edges.md, doc/notes/edge-comparator-centre.md).
-     - ``model`` bench: pfd_offset_s -0.3, 1.3 and -11.6 ps at tt, ss and ff, inside the 20 ps budget, with the pin-referred thresholds 58.8 to 81.6 ps. ``logic`` bench: locked_100us_tt, _ss and _ff, each corner's measured threshold and offset, 100 us in lock with no wide read. ``pump`` bench: static_phase_error_ps 2.1 ps at tt.
+     - fb and ref reach the pfd with matched fast edges (div8's nor2_1, inv_2 and inv_8, ref_buf's inv_4 and inv_12), and dn reached phase_det through a 508 ohm resistor that centred the comparator on the locked point (doc/notes/edge-pfd-input-edges.md, doc/notes/edge-comparator-centre.md). The RC comparator has no such resistor, because its delay spreads by about 1.6 between ff and ss, so its fb-early side lies 31.7 ps from the locked point at ff (doc/notes/edge-rc-spread.md, open in ``signoff/pending`` as comparator_centre).
+     - ``model`` bench: pfd_offset_s 1.3, 2.8 and -8.1 ps at tt, ss and ff, inside the 20 ps budget, with the pin-referred thresholds 39.8 to 87.2 ps and no wide read in lock. ``logic`` bench: locked_100us_tt, _ss and _ff, each corner's measured threshold and offset, 100 us in lock with no wide read. ``pump`` bench: static_phase_error_ps 3.7 ps at tt.
    * - F4
      - The linear estimates at ss gave 54.5 deg and 5.26 MHz with Kvco 140 MHz/V.
      - serious

@@ -26,8 +26,8 @@ Every figure comes from the schematic (SPICE with junction areas and estimated w
 | lowest frequency in the window | ≤ 4.85 GHz | 4.697 | 4.599 | 4.777 | vco, schematic |
 | highest frequency in the window | ≥ 5.10 GHz | 5.273 | 5.241 | 5.317 | vco, schematic |
 | least band overlap | ≥ 0.25 steps | 1.50 | 1.43 | 1.65 | vco, schematic |
-| reference spur | ≤ -40 dBc | -57.2 | -53.3 | -60.0 | pump, schematic |
-| comparator threshold, least margin | 40 to 100 ps | 91.0 | 51.5 | 78.0 | detector, schematic (over eight mismatch samples at tt: 10.8 to 137.4 in six, one with no flag up to 160 ps and one that stopped the bench, open) |
+| reference spur | ≤ -40 dBc | -57.7 | -53.7 | -60.6 | pump, schematic |
+| comparator threshold, least margin | 40 to 100 ps | 61.5 | 86.8 | 47.1 | detector, schematic (eight mismatch samples at tt: 59.6 to 76.9, sigma 2.9 ps fb late and 1.6 ps fb early) |
 | cold lock | ≤ 8 us | 3.53 | 3.71 | 3.56 | model, fitted to the schematic |
 | relock after a 1 us reference gap | ≤ 3 us | 1.24 | 1.50 | 0.86 | model, fitted to the schematic |
 | phase margin, worst band | ≥ 55° | 61.5 | 59.2 | 61.7 | model, fitted to the schematic |
@@ -91,4 +91,4 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 ## Status
 
-The analog loop, pll_ctl and the loop model are built. The model, fitted to the schematic at each corner, meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, and the controller passes its 37 cases and its reset test. The loop bench's settling run locks at every corner with 1.3 to 6.4 ps of wander after the lock flag, and the model follows the transistors within 12.6% of the step. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the frequency monitor in pll_ctl and its rows, the jitter estimate, the OpenROAD flow of pll_ctl, and the drawn oscillator core with its layout fault. The comparator threshold misses its row over mismatch samples after three recorded attempts, and the temperature crossings of some benches are open. The whole CI run took 25.6 and 26.9 minutes in two clean-clone runs on this 8-core machine, within its aim of 30, but 38.7 and 36.7 minutes in two later runs while the host ran 1.7 to 2.3 times as slow (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.
+The analog loop, pll_ctl and the loop model are built. The model, fitted to the schematic at each corner, meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, and the controller passes its 37 cases and its reset test. The loop bench's settling run locks at every corner with 1.3 to 6.4 ps of wander after the lock flag, and the model follows the transistors within 12.6% of the step. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the frequency monitor in pll_ctl and its rows, the jitter estimate, the OpenROAD flow of pll_ctl, and the drawn oscillator core with its layout fault. The temperature crossings of some benches are open. The whole CI run took 25.6 and 26.9 minutes in two clean-clone runs on this 8-core machine, within its aim of 30, but 38.7 and 36.7 minutes in two later runs while the host ran 1.7 to 2.3 times as slow (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.

@@ -41,14 +41,14 @@ Every figure below comes from the schematic (SPICE netlists with junction areas 
 | oscillator and buffer current (mA) | | 3.73 | 3.75 | 3.62 | vco, A |
 | divider release latency (ns) | ≤ 1 | 0.198 | 0.258 | 0.159 | divider, B |
 | divider chain current (mA) | | 2.59 | 2.42 | 2.77 | divider, B |
-| reference spur (dBc) | ≤ -40 | -57.2 | -53.3 | -60.0 | pump, C |
-| static phase error, pump bench (ps) | reported | 2.1 | 7.0 | -7.5 | pump, C |
+| reference spur (dBc) | ≤ -40 | -57.7 | -53.7 | -60.6 | pump, H |
+| static phase error, pump bench (ps) | reported | 3.7 | 9.1 | -5.2 | pump, H |
 | Icp up / down (uA) | | 500 / 501 | 444 / 446 | 574 / 572 | pump, C |
 | Icp mismatch over 0.3 to 1.1 V (%) | | 1.29 | 1.83 | 0.48 | pump, C |
 | clamp level (V) | | 1.120 | 1.130 | 1.130 | pump, C |
-| comparator threshold, fb late / fb early (ps) | 40 to 100 | 75.2 / 91.0 | 51.5 / 83.7 | 71.1 / 78.0 | detector, C |
-| up and dn reset overlap (ps) | | 309 | 427 | 223 | detector, C |
-| single 110 ps hits missed / doubled | | 0 / 0 | 0 / 0 | 0 / 0 | detector, C |
+| comparator threshold, fb late / fb early (ps) | 40 to 100 | 61.5 / 70.6 | 76.5 / 86.8 | 47.1 / 53.8 | detector, H |
+| up and dn reset overlap (ps) | | 304 | 423 | 216 | detector, H |
+| single 110 ps hits missed / doubled | | 0 / 0 | 0 / 0 | 0 / 0 | detector, H |
 | cold lock, reset to lock flag (us) | ≤ 8 | 3.53 | 3.71 | 3.56 | model, D |
 | relock after a 1 us reference gap (us) | ≤ 3 | 1.24 | 1.50 | 0.86 | model, D |
 | phase margin, worst band (deg) | ≥ 55 | 61.5 | 59.2 | 61.7 | model, D |
@@ -80,8 +80,9 @@ The runs:
 - F: `signoff sim ... loop --corner tt,ss,ff -j 3` on the final netlists. The settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop.
 - E: `signoff sim ... logic`, the controller's 37 cases on the parameter files of run D, and the Icarus reset test.
 - G: the filter bench in the clean-clone CI run of ba2a1ed. It measures the loop filter with the idle pump on it from the schematic at the corner, at the lock point that the committed parameter file gives, and runs the loop model's linear loop on that file with the measured R1, C1, C2 and R3. Its phase margin and bandwidth are therefore the model's, with the filter taken fresh from the netlist; they agree with run D within 0.01 deg and 0.001 MHz.
+- H: `signoff sim ... detector --samples 0 -j 3`, `signoff sim ... detector --corner tt --samples 8 -j 3`, `signoff sim ... detector --corner ss --at temp=-40 --samples 0`, `signoff sim ... pump --samples 0 -j 3` and `signoff sim ... model --corner C --samples 0 -j 1` at tt, ss and ff, on the RC comparator (doc/notes/edge-rc-comparator.md) with every other netlist as in runs C and D.
 
-Over the eight mismatch samples at tt of the clean-clone CI runs of 3657d3d and 0c78d77 (the same figures in both), the comparator's printed side spreads from 10.8 to 137.4 ps in six samples, four of them outside 40 to 100 ps. One sample sets no flag up to 160 ps, and in one the flag is set below an error that does not set it, so the bench stops there. That row stays open. In the same run the reference spur stays between -64.2 and -54.5 dBc over the eight mismatch samples of the pump bench. The linear-loop estimates of the pump bench (60.6, 56.9 and 60.4 deg, 4.18, 4.67 and 3.72 MHz, run C) take the band that the pump bench locks on, with its gain from two held oscillator runs. The model's rows take the worst band with the gain from the model bench's tuning table. At ss the pump bench's estimate, 56.9 deg on its band 6 with the held gain, lies 2.3 deg below the model's worst band (59.2 deg on band 4), so the margin over the 55 deg row is 2 to 4 deg there.
+Over the eight mismatch samples at tt (run H) the comparator's thresholds lie between 59.6 and 76.9 ps, with a sigma of 2.9 ps on the fb-late side and 1.6 ps on the fb-early side, and at ss and -40 °C they are 73.0 and 84.0 ps (doc/notes/edge-rc-comparator.md). The model bench at tt, ss and ff with this comparator gives 3.59, 3.67 and 3.64 us of cold lock, 1.26, 1.40 and 0.91 us of relock, no wide read in lock, and pin-referred thresholds of 73.7 / 45.5, 87.2 / 68.6 and 51.4 / 39.8 ps around locked offsets of 1.3, 2.8 and -8.1 ps. The parameter files of run D still carry the earlier comparator's figures until `make model-params` is run again. In the clean-clone CI runs of 3657d3d and 0c78d77 the reference spur stays between -64.2 and -54.5 dBc over the eight mismatch samples of the pump bench. The linear-loop estimates of the pump bench (60.6, 56.9 and 60.4 deg, 4.18, 4.67 and 3.72 MHz, run C) take the band that the pump bench locks on, with its gain from two held oscillator runs. The model's rows take the worst band with the gain from the model bench's tuning table. At ss the pump bench's estimate, 56.9 deg on its band 6 with the held gain, lies 2.3 deg below the model's worst band (59.2 deg on band 4), so the margin over the 55 deg row is 2 to 4 deg there.
 
 ## Oscillator
 
@@ -97,7 +98,7 @@ A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by
 
 ## Detector, pump and filter
 
-The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 220 to 430 ps over the corners. The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). The up and down currents agree within 1.3% at tt and 1.8% at ss over the window (pump bench, icp_mismatch_pct), and the dump paths copy the series enable switches of the output paths, so both paths see the same stack. While hold is high, one transmission gate holds vctrl_cp at vsearch and a second, with a divider of a quarter of the source resistance, drives vint there too, so the C1 node is at vsearch before the first band trial. ptat_bias makes the pump reference as a bandgap-like voltage over res_high_po, so Icp·R1 stays at about 8 V over the corners.
+The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 220 to 430 ps over the corners. phase_det compares the error pulse with an RC delay, res_high_po into the gate capacitance of an nfet, sensed at mid-rail, so its threshold takes no bias current and moves by about 1.6 between ff and ss (doc/notes/edge-rc-comparator.md). The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). The up and down currents agree within 1.3% at tt and 1.8% at ss over the window (pump bench, icp_mismatch_pct), and the dump paths copy the series enable switches of the output paths, so both paths see the same stack. While hold is high, one transmission gate holds vctrl_cp at vsearch and a second, with a divider of a quarter of the source resistance, drives vint there too, so the C1 node is at vsearch before the first band trial. ptat_bias makes the pump reference as a bandgap-like voltage over res_high_po, so Icp·R1 stays at about 8 V over the corners.
 
 The loop filter is passive and third order: R1 13.8 kΩ and C1 16 pF, C2 0.15 pF, R3 2 kΩ and C3 0.1 pF of MIM. The pump's output adds 0.25 to 0.3 pF to C2, and the oscillator's varactor wells and the route bring C3 to 0.25 to 0.3 pF, so C3 stays below C2. The zero sits near 720 kHz. After a phase step the error's integral comes back to zero, so the pull-in leaves a tail of the other sign that decays with R1·C1, and the lock flag rises at about the same point on it whatever the step. With C1 at 48 pF (zero near 240 kHz) the 32 cycles after the lock flag still drifted by up to 9 ps on that tail. At 16 pF the tail has mostly decayed before the flag, relock is faster, and the worst phase margin is 59.2 deg at ss (doc/notes/filter-c1-wander.md). The filter brings out its C1 node as vint, and the pump's clamp compares vint, not the pump output, with a bandgap-like 1.12 V. Each up pulse lifts the pump output by up to Icp·R1, so a clamp on the output would block acquisition from a large phase error. Above the clamp the up current is steered to dump.
 

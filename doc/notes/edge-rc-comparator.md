@@ -1,0 +1,76 @@
+# Phase-error comparator with an RC delay
+
+phase_det sets wide when the pfd's error pulse (up and dn apart) is wider than a delay. Two XNORs on up and dn open on the same pfd edge. The fast one (the single-stage AOI22 of edge-xor.md, then err) follows the error at once. The slow one discharges its output errs through a poly resistor into a gate capacitor, and a sense inverter on errs gives errd. The set stack pulls the latch only while err and errd are both high, so a pulse sets it only when it outlasts the RC delay plus the latch's set time. The latch is cleared after the falling ref edge, two kit flip-flops capture and hold it on that edge, and wide is the OR of the two (edge-starved-delay.md, doc/pll_ctl.md). This replaces the starved XNOR of edge-threshold-slow.md, whose six minimum starve devices near threshold spread the threshold from 10.8 to 137.4 ps over the mismatch samples (edge-starve-mismatch.md).
+
+| port | direction | use |
+|---|---|---|
+| up, dn | in | pfd outputs, also the pump's switch gates |
+| ref | in | clears the latch and clocks the capture flops on its falling edge |
+| wide | out | OR of the last two captures, read by pll_ctl |
+| ib_det | in | ptat_bias output, ends in a diode and sets nothing |
+
+## Delay
+
+Every device that sets the delay works in strong inversion:
+
+- xrd, res_high_po 1.41 um by 4 um, about 1.2 kohm with its head.
+- xcd, an nfet of 3.6 um by 1.2 um with its gate on errs, about 35 fF. errs stays above 0.9 V until the sense stage trips, so the channel stays inverted.
+- xs_n1 to xs_n4, 6 um switches in two stacks, with the opening device on top for either sign. They add about 150 ohm to xrd.
+- xdo_p and xdo_n, the sense inverter (3 um and 2 um wide, 0.3 um long), which trips near mid-rail.
+
+The precharge pfets restore errs after the pulse, well within a reference cycle. The delay takes no bias current, so it does not follow ib_det.
+
+We sized the parts by area from the kit's mismatch coefficients (threshold sigma of 3.36 mV·um over the root of W·L for nfet_01v8, with its length and width factors, and 5.86 mV·um for pfet_01v8):
+
+| part | sigma | effect on the threshold |
+|---|---|---|
+| old starve device, 0.42 um by 0.15 um | 55 mV of threshold, near threshold | current by a large factor |
+| xrd, body and head | 14 ohm of 1.2 kohm | about 0.5 ps |
+| xdo trip point | 4.4 mV | about 0.3 ps at 14 mV/ps on errs |
+| xcd | 1.8 mV of threshold | none while inverted |
+| XNOR devices, 2 um by 0.15 um | 11 mV of threshold, full-swing gates | well under 1 ps each |
+
+The MIM capacitor was tried first and dropped, because it follows the cap corner together with the resistor (edge-rc-spread.md). The gate capacitance does not, which leaves about 1.6 between the thresholds at ss and ff, against 1.8 to 2 with MIM. The skew resistor on dn (xrdn) of the starved design is gone too, for the same spread.
+
+## Results
+
+Detector bench on the schematic, `signoff sim signoff/rambist.toml detector --samples 0 -j 3` for tt, ss and ff, and `signoff sim signoff/rambist.toml detector --corner ss --at temp=-40 --samples 0` for the slow-cold crossing:
+
+| figure | tt | ss | ff | ss, -40 °C |
+|---|---|---|---|---|
+| threshold, fb late (ps) | 61.5 | 76.5 | 47.1 | 73.0 |
+| threshold, fb early (ps) | 70.6 | 86.8 | 53.8 | 84.0 |
+| threshold_ps, side printed | 61.5, fb late | 86.8, fb early | 47.1, fb late | 84.0, fb early |
+| reset overlap (ps) | 303.8 | 423.0 | 216.0 | 428.8 |
+| locked false sets | 0 | 0 | 0 | 0 |
+| hits missed, doubled (of 6) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| CPU of the bench (s) | 94 | 87 | 107 | 86 |
+
+Both sides lie within the architecture's 45 to 90 ps at every corner and at the crossing, and at least 24 ps above the pump's static phase error (42 ps at ss).
+
+The eight mismatch samples at tt (`signoff sim signoff/rambist.toml detector --corner tt --samples 8 -j 3`) give:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | sigma |
+|---|---|---|---|---|---|---|---|---|---|
+| fb late (ps) | 67.3 | 59.6 | 65.4 | 64.5 | 66.7 | 61.4 | 66.9 | 62.1 | 2.87 |
+| fb early (ps) | 76.9 | 73.1 | 73.6 | 73.4 | 72.0 | 74.2 | 72.4 | 71.6 | 1.64 |
+| threshold_ps | 76.9 | 59.6 | 65.4 | 64.5 | 66.7 | 61.4 | 66.9 | 62.1 | |
+
+The bench's bracket is about 5 ps wide, which alone gives about 1.5 ps of sigma. Each sample takes 64 to 71 s of CPU, because samples skip the hit run.
+
+## At the pfd pins
+
+The model bench (`signoff sim signoff/rambist.toml model --corner C --samples 0 -j 1`, schematic) refers the thresholds to the pfd's input pins:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pfd_offset_ps | 1.3 | 2.8 | -8.1 |
+| comparator_up_ps | 73.7 | 87.2 | 51.4 |
+| comparator_dn_ps | 45.5 | 68.6 | 39.8 |
+| fb late side from lock (ps) | 72.4 | 84.3 | 59.5 |
+| fb early side from lock (ps) | 46.8 | 71.4 | 31.7 |
+| cold_lock_us | 3.59 | 3.67 | 3.64 |
+| relock_us | 1.26 | 1.40 | 0.91 |
+| locked_wide_reads | 0 | 0 | 0 |
+
+The pfd puts about 25 ps between the two frames, so a comparator centred on the locked point at the pins reads about 25 ps wider on the fb-early side at the outputs. With 1.6 between ss and ff, the detector bench's 40 to 100 ps cannot hold on both sides with that skew, so the fb-early side at ff lies 31.7 ps from the locked point, under the 40 ps that edge-comparator-centre.md aimed at. The locked error there is the pfd offset alone, and no locked cycle reads wide.
