@@ -30,10 +30,11 @@ HIT_POSITIONS = (-300e-12, 0.0, 300e-12)
 HIT_SPACING = 3
 HIT_SIGNS = (1, -1, -1, 1, 1, -1)
 
-# Largest time step of each search pass and of the hit run. With the RC delay a 20 ps step
-# moved the fb-early threshold by up to 8 ps against 5 ps steps, and 10 ps stays within 1 ps.
-# The first pass only places the second, which searches its bracket widened by SEARCH_MARGIN
-# and alone gives the threshold. The hits lie 40 ps past the threshold.
+# Largest time step of each search pass and of the hit run. Against runs with 5 ps steps, a
+# second pass at 20 ps read the RC comparator's thresholds up to 4.9 ps off and one at 10 ps
+# up to 2.6 ps, inside its bracket of about 5 ps. The first pass only places the second, which
+# searches its bracket widened by SEARCH_MARGIN and alone gives the threshold. The hits lie
+# 40 ps past the threshold.
 SEARCH_STEPS = (30e-12, 10e-12)
 HIT_STEP = 50e-12
 
@@ -224,15 +225,13 @@ def threshold_search():
             if not captured and size > below[sign]:
                 below[sign] = size
         for sign in (1, -1):
-            if above[sign] is None:
-                above[sign] = SEARCH_HIGH
-            low, high = sorted((below[sign], above[sign]))
+            low, high = sorted((below[sign], SEARCH_HIGH if above[sign] is None else above[sign]))
             window[sign] = (max(low - SEARCH_MARGIN, LOCKED_ERROR), high + SEARCH_MARGIN)
 
     # The last pass alone gives the thresholds, so its bracket must be closed and in order.
     thresholds = {}
     for sign in (1, -1):
-        if above[sign] >= SEARCH_HIGH:
+        if above[sign] is None:
             raise benchlib.BenchError("no error of the last pass set the flag")
         if below[sign] == 0.0:
             raise benchlib.BenchError("every error of the last pass set the flag")

@@ -44,19 +44,22 @@ Detector bench on the schematic, `signoff sim signoff/rambist.toml detector --sa
 | reset overlap (ps) | 303.8 | 423.0 | 216.0 | 428.8 |
 | locked false sets | 0 | 0 | 0 | 0 |
 | hits missed, doubled (of 6) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| CPU of the bench (s) | 94 | 87 | 107 | 86 |
+| CPU of the bench (s) | 85 | 85 | 98 | 95 |
 
-Both sides lie within the architecture's 45 to 90 ps at every corner and at the crossing, and at least 24 ps above the pump's static phase error (42 ps at ss).
+Both sides lie within the architecture's 45 to 90 ps at every corner and at the crossing, and far above the pump's static phase error (9.1 ps at ss, `signoff sim signoff/rambist.toml pump --samples 0 -j 3`). The margins to the budget are small. Scratch runs of the bench's trial deck with 5 ps steps and 2 ps brackets give 62.6 / 72.2 ps at tt, 75.3 / 89.4 ps at ss and 46.0 / 51.7 ps at ff, so the bench, with its 5 ps bracket, reads within 2.6 ps of them.
 
-The eight mismatch samples at tt (`signoff sim signoff/rambist.toml detector --corner tt --samples 8 -j 3`) give:
+The second pass now runs at 10 ps steps where it ran at 20 ps (edge-bench.md). At tt its run has 15,352 time points against 5,886, and the bench takes 85 to 98 s of CPU a corner where the starved design took 54 s at tt on the same quiet host. Over the eleven runs of CI this adds about 6 to 7 CPU-minutes.
+
+The eight mismatch samples at tt (`signoff sim signoff/rambist.toml detector --corner tt --samples 8 -j 3`) give the figures below. The last line is the starved design, run the same way from an export of commit 1fe5be1.
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | sigma |
 |---|---|---|---|---|---|---|---|---|---|
 | fb late (ps) | 67.3 | 59.6 | 65.4 | 64.5 | 66.7 | 61.4 | 66.9 | 62.1 | 2.87 |
 | fb early (ps) | 76.9 | 73.1 | 73.6 | 73.4 | 72.0 | 74.2 | 72.4 | 71.6 | 1.64 |
 | threshold_ps | 76.9 | 59.6 | 65.4 | 64.5 | 66.7 | 61.4 | 66.9 | 62.1 | |
+| starved design, threshold_ps | 75.8 | 110.0 | bench stopped | 137.4 | 32.2 | 42.9 | no set up to 160 ps | 10.8 | |
 
-The bench's bracket is about 5 ps wide, which alone gives about 1.5 ps of sigma. Each sample takes 64 to 71 s of CPU, because samples skip the hit run.
+The bench's bracket is about 5 ps wide, which alone gives about 1.5 ps of sigma. The rows detector_threshold_up_sigma and detector_threshold_dn_sigma (at most 5 ps) hold these two figures, and share the eight sample runs of detector_threshold_mismatch. Each sample takes 69 to 79 s of CPU, because samples skip the hit run. In the starved design sample 3 stopped the bench because the flag was set below an error that did not set it.
 
 ## At the pfd pins
 
