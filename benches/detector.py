@@ -34,7 +34,7 @@ HIT_SIGNS = (1, -1, -1, 1, 1, -1)
 # second pass at 20 ps read the RC comparator's thresholds up to 4.9 ps off and one at 10 ps
 # up to 2.6 ps, inside its bracket of about 5 ps. The first pass only places the second, which
 # searches its bracket widened by SEARCH_MARGIN and alone gives the threshold. The hits lie
-# 40 ps past the threshold.
+# at least 20 ps past the threshold (about 89 ps on the fb-early side at ss).
 SEARCH_STEPS = (30e-12, 10e-12)
 HIT_STEP = 50e-12
 
@@ -293,7 +293,7 @@ def bench():
     benchlib.emit("locked_false_sets", false_sets)
     benchlib.emit("reset_overlap_ps", overlap)
 
-    # Mismatch samples judge the threshold only. The single hits are 40 ps past it and the
+    # Mismatch samples judge the threshold only. The single hits are 20 ps past it or more and the
     # read parity is logic, so a sample's hit run would repeat the corner's answer.
     if benchlib.SEED:
         print("detector: mismatch sample %s, hit run left to the corners" % benchlib.SEED, file=sys.stderr)
