@@ -91,4 +91,4 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 ## Status
 
-The analog loop, pll_ctl and the loop model are built. The model, fitted to the schematic at each corner, meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, and the controller passes its 37 cases and its reset test. The loop bench's settling run locks at every corner with 1.3 to 6.4 ps of wander after the lock flag, and the model follows the transistors within 12.6% of the step. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the frequency monitor in pll_ctl and its rows, the jitter estimate, the OpenROAD flow of pll_ctl, and the drawn oscillator core with its layout fault. The temperature crossings of some benches are open. The whole CI run took 25.6 and 26.9 minutes in two clean-clone runs on this 8-core machine, within its aim of 30, but 38.7 and 36.7 minutes in two later runs while the host ran 1.7 to 2.3 times as slow (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.
+The analog loop, pll_ctl and the loop model are built. The model, fitted to the schematic at each corner, meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, and the controller passes its 37 cases and its reset test. The loop bench's settling run locks at every corner with 1.3 to 6.4 ps of wander after the lock flag, and the model follows the transistors within 12.6% of the step. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the frequency monitor in pll_ctl and its rows, the jitter estimate, the OpenROAD flow of pll_ctl, and the drawn oscillator core with its layout fault. The temperature crossings of some benches are open. The comparator now takes its delay from a poly resistor into gate capacitance (doc/notes/edge-rc-comparator.md). The model bench with it meets its rows at tt, ss and ff, but the loop bench and `make model-params` have not been rerun on it, so the loop rows above and the parameter files in `tests/cases/` still come from the earlier comparator. The whole CI run took 25.6 and 26.9 minutes in two clean-clone runs on this 8-core machine, within its aim of 30, but 38.7 and 36.7 minutes in two later runs while the host ran 1.7 to 2.3 times as slow (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.
