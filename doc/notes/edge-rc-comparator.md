@@ -46,7 +46,9 @@ Detector bench on the schematic, `signoff sim signoff/rambist.toml detector --sa
 | hits missed, doubled (of 6) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | CPU of the bench (s) | 85 | 85 | 98 | 95 |
 
-Both sides lie within the architecture's 45 to 90 ps at every corner and at the crossing, and far above the pump's static phase error (9.1 ps at ss, `signoff sim signoff/rambist.toml pump --samples 0 -j 3`). The margins to the budget are small. Scratch runs of the bench's trial deck with 5 ps steps and 2 ps brackets give 62.6 / 72.2 ps at tt, 75.3 / 89.4 ps at ss and 46.0 / 51.7 ps at ff, so the bench, with its 5 ps bracket, reads within 2.6 ps of them.
+The fast-hot crossing at low supply (`signoff sim signoff/rambist.toml detector --corner ff --at temp=105 --at vdd=1.71 --samples 0`) gives 61.4 / 65.9 ps, 269.3 ps of reset overlap and no missed or doubled hit.
+
+Both sides lie within the architecture's 45 to 90 ps at every corner and at both crossings, and far above the pump's static phase error (9.1 ps at ss, `signoff sim signoff/rambist.toml pump --samples 0 -j 3`). The margins to the budget are small. Scratch runs of the bench's trial deck with 5 ps steps and 2 ps brackets give 62.6 / 72.2 ps at tt, 75.3 / 89.4 ps at ss and 46.0 / 51.7 ps at ff, so the bench, with its 5 ps bracket, reads within 2.6 ps of them.
 
 The second pass now runs at 10 ps steps where it ran at 20 ps (edge-bench.md). At tt its run has 15,352 time points against 5,886, and the bench takes 85 to 98 s of CPU a corner where the starved design took 54 s at tt on the same quiet host. Over the eleven runs of CI this adds about 6 to 7 CPU-minutes.
 
