@@ -11,20 +11,20 @@ phase_det sets wide when the pfd's error pulse (up and dn apart) is wider than a
 
 ## Delay
 
-Every device that sets the delay works in strong inversion:
+These parts set the delay, and none of them runs near threshold:
 
 - xrd, res_high_po 1.41 um by 4 um, about 1.2 kohm with its head.
 - xcd, an nfet of 3.6 um by 1.2 um with its gate on errs, about 35 fF. errs stays above 0.9 V until the sense stage trips, so the channel stays inverted.
-- xs_n1 to xs_n4, 6 um switches in two stacks, with the opening device on top for either sign. They add about 150 ohm to xrd.
+- xs_n1 to xs_n4, 6 um switches in two stacks, with the opening device on top for either sign. By estimate they add about 150 ohm to xrd.
 - xdo_p and xdo_n, the sense inverter (3 um and 2 um wide, 0.3 um long), which trips near mid-rail.
 
-The precharge pfets restore errs after the pulse, well within a reference cycle. The delay takes no bias current, so it does not follow ib_det.
+The precharge pfets restore errs after the pulse. The delay takes no bias current, so it does not follow ib_det.
 
 We sized the parts by area from the kit's mismatch coefficients (threshold sigma of 3.36 mV·um over the root of W·L for nfet_01v8, with its length and width factors, and 5.86 mV·um for pfet_01v8):
 
 | part | sigma | effect on the threshold |
 |---|---|---|
-| old starve device, 0.42 um by 0.15 um | 55 mV of threshold, near threshold | current by a large factor |
+| earlier starve device, 0.42 um by 0.15 um | 55 mV of threshold, near threshold | current by a large factor |
 | xrd, body and head | 14 ohm of 1.2 kohm | about 0.5 ps |
 | xdo trip point | 4.4 mV | about 0.3 ps at 14 mV/ps on errs |
 | xcd | 1.8 mV of threshold | none while inverted |
@@ -78,4 +78,4 @@ The model bench (`signoff sim signoff/rambist.toml model --corner C --samples 0 
 | relock_us | 1.26 | 1.40 | 0.91 |
 | locked_wide_reads | 0 | 0 | 0 |
 
-The pfd puts about 25 ps between the two frames, so a comparator centred on the locked point at the pins reads about 25 ps wider on the fb-early side at the outputs. With 1.6 between ss and ff, the detector bench's 40 to 100 ps cannot hold on both sides with that skew, so the fb-early side at ff lies 31.7 ps from the locked point, under the 40 ps that edge-comparator-centre.md aimed at. The locked error there is the pfd offset alone, and no locked cycle reads wide.
+From these figures, a comparator centred on the locked point at the pins would read 23 to 35 ps higher on the fb-early side than on the fb-late side at the pfd outputs, where the detector bench measures. With 1.6 between ss and ff, the detector bench's 40 to 100 ps cannot hold on both sides with that skew, so the fb-early side at ff lies 31.7 ps from the locked point, under the 40 ps that edge-comparator-centre.md aimed at. No locked cycle of the model reads wide at any corner.
