@@ -10,7 +10,7 @@ The first RC version of phase_det discharged errs through res_high_po (1.41 um b
 
 The cause is that the corners move R and C together. At ss the resistor is 14% high and another 4% from its temperature coefficient, and the MIM capacitor is 11.5% high plus the edge term of a small plate, about 1.38 together. At ff both are low, about 0.70. The CMOS stages around the delay scale by about the same, so the thresholds spread by close to 2 between ss and ff, which leaves no room for the row's 40 to 100 ps.
 
-The fix is gate capacitance in place of MIM. An nfet with its gate on errs (3.6 um by 1.2 um) stays inverted above 0.9 V, and its capacitance does not follow the cap corner. With the skew resistor removed (below) the same deck gave 53.5 / 65.7 ps at tt, 64.0 / 75.9 ps at ss and about 45 / 47.3 ps at ff, so the spread fell to about 1.45 to 1.6.
+The fix is gate capacitance in place of MIM. An nfet with its gate on errs (3.6 um by 1.2 um) stays inverted above 0.9 V, and its capacitance does not follow the cap corner. With the skew resistor removed (below) the same deck gave 53.5 / 65.7 ps at tt and 64.0 / 75.9 ps at ss, and 47.3 ps on the fb-early side at ff, where the fb-late side was only bracketed between 31 and 60 ps. The final sizes give about 1.6 between ss and ff on either side (edge-rc-comparator.md).
 
 # Skew resistor against the RC spread
 
