@@ -8,11 +8,14 @@ xoffc ctat en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xoffn gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the follower gates while en is low
 
 * DELTA-VBE CORE
-xmp1 ptat ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA unit mirror, long for output resistance
-xmp2 gate ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to xmp1
-xmn1 gate gate emit1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt keeps the gate low enough for xmp2 to stay saturated, long against offset
-xmn2 ptat gate deg vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xmn1
-xrptat deg emit8 vss sky130_fd_pr__res_high_po_0p69 l=8.9 $ 4.2 kohm sets 10 uA from Vt ln 8 and the pair offset
+* The mirror runs at W/L = 32 so that its source-gate voltage leaves the core follower
+* saturated above a cold Vbe at 1.71 V. At W/L = 4 the follower sat in triode there and the
+* core fell to 40% of its current.
+xmp1 ptat ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ 12 uA unit mirror, wide for headroom, l = 1 um keeps the node fast
+xmp2 gate ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ matched to xmp1
+xmn1 gate gate emit1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=22.32 ps=27.9 $ lvt and wide keep the gate low enough for xmp2, long against offset
+xmn2 ptat gate deg vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=22.32 ps=27.9 $ matched to xmn1
+xrptat deg emit8 vss sky130_fd_pr__res_high_po_0p69 l=8.9 $ 4.2 kohm sets 12 uA from Vt ln 8 and the pair offset
 xq1 vss vss emit1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ unit emitter
 xq8a vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units, ratio 8
 xq8b vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
@@ -24,25 +27,31 @@ xq8g vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
 xq8h vss vss emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ratio 8
 
 * START-UP
-xsmir sense ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA copy raises sense once the core runs
+* The kick sources into the follower gates, which turns the core pair on and pulls the mirror
+* gate down with it. A kick from the mirror gate alone let the core stall near 40% for 1 us.
+xsmir sense ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ 12 uA copy raises sense once the core runs
 xsbld sense en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.4 uA bleed pulls sense low while the core is off, w=0.42 hits a bad ss model bin
-xshdr kickp enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter header, off while disabled
-xsinp kick sense kickp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
-xsinn kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-xsoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps kick low while disabled
-xskick ptat kick gate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injects current into the core while kick is high
+xshdr kickp enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ header, off while disabled
+xskick gate sense kickp vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tens of uA into the gates while sense is low, off once the copy wins
 
 * VBE CURRENT
-xmn3 ctat gate vbe vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ follower at the core density, copies Vbe of xq1
-xrctat vbe vss vss sky130_fd_pr__res_high_po_0p69 l=124 $ 59 kohm, about 12 uA from Vbe
-xmp3 ctat ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ CTAT mirror diode
+xmn3 ctat gate vbe vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=22.32 ps=27.9 $ follower at the core density, copies Vbe of xq1
+xrctat vbe vss vss sky130_fd_pr__res_high_po_0p69 l=124 $ 59 kohm, about 13 uA from Vbe
+xmp3 ctat ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ CTAT mirror diode
 
 * OUTPUTS
-xovco ib_vco ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 uA
-xobuf ib_buf ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 uA
-xocml ib_cml ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 uA
-xodet ib_det ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA
-xocpp ib_cp ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.95 l=2 nf=2 ad=0.718 as=1.435 pd=5.53 ps=11.06 $ PTAT share of the pump reference, 6 uA
-xocpc ib_cp ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.75 l=2 nf=2 ad=1.269 as=2.537 pd=9.33 ps=18.66 $ Vbe share of the pump reference, 14 uA, the split that keeps the clamp level flat over corners
+* Each output adds a PTAT share and a Vbe share. The oscillator and pump take the split whose
+* sum is flat over temperature at tt, because a PTAT tail pulled the held code by 476 ppm/K.
+* The others keep 40% PTAT, the most that stays within 0.7 to 1.4 of tt at every crossing.
+xovco_p ib_vco ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.66 l=1 nf=2 ad=2.126 as=4.251 pd=7.91 ps=15.82 $ 5.5 uA PTAT share of the oscillator tail
+xovco_c ib_vco ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34.66 l=1 nf=4 ad=5.026 as=7.539 pd=18.49 ps=27.73 $ 14.5 uA Vbe share, sum flat over temperature
+xobuf_p ib_buf ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.18 l=1 nf=3 ad=4.095 as=4.095 pd=15.28 ps=15.28 $ 8 uA PTAT share of the buffer
+xobuf_c ib_buf ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.77 l=1 nf=4 ad=4.172 as=6.257 pd=15.54 ps=23.32 $ 12 uA Vbe share
+xocml_p ib_cml ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.18 l=1 nf=3 ad=4.095 as=4.095 pd=15.28 ps=15.28 $ 8 uA PTAT share of the CML divider
+xocml_c ib_cml ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.77 l=1 nf=4 ad=4.172 as=6.257 pd=15.54 ps=23.32 $ 12 uA Vbe share
+xodet_p ib_det ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.59 l=1 nf=1 ad=3.071 as=3.071 pd=21.76 ps=21.76 $ 4 uA PTAT share of the comparator delay
+xodet_c ib_det ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.37 l=1 nf=2 ad=2.084 as=4.167 pd=7.765 ps=15.53 $ 6 uA Vbe share
+xocp_p ib_cp ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.66 l=1 nf=2 ad=2.126 as=4.251 pd=7.91 ps=15.82 $ 5.5 uA PTAT share of the pump reference
+xocp_c ib_cp ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34.66 l=1 nf=4 ad=5.026 as=7.539 pd=18.49 ps=27.73 $ 14.5 uA Vbe share, the split that keeps the clamp level flat over corners
 
 .ends ptat_bias
