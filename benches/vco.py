@@ -4,6 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
+import blocks
 
 F_TARGET = 4.97664e9
 WINDOW = (0.3, 1.1)
@@ -47,19 +48,27 @@ def band_sources(band):
     return "\n".join(lines)
 
 
+def bias_loads():
+    """ptat_bias on its own supply with en high; the pins that this deck leaves free end in diodes."""
+    lines = ["xbias vdd_bias %s vdd_bias 0 ptat_bias" % " ".join(blocks.BIAS_PINS)]
+    for pin in blocks.BIAS_PINS:
+        if pin not in ("ib_vco", "ib_buf", "ib_cml"):
+            lines.append("xload_%s %s %s 0 0 %s" % (pin, pin, pin, blocks.TERMINATION))
+    return "\n".join(lines)
+
+
 def deck(band, tune, stop_ns, temp=None):
-    """Oscillator, coil, buffer and its loads: 50 fF per clock output and div2_cml on dp, dn."""
+    """Oscillator on ptat_bias with its coil, buffer and loads: 50 fF per clock output and div2_cml on dp, dn."""
     return """
 {temp}
 vsupply vdd 0 {{vdd}}
 vbuffer vdd_buf 0 {{vdd}}
 vdivider vdd_div 0 {{vdd}}
+vbias vdd_bias 0 {{vdd}}
 vtune vctrl 0 {tune}
 venable en 0 {{vdd}}
 {bands}
-ivco vdd ib_vco 20u
-ibuf vdd_buf ib_buf 20u
-icml vdd_div ib_cml 20u
+{bias}
 
 xcore outp outn vctrl band3 band2 band1 band0 ib_vco en vdd 0 vco_core
 xcoil outp outn 0 coil
@@ -83,10 +92,11 @@ let vdiff = v(outp) - v(outn)
 let icore = -i(vsupply)
 let ibuffer = -i(vbuffer)
 let itune = -i(vtune)
-wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune
+let ibias = -i(vbias)
+wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune v(ib_vco) ibias
 .endc
-""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune,
-           bands=band_sources(band), pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns)
+""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune, bands=band_sources(band),
+           bias=bias_loads(), pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns)
 
 
 def frequency(folder, start_s, stop_s, name):
@@ -342,6 +352,7 @@ def main():
     bl.emit("current_ma", (core + buffer) * 1e3)
     bl.emit("core_current_ma", core * 1e3)
     bl.emit("buffer_current_ma", buffer * 1e3)
+    bl.emit("bias_current_ma", window_mean(table, "ibias", start, stop) * 1e3)
     charges = {level: charge_mean(table, start, stop) for level, _, start, stop in result}
     inside = [level for level in levels if WINDOW[0] - 1e-9 <= level <= WINDOW[1] + 1e-9]
     increments = [(charges[b] - charges[a]) / (b - a) for a, b in zip(inside, inside[1:])]
