@@ -42,16 +42,17 @@ xmp3 ctat ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96
 * OUTPUTS
 * Each output adds a PTAT share and a Vbe share. The oscillator takes the split whose sum is
 * flat over temperature at tt, because a PTAT tail pulled the held code by 476 ppm/K. The pump
-* reference takes the split that keeps the clamp level where it was at tt, ss and ff. The others
-* keep 40% PTAT, the most that stays within 0.7 to 1.4 of tt at every crossing.
+* reference takes the split that keeps the clamp level where it was at tt, ss and ff. The buffer
+* and divider keep 40% PTAT, the most that stays within 0.7 to 1.4 of tt at every crossing.
+* ib_det keeps 70% PTAT: at 40% the comparator threshold at ss rose from 84 to 109 ps.
 xovco_p ib_vco ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.66 l=1 nf=2 ad=2.126 as=4.251 pd=7.91 ps=15.82 $ 5.5 uA PTAT share of the oscillator tail
 xovco_c ib_vco ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34.66 l=1 nf=4 ad=5.026 as=7.539 pd=18.49 ps=27.73 $ 14.5 uA Vbe share, sum flat over temperature
 xobuf_p ib_buf ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.18 l=1 nf=3 ad=4.095 as=4.095 pd=15.28 ps=15.28 $ 8 uA PTAT share of the buffer
 xobuf_c ib_buf ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.77 l=1 nf=4 ad=4.172 as=6.257 pd=15.54 ps=23.32 $ 12 uA Vbe share
 xocml_p ib_cml ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.18 l=1 nf=3 ad=4.095 as=4.095 pd=15.28 ps=15.28 $ 8 uA PTAT share of the CML divider
 xocml_c ib_cml ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.77 l=1 nf=4 ad=4.172 as=6.257 pd=15.54 ps=23.32 $ 12 uA Vbe share
-xodet_p ib_det ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.8 l=1 nf=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ 4.1 uA PTAT share of the comparator delay
-xodet_c ib_det ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.67 l=1 nf=2 ad=2.127 as=4.254 pd=7.915 ps=15.83 $ 6.1 uA Vbe share
+xodet_p ib_det ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.93 l=1 nf=2 ad=2.745 as=5.49 pd=10.05 ps=20.09 $ 7.1 uA PTAT share of the comparator delay
+xodet_c ib_det ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.36 l=1 nf=1 ad=2.134 as=2.134 pd=15.3 ps=15.3 $ 3.1 uA Vbe share
 xocp_p ib_cp ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.53 l=1 nf=2 ad=2.542 as=5.084 pd=9.345 ps=18.69 $ 6.7 uA PTAT share of the pump reference
 xocp_c ib_cp ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.52 l=1 nf=4 ad=4.57 as=6.856 pd=16.92 ps=25.38 $ 13.3 uA Vbe share, the split that keeps the clamp level of the three corners where it was
 
