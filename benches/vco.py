@@ -20,6 +20,10 @@ RAMP_NS = 0.1
 SETTLE_NS = 0.8
 MEASURE_NS = 1.5
 DRIFT_TEMPS = (-40.0, 105.0)
+# The tail bias creeps for some 20 ns after a cold start at ss (about 10 MHz still to go at
+# 16 ns), so the drift runs are longer than the held points and measured at their end.
+DRIFT_NS = 30.0
+DRIFT_MEASURE_NS = 4.0
 
 # The whole bank runs as one transient, its bands in Gray order so that one bit switches at a
 # time. A band switch moves the frequency for some ns while the tail bias settles, about 6 ns
@@ -108,10 +112,11 @@ def frequency(folder, start_s, stop_s, name):
     return figures["freq_hz"]
 
 
-def measure_frequency(name, band, vctrl, stop_ns=16.0, temp=None):
-    """Frequency in Hz with band and vctrl held, over the second half of the run."""
+def measure_frequency(name, band, vctrl, stop_ns=16.0, temp=None, measure_ns=None):
+    """Frequency in Hz with band and vctrl held, over the last measure_ns of the run or its second half."""
     folder = bl.run(name, deck(band, "%.6g" % vctrl, stop_ns, temp))
-    return frequency(folder, 0.5e-9 * stop_ns, 1e-9 * stop_ns, name)
+    start_ns = stop_ns - measure_ns if measure_ns else 0.5 * stop_ns
+    return frequency(folder, 1e-9 * start_ns, 1e-9 * stop_ns, name)
 
 
 # STAIRCASE SWEEP
@@ -371,8 +376,8 @@ def main():
     # held-code drift over temperature
     band = min(locks, key=lambda k: abs(locks[k][0] - 0.5 * sum(WINDOW)))
     vlock = locks[band][0]
-    cold, hot = (measure_frequency("drift_%s" % ("cold" if temp < 0 else "hot"), band, vlock, temp=temp)
-                 for temp in DRIFT_TEMPS)
+    cold, hot = (measure_frequency("drift_%s" % ("cold" if temp < 0 else "hot"), band, vlock, DRIFT_NS, temp,
+                                   DRIFT_MEASURE_NS) for temp in DRIFT_TEMPS)
     bl.emit("drift_band", band)
     bl.emit("drift_mhz", (hot - cold) / 1e6)
 

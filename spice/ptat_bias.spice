@@ -45,8 +45,8 @@ xmp3 ctat ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96
 * reference takes the split that keeps the clamp level where it was at tt, ss and ff. The buffer
 * and divider keep 40% PTAT, the most that stays within 0.7 to 1.4 of tt at every crossing.
 * ib_det keeps 70% PTAT: at 40% the comparator threshold at ss rose from 84 to 109 ps.
-xovco_p ib_vco ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.66 l=1 nf=2 ad=2.126 as=4.251 pd=7.91 ps=15.82 $ 5.5 uA PTAT share of the oscillator tail
-xovco_c ib_vco ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34.66 l=1 nf=4 ad=5.026 as=7.539 pd=18.49 ps=27.73 $ 14.5 uA Vbe share, sum flat over temperature
+xovco_p ib_vco ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.94 l=1 nf=4 ad=4.776 as=7.164 pd=18.63 ps=27.95 $ 12.4 uA PTAT share of the oscillator tail
+xovco_c ib_vco ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.87 l=1 nf=2 ad=2.881 as=5.762 pd=10.52 ps=21.03 $ 8.2 uA Vbe share
 xobuf_p ib_buf ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.18 l=1 nf=3 ad=4.095 as=4.095 pd=15.28 ps=15.28 $ 8 uA PTAT share of the buffer
 xobuf_c ib_buf ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.77 l=1 nf=4 ad=4.172 as=6.257 pd=15.54 ps=23.32 $ 12 uA Vbe share
 xocml_p ib_cml ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.18 l=1 nf=3 ad=4.095 as=4.095 pd=15.28 ps=15.28 $ 8 uA PTAT share of the CML divider
