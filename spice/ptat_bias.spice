@@ -40,8 +40,9 @@ xrctat vbe vss vss sky130_fd_pr__res_high_po_0p69 l=124 $ 59 kohm, about 13 uA f
 xmp3 ctat ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ CTAT mirror diode
 
 * OUTPUTS
-* Each output adds a PTAT share and a Vbe share. The oscillator takes the split whose sum is
-* flat over temperature at tt, because a PTAT tail pulled the held code by 476 ppm/K. The pump
+* Each output adds a PTAT share and a Vbe share. The oscillator takes 60% PTAT. A pure PTAT tail
+* pulled a held code by -476 ppm/K and a flat one (28%) by the devices' own -136 ppm/K, but the
+* flat one starved the tail at ss and the loop there lost its phase margin and bandwidth. The pump
 * reference takes the split that keeps the clamp level where it was at tt, ss and ff. The buffer
 * and divider keep 40% PTAT, the most that stays within 0.7 to 1.4 of tt at every crossing.
 * ib_det keeps 70% PTAT: at 40% the comparator threshold at ss rose from 84 to 109 ps.

@@ -15,11 +15,9 @@ We measured how much the tail current itself moves the frequency, with ideal sou
 | 20 uA | 5026.5 MHz | 4925.4 MHz |
 | 24 uA | 4952.8 MHz | 4862.1 MHz |
 
-That is about -20 MHz per uA, or -400 MHz for a doubling, while the buffer and divider references moved the frequency by less than 4 MHz when raised from 20 to 28 uA. The oscillator therefore needs a tail reference that is flat over temperature, and the buffer and divider references can keep a PTAT share.
+That is about -20 MHz per uA, or -400 MHz for a doubling, while the buffer and divider references moved the frequency by less than 4 MHz when raised from 20 to 28 uA. The drift follows the temperature coefficient of ib_vco alone, and the buffer and divider references can keep a PTAT share.
 
-ib_vco is now the sum of a PTAT share (5.5 uA at tt) and a Vbe share (14.5 uA), which at tt moves by less than 2% from -40 to 105 °C (doc/notes/bias-design.md). Held runs of 34 ns on ptat_bias at tt and 1.8 V, band 7 at 0.824 V, give 5030.8 MHz at -40 °C and 4932.4 MHz at 105 °C, or -98.4 MHz and -136 ppm/K, the devices' own. The vco bench, which now feeds the oscillator from ptat_bias, reports drift_mhz = -94.4 at tt, -96.5 at ss and -89.7 at ff (`signoff sim signoff/rambist.toml vco --corner C --samples 0`).
-
-The flat reference costs varactor headroom when hot (doc/notes/vco-cv-min-clamp.md).
+A flat mix (28% PTAT) gave 5030.8 MHz at -40 °C and 4932.4 MHz at 105 °C in held runs of 34 ns on ptat_bias at tt and 1.8 V, band 7 at 0.824 V, or -98.4 MHz and -136 ppm/K, the devices' own. It starved the tail at the ss corner, where the model bench then missed its phase margin and bandwidth rows (doc/notes/bias-vco-share-loop.md). ib_vco is therefore 60% PTAT (12.4 uA PTAT and 8.2 uA Vbe share at tt), and rises about 1.35 times from -40 to 105 °C at tt instead of 1.6 times.
 
 ## Status
-Mended in ptat_bias. The model bench and its parameter files in tests/cases/ were not rerun with the new bias here, so tuning_drift_ppm_k there still carries the PTAT drift until `make model-params` is run.
+Partly mended. The drift is about -285 ppm/K at tt (model bench) against -476 ppm/K, about six band steps over the range instead of ten. The devices' own -136 ppm/K needs a tail whose current does not have to rise at the hot ss corner. The parameter files in tests/cases/ were not regenerated here, so the logic bench's cases still carry the PTAT drift until `make model-params` is run.
