@@ -20,4 +20,4 @@ In triode xmn2 needed 18 mV more gate-source voltage than xmn1, and that came ou
 - The pfet mirrors and their copies run at W/L = 32 (w = 32 um, l = 1 um, nf = 4). At the crossing xmp1 now needs 0.71 V and xmn2 has 0.17 V across it against a saturation voltage of 56 mV.
 - The followers are twice as wide (w = 40 um), which lowers the follower gate and leaves the mirror copy xmp2 0.22 V.
 
-At ss, 1.71 V and -40 °C ib_vco, ib_buf, ib_cml and ib_cp now give 0.76 to 0.82 of their tt values, and they stay within 0.76 to 1.27 of tt at all twelve crossings (doc/notes/bias-design.md). ib_det gives 6.2 uA there, 0.61 of tt, because it keeps a larger PTAT share for the comparator delay (doc/notes/bias-detector-share.md). The core itself still runs at 5.5 uA there, 0.47 of tt, because xmp2 has only 0.22 V of drain-source voltage against 0.71 V on the diode and the mirror ratio falls to 0.84. The Vbe share of every output carries it.
+At ss, 1.71 V and -40 °C ib_buf, ib_cml and ib_cp now give 0.76 to 0.79 of their tt values, and they stay within 0.76 to 1.27 of tt at all twelve crossings (doc/notes/bias-design.md). ib_vco gives 13.9 uA there (0.67 of tt) and ib_det 6.2 uA (0.61), because they keep larger PTAT shares for the loop at ss and for the comparator delay (doc/notes/bias-vco-share-loop.md, doc/notes/bias-detector-share.md). The core itself still runs at 5.5 uA there, 0.47 of tt, because xmp2 has only 0.22 V of drain-source voltage against 0.71 V on the diode and the mirror ratio falls to 0.84. The Vbe share of each output carries it.

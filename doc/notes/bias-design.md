@@ -6,7 +6,7 @@ The pfet mirrors run at W/L = 32 (w = 32 um, l = 1 um). The wide mirror keeps it
 
 Every output is the sum of a PTAT copy and a Vbe copy, both lvt pfets sourced into the pin. The PTAT core current rises about 2.2 times from -40 to 105 °C and the Vbe current falls by about a quarter, so the split sets the temperature coefficient of each output:
 
-- ib_vco takes 28% PTAT, which is flat over temperature at tt. A PTAT oscillator tail pulled a held band code by -476 ppm/K (doc/notes/fit-held-code-drift.md).
+- ib_vco takes 60% PTAT and rises about 1.35 times from -40 to 105 °C at tt. A pure PTAT tail pulled a held band code by -476 ppm/K, and this one by about -285 ppm/K (doc/notes/fit-held-code-drift.md). A flat mix (28% PTAT) gave the devices' own -136 ppm/K but starved the tail at the ss corner, where the loop then lost its phase margin and bandwidth (doc/notes/bias-vco-share-loop.md).
 - ib_cp takes 33% PTAT. The pump mirrors ib_cp into its sources and into its clamp reference, and this split keeps the clamp at 1.120, 1.130 and 1.130 V at tt, ss and ff and ib_cp within 0.1% of its earlier values there, so Icp times R1 does not move at the corners.
 - ib_buf and ib_cml take 40% PTAT, the most that keeps them within 0.7 to 1.4 times their tt value at every crossing.
 - ib_det takes 70% PTAT, because the comparator delay in phase_det needs the extra current at ss (doc/notes/bias-detector-share.md). It leaves that window at three crossings.
@@ -14,7 +14,7 @@ Every output is the sum of a PTAT copy and a Vbe copy, both lvt pfets sourced in
 | pin | direction | current at tt | share of PTAT at tt |
 |---|---|---|---|
 | en | in | none | high enables; low pulls both mirror gates to vdd and the follower gates to vss |
-| ib_vco | out | 19.9 uA | 28% |
+| ib_vco | out | 20.6 uA | 60% |
 | ib_buf | out | 19.7 uA | 40% |
 | ib_cml | out | 20.0 uA | 40% |
 | ib_det | out | 10.2 uA | 70% |
@@ -29,23 +29,23 @@ Each output at the twelve crossings, as a ratio to its own value at tt, 1.8 V an
 
 | process | temp | vdd | ib_vco | ib_buf | ib_cml | ib_cp | ib_det |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 1.71 | 0.96 | 0.89 | 0.89 | 0.93 | 0.75 |
-| tt | -40 | 1.89 | 1.03 | 0.98 | 0.98 | 1.00 | 0.85 |
-| tt | 105 | 1.71 | 0.96 | 1.02 | 1.02 | 0.99 | 1.16 |
-| tt | 105 | 1.89 | 1.01 | 1.07 | 1.07 | 1.04 | 1.23 |
-| ss | -40 | 1.71 | 0.82 | 0.76 | 0.76 | 0.79 | 0.61 |
-| ss | -40 | 1.89 | 0.89 | 0.84 | 0.84 | 0.87 | 0.70 |
-| ss | 105 | 1.71 | 0.84 | 0.88 | 0.88 | 0.86 | 0.99 |
-| ss | 105 | 1.89 | 0.88 | 0.93 | 0.93 | 0.91 | 1.05 |
-| ff | -40 | 1.71 | 1.14 | 1.07 | 1.07 | 1.10 | 0.93 |
-| ff | -40 | 1.89 | 1.22 | 1.16 | 1.16 | 1.19 | 1.04 |
-| ff | 105 | 1.71 | 1.13 | 1.21 | 1.21 | 1.17 | 1.39 |
-| ff | 105 | 1.89 | 1.19 | 1.27 | 1.27 | 1.23 | 1.47 |
+| tt | -40 | 1.71 | 0.80 | 0.89 | 0.89 | 0.93 | 0.75 |
+| tt | -40 | 1.89 | 0.90 | 0.98 | 0.98 | 1.00 | 0.85 |
+| tt | 105 | 1.71 | 1.10 | 1.02 | 1.02 | 0.99 | 1.16 |
+| tt | 105 | 1.89 | 1.17 | 1.07 | 1.07 | 1.04 | 1.23 |
+| ss | -40 | 1.71 | 0.67 | 0.76 | 0.76 | 0.79 | 0.61 |
+| ss | -40 | 1.89 | 0.76 | 0.84 | 0.84 | 0.87 | 0.70 |
+| ss | 105 | 1.71 | 0.96 | 0.88 | 0.88 | 0.86 | 0.99 |
+| ss | 105 | 1.89 | 1.02 | 0.93 | 0.93 | 0.91 | 1.05 |
+| ff | -40 | 1.71 | 0.97 | 1.07 | 1.07 | 1.10 | 0.93 |
+| ff | -40 | 1.89 | 1.08 | 1.16 | 1.16 | 1.19 | 1.04 |
+| ff | 105 | 1.71 | 1.31 | 1.21 | 1.21 | 1.17 | 1.39 |
+| ff | 105 | 1.89 | 1.39 | 1.27 | 1.27 | 1.23 | 1.47 |
 
-Every output but ib_det stays within 0.76 to 1.27 of tt. ib_det falls to 0.61 at ss, -40 °C and 1.71 V and rises to 1.47 at ff, 105 °C and 1.89 V.
+ib_buf, ib_cml and ib_cp stay within 0.76 to 1.27 of tt. ib_vco falls to 0.67 and ib_det to 0.61 at ss, -40 °C and 1.71 V, and ib_det rises to 1.47 at ff, 105 °C and 1.89 V, because both keep a large PTAT share for the blocks they feed.
 
-The outputs move about 7% over the supply range at -40 °C and 5% at 105 °C. Most of it is the core mirror: the diode xmp1 sees about 0.7 V and its copy xmp2 only the supply less a Vbe and a follower gate voltage, 0.2 to 0.4 V when cold, so the ratio of the pair moves with the supply through the drain-induced barrier lowering of the 1 um lvt devices. At ss, -40 °C and 1.71 V the core runs at 5.5 uA instead of the 9 uA that Vt ln 8 over the resistor would give, for that reason, and the Vbe share carries the outputs there. A core whose mirror pair sees equal drain voltages would let ib_det mix more Vbe and stay inside the window.
+The outputs move about 7% over the supply range at -40 °C and 5% at 105 °C. Most of it is the core mirror: the diode xmp1 sees about 0.7 V and its copy xmp2 only the supply less a Vbe and a follower gate voltage, 0.2 to 0.4 V when cold, so the ratio of the pair moves with the supply through the drain-induced barrier lowering of the 1 um lvt devices. At ss, -40 °C and 1.71 V the core runs at 5.5 uA instead of the 9 uA that Vt ln 8 over the resistor would give, for that reason, and the outputs with the larger Vbe shares hold up best there. A core whose mirror pair sees equal drain voltages would keep the PTAT share near a true PTAT law when cold and bring ib_vco and ib_det inside the window.
 
 ## Enable
 
-After en rises every output comes within 0.25% of its final value in 99 to 210 ns, the longest at ss, -40 °C and 1.71 V (transient of ptat_bias with the block input diodes and the oscillator's tail mirror, gear integration). 0.25% of ib_vco is worth about 1 MHz of oscillator frequency (about -20 MHz per uA at band 7). At tt an oscillator held at band 7 and 0.824 V comes within 1 MHz of its final frequency 130 ns after en, and pll_ctl's bias wait of 0.5 us covers twice the slowest bias settling. At ss, -40 °C and 1.71 V the oscillator does not start from a small signal at all (doc/notes/vco-ss-cold-start.md).
+After en rises every output comes within 0.25% of its final value in 107 to 228 ns, the longest at ss, -40 °C and 1.71 V (transient of ptat_bias with the block input diodes and the oscillator's tail mirror, gear integration). 0.25% of ib_vco is worth about 1 MHz of oscillator frequency (about -20 MHz per uA at band 7). At tt an oscillator held at band 7 and 0.824 V comes within 1 MHz of its final frequency 130 ns after en, and pll_ctl's bias wait of 0.5 us covers twice the slowest bias settling. At ss, -40 °C and 1.71 V the oscillator does not start from a small signal at all (doc/notes/vco-ss-cold-start.md).

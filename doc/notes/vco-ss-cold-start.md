@@ -1,12 +1,12 @@
 # No small-signal start at ss, -40 °C and 1.71 V
 
 ## What failed
-Every oscillator bench run starts from unequal tank voltages (.ic 1.0 and 0.8 V), which gives the tank a large swing at once. Started instead from 1 mV of differential voltage, with band 7 at 0.824 V on ptat_bias, the oscillator reached its full amplitude within 5 ns at eleven of the twelve crossings. At ss, -40 °C and 1.71 V the swing decayed from 12 mV at 5 ns to 1.8 mV at 39 ns. The same happened on an ideal 20 uA source. Started from ptat_bias's en with the tank at rest, the oscillator at that crossing never ran in 360 ns.
+Every oscillator bench run starts from unequal tank voltages (.ic 1.0 and 0.8 V), which gives the tank a large swing at once. Started instead from 1 mV of differential voltage, with band 7 at 0.824 V on ptat_bias, the oscillator reached its full amplitude within 5 ns at eleven of the twelve crossings. At ss, -40 °C and 1.71 V the swing decayed from 12 mV at 5 ns to 1.8 mV at 39 ns. These runs used an earlier output mix of ptat_bias, which gave the oscillator 16.4 uA at that crossing where the final one gives 13.9 uA. An ideal 20 uA source did no better: the swing decayed from 16 mV to 0.8 mV over 55 ns. Started from ptat_bias's en with the tank at rest, the oscillator at that crossing never ran in 360 ns.
 
 ## Cause
 The pairs have no headroom left at that crossing. At the quiescent operating point the tail is fully on, with 12 mV across it, and the tank sits at 0.84 V. The PMOS pair then has 0.857 V of source-gate voltage against a threshold of 0.921 V, and the NMOS pair a threshold of 0.79 V, so the two thresholds add up to the supply. The pairs work in weak inversion (1.5 mS for xn1, 0.12 mS for each of the sixteen PMOS units) and the small-signal loop gain stays below one. With the tail node tied to vdd the swing grew, but only by 1.4 times every 5 ns, so no tail or bias can buy a reliable start.
 
-Once it runs, the oscillator keeps its amplitude at that crossing (1.16 V differential on ptat_bias), because the large swing drives the pairs into strong inversion at the peaks.
+Once it runs, the oscillator keeps its amplitude at that crossing (doc/notes/fit-ss-cold-oscillator.md), because the large swing drives the pairs into strong inversion at the peaks.
 
 ## Status
 Open. The tail and bias were left as they are. A start at ss, -40 °C and 1.71 V needs lower thresholds in the pairs, for example pfet_01v8_lvt in the PMOS pair, which changes the tank capacitance and the band plan and was not tried here.
