@@ -48,4 +48,4 @@ The outputs move about 7% over the supply range at -40 °C and 5% at 105 °C. Mo
 
 ## Enable
 
-After en rises every output comes within 0.25% of its final value in 107 to 228 ns, the longest at ss, -40 °C and 1.71 V (transient of ptat_bias with the block input diodes and the oscillator's tail mirror, gear integration). 0.25% of ib_vco is worth about 1 MHz of oscillator frequency (about -20 MHz per uA at band 7). At tt an oscillator held at band 7 and 0.824 V comes within 1 MHz of its final frequency 130 ns after en, and pll_ctl's bias wait of 0.5 us covers twice the slowest bias settling. At ss, -40 °C and 1.71 V the oscillator does not start from a small signal at all (doc/notes/vco-ss-cold-start.md).
+After en rises every output comes within 0.25% of its final value in 107 to 228 ns, the longest at ss, -40 °C and 1.71 V (transient of ptat_bias with the block input diodes and the oscillator's tail mirror, gear integration). 0.25% of ib_vco is worth about 1 MHz of oscillator frequency (about -20 MHz per uA at band 7). An oscillator held at band 7 and 0.824 V comes within 1 MHz of its final frequency 152 ns after en at tt, and 182 ns after en at ss, 105 °C, 1.71 V and at ss, -40 °C, 1.89 V, the slowest crossings where it starts. pll_ctl's bias wait of 0.5 us covers twice the slowest bias settling (228 ns). At ss, -40 °C and 1.71 V the oscillator does not start from a small signal at all (doc/notes/vco-ss-cold-start.md).
