@@ -50,6 +50,8 @@ The sixteen bands run as one transient. The bands follow a Gray code, so one bit
 
 The 0 V point is the first after each band switch, so the local gain at the lock point now takes its three points from inside the vctrl window.
 
+The bench later moved onto ptat_bias, and its two drift runs grew from 16 to 30 ns, measured over their last 4 ns, because a cold start at ss still crept by about 10 MHz at 16 ns. That took the bench from 65,200 to 72,200 time steps, 2.4 CPU-minutes a corner at tt, ss and ff while other benches ran beside it (doc/notes/fit-held-code-drift.md).
+
 ### pump
 
 - The band search keeps its four held runs, each 12 ns long and measured over its second half, because band 8 lies only 6.5 MHz below the target at vsearch.
