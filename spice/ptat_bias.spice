@@ -10,9 +10,12 @@ xoffn gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * DELTA-VBE CORE
 * The mirror runs at W/L = 32 so that its source-gate voltage leaves the core follower
 * saturated above a cold Vbe at 1.71 V. At W/L = 4 the follower sat in triode there and the
-* core fell to 40% of its current.
-xmp1 ptat ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ 12 uA unit mirror, wide for headroom, l = 1 um keeps the node fast
+* core fell to 40% of its current. The cascodes on the diode and on every PTAT output keep
+* their drains a Vbe and a source-gate voltage down, the level of xmp2's drain, because with
+* 0.7 V on the diode and 0.2 V on xmp2 the pair ratio fell to 0.84 at 1.71 V and -40 C.
+xmp1 drain1 ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ 12 uA unit mirror, wide for headroom, l = 1 um keeps the node fast
 xmp2 gate ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ matched to xmp1
+xmc1 ptat vbe drain1 drain1 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ cascode from the Vbe copy holds xmp1's drain near the follower gate, where xmp2's drain sits
 xmn1 gate gate emit1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=22.32 ps=27.9 $ lvt and wide keep the gate low enough for xmp2, long against offset
 xmn2 ptat gate deg vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=22.32 ps=27.9 $ matched to xmn1
 xrptat deg emit8 vss sky130_fd_pr__res_high_po_0p69 l=8.9 $ 4.2 kohm sets 12 uA from Vt ln 8 and the pair offset
@@ -46,15 +49,20 @@ xmp3 ctat ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96
 * reference takes the split that keeps the clamp level where it was at tt, ss and ff. The buffer
 * and divider keep 40% PTAT, the most that stays within 0.7 to 1.4 of tt at every crossing.
 * ib_det keeps 70% PTAT: at 40% the comparator threshold at ss rose from 84 to 109 ps.
-xovco_p ib_vco ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.94 l=1 nf=4 ad=4.776 as=7.164 pd=18.63 ps=27.95 $ 12.4 uA PTAT share of the oscillator tail
-xovco_c ib_vco ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.87 l=1 nf=2 ad=2.881 as=5.762 pd=10.52 ps=21.03 $ 8.2 uA Vbe share
-xobuf_p ib_buf ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.18 l=1 nf=3 ad=4.095 as=4.095 pd=15.28 ps=15.28 $ 8 uA PTAT share of the buffer
-xobuf_c ib_buf ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.77 l=1 nf=4 ad=4.172 as=6.257 pd=15.54 ps=23.32 $ 12 uA Vbe share
-xocml_p ib_cml ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.18 l=1 nf=3 ad=4.095 as=4.095 pd=15.28 ps=15.28 $ 8 uA PTAT share of the CML divider
-xocml_c ib_cml ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.77 l=1 nf=4 ad=4.172 as=6.257 pd=15.54 ps=23.32 $ 12 uA Vbe share
-xodet_p ib_det ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.93 l=1 nf=2 ad=2.745 as=5.49 pd=10.05 ps=20.09 $ 7.1 uA PTAT share of the comparator delay
-xodet_c ib_det ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.36 l=1 nf=1 ad=2.134 as=2.134 pd=15.3 ps=15.3 $ 3.1 uA Vbe share
-xocp_p ib_cp ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.53 l=1 nf=2 ad=2.542 as=5.084 pd=9.345 ps=18.69 $ 6.7 uA PTAT share of the pump reference
-xocp_c ib_cp ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.52 l=1 nf=4 ad=4.57 as=6.856 pd=16.92 ps=25.38 $ 13.3 uA Vbe share, the split that keeps the clamp level of the three corners where it was
+xovco_p cas_vco ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34.5 l=1 nf=4 ad=5.002 as=7.504 pd=18.41 ps=27.62 $ 12.4 uA PTAT share of the oscillator tail
+xovco_pc ib_vco vbe cas_vco cas_vco sky130_fd_pr__pfet_01v8_lvt w=34.5 l=1 nf=4 ad=5.002 as=7.504 pd=18.41 ps=27.62 $ cascode
+xovco_c ib_vco ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.7 l=1 nf=2 ad=2.856 as=5.713 pd=10.43 ps=20.86 $ 8.2 uA Vbe share
+xobuf_p cas_buf ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.3 l=1 nf=3 ad=4.311 as=4.311 pd=16.03 ps=16.03 $ 8 uA PTAT share of the buffer
+xobuf_pc ib_buf vbe cas_buf cas_buf sky130_fd_pr__pfet_01v8_lvt w=22.3 l=1 nf=3 ad=4.311 as=4.311 pd=16.03 ps=16.03 $ cascode
+xobuf_c ib_buf ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.7 l=1 nf=4 ad=4.161 as=6.242 pd=15.51 ps=23.27 $ 12 uA Vbe share
+xocml_p cas_cml ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.3 l=1 nf=3 ad=4.311 as=4.311 pd=16.03 ps=16.03 $ 8 uA PTAT share of the CML divider
+xocml_pc ib_cml vbe cas_cml cas_cml sky130_fd_pr__pfet_01v8_lvt w=22.3 l=1 nf=3 ad=4.311 as=4.311 pd=16.03 ps=16.03 $ cascode
+xocml_c ib_cml ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.7 l=1 nf=4 ad=4.161 as=6.242 pd=15.51 ps=23.27 $ 12 uA Vbe share
+xodet_p cas_det ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.9 l=1 nf=2 ad=2.885 as=5.771 pd=10.53 ps=21.06 $ 7.1 uA PTAT share of the comparator delay
+xodet_pc ib_det vbe cas_det cas_det sky130_fd_pr__pfet_01v8_lvt w=19.9 l=1 nf=2 ad=2.885 as=5.771 pd=10.53 ps=21.06 $ cascode
+xodet_c ib_det ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.31 l=1 nf=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ 3.1 uA Vbe share
+xocp_p cas_cp ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.67 l=1 nf=2 ad=2.562 as=5.124 pd=9.415 ps=18.83 $ 6.4 uA PTAT share of the pump reference
+xocp_pc ib_cp vbe cas_cp cas_cp sky130_fd_pr__pfet_01v8_lvt w=17.67 l=1 nf=2 ad=2.562 as=5.124 pd=9.415 ps=18.83 $ cascode
+xocp_c ib_cp ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.18 l=1 nf=4 ad=4.666 as=6.999 pd=17.25 ps=25.87 $ 13.7 uA Vbe share, the split that keeps the clamp level of the three corners where it was
 
 .ends ptat_bias
