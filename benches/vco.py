@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import bisect
 import os
 import sys
 
@@ -36,6 +37,10 @@ HOLD_ON_UNIT_NS = 0.55
 HOLD_OFF_UNIT_NS = 1.9
 HOLD_SETTLE_NS = 0.15
 POINT_MEASURE_NS = 0.7
+
+# A stopped tank leaves microvolts of numerical noise on vdiff that still crosses zero some
+# 25 billion times a second, so every window must also carry a real swing.
+MIN_SWING_V = 0.1
 
 
 # DECK
@@ -103,12 +108,33 @@ wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune v(ib_vco) ibias
            bias=bias_loads(), pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns)
 
 
+_swings = {}
+
+
+def peak_swing(folder, start_s, stop_s):
+    """Largest |vdiff| between two times, from the folder's wave.txt read once per run."""
+    wave = os.path.join(folder, "wave.txt")
+    key = (wave, os.path.getmtime(wave))
+    if key not in _swings:
+        table = bl.read_table(wave)
+        _swings[key] = (table["time"], table["vdiff"])
+    time, vdiff = _swings[key]
+    first, last = bisect.bisect_left(time, start_s), bisect.bisect_right(time, stop_s)
+    if first >= last:
+        raise bl.BenchError("no samples of vdiff between %g and %g in %s" % (start_s, stop_s, wave))
+    return max(abs(value) for value in vdiff[first:last])
+
+
 def frequency(folder, start_s, stop_s, name):
     figures = bl.measure("freq", os.path.join(folder, "wave.txt"), "vdiff",
                          "--from", "%.6g" % start_s, "--to", "%.6g" % stop_s)
     cycles_expected = 3.5e9 * (stop_s - start_s)
     if figures.get("edges", 0) < cycles_expected:
         raise bl.BenchError("%s: the oscillator did not run (%d edges)" % (name, figures.get("edges", 0)))
+    swing = peak_swing(folder, start_s, stop_s)
+    if swing < MIN_SWING_V:
+        raise bl.BenchError("%s: the oscillator stopped between %.4g and %.4g s (%.3g V of swing)"
+                            % (name, start_s, stop_s, swing))
     return figures["freq_hz"]
 
 

@@ -17,7 +17,8 @@ A DC operating point at the crossing (ptat_bias with the block input diodes on i
 In triode xmn2 needed 18 mV more gate-source voltage than xmn1, and that came out of the 40 mV of Delta-Vbe, so the core ran at 4.2 uA. The CTAT follower xmn3 sat the same way with 42 mV across it. The stack of a cold Vbe (0.83 V), the mirror's source-gate voltage (0.83 V) and the follower's saturation voltage does not fit in 1.71 V with a W/L = 4 mirror.
 
 ## Fix
-- The pfet mirrors and their copies run at W/L = 32 (w = 32 um, l = 1 um, nf = 4). At the crossing xmp1 now needs 0.71 V and xmn2 has 0.17 V across it against a saturation voltage of 56 mV.
-- The followers are twice as wide (w = 40 um), which lowers the follower gate and leaves the mirror copy xmp2 0.22 V.
+- The pfet mirrors and their copies run at W/L = 32 (w = 32 um, l = 1 um, nf = 4), so the mirror needs less source-gate voltage.
+- The followers are twice as wide (w = 40 um), which lowers the follower gate and leaves the mirror copy xmp2 more drain voltage.
+- With those two alone the core still ran at 5.5 uA at the crossing, because the diode xmp1 had 0.71 V on its drain and xmp2 only 0.22 V, and the drain-induced barrier lowering of the 1 um lvt pair took the ratio of the pair to 0.84. A cascode from the Vbe copy now holds the drain of xmp1, and of every PTAT output, near the level of xmp2's drain.
 
-At ss, 1.71 V and -40 °C ib_buf, ib_cml and ib_cp now give 0.76 to 0.79 of their tt values, and they stay within 0.76 to 1.27 of tt at all twelve crossings (doc/notes/bias-design.md). ib_vco gives 13.9 uA there (0.67 of tt) and ib_det 6.2 uA (0.61), because they keep larger PTAT shares for the loop at ss and for the comparator delay (doc/notes/bias-vco-share-loop.md, doc/notes/bias-detector-share.md). The core itself still runs at 5.5 uA there, 0.47 of tt, because xmp2 has only 0.22 V of drain-source voltage against 0.71 V on the diode and the mirror ratio falls to 0.84. The Vbe share of each output carries it.
+At ss, 1.71 V and -40 °C the core now runs at 7.6 uA with 0.16 and 0.19 V on the drains of the pair and 0.13 V on xmn2 against a saturation voltage of 61 mV. The outputs give 0.75 (ib_det) to 0.87 (ib_cp) of their tt values there, and ib_det 7.6 uA against 3.8 uA before (doc/notes/bias-design.md).

@@ -17,14 +17,14 @@ At ss the corner is hot, so the PTAT bias used to give the oscillator 1.12 times
 At tt the worst band is a band whose lock point lies just inside the vctrl window. With the PTAT bias band 8 reached the target 19 mV above the pump clamp and band 5 below 0.3 V, and a frequency shift of 2 MHz up or about 8 MHz down brings one of them into the window with its low edge gain. 0.5 uA less tail reference at tt is 10 MHz.
 
 ## Fix
-ib_vco takes 60% PTAT and 20.6 uA at tt, which gives 19.7 uA at ss and 22.2 uA at ff. The model bench then gives:
+ib_vco takes 60% PTAT and 20.6 uA at tt, which gives 20.0 uA at ss and 22.0 uA at ff. The model bench then gives:
 
 | corner | phase margin | bandwidth | cold lock | relock |
 |---|---|---|---|---|
-| tt | 61.3° | 3.83 MHz | 3.53 us | 1.17 us |
-| ss | 57.9° | 4.78 MHz | 3.67 us | 1.35 us |
-| ff | 61.3° | 3.33 MHz | 3.58 us | 1.06 us |
+| tt | 61.3° | 3.80 MHz | 3.51 us | 1.16 us |
+| ss | 57.9° | 4.76 MHz | 3.64 us | 1.26 us |
+| ff | 61.4° | 3.40 MHz | 3.57 us | 1.11 us |
 
-The price is drift: the model bench measures -285 ppm/K at tt, against -469 ppm/K with the PTAT bias and -131 ppm/K with the flat mix. ib_vco also falls to 0.67 of tt at ss, -40 °C and 1.71 V, below the 0.7 that the other outputs keep.
+The price is drift: the model bench measures -263 ppm/K at tt, against -469 ppm/K with the PTAT bias and -131 ppm/K with the flat mix. ib_vco also reaches 1.42 times tt at ff, 105 °C and 1.89 V.
 
 A tail reference cannot give both. Every share of ptat_bias is a voltage over a poly resistor, so at the ss corner, which is hot and has high resistors, only a positive temperature coefficient can hold the tail current. The drift could come down further only with a tank whose frequency and gain depend less on the tail current (about -20 MHz per uA at band 7), or with a loop whose bandwidth window is less tight at ss.

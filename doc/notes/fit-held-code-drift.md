@@ -17,9 +17,9 @@ We measured how much the tail current itself moves the frequency, with ideal sou
 
 That is about -20 MHz per uA, or -400 MHz for a doubling, while the buffer and divider references moved the frequency by less than 4 MHz when raised from 20 to 28 uA. The drift follows the temperature coefficient of ib_vco alone, and the buffer and divider references can keep a PTAT share.
 
-A flat mix (28% PTAT) gave 5030.8 MHz at -40 °C and 4932.4 MHz at 105 °C in held runs of 34 ns on ptat_bias at tt and 1.8 V, band 7 at 0.824 V, or -98.4 MHz and -136 ppm/K, the devices' own. It starved the tail at the ss corner, where the model bench then missed its phase margin and bandwidth rows (doc/notes/bias-vco-share-loop.md). ib_vco is therefore 60% PTAT (12.4 uA PTAT and 8.2 uA Vbe share at tt), and rises about 1.35 times from -40 to 105 °C at tt instead of 1.6 times. The same held runs then give 5081.2 MHz at -40 °C and 4870.0 MHz at 105 °C, or -211.2 MHz and -292 ppm/K. The vco bench, which now feeds the oscillator from ptat_bias, reports drift_mhz = -194.2 at tt (band 8), -214.6 at ss (band 6) and -212.3 at ff (band 7) (`signoff sim signoff/rambist.toml vco --corner C --samples 0`).
+A flat mix (28% PTAT) gave 5030.8 MHz at -40 °C and 4932.4 MHz at 105 °C in held runs of 34 ns on ptat_bias at tt and 1.8 V, band 7 at 0.824 V, or -98.4 MHz and -136 ppm/K, the devices' own. It starved the tail at the ss corner, where the model bench then missed its phase margin and bandwidth rows (doc/notes/bias-vco-share-loop.md). ib_vco is therefore 60% PTAT (12.4 uA PTAT and 8.2 uA Vbe share at tt), and rises about 1.3 times from -40 to 105 °C at tt instead of 1.6 times. The same held runs then give 5059.0 MHz at -40 °C and 4864.3 MHz at 105 °C, or -194.7 MHz and -270 ppm/K. The vco bench, which now feeds the oscillator from ptat_bias, reports drift_mhz = -195.9 at tt (band 7), -167.2 at ss (band 6) and -205.4 at ff (band 8) (`signoff sim signoff/rambist.toml vco --corner C --samples 0`).
 
 ## Status
-Partly mended. The drift is about -285 ppm/K at tt (model bench) against -476 ppm/K, about six band steps over the range instead of ten. The devices' own -136 ppm/K needs a tail whose current does not have to rise at the hot ss corner.
+Partly mended. The drift is about -270 ppm/K at tt (-263 ppm/K in the model bench) against -476 ppm/K, about six band steps over the range instead of ten. The devices' own -136 ppm/K needs a tail whose current does not have to rise at the hot ss corner.
 
-A band spans about 2.4 steps (78 MHz at tt) over the vctrl window, so a lock point in the middle of it has about 39 MHz of tuning each way. At -1.45 MHz/K that holds a calibrated code for about 27 K on either side of the calibration temperature, short of the -13 to 67 °C that the architecture asks for after a calibration at 27 °C. The drift needs 113 MHz of tuning upwards to 105 °C and 97 MHz downwards to -40 °C, close to symmetric, so the middle of the band is already the best place for the lock point and vsearch was not moved. The parameter files in tests/cases/ were not regenerated here, so the logic bench's cases still carry the PTAT drift until `make model-params` is run.
+A band spans about 2.4 steps (78 MHz at tt) over the vctrl window, so a lock point in the middle of it has about 39 MHz of tuning each way. At -1.34 MHz/K that holds a calibrated code for about 29 K on either side of the calibration temperature, short of the -13 to 67 °C that the architecture asks for after a calibration at 27 °C. The drift needs 105 MHz of tuning upwards to 105 °C and 90 MHz downwards to -40 °C, close to symmetric, so the middle of the band is already the best place for the lock point and vsearch was not moved. The parameter files in tests/cases/ were not regenerated here, so the logic bench's cases still carry the PTAT drift until `make model-params` is run.

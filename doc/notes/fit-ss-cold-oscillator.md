@@ -17,9 +17,9 @@ The bias had collapsed at that crossing (doc/notes/bias-cold-collapse.md): ib_vc
 The ideal 8.4 uA source swings exactly as ptat_bias did, so the bias loop plays no part. It takes both the starved tail and the tail capacitor: the pairs draw more average current than the starved tail delivers as the amplitude grows, the capacitor discharges, the amplitude falls and the tail recharges. Between 8.4 and 12 uA the swing stops.
 
 ## Fix
-ptat_bias no longer collapses at that crossing (doc/notes/bias-cold-collapse.md). It gives ib_vco 13.9 uA there, its lowest value at any crossing, above the 12 uA where the swing was already gone. The tail capacitor stays at 1.8 pF because it shunts the tail noise. Held runs of 34 ns on ptat_bias, measured over their last 8 ns in 0.6 ns windows, now spread by at most 0.15 MHz at band 7 and 0.824 V at all twelve crossings, and by 0.12 MHz at band 4 and 0.561 V at ss, 1.71 V and -40 °C (5240.5 MHz, 1.09 V of differential amplitude).
+ptat_bias no longer collapses at that crossing (doc/notes/bias-cold-collapse.md). It gives ib_vco 16.3 uA there, its lowest value at any crossing, above the 12 uA where the swing was already gone. The tail capacitor stays at 1.8 pF because it shunts the tail noise. Held runs of 34 ns on ptat_bias, measured over their last 8 ns in 0.6 ns windows, now spread by at most 0.16 MHz at band 7 and 0.824 V at all twelve crossings, and by 0.28 MHz at band 4 and 0.561 V at ss, 1.71 V and -40 °C (5184.3 MHz, 1.19 V of differential amplitude).
 
 Note that the oscillator at this crossing only keeps an amplitude that it is given. From a small start it does not grow, on ptat_bias or on an ideal 20 uA source (doc/notes/vco-ss-cold-start.md).
 
 ## Model bench
-The model bench reruns an unsettled drift run for 28 ns and averages the frequency over its last 16 ns, and prints the spread of the 0.6 ns windows that went into the drift (drift_window_spread_mhz). On the new bias the model bench prints drift_window_spread_mhz = 0.98, 1.66 and 0.20 at tt, ss and ff (`signoff sim signoff/rambist.toml model --corner tt,ss,ff -j 3 --samples 0`).
+The model bench reruns an unsettled drift run for 28 ns and averages the frequency over its last 16 ns, and prints the spread of the 0.6 ns windows that went into the drift (drift_window_spread_mhz). On the new bias the model bench prints drift_window_spread_mhz = 1.05, 2.02 and 0.27 at tt, ss and ff (`signoff sim signoff/rambist.toml model --corner tt,ss,ff -j 3 --samples 0`).

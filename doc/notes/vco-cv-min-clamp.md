@@ -1,30 +1,30 @@
 # Varactor minimum against the pump clamp at the crossings
 
 ## What was seen
-The loop must never push vctrl past the varactor's C-V minimum, where the gain changes sign, so the pump clamp must stay at least 50 mV below it. At tt, ss and ff that margin is 148, 105 and 137 mV (vco bench cv_min_v of 1.268, 1.235 and 1.267 V on ptat_bias against the pump bench's clamp_v of 1.120, 1.130 and 1.130 V). At three hot crossings it is not met:
+The loop must never push vctrl past the varactor's C-V minimum, where the gain changes sign, so the pump clamp must stay at least 50 mV below it. At tt, ss and ff that margin is 149, 108 and 138 mV (vco bench cv_min_v of 1.269, 1.238 and 1.268 V on ptat_bias against the pump bench's clamp_v of 1.120, 1.130 and 1.130 V). At three hot crossings it is not met:
 
 | process | temp | vdd | cv_min (V) | clamp (V) | margin (mV) |
 |---|---|---|---|---|---|
 | tt | 27 | 1.8 | 1.268 | 1.120 | 148 |
-| tt | -40 | 1.71 | 1.287 | 0.980 | 307 |
-| tt | -40 | 1.89 | 1.311 | 1.100 | 211 |
-| tt | 105 | 1.71 | 1.212 | 1.160 | 52 |
-| tt | 105 | 1.89 | 1.239 | 1.260 | -21 |
-| ss | -40 | 1.71 | 1.327 | 0.940 | 387 |
-| ss | -40 | 1.89 | 1.337 | 1.060 | 277 |
-| ss | 105 | 1.71 | 1.248 | 1.130 | 118 |
-| ss | 105 | 1.89 | 1.275 | 1.220 | 55 |
-| ff | -40 | 1.71 | 1.245 | 1.020 | 225 |
-| ff | -40 | 1.89 | 1.272 | 1.130 | 142 |
-| ff | 105 | 1.71 | 1.189 | 1.200 | -11 |
-| ff | 105 | 1.89 | 1.219 | 1.290 | -71 |
+| tt | -40 | 1.71 | 1.300 | 1.030 | 270 |
+| tt | -40 | 1.89 | 1.316 | 1.120 | 196 |
+| tt | 105 | 1.71 | 1.217 | 1.160 | 57 |
+| tt | 105 | 1.89 | 1.244 | 1.260 | -16 |
+| ss | -40 | 1.71 | 1.338 | 1.020 | 318 |
+| ss | -40 | 1.89 | 1.347 | 1.100 | 247 |
+| ss | 105 | 1.71 | 1.251 | 1.130 | 121 |
+| ss | 105 | 1.89 | 1.277 | 1.220 | 57 |
+| ff | -40 | 1.71 | 1.252 | 1.040 | 212 |
+| ff | -40 | 1.89 | 1.271 | 1.130 | 141 |
+| ff | 105 | 1.71 | 1.195 | 1.200 | -5 |
+| ff | 105 | 1.89 | 1.227 | 1.300 | -73 |
 
 cv_min here is the peak of band 8's frequency over vctrl (0.9 to 1.5 V in 0.1 V steps, 3 ns a level after a 12 ns start, parabola through the best three points) in the oscillator on ptat_bias with its buffer and divider input. It agrees with the vco bench within 1 mV at tt. The clamp is the vctrl where the held-on up current of cp on its own ptat_bias falls to 1% of its value at 0.7 V, in a DC sweep with 10 mV steps, which is how the pump bench measures clamp_v.
 
 ## Cause
-Both ends move the wrong way when hot. The varactor minimum follows the tank common mode, which is the NMOS pair's gate voltage, and the NMOS threshold and the varactor threshold both fall when hot and at ff. ib_vco, which rises 1.35 times from -40 to 105 °C at tt (doc/notes/fit-held-code-drift.md), makes up for part of it. Raising ib_vco from 20 to 26 uA lifts the minimum by about 9 mV per uA at ff, 105 °C and 1.71 V (1.127 to 1.180 V on ideal sources), and each uA more at 105 °C than at -40 °C costs about 20 MHz of held-code drift.
+Both ends move the wrong way when hot. The varactor minimum follows the tank common mode, which is the NMOS pair's gate voltage, and the NMOS threshold and the varactor threshold both fall when hot and at ff. ib_vco, which rises 1.3 times from -40 to 105 °C at tt (doc/notes/fit-held-code-drift.md), makes up for part of it. Raising ib_vco from 20 to 26 uA lifts the minimum by about 9 mV per uA at ff, 105 °C and 1.71 V (1.127 to 1.180 V on ideal sources), and each uA more at 105 °C than at -40 °C costs about 20 MHz of held-code drift.
 
-The clamp rises with the supply by 80 to 100 mV between 1.71 and 1.89 V when hot. About 60% of that is ib_cp, which moves 5% over the supply range at 105 °C (doc/notes/bias-design.md), and the rest lies in cp's clamp reference. At 1.71 V and -40 °C the clamp lies at 0.94 to 1.02 V, because there the up source runs out of compliance before the comparator trips.
+The clamp rises with the supply by 80 to 100 mV between 1.71 and 1.89 V when hot. About 60% of that is ib_cp, which moves 5% over the supply range at 105 °C (doc/notes/bias-design.md), and the rest lies in cp's clamp reference. At 1.71 V and -40 °C the clamp lies at 1.02 to 1.04 V, because there the up source runs out of compliance before the comparator trips.
 
 A PTAT ib_vco does not meet it either. On ideal sources the oscillator needs about 34 uA at ff, 105 °C and 1.71 V and about 40 uA at 1.89 V to clear these clamp levels by 50 mV, more than the 1.4 times tt (28 uA) that any bias output may give.
 
