@@ -47,7 +47,7 @@ xmp3 ctat ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96
 * pulled a held code by -476 ppm/K and a flat one (28%) by the devices' own -136 ppm/K, but the
 * flat one starved the tail at ss and the loop there lost its phase margin and bandwidth. The pump
 * reference takes the split that keeps the clamp level where it was at tt, ss and ff. The buffer
-* and divider keep 40% PTAT, the most that stays within 0.7 to 1.4 of tt at every crossing.
+* and divider keep 40% PTAT, which stays within 0.85 to 1.29 of tt at every crossing.
 * ib_det keeps 70% PTAT: at 40% the comparator threshold at ss rose from 84 to 109 ps.
 xovco_p cas_vco ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34.5 l=1 nf=4 ad=5.002 as=7.504 pd=18.41 ps=27.62 $ 12.4 uA PTAT share of the oscillator tail
 xovco_pc ib_vco vbe cas_vco cas_vco sky130_fd_pr__pfet_01v8_lvt w=34.5 l=1 nf=4 ad=5.002 as=7.504 pd=18.41 ps=27.62 $ cascode
@@ -61,8 +61,8 @@ xocml_c ib_cml ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.7 l=1 nf=4 ad=4.161
 xodet_p cas_det ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.9 l=1 nf=2 ad=2.885 as=5.771 pd=10.53 ps=21.06 $ 7.1 uA PTAT share of the comparator delay
 xodet_pc ib_det vbe cas_det cas_det sky130_fd_pr__pfet_01v8_lvt w=19.9 l=1 nf=2 ad=2.885 as=5.771 pd=10.53 ps=21.06 $ cascode
 xodet_c ib_det ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.31 l=1 nf=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ 3.1 uA Vbe share
-xocp_p cas_cp ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.67 l=1 nf=2 ad=2.562 as=5.124 pd=9.415 ps=18.83 $ 6.4 uA PTAT share of the pump reference
+xocp_p cas_cp ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.67 l=1 nf=2 ad=2.562 as=5.124 pd=9.415 ps=18.83 $ 6.3 uA PTAT share of the pump reference
 xocp_pc ib_cp vbe cas_cp cas_cp sky130_fd_pr__pfet_01v8_lvt w=17.67 l=1 nf=2 ad=2.562 as=5.124 pd=9.415 ps=18.83 $ cascode
-xocp_c ib_cp ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.18 l=1 nf=4 ad=4.666 as=6.999 pd=17.25 ps=25.87 $ 13.7 uA Vbe share, the split that keeps the clamp level of the three corners where it was
+xocp_c ib_cp ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.18 l=1 nf=4 ad=4.666 as=6.999 pd=17.25 ps=25.87 $ 13.5 uA Vbe share, the split that keeps the clamp level of the three corners where it was
 
 .ends ptat_bias

@@ -48,4 +48,4 @@ The outputs move 3 to 6% over the supply range. At ss, -40 °C and 1.71 V the co
 
 ## Enable
 
-After en rises every output comes within 0.25% of its final value in 108 to 293 ns, the longest at ss, -40 °C and 1.71 V (transient of ptat_bias with the block input diodes and the oscillator's tail mirror, gear integration). 0.25% of ib_vco is worth about 1 MHz of oscillator frequency (about -20 MHz per uA at band 7). ENRUN_SENTENCE At ss, -40 °C and 1.71 V the oscillator does not start from a small signal at all (doc/notes/vco-ss-cold-start.md).
+After en rises every output comes within 0.25% of its final value in 108 to 293 ns, the longest at ss, -40 °C and 1.71 V (transient of ptat_bias with the block input diodes and the oscillator's tail mirror, gear integration). 0.25% of ib_vco is worth about 1 MHz of oscillator frequency (about -20 MHz per uA at band 7). An oscillator held at band 7 and 0.824 V comes within 1 MHz of its final frequency 190 ns after en at tt, 224 ns at ss, 105 °C and 1.71 V, and 232 ns at tt, -40 °C and 1.71 V. Twice the slowest bias settling is 0.59 us. At ss, -40 °C and 1.71 V the oscillator does not start from a small signal at all (doc/notes/vco-ss-cold-start.md).

@@ -10,4 +10,4 @@ The kick device was an nfet from the mirror gate into the follower gates. Its so
 - The kick is now a pfet from vdd into the follower gates, gated by the sense node itself behind an enable header. It gives tens of uA, turns the core pair on, and the pair pulls the mirror gate down. The inverter between sense and kick is gone.
 - The mirror uses l = 1 um at W/L = 32, which keeps the capacitance on the mirror gate at a quarter of the l = 2 um version.
 
-From en, every output now comes within 0.25% of its final value in 107 to 228 ns at the twelve crossings, the longest at ss, -40 °C and 1.71 V (ib_vco takes 220 ns there). An oscillator held at band 7 and 0.824 V comes within 1 MHz of its final frequency 152 ns after en at tt and 182 ns after en at ss, 105 °C, 1.71 V and at ss, -40 °C, 1.89 V (one 360 ns transient from en each, 4 ps steps, frequency in 0.6 ns windows every 2 ns). At ss, -40 °C and 1.71 V it does not start from en (doc/notes/vco-ss-cold-start.md). pll_ctl's wait of 0.5 us is more than twice the slowest bias settling, so it was left as it is.
+From en, every output now comes within 0.25% of its final value in 108 to 293 ns at the twelve crossings, the longest at ss, -40 °C and 1.71 V (ib_vco takes 287 ns there). The cascodes on the PTAT outputs (doc/notes/bias-cold-collapse.md) added about 60 ns to the slowest crossing. An oscillator held at band 7 and 0.824 V comes within 1 MHz of its final frequency 190 ns after en at tt, 224 ns at ss, 105 °C and 1.71 V, and 232 ns at tt, -40 °C and 1.71 V (one 360 ns transient from en each, 4 ps steps, frequency in 0.6 ns windows every 2 ns). At ss, -40 °C and 1.71 V it does not start from en (doc/notes/vco-ss-cold-start.md). Twice the slowest bias settling is 0.59 us, just over pll_ctl's wait of 0.5 us (BIAS_WAIT in rtl/pll_ctl.sv), which was not changed here.
