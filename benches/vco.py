@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
+import bisect
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
+import blocks
 
 F_TARGET = 4.97664e9
 WINDOW = (0.3, 1.1)
@@ -19,6 +21,10 @@ RAMP_NS = 0.1
 SETTLE_NS = 0.8
 MEASURE_NS = 1.5
 DRIFT_TEMPS = (-40.0, 105.0)
+# The tail bias creeps for some 20 ns after a cold start at ss (about 10 MHz still to go at
+# 16 ns), so the drift runs are longer than the held points and measured at their end.
+DRIFT_NS = 30.0
+DRIFT_MEASURE_NS = 4.0
 
 # The whole bank runs as one transient, its bands in Gray order so that one bit switches at a
 # time. A band switch moves the frequency for some ns while the tail bias settles, about 6 ns
@@ -31,6 +37,10 @@ HOLD_ON_UNIT_NS = 0.55
 HOLD_OFF_UNIT_NS = 1.9
 HOLD_SETTLE_NS = 0.15
 POINT_MEASURE_NS = 0.7
+
+# A stopped tank leaves microvolts of numerical noise on vdiff that still crosses zero some
+# 25 billion times a second, so every window must also carry a real swing.
+MIN_SWING_V = 0.1
 
 
 # DECK
@@ -47,19 +57,27 @@ def band_sources(band):
     return "\n".join(lines)
 
 
+def bias_loads():
+    """ptat_bias on its own supply with en high; the pins that this deck leaves free end in diodes."""
+    lines = ["xbias vdd_bias %s vdd_bias 0 ptat_bias" % " ".join(blocks.BIAS_PINS)]
+    for pin in blocks.BIAS_PINS:
+        if pin not in ("ib_vco", "ib_buf", "ib_cml"):
+            lines.append("xload_%s %s %s 0 0 %s" % (pin, pin, pin, blocks.TERMINATION))
+    return "\n".join(lines)
+
+
 def deck(band, tune, stop_ns, temp=None):
-    """Oscillator, coil, buffer and its loads: 50 fF per clock output and div2_cml on dp, dn."""
+    """Oscillator on ptat_bias with its coil, buffer and loads: 50 fF per clock output and div2_cml on dp, dn."""
     return """
 {temp}
 vsupply vdd 0 {{vdd}}
 vbuffer vdd_buf 0 {{vdd}}
 vdivider vdd_div 0 {{vdd}}
+vbias vdd_bias 0 {{vdd}}
 vtune vctrl 0 {tune}
 venable en 0 {{vdd}}
 {bands}
-ivco vdd ib_vco 20u
-ibuf vdd_buf ib_buf 20u
-icml vdd_div ib_cml 20u
+{bias}
 
 xcore outp outn vctrl band3 band2 band1 band0 ib_vco en vdd 0 vco_core
 xcoil outp outn 0 coil
@@ -83,10 +101,28 @@ let vdiff = v(outp) - v(outn)
 let icore = -i(vsupply)
 let ibuffer = -i(vbuffer)
 let itune = -i(vtune)
-wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune
+let ibias = -i(vbias)
+wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune v(ib_vco) ibias
 .endc
-""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune,
-           bands=band_sources(band), pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns)
+""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune, bands=band_sources(band),
+           bias=bias_loads(), pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns)
+
+
+_swings = {}
+
+
+def peak_swing(folder, start_s, stop_s):
+    """Largest |vdiff| between two times, from the folder's wave.txt read once per run."""
+    wave = os.path.join(folder, "wave.txt")
+    key = (wave, os.path.getmtime(wave))
+    if key not in _swings:
+        table = bl.read_table(wave)
+        _swings[key] = (table["time"], table["vdiff"])
+    time, vdiff = _swings[key]
+    first, last = bisect.bisect_left(time, start_s), bisect.bisect_right(time, stop_s)
+    if first >= last:
+        raise bl.BenchError("no samples of vdiff between %g and %g in %s" % (start_s, stop_s, wave))
+    return max(abs(value) for value in vdiff[first:last])
 
 
 def frequency(folder, start_s, stop_s, name):
@@ -95,13 +131,18 @@ def frequency(folder, start_s, stop_s, name):
     cycles_expected = 3.5e9 * (stop_s - start_s)
     if figures.get("edges", 0) < cycles_expected:
         raise bl.BenchError("%s: the oscillator did not run (%d edges)" % (name, figures.get("edges", 0)))
+    swing = peak_swing(folder, start_s, stop_s)
+    if swing < MIN_SWING_V:
+        raise bl.BenchError("%s: the oscillator stopped between %.4g and %.4g s (%.3g V of swing)"
+                            % (name, start_s, stop_s, swing))
     return figures["freq_hz"]
 
 
-def measure_frequency(name, band, vctrl, stop_ns=16.0, temp=None):
-    """Frequency in Hz with band and vctrl held, over the second half of the run."""
+def measure_frequency(name, band, vctrl, stop_ns=16.0, temp=None, measure_ns=None):
+    """Frequency in Hz with band and vctrl held, over the last measure_ns of the run or its second half."""
     folder = bl.run(name, deck(band, "%.6g" % vctrl, stop_ns, temp))
-    return frequency(folder, 0.5e-9 * stop_ns, 1e-9 * stop_ns, name)
+    start_ns = stop_ns - measure_ns if measure_ns else 0.5 * stop_ns
+    return frequency(folder, 1e-9 * start_ns, 1e-9 * stop_ns, name)
 
 
 # STAIRCASE SWEEP
@@ -342,6 +383,7 @@ def main():
     bl.emit("current_ma", (core + buffer) * 1e3)
     bl.emit("core_current_ma", core * 1e3)
     bl.emit("buffer_current_ma", buffer * 1e3)
+    bl.emit("bias_current_ma", window_mean(table, "ibias", start, stop) * 1e3)
     charges = {level: charge_mean(table, start, stop) for level, _, start, stop in result}
     inside = [level for level in levels if WINDOW[0] - 1e-9 <= level <= WINDOW[1] + 1e-9]
     increments = [(charges[b] - charges[a]) / (b - a) for a, b in zip(inside, inside[1:])]
@@ -360,8 +402,8 @@ def main():
     # held-code drift over temperature
     band = min(locks, key=lambda k: abs(locks[k][0] - 0.5 * sum(WINDOW)))
     vlock = locks[band][0]
-    cold, hot = (measure_frequency("drift_%s" % ("cold" if temp < 0 else "hot"), band, vlock, temp=temp)
-                 for temp in DRIFT_TEMPS)
+    cold, hot = (measure_frequency("drift_%s" % ("cold" if temp < 0 else "hot"), band, vlock, DRIFT_NS, temp,
+                                   DRIFT_MEASURE_NS) for temp in DRIFT_TEMPS)
     bl.emit("drift_band", band)
     bl.emit("drift_mhz", (hot - cold) / 1e6)
 
