@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+import bisect
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib as bl
+import blocks
+import model
+
+# Output currents of this bench's own run at tt, 1.8 V and 27 C, held band and vctrl
+TT_CURRENTS = {"ib_vco": 20.433e-6, "ib_buf": 20.388e-6, "ib_cml": 20.471e-6, "ib_cp": 19.984e-6, "ib_det": 10.252e-6}
+
+# Start-up and held run
+HELD_BAND = 8
+HELD_VCTRL = 0.7
+ENABLE_NS = 1.0
+EDGE_PS = 20
+HELD_NS = 8.0
+MARGIN_NS = 20.0
+HELD_DRIFT_HZ = 0.25e6
+BIAS_ALONE_NS = 2000.0
+BIAS_ALONE_STEP_NS = 0.2
+BIAS_TAIL_NS = 100.0
+BIAS_SETTLED = 5e-4
+SETTLED_HZ = 1e6
+SEED_FARADS = 1e-15
+
+# C-V minimum. Band 0 turns over lowest: 1.248 V against 1.277 V in band 8 and 1.286 V in band 15 at tt.
+CV_BAND = 0
+CV_GRID = (1.05, 1.15, 1.25, 1.35, 1.45)
+
+SIDE_RUNS = 1                           # beside the start-up, one ngspice thread
+
+
+# START-UP
+
+def enable_and_bias(loaded):
+    """Kit inverter driving en up through a real edge, ptat_bias with a sensing source on every output,
+    and a diode like its own input on each output that is not in loaded."""
+    lines = ["vcontrol enable_b 0 pwl(0 {vdd} %gn {vdd} %.6gn 0)" % (ENABLE_NS, ENABLE_NS + EDGE_PS * 1e-3),
+             "xdriver enable_b vss vss vdd vdd en sky130_fd_sc_hd__inv_1",
+             "xbias en %s vdd vss ptat_bias" % " ".join(pin + "_out" for pin in blocks.BIAS_PINS)]
+    for pin in blocks.BIAS_PINS:
+        lines.append("vsense_%s %s_out %s 0" % (pin, pin, pin))
+        if pin not in loaded:
+            lines.append("xload_%s %s %s vss vss %s" % (pin, pin, pin, blocks.TERMINATION))
+    return "\n".join(lines)
+
+
+def current_lines(name):
+    """Control lines that write en and every output current to NAME."""
+    lines = ["let %s = i(vsense_%s)" % (pin, pin) for pin in blocks.BIAS_PINS]
+    return "\n".join(lines + ["wrdata %s v(en) %s" % (name, " ".join(blocks.BIAS_PINS))])
+
+
+def enable_time(table, folder):
+    moment = blocks.crossing(table["time"], table["v(en)"], 0.5 * bl.VDD)
+    if moment is None:
+        raise bl.BenchError("en never rose in %s" % folder)
+    return moment
+
+
+def bias_settling():
+    """Time from the en edge until every output stays within BIAS_SETTLED of its final value, bias alone."""
+    stop = ENABLE_NS + BIAS_ALONE_NS
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+{bias}
+.control
+{pre}tran {step}n {stop:.6g}n 0 {step}n
+{write}
+.endc
+""".format(bias=enable_and_bias(()), pre=bl.TRANSIENT_PRE, step=BIAS_ALONE_STEP_NS, stop=stop,
+           write=current_lines("bias.txt"))
+    folder = blocks.simulate("bias_alone", body, kit_cells=True)
+    table = bl.read_table(os.path.join(folder, "bias.txt"))
+    enable = enable_time(table, folder)
+    return max(output_settling(table["time"], table[pin], enable) for pin in blocks.BIAS_PINS)
+
+
+def output_settling(time, values, enable):
+    """Time from enable until values stay within BIAS_SETTLED of their mean over the last BIAS_TAIL_NS."""
+    tail = [value for moment, value in zip(time, values) if moment >= time[-1] - BIAS_TAIL_NS * 1e-9]
+    final = sum(tail) / len(tail)
+    if final <= 0 or max(tail) - min(tail) > BIAS_SETTLED * final:
+        raise bl.BenchError("a bias output has not settled %.0f ns after en" % ((time[-1] - enable) * 1e9))
+    outside = [moment for moment, value in zip(time, values) if abs(value - final) > BIAS_SETTLED * final]
+    return max(outside[-1] - enable, 0.0) if outside else 0.0
+
+
+def startup_deck(stop_ns):
+    """ptat_bias from en low with every node at rest, with the oscillator, its buffer and divider on it."""
+    bands = "\n".join("vband%d band%d 0 %s" % (bit, bit, level)
+                      for bit, level in zip((3, 2, 1, 0), blocks.band_levels(HELD_BAND)))
+    return """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vtune vctrl 0 {vctrl}
+{bands}
+{bias}
+xcore outp outn vctrl band3 band2 band1 band0 ib_vco en vdd vss vco_core
+xcoil outp outn vss coil
+xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
+xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
+
+* LOADS
+cclk_p clk_p 0 50f
+cclk_n clk_n 0 50f
+cnext_i_p i_p 0 5f
+cnext_i_n i_n 0 5f
+cnext_q_p q_p 0 5f
+cnext_q_n q_n 0 5f
+{wires}
+
+* A symmetric tank at rest never starts in simulation, so this imbalance stands in for mismatch.
+cseed outp 0 {seed:g}
+
+.options method=trap
+.control
+{pre}tran {step}p {stop:.6g}n 0 {step}p
+let vdiff = v(outp) - v(outn)
+{write}
+wrdata wave.txt vdiff
+.endc
+""".format(vctrl=HELD_VCTRL, bands=bands, bias=enable_and_bias(("ib_vco", "ib_buf", "ib_cml")),
+           wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), seed=SEED_FARADS,
+           pre=bl.TRANSIENT_PRE, step=blocks.STEP_PS, stop=stop_ns, write=current_lines("currents.txt"))
+
+
+def window_frequency(table, start, stop):
+    """blocks.frequency over one window, on the slice of the table that holds it; None while it is not running."""
+    time = table["time"]
+    first = max(bisect.bisect_left(time, start) - 1, 0)
+    last = bisect.bisect_right(time, stop) + 1
+    try:
+        return blocks.frequency(time[first:last], table["vdiff"][first:last], start, stop)
+    except bl.BenchError:
+        return None
+
+
+def settling(table, enable, final, stop_ns):
+    """Time from the en edge to the end of the last window more than SETTLED_HZ from the final frequency.
+
+    None when a window of the held span is itself that far off, so the run never settled.
+    """
+    width = blocks.MEASURE_NS * 1e-9
+    end = stop_ns * 1e-9
+    held = int(round(HELD_NS / blocks.MEASURE_NS))
+    index = 0
+    while end - (index + 1) * width > enable:
+        stop = end - index * width
+        freq = window_frequency(table, stop - width, stop)
+        if freq is None or abs(freq - final) > SETTLED_HZ:
+            return None if index < held else stop - enable
+        index += 1
+    return 0.0
+
+
+def startup(bias_seconds):
+    """Currents, final frequency, spread and settling time from one run that holds its last HELD_NS.
+
+    The run lasts as long as the bias alone takes to settle, with MARGIN_NS to spare.
+    """
+    stop_ns = ENABLE_NS + bias_seconds * 1e9 + MARGIN_NS + HELD_NS
+    folder = blocks.simulate("startup", startup_deck(stop_ns), kit_cells=True)
+    table = bl.read_table(os.path.join(folder, "wave.txt"))
+    currents = bl.read_table(os.path.join(folder, "currents.txt"))
+    enable = enable_time(currents, folder)
+
+    held = blocks.windows(table, stop_ns, HELD_NS)
+    final = sum(held) / len(held)
+    half = len(held) // 2
+    first = (stop_ns - HELD_NS) * 1e-9
+    means = {pin: blocks.window_mean(currents["time"], currents[pin], first, stop_ns * 1e-9)
+             for pin in blocks.BIAS_PINS}
+    return {"final": final, "spread": max(held) - min(held), "currents": means,
+            "drift": sum(held[-half:]) / half - sum(held[:half]) / half,
+            "settle": settling(table, enable, final, stop_ns)}
+
+
+# C-V MINIMUM AND CLAMP
+
+def cv_minimum():
+    grid = list(CV_GRID)
+    freqs, _ = blocks.tuning_run("cv_minimum", [CV_BAND], grid)
+    peak = max(range(len(grid)), key=lambda index: freqs[CV_BAND][index])
+    if peak in (0, len(grid) - 1):
+        raise bl.BenchError("the frequency maximum of band %d lies at the end of %.2f to %.2f V"
+                            % (CV_BAND, grid[0], grid[-1]))
+    return model.turn_over(grid, freqs[CV_BAND])
+
+
+def clamp_level():
+    return blocks.pump_dc(bl.VDD)[1]
+
+
+# BENCH
+
+def main():
+    with ThreadPoolExecutor(SIDE_RUNS) as pool:
+        cv_job = pool.submit(cv_minimum)
+        clamp_job = pool.submit(clamp_level)
+        bias_seconds = bias_settling()
+        found = startup(bias_seconds)
+        cv_min, clamp = cv_job.result(), clamp_job.result()
+
+    ratios = {pin: found["currents"][pin] / TT_CURRENTS[pin] for pin in blocks.BIAS_PINS}
+    for pin in blocks.BIAS_PINS:
+        bl.emit("%s_ua" % pin, found["currents"][pin] * 1e6)
+        bl.emit("%s_ratio" % pin, ratios[pin])
+    bl.emit("ratio_low", min(ratios.values()))
+    bl.emit("ratio_high", max(ratios.values()))
+    bl.emit("cv_min_v", cv_min)
+    bl.emit("clamp_v", clamp)
+    bl.emit("cv_margin_v", cv_min - clamp)
+    bl.emit("final_mhz", found["final"] / 1e6, 8)
+    bl.emit("spread_mhz", found["spread"] / 1e6)
+    bl.emit("held_drift_mhz", found["drift"] / 1e6)
+    bl.emit("bias_alone_settle_us", bias_seconds * 1e6)
+
+    # The settling time is judged against a final frequency that must itself be final.
+    if abs(found["drift"]) > HELD_DRIFT_HZ:
+        raise bl.BenchError("the frequency still moves by %.2f MHz over the last %g ns" % (found["drift"] / 1e6, HELD_NS))
+    if found["settle"] is None:
+        raise bl.BenchError("the oscillator was not within %.1f MHz of its final frequency over the last %g ns"
+                            % (SETTLED_HZ / 1e6, HELD_NS))
+    bl.emit("settle_us", found["settle"] * 1e6)
+
+
+if __name__ == "__main__":
+    bl.main(main)
