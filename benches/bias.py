@@ -2,14 +2,14 @@
 import bisect
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
 import blocks
 import model
 
-# Output currents of this bench's own run at tt, 1.8 V and 27 C, held band and vctrl
+# Outputs at tt, 1.8 V and 27 C, from this bench's own run
+# (signoff sim signoff/rambist.toml bias --corner tt --at temp=27 --at vdd=1.8)
 TT_CURRENTS = {"ib_vco": 20.433e-6, "ib_buf": 20.388e-6, "ib_cml": 20.471e-6, "ib_cp": 19.984e-6, "ib_det": 10.252e-6}
 
 # Start-up and held run
@@ -20,18 +20,17 @@ EDGE_PS = 20
 HELD_NS = 8.0
 MARGIN_NS = 20.0
 HELD_DRIFT_HZ = 0.25e6
-BIAS_ALONE_NS = 2000.0
-BIAS_ALONE_STEP_NS = 0.2
+STARTUP_CAP_NS = 1000.0
+BIAS_ALONE_NS = 10000.0
+BIAS_ALONE_STEP_NS = 0.5
 BIAS_TAIL_NS = 100.0
-BIAS_SETTLED = 5e-4
+BIAS_SETTLED = 1e-3
 SETTLED_HZ = 1e6
 SEED_FARADS = 1e-15
 
 # C-V minimum. Band 0 turns over lowest: 1.248 V against 1.277 V in band 8 and 1.286 V in band 15 at tt.
 CV_BAND = 0
 CV_GRID = (1.05, 1.15, 1.25, 1.35, 1.45)
-
-SIDE_RUNS = 1                           # beside the start-up, one ngspice thread
 
 
 # START-UP
@@ -78,6 +77,8 @@ vground vss 0 0
     folder = blocks.simulate("bias_alone", body, kit_cells=True)
     table = bl.read_table(os.path.join(folder, "bias.txt"))
     enable = enable_time(table, folder)
+    for pin in blocks.BIAS_PINS:
+        bl.emit("%s_alone_ua" % pin, table[pin][-1] * 1e6)
     return max(output_settling(table["time"], table[pin], enable) for pin in blocks.BIAS_PINS)
 
 
@@ -162,7 +163,8 @@ def settling(table, enable, final, stop_ns):
 def startup(bias_seconds):
     """Currents, final frequency, spread and settling time from one run that holds its last HELD_NS.
 
-    The run lasts as long as the bias alone takes to settle, with MARGIN_NS to spare.
+    The run lasts as long as the bias alone takes to settle, with MARGIN_NS to spare. The
+    currents are returned also when the oscillator is not running in the held span.
     """
     stop_ns = ENABLE_NS + bias_seconds * 1e9 + MARGIN_NS + HELD_NS
     folder = blocks.simulate("startup", startup_deck(stop_ns), kit_cells=True)
@@ -170,15 +172,20 @@ def startup(bias_seconds):
     currents = bl.read_table(os.path.join(folder, "currents.txt"))
     enable = enable_time(currents, folder)
 
-    held = blocks.windows(table, stop_ns, HELD_NS)
-    final = sum(held) / len(held)
-    half = len(held) // 2
     first = (stop_ns - HELD_NS) * 1e-9
-    means = {pin: blocks.window_mean(currents["time"], currents[pin], first, stop_ns * 1e-9)
-             for pin in blocks.BIAS_PINS}
-    return {"final": final, "spread": max(held) - min(held), "currents": means,
-            "drift": sum(held[-half:]) / half - sum(held[:half]) / half,
-            "settle": settling(table, enable, final, stop_ns)}
+    found = {"currents": {pin: blocks.window_mean(currents["time"], currents[pin], first, stop_ns * 1e-9)
+                          for pin in blocks.BIAS_PINS}}
+    try:
+        held = blocks.windows(table, stop_ns, HELD_NS)
+    except bl.BenchError as error:
+        found["error"] = "held span: %s" % error
+        return found
+    half = len(held) // 2
+    final = sum(held) / len(held)
+    found.update({"final": final, "spread": max(held) - min(held),
+                  "drift": sum(held[-half:]) / half - sum(held[:half]) / half,
+                  "settle": settling(table, enable, final, stop_ns)})
+    return found
 
 
 # C-V MINIMUM AND CLAMP
@@ -200,12 +207,17 @@ def clamp_level():
 # BENCH
 
 def main():
-    with ThreadPoolExecutor(SIDE_RUNS) as pool:
-        cv_job = pool.submit(cv_minimum)
-        clamp_job = pool.submit(clamp_level)
-        bias_seconds = bias_settling()
-        found = startup(bias_seconds)
-        cv_min, clamp = cv_job.result(), clamp_job.result()
+    cv_min, clamp = cv_minimum(), clamp_level()
+    bl.emit("cv_min_v", cv_min)
+    bl.emit("clamp_v", clamp)
+    bl.emit("cv_margin_v", cv_min - clamp)
+
+    bias_seconds = bias_settling()
+    bl.emit("bias_alone_settle_us", bias_seconds * 1e6)
+    if bias_seconds * 1e9 > STARTUP_CAP_NS:
+        raise bl.BenchError("the bias alone settles %.2f us after en, past the %.0f ns of the start-up run"
+                            % (bias_seconds * 1e6, STARTUP_CAP_NS))
+    found = startup(bias_seconds)
 
     ratios = {pin: found["currents"][pin] / TT_CURRENTS[pin] for pin in blocks.BIAS_PINS}
     for pin in blocks.BIAS_PINS:
@@ -213,13 +225,11 @@ def main():
         bl.emit("%s_ratio" % pin, ratios[pin])
     bl.emit("ratio_low", min(ratios.values()))
     bl.emit("ratio_high", max(ratios.values()))
-    bl.emit("cv_min_v", cv_min)
-    bl.emit("clamp_v", clamp)
-    bl.emit("cv_margin_v", cv_min - clamp)
+    if "error" in found:
+        raise bl.BenchError(found["error"])
     bl.emit("final_mhz", found["final"] / 1e6, 8)
     bl.emit("spread_mhz", found["spread"] / 1e6)
     bl.emit("held_drift_mhz", found["drift"] / 1e6)
-    bl.emit("bias_alone_settle_us", bias_seconds * 1e6)
 
     # The settling time is judged against a final frequency that must itself be final.
     if abs(found["drift"]) > HELD_DRIFT_HZ:
