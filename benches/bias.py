@@ -10,7 +10,8 @@ import model
 
 # Outputs at tt, 1.8 V and 27 C, from this bench's own run
 # (signoff sim signoff/rambist.toml bias --corner tt --at temp=27 --at vdd=1.8)
-TT_CURRENTS = {"ib_vco": 20.433e-6, "ib_buf": 20.388e-6, "ib_cml": 20.471e-6, "ib_cp": 19.984e-6, "ib_det": 10.252e-6}
+TT_CURRENTS = {"ib_vco": 20.4253e-6, "ib_buf": 20.3795e-6, "ib_cml": 20.4615e-6, "ib_cp": 19.9811e-6,
+               "ib_det": 10.2480e-6}
 
 # Start-up and held run
 HELD_BAND = 8
@@ -18,15 +19,22 @@ HELD_VCTRL = 0.7
 ENABLE_NS = 1.0
 EDGE_PS = 20
 HELD_NS = 8.0
-MARGIN_NS = 20.0
-HELD_DRIFT_HZ = 0.25e6
+SETTLED_HZ = 1e6
+SEED_FARADS = 1e-15
+
+# Run length. The frequency moves by about 4 MHz for 1% of ib_vco at tt, so the start-up run
+# lasts until the oscillator's inputs from the bias alone stay within 0.1%, and MARGIN_NS more.
+OSCILLATOR_PINS = ("ib_vco", "ib_buf", "ib_cml")
+BIAS_SETTLED = 1e-3
+MARGIN_NS = 30.0
 STARTUP_CAP_NS = 1000.0
 BIAS_ALONE_NS = 10000.0
 BIAS_ALONE_STEP_NS = 0.5
 BIAS_TAIL_NS = 100.0
-BIAS_SETTLED = 1e-3
-SETTLED_HZ = 1e6
-SEED_FARADS = 1e-15
+
+# The start-up run ends before the bias has quite settled, so the final frequency comes from a
+# run started at the DC point with en high. Such a run settles within 0.1 MHz in about 20 ns.
+FINAL_NS = 28.0
 
 # C-V minimum. Band 0 turns over lowest: 1.248 V against 1.277 V in band 8 and 1.286 V in band 15 at tt.
 CV_BAND = 0
@@ -35,10 +43,11 @@ CV_GRID = (1.05, 1.15, 1.25, 1.35, 1.45)
 
 # START-UP
 
-def enable_and_bias(loaded):
-    """Kit inverter driving en up through a real edge, ptat_bias with a sensing source on every output,
-    and a diode like its own input on each output that is not in loaded."""
-    lines = ["vcontrol enable_b 0 pwl(0 {vdd} %gn {vdd} %.6gn 0)" % (ENABLE_NS, ENABLE_NS + EDGE_PS * 1e-3),
+def enable_and_bias(loaded, rising=True):
+    """Kit inverter driving en, up through a real edge or high from the start, ptat_bias with a
+    sensing source on every output, and a diode like its own input on each output not in loaded."""
+    control = "pwl(0 {vdd} %gn {vdd} %.6gn 0)" % (ENABLE_NS, ENABLE_NS + EDGE_PS * 1e-3) if rising else "0"
+    lines = ["vcontrol enable_b 0 %s" % control,
              "xdriver enable_b vss vss vdd vdd en sky130_fd_sc_hd__inv_1",
              "xbias en %s vdd vss ptat_bias" % " ".join(pin + "_out" for pin in blocks.BIAS_PINS)]
     for pin in blocks.BIAS_PINS:
@@ -62,12 +71,15 @@ def enable_time(table, folder):
 
 
 def bias_settling():
-    """Time from the en edge until every output stays within BIAS_SETTLED of its final value, bias alone."""
+    """Time from the en edge until the oscillator's inputs stay within BIAS_SETTLED of their final values, bias alone."""
     stop = ENABLE_NS + BIAS_ALONE_NS
     body = """
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 {bias}
+
+* Trap rang by 0.25% on the output currents at these steps and took microseconds to die away.
+.options method=gear
 .control
 {pre}tran {step}n {stop:.6g}n 0 {step}n
 {write}
@@ -79,7 +91,7 @@ vground vss 0 0
     enable = enable_time(table, folder)
     for pin in blocks.BIAS_PINS:
         bl.emit("%s_alone_ua" % pin, table[pin][-1] * 1e6)
-    return max(output_settling(table["time"], table[pin], enable) for pin in blocks.BIAS_PINS)
+    return max(output_settling(table["time"], table[pin], enable) for pin in OSCILLATOR_PINS)
 
 
 def output_settling(time, values, enable):
@@ -92,8 +104,11 @@ def output_settling(time, values, enable):
     return max(outside[-1] - enable, 0.0) if outside else 0.0
 
 
-def startup_deck(stop_ns):
-    """ptat_bias from en low with every node at rest, with the oscillator, its buffer and divider on it."""
+def startup_deck(stop_ns, rising=True):
+    """ptat_bias from en low with every node at rest, with the oscillator, its buffer and divider on it.
+
+    Without rising, en is high at the DC point and the tank is started from unequal voltages.
+    """
     bands = "\n".join("vband%d band%d 0 %s" % (bit, bit, level)
                       for bit, level in zip((3, 2, 1, 0), blocks.band_levels(HELD_BAND)))
     return """
@@ -118,7 +133,7 @@ cnext_q_n q_n 0 5f
 
 * A symmetric tank at rest never starts in simulation, so this imbalance stands in for mismatch.
 cseed outp 0 {seed:g}
-
+{kick}
 .options method=trap
 .control
 {pre}tran {step}p {stop:.6g}n 0 {step}p
@@ -126,7 +141,8 @@ let vdiff = v(outp) - v(outn)
 {write}
 wrdata wave.txt vdiff
 .endc
-""".format(vctrl=HELD_VCTRL, bands=bands, bias=enable_and_bias(("ib_vco", "ib_buf", "ib_cml")),
+""".format(vctrl=HELD_VCTRL, bands=bands, bias=enable_and_bias(OSCILLATOR_PINS, rising),
+           kick="" if rising else ".ic v(outp)=1.0 v(outn)=0.8",
            wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), seed=SEED_FARADS,
            pre=bl.TRANSIENT_PRE, step=blocks.STEP_PS, stop=stop_ns, write=current_lines("currents.txt"))
 
@@ -160,8 +176,18 @@ def settling(table, enable, final, stop_ns):
     return 0.0
 
 
-def startup(bias_seconds):
-    """Currents, final frequency, spread and settling time from one run that holds its last HELD_NS.
+def final_frequency():
+    """Mean frequency over the last HELD_NS of a run from the DC point with en high, and the output currents there."""
+    folder = blocks.simulate("final", startup_deck(FINAL_NS, rising=False), kit_cells=True)
+    held = blocks.windows(bl.read_table(os.path.join(folder, "wave.txt")), FINAL_NS, HELD_NS)
+    currents = bl.read_table(os.path.join(folder, "currents.txt"))
+    first = (FINAL_NS - HELD_NS) * 1e-9
+    return sum(held) / len(held), {pin: blocks.window_mean(currents["time"], currents[pin], first, FINAL_NS * 1e-9)
+                                   for pin in blocks.BIAS_PINS}
+
+
+def startup(bias_seconds, final):
+    """Currents, spread and settling time from one run from the en edge that holds its last HELD_NS.
 
     The run lasts as long as the bias alone takes to settle, with MARGIN_NS to spare. The
     currents are returned also when the oscillator is not running in the held span.
@@ -180,10 +206,7 @@ def startup(bias_seconds):
     except bl.BenchError as error:
         found["error"] = "held span: %s" % error
         return found
-    half = len(held) // 2
-    final = sum(held) / len(held)
-    found.update({"final": final, "spread": max(held) - min(held),
-                  "drift": sum(held[-half:]) / half - sum(held[:half]) / half,
+    found.update({"end": sum(held) / len(held), "spread": max(held) - min(held),
                   "settle": settling(table, enable, final, stop_ns)})
     return found
 
@@ -212,12 +235,17 @@ def main():
     bl.emit("clamp_v", clamp)
     bl.emit("cv_margin_v", cv_min - clamp)
 
+    final, final_currents = final_frequency()
+    bl.emit("final_mhz", final / 1e6, 8)
+    for pin in blocks.BIAS_PINS:
+        bl.emit("%s_dc_ua" % pin, final_currents[pin] * 1e6)
+
     bias_seconds = bias_settling()
     bl.emit("bias_alone_settle_us", bias_seconds * 1e6)
     if bias_seconds * 1e9 > STARTUP_CAP_NS:
         raise bl.BenchError("the bias alone settles %.2f us after en, past the %.0f ns of the start-up run"
                             % (bias_seconds * 1e6, STARTUP_CAP_NS))
-    found = startup(bias_seconds)
+    found = startup(bias_seconds, final)
 
     ratios = {pin: found["currents"][pin] / TT_CURRENTS[pin] for pin in blocks.BIAS_PINS}
     for pin in blocks.BIAS_PINS:
@@ -227,13 +255,8 @@ def main():
     bl.emit("ratio_high", max(ratios.values()))
     if "error" in found:
         raise bl.BenchError(found["error"])
-    bl.emit("final_mhz", found["final"] / 1e6, 8)
+    bl.emit("end_mhz", found["end"] / 1e6, 8)
     bl.emit("spread_mhz", found["spread"] / 1e6)
-    bl.emit("held_drift_mhz", found["drift"] / 1e6)
-
-    # The settling time is judged against a final frequency that must itself be final.
-    if abs(found["drift"]) > HELD_DRIFT_HZ:
-        raise bl.BenchError("the frequency still moves by %.2f MHz over the last %g ns" % (found["drift"] / 1e6, HELD_NS))
     if found["settle"] is None:
         raise bl.BenchError("the oscillator was not within %.1f MHz of its final frequency over the last %g ns"
                             % (SETTLED_HZ / 1e6, HELD_NS))
