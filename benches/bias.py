@@ -8,10 +8,10 @@ import benchlib as bl
 import blocks
 import model
 
-# Outputs at tt, 1.8 V and 27 C, from this bench's own run
+# Outputs at the DC point at tt, 1.8 V and 27 C, from this bench's own run
 # (signoff sim signoff/rambist.toml bias --corner tt --at temp=27 --at vdd=1.8)
-TT_CURRENTS = {"ib_vco": 20.4253e-6, "ib_buf": 20.3795e-6, "ib_cml": 20.4615e-6, "ib_cp": 19.9811e-6,
-               "ib_det": 10.2480e-6}
+TT_CURRENTS = {"ib_vco": 20.4343e-6, "ib_buf": 20.3878e-6, "ib_cml": 20.4738e-6, "ib_cp": 19.9847e-6,
+               "ib_det": 10.2526e-6}
 
 # Start-up and held run
 HELD_BAND = 8
@@ -177,13 +177,19 @@ def settling(table, enable, final, stop_ns):
 
 
 def final_frequency():
-    """Mean frequency over the last HELD_NS of a run from the DC point with en high, and the output currents there."""
+    """Output currents and mean frequency over the last HELD_NS of a run from the DC point with en high.
+
+    The frequency is None, with the reason, when the oscillator is not running there.
+    """
     folder = blocks.simulate("final", startup_deck(FINAL_NS, rising=False), kit_cells=True)
-    held = blocks.windows(bl.read_table(os.path.join(folder, "wave.txt")), FINAL_NS, HELD_NS)
-    currents = bl.read_table(os.path.join(folder, "currents.txt"))
+    table = bl.read_table(os.path.join(folder, "currents.txt"))
     first = (FINAL_NS - HELD_NS) * 1e-9
-    return sum(held) / len(held), {pin: blocks.window_mean(currents["time"], currents[pin], first, FINAL_NS * 1e-9)
-                                   for pin in blocks.BIAS_PINS}
+    currents = {pin: blocks.window_mean(table["time"], table[pin], first, FINAL_NS * 1e-9) for pin in blocks.BIAS_PINS}
+    try:
+        held = blocks.windows(bl.read_table(os.path.join(folder, "wave.txt")), FINAL_NS, HELD_NS)
+    except bl.BenchError as error:
+        return currents, None, str(error)
+    return currents, sum(held) / len(held), None
 
 
 def startup(bias_seconds, final):
@@ -235,10 +241,16 @@ def main():
     bl.emit("clamp_v", clamp)
     bl.emit("cv_margin_v", cv_min - clamp)
 
-    final, final_currents = final_frequency()
-    bl.emit("final_mhz", final / 1e6, 8)
+    currents, final, reason = final_frequency()
+    ratios = {pin: currents[pin] / TT_CURRENTS[pin] for pin in blocks.BIAS_PINS}
     for pin in blocks.BIAS_PINS:
-        bl.emit("%s_dc_ua" % pin, final_currents[pin] * 1e6)
+        bl.emit("%s_ua" % pin, currents[pin] * 1e6)
+        bl.emit("%s_ratio" % pin, ratios[pin])
+    bl.emit("ratio_low", min(ratios.values()))
+    bl.emit("ratio_high", max(ratios.values()))
+    if final is None:
+        raise bl.BenchError("at the DC point: %s" % reason)
+    bl.emit("final_mhz", final / 1e6, 8)
 
     bias_seconds = bias_settling()
     bl.emit("bias_alone_settle_us", bias_seconds * 1e6)
@@ -247,12 +259,8 @@ def main():
                             % (bias_seconds * 1e6, STARTUP_CAP_NS))
     found = startup(bias_seconds, final)
 
-    ratios = {pin: found["currents"][pin] / TT_CURRENTS[pin] for pin in blocks.BIAS_PINS}
     for pin in blocks.BIAS_PINS:
-        bl.emit("%s_ua" % pin, found["currents"][pin] * 1e6)
-        bl.emit("%s_ratio" % pin, ratios[pin])
-    bl.emit("ratio_low", min(ratios.values()))
-    bl.emit("ratio_high", max(ratios.values()))
+        bl.emit("%s_end_ua" % pin, found["currents"][pin] * 1e6)
     if "error" in found:
         raise bl.BenchError(found["error"])
     bl.emit("end_mhz", found["end"] / 1e6, 8)
