@@ -177,9 +177,9 @@ def settling(table, enable, final, stop_ns):
 
 
 def final_frequency():
-    """Output currents and mean frequency over the last HELD_NS of a run from the DC point with en high.
+    """Output currents and the window frequencies over the last HELD_NS of a run from the DC point with en high.
 
-    The frequency is None, with the reason, when the oscillator is not running there.
+    The frequencies are None, with the reason, when the oscillator is not running there.
     """
     folder = blocks.simulate("final", startup_deck(FINAL_NS, rising=False), kit_cells=True)
     table = bl.read_table(os.path.join(folder, "currents.txt"))
@@ -189,7 +189,7 @@ def final_frequency():
         held = blocks.windows(bl.read_table(os.path.join(folder, "wave.txt")), FINAL_NS, HELD_NS)
     except bl.BenchError as error:
         return currents, None, str(error)
-    return currents, sum(held) / len(held), None
+    return currents, held, None
 
 
 def startup(bias_seconds, final):
@@ -241,16 +241,18 @@ def main():
     bl.emit("clamp_v", clamp)
     bl.emit("cv_margin_v", cv_min - clamp)
 
-    currents, final, reason = final_frequency()
+    currents, windows, reason = final_frequency()
     ratios = {pin: currents[pin] / TT_CURRENTS[pin] for pin in blocks.BIAS_PINS}
     for pin in blocks.BIAS_PINS:
         bl.emit("%s_ua" % pin, currents[pin] * 1e6)
         bl.emit("%s_ratio" % pin, ratios[pin])
     bl.emit("ratio_low", min(ratios.values()))
     bl.emit("ratio_high", max(ratios.values()))
-    if final is None:
+    if windows is None:
         raise bl.BenchError("at the DC point: %s" % reason)
+    final = sum(windows) / len(windows)
     bl.emit("final_mhz", final / 1e6, 8)
+    bl.emit("final_spread_mhz", (max(windows) - min(windows)) / 1e6)
 
     bias_seconds = bias_settling()
     bl.emit("bias_alone_settle_us", bias_seconds * 1e6)

@@ -1,0 +1,56 @@
+# Bias start-up bench
+
+The bias bench (benches/bias.py) starts ptat_bias from the DC point with en low and lets a kit inverter (sky130_fd_sc_hd__inv_1) raise en through a real edge. ib_vco, ib_buf and ib_cml feed vco_core with its coil, vco_buffer and div2_cml, loaded as in the model bench's oscillator deck, with band 8 and vctrl held at 0.7 V and vco_core's own en on the same net. ib_cp and ib_det end in diodes like their own inputs, as blocks.bias() ends them. A 1 fF capacitor on outp stands in for mismatch, because a symmetric tank at rest never starts in simulation.
+
+The bench makes five runs at the corner, temperature and supply that signoff gives it:
+
+| run | what it gives | CPU at tt |
+|---|---|---|
+| band 0 staircase, vctrl 1.45 down to 1.05 V in 0.1 V steps, on ptat_bias (blocks.tuning_run) | cv_min_v, from a parabola through the highest point and its neighbours | 10 s |
+| pump DC run (blocks.pump_dc) | clamp_v, the clamp level on vint | 5 s |
+| the same deck as the start-up, started at its DC point with en high, 28 ns | the output currents and their ratios to tt, and the final frequency and its spread (final_spread_mhz) over the last 8 ns | 13 s |
+| ptat_bias alone with diode loads, 10 us from the en edge | bias_alone_settle_us, when ib_vco, ib_buf and ib_cml stay within 0.1% of their final values | 3 s |
+| start-up from the en edge at 4 ps steps, until 30 ns after bias_alone_settle_us, then 8 ns held | settle_us and spread_mhz | 214 s |
+
+settle_us is the time from the en edge to the end of the last 0.6 ns window whose frequency lies more than 1 MHz from the final frequency. spread_mhz is the spread of the 0.6 ns windows over the last 8 ns. At tt the frequency moves by about 4 MHz for 1% of ib_vco, so the start-up run ends within about 0.4 MHz of the final frequency. A window of the held span more than 1 MHz away fails the bench. So does a bias that needs more than 1 us to settle alone, because a start-up run of 1 us already costs about 6 CPU-minutes.
+
+The band 0 staircase is used because band 0 turns over lowest (1.248 V at tt, against 1.277 V in band 8 and 1.286 V in band 15). The tt output currents at the DC point (ib_vco 20.43 uA, ib_buf 20.39 uA, ib_cml 20.47 uA, ib_cp 19.98 uA, ib_det 10.25 uA) are constants of the bench, from its own run at tt, 1.8 V and 27 C.
+
+## Pitfalls
+
+- The bias alone first ran with trap at 0.5 ns steps. The output currents rang by ±0.25% from one step to the next, and the ringing took microseconds to die away, so the outputs looked as if they crept towards their final values for 1 to 10 us. With gear the same run settles at tt within 0.1% 0.50 us after en.
+- `signoff sim signoff/rambist.toml bias --corner tt` runs the bench at the four crossings of its rows, side by side. The nominal point needs `--at temp=27 --at vdd=1.8`, and `-j 1` keeps it to one run at a time.
+- The start-up run takes 4 ps steps from the en edge on, also while the bias is still too weak for the oscillator to start, so its cost follows the bias's settling time. A bias that settles within about 0.1 us would bring the bench to about one CPU-minute a point.
+
+## Results
+
+Schematic, `signoff sim signoff/rambist.toml bias --corner C --at temp=T --at vdd=V --samples 0 -j 1`:
+
+| corner | temp (C) | vdd (V) | ratio_low | ratio_high | settle_us | spread_mhz | cv_min_v | clamp_v | cv_margin_v | bias alone (us) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.8 | 1.000 | 1.000 | 0.464 | 0.11 | 1.248 | 1.120 | 0.128 | 0.49 | 244 |
+| tt | -40 | 1.71 | 0.550 | 0.899 | not measured | not measured | 1.205 | 0.951 | 0.254 | 1.93 | 30 |
+| tt | -40 | 1.89 | 0.758 | 1.022 | 0.800 | 0.12 | 1.252 | 1.110 | 0.142 | 0.82 | 343 |
+| tt | 105 | 1.71 | 0.970 | 1.267 | 0.347 | 0.11 | 1.225 | 1.142 | 0.083 | 0.40 | 209 |
+| tt | 105 | 1.89 | 1.014 | 1.361 | 0.319 | 0.10 | 1.272 | 1.228 | 0.043 | 0.36 | 207 |
+| ss | -40 | 1.71 | 0.410 | 0.748 | not measured | not measured | 1.378 | 0.888 | 0.490 | 5.47 | 29 |
+| ss | -40 | 1.89 | 0.655 | 0.900 | not measured | not measured | 1.266 | 1.089 | 0.177 | 1.62 | 31 |
+| ss | 105 | 1.71 | 0.858 | 1.121 | 0.377 | 0.05 | 1.254 | 1.124 | 0.130 | 0.44 | 251 |
+| ss | 105 | 1.89 | 0.895 | 1.202 | 0.332 | 0.13 | 1.300 | 1.206 | 0.095 | 0.38 | 241 |
+| ff | -40 | 1.71 | 0.670 | 1.069 | 0.918 | 0.06 | 1.155 | 0.982 | 0.172 | 0.93 | 417 |
+| ff | -40 | 1.89 | 0.890 | 1.189 | 0.532 | 0.12 | 1.222 | 1.125 | 0.098 | 0.55 | 290 |
+| ff | 105 | 1.71 | 1.125 | 1.464 | 0.321 | 0.14 | 1.203 | 1.157 | 0.046 | 0.37 | 206 |
+| ff | 105 | 1.89 | 1.181 | 1.585 | 0.302 | 0.14 | 1.249 | 1.250 | -0.000 | 0.34 | 203 |
+
+Where the start-up run was not made, the run from the DC point gives final_spread_mhz: 14.98 MHz at ss, -40 C and 1.71 V, where the tank swings as in fit-ss-cold-oscillator.md, and 0.09 and 0.17 MHz at ss, -40 C, 1.89 V and tt, -40 C, 1.71 V. The twelve crossings took 41 CPU-minutes in all, 3.4 a point on average.
+
+## What the bench found
+
+- The PTAT outputs fall to 0.41 times their tt value at ss, -40 C and 1.71 V, and to 0.55 to 0.76 at the other cold crossings except ff at 1.89 V (0.89). At ff and 105 C they rise to 1.46 and 1.58 times. ib_cp, with its Vbe share, stays within 0.75 to 1.18.
+- From the en edge the bias alone takes 5.5 us at ss, -40 C and 1.71 V. The start-up branch pulls kick to vdd at once, but the kick nfet's source sits on the follower gate near 1 V, so with body effect it is barely on at ss and -40 C. The follower gate then charges from 0.9 to 1.35 V over 5 us before the core takes over (ptat_bias alone with gear, schematic).
+- Where the start-up run was made, the oscillator comes within 1 MHz of its final frequency 0.30 to 0.92 us after en, and takes longest where the bias is weakest (0.80 us at tt, -40 C, 1.89 V and 0.92 us at ff, -40 C, 1.71 V).
+- The clamp level follows ib_cp from 0.89 to 1.25 V over the crossings, while band 0's turn-over moves from 1.16 to 1.38 V. The C-V margin is 46 mV at ff, 105 C, 1.71 V, 43 mV at tt, 105 C, 1.89 V and -0.4 mV at ff, 105 C, 1.89 V.
+- The held spread after the start-up stays at or below 0.14 MHz at every crossing where it was measured.
+
+## Status
+Open. On these netlists the bench misses its settling row at every crossing, against 0.25 us (half of pll_ctl's 0.5 us BIAS_WAIT), its output rows at the cold crossings and at ff and 105 C, and its C-V margin row at three hot crossings. The settling row is to follow BIAS_WAIT when that is set to twice the worst settling time of a bias that meets the other rows.
