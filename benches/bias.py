@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import bisect
 import os
 import sys
 
@@ -22,18 +21,18 @@ HELD_NS = 8.0
 SETTLED_HZ = 1e6
 SEED_FARADS = 1e-15
 
-# Run length. The frequency moves by about 4 MHz for 1% of ib_vco at tt, so the start-up run
-# lasts until the oscillator's inputs from the bias alone stay within 0.1%, and MARGIN_NS more.
+# Settling. In the product the oscillator is enabled only after pll_ctl's bias wait, so the bench
+# adds the time that the bias alone takes to bring the oscillator's inputs within BIAS_SETTLED of
+# their final values to the time that the oscillator takes on a settled bias. The frequency moves
+# by about 4 MHz for 1% of ib_vco at tt, so BIAS_SETTLED is some 0.4 MHz of the 1 MHz.
 OSCILLATOR_PINS = ("ib_vco", "ib_buf", "ib_cml")
 BIAS_SETTLED = 1e-3
-MARGIN_NS = 30.0
-STARTUP_CAP_NS = 1000.0
 BIAS_ALONE_NS = 10000.0
 BIAS_ALONE_STEP_NS = 0.5
 BIAS_TAIL_NS = 100.0
 
-# The start-up run ends before the bias has quite settled, so the final frequency comes from a
-# run started at the DC point with en high. Such a run settles within 0.1 MHz in about 20 ns.
+# The run from the DC point with en high gives the final frequency, the held spread and the
+# oscillator's own settling. Such a run settles within 0.1 MHz in about 20 ns.
 FINAL_NS = 28.0
 
 # C-V minimum. Band 0 turns over lowest: 1.248 V against 1.277 V in band 8 and 1.286 V in band 15 at tt.
@@ -147,37 +146,30 @@ wrdata wave.txt vdiff
            pre=bl.TRANSIENT_PRE, step=blocks.STEP_PS, stop=stop_ns, write=current_lines("currents.txt"))
 
 
-def window_frequency(table, start, stop):
-    """blocks.frequency over one window, on the slice of the table that holds it; None while it is not running."""
-    time = table["time"]
-    first = max(bisect.bisect_left(time, start) - 1, 0)
-    last = bisect.bisect_right(time, stop) + 1
-    try:
-        return blocks.frequency(time[first:last], table["vdiff"][first:last], start, stop)
-    except bl.BenchError:
-        return None
+def own_settling(time, values, final):
+    """Time from the start of the run to the end of the last window more than SETTLED_HZ from final.
 
-
-def settling(table, enable, final, stop_ns):
-    """Time from the en edge to the end of the last window more than SETTLED_HZ from the final frequency.
-
-    None when a window of the held span is itself that far off, so the run never settled.
+    None when a window of the held span is itself that far off.
     """
     width = blocks.MEASURE_NS * 1e-9
-    end = stop_ns * 1e-9
+    end = FINAL_NS * 1e-9
     held = int(round(HELD_NS / blocks.MEASURE_NS))
     index = 0
-    while end - (index + 1) * width > enable:
+    while end - (index + 1) * width > time[0]:
         stop = end - index * width
-        freq = window_frequency(table, stop - width, stop)
+        try:
+            freq = blocks.frequency(time, values, stop - width, stop)
+        except bl.BenchError:
+            freq = None
         if freq is None or abs(freq - final) > SETTLED_HZ:
-            return None if index < held else stop - enable
+            return None if index < held else stop - time[0]
         index += 1
     return 0.0
 
 
 def final_frequency():
-    """Output currents and the window frequencies over the last HELD_NS of a run from the DC point with en high.
+    """Output currents, the window frequencies over the last HELD_NS and the oscillator's own
+    settling, from a run from the DC point with en high.
 
     The frequencies are None, with the reason, when the oscillator is not running there.
     """
@@ -185,36 +177,13 @@ def final_frequency():
     table = bl.read_table(os.path.join(folder, "currents.txt"))
     first = (FINAL_NS - HELD_NS) * 1e-9
     currents = {pin: blocks.window_mean(table["time"], table[pin], first, FINAL_NS * 1e-9) for pin in blocks.BIAS_PINS}
+    wave = bl.read_table(os.path.join(folder, "wave.txt"))
     try:
-        held = blocks.windows(bl.read_table(os.path.join(folder, "wave.txt")), FINAL_NS, HELD_NS)
+        held = blocks.windows(wave, FINAL_NS, HELD_NS)
     except bl.BenchError as error:
-        return currents, None, str(error)
-    return currents, held, None
-
-
-def startup(bias_seconds, final):
-    """Currents, spread and settling time from one run from the en edge that holds its last HELD_NS.
-
-    The run lasts as long as the bias alone takes to settle, with MARGIN_NS to spare. The
-    currents are returned also when the oscillator is not running in the held span.
-    """
-    stop_ns = ENABLE_NS + bias_seconds * 1e9 + MARGIN_NS + HELD_NS
-    folder = blocks.simulate("startup", startup_deck(stop_ns), kit_cells=True)
-    table = bl.read_table(os.path.join(folder, "wave.txt"))
-    currents = bl.read_table(os.path.join(folder, "currents.txt"))
-    enable = enable_time(currents, folder)
-
-    first = (stop_ns - HELD_NS) * 1e-9
-    found = {"currents": {pin: blocks.window_mean(currents["time"], currents[pin], first, stop_ns * 1e-9)
-                          for pin in blocks.BIAS_PINS}}
-    try:
-        held = blocks.windows(table, stop_ns, HELD_NS)
-    except bl.BenchError as error:
-        found["error"] = "held span: %s" % error
-        return found
-    found.update({"end": sum(held) / len(held), "spread": max(held) - min(held),
-                  "settle": settling(table, enable, final, stop_ns)})
-    return found
+        return currents, None, None, str(error)
+    final = sum(held) / len(held)
+    return currents, held, own_settling(wave["time"], wave["vdiff"], final), None
 
 
 # C-V MINIMUM AND CLAMP
@@ -241,7 +210,7 @@ def main():
     bl.emit("clamp_v", clamp)
     bl.emit("cv_margin_v", cv_min - clamp)
 
-    currents, windows, reason = final_frequency()
+    currents, windows, oscillator_seconds, reason = final_frequency()
     ratios = {pin: currents[pin] / TT_CURRENTS[pin] for pin in blocks.BIAS_PINS}
     for pin in blocks.BIAS_PINS:
         bl.emit("%s_ua" % pin, currents[pin] * 1e6)
@@ -250,27 +219,16 @@ def main():
     bl.emit("ratio_high", max(ratios.values()))
     if windows is None:
         raise bl.BenchError("at the DC point: %s" % reason)
-    final = sum(windows) / len(windows)
-    bl.emit("final_mhz", final / 1e6, 8)
-    bl.emit("final_spread_mhz", (max(windows) - min(windows)) / 1e6)
+    bl.emit("final_mhz", sum(windows) / len(windows) / 1e6, 8)
+    bl.emit("spread_mhz", (max(windows) - min(windows)) / 1e6)
 
     bias_seconds = bias_settling()
     bl.emit("bias_alone_settle_us", bias_seconds * 1e6)
-    if bias_seconds * 1e9 > STARTUP_CAP_NS:
-        raise bl.BenchError("the bias alone settles %.2f us after en, past the %.0f ns of the start-up run"
-                            % (bias_seconds * 1e6, STARTUP_CAP_NS))
-    found = startup(bias_seconds, final)
-
-    for pin in blocks.BIAS_PINS:
-        bl.emit("%s_end_ua" % pin, found["currents"][pin] * 1e6)
-    if "error" in found:
-        raise bl.BenchError(found["error"])
-    bl.emit("end_mhz", found["end"] / 1e6, 8)
-    bl.emit("spread_mhz", found["spread"] / 1e6)
-    if found["settle"] is None:
+    if oscillator_seconds is None:
         raise bl.BenchError("the oscillator was not within %.1f MHz of its final frequency over the last %g ns"
                             % (SETTLED_HZ / 1e6, HELD_NS))
-    bl.emit("settle_us", found["settle"] * 1e6)
+    bl.emit("oscillator_settle_us", oscillator_seconds * 1e6)
+    bl.emit("settle_us", (bias_seconds + oscillator_seconds) * 1e6)
 
 
 if __name__ == "__main__":

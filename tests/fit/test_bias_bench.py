@@ -30,21 +30,22 @@ def settling_wave(final, offset, tau, start, stop, wobble=0.0):
 
 
 class Settling(unittest.TestCase):
-    def test_window_frequency_is_none_before_the_start(self):
-        table = settling_wave(5e9, 0.0, 1e-9, 10e-9, 20e-9)
-        self.assertIsNone(bias.window_frequency(table, 2e-9, 2.6e-9))
-        self.assertAlmostEqual(bias.window_frequency(table, 15e-9, 15.6e-9) / 5e9, 1.0, delta=2e-4)
-
     def test_settling_of_an_exponential(self):
-        tau, offset, start = 10e-9, 20e6, 5e-9
-        table = settling_wave(5e9, offset, tau, start, 80e-9)
-        found = bias.settling(table, 1e-9, 5e9, 80.0)
-        expected = start - 1e-9 + tau * math.log(offset / bias.SETTLED_HZ)
-        self.assertAlmostEqual(found, expected, delta=2 * 0.6e-9)
+        tau, offset = 3e-9, 20e6
+        table = settling_wave(5e9, offset, tau, 0.0, bias.FINAL_NS * 1e-9)
+        found = bias.own_settling(table["time"], table["vdiff"], 5e9)
+        self.assertAlmostEqual(found, tau * math.log(offset / bias.SETTLED_HZ), delta=2 * 0.6e-9)
+
+    def test_a_slower_exponential_settles_later(self):
+        table = settling_wave(5e9, 20e6, 4e-9, 0.0, bias.FINAL_NS * 1e-9)
+        slower = bias.own_settling(table["time"], table["vdiff"], 5e9)
+        table = settling_wave(5e9, 20e6, 2e-9, 0.0, bias.FINAL_NS * 1e-9)
+        faster = bias.own_settling(table["time"], table["vdiff"], 5e9)
+        self.assertGreater(slower, faster + 3e-9)
 
     def test_no_settling_while_the_held_span_swings(self):
-        table = settling_wave(5e9, 0.0, 1e-9, 5e-9, 40e-9, wobble=3e6)
-        self.assertIsNone(bias.settling(table, 1e-9, 5e9, 40.0))
+        table = settling_wave(5e9, 0.0, 1e-9, 0.0, bias.FINAL_NS * 1e-9, wobble=3e6)
+        self.assertIsNone(bias.own_settling(table["time"], table["vdiff"], 5e9))
 
 
 class BiasAlone(unittest.TestCase):
