@@ -4,8 +4,8 @@
 // exactly two vectors here and the bit order below is the only contract. Index 0
 // of a d_cosim port list is the most significant bit of the vector.
 //
-// BIAS_WAIT is cut from 39 cycles to 3 for the loop bench's settling run only.
-// ptat_bias is on from the start of that run, so the 0.5 us wait would only add
+// BIAS_WAIT is cut from 56 cycles to 3 for the loop bench's settling run only.
+// ptat_bias is on from the start of that run, so the 0.72 us wait would only add
 // idle simulation. Three cycles still let the bench write BAND and CTRL before the
 // sequencer leaves its bias wait, whichever reference edges clk_ctl follows.
 // SETTLE_WAIT is cut from 8 to its least value of 2 for the same reason, because

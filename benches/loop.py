@@ -732,7 +732,7 @@ vbias_en bias_source 0 {{vdd}}
 rbias_en bias_source bias_en 1k
 
 * CONTROLLER
-* pll_ctl, Verilated, with BIAS_WAIT cut from 39 to 3 cycles and SETTLE_WAIT from 8 to 2 in
+* pll_ctl, Verilated, with BIAS_WAIT cut from 56 to 3 cycles and SETTLE_WAIT from 8 to 2 in
 * behavioural/pll_ctl_cosim.v, because the bias here is on from the start and the behavioural
 * oscillator has no plates to settle, so the full waits would be idle simulation.
 * The run ends 32 reference cycles after lock rises, and the wander is taken over them.

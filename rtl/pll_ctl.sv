@@ -1,6 +1,6 @@
 // Band-calibrating controller of the Rambist PLL.
 module pll_ctl #(
-  parameter int BIAS_WAIT      = 39,   // clk_ctl cycles from bias_en to osc_en (0.5 us)
+  parameter int BIAS_WAIT      = 56,   // clk_ctl cycles from bias_en to osc_en (0.72 us)
   parameter int SETTLE_WAIT    = 8,    // div_rst high before each trial and at loop close (0.1 us), at least 2
   parameter int WINDOW         = 32,   // race length in clk_ctl cycles and in whole fb_half periods
   parameter int LOCK_QUIET     = 32,   // consecutive quiet reads that declare lock

@@ -47,8 +47,9 @@ xmp3 ctat ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96
 * pulled a held code by -476 ppm/K and a flat one (28%) by the devices' own -136 ppm/K, but the
 * flat one starved the tail at ss and the loop there lost its phase margin and bandwidth. The pump
 * reference takes the split that keeps the clamp level where it was at tt, ss and ff. The buffer
-* and divider keep 40% PTAT, which stays within 0.85 to 1.29 of tt at every crossing.
-* ib_det keeps 70% PTAT: at 40% the comparator threshold at ss rose from 84 to 109 ps.
+* and divider keep 40% PTAT, which stays within 0.85 to 1.29 of tt at every crossing. So does
+* ib_det, because the comparator's delay is now a resistor into gate capacitance and its 10 uA
+* only ends in a diode.
 xovco_p cas_vco ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34.5 l=1 nf=4 ad=5.002 as=7.504 pd=18.41 ps=27.62 $ 12.4 uA PTAT share of the oscillator tail
 xovco_pc ib_vco vbe cas_vco cas_vco sky130_fd_pr__pfet_01v8_lvt w=34.5 l=1 nf=4 ad=5.002 as=7.504 pd=18.41 ps=27.62 $ cascode
 xovco_c ib_vco ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.7 l=1 nf=2 ad=2.856 as=5.713 pd=10.43 ps=20.86 $ 8.2 uA Vbe share
@@ -58,9 +59,9 @@ xobuf_c ib_buf ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.7 l=1 nf=4 ad=4.161
 xocml_p cas_cml ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.3 l=1 nf=3 ad=4.311 as=4.311 pd=16.03 ps=16.03 $ 8 uA PTAT share of the CML divider
 xocml_pc ib_cml vbe cas_cml cas_cml sky130_fd_pr__pfet_01v8_lvt w=22.3 l=1 nf=3 ad=4.311 as=4.311 pd=16.03 ps=16.03 $ cascode
 xocml_c ib_cml ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.7 l=1 nf=4 ad=4.161 as=6.242 pd=15.51 ps=23.27 $ 12 uA Vbe share
-xodet_p cas_det ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.9 l=1 nf=2 ad=2.885 as=5.771 pd=10.53 ps=21.06 $ 7.1 uA PTAT share of the comparator delay
-xodet_pc ib_det vbe cas_det cas_det sky130_fd_pr__pfet_01v8_lvt w=19.9 l=1 nf=2 ad=2.885 as=5.771 pd=10.53 ps=21.06 $ cascode
-xodet_c ib_det ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.31 l=1 nf=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ 3.1 uA Vbe share
+xodet_p cas_det ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.15 l=1 nf=2 ad=1.617 as=3.234 pd=6.15 ps=12.3 $ 4 uA PTAT share of the comparator's input
+xodet_pc ib_det vbe cas_det cas_det sky130_fd_pr__pfet_01v8_lvt w=11.15 l=1 nf=2 ad=1.617 as=3.234 pd=6.15 ps=12.3 $ cascode
+xodet_c ib_det ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.35 l=1 nf=2 ad=2.081 as=4.162 pd=7.76 ps=15.5 $ 6 uA Vbe share, as the buffer's split
 xocp_p cas_cp ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.67 l=1 nf=2 ad=2.562 as=5.124 pd=9.415 ps=18.83 $ 6.3 uA PTAT share of the pump reference
 xocp_pc ib_cp vbe cas_cp cas_cp sky130_fd_pr__pfet_01v8_lvt w=17.67 l=1 nf=2 ad=2.562 as=5.124 pd=9.415 ps=18.83 $ cascode
 xocp_c ib_cp ctat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.18 l=1 nf=4 ad=4.666 as=6.999 pd=17.25 ps=25.87 $ 13.5 uA Vbe share, the split that keeps the clamp level of the three corners where it was
