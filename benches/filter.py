@@ -46,14 +46,17 @@ def bench():
     _, band, vctrl = model.operating_point(grid, table, values["pump_vsearch_v"][0])
 
     # OSCILLATOR PORT
-    # Only the model bench's tuning run measures the vctrl port, so it is taken as the file's C3
-    # less the filter's own C3 from a run without it. C3 then stays the file's, and a slip in C3
-    # alone does not show here.
+    # Only the model bench's tuning run measures the vctrl port, so it is chosen here to give the
+    # file's C3. C3 then stays the file's, and a slip in C3 alone does not show here. The fitted C3
+    # does not grow by exactly the port (at ff, -40 C it grew by 20 fF less than 139 fF), so the
+    # first guess from a run without the port is corrected by one secant step.
     bare, _ = blocks.filter_values(0.0, vctrl, name="filter_ac_bare")
     c3 = values["filter_c3_f"][0]
     port = c3 - bare["c3"]
     if port <= 0:
         raise bl.BenchError("the file's C3 of %.4g F is not above the filter's own %.4g F" % (c3, bare["c3"]))
+    guess, _ = blocks.filter_values(port, vctrl, name="filter_ac_guess")
+    port *= (c3 - bare["c3"]) / (guess["c3"] - bare["c3"])
 
     # FILTER IN THE FILE'S LOOP
     measured, error = blocks.filter_values(port, vctrl)

@@ -102,12 +102,12 @@ std::string steeper_band(const std::string& text, int band, double gain)
 TEST(cli_run_prints_figures_and_dump)
 {
     std::string dump = check::work_dir + "/dump.txt";
-    Result result = run({"run", test_params_path(), "--stop-us", "6", "--dump", dump});
+    Result result = run({"run", test_params_path(), "--stop-us", "7", "--dump", dump});
     CHECK(succeeded(result));
     CHECK(result["band"] == 6);
     CHECK(result["lock"] == 1);
     CHECK(result["cold_lock_us"] > 1.0 && result["cold_lock_us"] < 6.0);
-    CHECK_NEAR(result["stop_us"], 6.0, 1e-9);
+    CHECK_NEAR(result["stop_us"], 7.0, 1e-9);
 
     auto lines = read_lines(dump);
     CHECK(lines.size() > 100);
@@ -117,7 +117,7 @@ TEST(cli_run_prints_figures_and_dump)
     std::istringstream last(lines.back());
     double time = 0, error = 0, vctrl = 0, band = 0, lock = 0, wide = 0;
     CHECK(static_cast<bool>(last >> time >> error >> vctrl >> band >> lock >> wide));
-    CHECK(time > 5.9e-6 && band == 6 && lock == 1 && wide == 0);
+    CHECK(time > 6.9e-6 && band == 6 && lock == 1 && wide == 0);
     CHECK_NEAR(error, 20e-12, 2e-12);
 }
 
