@@ -6,20 +6,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
 import blocks
 import model
+import vco
 
 # Outputs at the DC point at tt, 1.8 V and 27 C, from this bench's own run
 # (signoff sim signoff/rambist.toml bias --corner tt --at temp=27 --at vdd=1.8)
 TT_CURRENTS = {"ib_vco": 20.643e-6, "ib_buf": 19.859e-6, "ib_cml": 20.064e-6, "ib_cp": 19.812e-6,
                "ib_det": 10.504e-6}
 
-# Start-up and held run
+# Held run
 HELD_BAND = 8
 HELD_VCTRL = 0.7
-ENABLE_NS = 1.0
-EDGE_PS = 20
 HELD_NS = 8.0
 SETTLED_HZ = 1e6
-SEED_FARADS = 1e-15
 
 # Settling. In the product the oscillator is enabled only after pll_ctl's bias wait, so the bench
 # adds the time that the bias alone takes to bring the oscillator's inputs within BIAS_SETTLED of
@@ -27,6 +25,8 @@ SEED_FARADS = 1e-15
 # by about 4 MHz for 1% of ib_vco at tt, so BIAS_SETTLED is some 0.4 MHz of the 1 MHz.
 OSCILLATOR_PINS = ("ib_vco", "ib_buf", "ib_cml")
 BIAS_SETTLED = 1e-3
+ENABLE_NS = 1.0
+EDGE_PS = 20
 BIAS_ALONE_NS = 10000.0
 BIAS_ALONE_STEP_NS = 0.5
 BIAS_TAIL_NS = 100.0
@@ -40,26 +40,15 @@ CV_BAND = 0
 CV_GRID = (1.05, 1.15, 1.25, 1.35, 1.45)
 
 
-# START-UP
+# BIAS ALONE
 
-def enable_and_bias(loaded, rising=True):
-    """Kit inverter driving en, up through a real edge or high from the start, ptat_bias with a
-    sensing source on every output, and a diode like its own input on each output not in loaded."""
-    control = "pwl(0 {vdd} %gn {vdd} %.6gn 0)" % (ENABLE_NS, ENABLE_NS + EDGE_PS * 1e-3) if rising else "0"
-    lines = ["vcontrol enable_b 0 %s" % control,
-             "xdriver enable_b vss vss vdd vdd en sky130_fd_sc_hd__inv_1",
-             "xbias en %s vdd vss ptat_bias" % " ".join(pin + "_out" for pin in blocks.BIAS_PINS)]
-    for pin in blocks.BIAS_PINS:
-        lines.append("vsense_%s %s_out %s 0" % (pin, pin, pin))
-        if pin not in loaded:
-            lines.append("xload_%s %s %s vss vss %s" % (pin, pin, pin, blocks.TERMINATION))
-    return "\n".join(lines)
-
-
-def current_lines(name):
-    """Control lines that write en and every output current to NAME."""
-    lines = ["let %s = i(vsense_%s)" % (pin, pin) for pin in blocks.BIAS_PINS]
-    return "\n".join(lines + ["wrdata %s v(en) %s" % (name, " ".join(blocks.BIAS_PINS))])
+def enable_and_bias(loaded):
+    """Kit inverter raising en through a real edge, and ptat_bias with a sensing source on every
+    output and a diode like its own input on each output not in loaded."""
+    control = "pwl(0 {vdd} %gn {vdd} %.6gn 0)" % (ENABLE_NS, ENABLE_NS + EDGE_PS * 1e-3)
+    return "\n".join(["vcontrol enable_b 0 %s" % control,
+                      "xdriver enable_b vss vss vdd vdd en sky130_fd_sc_hd__inv_1",
+                      blocks.bias(loaded, enable="en", sensed=True)])
 
 
 def enable_time(table, folder):
@@ -84,7 +73,7 @@ vground vss 0 0
 {write}
 .endc
 """.format(bias=enable_and_bias(()), pre=bl.TRANSIENT_PRE, step=BIAS_ALONE_STEP_NS, stop=stop,
-           write=current_lines("bias.txt"))
+           write=blocks.current_lines("bias.txt", "v(en) "))
     folder = blocks.simulate("bias_alone", body, kit_cells=True)
     table = bl.read_table(os.path.join(folder, "bias.txt"))
     enable = enable_time(table, folder)
@@ -101,49 +90,6 @@ def output_settling(time, values, enable):
         raise bl.BenchError("a bias output has not settled %.0f ns after en" % ((time[-1] - enable) * 1e9))
     outside = [moment for moment, value in zip(time, values) if abs(value - final) > BIAS_SETTLED * final]
     return max(outside[-1] - enable, 0.0) if outside else 0.0
-
-
-def startup_deck(stop_ns, rising=True):
-    """ptat_bias from en low with every node at rest, with the oscillator, its buffer and divider on it.
-
-    Without rising, en is high at the DC point and the tank is started from unequal voltages.
-    """
-    bands = "\n".join("vband%d band%d 0 %s" % (bit, bit, level)
-                      for bit, level in zip((3, 2, 1, 0), blocks.band_levels(HELD_BAND)))
-    return """
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-vtune vctrl 0 {vctrl}
-{bands}
-{bias}
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco en vdd vss vco_core
-xcoil outp outn vss coil
-xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
-xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
-
-* LOADS
-cclk_p clk_p 0 50f
-cclk_n clk_n 0 50f
-cnext_i_p i_p 0 5f
-cnext_i_n i_n 0 5f
-cnext_q_p q_p 0 5f
-cnext_q_n q_n 0 5f
-{wires}
-
-* A symmetric tank at rest never starts in simulation, so this imbalance stands in for mismatch.
-cseed outp 0 {seed:g}
-{kick}
-.options method=trap
-.control
-{pre}tran {step}p {stop:.6g}n 0 {step}p
-let vdiff = v(outp) - v(outn)
-{write}
-wrdata wave.txt vdiff
-.endc
-""".format(vctrl=HELD_VCTRL, bands=bands, bias=enable_and_bias(OSCILLATOR_PINS, rising),
-           kick="" if rising else ".ic v(outp)=1.0 v(outn)=0.8",
-           wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), seed=SEED_FARADS,
-           pre=bl.TRANSIENT_PRE, step=blocks.STEP_PS, stop=stop_ns, write=current_lines("currents.txt"))
 
 
 def own_settling(time, values, final):
@@ -173,7 +119,8 @@ def final_frequency():
 
     The frequencies are None, with the reason, when the oscillator is not running there.
     """
-    folder = blocks.simulate("final", startup_deck(FINAL_NS, rising=False), kit_cells=True)
+    deck = blocks.oscillator_deck(HELD_VCTRL, vco.band_sources(HELD_BAND), FINAL_NS, sensed=True)
+    folder = blocks.simulate("final", deck)
     table = bl.read_table(os.path.join(folder, "currents.txt"))
     first = (FINAL_NS - HELD_NS) * 1e-9
     currents = {pin: blocks.window_mean(table["time"], table[pin], first, FINAL_NS * 1e-9) for pin in blocks.BIAS_PINS}

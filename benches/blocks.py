@@ -86,13 +86,25 @@ def simulate(name, body, kit_cells=False):
     return folder
 
 
-def bias(used, suffix=""):
-    """ptat_bias with every output that the deck leaves free ended in a diode like its own input."""
-    lines = ["xbias%s vdd %s vdd vss ptat_bias" % (suffix, " ".join(pin + suffix for pin in BIAS_PINS))]
+def bias(used, suffix="", enable="vdd", sensed=False):
+    """ptat_bias with every output that the deck leaves free ended in a diode like its own input.
+
+    sensed puts a source vsense_PIN in series with every output, to read its current.
+    """
+    outputs = " ".join(pin + suffix + ("_out" if sensed else "") for pin in BIAS_PINS)
+    lines = ["xbias%s %s %s vdd vss ptat_bias" % (suffix, enable, outputs)]
     for pin in BIAS_PINS:
+        if sensed:
+            lines.append("vsense_%s%s %s%s_out %s%s 0" % (pin, suffix, pin, suffix, pin, suffix))
         if pin not in used:
             lines.append("xload_%s%s %s%s %s%s vss vss %s" % (pin, suffix, pin, suffix, pin, suffix, TERMINATION))
     return "\n".join(lines)
+
+
+def current_lines(name, columns=""):
+    """Control lines that write every output current of a sensed bias, after columns, to name."""
+    lines = ["let %s = i(vsense_%s)" % (pin, pin) for pin in BIAS_PINS]
+    return "\n".join(lines + ["wrdata %s %s%s" % (name, columns, " ".join(BIAS_PINS))])
 
 
 def wire_loads(nodes):
@@ -184,8 +196,11 @@ def least_squares(rows, values):
 
 # OSCILLATOR
 
-def oscillator_deck(tune, band_sources, stop_ns, temp=None):
-    """Oscillator on ptat_bias with its coil, buffer and divider input, loaded as in rambist."""
+def oscillator_deck(tune, band_sources, stop_ns, temp=None, sensed=False):
+    """Oscillator on ptat_bias with its coil, buffer and divider input, loaded as in rambist.
+
+    sensed also writes the bias output currents to currents.txt.
+    """
     return """
 {temp}
 vsupply vdd 0 {{vdd}}
@@ -214,10 +229,11 @@ cnext_q_n q_n 0 5f
 let vdiff = v(outp) - v(outn)
 let itune = -i(vtune)
 wrdata wave.txt vdiff itune
-.endc
+{currents}.endc
 """.format(temp=".temp %g" % temp if temp is not None else "", tune=tune, bands=band_sources,
-           bias=bias(("ib_vco", "ib_buf", "ib_cml")), wires=wire_loads(("outp", "outn", "div_p", "div_n")),
-           pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns)
+           bias=bias(("ib_vco", "ib_buf", "ib_cml"), sensed=sensed),
+           wires=wire_loads(("outp", "outn", "div_p", "div_n")), pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns,
+           currents=current_lines("currents.txt") + "\n" if sensed else "")
 
 
 def tuning_grid(vdd, vsearch):

@@ -44,7 +44,7 @@ Findings on the plan
      - vctrl crosses the varactor's C-V minimum, the loop gain changes sign and the loop latches at a rail, and nothing times out.
      - serious
      - A clamp in the pump below the measured minimum at every corner, and a 4 us lock time-out. The clamp watches the filter's C1 node, because the pump output carries kicks of up to Icp·R1 that would block acquisition.
-     - ``vco`` bench: cv_min_v (1.23 to 1.26 V) and kvco_sign from a 0 V to supply sweep at every corner. ``pump`` bench: clamp_v (1.12 V at tt). The model carries the measured tuning table past the turn-over, and in its cold starts vctrl peaks at 1.38, 1.35 and 1.47 V at tt, ss and ff, past the turn-over by up to 0.23 V at ff for a few ns, and every start and all nine sweep targets still lock. ``logic`` bench: timeout_pump_off_ff (pump held off, one retry, then cal_fail and nothing else). The minimum falls to 1.12 V at ff, 105 C and 1.71 V (a crossing outside CI), where the margin is gone; that stays open in ``signoff/pending``.
+     - ``vco`` bench: cv_min_v (1.23 to 1.26 V) and kvco_sign from a 0 V to supply sweep at every corner. ``pump`` bench: clamp_v (1.12 V at tt). The model carries the measured tuning table past the turn-over, and in its cold starts vctrl peaks at 1.38, 1.35 and 1.47 V at tt, ss and ff, past the turn-over by up to 0.23 V at ff for a few ns, and every start and all nine sweep targets still lock. ``logic`` bench: timeout_pump_off_ff (pump held off, one retry, then cal_fail and nothing else). The ``bias`` bench holds the minimum 50 mV above the clamp at tt, ss and ff at both ends of the temperature and supply ranges (row bias_cv_margin); it misses at five hot points, by up to -70 mV at ff, 105 C and 1.89 V, and stays open in ``signoff/pending``.
    * - R7
      - Kvco spread across bands breaks the 3 to 5 MHz window.
      - moderate
@@ -143,3 +143,43 @@ The first closed loop and its CI run were reviewed in the same way. Each row giv
      - moderate
      - The loop bench prints each run's name and the simulated time of the long runs on stderr as it goes, and model_agreement is built.
      - ``make loop`` at tt printed each run's name and progress as it went and ended with the loop rows; it then exited non-zero because the wander row missed at tt. With every loop row now met at every corner (``signoff sim ... loop --corner tt,ss,ff``), ``make loop`` was not rerun on the final netlists.
+
+Findings on the controller and the model
+----------------------------------------
+
+A reading of pll_ctl against its rules, of the model against its equations, and of the bias, oscillator, pump and comparator netlists against their notes found five faults between the bias, the oscillator, the comparator and the model that no row caught. Each row gives the run that shows it mended, or says what stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - G1
+     - A loop calibrated at 27 C lost lock after about 15 K of warm-up (lost at 45 C and -20 C at tt, between 35 and 40 C at ff, with the code held), because ib_vco was PTAT and the held code drifted by -476 ppm/K on ptat_bias, against the devices' own -139 ppm/K on an ideal source.
+     - serious
+     - Every output of ptat_bias now adds a PTAT share and a Vbe share. A flat oscillator share (28% PTAT) brought the drift to the devices' own -136 ppm/K but starved the tail at the hot ss corner, where the loop lost its phase margin (54.6 deg, doc/notes/bias-vco-share-loop.md), so ib_vco keeps 60% PTAT (doc/notes/fit-held-code-drift.md). The vco bench now runs the oscillator on ptat_bias. vsearch stays at 0.854 V, because the drift is near symmetric about the window centre.
+     - ``vco`` bench on ptat_bias: drift_mhz -196, -167 and -205 MHz at tt, ss and ff, against -345 MHz before at tt. ``model`` bench: hold_high_c 42, 92 and 52 C and hold_low_c -28, 2 and -3 C at tt, ss and ff, on parameter files at both ends of the temperature range. The rows hold_high_c >= 67 and hold_low_c <= -13 are missed and open in ``signoff/pending`` with three recorded attempts (doc/notes/model-held-span.md).
+   * - G2
+     - At ss, 1.71 V and -40 C ptat_bias gave 3.8 uA on ib_det against 10 uA at tt, and the oscillator's frequency swung between 5150 and 5275 MHz with a period of 8 ns.
+     - serious
+     - The mirror was starved of headroom, which put the core follower in triode, and the mirror pair then lost its ratio. The mirror is now W/L 32, the followers twice as wide, and cascodes from the Vbe copy hold the mirror's drains together (doc/notes/bias-cold-collapse.md). The kick is a pfet from vdd into the follower gates (doc/notes/bias-enable-settling.md). The swing came from the starved tail against the tail capacitor, and stops above 12 uA (doc/notes/fit-ss-cold-oscillator.md).
+     - ``bias`` bench at tt, ss and ff, at -40 and 105 C and 1.71 and 1.89 V: every output lies within 0.79 to 1.42 times its tt value (the core at ss, -40 C and 1.71 V gives 0.79 to 0.87), the held spread is at most 0.77 MHz, and the settling is at most 0.331 us. ib_vco reaches 1.418 at ff, 105 C and 1.89 V (row bias_output_high) and the C-V minimum misses its 50 mV over the clamp at five hot points (row bias_cv_margin); both stay open in ``signoff/pending``. The oscillator does not start from a small signal at ss, -40 C and 1.71 V, because its pair thresholds add up to the supply (doc/notes/vco-ss-cold-start.md, vco_cold_start in ``signoff/pending``). ``detector`` bench at ss and -40 C: 73.0 and 84.0 ps (run H of the datasheet).
+   * - G3
+     - The comparator's eight mismatch samples spread from 10.8 to 137.4 ps, because the starved delay ran minimum devices near threshold. A sample at 11 ps reads wide every cycle at ff and never locks.
+     - serious
+     - The delayed copy discharges through res_high_po into the gate capacitance of an nfet, sensed at mid-rail, so the threshold takes no bias current and its sigma is about 1 ps from the kit's mismatch coefficients (doc/notes/edge-rc-comparator.md). MIM moved the threshold by 2 times between ff and ss, gate capacitance by 1.6 times (doc/notes/edge-rc-spread.md).
+     - ``detector`` bench: the eight samples at tt lie within 59.6 to 76.9 ps, with a sigma of 2.9 ps on the fb-late side and 1.6 ps on the fb-early side (rows detector_threshold_mismatch, detector_threshold_up_sigma and detector_threshold_dn_sigma), and the thresholds lie within 45 to 90 ps at tt, ss, ff and ss at -40 C. ``logic`` bench: locked_100us_tt, _ss and _ff with each corner's new thresholds and offset. The fb-early side lies 31.7 ps from the locked point at the pfd pins at ff (comparator_centre in ``signoff/pending``).
+   * - G4
+     - The model saw each corner at one temperature. A case's temperature scaled only the tuning table, so drift_cold_to_hot_held_ss ran at -40 C with the pump, comparator and filter of 105 C.
+     - serious
+     - ``make model-params`` writes each process's files at -40 and 105 C, and tt at 27 C too, and the model interpolates every parameter linearly in temperature between the files of the case's process (doc/model.md). The model bench measures the pump, the oscillator and the filter at the other end of the range in the same run for its held span.
+     - ``make test``: test_process, two files with known differences whose values at a middle temperature match hand-worked figures, and a missing, garbled or mismatched second file, which fails. ``logic`` bench: the drift cases on the new files. drift_hot_to_cold_slow_auto_ff ends on band 6 where the rule gives 7 or 8 and is a listed miss in ``signoff/pending``.
+   * - G5
+     - pll_ctl waited 0.5 us from bias_en and then searched, with ib_vco still rising. An oscillator 30 MHz high through the MSB trial flips code 8's decision, and lock comes at 10.0 us after a time-out (model at tt).
+     - serious
+     - BIAS_WAIT is 56 cycles (0.72 us), twice the bias bench's slowest settling, and the bench's row holds the settling to half of it (doc/notes/ctl-bias-wait.md).
+     - ``bias`` bench: settle_us at most 0.331 us at the twelve points (row bias_start_settling, at most 0.36 us). ``logic`` bench: bias_offset_tt, with the oscillator 1 MHz high through the first trial, ends on the rule's band. ``model`` bench: cold lock 3.80, 3.86 and 3.85 us at tt, ss and ff with the longer wait.

@@ -88,9 +88,23 @@ Over the eight mismatch samples at tt (run H) the comparator's thresholds lie be
 
 The oscillator is a complementary cross-coupled LC VCO with current reuse. An NMOS and a PMOS cross-coupled pair share about 1.65 mA from a PMOS tail with a 1.8 pF MIM capacitor on the tail node, following the current-reuse oscillator of "Design of a New LC VCO with Low Phase Noise and Wide Tuning Range in the 8 to 10.9 GHz Band for SONET Communication Systems" (Section III). The 1.6 nH coil is a pi model with a Q of 11 at 4.98 GHz and lies outside every drawn block. Tuning uses pfet_01v8 varactors with source, drain and body on vctrl, and a bank of 15 repeated MIM units with NMOS switches (8, 4, 2 and 1 units).
 
-The varactor's C-V curve has its minimum near vctrl 1.23 to 1.26 V at the three corners, so the gain is positive over the vctrl window of 0.3 to 1.1 V. The pump's clamp holds vctrl at 1.12 to 1.13 V. Note that the minimum moves to 1.12 V at ff, 105 °C and 1.71 V (a crossing run outside signoff), where the clamp margin is gone.
+The varactor's C-V curve has its minimum near vctrl 1.24 to 1.27 V at the three corners, so the gain is positive over the vctrl window of 0.3 to 1.1 V. The pump's clamp holds vctrl at 1.12 to 1.13 V there. When hot the minimum falls and the clamp rises with the supply, so at five of the bias bench's twelve points the margin is under 50 mV, and at ff, 105 °C and 1.89 V the clamp lies 70 mV above the minimum (run I, open in `signoff/pending`).
 
-With the code and vctrl held, the frequency falls by 77 to 107 MHz from -40 to 105 °C (vco bench, drift_mhz), about three band steps. A code calibrated at one end of the temperature range therefore does not hold lock at the other end, and the controller must recalibrate.
+The oscillator runs on ptat_bias in every bench. With the code and vctrl held, its frequency falls by 167 to 205 MHz from -40 to 105 °C (vco bench, drift_mhz, run I), about five to seven band steps, because ib_vco keeps a 60% PTAT share for the loop's gain at the hot ss corner. A code calibrated at 27 °C keeps lock from -28 to 42 °C at tt, 2 to 92 °C at ss and -3 to 52 °C at ff (model bench, hold_low_c and hold_high_c, run I), short of the -13 to 67 °C of its own rows. Beyond that the controller must recalibrate (auto_recal). At ss, -40 °C and 1.71 V the oscillator keeps an amplitude that it is given but does not start from a small signal (doc/notes/vco-ss-cold-start.md).
+
+## Bias
+
+ptat_bias is a ΔVbe core of kit PNPs with an lvt mirror, cascoded from a Vbe copy so that it keeps its ratio at 1.71 V and -40 °C, and a pfet kick into the follower gates for start-up. Each output adds a PTAT share and a Vbe share over res_high_po:
+
+| output | current at tt | PTAT share | use |
+|---|---|---|---|
+| ib_vco | 20.6 uA | 60% | oscillator tail reference |
+| ib_buf | 19.9 uA | 40% | output and divider followers |
+| ib_cml | 20.1 uA | 40% | div2_cml |
+| ib_cp | 19.8 uA | 32% | pump reference, a bandgap-like voltage over res_high_po |
+| ib_det | 10.5 uA | 40% | phase_det input diode |
+
+The bias bench starts ptat_bias from en on the oscillator, its buffer and divider at tt, ss and ff and at -40 and 105 °C and 1.71 and 1.89 V. Every output lies within 0.79 to 1.42 times its tt value, ib_vco reaching 1.42 at ff, 105 °C and 1.89 V against its row's 1.4. The oscillator comes within 1 MHz of its final frequency at most 0.331 us after en, at ss, -40 °C and 1.71 V, and pll_ctl waits twice that. Over the last 8 ns of a held run its frequency spreads by at most 0.77 MHz (run I).
 
 ## Divider
 
@@ -104,9 +118,9 @@ The loop filter is passive and third order: R1 13.8 kΩ and C1 16 pF, C2 0.15 pF
 
 ## Controller
 
-pll_ctl runs on clk_ctl (the reference divided by 2) and reads fb_half (the oscillator divided by 64) through named synchronisers. After reset it enables the bias, raises hold, waits 0.5 us and enables the oscillator. It then decides the four band bits one trial at a time, each by racing 32 clk_ctl cycles against 32 whole fb_half periods from div_rst's release, with vctrl held at vsearch, so the search ends on the largest code at or above the target. It closes the loop, declares lock after 32 quiet reads of wide, and drops lock on four wide reads in sixteen. A lock time-out of 4 us reruns the search once and then sets cal_fail, which also ends a search whose target lies above or below the bank. A reference-loss detector in the fb_half domain holds every code through a gap and relocks on the return, and with auto_recal a lock that is lost and not regained within 4 us starts a new calibration. The rules, registers and clock-domain crossings are in doc/pll_ctl.md. The frequency monitor's fields read 0 until the monitor is built.
+pll_ctl runs on clk_ctl (the reference divided by 2) and reads fb_half (the oscillator divided by 64) through named synchronisers. After reset it enables the bias, raises hold, waits 0.72 us, twice the bias bench's slowest settling, and enables the oscillator. It then decides the four band bits one trial at a time, each by racing 32 clk_ctl cycles against 32 whole fb_half periods from div_rst's release, with vctrl held at vsearch, so the search ends on the largest code at or above the target. It closes the loop, declares lock after 32 quiet reads of wide, and drops lock on four wide reads in sixteen. A lock time-out of 4 us reruns the search once and then sets cal_fail, which also ends a search whose target lies above or below the bank. A reference-loss detector in the fb_half domain holds every code through a gap and relocks on the return, and with auto_recal a lock that is lost and not regained within 4 us starts a new calibration. The rules, registers and clock-domain crossings are in doc/pll_ctl.md. The frequency monitor's fields read 0 until the monitor is built.
 
-The controller's bench closes the Verilated pll_ctl around the loop model at each corner's parameters and checks 37 cases, each with its expected outcome in its case file (tests/cases): cold starts across the bank and a tenth of a step from band edges, targets above and below the bank, a reset during the search, reference gaps of 1 and 20 us, a forced band, single and repeated wide reads after lock, a time-out with the pump held off, auto_recal after a lasting loss, temperature steps and ramps between -40 and 105 °C with the code held and with auto_recal, and 100 us in lock at every corner with no wide read. All 37 pass (run E). An Icarus test releases reset at eighteen phases of clk_ctl and fb_half and finds no output unknown at any clk_ctl edge after release.
+The controller's bench closes the Verilated pll_ctl around the loop model at each corner's parameters, interpolated in temperature between the files of that process at -40 and 105 °C, and checks 38 cases, each with its expected outcome in its case file (tests/cases): cold starts across the bank and a tenth of a step from band edges, targets above and below the bank, a reset during the search, reference gaps of 1 and 20 us, a forced band, single and repeated wide reads after lock, a time-out with the pump held off, auto_recal after a lasting loss, temperature steps and ramps between -40 and 105 °C with the code held and with auto_recal, 100 us in lock at every corner with no wide read, and an oscillator 1 MHz high through the first trial. 37 pass, and the slow ramp from 105 to -40 °C at ff with auto_recal ends locked on band 6 where the case expects band 7 or 8, a listed miss (run I). An Icarus test releases reset at eighteen phases of clk_ctl and fb_half and finds no output unknown at any clk_ctl edge after release.
 
 ## Loop model
 

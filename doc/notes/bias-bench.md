@@ -1,26 +1,22 @@
 # Bias start-up bench
 
-The bias bench (benches/bias.py) starts ptat_bias from the DC point with en low and lets a kit inverter (sky130_fd_sc_hd__inv_1) raise en through a real edge. ib_vco, ib_buf and ib_cml feed vco_core with its coil, vco_buffer and div2_cml, loaded as in the model bench's oscillator deck, with band 8 and vctrl held at 0.7 V and vco_core's own en on the same net. ib_cp and ib_det end in diodes like their own inputs, as blocks.bias() ends them. A 1 fF capacitor on outp stands in for mismatch, because a symmetric tank at rest never starts in simulation.
-
-The bench makes five runs at the corner, temperature and supply that signoff gives it:
+The bias bench (benches/bias.py) measures ptat_bias on the blocks that it feeds at the corner, temperature and supply that signoff gives it. It makes four runs:
 
 | run | what it gives | CPU at tt |
 |---|---|---|
 | band 0 staircase, vctrl 1.45 down to 1.05 V in 0.1 V steps, on ptat_bias (blocks.tuning_run) | cv_min_v, from a parabola through the highest point and its neighbours | 10 s |
 | pump DC run (blocks.pump_dc) | clamp_v, the clamp level on vint | 5 s |
-| the same deck as the start-up, started at its DC point with en high, 28 ns | the output currents and their ratios to tt, and the final frequency and its spread (final_spread_mhz) over the last 8 ns | 13 s |
-| ptat_bias alone with diode loads, 10 us from the en edge | bias_alone_settle_us, when ib_vco, ib_buf and ib_cml stay within 0.1% of their final values | 3 s |
-| start-up from the en edge at 4 ps steps, until 30 ns after bias_alone_settle_us, then 8 ns held | settle_us and spread_mhz | 214 s |
+| the oscillator deck of the model bench (blocks.oscillator_deck, band 8, vctrl 0.7 V) with a sensing source on every bias output, started at its DC point with en high, 28 ns | the output currents and their ratios to tt, the final frequency, the spread of the 0.6 ns windows over the last 8 ns (spread_mhz) and the oscillator's own settling to 1 MHz (oscillator_settle_us) | 13 s |
+| ptat_bias alone with diode loads, 10 us from an en edge driven by a kit inverter, with gear | bias_alone_settle_us, when ib_vco, ib_buf and ib_cml stay within 0.1% of their final values | 3 s |
 
-settle_us is the time from the en edge to the end of the last 0.6 ns window whose frequency lies more than 1 MHz from the final frequency. spread_mhz is the spread of the 0.6 ns windows over the last 8 ns. At tt the frequency moves by about 4 MHz for 1% of ib_vco, so the start-up run ends within about 0.4 MHz of the final frequency. A window of the held span more than 1 MHz away fails the bench. So does a bias that needs more than 1 us to settle alone, because a start-up run of 1 us already costs about 6 CPU-minutes.
+settle_us is the sum of bias_alone_settle_us and oscillator_settle_us. In the product pll_ctl enables the oscillator only after its bias wait, so the oscillator never runs on a bias that is still rising, and at tt the frequency moves by about 4 MHz for 1% of ib_vco, so 0.1% is some 0.4 MHz. The tt output currents (ib_vco 20.64 uA, ib_buf 19.86 uA, ib_cml 20.06 uA, ib_cp 19.81 uA, ib_det 10.50 uA) are constants of the bench, from its own run at tt, 1.8 V and 27 C on the mixed bias. Band 0 is used for the C-V minimum because it turns over lowest (1.248 V at tt, against 1.277 V in band 8).
 
-The band 0 staircase is used because band 0 turns over lowest (1.248 V at tt, against 1.277 V in band 8 and 1.286 V in band 15). The tt output currents at the DC point (ib_vco 20.43 uA, ib_buf 20.39 uA, ib_cml 20.47 uA, ib_cp 19.98 uA, ib_det 10.25 uA) are constants of the bench, from its own run at tt, 1.8 V and 27 C.
+An earlier version ran the oscillator from the en edge at 4 ps steps until the bias had settled and took 3.4 CPU-minutes a point on the old bias (29 s to 417 s), over the minute a point that twelve points in CI allow. The sum above takes about 30 s a point.
 
 ## Pitfalls
 
 - The bias alone first ran with trap at 0.5 ns steps. The output currents rang by ±0.25% from one step to the next, and the ringing took microseconds to die away, so the outputs looked as if they crept towards their final values for 1 to 10 us. With gear the same run settles at tt within 0.1% 0.50 us after en.
 - `signoff sim signoff/rambist.toml bias --corner tt` runs the bench at the four crossings of its rows, side by side. The nominal point needs `--at temp=27 --at vdd=1.8`, and `-j 1` keeps it to one run at a time.
-- The start-up run takes 4 ps steps from the en edge on, also while the bias is still too weak for the oscillator to start, so its cost follows the bias's settling time. A bias that settles within about 0.1 us would bring the bench to about one CPU-minute a point.
 
 ## Results
 

@@ -14,5 +14,18 @@ The rows ask for at least 67 °C and at most -13 °C. The ss figures rest on a t
 ## Cause
 A band covers about 100 MHz between those two vctrl levels, and the oscillator on ptat_bias moves by -420 to -520 ppm/K with the code held, depending on band and temperature (fit-held-code-drift.md), about 2.4 MHz/K at tt (-479 ppm/K in the tt run above). That leaves some 40 K of temperature for a held code, centred on where it was calibrated. The standing phase error of the ramps, a few picoseconds, plays no part.
 
+## Attempts
+1. The PTAT tail above: 42 / 7, 62 / -3 and 42 / 7 °C at tt, ss and ff.
+2. A flat oscillator share of 28% PTAT: the vco bench's drift fell to the devices' own -136 ppm/K, which would hold a code for well over 80 K, but the tail starved at the hot ss corner and the model bench's phase margin there fell to 54.6 deg with 5.21 MHz of bandwidth, below the specification's 55 deg (doc/notes/bias-vco-share-loop.md). The held span was not run on it.
+3. A 60% PTAT share, which keeps the loop's rows (`signoff sim signoff/rambist.toml model --corner tt,ss,ff --samples 0 -j 3`, schematic, with the RC comparator and ib_det on the buffer's split):
+
+| corner | band at 27 °C | drift (ppm/K) | hold_high_c | hold_low_c |
+|---|---|---|---|---|
+| tt | 7 | -272 | 42 | -28 |
+| ss | 5 | -236 | 92 | 2 |
+| ff | 8 | -290 | 52 | -3 |
+
+The spans are 55 to 90 K wide, against the 80 K from -13 to 67 °C, and they lean cold at tt and hot at ss, because the truncating search leaves the lock point up to half a band step from the window centre.
+
 ## Status
-Open, and listed in signoff/pending as model_hold_high and model_hold_low. A drift near the devices' own -140 ppm/K would give a held code about 140 K, which the oscillator's bias and tail redesign aims at. The figures are run again when those netlists land.
+Open, and listed in signoff/pending as model_hold_high and model_hold_low with the figures of attempt 3. A held code over 80 K needs about -140 ppm/K at every corner. The tail reference cannot give that and keep the loop's gain at the hot ss corner, because every share of ptat_bias is a voltage over a poly resistor, so the next step is in the loop: an Icp scaled by band, or a tank whose gain depends less on its tail current.
