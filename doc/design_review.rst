@@ -19,7 +19,7 @@ Findings on the plan
      - A third-order filter sized from separated poles, with C3 above C2 and the varactor wells on vctrl, leaves 41 to 47 degrees of phase margin.
      - serious
      - Size on the exact transfer function with C3 as the whole vctrl node and below C2 (16 kohm, 40 pF, 0.35 pF, 2 kohm, 0.3 pF at 500 uA).
-     - ``pump`` bench: an .ac run of loop_filter loaded by the oscillator's measured vctrl port, and the exact loop gain from the measured Kvco and Icp through the model's linear loop (60.6 deg and 4.18 MHz at tt). ``model`` bench: phase_margin_deg and bandwidth_mhz, the worst over every band whose window holds the target (61.5, 59.2 and 61.7 deg, 3.91, 4.45 and 3.44 MHz at tt, ss and ff), with C1 now 16 pF (doc/notes/filter-c1-wander.md). The transistor step comparison is the loop bench's model_agreement.
+     - ``pump`` bench: an .ac run of loop_filter loaded by the oscillator's measured vctrl port, and the exact loop gain from the measured Kvco and Icp through the model's linear loop (60.6 deg and 4.18 MHz at tt). ``model`` bench: phase_margin_deg and bandwidth_mhz, the worst over every band whose window holds the target (61.3, 57.9 and 61.4 deg, 3.80, 4.76 and 3.40 MHz at tt, ss and ff, CI run of e2b3244), with C1 now 16 pF (doc/notes/filter-c1-wander.md). The transistor step comparison is the loop bench's model_agreement.
    * - R2
      - div_rst released fb_half low, biasing the band-search race by half a period and putting the first feedback edge 180 degrees off.
      - serious
@@ -29,7 +29,7 @@ Findings on the plan
      - A truncating search at the window centre leaves the lock point outside a 2.5-step band's reach.
      - serious
      - Hold vctrl at vsearch, half a band step above the window centre, during the search. hold also drives vint to vsearch, so the filter's C1 node does not pull vctrl down at the first trial.
-     - ``model`` bench: nine targets over two band steps at every corner all lock with the lock vctrl inside the window (sweep_unlocked = 0, sweep_outside_window = 0), at most 0.108, 0.146 and 0.151 V from the window centre at tt, ss and ff. ``pump`` bench: vsearch_v (0.854 V at tt).
+     - ``model`` bench: nine targets over two band steps at every corner all lock with the lock vctrl inside the window (sweep_unlocked = 0, sweep_outside_window = 0), at most 0.13, 0.17 and 0.12 V from the window centre at tt, ss and ff (CI run of e2b3244). ``pump`` bench: vsearch_v (0.854 V at tt).
    * - R4
      - The first monitor window spans the calibration and flags a locked loop.
      - serious
@@ -54,7 +54,7 @@ Findings on the plan
      - A plain CMOS delay puts the comparator threshold above 100 ps at ss, and the pfd's reset overlap with pump mismatch gives up to 35 ps of static error.
      - moderate
      - Set the comparator delay with a poly resistor into gate capacitance, sized by area, and hold pump mismatch within 2.5%. A delay biased from ib_det through minimum starve devices failed over mismatch (doc/notes/edge-starve-mismatch.md, doc/notes/edge-rc-comparator.md).
-     - ``detector`` bench: threshold_ps at every corner, the side with the least margin (61.5, 86.8 and 47.1 ps at tt, ss and ff, the other side 70.6, 76.5 and 53.8 ps), and over eight mismatch samples 59.6 to 76.9 ps, with a sigma of 2.9 and 1.6 ps on the two sides (rows detector_threshold_up_sigma and detector_threshold_dn_sigma). ``model`` bench: pfd_offset_s with ref through ref_buf and fb through div8's output stage (1.3, 2.8 and -8.1 ps) and the comparator thresholds referred to the pfd's pins (39.8 to 87.2 ps). ``pump`` bench: static_phase_error_ps (3.7 ps at tt), icp_mismatch_pct (1.3%) and reset_overlap_ps.
+     - ``detector`` bench: threshold_ps at every corner, the side with the least margin (61.5, 86.8 and 47.1 ps at tt, ss and ff, the other side 70.6, 76.5 and 53.8 ps), and over eight mismatch samples 60.7 to 65.8 ps, with a sigma of 1.9 and 2.2 ps on the two sides (CI run of e2b3244) (rows detector_threshold_up_sigma and detector_threshold_dn_sigma). ``model`` bench: pfd_offset_s with ref through ref_buf and fb through div8's output stage (1.1, 4.5 and -9.5 ps) and the comparator thresholds referred to the pfd's pins (39.8 to 87.5 ps). ``pump`` bench: static_phase_error_ps (4.4 ps at tt), icp_mismatch_pct (1.3%) and reset_overlap_ps.
    * - R9
      - The wide latch is set and sampled on the same reference edge, so a wide pulse can be lost.
      - moderate
@@ -107,32 +107,32 @@ The first closed loop and its CI run were reviewed in the same way. Each row giv
      - In CI's settling run at ff the locked error rose by about 0.5 ps a cycle until the run ended (12.8 ps of wander against 10 ps), and the same creep set 36 and 49 ps of locked error at tt and ss.
      - serious
      - The slow node is the filter's C1 node, not the pump (an open-loop run of pfd, pump and filter over 1 us at ff, doc/notes/loop-ff-creep.md). The filter was re-centred with the pump's output capacitance counted (doc/notes/filter-recentre.md), C1 later went to 48 pF (doc/notes/filter-c1-relock.md), and then to 16 pF so that the pull-in's tail decays before the lock flag (doc/notes/filter-c1-wander.md).
-     - ``loop`` bench, settling run on the final netlists: the error settles at every corner and pll_ctl declares lock at 0.91, 0.68 and 0.82 us after release, with no creep beyond the filter's own tail (0.11, 0.19 and 0.01 ps a cycle over the 32 cycles after lock at tt, ss and ff). The wander row is met at every corner: 3.75, 6.44 and 1.27 ps (doc/notes/loop-wander-window.md, doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md).
+     - ``loop`` bench, settling run on the final netlists: the error settles at every corner and pll_ctl declares lock at 0.80, 0.63 and 1.02 us after release, with no creep beyond the filter's own tail (0.09, 0.22 and 0.004 ps a cycle over the 32 cycles after lock at tt, ss and ff). The wander row is met at every corner: 3.86, 8.65 and 1.05 ps in the CI run of e2b3244, on the mixed bias and the RC comparator (doc/notes/loop-wander-window.md, doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md).
    * - F2
      - The transistor run and the settling run started from different phase steps (1011 and 807 ps at tt), because the behavioural divider's first edge used the grid latency, and the transistor oscillator was still drifting before release.
      - moderate
      - Both runs release on the same clk_ctl edge after the oscillator has settled, through the same controller delay, with the behavioural divider's first edge at the transistor divider's measured release latency (doc/notes/loop-same-step.md). The model gets the same preset and step.
-     - ``loop`` bench: the transistor cycles, the settling run and the model start from the same step (927, 1119 and 810 ps at tt, ss and ff), and the model follows the settling run within 12.6, 5.1 and 7.4% of it and the transistor cycles within 4.1, 4.8 and 6.4% (step_error_pct, row model_agreement).
+     - ``loop`` bench: the transistor cycles, the settling run and the model start from the same step (928, 1120 and 810 ps at tt, ss and ff), and the model follows the settling run within 2.2, 4.2 and 13.3% of it and the transistor cycles within 1.9, 4.0 and 7.0% (CI run of e2b3244) (step_error_pct, row model_agreement).
    * - F3
      - The locked phase error (36, 49 and 10 ps) used up the comparator's margin (threshold 68, 60 and 69 ps), so lock could drop in a locked loop.
      - serious
      - fb and ref reach the pfd with matched fast edges (div8's nor2_1, inv_2 and inv_8, ref_buf's inv_4 and inv_12), and dn reached phase_det through a 508 ohm resistor that centred the comparator on the locked point (doc/notes/edge-pfd-input-edges.md, doc/notes/edge-comparator-centre.md). The RC comparator has no such resistor, because its delay spreads by about 1.6 between ff and ss, so its fb-early side lies 31.7 ps from the locked point at ff (doc/notes/edge-rc-spread.md, open in ``signoff/pending`` as comparator_centre).
-     - ``model`` bench: pfd_offset_s 1.3, 2.8 and -8.1 ps at tt, ss and ff, inside the 20 ps budget, with the pin-referred thresholds 39.8 to 87.2 ps and no wide read in lock. ``logic`` bench: locked_100us_tt, _ss and _ff, each corner's measured threshold and offset, 100 us in lock with no wide read. ``pump`` bench: static_phase_error_ps 3.7 ps at tt.
+     - ``model`` bench: pfd_offset_s 1.1, 4.5 and -9.5 ps at tt, ss and ff, inside the 20 ps budget, with the pin-referred thresholds 39.8 to 87.5 ps and no wide read in lock. ``logic`` bench: locked_100us_tt, _ss and _ff, each corner's measured threshold and offset, 100 us in lock with no wide read. ``pump`` bench: static_phase_error_ps 4.4 ps at tt (CI run of e2b3244).
    * - F4
      - The linear estimates at ss gave 54.5 deg and 5.26 MHz with Kvco 140 MHz/V.
      - serious
      - The filter was re-centred on every band with the pump's output capacitance (R1 13.8 kohm, C2 0.15 pF, R3 2 kohm, C3 0.1 pF), so one Icp serves every band.
-     - ``model`` bench: the worst band gives 59.2 deg and 4.45 MHz at ss, 61.5 deg and 3.91 MHz at tt, 61.7 deg and 3.44 MHz at ff.
+     - ``model`` bench: the worst band gives 57.9 deg and 4.76 MHz at ss, 61.3 deg and 3.80 MHz at tt, 61.4 deg and 3.40 MHz at ff (CI run of e2b3244, on the mixed bias).
    * - F5
      - vctrl ran past the varactor's C-V minimum during acquisition, where the behavioural oscillator did not turn over.
      - serious
      - The settling run's oscillator and the model follow the preset band's measured tuning curve from 0 V to the supply, through the turn-over (doc/notes/loop-tuning-turnover.md, doc/notes/fit-turn-over.md).
-     - ``model`` bench: vctrl peaks 0.11, 0.07 and 0.23 V past the turn-over at tt, ss and ff during cold starts, and every cold start and sweep target still locks (sweep_unlocked = 0), so acquisition does not stall there. The vctrl window was therefore not lowered.
+     - ``model`` bench: vctrl peaks 0.12, 0.09 and 0.17 V past the turn-over at tt, ss and ff during cold starts, and every cold start and sweep target still locks (sweep_unlocked = 0), so acquisition does not stall there. The vctrl window was therefore not lowered.
    * - F6
      - CI used 449 CPU-minutes and up to 87 minutes, with mismatch samples repeating oscillator runs and searches in coarse long steps.
      - serious
      - Oscillator bands in one transient, shorter holds, two-point zero-charge searches, coarser detector steps, mismatch samples that run only what their row reads, KLU, each bench's CPU time in the CI log, the loop bench first, the bank fault caught by a check of the bank's capacitance against its code in place of three vco runs, the R1 fault caught by the filter bench's own row (two AC runs a corner) in place of three model runs, every simulation off the loop bench's chain at a lower priority, and the loop bench's band search in two rounds of side-by-side runs (doc/notes/ci-cost.md, doc/notes/loop-runtime.md).
-     - ``.ci/bench_times.py`` after each sign-off run, which prints every run's CPU and wall time, longest first. The clean-clone CI runs of ba2a1ed and a452222 took 25.6 and 26.9 minutes and 147.6 and 151.8 CPU-minutes, where the runs of 3657d3d and 0c78d77 took 46.8 and 40.4, with the figures of the datasheet in both. Later runs of d8d650c and 3faa474 took 38.7 and 36.7 minutes and 213.8 and 205.7 CPU-minutes while the host ran 1.7 to 2.3 times as slow, so the aim of 30 minutes stays open in ``signoff/pending`` (ci_time). The loop bench still takes 20.6 to 25.1 CPU-minutes a corner against a budget of 20, in 11.9 to 15.8 minutes (doc/notes/ci-cost.md).
+     - ``.ci/bench_times.py`` after each sign-off run, which prints every run's CPU and wall time, longest first. The clean-clone CI runs of ba2a1ed and a452222 took 25.6 and 26.9 minutes and 147.6 and 151.8 CPU-minutes, where the runs of 3657d3d and 0c78d77 took 46.8 and 40.4, with the figures of the datasheet in both. Later runs of d8d650c and 3faa474 took 38.7 and 36.7 minutes and 213.8 and 205.7 CPU-minutes while the host ran 1.7 to 2.3 times as slow, so a slow host is recorded in doc/notes/ci-cost.md. The clean-clone CI runs of 6793771 and e2b3244, with the bias bench's twelve points, took 14.4 and 13.1 minutes and 91.6 and 84.6 CPU-minutes. In the run of e2b3244 the loop bench took 8.6 to 11.2 CPU-minutes a corner, within its budget of 20 (doc/notes/ci-cost.md).
    * - F7
      - detector.threshold_ps printed the larger threshold, hiding a low side from the 40 ps bound.
      - moderate
@@ -167,7 +167,7 @@ A reading of pll_ctl against its rules, of the model against its equations, and 
      - At ss, 1.71 V and -40 C ptat_bias gave 3.8 uA on ib_det against 10 uA at tt, and the oscillator's frequency swung between 5150 and 5275 MHz with a period of 8 ns.
      - serious
      - The mirror was starved of headroom, which put the core follower in triode, and the mirror pair then lost its ratio. The mirror is now W/L 32, the followers twice as wide, and cascodes from the Vbe copy hold the mirror's drains together (doc/notes/bias-cold-collapse.md). The kick is a pfet from vdd into the follower gates (doc/notes/bias-enable-settling.md). The swing came from the starved tail against the tail capacitor, and stops above 12 uA (doc/notes/fit-ss-cold-oscillator.md).
-     - ``bias`` bench at tt, ss and ff, at -40 and 105 C and 1.71 and 1.89 V: every output lies within 0.79 to 1.42 times its tt value (the core at ss, -40 C and 1.71 V gives 0.79 to 0.87), the held spread is at most 0.77 MHz, and the settling is at most 0.331 us. ib_vco reaches 1.418 at ff, 105 C and 1.89 V (row bias_output_high) and the C-V minimum misses its 50 mV over the clamp at five hot points (row bias_cv_margin); both stay open in ``signoff/pending``. The oscillator does not start from a small signal at ss, -40 C and 1.71 V, because its pair thresholds add up to the supply (doc/notes/vco-ss-cold-start.md, vco_cold_start in ``signoff/pending``). ``detector`` bench at ss and -40 C: 73.0 and 84.0 ps (run H of the datasheet).
+     - ``bias`` bench at tt, ss and ff, at -40 and 105 C and 1.71 and 1.89 V: every output lies within 0.79 to 1.42 times its tt value (the core at ss, -40 C and 1.71 V gives 0.79 to 0.87), the held spread is at most 0.73 MHz, and the settling is at most 0.331 us. ib_vco reaches 1.418 at ff, 105 C and 1.89 V (row bias_output_high) and the C-V minimum misses its 50 mV over the clamp at five hot points (row bias_cv_margin); both stay open in ``signoff/pending``. The oscillator does not start from a small signal at ss, -40 C and 1.71 V, because its pair thresholds add up to the supply (doc/notes/vco-ss-cold-start.md, vco_cold_start in ``signoff/pending``). ``detector`` bench at ss and -40 C: 73.0 and 84.0 ps (run H of the datasheet).
    * - G3
      - The comparator's eight mismatch samples spread from 10.8 to 137.4 ps, because the starved delay ran minimum devices near threshold. A sample at 11 ps reads wide every cycle at ff and never locks.
      - serious

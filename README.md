@@ -1,6 +1,6 @@
 # Rambist
 
-Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V (±5%, -40 to 105 °C). It makes the half-rate clock of a 9.953 Gb/s OC-192 clock-and-data-recovery receiver from a 155.52 MHz reference divided by 32. The oscillator is a complementary cross-coupled LC VCO with current reuse, a long-channel PMOS tail and a tail capacitor, tuned by pfet_01v8 varactors and a 4-bit MIM bank that covers 4.85 to 5.10 GHz at every corner. The loop bandwidth is 3 to 5 MHz. A band-calibrating controller, pll_ctl, brings the loop up, picks the band and watches lock; its frequency monitor is not built yet (see Status).
+Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V (±5%, -40 to 105 °C). It makes the half-rate clock of a 9.953 Gb/s OC-192 clock-and-data-recovery receiver from a 155.52 MHz reference divided by 32. The oscillator is a complementary cross-coupled LC VCO with current reuse, a long-channel PMOS tail and a tail capacitor, tuned by pfet_01v8 varactors and a 4-bit MIM bank that covers 4.85 to 5.10 GHz at every corner. The loop bandwidth is 3 to 5 MHz. A band-calibrating controller, pll_ctl, brings the loop up, picks the band and watches lock. Its frequency monitor is not built yet (see Status).
 
 ## Block diagram
 
@@ -19,31 +19,36 @@ Every analog block is one hand-written subcircuit in `spice/`, and `spice/rambis
 
 ## Results
 
-Every figure comes from the schematic (SPICE with junction areas and estimated wire loads; nothing is drawn yet), either directly or through the loop model fitted to it, at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The runs are `signoff sim signoff/rambist.toml BENCH --corner C` on the final netlists; doc/datasheet.md names each one. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
+Every figure comes from the schematic (SPICE with junction areas and estimated wire loads; nothing is drawn yet), either directly or through the loop model fitted to it, at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from the clean-clone CI run of e2b3244 (`bash .ci/run`, spec/values.csv of `signoff run signoff/rambist.toml`); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency in the window | ≤ 4.85 GHz | 4.697 | 4.599 | 4.777 | vco, schematic |
-| highest frequency in the window | ≥ 5.10 GHz | 5.273 | 5.241 | 5.317 | vco, schematic |
-| least band overlap | ≥ 0.25 steps | 1.50 | 1.43 | 1.65 | vco, schematic |
-| reference spur | ≤ -40 dBc | -57.7 | -53.7 | -60.6 | pump, schematic |
-| comparator threshold, least margin | 40 to 100 ps | 61.5 | 86.8 | 47.1 | detector, schematic (eight mismatch samples at tt: 59.6 to 76.9, sigma 2.9 ps fb late and 1.6 ps fb early) |
-| cold lock | ≤ 8 us | 3.53 | 3.71 | 3.56 | model, fitted to the schematic |
-| relock after a 1 us reference gap | ≤ 3 us | 1.24 | 1.50 | 0.86 | model, fitted to the schematic |
-| phase margin, worst band | ≥ 55° | 61.5 | 59.2 | 61.7 | model, fitted to the schematic |
-| bandwidth, worst band | 3 to 5 MHz | 3.91 | 4.45 | 3.44 | model, fitted to the schematic |
+| lowest frequency in the window | ≤ 4.85 GHz | 4.688 | 4.597 | 4.745 | vco on ptat_bias, schematic |
+| highest frequency in the window | ≥ 5.10 GHz | 5.259 | 5.240 | 5.268 | vco on ptat_bias, schematic |
+| least band overlap | ≥ 0.25 steps | 1.52 | 1.43 | 1.58 | vco on ptat_bias, schematic |
+| held-code drift, -40 to 105 °C | reported | -196 MHz | -167 MHz | -205 MHz | vco on ptat_bias, schematic |
+| reference spur | ≤ -40 dBc | -58.2 | -53.7 | -61.2 | pump, schematic (eight mismatch samples at tt: -61.4 to -54.4) |
+| comparator threshold, least margin | 40 to 100 ps | 61.5 | 86.8 | 47.1 | detector, schematic (eight mismatch samples at tt: 60.7 to 65.8, sigma 1.9 ps fb late and 2.2 ps fb early) |
+| cold lock | ≤ 8 us | 3.80 | 3.86 | 3.85 | model, fitted to the schematic |
+| relock after a 1 us reference gap | ≤ 3 us | 1.19 | 1.21 | 1.13 | model, fitted to the schematic |
+| phase margin, worst band | ≥ 55° | 61.3 | 57.9 | 61.4 | model, fitted to the schematic |
+| bandwidth, worst band | 3 to 5 MHz | 3.80 | 4.76 | 3.40 | model, fitted to the schematic |
 | out-of-bank targets ending in cal_fail | 2 | 2 | 2 | 2 | model, fitted to the schematic |
-| phase margin, filter of the netlist in the committed parameter file (own row) | ≥ 55° | 61.5 | 59.2 | 61.7 | filter, linear loop of the model with the schematic's filter |
-| bandwidth, the same (own row) | 3 to 5 MHz | 3.91 | 4.45 | 3.44 | filter, the same |
-| filter against the committed parameter file (own row) | ≤ 1% | 0.03 | 0.14 | 0.02 | filter, schematic |
-| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 3.75 | 6.44 | 1.27 | loop, settling run (behavioural oscillator and dividers, every other block on transistors, pll_ctl cosimulated) |
-| phase error at start | ≥ 100 ps | 927 | 1119 | 810 | loop, settling run |
-| oscillator periods per fb period | 32 | 31.996 | 31.991 | 31.994 | loop, ten reference cycles of the whole transistor loop |
-| model against the transistors, worst cycle | ≤ 20% of the step | 12.6 | 5.1 | 7.4 | loop, model against both runs |
-| supply power | ≤ 36 mW | 13.6 | 13.5 | 13.6 | loop, ten transistor cycles |
-| held code from a lock at 27 °C, highest temperature (own row) | ≥ 67 °C | 42 | 62 | 42 | model, fitted to the schematic at both ends of the temperature range |
-| held code from a lock at 27 °C, lowest temperature (own row) | ≤ -13 °C | 7 | -3 | 7 | model, the same |
-| controller cases failed | 0 | 0 of 37, 3 listed misses | | | logic, model with each case's process files |
+| held code keeps lock up to (own row) | ≥ 67 °C | 42 | 92 | 52 | model, fitted to the schematic at both ends of the temperature range (open) |
+| held code keeps lock down to (own row) | ≤ -13 °C | -28 | 2 | -3 | model, the same (open) |
+| phase margin, filter of the netlist in the committed parameter file (own row) | ≥ 55° | 61.3 | 57.9 | 61.4 | filter, linear loop of the model with the schematic's filter |
+| bandwidth, the same (own row) | 3 to 5 MHz | 3.80 | 4.76 | 3.40 | filter, the same |
+| filter against the committed parameter file (own row) | ≤ 1% | 0.00 | 0.00 | 0.11 | filter, schematic |
+| bias outputs against tt, over -40 and 105 °C and 1.71 and 1.89 V (own rows) | 0.7 to 1.4 | 0.87 to 1.19 | 0.79 to 1.03 | 1.01 to 1.42 | bias, schematic (1.42 at ff, 105 °C, 1.89 V is open) |
+| bias and oscillator settling from en, the same points (own row) | ≤ 0.36 us | 0.26 | 0.33 | 0.23 | bias, schematic |
+| held frequency spread, the same points (own row) | ≤ 2 MHz | 0.73 | 0.67 | 0.37 | bias, schematic |
+| C-V minimum above the clamp, the same points (own row) | ≥ 50 mV | -16 | 46 | -70 | bias, schematic (open at five hot points) |
+| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 3.86 | 8.65 | 1.05 | loop, settling run (behavioural oscillator and dividers, every other block on transistors, pll_ctl cosimulated) |
+| phase error at start | ≥ 100 ps | 928 | 1120 | 810 | loop, settling run |
+| oscillator periods per fb period | 32 | 31.989 | 31.993 | 31.997 | loop, ten reference cycles of the whole transistor loop |
+| model against the transistors, worst cycle | ≤ 20% of the step | 2.2 | 4.2 | 13.3 | loop, model against both runs |
+| supply power | ≤ 36 mW | 13.6 | 11.7 | 15.9 | loop, ten transistor cycles |
+| controller cases failed | 0 | 0 of 38 | | | logic, model at each case's corner (one listed miss) |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
 
 The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, which releases div_rst, enables the pump and declares lock, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model, fitted by the model bench's own code at the corner, is given the same preset and step and follows both runs within 12.6% of the step. `make loop-whole` runs the whole transistor loop until it settles, outside CI. It has not been run on the final netlists, so no record of it is committed yet (own row loop_whole in `signoff/pending`).
@@ -79,7 +84,7 @@ The project needs these tools. The machine image carries the first two, and `.ci
 | `spice/` | one subcircuit per analog block, and the top level `rambist` |
 | `rtl/` | pll_ctl and its synchronisers |
 | `behavioural/` | behavioural oscillator and dividers for the settling run, and the pll_ctl cosimulation wrapper |
-| `benches/` | command benches `loop`, `model`, `pump`, `detector`, `vco`, `divider`, `filter` and `logic`, and their shared plumbing |
+| `benches/` | command benches `loop`, `model`, `pump`, `detector`, `vco`, `bias`, `divider`, `filter` and `logic`, and their shared plumbing |
 | `src/measure/`, `tests/measure/` | the C++ measurement tool (edges, periods, phase error, wander, pulse widths, Fourier components, worst of a set) and its tests |
 | `src/model/`, `tests/model/` | the C++ loop model, the controller's self-checking bench, and their tests |
 | `tests/cases/` | the controller's case files and each process's parameter files at its temperatures |
@@ -87,10 +92,12 @@ The project needs these tools. The machine image carries the first two, and `.ci
 | `tests/fit/`, `tests/loop/` | Python tests of the benches' fitting code and of the loop bench's helpers |
 | `tests/bank/` | `make check-bank`: the band bank's capacitance against its code in one short ngspice run, the check that catches the bank fault |
 
-The filter bench (`benches/filter.py`) measures the loop filter of the netlist with the idle pump on it at each corner, two AC runs of about a second, and puts it into the linear loop of the committed parameter file of that corner's process at the run's temperature. Its own rows hold the phase margin and bandwidth to the specification's bounds and the measured R1, C1, C2 and R3 within 1% of the file, so a slip in the filter, or a filter changed without `make model-params`, fails in seconds. It is the row that the R1 fault of `tests/faults/` fails; the model bench still judges the specification's phase margin and bandwidth rows at every corner.
+The filter bench (`benches/filter.py`) measures the loop filter of the netlist with the idle pump on it at each corner, three AC runs of about a second that choose the oscillator port to give the file's C3 (doc/notes/filter-port-fit.md), and puts it into the linear loop of the committed parameter file of that corner's process at the run's temperature. Its own rows hold the phase margin and bandwidth to the specification's bounds and the measured R1, C1, C2 and R3 within 1% of the file, so a slip in the filter, or a filter changed without `make model-params`, fails in seconds. It is the row that the R1 fault of `tests/faults/` fails; the model bench still judges the specification's phase margin and bandwidth rows at every corner.
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `doc/` | datasheet, design review table, controller rules, model description, design notes and plots |
 
 ## Status
 
-The analog loop, pll_ctl and the loop model are built. The model, fitted to the schematic at each corner, meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, and the controller passes its 37 cases and its reset test. The loop bench's settling run locks at every corner with 1.3 to 6.4 ps of wander after the lock flag, and the model follows the transistors within 12.6% of the step. These parts are not built yet and stand in `signoff/pending`, which CI prints after every run: the frequency monitor in pll_ctl and its rows, the jitter estimate, the OpenROAD flow of pll_ctl, and the drawn oscillator core with its layout fault. The temperature crossings of some benches are open. The comparator now takes its delay from a poly resistor into gate capacitance (doc/notes/edge-rc-comparator.md). The model bench with it meets its rows at tt, ss and ff, but the loop bench and `make model-params` have not been rerun on it, so the loop rows above and the parameter files in `tests/cases/` still come from the earlier comparator. The loop model takes each process's parameter files at both ends of the temperature range and interpolates between them. A code calibrated at 27 °C holds lock only from 7 to 42 °C at tt (-3 to 62 °C at ss), because the oscillator on ptat_bias drifts by about -480 ppm/K (doc/notes/model-held-span.md), and at ff and 105 °C no band reaches the target, so three ff cases of the logic bench are listed misses. The whole CI run took 25.6 and 26.9 minutes in two clean-clone runs on this 8-core machine, within its aim of 30, but 38.7 and 36.7 minutes in two later runs while the host ran 1.7 to 2.3 times as slow (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.
+The analog loop, pll_ctl, the loop model and the bias bench are built. ptat_bias mixes a PTAT and a Vbe share in every output, keeps its headroom at ss, 1.71 V and -40 °C, and settles within 0.33 us at every corner and both ends of the temperature and supply ranges, so pll_ctl now waits 0.72 us before its first trial. The comparator takes its delay from a poly resistor into gate capacitance, and its eight mismatch samples lie within 60.7 to 65.8 ps. The loop model interpolates every parameter between each process's files at -40 and 105 °C. The model meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, the controller passes 37 of its 38 cases (the slow ff ramp with auto_recal is a listed miss), and the loop bench locks at every corner with 1.1 to 8.7 ps of wander.
+
+These stand open in `signoff/pending`, which CI prints after every run. A code calibrated at 27 °C keeps lock only from -28 to 42 °C at tt, because the oscillator on ptat_bias still drifts by -236 to -290 ppm/K (doc/notes/model-held-span.md). ib_vco reaches 1.42 times its tt value at ff, 105 °C and 1.89 V, the pump clamp rises above the varactor's C-V minimum at some hot points, and the oscillator does not start from a small signal at ss, -40 °C and 1.71 V. The frequency monitor, the jitter estimate, the OpenROAD flow of pll_ctl and the drawn oscillator core are not built yet. The whole CI run took 13.1 minutes and 84.6 CPU-minutes in a clean-clone run on this 8-core machine (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.

@@ -1,6 +1,6 @@
 # Rambist datasheet
 
-Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It multiplies a 155.52 MHz reference by 32 to make the half-rate clock of an OC-192 (9.953 Gb/s) clock-and-data-recovery receiver. This sheet describes the analog loop, its controller pll_ctl and the loop model. The frequency monitor of pll_ctl, the jitter estimate, pll_ctl's OpenROAD flow and the drawn oscillator core are not built yet, and their figures are listed as open in `signoff/pending`.
+Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It multiplies a 155.52 MHz reference by 32 to make the half-rate clock of an OC-192 (9.953 Gb/s) clock-and-data-recovery receiver. This sheet describes the analog loop, its bias, its controller pll_ctl and the loop model. The frequency monitor of pll_ctl, the jitter estimate, pll_ctl's OpenROAD flow and the drawn oscillator core are not built yet, and their figures are listed as open in `signoff/pending`.
 
 Every figure below comes from the schematic (SPICE netlists with junction areas and estimated wire loads, no extracted layout), directly or through the loop model fitted to it, and names the bench that produced it. The benches ran through `signoff sim` at the three corners of the locked limits file:
 
@@ -31,58 +31,58 @@ Every figure below comes from the schematic (SPICE netlists with junction areas 
 
 | figure | limit | tt | ss | ff | bench, run |
 |---|---|---|---|---|---|
-| lowest frequency in the vctrl window (GHz) | ≤ 4.85 | 4.697 | 4.599 | 4.777 | vco, A |
-| highest frequency in the vctrl window (GHz) | ≥ 5.10 | 5.273 | 5.241 | 5.317 | vco, A |
-| least overlap of adjacent bands (steps) | ≥ 0.25 | 1.50 | 1.43 | 1.65 | vco, A |
-| mean band step (MHz) | | 32.5 | 36.6 | 30.3 | vco, A |
-| Kvco at the lock point (MHz/V) | | 94 to 123 | 128 to 137 | 99 to 115 | vco, A |
-| varactor C-V minimum (V) | | 1.262 | 1.238 | 1.254 | vco, A |
-| held-code drift, -40 to 105 °C (MHz) | | -97 | -77 | -107 | vco, A |
-| oscillator and buffer current (mA) | | 3.73 | 3.75 | 3.62 | vco, A |
-| divider release latency (ns) | ≤ 1 | 0.198 | 0.258 | 0.159 | divider, B |
-| divider chain current (mA) | | 2.59 | 2.42 | 2.77 | divider, B |
-| reference spur (dBc) | ≤ -40 | -57.7 | -53.7 | -60.6 | pump, H |
-| static phase error, pump bench (ps) | reported | 3.7 | 9.1 | -5.2 | pump, H |
-| Icp up / down (uA) | | 500 / 501 | 444 / 446 | 574 / 572 | pump, C |
-| Icp mismatch over 0.3 to 1.1 V (%) | | 1.29 | 1.83 | 0.48 | pump, C |
-| clamp level (V) | | 1.120 | 1.130 | 1.130 | pump, C |
-| comparator threshold, fb late / fb early (ps) | 40 to 100 | 61.5 / 70.6 | 76.5 / 86.8 | 47.1 / 53.8 | detector, H |
-| up and dn reset overlap (ps) | | 304 | 423 | 216 | detector, H |
-| single 110 ps hits missed / doubled | | 0 / 0 | 0 / 0 | 0 / 0 | detector, H |
-| cold lock, reset to lock flag (us) | ≤ 8 | 3.53 | 3.71 | 3.56 | model, D |
-| relock after a 1 us reference gap (us) | ≤ 3 | 1.24 | 1.50 | 0.86 | model, D |
-| phase margin, worst band (deg) | ≥ 55 | 61.5 | 59.2 | 61.7 | model, D |
-| bandwidth, worst band (MHz) | 3 to 5 | 3.91 | 4.45 | 3.44 | model, D |
-| out-of-bank targets ending in cal_fail | 2 of 2 | 2 | 2 | 2 | model, D |
-| locked offset at the pfd pins (ps) | | -0.3 | 1.3 | -11.6 | model, D |
-| comparator threshold at the pfd pins, fb late / fb early (ps) | | 81.6 / 66.8 | 58.9 / 60.8 | 80.2 / 72.0 | model, D |
-| phase margin, filter of the netlist in the committed parameter file (deg) | ≥ 55 (own row) | 61.5 | 59.2 | 61.7 | filter, G |
-| bandwidth, the same (MHz) | 3 to 5 (own row) | 3.91 | 4.45 | 3.44 | filter, G |
-| R1, C1, C2 and R3 against the committed parameter file, largest difference (%) | ≤ 1 (own row) | 0.03 | 0.14 | 0.02 | filter, G |
-| phase wander, 32 cycles after the lock flag (ps) | ≤ 10 | 3.75 | 6.44 | 1.27 | loop, F |
-| slope of the error over that window (ps/cycle) | | 0.114 | 0.192 | 0.012 | loop, F |
-| lock flag after release (us) | | 0.913 | 0.682 | 0.823 | loop, F |
-| phase error at start (ps) | ≥ 100 | 927 | 1119 | 810 | loop, F |
-| model against the settling run, worst cycle (% of the step) | | 12.6 | 5.1 | 7.4 | loop, F |
-| model against the transistor cycles, worst cycle (% of the step) | | 4.1 | 4.8 | 6.4 | loop, F |
-| model agreement, the worse of the two (% of the step) | ≤ 20 | 12.6 | 5.1 | 7.4 | loop, F |
-| oscillator periods per fb period | 32 | 31.996 | 31.991 | 31.994 | loop, F |
-| supply power (mW) | ≤ 36 | 13.6 | 13.5 | 13.6 | loop, F |
-| controller cases failed / run | 0 | 0 / 37 | | | logic, E |
-| outputs unknown after reset | 0 | 0 | | | logic, E |
+| lowest frequency in the vctrl window (GHz) | ≤ 4.85 | 4.688 | 4.597 | 4.745 | vco, I |
+| highest frequency in the vctrl window (GHz) | ≥ 5.10 | 5.259 | 5.240 | 5.268 | vco, I |
+| least overlap of adjacent bands (steps) | ≥ 0.25 | 1.52 | 1.43 | 1.58 | vco, I |
+| mean band step (MHz) | | 32.2 | 36.6 | 29.5 | vco, I |
+| Kvco at the lock point (MHz/V) | | 91 to 122 | 130 to 137 | 80 to 109 | vco, I |
+| varactor C-V minimum (V) | | 1.269 | 1.238 | 1.268 | vco, I |
+| held-code drift on ptat_bias, -40 to 105 °C (MHz) | | -196 | -167 | -205 | vco, I |
+| oscillator and buffer current, bias apart (mA) | | 3.72 | 3.51 | 4.00 | vco, I |
+| divider release latency (ns) | ≤ 1 | 0.198 | 0.258 | 0.159 | divider, I |
+| reference spur (dBc) | ≤ -40 | -58.2 | -53.7 | -61.2 | pump, I |
+| static phase error, pump bench (ps) | reported | 4.4 | 9.1 | -6.2 | pump, I |
+| Icp up / down (uA) | | 500 / 501 | 443 / 446 | 576 / 573 | pump, I |
+| Icp mismatch over 0.3 to 1.1 V (%) | | 1.29 | 1.83 | 0.47 | pump, I |
+| clamp level (V) | | 1.120 | 1.130 | 1.130 | pump, I |
+| comparator threshold, fb late / fb early (ps) | 40 to 100 | 61.5 / 70.6 | 76.5 / 86.8 | 47.1 / 53.8 | detector, I |
+| comparator threshold sigma over eight samples at tt, fb late / fb early (ps) | ≤ 5 (own rows) | 1.9 / 2.2 | | | detector, I |
+| up and dn reset overlap (ps) | | 304 | 423 | 216 | detector, I |
+| single 110 ps hits missed / doubled | | 0 / 0 | 0 / 0 | 0 / 0 | detector, I |
+| bias outputs against tt, -40 and 105 °C, 1.71 and 1.89 V | 0.7 to 1.4 (own rows) | 0.87 to 1.19 | 0.79 to 1.03 | 1.01 to 1.42 | bias, I |
+| bias and oscillator settling from en, the same points (us) | ≤ 0.36 (own row) | 0.26 | 0.33 | 0.23 | bias, I |
+| held frequency spread, the same points (MHz) | ≤ 2 (own row) | 0.73 | 0.67 | 0.37 | bias, I |
+| C-V minimum above the clamp, the same points (mV) | ≥ 50 (own row) | -16 | 46 | -70 | bias, I |
+| cold lock, reset to lock flag (us) | ≤ 8 | 3.80 | 3.86 | 3.85 | model, I |
+| relock after a 1 us reference gap (us) | ≤ 3 | 1.19 | 1.21 | 1.13 | model, I |
+| phase margin, worst band (deg) | ≥ 55 | 61.3 | 57.9 | 61.4 | model, I |
+| bandwidth, worst band (MHz) | 3 to 5 | 3.80 | 4.76 | 3.40 | model, I |
+| out-of-bank targets ending in cal_fail | 2 of 2 | 2 | 2 | 2 | model, I |
+| held code keeps lock from 27 °C up to (°C) | ≥ 67 (own row) | 42 | 92 | 52 | model, I |
+| held code keeps lock from 27 °C down to (°C) | ≤ -13 (own row) | -28 | 2 | -3 | model, I |
+| locked offset at the pfd pins (ps) | | 1.1 | 4.5 | -9.5 | model, I |
+| comparator threshold at the pfd pins, fb late / fb early (ps) | | 74.8 / 44.4 | 87.5 / 68.2 | 54.1 / 39.8 | model, I |
+| phase margin, filter of the netlist in the committed parameter file (deg) | ≥ 55 (own row) | 61.3 | 57.9 | 61.4 | filter, I |
+| bandwidth, the same (MHz) | 3 to 5 (own row) | 3.80 | 4.76 | 3.40 | filter, I |
+| R1, C1, C2 and R3 against the committed parameter file, largest difference (%) | ≤ 1 (own row) | 0.00 | 0.00 | 0.11 | filter, I |
+| phase wander, 32 cycles after the lock flag (ps) | ≤ 10 | 3.86 | 8.65 | 1.05 | loop, I |
+| slope of the error over that window (ps/cycle) | | 0.094 | 0.221 | 0.004 | loop, I |
+| lock flag after release (us) | | 0.797 | 0.630 | 1.016 | loop, I |
+| phase error at start (ps) | ≥ 100 | 928 | 1120 | 810 | loop, I |
+| model against the settling run, worst cycle (% of the step) | | 2.2 | 4.2 | 13.3 | loop, I |
+| model against the transistor cycles, worst cycle (% of the step) | | 1.9 | 4.0 | 7.0 | loop, I |
+| model agreement, the worse of the two (% of the step) | ≤ 20 | 2.2 | 4.2 | 13.3 | loop, I |
+| oscillator periods per fb period | 32 | 31.989 | 31.993 | 31.997 | loop, I |
+| supply power (mW) | ≤ 36 | 13.6 | 11.7 | 15.9 | loop, I |
+| controller cases failed / run | 0 | 0 / 38 | | | logic, I |
+| outputs unknown after reset | 0 | 0 | | | logic, I |
 
 The runs:
 
-- A: `signoff sim signoff/rambist.toml vco --corner C --samples 0` at each corner, recorded in doc/notes/ci-cost.md. The oscillator's netlists have not changed since.
-- B: `signoff sim ... divider` at each corner on the final div8 (doc/notes/edge-pfd-input-edges.md).
-- C: `signoff sim ... pump --corner tt,ss,ff -j 3` and the same for `detector`, on the final netlists with C1 at 16 pF.
-- D: `make model-params`, the model bench at tt, ss and ff on the final netlists, with C1 at 16 pF. These rows come from the loop model with the parameters that the bench measured on the schematic at that corner (`tests/cases/params_*.txt`).
-- F: `signoff sim ... loop --corner tt,ss,ff -j 3` on the final netlists. The settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop.
-- E: `signoff sim ... logic`, the controller's 37 cases on the parameter files of run D, and the Icarus reset test.
-- G: the filter bench in the clean-clone CI run of ba2a1ed. It measures the loop filter with the idle pump on it from the schematic at the corner, at the lock point that the committed parameter file gives, and runs the loop model's linear loop on that file with the measured R1, C1, C2 and R3. Its phase margin and bandwidth are therefore the model's, with the filter taken fresh from the netlist; they agree with run D within 0.01 deg and 0.001 MHz.
-- H: `signoff sim ... detector --samples 0 -j 3`, `signoff sim ... detector --corner tt --samples 8 -j 3`, `signoff sim ... detector --corner ss --at temp=-40 --samples 0`, `signoff sim ... pump --samples 0 -j 3` and `signoff sim ... model --corner C --samples 0 -j 1` at tt, ss and ff, on the RC comparator (doc/notes/edge-rc-comparator.md) with every other netlist as in runs C and D.
+- I: the clean-clone CI run of e2b3244 (`bash .ci/run` with an empty HOME), whose `signoff run signoff/rambist.toml` ended SIGNOFF OPEN. Rows at several points give the worst point of the corner. The eight mismatch samples at tt gave a reference spur of -61.4 to -54.4 dBc and comparator thresholds of 60.7 to 65.8 ps. The model rows come from the loop model with the parameters that the model bench measured on the schematic in the same run, and the logic bench runs the committed parameter files of `make model-params` on the same netlists. The loop's settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop.
+- H: `signoff sim ... detector --corner ss --at temp=-40 --samples 0` on the RC comparator (doc/notes/edge-rc-comparator.md) with the earlier bias: 73.0 ps fb late and 84.0 ps fb early at ss and -40 °C. The comparator's delay takes no bias current, so ptat_bias does not move it.
 
-Over the eight mismatch samples at tt (run H) the comparator's thresholds lie between 59.6 and 76.9 ps, with a sigma of 2.9 ps on the fb-late side and 1.6 ps on the fb-early side, and at ss and -40 °C they are 73.0 and 84.0 ps (doc/notes/edge-rc-comparator.md). The model bench at tt, ss and ff with this comparator gives 3.59, 3.67 and 3.64 us of cold lock, 1.26, 1.40 and 0.91 us of relock, no wide read in lock, and pin-referred thresholds of 73.7 / 45.5, 87.2 / 68.6 and 51.4 / 39.8 ps around locked offsets of 1.3, 2.8 and -8.1 ps. The parameter files of run D still carry the earlier comparator's figures until `make model-params` is run again. In the clean-clone CI runs of 3657d3d and 0c78d77 the reference spur stays between -64.2 and -54.5 dBc over the eight mismatch samples of the pump bench. The linear-loop estimates of the pump bench (60.6, 56.9 and 60.4 deg, 4.18, 4.67 and 3.72 MHz, run C) take the band that the pump bench locks on, with its gain from two held oscillator runs. The model's rows take the worst band with the gain from the model bench's tuning table. At ss the pump bench's estimate, 56.9 deg on its band 6 with the held gain, lies 2.3 deg below the model's worst band (59.2 deg on band 4), so the margin over the 55 deg row is 2 to 4 deg there.
+The linear-loop estimates of the pump bench (61.0, 57.1 and 60.6 deg, 4.00, 4.64 and 3.47 MHz, run I) take the band that the pump bench locks on, with its gain from two held oscillator runs. The model's rows take the worst band with the gain from the model bench's tuning table.
 
 ## Oscillator
 
@@ -104,11 +104,11 @@ ptat_bias is a ΔVbe core of kit PNPs with an lvt mirror, cascoded from a Vbe co
 | ib_cp | 19.8 uA | 32% | pump reference, a bandgap-like voltage over res_high_po |
 | ib_det | 10.5 uA | 40% | phase_det input diode |
 
-The bias bench starts ptat_bias from en on the oscillator, its buffer and divider at tt, ss and ff and at -40 and 105 °C and 1.71 and 1.89 V. Every output lies within 0.79 to 1.42 times its tt value, ib_vco reaching 1.42 at ff, 105 °C and 1.89 V against its row's 1.4. The oscillator comes within 1 MHz of its final frequency at most 0.331 us after en, at ss, -40 °C and 1.71 V, and pll_ctl waits twice that. Over the last 8 ns of a held run its frequency spreads by at most 0.77 MHz (run I).
+The bias bench starts ptat_bias from en on the oscillator, its buffer and divider at tt, ss and ff and at -40 and 105 °C and 1.71 and 1.89 V. Every output lies within 0.79 to 1.42 times its tt value, ib_vco reaching 1.42 at ff, 105 °C and 1.89 V against its row's 1.4. The oscillator comes within 1 MHz of its final frequency at most 0.331 us after en, at ss, -40 °C and 1.71 V, and pll_ctl waits twice that. Over the last 8 ns of a held run its frequency spreads by at most 0.73 MHz (run I).
 
 ## Divider
 
-A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by-2 and a Johnson counter of kit flip-flops divide by 32 to fb and by 64 to fb_half. div_rst holds the counter just after fb and fb_half rise, so both rise again about 0.2 ns after release (divider bench, release_latency_ns: 0.198 ns at tt, 0.258 ns at ss, 0.159 ns at ff, worst of six release phases, run B). fb leaves through a nor2_1, an inv_2 and an inv_8, whose edge into the pfd matches ref's from ref_buf's inv_12 (about 60 to 80 ps, 10 to 90%), because a slow fb edge moves the pfd's zero-charge point by tens of ps. Only that first edge comes from the release gate. Later edges fall on the 1.244 GHz grid, so the first fb_half period after release is 0.24 ns short to 0.56 ns long.
+A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by-2 and a Johnson counter of kit flip-flops divide by 32 to fb and by 64 to fb_half. div_rst holds the counter just after fb and fb_half rise, so both rise again about 0.2 ns after release (divider bench, release_latency_ns: 0.198 ns at tt, 0.258 ns at ss, 0.159 ns at ff, worst of six release phases, run I). fb leaves through a nor2_1, an inv_2 and an inv_8, whose edge into the pfd matches ref's from ref_buf's inv_12 (about 60 to 80 ps, 10 to 90%), because a slow fb edge moves the pfd's zero-charge point by tens of ps. Only that first edge comes from the release gate. Later edges fall on the 1.244 GHz grid, so the first fb_half period after release is 0.24 ns short to 0.56 ns long.
 
 ## Detector, pump and filter
 
@@ -124,16 +124,16 @@ The controller's bench closes the Verilated pll_ctl around the loop model at eac
 
 ## Loop model
 
-The loop model in src/model integrates the oscillator's phase from the measured tuning table f(band, vctrl) at the corner, including its turn-over past the varactor's minimum, holds the filter's exact state between pump events, and takes the pfd's reset delay, the pump's measured up and down currents over vctrl with their mismatch, leakage and clamp, the dividers' release latency, the comparator's thresholds and the locked offset from the model bench. The model bench measures every block at the corner through the same netlists and writes the parameter file, then runs the cold start, the relock, nine targets over two band steps, the two out-of-bank targets, and the linear loop at every band whose window holds the target (doc/model.md). In the cold starts vctrl passes the turn-over by 0.11, 0.07 and 0.23 V at tt, ss and ff for a few ns, and every start still locks (run D).
+The loop model in src/model integrates the oscillator's phase from the measured tuning table f(band, vctrl) at the corner, including its turn-over past the varactor's minimum, holds the filter's exact state between pump events, and takes the pfd's reset delay, the pump's measured up and down currents over vctrl with their mismatch, leakage and clamp, the dividers' release latency, the comparator's thresholds and the locked offset from the model bench. The model bench measures every block at the corner through the same netlists and writes the parameter file, then runs the cold start, the relock, nine targets over two band steps, the two out-of-bank targets, and the linear loop at every band whose window holds the target (doc/model.md). In the cold starts vctrl passes the turn-over by 0.12, 0.09 and 0.17 V at tt, ss and ff for a few ns, and every start still locks (run I).
 
 ## Closed loop
 
 The loop bench measures the band search and the preset band's tuning staircase on the transistor oscillator at the run's corner, fits the loop model with the model bench's own code, and makes two runs from the same preset band and vctrl and the same phase step:
 
-- Ten reference cycles of the whole transistor loop, released by kit flip-flops on clk_ctl as pll_ctl does. The run checks that the oscillator makes 32 periods per fb period and that vctrl moves to shorten the error, and it gives the supply power (13.5 to 13.6 mW).
-- A settling run with the behavioural oscillator and dividers of `behavioural/`, which follow the preset band's measured tuning curve through its turn-over and the measured varactor charge, with fb leaving through div8's own output stage and every other block on transistors. pll_ctl runs in it through Verilator, forced to the preset band: it releases div_rst, enables the pump, reads wide and declares lock at 0.91, 0.68 and 0.82 us at tt, ss and ff. The run uses reltol 1e-4 and xtrtol 7, because at the default tolerances its error carried up to 4 ps of numerical noise from cycle to cycle (doc/notes/loop-settling-tolerance.md). The run ends 32 cycles after the lock flag, and the wander row takes those cycles.
+- Ten reference cycles of the whole transistor loop, released by kit flip-flops on clk_ctl as pll_ctl does. The run checks that the oscillator makes 32 periods per fb period and that vctrl moves to shorten the error, and it gives the supply power (11.7 to 15.9 mW over the corners, 13.6 mW at tt).
+- A settling run with the behavioural oscillator and dividers of `behavioural/`, which follow the preset band's measured tuning curve through its turn-over and the measured varactor charge, with fb leaving through div8's own output stage and every other block on transistors. pll_ctl runs in it through Verilator, forced to the preset band: it releases div_rst, enables the pump, reads wide and declares lock at 0.80, 0.63 and 1.02 us at tt, ss and ff. The run uses reltol 1e-4 and xtrtol 7, because at the default tolerances its error carried up to 4 ps of numerical noise from cycle to cycle (doc/notes/loop-settling-tolerance.md). The run ends 32 cycles after the lock flag, and the wander row takes those cycles.
 
-The model follows both runs cycle by cycle within 12.6% of the start error at every corner. Its largest gap, at tt, falls at cycle 27, where the error crosses zero at the end of the slew. The wander is 3.75, 6.44 and 1.27 ps at tt, ss and ff, on a tail that still moves by 0.11, 0.19 and 0.01 ps a cycle (run F).
+The model follows both runs cycle by cycle within 13.3% of the start error at every corner, the largest gap at ff. The wander is 3.86, 8.65 and 1.05 ps at tt, ss and ff, on a tail that still moves by 0.09, 0.22 and 0.004 ps a cycle (run I).
 
 Both runs start with the phase error left by the release, which is far above the locked error. Each up pulse of such an error lifts the pump output by up to Icp·R1, and vctrl crosses the varactor's C-V minimum for a few ns at a time. This is why the clamp watches the C1 node and not the pump output.
 

@@ -20,7 +20,19 @@ An earlier version ran the oscillator from the en edge at 4 ps steps until the b
 
 ## Results
 
-Schematic, `signoff sim signoff/rambist.toml bias --corner C --at temp=T --at vdd=V --samples 0 -j 1`:
+On the mixed bias, in the clean-clone CI run of e2b3244 (`signoff run signoff/rambist.toml`, schematic), the worst point of each corner:
+
+| corner | ratio_low | ratio_high | settle_us | spread_mhz | cv_margin_v |
+|---|---|---|---|---|---|
+| tt | 0.872 | 1.189 | 0.262 | 0.73 | -0.016 |
+| ss | 0.788 | 1.027 | 0.331 | 0.67 | 0.046 |
+| ff | 1.008 | 1.418 | 0.229 | 0.37 | -0.070 |
+
+The cv margin misses at ff 105 C 1.89 V (-70 mV), tt 105 C 1.89 V (-16 mV), ff 105 C 1.71 V (-10 mV), tt 105 C 1.71 V (42 mV) and ss 105 C 1.89 V (46 mV) (doc/notes/vco-cv-min-clamp.md). The twelve points took 7.4 CPU-minutes.
+
+## The bench on the earlier bias
+
+The table below was measured with the earlier, pure PTAT bias and the earlier start-up run from the en edge (`signoff sim signoff/rambist.toml bias --corner C --at temp=T --at vdd=V --samples 0 -j 1`):
 
 | corner | temp (C) | vdd (V) | ratio_low | ratio_high | settle_us | spread_mhz | cv_min_v | clamp_v | cv_margin_v | bias alone (us) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -49,4 +61,4 @@ Where the start-up run was not made, the run from the DC point gives final_sprea
 - The held spread after the start-up stays at or below 0.14 MHz at every crossing where it was measured.
 
 ## Status
-Open. On these netlists the bench misses its settling row at every crossing, against 0.25 us (half of pll_ctl's 0.5 us BIAS_WAIT), its output rows at the cold crossings and at ff and 105 C, and its C-V margin row at three hot crossings. The settling row is to follow BIAS_WAIT when that is set to twice the worst settling time of a bias that meets the other rows.
+The bias no longer collapses, and its settling row is met at every point against half of the 0.72 us BIAS_WAIT (doc/notes/ctl-bias-wait.md). bias_output_high misses at ff, 105 C and 1.89 V and bias_cv_margin at five hot points, and both stand in signoff/pending.

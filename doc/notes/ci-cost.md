@@ -229,3 +229,18 @@ So the aim of 30 minutes holds at the host's usual speed, with 3 to 4 minutes to
 The clean-clone CI run of 3faa474, which moves the parameter file's reader into model.py beside its writer, took 36.7 minutes: the spec check 34.9 and the faults 0.5, with 205.7 CPU-minutes and the same spec/values.csv. The host was still slow. The reference oscillator deck took 14.7 s of CPU at the start of that run, beside its first runs, and the model runs took 6.0 to 7.0 minutes. The loop runs started 12.0 to 13.1 minutes in and ended at 29.9 to 36.1.
 
 The model bench now measures the pump, oscillator bands 0, 8 and 15 and the filter again at the other end or ends of -40 to 105 °C for its held span, and no longer makes its two held drift runs. On the same host within the same quarter of an hour, `signoff sim signoff/rambist.toml model --corner tt --samples 0` took 121.4 s of CPU with the bench of 3faa474 and 169.4 s with the new one, of which 70.8 s went to the runs at -40 and 105 °C and 1.9 s to the nine held-span runs of the loop model. At ss and ff, with one other end, the new bench took 142.6 and 153.2 s, of which 36.4 and 32.9 s at the other end, against about 15 s of drift runs that it no longer makes. The model runs of a CI run therefore grow by about 1.5 CPU-minutes. Every simulation of the new bench goes through one pool of two, so it never has more than two ngspice processes at once, and it took 1.7 to 2.0 minutes a corner.
+
+## The runs of 6793771 and e2b3244
+The clean-clone CI runs of 6793771 and e2b3244 add the bias bench at twelve points, the vco bench on ptat_bias, the RC comparator and the model bench's runs at the other end of the temperature range. The run of 6793771 took 14.4 minutes and 91.6 CPU-minutes, and ended SIGNOFF FAIL only because a pending row stood over a stretch row that fails nothing. The run of e2b3244, which mends that and runs the bias bench's final run from the model bench's oscillator deck, took 13.1 minutes: signoff's checks 12.5 (the spec check 12.3, the faults 0.3), with 84.6 CPU-minutes, and ended SIGNOFF OPEN.
+
+| bench | CPU a run (minutes) | runs |
+|---|---|---|
+| loop | 8.6 to 11.2 | 3 |
+| model | 2.6 to 3.1 | 3 |
+| vco | 2.5 to 2.6 | 3 |
+| detector | 1.1 to 1.7 | 11 |
+| pump | 1.1 to 1.9 | 11 |
+| divider | 0.8 to 0.9 | 3 |
+| bias | 0.6 to 0.7 | 12 |
+
+Every bench took less CPU than in the runs of a452222 and 3faa474, also those whose decks did not change (the divider 0.8 to 0.9 against 2.1 to 2.7 CPU-minutes, the pump samples 1.1 to 1.4 against 2.2 to 2.8), so the host ran faster than in those runs and part of the drop is the host's. The bias bench adds 7.4 CPU-minutes over its twelve points. The loop runs end the spec check, as before.
