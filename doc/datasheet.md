@@ -94,7 +94,7 @@ The oscillator runs on ptat_bias in every bench. With the code and vctrl held, i
 
 ## Bias
 
-ptat_bias is a ΔVbe core of kit PNPs with an lvt mirror, cascoded from a Vbe copy so that it keeps its ratio at 1.71 V and -40 °C, and a pfet kick into the follower gates for start-up. Each output adds a PTAT share and a Vbe share over res_high_po:
+ptat_bias is a ΔVbe core of kit PNPs with an lvt mirror, cascoded from a Vbe copy so that it keeps its ratio at 1.71 V and -40 °C, and a pfet kick into the follower gates for start-up. Each output adds a PTAT share and a Vbe share over res_high_po. The currents below come from the bias bench at tt, 1.8 V and 27 °C (`signoff sim signoff/rambist.toml bias --corner tt --at temp=27 --at vdd=1.8`, schematic):
 
 | output | current at tt | PTAT share | use |
 |---|---|---|---|
