@@ -28,5 +28,8 @@ The clamp rises with the supply by 80 to 100 mV between 1.71 and 1.89 V when hot
 
 A PTAT ib_vco does not meet it either. On ideal sources the oscillator needs about 34 uA at ff, 105 °C and 1.71 V and about 40 uA at 1.89 V to clear these clamp levels by 50 mV, more than the 1.4 times tt (28 uA) that any bias output may give.
 
+## Attempt on the pump reference
+The clamp is ib_cp copied through a pfet at l = 0.5 um into 64 kohm of res_high_po. ib_cp stays within 2% over temperature at tt, so the clamp takes the resistor's +514 ppm/K, and the copy adds some 3% over the supply because its drain sits 0.6 to 0.8 V below vdd while its diode's does not. A copy of the netlist with ib_cp at 20% PTAT (4 uA PTAT and 15.8 uA Vbe share, in place of 32%) was run through the bias bench at the twelve points (`signoff sim signoff/rambist.toml bias --corner tt,ss,ff --samples 0`, schematic). The clamp at tt and 1.89 V then rose by 52 mV from -40 to 105 °C, against 139 mV, and the margin became 14, 24 and -29 mV at tt 105 °C 1.89 V, ff 105 °C 1.71 V and ff 105 °C 1.89 V, 66 mV at the two other hot points that missed, and at least 76 mV elsewhere. What is left is the supply: from 1.71 to 1.89 V at 105 °C the clamp still rises by 87 mV, 4.6% from ib_cp's own supply sensitivity and about 3% from the copy. The change also moves Icp by about -6% at ss and +5% at ff, and it still misses the row, so the netlist was not changed. The next steps are a cascoded clamp copy and a bias core with less supply sensitivity.
+
 ## Status
 Open. vsearch in cp was left at 0.854 V at tt. It cannot move the clamp or the minimum, and the search places the lock point within a band step below it as before. The clamp needs a reference that falls with temperature like the varactor minimum, or a bias core with less supply sensitivity, and neither was done here.
