@@ -86,18 +86,19 @@ def simulate(name, body, kit_cells=False):
     return folder
 
 
-def bias(used, suffix="", enable="vdd", sensed=False):
+def bias(used, suffix="", enable="vdd", sensed=False, supply="vdd", ground="vss"):
     """ptat_bias with every output that the deck leaves free ended in a diode like its own input.
 
     sensed puts a source vsense_PIN in series with every output, to read its current.
     """
     outputs = " ".join(pin + suffix + ("_out" if sensed else "") for pin in BIAS_PINS)
-    lines = ["xbias%s %s %s vdd vss ptat_bias" % (suffix, enable, outputs)]
+    lines = ["xbias%s %s %s %s %s ptat_bias" % (suffix, enable, outputs, supply, ground)]
     for pin in BIAS_PINS:
         if sensed:
             lines.append("vsense_%s%s %s%s_out %s%s 0" % (pin, suffix, pin, suffix, pin, suffix))
         if pin not in used:
-            lines.append("xload_%s%s %s%s %s%s vss vss %s" % (pin, suffix, pin, suffix, pin, suffix, TERMINATION))
+            lines.append("xload_%s%s %s%s %s%s %s %s %s"
+                         % (pin, suffix, pin, suffix, pin, suffix, ground, ground, TERMINATION))
     return "\n".join(lines)
 
 

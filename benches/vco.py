@@ -57,15 +57,6 @@ def band_sources(band):
     return "\n".join(lines)
 
 
-def bias_loads():
-    """ptat_bias on its own supply with en high; the pins that this deck leaves free end in diodes."""
-    lines = ["xbias vdd_bias %s vdd_bias 0 ptat_bias" % " ".join(blocks.BIAS_PINS)]
-    for pin in blocks.BIAS_PINS:
-        if pin not in ("ib_vco", "ib_buf", "ib_cml"):
-            lines.append("xload_%s %s %s 0 0 %s" % (pin, pin, pin, blocks.TERMINATION))
-    return "\n".join(lines)
-
-
 def deck(band, tune, stop_ns, temp=None):
     """Oscillator on ptat_bias with its coil, buffer and loads: 50 fF per clock output and div2_cml on dp, dn."""
     return """
@@ -105,7 +96,8 @@ let ibias = -i(vbias)
 wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune v(ib_vco) ibias
 .endc
 """.format(temp=".temp %g" % temp if temp is not None else "", tune=tune, bands=band_sources(band),
-           bias=bias_loads(), pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns)
+           bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml"), enable="vdd_bias", supply="vdd_bias", ground="0"),
+           pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns)
 
 
 _swings = {}
