@@ -245,4 +245,4 @@ The clean-clone CI runs of 6793771 and e2b3244 add the bias bench at twelve poin
 
 Every bench took less CPU than in the runs of a452222 and 3faa474, also those whose decks did not change (the divider 0.8 to 0.9 against 2.1 to 2.7 CPU-minutes, the pump samples 1.1 to 1.4 against 2.2 to 2.8), so the host ran faster than in those runs and part of the drop is the host's. The bias bench adds 7.4 CPU-minutes over its twelve points. The loop runs end the spec check, as before.
 
-The head after it, e9fc760, whose later commits change only documents and signoff/pending, was run once more the same way. It took 12.8 minutes and 81.3 CPU-minutes, ended SIGNOFF OPEN, and wrote the same spec/values.csv as the run of e2b3244.
+The head after it, e9fc760, whose later commits change only documents and signoff/pending, was run once more the same way. It took 12.8 minutes and 81.3 CPU-minutes, ended SIGNOFF OPEN, and wrote the same spec/values.csv as the run of e2b3244. The run of ba5d2a7, whose vco bench takes ptat_bias from blocks.bias with byte-identical decks, took 12.7 minutes and 79.7 CPU-minutes, ended SIGNOFF OPEN and wrote the same spec/values.csv again.
