@@ -10,8 +10,8 @@ import vco
 
 # Outputs at the DC point at tt, 1.8 V and 27 C, from this bench's own run
 # (signoff sim signoff/rambist.toml bias --corner tt --at temp=27 --at vdd=1.8)
-TT_CURRENTS = {"ib_vco": 20.643e-6, "ib_buf": 19.859e-6, "ib_cml": 20.064e-6, "ib_cp": 19.812e-6,
-               "ib_det": 10.504e-6}
+TT_CURRENTS = {"ib_vco": 20.668e-6, "ib_buf": 20.000e-6, "ib_cml": 20.032e-6, "ib_cp": 19.872e-6,
+               "ib_det": 10.536e-6}
 
 # Held run
 HELD_BAND = 8

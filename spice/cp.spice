@@ -74,8 +74,12 @@ xnbb dump ota2a vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF holds dump through single-sided pulses
 
 * CLAMP
-xpcr vclamp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 18 uA copy of the bandgap-like reference
-xrcl vclamp vss vss sky130_fd_pr__res_high_po_0p35 l=63.1 $ 64 kohm of the reference resistor type, so vclamp stays near 1.12 V at every corner
+* The varactor's C-V minimum falls by about 0.6 mV/K, so the clamp must not rise when hot. Its
+* resistor is res_xhigh_po, flat over temperature in the kit model, where res_high_po added
+* 514 ppm/K. The cascode holds the copy's drain as the main source's, so vclamp does not follow vdd.
+xpcr clampsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 18 uA copy of the bandgap-like reference
+xpcrc vclamp vcasp clampsrc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode, as xpuc
+xrcl vclamp vss vss sky130_fd_pr__res_xhigh_po_0p35 l=9 $ about 66 kohm, vclamp near 1.10 V at tt
 xnct cmpt ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA comparator tail
 xnca cmpa vclamp cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
 xncb cmpo vint cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
