@@ -161,13 +161,13 @@ A reading of pll_ctl against its rules, of the model against its equations, and 
    * - G1
      - A loop calibrated at 27 C lost lock after about 15 K of warm-up (lost at 45 C and -20 C at tt, between 35 and 40 C at ff, with the code held), because ib_vco was PTAT and the held code drifted by -476 ppm/K on ptat_bias, against the devices' own -139 ppm/K on an ideal source.
      - serious
-     - Every output of ptat_bias now adds a PTAT share and a Vbe share. A flat oscillator share (28% PTAT) brought the drift to the devices' own -136 ppm/K but starved the tail at the hot ss corner, where the loop lost its phase margin (54.6 deg, doc/notes/bias-vco-share-loop.md), so ib_vco keeps 60% PTAT (doc/notes/fit-held-code-drift.md). The vco bench now runs the oscillator on ptat_bias. vsearch stays at 0.854 V, because the drift is near symmetric about the window centre.
-     - ``vco`` bench on ptat_bias: drift_mhz -196, -167 and -205 MHz at tt, ss and ff, against -345 MHz before at tt. ``model`` bench: hold_high_c 42, 92 and 52 C and hold_low_c -28, 2 and -3 C at tt, ss and ff, on parameter files at both ends of the temperature range. The rows hold_high_c >= 67 and hold_low_c <= -13 are missed and open in ``signoff/pending`` with three recorded attempts (doc/notes/model-held-span.md).
+     - Every output of ptat_bias now adds a PTAT share and a Vbe share. A flat oscillator share (28% PTAT) brought the drift to the devices' own -136 ppm/K but starved the tail at the hot ss corner, where the loop lost its phase margin (54.6 deg, doc/notes/bias-vco-share-loop.md), so ib_vco keeps 60% PTAT (doc/notes/fit-held-code-drift.md). The vco bench now runs the oscillator on ptat_bias. vsearch stays at 0.854 V, because the drift is near symmetric about the window centre. Every mirror of ptat_bias is cascoded from a gate below vdd, so the bias no longer follows the supply when hot (doc/notes/bias-cascode-gate.md).
+     - ``vco`` bench on ptat_bias: drift_mhz -179, -179 and -178 MHz at tt, ss and ff, against -345 MHz before at tt. ``model`` bench: hold_high_c 47, 62 and 42 C and hold_low_c -28, -23 and -18 C at tt, ss and ff, on parameter files at both ends of the temperature range (``signoff sim`` runs of a59f785, run J of the datasheet). hold_low_c <= -13 is met. hold_high_c >= 67 is missed and open in ``signoff/pending`` with three recorded attempts (doc/notes/model-held-span.md).
    * - G2
      - At ss, 1.71 V and -40 C ptat_bias gave 3.8 uA on ib_det against 10 uA at tt, and the oscillator's frequency swung between 5150 and 5275 MHz with a period of 8 ns.
      - serious
-     - The mirror was starved of headroom, which put the core follower in triode, and the mirror pair then lost its ratio. The mirror is now W/L 32, the followers twice as wide, and cascodes from the Vbe copy hold the mirror's drains together (doc/notes/bias-cold-collapse.md). The kick is a pfet from vdd into the follower gates (doc/notes/bias-enable-settling.md). The swing came from the starved tail against the tail capacitor, and stops above 12 uA (doc/notes/fit-ss-cold-oscillator.md).
-     - ``bias`` bench at tt, ss and ff, at -40 and 105 C and 1.71 and 1.89 V: every output lies within 0.79 to 1.42 times its tt value (the core at ss, -40 C and 1.71 V gives 0.79 to 0.87), the held spread is at most 0.73 MHz, and the settling is at most 0.331 us. ib_vco reaches 1.418 at ff, 105 C and 1.89 V (row bias_output_high) and the C-V minimum misses its 50 mV over the clamp at five hot points (row bias_cv_margin); both stay open in ``signoff/pending``. The oscillator does not start from a small signal at ss, -40 C and 1.71 V, because its pair thresholds add up to the supply (doc/notes/vco-ss-cold-start.md, vco_cold_start in ``signoff/pending``). ``detector`` bench at ss and -40 C: 73.0 and 84.0 ps (run H of the datasheet).
+     - The mirror was starved of headroom, which put the core follower in triode, and the mirror pair then lost its ratio. The mirror is now W/L 32, the followers twice as wide, and cascodes hold the mirror's drains together (doc/notes/bias-cold-collapse.md). Their gate first came from the Vbe copy, which left them in triode when hot, so the outputs moved by 5 to 6% over the supply and ib_vco reached 1.42 times tt. The gate now sits a pfet diode below vdd (doc/notes/bias-cascode-gate.md). The kick is a pfet from vdd into the follower gates (doc/notes/bias-enable-settling.md). The swing came from the starved tail against the tail capacitor, and stops above 12 uA (doc/notes/fit-ss-cold-oscillator.md).
+     - ``bias`` bench at tt, ss and ff, at -40 and 105 C and 1.71 and 1.89 V (run J): every output lies within 0.76 to 1.31 times its tt value, the held spread is at most 0.71 MHz, the settling is at most 0.274 us, and the C-V minimum lies at least 86 mV above the clamp, the least at ff, 105 C and 1.89 V (row bias_cv_margin). The clamp resistor is now res_xhigh_po, flat over temperature, and its copy is cascoded, so the clamp no longer rises when hot while the minimum falls (doc/notes/vco-cv-min-clamp.md). The oscillator does not start from a small signal at ss, -40 C and 1.71 V, because its pair thresholds add up to the supply (doc/notes/vco-ss-cold-start.md, vco_cold_start in ``signoff/pending``). ``detector`` bench at ss and -40 C: 73.0 and 84.0 ps (run H of the datasheet).
    * - G3
      - The comparator's eight mismatch samples spread from 10.8 to 137.4 ps, because the starved delay ran minimum devices near threshold. A sample at 11 ps reads wide every cycle at ff and never locks.
      - serious
@@ -177,9 +177,9 @@ A reading of pll_ctl against its rules, of the model against its equations, and 
      - The model saw each corner at one temperature. A case's temperature scaled only the tuning table, so drift_cold_to_hot_held_ss ran at -40 C with the pump, comparator and filter of 105 C.
      - serious
      - ``make model-params`` writes each process's files at -40 and 105 C, and tt at 27 C too, and the model interpolates every parameter linearly in temperature between the files of the case's process (doc/model.md). The model bench measures the pump, the oscillator and the filter at the other end of the range in the same run for its held span.
-     - ``make test``: test_process, two files with known differences whose values at a middle temperature match hand-worked figures, and a missing, garbled or mismatched second file, which fails. ``logic`` bench: the drift cases on the new files. drift_hot_to_cold_slow_auto_ff ends on band 6 where the rule gives 7 or 8 and is a listed miss in ``signoff/pending``.
+     - ``make test``: test_process, two files with known differences whose values at a middle temperature match hand-worked figures, and a missing, garbled or mismatched second file, which fails. ``logic`` bench: the drift cases on the new files. drift_hot_to_cold_slow_auto_ff ended on band 6 where the rule gives 7 or 8 until the bias stopped following the supply; on the files of run J it ends on band 7 and passes.
    * - G5
      - pll_ctl waited 0.5 us from bias_en and then searched, with ib_vco still rising. An oscillator 30 MHz high through the MSB trial flips code 8's decision, and lock comes at 10.0 us after a time-out (model at tt).
      - serious
      - BIAS_WAIT is 56 cycles (0.72 us), twice the bias bench's slowest settling, and the bench's row holds the settling to half of it (doc/notes/ctl-bias-wait.md).
-     - ``bias`` bench: settle_us at most 0.331 us at the twelve points (row bias_start_settling, at most 0.36 us). ``logic`` bench: bias_offset_tt, with the oscillator 1 MHz high through the first trial, ends on the rule's band. ``model`` bench: cold lock 3.80, 3.86 and 3.85 us at tt, ss and ff with the longer wait.
+     - ``bias`` bench: settle_us at most 0.274 us at the twelve points (row bias_start_settling, at most 0.36 us, run J). ``logic`` bench: bias_offset_tt, with the oscillator 1 MHz high through the first trial, ends on the rule's band. ``model`` bench: cold lock 3.80, 3.87 and 3.85 us at tt, ss and ff with the longer wait (run J).

@@ -19,39 +19,39 @@ Every analog block is one hand-written subcircuit in `spice/`, and `spice/rambis
 
 ## Results
 
-Every figure comes from the schematic (SPICE with junction areas and estimated wire loads; nothing is drawn yet), either directly or through the loop model fitted to it, at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from the clean-clone CI run of e2b3244 (`bash .ci/run`, spec/values.csv of `signoff run signoff/rambist.toml`); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
+Every figure comes from the schematic (SPICE with junction areas and estimated wire loads; nothing is drawn yet), either directly or through the loop model fitted to it, at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from `signoff sim signoff/rambist.toml BENCH --corner tt,ss,ff` runs of a59f785 after `make model-params` (run J of doc/datasheet.md), except the comparator's mismatch samples and the divider, which come from the clean-clone CI run of e2b3244 (run I); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency in the window | ≤ 4.85 GHz | 4.688 | 4.597 | 4.745 | vco on ptat_bias, schematic |
-| highest frequency in the window | ≥ 5.10 GHz | 5.259 | 5.240 | 5.268 | vco on ptat_bias, schematic |
+| lowest frequency in the window | ≤ 4.85 GHz | 4.687 | 4.598 | 4.744 | vco on ptat_bias, schematic |
+| highest frequency in the window | ≥ 5.10 GHz | 5.258 | 5.243 | 5.268 | vco on ptat_bias, schematic |
 | least band overlap | ≥ 0.25 steps | 1.52 | 1.43 | 1.58 | vco on ptat_bias, schematic |
-| held-code drift, -40 to 105 °C | reported | -196 MHz | -167 MHz | -205 MHz | vco on ptat_bias, schematic |
-| reference spur | ≤ -40 dBc | -58.2 | -53.7 | -61.2 | pump, schematic (eight mismatch samples at tt: -61.4 to -54.4) |
-| comparator threshold, least margin | 40 to 100 ps | 61.5 | 86.8 | 47.1 | detector, schematic (eight mismatch samples at tt: 60.7 to 65.8, sigma 1.9 ps fb late and 2.2 ps fb early) |
-| cold lock | ≤ 8 us | 3.80 | 3.86 | 3.85 | model, fitted to the schematic |
-| relock after a 1 us reference gap | ≤ 3 us | 1.19 | 1.21 | 1.13 | model, fitted to the schematic |
-| phase margin, worst band | ≥ 55° | 61.3 | 57.9 | 61.4 | model, fitted to the schematic |
-| bandwidth, worst band | 3 to 5 MHz | 3.80 | 4.76 | 3.40 | model, fitted to the schematic |
+| held-code drift, -40 to 105 °C | reported | -179 MHz | -179 MHz | -178 MHz | vco on ptat_bias, schematic |
+| reference spur | ≤ -40 dBc | -58.3 | -53.7 | -61.4 | pump, schematic (eight mismatch samples at tt: -60.7 to -55.6) |
+| comparator threshold, least margin | 40 to 100 ps | 61.5 | 86.6 | 47.4 | detector, schematic (eight mismatch samples at tt, run I of the datasheet: 60.7 to 65.8, sigma 1.9 ps fb late and 2.2 ps fb early) |
+| cold lock | ≤ 8 us | 3.80 | 3.87 | 3.85 | model, fitted to the schematic |
+| relock after a 1 us reference gap | ≤ 3 us | 1.19 | 1.26 | 1.13 | model, fitted to the schematic |
+| phase margin, worst band | ≥ 55° | 61.3 | 58.1 | 61.4 | model, fitted to the schematic |
+| bandwidth, worst band | 3 to 5 MHz | 3.75 | 4.73 | 3.37 | model, fitted to the schematic |
 | out-of-bank targets ending in cal_fail | 2 | 2 | 2 | 2 | model, fitted to the schematic |
-| held code keeps lock up to (own row) | ≥ 67 °C | 42 | 92 | 52 | model, fitted to the schematic at both ends of the temperature range (open) |
-| held code keeps lock down to (own row) | ≤ -13 °C | -28 | 2 | -3 | model, the same (open) |
-| phase margin, filter of the netlist in the committed parameter file (own row) | ≥ 55° | 61.3 | 57.9 | 61.4 | filter, linear loop of the model with the schematic's filter |
-| bandwidth, the same (own row) | 3 to 5 MHz | 3.80 | 4.76 | 3.40 | filter, the same |
-| filter against the committed parameter file (own row) | ≤ 1% | 0.00 | 0.00 | 0.11 | filter, schematic |
-| bias outputs against tt, over -40 and 105 °C and 1.71 and 1.89 V (own rows) | 0.7 to 1.4 | 0.87 to 1.19 | 0.79 to 1.03 | 1.01 to 1.42 | bias, schematic (1.42 at ff, 105 °C, 1.89 V is open) |
-| bias and oscillator settling from en, the same points (own row) | ≤ 0.36 us | 0.26 | 0.33 | 0.23 | bias, schematic |
-| held frequency spread, the same points (own row) | ≤ 2 MHz | 0.73 | 0.67 | 0.37 | bias, schematic |
-| C-V minimum above the clamp, the same points (own row) | ≥ 50 mV | -16 | 46 | -70 | bias, schematic (open at five hot points) |
-| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 3.86 | 8.65 | 1.05 | loop, settling run (behavioural oscillator and dividers, every other block on transistors, pll_ctl cosimulated) |
-| phase error at start | ≥ 100 ps | 928 | 1120 | 810 | loop, settling run |
+| held code keeps lock up to (own row) | ≥ 67 °C | 47 | 62 | 42 | model, fitted to the schematic at both ends of the temperature range (open) |
+| held code keeps lock down to (own row) | ≤ -13 °C | -28 | -23 | -18 | model, the same |
+| phase margin, filter of the netlist in the committed parameter file (own row) | ≥ 55° | 61.3 | 58.1 | 61.4 | filter, linear loop of the model with the schematic's filter |
+| bandwidth, the same (own row) | 3 to 5 MHz | 3.75 | 4.73 | 3.37 | filter, the same |
+| filter against the committed parameter file (own row) | ≤ 1% | 0.00 | 0.00 | 0.10 | filter, schematic |
+| bias outputs against tt, over -40 and 105 °C and 1.71 and 1.89 V (own rows) | 0.7 to 1.4 | 0.87 to 1.11 | 0.76 to 0.98 | 1.01 to 1.31 | bias, schematic |
+| bias and oscillator settling from en, the same points (own row) | ≤ 0.36 us | 0.23 | 0.27 | 0.21 | bias, schematic |
+| held frequency spread, the same points (own row) | ≤ 2 MHz | 0.71 | 0.58 | 0.36 | bias, schematic |
+| C-V minimum above the clamp, the same points (own row) | ≥ 50 mV | 98 | 102 | 86 | bias, schematic |
+| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 3.79 | 7.49 | 1.10 | loop, settling run (behavioural oscillator and dividers, every other block on transistors, pll_ctl cosimulated) |
+| phase error at start | ≥ 100 ps | 927 | 1120 | 810 | loop, settling run |
 | oscillator periods per fb period | 32 | 31.989 | 31.993 | 31.997 | loop, ten reference cycles of the whole transistor loop |
-| model against the transistors, worst cycle | ≤ 20% of the step | 2.2 | 4.2 | 13.3 | loop, model against both runs |
+| model against the transistors, worst cycle | ≤ 20% of the step | 2.3 | 4.3 | 9.0 | loop, model against both runs |
 | supply power | ≤ 36 mW | 13.6 | 11.7 | 15.9 | loop, ten transistor cycles |
 | controller cases failed | 0 | 0 of 38 | | | logic, model at each case's corner (one listed miss) |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
 
-The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, which releases div_rst, enables the pump and declares lock, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model, fitted by the model bench's own code at the corner, is given the same preset and step and follows both runs within 12.6% of the step. `make loop-whole` runs the whole transistor loop until it settles, outside CI. It has not been run on the final netlists, so no record of it is committed yet (own row loop_whole in `signoff/pending`).
+The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, which releases div_rst, enables the pump and declares lock, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model, fitted by the model bench's own code at the corner, is given the same preset and step and follows both runs within 9.0% of the step (run J). `make loop-whole` runs the whole transistor loop until it settles, outside CI. It has not been run on the final netlists, so no record of it is committed yet (own row loop_whole in `signoff/pending`).
 
 The wander row is met at every corner. The window of 32 cycles after pll_ctl declares lock used to lie on the tail of the pull-in, which decays with R1·C1, and the settling run carried up to 4 ps of numerical noise a cycle. C1 is now 16 pF and the settling run uses tighter tolerances (doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md).
 
@@ -98,6 +98,6 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 ## Status
 
-The analog loop, pll_ctl, the loop model and the bias bench are built. ptat_bias mixes a PTAT and a Vbe share in every output, keeps its headroom at ss, 1.71 V and -40 °C, and settles within 0.33 us at every corner and both ends of the temperature and supply ranges, so pll_ctl now waits 0.72 us before its first trial. The comparator takes its delay from a poly resistor into gate capacitance, and its eight mismatch samples lie within 60.7 to 65.8 ps. The loop model interpolates every parameter between each process's files at -40 and 105 °C. The model meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, the controller passes 37 of its 38 cases (the slow ff ramp with auto_recal is a listed miss), and the loop bench locks at every corner with 1.1 to 8.7 ps of wander.
+The analog loop, pll_ctl, the loop model and the bias bench are built. ptat_bias mixes a PTAT and a Vbe share in every output, cascodes every mirror from a gate below vdd, keeps its headroom at ss, 1.71 V and -40 °C, and settles within 0.27 us at every corner and both ends of the temperature and supply ranges, so pll_ctl waits 0.72 us before its first trial. The pump clamp follows the varactor's C-V minimum with temperature and stays at least 86 mV below it. The comparator takes its delay from a poly resistor into gate capacitance, and its eight mismatch samples lie within 60.7 to 65.8 ps. The loop model interpolates every parameter between each process's files at -40 and 105 °C. The model meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, the controller passes its 38 cases, and the loop bench locks at every corner with 1.1 to 7.5 ps of wander.
 
-These stand open in `signoff/pending`, which CI prints after every run. A code calibrated at 27 °C keeps lock only from -28 to 42 °C at tt, because the oscillator on ptat_bias still drifts by -236 to -290 ppm/K (doc/notes/model-held-span.md). ib_vco reaches 1.42 times its tt value at ff, 105 °C and 1.89 V, the pump clamp rises above the varactor's C-V minimum at some hot points, and the oscillator does not start from a small signal at ss, -40 °C and 1.71 V. The frequency monitor, the jitter estimate, the OpenROAD flow of pll_ctl and the drawn oscillator core are not built yet. The whole CI run took 13.1 minutes and 84.6 CPU-minutes in a clean-clone run on this 8-core machine (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.
+These stand open in `signoff/pending`, which CI prints after every run. A code calibrated at 27 °C keeps lock from 27 °C up to only 42 to 62 °C, because the oscillator on ptat_bias still drifts by about -250 ppm/K (doc/notes/model-held-span.md), and the oscillator does not start from a small signal at ss, -40 °C and 1.71 V. The frequency monitor, the jitter estimate, the OpenROAD flow of pll_ctl and the drawn oscillator core are not built yet. The whole CI run took 12.7 minutes and 79.7 CPU-minutes in the last clean-clone run on this 8-core machine (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.

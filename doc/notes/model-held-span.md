@@ -27,5 +27,16 @@ A band covers about 100 MHz between those two vctrl levels, and the oscillator o
 
 The spans are 55 to 90 K wide, against the 80 K from -13 to 67 °C, and they lean cold at tt and hot at ss, because the truncating search leaves the lock point up to half a band step from the window centre.
 
+## After the clamp change
+The pump clamp now follows the varactor's C-V minimum down when hot (doc/notes/vco-cv-min-clamp.md), and ptat_bias no longer follows the supply (doc/notes/bias-cascode-gate.md). On those netlists (`signoff sim signoff/rambist.toml model --corner tt,ss,ff -j 3` after `make model-params`, schematic):
+
+| corner | band at 27 °C | drift (ppm/K) | hold_high_c | hold_low_c |
+|---|---|---|---|---|
+| tt | 7 | -249 | 47 | -28 |
+| ss | 5 | -253 | 62 | -23 |
+| ff | 8 | -251 | 42 | -18 |
+
+hold_low_c now meets its row at every corner. hold_high_c lost 30 K at ss, where the clamp fell by 20 mV at 105 °C and the lock point sits higher in its band.
+
 ## Status
-Open, and listed in signoff/pending as model_hold_high and model_hold_low with the figures of attempt 3. A held code over 80 K needs about -140 ppm/K at every corner. The tail reference cannot give that and keep the loop's gain at the hot ss corner, because every share of ptat_bias is a voltage over a poly resistor, so the next step is in the loop: an Icp scaled by band, or a tank whose gain depends less on its tail current.
+model_hold_high is open, and listed in signoff/pending with the figures above. A held code over 80 K needs about -140 ppm/K at every corner. The tail reference cannot give that and keep the loop's gain at the hot ss corner, because every share of ptat_bias is a voltage over a poly resistor, so the next step is in the loop: an Icp scaled by band, or a tank whose gain depends less on its tail current.

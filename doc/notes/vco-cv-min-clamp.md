@@ -31,5 +31,18 @@ A PTAT ib_vco does not meet it either. On ideal sources the oscillator needs abo
 ## Attempt on the pump reference
 The clamp is ib_cp copied through a pfet at l = 0.5 um into 64 kohm of res_high_po. ib_cp stays within 2% over temperature at tt, so the clamp takes the resistor's +514 ppm/K, and the copy adds some 3% over the supply because its drain sits 0.6 to 0.8 V below vdd while its diode's does not. A copy of the netlist with ib_cp at 20% PTAT (4 uA PTAT and 15.8 uA Vbe share, in place of 32%) was run through the bias bench at the twelve points (`signoff sim signoff/rambist.toml bias --corner tt,ss,ff --samples 0`, schematic). The clamp at tt and 1.89 V then rose by 52 mV from -40 to 105 °C, against 139 mV, and the margin became 14, 24 and -29 mV at tt 105 °C 1.89 V, ff 105 °C 1.71 V and ff 105 °C 1.89 V, 66 mV at the two other hot points that missed, and at least 76 mV elsewhere. What is left is the supply: from 1.71 to 1.89 V at 105 °C the clamp still rises by 87 mV, 4.6% from ib_cp's own supply sensitivity and about 3% from the copy. The change also moves Icp by about -6% at ss and +5% at ff, and it still misses the row, so the netlist was not changed. The next steps are a cascoded clamp copy and a bias core with less supply sensitivity.
 
+## Fix
+Two changes move the clamp with the minimum. The clamp resistor is res_xhigh_po, whose kit model is flat over temperature (about 1 ppm/K measured, 9 um long) where res_high_po gave +514 ppm/K, and the clamp copy has a cascode from vcasp like the main up source, so its drain no longer follows vdd. The supply term of ib_cp itself came from the cascodes of ptat_bias, which ran in triode when hot (doc/notes/bias-cascode-gate.md). The clamp now sits at 1.10 V at tt, 1.11 V at ss and 1.07 V at ff (pump bench).
+
+The bias bench (`signoff sim signoff/rambist.toml bias --corner tt,ss,ff -j 4`, schematic, 12 points) gives these margins in mV:
+
+| process | -40 °C, 1.71 V | -40 °C, 1.89 V | 105 °C, 1.71 V | 105 °C, 1.89 V |
+|---|---|---|---|---|
+| tt | 213 | 201 | 113 | 98 |
+| ss | 192 | 179 | 119 | 102 |
+| ff | 216 | 189 | 105 | 86 |
+
+The lower clamp when hot costs some held span at ss, because a held code drifts down in frequency and its vctrl rises towards the clamp as the die warms (doc/notes/model-held-span.md).
+
 ## Status
-Open. vsearch in cp was left at 0.854 V at tt. It cannot move the clamp or the minimum, and the search places the lock point within a band step below it as before. The clamp needs a reference that falls with temperature like the varactor minimum, or a bias core with less supply sensitivity, and neither was done here.
+Mended. vsearch in cp stays at 0.854 V at tt.
