@@ -145,8 +145,4 @@ xb1a outp outn band1 vdd vss vco_bank_unit
 xb1b outp outn band1 vdd vss vco_bank_unit
 xb0a outp outn band0 vdd vss vco_bank_unit
 
-* WIRE LOADS
-cw_outp outp vss 15f $ 150 um route to the coil
-cw_outn outn vss 15f $ 150 um route to the coil
-cw_tail tail vss 5f $ 50 um tail strap
 .ends vco_core
