@@ -179,15 +179,15 @@ foreach side {-1 1} {
     # ground
     wire down_ring li [expr {$s * 3.95}] -0.23 [expr {$s * 3.4}] 0.23
     via ground.v1 via1 [expr {$s * 3.395}] 0
-    wire ground_stub m2 [expr {$s * 3.395 - 0.13}] -3.0 [expr {$s * 3.395 + 0.13}] 0
-    via ground.v2 via2 [expr {$s * 3.395}] -3.0 s
-    wire ground m3 [expr {$s * 3.2}] -3.2 [expr {$s * 25.0}] -2.8
+    wire ground_stub m2 [expr {$s * 3.395 - 0.13}] -3.5 [expr {$s * 3.395 + 0.13}] 0
+    via ground.v2 via2 [expr {$s * 3.395}] -3.5 s
+    wire ground m3 [expr {$s * 3.2}] -3.7 [expr {$s * 25.0}] -3.3
     # supply
     wire up_ring li [expr {$s * 7.85}] -0.23 [expr {$s * 7.25}] 0.23
     via supply.v1 via1 [expr {$s * 7.245}] 0
-    wire supply_stub m2 [expr {$s * 7.245 - 0.13}] 0 [expr {$s * 7.245 + 0.13}] 2.5
-    via supply.v2 via2 [expr {$s * 7.245}] 2.5 s
-    wire supply m3 [expr {$s * 7.05}] 2.3 [expr {$s * 27.5}] 2.7
+    wire supply_stub m2 [expr {$s * 7.245 - 0.13}] 0 [expr {$s * 7.245 + 0.13}] 3.3
+    via supply.v2 via2 [expr {$s * 7.245}] 3.3 s
+    wire supply m3 [expr {$s * 7.05}] 3.1 [expr {$s * 27.5}] 3.5
     # select
     foreach {x y} {6.6 0.53 3.0 0.485} {
         via select.v1 via1 [expr {$s * $x}] $y h
@@ -198,6 +198,7 @@ foreach side {-1 1} {
     wire tank m4 [expr {$s * 13.5}] -0.4 [expr {$s * 22.0}] 0.4
 }
 via select.v1 via1 0 3.275 h
+wire switch_gate_bottom m1 -0.35 -3.39 0.35 -3.16
 wire select_stub m2 -0.13 3.275 0.13 4.3
 via select.v2 via2 0 4.3 s
 wire select m3 -6.8 4.1 6.8 4.5
@@ -347,6 +348,7 @@ wire mirror_gate m1 -8.06 [expr {$y + 1.145}] -1.94 [expr {$y + 1.405}]
 wire enable_gate_top m1 1.5 [expr {$y + 1.145}] 2.885 [expr {$y + 1.405}]
 wire enable_gate_bottom m1 1.5 [expr {$y - 1.405}] 2.405 [expr {$y - 1.145}]
 wire enable_gate_side m1 1.5 [expr {$y - 1.405}] 1.65 [expr {$y + 1.405}]
+wire off_gate_bottom m1 6.15 [expr {$y - 0.935}] 6.85 [expr {$y - 0.705}]
 wire off_ring li 6.75 [expr {$y - 0.3}] 7.25 [expr {$y + 0.3}]
 
 # ib_vco
@@ -404,10 +406,10 @@ foreach s {-1 1} {
     wire vss m2 [expr {$s * $ground_x - 0.5}] -264.5 [expr {$s * $ground_x + 0.5}] -8.0
     # The bank's ground track drops to m2 ahead of the vdd spine.
     for {set index 0} {$index < 15} {incr index} {
-        set y [expr {$bank_top - $bank_pitch * $index - 3.0}]
-        via bank_vss.v2 via2 [expr {$s * 25.0}] $y s
-        wire bank_vss m2 [expr {$s * 25.0}] [expr {$y - 0.2}] [expr {$s * $ground_x}] [expr {$y + 0.2}]
-        via bank_vdd.v2 via2 [expr {$s * $supply_x}] [expr {$y + 5.5}] s
+        set y [expr {$bank_top - $bank_pitch * $index}]
+        via bank_vss.v2 via2 [expr {$s * 25.0}] [expr {$y - 3.5}] s
+        wire bank_vss m2 [expr {$s * 25.0}] [expr {$y - 3.7}] [expr {$s * $ground_x}] [expr {$y - 3.3}]
+        via bank_vdd.v2 via2 [expr {$s * $supply_x}] [expr {$y + 3.3}] s
     }
 }
 
