@@ -40,9 +40,9 @@ VERILATED_LIBS := $(VERILATED_DIR)/Vpll_ctl__ALL.a $(VERILATED_DIR)/libverilated
 VERILATOR_ROOT  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 VERILATED_FLAGS = -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd -isystem $(VERILATED_DIR)
 
-.PHONY: all measure model cosim test clean loop loop-whole signoff plots logic
+.PHONY: all measure model cosim layout layout-plot test clean loop loop-whole signoff plots logic
 
-all: measure model cosim
+all: measure model cosim layout
 
 measure: $(MEASURE_BIN)
 
@@ -74,6 +74,22 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	cd $(COSIM_DIR) && ngspice -b vlnggen -- --top-module pll_ctl_cosim $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) \
 	  > vlnggen.log 2>&1
 	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+
+# DRAWN OSCILLATOR CORE
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := $(BUILD)/layout/vco_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/vco_core.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vco_core.tcl > $(BUILD)/layout/magic.log 2>&1
+	@test -f $@ || { cat $(BUILD)/layout/magic.log; echo "magic did not write $@"; exit 1; }
+
+layout-plot: $(LAYOUT_GDS)
+	$(PYTHON_EXE) doc/plots/vco_core_layout.py $(LAYOUT_GDS) doc/plots/vco_core_layout.png
 
 # LOOP MODEL AND LOGIC BENCH
 model: $(MODEL_BIN) $(LOGIC_BIN)
