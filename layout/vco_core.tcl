@@ -263,24 +263,28 @@ foreach {y orient drain_side} {-22.995 0 -1 -29.485 h 1} {
 }
 
 # BAND BANK
-# Eight, four, two and one units from the top; each select runs up a bus of its own to the edge.
+# Eight, four, two and one units from the top. Each select runs up a pair of buses at +x and -x
+# to the edge, so that outp and outn see the same band wiring.
 
 set bank_top -38.6
 set bank_pitch 9.2
-set band_x {3 -2.4 2 -0.8 1 0.8 0 2.4}
+set band_x {3 0.5 2 1.5 1 2.5 0 3.5}
 set units {3 3 3 3 3 3 3 3 2 2 2 2 1 1 0}
 set index 0
 foreach bit $units {
     set y [expr {$bank_top - $bank_pitch * $index}]
     place vco_bank_unit 0 $y
-    set x [dict get $band_x $bit]
-    via band$bit.v3 via3 $x [expr {$y + 4.3}] s
+    foreach s {-1 1} {
+        via band$bit.v3 via3 [expr {$s * [dict get $band_x $bit]}] [expr {$y + 4.3}] s
+    }
     set bottom($bit) [expr {$y + 4.0}]
     incr index
 }
 foreach bit {3 2 1 0} {
-    set x [dict get $band_x $bit]
-    wire band$bit m4 [expr {$x - 0.3}] $bottom($bit) [expr {$x + 0.3}] 0
+    foreach s {-1 1} {
+        set x [expr {$s * [dict get $band_x $bit]}]
+        wire band$bit m4 [expr {$x - 0.3}] $bottom($bit) [expr {$x + 0.3}] 0
+    }
 }
 
 # PMOS PAIR
@@ -420,7 +424,7 @@ foreach s {-1 1} {
 label_port outp m4 [expr {-$tank_x}] -0.5
 label_port outn m4 $tank_x -0.5
 label_port vctrl m3 [expr {-$tail_x}] -0.5
-foreach bit {3 2 1 0} { label_port band$bit m4 [dict get $band_x $bit] -0.5 }
+foreach bit {3 2 1 0} { label_port band$bit m4 [expr {-[dict get $band_x $bit]}] -0.5 }
 label_port ib_vco m4 [expr {-$edge_x + 0.3}] [expr {-244.8 + 1.275}]
 label_port en m4 [expr {-$edge_x + 0.3}] [expr {-244.8 - 1.6}]
 label_port vdd m3 [expr {-$supply_x}] -245.0
