@@ -234,9 +234,9 @@ foreach s {-1 1} {
 }
 
 # FIXED CAPACITORS
-# 15 per side in two rows, wells and bodies on vss
+# One row, wells and bodies on vss
 
-set pad_rows {-10.695 8 -15.885 7}
+set pad_rows {-10.695 4}
 foreach {y count} $pad_rows {
     for {set j 0} {$j < $count} {incr j} {
         place vco_cap_unit [expr {-1.23 - 2.46 * $j}] $y
@@ -291,14 +291,17 @@ foreach bit {3 2 1 0} {
 # Rows xp1, xp2, xp2, xp1 from the top. Each drain track runs to its own side and each gate track across.
 
 set pair_rows {-176.495 0 -183.685 h -190.875 h -198.065 0}
+set pair_count 7
+set pair_left [expr {-2.275 * ($pair_count - 1)}]
+set pair_end [expr {2.3 - $pair_left}]
 foreach {y orient} $pair_rows {
     set s [expr {$orient == "h" ? 1 : -1}]
-    for {set j 0} {$j < 8} {incr j} {
-        place vco_pair_unit [expr {-15.925 + 4.55 * $j}] $y $orient
+    for {set j 0} {$j < $pair_count} {incr j} {
+        place vco_pair_unit [expr {$pair_left + 4.55 * $j}] $y $orient
     }
-    wire pair_drain m2 [expr {$s * $tank_x}] [expr {$y + 0.78}] [expr {-$s * 18.2}] [expr {$y + 1.22}]
+    wire pair_drain m2 [expr {$s * $tank_x}] [expr {$y + 0.78}] [expr {-$s * $pair_end}] [expr {$y + 1.22}]
     stack pair_drain [expr {$s * $tank_x}] [expr {$y + 1.0}]
-    wire pair_gate m2 [expr {-$s * $tank_x}] [expr {$y + 2.6}] [expr {$s * 18.2}] [expr {$y + 3.04}]
+    wire pair_gate m2 [expr {-$s * $tank_x}] [expr {$y + 2.6}] [expr {$s * $pair_end}] [expr {$y + 3.04}]
     stack pair_gate [expr {-$s * $tank_x}] [expr {$y + 2.82}]
     wire pair_source m2 [expr {-$tail_x}] [expr {$y - 1.22}] $tail_x [expr {$y - 0.78}]
     foreach side {-1 1} { via pair_source.v2 via2 [expr {$side * $tail_x}] [expr {$y - 1.0}] s }
