@@ -74,7 +74,7 @@ set dev_tail   [device pfet_01v8 w 4 l 0.5 nf 16]
 set dev_switch [device nfet_01v8 w 6 l 0.15 nf 1]
 set dev_down   [device nfet_01v8 w 0.42 l 0.5 nf 1]
 set dev_up     [device pfet_01v8 w 0.42 l 1 nf 1]
-set dev_bank   [device cap_mim_m3_1 w 3.3 l 3.3]
+set dev_bank   [device cap_mim_m3_1 w 3.45 l 3.45]
 set dev_ctail  [device cap_mim_m3_1 w 30 l 30]
 set dev_bias   [device nfet_01v8 w 2 l 1 nf 1]
 set dev_mirror [device nfet_01v8 w 2 l 1 nf 5]
@@ -236,7 +236,7 @@ foreach s {-1 1} {
 # FIXED CAPACITORS
 # One row, wells and bodies on vss
 
-set pad_rows {-10.695 4}
+set pad_rows {-10.695 3}
 foreach {y count} $pad_rows {
     for {set j 0} {$j < $count} {incr j} {
         place vco_cap_unit [expr {-1.23 - 2.46 * $j}] $y

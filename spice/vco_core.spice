@@ -2,9 +2,9 @@
 * One differential step of the band bank. The series switch sees half the swing of a shunt
 * switch, and the weak pull-ups hold the floating plates at vdd when off to keep the junctions reverse biased.
 .subckt vco_bank_unit p n sel vdd vss
-xcp p a sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ about 24 fF, sets the band step
-xcn n b sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ matched to xcp
-xsw a sel b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 60 ohm on, keeps the unit Q above 40
+xcp p a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 $ about 26 fF, sets the band step. Grown from 3.3 um to widen the range below band 8 on the extracted core
+xcn n b sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 $ matched to xcp
+xsw a sel b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 60 ohm on, keeps the unit Q near 40
 xdna a sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dc path to ground when on, weak to spare Q
 xdnb b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xdna
 xupa a sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up when off
@@ -93,14 +93,12 @@ xvarn_8 vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87
 * FIXED CAPACITANCE
 * The kit model puts a fixed body resistance in every instance whatever its nf, so the
 * capacitors are built from narrow single-finger devices with m, which keeps their Q near 100.
-xpadp_1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ accumulation cap, its tox corner offsets the mim bank. 4 units, not 15, since the drawn wiring carries the rest
-xpadp_2 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 4, as xpadp_1
-xpadp_3 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 4, as xpadp_1
-xpadp_4 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 4, as xpadp_1
+xpadp_1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ accumulation cap, its tox corner offsets the mim bank. 3 units, not 15, since the drawn wiring carries the rest
+xpadp_2 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 3, as xpadp_1
+xpadp_3 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 3, as xpadp_1
 xpadn_1 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xpadp
-xpadn_2 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 4, as xpadn_1
-xpadn_3 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 4, as xpadn_1
-xpadn_4 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 4, as xpadn_1
+xpadn_2 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 3, as xpadn_1
+xpadn_3 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 3, as xpadn_1
 
 * BAND BANK
 xb3a outp outn band3 vdd vss vco_bank_unit
