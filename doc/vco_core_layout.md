@@ -7,14 +7,14 @@ The oscillator core is drawn in Magic by `layout/vco_core.tcl`, which places the
 The cell is about 62 um wide and 280 um tall, with x = 0 on the tank axis. From the top edge down it contains:
 
 - the 16 varactors in one row, xvarp on the left and xvarn on the right, in one n-well on vctrl,
-- the 30 fixed pfet capacitors in two rows (8 and 7 per side), in one n-well on vss,
+- the 6 fixed pfet capacitors in one row (3 per side), in one n-well on vss,
 - xn1 and xn2 in a row each,
 - the 15 band units stacked on the axis, 8, 4, 2 and 1 from the top,
-- the 32 pair PMOS in four rows of eight, xp1, xp2, xp2, xp1, in one n-well on tail,
+- the 28 pair PMOS in four rows of seven, xp1, xp2, xp2, xp1, in one n-well on tail,
 - the 17 tail units and xpdio in six rows of three, in one n-well on vdd, with xpdio in the middle of the third row,
 - the bias row (xbias, xmirror, xenable, xoff) and the 30 x 30 um tail MIM at the bottom.
 
-outp and outn run as m4 spines at x = -22 and +22 um from the top edge down to the last pair row. Every tank row meets them on m2 through a via2 and via3 stack. The tail spines are m3 at x = ±24.5 um, the vdd spines m3 at ±27 um and the vss spines m2 at ±29.5 um. The band selects run up on m4 buses near the axis to the top edge. Every nfet ring taps the substrate, which is the one ground, vss.
+outp and outn run as m4 spines at x = -22 and +22 um from the top edge down to the last pair row. Every tank row meets them on m2 through a via2 and via3 stack. The tail spines are m3 at x = ±24.5 um, the vdd spines m3 at ±27 um and the vss spines m2 at ±29.5 um. Each band select runs up to the top edge on a pair of m4 buses mirrored about the axis, band3 at x = ±0.5 um, band2 at ±1.5 um, band1 at ±2.5 um and band0 at ±3.5 um, so that the band wiring couples equally to outp and outn. Every nfet ring taps the substrate, which is the one ground, vss.
 
 ![vco_core layout](plots/vco_core_layout.png)
 
@@ -34,36 +34,76 @@ The coil's two ports sit on the top edge at x = ±22 um, a 44 um pitch, which su
 |---|---|---|
 | outp, outn | m4 | top edge, x = -22 and +22 um |
 | vctrl | m3 | top edge, x = ±24.5 um |
-| band3, band2, band1, band0 | m4 | top edge, x = -2.4, -0.8, 0.8, 2.4 um |
+| band3, band2, band1, band0 | m4 | top edge, x = -0.5, -1.5, -2.5, -3.5 um, with a mirrored bus of the same net at +x |
 | ib_vco, en | m4 | left edge, bias row |
 | vdd | m3 | spines at x = ±27 um |
 | vss | m2 | spines at x = ±29.5 um |
 
+## Tank wiring
+
+The first drawing put 243 fF of wiring on outp and 245 fF on outn, most of it from the drain strips of the pair units to their source strips on tail. Three changes brought it down (doc/notes/layout-tank-wiring.md):
+
+- the pair, nmos and capacitor units are generated with metal1 only over the end of each source and drain strip that carries its via1 (viasrc -30 and viadrn +30 on the pair), so the strips of the two nets no longer run side by side,
+- the band buses are mirrored about the axis, so both tank nodes see the same band wiring,
+- the tank was re-centred with fewer pair units and fixed capacitors, which also removes their wiring.
+
 ## Changes to the schematic
 
-The three ideal wire loads cw_outp, cw_outn and cw_tail were removed from `spice/vco_core.spice`, because ideal elements fail LVS and the extraction now carries the wiring. Device counts and sizes are as drawn; a multi-finger device is drawn with w divided by nf per finger.
+The three ideal wire loads cw_outp, cw_outn and cw_tail were removed from `spice/vco_core.spice`, because ideal elements fail LVS and the extraction carries the wiring. Device counts and sizes are as drawn, and a multi-finger device is drawn with w divided by nf per finger. The tank was re-centred on the extracted wiring:
+
+| device | first pass | now | reason |
+|---|---|---|---|
+| xp1, xp2 (w = 30 um, nf = 6) | 16 units per side | 14 units per side | about 100 fF less on each tank node, tail headroom and start-up kept (doc/notes/layout-pair-units.md) |
+| xpadp, xpadn (w = 3 um, l = 0.5 um) | 15 units per side | 3 units per side | the drawn wiring replaces the fixed capacitance, the three left trim band 8 onto the target |
+| xcp, xcn in vco_bank_unit | 3.3 x 3.3 um | 3.45 x 3.45 um | more range below band 8 at ff |
+
+Because the wiring is only in the extraction, the schematic alone now runs about 9% fast, and every bench of signoff/rambist.toml that holds vco_core takes the extracted core ([[cell]] vco_core with layout and parasitics = "c").
 
 ## Results
 
-All figures come from the extracted layout (Magic, capacitance only).
+The vco bench on the extracted core (`signoff sim signoff/rambist.toml vco --corner CORNER`) against the same bench on the schematic (`... --schematic`). The frequency and gain of band 8 at 0.7 V come from `python3 layout/band_point.py build/signoff/rambist.sim.vco/spec/vco/CORNER 8 0.7` after each run. The wiring comes from `signoff extract signoff/vco_core.toml` and `python3 layout/net_cap.py build/extracted/vco_core.spice outp outn tail`. The schematic carries no wiring.
+
+| figure | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|---|
+| band 8 at 0.7 V (GHz) | | 5.414 | 4.967 | 5.360 | 4.922 | 5.468 | 5.001 |
+| lowest frequency, vco.fmin_ghz (GHz) | at most 4.85 | 5.067 | 4.718 | 4.966 | 4.609 | 5.144 | 4.776 |
+| highest frequency, vco.fmax_ghz (GHz) | at least 5.10 | 5.873 | 5.279 | 5.847 | 5.268 | 5.899 | 5.284 |
+| mean band step, vco.band_step_mhz (MHz) | | 46.3 | 31.5 | 50.9 | 37.3 | 43.4 | 28.4 |
+| Kvco of band 8 at 0.7 V (MHz/V) | | 155.4 | 123.5 | 173.5 | 142.5 | 139.5 | 109.8 |
+| least overlap, vco.overlap_steps (steps) | at least 0.25 | 1.25 | 1.58 | 1.24 | 1.49 | 1.26 | 1.66 |
+| wiring on outp, outn, tail (fF) | | none | 169, 171, 551 | none | 169, 171, 551 | none | 169, 171, 551 |
+
+The extracted core also meets vco_gain_sign at every corner. Its other figures:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock points (band at V) | 7 at 0.51, 8 at 0.78, 9 at 1.07 | 6 at 0.56, 7 at 0.82 | 8 at 0.48, 9 at 0.74, 10 at 1.03 |
+| Kvco at the lock points (MHz/V) | 90 to 124 | 136 to 137 | 80 to 108 |
+| varactor C-V minimum, vco.cv_min_v (V) | 1.267 | 1.232 | 1.271 |
+| held-code drift, -40 to 105 °C, vco.drift_mhz (MHz) | -153.6 | -152.5 | -149.3 |
+| differential amplitude, band 8 (V) | 1.186 | 0.852 | 1.460 |
+| core current (mA) | 1.675 | 1.564 | 1.775 |
+| bench CPU time | 344 s | 331 s | 334 s |
+
+On the schematic the bench stops at tt and ff after the range figures, because no band reaches 4.97664 GHz inside the window.
+
+The sign-off of the drawn block:
 
 | item | result | command |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors | signoff run signoff/vco_core.toml |
-| LVS | circuits match uniquely, 131 devices, 44 nets | signoff run signoff/vco_core.toml |
-| wiring capacitance, all nets | 1615 fF (vco_core.wiring_fF) | signoff run signoff/vco_core.toml |
-| wiring capacitance on outp, outn, tail | 243, 245 and 688 fF | signoff extract signoff/vco_core.toml, C elements of build/extracted/vco_core.spice summed per net |
+| LVS | circuits match uniquely, 180 devices and 11 ports | signoff run signoff/vco_core.toml |
+| wiring capacitance, all nets | 1528 fF (vco_core.wiring_fF) | signoff run signoff/vco_core.toml |
 | layout fault layout_diode_via | caught by lvs | signoff run signoff/vco_core.toml |
+| core_range_high, at least 5.10 GHz | met at tt, ss and ff, SIGNOFF PASS | signoff run signoff/vco_core.toml |
 
-The core bench (`benches/core.py`) runs one transient per corner through band 0 at 0.9 V, band 0 at 1.1 V and band 1 at 1.1 V. It uses the oscillator deck of the vco bench on ptat_bias with the buffer and divider loads. Band 0 at the top of the window came out highest at every corner (top_is_highest = 1), which confirms that the frequency rises with vctrl and falls with the code around that point.
+The core bench (`benches/core.py`) runs one transient per corner through band 0 at 0.9 V, band 0 at 1.1 V and band 1 at 1.1 V on the extracted core, with the oscillator deck of the vco bench. Band 0 at the top of the window came out highest at every corner (top_is_highest = 1).
 
 | corner | core.fmax_ghz | band 0 at 0.9 V | band 1 at 1.1 V | bench CPU |
 |---|---|---|---|---|
-| tt | 4.730 | 4.714 | 4.709 | 22 s |
-| ss | 4.721 | 4.706 | 4.695 | 23 s |
-| ff | 4.726 | 4.712 | 4.708 | 23 s |
-
-core_range_high (at least 5.10 GHz) is not met. The extracted tank carries about 230 fF more on each side than the schematic's 15 fF estimate (doc/notes/layout-tank-wiring.md), so the sign-off verdict is SIGNOFF FAIL on that row alone.
+| tt | 5.280 | 5.261 | 5.248 | 20 s |
+| ss | 5.270 | 5.251 | 5.234 | 20 s |
+| ff | 5.283 | 5.267 | 5.255 | 21 s |
 
 ## Rebuilding
 
