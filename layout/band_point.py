@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Frequency of one band at one vctrl level, read back from the bank sweep of a vco bench run."""
+"""Frequency and local gain of one band at one vctrl level, read back from the bank sweep of a vco bench run."""
 
 import os
 import sys
@@ -21,9 +21,11 @@ def main(folder, band, level):
     vdd = supply(folder)
     levels = [vdd if item is None else item for item in vco.SWEEP_LEVELS]
     records = vco.bank_records(os.path.join(folder, "bank_sweep"), vco.BANK_ORDER, levels)
-    for vctrl, freq, _, _ in records[band]:
+    curve = [(vctrl, freq) for vctrl, freq, _, _ in records[band]]
+    for vctrl, freq in curve:
         if abs(vctrl - level) < 1e-6:
-            print("band %d at %.2f V: %.4f GHz" % (band, level, freq / 1e9))
+            gain = vco.slope_at(curve, level)
+            print("band %d at %.2f V: %.4f GHz, %.1f MHz/V" % (band, level, freq / 1e9, gain / 1e6))
             return
     sys.exit("%.2f V is not a level of the sweep" % level)
 
