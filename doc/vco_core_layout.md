@@ -87,6 +87,8 @@ The extracted core also meets vco_gain_sign at every corner. Its other figures:
 
 On the schematic the bench stops at tt and ff after the range figures, because no band reaches 4.97664 GHz inside the window.
 
+The bias bench on the extracted core at ss (`signoff sim signoff/rambist.toml bias --corner ss -j 3`) meets every bias row at its four points of -40 and 105 °C and 1.71 and 1.89 V. The least bias.cv_margin_v, the varactor's C-V minimum above the pump's clamp, is 0.100 V at 105 °C and 1.89 V, against the 0.05 V of bias_cv_margin.
+
 The sign-off of the drawn block:
 
 | item | result | command |

@@ -24,7 +24,7 @@ The deck of vco.measure_frequency() with v(xcore.tail) and the tank common mode 
 | 14 units, schematic | 5.370 GHz | 0.936 V | 0.200 V | 1.000 V | 1.580 mA |
 | 14 units, extracted | 4.925 GHz | 0.835 V | 0.191 V | 1.012 V | 1.552 mA |
 
-The 12% higher current density in the pair costs a few mV of source-gate voltage, so the tail keeps the same voltage. The tank common mode moves by less than 5 mV, so the varactor's C-V minimum stays where it was (cv_min_v of the vco bench on the extracted core in doc/vco_core_layout.md, against 1.269 V at tt and 1.238 V at ss for the first pass).
+The 12% higher current density in the pair costs a few mV of source-gate voltage, so the tail keeps the same voltage. The tank common mode moves by less than 5 mV, so the varactor's C-V minimum stays where it was (cv_min_v of the vco bench on the extracted core in doc/vco_core_layout.md, against 1.269 V at tt and 1.238 V at ss for the first pass). The bias bench on the extracted core at ss puts it 0.100 V above the pump's clamp at 105 °C and 1.89 V, the least of its four points.
 
 Started from 1 mV of differential voltage (.ic 0.9005 and 0.8995 V) instead of the bench's 1.0 and 0.8 V, the final extracted core reached full swing within 5 ns at every corner, band 8 at 0.7 V:
 
