@@ -2,9 +2,9 @@
 * One differential step of the band bank. The series switch sees half the swing of a shunt
 * switch, and the weak pull-ups hold the floating plates at vdd when off to keep the junctions reverse biased.
 .subckt vco_bank_unit p n sel vdd vss
-xcp p a sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ about 24 fF, sets the band step
-xcn n b sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ matched to xcp
-xsw a sel b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 60 ohm on, keeps the unit Q above 40
+xcp p a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 $ about 26 fF, sets the band step. Grown from 3.3 um to widen the range below band 8 on the extracted core
+xcn n b sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 $ matched to xcp
+xsw a sel b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 60 ohm on, keeps the unit Q near 40
 xdna a sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dc path to ground when on, weak to spare Q
 xdnb b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xdna
 xupa a sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up when off
@@ -41,38 +41,34 @@ xtail_17 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=1
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF shunts the tail noise near twice the oscillation frequency
 
 * CROSS-COUPLED PAIRS
-xp1_1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ wide, body on the tail, for a low vsg that leaves the tail its headroom
-xp1_2 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 2 of 16, as xp1_1
-xp1_3 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 3 of 16, as xp1_1
-xp1_4 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 4 of 16, as xp1_1
-xp1_5 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 5 of 16, as xp1_1
-xp1_6 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 6 of 16, as xp1_1
-xp1_7 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 7 of 16, as xp1_1
-xp1_8 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 8 of 16, as xp1_1
-xp1_9 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 9 of 16, as xp1_1
-xp1_10 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 10 of 16, as xp1_1
-xp1_11 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 11 of 16, as xp1_1
-xp1_12 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 12 of 16, as xp1_1
-xp1_13 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 13 of 16, as xp1_1
-xp1_14 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 14 of 16, as xp1_1
-xp1_15 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 15 of 16, as xp1_1
-xp1_16 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 16 of 16, as xp1_1
+xp1_1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ wide, body on the tail, for a low vsg that leaves the tail its headroom. 14 units, not 16, leave room on the tank for the drawn wiring
+xp1_2 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 2 of 14, as xp1_1
+xp1_3 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 3 of 14, as xp1_1
+xp1_4 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 4 of 14, as xp1_1
+xp1_5 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 5 of 14, as xp1_1
+xp1_6 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 6 of 14, as xp1_1
+xp1_7 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 7 of 14, as xp1_1
+xp1_8 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 8 of 14, as xp1_1
+xp1_9 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 9 of 14, as xp1_1
+xp1_10 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 10 of 14, as xp1_1
+xp1_11 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 11 of 14, as xp1_1
+xp1_12 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 12 of 14, as xp1_1
+xp1_13 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 13 of 14, as xp1_1
+xp1_14 outp outn tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 14 of 14, as xp1_1
 xp2_1 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matched to xp1
-xp2_2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 2 of 16, as xp2_1
-xp2_3 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 3 of 16, as xp2_1
-xp2_4 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 4 of 16, as xp2_1
-xp2_5 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 5 of 16, as xp2_1
-xp2_6 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 6 of 16, as xp2_1
-xp2_7 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 7 of 16, as xp2_1
-xp2_8 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 8 of 16, as xp2_1
-xp2_9 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 9 of 16, as xp2_1
-xp2_10 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 10 of 16, as xp2_1
-xp2_11 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 11 of 16, as xp2_1
-xp2_12 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 12 of 16, as xp2_1
-xp2_13 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 13 of 16, as xp2_1
-xp2_14 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 14 of 16, as xp2_1
-xp2_15 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 15 of 16, as xp2_1
-xp2_16 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 16 of 16, as xp2_1
+xp2_2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 2 of 14, as xp2_1
+xp2_3 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 3 of 14, as xp2_1
+xp2_4 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 4 of 14, as xp2_1
+xp2_5 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 5 of 14, as xp2_1
+xp2_6 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 6 of 14, as xp2_1
+xp2_7 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 7 of 14, as xp2_1
+xp2_8 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 8 of 14, as xp2_1
+xp2_9 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 9 of 14, as xp2_1
+xp2_10 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 10 of 14, as xp2_1
+xp2_11 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 11 of 14, as xp2_1
+xp2_12 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 12 of 14, as xp2_1
+xp2_13 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 13 of 14, as xp2_1
+xp2_14 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 14 of 14, as xp2_1
 xn1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ narrow, so its vgs lifts the tank common mode and the varactor minimum
 xn2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to xn1
 
@@ -97,36 +93,12 @@ xvarn_8 vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87
 * FIXED CAPACITANCE
 * The kit model puts a fixed body resistance in every instance whatever its nf, so the
 * capacitors are built from narrow single-finger devices with m, which keeps their Q near 100.
-xpadp_1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ accumulation cap, its tox corner offsets the mim bank
-xpadp_2 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 15, as xpadp_1
-xpadp_3 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 15, as xpadp_1
-xpadp_4 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 15, as xpadp_1
-xpadp_5 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 15, as xpadp_1
-xpadp_6 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 15, as xpadp_1
-xpadp_7 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 15, as xpadp_1
-xpadp_8 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 15, as xpadp_1
-xpadp_9 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 15, as xpadp_1
-xpadp_10 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 10 of 15, as xpadp_1
-xpadp_11 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 11 of 15, as xpadp_1
-xpadp_12 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 12 of 15, as xpadp_1
-xpadp_13 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 13 of 15, as xpadp_1
-xpadp_14 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 14 of 15, as xpadp_1
-xpadp_15 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 15 of 15, as xpadp_1
+xpadp_1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ accumulation cap, its tox corner offsets the mim bank. 3 units, not 15, since the drawn wiring carries the rest
+xpadp_2 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 3, as xpadp_1
+xpadp_3 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 3, as xpadp_1
 xpadn_1 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xpadp
-xpadn_2 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 15, as xpadn_1
-xpadn_3 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 15, as xpadn_1
-xpadn_4 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 15, as xpadn_1
-xpadn_5 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 15, as xpadn_1
-xpadn_6 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 15, as xpadn_1
-xpadn_7 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 15, as xpadn_1
-xpadn_8 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 15, as xpadn_1
-xpadn_9 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 15, as xpadn_1
-xpadn_10 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 10 of 15, as xpadn_1
-xpadn_11 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 11 of 15, as xpadn_1
-xpadn_12 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 12 of 15, as xpadn_1
-xpadn_13 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 13 of 15, as xpadn_1
-xpadn_14 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 14 of 15, as xpadn_1
-xpadn_15 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 15 of 15, as xpadn_1
+xpadn_2 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 3, as xpadn_1
+xpadn_3 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 3, as xpadn_1
 
 * BAND BANK
 xb3a outp outn band3 vdd vss vco_bank_unit
@@ -145,8 +117,4 @@ xb1a outp outn band1 vdd vss vco_bank_unit
 xb1b outp outn band1 vdd vss vco_bank_unit
 xb0a outp outn band0 vdd vss vco_bank_unit
 
-* WIRE LOADS
-cw_outp outp vss 15f $ 150 um route to the coil
-cw_outn outn vss 15f $ 150 um route to the coil
-cw_tail tail vss 5f $ 50 um tail strap
 .ends vco_core
