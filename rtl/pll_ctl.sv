@@ -7,7 +7,8 @@ module pll_ctl #(
   parameter int LOSS_READS     = 4,    // wide reads that lose lock ...
   parameter int LOSS_SPAN      = 16,   // ... within this many reads
   parameter int TIMEOUT        = 311,  // lock time-out, relock wait and auto_recal hold-off (4 us)
-  parameter int REF_LOSS_EDGES = 4     // fb_half edges tolerated without a change of the reference count
+  parameter int REF_LOSS_EDGES = 4,    // fb_half edges tolerated without a change of the reference count
+  parameter int MONITOR_CYCLES = 512   // frequency monitor window in clk_ctl cycles (6.584 us)
 ) (
   input  logic       clk_ctl,          // ref / 2, 77.76 MHz
   input  logic       fb_half,          // oscillator / 64, stops while div_rst is high or the oscillator is off
@@ -32,6 +33,8 @@ module pll_ctl #(
   localparam int QUIET_WIDTH = $clog2(LOCK_QUIET);
   localparam int SUM_WIDTH   = $clog2(LOSS_SPAN);
   localparam int EDGE_WIDTH  = $clog2(REF_LOSS_EDGES + 1);
+  localparam int COUNT_WIDTH = 11;     // FCOUNT, up to four times the window's count
+  localparam int CYCLE_WIDTH = $clog2(MONITOR_CYCLES);
 
   localparam logic [STEP_WIDTH-1:0]  BIAS_LAST    = STEP_WIDTH'(BIAS_WAIT - 1);
   localparam logic [STEP_WIDTH-1:0]  ENABLE_STEP  = STEP_WIDTH'(SETTLE_WAIT - 2);
@@ -43,6 +46,8 @@ module pll_ctl #(
   localparam logic [QUIET_WIDTH-1:0] QUIET_LAST   = QUIET_WIDTH'(LOCK_QUIET - 1);
   localparam logic [SUM_WIDTH-1:0]   DROP_SUM     = SUM_WIDTH'(LOSS_READS - 1);
   localparam logic [EDGE_WIDTH-1:0]  EDGES_FULL   = EDGE_WIDTH'(REF_LOSS_EDGES);
+  localparam logic [CYCLE_WIDTH-1:0] CYCLE_LAST   = CYCLE_WIDTH'(MONITOR_CYCLES - 1);
+  localparam logic [COUNT_WIDTH-1:0] COUNT_LOCKED = COUNT_WIDTH'(MONITOR_CYCLES);
 
   typedef enum logic [2:0] {
     IDLE,
@@ -167,6 +172,7 @@ module pll_ctl #(
   logic       bias_done;
   logic       calibrate;
   logic [3:0] kept;
+  logic       freq_event;
 
   assign detect_active = state == ACQUIRE || state == TRACK;
   assign lock_declare  = detect_active && !lock_state && !wide_read && quiet_count == QUIET_LAST;
@@ -176,7 +182,8 @@ module pll_ctl #(
                          && holdoff_count == '0;
   assign start_now     = start_request && state != IDLE && state != BIAS;
   assign bias_done     = state == BIAS && step_count == BIAS_LAST;
-  assign calibrate     = start_now || bias_done || auto_trigger || (timeout && !retried);
+  assign calibrate     = start_now || bias_done || auto_trigger || (auto_recal && freq_event) ||
+                         (timeout && !retried);
   assign kept          = race_fast ? (result | trial_mask) : result;
 
   // SEQUENCER
@@ -372,6 +379,75 @@ module pll_ctl #(
 
   assign lock = lock_state && !ref_missing;
 
+  // FREQUENCY MONITOR
+
+  function automatic logic [COUNT_WIDTH-1:0] to_gray(input logic [COUNT_WIDTH-1:0] binary);
+    return binary ^ (binary >> 1);
+  endfunction
+
+  function automatic logic [COUNT_WIDTH-1:0] to_binary(input logic [COUNT_WIDTH-1:0] gray);
+    logic [COUNT_WIDTH-1:0] binary;
+    binary[COUNT_WIDTH-1] = gray[COUNT_WIDTH-1];
+    for (int i = COUNT_WIDTH - 2; i >= 0; i--) binary[i] = binary[i + 1] ^ gray[i];
+    return binary;
+  endfunction
+
+  logic [COUNT_WIDTH-1:0] fb_gray;
+  logic [COUNT_WIDTH-1:0] fb_gray_ctl;
+  logic [COUNT_WIDTH-1:0] fb_count;
+  logic [COUNT_WIDTH-1:0] window_base;
+  logic [COUNT_WIDTH-1:0] window_count;
+  logic [COUNT_WIDTH-1:0] held_count;
+  logic [COUNT_WIDTH-1:0] freq_count;
+  logic [COUNT_WIDTH-1:0] deviation;
+  logic [CYCLE_WIDTH-1:0] window_cycle;
+  logic [1:0]             commit_wait;
+  logic                   window_restart;
+  logic                   window_end;
+  logic                   commit;
+
+  sync_2ff #(.WIDTH(COUNT_WIDTH)) u_sync_fb_count (
+    .clk   (clk_ctl),
+    .rst_n (rst_ctl_n),
+    .d     (fb_gray),
+    .q     (fb_gray_ctl)
+  );
+
+  assign fb_count       = to_binary(fb_gray_ctl);
+  assign window_restart = !armed || !monitor_en || div_rst || loss_event;
+  assign window_end     = !window_restart && window_cycle == CYCLE_LAST;
+  assign window_count   = fb_count - window_base;
+  assign commit         = !window_restart && commit_wait == 2'd1;
+  assign deviation      = held_count >= COUNT_LOCKED ? held_count - COUNT_LOCKED : COUNT_LOCKED - held_count;
+  assign freq_event     = commit && deviation >= COUNT_WIDTH'(freq_threshold);
+
+  // A window's result waits three edges before it counts, because a reference
+  // gap is seen here only on the third edge after the reference returns, and a
+  // window that ended on the first two edges holds the gap.
+  always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
+    if (!rst_ctl_n) begin
+      window_base  <= '0;
+      window_cycle <= '0;
+      held_count   <= '0;
+      freq_count   <= '0;
+      commit_wait  <= 2'd0;
+    end else if (window_restart) begin
+      window_base  <= fb_count;
+      window_cycle <= '0;
+      commit_wait  <= 2'd0;
+    end else begin
+      window_cycle <= window_cycle + 1'b1;
+      if (window_end) begin
+        window_base <= fb_count;
+        held_count  <= window_count;
+        commit_wait <= 2'd3;
+      end else if (commit_wait != 2'd0) begin
+        commit_wait <= commit_wait - 1'b1;
+      end
+      if (commit) freq_count <= held_count;
+    end
+  end
+
   // STATUS
 
   logic lost_lock;
@@ -379,12 +455,11 @@ module pll_ctl #(
   logic phase_err;
   logic freq_err;
 
-  assign freq_err = 1'b0;
-
   always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
     if (!rst_ctl_n) begin
       lost_lock <= 1'b0;
       ref_lost  <= 1'b0;
+      freq_err  <= 1'b0;
       phase_err <= 1'b0;
     end else begin
       if (lock_drop || (loss_event && lock_state)) lost_lock <= 1'b1;
@@ -393,6 +468,9 @@ module pll_ctl #(
       if (loss_event) ref_lost <= 1'b1;
       else if (write_clear && reg_wdata[4]) ref_lost <= 1'b0;
 
+      if (freq_event) freq_err <= 1'b1;
+      else if (write_clear && reg_wdata[5]) freq_err <= 1'b0;
+
       if (armed && wide_read) phase_err <= 1'b1;
       else if (write_clear && reg_wdata[6]) phase_err <= 1'b0;
     end
@@ -400,11 +478,19 @@ module pll_ctl #(
 
   // READ PORT
 
+  logic [7:0] count_low;
+  logic [7:0] count_high;
+
+  assign count_low  = freq_count[7:0];
+  assign count_high = {{(16 - COUNT_WIDTH){1'b0}}, freq_count[COUNT_WIDTH-1:8]};
+
   always_comb begin
     case (reg_addr)
       3'd0:    reg_rdata = {4'd0, monitor_en, force_band, auto_recal, 1'b0};
       3'd1:    reg_rdata = {4'd0, band};
       3'd2:    reg_rdata = {1'b0, phase_err, freq_err, ref_lost, lost_lock, cal_fail, cal_done, lock};
+      3'd4:    reg_rdata = count_low;
+      3'd5:    reg_rdata = count_high;
       3'd6:    reg_rdata = freq_threshold;
       default: reg_rdata = 8'h00;
     endcase
@@ -486,6 +572,15 @@ module pll_ctl #(
     if (!rst_fb_n) ref_missing <= 1'b0;
     else if (ack_fb) ref_missing <= 1'b0;
     else if (!gray_changed && quiet_edges == EDGES_FULL) ref_missing <= 1'b1;
+  end
+
+  // FREQUENCY MONITOR COUNT (fb_half)
+
+  // Free-running, so the clk_ctl side takes every window as a difference of
+  // two samples and never resets it.
+  always_ff @(posedge fb_half or negedge rst_fb_n) begin
+    if (!rst_fb_n) fb_gray <= '0;
+    else fb_gray <= to_gray(to_binary(fb_gray) + 1'b1);
   end
 
 endmodule
