@@ -397,14 +397,11 @@ module pll_ctl #(
   logic [COUNT_WIDTH-1:0] fb_count;
   logic [COUNT_WIDTH-1:0] window_base;
   logic [COUNT_WIDTH-1:0] window_count;
-  logic [COUNT_WIDTH-1:0] held_count;
   logic [COUNT_WIDTH-1:0] freq_count;
   logic [COUNT_WIDTH-1:0] deviation;
   logic [CYCLE_WIDTH-1:0] window_cycle;
-  logic [1:0]             commit_wait;
   logic                   window_restart;
   logic                   window_end;
-  logic                   commit;
 
   sync_2ff #(.WIDTH(COUNT_WIDTH)) u_sync_fb_count (
     .clk   (clk_ctl),
@@ -413,38 +410,30 @@ module pll_ctl #(
     .q     (fb_gray_ctl)
   );
 
+  // u_sync_fb_count and u_sync_ref_loss have the same latency, so the first
+  // sample that holds a reference gap arrives with loss_event, which restarts
+  // the window before that sample is compared.
   assign fb_count       = to_binary(fb_gray_ctl);
   assign window_restart = !armed || !monitor_en || div_rst || loss_event;
   assign window_end     = !window_restart && window_cycle == CYCLE_LAST;
   assign window_count   = fb_count - window_base;
-  assign commit         = !window_restart && commit_wait == 2'd1;
-  assign deviation      = held_count >= COUNT_LOCKED ? held_count - COUNT_LOCKED : COUNT_LOCKED - held_count;
-  assign freq_event     = commit && deviation >= COUNT_WIDTH'(freq_threshold);
+  assign deviation      = window_count >= COUNT_LOCKED ? window_count - COUNT_LOCKED : COUNT_LOCKED - window_count;
+  assign freq_event     = window_end && deviation >= COUNT_WIDTH'(freq_threshold);
 
-  // A window's result waits three edges before it counts, because a reference
-  // gap is seen here only on the third edge after the reference returns, and a
-  // window that ended on the first two edges holds the gap.
   always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
     if (!rst_ctl_n) begin
       window_base  <= '0;
       window_cycle <= '0;
-      held_count   <= '0;
       freq_count   <= '0;
-      commit_wait  <= 2'd0;
     end else if (window_restart) begin
       window_base  <= fb_count;
       window_cycle <= '0;
-      commit_wait  <= 2'd0;
     end else begin
       window_cycle <= window_cycle + 1'b1;
       if (window_end) begin
         window_base <= fb_count;
-        held_count  <= window_count;
-        commit_wait <= 2'd3;
-      end else if (commit_wait != 2'd0) begin
-        commit_wait <= commit_wait - 1'b1;
+        freq_count  <= window_count;
       end
-      if (commit) freq_count <= held_count;
     end
   end
 
