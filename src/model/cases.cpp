@@ -186,7 +186,7 @@ CaseFile read_case(const std::string& path, const std::string& params_dir)
             fail(path, line, "expected KEY = VALUE");
         std::string key = words[0];
         std::vector<std::string> values(words.begin() + 2, words.end());
-        bool repeatable = key == "gap" || key == "temp_ramp";
+        bool repeatable = key == "gap" || key == "temp_ramp" || key == "write_after_lock";
         if (!repeatable && !seen.insert(key).second)
             fail(path, line, key + " given twice");
 
@@ -238,6 +238,28 @@ CaseFile read_case(const std::string& path, const std::string& params_dir)
             stimulus.osc_offset_until_s = number(path, line, values[1]) * 1e-6;
             if (!(stimulus.osc_offset_until_s > 0.0))
                 fail(path, line, "osc_offset needs a positive UNTIL_US");
+        } else if (key == "freq_error") {
+            if (values.size() != 2)
+                fail(path, line, "freq_error takes PERCENT AFTER_LOCK_US");
+            stimulus.freq_error_pct = number(path, line, values[0]);
+            stimulus.freq_error_after_lock_s = number(path, line, values[1]) * 1e-6;
+            if (!(stimulus.freq_error_pct > -100.0) || !(stimulus.freq_error_after_lock_s >= 0.0))
+                fail(path, line, "freq_error needs a percentage above -100 and a time of at least 0");
+        } else if (key == "clear_every") {
+            if (values.size() != 2)
+                fail(path, line, "clear_every takes PERIOD_US BITS");
+            stimulus.clear_period_s = number(path, line, values[0]) * 1e-6;
+            stimulus.clear_bits = whole(path, line, values[1], 1, 255);
+            if (!(stimulus.clear_period_s > 0.0))
+                fail(path, line, "clear_every needs a positive period");
+        } else if (key == "write_after_lock") {
+            if (values.size() != 3)
+                fail(path, line, "write_after_lock takes AT_US ADDR DATA");
+            double at = number(path, line, values[0]);
+            if (!(at >= 0.0))
+                fail(path, line, "write_after_lock needs a time of at least 0");
+            stimulus.writes_after_lock.push_back(
+                {at * 1e-6, whole(path, line, values[1], 0, 7), whole(path, line, values[2], 0, 255)});
         } else if (key == "ref_step") {
             if (values.size() < 2)
                 fail(path, line, "ref_step takes AT_US and a target");

@@ -67,7 +67,9 @@ constexpr double quiet_s = 2e-6;
 constexpr double cap_s = 40e-6;
 constexpr double follow_step_c = 0.02;
 
-enum : int { ctrl_address = 0, band_address = 1, status_address = 2 };
+enum : int { ctrl_address = 0, band_address = 1, status_address = 2, clear_address = 3, count_low_address = 4,
+             count_high_address = 5 };
+enum : uint8_t { freq_err_bit = 0x20, phase_err_bit = 0x40 };
 
 class Simulation {
 public:
@@ -109,6 +111,15 @@ public:
         for (int cycle : stimulus.wide_after_lock)
             if (cycle < 0)
                 throw Error("an injected wide read needs a cycle of at least 0");
+        if (stimulus.freq_error_after_lock_s >= 0.0 && !(stimulus.freq_error_pct > -100.0))
+            throw Error("a frequency error must lie above -100%");
+        if (stimulus.clear_period_s < 0.0 || (stimulus.clear_period_s > 0.0) != (stimulus.clear_bits != 0) ||
+            stimulus.clear_bits < 0 || stimulus.clear_bits > 255)
+            throw Error("a periodic CLEAR needs a positive period and bits of 1 to 255");
+        for (const auto& write : stimulus.writes_after_lock)
+            if (write.at_s < 0.0 || write.address < 0 || write.address > 7 || write.data < 0 || write.data > 255)
+                throw Error("a register write after lock needs a time of at least 0, an address of 0 to 7 and data "
+                            "of 0 to 255");
 
         // Temperature corners of the ramps, in time order
         std::vector<Ramp> ramps = stimulus.ramps;
@@ -208,6 +219,8 @@ private:
     {
         if (!running())
             return 0.0;
+        if (t >= freq_onset_ && t < freq_error_end_)
+            return target_hz_ * (1.0 + 0.01 * stimulus_.freq_error_pct);
         double offset = t < stimulus_.osc_offset_until_s ? stimulus_.osc_offset_hz : 0.0;
         return tuning_.frequency(outputs_.band, state.vctrl, temp_c) + offset;
     }
@@ -308,13 +321,41 @@ private:
     {
         for (int pass = 0; pass < 4; ++pass) {
             ControllerOutputs next = controller_.evaluate(inputs_);
-            if (inputs_.reg_addr == status_address && !inputs_.reg_write)
+            if (inputs_.reg_addr == status_address && !inputs_.reg_write) {
+                note_flags(uint8_t(next.reg_rdata & ~status_));
                 status_ = next.reg_rdata;
+            }
             ControllerOutputs previous = outputs_;
             outputs_ = next;
             if (!apply(previous))
                 return;
         }
+    }
+
+    void note_flags(uint8_t rose)
+    {
+        if (rose & freq_err_bit) {
+            ++freq_flags_;
+            freq_rises_.push_back(time_);
+        }
+        if (rose & phase_err_bit)
+            ++phase_flags_;
+    }
+
+    // Monitor stimulus, timed from the first lock
+    void queue_after_lock()
+    {
+        if (after_lock_queued_)
+            return;
+        after_lock_queued_ = true;
+        if (stimulus_.freq_error_after_lock_s >= 0.0)
+            freq_onset_ = time_ + stimulus_.freq_error_after_lock_s;
+        if (stimulus_.clear_period_s > 0.0)
+            next_clear_ = time_ + stimulus_.clear_period_s;
+        for (const auto& write : stimulus_.writes_after_lock)
+            timed_writes_.push_back({time_ + write.at_s, write.address, write.data});
+        std::stable_sort(timed_writes_.begin(), timed_writes_.end(),
+                         [](const RegisterWrite& a, const RegisterWrite& b) { return a.at_s < b.at_s; });
     }
 
     // React to changed outputs, and say whether an input changed in turn
@@ -332,6 +373,11 @@ private:
             acquiring_ = true;
             if (frozen_)
                 frozen_ = false;
+        }
+        if (!outputs_.cp_en && previous.cp_en) {
+            pump_stops_.push_back(time_);
+            if (time_ >= freq_onset_ && freq_error_end_ == never)
+                freq_error_end_ = time_;
         }
         if (outputs_.div_rst && !previous.div_rst) {
             divider_active_ = false;
@@ -372,8 +418,10 @@ private:
                     if (first_lock_vctrl_ < 0)
                         first_lock_vctrl_ = state_.vctrl;
                 }
-                if (first_lock_ == never)
+                if (first_lock_ == never) {
                     first_lock_ = time_;
+                    queue_after_lock();
+                }
             } else {
                 lock_falls_.push_back(time_);
             }
@@ -407,7 +455,27 @@ private:
             inputs_.reg_addr = uint8_t(timed_writes_.front().address);
             inputs_.reg_wdata = uint8_t(timed_writes_.front().data);
             timed_writes_.erase(timed_writes_.begin());
+            return;
         }
+        if (next_clear_ <= time_) {
+            inputs_.reg_write = true;
+            inputs_.reg_addr = clear_address;
+            inputs_.reg_wdata = uint8_t(stimulus_.clear_bits);
+            next_clear_ += stimulus_.clear_period_s;
+        }
+    }
+
+    // FCOUNT through the read port, which is combinational, so no edge is needed
+    int read_count()
+    {
+        ControllerInputs probe = inputs_;
+        probe.reg_write = false;
+        probe.reg_addr = count_low_address;
+        int low = controller_.evaluate(probe).reg_rdata;
+        probe.reg_addr = count_high_address;
+        int high = controller_.evaluate(probe).reg_rdata;
+        controller_.evaluate(inputs_);
+        return low | high << 8;
     }
 
     // Host set-up after every reset release
@@ -568,6 +636,13 @@ private:
             int last = *std::max_element(stimulus_.wide_after_lock.begin(), stimulus_.wide_after_lock.end());
             quiet = std::max(quiet, first_lock_ + (last + 2) * period_);
         }
+        if (stimulus_.freq_error_after_lock_s >= 0.0 || !stimulus_.writes_after_lock.empty()) {
+            if (!after_lock_queued_)
+                return never;
+            quiet = std::max(quiet, freq_onset_ == never ? 0.0 : freq_onset_);
+            for (const auto& write : stimulus_.writes_after_lock)
+                quiet = std::max(quiet, first_lock_ + write.at_s);
+        }
         return quiet;
     }
 
@@ -651,6 +726,15 @@ private:
     double peak_vctrl_ = -never;
     std::vector<double> lock_rises_;
     std::vector<double> lock_falls_;
+
+    bool after_lock_queued_ = false;
+    double freq_onset_ = never;
+    double freq_error_end_ = never;
+    double next_clear_ = never;
+    long freq_flags_ = 0;
+    long phase_flags_ = 0;
+    std::vector<double> freq_rises_;
+    std::vector<double> pump_stops_;
     std::vector<double> rises_;
     std::vector<double> feedback_;
     std::vector<CycleRecord> samples_;
@@ -753,6 +837,22 @@ Figures Simulation::figures()
     out.set("vctrl_final_v", state_.vctrl);
     out.set("vint_final_v", state_.vint);
     out.set("wide_reads_after_lock", double(wide_reads_));
+
+    // Monitor
+    out.set("freq_flags", double(freq_flags_));
+    out.set("phase_flags", double(phase_flags_));
+    out.set("fcount", read_count());
+    if (freq_onset_ != never) {
+        out.set("freq_onset_us", freq_onset_ * 1e6);
+        auto rise = std::lower_bound(freq_rises_.begin(), freq_rises_.end(), freq_onset_);
+        if (rise != freq_rises_.end())
+            out.set("freq_flag_us", (*rise - freq_onset_) * 1e6);
+    }
+    if (!freq_rises_.empty()) {
+        auto stop = std::lower_bound(pump_stops_.begin(), pump_stops_.end(), freq_rises_.front());
+        if (stop != pump_stops_.end())
+            out.set("recal_after_flag_us", (*stop - freq_rises_.front()) * 1e6);
+    }
     out.set("temp_final_c", temperature(time_));
     out.set("osc_final_hz", frequency(state_, temperature(time_), time_));
 

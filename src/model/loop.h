@@ -50,6 +50,11 @@ struct Stimulus {
     double ref_step_target_hz = 0.0;
     double osc_offset_hz = 0.0;               // added to the oscillator until osc_offset_until_s, a bias still settling
     double osc_offset_until_s = 0.0;
+    double freq_error_pct = 0.0;              // oscillator pinned this far off the target ...
+    double freq_error_after_lock_s = -1.0;    // ... from this long after the first lock to the next calibration
+    double clear_period_s = 0.0;              // CLEAR written this often from the first lock
+    int clear_bits = 0;
+    std::vector<RegisterWrite> writes_after_lock;   // at_s counted from the first lock
     std::string dump_path;
 };
 

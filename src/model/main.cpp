@@ -113,8 +113,9 @@ int run_command(int argc, char** argv)
     Arguments arguments = parse_arguments(
         argc, argv,
         {"--target-hz", "--stop-us", "--force-band", "--temp-c", "--preset", "--step-ps", "--grid-latency-ps",
-         "--clk-ctl-delay-ps", "--controller-delay-ps", "--dump", "--ref-step", "--osc-offset"},
-        {"--gap", "--temp-ramp", "--wide-after-lock", "--reset-at-us", "--write"},
+         "--clk-ctl-delay-ps", "--controller-delay-ps", "--dump", "--ref-step", "--osc-offset", "--freq-error",
+         "--clear-every"},
+        {"--gap", "--temp-ramp", "--wide-after-lock", "--reset-at-us", "--write", "--write-after-lock"},
         {"--auto-recal", "--hold-pump-off"});
     if (arguments.positional.empty())
         throw Error("run takes the parameter files of one process");
@@ -199,6 +200,26 @@ int run_command(int argc, char** argv)
             throw Error("option --osc-offset needs a positive UNTIL_US");
         stimulus.osc_offset_hz = values[0];
         stimulus.osc_offset_until_s = values[1] * 1e-6;
+    }
+    if (arguments.has("--freq-error")) {
+        auto values = fields("--freq-error", arguments.text("--freq-error"), 2);
+        if (!(values[0] > -100.0) || !(values[1] >= 0.0))
+            throw Error("option --freq-error needs a percentage above -100 and a time of at least 0");
+        stimulus.freq_error_pct = values[0];
+        stimulus.freq_error_after_lock_s = values[1] * 1e-6;
+    }
+    if (arguments.has("--clear-every")) {
+        auto values = fields("--clear-every", arguments.text("--clear-every"), 2);
+        if (!(values[0] > 0.0) || values[1] != std::floor(values[1]) || values[1] < 1 || values[1] > 255)
+            throw Error("option --clear-every needs a positive period and bits of 1 to 255");
+        stimulus.clear_period_s = values[0] * 1e-6;
+        stimulus.clear_bits = int(values[1]);
+    }
+    for (const auto& text : arguments.all("--write-after-lock")) {
+        auto values = fields("--write-after-lock", text, 3);
+        if (values[1] != std::floor(values[1]) || values[2] != std::floor(values[2]))
+            throw Error("option --write-after-lock needs a whole address and data");
+        stimulus.writes_after_lock.push_back({values[0] * 1e-6, int(values[1]), int(values[2])});
     }
     if (arguments.has("--dump"))
         stimulus.dump_path = arguments.text("--dump");
