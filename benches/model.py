@@ -30,6 +30,11 @@ HOLD_STEP_C = 5.0
 HOLD_RAMP_AT_US = 8.0
 HOLD_RAMP_US = 20.0
 HOLD_STOP_US = 32.0
+MONITOR_WINDOW_US = 512 * T_CLK * 1e6
+MONITOR_ERROR_PCT = 1.0
+MONITOR_PHASES = 8
+MONITOR_QUIET_US = 150.0
+MONITOR_CLEAR = "6:96"                   # CLEAR of freq_err and phase_err every 6 us, so every flag counts
 
 
 def temperature_label(temp):
@@ -388,6 +393,33 @@ def held_span(files):
     return found[1], found[-1]
 
 
+def monitor(params, lock_us):
+    """Worst time from the onset of a 1% error to freq_err, by sign, and the flags of a long locked run.
+
+    The error starts one window and a fraction of another after lock, at MONITOR_PHASES onset
+    phases spread over the window, which starts at lock. A run that ends without a flag gives
+    the time to its end, which lies two windows past the onset.
+    """
+    worst = {}
+    for sign in (1, -1):
+        times = []
+        for phase in range(MONITOR_PHASES):
+            onset = MONITOR_WINDOW_US * (1 + (phase + 0.5) / MONITOR_PHASES)
+            stop = lock_us + onset + 2 * MONITOR_WINDOW_US + 1
+            run = loop_model("run", params, "--stop-us", "%.6f" % stop,
+                             "--freq-error", "%g:%.6f" % (sign * MONITOR_ERROR_PCT, onset))
+            if "freq_flag_us" in run:
+                times.append(run["freq_flag_us"])
+            else:
+                print("model bench: no freq_err within %.2f us of a %+g%% error at phase %d of %d"
+                      % (stop - lock_us - onset, sign * MONITOR_ERROR_PCT, phase, MONITOR_PHASES), file=sys.stderr)
+                times.append(stop - lock_us - onset)
+        worst[sign] = max(times)
+    locked = loop_model("run", params, "--stop-us", MONITOR_QUIET_US, "--clear-every", MONITOR_CLEAR)
+    flags = figure(locked, "freq_flags", "monitor") + figure(locked, "phase_flags", "monitor")
+    return worst[1], worst[-1], flags, figure(locked, "fcount", "monitor")
+
+
 def bench():
     # make model-params wants the parameter file alone, with every block at the run's own temperature
     if os.environ.get("MODEL_PARAMS_ONLY") == "1":
@@ -440,6 +472,17 @@ def bench():
     # a long locked run
     locked = loop_model("run", params, "--stop-us", LOCKED_RUN_US)
     bl.emit("locked_wide_reads", figure(locked, "wide_reads_after_lock", "locked"))
+
+    # frequency and phase monitors
+    runs = len(model_cpu)
+    high, low, flags, count = monitor(params, figure(cold, "cold_lock_us", "cold"))
+    bl.emit("monitor_detect_us", max(high, low))
+    bl.emit("monitor_detect_high_us", high)
+    bl.emit("monitor_detect_low_us", low)
+    bl.emit("monitor_false_flags", flags)
+    bl.emit("monitor_locked_count", count)
+    print("cpu loop_model, monitor, %d runs: %.1f s" % (len(model_cpu) - runs, sum(model_cpu[runs:])),
+          file=sys.stderr)
 
     # targets over two band steps
     outside, unlocked, distance = 0, 0, 0.0
