@@ -402,6 +402,7 @@ module pll_ctl #(
   logic [CYCLE_WIDTH-1:0] window_cycle;
   logic                   window_restart;
   logic                   window_end;
+  logic                   window_done;
 
   sync_2ff #(.WIDTH(COUNT_WIDTH)) u_sync_fb_count (
     .clk   (clk_ctl),
@@ -417,8 +418,17 @@ module pll_ctl #(
   assign window_restart = !armed || !monitor_en || div_rst || loss_event;
   assign window_end     = !window_restart && window_cycle == CYCLE_LAST;
   assign window_count   = fb_count - window_base;
-  assign deviation      = window_count >= COUNT_LOCKED ? window_count - COUNT_LOCKED : COUNT_LOCKED - window_count;
-  assign freq_event     = window_end && deviation >= COUNT_WIDTH'(freq_threshold);
+
+  // The count is compared one edge after the window ends, from freq_count,
+  // because the Gray decode, the subtraction, the comparison and the
+  // sequencer's calibration start do not fit one clk_ctl cycle at ss.
+  assign deviation  = freq_count >= COUNT_LOCKED ? freq_count - COUNT_LOCKED : COUNT_LOCKED - freq_count;
+  assign freq_event = window_done && armed && deviation >= COUNT_WIDTH'(freq_threshold);
+
+  always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
+    if (!rst_ctl_n) window_done <= 1'b0;
+    else window_done <= window_end;
+  end
 
   always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
     if (!rst_ctl_n) begin
