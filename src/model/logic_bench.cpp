@@ -11,7 +11,8 @@ using namespace model;
 
 namespace {
 
-const char* figure_names[] = {"band", "searches", "cold_lock_us", "relock_us", "vctrl_peak_v", "wide_reads_after_lock"};
+const char* figure_names[] = {"band", "searches", "cold_lock_us", "relock_us", "vctrl_peak_v", "wide_reads_after_lock",
+                              "freq_flag_us", "freq_flags", "phase_flags", "fcount"};
 
 }
 
