@@ -143,6 +143,27 @@ TEST(cli_run_rejects_bad_input)
     CHECK(failed_with(run({}), "usage"));
 }
 
+TEST(cli_run_monitor)
+{
+    std::string params = test_params_path();
+    Result locked = run({"run", params, "--stop-us", "40", "--clear-every", "6:96"});
+    CHECK(succeeded(locked));
+    CHECK(locked["freq_flags"] == 0 && locked["phase_flags"] == 0);
+    CHECK(locked["fcount"] >= 511 && locked["fcount"] <= 513);
+
+    // A 1% error flagged within two windows, a 1% window being 5.12 counts off
+    for (const char* error : {"1:8", "-1:8"}) {
+        Result flagged = run({"run", params, "--stop-us", "40", "--freq-error", error});
+        CHECK(succeeded(flagged));
+        CHECK(flagged["freq_flag_us"] > 0.0 && flagged["freq_flag_us"] <= 13.2);
+        CHECK(std::fabs(flagged["fcount"] - 512) >= 4 && std::fabs(flagged["fcount"] - 512) <= 6);
+    }
+
+    CHECK(failed_with(run({"run", params, "--freq-error", "-100:5"}), "option --freq-error needs"));
+    CHECK(failed_with(run({"run", params, "--clear-every", "6:0"}), "option --clear-every needs"));
+    CHECK(failed_with(run({"run", params, "--write-after-lock", "1:8:300"}), "a register write after lock needs"));
+}
+
 // LINEAR
 TEST(cli_linear_explicit_values)
 {
