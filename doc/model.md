@@ -37,7 +37,9 @@ with one parameter file. With several, the frequency is blended between the two 
 
 **pfd and phase_det.** A reference edge sets up, an fb edge sets dn, and when both are set they clear pfd_reset_s later. Edges that arrive while a flag is set or the reset is pending are lost. During a gap the fb edges set dn and nothing clears it. A cycle is a hit when e > comparator_up_s or -e > comparator_dn_s, and also when one flag stays alone longer than its threshold. On every falling reference edge cap2 takes cap1, cap1 takes the hit, and wide = cap1 | cap2.
 
-**Controller.** The Verilated pll_ctl is evaluated at every clk_ctl edge, every fb_half edge and every change of rst_n, and its outputs act at once. rst_n is low from 0 to 50 ns. After every release the model writes BAND and CTRL on the register port (at clk_ctl falling edges, for the following rising edge), with monitor_en always set and auto_recal and force_band as asked. Between writes the port addresses STATUS, which is read back after every evaluation.
+**Controller.** The Verilated pll_ctl is evaluated at every clk_ctl edge, every fb_half edge and every change of rst_n, and its outputs act at once. rst_n is low from 0 to 50 ns. After every release the model writes BAND and CTRL on the register port (at clk_ctl falling edges, for the following rising edge), with monitor_en always set and auto_recal and force_band as asked. Between writes the port addresses STATUS, which is read back after every evaluation, and every rise of freq_err and phase_err read there is counted. FCOUNT is read through the combinational port at the end of the run.
+
+**Frequency error.** From a given time after the first lock, the oscillator runs at the target times (1 + P/100), whatever the band and vctrl, until cp_en next falls, that is until the next calibration starts. This puts an exact and lasting error between fb_half and clk_ctl, as an oscillator that has left the loop's reach would, and a recalibration ends it.
 
 ## Temperature
 
@@ -76,6 +78,10 @@ The detector runs take about 50 s of CPU at tt, more than the pump, oscillator a
 ## Held span
 
 The model bench prints hold_high_c and hold_low_c at each corner. The loop starts cold at 27 °C with the process's files, locks, and from 8 µs the temperature ramps over 20 µs to a target that steps by 5 K from 27 °C (32, 37 and so on up to 102 and then 105, and 22 down to -38 and then -40). Lock holds when it came before the ramp, never fell, and stands at 32 µs after one band search, with auto_recal clear. The figure is the last target in each direction at which lock holds, and the steps in a direction stop at the first that loses lock. The runs take about 2 s of CPU a corner.
+
+## Monitor
+
+The model bench prints monitor_detect_us, the worst time from the onset of a 1% frequency error to the rise of freq_err, over both signs and eight onset phases. Each run locks from a cold start with the bench's own parameter file, and the error starts (1 + (k + 0.5)/8) windows after the first lock for k from 0 to 7, because the monitor's windows start at lock. monitor_detect_high_us and monitor_detect_low_us give each sign. monitor_false_flags counts the rises of freq_err and phase_err over 150 µs from a cold start with no error, with both bits cleared every 6 µs so that every flag counts. This run uses the corner's own comparator thresholds and locked offset. The seventeen runs take about 3.5 s of CPU a corner.
 
 ## Linear loop
 
@@ -140,6 +146,9 @@ PARAMS are the files of one process, the home file first. `linear` takes the val
 | --wide-after-lock N | a hit in reference cycle N after the first lock (cycle 0 is the first reference edge after it), repeatable |
 | --reset-at-us T | rst_n low for 20 ns at T, repeatable |
 | --write AT:ADDR:DATA | register write at the first clk_ctl edge after AT (µs), repeatable |
+| --write-after-lock AT:ADDR:DATA | as --write, with AT counted from the first lock, repeatable |
+| --clear-every PERIOD:BITS | CLEAR written with BITS every PERIOD (µs) from the first lock |
+| --freq-error P:AFTER | the oscillator runs P% off the target from AFTER (µs) after the first lock until the next calibration |
 | --ref-step AT:F | the target becomes F at AT (µs) |
 | --dump FILE | one line per paired reference cycle |
 
@@ -158,6 +167,10 @@ Without `--stop-us` a run ends 2 µs after the last stimulus once lock has held 
 | vctrl_peak_v | highest vctrl from each loop close to the following lock |
 | vctrl_lock_v, vctrl_final_v, vint_final_v | vctrl at the first lock, and the nodes at the end |
 | wide_reads_after_lock | clk_ctl reads of wide = 1 after the first lock |
+| freq_flags, phase_flags | rises of freq_err and phase_err read in STATUS |
+| fcount | FCOUNT at the end |
+| freq_onset_us, freq_flag_us | start of the frequency error, and the time from it to the next rise of freq_err |
+| recal_after_flag_us | first rise of freq_err to the next fall of cp_en |
 | phase_error_final_ps, phase_error_mean_ps, phase_wander_ps | last paired cycle, and mean and peak-to-peak over the last 32 |
 | temp_final_c, osc_final_hz, target_hz, stop_us | conditions at the end |
 
@@ -186,6 +199,9 @@ A case file holds `key = value` lines for the stimulus and `expect` lines for th
 | auto_recal, hold_pump_off | 0 or 1 |
 | force_band | a code, or `rule` for the band the search would pick |
 | ref_step | AT_US followed by a target |
+| freq_error | PERCENT AFTER_LOCK_US, as --freq-error |
+| clear_every | PERIOD_US BITS, as --clear-every |
+| write_after_lock | AT_US ADDR DATA, as --write-after-lock, repeatable |
 
 `expect NAME = V`, `<= V`, `>= V` and `in V...` compare a printed figure. `lock_by_us = T` means cold_lock_us ≤ T. `only = BITS` means that those STATUS bits are set and no others, and with cal_fail among them also that the pump is off, hold is high and vctrl sits within 20 mV of vsearch. The value `rule` for band is the largest code whose frequency at vsearch is at or above the target, for the final target and temperature. `start_rule` takes the starting target and temperature instead, and `forced` the forced code. Any band that the rule gives for the target moved by up to ±0.25% is accepted, which covers the restart alignment and the divider latency. `lock = reach` expects lock when the band in use reaches the target between 0 V and the clamp at the final temperature and no lock otherwise, and fails as undecided within a tenth of a step of that edge.
 

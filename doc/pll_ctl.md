@@ -39,6 +39,7 @@ The module parameters carry the product values. A bench may shorten BIAS_WAIT wh
 | LOSS_READS, LOSS_SPAN | 4, 16 | | wide reads within a span of reads that lose lock |
 | TIMEOUT | 311 | 4.00 us | lock time-out, relock wait before auto_recal, hold-off after a reference gap |
 | REF_LOSS_EDGES | 4 | | fb_half edges tolerated without a change of the reference count |
+| MONITOR_CYCLES | 512 | 6.584 us | frequency monitor window |
 
 ## Start-up
 
@@ -116,7 +117,7 @@ A recalibration runs the whole calibration again (search, or forced band, then l
 
 - on a start write (CTRL bit 0) in any state after the bias wait
 - with auto_recal set, when lock has been lost and not regained within TIMEOUT cycles (4 us) and the hold-off after a reference gap has run out
-- on the frequency flag with auto_recal set, once the monitor exists
+- with auto_recal set, when a monitor window sets freq_err (on the same edge)
 
 A band calibrated at one temperature can run out of tuning range at the other end of the range while the code is held, and the resulting frequency error (well under 1%) never reaches the frequency flag. That is why a lasting loss of lock also starts a recalibration. The vco bench measures the held-code drift (drift_mhz, from -40 to 105 C at each corner), and the vctrl window budget must hold it.
 
@@ -140,12 +141,12 @@ Writes take effect on the clk_ctl edge. Writes in the first two clk_ctl cycles a
 | 1 | BAND | [3:0] forced code on write, code on the band pins on read | read and write | 0 |
 | 2 | STATUS | see below | read | 0 |
 | 3 | CLEAR | [3] lost_lock, [4] ref_lost, [5] freq_err, [6] phase_err | writing 1 clears that bit only, reads 0 | |
-| 4 | FCOUNT_LOW | [7:0] of the last monitor count | read, 0 until the monitor exists | 0 |
-| 5 | FCOUNT_HIGH | [2:0] count bits 10:8 | read, 0 until the monitor exists | 0 |
+| 4 | FCOUNT_LOW | [7:0] of the last monitor count | read | 0 |
+| 5 | FCOUNT_HIGH | [2:0] count bits 10:8 | read | 0 |
 | 6 | FTHR | [7:0] frequency flag threshold | read and write | 3 |
 | 7 | | | reads 0 | |
 
-BAND reads the trial code during the search, the calibrated code after it and the forced code once applied. monitor_en is stored and has no effect until the monitor exists.
+BAND reads the trial code during the search, the calibrated code after it and the forced code once applied. monitor_en enables the frequency monitor. FCOUNT holds the fb_half count of the last full window and keeps it while the monitor is off. FTHR at 0 flags every full window.
 
 | STATUS bit | name | set | cleared |
 |---|---|---|---|
@@ -154,44 +155,67 @@ BAND reads the trial code during the search, the calibrated code after it and th
 | 2 | cal_fail | target outside the bank, or a second lock time-out | calibration start |
 | 3 | lost_lock | lock falls on wide reads or on a reference loss (sticky) | CLEAR bit 3 |
 | 4 | ref_lost | reference loss seen when the reference returns (sticky) | CLEAR bit 4 |
-| 5 | freq_err | reads 0 until the monitor exists | |
+| 5 | freq_err | a full monitor window differs from 512 counts by FTHR or more (sticky) | CLEAR bit 5 |
 | 6 | phase_err | a wide read after the first lock of a calibration (sticky) | CLEAR bit 6 |
 
-A calibration or a reset that opens the loop on purpose does not set lost_lock. phase_err is armed when lock is first declared and disarmed when a calibration starts, so it is never set during the search. A set event and a CLEAR of the same bit on one edge leave the bit set, so no event is lost.
+A calibration or a reset that opens the loop on purpose does not set lost_lock. Both monitors are armed when lock is first declared and disarmed when a calibration starts, so neither flag is set during the search. A set event and a CLEAR of the same bit on one edge leave the bit set, so no event is lost.
 
 ## Clock-domain crossings
 
 | signal | from | to | synchroniser | why it is safe |
 |---|---|---|---|---|
 | rst_n | pin | clk_ctl | u_reset_ctl | asserts asynchronously, releases on the second clk_ctl edge |
-| rst_n | pin | fb_half | u_reset_fb | as above on fb_half. Only ref_missing and u_sync_loss_ack use it, and neither acts before the first trial |
+| rst_n | pin | fb_half | u_reset_fb | as above on fb_half. Only ref_missing, u_sync_loss_ack and the monitor's count use it, and none acts before the first trial |
 | race_done | fb_half | clk_ctl | u_sync_race_done | rises once per trial and then stays set until the next div_rst. The sample taken on the window's last edge has one cycle to resolve before it is used |
 | fb_enable | clk_ctl | fb_half (asynchronous clear) | none | asserted and released only while div_rst holds fb_half still, and released one clk_ctl cycle before div_rst falls, so no fb_half edge meets its recovery time |
 | ref_gray | clk_ctl | fb_half | u_sync_ref_gray | Gray code, so only one bit moves at a time and a metastable sample reads as the old or the new count. Only changes are counted, against a threshold of five edges |
 | ref_missing | fb_half | clk_ctl | u_sync_ref_loss | a level held until loss_ack returns |
 | loss_ack | clk_ctl | fb_half | u_sync_loss_ack | a level held until ref_missing falls (four-phase handshake) |
+| fb_gray | fb_half | clk_ctl | u_sync_fb_count | 11-bit Gray count, one bit moves per fb_half edge, so a sample taken on a transition reads as the old or the new count. The bus must reach the first stage with less skew than one fb_half period |
 | ref_missing | fb_half | lock pin and STATUS.lock | none | gates an output only. lock_state is cleared before ref_missing falls, so lock cannot pulse high |
 | wide | phase_det (falling ref edge) | clk_ctl | none (wide_read flop) | same reference, so a half-cycle path and not a crossing |
 | register port | host | clk_ctl | none | synchronous to clk_ctl by definition |
 
-For the OpenROAD flow the two clocks are asynchronous groups. The fb_half domain holds the race counter, the loss detector, the reset synchroniser and the synchronisers of ref_gray and loss_ack, and runs at up to about 85 MHz.
+For the OpenROAD flow the two clocks are asynchronous groups, and the fb_gray bus needs a maximum delay of one fb_half period (11.76 ns) into u_sync_fb_count. The fb_half domain holds the race counter, the loss detector, the monitor's count, the reset synchroniser and the synchronisers of ref_gray and loss_ack, and runs at up to about 85 MHz.
 
 ## Monitor
 
-This section is the rule for the monitor that comes later. The phase monitor (phase_err) is already in the RTL.
+### Frequency monitor
 
-The frequency monitor keeps a free-running Gray counter of fb_half edges and samples it into the clk_ctl domain every 512 clk_ctl cycles (1024 reference cycles, 6.584 us). A locked loop gives 512 +- 1 counts and a 1% error gives 5.12 counts more or less. freq_err is set when a full window differs from 512 by FTHR (default 3) or more.
+fb_gray is an 11-bit Gray counter of fb_half rising edges in the fb_half domain. Only u_reset_fb clears it, and div_rst merely stops it by holding fb_half. u_sync_fb_count brings it into clk_ctl on every edge, where it is turned back into binary.
 
-- The window restarts with a fresh baseline at arming, after every div_rst, on monitor_en and on the reference's return, and only full windows are compared.
-- A CLEAR write clears the selected sticky bits only. It must not restart the window, because a host that clears phase_err every few microseconds would otherwise keep a 1% error from ever reaching freq_err, and a single CLEAR late in a window moves the flag past 13.2 us.
-- phase_err is sticky and is set by any wide read after lock.
-- Both monitors are armed when lock is first declared and disarmed while the band search runs.
+The clk_ctl side counts windows of MONITOR_CYCLES (512) cycles, that is 1024 reference cycles or 6.584 us. At the start of a window it keeps the synchronised count as the baseline, and at the end it takes the count less the baseline, modulo 2048, as the window's count. That count goes to FCOUNT, and the next window starts from the same sample, so windows follow each other without a gap. The count is compared on the following edge, from FCOUNT, to meet setup at ss (doc/notes/ctl-monitor-compare-timing.md). A locked loop gives 512 counts, or 511 to 513 where fb_half and clk_ctl sample each other on a transition, and a 1% error gives 5.12 counts more or less. freq_err is set when a window's count differs from 512 by FTHR (default 3) or more. With auto_recal set, the same event starts a recalibration. A calibration that starts on the edge that ends a window disarms the monitor, and that window is not compared.
+
+The window is held at its start, with a fresh baseline on every cycle, while any of these holds:
+
+- the monitor is not armed, that is from reset or a calibration start until lock is first declared in that calibration
+- monitor_en is clear
+- div_rst is high
+- loss_event, the clk_ctl side's sign that the reference has returned after a gap
+
+A window is therefore compared only when it is full and lies wholly after lock, with fb_half running and the reference present. A window that spans a calibration or a reference gap, which would read tens of counts off, is dropped. Lock falling and rising again after arming does not restart the window, so a frequency error that drops lock is still counted.
+
+A CLEAR write clears the selected sticky bits and never restarts the window. A host that clears phase_err every few microseconds would otherwise keep a 1% error from ever reaching freq_err, and a single CLEAR late in a window would move the flag past 13.2 us.
+
+During a gap clk_ctl stops and fb_half runs on, so the count keeps growing while the window waits. The sample that first holds those edges reaches the clk_ctl side on the third edge after the reference returns, through u_sync_fb_count. ref_missing reaches it through u_sync_ref_loss, which has the same two stages, so loss_event comes on that same edge and restarts the window first. A window that ends on the first or second edge after the return compares samples taken before the gap and is valid. A sweep of a 1 us gap's start in 17 steps of one reference period, over the last eight cycles of the third window after lock at tt, gave no flag (`loop_model run tests/cases/params_tt_27c.txt --stop-us 45 --gap T:1`, model). A gap too short for the loss detector (under about five fb_half periods) adds at most that many counts and can set freq_err without ref_lost.
+
+### Detection time
+
+A 1% error adds 5.12 counts per full window. An onset within the first 41% of a window leaves at least 3 counts for that window's end, and a later onset is flagged at the end of the next window, so the flag comes at most 1.59 windows (10.5 us) after the onset, plus the synchroniser and the comparison, three clk_ctl cycles in all. The sampling phase of the two clocks moves each count by up to one, so the worst onset phase shifts a little with the sign of the error. The model bench runs eight onset phases for each sign and prints the worst as monitor_detect_us.
+
+### Phase monitor
+
+phase_err is set by any wide read after the monitor is armed and stays set until CLEAR bit 6. It does not depend on monitor_en.
 
 ## Cases the bench and the model must hold
 
-- a single wide pulse in an even and in an odd reference cycle after lock sets phase_err;
-- a 1% error of either sign with phase_err cleared every 6 us is still flagged within 13.2 us;
-- a CLEAR write at 11 us after the onset of a 1% error does not delay the flag past 13.2 us;
+- a single wide pulse in an even and in an odd reference cycle after lock sets phase_err (wide_even_tt, wide_odd_ff, monitor_wide_even_ss, monitor_wide_odd_ss);
+- a 1% error of either sign with phase_err cleared every 6 us is still flagged within 13.2 us (monitor_clear_6us_high_tt, monitor_clear_6us_low_ss);
+- a CLEAR write at 11 us after the onset of a 1% error does not delay the flag past 13.2 us, and the window runs on through it (monitor_clear_11us_high_ff, monitor_clear_11us_low_tt);
+- a reference gap inside a window raises no freq_err after the return (monitor_gap_window_tt, monitor_gap_window_ff);
+- a locked loop raises neither flag over 150 us with both cleared every 6 us (monitor_locked_tt, _ss and _ff);
+- with auto_recal set, a frequency flag starts a recalibration, and the window that spans it is not compared (monitor_auto_recal_tt, monitor_auto_recal_low_ss);
+- monitor_en clear stops the frequency monitor, and setting it restarts the window (monitor_off_tt, monitor_enable_tt);
 - a band calibrated at -40 C and run at 105 C, and the reverse, keeps lock or recalibrates with auto_recal set;
 - a target above and below the bank ends in cal_fail.
 
@@ -215,6 +239,6 @@ verilator --lint-only -Wall rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --t
 yosys -p "read_slang rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --top pll_ctl; synth -top pll_ctl"
 ```
 
-Verilator gives no warning. Yosys synth gives 519 generic cells, 119 of them flops, with no latch and no problem reported by its check pass.
+Verilator gives no warning. Yosys synth gives 820 generic cells, 185 of them flops, with no latch and no problem reported by its check pass.
 
-As an estimate ahead of the flow, we mapped that netlist to the sky130_fd_sc_hd ss_100C_1v60 library and timed it in OpenSTA with ideal clocks and no wires (clk_ctl at 12.86 ns, fb_half at 11.76 ns, asynchronous groups, 2 ns of input and output delay on the register port). The worst setup slack was 5.7 ns on clk_ctl and 9.5 ns on fb_half. The flow's own figures replace these.
+As an estimate ahead of the flow, we mapped that netlist to the sky130_fd_sc_hd ss_100C_1v60 library (dfflibmap and abc) and timed it in OpenSTA with ideal clocks and no wires (clk_ctl at 12.86 ns, fb_half at 11.76 ns, asynchronous groups, 2 ns of input and output delay on the register port). The worst setup slack was 2.05 ns on clk_ctl and 5.36 ns on fb_half, and the worst recovery slack 5.74 ns, on the clears from fb_enable. A monitor that compared each window on its last edge missed setup by 1.55 ns (doc/notes/ctl-monitor-compare-timing.md). The flow's own figures replace these.
