@@ -34,12 +34,12 @@ Findings on the plan
      - The first monitor window spans the calibration and flags a locked loop.
      - serious
      - Restart the window with a fresh baseline at arming, after every div_rst, on monitor_en and on the reference's return, and compare only full windows.
-     - Not covered yet. The monitor is not built, so pll_ctl's FCOUNT and freq_err read 0, and the row stays in ``signoff/pending`` (monitor, monitor_detect, monitor_quiet). The rule is in doc/pll_ctl.md.
+     - pll_ctl holds the window at its start while the monitor is disarmed, monitor_en is clear, div_rst is high or the reference has just returned (doc/pll_ctl.md, Monitor). ``model`` bench: monitor_false_flags = 0 at tt, ss and ff, the rises of freq_err and phase_err over 150 us from a cold start with both cleared every 6 us, and the last window reads 512 (``signoff sim signoff/rambist.toml model --corner tt``, then ss and ff, of a340176, model fitted to the schematic). ``logic`` bench: monitor_locked_tt, _ss and _ff (no flag over 150 us), monitor_auto_recal_tt and monitor_auto_recal_low_ss (a 3% error flagged 3.01 us after its onset starts the recalibration on the same edge, and the window that spans it raises no second flag), monitor_off_tt and monitor_enable_tt (no flag with monitor_en clear, and the window that restarts on monitor_en flags a 1% error 6.61 us after it is set) (``signoff sim signoff/rambist.toml logic`` of 1004c6b, 53 cases, 0 failures).
    * - R5
      - A reference gap freezes clk_ctl, corrupts the window and, with auto_recal, discards the held codes.
      - serious with auto_recal
      - A reference-loss detector in the fb_half domain sets ref_lost, drops lock with every code held, and holds auto_recal off for 4 us.
-     - ``model`` bench: relock_us, the worst of 1 us gaps at eight phases of clk_ctl with the codes held and auto_recal clear (1.24, 1.50 and 0.86 us at tt, ss and ff). ``logic`` bench: a 1 us gap at tt, a 1 us gap at ss with auto_recal set and a 20 us gap at ff, each relocking on the band found at the start with one search. The window restart waits for the monitor.
+     - ``model`` bench: relock_us, the worst of 1 us gaps at eight phases of clk_ctl with the codes held and auto_recal clear (1.24, 1.50 and 0.86 us at tt, ss and ff). ``logic`` bench: a 1 us gap at tt, a 1 us gap at ss with auto_recal set and a 20 us gap at ff, each relocking on the band found at the start with one search. The monitor window restarts on the reference's return: monitor_gap_window_tt (1 us) and monitor_gap_window_ff (20 us), each inside a window, raise no freq_err, and the last window reads 512 (``signoff sim signoff/rambist.toml logic`` of 1004c6b). A 1 us gap whose start was swept over the last eight cycles of a window at tt raised no flag either (doc/pll_ctl.md, model).
    * - R6
      - vctrl crosses the varactor's C-V minimum, the loop gain changes sign and the loop latches at a rail, and nothing times out.
      - serious
@@ -87,7 +87,7 @@ Cases from the second reading
      - Every CLEAR write restarts the monitor window, so a host clearing phase_err every 6 us hides a 1% error, and one CLEAR late in a window delays the flag past 13.2 us.
      - serious
      - CLEAR clears the selected sticky bits only and leaves the window running.
-     - Comes with the monitor in pll_ctl and the model; the rule is in doc/pll_ctl.md.
+     - ``logic`` bench: monitor_clear_6us_high_tt and monitor_clear_6us_low_ss (phase_err cleared every 6 us, flag 10.30 and 8.66 us after a 1% error of each sign, each at its sign's latest onset phase), monitor_clear_11us_high_ff and monitor_clear_11us_low_tt (freq_err and phase_err cleared 11 us after the onset, first flag at 10.30 and 8.66 us, and the running window flags again) (``signoff sim signoff/rambist.toml logic`` of 1004c6b). ``model`` bench: monitor_detect_us 10.30 us at tt, ss and ff, the worst of eight onset phases and both signs, against 13.2 us (``signoff sim signoff/rambist.toml model --corner tt``, then ss and ff, of a340176, model fitted to the schematic).
 
 Findings on the first closed loop
 ---------------------------------

@@ -1,6 +1,6 @@
 # Rambist
 
-Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V (±5%, -40 to 105 °C). It makes the half-rate clock of a 9.953 Gb/s OC-192 clock-and-data-recovery receiver from a 155.52 MHz reference divided by 32. The oscillator is a complementary cross-coupled LC VCO with current reuse, a long-channel PMOS tail and a tail capacitor, tuned by pfet_01v8 varactors and a 4-bit MIM bank that covers 4.85 to 5.10 GHz at every corner. The loop bandwidth is 3 to 5 MHz. A band-calibrating controller, pll_ctl, brings the loop up, picks the band and watches lock. Its frequency monitor is not built yet (see Status).
+Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V (±5%, -40 to 105 °C). It makes the half-rate clock of a 9.953 Gb/s OC-192 clock-and-data-recovery receiver from a 155.52 MHz reference divided by 32. The oscillator is a complementary cross-coupled LC VCO with current reuse, a long-channel PMOS tail and a tail capacitor, tuned by pfet_01v8 varactors and a 4-bit MIM bank that covers 4.85 to 5.10 GHz at every corner. The loop bandwidth is 3 to 5 MHz. A band-calibrating controller, pll_ctl, brings the loop up, picks the band, watches lock and flags a frequency error of 1% within 10.3 us.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ Every analog block is one hand-written subcircuit in `spice/`, and `spice/rambis
 
 ## Results
 
-Every figure comes from the schematic (SPICE with junction areas and estimated wire loads; nothing is drawn yet), either directly or through the loop model fitted to it, at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from `signoff sim signoff/rambist.toml BENCH --corner tt,ss,ff` runs of a59f785 after `make model-params` (run J of doc/datasheet.md), except the comparator's mismatch samples and the divider, which come from the clean-clone CI run of e2b3244 (run I); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
+Every figure comes from the schematic (SPICE with junction areas and estimated wire loads; nothing is drawn yet), either directly or through the loop model fitted to it, at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from `signoff sim signoff/rambist.toml BENCH --corner tt,ss,ff` runs of a59f785 after `make model-params` (run J of doc/datasheet.md), except the comparator's mismatch samples and the divider, which come from the clean-clone CI run of e2b3244 (run I), and the monitor rows and the controller cases, which come from run K; where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
@@ -34,6 +34,8 @@ Every figure comes from the schematic (SPICE with junction areas and estimated w
 | phase margin, worst band | ≥ 55° | 61.3 | 58.1 | 61.4 | model, fitted to the schematic |
 | bandwidth, worst band | 3 to 5 MHz | 3.75 | 4.73 | 3.37 | model, fitted to the schematic |
 | out-of-bank targets ending in cal_fail | 2 | 2 | 2 | 2 | model, fitted to the schematic |
+| 1% frequency error flagged, worst onset and sign | ≤ 13.2 us | 10.30 | 10.30 | 10.30 | model, fitted to the schematic (run K of the datasheet) |
+| monitor flags over 150 us in lock | 0 | 0 | 0 | 0 | model, the same |
 | held code keeps lock up to (own row) | ≥ 67 °C | 47 | 62 | 42 | model, fitted to the schematic at both ends of the temperature range (open) |
 | held code keeps lock down to (own row) | ≤ -13 °C | -28 | -23 | -18 | model, the same |
 | phase margin, filter of the netlist in the committed parameter file (own row) | ≥ 55° | 61.3 | 58.1 | 61.4 | filter, linear loop of the model with the schematic's filter |
@@ -48,7 +50,7 @@ Every figure comes from the schematic (SPICE with junction areas and estimated w
 | oscillator periods per fb period | 32 | 31.989 | 31.993 | 31.997 | loop, ten reference cycles of the whole transistor loop |
 | model against the transistors, worst cycle | ≤ 20% of the step | 2.3 | 4.3 | 9.0 | loop, model against both runs |
 | supply power | ≤ 36 mW | 13.6 | 11.7 | 15.9 | loop, ten transistor cycles |
-| controller cases failed | 0 | 0 of 38 | | | logic, model at each case's corner (one listed miss) |
+| controller cases failed | 0 | 0 of 53 | | | logic, model at each case's corner (run K) |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
 
 The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, which releases div_rst, enables the pump and declares lock, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model, fitted by the model bench's own code at the corner, is given the same preset and step and follows both runs within 9.0% of the step (run J). `make loop-whole` runs the whole transistor loop until it settles, outside CI. It has not been run on the final netlists, so no record of it is committed yet (own row loop_whole in `signoff/pending`).
@@ -98,6 +100,6 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 ## Status
 
-The analog loop, pll_ctl, the loop model and the bias bench are built. ptat_bias mixes a PTAT and a Vbe share in every output, cascodes every mirror from a gate below vdd, keeps its headroom at ss, 1.71 V and -40 °C, and settles within 0.27 us at every corner and both ends of the temperature and supply ranges, so pll_ctl waits 0.72 us before its first trial. The pump clamp follows the varactor's C-V minimum with temperature and stays at least 86 mV below it. The comparator takes its delay from a poly resistor into gate capacitance, and its eight mismatch samples lie within 60.7 to 65.8 ps. The loop model interpolates every parameter between each process's files at -40 and 105 °C. The model meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, the controller passes its 38 cases, and the loop bench locks at every corner with 1.1 to 7.5 ps of wander.
+The analog loop, pll_ctl, the loop model and the bias bench are built. ptat_bias mixes a PTAT and a Vbe share in every output, cascodes every mirror from a gate below vdd, keeps its headroom at ss, 1.71 V and -40 °C, and settles within 0.27 us at every corner and both ends of the temperature and supply ranges, so pll_ctl waits 0.72 us before its first trial. The pump clamp follows the varactor's C-V minimum with temperature and stays at least 86 mV below it. The comparator takes its delay from a poly resistor into gate capacitance, and its eight mismatch samples lie within 60.7 to 65.8 ps. The loop model interpolates every parameter between each process's files at -40 and 105 °C. The model meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, the controller passes its 53 cases, the frequency monitor flags a 1% error within 10.3 us and raises no flag in lock, and the loop bench locks at every corner with 1.1 to 7.5 ps of wander.
 
-These stand open in `signoff/pending`, which CI prints after every run. A code calibrated at 27 °C keeps lock from 27 °C up to only 42 to 62 °C, because the oscillator on ptat_bias still drifts by about -250 ppm/K (doc/notes/model-held-span.md), and the oscillator does not start from a small signal at ss, -40 °C and 1.71 V. The frequency monitor, the jitter estimate, the OpenROAD flow of pll_ctl and the drawn oscillator core are not built yet. The whole CI run took 12.7 minutes and 79.7 CPU-minutes in the last clean-clone run on this 8-core machine (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.
+These stand open in `signoff/pending`, which CI prints after every run. A code calibrated at 27 °C keeps lock from 27 °C up to only 42 to 62 °C, because the oscillator on ptat_bias still drifts by about -250 ppm/K (doc/notes/model-held-span.md), and the oscillator does not start from a small signal at ss, -40 °C and 1.71 V. The jitter estimate, the OpenROAD flow of pll_ctl and the drawn oscillator core are not built yet. The whole CI run took 12.7 minutes and 79.7 CPU-minutes in the last clean-clone run on this 8-core machine (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.

@@ -1,6 +1,6 @@
 # Rambist datasheet
 
-Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It multiplies a 155.52 MHz reference by 32 to make the half-rate clock of an OC-192 (9.953 Gb/s) clock-and-data-recovery receiver. This sheet describes the analog loop, its bias, its controller pll_ctl and the loop model. The frequency monitor of pll_ctl, the jitter estimate, pll_ctl's OpenROAD flow and the drawn oscillator core are not built yet, and their figures are listed as open in `signoff/pending`.
+Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It multiplies a 155.52 MHz reference by 32 to make the half-rate clock of an OC-192 (9.953 Gb/s) clock-and-data-recovery receiver. This sheet describes the analog loop, its bias, its controller pll_ctl and the loop model. The jitter estimate, pll_ctl's OpenROAD flow and the drawn oscillator core are not built yet, and their figures are listed as open in `signoff/pending`.
 
 Every figure below comes from the schematic (SPICE netlists with junction areas and estimated wire loads, no extracted layout), directly or through the loop model fitted to it, and names the bench that produced it. The benches ran through `signoff sim` at the three corners of the locked limits file:
 
@@ -58,6 +58,8 @@ Every figure below comes from the schematic (SPICE netlists with junction areas 
 | phase margin, worst band (deg) | ≥ 55 | 61.3 | 58.1 | 61.4 | model, J |
 | bandwidth, worst band (MHz) | 3 to 5 | 3.75 | 4.73 | 3.37 | model, J |
 | out-of-bank targets ending in cal_fail | 2 of 2 | 2 | 2 | 2 | model, J |
+| 1% frequency error to freq_err, worst of eight onset phases and both signs (us) | ≤ 13.2 | 10.30 | 10.30 | 10.30 | model, K |
+| freq_err and phase_err flags over 150 us in lock | 0 | 0 | 0 | 0 | model, K |
 | held code keeps lock from 27 °C up to (°C) | ≥ 67 (own row) | 47 | 62 | 42 | model, J |
 | held code keeps lock from 27 °C down to (°C) | ≤ -13 (own row) | -28 | -23 | -18 | model, J |
 | locked offset at the pfd pins (ps) | | 1.1 | 4.2 | -9.7 | model, J |
@@ -74,11 +76,12 @@ Every figure below comes from the schematic (SPICE netlists with junction areas 
 | model agreement, the worse of the two (% of the step) | ≤ 20 | 2.3 | 4.3 | 9.0 | loop, J |
 | oscillator periods per fb period | 32 | 31.989 | 31.993 | 31.997 | loop, J |
 | supply power (mW) | ≤ 36 | 13.6 | 11.7 | 15.9 | loop, J |
-| controller cases failed / run | 0 | 0 / 38 | | | logic, J |
-| outputs unknown after reset | 0 | 0 | | | logic, J |
+| controller cases failed / run | 0 | 0 / 53 | | | logic, K |
+| outputs unknown after reset | 0 | 0 | | | logic, K |
 
 The runs:
 
+- K: `signoff sim signoff/rambist.toml model --corner tt`, then ss and ff, of a340176, and `signoff sim signoff/rambist.toml logic` of 1004c6b, on the schematic and the committed parameter files. The model rows come from the loop model with the parameters that the model bench measured in the same run, and its other rows agree with run J.
 - J: `signoff sim signoff/rambist.toml BENCH --corner tt,ss,ff` of a59f785 for the bias, vco, pump and filter, detector (`--samples 0`), model and loop benches, and the logic bench, after `make model-params` on the same netlists, all on the schematic. Rows at several points give the worst point of the corner. The model rows come from the loop model with the parameters that the model bench measured in the same run. The loop's settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop. The pump's eight mismatch samples at tt gave a reference spur of -60.7 to -55.6 dBc.
 - I: the clean-clone CI run of e2b3244 (`bash .ci/run` with an empty HOME), whose `signoff run signoff/rambist.toml` ended SIGNOFF OPEN. Rows at several points give the worst point of the corner. The eight mismatch samples at tt gave a reference spur of -61.4 to -54.4 dBc and comparator thresholds of 60.7 to 65.8 ps. The model rows come from the loop model with the parameters that the model bench measured on the schematic in the same run, and the logic bench runs the committed parameter files of `make model-params` on the same netlists. The loop's settling run uses the behavioural oscillator and dividers of `behavioural/` fitted at the corner, with every other block on transistors and pll_ctl cosimulated. The count and the power come from ten reference cycles of the whole transistor loop.
 - H: `signoff sim ... detector --corner ss --at temp=-40 --samples 0` on the RC comparator (doc/notes/edge-rc-comparator.md) with the earlier bias: 73.0 ps fb late and 84.0 ps fb early at ss and -40 °C. The comparator's delay takes no bias current, so ptat_bias does not move it.
@@ -119,9 +122,9 @@ The loop filter is passive and third order: R1 13.8 kΩ and C1 16 pF, C2 0.15 pF
 
 ## Controller
 
-pll_ctl runs on clk_ctl (the reference divided by 2) and reads fb_half (the oscillator divided by 64) through named synchronisers. After reset it enables the bias, raises hold, waits 0.72 us, twice the bias bench's slowest settling, and enables the oscillator. It then decides the four band bits one trial at a time, each by racing 32 clk_ctl cycles against 32 whole fb_half periods from div_rst's release, with vctrl held at vsearch, so the search ends on the largest code at or above the target. It closes the loop, declares lock after 32 quiet reads of wide, and drops lock on four wide reads in sixteen. A lock time-out of 4 us reruns the search once and then sets cal_fail, which also ends a search whose target lies above or below the bank. A reference-loss detector in the fb_half domain holds every code through a gap and relocks on the return, and with auto_recal a lock that is lost and not regained within 4 us starts a new calibration. The rules, registers and clock-domain crossings are in doc/pll_ctl.md. The frequency monitor's fields read 0 until the monitor is built.
+pll_ctl runs on clk_ctl (the reference divided by 2) and reads fb_half (the oscillator divided by 64) through named synchronisers. After reset it enables the bias, raises hold, waits 0.72 us, twice the bias bench's slowest settling, and enables the oscillator. It then decides the four band bits one trial at a time, each by racing 32 clk_ctl cycles against 32 whole fb_half periods from div_rst's release, with vctrl held at vsearch, so the search ends on the largest code at or above the target. It closes the loop, declares lock after 32 quiet reads of wide, and drops lock on four wide reads in sixteen. A lock time-out of 4 us reruns the search once and then sets cal_fail, which also ends a search whose target lies above or below the bank. A reference-loss detector in the fb_half domain holds every code through a gap and relocks on the return, and with auto_recal a lock that is lost and not regained within 4 us starts a new calibration. After lock, a frequency monitor counts fb_half edges over windows of 512 clk_ctl cycles (6.58 us) through a Gray-coded synchroniser and sets freq_err when a window differs from 512 by 3 counts or more, and phase_err records any wide read. CLEAR never restarts the window, so a 1% error is flagged within 10.3 us of its onset at every corner even when the host clears phase_err every 6 us, and with auto_recal the flag starts a new calibration (run K). The rules, registers and clock-domain crossings are in doc/pll_ctl.md.
 
-The controller's bench closes the Verilated pll_ctl around the loop model at each corner's parameters, interpolated in temperature between the files of that process at -40 and 105 °C, and checks 38 cases, each with its expected outcome in its case file (tests/cases): cold starts across the bank and a tenth of a step from band edges, targets above and below the bank, a reset during the search, reference gaps of 1 and 20 us, a forced band, single and repeated wide reads after lock, a time-out with the pump held off, auto_recal after a lasting loss, temperature steps and ramps between -40 and 105 °C with the code held and with auto_recal, 100 us in lock at every corner with no wide read, and an oscillator 1 MHz high through the first trial. 37 pass, and the slow ramp from 105 to -40 °C at ff with auto_recal ends locked on band 6 where the case expects band 7 or 8, a listed miss (run I). An Icarus test releases reset at eighteen phases of clk_ctl and fb_half and finds no output unknown at any clk_ctl edge after release.
+The controller's bench closes the Verilated pll_ctl around the loop model at each corner's parameters, interpolated in temperature between the files of that process at -40 and 105 °C, and checks 53 cases, each with its expected outcome in its case file (tests/cases): cold starts across the bank and a tenth of a step from band edges, targets above and below the bank, a reset during the search, reference gaps of 1 and 20 us, a forced band, single and repeated wide reads after lock, a time-out with the pump held off, auto_recal after a lasting loss, temperature steps and ramps between -40 and 105 °C with the code held and with auto_recal, 100 us in lock at every corner with no wide read, an oscillator 1 MHz high through the first trial, and the monitor cases: a 1% error of either sign with phase_err cleared every 6 us or a CLEAR 11 us after its onset, reference gaps inside a window, 150 us in lock at every corner, monitor_en cleared and set again, and auto_recal on a frequency flag. All 53 pass (run K). An Icarus test releases reset at eighteen phases of clk_ctl and fb_half and finds no output unknown at any clk_ctl edge after release.
 
 ## Loop model
 
