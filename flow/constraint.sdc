@@ -1,0 +1,42 @@
+current_design pll_ctl
+
+set period 12.860
+
+# CLOCKS
+create_clock -name clk_ctl -period $period [get_ports clk_ctl]
+create_clock -name fb_half -period $period [get_ports fb_half]
+set_clock_uncertainty -setup 0.20 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# Only the named synchronisers and fb_enable cross between the domains (doc/pll_ctl.md), so the clocks are asynchronous groups
+set_clock_groups -asynchronous -group [get_clocks clk_ctl] -group [get_clocks fb_half]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVERS AND LOADS
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+set_load 0.020 [all_outputs]
+
+# INPUTS
+set host_inputs [get_ports {reg_addr[*] reg_write reg_wdata[*]}]
+set_input_delay -clock clk_ctl -max [expr 0.30 * $period] $host_inputs
+set_input_delay -clock clk_ctl -min 0.0 $host_inputs
+
+# wide changes after each falling ref edge, a quarter and three quarters of a clk_ctl
+# period after its rising edge, so it has half a reference cycle to reach wide_read.
+set_input_delay -clock clk_ctl -max [expr 0.75 * $period + 0.6] [get_ports wide]
+set_input_delay -clock clk_ctl -min [expr 0.25 * $period] [get_ports wide]
+
+# rst_n asserts asynchronously and is released through the reset synchronisers
+set_false_path -from [get_ports rst_n]
+
+# OUTPUTS
+set analog_outputs [get_ports {bias_en osc_en band[*] hold cp_en div_rst}]
+set_output_delay -clock clk_ctl -max [expr 0.50 * $period] $analog_outputs
+set_output_delay -clock clk_ctl -min 0.0 $analog_outputs
+
+set host_outputs [get_ports {reg_rdata[*] lock}]
+set_output_delay -clock clk_ctl -max [expr 0.30 * $period] $host_outputs
+set_output_delay -clock clk_ctl -min 0.0 $host_outputs
