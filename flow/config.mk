@@ -12,6 +12,7 @@ export SYNTH_ARGS         = -noabc
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
 # CORNERS
+PDK_ROOT ?= /opt/pdk
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
