@@ -50,6 +50,8 @@ Every figure comes from the schematic (SPICE with junction areas and estimated w
 | supply power | ≤ 36 mW | 13.6 | 11.7 | 15.9 | loop, ten transistor cycles |
 | controller cases failed | 0 | 0 of 38 | | | logic, model at each case's corner (one listed miss) |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
+| pll_ctl routed, worst setup and hold slack of ss and ff with a 5% derate | ≥ 0 ns | 0.621 and 0.104 | | | flow, stock OpenROAD flow (doc/flow.md) |
+| pll_ctl routed, detailed-route violations | 0 | 0 | | | flow, the same |
 
 The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, which releases div_rst, enables the pump and declares lock, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model, fitted by the model bench's own code at the corner, is given the same preset and step and follows both runs within 9.0% of the step (run J). `make loop-whole` runs the whole transistor loop until it settles, outside CI. It has not been run on the final netlists, so no record of it is committed yet (own row loop_whole in `signoff/pending`).
 
@@ -64,16 +66,18 @@ Every command below does all the set-up on a fresh machine of this project's kin
 | closed loop at tt, printing its progress and its lock figures | `bash .ci/setup && make loop` |
 | tests of the measurement code, the loop model and the loop bench | `bash .ci/setup && make test` |
 | every case of the controller's bench on the loop model | `bash .ci/setup && make logic` |
+| pll_ctl through the stock OpenROAD flow, with its slack, route and derate figures | `bash .ci/setup && signoff sim signoff/rambist.toml flow --corner tt` |
 | every bench at every corner, as CI runs them | `bash .ci/setup && make signoff` |
 
 `make loop CORNER=ss` runs the loop at another corner. `make model-params` reruns the model bench for each process at its own corner temperature and at the other end of -40 to 105 °C, and tt at both ends as well, and rewrites the seven parameter files `tests/cases/params_PROCESS_TEMPc.txt` that the logic and filter benches read; they are generated files and are committed with that command. `make model-params MODEL_PARAMS_JOBS=1` runs one bench at a time. `make loop-whole` runs the whole transistor loop until it settles, outside CI, and `make plots` redraws the PNG files in `doc/plots/` from the last `make signoff` (it needs matplotlib, which CI does not install).
 
 ## Tools
 
-The project needs these tools. The machine image carries the first two, and `.ci/setup` installs the rest from Debian when they are missing:
+The project needs these tools. The machine image carries the first three, and `.ci/setup` installs the rest from Debian when they are missing:
 
 - `signoff`, the sign-off command, which runs the benches at the corners of `signoff/rambist.limits.toml` and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`, whose combined model library and `sky130_fd_sc_hd` cells are used.
+- OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow), which take pll_ctl through the flow.
 - Verilator, which builds pll_ctl into the loop model and into the settling run's cosimulation, and Icarus Verilog, which runs the reset test.
 - g++, make and python3 (standard library only).
 
@@ -83,8 +87,9 @@ The project needs these tools. The machine image carries the first two, and `.ci
 |---|---|
 | `spice/` | one subcircuit per analog block, and the top level `rambist` |
 | `rtl/` | pll_ctl and its synchronisers |
+| `flow/` | pll_ctl's configuration, constraints and report hook for the stock OpenROAD flow |
 | `behavioural/` | behavioural oscillator and dividers for the settling run, and the pll_ctl cosimulation wrapper |
-| `benches/` | command benches `loop`, `model`, `pump`, `detector`, `vco`, `bias`, `divider`, `filter` and `logic`, and their shared plumbing |
+| `benches/` | command benches `loop`, `model`, `pump`, `detector`, `vco`, `bias`, `divider`, `filter`, `flow` and `logic`, and their shared plumbing |
 | `src/measure/`, `tests/measure/` | the C++ measurement tool (edges, periods, phase error, wander, pulse widths, Fourier components, worst of a set) and its tests |
 | `src/model/`, `tests/model/` | the C++ loop model, the controller's self-checking bench, and their tests |
 | `tests/cases/` | the controller's case files and each process's parameter files at its temperatures |
@@ -100,4 +105,4 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 The analog loop, pll_ctl, the loop model and the bias bench are built. ptat_bias mixes a PTAT and a Vbe share in every output, cascodes every mirror from a gate below vdd, keeps its headroom at ss, 1.71 V and -40 °C, and settles within 0.27 us at every corner and both ends of the temperature and supply ranges, so pll_ctl waits 0.72 us before its first trial. The pump clamp follows the varactor's C-V minimum with temperature and stays at least 86 mV below it. The comparator takes its delay from a poly resistor into gate capacitance, and its eight mismatch samples lie within 60.7 to 65.8 ps. The loop model interpolates every parameter between each process's files at -40 and 105 °C. The model meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, the controller passes its 38 cases, and the loop bench locks at every corner with 1.1 to 7.5 ps of wander.
 
-These stand open in `signoff/pending`, which CI prints after every run. A code calibrated at 27 °C keeps lock from 27 °C up to only 42 to 62 °C, because the oscillator on ptat_bias still drifts by about -250 ppm/K (doc/notes/model-held-span.md), and the oscillator does not start from a small signal at ss, -40 °C and 1.71 V. The frequency monitor, the jitter estimate, the OpenROAD flow of pll_ctl and the drawn oscillator core are not built yet. The whole CI run took 12.7 minutes and 79.7 CPU-minutes in the last clean-clone run on this 8-core machine (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.
+These stand open in `signoff/pending`, which CI prints after every run. A code calibrated at 27 °C keeps lock from 27 °C up to only 42 to 62 °C, because the oscillator on ptat_bias still drifts by about -250 ppm/K (doc/notes/model-held-span.md), and the oscillator does not start from a small signal at ss, -40 °C and 1.71 V. The frequency monitor, the jitter estimate and the drawn oscillator core are not built yet. The whole CI run took 12.7 minutes and 79.7 CPU-minutes in the last clean-clone run on this 8-core machine (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.

@@ -217,4 +217,4 @@ yosys -p "read_slang rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --top pll_
 
 Verilator gives no warning. Yosys synth gives 519 generic cells, 119 of them flops, with no latch and no problem reported by its check pass.
 
-As an estimate ahead of the flow, we mapped that netlist to the sky130_fd_sc_hd ss_100C_1v60 library and timed it in OpenSTA with ideal clocks and no wires (clk_ctl at 12.86 ns, fb_half at 11.76 ns, asynchronous groups, 2 ns of input and output delay on the register port). The worst setup slack was 5.7 ns on clk_ctl and 9.5 ns on fb_half. The flow's own figures replace these.
+As an estimate ahead of the flow, we mapped that netlist to the sky130_fd_sc_hd ss_100C_1v60 library and timed it in OpenSTA with ideal clocks and no wires (clk_ctl at 12.86 ns, fb_half at 11.76 ns, asynchronous groups, 2 ns of input and output delay on the register port). The worst setup slack was 5.7 ns on clk_ctl and 9.5 ns on fb_half. The flow's own figures replace these (doc/flow.md).
