@@ -3,8 +3,10 @@ current_design pll_ctl
 set period 12.860
 
 # CLOCKS
+# fb_half is the oscillator over 64. The search can run it from the top of band 0, so it is
+# timed at 5.38 GHz, above the fastest band on the schematic and the extraction.
 create_clock -name clk_ctl -period $period [get_ports clk_ctl]
-create_clock -name fb_half -period $period [get_ports fb_half]
+create_clock -name fb_half -period 11.900 [get_ports fb_half]
 set_clock_uncertainty -setup 0.20 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
