@@ -49,7 +49,8 @@ Both corners are timed in one OpenROAD session and repaired together. The platfo
 
 | item | constraint |
 |---|---|
-| clk_ctl, fb_half | 12.860 ns (77.76 MHz) each, propagated after the clock tree |
+| clk_ctl | 12.860 ns (77.76 MHz), propagated after the clock tree |
+| fb_half | 11.900 ns (84.0 MHz, the oscillator at 5.38 GHz over 64), propagated after the clock tree |
 | clock groups | clk_ctl and fb_half asynchronous |
 | uncertainty | 0.20 ns setup, 0.05 ns hold |
 | derate | 0.95 early, 1.05 late, on cells and nets |
@@ -65,7 +66,7 @@ Only the synchronisers named in doc/pll_ctl.md and fb_enable cross between the t
 
 ## Results
 
-The run of `signoff sim signoff/rambist.toml flow --corner tt` on commit bf643da gave:
+The run of `signoff sim signoff/rambist.toml flow --corner tt` on commit b6cc550 gave:
 
 | figure | slow | fast | row |
 |---|---|---|---|
@@ -76,12 +77,11 @@ The run of `signoff sim signoff/rambist.toml flow --corner tt` on commit bf643da
 
 The run took 2.1 minutes and 177 CPU-seconds on two cores. Synthesis gave 560 cells with 119 flops and no latch, and the placed design fills 48% of a 14,042 µm² core. These counts follow the RTL and are not checked.
 
-The worst setup path at slow runs from reg_addr[1] through the register read multiplexer to reg_rdata[2]. It has the two 30% port budgets against it, and a 1.1 ns delay cell that the hold repair put on reg_addr[1], because the input's earliest arrival of 0 ns lies under the clock tree's latency at the fast corner. The fb_half domain has 10.16 ns at slow (the race counter), and the recovery checks of the synchronised resets 10.46 ns. The worst hold check is the removal of the synchronised clk_ctl reset at u_sync_ref_loss at fast, held to the 0.1 ns margin by the repair.
+The worst setup path at slow runs from reg_addr[1] through the register read multiplexer to reg_rdata[2]. It has the two 30% port budgets against it, and a 1.1 ns delay cell that the hold repair put on reg_addr[1], because the input's earliest arrival of 0 ns lies under the clock tree's latency at the fast corner. The fb_half domain has 9.20 ns at slow at 84 MHz (the race counter), and the recovery checks of the synchronised resets 10.46 ns. The worst hold check is the removal of the synchronised clk_ctl reset at u_sync_ref_loss at fast, held to the 0.1 ns margin by the repair.
 
 ## What is not checked
 
 - The clock groups remove every path between clk_ctl and fb_half. That those crossings are safe rests on the rules in doc/pll_ctl.md and on the logic bench, and no maximum delay bounds a synchroniser's input.
-- fb_half is timed at 77.76 MHz, while the band search runs it up to about 85 MHz. Its worst setup slack of 10.16 ns covers the 1.1 ns difference, but no run times it at 85 MHz.
 - Port delays count from the clock ports with an ideal source, not from the mean arrival of the clock at the registers.
 - No typical corner and no slow corner at -40 °C are timed, and the one extraction has no minimum or maximum RC.
 - Beyond the router's own count, the layout gets no DRC, LVS, antenna figure, equivalence check or gate-level simulation, and the IR drop that the flow reports is not judged.

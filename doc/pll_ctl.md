@@ -174,7 +174,7 @@ A calibration or a reset that opens the loop on purpose does not set lost_lock. 
 | wide | phase_det (falling ref edge) | clk_ctl | none (wide_read flop) | same reference, so a half-cycle path and not a crossing |
 | register port | host | clk_ctl | none | synchronous to clk_ctl by definition |
 
-For the OpenROAD flow the two clocks are asynchronous groups. The fb_half domain holds the race counter, the loss detector, the reset synchroniser and the synchronisers of ref_gray and loss_ack, and runs at up to about 85 MHz.
+For the OpenROAD flow the two clocks are asynchronous groups. The fb_half domain holds the race counter, the loss detector, the reset synchroniser and the synchronisers of ref_gray and loss_ack, and runs at up to about 85 MHz, so the flow times it at 84 MHz (doc/flow.md).
 
 ## Monitor
 
