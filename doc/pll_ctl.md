@@ -176,7 +176,7 @@ A calibration or a reset that opens the loop on purpose does not set lost_lock. 
 | wide | phase_det (falling ref edge) | clk_ctl | none (wide_read flop) | same reference, so a half-cycle path and not a crossing |
 | register port | host | clk_ctl | none | synchronous to clk_ctl by definition |
 
-For the OpenROAD flow the two clocks are asynchronous groups, and the fb_gray bus needs a maximum delay of one fb_half period (11.76 ns) into u_sync_fb_count. The fb_half domain holds the race counter, the loss detector, the monitor's count, the reset synchroniser and the synchronisers of ref_gray and loss_ack, and runs at up to about 85 MHz.
+For the OpenROAD flow the two clocks are asynchronous, and the fb_gray bus into u_sync_fb_count is held to one fb_half period of skew (flow/constraint.sdc). The fb_half domain holds the race counter, the loss detector, the monitor's count, the reset synchroniser and the synchronisers of ref_gray and loss_ack, and runs at up to about 85 MHz, so the flow times it at 84 MHz (doc/flow.md).
 
 ## Monitor
 
@@ -241,4 +241,4 @@ yosys -p "read_slang rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --top pll_
 
 Verilator gives no warning. Yosys synth gives 820 generic cells, 185 of them flops, with no latch and no problem reported by its check pass.
 
-As an estimate ahead of the flow, we mapped that netlist to the sky130_fd_sc_hd ss_100C_1v60 library (dfflibmap and abc) and timed it in OpenSTA with ideal clocks and no wires (clk_ctl at 12.86 ns, fb_half at 11.76 ns, asynchronous groups, 2 ns of input and output delay on the register port). The worst setup slack was 2.05 ns on clk_ctl and 5.36 ns on fb_half, and the worst recovery slack 5.74 ns, on the clears from fb_enable. A monitor that compared each window on its last edge missed setup by 1.55 ns (doc/notes/ctl-monitor-compare-timing.md). The flow's own figures replace these.
+As an estimate ahead of the flow, we mapped that netlist to the sky130_fd_sc_hd ss_100C_1v60 library (dfflibmap and abc) and timed it in OpenSTA with ideal clocks and no wires (clk_ctl at 12.86 ns, fb_half at 11.76 ns, asynchronous groups, 2 ns of input and output delay on the register port). The worst setup slack was 2.05 ns on clk_ctl and 5.36 ns on fb_half, and the worst recovery slack 5.74 ns, on the clears from fb_enable. A monitor that compared each window on its last edge missed setup by 1.55 ns (doc/notes/ctl-monitor-compare-timing.md). The flow's own figures replace these (doc/flow.md).
