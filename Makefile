@@ -159,6 +159,16 @@ plots: $(MEASURE_BIN)
 	SIGNOFF_VDD=1.8 python3 doc/plots/make_plots.py $(BUILD)/signoff/rambist/spec/vco/tt $(BUILD)/signoff/rambist/spec/loop/tt \
 	  "tt, schematic, signoff run"
 
+# Phase noise by source at ss, from the table that the model bench writes in its run folder.
+# It needs matplotlib, which CI does not install. PHASE_NOISE_RUN can name a signoff sim folder.
+PHASE_NOISE_RUN   ?= $(BUILD)/signoff/rambist/spec/model/ss
+PHASE_NOISE_LABEL ?= ss, schematic, signoff run
+
+.PHONY: phase-noise-plot
+phase-noise-plot:
+	python3 doc/plots/make_phase_noise.py $(PHASE_NOISE_RUN)/phase_noise.txt doc/plots/phase_noise_ss.png \
+	  "$(PHASE_NOISE_LABEL)"
+
 # MODEL BENCH PARAMETERS
 # Each process is measured at its own corner temperature and at the other end of -40 to 105 C,
 # and tt at both ends too. MODEL_PARAMS_ONLY=1 stops the bench once its parameter file is written,

@@ -448,6 +448,7 @@ rsense held out 1 noisy=0
 xpump up upb dn dnb out vint cp_en hold ib_cp vdd vss cp
 .control
 {pre}noise v(held,out) vout dec {points} {low:g} {high:g}
+setplot previous
 wrdata pump_noise.txt onoise_spectrum
 .endc
 """.format(bias=blocks.bias(("ib_cp",)), vctrl=vctrl, pre=bl.CONTROL_PRE, points=LOW_POINTS_PER_DECADE * 2,
@@ -585,3 +586,101 @@ def integrate(freqs, density):
 def rms_jitter(freqs, phase_noise, carrier):
     """rms jitter in seconds from L(f) (linear, one sideband), both sidebands counted."""
     return math.sqrt(2 * integrate(freqs, phase_noise)) / (2 * math.pi * carrier)
+
+
+# ESTIMATE
+
+def oscillator_sources(osc, isf_found, freq):
+    """Free-running L(f) of the oscillator by noise group at one offset."""
+    tail_gain = isf_found["bias_gain"] / osc["mirror"]
+    scale = 2 * (2 * math.pi * freq) ** 2
+    found = {}
+    for group, white in osc["white"].items():
+        if group in TAIL_GROUPS:
+            drift = (2 * math.pi * tail_gain) ** 2 * interpolate_log(osc["low_freqs"], osc["current"][group], freq)
+        else:
+            drift = interpolate_log(osc["low_freqs"], osc["direct"][group], freq)
+        found[group] = (drift + white) / scale
+    return found
+
+
+def phase_noise(loop, osc, isf_found, pump, edge, duty):
+    """Rows of (offset, free-running oscillator L, and the output L of every source) over BAND."""
+    temp_k = bl.TEMP + 273.15
+    pump_freqs, pump_density = pump
+    rows = []
+    for freq in offsets():
+        gain, _, from_r1, from_r3 = loop_terms(loop, freq)
+        error = 1 / (1 + gain)
+        follow = gain / (1 + gain)
+        free = oscillator_sources(osc, isf_found, freq)
+        row = {"offset": freq, "free": sum(free.values())}
+        for group, value in free.items():
+            key = "bias" if group == "bias" else "osc"
+            row[key] = row.get(key, 0.0) + value * abs(error) ** 2
+        tuning = 2 * math.pi * loop["kvco"] / (2 * math.pi * freq)
+        for name, transfer, ohms in (("r1", from_r1, loop["r1"]), ("r3", from_r3, loop["r3"])):
+            row[name] = 0.5 * abs(tuning * transfer * error) ** 2 * 4 * BOLTZMANN * temp_k * ohms
+        # The pump is on for the reset overlap only. Noise faster than the overlap (the floor) adds
+        # its power in proportion to the duty, slower noise adds its charge coherently, so its power
+        # goes with the duty squared.
+        density = interpolate_log(pump_freqs, [value * value for value in pump_density], freq)
+        floor = min(pump_density) ** 2
+        current = duty * floor + duty * duty * max(density - floor, 0.0)
+        row["pump"] = 0.5 * abs(2 * math.pi / loop["icp"] * loop["divide"] * follow) ** 2 * current
+        carrier = loop["f_ref"] * loop["divide"]
+        row["edges"] = (2 * math.pi * carrier) ** 2 * edge ** 2 / loop["f_ref"] * abs(follow) ** 2
+        rows.append(row)
+    return rows
+
+
+SOURCES = ("osc", "bias", "pump", "r1", "r3", "edges")
+
+
+def write_rows(path, rows):
+    with open(path, "w") as handle:
+        handle.write("offset_hz free_dbc " + " ".join("%s_dbc" % name for name in SOURCES) + " total_dbc\n")
+        for row in rows:
+            total = sum(row[name] for name in SOURCES)
+            values = [row["free"]] + [row[name] for name in SOURCES] + [total]
+            handle.write("%.6g %s\n" % (row["offset"], " ".join("%.3f" % (10 * math.log10(v)) for v in values)))
+
+
+def estimate(found, params, loop_model):
+    """The jitter estimate at the corner's lock point, its sources and the oscillator's ISF, printed as figures."""
+    band, vctrl = found["band"], found["vctrl"]
+    isf_found = isf(band, vctrl)
+    osc = oscillator_noise(band, vctrl, isf_found)
+    pump = pump_noise(vctrl)
+    stage, _, _ = edge_jitter()
+    edge = stage * math.sqrt(sum(EDGE_STAGES.values()))
+
+    linear = loop_model("linear", params, "--band", band)
+    values = found["filter"]
+    loop = {"r1": values["r1"], "c1": values["c1"], "c2": values["c2"], "r3": values["r3"], "c3": values["c3"],
+            "kvco": linear["kvco_mhz_v"] * 1e6, "icp": linear["icp_ua"] * 1e-6, "delay": linear["delay_ns"] * 1e-9,
+            "divide": blocks.DIVIDE, "f_ref": blocks.F_REF}
+    duty = found["detector"]["reset"] / blocks.T_REF
+    rows = phase_noise(loop, osc, isf_found, pump, edge, duty)
+    write_rows(os.path.join(bl.env("DIR"), "phase_noise.txt"), rows)
+
+    freqs = [row["offset"] for row in rows]
+    carrier = blocks.F_TARGET
+    shares = {name: rms_jitter(freqs, [row[name] for row in rows], carrier) for name in SOURCES}
+    bl.emit("jitter_ps", math.sqrt(sum(value * value for value in shares.values())) * 1e12)
+    for name in SOURCES:
+        bl.emit("jitter_%s_ps" % name, shares[name] * 1e12)
+
+    gamma = [value * isf_found["q_max"] for value in isf_found["sensitivity"]]
+    dc, rms = fourier_terms(isf_found["phases"], gamma)
+    bl.emit("isf_dc", dc)
+    bl.emit("isf_rms", rms)
+    bl.emit("isf_linearity_pct", isf_found["linearity"] * 100)
+    bl.emit("tank_charge_fc", isf_found["q_max"] * 1e15)
+    for offset in (1e6, 10e6):
+        free = sum(oscillator_sources(osc, isf_found, offset).values())
+        bl.emit("osc_pn_%dmhz_dbc" % int(offset / 1e6), 10 * math.log10(free))
+    bl.emit("tail_gain_mhz_ma", isf_found["bias_gain"] / osc["mirror"] * 1e-9)
+    bl.emit("tail_gain_isf_mhz_ma", sum(isf_found["sensitivity"]) / len(isf_found["sensitivity"]) / (2 * math.pi) * 1e-9)
+    bl.emit("pump_duty_pct", duty * 100)
+    bl.emit("edge_stage_fs", stage * 1e15)

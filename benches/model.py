@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
 import blocks
+import jitter
 
 LOOP_MODEL = os.path.join(bl.ROOT, "build", "bin", "loop_model")
 T_CLK = 2 * blocks.T_REF
@@ -490,6 +491,7 @@ def bench():
         bl.emit("pump_clamp_v_%s" % label, end["clamp"])
         bl.emit("filter_r1_kohm_%s" % label, end["filter"]["r1"] / 1e3)
 
+    jitter.estimate(found, params, loop_model)
     report(found)
 
 
