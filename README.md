@@ -100,4 +100,4 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 The analog loop, pll_ctl, the loop model and the bias bench are built. ptat_bias mixes a PTAT and a Vbe share in every output, cascodes every mirror from a gate below vdd, keeps its headroom at ss, 1.71 V and -40 °C, and settles within 0.27 us at every corner and both ends of the temperature and supply ranges, so pll_ctl waits 0.72 us before its first trial. The pump clamp follows the varactor's C-V minimum with temperature and stays at least 86 mV below it. The comparator takes its delay from a poly resistor into gate capacitance, and its eight mismatch samples lie within 60.7 to 65.8 ps. The loop model interpolates every parameter between each process's files at -40 and 105 °C. The model meets the cold lock, relock, phase margin, bandwidth and out-of-bank rows at tt, ss and ff, the controller passes its 38 cases, and the loop bench locks at every corner with 1.1 to 7.5 ps of wander.
 
-These stand open in `signoff/pending`, which CI prints after every run. A code calibrated at 27 °C keeps lock from 27 °C up to only 42 to 62 °C, because the oscillator on ptat_bias still drifts by about -250 ppm/K (doc/notes/model-held-span.md), and the oscillator does not start from a small signal at ss, -40 °C and 1.71 V. The frequency monitor, the jitter estimate, the OpenROAD flow of pll_ctl and the drawn oscillator core are not built yet. The whole CI run took 12.7 minutes and 79.7 CPU-minutes in the last clean-clone run on this 8-core machine (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.
+These stand open in `signoff/pending`, which CI prints after every run. A code calibrated at 27 °C keeps lock from 27 °C up to only 42 to 62 °C, because the oscillator on ptat_bias still drifts by about -250 ppm/K (doc/notes/model-held-span.md), and the oscillator does not start from a small signal at ss, -40 °C and 1.71 V. The jitter estimate gives 1.69 ps rms at ss against 1.5, mostly the tail current's noise through the oscillator's frequency pushing (doc/jitter.md). The frequency monitor, the OpenROAD flow of pll_ctl and the drawn oscillator core are not built yet. The whole CI run took 12.7 minutes and 79.7 CPU-minutes in the last clean-clone run on this 8-core machine (doc/notes/ci-cost.md). doc/design_review.rst lists each finding with the test or run that covers it.

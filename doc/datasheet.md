@@ -1,6 +1,6 @@
 # Rambist datasheet
 
-Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It multiplies a 155.52 MHz reference by 32 to make the half-rate clock of an OC-192 (9.953 Gb/s) clock-and-data-recovery receiver. This sheet describes the analog loop, its bias, its controller pll_ctl and the loop model. The frequency monitor of pll_ctl, the jitter estimate, pll_ctl's OpenROAD flow and the drawn oscillator core are not built yet, and their figures are listed as open in `signoff/pending`.
+Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It multiplies a 155.52 MHz reference by 32 to make the half-rate clock of an OC-192 (9.953 Gb/s) clock-and-data-recovery receiver. This sheet describes the analog loop, its bias, its controller pll_ctl and the loop model. The frequency monitor of pll_ctl, pll_ctl's OpenROAD flow and the drawn oscillator core are not built yet, and their figures are listed as open in `signoff/pending`. The random jitter estimate is described in doc/jitter.md.
 
 Every figure below comes from the schematic (SPICE netlists with junction areas and estimated wire loads, no extracted layout), directly or through the loop model fitted to it, and names the bench that produced it. The benches ran through `signoff sim` at the three corners of the locked limits file:
 

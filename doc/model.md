@@ -165,7 +165,7 @@ A figure that cannot be defined in a run (cold_lock_us without a lock, relock_us
 
 ## What is not modelled
 
-- Noise of any kind. The jitter estimate is separate and uses the loop's transfer functions.
+- Noise of any kind. The jitter estimate is separate and uses the loop's transfer functions (doc/jitter.md).
 - Metastability. Verilator resolves every crossing the same way each run, so the controller's synchronisers are exercised but never see a late sample.
 - Oscillator start-up and amplitude settling, and bias start-up. The oscillator runs at its table frequency as soon as osc_en and bias_en are high.
 - The divider's first period after release, which the divider bench measures at 0.24 ns short to 0.56 ns long. Only the fixed release latency is carried, unless a preset step gives the grid latency.

@@ -1,0 +1,127 @@
+# Random jitter estimate
+
+The model bench (`benches/model.py`, its jitter part in `benches/jitter.py`) estimates the integrated rms jitter of the oscillator output from 10 kHz to 77.76 MHz at the corner's lock point, with the share of every noise source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate built from simulated sensitivities and device noise. No noiseless transient is read as random jitter.
+
+The figures come from whatever netlist signoff gives the model bench. Today that is the schematic of every block. Once the drawn oscillator core is in the configuration, the same bench will estimate the extracted core with no change.
+
+## Method
+
+Every quantity below is simulated at the corner (process, supply and temperature) on the band and vctrl at which the model bench measures the detector and filter (`operating_band`, `operating_vctrl_v`).
+
+### Oscillator impulse sensitivity
+
+One transient of the oscillator as the vco bench runs it (vco_core on ptat_bias with its coil, vco_buffer, div2_cml and their loads and wire capacitors) is run with trap integration at 200 steps a cycle. From 26 ns on, when the tail bias at ss has settled, 24 triangular charge kicks of 4 ps base go into outp, eight cycles apart, each 1/24 of a cycle later in its cycle than the one before. Four of the phases get a second kick of twice the charge right after their first. Each kick carries 0.45% of the tank's peak charge.
+
+The phase step of a kick is read from the zero crossings of vdiff in both directions. A straight line in the cycle count, with an offset for the falling crossings, is fitted through the crossings from four cycles after the previous kick up to this one and from four cycles after it up to the next, together with a step in the crossing times at the kick. A lead is positive. The phase of the kick is its time after the last rising crossing of vdiff. The sensitivity of outp is
+
+    k(θ) = Δφ / Δq,        Γ(θ) = k(θ) q_max,        q_max = C_se A_se = 2 / ((2π f0)² L) · A_diff / 2
+
+with L = 1.6 nH the coil's differential inductance, f0 and A_diff the oscillation frequency and half the peak-to-peak differential swing before the first kick. The tank is symmetric, so the sensitivity of outn is k(θ + π). `isf_dc` and `isf_rms` are the DC term and the rms of Γ over the cycle, and `isf_linearity_pct` is the largest difference between a doubled kick and its single kick per unit charge, as a share of the largest |k|.
+
+After the kicks, 1 µA is stepped into ib_vco and held for 16 ns, and the change of frequency gives the oscillator's gain to its bias current.
+
+### Tank noise over the cycle
+
+Twelve bias points are taken from one settled cycle before the first kick, at even phases after a rising crossing. At each, outp and outn are held at their instantaneous voltages through noiseless 1 Ω resistors, and the tail node at its instantaneous voltage through a 100 H inductor, which sets its DC level and leaves it free in the analysis. The tail is reached through a copy of vco_core from the netlist under test with the tail node added to its pins. `.noise` (default sparse solver) gives, for every device, the short-circuit noise current into outp (a), into outn (b) and into both together (a + b), at f0 and from 10 kHz to 100 MHz. The sum gives the cross term, Re(a b*) = (|a + b|² - |a|² - |b|²) / 2, so the device's noise as it moves the phase at a bias point is
+
+    w = k(θ) a + k(θ + π) b,        |w|² = k² |a|² + k'² |b|² + 2 k k' Re(a b*)
+
+where the sign of b against a follows the cross term. This is Hajimiri's effective ISF (the ISF times the noise modulation), taken device by device with the correlation between the two nodes kept. For every device, averaged over the bias points,
+
+    white part:     W = mean |w(f0)|² - (mean w(f0))²
+    DC part:        D(f) = mean w(f) over the low band
+
+and the free-running phase noise of the oscillator is the sum over devices of
+
+    L(Δf) = (D(Δf)² + W) / (2 (2π Δf)²)
+
+The DC part carries each device's flicker noise through the DC term of its effective ISF, and the white part is Hajimiri's Γ_eff,rms² i_n²/Δf / (2 q_max² Δω²) with the DC term taken out, because the DC part already counts it.
+
+The tail devices (xtail, xpdio, xmirror, xbias and the enable devices of vco_core) and ptat_bias reach the tank as tail current. Their low-frequency noise goes through the measured bias gain instead of the ISF's DC term, because a slow change of the tail current also moves the amplitude and with it the varactors' and fixed capacitors' capacitance, which the kicks do not show. With the tail current density S_tail(f) (the sum output a + b at low frequency) and the mirror's gain M from ib_vco to the tail (from two operating points of the same deck),
+
+    L_tail(Δf) = (K_bias / M)² S_tail(Δf) / (2 Δf²)
+
+where K_bias is the bias gain in Hz/A at ib_vco. Their white part stays with the ISF.
+
+### Other sources
+
+| source | noise | path to the output |
+|---|---|---|
+| charge pump | `.noise` of cp on its own bias with up and dn on and the output held at vctrl, S_cp(f) | on for the reset overlap, duty d = pfd_reset_s / T_ref; the floor of S_cp adds d S, slower noise adds d² S; input phase 2π i / Icp |
+| R1, R3 | 4kTR at the corner's temperature, in series with their branch | the filter's transfer to vctrl, then 2π Kvco / s |
+| reference and divider edges | one kit inverter (inv_2 at fanout 4): rms noise voltage at its trip point from `.noise` over 100 MHz to 100 GHz, over its slope from a ramp, σ_stage = v_n / slope | 9 stages on the reference path and 18 on the fb path, each counted as one such inverter; white, sampled at f_ref |
+| ptat_bias | in the tank noise run, as tail current | K_bias / M, as above |
+
+The edge figure is a simple upper estimate. The noise at the trip point over the whole node bandwidth overstates what an edge picks up in its transition, and the stage counts are a count of gates, not a simulation of each path.
+
+### Loop
+
+Each source goes through the linear loop of the model at the corner (doc/model.md, Linear loop), with Kvco, Icp and the delay from `loop_model linear` at the operating band and the filter values from the bench's fit:
+
+    G(s) = Icp / 2π · Z(s) · 2π Kvco / s / N · exp(-s τ)
+    oscillator, bias:        L_out = L_osc |1 / (1 + G)|²
+    pump:                    L_out = S_cp,eff (2π / Icp)² N² |G / (1 + G)|² / 2
+    R1, R3:                  L_out = 4kTR |2π Kvco / s · H_R(s) / (1 + G)|² / 2
+    edges:                   L_out = (2π f_out)² σ² / f_ref · |G / (1 + G)|²
+
+H_R is the transfer from the resistor's series noise voltage to vctrl. The powers add, and the jitter is
+
+    σ_t = sqrt(2 ∫ L_out df) / (2π f_out),    10 kHz to 77.76 MHz, f_out = 4.97664 GHz
+
+The bench writes the table of L(f) by source to `phase_noise.txt` in its run folder.
+
+### What is left out
+
+- Noise of the oscillator's supply and of vctrl's source other than R1 and R3. The loop filter's capacitors and the pump's leakage while it is off are noiseless in the model.
+- The slow part of a kick's phase response. After the fast amplitude transient (about two cycles) a kick leaves a drift of some 3 fs a cycle while the tail node follows the amplitude. Only its first cycles are in the ISF, and the tail's own path goes through the measured bias gain.
+- The frequency dependence of the bias gain. Its DC value, read 16 ns after the step while the frequency still creeps, is used up to 77.76 MHz.
+- The noise of the reference source itself, outside Rambist.
+- Mismatch between the two halves of the tank: outn's sensitivity is outp's shifted by half a cycle.
+
+## Results at ss
+
+`signoff sim signoff/rambist.toml model --corner ss` (schematic, 1.71 V, 105 °C, band 5 at 0.583 V, loop bandwidth 4.73 MHz, phase margin 58.1°):
+
+| source | jitter (ps rms) |
+|---|---|
+| ptat_bias, through the tail (`jitter_bias_ps`) | 1.22 |
+| oscillator (`jitter_osc_ps`) | 1.01 |
+| of which the tail mirror's own devices | 1.01 |
+| of which the pairs, coil, bank and capacitors | 0.07 |
+| charge pump (`jitter_pump_ps`) | 0.57 |
+| reference and divider edges (`jitter_edges_ps`) | 0.18 |
+| R1 (`jitter_r1_ps`) | 0.05 |
+| R3 (`jitter_r3_ps`) | 0.02 |
+| total (`jitter_ps`) | 1.69 |
+
+The split of the oscillator's share between its groups came from the same run's files, read again offline through the same functions.
+
+| oscillator figure | value |
+|---|---|
+| isf_dc | 0.065 |
+| isf_rms | 0.430 |
+| isf_linearity_pct | 5.4 |
+| tank_charge_fc (q_max) | 568 fC at 0.89 V of differential amplitude |
+| free-running L at 1 MHz (`osc_pn_1mhz_dbc`) | -83.3 dBc/Hz |
+| free-running L at 10 MHz (`osc_pn_10mhz_dbc`) | -107.7 dBc/Hz |
+| white tank noise alone at 1 MHz and 10 MHz | -114.6 and -134.6 dBc/Hz |
+| bias gain referred to the tail (`tail_gain_mhz_ma`) | -186 MHz/mA |
+| the same predicted by the ISF's DC term (`tail_gain_isf_mhz_ma`) | +37 MHz/mA |
+| pump duty (`pump_duty_pct`) | 6.7% |
+| one inverter edge (`edge_stage_fs`) | 98 fs |
+
+The estimate misses the specification's 1.5 ps at ss, and the stretch row's 1.2 ps as well.
+
+The oscillator's tank itself is quiet. Its white noise (the coil, then the two pairs about equally) gives -114.6 dBc/Hz at 1 MHz, and the pairs' flicker through the ISF's DC term adds 0.06 ps. The DC term is small (0.065 against an rms of 0.43), although the NMOS pair (w=8) is far narrower than the PMOS pair (16 units of w=30). That asymmetry is not what sets the jitter.
+
+What sets it is the tail current's low-frequency noise, from ptat_bias (amplified 69 times by the tail mirror) and from the tail mirror's own devices, through the oscillator's frequency pushing. A slow rise of the tail current lowers the frequency by 186 MHz/mA, five times the ISF's prediction and of the opposite sign, because the larger swing moves the MOS varactors' and fixed capacitors' average capacitance. The free-running oscillator is then at -83 dBc/Hz at 1 MHz. The loop (4.7 MHz bandwidth) suppresses it well below 1 MHz but not near its bandwidth, where the total in `doc/plots/phase_noise_ss.png` peaks at -97 dBc/Hz around 1.4 MHz.
+
+The pump is the third source. At ss its reset overlap is 434 ps, so both sources are on for 6.7% of the cycle.
+
+The plot is drawn by `doc/plots/make_phase_noise.py` from the ss run's `phase_noise.txt` (`make phase-noise-plot PHASE_NOISE_RUN=build/signoff/rambist.sim.model/spec/model/ss PHASE_NOISE_LABEL="..."`, which needs matplotlib).
+
+![Phase noise by source at ss](plots/phase_noise_ss.png)
+
+## Cost
+
+The ISF transient is some 100,000 steps of 1 ps and takes about 160 s of CPU at ss. The tank noise run (12 bias points, three outputs, two sweeps each) takes about 12 s, and the pump and edge runs under 1 s each. The model bench's CPU at ss rose from 142 s to 319 s.
