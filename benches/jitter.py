@@ -19,7 +19,7 @@ KICK_COUNT = 24
 KICK_SPACING = 8
 KICK_SETTLE = 4
 KICK_BASE_PS = 4.0
-KICK_SHARE = 0.004                      # of the tank's peak charge
+KICK_SHARE = 0.004                      # of the tank's peak charge at 1 V of swing
 LINEARITY_KICKS = 4                     # repeated at twice the charge
 BIAS_STEP_A = 1e-6                      # into ib_vco after the kicks
 BIAS_STEP_HOLD_NS = 16.0
@@ -257,7 +257,6 @@ def noise_deck(band, vctrl, points, freq):
     """
     bands = "\n".join("vband%d band%d 0 %s" % (bit, bit, level)
                       for bit, level in zip((3, 2, 1, 0), blocks.band_levels(band)))
-    decades = math.log10(LOW_BAND[1] / LOW_BAND[0])
     runs = []
     for index, (_, (outp, outn, tail)) in enumerate(points):
         runs.append("alter vhold_p dc = %.6g\nalter vhold_n dc = %.6g\nalter vhold_t dc = %.6g" % (outp, outn, tail))
@@ -431,7 +430,6 @@ def oscillator_noise(band, vctrl, isf_found):
 
 def pump_noise_deck(vctrl):
     """The pump on its own bias with up and dn both on, its output held at vctrl through a noiseless 1 ohm."""
-    decades = int(round(math.log10(LOW_BAND[1] / LOW_BAND[0])))
     return """
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
