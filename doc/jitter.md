@@ -122,6 +122,27 @@ The plot is drawn by `doc/plots/make_phase_noise.py` from the ss run's `phase_no
 
 ![Phase noise by source at ss](plots/phase_noise_ss.png)
 
+## Results at tt and ff
+
+The rows judge ss alone. The same bench prints the figures at the other corners, here from `signoff sim signoff/rambist.toml model --corner tt,ff -j 1` (schematic):
+
+| figure | tt (1.8 V, 27 °C) | ss (1.71 V, 105 °C) | ff (1.89 V, -40 °C) |
+|---|---|---|---|
+| operating band, vctrl | 7, 0.835 V | 5, 0.583 V | 8, 0.823 V |
+| loop bandwidth | 3.75 MHz | 4.73 MHz | 3.37 MHz |
+| jitter_ps | 2.83 | 1.69 | 3.17 |
+| jitter_bias_ps | 2.09 | 1.22 | 2.25 |
+| jitter_osc_ps | 1.85 | 1.01 | 2.19 |
+| jitter_pump_ps | 0.43 | 0.57 | 0.34 |
+| jitter_edges_ps | 0.17 | 0.18 | 0.24 |
+| jitter_r1_ps, jitter_r3_ps | 0.04, 0.01 | 0.05, 0.02 | 0.03, 0.01 |
+| isf_dc, isf_rms | 0.035, 0.475 | 0.065, 0.430 | -0.104, 0.493 |
+| isf_linearity_pct | 7.7 | 5.4 | 6.4 |
+| osc_pn_1mhz_dbc, osc_pn_10mhz_dbc | -79.3, -103.8 | -83.3, -107.7 | -78.6, -103.2 |
+| tail_gain_mhz_ma | -248 | -186 | -255 |
+
+The slow corner is the quietest of the three. Its loop is the widest, because the pump current and Kvco are highest at its lock point, and its frequency pushing is the weakest. At tt and ff the same tail path gives more than 2 ps, so meeting the row at ss alone would leave the other corners well above 1.5 ps.
+
 ## Cost
 
-The ISF transient is some 100,000 steps of 1 ps and takes about 160 s of CPU at ss. The tank noise run (12 bias points, three outputs, two sweeps each) takes about 12 s, and the pump and edge runs under 1 s each. The model bench's CPU at ss rose from 142 s to 319 s.
+The ISF transient is some 100,000 steps of 1 ps and takes about 160 s of CPU at ss. The tank noise run (12 bias points, three outputs, two sweeps each) takes about 12 s, and the pump and edge runs under 1 s each. The model bench's CPU at ss rose from 142 s to 319 s, and it is some 335 s at tt and at ff, so the estimate adds about 9 CPU-minutes to a CI run over the three corners.
