@@ -141,7 +141,7 @@ The rows judge ss alone. The same bench prints the figures at the other corners,
 | osc_pn_1mhz_dbc, osc_pn_10mhz_dbc | -79.3, -103.8 | -83.3, -107.7 | -78.6, -103.2 |
 | tail_gain_mhz_ma | -248 | -186 | -255 |
 
-The slow corner is the quietest of the three. Its loop is the widest, because the pump current and Kvco are highest at its lock point, and its frequency pushing is the weakest. At tt and ff the same tail path gives more than 2 ps, so meeting the row at ss alone would leave the other corners well above 1.5 ps.
+The slow corner is the quietest of the three. Its loop is the widest, mostly because its Kvco at the lock point is the highest (144 MHz/V against 123 at tt and 104 at ff), and its frequency pushing is the weakest. At tt and ff the same tail path gives more than 2 ps, so meeting the row at ss alone would leave the other corners well above 1.5 ps.
 
 ## Cost
 
