@@ -10,8 +10,14 @@ create_clock -name fb_half -period 11.900 [get_ports fb_half]
 set_clock_uncertainty -setup 0.20 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# Only the named synchronisers and fb_enable cross between the domains (doc/pll_ctl.md), so the clocks are asynchronous groups
-set_clock_groups -asynchronous -group [get_clocks clk_ctl] -group [get_clocks fb_half]
+# CROSSINGS
+# Only the named synchronisers and fb_enable cross between the domains (doc/pll_ctl.md). Their
+# data paths are held to one fb_half period, which the Gray count of the monitor needs, and
+# their hold checks are cut, because the clocks are unrelated in phase.
+set_max_delay -ignore_clock_latency -from [get_clocks fb_half] -to [get_clocks clk_ctl] 11.900
+set_max_delay -ignore_clock_latency -from [get_clocks clk_ctl] -to [get_clocks fb_half] 11.900
+set_false_path -hold -from [get_clocks fb_half] -to [get_clocks clk_ctl]
+set_false_path -hold -from [get_clocks clk_ctl] -to [get_clocks fb_half]
 
 # DERATE
 set_timing_derate -early 0.95
