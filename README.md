@@ -52,7 +52,7 @@ Every figure comes from the schematic (SPICE with junction areas and estimated w
 | supply power | ≤ 36 mW | 13.6 | 11.7 | 15.9 | loop, ten transistor cycles |
 | controller cases failed | 0 | 0 of 53 | | | logic, model at each case's corner (run K) |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| pll_ctl routed, worst setup and hold slack of ss and ff with a 5% derate | ≥ 0 ns | 0.621 and 0.104 | | | flow, stock OpenROAD flow (doc/flow.md) |
+| pll_ctl routed, worst setup and hold slack of ss and ff with a 5% derate | ≥ 0 ns | 1.723 and 0.080 | | | flow, stock OpenROAD flow (doc/flow.md) |
 | pll_ctl routed, detailed-route violations | 0 | 0 | | | flow, the same |
 
 The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, which releases div_rst, enables the pump and declares lock, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model, fitted by the model bench's own code at the corner, is given the same preset and step and follows both runs within 9.0% of the step (run J). `make loop-whole` runs the whole transistor loop until it settles, outside CI. It has not been run on the final netlists, so no record of it is committed yet (own row loop_whole in `signoff/pending`).

@@ -51,7 +51,7 @@ Both corners are timed in one OpenROAD session and repaired together. The platfo
 |---|---|
 | clk_ctl | 12.860 ns (77.76 MHz), propagated after the clock tree |
 | fb_half | 11.900 ns (84.0 MHz, the oscillator at 5.38 GHz over 64), propagated after the clock tree |
-| clock groups | clk_ctl and fb_half asynchronous |
+| crossings | every path between clk_ctl and fb_half held to 11.9 ns without clock latency, hold checks cut |
 | uncertainty | 0.20 ns setup, 0.05 ns hold |
 | derate | 0.95 early, 1.05 late, on cells and nets |
 | reg_addr, reg_write, reg_wdata | input delay 30% of the period, 0 ns at least |
@@ -62,26 +62,26 @@ Both corners are timed in one OpenROAD session and repaired together. The platfo
 | inputs | driven by sky130_fd_sc_hd__buf_4 |
 | outputs | 20 fF load |
 
-Only the synchronisers named in doc/pll_ctl.md and fb_enable cross between the two clocks, so they are cut by the clock groups. wide changes after each falling ref edge, which falls a quarter and three quarters of a clk_ctl period after its rising edge, so its budget is the half-cycle path that the RTL expects. rst_n asserts asynchronously and is released by the reset synchronisers, whose own stages are timed, as are the recovery and removal checks of the synchronised resets. The host sits on the register port in the clk_ctl domain, and the analog blocks take their enables and codes as levels, so they get the larger output budget.
+Only the synchronisers named in doc/pll_ctl.md and fb_enable cross between the two clocks. Their data paths are held to one fb_half period, because the monitor's Gray count must reach u_sync_fb_count with less skew than one edge, and their hold checks are cut, because the clocks are unrelated in phase. wide changes after each falling ref edge, which falls a quarter and three quarters of a clk_ctl period after its rising edge, so its budget is the half-cycle path that the RTL expects. rst_n asserts asynchronously and is released by the reset synchronisers, whose own stages are timed, as are the recovery and removal checks of the synchronised resets. The host sits on the register port in the clk_ctl domain, and the analog blocks take their enables and codes as levels, so they get the larger output budget.
 
 ## Results
 
-The run of `signoff sim signoff/rambist.toml flow --corner tt` on commit b6cc550 gave:
+The run of `signoff sim signoff/rambist.toml flow --corner tt` on commit a8e54ff gave:
 
 | figure | slow | fast | row |
 |---|---|---|---|
-| setup slack | 0.621 ns | 2.507 ns | 0.621 ns, met (at least 0) |
-| hold slack | 0.305 ns | 0.104 ns | 0.104 ns, met (at least 0) |
+| setup slack | 1.723 ns | 2.559 ns | 1.723 ns, met (at least 0) |
+| hold slack | 0.166 ns | 0.080 ns | 0.080 ns, met (at least 0) |
 | route violations | | | 0, met (at most 0) |
 | derate | | | 5%, met (at least 5) |
 
-The run took 2.1 minutes and 177 CPU-seconds on two cores. Synthesis gave 560 cells with 119 flops and no latch, and the placed design fills 48% of a 14,042 µm² core. These counts follow the RTL and are not checked.
+The run took 2.6 minutes and 233 CPU-seconds on two cores. Synthesis gave 904 cells with 185 flops and no latch, and the placed design fills 44% of a 22,709 µm² core. These counts follow the RTL and are not checked.
 
-The worst setup path at slow runs from reg_addr[1] through the register read multiplexer to reg_rdata[2]. It has the two 30% port budgets against it, and a 1.1 ns delay cell that the hold repair put on reg_addr[1], because the input's earliest arrival of 0 ns lies under the clock tree's latency at the fast corner. The fb_half domain has 9.20 ns at slow at 84 MHz (the race counter), and the recovery checks of the synchronised resets 10.46 ns. The worst hold check is the removal of the synchronised clk_ctl reset at u_sync_ref_loss at fast, held to the 0.1 ns margin by the repair.
+The worst setup path at slow is the monitor's Gray counter in the fb_half domain at 84 MHz (fb_gray[10] to fb_gray[7], 1.72 ns), then the register port from reg_addr[2] through the read multiplexer to reg_rdata[3] (2.05 ns). The crossings have 5.36 ns or more within their 11.9 ns. The worst hold check is held to the 0.1 ns margin by the repair.
 
 ## What is not checked
 
-- The clock groups remove every path between clk_ctl and fb_half. That those crossings are safe rests on the rules in doc/pll_ctl.md and on the logic bench, and no maximum delay bounds a synchroniser's input.
+- The crossings are bounded in delay only. That they are safe rests on the rules in doc/pll_ctl.md and on the logic bench.
 - Port delays count from the clock ports with an ideal source, not from the mean arrival of the clock at the registers.
 - No typical corner and no slow corner at -40 °C are timed, and the one extraction has no minimum or maximum RC.
 - Beyond the router's own count, the layout gets no DRC, LVS, antenna figure, equivalence check or gate-level simulation, and the IR drop that the flow reports is not judged.
