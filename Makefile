@@ -230,3 +230,16 @@ check-bank:
 
 -include $(MEASURE_OBJECTS:.o=.d) $(MEASURE_MAIN:.o=.d) $(TEST_OBJECTS:.o=.d)
 -include $(MODEL_OBJECTS:.o=.d) $(MODEL_MAIN:.o=.d) $(LOGIC_MAIN:.o=.d) $(MODEL_TEST_OBJECTS:.o=.d)
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of crossings/crossings.toml, outside CI. Its
+# figures are recorded in doc/crossings.md, failures too.
+CROSSINGS_CORNERS ?= ss_cold,ff_hot,ss_passive_low,ff_passive_high
+CROSSINGS_BENCHES ?= vco pump filter detector divider model
+CROSSINGS_JOBS ?= 3
+
+.PHONY: crossings
+crossings: all
+	signoff sim crossings/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 \
+	  -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1; \
+	  status=$$?; grep -v "^  " $(BUILD)/crossings.log; exit $$status
