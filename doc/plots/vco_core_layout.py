@@ -19,7 +19,7 @@ LAYERS = [  # (layer, datatype, colour, stipple, name)
     (89, 44, 0x505050, 9, "capm"),
     (71, 20, 0xf08c00, 5, "met4"),
 ]
-WIDTH = 560
+WIDTH = 320
 
 
 def main(gds, png):
