@@ -21,21 +21,24 @@ KICK_SETTLE = 4
 KICK_BASE_PS = 4.0
 KICK_SHARE = 0.004                      # of the tank's peak charge at 1 V of swing
 LINEARITY_KICKS = 4                     # repeated at twice the charge
-BIAS_STEP_A = 1e-6                      # into ib_vco after the kicks
-BIAS_STEP_HOLD_NS = 16.0
-BIAS_STEP_MEASURE_NS = 2.0
+# The step goes into the tail node itself. Stepped at ib_vco it would reach the tail through
+# the tail gate's filter, far slower than the hold.
+TAIL_STEP_A = 50e-6                     # into the tail node after the kicks
+TAIL_STEP_HOLD_NS = 16.0
+TAIL_STEP_MEASURE_NS = 2.0
 
 # Tank noise at the cycle's bias points
 BIAS_POINTS = 12
 LOW_BAND = (1e4, 1e8)
 LOW_POINTS_PER_DECADE = 2
 HOLD_HENRY = 100                        # holds the tail's instantaneous level at DC and leaves it free above 1 kHz
-GROUPS = (("nmos_pair", r"xcore\.xn[12]\."), ("pmos_pair", r"xcore\.xp[12]_"),
-          ("tail", r"xcore\.(xtail_|xpdio|xmirror|xbias|xenable|xoff)"), ("bias", r"xbias\."),
-          ("coil", r"xcoil\."), ("varactor", r"xcore\.xvar"), ("fixed_cap", r"xcore\.xpad"),
-          ("bank", r"xcore\.xb"), ("buffer", r"(xbuffer|xdivider)\."))
+GROUPS = (("bias", r"xbias\."), ("coil", r"xcoil\."), ("buffer", r"(xbuffer|xdivider)\."))
+# The core's devices are grouped by their nets, because the extracted core numbers them.
+# A transistor whose gate is on one of MIRROR_GATES belongs to the tail mirror.
+TANK = ("outp", "outn")
+MIRROR_GATES = ("ib_vco", "mir", "pdio", "tail_gate", "en")
 # Low-frequency noise of these groups reaches the tank as tail current, and goes through the
-# measured bias gain rather than the ISF's DC term, because a slow change of the tail current
+# measured tail gain rather than the ISF's DC term, because a slow change of the tail current
 # also moves the amplitude and with it the varactor capacitance.
 TAIL_GROUPS = ("tail", "bias")
 
@@ -70,9 +73,9 @@ def kick_source(plan, charge):
 
 
 def isf_deck(band, vctrl, period, charge, plan):
-    """The oscillator as the vco bench runs it, with charge kicks into outp and a held bias step at the end."""
+    """The oscillator as the vco bench runs it, with charge kicks into outp and a held tail step at the end."""
     step_at = plan[-1][0] + (KICK_SPACING + 1) * period
-    stop = step_at + BIAS_STEP_HOLD_NS * 1e-9
+    stop = step_at + TAIL_STEP_HOLD_NS * 1e-9
     step = period / STEPS_PER_CYCLE
     bands = "\n".join("vband%d band%d 0 %s" % (bit, bit, level)
                       for bit, level in zip((3, 2, 1, 0), blocks.band_levels(band)))
@@ -82,14 +85,14 @@ vground vss 0 0
 vtune vctrl 0 {vctrl:.6g}
 {bands}
 {bias}
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vss vco_core
+xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vss tail vco_core_tail
 xcoil outp outn vss coil
 xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
 
-* KICKS AND BIAS STEP
+* KICKS AND TAIL STEP
 ikick 0 outp {kicks}
-istep vdd ib_vco pwl(0 0 {step_at:.9e} 0 {step_end:.9e} {bias_step:.6g})
+istep vdd tail pwl(0 0 {step_at:.9e} 0 {step_end:.9e} {tail_step:.6g})
 
 * LOADS
 cclk_p clk_p 0 50f
@@ -105,11 +108,13 @@ cnext_q_n q_n 0 5f
 .control
 {pre}tran {step:.6e} {stop:.9e} 0 {step:.6e}
 let vdiff = v(outp) - v(outn)
-wrdata isf.txt vdiff v(outp) v(outn) v(xcore.tail)
+wrdata isf.txt vdiff v(outp) v(outn) v(tail)
 .endc
+{core}
 """.format(vctrl=vctrl, bands=bands, bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml")),
-           kicks=kick_source(plan, charge), step_at=step_at, step_end=step_at + 0.1e-9, bias_step=BIAS_STEP_A,
-           wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), pre=bl.TRANSIENT_PRE, step=step, stop=stop)
+           kicks=kick_source(plan, charge), step_at=step_at, step_end=step_at + 0.1e-9, tail_step=TAIL_STEP_A,
+           wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), core=held_core(), pre=bl.TRANSIENT_PRE,
+           step=step, stop=stop)
     return body, step_at, stop
 
 
@@ -173,7 +178,7 @@ def tank_charge(amplitude, freq):
 
 
 def isf(band, vctrl):
-    """Impulse sensitivity of outp from one transient, and the frequency's sensitivity to the bias current."""
+    """Impulse sensitivity of outp from one transient, and the frequency's sensitivity to the tail current."""
     period = 1 / blocks.F_TARGET
     guess = tank_charge(1.0, blocks.F_TARGET)
     plan = kick_plan(period)
@@ -200,16 +205,16 @@ def isf(band, vctrl):
     peak = max(abs(value) for _, value in singles.values())
     linearity = max(abs(doubles[slot][1] - singles[slot][1]) for slot in doubles) / peak
 
-    # bias step
+    # tail step
     def frequency(start, end):
         picked = [moment for moment in rises if start <= moment <= end]
         return (len(picked) - 1) / (picked[-1] - picked[0])
-    before = frequency(step_at - BIAS_STEP_MEASURE_NS * 1e-9, step_at)
-    after = frequency(stop - BIAS_STEP_MEASURE_NS * 1e-9, stop)
+    before = frequency(step_at - TAIL_STEP_MEASURE_NS * 1e-9, step_at)
+    after = frequency(stop - TAIL_STEP_MEASURE_NS * 1e-9, stop)
     return {"phases": [singles[slot][0] for slot in sorted(singles)],
             "sensitivity": [singles[slot][1] for slot in sorted(singles)],
             "q_max": q_max, "amplitude": amplitude, "freq": 1 / measured, "linearity": linearity,
-            "bias_gain": (after - before) / BIAS_STEP_A, "kick_charge": charge,
+            "tail_gain": (after - before) / TAIL_STEP_A, "kick_charge": charge,
             "folder": folder, "reference_rise": settled[-2]}
 
 
@@ -242,7 +247,7 @@ def bias_points(table, rise, period):
     for index in range(BIAS_POINTS):
         moment = rise + period * index / BIAS_POINTS
         values = [blocks.interpolate(time, table[column], moment)
-                  for column in ("v(outp)", "v(outn)", "v(xcore.tail)")]
+                  for column in ("v(outp)", "v(outn)", "v(tail)")]
         points.append((2 * math.pi * index / BIAS_POINTS, values))
     return points
 
@@ -284,7 +289,6 @@ rsense_n hold_n outn 1 noisy=0
 vhold_t hold_t 0 dc 0
 lhold_t hold_t tail {henry}
 esum sum 0 poly(2) hold_p outp hold_n outn 0 1 1
-istep vdd ib_vco dc 0
 
 * LOADS
 cclk_p clk_p 0 50f
@@ -297,20 +301,10 @@ cnext_q_n q_n 0 5f
 {core}
 .control
 {pre}{runs}
-alter vhold_p dc = {outp:.6g}
-alter vhold_n dc = {outn:.6g}
-alter vhold_t dc = {tail:.6g}
-op
-let tail_current = i(vhold_p) + i(vhold_n) + i(vhold_t)
-alter istep dc = {step:g}
-op
-let tail_stepped = i(vhold_p) + i(vhold_n) + i(vhold_t)
-echo $&op1.tail_current $&op2.tail_stepped > mirror.txt
 .endc
 """.format(vctrl=vctrl, bands=bands, bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml")), henry=HOLD_HENRY,
            wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), core=held_core(), pre=bl.CONTROL_PRE,
-           runs="\n".join(runs), outp=points[0][1][0], outn=points[0][1][1], tail=points[0][1][2],
-           step=BIAS_STEP_A)
+           runs="\n".join(runs))
 
 
 def read_noise(path):
@@ -335,7 +329,42 @@ def read_noise(path):
     return [row[0] for row in rows], devices
 
 
-def group_of(device):
+def core_groups(core):
+    """Noise group of every instance in the vco_core text, by its model and nets."""
+    groups = {}
+    for line in core.splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nets = [word.lower() for word in words[1:] if "=" not in word]
+        model, nets = nets[-1], nets[:-1]
+        if "cap_" in model:
+            continue
+        if "res_" in model:
+            group = "tail"
+        elif "fet_" in model:
+            drain, gate, source, _ = nets
+            ends = {drain, source}
+            if gate in MIRROR_GATES:
+                group = "tail"
+            elif gate not in TANK:
+                group = "bank"
+            elif "nfet_" in model:
+                group = "nmos_pair" if "vss" in ends else "bank"
+            elif "tail" in ends:
+                group = "pmos_pair"
+            else:
+                group = "varactor" if ends == {"vctrl"} else "fixed_cap"
+        else:
+            group = "bank"
+        groups[words[0].lower()] = group
+    return groups
+
+
+def group_of(device, core):
+    parts = device.split(".")
+    if parts[0] == "xcore" and len(parts) > 2:
+        return core.get(parts[1])
     for name, pattern in GROUPS:
         if re.match(pattern, device):
             return name
@@ -371,6 +400,7 @@ def tank_noise(folder, points, isf_found):
     Also returns the tail current's density by group over the low band, in A/sqrt(Hz).
     """
     phases, sensitivity = isf_found["phases"], isf_found["sensitivity"]
+    core = core_groups(held_core())
     low_freqs = None
     direct, white, current, white_direct = {}, {}, {}, {}
     for index, (phase, _) in enumerate(points):
@@ -382,7 +412,7 @@ def tank_noise(folder, points, isf_found):
                 tables[band, output] = read_noise(os.path.join(folder, "%s_%d_%s.txt" % (band, index, output)))
         low_freqs = tables["low", "p"][0]
         for device, density in tables["white", "p"][1].items():
-            group = group_of(device)
+            group = group_of(device, core)
             if group is None:
                 continue
             amplitude, power = device_terms(k_p, k_n, density[0], tables["white", "n"][1][device][0],
@@ -409,21 +439,14 @@ def tank_noise(folder, points, isf_found):
 
 
 def oscillator_noise(band, vctrl, isf_found):
-    """Tank noise at the bias points of a settled cycle before the first kick, and the tail mirror's gain."""
+    """Tank noise at the bias points of a settled cycle before the first kick."""
     table = bl.read_table(os.path.join(isf_found["folder"], "isf.txt"))
     period = 1 / isf_found["freq"]
     rise = isf_found["reference_rise"]
     points = bias_points(table, rise, period)
     folder = blocks.simulate("tank_noise", noise_deck(band, vctrl, points, isf_found["freq"]))
-    with open(os.path.join(folder, "mirror.txt")) as handle:
-        words = handle.read().split()
-    try:
-        mirror = abs(float(words[1]) - float(words[0])) / BIAS_STEP_A
-    except (IndexError, ValueError):
-        raise bl.BenchError("no tail current in %s/mirror.txt" % folder)
     low_freqs, powers, white, current = tank_noise(folder, points, isf_found)
-    return {"points": points, "low_freqs": low_freqs, "direct": powers, "white": white, "current": current,
-            "mirror": mirror}
+    return {"points": points, "low_freqs": low_freqs, "direct": powers, "white": white, "current": current}
 
 
 # PUMP NOISE
@@ -590,7 +613,7 @@ def rms_jitter(freqs, phase_noise, carrier):
 
 def oscillator_sources(osc, isf_found, freq):
     """Free-running L(f) of the oscillator by noise group at one offset."""
-    tail_gain = isf_found["bias_gain"] / osc["mirror"]
+    tail_gain = isf_found["tail_gain"]
     scale = 2 * (2 * math.pi * freq) ** 2
     found = {}
     for group, white in osc["white"].items():
@@ -678,7 +701,7 @@ def estimate(found, params, loop_model):
     for offset in (1e6, 10e6):
         free = sum(oscillator_sources(osc, isf_found, offset).values())
         bl.emit("osc_pn_%dmhz_dbc" % int(offset / 1e6), 10 * math.log10(free))
-    bl.emit("tail_gain_mhz_ma", isf_found["bias_gain"] / osc["mirror"] * 1e-9)
+    bl.emit("tail_gain_mhz_ma", isf_found["tail_gain"] * 1e-9)
     bl.emit("tail_gain_isf_mhz_ma", sum(isf_found["sensitivity"]) / len(isf_found["sensitivity"]) / (2 * math.pi) * 1e-9)
     bl.emit("pump_duty_pct", duty * 100)
     bl.emit("edge_stage_fs", stage * 1e15)
