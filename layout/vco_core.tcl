@@ -80,7 +80,6 @@ set dev_bias   [device nfet_01v8 w 2 l 1 nf 1]
 set dev_mirror [device nfet_01v8 w 2 l 1 nf 5]
 set dev_enable [device nfet_01v8 w 2 l 0.15 nf 2]
 set dev_off    [device pfet_01v8 w 1 l 0.15 nf 1]
-set dev_filter [device res_high_po_0p35 w 0.35 l 8 guard 0]
 
 # PAIR UNIT
 # pfet 6 x 5 / 0.15. The three inner strips are the drain, the four outer ones the source,
@@ -315,8 +314,7 @@ wire outp m4 [expr {-$tank_x - 0.5}] -198.5 [expr {-$tank_x + 0.5}] 0
 wire outn m4 [expr {$tank_x - 0.5}] -198.5 [expr {$tank_x + 0.5}] 0
 
 # TAIL UNITS
-# Six rows of three; the diode xpdio takes the middle of the third row. Its gate track is cut
-# out of that row's tail_gate track, and the tail gates meet on an m3 spine at x = 16.
+# Six rows of three; the diode xpdio takes the middle of the third row.
 
 set tail_top -206.755
 for {set row 0} {$row < 6} {incr row} {
@@ -335,39 +333,22 @@ for {set row 0} {$row < 6} {incr row} {
         wire tail_drain m2 [expr {-$tail_x}] [expr {$y + 0.68}] $tail_x [expr {$y + 1.12}]
     }
     wire tail_source m2 [expr {-$supply_x}] [expr {$y - 1.12}] $supply_x [expr {$y - 0.68}]
-    if {$row == 2} {
-        wire tail_gate m2 -21.0 [expr {$y + 2.1}] -7.0 [expr {$y + 2.54}]
-        wire pdio m2 -3.4 [expr {$y + 2.1}] 4.4 [expr {$y + 2.54}]
-        wire tail_gate m2 7.0 [expr {$y + 2.1}] 21.0 [expr {$y + 2.54}]
-        via pdio.v2 via2 4.0 [expr {$y + 2.32}] s
-    } else {
-        wire tail_gate m2 -21.0 [expr {$y + 2.1}] 21.0 [expr {$y + 2.54}]
-    }
-    via tail_gate.v2 via2 16.0 [expr {$y + 2.32}] s
-    if {$row >= 1 && $row <= 3} {
-        via tail_gate_left.v2 via2 -16.0 [expr {$y + 2.32}] s
-    }
+    wire tail_gate m2 -21.0 [expr {$y + 2.1}] 21.0 [expr {$y + 2.54}]
+    via tail_gate.v2 via2 4.0 [expr {$y + 2.32}] s
     foreach side {-1 1} {
         via tail_drain.v2 via2 [expr {$side * $tail_x}] [expr {$y + 0.9}] s
         via tail_source.v2 via2 [expr {$side * $supply_x}] [expr {$y - 0.9}] s
     }
 }
 
-# row 2's left gate track joins rows 1 and 3
-set filter_top [expr {$tail_top + 2.32}]
-set row_two [expr {$tail_top - 6.19 * 2 + 2.32}]
-wire tail_gate_left m3 -16.2 [expr {$tail_top - 6.19 * 3 + 2.32}] -15.8 [expr {$tail_top - 6.19 + 2.32}]
-
 # BIAS ROW
-# xbias, xmirror, xenable and xoff from the left, and the gate filter xfilter below them
+# xbias, xmirror, xenable and xoff from the left
 
 set y -244.8
 place $dev_bias -12.0 $y
 place $dev_mirror -5.0 $y
 place $dev_enable 2.5 $y
 place $dev_off 6.5 $y
-set filter_y [expr {$y - 2.5}]
-place $dev_filter 10.0 $filter_y 90
 
 wire bias_diode m1 -12.76 [expr {$y + 0.9}] -12.4 [expr {$y + 1.39}]
 wire bias_ring li -11.35 [expr {$y - 0.3}] -10.8 [expr {$y + 0.3}]
@@ -396,22 +377,10 @@ wire bias_vss m2 [expr {-$ground_x}] [expr {$y - 0.65}] -2.9 [expr {$y - 0.25}]
 
 # pdio
 via pdio.v1 via1 2.5 [expr {$y - 0.45}]
-wire pdio m2 2.3 [expr {$y - 0.65}] 4.3 [expr {$y - 0.25}]
+via pdio.v1 via1 6.28 [expr {$y - 0.3}]
+wire pdio m2 2.3 [expr {$y - 0.65}] 6.41 [expr {$y - 0.25}]
 via pdio.v2 via2 4.0 [expr {$y - 0.45}] s
-via pdio.v1 via1 5.0 $filter_y h
-wire pdio m2 3.8 [expr {$filter_y - 0.2}] 5.2 [expr {$filter_y + 0.2}]
-via pdio.v2 via2 4.0 $filter_y s
-wire pdio m3 3.8 $filter_y 4.2 $row_two
-
-# tail_gate
-via tail_gate.v1 via1 6.28 [expr {$y - 0.3}]
-wire tail_gate m2 6.15 [expr {$y - 1.7}] 6.41 [expr {$y - 0.3}]
-wire tail_gate m2 6.15 [expr {$y - 1.7}] 16.2 [expr {$y - 1.3}]
-via tail_gate.v2 via2 16.0 [expr {$y - 1.5}] s
-via tail_gate.v1 via1 15.0 $filter_y h
-wire tail_gate m2 14.8 [expr {$filter_y - 0.2}] 16.2 [expr {$filter_y + 0.2}]
-via tail_gate.v2 via2 16.0 $filter_y s
-wire tail_gate m3 15.8 $filter_y 16.2 $filter_top
+wire pdio m3 3.8 [expr {$y - 0.45}] 4.2 [expr {$tail_top + 2.32}]
 
 # en
 via en.v1 via1 1.9 [expr {$y + 1.275}] h
