@@ -342,18 +342,22 @@ for {set row 0} {$row < 6} {incr row} {
 }
 
 # BIAS ROW
-# xbias, xmirror, xenable and xoff from the left
+# xmirror_2, xbias, xmirror, xenable and xoff from the left, and the second diode xpdio_2 on the right
 
 set y -244.8
 place $dev_bias -12.0 $y
 place $dev_mirror -5.0 $y
 place $dev_enable 2.5 $y
 place $dev_off 6.5 $y
+place $dev_mirror -20.0 $y
+place vco_diode_unit 16.5 [expr {$y - 1.1}]
 
 wire bias_diode m1 -12.76 [expr {$y + 0.9}] -12.4 [expr {$y + 1.39}]
 wire bias_ring li -11.35 [expr {$y - 0.3}] -10.8 [expr {$y + 0.3}]
 wire mirror_ring li -8.8 [expr {$y - 0.3}] -8.2 [expr {$y + 0.3}]
 wire mirror_gate m1 -8.06 [expr {$y + 1.145}] -1.94 [expr {$y + 1.405}]
+wire mirror_ring li -23.8 [expr {$y - 0.3}] -23.2 [expr {$y + 0.3}]
+wire mirror_gate m1 -23.06 [expr {$y + 1.145}] -16.94 [expr {$y + 1.405}]
 wire enable_gate_top m1 1.5 [expr {$y + 1.145}] 2.885 [expr {$y + 1.405}]
 wire enable_gate_bottom m1 1.5 [expr {$y - 1.405}] 2.405 [expr {$y - 1.145}]
 wire enable_gate_side m1 1.5 [expr {$y - 1.405}] 1.65 [expr {$y + 1.405}]
@@ -363,16 +367,18 @@ wire off_ring li 6.75 [expr {$y - 0.3}] 7.25 [expr {$y + 0.3}]
 # ib_vco
 via ib_vco.v1 via1 -12.0 [expr {$y + 1.275}] h
 via ib_vco.v1 via1 -7.5 [expr {$y + 1.275}] h
-wire ib_vco m2 -13.5 [expr {$y + 1.145}] -7.3 [expr {$y + 1.405}]
+via ib_vco.v1 via1 -22.5 [expr {$y + 1.275}] h
+wire ib_vco m2 -22.7 [expr {$y + 1.145}] -7.3 [expr {$y + 1.405}]
 stack ib_vco -13.5 [expr {$y + 1.275}]
 wire ib_vco m4 [expr {-$edge_x}] [expr {$y + 0.975}] -13.3 [expr {$y + 1.575}]
 
 # mir
 foreach x {-6.935 -4.355 -1.775 2.02 2.98} { via mir.v1 via1 $x [expr {$y + 0.45}] }
-wire mir m2 -7.1 [expr {$y + 0.25}] 3.15 [expr {$y + 0.65}]
+foreach x {-21.935 -19.355 -16.775} { via mir.v1 via1 $x [expr {$y + 0.45}] }
+wire mir m2 -22.1 [expr {$y + 0.25}] 3.15 [expr {$y + 0.65}]
 
 # vss
-foreach x {-11.355 -8.225 -5.645 -3.065} { via bias_vss.v1 via1 $x [expr {$y - 0.45}] }
+foreach x {-23.225 -20.645 -18.065 -11.355 -8.225 -5.645 -3.065} { via bias_vss.v1 via1 $x [expr {$y - 0.45}] }
 wire bias_vss m2 [expr {-$ground_x}] [expr {$y - 0.65}] -2.9 [expr {$y - 0.25}]
 
 # pdio
@@ -381,6 +387,9 @@ via pdio.v1 via1 6.28 [expr {$y - 0.3}]
 wire pdio m2 2.3 [expr {$y - 0.65}] 6.41 [expr {$y - 0.25}]
 via pdio.v2 via2 4.0 [expr {$y - 0.45}] s
 wire pdio m3 3.8 [expr {$y - 0.45}] 4.2 [expr {$tail_top + 2.32}]
+wire pdio m3 3.8 [expr {$y - 0.4}] 11.7 $y
+via pdio.v2 via2 11.5 [expr {$y - 0.2}] s
+wire pdio m2 13.1 [expr {$y + 1.0}] 16.9 [expr {$y + 1.44}]
 
 # en
 via en.v1 via1 1.9 [expr {$y + 1.275}] h
@@ -393,9 +402,12 @@ wire en m4 0.7 [expr {$y - 1.9}] 1.3 [expr {$y + 1.575}]
 wire en m4 [expr {-$edge_x}] [expr {$y - 1.9}] 1.3 [expr {$y - 1.3}]
 
 # vdd
+# xoff and xpdio_2 share one track to a stub below the right vdd spine.
 via off_vdd.v1 via1 6.72 $y
-wire off_vdd m2 6.59 [expr {$y - 0.2}] $supply_x [expr {$y + 0.2}]
-via off_vdd.v2 via2 $supply_x $y s
+wire off_vdd m2 6.59 [expr {$y - 2.2}] 6.85 $y
+wire off_vdd m2 6.59 [expr {$y - 2.2}] [expr {$supply_x + 0.2}] [expr {$y - 1.8}]
+via off_vdd.v2 via2 $supply_x [expr {$y - 2.0}] s
+wire vdd m3 [expr {$supply_x - 0.5}] [expr {$y - 2.4}] [expr {$supply_x + 0.5}] -245.2
 
 # TAIL CAPACITOR
 # Top plate on the tail spine, bottom plate on vss

@@ -15,13 +15,15 @@ xupb b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 
 * TAIL BIAS
 xbias ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the 20 uA input, long for matching
-xmirror mir ib_vco vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 5x, 100 uA into the pmos diode
+xmirror mir ib_vco vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 5x, 100 uA into the pmos diodes
+xmirror_2 mir ib_vco vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ a second 100 uA, so the tail is 8.5x the reference branch and the branch's own noise reaches it at half the power
 xenable pdio en mir vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ opens the mirror branch when en is low
 xpdio pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ one tail unit, 100 uA
+xpdio_2 pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ matched to xpdio
 xoff pdio en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the tail gate to vdd when disabled
 * The tail stays at l = 0.5 um: at l = 1 um its 18 pF of gate held the bias node's time
 * constant near 20 ns and the frequency crept for 30 ns after every start.
-xtail_1 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 17x xpdio, 1.7 mA, 3x minimum length against flicker noise, wide for a small vdsat at ss
+xtail_1 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 17 units on 2 diode units, 1.7 mA, 3x minimum length against flicker noise, wide for a small vdsat at ss
 xtail_2 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 2 of 17, as xtail_1
 xtail_3 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 3 of 17, as xtail_1
 xtail_4 tail pdio vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit 4 of 17, as xtail_1
