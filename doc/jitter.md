@@ -2,7 +2,7 @@
 
 The model bench (`benches/model.py`, its jitter part in `benches/jitter.py`) estimates the integrated rms jitter of the oscillator output from 10 kHz to 77.76 MHz at the corner's lock point, with the share of every noise source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate built from simulated sensitivities and device noise. No noiseless transient is read as random jitter.
 
-The figures come from whatever netlist signoff gives the model bench. Today that is the schematic of every block. Once the drawn oscillator core is in the configuration, the same bench will estimate the extracted core with no change.
+The figures come from whatever netlist signoff gives the model bench. The oscillator core is simulated from its drawn layout with the extracted wiring capacitance (the [[cell]] vco_core entry of `signoff/rambist.toml`), and every other block from its schematic.
 
 ## Method
 
@@ -18,11 +18,11 @@ The phase step of a kick is read from the zero crossings of vdiff in both direct
 
 with L = 1.6 nH the coil's differential inductance, f0 and A_diff the oscillation frequency and half the peak-to-peak differential swing before the first kick. The tank is symmetric, so the sensitivity of outn is k(θ + π). `isf_dc` and `isf_rms` are the DC term and the rms of Γ over the cycle, and `isf_linearity_pct` is the largest difference between a doubled kick and its single kick per unit charge, as a share of the largest |k|.
 
-After the kicks, 1 µA is stepped into ib_vco and held for 16 ns, and the change of frequency gives the oscillator's gain to its bias current.
+After the kicks, 50 µA is stepped straight into the tail node and held for 16 ns, and the change of frequency gives the oscillator's gain to its tail current. The core is reached through the copy with the tail node as a pin (below). A step into ib_vco would reach the tail only through the tail mirror's own time constant, which a filter on the tail gates makes far longer than the hold.
 
 ### Tank noise over the cycle
 
-Twelve bias points are taken from one settled cycle before the first kick, at even phases after a rising crossing. At each, outp and outn are held at their instantaneous voltages through noiseless 1 Ω resistors, and the tail node at its instantaneous voltage through a 100 H inductor, which sets its DC level and leaves it free in the analysis. The tail is reached through a copy of vco_core from the netlist under test with the tail node added to its pins. `.noise` (default sparse solver) gives, for every device, the short-circuit noise current into outp (a), into outn (b) and into both together (a + b), at f0 and from 10 kHz to 100 MHz. The sum gives the cross term, Re(a b*) = (|a + b|² - |a|² - |b|²) / 2, so the device's noise as it moves the phase at a bias point is
+Twelve bias points are taken from one settled cycle before the first kick, at even phases after a rising crossing. At each, outp and outn are held at their instantaneous voltages through noiseless 1 Ω resistors, and the tail node at its instantaneous voltage through a 100 H inductor, which sets its DC level and leaves it free in the analysis. The tail is reached through a copy of vco_core from the netlist under test with the tail node added to its pins. The extracted core numbers its devices, so the core's devices are put in their groups by model and nets rather than by name: a transistor with its gate on ib_vco, mir, pdio, tail_gate or en belongs to the tail mirror, one with its gate on outp or outn to the NMOS pair, the PMOS pair, the varactors or the fixed capacitors by its other nets, a resistor to the tail mirror, and every other transistor to the bank. `.noise` (default sparse solver) gives, for every device, the short-circuit noise current into outp (a), into outn (b) and into both together (a + b), at f0 and from 10 kHz to 100 MHz. The sum gives the cross term, Re(a b*) = (|a + b|² - |a|² - |b|²) / 2, so the device's noise as it moves the phase at a bias point is
 
     w = k(θ) a + k(θ + π) b,        |w|² = k² |a|² + k'² |b|² + 2 k k' Re(a b*)
 
@@ -37,11 +37,11 @@ and the free-running phase noise of the oscillator is the sum over devices of
 
 The DC part carries each device's flicker noise through the DC term of its effective ISF, and the white part is Hajimiri's Γ_eff,rms² i_n²/Δf / (2 q_max² Δω²) with the DC term taken out, because the DC part already counts it.
 
-The tail devices (xtail, xpdio, xmirror, xbias and the enable devices of vco_core) and ptat_bias reach the tank as tail current. Their low-frequency noise goes through the measured bias gain instead of the ISF's DC term, because a slow change of the tail current also moves the amplitude and with it the varactors' and fixed capacitors' capacitance, which the kicks do not show. With the tail current density S_tail(f) (the sum output a + b at low frequency) and the mirror's gain M from ib_vco to the tail (from two operating points of the same deck),
+The tail mirror's devices and ptat_bias reach the tank as tail current. Their low-frequency noise goes through the measured tail gain instead of the ISF's DC term, because a slow change of the tail current also moves the amplitude and with it the varactors' and fixed capacitors' capacitance, which the kicks do not show. With the tail current density S_tail(f) (the sum output a + b at low frequency),
 
-    L_tail(Δf) = (K_bias / M)² S_tail(Δf) / (2 Δf²)
+    L_tail(Δf) = K_tail² S_tail(Δf) / (2 Δf²)
 
-where K_bias is the bias gain in Hz/A at ib_vco. Their white part stays with the ISF.
+where K_tail is the tail gain in Hz/A. Their white part stays with the ISF.
 
 ### Other sources
 
@@ -50,7 +50,7 @@ where K_bias is the bias gain in Hz/A at ib_vco. Their white part stays with the
 | charge pump | `.noise` of cp on its own bias with up and dn on and the output held at vctrl, S_cp(f) | on for the reset overlap, duty d = pfd_reset_s / T_ref; the floor of S_cp adds d S, slower noise adds d² S; input phase 2π i / Icp |
 | R1, R3 | 4kTR at the corner's temperature, in series with their branch | the filter's transfer to vctrl, then 2π Kvco / s |
 | reference and divider edges | one kit inverter (inv_2 at fanout 4): rms noise voltage at its trip point from `.noise` over 100 MHz to 100 GHz, over its slope from a ramp, σ_stage = v_n / slope | 9 stages on the reference path and 18 on the fb path, each counted as one such inverter; white, sampled at f_ref |
-| ptat_bias | in the tank noise run, as tail current | K_bias / M, as above |
+| ptat_bias | in the tank noise run, as tail current | K_tail, as above |
 
 The edge figure is a simple upper estimate. The noise at the trip point over the whole node bandwidth overstates what an edge picks up in its transition, and the stage counts are a count of gates, not a simulation of each path.
 
@@ -74,47 +74,42 @@ The bench writes the table of L(f) by source to `phase_noise.txt` in its run fol
 
 - Noise of the oscillator's supply and of vctrl's source other than R1 and R3. The loop filter's capacitors and the pump's leakage while it is off are noiseless in the model.
 - The slow part of a kick's phase response. After the fast amplitude transient (about two cycles) a kick leaves a drift of some 3 fs a cycle while the tail node follows the amplitude. Only its first cycles are in the ISF, and the tail's own path goes through the measured bias gain.
-- The frequency dependence of the bias gain. Its DC value, read 16 ns after the step while the frequency still creeps, is used up to 77.76 MHz.
+- The frequency dependence of the tail gain. Its value 16 ns after the step, while the frequency still creeps, is used from 10 kHz to 77.76 MHz.
 - The noise of the reference source itself, outside Rambist.
 - Mismatch between the two halves of the tank: outn's sensitivity is outp's shifted by half a cycle.
 
 ## Results at ss
 
-`signoff sim signoff/rambist.toml model --corner ss` (schematic, 1.71 V, 105 °C, band 5 at 0.583 V, loop bandwidth 4.73 MHz, phase margin 58.1°):
+`signoff sim signoff/rambist.toml model --corner ss -j 2` (extraction of vco_core, every other block schematic, 1.71 V, 105 °C, band 6 at 0.623 V, loop bandwidth 4.76 MHz, phase margin 55.9°):
 
 | source | jitter (ps rms) |
 |---|---|
-| ptat_bias, through the tail (`jitter_bias_ps`) | 1.22 |
-| oscillator (`jitter_osc_ps`) | 1.01 |
-| of which the tail mirror's own devices | 1.01 |
-| of which the pairs, coil, bank and capacitors | 0.07 |
+| ptat_bias, through the tail (`jitter_bias_ps`) | 1.07 |
+| oscillator, the tank and the tail mirror's own devices (`jitter_osc_ps`) | 0.83 |
 | charge pump (`jitter_pump_ps`) | 0.57 |
-| reference and divider edges (`jitter_edges_ps`) | 0.18 |
+| reference and divider edges (`jitter_edges_ps`) | 0.19 |
 | R1 (`jitter_r1_ps`) | 0.05 |
 | R3 (`jitter_r3_ps`) | 0.02 |
-| total (`jitter_ps`) | 1.69 |
-
-The split of the oscillator's share between its groups came from the same run's files, read again offline through the same functions.
+| total (`jitter_ps`) | 1.48 |
 
 | oscillator figure | value |
 |---|---|
-| isf_dc | 0.065 |
-| isf_rms | 0.430 |
-| isf_linearity_pct | 5.4 |
-| tank_charge_fc (q_max) | 568 fC at 0.89 V of differential amplitude |
-| free-running L at 1 MHz (`osc_pn_1mhz_dbc`) | -83.3 dBc/Hz |
-| free-running L at 10 MHz (`osc_pn_10mhz_dbc`) | -107.7 dBc/Hz |
-| white tank noise alone at 1 MHz and 10 MHz | -114.6 and -134.6 dBc/Hz |
-| bias gain referred to the tail (`tail_gain_mhz_ma`) | -186 MHz/mA |
-| the same predicted by the ISF's DC term (`tail_gain_isf_mhz_ma`) | +37 MHz/mA |
+| isf_dc | 0.078 |
+| isf_rms | 0.414 |
+| isf_linearity_pct | 5.0 |
+| tank_charge_fc (q_max) | 553 fC |
+| free-running L at 1 MHz (`osc_pn_1mhz_dbc`) | -84.8 dBc/Hz |
+| free-running L at 10 MHz (`osc_pn_10mhz_dbc`) | -109.2 dBc/Hz |
+| tail gain (`tail_gain_mhz_ma`) | -168 MHz/mA |
+| the same predicted by the ISF's DC term (`tail_gain_isf_mhz_ma`) | +33 MHz/mA |
 | pump duty (`pump_duty_pct`) | 6.7% |
 | one inverter edge (`edge_stage_fs`) | 98 fs |
 
-The estimate misses the specification's 1.5 ps at ss, and the stretch row's 1.2 ps as well.
+The estimate meets the specification's 1.5 ps at ss by 16 fs and misses the stretch row's 1.2 ps. The thin margin should not be read as more than that, because every path in the estimate is simplified (What is left out, above).
 
-The oscillator's tank itself is quiet. Its white noise (the coil, then the two pairs about equally) gives -114.6 dBc/Hz at 1 MHz, and the pairs' flicker through the ISF's DC term adds 0.06 ps. The DC term is small (0.065 against an rms of 0.43), although the NMOS pair (w=8) is far narrower than the PMOS pair (16 units of w=30). That asymmetry is not what sets the jitter.
+The oscillator's tank itself is quiet. On the schematic its white noise (the coil, then the two pairs about equally) gave -114.6 dBc/Hz at 1 MHz, and the pairs' flicker through the ISF's DC term 0.06 ps. What sets the jitter is the tail current's low-frequency noise, from ptat_bias through the tail mirror and from the mirror's own devices, through the oscillator's frequency pushing. A slow rise of the tail current lowers the frequency by 168 MHz/mA, five times the ISF's prediction and of the opposite sign, because the larger swing moves the MOS varactors' and fixed capacitors' average capacitance. The loop (4.8 MHz bandwidth) suppresses this well below 1 MHz but not near its bandwidth, where the total in `doc/plots/phase_noise_ss.png` peaks at -98 dBc/Hz around 1.5 MHz.
 
-What sets it is the tail current's low-frequency noise, from ptat_bias (amplified 69 times by the tail mirror) and from the tail mirror's own devices, through the oscillator's frequency pushing. A slow rise of the tail current lowers the frequency by 186 MHz/mA, five times the ISF's prediction and of the opposite sign, because the larger swing moves the MOS varactors' and fixed capacitors' average capacitance. The free-running oscillator is then at -83 dBc/Hz at 1 MHz. The loop (4.7 MHz bandwidth) suppresses it well below 1 MHz but not near its bandwidth, where the total in `doc/plots/phase_noise_ss.png` peaks at -97 dBc/Hz around 1.4 MHz.
+The attempts to quiet the tail current are in doc/notes/noise-tail-filter.md. A filter on the tail gates brought the estimate to 1.06 ps but delayed the oscillator's start past the first band trial, so the core keeps only a doubled reference branch (xpdio_2, xmirror_2), which gives the figures above.
 
 The pump is the third source. At ss its reset overlap is 434 ps, so both sources are on for 6.7% of the cycle.
 
@@ -124,7 +119,7 @@ The plot is drawn by `doc/plots/make_phase_noise.py` from the ss run's `phase_no
 
 ## Results at tt and ff
 
-The rows judge ss alone. The same bench prints the figures at the other corners, here from `signoff sim signoff/rambist.toml model --corner tt,ff -j 1` (schematic):
+The rows judge ss alone. The same bench prints the figures at the other corners. The table below is from `signoff sim signoff/rambist.toml model --corner tt,ff -j 1`, with ss from `--corner ss`, on the schematic of every block, before the bench grouped the core's devices by their nets and stepped the tail node directly, and it has not been run again on the extracted core:
 
 | figure | tt (1.8 V, 27 °C) | ss (1.71 V, 105 °C) | ff (1.89 V, -40 °C) |
 |---|---|---|---|
@@ -145,4 +140,4 @@ The slow corner is the quietest of the three. Its loop is the widest, mostly bec
 
 ## Cost
 
-The ISF transient is some 100,000 steps of 1 ps and takes about 160 s of CPU at ss. The tank noise run (12 bias points, three outputs, two sweeps each) takes about 12 s, and the pump and edge runs under 1 s each. The model bench's CPU at ss rose from 142 s to 319 s, and it is some 335 s at tt and at ff, so the estimate adds about 9 CPU-minutes to a CI run over the three corners.
+The ISF transient is some 100,000 steps of 1 ps and takes about 160 s of CPU at ss on the schematic core and about 410 s on the extracted core. The tank noise run (12 bias points, three outputs, two sweeps each) takes about 12 s on the schematic core and 36 s on the extracted core, and the pump and edge runs under 1 s each. The CPU figures for the whole bench below are from the schematic. The model bench's CPU at ss rose from 142 s to 319 s, and it is some 335 s at tt and at ff, so the estimate adds about 9 CPU-minutes to a CI run over the three corners.
