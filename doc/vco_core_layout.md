@@ -12,7 +12,7 @@ The cell is about 62 um wide and 280 um tall, with x = 0 on the tank axis. From 
 - the 15 band units stacked on the axis, 8, 4, 2 and 1 from the top,
 - the 28 pair PMOS in four rows of seven, xp1, xp2, xp2, xp1, in one n-well on tail,
 - the 17 tail units and xpdio in six rows of three, in one n-well on vdd, with xpdio in the middle of the third row,
-- the bias row (xbias, xmirror, xenable, xoff) and the 30 x 30 um tail MIM at the bottom.
+- the bias row (xmirror_2, xbias, xmirror, xenable, xoff, and the second diode xpdio_2 on the right, whose n-well lies 1.9 um below the tail array's) and the 30 x 30 um tail MIM at the bottom.
 
 outp and outn run as m4 spines at x = -22 and +22 um from the top edge down to the last pair row. Every tank row meets them on m2 through a via2 and via3 stack. The tail spines are m3 at x = ±24.5 um, the vdd spines m3 at ±27 um and the vss spines m2 at ±29.5 um. Each band select runs up to the top edge on a pair of m4 buses mirrored about the axis, band3 at x = ±0.5 um, band2 at ±1.5 um, band1 at ±2.5 um and band0 at ±3.5 um, so that the band wiring couples equally to outp and outn. Every nfet ring taps the substrate, which is the one ground, vss.
 
