@@ -37,7 +37,7 @@ pll_ctl raises osc_en, holds div_rst for 0.10 us and then races for 0.41 us, so 
 With the filter the tail gates start at vdd and slew down through the resistor, so the oscillator started only about 80 ns (tt) and 100 ns (ss) after en, as the first race began, and it was still 30 MHz off at ss when it did. The bypass row was a netlist experiment on the extracted netlist and was not drawn. An NMOS (w = 4 um) across xfilter, held on by an inverter on en delayed through 150 kohm and a MOS capacitor, cut the slewing but could not close the last 50 mV on the gates before it opened, and after that the filter's own 43 ns time constant set the settling.
 
 ## Result
-The core keeps attempt 3. It gives 1.484 ps at ss, under the row's 1.5 ps by 16 fs, and misses the stretch row's 1.2 ps. The second diode halves the power of xpdio and xmirror at the tail, but the osc column fell only from 0.870 to 0.833 ps, so those two give about 0.35 ps. The rest of the mirror's share comes from xbias, whose gain to the tail is fixed, and from the 17 tail units themselves, which no gate filter reaches. The run files do not split the osc column further. The reference branch draws 100 µA more, and the tail gates now settle faster from en (42 ns at ss against 60 ns). The margin is too thin to rest on an estimate of this kind.
+The core keeps attempt 3. It gives 1.484 ps at ss, under the row's 1.5 ps by 16 fs, and misses the stretch row's 1.2 ps. The second diode halves the power of xpdio and xmirror at the tail, but the osc column fell only from 0.870 to 0.833 ps, so those two give about 0.35 ps. The rest of the mirror's share comes from xbias, whose gain to the tail is fixed, and from the 17 tail units themselves, which no gate filter reaches. The run files do not split the osc column further. The reference branch draws 100 µA more, and the tail gates now settle faster from en (42 ns at ss against 60 ns). The tuning rows did not move (`signoff sim signoff/rambist.toml vco --corner ss -j 2`, extraction): range_low 4.609 GHz, range_high 5.271 GHz and band_overlap 1.45 steps, against 4.609, 5.268 and 1.49 in doc/vco_core_layout.md. The margin is too thin to rest on an estimate of this kind.
 
 The filter is the only change that moved the figure far (1.06 ps), and it is worth drawing again once the tail gates can be brought close to their final level before the first race, for example by a bypass that is timed from pll_ctl rather than from an RC in the core.
 
