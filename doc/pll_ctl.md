@@ -32,7 +32,7 @@ The module parameters carry the product values. A bench may shorten BIAS_WAIT wh
 
 | parameter | value | time at 77.76 MHz | use |
 |---|---|---|---|
-| BIAS_WAIT | 56 | 0.72 us | bias_en to osc_en, twice the slowest settling of the bias bench |
+| BIAS_WAIT | 56 | 0.72 us | bias_en to osc_en, at least twice the slowest settling of the bias bench |
 | SETTLE_WAIT | 8 | 0.10 us | div_rst high before each trial and at loop close (at least 2) |
 | WINDOW | 32 | 0.41 us | race window in clk_ctl cycles and in whole fb_half periods |
 | LOCK_QUIET | 32 | 0.41 us | quiet reads that declare lock |
@@ -45,7 +45,7 @@ The module parameters carry the product values. A bench may shorten BIAS_WAIT wh
 
 After reset the sequencer starts by itself. bias_en rises on the first clk_ctl edge after the reset synchroniser releases, and osc_en rises BIAS_WAIT cycles later. div_rst is high from reset, so fb_half stays still until the first trial releases it. cp_en stays low. With force_band clear, hold rises with bias_en, so vctrl sits at vsearch for the whole search. Raising hold at the start of the bias wait matters because vint follows vsearch only through R1 (R1·C1 was about 0.7 us with C1 at 48 pF, 0.22 us now; cp's second hold gate on vint now drives it too), and a vint still far below vsearch at the first trial pulls vctrl_cp down through the hold source and biases the MSB decision (doc/notes/model-search-vint.md). With force_band set, hold stays low.
 
-The bias wait is set from the bias bench. From en, ptat_bias brings the oscillator's inputs within 0.1% of their final values, and the oscillator then comes within 1 MHz of its final frequency, in at most 0.331 us over tt, ss and ff at -40 and 105 °C and 1.71 and 1.89 V, the slowest at ss, -40 °C and 1.71 V (`signoff sim signoff/rambist.toml bias --corner tt,ss,ff`, schematic). BIAS_WAIT is twice that, rounded up to 56 cycles, and the bias bench's settling row holds the settling to half of it. A first trial on a bias that has not settled can flip the MSB decision, which a successive approximation never undoes: at tt an oscillator 30 MHz high through the first trial costs a time-out and a second search, and lock comes at 10.0 us (`loop_model run tests/cases/params_tt_27c.txt --osc-offset 30e6:1.3`). The logic case bias_offset_tt holds the oscillator 1 MHz high, the settling row's bound, through the first trial and still ends on the rule's band.
+The bias wait is set from the bias bench. From en, ptat_bias brings the oscillator's inputs within 0.1% of their final values, and the oscillator then comes within 1 MHz of its final frequency, in at most 0.274 us over tt, ss and ff at -40 and 105 °C and 1.71 and 1.89 V, the slowest at ss, -40 °C and 1.71 V (`signoff sim signoff/rambist.toml bias --corner tt,ss,ff`, schematic of a59f785). BIAS_WAIT (56 cycles, 0.72 us) is more than twice that, and the bias bench's settling row holds the settling to half of it. A first trial on a bias that has not settled can flip the MSB decision, which a successive approximation never undoes: at tt an oscillator 30 MHz high through the first trial costs a time-out and a second search, and lock comes at 10.0 us (`loop_model run tests/cases/params_tt_27c.txt --osc-offset 30e6:1.3`). The logic case bias_offset_tt holds the oscillator 1 MHz high, the settling row's bound, through the first trial and still ends on the rule's band.
 
 The cold start follows from the parameters. The table counts clk_ctl edges after rst_n rises.
 

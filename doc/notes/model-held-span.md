@@ -38,5 +38,16 @@ The pump clamp now follows the varactor's C-V minimum down when hot (doc/notes/v
 
 hold_low_c now meets its row at every corner. hold_high_c lost 30 K at ss, where the clamp fell by 20 mV at 105 °C and the lock point sits higher in its band.
 
+## On the extracted core
+The clean-clone CI run of 8311e8e, with the extracted oscillator core, the refitted filter and the parameter files of `make model-params` on them, gives:
+
+| corner | band at 27 °C | hold_high_c | hold_low_c | span (K) |
+|---|---|---|---|---|
+| tt | 7 | 77 | -8 | 85 |
+| ss | 6 | 87 | -13 | 100 |
+| ff | 9 | 57 | -18 | 75 |
+
+The spans are now 75 to 100 K wide, because the extracted core drifts less with the code held (about -200 ppm/K at tt in `tests/cases/params_tt_27c.txt`), but they are not centred on 27 °C: the search leaves the lock point wherever the band falls on the target, between vsearch and a band step below it, so tt leans hot and ff cold. hold_low_c, met on the schematic, now misses at tt by 5 K.
+
 ## Status
-model_hold_high is open, and listed in signoff/pending with the figures above. A held code over 80 K needs about -140 ppm/K at every corner. The tail reference cannot give that and keep the loop's gain at the hot ss corner, because every share of ptat_bias is a voltage over a poly resistor, so the next step is in the loop: an Icp scaled by band, or a tank whose gain depends less on its tail current.
+model_hold_high and model_hold_low are open, and listed in signoff/pending with the figures above. Two steps remain. The ff span of 75 K needs less drift there, and every span needs its lock point centred in the band, for example by a last trial that compares the chosen band with the next one at the window centre. Both change the controller's search rule, which the logic bench's cases hold, and neither was tried.
