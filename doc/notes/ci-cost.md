@@ -246,3 +246,17 @@ The clean-clone CI runs of 6793771 and e2b3244 add the bias bench at twelve poin
 Every bench took less CPU than in the runs of a452222 and 3faa474, also those whose decks did not change (the divider 0.8 to 0.9 against 2.1 to 2.7 CPU-minutes, the pump samples 1.1 to 1.4 against 2.2 to 2.8), so the host ran faster than in those runs and part of the drop is the host's. The bias bench adds 7.4 CPU-minutes over its twelve points. The loop runs end the spec check, as before.
 
 The head after it, e9fc760, whose later commits change only documents and signoff/pending, was run once more the same way. It took 12.8 minutes and 81.3 CPU-minutes, ended SIGNOFF OPEN, and wrote the same spec/values.csv as the run of e2b3244. The run of ba5d2a7, whose vco bench takes ptat_bias from blocks.bias with byte-identical decks, took 12.7 minutes and 79.7 CPU-minutes, ended SIGNOFF OPEN and wrote the same spec/values.csv again.
+
+The clean-clone CI runs of 8311e8e and 1f04b3d add the extracted oscillator core, the jitter estimate in the model bench, the monitor's model runs and cases, the OpenROAD flow of pll_ctl and the drawn core's own configuration. 8311e8e took 22.4 minutes and ended SIGNOFF FAIL for two items: the R1 fault's patch no longer applied to the refitted filter, and model_hold_low missed at tt on the extracted core. Both were mended, and 1f04b3d took 23.0 minutes and 168.6 CPU-minutes (`.ci/bench_times.py`), and ended SIGNOFF OPEN for rambist and SIGNOFF PASS for vco_core.
+
+| bench | CPU a run (minutes) | runs |
+|---|---|---|
+| loop | 12.9 to 16.3 | 3 |
+| model | 12.3 to 13.9 | 3 |
+| vco | 6.0 to 6.4 | 3 |
+| flow | 3.8 | 1 |
+| pump | 2.1 to 3.0 | 11 |
+| bias | 1.5 to 1.8 | 12 |
+| detector | 1.2 to 1.6 | 11 |
+
+The model bench grew by the jitter estimate, whose impulse sensitivity transient takes some 6 CPU-minutes a corner at 200 steps a cycle, and the loop bench by its own model fit. The vco bench grew with the extracted core's 600 devices and their wiring capacitors. The CI still stays within the 30 minutes that it aims at and the 200 CPU-minutes of its budget.
