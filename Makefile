@@ -171,9 +171,11 @@ loop-whole: $(MEASURE_BIN)
 	  LOOP_WHOLE_CYCLES=$(WHOLE_CYCLES) python3 benches/loop.py > doc/runs/loop-whole-$(CORNER).txt 2>&1; \
 	  status=$$?; cat doc/runs/loop-whole-$(CORNER).txt; exit $$status
 
+PLOTS_LABEL ?= tt, extracted oscillator core, signoff run
+
 plots: $(MEASURE_BIN)
 	SIGNOFF_VDD=1.8 python3 doc/plots/make_plots.py $(BUILD)/signoff/rambist/spec/vco/tt $(BUILD)/signoff/rambist/spec/loop/tt \
-	  "tt, schematic, signoff run"
+	  "$(PLOTS_LABEL)"
 
 # Phase noise by source at ss, from the table that the model bench writes in its run folder.
 # It needs matplotlib, which CI does not install. PHASE_NOISE_RUN can name a signoff sim folder.

@@ -107,27 +107,27 @@ The first closed loop and its CI run were reviewed in the same way. Each row giv
      - In CI's settling run at ff the locked error rose by about 0.5 ps a cycle until the run ended (12.8 ps of wander against 10 ps), and the same creep set 36 and 49 ps of locked error at tt and ss.
      - serious
      - The slow node is the filter's C1 node, not the pump (an open-loop run of pfd, pump and filter over 1 us at ff, doc/notes/loop-ff-creep.md). The filter was re-centred with the pump's output capacitance counted (doc/notes/filter-recentre.md), C1 later went to 48 pF (doc/notes/filter-c1-relock.md), and then to 16 pF so that the pull-in's tail decays before the lock flag (doc/notes/filter-c1-wander.md).
-     - ``loop`` bench, settling run on the final netlists: the error settles at every corner and pll_ctl declares lock at 0.80, 0.63 and 1.02 us after release, with no creep beyond the filter's own tail (0.09, 0.22 and 0.004 ps a cycle over the 32 cycles after lock at tt, ss and ff). The wander row is met at every corner: 3.86, 8.65 and 1.05 ps in the CI run of e2b3244, on the mixed bias and the RC comparator (doc/notes/loop-wander-window.md, doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md).
+     - ``loop`` bench, settling run on the final netlists: the error settles at every corner and pll_ctl declares lock at 0.80, 0.63 and 1.02 us after release, with no creep beyond the filter's own tail (0.09, 0.22 and 0.004 ps a cycle over the 32 cycles after lock at tt, ss and ff). The wander row is met at every corner: 3.08, 7.28 and 1.41 ps in the clean-clone CI run of 1f04b3d on the extracted core (before: 3.86, 8.65 and 1.05 ps in the CI run of e2b3244), on the mixed bias and the RC comparator (doc/notes/loop-wander-window.md, doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md).
    * - F2
      - The transistor run and the settling run started from different phase steps (1011 and 807 ps at tt), because the behavioural divider's first edge used the grid latency, and the transistor oscillator was still drifting before release.
      - moderate
      - Both runs release on the same clk_ctl edge after the oscillator has settled, through the same controller delay, with the behavioural divider's first edge at the transistor divider's measured release latency (doc/notes/loop-same-step.md). The model gets the same preset and step.
-     - ``loop`` bench: the transistor cycles, the settling run and the model start from the same step (928, 1120 and 810 ps at tt, ss and ff), and the model follows the settling run within 2.2, 4.2 and 13.3% of it and the transistor cycles within 1.9, 4.0 and 7.0% (CI run of e2b3244) (step_error_pct, row model_agreement).
+     - ``loop`` bench: the transistor cycles, the settling run and the model start from the same step (928, 1119 and 810 ps at tt, ss and ff), and the model follows the settling run within 1.6, 3.8 and 9.9% of it and the transistor cycles within 1.7, 3.6 and 6.4% (clean-clone CI run of 1f04b3d, extracted core) (step_error_pct, row model_agreement).
    * - F3
      - The locked phase error (36, 49 and 10 ps) used up the comparator's margin (threshold 68, 60 and 69 ps), so lock could drop in a locked loop.
      - serious
      - fb and ref reach the pfd with matched fast edges (div8's nor2_1, inv_2 and inv_8, ref_buf's inv_4 and inv_12), and dn reached phase_det through a 508 ohm resistor that centred the comparator on the locked point (doc/notes/edge-pfd-input-edges.md, doc/notes/edge-comparator-centre.md). The RC comparator has no such resistor, because its delay spreads by about 1.6 between ff and ss, so its fb-early side lies 31.7 ps from the locked point at ff (doc/notes/edge-rc-spread.md, open in ``signoff/pending`` as comparator_centre).
-     - ``model`` bench: pfd_offset_s 1.1, 4.5 and -9.5 ps at tt, ss and ff, inside the 20 ps budget, with the pin-referred thresholds 39.8 to 87.5 ps and no wide read in lock. ``logic`` bench: locked_100us_tt, _ss and _ff, each corner's measured threshold and offset, 100 us in lock with no wide read. ``pump`` bench: static_phase_error_ps 4.4 ps at tt (CI run of e2b3244).
+     - ``model`` bench: pfd_offset_s 0.3, 4.5 and -10.1 ps at tt, ss and ff, inside the 20 ps budget, with the pin-referred thresholds 39.6 to 87.6 ps and no wide read in lock (clean-clone CI run of 1f04b3d, extracted core). At ff and 105 C the offset is -26.7 ps, past the fb-early threshold there (comparator_centre in ``signoff/pending``, finding D3). ``logic`` bench: locked_100us_tt, _ss and _ff, each corner's measured threshold and offset, 100 us in lock with no wide read. ``pump`` bench: static_phase_error_ps 4.4 ps at tt (CI run of e2b3244).
    * - F4
      - The linear estimates at ss gave 54.5 deg and 5.26 MHz with Kvco 140 MHz/V.
      - serious
      - The filter was re-centred on every band with the pump's output capacitance (R1 13.8 kohm, C2 0.15 pF, R3 2 kohm, C3 0.1 pF), so one Icp serves every band.
-     - ``model`` bench: the worst band gives 57.9 deg and 4.76 MHz at ss, 61.3 deg and 3.80 MHz at tt, 61.4 deg and 3.40 MHz at ff (CI run of e2b3244, on the mixed bias).
+     - ``model`` bench: the worst band gives 56.9 deg and 4.87 MHz at ss, 61.2 deg and 3.82 MHz at tt, 61.6 deg and 3.38 MHz at ff (clean-clone CI run of 1f04b3d, extracted core and the refitted filter of finding D2).
    * - F5
      - vctrl ran past the varactor's C-V minimum during acquisition, where the behavioural oscillator did not turn over.
      - serious
      - The settling run's oscillator and the model follow the preset band's measured tuning curve from 0 V to the supply, through the turn-over (doc/notes/loop-tuning-turnover.md, doc/notes/fit-turn-over.md).
-     - ``model`` bench: vctrl peaks 0.12, 0.09 and 0.17 V past the turn-over at tt, ss and ff during cold starts, and every cold start and sweep target still locks (sweep_unlocked = 0), so acquisition does not stall there. The vctrl window was therefore not lowered.
+     - ``model`` bench: vctrl peaks 0.10, 0.08 and 0.17 V past the turn-over at tt, ss and ff during cold starts, and every cold start and sweep target still locks (sweep_unlocked = 0, clean-clone CI run of 1f04b3d, extracted core), so acquisition does not stall there. The vctrl window was therefore not lowered.
    * - F6
      - CI used 449 CPU-minutes and up to 87 minutes, with mismatch samples repeating oscillator runs and searches in coarse long steps.
      - serious
@@ -183,3 +183,49 @@ A reading of pll_ctl against its rules, of the model against its equations, and 
      - serious
      - BIAS_WAIT is 56 cycles (0.72 us), twice the bias bench's slowest settling, and the bench's row holds the settling to half of it (doc/notes/ctl-bias-wait.md).
      - ``bias`` bench: settle_us at most 0.274 us at the twelve points (row bias_start_settling, at most 0.36 us, run J). ``logic`` bench: bias_offset_tt, with the oscillator 1 MHz high through the first trial, ends on the rule's band. ``model`` bench: cold lock 3.80, 3.87 and 3.85 us at tt, ss and ff with the longer wait (run J).
+
+Findings on the drawn core and the closing blocks
+-------------------------------------------------
+
+The oscillator core was drawn and extracted, the loop was refitted on it, and the monitor, the flow, the jitter estimate and the crossings were added. Each row gives the run that shows it mended, or says what stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - D1
+     - The first extraction put 243 fF of wiring on each tank node against the 15 fF that the schematic carried, and the core reached only 4.73 GHz against 5.10.
+     - serious
+     - Metal1 only over the via end of each source and drain strip, 14 pair units in place of 16, 3 fixed capacitors per side in place of 15, and bank MIM units of 3.45 um (doc/notes/layout-tank-wiring.md, doc/notes/layout-pair-units.md).
+     - ``signoff run signoff/vco_core.toml``: DRC and LVS clean, core_range_high 5.284, 5.273 and 5.287 GHz. ``vco`` bench on the extraction: 4.609 to 5.285 GHz over the corners with an overlap of at least 1.45 steps (clean-clone CI run of 1f04b3d). 169 and 171 fF remain on outp and outn.
+   * - D2
+     - On the extracted gain the phase margin at ss fell to 56.1 deg and the bandwidth at ff to 3.02 MHz, 0.02 MHz above its bound, because the varactor wiring raised C3 by a fifth.
+     - serious
+     - R1 14.0 kohm, C2 0.1 pF and R3 1.65 kohm, refitted on the extraction.
+     - ``model`` bench: 56.9, 61.2 and 61.6 deg and 4.87, 3.82 and 3.38 MHz at ss, tt and ff (clean-clone CI run of 1f04b3d). The bandwidth's spread of 1.44 between ff and ss leaves 0.13 MHz to the bounds.
+   * - D3
+     - At ff and 105 C the pump's dynamic charge puts the locked point at -26.7 ps at the pfd pins, past the comparator's fb-early threshold of 26.1 ps, so the model never declares lock there.
+     - serious
+     - Not mended. The pump's switching charge at the hot ff corner is the cause (pump bench at ff, 105 C: zero-charge offset -18.9 ps with 1.6% of DC mismatch at the lock point).
+     - ``logic`` bench: drift_hot_to_cold_auto_ff, _slow_auto_ff and _step_auto_ff are listed misses, and comparator_centre stays open in ``signoff/pending``.
+   * - D4
+     - The jitter bench sorted the core's noise sources by device name, and the extraction numbers its devices, so the tank and the tail mirror dropped out of the sum (0.036 ps for the oscillator at ss).
+     - serious
+     - The bench groups the core's devices by their model and nets, and reads the tail's gain from a step into the tail node (doc/jitter.md). A second tail diode and mirror unit lower the tail mirror's own noise (doc/notes/noise-tail-filter.md).
+     - ``model`` bench: 1.46 ps rms at ss, 0.82 ps of it from the oscillator and 1.04 ps from ptat_bias through the tail, an estimate (clean-clone CI run of 1f04b3d). The stretch row's 1.2 ps is missed.
+   * - D5
+     - The first monitor compared each window on its last clk_ctl edge and missed setup at ss by 1.55 ns.
+     - moderate
+     - The count is compared one edge later, from FCOUNT (doc/notes/ctl-monitor-compare-timing.md).
+     - ``flow`` bench: 1.72 ns of setup and 0.08 ns of hold slack at the slow and fast corners with a 5% derate, the fb_half domain at 84 MHz and every crossing held to one fb_half period (doc/flow.md).
+   * - D6
+     - At ss, -40 C and 1.71 V the oscillator stops at band 12 in the vco bench's sweep, and at ff with high passives, 105 C and 1.89 V the C-V minimum falls onto the clamp. The CI corners reach neither.
+     - serious
+     - Not mended.
+     - ``make crossings`` (doc/crossings.md). vco_cold_start and crossings stay open in ``signoff/pending``.
+

@@ -165,7 +165,7 @@ The drawn oscillator core (`doc/plots/vco_core_layout.png`, made by `make layout
 
 ![layout](plots/vco_core_layout.png)
 
-tuning.png and lock.png were drawn from the schematic runs before the core was drawn, and were not redrawn from run M.
+All four come from run M. The phase noise is an estimate (doc/jitter.md).
 
 ## Power by block
 

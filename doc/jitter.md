@@ -80,17 +80,17 @@ The bench writes the table of L(f) by source to `phase_noise.txt` in its run fol
 
 ## Results at ss
 
-`signoff sim signoff/rambist.toml model --corner ss -j 2` (extraction of vco_core, every other block schematic, 1.71 V, 105 °C, band 6 at 0.623 V, loop bandwidth 4.76 MHz, phase margin 55.9°):
+Run M, the clean-clone CI run of 1f04b3d (extraction of vco_core, every other block schematic, 1.71 V, 105 °C, band 6 at 0.623 V, loop bandwidth 4.87 MHz, phase margin 56.9° with the refitted filter):
 
 | source | jitter (ps rms) |
 |---|---|
-| ptat_bias, through the tail (`jitter_bias_ps`) | 1.07 |
-| oscillator, the tank and the tail mirror's own devices (`jitter_osc_ps`) | 0.83 |
-| charge pump (`jitter_pump_ps`) | 0.57 |
+| ptat_bias, through the tail (`jitter_bias_ps`) | 1.04 |
+| oscillator, the tank and the tail mirror's own devices (`jitter_osc_ps`) | 0.82 |
+| charge pump (`jitter_pump_ps`) | 0.58 |
 | reference and divider edges (`jitter_edges_ps`) | 0.19 |
 | R1 (`jitter_r1_ps`) | 0.05 |
 | R3 (`jitter_r3_ps`) | 0.02 |
-| total (`jitter_ps`) | 1.48 |
+| total (`jitter_ps`) | 1.46 |
 
 | oscillator figure | value |
 |---|---|
@@ -105,7 +105,9 @@ The bench writes the table of L(f) by source to `phase_noise.txt` in its run fol
 | pump duty (`pump_duty_pct`) | 6.7% |
 | one inverter edge (`edge_stage_fs`) | 98 fs |
 
-The estimate meets the specification's 1.5 ps at ss by 16 fs and misses the stretch row's 1.2 ps. The thin margin should not be read as more than that, because every path in the estimate is simplified (What is left out, above).
+Before the filter was refitted on the extracted core, `signoff sim signoff/rambist.toml model --corner ss -j 2` gave 1.48 ps with a bandwidth of 4.76 MHz.
+
+The estimate meets the specification's 1.5 ps at ss by 0.04 ps and misses the stretch row's 1.2 ps. The thin margin should not be read as more than that, because every path in the estimate is simplified (What is left out, above).
 
 The oscillator's tank itself is quiet. On the schematic its white noise (the coil, then the two pairs about equally) gave -114.6 dBc/Hz at 1 MHz, and the pairs' flicker through the ISF's DC term 0.06 ps. What sets the jitter is the tail current's low-frequency noise, from ptat_bias through the tail mirror and from the mirror's own devices, through the oscillator's frequency pushing. A slow rise of the tail current lowers the frequency by 168 MHz/mA, five times the ISF's prediction and of the opposite sign, because the larger swing moves the MOS varactors' and fixed capacitors' average capacitance. The loop (4.8 MHz bandwidth) suppresses this well below 1 MHz but not near its bandwidth, where the total in `doc/plots/phase_noise_ss.png` peaks at -98 dBc/Hz around 1.5 MHz.
 
@@ -119,25 +121,21 @@ The plot is drawn by `doc/plots/make_phase_noise.py` from the ss run's `phase_no
 
 ## Results at tt and ff
 
-The rows judge ss alone. The same bench prints the figures at the other corners. The table below is from `signoff sim signoff/rambist.toml model --corner tt,ff -j 1`, with ss from `--corner ss`, on the schematic of every block, before the bench grouped the core's devices by their nets and stepped the tail node directly, and it has not been run again on the extracted core:
+The rows judge ss alone. The same bench prints the figures at the other corners. Run M gives, on the extracted core:
 
 | figure | tt (1.8 V, 27 °C) | ss (1.71 V, 105 °C) | ff (1.89 V, -40 °C) |
 |---|---|---|---|
-| operating band, vctrl | 7, 0.835 V | 5, 0.583 V | 8, 0.823 V |
-| loop bandwidth | 3.75 MHz | 4.73 MHz | 3.37 MHz |
-| jitter_ps | 2.83 | 1.69 | 3.17 |
-| jitter_bias_ps | 2.09 | 1.22 | 2.25 |
-| jitter_osc_ps | 1.85 | 1.01 | 2.19 |
-| jitter_pump_ps | 0.43 | 0.57 | 0.34 |
-| jitter_edges_ps | 0.17 | 0.18 | 0.24 |
+| operating band, vctrl | 8, 0.841 V | 6, 0.623 V | 9, 0.824 V |
+| loop bandwidth | 3.82 MHz | 4.87 MHz | 3.38 MHz |
+| jitter_ps | 2.47 | 1.46 | 2.76 |
+| jitter_bias_ps | 1.86 | 1.04 | 2.00 |
+| jitter_osc_ps | 1.56 | 0.82 | 1.85 |
+| jitter_pump_ps | 0.44 | 0.58 | 0.34 |
+| jitter_edges_ps | 0.17 | 0.19 | 0.24 |
 | jitter_r1_ps, jitter_r3_ps | 0.04, 0.01 | 0.05, 0.02 | 0.03, 0.01 |
-| isf_dc, isf_rms | 0.035, 0.475 | 0.065, 0.430 | -0.104, 0.493 |
-| isf_linearity_pct | 7.7 | 5.4 | 6.4 |
-| osc_pn_1mhz_dbc, osc_pn_10mhz_dbc | -79.3, -103.8 | -83.3, -107.7 | -78.6, -103.2 |
-| tail_gain_mhz_ma | -248 | -186 | -255 |
+| isf_dc, isf_rms | 0.068, 0.459 | 0.078, 0.414 | -0.055, 0.466 |
+| isf_linearity_pct | 7.0 | 5.0 | 5.7 |
+| osc_pn_1mhz_dbc, osc_pn_10mhz_dbc | -80.5, -104.9 | -84.8, -109.2 | -79.8, -104.4 |
+| tail_gain_mhz_ma | -224 | -168 | -225 |
 
-The slow corner is the quietest of the three. Its loop is the widest, mostly because its Kvco at the lock point is the highest (144 MHz/V against 123 at tt and 104 at ff), and its frequency pushing is the weakest. At tt and ff the same tail path gives more than 2 ps, so meeting the row at ss alone would leave the other corners well above 1.5 ps.
-
-## Cost
-
-The ISF transient is some 100,000 steps of 1 ps and takes about 160 s of CPU at ss on the schematic core and about 410 s on the extracted core. The tank noise run (12 bias points, three outputs, two sweeps each) takes about 12 s on the schematic core and 36 s on the extracted core, and the pump and edge runs under 1 s each. The CPU figures for the whole bench below are from the schematic. The model bench's CPU at ss rose from 142 s to 319 s, and it is some 335 s at tt and at ff, so the estimate adds about 9 CPU-minutes to a CI run over the three corners.
+The slow corner is the quietest of the three. Its loop is the widest, mostly because its Kvco at the lock point is the highest, and its frequency pushing is the weakest. At tt and ff the same tail path gives close to 2 ps, so meeting the row at ss leaves the other corners above 1.5 ps.

@@ -259,4 +259,4 @@ The clean-clone CI runs of 8311e8e and 1f04b3d add the extracted oscillator core
 | bias | 1.5 to 1.8 | 12 |
 | detector | 1.2 to 1.6 | 11 |
 
-The model bench grew by the jitter estimate, whose impulse sensitivity transient takes some 6 CPU-minutes a corner at 200 steps a cycle, and the loop bench by its own model fit. The vco bench grew with the extracted core's 600 devices and their wiring capacitors. The CI still stays within the 30 minutes that it aims at and the 200 CPU-minutes of its budget.
+The model bench grew by the jitter estimate, whose impulse sensitivity transient takes some 6 CPU-minutes a corner at 200 steps a cycle. The loop and vco benches grew with the extracted core's 600 devices and their wiring capacitors. The CI still stays within the 30 minutes that it aims at and the 200 CPU-minutes of its budget.
