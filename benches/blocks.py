@@ -16,6 +16,15 @@ TOP = os.path.join(bl.ROOT, "spice", "rambist.spice")
 BIAS_PINS = ("ib_vco", "ib_buf", "ib_cml", "ib_cp", "ib_det")
 TERMINATION = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
+# Clock output and next divider stage, as rambist loads the oscillator
+OSCILLATOR_LOADS = """cclk_p clk_p 0 50f
+cclk_n clk_n 0 50f
+cnext_i_p i_p 0 5f
+cnext_i_n i_n 0 5f
+cnext_q_p q_p 0 5f
+cnext_q_n q_n 0 5f
+"""
+
 # Oscillator staircase. The tail mirror's gate settles with a time constant of about 3 ns
 # after the start, slower when cold. Levels after a vctrl step of 0.2 V come within 1 to 1.5 MHz
 # in 0.7 ns, and a band switch takes about 4 ns because the bank's switch nodes discharge
@@ -215,13 +224,7 @@ xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
 
 * LOADS
-cclk_p clk_p 0 50f
-cclk_n clk_n 0 50f
-cnext_i_p i_p 0 5f
-cnext_i_n i_n 0 5f
-cnext_q_p q_p 0 5f
-cnext_q_n q_n 0 5f
-{wires}
+{loads}{wires}
 
 .ic v(outp)=1.0 v(outn)=0.8
 .options method=trap
@@ -232,7 +235,7 @@ let itune = -i(vtune)
 wrdata wave.txt vdiff itune
 {currents}.endc
 """.format(temp=".temp %g" % temp if temp is not None else "", tune=tune, bands=band_sources,
-           bias=bias(("ib_vco", "ib_buf", "ib_cml"), sensed=sensed),
+           bias=bias(("ib_vco", "ib_buf", "ib_cml"), sensed=sensed), loads=OSCILLATOR_LOADS,
            wires=wire_loads(("outp", "outn", "div_p", "div_n")), pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns,
            currents=current_lines("currents.txt") + "\n" if sensed else "")
 

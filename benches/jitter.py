@@ -42,6 +42,13 @@ MIRROR_GATES = ("ib_vco", "mir", "pdio", "tail_gate", "en")
 # also moves the amplitude and with it the varactor capacitance.
 TAIL_GROUPS = ("tail", "bias")
 
+# Core with its tail brought out, its coil and its loads
+OSCILLATOR = """xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vss tail vco_core_tail
+xcoil outp outn vss coil
+xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
+xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
+"""
+
 
 # IMPULSE SENSITIVITY
 
@@ -85,23 +92,13 @@ vground vss 0 0
 vtune vctrl 0 {vctrl:.6g}
 {bands}
 {bias}
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vss tail vco_core_tail
-xcoil outp outn vss coil
-xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
-xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
-
+{oscillator}
 * KICKS AND TAIL STEP
 ikick 0 outp {kicks}
 istep vdd tail pwl(0 0 {step_at:.9e} 0 {step_end:.9e} {tail_step:.6g})
 
 * LOADS
-cclk_p clk_p 0 50f
-cclk_n clk_n 0 50f
-cnext_i_p i_p 0 5f
-cnext_i_n i_n 0 5f
-cnext_q_p q_p 0 5f
-cnext_q_n q_n 0 5f
-{wires}
+{loads}{wires}
 
 .ic v(outp)=1.0 v(outn)=0.8
 .options method=trap
@@ -113,6 +110,7 @@ wrdata isf.txt vdiff v(outp) v(outn) v(tail)
 {core}
 """.format(vctrl=vctrl, bands=bands, bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml")),
            kicks=kick_source(plan, charge), step_at=step_at, step_end=step_at + 0.1e-9, tail_step=TAIL_STEP_A,
+           oscillator=OSCILLATOR, loads=blocks.OSCILLATOR_LOADS,
            wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), core=held_core(), pre=bl.TRANSIENT_PRE,
            step=step, stop=stop)
     return body, step_at, stop
@@ -276,11 +274,7 @@ vground vss 0 0
 vtune vctrl 0 dc {vctrl:.6g} ac 0
 {bands}
 {bias}
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vss tail vco_core_tail
-xcoil outp outn vss coil
-xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
-xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
-
+{oscillator}
 * HOLDS
 vhold_p hold_p 0 dc 0
 rsense_p hold_p outp 1 noisy=0
@@ -291,18 +285,13 @@ lhold_t hold_t tail {henry}
 esum sum 0 poly(2) hold_p outp hold_n outn 0 1 1
 
 * LOADS
-cclk_p clk_p 0 50f
-cclk_n clk_n 0 50f
-cnext_i_p i_p 0 5f
-cnext_i_n i_n 0 5f
-cnext_q_p q_p 0 5f
-cnext_q_n q_n 0 5f
-{wires}
+{loads}{wires}
 {core}
 .control
 {pre}{runs}
 .endc
 """.format(vctrl=vctrl, bands=bands, bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml")), henry=HOLD_HENRY,
+           oscillator=OSCILLATOR, loads=blocks.OSCILLATOR_LOADS,
            wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), core=held_core(), pre=bl.CONTROL_PRE,
            runs="\n".join(runs))
 
