@@ -392,6 +392,7 @@ module pll_ctl #(
     return binary;
   endfunction
 
+  logic [COUNT_WIDTH-1:0] fb_binary;
   logic [COUNT_WIDTH-1:0] fb_gray;
   logic [COUNT_WIDTH-1:0] fb_gray_ctl;
   logic [COUNT_WIDTH-1:0] fb_count;
@@ -576,10 +577,16 @@ module pll_ctl #(
   // FREQUENCY MONITOR COUNT (fb_half)
 
   // Free-running, so the clk_ctl side takes every window as a difference of
-  // two samples and never resets it.
+  // two samples and never resets it. The binary count is kept beside the Gray
+  // register, so the Gray code is never decoded in this domain.
   always_ff @(posedge fb_half or negedge rst_fb_n) begin
-    if (!rst_fb_n) fb_gray <= '0;
-    else fb_gray <= to_gray(to_binary(fb_gray) + 1'b1);
+    if (!rst_fb_n) begin
+      fb_binary <= '0;
+      fb_gray   <= '0;
+    end else begin
+      fb_binary <= fb_binary + 1'b1;
+      fb_gray   <= to_gray(fb_binary + 1'b1);
+    end
   end
 
 endmodule
