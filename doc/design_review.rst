@@ -222,7 +222,7 @@ The oscillator core was drawn and extracted, the loop was refitted on it, and th
      - The first monitor compared each window on its last clk_ctl edge and missed setup at ss by 1.55 ns.
      - moderate
      - The count is compared one edge later, from FCOUNT (doc/notes/ctl-monitor-compare-timing.md).
-     - ``flow`` bench: 1.72 ns of setup and 0.08 ns of hold slack at the slow and fast corners with a 5% derate, the fb_half domain at 84 MHz and every crossing held to one fb_half period (doc/flow.md).
+     - ``flow`` bench: 0.37 ns of setup and 0.09 ns of hold slack at the slow and fast corners with a 5% derate, the fb_half domain at 84 MHz with 8.45 ns of slack and every crossing held to one fb_half period (doc/flow.md).
    * - D6
      - At ss, -40 C and 1.71 V the oscillator stops at band 12 in the vco bench's sweep, and at ff with high passives, 105 C and 1.89 V the C-V minimum falls onto the clamp. The CI corners reach neither.
      - serious

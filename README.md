@@ -44,7 +44,7 @@ The oscillator core is drawn in Magic and simulated from its extraction in every
 | model against the transistors, worst cycle | ≤ 20% of the step | 1.7 | 3.8 | 9.9 | loop |
 | supply power | ≤ 36 mW | 13.8 | 11.8 | 16.2 | loop, ten transistor cycles |
 | controller cases failed | 0 | 0 of 53 | | | logic (three listed misses) |
-| pll_ctl routed, worst setup and hold slack of ss and ff with a 5% derate | ≥ 0 ns | 1.72 and 0.08 | | | flow, stock OpenROAD flow (doc/flow.md) |
+| pll_ctl routed, worst setup and hold slack of ss and ff with a 5% derate | ≥ 0 ns | 0.37 and 0.09 | | | flow, stock OpenROAD flow (doc/flow.md) |
 
 The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model follows both runs within 9.9% of the step (run M). `make loop-whole` runs the whole transistor loop until it settles, outside CI. It has not been run on the final netlists (own row loop_whole in `signoff/pending`).
 

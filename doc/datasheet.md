@@ -109,7 +109,7 @@ Every row of the specification at every corner, from run M, the clean-clone CI r
 | supply power of the locked loop (mW) | ≤ 36 | 13.8 | 11.8 | 16.2 | 55% | loop, ten transistor cycles |
 | controller cases failed / run | 0 | 0 of 53 | | | | logic, three listed misses at ff and 105 °C |
 | outputs unknown after reset | 0 | 0 | | | | logic, Icarus |
-| pll_ctl setup / hold slack, slow and fast with a 5% derate (ns) | ≥ 0 | 1.72 / 0.08 | | | | flow, stock OpenROAD flow (doc/flow.md) |
+| pll_ctl setup / hold slack, slow and fast with a 5% derate (ns) | ≥ 0 | 0.37 / 0.09 | | | | flow, stock OpenROAD flow (doc/flow.md), run N |
 | route violations | 0 | 0 | | | | flow |
 
 The jitter figure is an estimate from the oscillator's impulse sensitivity function and the .noise of every source, shaped by the loop (doc/jitter.md). ngspice's devices are silent in transient, so no transient's jitter is given as random jitter. At tt and ff the same estimate gives 2.47 and 2.76 ps, outside the row's corner.
@@ -238,4 +238,5 @@ The loop bench makes the two runs that the specification allows in place of a wh
 ## Runs
 
 - M: the clean-clone CI run of 1f04b3d (`bash .ci/run` with an empty HOME), 23.0 minutes and 168.6 CPU-minutes on this 8-core machine. Extracted oscillator core, every other block from its schematic.
+- N: the clean-clone CI run of 3cc243e, 22.3 minutes and 162.6 CPU-minutes, which changes only the monitor's count in pll_ctl. Every figure but the flow's slack is the same as in run M, and the flow row above is taken from N.
 - J: `signoff sim signoff/rambist.toml BENCH --corner tt,ss,ff` of a59f785 for the bias, vco, pump, filter, detector, model and loop benches after `make model-params`, all on the schematic before the core was drawn.

@@ -66,18 +66,18 @@ Only the synchronisers named in doc/pll_ctl.md and fb_enable cross between the t
 
 ## Results
 
-The run of `signoff sim signoff/rambist.toml flow --corner tt` on commit a8e54ff gave:
+The run of `signoff sim signoff/rambist.toml flow --corner tt` on commit 3cc243e gave:
 
 | figure | slow | fast | row |
 |---|---|---|---|
-| setup slack | 1.723 ns | 2.559 ns | 1.723 ns, met (at least 0) |
-| hold slack | 0.166 ns | 0.080 ns | 0.080 ns, met (at least 0) |
+| setup slack | 0.371 ns | 2.558 ns | 0.371 ns, met (at least 0) |
+| hold slack | 0.281 ns | 0.093 ns | 0.093 ns, met (at least 0) |
 | route violations | | | 0, met (at most 0) |
 | derate | | | 5%, met (at least 5) |
 
-The run took 2.6 minutes and 233 CPU-seconds on two cores. Synthesis gave 904 cells with 185 flops and no latch, and the placed design fills 44% of a 22,709 µm² core. These counts follow the RTL and are not checked.
+The run took 2.7 minutes and 229 CPU-seconds on two cores. Synthesis gave 882 cells with 195 flops and no latch, and the placed design fills 44% of a 22,709 µm² core. These counts follow the RTL and are not checked.
 
-The worst setup path at slow is the monitor's Gray counter in the fb_half domain at 84 MHz (fb_gray[10] to fb_gray[7], 1.72 ns), then the register port from reg_addr[2] through the read multiplexer to reg_rdata[3] (2.05 ns). The crossings have 5.36 ns or more within their 11.9 ns. The worst hold check is held to the 0.1 ns margin by the repair.
+The worst setup path at slow runs from reg_addr[1] through the register read multiplexer to reg_rdata[2] (0.37 ns). It has the two 30% port budgets against it and the delay cells that the hold repair puts on the register inputs, whose earliest arrival of 0 ns lies under the clock tree's latency at the fast corner, so its slack moves with placement (2.05 ns in the run of a8e54ff, 0.62 ns in an earlier one). The fb_half domain has 8.45 ns at 84 MHz, since the monitor keeps a binary count beside its Gray register, where the Gray increment that decoded its own code had 1.72 ns. The crossings have 4.75 ns or more within their 11.9 ns. The worst hold check is held to the 0.1 ns margin by the repair.
 
 ## What is not checked
 

@@ -239,6 +239,6 @@ verilator --lint-only -Wall rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --t
 yosys -p "read_slang rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --top pll_ctl; synth -top pll_ctl"
 ```
 
-Verilator gives no warning. Yosys synth gives 820 generic cells, 185 of them flops, with no latch and no problem reported by its check pass.
+Verilator gives no warning. Yosys synth gives 833 generic cells, 195 of them flops, with no latch and no problem reported by its check pass.
 
 As an estimate ahead of the flow, we mapped that netlist to the sky130_fd_sc_hd ss_100C_1v60 library (dfflibmap and abc) and timed it in OpenSTA with ideal clocks and no wires (clk_ctl at 12.86 ns, fb_half at 11.76 ns, asynchronous groups, 2 ns of input and output delay on the register port). The worst setup slack was 2.05 ns on clk_ctl and 5.36 ns on fb_half, and the worst recovery slack 5.74 ns, on the clears from fb_enable. A monitor that compared each window on its last edge missed setup by 1.55 ns (doc/notes/ctl-monitor-compare-timing.md). The flow's own figures replace these (doc/flow.md).

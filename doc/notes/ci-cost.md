@@ -262,3 +262,5 @@ The clean-clone CI runs of 8311e8e and 1f04b3d add the extracted oscillator core
 The model bench grew by the jitter estimate, whose impulse sensitivity transient takes some 6 CPU-minutes a corner at 200 steps a cycle. The loop and vco benches grew with the extracted core's 600 devices and their wiring capacitors. The CI still stays within the 30 minutes that it aims at and the 200 CPU-minutes of its budget.
 
 The head after it, c37ccd5, whose only code change renders the jitter decks from shared text (the decks are the same to the byte), was run once more the same way. It took 23.3 minutes and 168.5 CPU-minutes, ended SIGNOFF OPEN for rambist and SIGNOFF PASS for vco_core, and gave the same figures as 1f04b3d.
+
+3cc243e keeps the monitor's binary count beside its Gray register in pll_ctl. Its clean-clone run took 22.3 minutes and 162.6 CPU-minutes, ended SIGNOFF OPEN for rambist and SIGNOFF PASS for vco_core, and changed no figure but the flow's slack (doc/flow.md).
