@@ -49,5 +49,24 @@ The clean-clone CI run of 8311e8e, with the extracted oscillator core, the refit
 
 The spans are now 75 to 100 K wide, because the extracted core drifts less with the code held (about -200 ppm/K at tt in `tests/cases/params_tt_27c.txt`), but they are not centred on 27 °C: the search leaves the lock point wherever the band falls on the target, between vsearch and a band step below it, so tt leans hot and ff cold. hold_low_c, met on the schematic, now misses at tt by 5 K.
 
+## Band choice
+Attempt 4 asks whether any band, and not only the one the search picks, holds the span. The loop model was run with each band forced (`--force-band`), on the committed parameter files of 8311e8e (extracted core), with the bench's held-span rule (lock at 27 °C, ramps in 5 K steps over 20 us). `loop_model run` was called as the model bench calls it, with `--force-band N` added, and the search counted as at most one.
+
+| corner | band | hold_high_c | hold_low_c |
+|---|---|---|---|
+| tt | 6 | 105 | 22 |
+| tt | 7 (searched) | 77 | -8 |
+| tt | 8 | 47 | -40 |
+| ss | 7 | 105 | 27 |
+| ss | 8 (searched) | 87 | -13 |
+| ss | 9 | 47 | -40 |
+| ff | 5 | 77 | 7 |
+| ff | 6 (searched) | 57 | -18 |
+| ff | 7 | 32 | -40 |
+
+Neighbouring bands move the span by 25 to 40 K, while each span is 75 to 100 K wide. At tt and ff no band holds both -13 and 67 °C, so no search rule, centring trial or second hold level can meet the two rows there. The searched band is already the best one at every corner.
+
+A code held over 80 K at every corner, with its lock point anywhere within half a band step of the centre, needs a span of about 80 K plus one band step, some 110 K. With the tuning per band fixed, that asks for a held-code drift near -150 ppm/K on the extracted core, against about -200 ppm/K now. The only lever found is a flatter oscillator tail (attempt 2), and it lowers the tail current at the hot ss corner. There the bandwidth is 4.87 MHz against its bound of 5 MHz (run M), and it grows by about 0.12 MHz per uA less tail reference (doc/notes/bias-vco-share-loop.md). The jitter estimate there is 1.46 ps against 1.5 ps, with a weaker swing to come from a smaller tail; it was not run on a flatter tail.
+
 ## Status
-model_hold_high and model_hold_low are open, and listed in signoff/pending with the figures above. Two steps remain. The ff span of 75 K needs less drift there, and every span needs its lock point centred in the band, for example by a last trial that compares the chosen band with the next one at the window centre. Both change the controller's search rule, which the logic bench's cases hold, and neither was tried.
+model_hold_high and model_hold_low stand unmet, with the best figures of the table in "On the extracted core" (77, 87 and 57 °C; -8, -13 and -18 °C at tt, ss and ff). Three attempts on the tail's temperature coefficient and the band-choice runs above show them out of reach in this design, whose band step, tuning per band and tail current at ss are each held by other rows. Meeting them needs a tank whose frequency depends less on the tail current.
