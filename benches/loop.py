@@ -1041,6 +1041,9 @@ def whole_loop(cycles):
     folder = simulate("whole", transistor_deck(band, vctrl, cycles), kit_cells=True,
                       stop=ref_edge(2) + cycles * T_REF)
     result = transistor_analysis(folder, cycles)
+    points = read_cycles(os.path.join(folder, "phase.txt"))
+    for cycle in range(0, len(points), 10):
+        note("whole, reference cycle %d: phase error %.1f ps" % (cycle + 1, points[cycle][1] * 1e12))
     bl.emit("whole_start_phase_error_ps", result["start_error"])
     bl.emit("whole_phase_wander_ps", result["wander"])
     bl.emit("whole_mean_phase_error_ps", result["mean_error"])
