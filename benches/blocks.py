@@ -48,6 +48,7 @@ DRIFT_AVERAGE_NS = 16.0
 PUMP_STEP = 0.1
 CLAMP_SPLITS = 12
 HOLD_SPAN = (0.75, 0.95)
+HOLD_LEVELS = 9
 FIT_BAND = (1e5, 2e8)
 PIN_OHMS = 10e6
 
@@ -161,19 +162,6 @@ def crossing(xs, ys, level, falling=False):
         if low < level <= high:
             return xs[index - 1] + (level - ys[index - 1]) * (xs[index] - xs[index - 1]) / (ys[index] - ys[index - 1])
     return None
-
-
-def line_fit(xs, ys):
-    """Least-squares straight line: slope and intercept."""
-    count = len(xs)
-    if count < 2 or len(ys) != count:
-        raise bl.BenchError("a line needs two points or more")
-    mean_x, mean_y = sum(xs) / count, sum(ys) / count
-    spread = sum((x - mean_x) ** 2 for x in xs)
-    if spread == 0:
-        raise bl.BenchError("a line through one abscissa")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
-    return slope, mean_y - slope * mean_x
 
 
 def solve(matrix, vector):
@@ -440,13 +428,14 @@ def pump_dc(vdd, temp=None, name="pump_dc"):
     """DC tables of one pump on its own bias, its input levels set in turn by alter.
 
     Returns the vctrl_cp grid with the up, dn and leakage currents, the clamp level on vint
-    (bisected to a fraction of a millivolt), vsearch and the hold path's source resistance.
-    temp, when given, overrides the corner's temperature.
+    (bisected to a fraction of a millivolt), and the level and source resistance of each hold
+    path, the one on vctrl_cp (vsearch) and the one on vint (vsearch_int). temp, when given,
+    overrides the corner's temperature.
     """
     grid = [PUMP_STEP * index for index in range(int(round(vdd / PUMP_STEP)))] + [vdd]
-    holds = [HOLD_SPAN[0] + (HOLD_SPAN[1] - HOLD_SPAN[0]) * index / 4 for index in range(5)]
+    holds = [HOLD_SPAN[0] + (HOLD_SPAN[1] - HOLD_SPAN[0]) * index / (HOLD_LEVELS - 1) for index in range(HOLD_LEVELS)]
     folder = bl.workdir(name)
-    outputs = ("leak.txt", "up.txt", "dn.txt", "clamp.txt", "hold.txt")
+    outputs = ("leak.txt", "up.txt", "dn.txt", "clamp.txt", "hold.txt", "hold_vint.txt")
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
             os.remove(os.path.join(folder, output))
@@ -502,11 +491,15 @@ alter vupb = {vdd}
 alter vsense = {low}
 alter venable = 0
 alter vhold = {vdd}
-{hold}.endc
+{hold}
+* VINT HOLD PATH
+alter vout = {centre}
+{hold_vint}.endc
 """.format(temp=temperature_line(temp), bias=bias(("ib_cp",)), low=WINDOW[0],
            centre=0.5 * sum(WINDOW), vdd=vdd,
            leak=op_loop("vout", grid, "leak.txt"), up=op_loop("vout", grid, "up.txt"),
            dn=op_loop("vout", grid, "dn.txt"), hold=op_loop("vout", holds, "hold.txt"),
+           hold_vint=op_loop("vsense", holds, "hold_vint.txt", probe="i(vsense)"),
            clamp_to=vdd - 0.2, splits=CLAMP_SPLITS, pre=bl.CONTROL_PRE)
     folder = simulate(name, body)
 
@@ -526,11 +519,41 @@ alter vhold = {vdd}
     if not 0.5 * sum(WINDOW) < low[0] < high[0] < vdd - 0.2:
         raise bl.BenchError("the clamp was not found between %.2f and %.2f V" % (0.5 * sum(WINDOW), vdd - 0.2))
 
-    levels, current = read_pairs(os.path.join(folder, "hold.txt"))
-    slope, intercept = line_fit(current, levels)
-    if not 100 < -slope < 1e6:
-        raise bl.BenchError("hold source resistance %g ohm is out of range" % -slope)
-    return tables, 0.5 * (low[0] + high[0]), intercept, -slope
+    paths = []
+    for output, node in (("hold.txt", "vctrl_cp"), ("hold_vint.txt", "vint")):
+        level, ohms = hold_path(*read_pairs(os.path.join(folder, output)), node)
+        if not 100 < ohms < 1e6:
+            raise bl.BenchError("hold source resistance %g ohm on %s is out of range" % (ohms, node))
+        paths += [level, ohms]
+    return (tables, 0.5 * (low[0] + high[0])) + tuple(paths)
+
+
+def hold_path(levels, currents, node):
+    """Level at which a hold path gives no current, and its source resistance at that level.
+
+    The hold gates' resistance rises towards the level, so a straight line through the span
+    puts its intercept some millivolts high. A cubic in the level fits the currents to a
+    fraction of a microampere.
+    """
+    centre = 0.5 * (levels[0] + levels[-1])
+    half = 0.5 * (levels[-1] - levels[0])
+    terms = least_squares([[1.0, u, u * u, u ** 3] for u in ((v - centre) / half for v in levels)], currents)
+
+    def current(u):
+        return terms[0] + u * (terms[1] + u * (terms[2] + u * terms[3]))
+
+    low, high = -1.0, 1.0
+    if not current(low) > 0 > current(high):
+        raise bl.BenchError("the hold level on %s lies outside %.2f to %.2f V" % (node, levels[0], levels[-1]))
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if current(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    root = 0.5 * (low + high)
+    slope = (terms[1] + root * (2 * terms[2] + 3 * root * terms[3])) / half
+    return centre + half * root, -1 / slope
 
 
 # FILTER

@@ -113,7 +113,7 @@ def measure(bands=None, oscillator=None, side_by_side=SIDE_BY_SIDE, passes=block
     # Runs that do not wait on each other go side by side, one ngspice thread each.
     with ThreadPoolExecutor(side_by_side) as pool:
         divider_job = pool.submit(blocks.divider_latency)
-        pump, clamp, vsearch, hold_ohm = blocks.pump_dc(vdd)
+        pump, clamp, vsearch, hold_ohm, vsearch_vint, hold_vint_ohm = blocks.pump_dc(vdd)
         if oscillator is None:
             grid = blocks.tuning_grid(vdd, vsearch)
             table, charges, fit_error = blocks.tuning(grid, bands)
@@ -134,6 +134,7 @@ def measure(bands=None, oscillator=None, side_by_side=SIDE_BY_SIDE, passes=block
     check_slope(pump, vctrl, detector)
     return {"grid": grid, "table": table, "measured": sorted(charges), "fit_error": fit_error,
             "pump": pump, "clamp": clamp, "vsearch": vsearch, "hold_ohm": hold_ohm,
+            "vsearch_vint": vsearch_vint, "hold_vint_ohm": hold_vint_ohm,
             "points": points, "band": band, "vctrl": vctrl, "port": port,
             "filter": filter_values, "filter_error": filter_error,
             "drift": drift, "drift_spread": drift_spread, "detector": detector, "latencies": latencies,
@@ -156,7 +157,7 @@ def code_fit(freqs):
 def measure_span():
     """Every block at the corner, and what temperature moves at each other end of the range.
 
-    At the other ends the pump (currents, clamp, vsearch and hold path), the oscillator's basis
+    At the other ends the pump (currents, clamp and both hold paths), the oscillator's basis
     bands on the corner's grid and the filter at the corner's lock vctrl are measured again. The
     detector and divider values stay at the corner's temperature, because the held span's ramps
     leave a phase error of a few picoseconds, far inside the comparator thresholds, and the divider
@@ -171,7 +172,7 @@ def measure_span():
         divider_job = pool.submit(blocks.divider_latency)
         end_pumps = {temp: pool.submit(blocks.pump_dc, vdd, temp, "pump_dc_" + temperature_label(temp))
                      for temp in ends}
-        pump, clamp, vsearch, hold_ohm = pump_job.result()
+        pump, clamp, vsearch, hold_ohm, vsearch_vint, hold_vint_ohm = pump_job.result()
         grid = blocks.tuning_grid(vdd, vsearch)
         tuning_job = pool.submit(blocks.tuning, grid)
         end_tunings = {temp: pool.submit(blocks.tuning_run, "tuning_" + temperature_label(temp),
@@ -187,7 +188,7 @@ def measure_span():
 
         found_ends, end_filters = {}, {}
         for temp in ends:
-            end_pump, end_clamp, end_vsearch, end_hold = end_pumps[temp].result()
+            end_pump, end_clamp, end_vsearch, end_hold, end_vsearch_vint, end_hold_vint = end_pumps[temp].result()
             freqs, end_charges = end_tunings[temp].result()
             end_port = max(blocks.port_capacitance(grid, end_charges[measured], point)
                            for measured in end_charges for point in port_points)
@@ -195,7 +196,8 @@ def measure_span():
                                             "filter_ac_" + temperature_label(temp), temp)
             found_ends[temp] = {"grid": grid, "table": code_fit(freqs), "measured": sorted(end_charges),
                                 "fit_error": None, "pump": end_pump, "clamp": end_clamp, "vsearch": end_vsearch,
-                                "hold_ohm": end_hold, "port": end_port}
+                                "hold_ohm": end_hold, "vsearch_vint": end_vsearch_vint,
+                                "hold_vint_ohm": end_hold_vint, "port": end_port}
         for temp in ends:
             found_ends[temp]["filter"], found_ends[temp]["filter_error"] = end_filters[temp].result()
         filter_values, filter_error = filter_job.result()
@@ -211,6 +213,7 @@ def measure_span():
 
     found = {"grid": grid, "table": table, "measured": sorted(charges), "fit_error": fit_error,
              "pump": pump, "clamp": clamp, "vsearch": vsearch, "hold_ohm": hold_ohm,
+             "vsearch_vint": vsearch_vint, "hold_vint_ohm": hold_vint_ohm,
              "points": points, "band": band, "vctrl": vctrl, "port": port,
              "filter": filter_values, "filter_error": filter_error,
              "drift": drift, "drift_spread": None, "detector": detector, "latencies": latencies, "origin": []}
@@ -265,6 +268,8 @@ def parameter_text(blocks_found, bench, temp=None):
         "pump_clamp_v = %.6g" % found["clamp"],
         "pump_vsearch_v = %.6g" % found["vsearch"],
         "pump_hold_ohm = %.6g" % found["hold_ohm"],
+        "pump_vsearch_vint_v = %.6g" % found["vsearch_vint"],
+        "pump_hold_vint_ohm = %.6g" % found["hold_vint_ohm"],
         "filter_r1_ohm = %.6g" % values["r1"],
         "filter_c1_f = %.6g" % values["c1"],
         "filter_c2_f = %.6g" % values["c2"],
@@ -558,6 +563,8 @@ def report(found):
     bl.emit("pump_clamp_v", found["clamp"])
     bl.emit("vsearch_v", found["vsearch"])
     bl.emit("hold_kohm", found["hold_ohm"] / 1e3)
+    bl.emit("vsearch_vint_v", found["vsearch_vint"])
+    bl.emit("hold_vint_kohm", found["hold_vint_ohm"] / 1e3)
     detector = found["detector"]
     bl.emit("pfd_offset_ps", detector["offset"] * 1e12)
     bl.emit("pfd_reset_ps", detector["reset"] * 1e12)

@@ -6,8 +6,9 @@ namespace model {
 
 FilterValues filter_values(const Params& params)
 {
-    return {params.filter_r1_ohm, params.filter_c1_f,   params.filter_c2_f,   params.filter_r3_ohm,
-            params.filter_c3_f,   params.pump_hold_ohm, params.pump_vsearch_v};
+    return {params.filter_r1_ohm,  params.filter_c1_f,        params.filter_c2_f,
+            params.filter_r3_ohm,  params.filter_c3_f,        params.pump_hold_ohm,
+            params.pump_vsearch_v, params.pump_hold_vint_ohm, params.pump_vsearch_vint_v};
 }
 
 // Cyclic Jacobi rotations; columns of vectors are the eigenvectors
@@ -63,7 +64,8 @@ Filter::Modes Filter::decompose(bool hold) const
     double g1 = 1.0 / values_.r1_ohm;
     double g3 = 1.0 / values_.r3_ohm;
     double gh = hold ? 1.0 / values_.hold_ohm : 0.0;
-    Matrix3 g = {{{g1 + g3 + gh, -g1, -g3}, {-g1, g1, 0.0}, {-g3, 0.0, g3}}};
+    double ghi = hold ? 1.0 / values_.hold_vint_ohm : 0.0;
+    Matrix3 g = {{{g1 + g3 + gh, -g1, -g3}, {-g1, g1 + ghi, 0.0}, {-g3, 0.0, g3}}};
     Vector3 c = {values_.c2_f, values_.c1_f, values_.c3_f};
 
     // S = C^-1/2 G C^-1/2
@@ -83,8 +85,8 @@ Filter::Modes Filter::decompose(bool hold) const
         for (int i = 0; i < 3; ++i) {
             modes.to[k][i] = q[i][k] * std::sqrt(c[i]);
             modes.from[i][k] = q[i][k] / std::sqrt(c[i]);
+            modes.input[k][i] = q[i][k] / std::sqrt(c[i]);
         }
-        modes.input[k] = q[0][k] / std::sqrt(c[0]);
     }
     return modes;
 }
@@ -104,13 +106,18 @@ double relief(double x)
 FilterState Filter::advance(const FilterState& state, double h, double current_a, bool hold) const
 {
     const Modes& modes = hold ? held_ : open_;
-    double source = current_a + (hold ? values_.vsearch_v / values_.hold_ohm : 0.0);
+    Vector3 b = {current_a, 0.0, 0.0};
+    if (hold) {
+        b[0] += values_.vsearch_v / values_.hold_ohm;
+        b[1] += values_.vsearch_vint_v / values_.hold_vint_ohm;
+    }
     Vector3 v = {state.vctrl_cp, state.vint, state.vctrl};
     Vector3 z{};
     for (int k = 0; k < 3; ++k) {
         double value = modes.to[k][0] * v[0] + modes.to[k][1] * v[1] + modes.to[k][2] * v[2];
+        double beta = modes.input[k][0] * b[0] + modes.input[k][1] * b[1] + modes.input[k][2] * b[2];
         double x = modes.rate[k] * h;
-        z[k] = std::exp(-x) * value + h * relief(x) * modes.input[k] * source;
+        z[k] = std::exp(-x) * value + h * relief(x) * beta;
     }
     FilterState next;
     next.vctrl_cp = modes.from[0][0] * z[0] + modes.from[0][1] * z[1] + modes.from[0][2] * z[2];

@@ -22,8 +22,10 @@ struct FilterValues {
     double c2_f;
     double r3_ohm;
     double c3_f;
-    double hold_ohm;
+    double hold_ohm;         // vctrl_cp to vsearch_v while hold is high
     double vsearch_v;
+    double hold_vint_ohm;    // vint to vsearch_vint_v while hold is high
+    double vsearch_vint_v;
 };
 
 FilterValues filter_values(const Params& params);
@@ -34,7 +36,7 @@ class Filter {
 public:
     explicit Filter(const FilterValues& values);
 
-    // Advance by h with a constant current into vctrl_cp, hold open or closed
+    // Advance by h with a constant current into vctrl_cp, both hold paths open or closed
     FilterState advance(const FilterState& state, double h, double current_a, bool hold) const;
 
     // Charge dropped onto vctrl_cp at once
@@ -45,7 +47,7 @@ private:
         Vector3 rate{};    // decay rates, 1/s
         Matrix3 to{};      // z = to * v
         Matrix3 from{};    // v = from * z
-        Vector3 input{};   // dz/dt per ampere into vctrl_cp
+        Matrix3 input{};   // dz/dt per ampere into each node
     };
 
     Modes decompose(bool hold) const;

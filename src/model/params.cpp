@@ -199,6 +199,14 @@ Params parse_params(const std::string& text, const std::string& label)
          [&](const Line& line) { params.pump_vsearch_v = reader.scalar("pump_vsearch_v", line, Sign::positive); }},
         {"pump_hold_ohm",
          [&](const Line& line) { params.pump_hold_ohm = reader.scalar("pump_hold_ohm", line, Sign::positive); }},
+        {"pump_vsearch_vint_v",
+         [&](const Line& line) {
+             params.pump_vsearch_vint_v = reader.scalar("pump_vsearch_vint_v", line, Sign::positive);
+         }},
+        {"pump_hold_vint_ohm",
+         [&](const Line& line) {
+             params.pump_hold_vint_ohm = reader.scalar("pump_hold_vint_ohm", line, Sign::positive);
+         }},
         {"filter_r1_ohm",
          [&](const Line& line) { params.filter_r1_ohm = reader.scalar("filter_r1_ohm", line, Sign::positive); }},
         {"filter_c1_f", [&](const Line& line) { params.filter_c1_f = reader.scalar("filter_c1_f", line, Sign::positive); }},

@@ -34,6 +34,8 @@ struct Params {
     double pump_clamp_v = 0.0;
     double pump_vsearch_v = 0.0;
     double pump_hold_ohm = 0.0;
+    double pump_vsearch_vint_v = 0.0;
+    double pump_hold_vint_ohm = 0.0;
 
     double filter_r1_ohm = 0.0;
     double filter_c1_f = 0.0;

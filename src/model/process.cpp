@@ -142,10 +142,10 @@ Params Process::at(double temp_c) const
 
     // Scalars
     for (double Params::*member :
-         {&Params::pump_clamp_v, &Params::pump_vsearch_v, &Params::pump_hold_ohm, &Params::filter_r1_ohm,
-          &Params::filter_c1_f, &Params::filter_c2_f, &Params::filter_r3_ohm, &Params::filter_c3_f,
-          &Params::pfd_reset_s, &Params::pfd_offset_s, &Params::divider_latency_s, &Params::comparator_up_s,
-          &Params::comparator_dn_s})
+         {&Params::pump_clamp_v, &Params::pump_vsearch_v, &Params::pump_hold_ohm, &Params::pump_vsearch_vint_v,
+          &Params::pump_hold_vint_ohm, &Params::filter_r1_ohm, &Params::filter_c1_f, &Params::filter_c2_f,
+          &Params::filter_r3_ohm, &Params::filter_c3_f, &Params::pfd_reset_s, &Params::pfd_offset_s,
+          &Params::divider_latency_s, &Params::comparator_up_s, &Params::comparator_dn_s})
         out.*member = blend(low.*member, high.*member, w);
     return out;
 }

@@ -48,12 +48,17 @@ class Tables(unittest.TestCase):
         with self.assertRaises(bl.BenchError):
             blocks.interpolate([0.0, 1.0], [0.0, 1.0], 1.5)
 
-    def test_line_and_least_squares(self):
-        slope, intercept = blocks.line_fit([1.0, 2.0, 4.0], [5.0, 7.0, 11.0])
-        self.assertAlmostEqual(slope, 2.0)
-        self.assertAlmostEqual(intercept, 3.0)
+    def test_hold_path_level_and_resistance(self):
+        # 900 ohm at 0.855 V, rising towards the supply as a gate's would
+        levels = [0.75 + 0.025 * index for index in range(9)]
+        currents = [(0.855 - v) / 900 * (1 - 2 * (v - 0.855)) for v in levels]
+        level, ohms = blocks.hold_path(levels, currents, "vint")
+        self.assertAlmostEqual(level, 0.855, delta=1e-9)
+        self.assertAlmostEqual(ohms, 900, delta=1e-6)
         with self.assertRaises(bl.BenchError):
-            blocks.line_fit([1.0, 1.0], [2.0, 3.0])
+            blocks.hold_path(levels, [current + 2e-4 for current in currents], "vint")
+
+    def test_least_squares(self):
         solution = blocks.least_squares([[1, 0], [0, 2], [1, 1]], [1, 4, 3])
         self.assertAlmostEqual(solution[0], 1.0)
         self.assertAlmostEqual(solution[1], 2.0)
@@ -190,7 +195,8 @@ class ParameterFile(unittest.TestCase):
         return {"grid": grid, "table": {band: [5e9 - 3e7 * band + 1e8 * v for v in grid] for band in range(16)},
                 "measured": [0, 8, 12, 15], "pump": {"vctrl": [0.0, 0.6, 1.2, 1.8], "up": [6e-4] * 4,
                                                      "dn": [6e-4] * 4, "leak": [-2e-8] * 4},
-                "clamp": 1.38, "vsearch": 0.8546, "hold_ohm": 3150.0, "drift": -210.0,
+                "clamp": 1.38, "vsearch": 0.8546, "hold_ohm": 3150.0, "vsearch_vint": 0.8545,
+                "hold_vint_ohm": 620.0, "drift": -210.0,
                 "filter": {"r1": 16e3, "c1": 40e-12, "c2": 0.5e-12, "r3": 1.9e3, "c3": 0.4e-12},
                 "detector": {"reset": 300e-12, "offset": 7.5e-12, "up": 43e-12, "dn": 85e-12},
                 "latencies": [0.19e-9, 0.21e-9]}
@@ -206,7 +212,8 @@ class ParameterFile(unittest.TestCase):
             keys[name.strip()] = values.split()
         self.assertEqual(len(keys), len([line for line in text.splitlines() if "=" in line and line[0] != "#"]))
         required = ("corner temp_c vdd_v f_ref_hz divide window_v tuning_vctrl_v tuning_drift_ppm_k pump_vctrl_v "
-                    "pump_up_a pump_dn_a pump_leak_a pump_clamp_v pump_vsearch_v pump_hold_ohm filter_r1_ohm "
+                    "pump_up_a pump_dn_a pump_leak_a pump_clamp_v pump_vsearch_v pump_hold_ohm "
+                    "pump_vsearch_vint_v pump_hold_vint_ohm filter_r1_ohm "
                     "filter_c1_f filter_c2_f filter_r3_ohm filter_c3_f pfd_reset_s pfd_offset_s "
                     "divider_latency_s comparator_up_s comparator_dn_s").split()
         for name in required:
@@ -244,6 +251,8 @@ class ParameterFile(unittest.TestCase):
                 self.assertAlmostEqual(read / written, 1.0, delta=1e-8)
         self.assertAlmostEqual(values["filter_r1_ohm"][0], 16e3)
         self.assertAlmostEqual(values["pump_vsearch_v"][0], 0.8546)
+        self.assertAlmostEqual(values["pump_vsearch_vint_v"][0], 0.8545)
+        self.assertAlmostEqual(values["pump_hold_vint_ohm"][0], 620.0)
 
 
 class ModelRuns(unittest.TestCase):

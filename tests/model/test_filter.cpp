@@ -9,7 +9,7 @@ namespace {
 
 FilterValues nominal()
 {
-    return {16e3, 40e-12, 0.35e-12, 2e3, 0.3e-12, 1500.0, 0.86};
+    return {16e3, 40e-12, 0.35e-12, 2e3, 0.3e-12, 1500.0, 0.86, 620.0, 0.85};
 }
 
 double charge(const FilterValues& values, const FilterState& state)
@@ -88,6 +88,39 @@ TEST(filter_hold_pulls_to_vsearch)
         FilterState pushed = filter.advance({0.0, 0.0, 0.0}, t, 100e-6, true);
         CHECK_NEAR(pushed.vctrl_cp, (0.86 + 100e-6 * 1500.0) * (1.0 - std::exp(-t / tau)), 1e-9);
     }
+}
+
+TEST(filter_hold_charges_c1_to_its_own_level)
+{
+    // R1 and R3 so large that only the vint hold path acts on C1
+    FilterValues values = nominal();
+    values.r1_ohm = 1e15;
+    values.r3_ohm = 1e15;
+    Filter filter(values);
+    double tau = values.hold_vint_ohm * values.c1_f;
+    for (double t : {5e-9, 24.8e-9, 100e-9}) {
+        FilterState end = filter.advance({0.0, 0.0, 0.0}, t, 0.0, true);
+        CHECK_NEAR(end.vint, 0.85 * (1.0 - std::exp(-t / tau)), 1e-9);
+        FilterState open = filter.advance({0.0, 0.3, 0.0}, t, 0.0, false);
+        CHECK_NEAR(open.vint, 0.3, 1e-9);
+    }
+}
+
+TEST(filter_hold_settles_between_both_levels)
+{
+    // R1 joins the two hold paths, so each node settles between its level and the other's
+    FilterValues values = nominal();
+    Filter filter(values);
+    double g1 = 1.0 / values.r1_ohm;
+    double gh = 1.0 / values.hold_ohm;
+    double ghi = 1.0 / values.hold_vint_ohm;
+    double det = (g1 + gh) * (g1 + ghi) - g1 * g1;
+    double vctrl_cp = ((g1 + ghi) * gh * 0.86 + g1 * ghi * 0.85) / det;
+    double vint = (g1 * gh * 0.86 + (g1 + gh) * ghi * 0.85) / det;
+    FilterState end = filter.advance({0.0, 0.0, 0.0}, 2e-6, 0.0, true);
+    CHECK_NEAR(end.vctrl_cp, vctrl_cp, 1e-12);
+    CHECK_NEAR(end.vint, vint, 1e-12);
+    CHECK_NEAR(end.vctrl, vctrl_cp, 1e-12);
 }
 
 TEST(filter_steps_compose)

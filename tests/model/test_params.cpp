@@ -48,6 +48,7 @@ TEST(params_missing_key_fails)
     std::string text = read_text(test_params_path());
     CHECK_FAILS_WITH(parse_params(replace_line(text, "filter_c2_f", ""), "t"), "missing key filter_c2_f");
     CHECK_FAILS_WITH(parse_params(replace_line(text, "corner", ""), "t"), "missing key corner");
+    CHECK_FAILS_WITH(parse_params(replace_line(text, "pump_hold_vint_ohm", ""), "t"), "missing key pump_hold_vint_ohm");
     std::string no_bands = text;
     for (int band = 0; band < 16; ++band)
         no_bands = replace_line(no_bands, "tuning_band_" + std::to_string(band) + "_hz", "");

@@ -14,8 +14,9 @@ namespace {
 
 // FILES AT -40 AND 60 C
 // The hot file's pump gives 600 uA where the cold one gives 500 uA, R1 is 20k against 16k,
-// the clamp 1.02 V against 1.12 V, the fb-late threshold 80 ps against 60 ps, the divider
-// latency 0.3 ns against 0.2 ns, and every band runs 100 MHz lower. Neither file drifts.
+// the clamp 1.02 V against 1.12 V, the vint hold path 800 ohm against 620 ohm, the fb-late
+// threshold 80 ps against 60 ps, the divider latency 0.3 ns against 0.2 ns, and every band runs
+// 100 MHz lower. Neither file drifts.
 std::string cold_text()
 {
     std::string text = read_text(test_params_path());
@@ -30,6 +31,7 @@ std::string hot_text()
     text = replace_line(text, "pump_up_a", "pump_up_a = 600e-6 600e-6 600e-6 600e-6 600e-6 360e-6 0");
     text = replace_line(text, "filter_r1_ohm", "filter_r1_ohm = 20e3");
     text = replace_line(text, "pump_clamp_v", "pump_clamp_v = 1.02");
+    text = replace_line(text, "pump_hold_vint_ohm", "pump_hold_vint_ohm = 800");
     text = replace_line(text, "comparator_up_s", "comparator_up_s = 80e-12");
     text = replace_line(text, "divider_latency_s", "divider_latency_s = 0.3e-9");
     model::Params cold = model::parse_params(cold_text(), "cold");
@@ -64,6 +66,7 @@ TEST(process_midway_values)
     CHECK_NEAR(at.temp_c, 10.0, 0.0);
     CHECK_NEAR(at.filter_r1_ohm, 18e3, 1e-9);
     CHECK_NEAR(at.pump_clamp_v, 1.07, 1e-12);
+    CHECK_NEAR(at.pump_hold_vint_ohm, 710.0, 1e-9);
     CHECK_NEAR(at.comparator_up_s, 70e-12, 1e-24);
     CHECK_NEAR(at.comparator_dn_s, 60e-12, 1e-24);
     CHECK_NEAR(at.divider_latency_s, 0.25e-9, 1e-21);
@@ -75,6 +78,7 @@ TEST(process_midway_values)
     CHECK_NEAR(pump.up(0.7), 575e-6, 1e-15);
     CHECK_NEAR(pump.down(0.7), 500e-6, 1e-15);
     CHECK_NEAR(model::filter_values(process.at(35.0)).r1_ohm, 19e3, 1e-9);
+    CHECK_NEAR(model::filter_values(process.at(35.0)).hold_vint_ohm, 755.0, 1e-9);
 }
 
 TEST(process_tuning_between_files)

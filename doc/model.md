@@ -4,9 +4,15 @@ The loop model (`build/bin/loop_model`, sources in `src/model/`) runs the closed
 
 ## Equations
 
-**Loop filter.** The state is v = (vctrl_cp, vint, vctrl) on C2, C1 and C3. R1 joins vctrl_cp to vint and R3 joins vctrl_cp to vctrl. While hold is high, pump_hold_ohm joins vctrl_cp to pump_vsearch_v. With C = diag(C2, C1, C3) and the conductance matrix G,
+**Loop filter.** The state is v = (vctrl_cp, vint, vctrl) on C2, C1 and C3. R1 joins vctrl_cp to vint and R3 joins vctrl_cp to vctrl. The pump has two hold paths. While hold is high, R_hold (pump_hold_ohm) joins vctrl_cp to vsearch (pump_vsearch_v), and R_hold_vint (pump_hold_vint_ohm) joins vint to vsearch_vint (pump_vsearch_vint_v), the level of the pump's second divider. With C = diag(C2, C1, C3) and hold as 0 or 1,
 
-    C dv/dt = -G v + b,   b = (I_pump + hold * vsearch / R_hold, 0, 0)
+    C dv/dt = -G v + b
+
+        | 1/R1 + 1/R3 + hold/R_hold   -1/R1                       -1/R3 |
+    G = | -1/R1                        1/R1 + hold/R_hold_vint     0    |
+        | -1/R3                        0                           1/R3 |
+
+    b = (I_pump + hold * vsearch / R_hold, hold * vsearch_vint / R_hold_vint, 0)
 
 C^-1/2 G C^-1/2 is symmetric, so we diagonalise it once for hold low and once for hold high. For a constant b each mode advances exactly, z(t + h) = exp(-λh) z + h (1 - exp(-λh)) / (λh) β. Without hold the slowest rate is zero, because the network keeps its charge.
 
@@ -14,7 +20,7 @@ C^-1/2 G C^-1/2 is symmetric, so we diagonalise it once for hold low and once fo
 
     I_pump = leak(vctrl_cp) + up * [vint <= clamp] * I_up(vctrl_cp) - dn * I_dn(vctrl_cp)
 
-The current is held over a sub-step, which lasts at most 10 ps while up or dn is on, 40 ps otherwise, and 1 ns while both the oscillator and the pump are off. With cp_en low only the hold path acts. The option `--hold-pump-off` keeps the pump off with cp_en high.
+The current is held over a sub-step, which lasts at most 10 ps while up or dn is on, 40 ps otherwise, and 1 ns while both the oscillator and the pump are off. With cp_en low only the hold paths act. The option `--hold-pump-off` keeps the pump off with cp_en high.
 
 **Locked offset.** The transistor pump carries dynamic charge at its switching edges that its DC tables do not hold. We add a fixed charge Q to vctrl_cp at every pfd reset, so that the net charge per cycle is zero at e = pfd_offset_s. With T_r = pfd_reset_s, e0 = pfd_offset_s and the tables taken at pump_vsearch_v,
 
@@ -47,7 +53,7 @@ A process is given as one parameter file or as several, each measured at its own
 
 With several files, every value at a temperature T is linear in T between the two files whose temperatures lie on either side of it, with the weight w = (T - T_low) / (T_high - T_low) on the upper file:
 
-- Scalars (clamp, vsearch, hold resistance, R1, C1, C2, R3, C3, pfd reset and offset, divider latency and both comparator thresholds) are blended directly.
+- Scalars (clamp, the level and resistance of both hold paths, R1, C1, C2, R3, C3, pfd reset and offset, divider latency and both comparator thresholds) are blended directly.
 - The pump tables are blended point by point. When the grids differ, the upper file's table is first resampled onto the lower file's grid through its own curve.
 - The tuning table is evaluated on each file's own curve at the band and vctrl, and the two frequencies are blended. At a grid point shared by both files this is the point-by-point blend, and the frequency is continuous in time during a ramp.
 
@@ -69,7 +75,7 @@ Within a run the model bench also needs its process at the other end of -40 to 1
 
 | measured again at the other end | left at the corner's temperature |
 |---|---|
-| pump tables, clamp, vsearch and hold path (pump_dc) | pfd reset and locked offset, comparator thresholds (detector runs) |
+| pump tables, clamp, both hold levels and resistances (pump_dc) | pfd reset and locked offset, comparator thresholds (detector runs) |
 | oscillator bands 0, 8 and 15 on the corner's vctrl grid, the rest from the 1/f² fit in the code | divider latency |
 | loop filter with the pump and the oscillator port at the corner's lock vctrl | |
 
@@ -111,8 +117,10 @@ One `name = value [value ...]` entry a line, `#` starts a comment. Every key is 
 | pump_dn_a | J | down current out of vctrl_cp (positive) |
 | pump_leak_a | J | net current into vctrl_cp with up and dn off (signed) |
 | pump_clamp_v | 1 | vint above which the up current is dumped |
-| pump_vsearch_v | 1 | level that hold drives vctrl_cp to |
-| pump_hold_ohm | 1 | source resistance of the hold path |
+| pump_vsearch_v | 1 | level that hold drives vctrl_cp to (V) |
+| pump_hold_ohm | 1 | source resistance of the hold path on vctrl_cp |
+| pump_vsearch_vint_v | 1 | level that hold drives vint to (V) |
+| pump_hold_vint_ohm | 1 | source resistance of the hold path on vint |
 | filter_r1_ohm, filter_c1_f, filter_c2_f, filter_r3_ohm, filter_c3_f | 1 each | loop filter |
 | pfd_reset_s | 1 | up and dn overlap at zero phase error |
 | pfd_offset_s | 1 | locked phase error (fb after ref) at zero net charge |
@@ -215,7 +223,7 @@ Band edges are thus taken from the parameter file at run time, and no case depen
 - Phase step: a preset at band 6's lock point with the first edge 30 ps beyond the offset, in both directions, against the linear closed loop's step response integrated on a fine grid. The linear loop lumps the pfd's sampling into the T_ref/2 delay, which the event model does not have, so the first 30 cycles may differ by 15% of the step (they differ by 12.7%), later cycles by 1.5%, and the undershoot by 0.02 of the step. Half the pump current misses by 31%.
 - Step timed as on transistors: with the pump off at band 6's lock point, the first error is the step and every later one is the release delay plus the grid latency, for a grid latency of either sign, to 0.05 ps. A step whose first fb edge would come before the release, and clk_ctl and controller delays that add up to half a reference period or more, each fail.
 - Locked offset: the loop settles at pfd_offset_s within 0.1 ps, and within 0.5 ps with 4% pump mismatch and a leak that alone would put it 27 ps away.
-- Filter: charge kept under a constant current, C1 and C3 charging from a stiff node, charge shared between C2 and C1, the hold path, and one step against two.
+- Filter: charge kept under a constant current, C1 and C3 charging from a stiff node, charge shared between C2 and C1, each hold path alone (vctrl_cp with R_hold C2, vint with R_hold_vint C1, each to its own level), both together against the DC solution through R1, and one step against two.
 - Tuning: the curve passes its points, keeps a straight line, keeps a turn-over flat and never overshoots. A band between measured ones follows 1/f², and the drift scales the frequency.
 - Parameter file: a missing, repeated, unknown, garbled, miscounted or non-increasing entry each fails and names its line.
-- Temperature: two files at -40 and 60 °C, the hot one with 600 µA of up current against 500, R1 of 20k against 16k, the clamp at 1.02 V against 1.12, the fb-late threshold at 80 ps against 60, the divider latency at 0.3 ns against 0.2 and every band 100 MHz lower. At 10 °C the values must be the hand-worked midpoints (550 µA, 18k, 1.07 V, 70 ps, 0.25 ns, 4.94 GHz for band 6 at 0.7 V), at 35 °C the three-quarter points, and the search rule picks band 6 at -40 °C and band 5 at 10 °C, as a run and a case file with both files do. A missing, garbled or incomplete second file, one at the same temperature, one of another corner or with another set of bands, and a ramp past the files each fail. The command line rejects bad options, and `linear` picks the worse band with the steep band either way round.
+- Temperature: two files at -40 and 60 °C, the hot one with 600 µA of up current against 500, R1 of 20k against 16k, the clamp at 1.02 V against 1.12, the vint hold path at 800 Ω against 620, the fb-late threshold at 80 ps against 60, the divider latency at 0.3 ns against 0.2 and every band 100 MHz lower. At 10 °C the values must be the hand-worked midpoints (550 µA, 18k, 1.07 V, 710 Ω, 70 ps, 0.25 ns, 4.94 GHz for band 6 at 0.7 V), at 35 °C the three-quarter points, and the search rule picks band 6 at -40 °C and band 5 at 10 °C, as a run and a case file with both files do. A missing, garbled or incomplete second file, one at the same temperature, one of another corner or with another set of bands, and a ramp past the files each fail. The command line rejects bad options, and `linear` picks the worse band with the steep band either way round.
