@@ -49,6 +49,7 @@ PUMP_STEP = 0.1
 CLAMP_SPLITS = 12
 HOLD_SPAN = (0.75, 0.95)
 HOLD_LEVELS = 9
+HOLD_DEGREE = 5
 FIT_BAND = (1e5, 2e8)
 PIN_OHMS = 10e6
 
@@ -532,15 +533,16 @@ def hold_path(levels, currents, node):
     """Level at which a hold path gives no current, and its source resistance at that level.
 
     The hold gates' resistance rises towards the level, so a straight line through the span
-    puts its intercept some millivolts high. A cubic in the level fits the currents to a
-    fraction of a microampere.
+    puts its intercept some millivolts high, and a cubic still leaves the level on vint 0.2 mV
+    out. A polynomial of the fifth degree in the level fits the currents to about 10 nA.
     """
     centre = 0.5 * (levels[0] + levels[-1])
     half = 0.5 * (levels[-1] - levels[0])
-    terms = least_squares([[1.0, u, u * u, u ** 3] for u in ((v - centre) / half for v in levels)], currents)
+    terms = least_squares([[u ** power for power in range(HOLD_DEGREE + 1)]
+                           for u in ((v - centre) / half for v in levels)], currents)
 
     def current(u):
-        return terms[0] + u * (terms[1] + u * (terms[2] + u * terms[3]))
+        return sum(term * u ** power for power, term in enumerate(terms))
 
     low, high = -1.0, 1.0
     if not current(low) > 0 > current(high):
@@ -552,7 +554,7 @@ def hold_path(levels, currents, node):
         else:
             high = middle
     root = 0.5 * (low + high)
-    slope = (terms[1] + root * (2 * terms[2] + 3 * root * terms[3])) / half
+    slope = sum(power * term * root ** (power - 1) for power, term in enumerate(terms) if power) / half
     return centre + half * root, -1 / slope
 
 
