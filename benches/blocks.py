@@ -434,7 +434,8 @@ def pump_dc(vdd, temp=None, name="pump_dc"):
     overrides the corner's temperature.
     """
     grid = [PUMP_STEP * index for index in range(int(round(vdd / PUMP_STEP)))] + [vdd]
-    holds = [HOLD_SPAN[0] + (HOLD_SPAN[1] - HOLD_SPAN[0]) * index / (HOLD_LEVELS - 1) for index in range(HOLD_LEVELS)]
+    holds = [HOLD_SPAN[0] + (HOLD_SPAN[1] - HOLD_SPAN[0]) * index / (HOLD_LEVELS - 1)
+             for index in range(HOLD_LEVELS)]
     folder = bl.workdir(name)
     outputs = ("leak.txt", "up.txt", "dn.txt", "clamp.txt", "hold.txt", "hold_vint.txt")
     for output in outputs:
@@ -533,8 +534,9 @@ def hold_path(levels, currents, node):
     """Level at which a hold path gives no current, and its source resistance at that level.
 
     The hold gates' resistance rises towards the level, so a straight line through the span
-    puts its intercept some millivolts high, and a cubic still leaves the level on vint 0.2 mV
-    out. A polynomial of the fifth degree in the level fits the currents to about 10 nA.
+    puts its intercept some millivolts high, and a cubic still leaves the vint level a few
+    tenths of a millivolt out. A polynomial of the fifth degree in the level fits the currents
+    to about 10 nA.
     """
     centre = 0.5 * (levels[0] + levels[-1])
     half = 0.5 * (levels[-1] - levels[0])

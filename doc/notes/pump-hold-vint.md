@@ -28,5 +28,5 @@ The new gate puts the drains of a 20 um nfet and a 40 um pfet on vint. We forced
 
 The clamp compares vint with its reference only while the pump is enabled. vint at vsearch lies about 0.3 V below the clamp level (pump_clamp_v 1.12 V at tt in the model bench), so the hold path does not reach it.
 
-## Open
-The loop model holds only vctrl_cp (pump_hold_ohm), so its cold starts still see vint charging through R1. The parameter file needs a source resistance of the vint path before the model can show the effect.
+## In the loop model
+The parameter files carry this path as pump_hold_vint_ohm and pump_vsearch_vint_v, measured in the pump's DC bench, and the model's filter holds vint with it (doc/notes/model-vint-hold.md).
