@@ -44,7 +44,7 @@ Findings on the plan
      - vctrl crosses the varactor's C-V minimum, the loop gain changes sign and the loop latches at a rail, and nothing times out.
      - serious
      - A clamp in the pump below the measured minimum at every corner, and a 4 us lock time-out. The clamp watches the filter's C1 node, because the pump output carries kicks of up to Icp·R1 that would block acquisition.
-     - ``vco`` bench: cv_min_v (1.23 to 1.26 V) and kvco_sign from a 0 V to supply sweep at every corner. ``pump`` bench: clamp_v (1.12 V at tt). The model carries the measured tuning table past the turn-over, and in its cold starts vctrl peaks at 1.38, 1.35 and 1.47 V at tt, ss and ff, past the turn-over by up to 0.23 V at ff for a few ns, and every start and all nine sweep targets still lock. ``logic`` bench: timeout_pump_off_ff (pump held off, one retry, then cal_fail and nothing else). The ``bias`` bench holds the minimum 50 mV above the clamp at tt, ss and ff at both ends of the temperature and supply ranges (row bias_cv_margin); it misses at five hot points, by up to -70 mV at ff, 105 C and 1.89 V, and stays open in ``signoff/pending``.
+     - ``vco`` bench: cv_min_v (1.23 to 1.26 V) and kvco_sign from a 0 V to supply sweep at every corner. ``pump`` bench: clamp_v (1.12 V at tt). The model carries the measured tuning table past the turn-over, and in its cold starts vctrl peaks at 1.38, 1.35 and 1.47 V at tt, ss and ff, past the turn-over by up to 0.23 V at ff for a few ns, and every start and all nine sweep targets still lock. ``logic`` bench: timeout_pump_off_ff (pump held off, one retry, then cal_fail and nothing else). The ``bias`` bench holds the minimum 50 mV above the clamp at tt, ss and ff at both ends of the temperature and supply ranges (row bias_cv_margin), met at every point since the clamp moved to res_xhigh_po, with 86 mV at the worst (run M). At the crossing ff_passive_high, 105 C and 1.89 V it lies 2 mV below the clamp (doc/crossings.md), listed under crossings in ``signoff/pending``.
    * - R7
      - Kvco spread across bands breaks the 3 to 5 MHz window.
      - moderate
