@@ -68,7 +68,7 @@ proc label_port {name layer x y} {
 # strips of the two nets do not run side by side, which takes about 50 fF off each tank node.
 
 set dev_pair   [device pfet_01v8 w 5 l 0.15 nf 6 viasrc -30 viadrn +30]
-set dev_nmos   [device nfet_01v8 w 4 l 0.15 nf 2 viasrc -40 viadrn +40]
+set dev_nmos   [device nfet_01v8_lvt w 4 l 0.22 nf 2 viasrc -40 viadrn +40]
 set dev_var    [device pfet_01v8 w 3 l 0.5 nf 1 viasrc 30 viadrn 30]
 set dev_tail   [device pfet_01v8 w 4 l 0.5 nf 16]
 set dev_switch [device nfet_01v8 w 6 l 0.15 nf 1]
@@ -98,18 +98,19 @@ foreach x {-1.44 -0.48 0.48 1.44} { via source via1 $x -1.0 }
 via gate via1 -1.3 2.82 h
 
 # NMOS UNIT
-# nfet 2 x 4 / 0.15, drain on the middle strip
+# nfet_01v8_lvt 2 x 4 / 0.22, drain on the middle strip. The longer gate moves the source
+# contacts out to x = 0.51 um.
 
 cellname create vco_nmos_unit
 load vco_nmos_unit
 place $dev_nmos 0 0
-wire ring_top li -0.565 1.95 -0.395 2.78
-wire ring_bottom li 0.395 -2.78 0.565 -1.95
-wire gate_top m1 -1.0 2.145 0.385 2.405
-wire gate_bottom m1 -1.0 -2.405 -0.095 -2.145
+wire ring_top li -0.595 1.95 -0.425 2.78
+wire ring_bottom li 0.425 -2.78 0.595 -1.95
+wire gate_top m1 -1.0 2.145 0.4 2.405
+wire gate_bottom m1 -1.0 -2.405 -0.11 -2.145
 wire gate_side m1 -1.0 -2.405 -0.85 2.405
 via drain via1 0 0.9
-foreach x {-0.48 0.48} { via source via1 $x -0.9 }
+foreach x {-0.51 0.51} { via source via1 $x -0.9 }
 via gate via1 -0.55 2.275 h
 
 # CAPACITOR UNIT

@@ -71,8 +71,8 @@ xp2_11 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5
 xp2_12 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 12 of 14, as xp2_1
 xp2_13 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 13 of 14, as xp2_1
 xp2_14 outn outp tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ unit 14 of 14, as xp2_1
-xn1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ narrow, so its vgs lifts the tank common mode and the varactor minimum
-xn2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to xn1
+xn1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.22 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ narrow, so its vgs lifts the tank common mode and the varactor minimum. lvt so the core starts from noise at ss, -40 C and 1.71 V, and 0.22 um long to keep the hot common mode of the regular device
+xn2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.22 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to xn1, low threshold and 0.22 um as xn1
 
 * VARACTORS
 xvarp_1 vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the gain, about 110 MHz/V

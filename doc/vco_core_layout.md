@@ -56,6 +56,7 @@ The three ideal wire loads cw_outp, cw_outn and cw_tail were removed from `spice
 | xp1, xp2 (w = 30 um, nf = 6) | 16 units per side | 14 units per side | about 100 fF less on each tank node, tail headroom and start-up kept (doc/notes/layout-pair-units.md) |
 | xpadp, xpadn (w = 3 um, l = 0.5 um) | 15 units per side | 3 units per side | the drawn wiring replaces the fixed capacitance, the three left trim band 8 onto the target |
 | xcp, xcn in vco_bank_unit | 3.3 x 3.3 um | 3.45 x 3.45 um | more range below band 8 at ff |
+| xn1, xn2 (w = 8 um, nf = 2) | nfet_01v8, l = 0.15 um | nfet_01v8_lvt, l = 0.22 um | starts from a small signal at ss, -40 °C and 1.71 V with the hot common mode kept (doc/notes/vco-ss-cold-start.md) |
 
 Because the wiring is only in the extraction, the schematic alone now runs about 9% fast, and every bench of signoff/rambist.toml that holds vco_core takes the extracted core ([[cell]] vco_core with layout and parasitics = "c").
 
