@@ -65,5 +65,7 @@ The bias bench at ff (`signoff sim signoff/rambist.toml bias --corner ff --sampl
 | before | 241 | 202 | 102 | 86 |
 | after | 251 | 217 | 129 | 126 |
 
+On the new core alone the least margins at tt and ss are 123 and 114 mV, both at 105 °C and 1.89 V (`signoff sim signoff/rambist.toml bias --corner tt --samples 0`, then ss), and every other bias row is met. The vco bench also meets its rows at the ff_hot and ff_passive_high crossings (`signoff sim crossings/crossings.toml vco --corner ff_hot --samples 0`, then ff_passive_high): 4.680 to 5.128 GHz with 2.30 steps of overlap, and 4.670 to 5.390 GHz with 0.97 steps.
+
 ## Status
 Mended on the extracted core. The model and loop benches, and the pump, detector and filter benches, were not rerun on the new core.
