@@ -1,7 +1,7 @@
 .subckt loop_filter vctrl_cp vctrl vint vss
 
 * ZERO BRANCH
-xr1 vctrl_cp vint vss sky130_fd_pr__res_high_po_1p41 l=59.6 $ R1 14.0 kohm, 42 squares, centres the bandwidth between ff and ss on the extracted oscillator
+xr1 vctrl_cp vint vss sky130_fd_pr__res_high_po_1p41 l=55.4 $ R1 13.0 kohm, 39 squares, centres the bandwidth between ff and ss on the extracted oscillator
 xc1 vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=80 $ C1 16 pF puts the zero near 720 kHz, so the settling tail has decayed within 32 cycles of the lock flag at 59 deg or more of margin
 
 * RIPPLE CAPACITOR
