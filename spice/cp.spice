@@ -27,9 +27,9 @@ xpuc pcas vcasp_main psrc vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 
 * The dump paths copy the series enable devices, so pcas and ncas stay put when the current
 * changes side. With a single dump switch they moved by a switch drop at every pulse edge.
 xpuo upo upb pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ steers to out while up is high, lvt because its source sits near 1.2 V
-xpuoe out upen_b upo vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ series enable
+xpuoe out upen_b upo vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ series enable, twice xpuo so that upo steps less at each pulse (doc/notes/pump-hot-ff-offset.md)
 xpud upd up pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ steers to dump while up is low
-xpude dump upen_b upd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ copy of xpuoe, so pcas sits at the same level on either side
+xpude dump upen_b upd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ copy of xpuoe, so pcas sits at the same level on either side
 xpudo dump upen pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ dumps while disabled, so the source stays biased for the first up pulse
 
 * MAIN DOWN SINK
