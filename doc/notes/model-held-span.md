@@ -49,24 +49,27 @@ The clean-clone CI run of 8311e8e, with the extracted oscillator core, the refit
 
 The spans are now 75 to 100 K wide, because the extracted core drifts less with the code held (about -200 ppm/K at tt in `tests/cases/params_tt_27c.txt`), but they are not centred on 27 °C: the search leaves the lock point wherever the band falls on the target, between vsearch and a band step below it, so tt leans hot and ff cold. hold_low_c, met on the schematic, now misses at tt by 5 K.
 
+## On the final netlists
+The clean-clone CI run of 78604a9 (low-threshold NMOS pair in the extracted core, R1 at 13.0 kohm, parameter files of `make model-params` on those netlists) gives 52, 92 and 62 °C for hold_high_c and -40, -18 and -18 °C for hold_low_c at tt, ss and ff. hold_low_c meets its row at every corner; hold_high_c misses at tt and ff.
+
 ## Band choice
-Attempt 4 asks whether any band, and not only the one the search picks, holds the span. The loop model was run with each band forced (`--force-band`), on the committed parameter files of 8311e8e (extracted core), with the bench's held-span rule (lock at 27 °C, ramps in 5 K steps over 20 us). `loop_model run` was called as the model bench calls it, with `--force-band N` added, and the search counted as at most one.
+Attempt 4 asks whether any band, and not only the one the search picks, holds the span. The loop model was run with each band forced (`--force-band N`) on the committed parameter files of 78604a9 (extracted core: the three tt files, the two ss files and the two ff files), with the bench's held-span rule (lock at 27 °C before 8 us, ramps in 5 K steps over 20 us, no fall of lock and one search). The study script called `loop_model run FILES --temp-c 27 --stop-us 32 --temp-ramp 8:T:20 --force-band N` as the model bench calls it; it is not committed.
 
-| corner | band | hold_high_c | hold_low_c |
-|---|---|---|---|
-| tt | 6 | 105 | 22 |
-| tt | 7 (searched) | 77 | -8 |
-| tt | 8 | 47 | -40 |
-| ss | 7 | 105 | 27 |
-| ss | 8 (searched) | 87 | -13 |
-| ss | 9 | 47 | -40 |
-| ff | 5 | 77 | 7 |
-| ff | 6 (searched) | 57 | -18 |
-| ff | 7 | 32 | -40 |
+| corner | band | vctrl locked at 27 °C (V) | hold_high_c | hold_low_c |
+|---|---|---|---|---|
+| tt | 7 | 0.565 | 82 | -8 |
+| tt | 8 (searched) | 0.822 | 52 | -40 |
+| tt | 9 | | no lock at 27 °C | |
+| ss | 7 | 0.236 | 105 | 22 |
+| ss | 8 (searched) | 0.592 | 92 | -18 |
+| ss | 9 | 0.875 | 47 | -40 |
+| ff | 5 | 0.462 | 87 | 7 |
+| ff | 6 (searched) | 0.695 | 62 | -18 |
+| ff | 7 | 0.939 | 37 | -40 |
 
-Neighbouring bands move the span by 25 to 40 K, while each span is 75 to 100 K wide. At tt and ff no band holds both -13 and 67 °C, so no search rule, centring trial or second hold level can meet the two rows there. The searched band is already the best one at every corner.
+The searched band figures match the CI run. Neighbouring bands move the span by 25 to 55 K, while the spans are 80 to more than 110 K wide. At tt and ff no band holds both -13 and 67 °C, so no search rule, centring trial or second hold level can meet the two rows there. The searched band is the only one that meets either row at every corner.
 
-A code held over 80 K at every corner, with its lock point anywhere within half a band step of the centre, needs a span of about 80 K plus one band step, some 110 K. With the tuning per band fixed, that asks for a held-code drift near -150 ppm/K on the extracted core, against about -200 ppm/K now. The only lever found is a flatter oscillator tail (attempt 2), and it lowers the tail current at the hot ss corner. There the bandwidth is 4.87 MHz against its bound of 5 MHz (run M), and it grows by about 0.12 MHz per uA less tail reference (doc/notes/bias-vco-share-loop.md). The jitter estimate there is 1.46 ps against 1.5 ps, with a weaker swing to come from a smaller tail; it was not run on a flatter tail.
+The figures say where the lock point would have to lie: about 0.65 to 0.70 V at 27 °C would meet both rows at every corner, ff with no room, since its 80 K span is just the 80 K asked for. A band step moves the lock point by about 0.25 V, and the search leaves it wherever the band falls on the target within that step, so a fixed rule cannot hold it in a window of 0.05 V. A code held over 80 K at every corner, with its lock point anywhere within a band step, needs a span of about 80 K plus one band step, some 110 K at every corner. With the tuning per band fixed, that asks for a held-code drift near -150 ppm/K on the extracted core, against about -200 ppm/K now. The only lever found is a flatter oscillator tail (attempt 2), and it lowers the tail current at the hot ss corner, where the bandwidth is within 0.2 MHz of its bound of 5 MHz and grows by about 0.12 MHz per uA less tail reference (doc/notes/bias-vco-share-loop.md). The jitter estimate there is 1.31 ps against 1.5 ps, and it was not run on a flatter tail.
 
 ## Status
-model_hold_high and model_hold_low stand unmet, with the best figures of the table in "On the extracted core" (77, 87 and 57 °C; -8, -13 and -18 °C at tt, ss and ff). Three attempts on the tail's temperature coefficient and the band-choice runs above show them out of reach in this design, whose band step, tuning per band and tail current at ss are each held by other rows. Meeting them needs a tank whose frequency depends less on the tail current.
+model_hold_low is met at every corner on the final netlists. model_hold_high stands unmet, out of reach, with the best figures of the CI run of 78604a9 (52, 92 and 62 °C at tt, ss and ff). Three attempts on the tail's temperature coefficient and the band-choice runs above show it out of reach in this design, whose band step, tuning per band and tail current at ss are each held by other rows. Meeting it needs a tank whose frequency depends less on the tail current, or a finer band step.
