@@ -39,12 +39,12 @@ Findings on the plan
      - A reference gap freezes clk_ctl, corrupts the window and, with auto_recal, discards the held codes.
      - serious with auto_recal
      - A reference-loss detector in the fb_half domain sets ref_lost, drops lock with every code held, and holds auto_recal off for 4 us.
-     - ``model`` bench: relock_us, the worst of 1 us gaps at eight phases of clk_ctl with the codes held and auto_recal clear (1.24, 1.50 and 0.86 us at tt, ss and ff). ``logic`` bench: a 1 us gap at tt, a 1 us gap at ss with auto_recal set and a 20 us gap at ff, each relocking on the band found at the start with one search. The monitor window restarts on the reference's return: monitor_gap_window_tt (1 us) and monitor_gap_window_ff (20 us), each inside a window, raise no freq_err, and the last window reads 512 (``signoff sim signoff/rambist.toml logic`` of 1004c6b). A 1 us gap whose start was swept over the last eight cycles of a window at tt raised no flag either (doc/pll_ctl.md, model).
+     - ``model`` bench: relock_us, the worst of 1 us gaps at eight phases of clk_ctl with the codes held and auto_recal clear (1.18, 1.25 and 1.16 us at tt, ss and ff, clean-clone CI run of 67e0033). ``logic`` bench: a 1 us gap at tt, a 1 us gap at ss with auto_recal set and a 20 us gap at ff, each relocking on the band found at the start with one search. The monitor window restarts on the reference's return: monitor_gap_window_tt (1 us) and monitor_gap_window_ff (20 us), each inside a window, raise no freq_err, and the last window reads 512 (``signoff sim signoff/rambist.toml logic`` of 1004c6b). A 1 us gap whose start was swept over the last eight cycles of a window at tt raised no flag either (doc/pll_ctl.md, model).
    * - R6
      - vctrl crosses the varactor's C-V minimum, the loop gain changes sign and the loop latches at a rail, and nothing times out.
      - serious
      - A clamp in the pump below the measured minimum at every corner, and a 4 us lock time-out. The clamp watches the filter's C1 node, because the pump output carries kicks of up to Icp·R1 that would block acquisition.
-     - ``vco`` bench: cv_min_v (1.23 to 1.26 V) and kvco_sign from a 0 V to supply sweep at every corner. ``pump`` bench: clamp_v (1.12 V at tt). The model carries the measured tuning table past the turn-over, and in its cold starts vctrl peaks at 1.38, 1.35 and 1.47 V at tt, ss and ff, past the turn-over by up to 0.23 V at ff for a few ns, and every start and all nine sweep targets still lock. ``logic`` bench: timeout_pump_off_ff (pump held off, one retry, then cal_fail and nothing else). The ``bias`` bench holds the minimum 50 mV above the clamp at tt, ss and ff at both ends of the temperature and supply ranges (row bias_cv_margin), met at every point since the clamp moved to res_xhigh_po, with 86 mV at the worst (run M). At the crossing ff_passive_high, 105 C and 1.89 V it lies 2 mV below the clamp (doc/crossings.md), listed under crossings in ``signoff/pending``.
+     - ``vco`` bench: cv_min_v (1.24 to 1.29 V, clean-clone CI run of 67e0033) and kvco_sign from a 0 V to supply sweep at every corner. ``pump`` bench: clamp_v (1.10 V at tt). The model carries the measured tuning table past the turn-over, and in its cold starts vctrl peaks at 1.36, 1.34 and 1.42 V at tt, ss and ff, past the turn-over by up to 0.11 V at ff for a few ns, and every start and all nine sweep targets still lock. ``logic`` bench: timeout_pump_off_ff (pump held off, one retry, then cal_fail and nothing else). The ``bias`` bench holds the minimum 50 mV above the clamp at tt, ss and ff at both ends of the temperature and supply ranges (row bias_cv_margin), met at every point since the clamp moved to res_xhigh_po, with 114 mV at the worst (clean-clone CI run of 67e0033). At the crossing ff_passive_high, 105 C and 1.89 V it lies only 16 mV above the clamp (doc/crossings.md), listed under crossings in ``signoff/pending``.
    * - R7
      - Kvco spread across bands breaks the 3 to 5 MHz window.
      - moderate
@@ -107,27 +107,27 @@ The first closed loop and its CI run were reviewed in the same way. Each row giv
      - In CI's settling run at ff the locked error rose by about 0.5 ps a cycle until the run ended (12.8 ps of wander against 10 ps), and the same creep set 36 and 49 ps of locked error at tt and ss.
      - serious
      - The slow node is the filter's C1 node, not the pump (an open-loop run of pfd, pump and filter over 1 us at ff, doc/notes/loop-ff-creep.md). The filter was re-centred with the pump's output capacitance counted (doc/notes/filter-recentre.md), C1 later went to 48 pF (doc/notes/filter-c1-relock.md), and then to 16 pF so that the pull-in's tail decays before the lock flag (doc/notes/filter-c1-wander.md).
-     - ``loop`` bench, settling run on the final netlists: the error settles at every corner and pll_ctl declares lock at 0.80, 0.63 and 1.02 us after release, with no creep beyond the filter's own tail (0.09, 0.22 and 0.004 ps a cycle over the 32 cycles after lock at tt, ss and ff). The wander row is met at every corner: 3.08, 7.28 and 1.41 ps in the clean-clone CI run of 1f04b3d on the extracted core (before: 3.86, 8.65 and 1.05 ps in the CI run of e2b3244), on the mixed bias and the RC comparator (doc/notes/loop-wander-window.md, doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md).
+     - ``loop`` bench, settling run on the final netlists: the error settles at every corner and pll_ctl declares lock at 0.95, 0.60 and 0.95 us after release. The wander row is met at every corner: 4.24, 8.14 and 0.42 ps in the clean-clone CI run of 67e0033 on the extracted core (before: 3.08, 7.28 and 1.41 ps in the CI run of 1f04b3d, on the core with the standard-threshold pair and R1 at 14.0 kohm) (doc/notes/loop-wander-window.md, doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md). ``make loop-whole``, the whole transistor loop until it settles outside CI: wander 0.9 and 5.5 ps at ff and ss over the last 32 of 140 cycles, and at tt see doc/runs/loop-whole-tt.txt (200 cycles).
    * - F2
      - The transistor run and the settling run started from different phase steps (1011 and 807 ps at tt), because the behavioural divider's first edge used the grid latency, and the transistor oscillator was still drifting before release.
      - moderate
      - Both runs release on the same clk_ctl edge after the oscillator has settled, through the same controller delay, with the behavioural divider's first edge at the transistor divider's measured release latency (doc/notes/loop-same-step.md). The model gets the same preset and step.
-     - ``loop`` bench: the transistor cycles, the settling run and the model start from the same step (928, 1119 and 810 ps at tt, ss and ff), and the model follows the settling run within 1.6, 3.8 and 9.9% of it and the transistor cycles within 1.7, 3.6 and 6.4% (clean-clone CI run of 1f04b3d, extracted core) (step_error_pct, row model_agreement).
+     - ``loop`` bench: the transistor cycles, the settling run and the model start from the same step (928, 1120 and 810 ps at tt, ss and ff), and the model follows the settling run within 19.7, 8.0 and 10.2% of it and the transistor cycles within 2.9, 8.2 and 4.0% (clean-clone CI run of 67e0033, extracted core) (step_error_pct, row model_agreement). The tt figure, 0.3 points inside the row, comes while the pump slews vctrl_cp past the varactor's C-V minimum, where the model's error falls more slowly than in both transistor runs.
    * - F3
      - The locked phase error (36, 49 and 10 ps) used up the comparator's margin (threshold 68, 60 and 69 ps), so lock could drop in a locked loop.
      - serious
      - fb and ref reach the pfd with matched fast edges (div8's nor2_1, inv_2 and inv_8, ref_buf's inv_4 and inv_12), and dn reached phase_det through a 508 ohm resistor that centred the comparator on the locked point (doc/notes/edge-pfd-input-edges.md, doc/notes/edge-comparator-centre.md). The RC comparator has no such resistor, because its delay spreads by about 1.6 between ff and ss, so its fb-early side lies 31.7 ps from the locked point at ff (doc/notes/edge-rc-spread.md, open in ``signoff/pending`` as comparator_centre).
-     - ``model`` bench: pfd_offset_s 0.3, 4.5 and -10.1 ps at tt, ss and ff, inside the 20 ps budget, with the pin-referred thresholds 39.6 to 87.6 ps and no wide read in lock (clean-clone CI run of 1f04b3d, extracted core). At ff and 105 C the offset is -26.7 ps, past the fb-early threshold there (comparator_centre in ``signoff/pending``, finding D3). ``logic`` bench: locked_100us_tt, _ss and _ff, each corner's measured threshold and offset, 100 us in lock with no wide read. ``pump`` bench: static_phase_error_ps 4.4 ps at tt (CI run of e2b3244).
+     - ``model`` bench and the seven files of ``make model-params`` on 78604a9: the locked point at the pfd pins lies between -13.9 ps (ff, 105 C) and 31.7 ps (ss, -40 C), with at least 23.3 ps to the nearer comparator threshold at every end and no wide read in lock (clean-clone CI run of 67e0033, extracted core). The ss end at -40 C is past the 20 ps budget (comparator_centre in ``signoff/pending``, finding D3). ``logic`` bench: locked_100us_tt, _ss and _ff, each corner's measured threshold and offset, 100 us in lock with no wide read. ``pump`` bench: static_phase_error_ps 11.4, 18.0 and 0.0 ps at tt, ss and ff (CI run of 67e0033).
    * - F4
      - The linear estimates at ss gave 54.5 deg and 5.26 MHz with Kvco 140 MHz/V.
      - serious
      - The filter was re-centred on every band with the pump's output capacitance (R1 13.8 kohm, C2 0.15 pF, R3 2 kohm, C3 0.1 pF), so one Icp serves every band.
-     - ``model`` bench: the worst band gives 56.9 deg and 4.87 MHz at ss, 61.2 deg and 3.82 MHz at tt, 61.6 deg and 3.38 MHz at ff (clean-clone CI run of 1f04b3d, extracted core and the refitted filter of finding D2).
+     - ``model`` bench: the worst band gives 57.9 deg and 4.82 MHz at ss, 61.0 deg and 3.67 MHz at tt, 60.6 deg and 3.26 MHz at ff (clean-clone CI run of 67e0033, extracted core, R1 at 13.0 kohm). At the crossing of ff, 105 C and 1.71 V with low passives the bandwidth is 2.68 MHz (doc/crossings.md, open under crossings).
    * - F5
      - vctrl ran past the varactor's C-V minimum during acquisition, where the behavioural oscillator did not turn over.
      - serious
      - The settling run's oscillator and the model follow the preset band's measured tuning curve from 0 V to the supply, through the turn-over (doc/notes/loop-tuning-turnover.md, doc/notes/fit-turn-over.md).
-     - ``model`` bench: vctrl peaks 0.10, 0.08 and 0.17 V past the turn-over at tt, ss and ff during cold starts, and every cold start and sweep target still locks (sweep_unlocked = 0, clean-clone CI run of 1f04b3d, extracted core), so acquisition does not stall there. The vctrl window was therefore not lowered.
+     - ``model`` bench: vctrl peaks 0.08, 0.08 and 0.11 V past the turn-over at tt, ss and ff during cold starts, and every cold start and sweep target still locks (sweep_unlocked = 0, clean-clone CI run of 67e0033, extracted core), so acquisition does not stall there. The vctrl window was therefore not lowered.
    * - F6
      - CI used 449 CPU-minutes and up to 87 minutes, with mismatch samples repeating oscillator runs and searches in coarse long steps.
      - serious
@@ -202,14 +202,14 @@ The oscillator core was drawn and extracted, the loop was refitted on it, and th
      - The first extraction put 243 fF of wiring on each tank node against the 15 fF that the schematic carried, and the core reached only 4.73 GHz against 5.10.
      - serious
      - Metal1 only over the via end of each source and drain strip, 14 pair units in place of 16, 3 fixed capacitors per side in place of 15, and bank MIM units of 3.45 um (doc/notes/layout-tank-wiring.md, doc/notes/layout-pair-units.md).
-     - ``signoff run signoff/vco_core.toml``: DRC and LVS clean, core_range_high 5.284, 5.273 and 5.287 GHz. ``vco`` bench on the extraction: 4.609 to 5.285 GHz over the corners with an overlap of at least 1.45 steps (clean-clone CI run of 1f04b3d). 169 and 171 fF remain on outp and outn.
+     - ``signoff run signoff/vco_core.toml``: DRC and LVS clean, core_range_high 5.287, 5.282 and 5.289 GHz. ``vco`` bench on the extraction: 4.596 to 5.287 GHz over the corners with an overlap of at least 1.44 steps (clean-clone CI run of 67e0033). 169 and 171 fF remain on outp and outn.
    * - D2
      - On the extracted gain the phase margin at ss fell to 56.1 deg and the bandwidth at ff to 3.02 MHz, 0.02 MHz above its bound, because the varactor wiring raised C3 by a fifth.
      - serious
      - R1 14.0 kohm, C2 0.1 pF and R3 1.65 kohm, refitted on the extraction.
-     - ``model`` bench: 56.9, 61.2 and 61.6 deg and 4.87, 3.82 and 3.38 MHz at ss, tt and ff (clean-clone CI run of 1f04b3d). The bandwidth's spread of 1.44 between ff and ss leaves 0.13 MHz to the bounds.
+     - ``model`` bench: 57.9, 61.0 and 60.6 deg and 4.82, 3.67 and 3.26 MHz at ss, tt and ff (clean-clone CI run of 67e0033). The bandwidth's spread of 1.48 between ff and ss leaves 0.18 MHz to the upper bound.
    * - D3
-     - At ff and 105 C the pump's dynamic charge puts the locked point at -26.7 ps at the pfd pins, past the comparator's fb-early threshold of 26.1 ps, so the model never declares lock there.
+     - The pump's switching charge moves the locked point from -13.9 ps at ff and 105 C to 31.7 ps at ss and -40 C; the wider up-side enable in cp brought ff and 105 C from -26.7 ps, past the fb-early threshold, to 23.3 ps inside it (doc/notes/pump-hot-ff-offset.md). The ss end stays open under comparator_centre.
      - serious
      - Not mended. The pump's switching charge at the hot ff corner is the cause (pump bench at ff, 105 C: zero-charge offset -18.9 ps with 1.6% of DC mismatch at the lock point).
      - ``logic`` bench: drift_hot_to_cold_auto_ff, _slow_auto_ff and _step_auto_ff are listed misses, and comparator_centre stays open in ``signoff/pending``.
@@ -217,7 +217,7 @@ The oscillator core was drawn and extracted, the loop was refitted on it, and th
      - The jitter bench sorted the core's noise sources by device name, and the extraction numbers its devices, so the tank and the tail mirror dropped out of the sum (0.036 ps for the oscillator at ss).
      - serious
      - The bench groups the core's devices by their model and nets, and reads the tail's gain from a step into the tail node (doc/jitter.md). A second tail diode and mirror unit lower the tail mirror's own noise (doc/notes/noise-tail-filter.md).
-     - ``model`` bench: 1.46 ps rms at ss, 0.82 ps of it from the oscillator and 1.04 ps from ptat_bias through the tail, an estimate (clean-clone CI run of 1f04b3d). The stretch row's 1.2 ps is missed.
+     - ``model`` bench: 1.31 ps rms at ss, 0.72 ps of it from the oscillator, 0.92 ps from ptat_bias through the tail and 0.57 ps from the pump, an estimate (clean-clone CI run of 67e0033). The stretch row's 1.2 ps is missed.
    * - D5
      - The first monitor compared each window on its last clk_ctl edge and missed setup at ss by 1.55 ns.
      - moderate
@@ -227,5 +227,5 @@ The oscillator core was drawn and extracted, the loop was refitted on it, and th
      - At ss, -40 C and 1.71 V the oscillator stops at band 12 in the vco bench's sweep, and at ff with high passives, 105 C and 1.89 V the C-V minimum falls onto the clamp. The CI corners reach neither.
      - serious
      - Not mended.
-     - ``make crossings`` (doc/crossings.md). vco_cold_start and crossings stay open in ``signoff/pending``.
+     - ``make crossings`` on 78604a9 (doc/crossings.md): the oscillator now starts at ss and -40 C; the bandwidth at ff, 105 C, 1.71 V with low passives and the C-V margin at ff with high passives stay open under crossings in ``signoff/pending``.
 

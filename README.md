@@ -19,34 +19,34 @@ Every analog block is one hand-written subcircuit in `spice/`, and `spice/rambis
 
 ## Results
 
-The oscillator core is drawn in Magic and simulated from its extraction in every bench that uses it. Every other analog block is a schematic (SPICE with junction areas), and the loop model is fitted to both at the corner: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from the clean-clone CI run of 1f04b3d (run M of doc/datasheet.md, which has every row with its margin); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
+The oscillator core is drawn in Magic and simulated from its extraction in every bench that uses it. Every other analog block is a schematic (SPICE with junction areas), and the loop model is fitted to both at the corner: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from the clean-clone CI run of 67e0033 (run P of doc/datasheet.md, which has every row with its margin); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency in the window | ≤ 4.85 GHz | 4.720 | 4.609 | 4.777 | vco, extracted core |
-| highest frequency in the window | ≥ 5.10 GHz | 5.282 | 5.271 | 5.285 | vco, extracted core |
-| least band overlap | ≥ 0.25 steps | 1.54 | 1.45 | 1.60 | vco, extracted core |
-| drawn core alone, highest frequency | ≥ 5.10 GHz | 5.284 | 5.273 | 5.287 | core, extracted core |
-| reference spur | ≤ -40 dBc | -57.9 | -53.3 | -61.0 | pump (eight mismatch samples at tt: -60.1 to -54.7) |
-| comparator threshold, least margin | 40 to 100 ps | 61.5 | 86.7 | 47.2 | detector, schematic (eight samples at tt: 61.9 to 76.2) |
-| cold lock | ≤ 8 us | 3.91 | 3.84 | 3.85 | model |
-| relock after a 1 us reference gap | ≤ 3 us | 1.22 | 1.13 | 1.13 | model |
-| phase margin, worst band | ≥ 55° | 61.2 | 56.9 | 61.6 | model |
-| bandwidth, worst band | 3 to 5 MHz | 3.82 | 4.87 | 3.38 | model |
-| random jitter, 10 kHz to 77.76 MHz, an estimate | ≤ 1.5 ps at ss | | 1.46 | | model, extracted core (doc/jitter.md) |
+| lowest frequency in the window | ≤ 4.85 GHz | 4.721 | 4.596 | 4.779 | vco, extracted core |
+| highest frequency in the window | ≥ 5.10 GHz | 5.286 | 5.280 | 5.287 | vco, extracted core |
+| least band overlap | ≥ 0.25 steps | 1.58 | 1.44 | 1.64 | vco, extracted core |
+| drawn core alone, highest frequency | ≥ 5.10 GHz | 5.287 | 5.282 | 5.289 | core, extracted core |
+| reference spur | ≤ -40 dBc | -61.2 | -56.9 | -63.8 | pump (eight mismatch samples at tt: -64.2 to -57.0) |
+| comparator threshold, least margin | 40 to 100 ps | 61.2 | 86.7 | 42.8 | detector, schematic (eight samples at tt: 59.0 to 76.5) |
+| cold lock | ≤ 8 us | 3.75 | 3.82 | 3.81 | model |
+| relock after a 1 us reference gap | ≤ 3 us | 1.18 | 1.25 | 1.16 | model |
+| phase margin, worst band | ≥ 55° | 61.0 | 57.9 | 60.6 | model |
+| bandwidth, worst band | 3 to 5 MHz | 3.67 | 4.82 | 3.26 | model |
+| random jitter, 10 kHz to 77.76 MHz, an estimate | ≤ 1.5 ps at ss | | 1.31 | | model, extracted core (doc/jitter.md) |
 | 1% frequency error to freq_err | ≤ 13.2 us | 10.3 | 10.3 | 10.3 | model with the Verilated pll_ctl |
 | monitor flags in lock | 0 | 0 | 0 | 0 | model with the Verilated pll_ctl |
-| held code keeps lock up to (own row) | ≥ 67 °C | 77 | 87 | 57 | model (open) |
-| held code keeps lock down to (own row) | ≤ -13 °C | -8 | -13 | -18 | model (open) |
+| held code keeps lock up to (own row) | ≥ 67 °C | 52 | 92 | 62 | model (out of reach) |
+| held code keeps lock down to (own row) | ≤ -13 °C | -40 | -18 | -18 | model |
 | bias outputs against tt, -40 and 105 °C, 1.71 and 1.89 V (own rows) | 0.7 to 1.4 | 0.87 to 1.11 | 0.76 to 0.98 | 1.01 to 1.31 | bias |
-| C-V minimum above the clamp, the same points (own row) | ≥ 50 mV | 97 | 97 | 86 | bias |
-| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 3.08 | 7.28 | 1.41 | loop, settling run |
-| model against the transistors, worst cycle | ≤ 20% of the step | 1.7 | 3.8 | 9.9 | loop |
-| supply power | ≤ 36 mW | 13.8 | 11.8 | 16.2 | loop, ten transistor cycles |
-| controller cases failed | 0 | 0 of 53 | | | logic (three listed misses) |
+| C-V minimum above the clamp, the same points (own row) | ≥ 50 mV | 123 | 114 | 126 | bias |
+| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 4.24 | 8.14 | 0.42 | loop, settling run |
+| model against the transistors, worst cycle | ≤ 20% of the step | 19.8 | 8.1 | 10.2 | loop |
+| supply power | ≤ 36 mW | 13.7 | 11.8 | 16.2 | loop, ten transistor cycles |
+| controller cases failed | 0 | 0 of 53 | | | logic (two listed misses) |
 | pll_ctl routed, worst setup and hold slack of ss and ff with a 5% derate | ≥ 0 ns | 0.37 and 0.09 | | | flow, stock OpenROAD flow (doc/flow.md) |
 
-The whole transistor loop takes about 50 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors would take close to three CPU-hours a corner, far over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model follows both runs within 9.9% of the step (run M). `make loop-whole` runs the whole transistor loop until it settles, outside CI. It has not been run on the final netlists (own row loop_whole in `signoff/pending`).
+The whole transistor loop takes about 20 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors takes over an hour of CPU a corner, over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model follows both runs within 19.8% of the step (run P). `make loop-whole` runs the whole transistor loop until it settles, outside CI; its records at the three corners are in `doc/runs/` (doc/datasheet.md, "Loop model and closed loop").
 
 ## Running it
 
@@ -96,14 +96,13 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 ## Status
 
-Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, and the bias, crossing and fault runs. The last clean-clone CI run (1f04b3d) took 23.0 minutes and 168.6 CPU-minutes on this 8-core machine and ended SIGNOFF OPEN for rambist and SIGNOFF PASS for vco_core (doc/notes/ci-cost.md).
+Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. The last clean-clone CI run (67e0033) took 34.0 minutes and 221.0 CPU-minutes on this 8-core machine, shared with a whole-loop run, and ended SIGNOFF OPEN for rambist and SIGNOFF PASS for vco_core (doc/notes/ci-cost.md).
 
 These stand open in `signoff/pending`, which CI prints after every run:
 
-- A code calibrated at 27 °C keeps lock over spans of 75 to 100 K that are not centred on 27 °C, so model_hold_high misses at ff and model_hold_low at tt (doc/notes/model-held-span.md, three attempts).
-- At ss, -40 °C and 1.71 V the oscillator does not start from a small signal and stops at band 12 (doc/crossings.md).
-- At ff and 105 °C the pump's dynamic charge puts the locked point past the comparator's fb-early threshold, so the model never declares lock there (three listed controller cases).
-- At ff with high passives, 105 °C and 1.89 V, the varactor's C-V minimum falls onto the clamp (doc/crossings.md).
-- The whole transistor loop has not been run until it settles.
+- model_hold_high, out of reach: a code calibrated at 27 °C keeps lock up to 52, 92 and 62 °C at tt, ss and ff, against 67 °C (doc/notes/model-held-span.md, three attempts and the band-choice runs).
+- The pump's locked offset at the pfd pins reaches 31.7 ps at ss and -40 °C, over the architecture's budget of 20 ps, with at least 23.3 ps of comparator margin at every end (comparator_centre).
+- Two controller cases of a cooling ramp at ff end on band 7, one band from the case's rule.
+- At two crossings outside CI the bandwidth falls to 2.68 MHz and the C-V minimum comes within 16 mV of the clamp (doc/crossings.md).
 
 doc/design_review.rst lists each finding with the test or run that covers it.

@@ -264,3 +264,18 @@ The model bench grew by the jitter estimate, whose impulse sensitivity transient
 The head after it, c37ccd5, whose only code change renders the jitter decks from shared text (the decks are the same to the byte), was run once more the same way. It took 23.3 minutes and 168.5 CPU-minutes, ended SIGNOFF OPEN for rambist and SIGNOFF PASS for vco_core, and gave the same figures as 1f04b3d.
 
 3cc243e keeps the monitor's binary count beside its Gray register in pll_ctl. Its clean-clone run took 22.3 minutes and 162.6 CPU-minutes, ended SIGNOFF OPEN for rambist and SIGNOFF PASS for vco_core, and changed no figure but the flow's slack (doc/flow.md).
+
+The clean-clone CI run of 67e0033 (run P of doc/datasheet.md: the low-threshold NMOS pair in the extracted core, the wider up-side enable in cp, R1 at 13.0 kohm) took 34.0 minutes and 221.0 CPU-minutes (`.ci/bench_times.py`), and ended SIGNOFF OPEN for rambist and SIGNOFF PASS for vco_core. One `make loop-whole CORNER=tt` (a single ngspice run) shared the host with it for its whole length.
+
+| bench | CPU a run (minutes) | runs |
+|---|---|---|
+| loop | 18.1 to 20.8 | 3 |
+| model | 16.3 to 18.5 | 3 |
+| vco | 7.8 to 8.5 | 3 |
+| flow | 4.4 | 1 |
+| pump | 2.7 to 4.0 | 11 |
+| bias | 1.4 to 2.5 | 12 |
+| detector | 1.3 to 2.1 | 11 |
+| divider | 1.0 to 1.1 | 3 |
+
+Every bench took 25 to 45% more CPU than in the run of 1f04b3d, the divider too, whose decks did not change (1.0 to 1.1 against 0.8 to 0.9 CPU-minutes), so most of the growth is the shared host's, and the run is over the 200 CPU-minutes of the budget by that much. The CI run of 78604a9, with the same circuits and a quiet host, took 21.7 minutes of wall time (its CPU time was not recorded here). This is noted and not chased.
