@@ -74,12 +74,19 @@ TEST(filter_shares_charge_between_c2_and_c1)
     }
 }
 
-TEST(filter_hold_pulls_to_vsearch)
+// R1 and R3 so large that only the hold paths act, each on its own capacitor
+FilterValues hold_paths_only()
 {
-    // R1 and R3 so large that only the hold path acts on C2
     FilterValues values = nominal();
     values.r1_ohm = 1e15;
     values.r3_ohm = 1e15;
+    return values;
+}
+
+TEST(filter_hold_pulls_to_vsearch)
+{
+    // only the hold path acts on C2
+    FilterValues values = hold_paths_only();
     Filter filter(values);
     double tau = values.hold_ohm * values.c2_f;
     for (double t : {0.2e-9, 1e-9}) {
@@ -92,10 +99,8 @@ TEST(filter_hold_pulls_to_vsearch)
 
 TEST(filter_hold_charges_c1_to_its_own_level)
 {
-    // R1 and R3 so large that only the vint hold path acts on C1
-    FilterValues values = nominal();
-    values.r1_ohm = 1e15;
-    values.r3_ohm = 1e15;
+    // only the vint hold path acts on C1
+    FilterValues values = hold_paths_only();
     Filter filter(values);
     double tau = values.hold_vint_ohm * values.c1_f;
     for (double t : {5e-9, 24.8e-9, 100e-9}) {
