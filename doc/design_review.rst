@@ -107,7 +107,7 @@ The first closed loop and its CI run were reviewed in the same way. Each row giv
      - In CI's settling run at ff the locked error rose by about 0.5 ps a cycle until the run ended (12.8 ps of wander against 10 ps), and the same creep set 36 and 49 ps of locked error at tt and ss.
      - serious
      - The slow node is the filter's C1 node, not the pump (an open-loop run of pfd, pump and filter over 1 us at ff, doc/notes/loop-ff-creep.md). The filter was re-centred with the pump's output capacitance counted (doc/notes/filter-recentre.md), C1 later went to 48 pF (doc/notes/filter-c1-relock.md), and then to 16 pF so that the pull-in's tail decays before the lock flag (doc/notes/filter-c1-wander.md).
-     - ``loop`` bench, settling run on the final netlists: the error settles at every corner and pll_ctl declares lock at 0.95, 0.60 and 0.95 us after release. The wander row is met at every corner: 4.24, 8.14 and 0.42 ps in the clean-clone CI run of 67e0033 on the extracted core (before: 3.08, 7.28 and 1.41 ps in the CI run of 1f04b3d, on the core with the standard-threshold pair and R1 at 14.0 kohm) (doc/notes/loop-wander-window.md, doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md). ``make loop-whole``, the whole transistor loop until it settles outside CI: wander 0.9 and 5.5 ps at ff and ss over the last 32 of 140 cycles, and at tt see doc/runs/loop-whole-tt.txt (200 cycles).
+     - ``loop`` bench, settling run on the final netlists: the error settles at every corner and pll_ctl declares lock at 0.95, 0.60 and 0.95 us after release. The wander row is met at every corner: 4.24, 8.14 and 0.42 ps in the clean-clone CI run of 67e0033 on the extracted core (before: 3.08, 7.28 and 1.41 ps in the CI run of 1f04b3d, on the core with the standard-threshold pair and R1 at 14.0 kohm) (doc/notes/loop-wander-window.md, doc/notes/filter-c1-wander.md, doc/notes/loop-settling-tolerance.md). ``make loop-whole``, the whole transistor loop until it settles outside CI: wander 0.9 and 5.5 ps at ff and ss over the last 32 of 140 cycles, and 1.2 ps at tt over the last 32 of 200 cycles (doc/runs/).
    * - F2
      - The transistor run and the settling run started from different phase steps (1011 and 807 ps at tt), because the behavioural divider's first edge used the grid latency, and the transistor oscillator was still drifting before release.
      - moderate
