@@ -153,8 +153,8 @@ signoff: all
 # takes at tt to lock and a wander window, is about 50 CPU-minutes, over the bench's 30
 # minutes, so it runs outside signoff on the header and netlist of the last make loop.
 # At tt the whole loop's tail outlasts 140 cycles (13.3 ps of wander over the last 32
-# on 78604a9), so its record was made with WHOLE_CYCLES=200.
-WHOLE_CYCLES ?= 140
+# on 78604a9), so tt runs 200.
+WHOLE_CYCLES ?= $(if $(filter tt,$(CORNER)),200,140)
 
 # ngspice reads the start-up file that signoff wrote for that run, because without
 # ngbehavior=hsa the oscillator decks start from another operating point.

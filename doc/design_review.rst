@@ -112,7 +112,7 @@ The first closed loop and its CI run were reviewed in the same way. Each row giv
      - The transistor run and the settling run started from different phase steps (1011 and 807 ps at tt), because the behavioural divider's first edge used the grid latency, and the transistor oscillator was still drifting before release.
      - moderate
      - Both runs release on the same clk_ctl edge after the oscillator has settled, through the same controller delay, with the behavioural divider's first edge at the transistor divider's measured release latency (doc/notes/loop-same-step.md). The model gets the same preset and step.
-     - ``loop`` bench: the transistor cycles, the settling run and the model start from the same step (928, 1120 and 810 ps at tt, ss and ff), and the model follows the settling run within 19.7, 8.0 and 10.2% of it and the transistor cycles within 2.9, 8.2 and 4.0% (clean-clone CI run of 67e0033, extracted core) (step_error_pct, row model_agreement). The tt figure, 0.3 points inside the row, comes while the pump slews vctrl_cp past the varactor's C-V minimum, where the model's error falls more slowly than in both transistor runs.
+     - ``loop`` bench: the transistor cycles, the settling run and the model start from the same step (928, 1120 and 810 ps at tt, ss and ff), and the model follows the settling run within 19.7, 8.0 and 10.2% of it and the transistor cycles within 2.9, 8.2 and 4.0% (clean-clone CI run of 67e0033, extracted core) (step_error_pct, row model_agreement). The tt figure, 0.3 points inside the row, comes while the pump slews vctrl_cp past the varactor's C-V minimum, where the model's error falls more slowly than in the settling run and the whole transistor loop; the model's tuning past the turn-over is the likely cause, not checked.
    * - F3
      - The locked phase error (36, 49 and 10 ps) used up the comparator's margin (threshold 68, 60 and 69 ps), so lock could drop in a locked loop.
      - serious

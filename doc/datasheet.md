@@ -114,7 +114,7 @@ Every row of the specification at every corner, from run P, the clean-clone CI r
 
 The core row comes from `signoff run signoff/vco_core.toml` in run P, which also passed DRC, LVS, extraction and its fault. The jitter figure is an estimate from the oscillator's impulse sensitivity function and the .noise of every source, shaped by the loop (doc/jitter.md): at ss 0.72 ps comes from the oscillator, 0.92 ps from ptat_bias through the tail, 0.57 ps from the pump and 0.19 ps from the edges. ngspice's devices are silent in transient, so no transient's jitter is given as random jitter. At tt and ff the same estimate gives 2.49 and 2.83 ps, outside the row's corner.
 
-The model follows the settling run within 19.8% of the step at tt, 0.2 points inside the row. The largest difference (183 ps at cycle 26 of 181) comes while the pump slews vctrl_cp up to 1.36 V, past the varactor's C-V minimum: the model's error falls more slowly there than in both transistor runs (doc/runs/loop-whole-tt.txt), so its tuning past the turn-over gives too little frequency.
+The model follows the settling run within 19.8% of the step at tt, 0.2 points inside the row. The largest difference (183 ps at cycle 26 of 181) comes while the pump slews vctrl_cp up to 1.36 V, past the varactor's C-V minimum: the model's error falls more slowly there than in the settling run and in the whole transistor loop (doc/runs/loop-whole-tt.txt). The likely cause is the model's tuning table past the turn-over, which gives too little frequency there; that was not checked.
 
 Figures that have no limit, from the same run:
 
@@ -262,7 +262,7 @@ At tt the run of 140 cycles ended with 13.3 ps of wander over its last 32 cycles
 ## Runs
 
 - P: the clean-clone CI run of 67e0033 (`bash .ci/run` with an empty HOME), 34.0 minutes and 221.0 CPU-minutes on this 8-core machine, shared with one whole-loop run (doc/notes/ci-cost.md). Extracted oscillator core with the low-threshold NMOS pair, every other block from its schematic. Its circuits are those of every later commit.
-- Whole loop: `make loop-whole CORNER=C` on the netlists of 78604a9, after `make loop CORNER=C`, at ss and ff with 140 reference cycles and at tt with WHOLE_CYCLES=200; the records are in doc/runs/.
+- Whole loop: `make loop-whole CORNER=C` on the netlists of 78604a9, after `make loop CORNER=C`, at ss and ff with 140 reference cycles and at tt with 200 (the Makefile's default for each corner); the records are in doc/runs/.
 - Crossings: `make crossings` on 78604a9 (doc/crossings.md).
 - M: the clean-clone CI run of 1f04b3d, 23.0 minutes and 168.6 CPU-minutes, the earlier core with the standard-threshold NMOS pair and R1 at 14.0 kohm; it is named only in the comparison of schematic and extraction above.
 - J: `signoff sim signoff/rambist.toml BENCH --corner tt,ss,ff` of a59f785 for the bias, vco, pump, filter, detector, model and loop benches after `make model-params`, all on the schematic before the core was drawn.

@@ -10,3 +10,8 @@ A ramp of 145 C in 20 us is about a thousand times faster than any die can heat 
 
 ## Fix
 Nothing in pll_ctl changed. The ramp case failed with C1 at 80 pF, whose slow tail held the tracking error past the comparator's threshold for most of each 4 us time-out. With C1 at 48 pF (filter-c1-relock.md) the loop tracks the same ramp with a smaller standing error and holds lock until 11.3 us. The search that auto_recal starts at 15.4 us locks on band 5 at 19.8 us, lock drops again at 21.2 us as the temperature keeps falling, and the next search locks on band 10 at 28.8 us (make model-params on the final netlists, then the logic bench). Each search that ends in lock starts a fresh time-out with its own retry, so cal_fail is not reached. The case now passes with its expectations unchanged.
+
+## On the final netlists
+With the extracted core's lower held-code drift (about -200 ppm/K) and the parameter files of `make model-params` on 78604a9, drift_hot_to_cold_auto_ff and drift_hot_to_cold_slow_auto_ff no longer end in cal_fail but on band 7, where the case's rule gives band 8 or 9 at -40 °C (logic bench, `build/bin/logic_bench tests/cases/CASE.case`). In the 20 us ramp, lock drops at 14.2 us (about 60 °C) and the search that auto_recal starts locks on band 7 at 21.4 us (about 8 °C); in the 200 us ramp the last search locks on band 7 at about -1 °C. Band 7 then keeps lock all the way to -40 °C with vctrl at 0.279 V, 21 mV under the 0.3 V window that the rule uses, so no loss of lock starts another search. drift_hot_to_cold_step_auto_ff, which searches at -40 °C, ends on band 9 and passes.
+
+The cause is in the controller's rule, not in the loop: pll_ctl searches again only on a lasting loss of lock or a frequency flag, and has no view of vctrl, so a band that still holds lock below the window is kept. Nothing was changed; the two cases stay listed misses in `signoff/pending`. A window comparator on vctrl feeding pll_ctl would close it; it is not in the architecture's ports.
