@@ -10,15 +10,19 @@
 // sequencer leaves its bias wait, whichever reference edges clk_ctl follows.
 // SETTLE_WAIT is cut from 8 to its least value of 2 for the same reason, because
 // the behavioural oscillator has no bank plates to settle before the loop closes.
+// OSC_WAIT is cut from 28 to 1 so that it stays below the cut BIAS_WAIT. The
+// behavioural oscillator runs from the start and has no tail filter, so osc_en
+// and tail_fast time nothing in that run.
 module pll_ctl_cosim (
   input  [15:0] stimulus,   // clk_ctl fb_half rst_n wide reg_addr[2:0] reg_write reg_wdata[7:0]
-  output [17:0] response    // reg_rdata[7:0] bias_en osc_en band[3:0] hold cp_en div_rst lock
+  output [18:0] response    // reg_rdata[7:0] bias_en osc_en tail_fast band[3:0] hold cp_en div_rst lock
 );
 
   wire [7:0] reg_rdata;
   wire [3:0] band;
   wire       bias_en;
   wire       osc_en;
+  wire       tail_fast;
   wire       hold;
   wire       cp_en;
   wire       div_rst;
@@ -26,6 +30,7 @@ module pll_ctl_cosim (
 
   pll_ctl #(
     .BIAS_WAIT   (3),
+    .OSC_WAIT    (1),
     .SETTLE_WAIT (2)
   ) controller (
     .clk_ctl   (stimulus[15]),
@@ -38,6 +43,7 @@ module pll_ctl_cosim (
     .reg_rdata (reg_rdata),
     .bias_en   (bias_en),
     .osc_en    (osc_en),
+    .tail_fast (tail_fast),
     .band      (band),
     .hold      (hold),
     .cp_en     (cp_en),
@@ -45,6 +51,6 @@ module pll_ctl_cosim (
     .lock      (lock)
   );
 
-  assign response = {reg_rdata, bias_en, osc_en, band, hold, cp_en, div_rst, lock};
+  assign response = {reg_rdata, bias_en, osc_en, tail_fast, band, hold, cp_en, div_rst, lock};
 
 endmodule

@@ -487,7 +487,7 @@ def transistor_deck(band, vctrl, cycles):
     early = release + T_REF + 2e-9
     return """
 .include {top}
-xdut ref_in clk_p clk_n clk_ctl fb_half wide {bits} cp_en vss div_rst bias_en osc_en vdd vss rambist
+xdut ref_in clk_p clk_n clk_ctl fb_half wide {bits} cp_en vss div_rst bias_en osc_en tail_fast vdd vss rambist
 {reference}
 * ENABLES
 * Bias and oscillator run from the start, so the tail bias has settled by the release.
@@ -495,6 +495,9 @@ vbias_en bias_source 0 {{vdd}}
 rbias_en bias_source bias_en 1k
 vosc_en osc_source 0 {{vdd}}
 rosc_en osc_source osc_en 1k
+* The operating point already has the tail filter settled, so its bypass stays off.
+vtail_fast tail_source 0 0
+rtail_fast tail_source tail_fast 1k
 
 * RELEASE
 * A flop on clk_ctl with the controller's delays takes div_rst low and cp_en high on
@@ -744,9 +747,10 @@ aregisters [rst_n_d addr2_d addr1_d addr0_d write_d data7_d data6_d data5_d data
 + data1_d data0_d] registers
 acontroller [clock_d half_d rst_n_d wide_d addr2_d addr1_d addr0_d write_d data7_d data6_d data5_d
 + data4_d data3_d data2_d data1_d data0_d] [read7_d read6_d read5_d read4_d read3_d read2_d read1_d
-+ read0_d bias_en_d osc_en_d band3_d band2_d band1_d band0_d hold_d cp_en_d div_rst_d lock_d] controller
-aoutputs [cp_en_d hold_d div_rst_d lock_d osc_en_d band3_d band2_d band1_d band0_d]
-+ [cp_en hold div_rst lock osc_en band3 band2 band1 band0] bridge_out
++ read0_d bias_en_d osc_en_d tail_fast_d band3_d band2_d band1_d band0_d hold_d cp_en_d div_rst_d
++ lock_d] controller
+aoutputs [cp_en_d hold_d div_rst_d lock_d osc_en_d tail_fast_d band3_d band2_d band1_d band0_d]
++ [cp_en hold div_rst lock osc_en tail_fast band3 band2 band1 band0] bridge_out
 
 * LOADS
 cwide wide 0 10f

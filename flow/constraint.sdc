@@ -41,7 +41,7 @@ set_input_delay -clock clk_ctl -min [expr 0.25 * $period] [get_ports wide]
 set_false_path -from [get_ports rst_n]
 
 # OUTPUTS
-set analog_outputs [get_ports {bias_en osc_en band[*] hold cp_en div_rst}]
+set analog_outputs [get_ports {bias_en osc_en tail_fast band[*] hold cp_en div_rst}]
 set_output_delay -clock clk_ctl -max [expr 0.50 * $period] $analog_outputs
 set_output_delay -clock clk_ctl -min 0.0 $analog_outputs
 

@@ -1,6 +1,7 @@
 // Band-calibrating controller of the Rambist PLL.
 module pll_ctl #(
-  parameter int BIAS_WAIT      = 56,   // clk_ctl cycles from bias_en to osc_en (0.72 us)
+  parameter int BIAS_WAIT      = 56,   // clk_ctl cycles from bias_en to the first trial (0.72 us)
+  parameter int OSC_WAIT       = 28,   // clk_ctl cycles from bias_en to osc_en (0.36 us), 1 to BIAS_WAIT - 1
   parameter int SETTLE_WAIT    = 8,    // div_rst high before each trial and at loop close (0.1 us), at least 2
   parameter int WINDOW         = 32,   // race length in clk_ctl cycles and in whole fb_half periods
   parameter int LOCK_QUIET     = 32,   // consecutive quiet reads that declare lock
@@ -20,6 +21,7 @@ module pll_ctl #(
   output logic [7:0] reg_rdata,
   output logic       bias_en,
   output logic       osc_en,
+  output logic       tail_fast,        // vco_core tail filter bypassed, from reset to the end of the bias wait
   output logic [3:0] band,             // larger code = more capacitance = lower frequency
   output logic       hold,
   output logic       cp_en,
@@ -36,6 +38,7 @@ module pll_ctl #(
   localparam int COUNT_WIDTH = 11;     // FCOUNT, up to four times the window's count
   localparam int CYCLE_WIDTH = $clog2(MONITOR_CYCLES);
 
+  localparam logic [STEP_WIDTH-1:0]  OSC_LAST     = STEP_WIDTH'(OSC_WAIT - 1);
   localparam logic [STEP_WIDTH-1:0]  BIAS_LAST    = STEP_WIDTH'(BIAS_WAIT - 1);
   localparam logic [STEP_WIDTH-1:0]  ENABLE_STEP  = STEP_WIDTH'(SETTLE_WAIT - 2);
   localparam logic [STEP_WIDTH-1:0]  SETTLE_LAST  = STEP_WIDTH'(SETTLE_WAIT - 1);
@@ -194,6 +197,7 @@ module pll_ctl #(
       step_count <= '0;
       bias_en    <= 1'b0;
       osc_en     <= 1'b0;
+      tail_fast  <= 1'b1;
       band       <= 4'd0;
       hold       <= 1'b0;
       cp_en      <= 1'b0;
@@ -208,6 +212,7 @@ module pll_ctl #(
     end else if (calibrate) begin
       // Calibration start
       osc_en     <= 1'b1;
+      tail_fast  <= 1'b0;
       cp_en      <= 1'b0;
       div_rst    <= 1'b1;
       fb_enable  <= 1'b0;
@@ -236,9 +241,13 @@ module pll_ctl #(
 
         // vint charges through R1 far slower than one trial, so hold starts
         // with the bias wait unless a forced band will skip the search.
+        // osc_en rises OSC_WAIT cycles in, while tail_fast still bypasses the
+        // tail filter, so the oscillator starts on a settled bias and has the
+        // rest of the wait to settle before the filter is switched in.
         BIAS: begin
           hold       <= !force_band;
           step_count <= step_count + 1'b1;
+          if (step_count == OSC_LAST) osc_en <= 1'b1;
         end
 
         // Trial code settles with the divider held

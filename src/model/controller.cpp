@@ -8,8 +8,8 @@ namespace model {
 bool ControllerOutputs::operator==(const ControllerOutputs& other) const
 {
     return reg_rdata == other.reg_rdata && bias_en == other.bias_en && osc_en == other.osc_en &&
-           band == other.band && hold == other.hold && cp_en == other.cp_en && div_rst == other.div_rst &&
-           lock == other.lock;
+           tail_fast == other.tail_fast && band == other.band && hold == other.hold && cp_en == other.cp_en &&
+           div_rst == other.div_rst && lock == other.lock;
 }
 
 struct Controller::Core {
@@ -44,6 +44,7 @@ ControllerOutputs Controller::evaluate(const ControllerInputs& inputs)
     outputs.reg_rdata = top.reg_rdata;
     outputs.bias_en = top.bias_en;
     outputs.osc_en = top.osc_en;
+    outputs.tail_fast = top.tail_fast;
     outputs.band = top.band & 15;
     outputs.hold = top.hold;
     outputs.cp_en = top.cp_en;

@@ -19,6 +19,7 @@ struct ControllerOutputs {
     uint8_t reg_rdata = 0;
     bool bias_en = false;
     bool osc_en = false;
+    bool tail_fast = false;
     uint8_t band = 0;
     bool hold = false;
     bool cp_en = false;

@@ -5,7 +5,7 @@ module reset_tb;
 
   localparam int  PHASES     = 18;
   localparam int  CYCLES     = 500;       // clk_ctl edges checked after each release
-  localparam int  OUTPUTS    = 18;
+  localparam int  OUTPUTS    = 19;
   localparam real CLK_PERIOD = 12.860;    // 77.76 MHz
   localparam real FB_PERIOD  = 12.577;    // unrelated to clk_ctl
   localparam real FB_START   = 3.1;
@@ -61,7 +61,7 @@ module reset_tb;
   for (genvar i = 0; i < PHASES; i++) begin : g_dut
     logic [7:0] reg_rdata;
     logic [3:0] band;
-    logic       bias_en, osc_en, hold, cp_en, div_rst, lock;
+    logic       bias_en, osc_en, tail_fast, hold, cp_en, div_rst, lock;
 
     pll_ctl u_dut (
       .clk_ctl   (clk_ctl),
@@ -74,6 +74,7 @@ module reset_tb;
       .reg_rdata (reg_rdata),
       .bias_en   (bias_en),
       .osc_en    (osc_en),
+      .tail_fast (tail_fast),
       .band      (band),
       .hold      (hold),
       .cp_en     (cp_en),
@@ -81,7 +82,7 @@ module reset_tb;
       .lock      (lock)
     );
 
-    assign outputs[i] = {reg_rdata, band, bias_en, osc_en, hold, cp_en, div_rst, lock};
+    assign outputs[i] = {reg_rdata, band, bias_en, osc_en, tail_fast, hold, cp_en, div_rst, lock};
   end
 
   function automatic real phase(input real t, input real first_rise, input real period);
@@ -114,7 +115,7 @@ module reset_tb;
             seen_unknown[b]    = 1'b1;
           end
         end
-        if (outputs[i][4] === 1'b1 && outputs[i][1] === 1'b0) searched[i] = 1'b1;
+        if (outputs[i][5] === 1'b1 && outputs[i][1] === 1'b0) searched[i] = 1'b1;
         edges[i]++;
       end
     end

@@ -57,7 +57,7 @@ Both corners are timed in one OpenROAD session and repaired together. The platfo
 | reg_addr, reg_write, reg_wdata | input delay 30% of the period, 0 ns at least |
 | wide | input delay 0.25 of the period at least and 0.75 of it plus 0.6 ns at most |
 | rst_n | false path |
-| bias_en, osc_en, band, hold, cp_en, div_rst | output delay 50% of the period, 0 ns at least |
+| bias_en, osc_en, tail_fast, band, hold, cp_en, div_rst | output delay 50% of the period, 0 ns at least |
 | reg_rdata, lock | output delay 30% of the period, 0 ns at least |
 | inputs | driven by sky130_fd_sc_hd__buf_4 |
 | outputs | 20 fF load |

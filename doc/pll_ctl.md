@@ -18,6 +18,7 @@ Two clocks drive it. clk_ctl is the reference divided by 2 (77.76 MHz). fb_half 
 | reg_rdata | out | 8 | addressed register, combinational from flops |
 | bias_en | out | 1 | ptat_bias enable |
 | osc_en | out | 1 | vco_core enable |
+| tail_fast | out | 1 | vco_core tail filter bypass, high from reset until the bias wait ends |
 | band | out | 4 | bank code, band[3] is the MSB (8 units), a larger code gives a lower frequency |
 | hold | out | 1 | cp holds vctrl at vsearch |
 | cp_en | out | 1 | pump enable |
@@ -28,11 +29,12 @@ Every output except lock and reg_rdata comes straight from a clk_ctl flop.
 
 ## Timing parameters
 
-The module parameters carry the product values. A bench may shorten BIAS_WAIT when the bias is already on, and must say so.
+The module parameters carry the product values. A bench may shorten BIAS_WAIT when the bias is already on, and must say so. OSC_WAIT must then be shortened too, because it has to stay below BIAS_WAIT.
 
 | parameter | value | time at 77.76 MHz | use |
 |---|---|---|---|
-| BIAS_WAIT | 56 | 0.72 us | bias_en to osc_en, at least twice the slowest settling of the bias bench |
+| BIAS_WAIT | 56 | 0.72 us | bias_en to the first trial, at least twice the slowest settling of the bias bench |
+| OSC_WAIT | 28 | 0.36 us | bias_en to osc_en, from 1 to BIAS_WAIT - 1 |
 | SETTLE_WAIT | 8 | 0.10 us | div_rst high before each trial and at loop close (at least 2) |
 | WINDOW | 32 | 0.41 us | race window in clk_ctl cycles and in whole fb_half periods |
 | LOCK_QUIET | 32 | 0.41 us | quiet reads that declare lock |
@@ -43,16 +45,19 @@ The module parameters carry the product values. A bench may shorten BIAS_WAIT wh
 
 ## Start-up
 
-After reset the sequencer starts by itself. bias_en rises on the first clk_ctl edge after the reset synchroniser releases, and osc_en rises BIAS_WAIT cycles later. div_rst is high from reset, so fb_half stays still until the first trial releases it. cp_en stays low. With force_band clear, hold rises with bias_en, so vctrl sits at vsearch for the whole search. Raising hold at the start of the bias wait matters because vint follows vsearch only through R1 (R1·C1 was about 0.7 us with C1 at 48 pF, 0.22 us now; cp's second hold gate on vint now drives it too), and a vint still far below vsearch at the first trial pulls vctrl_cp down through the hold source and biases the MSB decision (doc/notes/model-search-vint.md). With force_band set, hold stays low.
+After reset the sequencer starts by itself. bias_en rises on the first clk_ctl edge after the reset synchroniser releases, osc_en rises OSC_WAIT cycles later, and the first calibration starts BIAS_WAIT cycles after bias_en. tail_fast is high from reset and falls on the edge that ends the bias wait. Nothing raises it again before the next reset, so start writes, time-out retries, automatic recalibrations, reference gaps and force_band all leave it low. div_rst is high from reset, so fb_half stays still until the first trial releases it. cp_en stays low. With force_band clear, hold rises with bias_en, so vctrl sits at vsearch for the whole search. Raising hold at the start of the bias wait matters because vint follows vsearch only through R1 (R1·C1 was about 0.7 us with C1 at 48 pF, 0.22 us now; cp's second hold gate on vint now drives it too), and a vint still far below vsearch at the first trial pulls vctrl_cp down through the hold source and biases the MSB decision (doc/notes/model-search-vint.md). With force_band set, hold stays low.
 
 The bias wait is set from the bias bench. From en, ptat_bias brings the oscillator's inputs within 0.1% of their final values, and the oscillator then comes within 1 MHz of its final frequency, in at most 0.274 us over tt, ss and ff at -40 and 105 °C and 1.71 and 1.89 V, the slowest at ss, -40 °C and 1.71 V (`signoff sim signoff/rambist.toml bias --corner tt,ss,ff`, schematic of a59f785). BIAS_WAIT (56 cycles, 0.72 us) is more than twice that, and the bias bench's settling row holds the settling to half of it. A first trial on a bias that has not settled can flip the MSB decision, which a successive approximation never undoes: at tt an oscillator 30 MHz high through the first trial costs a time-out and a second search, and lock comes at 10.0 us (`loop_model run tests/cases/params_tt_27c.txt --osc-offset 30e6:1.3`). The logic case bias_offset_tt holds the oscillator 1 MHz high, the settling row's bound, through the first trial and still ends on the rule's band.
+
+vco_core low-pass filters the gates of its tail-current mirror, with a corner near 130 kHz and a time constant of about 1.3 us, longer than the whole bias wait. An NMOS switch across the filter resistor bypasses the filter while tail_fast is high. osc_en therefore rises OSC_WAIT cycles (0.36 us) after bias_en, on a bias that has settled, and the oscillator has the second half of the wait to settle through the bypassed filter. tail_fast falls when the first trial starts, which keeps its old edge, so the cold-lock time does not change. The loop model starts the oscillator on osc_en and bias_en alone, and the earlier osc_en changes no logic case, because div_rst holds fb_half still until the first trial.
 
 The cold start follows from the parameters. The table counts clk_ctl edges after rst_n rises.
 
 | event | edge | time |
 |---|---|---|
 | bias_en rises, hold rises one edge later | 3 | 0.04 us |
-| osc_en rises, first trial | 59 | 0.76 us |
+| osc_en rises | 31 | 0.40 us |
+| tail_fast falls, first trial | 59 | 0.76 us |
 | loop close (cp_en rises), four trials | 235 | 3.02 us |
 | loop close when code 0 needs its own trial | 277 | 3.56 us |
 | earliest lock after a four-trial search | 267 | 3.43 us |
@@ -221,7 +226,7 @@ phase_err is set by any wide read after the monitor is armed and stays set until
 
 ## Reset test
 
-`tests/logic/reset_tb.sv` is an Icarus test of the reset. It holds 18 copies of pll_ctl on one clk_ctl (12.860 ns) and one free-running fb_half (12.577 ns). Every input is driven from time zero, the register port walks all addresses with writes held off, and wide follows a pseudo-random pattern. Each copy releases rst_n at its own time: 16 releases spread over one clk_ctl period (the first exactly on a rising edge) and two exactly on a rising and a falling fb_half edge. Every output bit of every copy is checked on each of the first 500 rising clk_ctl edges after its release, which covers the bias wait and a whole search. The search ends in cal_fail, because fb_half does not follow the band here. The test prints one line, `reset_unknown_outputs = N`, with N the number of output bits (of 18) that were X or Z at any checked edge in any copy. It exits non-zero only when it cannot run (a copy that did not see all 500 edges).
+`tests/logic/reset_tb.sv` is an Icarus test of the reset. It holds 18 copies of pll_ctl on one clk_ctl (12.860 ns) and one free-running fb_half (12.577 ns). Every input is driven from time zero, the register port walks all addresses with writes held off, and wide follows a pseudo-random pattern. Each copy releases rst_n at its own time: 16 releases spread over one clk_ctl period (the first exactly on a rising edge) and two exactly on a rising and a falling fb_half edge. Every output bit of every copy is checked on each of the first 500 rising clk_ctl edges after its release, which covers the bias wait and a whole search. The search ends in cal_fail, because fb_half does not follow the band here. The test prints one line, `reset_unknown_outputs = N`, with N the number of output bits (of 19) that were X or Z at any checked edge in any copy. It exits non-zero only when it cannot run (a copy that did not see all 500 edges).
 
 ```
 iverilog -g2012 -o DIR/reset_tb.vvp tests/logic/reset_tb.sv rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv
@@ -239,6 +244,6 @@ verilator --lint-only -Wall rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --t
 yosys -p "read_slang rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --top pll_ctl; synth -top pll_ctl"
 ```
 
-Verilator gives no warning. Yosys synth gives 833 generic cells, 195 of them flops, with no latch and no problem reported by its check pass.
+Verilator gives no warning. Yosys synth gives 834 generic cells, 196 of them flops, with no latch and no problem reported by its check pass.
 
 As an estimate ahead of the flow, we mapped that netlist to the sky130_fd_sc_hd ss_100C_1v60 library (dfflibmap and abc) and timed it in OpenSTA with ideal clocks and no wires (clk_ctl at 12.86 ns, fb_half at 11.76 ns, asynchronous groups, 2 ns of input and output delay on the register port). The worst setup slack was 2.05 ns on clk_ctl and 5.36 ns on fb_half, and the worst recovery slack 5.74 ns, on the clears from fb_enable. A monitor that compared each window on its last edge missed setup by 1.55 ns (doc/notes/ctl-monitor-compare-timing.md). The flow's own figures replace these (doc/flow.md).
