@@ -207,7 +207,8 @@ vground vss 0 0
 vtune vctrl 0 {tune}
 {bands}
 {bias}
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vss vco_core
+* en and fast high: the tail filter is bypassed, so the tail settles within the run
+xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vdd vss vco_core
 xcoil outp outn vss coil
 xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml

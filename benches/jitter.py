@@ -36,14 +36,18 @@ GROUPS = (("bias", r"xbias\."), ("coil", r"xcoil\."), ("buffer", r"(xbuffer|xdiv
 # The core's devices are grouped by their nets, because the extracted core numbers them.
 # A transistor whose gate is on one of MIRROR_GATES belongs to the tail mirror.
 TANK = ("outp", "outn")
-MIRROR_GATES = ("ib_vco", "mir", "pdio", "tail_gate", "en")
+MIRROR_GATES = ("ib_vco", "mir", "pdio", "tail_gate", "en", "fast")
+# The varactor gates and their bias. Noise there moves the frequency through the varactors'
+# capacitance, so it is read as a voltage on vgp + vgn and goes through the gain, Kvco / 2.
+VARACTOR_GATES = ("vgp", "vgn")
+VARACTOR_BIAS = ("vb", "vgp", "vgn")
 # Low-frequency noise of these groups reaches the tank as tail current, and goes through the
 # measured tail gain rather than the ISF's DC term, because a slow change of the tail current
 # also moves the amplitude and with it the varactor capacitance.
 TAIL_GROUPS = ("tail", "bias")
 
 # Core with its tail brought out, its coil and its loads
-OSCILLATOR = """xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vss tail vco_core_tail
+OSCILLATOR = """xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd fast vdd vss tail vgp vgn vco_core_tail
 xcoil outp outn vss coil
 xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
@@ -93,6 +97,10 @@ vtune vctrl 0 {vctrl:.6g}
 {bands}
 {bias}
 {oscillator}
+* The tail filter is bypassed, as through the start, so the tail follows the oscillator's start
+* within the run. The kicks and the step read the tank, not the filter.
+vfast fast 0 {{vdd}}
+
 * KICKS AND TAIL STEP
 ikick 0 outp {kicks}
 istep vdd tail pwl(0 0 {step_at:.9e} 0 {step_end:.9e} {tail_step:.6g})
@@ -221,20 +229,24 @@ def isf(band, vctrl):
 # TANK NOISE
 
 def held_core():
-    """vco_core from the netlist under test with its tail node as an extra pin, as vco_core_tail."""
+    """vco_core from the netlist under test with its tail node and varactor gates as extra pins, as vco_core_tail."""
     lines, inside = [], False
     with open(bl.env("NETLIST")) as handle:
         for line in handle:
             words = line.split()
             if words[:2] == [".subckt", "vco_core"]:
                 inside = True
-                line = line.replace("vco_core", "vco_core_tail", 1).rstrip("\n") + " tail\n"
+                line = line.replace("vco_core", "vco_core_tail", 1).rstrip("\n") + " tail vgp vgn\n"
             if inside:
                 lines.append(line)
                 if words[:1] == [".ends"]:
                     break
     if not lines or not lines[-1].startswith(".ends"):
         raise bl.BenchError("no complete vco_core in %s" % bl.env("NETLIST"))
+    body = " ".join(lines[1:])
+    missing = [net for net in ("tail",) + VARACTOR_GATES if not re.search(r"\s%s\s" % net, body)]
+    if missing:
+        raise bl.BenchError("vco_core in %s has no net %s" % (bl.env("NETLIST"), ", ".join(missing)))
     return "".join(lines).replace(".ends vco_core", ".ends vco_core_tail")
 
 
@@ -256,7 +268,7 @@ def noise_deck(band, vctrl, points, freq):
     outp and outn are held through noiseless 1 ohm resistors, so the noise across each is the
     short-circuit current into that node. The tail is held at DC only, through an inductor.
     For every point three outputs are written (outp, outn and their sum) at the oscillation
-    frequency and over the low band.
+    frequency and over the low band, and the noise of vgp + vgn over the low band.
     """
     bands = "\n".join("vband%d band%d 0 %s" % (bit, bit, level)
                       for bit, level in zip((3, 2, 1, 0), blocks.band_levels(band)))
@@ -268,6 +280,8 @@ def noise_deck(band, vctrl, points, freq):
                         % (output, freq, freq, index, name))
             runs.append("noise %s vtune dec %d %g %g 1\nsetplot previous\nwrdata low_%d_%s.txt all\ndestroy all"
                         % (output, LOW_POINTS_PER_DECADE, LOW_BAND[0], LOW_BAND[1], index, name))
+        runs.append("noise v(gates) vtune dec %d %g %g 1\nsetplot previous\nwrdata gates_%d.txt onoise_spectrum\n"
+                    "destroy all" % (LOW_POINTS_PER_DECADE, LOW_BAND[0], LOW_BAND[1], index))
     return """
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
@@ -283,6 +297,8 @@ rsense_n hold_n outn 1 noisy=0
 vhold_t hold_t 0 dc 0
 lhold_t hold_t tail {henry}
 esum sum 0 poly(2) hold_p outp hold_n outn 0 1 1
+egates gates 0 poly(2) vgp 0 vgn 0 0 1 1
+vfast fast 0 0
 
 * LOADS
 {loads}{wires}
@@ -329,7 +345,9 @@ def core_groups(core):
         model, nets = nets[-1], nets[:-1]
         if "cap_" in model:
             continue
-        if "res_" in model:
+        if set(nets) & set(VARACTOR_BIAS) and not set(nets) & set(TANK):
+            group = "varactor_bias" if "res_" in model or nets[1] not in VARACTOR_GATES else "varactor"
+        elif "res_" in model:
             group = "tail"
         elif "fet_" in model:
             drain, gate, source, _ = nets
@@ -424,7 +442,19 @@ def tank_noise(folder, points, isf_found):
               for group, devices in direct.items()}
     for group, devices in white_direct.items():
         white[group] = max(white[group] - sum(value * value for value in devices.values()), 0.0)
-    return low_freqs, powers, white, current
+    return low_freqs, powers, white, current, gate_noise(folder, len(points), low_freqs)
+
+
+def gate_noise(folder, count, low_freqs):
+    """Power density (V^2/Hz) of vgp + vgn over the low band, averaged over the bias points."""
+    total = [0.0] * len(low_freqs)
+    for index in range(count):
+        table = bl.read_table(os.path.join(folder, "gates_%d.txt" % index))
+        if "onoise_spectrum" not in table or len(table["onoise_spectrum"]) != len(low_freqs):
+            raise bl.BenchError("gates_%d.txt does not hold the low band's noise" % index)
+        for column, value in enumerate(table["onoise_spectrum"]):
+            total[column] += value * value / count
+    return total
 
 
 def oscillator_noise(band, vctrl, isf_found):
@@ -434,8 +464,9 @@ def oscillator_noise(band, vctrl, isf_found):
     rise = isf_found["reference_rise"]
     points = bias_points(table, rise, period)
     folder = blocks.simulate("tank_noise", noise_deck(band, vctrl, points, isf_found["freq"]))
-    low_freqs, powers, white, current = tank_noise(folder, points, isf_found)
-    return {"points": points, "low_freqs": low_freqs, "direct": powers, "white": white, "current": current}
+    low_freqs, powers, white, current, gates = tank_noise(folder, points, isf_found)
+    return {"points": points, "low_freqs": low_freqs, "direct": powers, "white": white, "current": current,
+            "gates": gates}
 
 
 # PUMP NOISE
@@ -629,6 +660,9 @@ def phase_noise(loop, osc, isf_found, pump, edge, duty):
             key = "bias" if group == "bias" else "osc"
             row[key] = row.get(key, 0.0) + value * abs(error) ** 2
         tuning = 2 * math.pi * loop["kvco"] / (2 * math.pi * freq)
+        # vgp + vgn moves the varactors' bias on both sides, half as far as vctrl would
+        gates = interpolate_log(osc["low_freqs"], osc["gates"], freq)
+        row["varbias"] = 0.5 * abs(0.5 * tuning * error) ** 2 * gates
         for name, transfer, ohms in (("r1", from_r1, loop["r1"]), ("r3", from_r3, loop["r3"])):
             row[name] = 0.5 * abs(tuning * transfer * error) ** 2 * 4 * BOLTZMANN * temp_k * ohms
         # The pump is on for the reset overlap only. Noise faster than the overlap (the floor) adds
@@ -644,7 +678,7 @@ def phase_noise(loop, osc, isf_found, pump, edge, duty):
     return rows
 
 
-SOURCES = ("osc", "bias", "pump", "r1", "r3", "edges")
+SOURCES = ("osc", "bias", "varbias", "pump", "r1", "r3", "edges")
 
 
 def write_rows(path, rows):

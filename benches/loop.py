@@ -210,7 +210,8 @@ vtune vctrl 0 {vctrl}
 xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
 xload_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vss vco_core
+* en and fast high: the tail filter is bypassed, so the tail settles within the run
+xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vdd vss vco_core
 xcoil outp outn vss coil
 xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml

@@ -84,7 +84,7 @@ xload_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_cml ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcore outp outn vctrl {bands} ib_vco vdd vdd vss vco_core
+xcore outp outn vctrl {bands} ib_vco vdd vdd vdd vss vco_core
 xcoil outp outn vss coil
 .control
 {pre}ac lin 1 10meg 10meg

@@ -67,10 +67,13 @@ vdivider vdd_div 0 {{vdd}}
 vbias vdd_bias 0 {{vdd}}
 vtune vctrl 0 {tune}
 venable en 0 {{vdd}}
+* The tail filter is bypassed, as through the start, so the tail follows each band and vctrl step
+* in nanoseconds. The steady frequencies do not depend on it.
+vfast fast 0 {{vdd}}
 {bands}
 {bias}
 
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco en vdd 0 vco_core
+xcore outp outn vctrl band3 band2 band1 band0 ib_vco en fast vdd 0 vco_core
 xcoil outp outn 0 coil
 xbuffer outp outn clk_p clk_n dp dn ib_buf vdd_buf 0 vco_buffer
 xdivider dp dn i_p i_n q_p q_n ib_cml vdd_div 0 div2_cml

@@ -11,6 +11,7 @@ LABELS = {
     "free_dbc": "oscillator, free-running",
     "osc_dbc": "oscillator tank and tail",
     "bias_dbc": "ptat_bias through the tail",
+    "varbias_dbc": "varactor gate bias",
     "pump_dbc": "charge pump",
     "r1_dbc": "R1",
     "r3_dbc": "R3",

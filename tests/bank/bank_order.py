@@ -36,10 +36,11 @@ def deck():
 .lib {lib} tt
 .include {core}
 .temp 27
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco en vdd vss vco_core
+xcore outp outn vctrl band3 band2 band1 band0 ib_vco en fast vdd vss vco_core
 vdd vdd 0 1.8
 vss vss 0 0
 ven en 0 0
+vfast fast 0 0
 vib ib_vco 0 0
 vctrl vctrl 0 0.7
 vb3 band3 0 0
