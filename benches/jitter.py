@@ -47,7 +47,8 @@ VARACTOR_BIAS = ("vb", "vgp", "vgn")
 TAIL_GROUPS = ("tail", "bias")
 
 # Core with its tail brought out, its coil and its loads
-OSCILLATOR = """xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd fast vdd vss tail vgp vgn vco_core_tail
+OSCILLATOR = """vcore vdd_core 0 {vdd}
+xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd fast vdd_core vss tail vgp vgn vco_core_tail
 xcoil outp outn vss coil
 xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
@@ -113,7 +114,8 @@ istep vdd tail pwl(0 0 {step_at:.9e} 0 {step_end:.9e} {tail_step:.6g})
 .control
 {pre}tran {step:.6e} {stop:.9e} 0 {step:.6e}
 let vdiff = v(outp) - v(outn)
-wrdata isf.txt vdiff v(outp) v(outn) v(tail)
+let icore = -i(vcore)
+wrdata isf.txt vdiff v(outp) v(outn) v(tail) icore
 .endc
 {core}
 """.format(vctrl=vctrl, bands=bands, bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml")),
@@ -199,6 +201,7 @@ def isf(band, vctrl):
     if len(settled) < 3:
         raise bl.BenchError("the oscillator is not running before the first kick")
     measured = (settled[-1] - settled[0]) / (len(settled) - 1)
+    drawn = [value for moment, value in zip(time, table["icore"]) if settled[0] <= moment <= settled[-1]]
     window = [value for moment, value in zip(time, vdiff) if settled[0] <= moment <= settled[-1]]
     amplitude = 0.5 * (max(window) - min(window))
     charge = KICK_SHARE * guess
@@ -221,6 +224,7 @@ def isf(band, vctrl):
             "sensitivity": [singles[slot][1] for slot in sorted(singles)],
             "q_max": q_max, "amplitude": amplitude, "freq": 1 / measured, "linearity": linearity,
             "tail_gain": (after - before) / TAIL_STEP_A, "kick_charge": charge,
+            "core_power": bl.VDD * sum(drawn) / len(drawn),
             "folder": folder, "reference_rise": settled[-2]}
 
 
@@ -724,6 +728,10 @@ def estimate(found, params, loop_model):
     for offset in (1e6, 10e6):
         free = sum(oscillator_sources(osc, isf_found, offset).values())
         bl.emit("osc_pn_%dmhz_dbc" % int(offset / 1e6), 10 * math.log10(free))
+    free = sum(oscillator_sources(osc, isf_found, 1e6).values())
+    bl.emit("osc_core_mw", isf_found["core_power"] * 1e3)
+    bl.emit("osc_fom_dbc", 10 * math.log10(free) - 20 * math.log10(isf_found["freq"] / 1e6)
+            + 10 * math.log10(isf_found["core_power"] / 1e-3))
     bl.emit("tail_gain_mhz_ma", isf_found["tail_gain"] * 1e-9)
     bl.emit("tail_gain_isf_mhz_ma", sum(isf_found["sensitivity"]) / len(isf_found["sensitivity"]) / (2 * math.pi) * 1e-9)
     bl.emit("pump_duty_pct", duty * 100)

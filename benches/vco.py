@@ -26,6 +26,13 @@ DRIFT_TEMPS = (-40.0, 105.0)
 DRIFT_NS = 30.0
 DRIFT_MEASURE_NS = 4.0
 
+# Supply pushing: every supply of the deck steps by SUPPLY_STEP_V at SUPPLY_STEP_NS, with band
+# and vctrl held, and the frequency is read over the last MEASURE_NS before the step and before the end.
+SUPPLY_STEP_V = 0.02
+SUPPLY_STEP_NS = 16.0
+SUPPLY_STOP_NS = 30.0
+SUPPLY_MEASURE_NS = 4.0
+
 # The whole bank runs as one transient, its bands in Gray order so that one bit switches at a
 # time. A band switch moves the frequency for some ns while the tail bias settles, about 6 ns
 # for eight units switched on and 10 ns for four units switched off, so the first point after
@@ -57,14 +64,14 @@ def band_sources(band):
     return "\n".join(lines)
 
 
-def deck(band, tune, stop_ns, temp=None):
+def deck(band, tune, stop_ns, temp=None, supply="{vdd}"):
     """Oscillator on ptat_bias with its coil, buffer and loads: 50 fF per clock output and div2_cml on dp, dn."""
     return """
 {temp}
-vsupply vdd 0 {{vdd}}
-vbuffer vdd_buf 0 {{vdd}}
-vdivider vdd_div 0 {{vdd}}
-vbias vdd_bias 0 {{vdd}}
+vsupply vdd 0 {supply}
+vbuffer vdd_buf 0 {supply}
+vdivider vdd_div 0 {supply}
+vbias vdd_bias 0 {supply}
 vtune vctrl 0 {tune}
 venable en 0 {{vdd}}
 * The tail filter is bypassed, as through the start, so the tail follows each band and vctrl step
@@ -96,9 +103,9 @@ let icore = -i(vsupply)
 let ibuffer = -i(vbuffer)
 let itune = -i(vtune)
 let ibias = -i(vbias)
-wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune v(ib_vco) ibias
+wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune v(ib_vco) ibias v(xcore.tail)
 .endc
-""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune, bands=band_sources(band),
+""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune, bands=band_sources(band), supply=supply,
            bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml"), enable="vdd_bias", supply="vdd_bias", ground="0"),
            pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns)
 
@@ -401,6 +408,16 @@ def main():
                                    DRIFT_MEASURE_NS) for temp in DRIFT_TEMPS)
     bl.emit("drift_band", band)
     bl.emit("drift_mhz", (hot - cold) / 1e6)
+
+    # supply pushing and tail headroom at the same point
+    step = "pwl(0 {vdd} %gn {vdd} %gn {vdd + %g})" % (SUPPLY_STEP_NS, SUPPLY_STEP_NS + RAMP_NS, SUPPLY_STEP_V)
+    folder = bl.run("supply_step", deck(band, "%.6g" % vlock, SUPPLY_STOP_NS, supply=step))
+    before = frequency(folder, 1e-9 * (SUPPLY_STEP_NS - SUPPLY_MEASURE_NS), 1e-9 * SUPPLY_STEP_NS, "supply_step")
+    after = frequency(folder, 1e-9 * (SUPPLY_STOP_NS - SUPPLY_MEASURE_NS), 1e-9 * SUPPLY_STOP_NS, "supply_step")
+    bl.emit("supply_pushing_mhz_v", (after - before) / SUPPLY_STEP_V / 1e6)
+    table = bl.read_table(os.path.join(folder, "wave.txt"))
+    tail = window_mean(table, "v(xcore.tail)", 1e-9 * (SUPPLY_STEP_NS - SUPPLY_MEASURE_NS), 1e-9 * SUPPLY_STEP_NS)
+    bl.emit("tail_headroom_v", bl.VDD - tail)
 
 
 if __name__ == "__main__":
