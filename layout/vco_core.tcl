@@ -1,6 +1,9 @@
 # Run in batch: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl
 # Writes build/layout/vco_core.gds. Coordinates are in um, with x = 0 on the tank axis and y = 0 on the top edge.
 
+# Side of the trim MIMs xcfp and xcfn, re-trimmed after extraction
+set trim_side 5.0
+
 # HELPERS
 
 proc rect {layer x0 y0 x1 y1} {
@@ -62,24 +65,38 @@ proc label_port {name layer x y} {
     port make
 }
 
+# Inner nets keep these names in the extracted netlist.
+proc label_net {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
 # DEVICES
 # Multi-finger sizes give w per finger: the schematic's w is the total.
 # Source and drain metal1 cover only the end of each strip that carries its via1, so the
 # strips of the two nets do not run side by side, which takes about 50 fF off each tank node.
 
 set dev_pair   [device pfet_01v8 w 5 l 0.15 nf 6 viasrc -30 viadrn +30]
-set dev_nmos   [device nfet_01v8_lvt w 4 l 0.22 nf 2 viasrc -40 viadrn +40]
+set dev_nmos   [device nfet_01v8_lvt w 4 l 0.22 nf 4 viasrc -40 viadrn +40]
 set dev_var    [device pfet_01v8 w 3 l 0.5 nf 1 viasrc 30 viadrn 30]
 set dev_tail   [device pfet_01v8 w 4 l 0.5 nf 16]
 set dev_switch [device nfet_01v8 w 6 l 0.15 nf 1]
 set dev_down   [device nfet_01v8 w 0.42 l 0.5 nf 1]
 set dev_up     [device pfet_01v8 w 0.42 l 1 nf 1]
 set dev_bank   [device cap_mim_m3_1 w 3.45 l 3.45]
+set dev_couple [device cap_mim_m3_1 w 30 l 30]
+set dev_trim   [device cap_mim_m3_1 w $trim_side l $trim_side]
 set dev_ctail  [device cap_mim_m3_1 w 30 l 30]
+set dev_cvb    [device cap_mim_m3_1 w 20 l 20]
+set dev_gate_r [device res_xhigh_po_0p35 l 3.5]
+set dev_filter [device res_xhigh_po_0p35 l 35]
 set dev_bias   [device nfet_01v8 w 2 l 1 nf 1]
 set dev_mirror [device nfet_01v8 w 2 l 1 nf 5]
 set dev_enable [device nfet_01v8 w 2 l 0.15 nf 2]
 set dev_off    [device pfet_01v8 w 1 l 0.15 nf 1]
+set dev_bypass [device nfet_01v8 w 2 l 0.15 nf 1]
+set dev_vbcopy [device pfet_01v8 w 7 l 1 nf 8]
+set dev_vbdio  [device nfet_01v8 w 2.7 l 2 nf 1]
 
 # PAIR UNIT
 # pfet 6 x 5 / 0.15. The three inner strips are the drain, the four outer ones the source,
@@ -98,20 +115,20 @@ foreach x {-1.44 -0.48 0.48 1.44} { via source via1 $x -1.0 }
 via gate via1 -1.3 2.82 h
 
 # NMOS UNIT
-# nfet_01v8_lvt 2 x 4 / 0.22, drain on the middle strip. The longer gate moves the source
-# contacts out to x = 0.51 um.
+# nfet_01v8_lvt 4 x 4 / 0.22, drains on the second and fourth strips. The outer source strips
+# reach the ring at opposite corners, clear of the gate contacts.
 
 cellname create vco_nmos_unit
 load vco_nmos_unit
 place $dev_nmos 0 0
-wire ring_top li -0.595 1.95 -0.425 2.78
-wire ring_bottom li 0.425 -2.78 0.595 -1.95
-wire gate_top m1 -1.0 2.145 0.4 2.405
-wire gate_bottom m1 -1.0 -2.405 -0.11 -2.145
-wire gate_side m1 -1.0 -2.405 -0.85 2.405
-via drain via1 0 0.9
-foreach x {-0.51 0.51} { via source via1 $x -0.9 }
-via gate via1 -0.55 2.275 h
+wire ring_top li -1.105 1.95 -0.935 2.78
+wire ring_bottom li 0.935 -2.78 1.105 -1.95
+wire gate_top m1 -1.5 2.145 0.91 2.405
+wire gate_bottom m1 -1.5 -2.405 0.40 -2.145
+wire gate_side m1 -1.5 -2.405 -1.35 2.405
+foreach x {-0.51 0.51} { via drain via1 $x 0.9 }
+foreach x {-1.02 0 1.02} { via source via1 $x -0.9 }
+via gate via1 -1.0 2.275 h
 
 # CAPACITOR UNIT
 # pfet 3 / 0.5 with source, drain and n-well on one net; the varactors and the fixed capacitors
@@ -215,31 +232,73 @@ set tank_x 22.0
 set tail_x 24.5
 set supply_x 27.0
 set ground_x 29.5
-set edge_x 31.0
+set vb_x 38.7
+set edge_x 39.2
+
+# Rows from the top edge down
+set var_y -4.0
+set couple_y -24.23
+set pad_top -42.8
+set pad_pitch 5.19
+set trim_y [expr {$pad_top - 5 * $pad_pitch - 0.35 - $trim_side / 2.0}]
+set nmos_top [expr {$trim_y - $trim_side / 2.0 - 4.3}]
+set nmos_rows [list $nmos_top 0 -1 [expr {$nmos_top - 6.49}] h 1]
+set bank_top [expr {$nmos_top - 15.605}]
+set bank_pitch 9.2
+set pair_top [expr {$bank_top - 14 * $bank_pitch - 9.095}]
+set pair_rows [list $pair_top 0 [expr {$pair_top - 7.19}] h]
+set tail_top [expr {$pair_top - 15.88}]
+set tail_pitch 6.19
+set bias_y [expr {$tail_top - 5 * $tail_pitch - 7.095}]
+set bypass_y [expr {$bias_y - 4.52}]
+set filter_y [expr {$bias_y - 8.0}]
+set store_y [expr {$filter_y - 19.0}]
+set vb_row_y [expr {$store_y - 22.0}]
+set cvb_y [expr {$store_y - 26.6}]
+set gate_y [expr {$var_y + 1.82}]
 
 # VARACTORS
-# Left eight on outp, right eight on outn; wells and bodies on vctrl.
+# Left eight on vgp, right eight on vgn; wells and bodies on vctrl.
 
-set y -4.0
 for {set j 0} {$j < 16} {incr j} {
-    place vco_cap_unit [expr {-18.45 + 2.46 * $j}] $y
+    place vco_cap_unit [expr {-18.45 + 2.46 * $j}] $var_y
 }
-wire var_gate_p m2 [expr {-$tank_x}] [expr {$y + 1.6}] -0.4 [expr {$y + 2.04}]
-wire var_gate_n m2 0.4 [expr {$y + 1.6}] $tank_x [expr {$y + 2.04}]
-stack var_gate_p [expr {-$tank_x}] [expr {$y + 1.82}]
-stack var_gate_n $tank_x [expr {$y + 1.82}]
-wire var_body m2 [expr {-$tail_x}] [expr {$y - 0.22}] $tail_x [expr {$y + 0.22}]
+wire var_body m2 [expr {-$tail_x}] [expr {$var_y - 0.22}] $tail_x [expr {$var_y + 0.22}]
 foreach s {-1 1} {
-    via var_body.v2 via2 [expr {$s * $tail_x}] $y s
-    wire vctrl m3 [expr {$s * $tail_x - 0.4}] $y [expr {$s * $tail_x + 0.4}] 0
+    via var_body.v2 via2 [expr {$s * $tail_x}] $var_y s
+    wire vctrl m3 [expr {$s * $tail_x - 0.4}] $var_y [expr {$s * $tail_x + 0.4}] 0
 }
+
+# VARACTOR GATES
+# Each gate track runs out past the spine to its bias resistor and drops to the top plate of
+# its coupling MIM, whose bottom plate carries the tank spine over its 30 um.
+
+foreach s {-1 1} {
+    set gate [expr {$s < 0 ? "vgp" : "vgn"}]
+    wire $gate m2 [expr {$s * 0.4}] [expr {$gate_y - 0.22}] [expr {$s * 28.4}] [expr {$gate_y + 0.22}]
+    place $dev_gate_r [expr {$s * 31.5}] $gate_y 90
+    via $gate.v1 via1 [expr {$s * 28.2}] $gate_y h
+    stack $gate [expr {$s * 26.8}] $gate_y
+    wire $gate m4 [expr {$s * 26.8 - 0.3}] [expr {$gate_y + 0.3}] [expr {$s * 26.8 + 0.3}] [expr {$couple_y + 15.3}]
+    place $dev_couple [expr {$s * $tank_x}] $couple_y 90
+    # spine onto the bottom plate
+    set y [expr {$couple_y + 15.73 + 1.4}]
+    wire tank m3 [expr {$s * $tank_x - 0.5}] [expr {$couple_y + 15.73}] [expr {$s * $tank_x + 0.5}] [expr {$y + 0.22}]
+    foreach dx {-0.26 0.26} { via tank.v3 via3 [expr {$s * $tank_x + $dx}] $y s }
+    # bias, joined across the top edge
+    via vb.v1 via1 [expr {$s * 34.25}] $gate_y h
+    wire vb m2 [expr {$s * 34.45}] [expr {$gate_y - 0.2}] [expr {$s * 34.05}] -0.7
+}
+wire vb m2 -34.45 -1.1 34.45 -0.7
+wire vb m2 [expr {-$vb_x - 0.2}] [expr {$gate_y - 0.2}] -34.05 [expr {$gate_y + 0.2}]
+via vb.v2 via2 [expr {-$vb_x}] $gate_y s
 
 # FIXED CAPACITORS
-# One row, wells and bodies on vss
+# Six rows of seven units a side, abutted, wells and bodies on vss
 
-set pad_rows {-10.695 3}
-foreach {y count} $pad_rows {
-    for {set j 0} {$j < $count} {incr j} {
+for {set row 0} {$row < 6} {incr row} {
+    set y [expr {$pad_top - $pad_pitch * $row}]
+    for {set j 0} {$j < 7} {incr j} {
         place vco_cap_unit [expr {-1.23 - 2.46 * $j}] $y
         place vco_cap_unit [expr {1.23 + 2.46 * $j}] $y
     }
@@ -250,15 +309,27 @@ foreach {y count} $pad_rows {
     wire pad_body m2 [expr {-$ground_x}] [expr {$y - 0.22}] $ground_x [expr {$y + 0.22}]
 }
 
+# TRIM CAPACITORS
+# Centred on the spines, which join their top plates. The bottom plates reach vss from the outer strip.
+
+set trim_offset [expr {$trim_side / 2.0 + 1.4}]
+place $dev_trim [expr {-$tank_x - 0.73}] $trim_y h
+place $dev_trim [expr {$tank_x + 0.73}] $trim_y
+foreach s {-1 1} {
+    set x [expr {$s * ($tank_x + $trim_offset)}]
+    via trim_vss.v2 via2 $x $trim_y s
+    wire trim_vss m2 $x [expr {$trim_y - 0.3}] [expr {$s * $ground_x}] [expr {$trim_y + 0.3}]
+}
+
 # NMOS PAIR
 # One row each, drain to its own side and gate across to the other
 
-foreach {y orient drain_side} {-22.995 0 -1 -29.485 h 1} {
+foreach {y orient drain_side} $nmos_rows {
     place vco_nmos_unit 0 $y $orient
     set s $drain_side
-    wire nmos_drain m2 [expr {$s * $tank_x}] [expr {$y + 0.68}] [expr {-$s * 1.26}] [expr {$y + 1.12}]
+    wire nmos_drain m2 [expr {$s * $tank_x}] [expr {$y + 0.68}] [expr {-$s * 0.8}] [expr {$y + 1.12}]
     stack nmos_drain [expr {$s * $tank_x}] [expr {$y + 0.9}]
-    wire nmos_gate m2 [expr {-$s * $tank_x}] [expr {$y + 2.055}] [expr {$s * 1.26}] [expr {$y + 2.495}]
+    wire nmos_gate m2 [expr {-$s * $tank_x}] [expr {$y + 2.055}] [expr {$s * 1.3}] [expr {$y + 2.495}]
     stack nmos_gate [expr {-$s * $tank_x}] [expr {$y + 2.275}]
     wire nmos_source m2 [expr {-$ground_x}] [expr {$y - 1.12}] $ground_x [expr {$y - 0.68}]
 }
@@ -267,8 +338,6 @@ foreach {y orient drain_side} {-22.995 0 -1 -29.485 h 1} {
 # Eight, four, two and one units from the top. Each select runs up a pair of buses at +x and -x
 # to the edge, so that outp and outn see the same band wiring.
 
-set bank_top -38.6
-set bank_pitch 9.2
 set band_x {3 0.5 2 1.5 1 2.5 0 3.5}
 set units {3 3 3 3 3 3 3 3 2 2 2 2 1 1 0}
 set index 0
@@ -289,10 +358,9 @@ foreach bit {3 2 1 0} {
 }
 
 # PMOS PAIR
-# Rows xp1, xp2, xp2, xp1 from the top. Each drain track runs to its own side and each gate track across.
+# xp1 over xp2, three units each. Each drain track runs to its own side and each gate track across.
 
-set pair_rows {-176.495 0 -183.685 h -190.875 h -198.065 0}
-set pair_count 7
+set pair_count 3
 set pair_left [expr {-2.275 * ($pair_count - 1)}]
 set pair_end [expr {2.3 - $pair_left}]
 foreach {y orient} $pair_rows {
@@ -307,19 +375,25 @@ foreach {y orient} $pair_rows {
     wire pair_source m2 [expr {-$tail_x}] [expr {$y - 1.22}] $tail_x [expr {$y - 0.78}]
     foreach side {-1 1} { via pair_source.v2 via2 [expr {$side * $tail_x}] [expr {$y - 1.0}] s }
 }
+set pair_bottom [expr {[lindex $pair_rows end-1] - 0.435}]
 
 # TANK SPINES
-# The coil's ports sit on the top edge at a 44 um pitch.
+# The coil's ports sit on the top edge at a 44 um pitch. Each spine stops above its coupling
+# MIM and goes on from the strip along the MIM's bottom edge.
 
-wire outp m4 [expr {-$tank_x - 0.5}] -198.5 [expr {-$tank_x + 0.5}] 0
-wire outn m4 [expr {$tank_x - 0.5}] -198.5 [expr {$tank_x + 0.5}] 0
+foreach s {-1 1} {
+    set net [expr {$s < 0 ? "outp" : "outn"}]
+    wire $net m4 [expr {$s * $tank_x - 0.5}] [expr {$couple_y + 15.73 + 1.18}] [expr {$s * $tank_x + 0.5}] 0
+    wire $net m4 [expr {$s * $tank_x - 0.5}] $pair_bottom [expr {$s * $tank_x + 0.5}] [expr {$couple_y - 15.43}]
+}
 
 # TAIL UNITS
-# Six rows of three; the diode xpdio takes the middle of the third row.
+# Six rows of three; the diode xpdio takes the middle of the third row. The tail gates meet on
+# tracks at x = -19 and +19 um, clear of the diode's gate, which pdio reaches at x = 4 um.
 
-set tail_top -206.755
+set tail_gate_x 19.0
 for {set row 0} {$row < 6} {incr row} {
-    set y [expr {$tail_top - 6.19 * $row}]
+    set y [expr {$tail_top - $tail_pitch * $row}]
     foreach x {-14.31 0 14.31} {
         if {$row == 2 && $x == 0} {
             place vco_diode_unit $x $y
@@ -330,22 +404,30 @@ for {set row 0} {$row < 6} {incr row} {
     if {$row == 2} {
         wire tail_drain m2 [expr {-$tail_x}] [expr {$y + 0.68}] -8.6 [expr {$y + 1.12}]
         wire tail_drain m2 8.6 [expr {$y + 0.68}] $tail_x [expr {$y + 1.12}]
+        wire tail_gate m2 -21.0 [expr {$y + 2.1}] -7.6 [expr {$y + 2.54}]
+        wire tail_gate m2 7.6 [expr {$y + 2.1}] 21.0 [expr {$y + 2.54}]
+        wire pdio m2 -3.4 [expr {$y + 2.1}] 4.4 [expr {$y + 2.54}]
+        via pdio.v2 via2 4.0 [expr {$y + 2.32}] s
+        set diode_gate_y [expr {$y + 2.32}]
     } else {
         wire tail_drain m2 [expr {-$tail_x}] [expr {$y + 0.68}] $tail_x [expr {$y + 1.12}]
+        wire tail_gate m2 -21.0 [expr {$y + 2.1}] 21.0 [expr {$y + 2.54}]
     }
     wire tail_source m2 [expr {-$supply_x}] [expr {$y - 1.12}] $supply_x [expr {$y - 0.68}]
-    wire tail_gate m2 -21.0 [expr {$y + 2.1}] 21.0 [expr {$y + 2.54}]
-    via tail_gate.v2 via2 4.0 [expr {$y + 2.32}] s
     foreach side {-1 1} {
+        via tail_gate.v2 via2 [expr {$side * $tail_gate_x}] [expr {$y + 2.32}] s
         via tail_drain.v2 via2 [expr {$side * $tail_x}] [expr {$y + 0.9}] s
         via tail_source.v2 via2 [expr {$side * $supply_x}] [expr {$y - 0.9}] s
     }
+    set tail_bottom $y
 }
+wire tail_gate m3 [expr {$tail_gate_x - 0.2}] [expr {$tail_bottom + 2.32}] [expr {$tail_gate_x + 0.2}] [expr {$tail_top + 2.32}]
+wire tail_gate m3 [expr {-$tail_gate_x - 0.2}] $filter_y [expr {-$tail_gate_x + 0.2}] [expr {$tail_top + 2.32}]
 
 # BIAS ROW
 # xmirror_2, xbias, xmirror, xenable and xoff from the left, and the second diode xpdio_2 on the right
 
-set y -244.8
+set y $bias_y
 place $dev_bias -12.0 $y
 place $dev_mirror -5.0 $y
 place $dev_enable 2.5 $y
@@ -383,11 +465,12 @@ foreach x {-23.225 -20.645 -18.065 -11.355 -8.225 -5.645 -3.065} { via bias_vss.
 wire bias_vss m2 [expr {-$ground_x}] [expr {$y - 0.65}] -2.9 [expr {$y - 0.25}]
 
 # pdio
+# One track at x = 4 um joins the diodes, xenable, xoff, xbypass and the filter.
 via pdio.v1 via1 2.5 [expr {$y - 0.45}]
 via pdio.v1 via1 6.28 [expr {$y - 0.3}]
 wire pdio m2 2.3 [expr {$y - 0.65}] 6.41 [expr {$y - 0.25}]
 via pdio.v2 via2 4.0 [expr {$y - 0.45}] s
-wire pdio m3 3.8 [expr {$y - 0.45}] 4.2 [expr {$tail_top + 2.32}]
+wire pdio m3 3.8 [expr {$bypass_y + 0.3}] 4.2 $diode_gate_y
 wire pdio m3 3.8 [expr {$y - 0.4}] 11.7 $y
 via pdio.v2 via2 11.5 [expr {$y - 0.2}] s
 wire pdio m2 13.1 [expr {$y + 1.0}] 16.9 [expr {$y + 1.44}]
@@ -408,24 +491,99 @@ via off_vdd.v1 via1 6.72 $y
 wire off_vdd m2 6.59 [expr {$y - 2.2}] 6.85 $y
 wire off_vdd m2 6.59 [expr {$y - 2.2}] [expr {$supply_x + 0.2}] [expr {$y - 1.8}]
 via off_vdd.v2 via2 $supply_x [expr {$y - 2.0}] s
-wire vdd m3 [expr {$supply_x - 0.5}] [expr {$y - 2.4}] [expr {$supply_x + 0.5}] -245.2
 
-# TAIL CAPACITOR
-# Top plate on the tail spine, bottom plate on vss
+# TAIL FILTER
+# xbypass sits between the bias row and xfilter, drain on the pdio track and source on the
+# left tail-gate track. Its gate runs out to the fast pin below en.
 
-set y -264.0
-place $dev_ctail 0 $y
-wire ctail_top m4 [expr {-$tail_x}] [expr {$y - 0.5}] -15.3 [expr {$y + 0.5}]
-via ctail_top.v3 via3 [expr {-$tail_x}] $y s
-via ctail_bottom.v2 via2 15.65 $y s
-wire ctail_bottom m2 15.5 [expr {$y - 0.3}] $ground_x [expr {$y + 0.3}]
+set y $bypass_y
+place $dev_bypass 0 $y
+via bypass_drain.v1 via1 0.22 [expr {$y + 0.5}]
+wire pdio m2 0.09 [expr {$y + 0.3}] 4.2 [expr {$y + 0.7}]
+via bypass_drain.v2 via2 4.0 [expr {$y + 0.5}] s
+via bypass_source.v1 via1 -0.22 [expr {$y - 0.5}]
+wire tail_gate m2 [expr {-$tail_gate_x - 0.2}] [expr {$y - 0.7}] -0.09 [expr {$y - 0.3}]
+via bypass_source.v2 via2 [expr {-$tail_gate_x}] [expr {$y - 0.5}] s
+wire bypass_gate_bottom m1 -0.35 [expr {$y - 1.39}] 0.35 [expr {$y - 1.16}]
+via fast.v1 via1 0 [expr {$y + 1.275}] h
+wire fast m2 -2.2 [expr {$y + 1.145}] 0.19 [expr {$y + 1.405}]
+stack fast -2.0 [expr {$y + 1.275}]
+wire fast m4 [expr {-$edge_x}] [expr {$y + 0.975}] -1.7 [expr {$y + 1.575}]
+
+# pdio runs on to the right end of the filter, tail_gate drops onto the left end and on to xcfilt.
+set y $filter_y
+place $dev_filter 0 $y 90
+wire pdio m3 3.8 [expr {$bypass_y + 0.3}] [expr {$tail_gate_x + 0.2}] [expr {$bypass_y + 0.7}]
+wire pdio m3 [expr {$tail_gate_x - 0.2}] $y [expr {$tail_gate_x + 0.2}] [expr {$bypass_y + 0.7}]
+via filter_pdio.v2 via2 $tail_gate_x $y s
+via filter_pdio.v1 via1 18.0 $y h
+wire pdio m2 18.0 [expr {$y - 0.13}] $tail_gate_x [expr {$y + 0.13}]
+stack filter_gate [expr {-$tail_gate_x}] $y
+via filter_gate.v1 via1 -18.0 $y h
+wire tail_gate m2 [expr {-$tail_gate_x}] [expr {$y - 0.13}] -18.0 [expr {$y + 0.13}]
+wire tail_gate m4 [expr {-$tail_gate_x - 0.3}] [expr {$store_y + 14.5}] [expr {-$tail_gate_x + 0.3}] [expr {$y + 0.3}]
+
+# CAPACITORS
+# xcfilt on the left, top plate on the tail gates and bottom plate on the left vdd spine.
+# xctail on the right, top plate on the tail spine and bottom plate on vss.
+
+set y $store_y
+place $dev_ctail -16.6 $y h
+place $dev_ctail 16.6 $y
+via ctail_top.v3 via3 $tail_x [expr {$filter_y - 2.2}] s
+wire ctail_top m4 [expr {$tail_x - 0.3}] [expr {$y + 14.5}] [expr {$tail_x + 0.3}] [expr {$filter_y - 2.0}]
+via ctail_bottom.v2 via2 32.27 $y s
+wire ctail_bottom m2 [expr {$ground_x - 0.5}] [expr {$y - 0.3}] 32.49 [expr {$y + 0.3}]
+
+# VARACTOR BIAS
+# xvbcopy under xcfilt, then xvbdio, then xcvb with its strip on the right vss spine.
+# vb reaches the resistors up the left edge.
+
+set y $vb_row_y
+set x -24.0
+place $dev_vbcopy $x $y
+wire vbcopy_ring li [expr {$x - 5.73}] [expr {$y - 0.3}] [expr {$x - 5.1}] [expr {$y + 0.3}]
+wire vbcopy_ring li [expr {$x + 5.1}] [expr {$y - 0.3}] [expr {$x + 5.73}] [expr {$y + 0.3}]
+wire vbcopy_gate m1 [expr {$x - 4.995}] [expr {$y + 3.705}] [expr {$x + 4.995}] [expr {$y + 3.935}]
+for {set k 0} {$k <= 8} {incr k} {
+    set xs [expr {$x - 5.16 + 1.29 * $k}]
+    if {$k % 2} {
+        via vbcopy_drain.v1 via1 $xs [expr {$y + 1.5}]
+    } else {
+        via vbcopy_source.v1 via1 $xs [expr {$y - 1.5}]
+    }
+}
+wire vdd m2 [expr {$x - 5.3}] [expr {$y - 1.7}] [expr {$x + 5.3}] [expr {$y - 1.3}]
+via vbcopy_source.v2 via2 [expr {-$supply_x}] [expr {$y - 1.5}] s
+wire vdd m3 [expr {-$supply_x - 0.3}] [expr {$y - 1.7}] [expr {-$supply_x + 0.3}] [expr {$store_y - 15.0}]
+via vbcopy_gate.v1 via1 -20.0 [expr {$y + 3.82}] h
+wire tail_gate m2 -20.13 [expr {$y + 3.82}] -19.87 [expr {$y + 5.0}]
+stack vbcopy_gate -20.0 [expr {$y + 5.0}]
+wire tail_gate m4 -20.3 [expr {$y + 5.0}] -19.7 [expr {$store_y - 14.5}]
+
+set x -9.0
+place $dev_vbdio $x $y
+wire vbdio_diode m1 [expr {$x + 0.9}] [expr {$y + 0.81}] [expr {$x + 1.275}] [expr {$y + 1.74}]
+via vbdio_drain.v1 via1 [expr {$x + 1.145}] [expr {$y + 1.0}]
+wire vb m2 [expr {$x + 1.015}] [expr {$y + 1.0}] [expr {$x + 1.275}] [expr {$y + 1.7}]
+via vbdio_source.v1 via1 [expr {$x - 1.145}] [expr {$y - 1.0}]
+wire vss m2 [expr {$x - 1.275}] [expr {$y - 1.7}] [expr {$x - 1.015}] [expr {$y - 1.0}]
+
+wire vb m2 [expr {-$vb_x - 0.2}] [expr {$y + 1.3}] 5.3 [expr {$y + 1.7}]
+via vb.v2 via2 [expr {-$vb_x}] [expr {$y + 1.5}] s
+stack vb 5.0 [expr {$y + 1.5}]
+wire vb m4 4.7 [expr {$y + 1.2}] 10.2 [expr {$y + 1.8}]
+wire vss m2 [expr {$x - 1.3}] [expr {$y - 1.7}] $ground_x [expr {$y - 1.3}]
+
+place $dev_cvb 20.33 $cvb_y
+via cvb_bottom.v2 via2 31.0 $cvb_y s
+wire cvb_bottom m2 [expr {$ground_x - 0.5}] [expr {$cvb_y - 0.3}] 31.22 [expr {$cvb_y + 0.3}]
 
 # SPINES
 
 foreach s {-1 1} {
-    wire tail m3 [expr {$s * $tail_x - 0.4}] -264.5 [expr {$s * $tail_x + 0.4}] -175.0
-    wire vdd m3 [expr {$s * $supply_x - 0.5}] -245.2 [expr {$s * $supply_x + 0.5}] -34.0
-    wire vss m2 [expr {$s * $ground_x - 0.5}] -264.5 [expr {$s * $ground_x + 0.5}] -8.0
+    wire vdd m3 [expr {$s * $supply_x - 0.5}] [expr {$bias_y - 0.4}] [expr {$s * $supply_x + 0.5}] [expr {$bank_top + 4.6}]
+    wire vss m2 [expr {$s * $ground_x - 0.5}] [expr {$bias_y - 0.65}] [expr {$s * $ground_x + 0.5}] [expr {$pad_top + 0.5}]
     # The bank's ground track drops to m2 ahead of the vdd spine.
     for {set index 0} {$index < 15} {incr index} {
         set y [expr {$bank_top - $bank_pitch * $index}]
@@ -434,17 +592,30 @@ foreach s {-1 1} {
         via bank_vdd.v2 via2 [expr {$s * $supply_x}] [expr {$y + 3.3}] s
     }
 }
+wire tail m3 [expr {-$tail_x - 0.4}] [expr {$tail_bottom + 0.6}] [expr {-$tail_x + 0.4}] [expr {$pair_top + 1.5}]
+wire tail m3 [expr {$tail_x - 0.4}] [expr {$filter_y - 2.5}] [expr {$tail_x + 0.4}] [expr {$pair_top + 1.5}]
+wire vdd m3 [expr {$supply_x - 0.5}] [expr {$bias_y - 2.4}] [expr {$supply_x + 0.5}] [expr {$bias_y - 0.4}]
+wire vdd m3 [expr {-$supply_x - 0.5}] [expr {$store_y + 15.0}] [expr {-$supply_x + 0.5}] [expr {$bias_y - 0.4}]
+wire vss m2 [expr {$ground_x - 0.5}] [expr {$cvb_y - 0.3}] [expr {$ground_x + 0.5}] [expr {$bias_y - 0.65}]
+wire vb m3 [expr {-$vb_x - 0.3}] [expr {$vb_row_y + 1.2}] [expr {-$vb_x + 0.3}] [expr {$gate_y + 0.3}]
 
-# PORTS
+# LABELS
 
 label_port outp m4 [expr {-$tank_x}] -0.5
 label_port outn m4 $tank_x -0.5
 label_port vctrl m3 [expr {-$tail_x}] -0.5
 foreach bit {3 2 1 0} { label_port band$bit m4 [expr {-[dict get $band_x $bit]}] -0.5 }
-label_port ib_vco m4 [expr {-$edge_x + 0.3}] [expr {-244.8 + 1.275}]
-label_port en m4 [expr {-$edge_x + 0.3}] [expr {-244.8 - 1.6}]
-label_port vdd m3 [expr {-$supply_x}] -245.0
-label_port vss m2 [expr {-$ground_x}] -264.3
+label_port ib_vco m4 [expr {-$edge_x + 0.3}] [expr {$bias_y + 1.275}]
+label_port en m4 [expr {-$edge_x + 0.3}] [expr {$bias_y - 1.6}]
+label_port fast m4 [expr {-$edge_x + 0.3}] [expr {$bypass_y + 1.275}]
+label_port vdd m3 [expr {-$supply_x}] [expr {$bias_y - 0.6}]
+label_port vss m2 [expr {-$ground_x}] [expr {$bias_y - 0.45}]
+label_net tail m3 $tail_x [expr {$tail_top + 2.0}]
+label_net tail_gate m3 [expr {-$tail_gate_x}] [expr {$bias_y - 3.0}]
+label_net pdio m3 4.0 [expr {$bias_y - 2.0}]
+label_net vb m3 [expr {-$vb_x}] [expr {$bank_top - 40.0}]
+label_net vgp m4 -26.8 [expr {$gate_y - 3.0}]
+label_net vgn m4 26.8 [expr {$gate_y - 3.0}]
 
 # OUTPUT
 
