@@ -64,14 +64,16 @@ xn2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.22 nf=4 ad=2.32 as=3.
 
 * VARACTOR BIAS
 * The varactor gates sit on vb through the coupling capacitors, not on the tank's common mode.
-* vb is an nmos diode near its zero-temperature-coefficient density, fed from the filtered tail gate.
-xvbcopy vb tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=30.32 ps=37.9 $ about 24 uA, long and wide against its own flicker noise
-xvbdio vb vb vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ vb about 0.95 V, within 40 mV from -40 to 105 C
+* vb is a copy of the filtered tail current into xhigh_po. It rises by about 1.5 mV/K, as the
+* tank's common mode did, which keeps the C-V minimum above the pump's clamp when hot. A flat vb
+* let the minimum fall onto the clamp at 105 C.
+xvbcopy vb tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ one tail unit, 100 uA
+xvbres vb vss vss sky130_fd_pr__res_xhigh_po_0p69 l=3.4 $ about 10 kohm, vb 1.04 V at tt, 0.90 to 1.15 V over the corners and -40 to 105 C
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds vb against the swing coupled through xrbp and xrbn
 
 * VARACTORS
 xccp vgp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF, 18 times the varactors, since a smaller swing on them raises their AM-FM conversion. Bottom plate on the tank
-xrbp vgp vb vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ about 26 kohm, settles vgp in 50 ns and costs the tank 1% of its Q
+xrbp vgp vb vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2 $ about 9 kohm, so vgp follows a change of swing within 20 ns. Costs the tank 3% of its Q
 xvarp_1 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the gain, about 120 MHz/V
 xvarp_2 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 8, as xvarp_1
 xvarp_3 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 8, as xvarp_1
@@ -81,7 +83,7 @@ xvarp_6 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 
 xvarp_7 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 8, as xvarp_1
 xvarp_8 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 8, as xvarp_1
 xccn vgn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to xccp
-xrbn vgn vb vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ matched to xrbp
+xrbn vgn vb vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2 $ matched to xrbp
 xvarn_1 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xvarp
 xvarn_2 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 8, as xvarn_1
 xvarn_3 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 8, as xvarn_1
@@ -179,8 +181,8 @@ xpadn_39 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6
 xpadn_40 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 40 of 42, as xpadn_1
 xpadn_41 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 41 of 42, as xpadn_1
 xpadn_42 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 42 of 42, as xpadn_1
-xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ trims band 8 onto the target
-xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcfp
+xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ trims band 8 onto the target
+xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ matched to xcfp
 
 * BAND BANK
 xb3a outp outn band3 vdd vss vco_bank_unit
