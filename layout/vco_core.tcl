@@ -2,7 +2,7 @@
 # Writes build/layout/vco_core.gds. Coordinates are in um, with x = 0 on the tank axis and y = 0 on the top edge.
 
 # Side of the trim MIMs xcfp and xcfn, re-trimmed after extraction
-set trim_side 5.0
+set trim_side 5.6
 
 # HELPERS
 
@@ -88,15 +88,14 @@ set dev_couple [device cap_mim_m3_1 w 30 l 30]
 set dev_trim   [device cap_mim_m3_1 w $trim_side l $trim_side]
 set dev_ctail  [device cap_mim_m3_1 w 30 l 30]
 set dev_cvb    [device cap_mim_m3_1 w 20 l 20]
-set dev_gate_r [device res_xhigh_po_0p35 l 3.5]
+set dev_gate_r [device res_xhigh_po_0p35 l 1.2]
 set dev_filter [device res_xhigh_po_0p35 l 35]
 set dev_bias   [device nfet_01v8 w 2 l 1 nf 1]
 set dev_mirror [device nfet_01v8 w 2 l 1 nf 5]
 set dev_enable [device nfet_01v8 w 2 l 0.15 nf 2]
 set dev_off    [device pfet_01v8 w 1 l 0.15 nf 1]
 set dev_bypass [device nfet_01v8 w 2 l 0.15 nf 1]
-set dev_vbcopy [device pfet_01v8 w 7 l 1 nf 8]
-set dev_vbdio  [device nfet_01v8 w 2.7 l 2 nf 1]
+set dev_vbres  [device res_xhigh_po_0p69 l 3.4]
 
 # PAIR UNIT
 # pfet 6 x 5 / 0.15. The three inner strips are the drain, the four outer ones the source,
@@ -276,7 +275,7 @@ foreach s {-1 1} {
 foreach s {-1 1} {
     set gate [expr {$s < 0 ? "vgp" : "vgn"}]
     wire $gate m2 [expr {$s * 0.4}] [expr {$gate_y - 0.22}] [expr {$s * 28.4}] [expr {$gate_y + 0.22}]
-    place $dev_gate_r [expr {$s * 31.5}] $gate_y 90
+    place $dev_gate_r [expr {$s * 30.35}] $gate_y 90
     via $gate.v1 via1 [expr {$s * 28.2}] $gate_y h
     stack $gate [expr {$s * 26.8}] $gate_y
     wire $gate m4 [expr {$s * 26.8 - 0.3}] [expr {$gate_y + 0.3}] [expr {$s * 26.8 + 0.3}] [expr {$couple_y + 15.3}]
@@ -286,11 +285,11 @@ foreach s {-1 1} {
     wire tank m3 [expr {$s * $tank_x - 0.5}] [expr {$couple_y + 15.73}] [expr {$s * $tank_x + 0.5}] [expr {$y + 0.22}]
     foreach dx {-0.26 0.26} { via tank.v3 via3 [expr {$s * $tank_x + $dx}] $y s }
     # bias, joined across the top edge
-    via vb.v1 via1 [expr {$s * 34.25}] $gate_y h
-    wire vb m2 [expr {$s * 34.45}] [expr {$gate_y - 0.2}] [expr {$s * 34.05}] -0.7
+    via vb.v1 via1 [expr {$s * 32.0}] $gate_y h
+    wire vb m2 [expr {$s * 32.2}] [expr {$gate_y - 0.2}] [expr {$s * 31.8}] -0.7
 }
-wire vb m2 -34.45 -1.1 34.45 -0.7
-wire vb m2 [expr {-$vb_x - 0.2}] [expr {$gate_y - 0.2}] -34.05 [expr {$gate_y + 0.2}]
+wire vb m2 -32.2 -1.1 32.2 -0.7
+wire vb m2 [expr {-$vb_x - 0.2}] [expr {$gate_y - 0.2}] -31.8 [expr {$gate_y + 0.2}]
 via vb.v2 via2 [expr {-$vb_x}] $gate_y s
 
 # FIXED CAPACITORS
@@ -536,44 +535,32 @@ via ctail_bottom.v2 via2 32.27 $y s
 wire ctail_bottom m2 [expr {$ground_x - 0.5}] [expr {$y - 0.3}] 32.49 [expr {$y + 0.3}]
 
 # VARACTOR BIAS
-# xvbcopy under xcfilt, then xvbdio, then xcvb with its strip on the right vss spine.
-# vb reaches the resistors up the left edge.
+# xvbcopy is a tail unit under xcfilt, then xvbres, then xcvb with its strip on the right vss spine.
+# vb runs along the row on the drain track and up the left edge to the resistors.
 
 set y $vb_row_y
 set x -24.0
-place $dev_vbcopy $x $y
-wire vbcopy_ring li [expr {$x - 5.73}] [expr {$y - 0.3}] [expr {$x - 5.1}] [expr {$y + 0.3}]
-wire vbcopy_ring li [expr {$x + 5.1}] [expr {$y - 0.3}] [expr {$x + 5.73}] [expr {$y + 0.3}]
-wire vbcopy_gate m1 [expr {$x - 4.995}] [expr {$y + 3.705}] [expr {$x + 4.995}] [expr {$y + 3.935}]
-for {set k 0} {$k <= 8} {incr k} {
-    set xs [expr {$x - 5.16 + 1.29 * $k}]
-    if {$k % 2} {
-        via vbcopy_drain.v1 via1 $xs [expr {$y + 1.5}]
-    } else {
-        via vbcopy_source.v1 via1 $xs [expr {$y - 1.5}]
-    }
-}
-wire vdd m2 [expr {$x - 5.3}] [expr {$y - 1.7}] [expr {$x + 5.3}] [expr {$y - 1.3}]
-via vbcopy_source.v2 via2 [expr {-$supply_x}] [expr {$y - 1.5}] s
-wire vdd m3 [expr {-$supply_x - 0.3}] [expr {$y - 1.7}] [expr {-$supply_x + 0.3}] [expr {$store_y - 15.0}]
-via vbcopy_gate.v1 via1 -20.0 [expr {$y + 3.82}] h
-wire tail_gate m2 -20.13 [expr {$y + 3.82}] -19.87 [expr {$y + 5.0}]
-stack vbcopy_gate -20.0 [expr {$y + 5.0}]
-wire tail_gate m4 -20.3 [expr {$y + 5.0}] -19.7 [expr {$store_y - 14.5}]
+place vco_tail_unit $x $y
+wire vdd m2 [expr {$x - 6.5}] [expr {$y - 1.12}] [expr {$x + 6.5}] [expr {$y - 0.68}]
+via vbcopy_source.v2 via2 [expr {-$supply_x}] [expr {$y - 0.9}] s
+wire vdd m3 [expr {-$supply_x - 0.3}] [expr {$y - 1.1}] [expr {-$supply_x + 0.3}] [expr {$store_y - 15.0}]
+via vbcopy_gate.v1 via1 -20.0 [expr {$y + 2.32}] h
+wire tail_gate m2 -20.13 [expr {$y + 2.32}] -19.87 [expr {$y + 3.5}]
+stack vbcopy_gate -20.0 [expr {$y + 3.5}]
+wire tail_gate m4 -20.3 [expr {$y + 3.5}] -19.7 [expr {$store_y - 14.5}]
 
+# The resistor hangs below the row, its top contact under the drain track.
 set x -9.0
-place $dev_vbdio $x $y
-wire vbdio_diode m1 [expr {$x + 0.9}] [expr {$y + 0.81}] [expr {$x + 1.275}] [expr {$y + 1.74}]
-via vbdio_drain.v1 via1 [expr {$x + 1.145}] [expr {$y + 1.0}]
-wire vb m2 [expr {$x + 1.015}] [expr {$y + 1.0}] [expr {$x + 1.275}] [expr {$y + 1.7}]
-via vbdio_source.v1 via1 [expr {$x - 1.145}] [expr {$y - 1.0}]
-wire vss m2 [expr {$x - 1.275}] [expr {$y - 1.7}] [expr {$x - 1.015}] [expr {$y - 1.0}]
+set res_y [expr {$y - 1.8}]
+place $dev_vbres $x $res_y
+via vbres_top.v1 via1 $x [expr {$y + 0.9}]
+via vbres_bottom.v1 via1 $x $cvb_y
+wire vss m2 [expr {$x - 0.2}] [expr {$cvb_y - 0.3}] $ground_x [expr {$cvb_y + 0.3}]
 
-wire vb m2 [expr {-$vb_x - 0.2}] [expr {$y + 1.3}] 5.3 [expr {$y + 1.7}]
-via vb.v2 via2 [expr {-$vb_x}] [expr {$y + 1.5}] s
-stack vb 5.0 [expr {$y + 1.5}]
-wire vb m4 4.7 [expr {$y + 1.2}] 10.2 [expr {$y + 1.8}]
-wire vss m2 [expr {$x - 1.3}] [expr {$y - 1.7}] $ground_x [expr {$y - 1.3}]
+wire vb m2 [expr {-$vb_x - 0.2}] [expr {$y + 0.68}] 5.3 [expr {$y + 1.12}]
+via vb.v2 via2 [expr {-$vb_x}] [expr {$y + 0.9}] s
+stack vb 5.0 [expr {$y + 0.9}]
+wire vb m4 4.7 [expr {$y + 0.6}] 10.2 [expr {$y + 1.2}]
 
 place $dev_cvb 20.33 $cvb_y
 via cvb_bottom.v2 via2 31.0 $cvb_y s
@@ -597,7 +584,7 @@ wire tail m3 [expr {$tail_x - 0.4}] [expr {$filter_y - 2.5}] [expr {$tail_x + 0.
 wire vdd m3 [expr {$supply_x - 0.5}] [expr {$bias_y - 2.4}] [expr {$supply_x + 0.5}] [expr {$bias_y - 0.4}]
 wire vdd m3 [expr {-$supply_x - 0.5}] [expr {$store_y + 15.0}] [expr {-$supply_x + 0.5}] [expr {$bias_y - 0.4}]
 wire vss m2 [expr {$ground_x - 0.5}] [expr {$cvb_y - 0.3}] [expr {$ground_x + 0.5}] [expr {$bias_y - 0.65}]
-wire vb m3 [expr {-$vb_x - 0.3}] [expr {$vb_row_y + 1.2}] [expr {-$vb_x + 0.3}] [expr {$gate_y + 0.3}]
+wire vb m3 [expr {-$vb_x - 0.3}] [expr {$vb_row_y + 0.6}] [expr {-$vb_x + 0.3}] [expr {$gate_y + 0.3}]
 
 # LABELS
 

@@ -4,7 +4,7 @@ The oscillator core is drawn in Magic by `layout/vco_core.tcl`, which places the
 
 ## Floorplan
 
-The cell is 76.4 um wide and 349.6 um tall (26711 um², vco_core.area_um2), with x = 0 on the tank axis. From the top edge down it contains:
+The cell is 76.4 um wide and 350.2 um tall (26757 um², vco_core.area_um2), with x = 0 on the tank axis. From the top edge down it contains:
 
 - the 16 varactors in one row, xvarp on the left with their gates on vgp and xvarn on the right on vgn, in one n-well on vctrl, with the bias resistors xrbp and xrbn turned on their side at the two ends of the row,
 - the coupling MIMs xccp and xccn, 30 x 30 um, centred on the tank spines,
@@ -17,13 +17,13 @@ The cell is 76.4 um wide and 349.6 um tall (26711 um², vco_core.area_um2), with
 - the bias row (xmirror_2, xbias, xmirror, xenable, xoff, and the second diode xpdio_2 on the right),
 - xbypass under xenable, and xfilter turned on its side below it, 40.8 um long,
 - xcfilt on the left and xctail on the right, 30 x 30 um each,
-- xvbcopy, xvbdio and the 20 x 20 um xcvb at the bottom.
+- xvbcopy, drawn as one more tail unit, with xvbres standing below its row, and the 20 x 20 um xcvb at the bottom.
 
 outp and outn run as m4 spines at x = -22 and +22 um from the top edge down to the last pair row. Each spine lands on the bottom plate of its coupling MIM through two via3 above the MIM, and leaves again from the generator's m4 strip along the MIM's bottom edge, so the bottom plate carries the spine for 30 um and the m4 over the top plate stays on vgp or vgn. The trim MIMs sit under the spines, whose m4 joins their top plates, and their bottom plates reach the vss spine from the outer strip. The side of the trim MIMs is the variable trim_side at the top of the script. The rows below them and their via to vss move with it, and the script stays clean in DRC at sides of 3 and 8 um.
 
-Every tank row meets the spines on m2 through a via2 and via3 stack. The tail spines are m3 at x = ±24.5 um, the vdd spines m3 at ±27 um and the vss spines m2 at ±29.5 um. Below the tank the right tail spine drops onto the top plate of xctail, the left vdd spine runs into the bottom plate of xcfilt and on to the sources of xvbcopy, and the right vss spine continues to the strips of xctail and xcvb. Each band select runs up to the top edge on a pair of m4 buses mirrored about the axis, band3 at x = ±0.5 um, band2 at ±1.5 um, band1 at ±2.5 um and band0 at ±3.5 um, so that the band wiring couples equally to outp and outn. They pass between the two coupling MIMs. Every nfet ring and every resistor's guard ring taps the substrate, which is the one ground, vss.
+Every tank row meets the spines on m2 through a via2 and via3 stack. The tail spines are m3 at x = ±24.5 um, the vdd spines m3 at ±27 um and the vss spines m2 at ±29.5 um. Below the tank the right tail spine drops onto the top plate of xctail, the left vdd spine runs into the bottom plate of xcfilt and on to the sources of xvbcopy, and the right vss spine continues to the strips of xctail and xcvb and to the lower end of xvbres. Each band select runs up to the top edge on a pair of m4 buses mirrored about the axis, band3 at x = ±0.5 um, band2 at ±1.5 um, band1 at ±2.5 um and band0 at ±3.5 um, so that the band wiring couples equally to outp and outn. They pass between the two coupling MIMs. Every nfet ring and every resistor's guard ring taps the substrate, which is the one ground, vss.
 
-The tail units' gates meet on m3 tracks at x = -19 and +19 um, which miss the gate of the diode in the third row. pdio runs on one m3 track at x = 4 um from that diode's gate down through the bias row to xbypass and the right end of xfilter. The left tail-gate track continues to xbypass's source and the left end of xfilter, and from there on m4 to the top plate of xcfilt and on to the gate of xvbcopy. vb is joined across the top edge on m2 between the outer ends of xrbp and xrbn and runs down the left edge on m3 at x = -38.7 um to xvbcopy, xvbdio and xcvb.
+The tail units' gates meet on m3 tracks at x = -19 and +19 um, which miss the gate of the diode in the third row. pdio runs on one m3 track at x = 4 um from that diode's gate down through the bias row to xbypass and the right end of xfilter. The left tail-gate track continues to xbypass's source and the left end of xfilter, and from there on m4 to the top plate of xcfilt and on to the gate of xvbcopy. vb is joined across the top edge on m2 between the outer ends of xrbp and xrbn and runs down the left edge on m3 at x = -38.7 um to the drain track of xvbcopy. That track goes on along the row over the upper end of xvbres to the top plate of xcvb.
 
 ![vco_core layout](plots/vco_core_layout.png)
 
@@ -46,9 +46,9 @@ The only break is the vb track on the left edge, 1.5 um outside the bottom plate
 | outp, outn | m4 | top edge, x = -22 and +22 um |
 | vctrl | m3 | top edge, x = ±24.5 um |
 | band3, band2, band1, band0 | m4 | top edge, x = -0.5, -1.5, -2.5, -3.5 um, with a mirrored bus of the same net at +x |
-| ib_vco | m4 | left edge, y = -284.6 um |
-| en | m4 | left edge, y = -287.4 um |
-| fast | m4 | left edge, y = -289.1 um |
+| ib_vco | m4 | left edge, y = -285.2 um |
+| en | m4 | left edge, y = -288.0 um |
+| fast | m4 | left edge, y = -289.7 um |
 | vdd | m3 | spines at x = ±27 um |
 | vss | m2 | spines at x = ±29.5 um |
 
@@ -68,44 +68,47 @@ We summed the C elements of the extracted netlist per net (`signoff extract sign
 
 | net | total | to vss | to vgp or vgn | to tail | to the other tank node | to vdd | to vb |
 |---|---|---|---|---|---|---|---|
-| outp | 223.8 fF | 93.2 fF | 79.4 fF | 16.0 fF | 7.0 fF | 3.3 fF | 1.5 fF |
-| outn | 223.6 fF | 95.0 fF | 79.4 fF | 15.4 fF | 7.0 fF | 3.3 fF | 0.1 fF |
+| outp | 224.5 fF | 93.8 fF | 79.4 fF | 16.0 fF | 6.9 fF | 3.3 fF | 1.5 fF |
+| outn | 224.3 fF | 95.6 fF | 79.4 fF | 15.4 fF | 6.9 fF | 3.3 fF | 0.1 fF |
 
-The 79.4 fF to vgp and vgn is the m4 over the top plate of xccp and xccn facing the MIM's own bottom plate, which Magic counts as m3 to m4 overlap beside the MIM device. It lies in parallel with the 1.9 pF of the coupling MIM and does not load the tank, which leaves 144 fF on each node. The previous drawing, with 14 pair units and 3 fixed capacitors a side and extracted with the same Magic settings, carried 169 fF on outp and 171 fF on outn, of which 72 fF went to the pair's n-well on tail and 27 fF across the tank.
+The 79.4 fF to vgp and vgn is the m4 over the top plate of xccp and xccn facing the MIM's own bottom plate, which Magic counts as m3 to m4 overlap beside the MIM device. It lies in parallel with the 1.9 pF of the coupling MIM and does not load the tank, which leaves 145 fF on each node. The previous drawing, with 14 pair units and 3 fixed capacitors a side and extracted with the same Magic settings, carried 169 fF on outp and 171 fF on outn, of which 72 fF went to the pair's n-well on tail and 27 fF across the tank.
 
-The pair now couples 16 fF to tail and 7 fF across. The vss share grew from 39 to 93 fF. A trial drawing without the six capacitor rows, extracted the same way, gives 57 fF to vss and 186.5 fF in all, so the 42 units a side with their gate tracks add 37 fF to each node, about 0.9 fF a unit. Most of the rest is the bottom plate of the coupling MIM over the substrate, about 17 fF by the kit's m3 area and fringe figures.
+The pair now couples 16 fF to tail and 7 fF across. The vss share grew from 39 to 94 fF. A trial drawing without the six capacitor rows, extracted the same way, gives 57 fF to vss and 186.5 fF in all, so the 42 units a side with their gate tracks add 37 fF to each node, about 0.9 fF a unit. Most of the rest is the bottom plate of the coupling MIM over the substrate, about 17 fF by the kit's m3 area and fringe figures.
 
 ## Drawing the schematic
 
 The schematic carries no wiring elements, because ideal elements fail LVS and the extraction carries the wiring. Device counts and sizes are as drawn, and a multi-finger device is drawn with w divided by nf per finger. For the current schematic this means:
 
 - the NMOS unit is redrawn for nf = 4 at 4 um a finger, with drains on the second and fourth strips, and the outer source strips tied to the ring at opposite corners, clear of the gate contacts,
-- xvbcopy is drawn with 8 fingers of 7 um, its top gate contacts joined by one m1 bar, and its ring tied to the outer source strips,
-- xvbdio's drain strip is joined to its top gate contact in m1,
-- the resistors are the kit's straight res_xhigh_po_0p35 at l = 35 and 3.5 um, with their guard rings on the substrate.
+- xvbcopy is the same 16 x 4 / 0.5 device as a tail unit and is placed as the tail unit cell, with its drain track on vb, its source track on the left vdd spine and a second gate contact under the tail-gate drop from xcfilt,
+- xvbres is the kit's straight res_xhigh_po_0p69 at l = 3.4 um, with its upper contact under the vb track and its lower one on the vss track of xcvb,
+- xfilter, xrbp and xrbn are the kit's straight res_xhigh_po_0p35 at l = 35, 1.2 and 1.2 um,
+- every resistor's guard ring sits on the substrate.
 
-The planted fault tests/faults/layout_diode_via.patch still removes the via2 on the jumper of the diode unit, now at line 167 of the script.
+xrbp and xrbn keep their inner contacts where the 3.5 um resistors had them, so the vgp and vgn tracks are unchanged. Their outer ends moved 2.3 um towards the axis, which shortens the vb link across the top edge.
+
+The planted fault tests/faults/layout_diode_via.patch still removes the via2 on the jumper of the diode unit, now at line 166 of the script. The patch names line 167 and applies one line off.
 
 ## Results
 
-Every figure below is from `signoff run signoff/vco_core.toml` on this drawing and the schematic of 70ad21a, on the extracted layout with capacitance only.
+Every figure below is from `signoff run signoff/vco_core.toml` on this drawing and the schematic of 54e5510, on the extracted layout with capacitance only.
 
 | item | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS | circuits match uniquely, 250 devices and 12 ports |
-| wiring capacitance, all nets | 1895 fF (vco_core.wiring_fF) |
-| cell area | 26711 um² (vco_core.area_um2) |
+| wiring capacitance, all nets | 1896 fF (vco_core.wiring_fF) |
+| cell area | 26757 um² (vco_core.area_um2) |
 | layout fault layout_diode_via | caught by lvs |
 | core_range_high, at least 5.10 GHz | met at tt, ss and ff, SIGNOFF PASS |
 
-The core bench (`benches/core.py`) runs one transient per corner through band 0 at 0.9 V, band 0 at 1.1 V and band 1 at 1.1 V on the extracted core, with the oscillator deck of the vco bench. Band 0 at the top of the window came out highest at every corner (top_is_highest = 1). The previous core reached 5.280, 5.270 and 5.283 GHz.
+The core bench (`benches/core.py`) runs one transient per corner through band 0 at 0.9 V, band 0 at 1.1 V and band 1 at 1.1 V on the extracted core, with the oscillator deck of the vco bench. Band 0 at the top of the window came out highest at every corner (top_is_highest = 1). The schematic of 55b3600 on the previous drawing reached 5.375, 5.350 and 5.388 GHz.
 
 | corner | core.fmax_ghz | band 0 at 0.9 V | band 1 at 1.1 V | bench CPU |
 |---|---|---|---|---|
-| tt | 5.375 | 5.359 | 5.333 | 37 s |
-| ss | 5.350 | 5.340 | 5.298 | 37 s |
-| ff | 5.388 | 5.370 | 5.353 | 49 s |
+| tt | 5.336 | 5.313 | 5.294 | 34 s |
+| ss | 5.303 | 5.280 | 5.252 | 33 s |
+| ff | 5.359 | 5.338 | 5.325 | 33 s |
 
 The vco, bias and model benches of signoff/rambist.toml have not been run on this drawing, so the position of band 8 and the setting of trim_side are still open.
 
