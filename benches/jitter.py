@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -682,6 +683,43 @@ def phase_noise(loop, osc, isf_found, pump, edge, duty):
     return rows
 
 
+def supply_jitter(loop, pushing, density):
+    """rms jitter in seconds from white supply noise of density V/sqrt(Hz) through a pushing of Hz/V."""
+    freqs = offsets()
+    rows = []
+    for freq in freqs:
+        gain = loop_terms(loop, freq)[0]
+        rows.append(0.5 * (pushing * density / freq) ** 2 * abs(1 / (1 + gain)) ** 2)
+    return rms_jitter(freqs, rows, loop["f_ref"] * loop["divide"])
+
+
+def parameter_loop(path, band):
+    """The linear loop of a parameter file at a band, as the estimate builds it."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if "=" in line and not line.startswith("#"):
+                key, text = line.split("=", 1)
+                values[key.strip()] = text.split()
+    command = [os.path.join(bl.ROOT, "build/bin/loop_model"), "linear", path, "--band", str(band)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise bl.BenchError("%s: %s" % (command[0], error))
+    if result.returncode != 0:
+        raise bl.BenchError("%s: %s" % (" ".join(command), result.stderr.strip()))
+    linear = dict(re.match(r"\s*(\w+)\s*=\s*(\S+)", line).groups() for line in result.stdout.splitlines()
+                  if re.match(r"\s*\w+\s*=", line))
+    try:
+        return {"r1": float(values["filter_r1_ohm"][0]), "c1": float(values["filter_c1_f"][0]),
+                "c2": float(values["filter_c2_f"][0]), "r3": float(values["filter_r3_ohm"][0]),
+                "c3": float(values["filter_c3_f"][0]), "kvco": float(linear["kvco_mhz_v"]) * 1e6,
+                "icp": float(linear["icp_ua"]) * 1e-6, "delay": float(linear["delay_ns"]) * 1e-9,
+                "divide": float(values["divide"][0]), "f_ref": float(values["f_ref_hz"][0])}
+    except (KeyError, IndexError, ValueError) as error:
+        raise bl.BenchError("%s or its linear loop lacks %s" % (path, error))
+
+
 SOURCES = ("osc", "bias", "varbias", "pump", "r1", "r3", "edges")
 
 
@@ -736,3 +774,14 @@ def estimate(found, params, loop_model):
     bl.emit("tail_gain_isf_mhz_ma", sum(isf_found["sensitivity"]) / len(isf_found["sensitivity"]) / (2 * math.pi) * 1e-9)
     bl.emit("pump_duty_pct", duty * 100)
     bl.emit("edge_stage_fs", stage * 1e15)
+
+
+# White supply noise that adds a given jitter: jitter.py supply PARAMS BAND PUSHING_MHZ_V JITTER_PS
+if __name__ == "__main__" and sys.argv[1:2] == ["supply"]:
+    try:
+        params, band, pushing, target = sys.argv[2], int(sys.argv[3]), float(sys.argv[4]), float(sys.argv[5])
+    except (IndexError, ValueError):
+        sys.exit("usage: jitter.py supply PARAMS BAND PUSHING_MHZ_V JITTER_PS")
+    loop = parameter_loop(params, band)
+    per_volt = supply_jitter(loop, pushing * 1e6, 1.0)
+    print("supply_density_nv = %.4g" % (target * 1e-12 / per_volt * 1e9))

@@ -215,9 +215,11 @@ private:
     bool running() const { return outputs_.osc_en && outputs_.bias_en; }
     bool pumping() const { return outputs_.cp_en && outputs_.bias_en && !stimulus_.hold_pump_off; }
 
+    // With div_rst high nothing reads the oscillator's phase. osc_en now rises during the bias
+    // wait, on band 0, which a fit of the preset band alone does not hold.
     double frequency(const FilterState& state, double temp_c, double t) const
     {
-        if (!running())
+        if (!running() || outputs_.div_rst)
             return 0.0;
         if (t >= freq_onset_ && t < freq_error_end_)
             return target_hz_ * (1.0 + 0.01 * stimulus_.freq_error_pct);

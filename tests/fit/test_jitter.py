@@ -211,5 +211,34 @@ class TankCharge(unittest.TestCase):
         self.assertAlmostEqual(jitter.tank_charge(0.8, freq), 1e-12 * 0.4, delta=1e-18)
 
 
+# SUPPLY NOISE
+
+class SupplyJitter(unittest.TestCase):
+    LOOP = {"r1": 13e3, "c1": 16e-12, "c2": 0.4e-12, "r3": 1.6e3, "c3": 0.33e-12, "kvco": 118e6,
+            "icp": 1e-12, "delay": 3.4e-9, "divide": 32, "f_ref": 155.52e6}
+
+    def test_open_loop_matches_the_integral(self):
+        # With no pump current the loop does nothing, and white FM noise integrates in closed form.
+        pushing, density = 40e6, 300e-9
+        low, high = jitter.BAND
+        expected = pushing * density * math.sqrt(1 / low - 1 / high) / (2 * math.pi * 4.97664e9)
+        found = jitter.supply_jitter(self.LOOP, pushing, density)
+        self.assertAlmostEqual(found / expected, 1.0, delta=0.01)
+
+    def test_loop_suppresses_and_scales_linearly(self):
+        closed = dict(self.LOOP, icp=500e-6)
+        one = jitter.supply_jitter(closed, 40e6, 100e-9)
+        self.assertLess(one, jitter.supply_jitter(self.LOOP, 40e6, 100e-9))
+        self.assertAlmostEqual(jitter.supply_jitter(closed, 80e6, 100e-9) / one, 2.0, places=6)
+
+    def test_garbled_parameter_file_fails(self):
+        handle, path = tempfile.mkstemp(suffix=".txt")
+        os.write(handle, b"divide = 32\nfilter_r1_ohm = abc\n")
+        os.close(handle)
+        with self.assertRaises(bl.BenchError):
+            jitter.parameter_loop(path, 8)
+        os.unlink(path)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -195,6 +195,37 @@ TEST(loop_step_with_grid_latency)
     }
 }
 
+// The loop bench fits the preset band alone, and the oscillator runs on band 0 through the second
+// half of the bias wait, while div_rst holds the divider.
+TEST(loop_step_with_one_band_in_the_table)
+{
+    auto params = test_params();
+    model::Tuning tuning(params);
+    double target = params.f_ref_hz * params.divide;
+    double vctrl = 0.0;
+    CHECK(tuning.lock_vctrl(6, target, params.temp_c, vctrl));
+    for (int band = 0; band < model::band_count; ++band)
+        if (band != 6)
+            params.tuning_band_hz[band].clear();
+
+    Stimulus stimulus;
+    stimulus.preset = true;
+    stimulus.preset_band = 6;
+    stimulus.preset_vctrl_v = vctrl;
+    stimulus.step_s = 300e-12;
+    stimulus.stop_s = 6e-6;
+    std::vector<CycleRecord> cycles;
+    bool ran = true;
+    try {
+        auto figures = model::run_loop(params, stimulus, &cycles);
+        CHECK(figures.get("lock") == 1);
+    } catch (const std::exception& error) {
+        std::printf("  %s\n", error.what());
+        ran = false;
+    }
+    CHECK(ran);
+}
+
 TEST(loop_step_timing_rejected)
 {
     auto params = test_params();

@@ -18,11 +18,11 @@ The phase step of a kick is read from the zero crossings of vdiff in both direct
 
 with L = 1.6 nH the coil's differential inductance, f0 and A_diff the oscillation frequency and half the peak-to-peak differential swing before the first kick. The tank is symmetric, so the sensitivity of outn is k(θ + π). `isf_dc` and `isf_rms` are the DC term and the rms of Γ over the cycle, and `isf_linearity_pct` is the largest difference between a doubled kick and its single kick per unit charge, as a share of the largest |k|.
 
-After the kicks, 50 µA is stepped straight into the tail node and held for 16 ns, and the change of frequency gives the oscillator's gain to its tail current. The core is reached through the copy with the tail node as a pin (below). A step into ib_vco would reach the tail only through the tail mirror's own time constant, which a filter on the tail gates makes far longer than the hold.
+After the kicks, 50 µA is stepped straight into the tail node and held for 16 ns, and the change of frequency gives the oscillator's gain to its tail current. The core is reached through the copy with the tail node as a pin (below). A step into ib_vco would reach the tail only through the tail filter, far slower than the hold. The transient runs with fast high, so the tail filter is bypassed as it is through the start and the tail settles within the run. The same transient gives the core's supply current, averaged over the settled cycles before the first kick, for the figure of merit.
 
 ### Tank noise over the cycle
 
-Twelve bias points are taken from one settled cycle before the first kick, at even phases after a rising crossing. At each, outp and outn are held at their instantaneous voltages through noiseless 1 Ω resistors, and the tail node at its instantaneous voltage through a 100 H inductor, which sets its DC level and leaves it free in the analysis. The tail is reached through a copy of vco_core from the netlist under test with the tail node added to its pins. The extracted core numbers its devices, so the core's devices are put in their groups by model and nets rather than by name: a transistor with its gate on ib_vco, mir, pdio, tail_gate or en belongs to the tail mirror, one with its gate on outp or outn to the NMOS pair, the PMOS pair, the varactors or the fixed capacitors by its other nets, a resistor to the tail mirror, and every other transistor to the bank. `.noise` (default sparse solver) gives, for every device, the short-circuit noise current into outp (a), into outn (b) and into both together (a + b), at f0 and from 10 kHz to 100 MHz. The sum gives the cross term, Re(a b*) = (|a + b|² - |a|² - |b|²) / 2, so the device's noise as it moves the phase at a bias point is
+Twelve bias points are taken from one settled cycle before the first kick, at even phases after a rising crossing. At each, outp and outn are held at their instantaneous voltages through noiseless 1 Ω resistors, and the tail node at its instantaneous voltage through a 100 H inductor, which sets its DC level and leaves it free in the analysis. fast is low, so the tail filter is in place. The tail and the varactor gates (vgp, vgn) are reached through a copy of vco_core from the netlist under test with those nodes added to its pins, and the bench stops if the netlist has no such nets. The extracted core numbers its devices, so the core's devices are put in their groups by model and nets rather than by name: a device on vb, vgp or vgn and not on the tank belongs to the varactors if its gate is vgp or vgn and otherwise to the varactor bias, a transistor with its gate on ib_vco, mir, pdio, tail_gate, en or fast belongs to the tail mirror, one with its gate on outp or outn to the NMOS pair, the PMOS pair or the fixed capacitors by its other nets, any other resistor to the tail mirror, and every other transistor to the bank. `.noise` (default sparse solver) gives, for every device, the short-circuit noise current into outp (a), into outn (b) and into both together (a + b), at f0 and from 10 kHz to 100 MHz. The sum gives the cross term, Re(a b*) = (|a + b|² - |a|² - |b|²) / 2, so the device's noise as it moves the phase at a bias point is
 
     w = k(θ) a + k(θ + π) b,        |w|² = k² |a|² + k'² |b|² + 2 k k' Re(a b*)
 
@@ -43,6 +43,12 @@ The tail mirror's devices and ptat_bias reach the tank as tail current. Their lo
 
 where K_tail is the tail gain in Hz/A. Their white part stays with the ISF.
 
+The varactor gates sit on vb through 9 kohm and reach the tank through the coupling capacitors, so noise on vgp and vgn moves the frequency through the varactors' capacitance, a path that the currents into the held tank do not show. The same deck gives the density of vgp + vgn over the low band at each bias point, S_g(f), averaged over the points. The varactors see vgp − vctrl and vgn − vctrl, so a common move of both gates by v moves the frequency as vctrl would by −v, and
+
+    L_g(Δf) = (Kvco / 2)² S_g(Δf) / (2 Δf²)
+
+with Kvco from the linear loop at the operating band. This carries the noise of vb's copy device and resistor, of ptat_bias and the mirror through the filtered tail gate, and of the two gate resistors (`jitter_varbias_ps`).
+
 ### Other sources
 
 | source | noise | path to the output |
@@ -51,6 +57,7 @@ where K_tail is the tail gain in Hz/A. Their white part stays with the ISF.
 | R1, R3 | 4kTR at the corner's temperature, in series with their branch | the filter's transfer to vctrl, then 2π Kvco / s |
 | reference and divider edges | one kit inverter (inv_2 at fanout 4): rms noise voltage at its trip point from `.noise` over 100 MHz to 100 GHz, over its slope from a ramp, σ_stage = v_n / slope | 9 stages on the reference path and 18 on the fb path, each counted as one such inverter; white, sampled at f_ref |
 | ptat_bias | in the tank noise run, as tail current | K_tail, as above |
+| varactor gate bias | `.noise` of vgp + vgn in the tank noise run | Kvco / 2, as above |
 
 The edge figure is a simple upper estimate. The noise at the trip point over the whole node bandwidth overstates what an edge picks up in its transition, and the stage counts are a count of gates, not a simulation of each path.
 
@@ -59,7 +66,7 @@ The edge figure is a simple upper estimate. The noise at the trip point over the
 Each source goes through the linear loop of the model at the corner (doc/model.md, Linear loop), with Kvco, Icp and the delay from `loop_model linear` at the operating band and the filter values from the bench's fit:
 
     G(s) = Icp / 2π · Z(s) · 2π Kvco / s / N · exp(-s τ)
-    oscillator, bias:        L_out = L_osc |1 / (1 + G)|²
+    oscillator, bias, gates: L_out = L_osc |1 / (1 + G)|²
     pump:                    L_out = S_cp,eff (2π / Icp)² N² |G / (1 + G)|² / 2
     R1, R3:                  L_out = 4kTR |2π Kvco / s · H_R(s) / (1 + G)|² / 2
     edges:                   L_out = (2π f_out)² σ² / f_ref · |G / (1 + G)|²
@@ -72,7 +79,7 @@ The bench writes the table of L(f) by source to `phase_noise.txt` in its run fol
 
 ### What is left out
 
-- Noise of the oscillator's supply and of vctrl's source other than R1 and R3. The loop filter's capacitors and the pump's leakage while it is off are noiseless in the model.
+- Noise of the supply. The vco bench measures the oscillator's supply pushing, and the supply noise that the estimate leaves out is stated below. Noise of vctrl's source other than R1 and R3 is also left out, and the loop filter's capacitors and the pump's leakage while it is off are noiseless in the model.
 - The slow part of a kick's phase response. After the fast amplitude transient (about two cycles) a kick leaves a drift of some 3 fs a cycle while the tail node follows the amplitude. Only its first cycles are in the ISF, and the tail's own path goes through the measured bias gain.
 - The frequency dependence of the tail gain. Its value 16 ns after the step, while the frequency still creeps, is used from 10 kHz to 77.76 MHz.
 - The noise of the reference source itself, outside Rambist.

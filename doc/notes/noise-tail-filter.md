@@ -42,3 +42,6 @@ The core keeps attempt 3. It gives 1.484 ps at ss, under the row's 1.5 ps by 16 
 The filter is the only change that moved the figure far (1.06 ps), and it is worth drawing again once the tail gates can be brought close to their final level before the first race, for example by a bypass that is timed from pll_ctl rather than from an RC in the core.
 
 The model bench moved its lock point with every core (band 6 at 0.637, 0.653 and 0.623 V), and its phase margin at ss was 56.05, 56.27 and 55.95 deg against the 55 deg of the phase_margin row, with 4.71, 4.62 and 4.76 MHz of bandwidth.
+
+## Later
+The filter came back with its start timed by pll_ctl rather than by an RC in the core. The mirror diode now reaches the tail gates through 260 kohm, an nmos bypass shorts it while pll_ctl holds tail_fast high through the bias wait, and osc_en rises half way through that wait, so the oscillator starts through the bypass and has 0.36 us to settle before the filter closes (doc/notes/vco-tail-filter-start.md). With the pull by the tail current cut as well (doc/notes/vco-tail-pushing.md), ptat_bias and the mirror no longer set the jitter.
