@@ -496,8 +496,10 @@ vbias_en bias_source 0 {{vdd}}
 rbias_en bias_source bias_en 1k
 vosc_en osc_source 0 {{vdd}}
 rosc_en osc_source osc_en 1k
-* The operating point already has the tail filter settled, so its bypass stays off.
-vtail_fast tail_source 0 0
+* The operating point is the oscillator at rest. Its start kicks the tail gate through the tail's
+* drain capacitance, and with the filter closed the tail would run some 15% off for microseconds,
+* so the filter stays bypassed as through pll_ctl's start.
+vtail_fast tail_source 0 {{vdd}}
 rtail_fast tail_source tail_fast 1k
 
 * RELEASE
