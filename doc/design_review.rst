@@ -229,3 +229,57 @@ The oscillator core was drawn and extracted, the loop was refitted on it, and th
      - Not mended.
      - ``make crossings`` on 78604a9 (doc/crossings.md): the oscillator now starts at ss and -40 C; the bandwidth at ff, 105 C, 1.71 V with low passives and the C-V margin at ff with high passives stay open under crossings in ``signoff/pending``.
 
+Findings on the built specification
+-----------------------------------
+
+Every row of the specification was met at tt, ss and ff on the clean-clone CI run of ceb38a2. A second reading of the netlists, the notes and the parameter files found eight faults between the corners and beyond them. Each row gives the run that shows it mended, or says what stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - H1
+     - A code calibrated at -40 C kept lock only up to -10, 5 and -15 C at tt, ss and ff, and one calibrated at 105 C only down to 50, 65 and 60 C, because the held code drifted by 140 to 200 MHz over the range, more than one band tunes inside the window.
+     - serious
+     - The drift came mostly from ib_vco's PTAT share through the frequency's pull by the tail current. With the pull cut for H2, and vb rising with temperature as the tank's common mode did, the held code now moves by less than 30 MHz over the range (doc/notes/vco-varactor-bias-temperature.md). The tracking path of the plan is not built.
+     - ``vco`` bench: drift_mhz -9.1, -27.0 and 4.1 MHz at tt, ss and ff (run Q of doc/datasheet.md). ``model`` bench: a code calibrated at 27 C keeps lock from -40 to 105 C at every corner (hold_low_c -40, hold_high_c 105, run Q of doc/datasheet.md). Spans from a calibration at -40 and 105 C are not yet a row, and the logic bench's four drift cases with auto_recal no longer see a second search (listed misses in ``signoff/pending``).
+   * - H2
+     - The jitter estimate met its row at ss alone: 2.49, 1.31 and 2.83 ps at tt, ss and ff. The frequency fell by 221, 151 and 226 MHz/mA of tail current, and through that gain the low-frequency noise of ptat_bias and the tail mirror set the jitter.
+     - serious
+     - The two paths were measured (make pushing-split): 40 to 55% of the pull came through the common mode and the rest at a fixed common mode, and both lived mostly in the 14-unit pmos pair. The pair is now 3 units a side with a 16 um nmos pair, the varactor gates sit on their own bias through mim, the removed capacitance is back as accumulation pfets, and the tail gates sit behind a 130 kHz filter that pll_ctl bypasses through the bias wait (doc/notes/vco-tail-pushing.md, doc/notes/vco-tail-filter-start.md).
+     - ``model`` bench, extracted core: jitter_ps 0.49, 0.61 and 0.45 ps at tt, ss and ff (row jitter_every_corner, at most 1.5 ps at every corner, and its stretch row at 1.0 ps), tail_gain_mhz_ma -75, -41 and -96 MHz/mA (stretch row at 70, missed at tt and ff) and osc_fom_dbc -177.0, -181.4 and -173.0 dBc/Hz (stretch row at -180) (run Q of doc/datasheet.md). The first trial sees the oscillator within 0.1 MHz of its final frequency (doc/notes/vco-tail-filter-start.md).
+   * - H3
+     - The pump current by band was planned and never built. The bandwidth falls to 2.68 MHz at ff, 105 C and 1.71 V with low passives.
+     - serious
+     - Not built here.
+     - The bandwidth at the crossings is now 3.17 to 3.68 MHz (doc/crossings.md), without a pump code. The code is still open for the tracking path.
+   * - H4
+     - The clamp does not follow the varactor's turn-over. At ff with high passives, 105 C and 1.89 V the C-V minimum came within 16 mV of the clamp.
+     - serious
+     - The replica clamp is not built. In the oscillator rework a flat varactor bias let the minimum fall onto the clamp at 105 C, so vb now rises by about 1.5 mV/K, as the tank's common mode did (doc/notes/vco-varactor-bias-temperature.md).
+     - ``bias`` bench: cv_margin_v at least 139 mV at the twelve points (row bias_cv_margin, run Q of doc/datasheet.md), and at least 97 mV at the sixteen crossing points (doc/crossings.md).
+   * - H5
+     - The comparator window is not centred on the locked point, which reaches 31.3 ps at ss and -40 C.
+     - serious
+     - Not built here.
+     - Open: comparator_centre in ``signoff/pending``.
+   * - H6
+     - The model followed the settling run within 19.75% of the step at tt, against 20%.
+     - serious
+     - Not built here.
+     - ``loop`` bench: step_error_pct 7.0, 9.9 and 12.4% at tt, ss and ff (run Q of doc/datasheet.md), once the whole transistor deck kept the tail filter bypassed (doc/notes/loop-tail-filter-deck.md). The 10% row and the model's cause are not built.
+   * - H7
+     - monitor_detect is the worst of eight onset phases.
+     - moderate
+     - Not built here.
+     - ``model`` bench: 10.30 us at every corner over the eight phases (run Q of doc/datasheet.md).
+   * - H8
+     - Neither the jitter estimate nor the spur bench moves the supply, and the tail kept 0.19 V of headroom at ss.
+     - serious
+     - The vco bench steps every supply of the oscillator deck by 20 mV at the lock point nearest the window centre, and prints the pushing and the tail's headroom. doc/jitter.md gives the white supply noise at which the supply would add 0.3 ps at tt.
+     - ``vco`` bench: supply_pushing_mhz_v 33, -84 and -51 MHz/V and tail_headroom_v 0.31, 0.20 and 0.38 V at tt, ss and ff (run Q of doc/datasheet.md).

@@ -85,64 +85,38 @@ The bench writes the table of L(f) by source to `phase_noise.txt` in its run fol
 - The noise of the reference source itself, outside Rambist.
 - Mismatch between the two halves of the tank: outn's sensitivity is outp's shifted by half a cycle.
 
-## Results at ss
+## Results
 
-Run M, the clean-clone CI run of 1f04b3d (extraction of vco_core, every other block schematic, 1.71 V, 105 °C, band 6 at 0.623 V, loop bandwidth 4.87 MHz, phase margin 56.9° with the refitted filter):
-
-| source | jitter (ps rms) |
-|---|---|
-| ptat_bias, through the tail (`jitter_bias_ps`) | 1.04 |
-| oscillator, the tank and the tail mirror's own devices (`jitter_osc_ps`) | 0.82 |
-| charge pump (`jitter_pump_ps`) | 0.58 |
-| reference and divider edges (`jitter_edges_ps`) | 0.19 |
-| R1 (`jitter_r1_ps`) | 0.05 |
-| R3 (`jitter_r3_ps`) | 0.02 |
-| total (`jitter_ps`) | 1.46 |
-
-| oscillator figure | value |
-|---|---|
-| isf_dc | 0.078 |
-| isf_rms | 0.414 |
-| isf_linearity_pct | 5.0 |
-| tank_charge_fc (q_max) | 553 fC |
-| free-running L at 1 MHz (`osc_pn_1mhz_dbc`) | -84.8 dBc/Hz |
-| free-running L at 10 MHz (`osc_pn_10mhz_dbc`) | -109.2 dBc/Hz |
-| tail gain (`tail_gain_mhz_ma`) | -168 MHz/mA |
-| the same predicted by the ISF's DC term (`tail_gain_isf_mhz_ma`) | +33 MHz/mA |
-| pump duty (`pump_duty_pct`) | 6.7% |
-| one inverter edge (`edge_stage_fs`) | 98 fs |
-
-Before the filter was refitted on the extracted core, `signoff sim signoff/rambist.toml model --corner ss -j 2` gave 1.48 ps with a bandwidth of 4.76 MHz.
-
-The estimate meets the specification's 1.5 ps at ss by 0.04 ps and misses the stretch row's 1.2 ps. The thin margin should not be read as more than that, because every path in the estimate is simplified (What is left out, above).
-
-The oscillator's tank itself is quiet. On the schematic its white noise (the coil, then the two pairs about equally) gave -114.6 dBc/Hz at 1 MHz, and the pairs' flicker through the ISF's DC term 0.06 ps. What sets the jitter is the tail current's low-frequency noise, from ptat_bias through the tail mirror and from the mirror's own devices, through the oscillator's frequency pushing. A slow rise of the tail current lowers the frequency by 168 MHz/mA, five times the ISF's prediction and of the opposite sign, because the larger swing moves the MOS varactors' and fixed capacitors' average capacitance. The loop (4.8 MHz bandwidth) suppresses this well below 1 MHz but not near its bandwidth, where the total in `doc/plots/phase_noise_ss.png` peaks at -98 dBc/Hz around 1.5 MHz.
-
-The attempts to quiet the tail current are in doc/notes/noise-tail-filter.md. A filter on the tail gates brought the estimate to 1.06 ps but delayed the oscillator's start past the first band trial, so the core keeps only a doubled reference branch (xpdio_2, xmirror_2), which gives the figures above.
-
-The pump is the third source. At ss its reset overlap is 434 ps, so both sources are on for 6.7% of the cycle.
-
-The plot is drawn by `doc/plots/make_phase_noise.py` from the ss run's `phase_noise.txt` (`make phase-noise-plot PHASE_NOISE_RUN=build/signoff/rambist.sim.model/spec/model/ss PHASE_NOISE_LABEL="..."`, which needs matplotlib).
-
-![Phase noise by source at ss](plots/phase_noise_ss.png)
-
-## Results at tt and ff
-
-The rows judge ss alone. The same bench prints the figures at the other corners. Run M gives, on the extracted core:
+Run Q, the clean-clone CI run of RUNQ_COMMIT (extraction of vco_core, every other block schematic), at the lock point that the model bench picks at each corner:
 
 | figure | tt (1.8 V, 27 °C) | ss (1.71 V, 105 °C) | ff (1.89 V, -40 °C) |
 |---|---|---|---|
-| operating band, vctrl | 8, 0.841 V | 6, 0.623 V | 9, 0.824 V |
-| loop bandwidth | 3.82 MHz | 4.87 MHz | 3.38 MHz |
-| jitter_ps | 2.47 | 1.46 | 2.76 |
-| jitter_bias_ps | 1.86 | 1.04 | 2.00 |
-| jitter_osc_ps | 1.56 | 0.82 | 1.85 |
-| jitter_pump_ps | 0.44 | 0.58 | 0.34 |
-| jitter_edges_ps | 0.17 | 0.19 | 0.24 |
-| jitter_r1_ps, jitter_r3_ps | 0.04, 0.01 | 0.05, 0.02 | 0.03, 0.01 |
-| isf_dc, isf_rms | 0.068, 0.459 | 0.078, 0.414 | -0.055, 0.466 |
-| isf_linearity_pct | 7.0 | 5.0 | 5.7 |
-| osc_pn_1mhz_dbc, osc_pn_10mhz_dbc | -80.5, -104.9 | -84.8, -109.2 | -79.8, -104.4 |
-| tail_gain_mhz_ma | -224 | -168 | -225 |
+| operating band, vctrl | 7, 0.604 V | 5, 0.684 V | 10, 0.808 V |
+| loop bandwidth, phase margin (worst band) | 3.80 MHz, 62.8° | 4.77 MHz, 57.2° | 3.33 MHz, 60.8° |
+| jitter_ps, the total | 0.49 | 0.61 | 0.45 |
+| charge pump (`jitter_pump_ps`) | 0.44 | 0.57 | 0.34 |
+| reference and divider edges (`jitter_edges_ps`) | 0.17 | 0.19 | 0.25 |
+| varactor gate bias (`jitter_varbias_ps`) | 0.10 | 0.10 | 0.09 |
+| oscillator, the tank and the tail mirror's own devices (`jitter_osc_ps`) | 0.07 | 0.06 | 0.09 |
+| ptat_bias through the tail (`jitter_bias_ps`) | 0.04 | 0.01 | 0.06 |
+| R1, R3 (`jitter_r1_ps`, `jitter_r3_ps`) | 0.04, 0.01 | 0.05, 0.02 | 0.03, 0.01 |
+| tail gain (`tail_gain_mhz_ma`) | -75 MHz/mA | -41 MHz/mA | -96 MHz/mA |
+| the same predicted by the ISF's DC term (`tail_gain_isf_mhz_ma`) | -42 MHz/mA | -35 MHz/mA | -20 MHz/mA |
+| isf_dc | -0.18 | -0.18 | -0.15 |
+| free-running L at 1 and 10 MHz (`osc_pn_1mhz_dbc`, `osc_pn_10mhz_dbc`) | -108.3, -136.8 dBc/Hz | -112.4, -134.7 dBc/Hz | -104.8, -137.3 dBc/Hz |
+| core supply power (`osc_core_mw`) | 3.40 mW | 3.10 mW | 3.76 mW |
+| figure of merit at 1 MHz (`osc_fom_dbc`) | -177.0 dBc/Hz | -181.4 dBc/Hz | -173.0 dBc/Hz |
 
-The slow corner is the quietest of the three. Its loop is the widest, mostly because its Kvco at the lock point is the highest, and its frequency pushing is the weakest. At tt and ff the same tail path gives close to 2 ps, so meeting the row at ss leaves the other corners above 1.5 ps.
+The estimate meets 1.5 ps at every corner and the stretch row's 1.0 ps too. The pump is now the largest source, through its noise during the reset overlap (4.8%, 6.6% and 3.6% of the cycle), and the oscillator with its bias adds about 0.13 ps. On the core of ceb38a2 the same estimate gave 2.49, 1.31 and 2.83 ps, 1.88 ps of it at tt from ptat_bias through the tail and 1.57 ps from the tail mirror. Two changes took that away (doc/notes/vco-tail-pushing.md, doc/notes/vco-tail-filter-start.md). The pull of the tail current on the frequency fell from -221, -151 and -226 MHz/mA to the figures above, and the tail gates now sit behind a 130 kHz filter, so the noise of ptat_bias and of the mirror reaches the tail some 600 times weaker in power near the loop bandwidth. The tail gain still misses the architecture's 70 MHz/mA at tt and ff, a stretch row.
+
+The ISF's DC term grew from 0.07 to -0.18 with the smaller pmos pair, because the waveform is less symmetric. Through it the pairs' flicker noise gives 0.03 to 0.05 ps, so the pairs were not balanced further.
+
+The figure of merit at 1 MHz was near -150 dBc/Hz on the old core. On the schematic the tank's own white noise gave -114.6 dBc/Hz at 1 MHz, and the free-running oscillator now comes within 2 to 10 dB of it. What remains at 1 MHz is mostly the tail units' own flicker noise and the varactor bias, which the loop suppresses below its bandwidth.
+
+The plot is drawn by `doc/plots/make_phase_noise.py` from the ss run's `phase_noise.txt` (`make phase-noise-plot PHASE_NOISE_RUN=build/signoff/rambist/spec/model/ss PHASE_NOISE_LABEL="..."`, which needs matplotlib).
+
+![Phase noise by source at ss](plots/phase_noise_ss.png)
+
+## Supply noise
+
+The estimate leaves the supply out. The vco bench steps every supply of the oscillator's deck by 20 mV with band and vctrl held at the lock point nearest the window centre (`supply_pushing_mhz_v`): the frequency moves by +33, -84 and -51 MHz/V at tt, ss and ff (run Q). Through the linear loop at tt, white supply noise of 380 nV/√Hz from 10 kHz to 77.76 MHz adds 0.3 ps rms by this path (`python3 benches/jitter.py supply tests/cases/params_tt_27c.txt 7 33.4 0.3`); at ss and ff the same 0.3 ps takes 158 and 236 nV/√Hz. The supply's effect on the dividers, the pfd and the pump is not in these figures. The tail keeps 0.31, 0.20 and 0.38 V of headroom at tt, ss and ff (`tail_headroom_v`), the least at ss and 1.71 V.
