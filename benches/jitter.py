@@ -122,7 +122,7 @@ wrdata isf.txt vdiff v(outp) v(outn) v(tail) icore
 """.format(vctrl=vctrl, bands=bands, bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml")),
            kicks=kick_source(plan, charge), step_at=step_at, step_end=step_at + 0.1e-9, tail_step=TAIL_STEP_A,
            oscillator=OSCILLATOR, loads=blocks.OSCILLATOR_LOADS,
-           wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), core=held_core(), pre=bl.TRANSIENT_PRE,
+           wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), core=held_core()[0], pre=bl.TRANSIENT_PRE,
            step=step, stop=stop)
     return body, step_at, stop
 
@@ -233,26 +233,26 @@ def isf(band, vctrl):
 
 # TANK NOISE
 
-def held_core():
-    """vco_core from the netlist under test with its tail node and varactor gates as extra pins, as vco_core_tail."""
-    lines, inside = [], False
+def held_core(extra=("tail",) + VARACTOR_GATES, name="vco_core_tail"):
+    """vco_core from the netlist under test with extra inner nets as pins, renamed, and its own pins."""
+    lines, pins = [], None
     with open(bl.env("NETLIST")) as handle:
         for line in handle:
             words = line.split()
             if words[:2] == [".subckt", "vco_core"]:
-                inside = True
-                line = line.replace("vco_core", "vco_core_tail", 1).rstrip("\n") + " tail vgp vgn\n"
-            if inside:
+                pins = words[2:]
+                line = line.replace("vco_core", name, 1).rstrip("\n") + " %s\n" % " ".join(extra)
+            if pins is not None:
                 lines.append(line)
                 if words[:1] == [".ends"]:
                     break
     if not lines or not lines[-1].startswith(".ends"):
         raise bl.BenchError("no complete vco_core in %s" % bl.env("NETLIST"))
     body = " ".join(lines[1:])
-    missing = [net for net in ("tail",) + VARACTOR_GATES if not re.search(r"\s%s\s" % net, body)]
+    missing = [net for net in extra if not re.search(r"\s%s\s" % net, body)]
     if missing:
         raise bl.BenchError("vco_core in %s has no net %s" % (bl.env("NETLIST"), ", ".join(missing)))
-    return "".join(lines).replace(".ends vco_core", ".ends vco_core_tail")
+    return "".join(lines).replace(".ends vco_core", ".ends " + name), pins
 
 
 def bias_points(table, rise, period):
@@ -313,7 +313,7 @@ vfast fast 0 0
 .endc
 """.format(vctrl=vctrl, bands=bands, bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml")), henry=HOLD_HENRY,
            oscillator=OSCILLATOR, loads=blocks.OSCILLATOR_LOADS,
-           wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), core=held_core(), pre=bl.CONTROL_PRE,
+           wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), core=held_core()[0], pre=bl.CONTROL_PRE,
            runs="\n".join(runs))
 
 
@@ -412,7 +412,7 @@ def tank_noise(folder, points, isf_found):
     Also returns the tail current's density by group over the low band, in A/sqrt(Hz).
     """
     phases, sensitivity = isf_found["phases"], isf_found["sensitivity"]
-    core = core_groups(held_core())
+    core = core_groups(held_core()[0])
     low_freqs = None
     direct, white, current, white_direct = {}, {}, {}, {}
     for index, (phase, _) in enumerate(points):

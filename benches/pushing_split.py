@@ -28,21 +28,9 @@ HIGH_PINS = ("en", "fast")
 
 def core_with_tail():
     """vco_core from the netlist under test with its tail node as one more pin, and an instance line for it."""
-    lines, pins = [], None
-    with open(bl.env("NETLIST")) as handle:
-        for line in handle:
-            words = line.split()
-            if words[:2] == [".subckt", "vco_core"]:
-                pins = words[2:]
-                line = line.replace("vco_core", "vco_split", 1).rstrip("\n") + " tail\n"
-            if pins is not None:
-                lines.append(line.replace(".ends vco_core", ".ends vco_split"))
-                if words[:1] == [".ends"]:
-                    break
-    if not lines or not lines[-1].startswith(".ends"):
-        raise bl.BenchError("no complete vco_core in %s" % bl.env("NETLIST"))
+    text, pins = jitter.held_core(("tail",), "vco_split")
     nets = ["vdd" if pin in HIGH_PINS else pin for pin in pins]
-    return "".join(lines), "xcore %s tail vco_split" % " ".join(nets)
+    return text, "xcore %s tail vco_split" % " ".join(nets)
 
 
 def deck(step, held=None):

@@ -34,9 +34,20 @@ The common mode did not act through the varactors or the fixed capacitors. It ac
 - The varactor gates no longer ride on the tank. Each side reaches its varactors through 1.9 pF of mim (18 times the varactors, since a smaller swing on them raised their conversion) and takes its DC level from vb through 26 kohm. vb is an nmos diode near its zero-temperature-coefficient density, 0.95 V at tt and within 40 mV over -40 to 105 °C, against the tank's common mode, which moved by 0.2 V over the same range.
 - The removed pair capacitance came back as 42 accumulation pfets a side. An all-mim tank moved the band edges by -3.9% at ss and +4.0% at ff, because the mim bank and the tank's mim move together between the cap corners. The pfets' oxide moves the other way, and with them the edges move by -0.3% and +0.1%.
 
+## The paths after the change
+`make pushing-split` on the new core (doc/runs/pushing-split-tt.txt, -ss and -ff, extracted core of 0908608):
+
+| corner | floating (MHz/mA) | common mode held (MHz/mA) | through the common mode (MHz/mA) | common mode per mA | frequency per volt of common mode |
+|---|---|---|---|---|---|
+| tt | -82 | +5 | -87 | 85 mV | -341 MHz/V |
+| ss | -39 | +2 | -42 | 29 mV | -242 MHz/V |
+| ff | -115 | +2 | -117 | 143 mV | -371 MHz/V |
+
+With the common mode held the pull is gone, so what is left comes through the common mode alone. The varactors no longer see it, so the likely carriers are the accumulation pfets, whose gates sit on the tank 0.74 V above their wells, near the edge of accumulation, and the pairs' own bias. This was not split further.
+
 ## Attempts on the pull itself
 1. pmos pair 4 units a side, nmos 16 um, mim fixed capacitance: -134 MHz/mA at tt on the schematic, but the band edges moved by 4% between corners.
 2. pmos pair 3 units, nmos 16 um, mim-coupled varactors, mim fixed capacitance: -118 MHz/mA, with the same corner spread.
-3. The same with accumulation pfets for the fixed capacitance (the design): -94 MHz/mA at tt on the schematic with 200 fF of estimated wiring a tank node (model bench, `tail_gain_mhz_ma`).
+3. The same with accumulation pfets for the fixed capacitance (the design): -94 MHz/mA at tt on the schematic with 200 fF of estimated wiring a tank node, and -75, -41 and -96 MHz/mA at tt, ss and ff on the extracted core (model bench, `tail_gain_mhz_ma`, run Q of doc/datasheet.md).
 
 A wider nmos pair (18 or 20 um) gave the tail 40 mV more headroom at ss and -40 °C but raised the pull at tt and ff by 20 to 30%, and two pmos units a side left 0.16 V at ss. The architecture's budget of 70 MHz/mA stays a stretch row. The jitter no longer rests on the pull, because the tail filter (doc/notes/vco-tail-filter-start.md) removes the noise that it carried.
