@@ -30,8 +30,8 @@ The common mode did not act through the varactors or the fixed capacitors. It ac
 
 ## What was changed
 - The pmos pair went from 14 to 3 units a side.
-- The nmos pair went from 8 to 16 um, which lowers the common mode from 0.92 to about 0.75 V and gives the tail back the headroom that the smaller pmos pair takes (0.31 V at tt, 0.22 V at ss and 1.71 V, against 0.31 and 0.19 V before).
-- The varactor gates no longer ride on the tank. Each side reaches its varactors through 1.9 pF of mim (18 times the varactors, since a smaller swing on them raised their conversion) and takes its DC level from vb through 26 kohm. vb is an nmos diode near its zero-temperature-coefficient density, 0.95 V at tt and within 40 mV over -40 to 105 °C, against the tank's common mode, which moved by 0.2 V over the same range.
+- The nmos pair went from 8 to 16 um, which lowers the common mode from 0.92 to about 0.75 V and gives the tail back the headroom that the smaller pmos pair takes (0.31 V at tt and 0.20 V at ss and 1.71 V on the extracted core, vco bench, against 0.31 and 0.19 V before).
+- The varactor gates no longer ride on the tank. Each side reaches its varactors through 1.9 pF of mim (18 times the varactors, since a smaller swing on them raised their conversion) and takes its DC level from vb through 9 kohm. vb is a copy of the tail current into xhigh_po, 1.04 V at tt and rising by about 1.5 mV/K as the tank's common mode did (doc/notes/vco-varactor-bias-temperature.md).
 - The removed pair capacitance came back as 42 accumulation pfets a side. An all-mim tank moved the band edges by -3.9% at ss and +4.0% at ff, because the mim bank and the tank's mim move together between the cap corners. The pfets' oxide moves the other way, and with them the edges move by -0.3% and +0.1%.
 
 ## The paths after the change
