@@ -25,6 +25,7 @@ The oscillator core is drawn and extracted. Every other analog block is a hand-w
 | div_rst | in | high holds the divider just before fb and fb_half rise |
 | bias_en | in | ptat_bias enable |
 | osc_en | in | vco_core enable |
+| tail_fast | in | high bypasses the oscillator's tail filter, for the start |
 | vdd, vss | supply | 1.8 V ±5% |
 
 The analog inputs above are driven by pll_ctl. The host sees pll_ctl's register port (reg_addr, reg_write, reg_wdata, reg_rdata), its lock output and rst_n.
@@ -52,12 +53,13 @@ After rst_n rises, pll_ctl starts by itself:
 | event | clk_ctl edge | time |
 |---|---|---|
 | bias_en rises, hold rises one edge later | 3 | 0.04 us |
-| osc_en rises, first trial | 59 | 0.76 us |
+| osc_en rises | 31 | 0.40 us |
+| tail_fast falls, first trial | 59 | 0.76 us |
 | loop close (cp_en rises) after four trials | 235 | 3.02 us |
 | earliest lock flag | 267 | 3.43 us |
 | cal_fail for a target above the bank | 269 | 3.46 us |
 
-- The bias wait of 0.72 us is more than twice the bias bench's slowest settling (0.27 us at ss, -40 °C and 1.71 V).
+- The bias wait of 0.72 us is more than twice the bias bench's slowest settling (0.27 us at ss, -40 °C and 1.71 V). osc_en rises half way through it with the tail filter bypassed, and the filter closes at its end, so the first trial sees the oscillator within 0.33 MHz of its final frequency at ss, -40 °C and 1.71 V (doc/notes/vco-tail-filter-start.md).
 - Each trial races 32 clk_ctl cycles against 32 whole fb_half periods with vctrl held at vsearch, and the search ends on the largest code at or above the target.
 - Lock is declared after 32 quiet reads of wide and lost on four wide reads in sixteen. A lock time-out of 4 us reruns the search once and then sets cal_fail.
 - When the reference stops, every code is held, ref_lost is set on its return and the loop relocks from the held band.
@@ -213,13 +215,19 @@ Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## Oscillator
 
-The oscillator is a complementary cross-coupled LC VCO with current reuse. An NMOS and a PMOS cross-coupled pair share one current from a PMOS tail with a 1.8 pF MIM capacitor on the tail node (the core draws 1.77 mA at tt with its tail reference, run P). The NMOS pair is nfet_01v8_lvt, which starts the tank from a small signal at ss, -40 °C and 1.71 V (doc/notes/vco-ss-cold-start.md), following the current-reuse oscillator of "Design of a New LC VCO with Low Phase Noise and Wide Tuning Range in the 8 to 10.9 GHz Band for SONET Communication Systems" (Section III). The 1.6 nH coil is a pi model with a Q of 11 at 4.98 GHz and lies outside the drawn cell, whose two ports sit on its top edge 44 µm apart. Tuning uses pfet_01v8 varactors with source, drain and body on vctrl, and a bank of 15 repeated MIM units with NMOS switches (8, 4, 2 and 1 units). The tail's reference branch runs 200 uA through two diode units, which lowers the noise that the mirror's own reference devices add to the tail (doc/notes/noise-tail-filter.md).
+The oscillator is a complementary cross-coupled LC VCO with current reuse. An NMOS and a PMOS cross-coupled pair share one current from a PMOS tail with a 1.8 pF MIM capacitor on the tail node (the core draws 1.87 mA at tt with its tail reference and varactor bias, run Q). The NMOS pair is nfet_01v8_lvt, 16 um wide, which starts the tank from a small signal at ss, -40 °C and 1.71 V (doc/notes/vco-ss-cold-start.md), following the current-reuse oscillator of "Design of a New LC VCO with Low Phase Noise and Wide Tuning Range in the 8 to 10.9 GHz Band for SONET Communication Systems" (Section III). The PMOS pair is three units a side, because the fourteen of the first drawing pulled the frequency by more than 200 MHz/mA of tail current through their own capacitance (doc/notes/vco-tail-pushing.md). The 1.6 nH coil is a pi model with a Q of 11 at 4.98 GHz and lies outside the drawn cell, whose two ports sit on its top edge 44 µm apart.
 
-The varactor's C-V curve has its minimum near vctrl 1.23 to 1.27 V at the three corners, so the gain is positive over the vctrl window of 0.3 to 1.1 V. The pump's clamp holds vint at 1.07 to 1.11 V. When hot the minimum falls by about 0.6 mV/K, so the clamp's resistor is res_xhigh_po, flat over temperature, and its copy is cascoded against the supply. The minimum lies at least 114 mV above the clamp at every one of the bias bench's twelve points (run P), and 16 mV above it at the crossing of ff transistors with high passives, 105 °C and 1.89 V (doc/crossings.md).
+Tuning uses pfet_01v8 varactors with source, drain and body on vctrl. Their gates reach the tank through 1.9 pF of MIM a side and take their DC level from vb through 9 kΩ, so their bias does not ride on the tank's common mode. vb is a copy of the tail current into res_xhigh_po, 1.04 V at tt, rising by about 1.5 mV/K so that the varactor's C-V minimum stays above the pump's clamp when hot (doc/notes/vco-varactor-bias-temperature.md). The fixed capacitance is 42 accumulation pfets a side, whose oxide moves the other way from the MIM bank between the corners, and a MIM trim. The band bank is 15 repeated MIM units with NMOS switches (8, 4, 2 and 1 units).
 
-With the code and vctrl held, the frequency falls by 144 to 147 MHz from -40 to 105 °C (vco bench, drift_mhz, run P), about four to five band steps, because ib_vco keeps a 60% PTAT share for the loop's gain at the hot ss corner.
+The tail gates sit behind a 130 kHz low-pass of 260 kΩ and about 5 pF, so the noise of ptat_bias and of the tail mirror no longer sets the jitter. pll_ctl holds tail_fast high through its bias wait, which shorts the filter's resistor, raises osc_en half way through the wait and drops tail_fast at its end, so the oscillator starts in nanoseconds and the first trial sees it within 0.33 MHz of its final frequency at the slowest point (doc/notes/vco-tail-filter-start.md).
 
-The layout is described in doc/vco_core_layout.md. DRC (the kit's KLayout deck and Magic's full rules) finds no error, netgen matches the circuits (182 devices and 11 ports), and the extraction is capacitance only (run P, `signoff run signoff/vco_core.toml`).
+The varactor's C-V minimum lies near vctrl 1.36 to 1.37 V at the three corners, so the gain is positive over the vctrl window of 0.3 to 1.1 V. The pump's clamp holds vint at 1.07 to 1.11 V. The minimum lies at least 139 mV above the clamp at every one of the bias bench's twelve points (run Q), and at least 97 mV above it at the crossings (doc/crossings.md).
+
+With the code and vctrl held, the frequency moves by -9, -27 and +4 MHz from -40 to 105 °C at tt, ss and ff (vco bench, drift_mhz, run Q), under one band step, against -144 to -147 MHz on the earlier core. A code calibrated at 27 °C therefore keeps lock over the whole range at every corner (model bench).
+
+The supply moves the frequency by +33, -84 and -51 MHz/V at tt, ss and ff with band and vctrl held (vco bench, supply_pushing_mhz_v, run Q), and the tail keeps 0.31, 0.20 and 0.38 V of headroom. White supply noise of 380 nV/√Hz adds 0.3 ps at tt through this path (doc/jitter.md).
+
+The layout is described in doc/vco_core_layout.md. DRC (the kit's KLayout deck and Magic's full rules) finds no error, netgen matches the circuits (250 devices and 12 ports), and the extraction is capacitance only (run Q, `signoff run signoff/vco_core.toml`).
 
 ## Bias
 
