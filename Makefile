@@ -206,14 +206,16 @@ plots: $(MEASURE_BIN)
 	SIGNOFF_VDD=1.8 python3 doc/plots/make_plots.py $(BUILD)/signoff/rambist/spec/vco/tt $(BUILD)/signoff/rambist/spec/loop/tt \
 	  "$(PLOTS_LABEL)"
 
-# Phase noise by source at ss, from the table that the model bench writes in its run folder.
+# Phase noise by source at one corner (ss unless PHASE_NOISE_CORNER says otherwise), from the table
+# that the model bench writes in its run folder, into doc/plots/phase_noise_CORNER.png.
 # It needs matplotlib, which CI does not install. PHASE_NOISE_RUN can name a signoff sim folder.
-PHASE_NOISE_RUN   ?= $(BUILD)/signoff/rambist/spec/model/ss
-PHASE_NOISE_LABEL ?= ss, schematic, signoff run
+PHASE_NOISE_CORNER ?= ss
+PHASE_NOISE_RUN    ?= $(BUILD)/signoff/rambist/spec/model/$(PHASE_NOISE_CORNER)
+PHASE_NOISE_LABEL  ?= $(PHASE_NOISE_CORNER), extracted oscillator core, signoff run
 
 .PHONY: phase-noise-plot
 phase-noise-plot:
-	python3 doc/plots/make_phase_noise.py $(PHASE_NOISE_RUN)/phase_noise.txt doc/plots/phase_noise_ss.png \
+	python3 doc/plots/make_phase_noise.py $(PHASE_NOISE_RUN)/phase_noise.txt doc/plots/phase_noise_$(PHASE_NOISE_CORNER).png \
 	  "$(PHASE_NOISE_LABEL)"
 
 # MODEL BENCH PARAMETERS

@@ -252,7 +252,7 @@ Every row of the specification was met at tt, ss and ff on the clean-clone CI ru
      - The jitter estimate met its row at ss alone: 2.49, 1.31 and 2.83 ps at tt, ss and ff. The frequency fell by 221, 151 and 226 MHz/mA of tail current, and through that gain the low-frequency noise of ptat_bias and the tail mirror set the jitter.
      - serious
      - The two paths were measured (make pushing-split): 40 to 55% of the pull came through the common mode and the rest at a fixed common mode, and both lived mostly in the 14-unit pmos pair. The pair is now 3 units a side with a 16 um nmos pair, the varactor gates sit on their own bias through mim, the removed capacitance is back as accumulation pfets, and the tail gates sit behind a 130 kHz filter that pll_ctl bypasses through the bias wait (doc/notes/vco-tail-pushing.md, doc/notes/vco-tail-filter-start.md).
-     - ``model`` bench, extracted core: jitter_ps 0.49, 0.61 and 0.45 ps at tt, ss and ff (row jitter_every_corner, at most 1.5 ps at every corner, and its stretch row at 1.0 ps), tail_gain_mhz_ma -75, -41 and -96 MHz/mA (stretch row at 70, missed at tt and ff) and osc_fom_dbc -177.0, -181.4 and -173.0 dBc/Hz (stretch row at -180) (run Q of doc/datasheet.md). The first trial sees the oscillator within 0.1 MHz of its final frequency (doc/notes/vco-tail-filter-start.md).
+     - ``model`` bench, extracted core: jitter_ps 0.49, 0.61 and 0.45 ps at tt, ss and ff (row jitter_every_corner, at most 1.5 ps at every corner, and its stretch row at 1.0 ps), tail_gain_mhz_ma -75, -41 and -96 MHz/mA (stretch row at 70, missed at tt and ff) and osc_fom_dbc -177.0, -181.4 and -173.0 dBc/Hz (stretch row at -180) (run Q of doc/datasheet.md). The first trial sees the oscillator 0.04 and 0.33 MHz from its final frequency at tt and at ss, -40 C and 1.71 V, in a start run outside CI (doc/notes/vco-tail-filter-start.md; start_from_rest in signoff/pending).
    * - H3
      - The pump current by band was planned and never built. The bandwidth falls to 2.68 MHz at ff, 105 C and 1.71 V with low passives.
      - serious

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes phase_noise_ss.png from the phase_noise.txt that the model bench leaves in its run folder."""
+"""Writes a plot of phase noise by source (doc/plots/phase_noise_CORNER.png) from the phase_noise.txt that the model bench leaves in its run folder."""
 
 import sys
 

@@ -19,34 +19,39 @@ Every analog block is one hand-written subcircuit in `spice/`, and `spice/rambis
 
 ## Results
 
-The oscillator core is drawn in Magic and simulated from its extraction in every bench that uses it. Every other analog block is a schematic (SPICE with junction areas), and the loop model is fitted to both at the corner: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from the clean-clone CI run of 67e0033 (run P of doc/datasheet.md, which has every row with its margin); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
+The oscillator core is drawn in Magic and simulated from its extraction in every bench that uses it. Every other analog block is a schematic (SPICE with junction areas), and the loop model is fitted to both at the corner: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from the clean-clone CI run of a028c53 (run Q of doc/datasheet.md, which has every row with its margin); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency in the window | ≤ 4.85 GHz | 4.721 | 4.596 | 4.779 | vco, extracted core |
-| highest frequency in the window | ≥ 5.10 GHz | 5.286 | 5.280 | 5.287 | vco, extracted core |
-| least band overlap | ≥ 0.25 steps | 1.58 | 1.44 | 1.64 | vco, extracted core |
-| drawn core alone, highest frequency | ≥ 5.10 GHz | 5.287 | 5.282 | 5.289 | core, extracted core |
-| reference spur | ≤ -40 dBc | -61.2 | -56.9 | -63.8 | pump (eight mismatch samples at tt: -64.2 to -57.0) |
+| lowest frequency in the window | ≤ 4.85 GHz | 4.677 | 4.530 | 4.792 | vco, extracted core |
+| highest frequency in the window | ≥ 5.10 GHz | 5.335 | 5.302 | 5.358 | vco, extracted core |
+| least band overlap | ≥ 0.25 steps | 1.28 | 1.09 | 1.47 | vco, extracted core |
+| drawn core alone, highest frequency | ≥ 5.10 GHz | 5.336 | 5.303 | 5.359 | core, extracted core |
+| reference spur | ≤ -40 dBc | -62.6 | -56.0 | -63.6 | pump (eight mismatch samples at tt: -65.3 to -57.7) |
 | comparator threshold, least margin | 40 to 100 ps | 61.2 | 86.7 | 42.8 | detector, schematic (eight samples at tt: 59.0 to 76.5) |
-| cold lock | ≤ 8 us | 3.75 | 3.82 | 3.81 | model |
-| relock after a 1 us reference gap | ≤ 3 us | 1.18 | 1.25 | 1.16 | model |
-| phase margin, worst band | ≥ 55° | 61.0 | 57.9 | 60.6 | model |
-| bandwidth, worst band | 3 to 5 MHz | 3.67 | 4.82 | 3.26 | model |
-| random jitter, 10 kHz to 77.76 MHz, an estimate | ≤ 1.5 ps at ss | | 1.31 | | model, extracted core (doc/jitter.md) |
+| cold lock | ≤ 8 us | 3.82 | 3.72 | 3.80 | model |
+| relock after a 1 us reference gap | ≤ 3 us | 1.24 | 1.13 | 1.23 | model |
+| phase margin, worst band | ≥ 55° | 62.8 | 57.2 | 60.8 | model |
+| bandwidth, worst band | 3 to 5 MHz | 3.80 | 4.77 | 3.33 | model |
+| random jitter, 10 kHz to 77.76 MHz, an estimate | ≤ 1.5 ps at ss | | 0.61 | | model, extracted core (doc/jitter.md) |
+| the same at every corner (own row; stretch row 1.0 ps) | ≤ 1.5 ps | 0.49 | 0.61 | 0.45 | model, extracted core |
 | 1% frequency error to freq_err | ≤ 13.2 us | 10.3 | 10.3 | 10.3 | model with the Verilated pll_ctl |
 | monitor flags in lock | 0 | 0 | 0 | 0 | model with the Verilated pll_ctl |
-| held code keeps lock up to (own row) | ≥ 67 °C | 52 | 92 | 62 | model (out of reach) |
-| held code keeps lock down to (own row) | ≤ -13 °C | -40 | -18 | -18 | model |
+| held code keeps lock up to (own row) | ≥ 67 °C | 105 | 105 | 105 | model |
+| held code keeps lock down to (own row) | ≤ -13 °C | -40 | -40 | -40 | model |
 | bias outputs against tt, -40 and 105 °C, 1.71 and 1.89 V (own rows) | 0.7 to 1.4 | 0.87 to 1.11 | 0.76 to 0.98 | 1.01 to 1.31 | bias |
-| C-V minimum above the clamp, the same points (own row) | ≥ 50 mV | 123 | 114 | 126 | bias |
-| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 4.24 | 8.14 | 0.42 | loop, settling run |
-| model against the transistors, worst cycle | ≤ 20% of the step | 19.8 | 8.1 | 10.2 | loop |
-| supply power | ≤ 36 mW | 13.7 | 11.8 | 16.2 | loop, ten transistor cycles |
-| controller cases failed | 0 | 0 of 53 | | | logic (two listed misses) |
-| pll_ctl routed, worst setup and hold slack of ss and ff with a 5% derate | ≥ 0 ns | 0.37 and 0.09 | | | flow, stock OpenROAD flow (doc/flow.md) |
+| C-V minimum above the clamp, the same points (own row) | ≥ 50 mV | 164 | 139 | 166 | bias |
+| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 3.46 | 7.02 | 0.35 | loop, settling run |
+| model against the transistors, worst cycle | ≤ 20% of the step | 7.0 | 9.9 | 12.4 | loop |
+| supply power | ≤ 36 mW | 13.96 | 12.00 | 16.39 | loop, ten transistor cycles (the row is judged at tt) |
+| controller cases failed | 0 | 0 of 53 | | | logic (four listed misses) |
+| pll_ctl routed, worst setup and hold slack of ss and ff with a 5% derate | ≥ 0 ns | 0.60 and 0.12 | | | flow, stock OpenROAD flow (doc/flow.md) |
+| oscillator's pull by its tail current (own stretch row) | within ±70 MHz/mA | -75 | -41 | -96 | model, extracted core (missed at tt and ff) |
+| oscillator's figure of merit at 1 MHz (own stretch row) | ≤ -180 dBc/Hz | -177.0 | -181.4 | -173.0 | model, an estimate (missed at tt and ff) |
+| supply pushing with band and vctrl held (no bound) | | +33 | -84 | -51 MHz/V | vco, extracted core |
+| tail headroom (no bound) | | 0.31 | 0.20 | 0.38 V | vco, extracted core |
 
-The whole transistor loop takes about 20 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors takes over an hour of CPU a corner, over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model follows both runs within 19.8% of the step (run P). `make loop-whole` runs the whole transistor loop until it settles, outside CI; its records at the three corners are in `doc/runs/` (doc/datasheet.md, "Loop model and closed loop").
+The whole transistor loop takes about 20 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors takes over an hour of CPU a corner, over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model follows both runs within 12.4% of the step (run Q). `make loop-whole` runs the whole transistor loop until it settles, outside CI; its records at the three corners are in `doc/runs/` (doc/datasheet.md, "Loop model and closed loop").
 
 ## Running it
 
@@ -62,7 +67,7 @@ Every command below does all the set-up on a fresh machine of this project's kin
 | the drawn oscillator core: GDS, DRC, LVS, extraction and its own bench | `bash .ci/setup && make layout && signoff run signoff/vco_core.toml` |
 | each block's shortest bench at the crossings, outside CI (doc/crossings.md) | `bash .ci/setup && make crossings` |
 
-`make loop CORNER=ss` runs the loop at another corner. `make model-params` reruns the model bench for each process at its own corner temperature and at the other end of -40 to 105 °C, and tt at both ends as well, and rewrites the seven parameter files `tests/cases/params_PROCESS_TEMPc.txt` that the logic and filter benches read; they are generated files and are committed with that command. `make model-params MODEL_PARAMS_JOBS=1` runs one bench at a time. `make loop-whole` runs the whole transistor loop until it settles, outside CI, and `make plots` redraws the PNG files in `doc/plots/` from the last `make signoff` (it needs matplotlib, which CI does not install).
+`make loop CORNER=ss` runs the loop at another corner. `make model-params` reruns the model bench for each process at its own corner temperature and at the other end of -40 to 105 °C, and tt at both ends as well, and rewrites the seven parameter files `tests/cases/params_PROCESS_TEMPc.txt` that the logic and filter benches read; they are generated files and are committed with that command. `make model-params MODEL_PARAMS_JOBS=1` runs one bench at a time. `make loop-whole` runs the whole transistor loop until it settles, outside CI, and `make plots` redraws the tuning and lock plots in `doc/plots/` from the last `make signoff`, and `make phase-noise-plot PHASE_NOISE_CORNER=ss` (or tt) the phase noise by source (both need matplotlib, which CI does not install). `make pushing-split CORNER=C` splits the oscillator's pull by its tail current into the part through the tank's common mode and the rest, outside CI (doc/runs/pushing-split-C.txt).
 
 ## Tools
 
@@ -90,19 +95,20 @@ The project needs these tools. The machine image carries the first three, and `.
 | `tests/fit/`, `tests/loop/` | Python tests of the benches' fitting code and of the loop bench's helpers |
 | `tests/bank/` | `make check-bank`: the band bank's capacitance against its code in one short ngspice run, the check that catches the bank fault |
 
-The filter bench (`benches/filter.py`) measures the loop filter of the netlist with the idle pump on it at each corner, three AC runs of about a second that choose the oscillator port to give the file's C3 (doc/notes/filter-port-fit.md), and puts it into the linear loop of the committed parameter file of that corner's process at the run's temperature. Its own rows hold the phase margin and bandwidth to the specification's bounds and the measured R1, C1, C2 and R3 within 1% of the file, so a slip in the filter, or a filter changed without `make model-params`, fails in seconds. It is the row that the R1 fault of `tests/faults/` fails; the model bench still judges the specification's phase margin and bandwidth rows at every corner.
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `doc/` | datasheet, design review table, controller rules, model description, design notes and plots |
 
+The filter bench (`benches/filter.py`) measures the loop filter of the netlist with the idle pump on it at each corner, three AC runs of about a second that choose the oscillator port to give the file's C3 (doc/notes/filter-port-fit.md), and puts it into the linear loop of the committed parameter file of that corner's process at the run's temperature. Its own rows hold the phase margin and bandwidth to the specification's bounds and the measured R1, C1, C2 and R3 within 1% of the file, so a slip in the filter, or a filter changed without `make model-params`, fails in seconds. It is the row that the R1 fault of `tests/faults/` fails; the model bench still judges the specification's phase margin and bandwidth rows at every corner.
+
 ## Status
 
-Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. The last clean-clone CI run (67e0033) took 34.0 minutes and 221.0 CPU-minutes on this 8-core machine, shared with a whole-loop run, and ended SIGNOFF OPEN for rambist and SIGNOFF PASS for vco_core (doc/notes/ci-cost.md).
+Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. The last clean-clone CI run (a028c53, run Q) took 26.7 minutes and 196.2 CPU-minutes on this 8-core machine, and its two sign-off runs ended SIGNOFF PASS for rambist and for vco_core, with all four faults caught (doc/notes/ci-cost.md). The stretch rows on the oscillator's pull by its tail current and its figure of merit are missed at tt and ff; they gate nothing.
 
 These stand open in `signoff/pending`, which CI prints after every run:
 
-- model_hold_high, out of reach: a code calibrated at 27 °C keeps lock up to 52, 92 and 62 °C at tt, ss and ff, against 67 °C (doc/notes/model-held-span.md, three attempts and the band-choice runs).
-- The pump's locked offset at the pfd pins reaches 31.7 ps at ss and -40 °C, over the architecture's budget of 20 ps, with at least 23.3 ps of comparator margin at every end (comparator_centre).
-- Two controller cases of a cooling ramp at ff end on band 7, one band from the case's rule.
-- At two crossings outside CI the bandwidth falls to 2.68 MHz and the C-V minimum comes within 16 mV of the clamp (doc/crossings.md).
+- The pump's locked offset at the pfd pins reaches 31.3 ps at ss and -40 °C, over the architecture's budget of 20 ps, with at least 24.3 ps of comparator margin at every end (comparator_centre).
+- At the crossings outside CI every row is met, but the filter bench has no parameter file there, the loop bench was not run there, and at ss with low passives the tail keeps only 0.14 V of headroom (crossings, doc/crossings.md).
+- No bench runs the oscillator's start from rest with pll_ctl's timing; it was run once outside CI (start_from_rest).
+- Four controller cases of heating and cooling ramps with auto_recal fail only their check that a second search starts, because the held code now keeps lock over the whole range.
 
 doc/design_review.rst lists each finding with the test or run that covers it.

@@ -65,88 +65,96 @@ After rst_n rises, pll_ctl starts by itself:
 - When the reference stops, every code is held, ref_lost is set on its return and the loop relocks from the held band.
 - Once lock is first declared, the frequency monitor compares the fb_half count of every window of 512 clk_ctl cycles (6.58 us) with 512 and sets freq_err at FTHR counts or more. phase_err records any wide read. With auto_recal set, a frequency flag or a loss of lock that lasts 4 us starts a new calibration.
 
-Cold lock takes 3.7 to 3.9 us at every corner, and relock after a 1 us reference gap 1.16 to 1.25 us (run P, model).
+Cold lock takes 3.7 to 3.9 us at every corner, and relock after a 1 us reference gap 1.13 to 1.24 us (run Q, model).
 
 ## Results
 
-Every row of the specification at every corner, from run P, the clean-clone CI run of 67e0033 (`bash .ci/run` with an empty HOME), whose `signoff run signoff/rambist.toml` ended SIGNOFF OPEN and `signoff run signoff/vco_core.toml` SIGNOFF PASS, with all four faults caught. The oscillator core is its extraction in every bench that uses it; every other block is its schematic. The margin is that of the worst corner, as a share of the limit. A row judged at several points gives the corner's worst point.
+Every row of the specification at every corner, from run Q, the clean-clone CI run of a028c53 (`bash .ci/run` with an empty HOME), whose `signoff run signoff/rambist.toml` and `signoff run signoff/vco_core.toml` both ended SIGNOFF PASS, with all four faults caught; the open items of `signoff/pending` are listed under Known limitations. The oscillator core is its extraction in every bench that uses it; every other block is its schematic. The margin is that of the worst corner, as a share of the limit. A row judged at several points gives the corner's worst point.
 
 | row | limit | tt | ss | ff | margin | source |
 |---|---|---|---|---|---|---|
-| lowest frequency in the vctrl window (GHz) | ≤ 4.85 | 4.721 | 4.596 | 4.779 | 1.5% | vco, extracted core |
-| highest frequency in the vctrl window (GHz) | ≥ 5.10 | 5.286 | 5.280 | 5.287 | 3.5% | vco, extracted core |
-| least overlap of adjacent bands (steps) | ≥ 0.25 | 1.58 | 1.44 | 1.64 | 1.19 steps | vco, extracted core |
+| lowest frequency in the vctrl window (GHz) | ≤ 4.85 | 4.677 | 4.530 | 4.792 | 1.2% | vco, extracted core |
+| highest frequency in the vctrl window (GHz) | ≥ 5.10 | 5.335 | 5.302 | 5.358 | 4.0% | vco, extracted core |
+| least overlap of adjacent bands (steps) | ≥ 0.25 | 1.28 | 1.09 | 1.47 | 0.84 steps | vco, extracted core |
 | frequency rises with vctrl in the window | yes | yes | yes | yes | | vco, extracted core |
-| drawn core alone, highest frequency (GHz) | ≥ 5.10 | 5.287 | 5.282 | 5.289 | 3.6% | core, extracted core with the coil model |
+| drawn core alone, highest frequency (GHz) | ≥ 5.10 | 5.336 | 5.303 | 5.359 | 4.0% | core, extracted core with the coil model |
 | divider release latency (ns) | ≤ 1 | 0.198 | 0.258 | 0.159 | 74% | divider, schematic |
 | divides by 32 and 64 | yes | yes | yes | yes | | divider, schematic |
-| reference spur (dBc) | ≤ -40 | -61.2 | -56.9 | -63.8 | 16.9 dB | pump, schematic and extracted core |
-| reference spur over eight mismatch samples at tt (dBc) | ≤ -40 | -64.2 to -57.0 | | | 17.0 dB | pump |
+| reference spur (dBc) | ≤ -40 | -62.6 | -56.0 | -63.6 | 16.0 dB | pump, schematic and extracted core |
+| reference spur over eight mismatch samples at tt (dBc) | ≤ -40 | -65.3 to -57.7 | | | 17.7 dB | pump |
 | comparator threshold, side with least margin (ps) | 40 to 100 | 61.2 | 86.7 | 42.8 | 2.8 ps | detector, schematic |
 | comparator threshold over eight samples at tt (ps) | 40 to 100 | 59.0 to 76.5 | | | 19.0 ps | detector |
 | comparator threshold sigma at tt, fb late / fb early (ps) | ≤ 5 (own rows) | 2.35 / 1.93 | | | 2.65 ps | detector |
-| cold lock, reset to lock flag (us) | ≤ 8 | 3.75 | 3.82 | 3.81 | 52% | model |
-| relock after a 1 us reference gap (us) | ≤ 3 | 1.18 | 1.25 | 1.16 | 58% | model |
-| phase margin, worst band (deg) | ≥ 55 | 61.0 | 57.9 | 60.6 | 2.9 deg | model |
-| bandwidth, worst band (MHz) | 3 to 5 | 3.67 | 4.82 | 3.26 | 0.19 MHz | model |
+| cold lock, reset to lock flag (us) | ≤ 8 | 3.82 | 3.72 | 3.80 | 52% | model |
+| relock after a 1 us reference gap (us) | ≤ 3 | 1.24 | 1.13 | 1.23 | 59% | model |
+| phase margin, worst band (deg) | ≥ 55 | 62.8 | 57.2 | 60.8 | 2.2 deg | model |
+| bandwidth, worst band (MHz) | 3 to 5 | 3.80 | 4.77 | 3.33 | 0.23 MHz | model |
 | out-of-bank targets ending in cal_fail | 2 of 2 | 2 | 2 | 2 | | model |
-| random jitter, 10 kHz to 77.76 MHz (ps rms), an estimate | ≤ 1.5 at ss | | 1.31 | | 0.19 ps | model, extracted core (doc/jitter.md) |
-| random jitter, stretch (ps rms) | ≤ 1.2 at ss | | 1.31 | | missed | model, gates nothing |
+| random jitter, 10 kHz to 77.76 MHz (ps rms), an estimate | ≤ 1.5 at ss | | 0.61 | | 0.89 ps | model, extracted core (doc/jitter.md) |
+| random jitter, stretch (ps rms) | ≤ 1.2 at ss | | 0.61 | | 0.59 ps | model, gates nothing |
+| random jitter at every corner (ps rms) | ≤ 1.5 (own row) | 0.49 | 0.61 | 0.45 | 0.89 ps | model, extracted core |
+| the same, stretch (ps rms) | ≤ 1.0 (own row) | 0.49 | 0.61 | 0.45 | 0.39 ps | model, gates nothing |
 | 1% frequency error to freq_err, worst onset and sign (us) | ≤ 13.2 | 10.30 | 10.30 | 10.30 | 22% | model with the Verilated pll_ctl |
 | monitor flags on a locked loop over 150 us | 0 | 0 | 0 | 0 | | model with the Verilated pll_ctl |
-| held code keeps lock from 27 °C up to (°C) | ≥ 67 (own row) | 52 | 92 | 62 | missed at tt and ff, out of reach | model |
-| held code keeps lock from 27 °C down to (°C) | ≤ -13 (own row) | -40 | -18 | -18 | 5 K | model |
-| phase margin, filter of the netlist in the parameter file (deg) | ≥ 55 (own row) | 61.0 | 57.9 | 60.6 | 2.9 deg | filter, schematic in the model's linear loop |
-| bandwidth, the same (MHz) | 3 to 5 (own row) | 3.67 | 4.82 | 3.26 | 0.19 MHz | filter |
-| filter against the committed parameter file (%) | ≤ 1 (own row) | 0.02 | 0.00 | 0.35 | 0.65% | filter |
+| held code keeps lock from 27 °C up to (°C) | ≥ 67 (own row) | 105 | 105 | 105 | 38 K | model |
+| held code keeps lock from 27 °C down to (°C) | ≤ -13 (own row) | -40 | -40 | -40 | 27 K | model |
+| phase margin, filter of the netlist in the parameter file (deg) | ≥ 55 (own row) | 62.8 | 57.2 | 60.8 | 2.2 deg | filter, schematic in the model's linear loop |
+| bandwidth, the same (MHz) | 3 to 5 (own row) | 3.80 | 4.77 | 3.33 | 0.23 MHz | filter |
+| filter against the committed parameter file (%) | ≤ 1 (own row) | 0.00 | 0.04 | 0.56 | 0.44% | filter |
 | bias outputs against tt, -40 and 105 °C, 1.71 and 1.89 V | 0.7 to 1.4 (own rows) | 0.87 to 1.11 | 0.76 to 0.98 | 1.01 to 1.31 | 0.06 | bias, schematic with the extracted core |
-| bias and oscillator settling from en, the same points (us) | ≤ 0.36 (own row) | 0.23 | 0.27 | 0.20 | 25% | bias |
-| held frequency spread, the same points (MHz) | ≤ 2 (own row) | 0.25 | 0.16 | 0.15 | 88% | bias |
-| C-V minimum above the clamp, the same points (mV) | ≥ 50 (own row) | 123 | 114 | 126 | 64 mV | bias |
-| phase wander, 32 cycles after the lock flag (ps) | ≤ 10 | 4.24 | 8.14 | 0.42 | 19% | loop, settling run |
+| bias and oscillator settling from en, the same points (us) | ≤ 0.36 (own row) | 0.23 | 0.27 | 0.21 | 26% | bias |
+| held frequency spread, the same points (MHz) | ≤ 2 (own row) | 0.81 | 1.11 | 0.44 | 45% | bias |
+| C-V minimum above the clamp, the same points (mV) | ≥ 50 (own row) | 164 | 139 | 166 | 89 mV | bias |
+| phase wander, 32 cycles after the lock flag (ps) | ≤ 10 | 3.46 | 7.02 | 0.35 | 30% | loop, settling run |
 | phase error at start (ps) | ≥ 100 | 928 | 1120 | 810 | | loop, settling run |
-| model against the transistors, worst cycle (% of the step) | ≤ 20 | 19.8 | 8.1 | 10.2 | 1.2% | loop, model against both runs |
-| oscillator periods per fb period | 31.5 to 32.5 | 31.993 | 31.990 | 31.993 | | loop, ten transistor cycles |
+| model against the transistors, worst cycle (% of the step) | ≤ 20 | 7.0 | 9.9 | 12.4 | 38% | loop, model against both runs |
+| oscillator periods per fb period | 31.5 to 32.5 | 31.986 | 31.991 | 31.992 | | loop, ten transistor cycles |
 | vctrl moves to shorten the error | yes | yes | yes | yes | | loop, ten transistor cycles |
-| supply power of the locked loop (mW) | ≤ 36 | 13.7 | 11.8 | 16.2 | 62% | loop, ten transistor cycles |
-| controller cases failed / run | 0 | 0 of 53 | | | | logic, two listed misses at ff |
+| supply power of the locked loop (mW) | ≤ 36 at tt | 13.96 | 12.00 | 16.39 | 61% | loop, ten transistor cycles |
+| controller cases failed / run | 0 | 0 of 53 | | | | logic, four listed misses |
 | outputs unknown after reset | 0 | 0 | | | | logic, Icarus |
-| pll_ctl setup / hold slack, slow and fast with a 5% derate (ns) | ≥ 0 | 0.37 / 0.09 | | | | flow, stock OpenROAD flow (doc/flow.md) |
+| pll_ctl setup / hold slack, slow and fast with a 5% derate (ns) | ≥ 0 | 0.60 / 0.12 | | | | flow, stock OpenROAD flow (doc/flow.md) |
 | route violations | 0 | 0 | | | | flow |
+| oscillator's pull by its tail current (MHz/mA) | within ±70 (own stretch row) | -75.4 | -41.4 | -96.2 | missed at tt and ff | model, extracted core, gates nothing |
+| oscillator's figure of merit at 1 MHz (dBc/Hz) | ≤ -180 (own stretch row) | -177.0 | -181.4 | -173.0 | missed at tt and ff | model, an estimate, gates nothing |
+| supply pushing, band and vctrl held (MHz/V) | printed | +33 | -84 | -51 | | vco, extracted core |
+| tail headroom (V) | printed | 0.31 | 0.20 | 0.38 | | vco, extracted core |
 
-The core row comes from `signoff run signoff/vco_core.toml` in run P, which also passed DRC, LVS, extraction and its fault. The jitter figure is an estimate from the oscillator's impulse sensitivity function and the .noise of every source, shaped by the loop (doc/jitter.md): at ss 0.72 ps comes from the oscillator, 0.92 ps from ptat_bias through the tail, 0.57 ps from the pump and 0.19 ps from the edges. ngspice's devices are silent in transient, so no transient's jitter is given as random jitter. At tt and ff the same estimate gives 2.49 and 2.83 ps, outside the row's corner.
+The core row comes from `signoff run signoff/vco_core.toml` in run Q, which also passed DRC, LVS, extraction and its fault. The jitter figure is an estimate from the oscillator's impulse sensitivity function and the .noise of every source, shaped by the loop (doc/jitter.md): at ss 0.57 ps comes from the pump, 0.19 ps from the edges, 0.10 ps from the varactor gate bias, 0.06 ps from the oscillator and 0.01 ps from ptat_bias through the tail. ngspice's devices are silent in transient, so no transient's jitter is given as random jitter. On the core of ceb38a2 the same estimate gave 2.49, 1.31 and 2.83 ps at tt, ss and ff; the Oscillator section below says what changed.
 
-The model follows the settling run within 19.8% of the step at tt, 0.2 points inside the row. The largest difference (183 ps at cycle 26 of 181) comes while the pump slews vctrl_cp up to 1.36 V, past the varactor's C-V minimum: the model's error falls more slowly there than in the settling run and in the whole transistor loop (doc/runs/loop-whole-tt.txt). The likely cause is the model's tuning table past the turn-over, which gives too little frequency there; that was not checked.
+The model follows the settling run and the ten transistor cycles within 7.0, 9.9 and 12.4% of the step at tt, ss and ff. On the core of run P it was 19.8% at tt, where the pump slewed vctrl_cp past the varactor's C-V minimum; with the new core's tuning the settling run's vctrl peaks at 1.36, 1.21 and 1.51 V.
 
 Figures that have no limit, from the same run:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| mean band step (MHz) | 31.7 | 38.8 | 28.5 | vco |
-| Kvco at the lock points (MHz/V) | 96 to 125 | 68 to 146 | 88 to 109 | vco |
-| varactor C-V minimum (V) | 1.265 | 1.238 | 1.287 | vco |
-| held-code drift on ptat_bias, -40 to 105 °C (MHz) | -147 | -147 | -144 | vco |
-| Icp up / down at the lock point (uA) | 496 / 497 | 438 / 441 | 569 / 566 | pump |
+| mean band step (MHz) | 37.7 | 44.9 | 32.0 | vco |
+| Kvco at the lock points (MHz/V) | 111 to 126 | 137 to 141 | 91 to 110 | vco |
+| varactor C-V minimum (V) | 1.367 | 1.355 | 1.368 | vco |
+| held-code drift, -40 to 105 °C (MHz) | -9.1 | -27.0 | +4.1 | vco |
+| Icp up / down at the lock point (uA) | 496 / 497 | 439 / 441 | 569 / 566 | pump |
 | Icp mismatch over 0.3 to 1.1 V (%) | 1.26 | 1.81 | 0.49 | pump |
-| static phase error, pump bench (ps) | 11.4 | 18.0 | 0.0 | pump |
+| static phase error, pump bench (ps) | 10.7 | 13.9 | 0.1 | pump |
 | clamp level (V) | 1.100 | 1.110 | 1.070 | pump |
-| vctrl past the varactor's turn-over in cold starts (V) | 0.08 | 0.08 | 0.11 | model |
-| oscillator phase noise, free running, at 1 / 10 MHz (dBc/Hz) | -80.6 / -105.0 | -85.9 / -110.3 | -79.8 / -104.4 | model, an estimate |
-| ISF DC term / rms | 0.069 / 0.450 | 0.077 / 0.397 | -0.025 / 0.460 | model |
+| vctrl past the varactor's turn-over in cold starts (V) | 0.06 | none (0.015 short of it) | 0.09 | model |
+| oscillator phase noise, free running, at 1 / 10 MHz (dBc/Hz) | -108.3 / -136.8 | -112.4 / -134.7 | -104.8 / -137.3 | model, an estimate |
+| ISF DC term / rms | -0.18 / 0.41 | -0.18 / 0.42 | -0.15 / 0.39 | model |
 
-The locked point at the pfd pins and the comparator's thresholds there, from the seven parameter files of `make model-params` on 78604a9 (the same netlists), in ps:
+The locked point at the pfd pins and the comparator's thresholds there, from the seven parameter files of `make model-params` on the core of 0908608 (the netlists of run Q), in ps:
 
 | end | locked point | fb late threshold | fb early threshold | least margin |
 |---|---|---|---|---|
-| tt, -40 °C | 13.7 | 59.5 | 53.8 | 45.8 |
-| tt, 27 °C | 8.5 | 71.2 | 55.7 | 62.7 |
-| tt, 105 °C | 6.7 | 73.2 | 53.5 | 66.5 |
-| ss, -40 °C | 31.7 | 71.7 | 76.5 | 40.0 |
-| ss, 105 °C | 11.9 | 78.2 | 70.2 | 66.3 |
-| ff, -40 °C | -2.1 | 51.7 | 39.2 | 37.1 |
-| ff, 105 °C | -13.9 | 68.3 | 37.2 | 23.3 |
+| tt, -40 °C | 15.9 | 57.9 | 61.2 | 42.1 |
+| tt, 27 °C | 7.4 | 67.1 | 58.6 | 59.7 |
+| tt, 105 °C | 5.8 | 71.6 | 54.9 | 60.7 |
+| ss, -40 °C | 31.3 | 70.8 | 84.1 | 39.5 |
+| ss, 105 °C | 14.4 | 84.5 | 70.8 | 70.1 |
+| ff, -40 °C | -1.7 | 51.5 | 39.6 | 37.9 |
+| ff, 105 °C | -13.3 | 68.0 | 37.6 | 24.3 |
 
 ## Oscillator core, schematic and extraction
+
+This section describes the first drawn core, before the one of run Q; it is kept for the lessons of its wiring. The present core (0908608) was drawn from its netlist, and every bench simulates its extraction; its schematic and its extraction were not compared in one table.
 
 The schematic before drawing (run J, 16 pair units and 15 fixed capacitors per side, estimated wire loads of 15 fF) against the drawn core as extracted (run M, 14 pair units and 3 fixed capacitors per side, bank MIM units of 3.45 µm, capacitance only):
 
@@ -172,44 +180,45 @@ Lock transient at tt, settling run (`doc/plots/lock.png`, made by `make plots` f
 
 ![lock](plots/lock.png)
 
-Phase noise by source at ss, an estimate (`doc/plots/phase_noise_ss.png`, made by `make phase-noise-plot` from the model bench):
+Phase noise by source at ss and at tt, an estimate (`doc/plots/phase_noise_ss.png` and `phase_noise_tt.png`, made by `make phase-noise-plot PHASE_NOISE_CORNER=ss`, then tt, from the model bench):
 
-![phase noise](plots/phase_noise_ss.png)
+![phase noise at ss](plots/phase_noise_ss.png)
+
+![phase noise at tt](plots/phase_noise_tt.png)
 
 The drawn oscillator core (`doc/plots/vco_core_layout.png`, made by `make layout-plot` from the GDS that `layout/vco_core.tcl` writes):
 
 ![layout](plots/vco_core_layout.png)
 
-The first three were drawn from the bench folders of run P, the layout from the GDS of 222f50e, whose core is that of run P. The phase noise is an estimate (doc/jitter.md).
+The first four were drawn from the bench folders of run Q, the layout from the GDS of 0908608, whose core is that of run Q. The phase noise is an estimate (doc/jitter.md).
 
 ## Power by block
 
-Currents at tt, 1.8 V and 27 °C, run P:
+Currents at tt, 1.8 V and 27 °C, run Q:
 
 | block | current (mA) | bench |
 |---|---|---|
-| vco_core, with its tail reference | 1.77 | vco |
-| vco_buffer | 2.05 | vco |
+| vco_core, with its tail reference and varactor bias | 1.87 | vco |
+| vco_buffer | 2.06 | vco |
 | ptat_bias | 0.15 | vco |
 | dividers (div2_cml, cml2cmos, div2_tspc, div8) | 2.59 | divider |
 | cp | 0.94 | pump |
-| ref_buf, pfd, phase_det and the rest | 0.12 | loop total less the above |
-| whole loop, locked | 7.62 (13.7 mW) | loop |
+| ref_buf, pfd, phase_det and the rest | 0.15 | loop total less the above |
+| whole loop, locked | 7.76 (13.96 mW) | loop |
 
-The whole loop draws 11.8 mW at ss and 16.2 mW at ff (loop bench, ten transistor cycles). pll_ctl's supply is not simulated, and the architecture budgets 0.3 mW for it.
+The whole loop draws 12.00 mW at ss and 16.39 mW at ff (loop bench, ten transistor cycles). pll_ctl's supply is not simulated, and the architecture budgets 0.3 mW for it.
 
 ## Known limitations
 
 Every open item stands in `signoff/pending`, which CI prints after every run:
 
-- A code calibrated at 27 °C keeps lock down to -40, -18 and -18 °C at tt, ss and ff, but up only to 52, 92 and 62 °C, against 67 °C. The spans are 80 to more than 110 K wide; the band search leaves the lock point wherever the band falls on the target, and no band holds both ends at tt or ff. This row is out of reach in this design (three attempts and the band-choice runs in doc/notes/model-held-span.md). Beyond the span the controller must recalibrate (auto_recal).
-- The pump's switching charge moves the locked point at the pfd pins from -13.9 ps (ff, 105 °C) to 31.7 ps (ss, -40 °C). The ss end is outside the architecture's budget of 20 ps. The comparator keeps at least 23.3 ps of margin on either side at every end of the CI corners, and no locked wide read was seen (doc/notes/pump-hot-ff-offset.md).
-- In a fast cooling ramp from 105 to -40 °C at ff with auto_recal set, the last search runs partway down and picks band 7, which then keeps lock to -40 °C with vctrl at 0.28 V, just under the 0.3 V window, where the case's rule asks for band 8 or 9. pll_ctl searches again only on a lasting loss of lock or a frequency flag (two listed controller cases).
-- At the crossings outside CI (doc/crossings.md), the bandwidth falls to 2.68 MHz at ff, 105 °C, 1.71 V with low passives, and with ff transistors and high passives at 105 °C and 1.89 V the varactor's C-V minimum lies only 16 mV above the clamp.
-- In cold starts the pump drives vctrl 0.08 to 0.11 V past the varactor's turn-over, where the tuning gain reverses. Every cold start and sweep target still locks, and the model follows the transistors there within 19.8% of the step at tt, close to the 20% row.
-- The bandwidth spans 3.26 to 4.82 MHz over the corners, so its margin to either bound is small.
-- The random jitter at ss is an estimate with 0.19 ps of margin, and the stretch row of 1.2 ps is missed.
-- The whole transistor loop settles at every corner (`make loop-whole`, doc/runs/), but at tt its tail takes some 170 reference cycles to come within a few ps of the locked point.
+- The pump's switching charge moves the locked point at the pfd pins from -13.3 ps (ff, 105 °C) to 31.3 ps (ss, -40 °C). The ss end is outside the architecture's budget of 20 ps. The comparator keeps at least 24.3 ps of margin on either side at every end of the CI corners, and no locked wide read was seen (comparator_centre, doc/notes/pump-hot-ff-offset.md).
+- At the crossings outside CI every row that was run is met (doc/crossings.md), but the filter bench has no parameter file for those corners and the loop bench was not run there. At ss with low passives the tail keeps only 0.14 V of headroom and the supply pushing rises to -185 MHz/V.
+- No bench runs the oscillator's start from rest with pll_ctl's timing: the bias bench's settling row starts from the DC point. It was run once outside CI at tt and at ss, -40 °C and 1.71 V (start_from_rest, doc/notes/vco-tail-filter-start.md).
+- Four controller cases of heating and cooling ramps with auto_recal expect a second search, and none starts because the held code now keeps lock over the whole range; they stand as listed misses.
+- The oscillator's pull by its tail current is -75 and -96 MHz/mA at tt and ff, over the architecture's 70 MHz/mA, and its figure of merit at 1 MHz is -177 and -173 dBc/Hz there, short of the -180 of the stretch row. Neither gates anything; the jitter rows are met at every corner.
+- The bandwidth spans 3.33 to 4.77 MHz over the corners, so its margin to either bound is small.
+- The whole transistor loop's records in doc/runs/ are of the netlists of 78604a9, before the present oscillator core (Loop model and closed loop).
 
 Only a run whose last line is SIGNOFF PASS is signed off.
 
@@ -255,7 +264,7 @@ The loop filter is passive and third order: R1 13.0 kΩ and C1 16 pF, C2 0.1 pF,
 
 The loop model in src/model integrates the oscillator's phase from the measured tuning table f(band, vctrl) at the corner, including its turn-over past the varactor's minimum, holds the filter's exact state between pump events, and takes the pump's measured currents with their mismatch, leakage and clamp, the dividers' release latency, the comparator's thresholds and the locked offset from the model bench (doc/model.md). It closes the Verilated pll_ctl around these for cold start, relock, calibration, the monitor and long runs.
 
-The loop bench makes the two runs that the specification allows in place of a whole transistor loop settling, each from the same preset band, vctrl and phase step: ten reference cycles of the whole transistor loop, which give the count, the sign of the correction and the power, and a settling run with the behavioural oscillator and dividers fitted at the corner, every other block on transistors and pll_ctl cosimulated, which declares lock at 0.95, 0.60 and 0.95 us at tt, ss and ff. The model follows both within 19.8% of the step at tt and 8.1 and 10.2% at ss and ff (run P).
+The loop bench makes the two runs that the specification allows in place of a whole transistor loop settling, each from the same preset band, vctrl and phase step: ten reference cycles of the whole transistor loop, which give the count, the sign of the correction and the power, and a settling run with the behavioural oscillator and dividers fitted at the corner, every other block on transistors and pll_ctl cosimulated, which declares lock at 0.76, 0.60 and 0.86 us at tt, ss and ff. The model follows both within 7.0, 9.9 and 12.4% of the step at tt, ss and ff (run Q).
 
 `make loop-whole` runs the whole transistor loop, with every analog block on transistors and a flop on clk_ctl that takes div_rst low and cp_en high on one edge, as pll_ctl does with a forced band, from the same preset and step until it settles, outside CI (records in doc/runs/, netlists of 78604a9):
 
@@ -269,8 +278,9 @@ At tt the run of 140 cycles ended with 13.3 ps of wander over its last 32 cycles
 
 ## Runs
 
-- P: the clean-clone CI run of 67e0033 (`bash .ci/run` with an empty HOME), 34.0 minutes and 221.0 CPU-minutes on this 8-core machine, shared with one whole-loop run (doc/notes/ci-cost.md). Extracted oscillator core with the low-threshold NMOS pair, every other block from its schematic. Its circuits are those of every later commit.
+- Q: the clean-clone CI run of a028c53 (`bash .ci/run` with an empty HOME), 26.7 minutes and 196.2 CPU-minutes on this 8-core machine (doc/notes/ci-cost.md). Extracted oscillator core of 0908608 (three PMOS pair units a side, varactors coupled through MIM with their own bias, tail filter with its start bypass), every other block from its schematic. Its circuits are those of every later commit.
+- P: the clean-clone CI run of 67e0033, 34.0 minutes and 221.0 CPU-minutes, shared with one whole-loop run. The earlier extracted core, with fourteen PMOS pair units a side and the varactors on the tank.
 - Whole loop: `make loop-whole CORNER=C` on the netlists of 78604a9, after `make loop CORNER=C`, at ss and ff with 140 reference cycles and at tt with 200 (the Makefile's default for each corner); the records are in doc/runs/.
-- Crossings: `make crossings` on 78604a9 (doc/crossings.md).
-- M: the clean-clone CI run of 1f04b3d, 23.0 minutes and 168.6 CPU-minutes, the earlier core with the standard-threshold NMOS pair and R1 at 14.0 kohm; it is named only in the comparison of schematic and extraction above.
+- Crossings: `make crossings` on 6aa079e, with the core of run Q (doc/crossings.md).
+- M: the clean-clone CI run of 1f04b3d, 23.0 minutes and 168.6 CPU-minutes, the first drawn core with the standard-threshold NMOS pair and R1 at 14.0 kohm; it is named only in the comparison of schematic and extraction above.
 - J: `signoff sim signoff/rambist.toml BENCH --corner tt,ss,ff` of a59f785 for the bias, vco, pump, filter, detector, model and loop benches after `make model-params`, all on the schematic before the core was drawn.

@@ -87,7 +87,7 @@ The bench writes the table of L(f) by source to `phase_noise.txt` in its run fol
 
 ## Results
 
-Run Q, the clean-clone CI run of RUNQ_COMMIT (extraction of vco_core, every other block schematic), at the lock point that the model bench picks at each corner:
+Run Q, the clean-clone CI run of a028c53 (extraction of vco_core, every other block schematic), at the lock point that the model bench picks at each corner:
 
 | figure | tt (1.8 V, 27 °C) | ss (1.71 V, 105 °C) | ff (1.89 V, -40 °C) |
 |---|---|---|---|
@@ -113,9 +113,11 @@ The ISF's DC term grew from 0.07 to -0.18 with the smaller pmos pair, because th
 
 The figure of merit at 1 MHz was near -150 dBc/Hz on the old core. On the schematic the tank's own white noise gave -114.6 dBc/Hz at 1 MHz, and the free-running oscillator now comes within 2 to 10 dB of it. What remains at 1 MHz is mostly the tail units' own flicker noise and the varactor bias, which the loop suppresses below its bandwidth.
 
-The plot is drawn by `doc/plots/make_phase_noise.py` from the ss run's `phase_noise.txt` (`make phase-noise-plot PHASE_NOISE_RUN=build/signoff/rambist/spec/model/ss PHASE_NOISE_LABEL="..."`, which needs matplotlib).
+The two plots are drawn by `doc/plots/make_phase_noise.py` from the `phase_noise.txt` that the model bench left in run Q's folders at ss and at tt (`make phase-noise-plot PHASE_NOISE_CORNER=ss PHASE_NOISE_RUN=build/signoff/rambist/spec/model/ss`, then the same with tt, which needs matplotlib). Both are estimates on the extracted core.
 
 ![Phase noise by source at ss](plots/phase_noise_ss.png)
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
 
 ## Supply noise
 

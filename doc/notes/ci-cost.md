@@ -279,3 +279,18 @@ The clean-clone CI run of 67e0033 (run P of doc/datasheet.md: the low-threshold 
 | divider | 1.0 to 1.1 | 3 |
 
 Every bench took 25 to 45% more CPU than in the run of 1f04b3d, the divider too, whose decks did not change (1.0 to 1.1 against 0.8 to 0.9 CPU-minutes), so most of the growth is the shared host's, and the run is over the 200 CPU-minutes of the budget by that much. The CI run of 78604a9, with the same circuits and a quiet host, took 21.7 minutes of wall time (its CPU time was not recorded here). This is noted and not chased.
+
+The clean-clone CI run of a028c53 (run Q of doc/datasheet.md: the oscillator core of 0908608 with three PMOS pair units a side, varactors coupled through MIM with their own bias and the tail filter, and pll_ctl's tail_fast) took 26.7 minutes of wall time, 25.5 of them in signoff's checks, and 196.2 CPU-minutes over 55 runs (`.ci/bench_times.py`; the bank fault's run prints no CPU time and is left out of the sum). Both sign-off runs ended SIGNOFF PASS. The host was quiet.
+
+| bench | CPU a run (minutes) | runs |
+|---|---|---|
+| loop | 15.8 to 18.5 | 3 |
+| model | 14.7 to 15.7 | 3 |
+| vco | 7.1 to 7.8 | 3 |
+| flow | 3.6 | 1 |
+| pump | 2.3 to 3.4 | 11 |
+| bias | 1.6 to 2.2 | 12 |
+| detector | 1.2 to 2.2 | 11 |
+| divider | 0.8 to 0.9 | 3 |
+
+It is inside the 200 CPU-minutes of the budget by 3.8 minutes, so a growth of a few percent in any of the three largest benches takes it over.
