@@ -254,12 +254,21 @@ model-params: $(MEASURE_BIN) $(MODEL_BIN) $(LAYOUT_GDS)
 test-fit:
 	python3 -m unittest discover -s tests/fit
 
-test: test-fit check-bank
+test: test-fit check-bank check-track
 
 # The band bank's capacitance against its code, one short ngspice run at tt; the bank fault's check
 .PHONY: check-bank
 check-bank:
 	python3 tests/bank/bank_order.py
+
+# pll_ctl's tracking and pump current rules in Icarus, with TRACK_SETTLE cut to 16 cycles
+TRACK_TEST_DIR := $(BUILD)/tests/logic
+
+.PHONY: check-track
+check-track:
+	@rm -rf $(TRACK_TEST_DIR) && mkdir -p $(TRACK_TEST_DIR)
+	iverilog -g2012 -o $(TRACK_TEST_DIR)/track_tb.vvp tests/logic/track_tb.sv $(RTL_SOURCES)
+	vvp -n $(TRACK_TEST_DIR)/track_tb.vvp
 
 -include $(MEASURE_OBJECTS:.o=.d) $(MEASURE_MAIN:.o=.d) $(TEST_OBJECTS:.o=.d)
 -include $(MODEL_OBJECTS:.o=.d) $(MODEL_MAIN:.o=.d) $(LOGIC_MAIN:.o=.d) $(MODEL_TEST_OBJECTS:.o=.d)

@@ -12,14 +12,17 @@
 // the behavioural oscillator has no bank plates to settle before the loop closes.
 // OSC_WAIT is cut from 28 to 1 so that it stays below the cut BIAS_WAIT. The
 // behavioural oscillator runs from the start and has no tail filter, so osc_en
-// and tail_fast time nothing in that run.
+// and tail_fast time nothing in that run. The settling run ties vint_hi and
+// vint_lo low, so track stays at 16 there.
 module pll_ctl_cosim (
-  input  [15:0] stimulus,   // clk_ctl fb_half rst_n wide reg_addr[2:0] reg_write reg_wdata[7:0]
-  output [18:0] response    // reg_rdata[7:0] bias_en osc_en tail_fast band[3:0] hold cp_en div_rst lock
+  input  [18:0] stimulus,   // clk_ctl fb_half rst_n wide vint_hi vint_lo reg_addr[3:0] reg_write reg_wdata[7:0]
+  output [25:0] response    // reg_rdata[7:0] bias_en osc_en tail_fast band[3:0] hold cp_en div_rst lock track[4:0] icp[1:0]
 );
 
   wire [7:0] reg_rdata;
   wire [3:0] band;
+  wire [4:0] track;
+  wire [1:0] icp;
   wire       bias_en;
   wire       osc_en;
   wire       tail_fast;
@@ -33,11 +36,13 @@ module pll_ctl_cosim (
     .OSC_WAIT    (1),
     .SETTLE_WAIT (2)
   ) controller (
-    .clk_ctl   (stimulus[15]),
-    .fb_half   (stimulus[14]),
-    .rst_n     (stimulus[13]),
-    .wide      (stimulus[12]),
-    .reg_addr  (stimulus[11:9]),
+    .clk_ctl   (stimulus[18]),
+    .fb_half   (stimulus[17]),
+    .rst_n     (stimulus[16]),
+    .wide      (stimulus[15]),
+    .vint_hi   (stimulus[14]),
+    .vint_lo   (stimulus[13]),
+    .reg_addr  (stimulus[12:9]),
     .reg_write (stimulus[8]),
     .reg_wdata (stimulus[7:0]),
     .reg_rdata (reg_rdata),
@@ -45,12 +50,14 @@ module pll_ctl_cosim (
     .osc_en    (osc_en),
     .tail_fast (tail_fast),
     .band      (band),
+    .track     (track),
+    .icp       (icp),
     .hold      (hold),
     .cp_en     (cp_en),
     .div_rst   (div_rst),
     .lock      (lock)
   );
 
-  assign response = {reg_rdata, bias_en, osc_en, tail_fast, band, hold, cp_en, div_rst, lock};
+  assign response = {reg_rdata, bias_en, osc_en, tail_fast, band, hold, cp_en, div_rst, lock, track, icp};
 
 endmodule

@@ -699,7 +699,7 @@ def register_writes(band):
             (ref_edge(8.5), 1, 0, 0, 0)]
     lines = []
     for moment, reset_n, address, write, data in rows:
-        states = [reset_n] + [(address >> k) & 1 for k in (2, 1, 0)] + [write] + \
+        states = [reset_n] + [(address >> k) & 1 for k in (3, 2, 1, 0)] + [write] + \
                  [(data >> k) & 1 for k in range(7, -1, -1)]
         lines.append("%.9e %s" % (moment, " ".join("%ds" % state for state in states)))
     return "\n".join(lines) + "\n", ref_edge(0.5)
@@ -746,12 +746,15 @@ rbias_en bias_source bias_en 1k
 .model controller d_cosim simulation="{library}" delay={delay}
 .model registers d_source input_file="registers.txt"
 ainputs [clk_ctl fb_half wide] [clock_d half_d wide_d] bridge_in
-aregisters [rst_n_d addr2_d addr1_d addr0_d write_d data7_d data6_d data5_d data4_d data3_d data2_d
-+ data1_d data0_d] registers
-acontroller [clock_d half_d rst_n_d wide_d addr2_d addr1_d addr0_d write_d data7_d data6_d data5_d
-+ data4_d data3_d data2_d data1_d data0_d] [read7_d read6_d read5_d read4_d read3_d read2_d read1_d
-+ read0_d bias_en_d osc_en_d tail_fast_d band3_d band2_d band1_d band0_d hold_d cp_en_d div_rst_d
-+ lock_d] controller
+aregisters [rst_n_d addr3_d addr2_d addr1_d addr0_d write_d data7_d data6_d data5_d data4_d data3_d
++ data2_d data1_d data0_d] registers
+* The window comparators are tied low, so the tracking code stays at 16, and track and icp
+* drive nothing, because the behavioural oscillator and the filter have no inputs for them.
+acomparators [0 0] [vint_hi_d vint_lo_d] bridge_in
+acontroller [clock_d half_d rst_n_d wide_d vint_hi_d vint_lo_d addr3_d addr2_d addr1_d addr0_d write_d
++ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d] [read7_d read6_d read5_d read4_d
++ read3_d read2_d read1_d read0_d bias_en_d osc_en_d tail_fast_d band3_d band2_d band1_d band0_d hold_d
++ cp_en_d div_rst_d lock_d track4_d track3_d track2_d track1_d track0_d icp1_d icp0_d] controller
 aoutputs [cp_en_d hold_d div_rst_d lock_d osc_en_d tail_fast_d band3_d band2_d band1_d band0_d]
 + [cp_en hold div_rst lock osc_en tail_fast band3 band2 band1 band0] bridge_out
 

@@ -40,8 +40,11 @@ set_input_delay -clock clk_ctl -min [expr 0.25 * $period] [get_ports wide]
 # rst_n asserts asynchronously and is released through the reset synchronisers
 set_false_path -from [get_ports rst_n]
 
+# The window comparators are unrelated to either clock and enter through their own synchronisers
+set_false_path -from [get_ports {vint_hi vint_lo}]
+
 # OUTPUTS
-set analog_outputs [get_ports {bias_en osc_en tail_fast band[*] hold cp_en div_rst}]
+set analog_outputs [get_ports {bias_en osc_en tail_fast band[*] track[*] icp[*] hold cp_en div_rst}]
 set_output_delay -clock clk_ctl -max [expr 0.50 * $period] $analog_outputs
 set_output_delay -clock clk_ctl -min 0.0 $analog_outputs
 

@@ -9,13 +9,18 @@ module pll_ctl #(
   parameter int LOSS_SPAN      = 16,   // ... within this many reads
   parameter int TIMEOUT        = 311,  // lock time-out, relock wait and auto_recal hold-off (4 us)
   parameter int REF_LOSS_EDGES = 4,    // fb_half edges tolerated without a change of the reference count
-  parameter int MONITOR_CYCLES = 512   // frequency monitor window in clk_ctl cycles (6.584 us)
+  parameter int MONITOR_CYCLES = 512,  // frequency monitor window in clk_ctl cycles (6.584 us)
+  parameter int TRACK_SETTLE   = 2048, // clk_ctl cycles of one window comparator per tracking step (26.3 us), at least 2
+  parameter int ICP_BAND_LOW   = 5,    // bands up to this one take pump code 1
+  parameter int ICP_BAND_HIGH  = 10    // bands from this one up take pump code 3
 ) (
   input  logic       clk_ctl,          // ref / 2, 77.76 MHz
   input  logic       fb_half,          // oscillator / 64, stops while div_rst is high or the oscillator is off
   input  logic       rst_n,
   input  logic       wide,
-  input  logic [2:0] reg_addr,
+  input  logic       vint_hi,          // vint above about 0.95 V, asynchronous
+  input  logic       vint_lo,          // vint below about 0.45 V, asynchronous
+  input  logic [3:0] reg_addr,
   input  logic       reg_write,
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
@@ -23,6 +28,8 @@ module pll_ctl #(
   output logic       osc_en,
   output logic       tail_fast,        // vco_core tail filter bypassed, from reset to the end of the bias wait
   output logic [3:0] band,             // larger code = more capacitance = lower frequency
+  output logic [4:0] track,            // vco_track DAC, larger code = higher frequency
+  output logic [1:0] icp,              // pump current, 2 = nominal
   output logic       hold,
   output logic       cp_en,
   output logic       div_rst,
@@ -37,6 +44,7 @@ module pll_ctl #(
   localparam int EDGE_WIDTH  = $clog2(REF_LOSS_EDGES + 1);
   localparam int COUNT_WIDTH = 11;     // FCOUNT, up to four times the window's count
   localparam int CYCLE_WIDTH = $clog2(MONITOR_CYCLES);
+  localparam int TRACK_WIDTH = $clog2(TRACK_SETTLE);
 
   localparam logic [STEP_WIDTH-1:0]  OSC_LAST     = STEP_WIDTH'(OSC_WAIT - 1);
   localparam logic [STEP_WIDTH-1:0]  BIAS_LAST    = STEP_WIDTH'(BIAS_WAIT - 1);
@@ -51,6 +59,10 @@ module pll_ctl #(
   localparam logic [EDGE_WIDTH-1:0]  EDGES_FULL   = EDGE_WIDTH'(REF_LOSS_EDGES);
   localparam logic [CYCLE_WIDTH-1:0] CYCLE_LAST   = CYCLE_WIDTH'(MONITOR_CYCLES - 1);
   localparam logic [COUNT_WIDTH-1:0] COUNT_LOCKED = COUNT_WIDTH'(MONITOR_CYCLES);
+  localparam logic [TRACK_WIDTH-1:0] TRACK_LAST   = TRACK_WIDTH'(TRACK_SETTLE - 1);
+  localparam logic [4:0]             TRACK_MID    = 5'd16;
+  localparam logic [3:0]             ICP_LOW      = 4'(ICP_BAND_LOW);
+  localparam logic [3:0]             ICP_HIGH     = 4'(ICP_BAND_HIGH);
 
   typedef enum logic [2:0] {
     IDLE,
@@ -87,12 +99,15 @@ module pll_ctl #(
   logic       monitor_en;
   logic [3:0] forced_band;
   logic [7:0] freq_threshold;
+  logic       track_enable;
+  logic       icp_force;
+  logic [1:0] forced_icp;
   logic       start_request;
   logic       write_ctrl;
   logic       write_clear;
 
-  assign write_ctrl  = reg_write && reg_addr == 3'd0;
-  assign write_clear = reg_write && reg_addr == 3'd3;
+  assign write_ctrl  = reg_write && reg_addr == 4'd0;
+  assign write_clear = reg_write && reg_addr == 4'd3;
 
   always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
     if (!rst_ctl_n) begin
@@ -101,6 +116,9 @@ module pll_ctl #(
       monitor_en     <= 1'b0;
       forced_band    <= 4'd0;
       freq_threshold <= 8'd3;
+      track_enable   <= 1'b1;
+      icp_force      <= 1'b0;
+      forced_icp     <= 2'd2;
       start_request  <= 1'b0;
     end else begin
       start_request <= write_ctrl && reg_wdata[0];
@@ -109,8 +127,13 @@ module pll_ctl #(
         force_band <= reg_wdata[2];
         monitor_en <= reg_wdata[3];
       end
-      if (reg_write && reg_addr == 3'd1) forced_band <= reg_wdata[3:0];
-      if (reg_write && reg_addr == 3'd6) freq_threshold <= reg_wdata;
+      if (reg_write && reg_addr == 4'd1) forced_band <= reg_wdata[3:0];
+      if (reg_write && reg_addr == 4'd6) freq_threshold <= reg_wdata;
+      if (reg_write && reg_addr == 4'd7) track_enable <= reg_wdata[7];
+      if (reg_write && reg_addr == 4'd8) begin
+        icp_force  <= reg_wdata[7];
+        forced_icp <= reg_wdata[1:0];
+      end
     end
   end
 
@@ -176,6 +199,8 @@ module pll_ctl #(
   logic       calibrate;
   logic [3:0] kept;
   logic       freq_event;
+  logic       track_event;
+  logic       icp_pinned;   // icp forced at this calibration's start
 
   assign detect_active = state == ACQUIRE || state == TRACK;
   assign lock_declare  = detect_active && !lock_state && !wide_read && quiet_count == QUIET_LAST;
@@ -185,9 +210,15 @@ module pll_ctl #(
                          && holdoff_count == '0;
   assign start_now     = start_request && state != IDLE && state != BIAS;
   assign bias_done     = state == BIAS && step_count == BIAS_LAST;
-  assign calibrate     = start_now || bias_done || auto_trigger || (auto_recal && freq_event) ||
+  assign calibrate     = start_now || bias_done || auto_trigger || (auto_recal && (freq_event || track_event)) ||
                          (timeout && !retried);
   assign kept          = race_fast ? (result | trial_mask) : result;
+
+  function automatic logic [1:0] icp_for(input logic [3:0] code);
+    if (code <= ICP_LOW) return 2'd1;
+    if (code >= ICP_HIGH) return 2'd3;
+    return 2'd2;
+  endfunction
 
   // SEQUENCER
 
@@ -199,6 +230,8 @@ module pll_ctl #(
       osc_en     <= 1'b0;
       tail_fast  <= 1'b1;
       band       <= 4'd0;
+      icp        <= 2'd2;
+      icp_pinned <= 1'b0;
       hold       <= 1'b0;
       cp_en      <= 1'b0;
       div_rst    <= 1'b1;
@@ -221,10 +254,13 @@ module pll_ctl #(
       cal_done   <= 1'b0;
       cal_fail   <= 1'b0;
       armed      <= 1'b0;
+      icp_pinned <= icp_force;
+      if (icp_force) icp <= forced_icp;
       if (force_band) begin
         band  <= forced_band;
         hold  <= 1'b0;
         state <= CLOSE;
+        if (!icp_force) icp <= icp_for(forced_band);
       end else begin
         band       <= 4'b1000;
         result     <= 4'd0;
@@ -291,6 +327,7 @@ module pll_ctl #(
             end else if (trial_mask == 4'b0001 || trial_mask == 4'b0000) begin
               band      <= kept;
               hold      <= 1'b0;
+              if (!icp_pinned) icp <= icp_for(kept);
               div_rst   <= 1'b1;
               fb_enable <= 1'b0;
               state     <= CLOSE;
@@ -388,6 +425,63 @@ module pll_ctl #(
 
   assign lock = lock_state && !ref_missing;
 
+  // TRACKING
+
+  logic                   vint_high;
+  logic                   vint_low;
+  logic                   ask_up;
+  logic                   ask_down;
+  logic                   track_run;
+  logic                   track_step;
+  logic [TRACK_WIDTH-1:0] track_count;   // consecutive cycles asking for the same step
+  logic                   track_count_up;
+
+  sync_2ff u_sync_vint_hi (
+    .clk   (clk_ctl),
+    .rst_n (rst_ctl_n),
+    .d     (vint_hi),
+    .q     (vint_high)
+  );
+
+  sync_2ff u_sync_vint_lo (
+    .clk   (clk_ctl),
+    .rst_n (rst_ctl_n),
+    .d     (vint_lo),
+    .q     (vint_low)
+  );
+
+  // clk_ctl stops with the reference, which holds the code through a gap. The
+  // gap reaches this domain as loss_event on the third edge after the return
+  // and the count restarts there, so only a step already due on the first two
+  // edges can land before it.
+  assign ask_up      = vint_high && !vint_low;
+  assign ask_down    = vint_low && !vint_high;
+  assign track_run   = track_enable && lock_state && !loss_event;
+  assign track_step  = track_run && (ask_up || ask_down) && track_count == TRACK_LAST && track_count_up == ask_up;
+  assign track_event = track_step && (ask_up ? track == 5'd31 : track == 5'd0);
+
+  always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
+    if (!rst_ctl_n) begin
+      track          <= TRACK_MID;
+      track_count    <= '0;
+      track_count_up <= 1'b0;
+    end else if (calibrate) begin
+      track       <= TRACK_MID;
+      track_count <= '0;
+    end else if (!track_run || !(ask_up || ask_down)) begin
+      track_count <= '0;
+    end else if (track_count != '0 && track_count_up != ask_up) begin
+      track_count    <= TRACK_WIDTH'(1);
+      track_count_up <= ask_up;
+    end else if (track_step) begin
+      track_count <= '0;
+      if (!track_event) track <= ask_up ? track + 1'b1 : track - 1'b1;
+    end else begin
+      track_count    <= track_count + 1'b1;
+      track_count_up <= ask_up;
+    end
+  end
+
   // FREQUENCY MONITOR
 
   function automatic logic [COUNT_WIDTH-1:0] to_gray(input logic [COUNT_WIDTH-1:0] binary);
@@ -463,6 +557,7 @@ module pll_ctl #(
   logic ref_lost;
   logic phase_err;
   logic freq_err;
+  logic track_end;
 
   always_ff @(posedge clk_ctl or negedge rst_ctl_n) begin
     if (!rst_ctl_n) begin
@@ -470,6 +565,7 @@ module pll_ctl #(
       ref_lost  <= 1'b0;
       freq_err  <= 1'b0;
       phase_err <= 1'b0;
+      track_end <= 1'b0;
     end else begin
       if (lock_drop || (loss_event && lock_state)) lost_lock <= 1'b1;
       else if (write_clear && reg_wdata[3]) lost_lock <= 1'b0;
@@ -482,6 +578,9 @@ module pll_ctl #(
 
       if (armed && wide_read) phase_err <= 1'b1;
       else if (write_clear && reg_wdata[6]) phase_err <= 1'b0;
+
+      if (track_event) track_end <= 1'b1;
+      else if (write_clear && reg_wdata[7]) track_end <= 1'b0;
     end
   end
 
@@ -495,12 +594,14 @@ module pll_ctl #(
 
   always_comb begin
     case (reg_addr)
-      3'd0:    reg_rdata = {4'd0, monitor_en, force_band, auto_recal, 1'b0};
-      3'd1:    reg_rdata = {4'd0, band};
-      3'd2:    reg_rdata = {1'b0, phase_err, freq_err, ref_lost, lost_lock, cal_fail, cal_done, lock};
-      3'd4:    reg_rdata = count_low;
-      3'd5:    reg_rdata = count_high;
-      3'd6:    reg_rdata = freq_threshold;
+      4'd0:    reg_rdata = {4'd0, monitor_en, force_band, auto_recal, 1'b0};
+      4'd1:    reg_rdata = {4'd0, band};
+      4'd2:    reg_rdata = {track_end, phase_err, freq_err, ref_lost, lost_lock, cal_fail, cal_done, lock};
+      4'd4:    reg_rdata = count_low;
+      4'd5:    reg_rdata = count_high;
+      4'd6:    reg_rdata = freq_threshold;
+      4'd7:    reg_rdata = {track_enable, track == 5'd31, track == 5'd0, track};
+      4'd8:    reg_rdata = {icp_force, 5'd0, icp};
       default: reg_rdata = 8'h00;
     endcase
   end

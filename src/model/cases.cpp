@@ -259,7 +259,7 @@ CaseFile read_case(const std::string& path, const std::string& params_dir)
             if (!(at >= 0.0))
                 fail(path, line, "write_after_lock needs a time of at least 0");
             stimulus.writes_after_lock.push_back(
-                {at * 1e-6, whole(path, line, values[1], 0, 7), whole(path, line, values[2], 0, 255)});
+                {at * 1e-6, whole(path, line, values[1], 0, 15), whole(path, line, values[2], 0, 255)});
         } else if (key == "ref_step") {
             if (values.size() < 2)
                 fail(path, line, "ref_step takes AT_US and a target");

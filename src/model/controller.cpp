@@ -8,8 +8,8 @@ namespace model {
 bool ControllerOutputs::operator==(const ControllerOutputs& other) const
 {
     return reg_rdata == other.reg_rdata && bias_en == other.bias_en && osc_en == other.osc_en &&
-           tail_fast == other.tail_fast && band == other.band && hold == other.hold && cp_en == other.cp_en &&
-           div_rst == other.div_rst && lock == other.lock;
+           tail_fast == other.tail_fast && band == other.band && track == other.track && icp == other.icp &&
+           hold == other.hold && cp_en == other.cp_en && div_rst == other.div_rst && lock == other.lock;
 }
 
 struct Controller::Core {
@@ -35,7 +35,9 @@ ControllerOutputs Controller::evaluate(const ControllerInputs& inputs)
     top.fb_half = inputs.fb_half;
     top.rst_n = inputs.rst_n;
     top.wide = inputs.wide;
-    top.reg_addr = inputs.reg_addr & 7;
+    top.vint_hi = inputs.vint_hi;
+    top.vint_lo = inputs.vint_lo;
+    top.reg_addr = inputs.reg_addr & 15;
     top.reg_write = inputs.reg_write;
     top.reg_wdata = inputs.reg_wdata;
     top.eval();
@@ -46,6 +48,8 @@ ControllerOutputs Controller::evaluate(const ControllerInputs& inputs)
     outputs.osc_en = top.osc_en;
     outputs.tail_fast = top.tail_fast;
     outputs.band = top.band & 15;
+    outputs.track = top.track & 31;
+    outputs.icp = top.icp & 3;
     outputs.hold = top.hold;
     outputs.cp_en = top.cp_en;
     outputs.div_rst = top.div_rst;

@@ -10,6 +10,8 @@ struct ControllerInputs {
     bool fb_half = false;
     bool rst_n = false;
     bool wide = false;
+    bool vint_hi = false;
+    bool vint_lo = false;
     uint8_t reg_addr = 0;
     bool reg_write = false;
     uint8_t reg_wdata = 0;
@@ -21,6 +23,8 @@ struct ControllerOutputs {
     bool osc_en = false;
     bool tail_fast = false;
     uint8_t band = 0;
+    uint8_t track = 0;
+    uint8_t icp = 0;
     bool hold = false;
     bool cp_en = false;
     bool div_rst = false;

@@ -117,8 +117,8 @@ public:
             stimulus.clear_bits < 0 || stimulus.clear_bits > 255)
             throw Error("a periodic CLEAR needs a positive period and bits of 1 to 255");
         for (const auto& write : stimulus.writes_after_lock)
-            if (write.at_s < 0.0 || write.address < 0 || write.address > 7 || write.data < 0 || write.data > 255)
-                throw Error("a register write after lock needs a time of at least 0, an address of 0 to 7 and data "
+            if (write.at_s < 0.0 || write.address < 0 || write.address > 15 || write.data < 0 || write.data > 255)
+                throw Error("a register write after lock needs a time of at least 0, an address of 0 to 15 and data "
                             "of 0 to 255");
 
         // Temperature corners of the ramps, in time order
@@ -147,8 +147,8 @@ public:
         std::sort(reset_events_.begin(), reset_events_.end());
 
         for (const auto& write : stimulus.writes) {
-            if (write.address < 0 || write.address > 7 || write.data < 0 || write.data > 255)
-                throw Error("a register write needs an address of 0 to 7 and data of 0 to 255");
+            if (write.address < 0 || write.address > 15 || write.data < 0 || write.data > 255)
+                throw Error("a register write needs an address of 0 to 15 and data of 0 to 255");
             timed_writes_.push_back(write);
         }
         std::sort(timed_writes_.begin(), timed_writes_.end(),
@@ -440,6 +440,9 @@ private:
     // Port for the coming rising clk_ctl edge
     void drive_port()
     {
+        // No window comparators in the model yet, so pll_ctl's tracking code stays at 16
+        inputs_.vint_hi = false;
+        inputs_.vint_lo = false;
         inputs_.reg_write = false;
         inputs_.reg_addr = status_address;
         inputs_.reg_wdata = 0;

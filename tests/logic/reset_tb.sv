@@ -5,7 +5,7 @@ module reset_tb;
 
   localparam int  PHASES     = 18;
   localparam int  CYCLES     = 500;       // clk_ctl edges checked after each release
-  localparam int  OUTPUTS    = 19;
+  localparam int  OUTPUTS    = 26;
   localparam real CLK_PERIOD = 12.860;    // 77.76 MHz
   localparam real FB_PERIOD  = 12.577;    // unrelated to clk_ctl
   localparam real FB_START   = 3.1;
@@ -16,7 +16,9 @@ module reset_tb;
   logic             clk_ctl   = 1'b0;
   logic             fb_half   = 1'b0;
   logic             wide      = 1'b0;
-  logic [2:0]       reg_addr  = 3'd0;
+  logic             vint_hi   = 1'b0;
+  logic             vint_lo   = 1'b0;
+  logic [3:0]       reg_addr  = 4'd0;
   logic             reg_write = 1'b0;
   logic [7:0]       reg_wdata = 8'h00;
   logic [PHASES-1:0] rst_n    = '0;
@@ -30,11 +32,14 @@ module reset_tb;
   end
 
   // Register port walks every address with writes held off, so no register
-  // is loaded before it is read. wide follows a pseudo-random pattern.
+  // is loaded before it is read. wide and the window comparators follow a
+  // pseudo-random pattern.
   always @(negedge clk_ctl) begin
     pattern   <= {pattern[14:0], pattern[15] ^ pattern[13] ^ pattern[12] ^ pattern[10]};
     wide      <= pattern[0];
-    reg_addr  <= reg_addr + 3'd1;
+    vint_hi   <= pattern[3];
+    vint_lo   <= pattern[6] && !pattern[3];
+    reg_addr  <= reg_addr + 4'd1;
     reg_wdata <= pattern[15:8];
   end
 
@@ -61,6 +66,8 @@ module reset_tb;
   for (genvar i = 0; i < PHASES; i++) begin : g_dut
     logic [7:0] reg_rdata;
     logic [3:0] band;
+    logic [4:0] track;
+    logic [1:0] icp;
     logic       bias_en, osc_en, tail_fast, hold, cp_en, div_rst, lock;
 
     pll_ctl u_dut (
@@ -68,6 +75,8 @@ module reset_tb;
       .fb_half   (fb_half),
       .rst_n     (rst_n[i]),
       .wide      (wide),
+      .vint_hi   (vint_hi),
+      .vint_lo   (vint_lo),
       .reg_addr  (reg_addr),
       .reg_write (reg_write),
       .reg_wdata (reg_wdata),
@@ -76,13 +85,15 @@ module reset_tb;
       .osc_en    (osc_en),
       .tail_fast (tail_fast),
       .band      (band),
+      .track     (track),
+      .icp       (icp),
       .hold      (hold),
       .cp_en     (cp_en),
       .div_rst   (div_rst),
       .lock      (lock)
     );
 
-    assign outputs[i] = {reg_rdata, band, bias_en, osc_en, tail_fast, hold, cp_en, div_rst, lock};
+    assign outputs[i] = {icp, track, reg_rdata, band, bias_en, osc_en, tail_fast, hold, cp_en, div_rst, lock};
   end
 
   function automatic real phase(input real t, input real first_rise, input real period);

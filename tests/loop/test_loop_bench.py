@@ -86,11 +86,11 @@ class Settling(unittest.TestCase):
         self.assertEqual(times, sorted(times))
         self.assertEqual(rows[0][1], "0s")
         self.assertAlmostEqual(float(rows[1][0]), armed, delta=1e-15)
-        band = [row for row in rows if row[2:6] == ["0s", "0s", "1s", "1s"]]
+        band = [row for row in rows if row[2:7] == ["0s", "0s", "0s", "1s", "1s"]]
         self.assertEqual(len(band), 1)
-        self.assertEqual("".join(state[0] for state in band[0][6:]), "00001011")
-        control = [row for row in rows if row[2:6] == ["0s", "0s", "0s", "1s"]]
-        self.assertEqual("".join(state[0] for state in control[0][6:]), "00000100")
+        self.assertEqual("".join(state[0] for state in band[0][7:]), "00001011")
+        control = [row for row in rows if row[2:7] == ["0s", "0s", "0s", "0s", "1s"]]
+        self.assertEqual("".join(state[0] for state in control[0][7:]), "00000100")
 
     def test_read_errors_garbled(self):
         folder = tempfile.mkdtemp()
