@@ -60,7 +60,7 @@ Every command below does all the set-up on a fresh machine of this project's kin
 | job | command |
 |---|---|
 | closed loop at tt, printing its progress and its lock figures | `bash .ci/setup && make loop` |
-| tests of the measurement code, the loop model and the loop bench | `bash .ci/setup && make test` |
+| tests of the measurement code, the loop model, the loop bench and pll_ctl's tracking rules | `bash .ci/setup && make test` |
 | every case of the controller's bench on the loop model | `bash .ci/setup && make logic` |
 | pll_ctl through the stock OpenROAD flow, with its slack, route and derate figures | `bash .ci/setup && signoff sim signoff/rambist.toml flow --corner tt` |
 | every bench at every corner, as CI runs them | `bash .ci/setup && make signoff` |
@@ -91,7 +91,7 @@ The project needs these tools. The machine image carries the first three, and `.
 | `src/measure/`, `tests/measure/` | the C++ measurement tool (edges, periods, phase error, wander, pulse widths, Fourier components, worst of a set) and its tests |
 | `src/model/`, `tests/model/` | the C++ loop model, the controller's self-checking bench, and their tests |
 | `tests/cases/` | the controller's case files and each process's parameter files at its temperatures |
-| `tests/logic/`, `tests/faults/` | the Icarus reset test, and the planted faults that signoff applies to a copy |
+| `tests/logic/`, `tests/faults/` | the Icarus reset and tracking tests, and the planted faults that signoff applies to a copy |
 | `tests/fit/`, `tests/loop/` | Python tests of the benches' fitting code and of the loop bench's helpers |
 | `tests/bank/` | `make check-bank`: the band bank's capacitance against its code in one short ngspice run, the check that catches the bank fault |
 

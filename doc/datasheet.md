@@ -32,19 +32,22 @@ The analog inputs above are driven by pll_ctl. The host sees pll_ctl's register 
 
 ## Registers
 
-Writes take effect on the clk_ctl edge. Writes in the first two clk_ctl cycles after rst_n rises are lost.
+reg_addr is 4 bits wide. Writes take effect on the clk_ctl edge. Writes in the first two clk_ctl cycles after rst_n rises are lost.
 
 | addr | name | bits | access | reset |
 |---|---|---|---|---|
 | 0 | CTRL | [0] start, [1] auto_recal, [2] force_band, [3] monitor_en | start writes 1 to recalibrate and reads 0, the rest read and write | 0 |
 | 1 | BAND | [3:0] forced code on write, code on the band pins on read | read and write | 0 |
-| 2 | STATUS | [0] lock, [1] cal_done, [2] cal_fail, [3] lost_lock, [4] ref_lost, [5] freq_err, [6] phase_err | read | 0 |
-| 3 | CLEAR | [3] lost_lock, [4] ref_lost, [5] freq_err, [6] phase_err | writing 1 clears that bit only, reads 0 | |
+| 2 | STATUS | [0] lock, [1] cal_done, [2] cal_fail, [3] lost_lock, [4] ref_lost, [5] freq_err, [6] phase_err, [7] track_end | read | 0 |
+| 3 | CLEAR | [3] lost_lock, [4] ref_lost, [5] freq_err, [6] phase_err, [7] track_end | writing 1 clears that bit only, reads 0 | |
 | 4 | FCOUNT_LOW | [7:0] of the last monitor count | read | 0 |
 | 5 | FCOUNT_HIGH | [2:0] count bits 10:8 | read | 0 |
 | 6 | FTHR | [7:0] frequency flag threshold in counts | read and write | 3 |
+| 7 | TRACK | read: [4:0] tracking code, [5] code at 0, [6] code at 31, [7] enable. Write: [7] enable | read and write | enable 1, code 16 |
+| 8 | ICP | read: [1:0] pump current code in use, [7] force. Write: [1:0] forced code, [7] force | read and write | force 0, code 2 |
+| 9 to 15 | | | reads 0 | |
 
-lost_lock, ref_lost, freq_err and phase_err are sticky. A calibration or a reset that opens the loop on purpose does not set lost_lock. force_band and BAND are read only when a calibration starts, so a register write never opens a running loop. doc/pll_ctl.md has every rule.
+lost_lock, ref_lost, freq_err, phase_err and track_end are sticky. A calibration or a reset that opens the loop on purpose does not set lost_lock. force_band, BAND and ICP are read only when a calibration starts, so a register write never opens a running loop or changes its pump current. While locked, the tracking code steps by one after vint has stayed above about 0.95 V (up) or below about 0.45 V (down) for 2048 clk_ctl cycles (26.3 us), and it returns to 16 at every calibration. track_end records a step asked past 0 or 31, which starts a calibration with auto_recal set. Unless forced, the pump current code is chosen with the band: 1 for bands 0 to 5, 2 for bands 6 to 9 and 3 for bands 10 to 15. doc/pll_ctl.md has every rule.
 
 ## Start-up and calibration
 

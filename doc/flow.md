@@ -56,28 +56,28 @@ Both corners are timed in one OpenROAD session and repaired together. The platfo
 | derate | 0.95 early, 1.05 late, on cells and nets |
 | reg_addr, reg_write, reg_wdata | input delay 30% of the period, 0 ns at least |
 | wide | input delay 0.25 of the period at least and 0.75 of it plus 0.6 ns at most |
-| rst_n | false path |
-| bias_en, osc_en, tail_fast, band, hold, cp_en, div_rst | output delay 50% of the period, 0 ns at least |
+| rst_n, vint_hi, vint_lo | false path |
+| bias_en, osc_en, tail_fast, band, track, icp, hold, cp_en, div_rst | output delay 50% of the period, 0 ns at least |
 | reg_rdata, lock | output delay 30% of the period, 0 ns at least |
 | inputs | driven by sky130_fd_sc_hd__buf_4 |
 | outputs | 20 fF load |
 
-Only the synchronisers named in doc/pll_ctl.md and fb_enable cross between the two clocks. Their data paths are held to one fb_half period, because the monitor's Gray count must reach u_sync_fb_count with less skew than one edge, and their hold checks are cut, because the clocks are unrelated in phase. wide changes after each falling ref edge, which falls a quarter and three quarters of a clk_ctl period after its rising edge, so its budget is the half-cycle path that the RTL expects. rst_n asserts asynchronously and is released by the reset synchronisers, whose own stages are timed, as are the recovery and removal checks of the synchronised resets. The host sits on the register port in the clk_ctl domain, and the analog blocks take their enables and codes as levels, so they get the larger output budget.
+Only the synchronisers named in doc/pll_ctl.md and fb_enable cross between the two clocks. Their data paths are held to one fb_half period, because the monitor's Gray count must reach u_sync_fb_count with less skew than one edge, and their hold checks are cut, because the clocks are unrelated in phase. wide changes after each falling ref edge, which falls a quarter and three quarters of a clk_ctl period after its rising edge, so its budget is the half-cycle path that the RTL expects. rst_n asserts asynchronously and is released by the reset synchronisers, whose own stages are timed, as are the recovery and removal checks of the synchronised resets. vint_hi and vint_lo come from comparators that are unrelated to either clock, and each enters through its own synchroniser. The host sits on the register port in the clk_ctl domain, and the analog blocks take their enables and codes as levels, so they get the larger output budget.
 
 ## Results
 
-The run of `signoff sim signoff/rambist.toml flow --corner tt` on commit 3cc243e gave:
+The run of `signoff sim signoff/rambist.toml flow --corner tt` on commit 0ee259c, which adds the tracking and pump current codes and the 4-bit register address, gave:
 
 | figure | slow | fast | row |
 |---|---|---|---|
-| setup slack | 0.371 ns | 2.558 ns | 0.371 ns, met (at least 0) |
-| hold slack | 0.281 ns | 0.093 ns | 0.093 ns, met (at least 0) |
+| setup slack | 1.508 ns | 2.572 ns | 1.508 ns, met (at least 0) |
+| hold slack | 0.295 ns | 0.118 ns | 0.118 ns, met (at least 0) |
 | route violations | | | 0, met (at most 0) |
 | derate | | | 5%, met (at least 5) |
 
-The run took 2.7 minutes and 229 CPU-seconds on two cores. Synthesis gave 882 cells with 195 flops and no latch, and the placed design fills 44% of a 22,709 µm² core. These counts follow the RTL and are not checked.
+The run took 3.1 minutes and 278 CPU-seconds on two cores. Synthesis gave 1071 cells with 225 flops and no latch, and the placed design fills 47% of a 26,951 µm² core. These counts follow the RTL and are not checked.
 
-The worst setup path at slow runs from reg_addr[1] through the register read multiplexer to reg_rdata[2] (0.37 ns). It has the two 30% port budgets against it and the delay cells that the hold repair puts on the register inputs, whose earliest arrival of 0 ns lies under the clock tree's latency at the fast corner, so its slack moves with placement (2.05 ns in the run of a8e54ff, 0.62 ns in an earlier one). The fb_half domain has 8.45 ns at 84 MHz, since the monitor keeps a binary count beside its Gray register, where the Gray increment that decoded its own code had 1.72 ns. The crossings have 4.75 ns or more within their 11.9 ns. The worst hold check is held to the 0.1 ns margin by the repair.
+The worst setup path at slow runs from reg_addr[1] through the register read multiplexer to reg_rdata[1] (1.51 ns). It has the two 30% port budgets against it and the delay cells that the hold repair puts on the register inputs, whose earliest arrival of 0 ns lies under the clock tree's latency at the fast corner, so its slack moves with placement (0.37 ns in the run of 3cc243e, 2.05 ns in the run of a8e54ff). The fb_half domain has 8.53 ns at 84 MHz, since the monitor keeps a binary count beside its Gray register, where the Gray increment that decoded its own code had 1.72 ns. The crossings have 5.10 ns or more within their 11.9 ns. The worst hold check is held to the 0.1 ns margin by the repair.
 
 ## What is not checked
 

@@ -43,7 +43,7 @@ with one parameter file. With several, the frequency is blended between the two 
 
 **pfd and phase_det.** A reference edge sets up, an fb edge sets dn, and when both are set they clear pfd_reset_s later. Edges that arrive while a flag is set or the reset is pending are lost. During a gap the fb edges set dn and nothing clears it. A cycle is a hit when e > comparator_up_s or -e > comparator_dn_s, and also when one flag stays alone longer than its threshold. On every falling reference edge cap2 takes cap1, cap1 takes the hit, and wide = cap1 | cap2.
 
-**Controller.** The Verilated pll_ctl is evaluated at every clk_ctl edge, every fb_half edge and every change of rst_n, and its outputs act at once. rst_n is low from 0 to 50 ns. After every release the model writes BAND and CTRL on the register port (at clk_ctl falling edges, for the following rising edge), with monitor_en always set and auto_recal and force_band as asked. Between writes the port addresses STATUS, which is read back after every evaluation, and every rise of freq_err and phase_err read there is counted. FCOUNT is read through the combinational port at the end of the run.
+**Controller.** The Verilated pll_ctl is evaluated at every clk_ctl edge, every fb_half edge and every change of rst_n, and its outputs act at once. rst_n is low from 0 to 50 ns. After every release the model writes BAND and CTRL on the register port (at clk_ctl falling edges, for the following rising edge), with monitor_en always set and auto_recal and force_band as asked. Between writes the port addresses STATUS, which is read back after every evaluation, and every rise of freq_err and phase_err read there is counted. FCOUNT is read through the combinational port at the end of the run. The model has no window comparators yet, so vint_hi and vint_lo stay low and the tracking code stays at 16, and it leaves track and icp unused, with the pump at its nominal current.
 
 **Frequency error.** From a given time after the first lock, the oscillator runs at the target times (1 + P/100), whatever the band and vctrl, until cp_en next falls, that is until the next calibration starts. This puts an exact and lasting error between fb_half and clk_ctl, as an oscillator that has left the loop's reach would, and a recalibration ends it.
 
@@ -153,7 +153,7 @@ PARAMS are the files of one process, the home file first. `linear` takes the val
 | --hold-pump-off | pump never drives |
 | --wide-after-lock N | a hit in reference cycle N after the first lock (cycle 0 is the first reference edge after it), repeatable |
 | --reset-at-us T | rst_n low for 20 ns at T, repeatable |
-| --write AT:ADDR:DATA | register write at the first clk_ctl edge after AT (µs), repeatable |
+| --write AT:ADDR:DATA | register write at the first clk_ctl edge after AT (µs), ADDR 0 to 15, repeatable |
 | --write-after-lock AT:ADDR:DATA | as --write, with AT counted from the first lock, repeatable |
 | --clear-every PERIOD:BITS | CLEAR written with BITS every PERIOD (µs) from the first lock |
 | --freq-error P:AFTER | the oscillator runs P% off the target from AFTER (µs) after the first lock until the next calibration |

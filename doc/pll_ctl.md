@@ -1,6 +1,6 @@
 # pll_ctl
 
-pll_ctl is the controller of Rambist. It brings up the bias and the oscillator, picks the band with a 4-bit successive approximation, closes the loop, declares and watches lock, and holds the register block. It is synthesisable SystemVerilog in `rtl/pll_ctl.sv`, with the two-flop synchroniser `rtl/sync_2ff.sv` and the reset synchroniser `rtl/reset_sync.sv`.
+pll_ctl is the controller of Rambist. It brings up the bias and the oscillator, picks the band with a 4-bit successive approximation and the pump current for that band, closes the loop, declares and watches lock, steps the oscillator's tracking code to keep vint inside its window, and holds the register block. It is synthesisable SystemVerilog in `rtl/pll_ctl.sv`, with the two-flop synchroniser `rtl/sync_2ff.sv` and the reset synchroniser `rtl/reset_sync.sv`.
 
 Two clocks drive it. clk_ctl is the reference divided by 2 (77.76 MHz). fb_half is the oscillator divided by 64 (77.76 MHz in lock, unrelated in phase) and stops while div_rst is high, while the oscillator is off, and whenever the divider stops. Each clock has its own reset synchroniser, which asserts with rst_n and releases on the second edge of its clock.
 
@@ -12,7 +12,9 @@ Two clocks drive it. clk_ctl is the reference divided by 2 (77.76 MHz). fb_half 
 | fb_half | in | 1 | oscillator / 64 |
 | rst_n | in | 1 | asynchronous reset, active low |
 | wide | in | 1 | phase_det output, read on every rising clk_ctl edge |
-| reg_addr | in | 3 | register address, synchronous to clk_ctl |
+| vint_hi | in | 1 | vint_window comparator, high while vint is above about 0.95 V, asynchronous |
+| vint_lo | in | 1 | vint_window comparator, high while vint is below about 0.45 V, asynchronous |
+| reg_addr | in | 4 | register address, synchronous to clk_ctl |
 | reg_write | in | 1 | write strobe |
 | reg_wdata | in | 8 | write data |
 | reg_rdata | out | 8 | addressed register, combinational from flops |
@@ -20,6 +22,8 @@ Two clocks drive it. clk_ctl is the reference divided by 2 (77.76 MHz). fb_half 
 | osc_en | out | 1 | vco_core enable |
 | tail_fast | out | 1 | vco_core tail filter bypass, high from reset until the bias wait ends |
 | band | out | 4 | bank code, band[3] is the MSB (8 units), a larger code gives a lower frequency |
+| track | out | 5 | vco_track code, a larger code gives a higher frequency |
+| icp | out | 2 | cp current code, 2 is the nominal current |
 | hold | out | 1 | cp holds vctrl at vsearch |
 | cp_en | out | 1 | pump enable |
 | div_rst | out | 1 | holds div8 just before fb and fb_half rise |
@@ -42,6 +46,7 @@ The module parameters carry the product values. A bench may shorten BIAS_WAIT wh
 | TIMEOUT | 311 | 4.00 us | lock time-out, relock wait before auto_recal, hold-off after a reference gap |
 | REF_LOSS_EDGES | 4 | | fb_half edges tolerated without a change of the reference count |
 | MONITOR_CYCLES | 512 | 6.584 us | frequency monitor window |
+| TRACK_SETTLE | 2048 | 26.3 us | consecutive comparator reads for one tracking step, and the least time between steps (at least 2) |
 
 ## Start-up
 
@@ -96,6 +101,27 @@ The lock detector runs from that edge on. It registers wide on every rising clk_
 
 phase_det captures its latch on every falling edge of ref and keeps the previous capture in a second flop. Its output wide is the OR of the two, so a read on every rising clk_ctl edge sees each reference cycle's capture exactly once. pll_ctl must count one wide read as one wide pulse and must not add its own edge detection on wide, because two consecutive captures of 1 are two pulses. wide goes straight into one flop (wide_read), which makes it a half-cycle path from the falling ref edge and keeps it short.
 
+## Tracking
+
+One calibration must hold lock from -40 to 105 °C. The band stays fixed after calibration, so the loop follows the oscillator's drift with vctrl, and vint, the loop filter's C1 node, follows vctrl. vint_window compares vint with two levels inside vctrl's window of 0.3 to 1.1 V: vint_hi is high while vint is above about 0.95 V and vint_lo while it is below about 0.45 V. pll_ctl steps the 5-bit code of vco_track, whose resistor DAC drives the tracking varactor in vco_core on vtrack through an RC filter of about 10 us. A higher code raises vtrack and the frequency, so the loop answers with a lower vctrl.
+
+- track is 16 after reset and is set to 16 again on every calibration start: the first after the bias wait, a start write, a time-out retry and every automatic recalibration, with or without a forced band.
+- Tracking runs while lock_state is set, TRACK.enable is set and the clk_ctl domain sees no reference loss (loss_event). lock_state is only set after lock has been declared, so the code is held during a search, during loop close and acquisition, and while lock is low.
+- Each comparator is synchronised by its own sync_2ff (u_sync_vint_hi, u_sync_vint_lo). A counter counts the consecutive clk_ctl edges on which the synchronised comparators ask for the same step, that is one high and the other low. The code steps by one on the TRACK_SETTLE-th such edge and the count starts again from zero, so with a comparator held high the steps come every TRACK_SETTLE cycles (26.3 us). That leaves time for vtrack's filter to settle and for the loop to pull vint back.
+- The count restarts when tracking stops, when neither or both comparators are high, and when the direction changes. Register writes, CLEAR among them, and the frequency monitor leave it alone.
+- A step asked above 31 or below 0 leaves the code as it is and sets track_end. With auto_recal set, the same edge starts a calibration, as a frequency flag does, and the code returns to 16.
+
+The steps follow from the synchroniser and the count. Edges are counted from the first rising clk_ctl edge after the comparator rises, with tracking already running.
+
+| event | edge | time |
+|---|---|---|
+| synchronised comparator high | 2 | 0.03 us |
+| first step | TRACK_SETTLE + 2 = 2050 | 26.36 us |
+| each further step while the comparator stays high | TRACK_SETTLE later | 26.34 us later |
+| first step after lock is declared, comparator already high | TRACK_SETTLE after the lock edge | 26.34 us |
+
+When the reference stops, clk_ctl stops with it and the code is held. The clk_ctl domain learns of the gap from loss_event on the third edge after the return, which restarts the count and clears lock_state, so the next step comes at least TRACK_SETTLE cycles after lock is declared again. A step that was due on the first or second edge after the return still lands there, because nothing in the clk_ctl domain knows of the gap before loss_event. Its comparator samples were taken on the last edge before the gap and the first edge after it.
+
 ## Lock time-out
 
 If lock is not declared within TIMEOUT cycles (4 us) of loop close, the calibration runs once more from the start. If the second attempt times out too, cal_fail is set, the pump is turned off and hold goes high. The retry budget is one per requested calibration (reset, start write or automatic recalibration). A reference gap while waiting for lock restarts the 4 us.
@@ -123,8 +149,9 @@ A recalibration runs the whole calibration again (search, or forced band, then l
 - on a start write (CTRL bit 0) in any state after the bias wait
 - with auto_recal set, when lock has been lost and not regained within TIMEOUT cycles (4 us) and the hold-off after a reference gap has run out
 - with auto_recal set, when a monitor window sets freq_err (on the same edge)
+- with auto_recal set, when a tracking step is asked above 31 or below 0 (on the same edge)
 
-A band calibrated at one temperature can run out of tuning range at the other end of the range while the code is held, and the resulting frequency error (well under 1%) never reaches the frequency flag. That is why a lasting loss of lock also starts a recalibration. The vco bench measures the held-code drift (drift_mhz, from -40 to 105 C at each corner), and the vctrl window budget must hold it.
+A band calibrated at one temperature can run out of tuning range at the other end of the range while the code is held, and the resulting frequency error (well under 1%) never reaches the frequency flag. That is why a lasting loss of lock also starts a recalibration. A tracking code at its end shows the same thing earlier, while lock still holds. The vco bench measures the held-code drift (drift_mhz, from -40 to 105 C at each corner), and the vctrl window budget must hold it.
 
 A start write during the bias wait is ignored, since the calibration starts by itself at its end.
 
@@ -136,6 +163,20 @@ We read force_band and the forced code only when a calibration starts, that is a
 
 hold stays low with a forced band, so vctrl starts from wherever the filter holds it. A forced band applied to a running loop keeps its vctrl, and a loop bench that starts from a preset vctrl is not pulled to vsearch.
 
+## Pump current
+
+icp sets cp's current. Code 2 gives the nominal current, and codes 0, 1 and 3 give 0.75, 0.875 and 1.125 of it. The loop bandwidth goes with Icp·Kvco, and a higher band (more bank capacitance) has a lower Kvco, so pll_ctl picks the current from the band to keep the bandwidth within 3 to 5 MHz:
+
+| band | icp | current |
+|---|---|---|
+| 0 to ICP_BAND_LOW (5) | 1 | 0.875 |
+| 6 to 9 | 2 | 1.0 |
+| ICP_BAND_HIGH (10) to 15 | 3 | 1.125 |
+
+icp is 2 from reset. It is set when the band is chosen, that is on the edge that ends a successful search (hold falls there) or on the calibration start with a forced band. The pump is off on both edges, so icp never changes under a running pump. A search that ends in cal_fail leaves icp as it was.
+
+With ICP.force set when a calibration starts, icp takes ICP's forced code on that edge and keeps it through the calibration, whatever the band. ICP is read only at a calibration start, as force_band and BAND are, so a write to it never changes the current of a running loop. Code 0 is reached only by forcing it.
+
 ## Registers
 
 Writes take effect on the clk_ctl edge. Writes in the first two clk_ctl cycles after rst_n rises are lost, because the clk_ctl domain is still held by its reset synchroniser.
@@ -145,13 +186,15 @@ Writes take effect on the clk_ctl edge. Writes in the first two clk_ctl cycles a
 | 0 | CTRL | [0] start, [1] auto_recal, [2] force_band, [3] monitor_en | start writes 1 to recalibrate and reads 0, the rest read and write | 0 |
 | 1 | BAND | [3:0] forced code on write, code on the band pins on read | read and write | 0 |
 | 2 | STATUS | see below | read | 0 |
-| 3 | CLEAR | [3] lost_lock, [4] ref_lost, [5] freq_err, [6] phase_err | writing 1 clears that bit only, reads 0 | |
+| 3 | CLEAR | [3] lost_lock, [4] ref_lost, [5] freq_err, [6] phase_err, [7] track_end | writing 1 clears that bit only, reads 0 | |
 | 4 | FCOUNT_LOW | [7:0] of the last monitor count | read | 0 |
 | 5 | FCOUNT_HIGH | [2:0] count bits 10:8 | read | 0 |
 | 6 | FTHR | [7:0] frequency flag threshold | read and write | 3 |
-| 7 | | | reads 0 | |
+| 7 | TRACK | read: [4:0] code on the track pins, [5] code at 0, [6] code at 31, [7] enable. Write: [7] enable, the other bits are ignored | read and write | enable 1, code 16 |
+| 8 | ICP | read: [1:0] code on the icp pins, [7] force. Write: [1:0] forced code, [7] force | read and write | force 0, forced code 2, icp 2 |
+| 9 to 15 | | | reads 0 | |
 
-BAND reads the trial code during the search, the calibrated code after it and the forced code once applied. monitor_en enables the frequency monitor. FCOUNT holds the fb_half count of the last full window and keeps it while the monitor is off. FTHR at 0 flags every full window.
+BAND reads the trial code during the search, the calibrated code after it and the forced code once applied. monitor_en enables the frequency monitor. FCOUNT holds the fb_half count of the last full window and keeps it while the monitor is off. FTHR at 0 flags every full window. Clearing TRACK.enable holds the code and clears its count, and setting it again starts a fresh count. ICP reads the code in use, so a forced code shows there only once a calibration has applied it.
 
 | STATUS bit | name | set | cleared |
 |---|---|---|---|
@@ -162,6 +205,7 @@ BAND reads the trial code during the search, the calibrated code after it and th
 | 4 | ref_lost | reference loss seen when the reference returns (sticky) | CLEAR bit 4 |
 | 5 | freq_err | a full monitor window differs from 512 counts by FTHR or more (sticky) | CLEAR bit 5 |
 | 6 | phase_err | a wide read after the first lock of a calibration (sticky) | CLEAR bit 6 |
+| 7 | track_end | a tracking step asked above 31 or below 0 (sticky) | CLEAR bit 7 |
 
 A calibration or a reset that opens the loop on purpose does not set lost_lock. Both monitors are armed when lock is first declared and disarmed when a calibration starts, so neither flag is set during the search. A set event and a CLEAR of the same bit on one edge leave the bit set, so no event is lost.
 
@@ -179,9 +223,10 @@ A calibration or a reset that opens the loop on purpose does not set lost_lock. 
 | fb_gray | fb_half | clk_ctl | u_sync_fb_count | 11-bit Gray count, one bit moves per fb_half edge, so a sample taken on a transition reads as the old or the new count. The bus must reach the first stage with less skew than one fb_half period |
 | ref_missing | fb_half | lock pin and STATUS.lock | none | gates an output only. lock_state is cleared before ref_missing falls, so lock cannot pulse high |
 | wide | phase_det (falling ref edge) | clk_ctl | none (wide_read flop) | same reference, so a half-cycle path and not a crossing |
+| vint_hi, vint_lo | vint_window | clk_ctl | u_sync_vint_hi, u_sync_vint_lo | slow levels, each used on its own. A sample taken on a transition moves the start or end of a count by one cycle, and a step needs TRACK_SETTLE consecutive reads |
 | register port | host | clk_ctl | none | synchronous to clk_ctl by definition |
 
-For the OpenROAD flow the two clocks are asynchronous, and the fb_gray bus into u_sync_fb_count is held to one fb_half period of skew (flow/constraint.sdc). The fb_half domain holds the race counter, the loss detector, the monitor's count, the reset synchroniser and the synchronisers of ref_gray and loss_ack, and runs at up to about 85 MHz, so the flow times it at 84 MHz (doc/flow.md).
+For the OpenROAD flow the two clocks are asynchronous, the fb_gray bus into u_sync_fb_count is held to one fb_half period of skew, and vint_hi and vint_lo are false paths into their synchronisers (flow/constraint.sdc). The fb_half domain holds the race counter, the loss detector, the monitor's count, the reset synchroniser and the synchronisers of ref_gray and loss_ack, and runs at up to about 85 MHz, so the flow times it at 84 MHz (doc/flow.md).
 
 ## Monitor
 
@@ -226,7 +271,7 @@ phase_err is set by any wide read after the monitor is armed and stays set until
 
 ## Reset test
 
-`tests/logic/reset_tb.sv` is an Icarus test of the reset. It holds 18 copies of pll_ctl on one clk_ctl (12.860 ns) and one free-running fb_half (12.577 ns). Every input is driven from time zero, the register port walks all addresses with writes held off, and wide follows a pseudo-random pattern. Each copy releases rst_n at its own time: 16 releases spread over one clk_ctl period (the first exactly on a rising edge) and two exactly on a rising and a falling fb_half edge. Every output bit of every copy is checked on each of the first 500 rising clk_ctl edges after its release, which covers the bias wait and a whole search. The search ends in cal_fail, because fb_half does not follow the band here. The test prints one line, `reset_unknown_outputs = N`, with N the number of output bits (of 19) that were X or Z at any checked edge in any copy. It exits non-zero only when it cannot run (a copy that did not see all 500 edges).
+`tests/logic/reset_tb.sv` is an Icarus test of the reset. It holds 18 copies of pll_ctl on one clk_ctl (12.860 ns) and one free-running fb_half (12.577 ns). Every input is driven from time zero, the register port walks all addresses with writes held off, and wide and both window comparators follow a pseudo-random pattern. Each copy releases rst_n at its own time: 16 releases spread over one clk_ctl period (the first exactly on a rising edge) and two exactly on a rising and a falling fb_half edge. Every output bit of every copy is checked on each of the first 500 rising clk_ctl edges after its release, which covers the bias wait and a whole search. The search ends in cal_fail, because fb_half does not follow the band here. The test prints one line, `reset_unknown_outputs = N`, with N the number of output bits (of 26) that were X or Z at any checked edge in any copy. It exits non-zero only when it cannot run (a copy that did not see all 500 edges).
 
 ```
 iverilog -g2012 -o DIR/reset_tb.vvp tests/logic/reset_tb.sv rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv
@@ -237,6 +282,28 @@ vvp -n DIR/reset_tb.vvp
 
 Simulators apply an asynchronous reset only on a falling edge of rst_n or on a clock edge while it is low. A bench that holds rst_n low from time zero with fb_half stopped leaves the fb_half domain unknown in simulation, which silicon would not (doc/notes/ctl-reset-without-edge.md).
 
+## Tracking test
+
+`tests/logic/track_tb.sv` is a self-checking Icarus testbench of the tracking and pump current rules. `make check-track` runs it, and `make test` runs that target. It holds one pll_ctl with TRACK_SETTLE cut to 16 cycles and every other parameter at its product value, and drives vint_hi, vint_lo and wide directly. The oscillator and divider are modelled by their timing alone. During a search fb_half is at least 1% fast on every band up to a target band and at least 1% slow above it, so the search ends on the target, and with the pump on fb_half runs at the clk_ctl rate. The testbench prints `track_tb: N checks, M failed` and exits non-zero on any failed check, or when it runs past 200,000 clk_ctl edges.
+
+| case | checked |
+|---|---|
+| reset values | TRACK reads 0x90 and ICP 0x02, track is 16 and icp 2, addresses 9 to 15 read 0 |
+| a step at each window edge | the first step TRACK_SETTLE + 2 edges after the comparator rises, the next ones TRACK_SETTLE edges apart, up and down, and the code held once the comparator falls |
+| both comparators high | no step |
+| a change of direction | the count restarts |
+| enable | with enable clear the code holds, a TRACK write ignores bits 6 to 0, and the first step comes TRACK_SETTLE edges after enable is set again |
+| lock low | four wide reads drop lock, the code holds, and the first step comes TRACK_SETTLE edges after lock returns |
+| reference gaps | 1 us gaps with the count half way and three edges before a step: the code holds through the gap and the edges after it, ref_lost is set, and the first step comes TRACK_SETTLE edges after relock |
+| ends without auto_recal | TRACK reads 0xdf at 31 and 0xa0 at 0, a step asked past either end keeps the code and sets track_end, no search starts, and CLEAR bit 7 clears track_end |
+| CLEAR during tracking | CLEAR bit 7 clears track_end and leaves phase_err, the code, the count and the monitor's window cycle as they were |
+| ends with auto_recal | a step asked above 31 or below 0 starts a search on that edge with the code back to 16, the code stays at 16 with vint_hi high through the search, and the loop locks again on the same band |
+| icp from the band | a start write sets the code from 17 to 16, icp holds through the search, and it becomes 1, 1, 2, 2, 3 and 3 when the search ends on bands 3, 5, 6, 9, 10 and 14 |
+| icp forced | an ICP write leaves icp as it is until the next calibration start, which applies the forced code with a search and with a forced band. With force clear, forced band 12 gives icp 3 |
+| reset during tracking | rst_n returns the code to 16, icp to 2 and TRACK and ICP to their reset values, and the cold start locks with the code at 16 |
+
+The current RTL passes all 191 checks. Copies of the RTL with any one of these faults fail at least one check: a step one cycle early, no restart of the count on loss_event or on a change of direction, tracking while lock is low, no return to 16 at a calibration start, no calibration on track_end with auto_recal, a CLEAR that restarts the monitor's window, an icp threshold off by one, a forced icp applied on the write, a code that wraps past its end, comparators read without their synchronisers, and TRACK's bits 5 and 6 swapped.
+
 ## Lint and synthesis
 
 ```
@@ -244,6 +311,6 @@ verilator --lint-only -Wall rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --t
 yosys -p "read_slang rtl/pll_ctl.sv rtl/sync_2ff.sv rtl/reset_sync.sv --top pll_ctl; synth -top pll_ctl"
 ```
 
-Verilator gives no warning. Yosys synth gives 834 generic cells, 196 of them flops, with no latch and no problem reported by its check pass.
+Verilator gives no warning. Yosys synth gives 1021 generic cells, 225 of them flops, with no latch and no problem reported by its check pass.
 
-As an estimate ahead of the flow, we mapped that netlist to the sky130_fd_sc_hd ss_100C_1v60 library (dfflibmap and abc) and timed it in OpenSTA with ideal clocks and no wires (clk_ctl at 12.86 ns, fb_half at 11.76 ns, asynchronous groups, 2 ns of input and output delay on the register port). The worst setup slack was 2.05 ns on clk_ctl and 5.36 ns on fb_half, and the worst recovery slack 5.74 ns, on the clears from fb_enable. A monitor that compared each window on its last edge missed setup by 1.55 ns (doc/notes/ctl-monitor-compare-timing.md). The flow's own figures replace these (doc/flow.md).
+As an estimate ahead of the flow, we mapped the netlist of the time (834 cells, before the tracking and pump current codes) to the sky130_fd_sc_hd ss_100C_1v60 library (dfflibmap and abc) and timed it in OpenSTA with ideal clocks and no wires (clk_ctl at 12.86 ns, fb_half at 11.76 ns, asynchronous groups, 2 ns of input and output delay on the register port). The worst setup slack was 2.05 ns on clk_ctl and 5.36 ns on fb_half, and the worst recovery slack 5.74 ns, on the clears from fb_enable. A monitor that compared each window on its last edge missed setup by 1.55 ns (doc/notes/ctl-monitor-compare-timing.md). The flow's own figures replace these (doc/flow.md).
