@@ -268,7 +268,7 @@ check-bank:
 # Each block's shortest bench at the crossings of crossings/crossings.toml, outside CI. Its
 # figures are recorded in doc/crossings.md, failures too.
 CROSSINGS_CORNERS ?= ss_cold,ff_hot,ss_passive_low,ff_passive_high
-CROSSINGS_BENCHES ?= vco pump filter detector divider model
+CROSSINGS_BENCHES ?= vco pump filter detector divider model vco_track vint_window
 CROSSINGS_JOBS ?= 3
 
 .PHONY: crossings

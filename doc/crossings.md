@@ -54,6 +54,8 @@ on commit 6aa079e (the oscillator core of 0908608, extracted, every other block 
 
 Every row is met at every crossing. On the earlier core (commit 78604a9, the same commands with the bias bench among the first) the bandwidth fell to 2.68 MHz at ff_hot, the C-V minimum came within 16 mV of the clamp at ff_passive_high, the held code lost lock at 62 °C at both ff crossings, and the jitter estimate reached 2.58 ps at ff_passive_high.
 
+The tracking blocks vco_track and vint_window meet their rows at all four crossings, from their schematics. Their figures and the command that made them are in doc/tracking.md.
+
 ## Open
 
 - **The filter bench did not run.** It reads the committed parameter file of its corner's process, and `make model-params` writes none for these crossings ("params_ss_cold_m40c.txt is missing"). The filter's own values at the crossings come from the pump bench's linear estimate and from the model bench's fit above.
