@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
 import blocks
 import jitter
+import tracking
 
 LOOP_MODEL = os.path.join(bl.ROOT, "build", "bin", "loop_model")
 T_CLK = 2 * blocks.T_REF
@@ -27,10 +28,11 @@ STATUS_BITS = ("lock", "cal_done", "cal_fail", "lost_lock", "ref_lost", "freq_er
 ENDS_C = (-40.0, 105.0)
 PARAMS_TRIAL_PASSES = 8                 # the comparator thresholds lie past 110 ps at -40 C
 HOLD_START_C = 27.0
-HOLD_STEP_C = 5.0
 HOLD_RAMP_AT_US = 8.0
-HOLD_RAMP_US = 20.0
-HOLD_STOP_US = 32.0
+HOLD_RAMP_US = 1000.0                   # 145 K in 1 ms, far faster than a package heats
+HOLD_STOP_US = HOLD_RAMP_AT_US + HOLD_RAMP_US + 2.0
+HELD_BANDWIDTH_MHZ = (3.0, 5.0)         # the specification's bandwidth and phase margin
+HELD_MARGIN_DEG = 55.0
 MONITOR_WINDOW_US = 512 * T_CLK * 1e6
 MONITOR_ERROR_PCT = 1.0
 MONITOR_PHASES = 8
@@ -94,6 +96,16 @@ def turn_over(grid, freqs):
     return -slope / (2 * curve) if curve < 0 else x1
 
 
+def measure_tracking(band, vctrl):
+    """The DAC's levels and filter, the window comparators, the icp ratios and the tracking pull at the lock point."""
+    levels, tau = tracking.dac_levels()
+    low, high = tracking.window_levels()
+    ratios = tracking.pump_ratios(vctrl)
+    vtrack, offsets = tracking.track_offsets(band, vctrl, levels)
+    return {"levels": levels, "tau": tau, "window": (low, high), "ratios": ratios, "vtrack": vtrack,
+            "offsets": offsets}
+
+
 def check_slope(pump, vctrl, detector):
     icp = 0.5 * (blocks.interpolate(pump["vctrl"], pump["up"], vctrl)
                  + blocks.interpolate(pump["vctrl"], pump["dn"], vctrl))
@@ -126,13 +138,15 @@ def measure(bands=None, oscillator=None, side_by_side=SIDE_BY_SIDE, passes=block
 
         filter_job = pool.submit(blocks.filter_values, port, vctrl)
         drift_job = pool.submit(blocks.drift, band, vctrl)
+        tracking_job = pool.submit(measure_tracking, band, vctrl)
         detector = blocks.detector(port, vctrl, passes)
         filter_values, filter_error = filter_job.result()
         drift, drift_spread = drift_job.result()
         latencies = divider_job.result()
+        track = tracking_job.result()
 
     check_slope(pump, vctrl, detector)
-    return {"grid": grid, "table": table, "measured": sorted(charges), "fit_error": fit_error,
+    return {"track": track, "grid": grid, "table": table, "measured": sorted(charges), "fit_error": fit_error,
             "pump": pump, "clamp": clamp, "vsearch": vsearch, "hold_ohm": hold_ohm,
             "vsearch_vint": vsearch_vint, "hold_vint_ohm": hold_vint_ohm,
             "points": points, "band": band, "vctrl": vctrl, "port": port,
@@ -185,6 +199,7 @@ def measure_span():
                    for measured in charges for point in port_points)
         detector_job = pool.submit(blocks.detector, port, vctrl)
         filter_job = pool.submit(blocks.filter_values, port, vctrl)
+        tracking_job = pool.submit(measure_tracking, band, vctrl)
 
         found_ends, end_filters = {}, {}
         for temp in ends:
@@ -203,6 +218,7 @@ def measure_span():
         filter_values, filter_error = filter_job.result()
         detector = detector_job.result()
         latencies = divider_job.result()
+        track = tracking_job.result()
 
     check_slope(pump, vctrl, detector)
     tables = {bl.TEMP: table}
@@ -216,12 +232,13 @@ def measure_span():
              "vsearch_vint": vsearch_vint, "hold_vint_ohm": hold_vint_ohm,
              "points": points, "band": band, "vctrl": vctrl, "port": port,
              "filter": filter_values, "filter_error": filter_error,
-             "drift": drift, "drift_spread": None, "detector": detector, "latencies": latencies, "origin": []}
+             "drift": drift, "drift_spread": None, "detector": detector, "latencies": latencies, "origin": [],
+             "track": track}
     for temp, end in found_ends.items():
-        end.update(drift=drift, detector=detector, latencies=latencies, origin=[
+        end.update(drift=drift, detector=detector, latencies=latencies, track=track, origin=[
             "Measured at %g C: the pump, bands %s of the oscillator on the grid of %g C, and the filter at %.3f V."
             % (temp, ", ".join(str(code) for code in blocks.BASIS_BANDS), bl.TEMP, vctrl),
-            "pfd, comparator and divider values and the drift are those of %g C." % bl.TEMP])
+            "pfd, comparator, divider and tracking values and the drift are those of %g C." % bl.TEMP])
     return found, found_ends
 
 
@@ -280,6 +297,13 @@ def parameter_text(blocks_found, bench, temp=None):
         "divider_latency_s = %.6g" % max(found["latencies"]),
         "comparator_up_s = %.6g" % detector["up"],
         "comparator_dn_s = %.6g" % detector["dn"],
+        "track_code_v = %s" % numbers(found["track"]["levels"]),
+        "track_tau_s = %.6g" % found["track"]["tau"],
+        "track_mid_v = %.9g" % found["track"]["levels"][tracking.TRACK_MID],
+        "track_vtrack_v = %s" % numbers(found["track"]["vtrack"]),
+        "track_offset_hz = %s" % numbers(found["track"]["offsets"]),
+        "vint_window_v = %s" % numbers(found["track"]["window"]),
+        "pump_code_ratio = %s" % numbers(found["track"]["ratios"]),
     ]
     return "\n".join(lines) + "\n"
 
@@ -370,33 +394,40 @@ def only_cal_fail(figures):
             and figure(figures, "pump_on", "out-of-bank") == 0 and figure(figures, "hold", "out-of-bank") == 1)
 
 
-def held_span(files):
-    """Highest and lowest temperature, in HOLD_STEP_C steps from HOLD_START_C, at which a held code keeps lock.
+def held_ramp(files, start, end):
+    """One calibration at start, then the code held while the die ramps to end over HOLD_RAMP_US.
 
-    Each run locks at HOLD_START_C and ramps to one temperature over HOLD_RAMP_US. Lock holds when
-    it came before the ramp, never fell and stands at the end after one search. The steps in each
-    direction stop at the first that loses lock, because a ramp further out passes through it.
+    The model ends the held span at the first lock fall, new search, monitor flag, vctrl outside
+    the window, or linear loop outside the bandwidth and phase margin bounds.
     """
-    found = {}
-    for sign, end in ((1, max(ENDS_C)), (-1, min(ENDS_C))):
-        held = HOLD_START_C
-        step = 1
-        while sign * (held - end) < 0:
-            temp = HOLD_START_C + sign * HOLD_STEP_C * step
-            temp = min(temp, end) if sign > 0 else max(temp, end)
-            run = loop_model("run", *files, "--temp-c", "%g" % HOLD_START_C, "--stop-us", "%g" % HOLD_STOP_US,
-                             "--temp-ramp", "%g:%g:%g" % (HOLD_RAMP_AT_US, temp, HOLD_RAMP_US))
-            case = "held ramp to %g C" % temp
-            locked = run.get("cold_lock_us", float("inf")) < HOLD_RAMP_AT_US
-            if step == 1 and not locked:
-                raise bl.BenchError("the loop did not lock at %g C before the ramp" % HOLD_START_C)
-            if not (locked and figure(run, "lock", case) == 1 and figure(run, "lock_falls", case) == 0
-                    and figure(run, "searches", case) == 1):
-                break
-            held = temp
-            step += 1
-        found[sign] = held
-    return found[1], found[-1]
+    run = loop_model("run", *files, "--temp-c", "%g" % start, "--stop-us", "%g" % HOLD_STOP_US,
+                     "--temp-ramp", "%g:%g:%g" % (HOLD_RAMP_AT_US, end, HOLD_RAMP_US),
+                     "--held-bandwidth", "%g:%g" % HELD_BANDWIDTH_MHZ, "--held-margin", "%g" % HELD_MARGIN_DEG)
+    case = "held ramp from %g to %g C" % (start, end)
+    if not run.get("cold_lock_us", float("inf")) < HOLD_RAMP_AT_US:
+        raise bl.BenchError("the loop did not lock at %g C before the ramp" % start)
+    for name in ("held_end_c", "held_bandwidth_min_mhz", "held_bandwidth_max_mhz", "held_phase_margin_deg",
+                 "held_vctrl_min_v", "held_vctrl_max_v", "track_steps", "track_code"):
+        figure(run, name, case)
+    return run
+
+
+def held_spans(files):
+    """Held spans from 27 C both ways and from each end of the range to the other, with the linear loop over all."""
+    ramps = {"hold_high_c": (HOLD_START_C, max(ENDS_C)), "hold_low_c": (HOLD_START_C, min(ENDS_C)),
+             "hold_from_cold_c": (min(ENDS_C), max(ENDS_C)), "hold_from_hot_c": (max(ENDS_C), min(ENDS_C))}
+    runs = {name: held_ramp(files, start, end) for name, (start, end) in ramps.items()}
+    for name, run in runs.items():
+        bl.emit(name, run["held_end_c"])
+    every = list(runs.values())
+    bl.emit("held_bandwidth_min_mhz", min(run["held_bandwidth_min_mhz"] for run in every))
+    bl.emit("held_bandwidth_max_mhz", max(run["held_bandwidth_max_mhz"] for run in every))
+    bl.emit("held_phase_margin_deg", min(run["held_phase_margin_deg"] for run in every))
+    bl.emit("held_vctrl_min_v", min(run["held_vctrl_min_v"] for run in every))
+    bl.emit("held_vctrl_max_v", max(run["held_vctrl_max_v"] for run in every))
+    bl.emit("held_track_steps", max(run["track_steps"] for run in every))
+    bl.emit("held_track_code_low", min(run["track_code"] for run in every))
+    bl.emit("held_track_code_high", max(run["track_code"] for run in every))
 
 
 def monitor(params, lock_us):
@@ -529,10 +560,8 @@ def bench():
 
     # held code over temperature, with the files of both ends
     runs = len(model_cpu)
-    high, low = held_span(files)
-    bl.emit("hold_high_c", high)
-    bl.emit("hold_low_c", low)
-    print("cpu loop_model, held span, %d runs: %.1f s" % (len(model_cpu) - runs, sum(model_cpu[runs:])),
+    held_spans(files)
+    print("cpu loop_model, held spans, %d runs: %.1f s" % (len(model_cpu) - runs, sum(model_cpu[runs:])),
           file=sys.stderr)
     for temp, end in sorted(ends.items()):
         label = temperature_label(temp)

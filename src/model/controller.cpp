@@ -1,6 +1,7 @@
 #include "controller.h"
 
 #include "Vpll_ctl.h"
+#include "Vpll_ctl_pll_ctl.h"
 #include "verilated.h"
 
 namespace model {
@@ -9,7 +10,7 @@ bool ControllerOutputs::operator==(const ControllerOutputs& other) const
 {
     return reg_rdata == other.reg_rdata && bias_en == other.bias_en && osc_en == other.osc_en &&
            tail_fast == other.tail_fast && band == other.band && hold == other.hold && cp_en == other.cp_en &&
-           div_rst == other.div_rst && lock == other.lock;
+           div_rst == other.div_rst && lock == other.lock && track == other.track && icp == other.icp;
 }
 
 struct Controller::Core {
@@ -35,7 +36,9 @@ ControllerOutputs Controller::evaluate(const ControllerInputs& inputs)
     top.fb_half = inputs.fb_half;
     top.rst_n = inputs.rst_n;
     top.wide = inputs.wide;
-    top.reg_addr = inputs.reg_addr & 7;
+    top.vint_hi = inputs.vint_hi;
+    top.vint_lo = inputs.vint_lo;
+    top.reg_addr = inputs.reg_addr & 15;
     top.reg_write = inputs.reg_write;
     top.reg_wdata = inputs.reg_wdata;
     top.eval();
@@ -50,7 +53,18 @@ ControllerOutputs Controller::evaluate(const ControllerInputs& inputs)
     outputs.cp_en = top.cp_en;
     outputs.div_rst = top.div_rst;
     outputs.lock = top.lock;
+    outputs.track = top.track & 31;
+    outputs.icp = top.icp & 3;
     return outputs;
+}
+
+int Controller::icp_for_band(int band)
+{
+    if (band <= int(Vpll_ctl_pll_ctl::ICP_BAND_LOW))
+        return 1;
+    if (band >= int(Vpll_ctl_pll_ctl::ICP_BAND_HIGH))
+        return 3;
+    return 2;
 }
 
 }

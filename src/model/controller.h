@@ -10,6 +10,8 @@ struct ControllerInputs {
     bool fb_half = false;
     bool rst_n = false;
     bool wide = false;
+    bool vint_hi = false;
+    bool vint_lo = false;
     uint8_t reg_addr = 0;
     bool reg_write = false;
     uint8_t reg_wdata = 0;
@@ -25,6 +27,8 @@ struct ControllerOutputs {
     bool cp_en = false;
     bool div_rst = false;
     bool lock = false;
+    uint8_t track = 0;
+    uint8_t icp = 0;
 
     bool operator==(const ControllerOutputs& other) const;
     bool operator!=(const ControllerOutputs& other) const { return !(*this == other); }
@@ -39,6 +43,9 @@ public:
     Controller& operator=(const Controller&) = delete;
 
     ControllerOutputs evaluate(const ControllerInputs& inputs);
+
+    // The icp code that pll_ctl sets at calibration for a band, from its own parameters
+    static int icp_for_band(int band);
 
 private:
     struct Core;

@@ -1,5 +1,7 @@
 #include "linear.h"
 
+#include "controller.h"
+
 #include <cmath>
 
 namespace model {
@@ -93,7 +95,10 @@ bool lock_point(const Params& params, const Tuning& tuning, const Pump& pump, in
     point.band = band;
     point.vctrl_v = vctrl;
     point.kvco_hz_v = tuning.slope(band, vctrl);
-    point.icp_a = 0.5 * (pump.up(vctrl) + pump.down(vctrl));
+    int code = Controller::icp_for_band(band);
+    point.icp_a = 0.5 * (pump.up(vctrl) + pump.down(vctrl)) * params.pump_code_ratio[size_t(code)] /
+                  params.pump_code_ratio[pump_table_code];
+    point.icp_code = code;
     point.loop = {point.icp_a,         point.kvco_hz_v,  params.filter_r1_ohm, params.filter_c1_f,
                   params.filter_c2_f,  params.filter_r3_ohm, params.filter_c3_f, target_hz / params.divide,
                   params.divide,       params.divider_latency_s};

@@ -38,10 +38,12 @@ struct LockPoint {
     double vctrl_v;
     double kvco_hz_v;
     double icp_a;
+    int icp_code;
     LinearLoop loop;
     LinearResult result;
 };
 
+// The pump current is that of the icp code pll_ctl picks for the band
 bool lock_point(const Params& params, const Tuning& tuning, const Pump& pump, int band, double target_hz,
                 LockPoint& point);
 

@@ -2,6 +2,7 @@
 
 #include "controller.h"
 #include "filter.h"
+#include "linear.h"
 #include "tuning.h"
 
 #include <algorithm>
@@ -66,6 +67,7 @@ constexpr double fail_settled_s = 1e-6;
 constexpr double quiet_s = 2e-6;
 constexpr double cap_s = 40e-6;
 constexpr double follow_step_c = 0.02;
+constexpr double held_step_c = 1.0;
 
 enum : int { ctrl_address = 0, band_address = 1, status_address = 2, clear_address = 3, count_low_address = 4,
              count_high_address = 5 };
@@ -87,6 +89,7 @@ public:
         pump_ = Pump(params_);
         filter_ = Filter(filter_values(params_));
         offset_charge_ = offset_charge(params_, 1.0 / period_);
+        vtrack_ = params_.track_code_v[track_mid_code];
 
         if (stimulus.preset) {
             if (stimulus.preset_band < 0 || stimulus.preset_band >= band_count)
@@ -117,8 +120,8 @@ public:
             stimulus.clear_bits < 0 || stimulus.clear_bits > 255)
             throw Error("a periodic CLEAR needs a positive period and bits of 1 to 255");
         for (const auto& write : stimulus.writes_after_lock)
-            if (write.at_s < 0.0 || write.address < 0 || write.address > 7 || write.data < 0 || write.data > 255)
-                throw Error("a register write after lock needs a time of at least 0, an address of 0 to 7 and data "
+            if (write.at_s < 0.0 || write.address < 0 || write.address > 15 || write.data < 0 || write.data > 255)
+                throw Error("a register write after lock needs a time of at least 0, an address of 0 to 15 and data "
                             "of 0 to 255");
 
         // Temperature corners of the ramps, in time order
@@ -147,8 +150,8 @@ public:
         std::sort(reset_events_.begin(), reset_events_.end());
 
         for (const auto& write : stimulus.writes) {
-            if (write.address < 0 || write.address > 7 || write.data < 0 || write.data > 255)
-                throw Error("a register write needs an address of 0 to 7 and data of 0 to 255");
+            if (write.address < 0 || write.address > 15 || write.data < 0 || write.data > 255)
+                throw Error("a register write needs an address of 0 to 15 and data of 0 to 255");
             timed_writes_.push_back(write);
         }
         std::sort(timed_writes_.begin(), timed_writes_.end(),
@@ -224,7 +227,36 @@ private:
         if (t >= freq_onset_ && t < freq_error_end_)
             return target_hz_ * (1.0 + 0.01 * stimulus_.freq_error_pct);
         double offset = t < stimulus_.osc_offset_until_s ? stimulus_.osc_offset_hz : 0.0;
-        return tuning_.frequency(outputs_.band, state.vctrl, temp_c) + offset;
+        return tuning_.frequency(outputs_.band, state.vctrl, temp_c) + track_pull(vtrack_) + offset;
+    }
+
+    // Pull of the tracking varactor from the tuning table's vtrack, straight between the
+    // measured points and flat past the ends
+    double track_offset(double vtrack) const
+    {
+        const auto& grid = params_.track_vtrack_v;
+        const auto& values = params_.track_offset_hz;
+        if (vtrack <= grid.front())
+            return values.front();
+        if (vtrack >= grid.back())
+            return values.back();
+        size_t high = size_t(std::upper_bound(grid.begin(), grid.end(), vtrack) - grid.begin());
+        double weight = (vtrack - grid[high - 1]) / (grid[high] - grid[high - 1]);
+        return values[high - 1] + weight * (values[high] - values[high - 1]);
+    }
+
+    double track_pull(double vtrack) const { return track_offset(vtrack) - track_offset(params_.track_mid_v); }
+
+    double pump_scale() const
+    {
+        return params_.pump_code_ratio[outputs_.icp & 3] / params_.pump_code_ratio[pump_table_code];
+    }
+
+    // vtrack follows the DAC through its RC, which runs whether or not the oscillator does
+    void settle_track(double h)
+    {
+        double target = params_.track_code_v[outputs_.track & (track_codes - 1)];
+        vtrack_ += (target - vtrack_) * -std::expm1(-h / params_.track_tau_s);
     }
 
     double pump_current(const FilterState& state) const
@@ -234,9 +266,9 @@ private:
         double v = state.vctrl_cp;
         double current = pump_.leak(v);
         if (up_ && state.vint <= params_.pump_clamp_v)
-            current += pump_.up(v);
+            current += pump_.up(v) * pump_scale();
         if (down_)
-            current -= pump_.down(v);
+            current -= pump_.down(v) * pump_scale();
         return current;
     }
 
@@ -269,6 +301,7 @@ private:
             double fm = frequency(middle, temp, time_ + 0.5 * h);
             double f1 = frequency(end, temp, time_ + h);
             double gained = h / 6.0 * (f0 + 4.0 * fm + f1);
+            settle_track(h);
 
             if (divider_active_ && phase_ + gained >= threshold_) {
                 double tau = crossing(threshold_ - phase_, h, f0, fm, f1);
@@ -334,8 +367,18 @@ private:
         }
     }
 
+    // The first thing that breaks a held lock: a fall, a new search, a monitor flag, vctrl leaving
+    // the window, or the linear loop leaving the bounds that the run was given
+    void break_hold()
+    {
+        if (first_lock_ != never && hold_broken_ == never)
+            hold_broken_ = time_;
+    }
+
     void note_flags(uint8_t rose)
     {
+        if (rose & (freq_err_bit | phase_err_bit))
+            break_hold();
         if (rose & freq_err_bit) {
             ++freq_flags_;
             freq_rises_.push_back(time_);
@@ -365,12 +408,16 @@ private:
     {
         bool inputs_changed = false;
         // A search is counted at its first trial, because hold also rises when a time-out fails
-        if (outputs_.hold && !previous.hold)
+        if (outputs_.hold && !previous.hold) {
             search_pending_ = true;
+            break_hold();
+        }
         if (!outputs_.div_rst && previous.div_rst && outputs_.hold && search_pending_) {
             search_pending_ = false;
             ++searches_;
         }
+        if (outputs_.track != previous.track && outputs_.lock && previous.lock)
+            ++track_steps_;
         if (outputs_.cp_en && !previous.cp_en) {
             acquiring_ = true;
             if (frozen_)
@@ -426,6 +473,7 @@ private:
                 }
             } else {
                 lock_falls_.push_back(time_);
+                break_hold();
             }
         }
         if (status_ & 4) {
@@ -516,6 +564,8 @@ private:
         }
 
         samples_.push_back({time_, 0.0, state_.vctrl, int(outputs_.band), outputs_.lock, inputs_.wide});
+        if (outputs_.lock && first_lock_ != never)
+            note_held();
 
         // pfd
         if (reset_at_ != never || up_)
@@ -572,6 +622,8 @@ private:
     {
         pending_toggle_ = never;
         inputs_.clk_ctl = !inputs_.clk_ctl;
+        inputs_.vint_hi = running() && state_.vint > params_.vint_high_v;
+        inputs_.vint_lo = running() && state_.vint < params_.vint_low_v;
         if (inputs_.clk_ctl) {
             if (first_lock_ != never && inputs_.wide)
                 ++wide_reads_;
@@ -686,6 +738,7 @@ private:
 
     double time_ = 0.0;
     FilterState state_;
+    double vtrack_ = 0.0;
     bool frozen_ = false;
     double phase_ = 0.0;
 
@@ -697,6 +750,51 @@ private:
     double last_rise_ = 0.0;
     double pending_fall_ = never;
     double pending_toggle_ = never;
+
+    // The linear loop wherever a locked loop goes: taken again once the temperature has moved by
+    // held_step_c or a code has changed, because each analysis searches for the crossover
+    void note_held()
+    {
+        held_vctrl_min_ = std::min(held_vctrl_min_, state_.vctrl);
+        held_vctrl_max_ = std::max(held_vctrl_max_, state_.vctrl);
+        if (state_.vctrl < params_.window_low_v || state_.vctrl > params_.window_high_v)
+            break_hold();
+        double temp = temperature(time_);
+        int codes = outputs_.band | outputs_.track << 4 | outputs_.icp << 9;
+        if (held_codes_ == codes && std::fabs(temp - held_temp_c_) < held_step_c)
+            return;
+        held_codes_ = codes;
+        held_temp_c_ = temp;
+        double kvco = tuning_.slope(outputs_.band, state_.vctrl, temp);
+        double icp = 0.5 * (pump_.up(state_.vctrl) + pump_.down(state_.vctrl)) * pump_scale();
+        if (!(kvco > 0.0) || !(icp > 0.0)) {
+            held_gain_lost_ = true;
+            break_hold();
+            return;
+        }
+        LinearLoop loop{icp, kvco, params_.filter_r1_ohm, params_.filter_c1_f, params_.filter_c2_f,
+                        params_.filter_r3_ohm, params_.filter_c3_f, 1.0 / period_, params_.divide,
+                        params_.divider_latency_s};
+        LinearResult result = analyse(loop);
+        held_bandwidth_min_ = std::min(held_bandwidth_min_, result.bandwidth_hz);
+        held_bandwidth_max_ = std::max(held_bandwidth_max_, result.bandwidth_hz);
+        held_margin_min_ = std::min(held_margin_min_, result.phase_margin_deg);
+        bool narrow = stimulus_.held_bandwidth_low_hz > 0.0 && result.bandwidth_hz < stimulus_.held_bandwidth_low_hz;
+        bool wide = stimulus_.held_bandwidth_high_hz > 0.0 && result.bandwidth_hz > stimulus_.held_bandwidth_high_hz;
+        if (narrow || wide || result.phase_margin_deg < stimulus_.held_margin_deg)
+            break_hold();
+    }
+
+    double hold_broken_ = never;
+    double held_vctrl_min_ = never;
+    double held_vctrl_max_ = -never;
+    double held_bandwidth_min_ = never;
+    double held_bandwidth_max_ = -never;
+    double held_margin_min_ = never;
+    double held_temp_c_ = never;
+    int held_codes_ = -1;
+    bool held_gain_lost_ = false;
+    int track_steps_ = 0;
 
     bool up_ = false;
     bool down_ = false;
@@ -856,6 +954,26 @@ Figures Simulation::figures()
             out.set("recal_after_flag_us", (*stop - freq_rises_.front()) * 1e6);
     }
     out.set("temp_final_c", temperature(time_));
+
+    // Tracking, pump code and the locked loop wherever it went
+    out.set("track_code", outputs_.track);
+    out.set("track_steps", track_steps_);
+    out.set("track_end", (status_ >> 7) & 1);
+    out.set("vtrack_final_v", vtrack_);
+    out.set("icp_code", outputs_.icp);
+    if (first_lock_ != never) {
+        out.set("held_kept", hold_broken_ == never);
+        out.set("held_end_c", temperature(hold_broken_ == never ? time_ : hold_broken_));
+    }
+    if (held_vctrl_min_ < never) {
+        out.set("held_vctrl_min_v", held_vctrl_min_);
+        out.set("held_vctrl_max_v", held_vctrl_max_);
+    }
+    if (held_bandwidth_min_ < never && !held_gain_lost_) {
+        out.set("held_bandwidth_min_mhz", held_bandwidth_min_ * 1e-6);
+        out.set("held_bandwidth_max_mhz", held_bandwidth_max_ * 1e-6);
+        out.set("held_phase_margin_deg", held_margin_min_);
+    }
     out.set("osc_final_hz", frequency(state_, temperature(time_), time_));
 
     // Pair every reference edge with the nearest feedback edge within half a period

@@ -55,6 +55,9 @@ struct Stimulus {
     double clear_period_s = 0.0;              // CLEAR written this often from the first lock
     int clear_bits = 0;
     std::vector<RegisterWrite> writes_after_lock;   // at_s counted from the first lock
+    double held_bandwidth_low_hz = 0.0;       // a locked loop outside these ends its held span
+    double held_bandwidth_high_hz = 0.0;      // 0 checks no bandwidth
+    double held_margin_deg = 0.0;             // 0 checks no phase margin
     std::string dump_path;
 };
 

@@ -114,7 +114,7 @@ int run_command(int argc, char** argv)
         argc, argv,
         {"--target-hz", "--stop-us", "--force-band", "--temp-c", "--preset", "--step-ps", "--grid-latency-ps",
          "--clk-ctl-delay-ps", "--controller-delay-ps", "--dump", "--ref-step", "--osc-offset", "--freq-error",
-         "--clear-every"},
+         "--clear-every", "--held-bandwidth", "--held-margin"},
         {"--gap", "--temp-ramp", "--wide-after-lock", "--reset-at-us", "--write", "--write-after-lock"},
         {"--auto-recal", "--hold-pump-off"});
     if (arguments.positional.empty())
@@ -221,6 +221,18 @@ int run_command(int argc, char** argv)
             throw Error("option --write-after-lock needs a whole address and data");
         stimulus.writes_after_lock.push_back({values[0] * 1e-6, int(values[1]), int(values[2])});
     }
+    if (arguments.has("--held-bandwidth")) {
+        auto values = fields("--held-bandwidth", arguments.text("--held-bandwidth"), 2);
+        if (!(values[0] > 0.0) || !(values[1] > values[0]))
+            throw Error("option --held-bandwidth needs LOW_MHZ:HIGH_MHZ with 0 < LOW < HIGH");
+        stimulus.held_bandwidth_low_hz = values[0] * 1e6;
+        stimulus.held_bandwidth_high_hz = values[1] * 1e6;
+    }
+    if (arguments.has("--held-margin")) {
+        stimulus.held_margin_deg = arguments.number("--held-margin");
+        if (!(stimulus.held_margin_deg > 0.0))
+            throw Error("option --held-margin needs a positive angle");
+    }
     if (arguments.has("--dump"))
         stimulus.dump_path = arguments.text("--dump");
 
@@ -235,6 +247,7 @@ void print_point(const LockPoint& point, const std::string& suffix)
     print("vctrl_lock_v" + suffix, point.vctrl_v);
     print("kvco_mhz_v" + suffix, point.kvco_hz_v * 1e-6);
     print("icp_ua" + suffix, point.icp_a * 1e6);
+    print("icp_code" + suffix, point.icp_code);
 }
 
 int linear_command(int argc, char** argv)

@@ -222,6 +222,36 @@ Params parse_params(const std::string& text, const std::string& label)
          [&](const Line& line) { params.comparator_up_s = reader.scalar("comparator_up_s", line, Sign::positive); }},
         {"comparator_dn_s",
          [&](const Line& line) { params.comparator_dn_s = reader.scalar("comparator_dn_s", line, Sign::positive); }},
+        {"track_code_v",
+         [&](const Line& line) {
+             auto values = reader.numbers("track_code_v", line, Sign::not_negative);
+             if (values.size() != size_t(track_codes))
+                 reader.fail(line.number, "track_code_v takes " + std::to_string(track_codes) + " values, got " +
+                                              std::to_string(values.size()));
+             params.track_code_v = values;
+         }},
+        {"track_tau_s", [&](const Line& line) { params.track_tau_s = reader.scalar("track_tau_s", line, Sign::positive); }},
+        {"track_mid_v", [&](const Line& line) { params.track_mid_v = reader.scalar("track_mid_v", line, Sign::positive); }},
+        {"track_vtrack_v", [&](const Line& line) { params.track_vtrack_v = reader.grid("track_vtrack_v", line, 2); }},
+        {"track_offset_hz",
+         [&](const Line& line) { params.track_offset_hz = reader.numbers("track_offset_hz", line, Sign::any); }},
+        {"vint_window_v",
+         [&](const Line& line) {
+             auto values = reader.numbers("vint_window_v", line, Sign::positive);
+             if (values.size() != 2)
+                 reader.fail(line.number, "vint_window_v takes 2 values, got " + std::to_string(values.size()));
+             if (!(values[1] > values[0]))
+                 reader.fail(line.number, "vint_window_v: high level must lie above the low level");
+             params.vint_low_v = values[0];
+             params.vint_high_v = values[1];
+         }},
+        {"pump_code_ratio",
+         [&](const Line& line) {
+             auto values = reader.numbers("pump_code_ratio", line, Sign::positive);
+             if (values.size() != params.pump_code_ratio.size())
+                 reader.fail(line.number, "pump_code_ratio takes 4 values, got " + std::to_string(values.size()));
+             std::copy(values.begin(), values.end(), params.pump_code_ratio.begin());
+         }},
     };
 
     // Keys in file order, so the first bad line is the one named
@@ -265,6 +295,12 @@ Params parse_params(const std::string& text, const std::string& label)
             reader.fail(entries.at(key).number, key + " has " + std::to_string(table->size()) +
                                                     " values, the grid has " +
                                                     std::to_string(params.pump_vctrl_v.size()));
+    if (params.track_offset_hz.size() != params.track_vtrack_v.size())
+        reader.fail(entries.at("track_offset_hz").number,
+                    "track_offset_hz has " + std::to_string(params.track_offset_hz.size()) + " values, the grid has " +
+                        std::to_string(params.track_vtrack_v.size()));
+    if (!(params.track_mid_v >= params.track_vtrack_v.front() && params.track_mid_v <= params.track_vtrack_v.back()))
+        reader.fail(entries.at("track_mid_v").number, "track_mid_v lies outside track_vtrack_v");
     return params;
 }
 

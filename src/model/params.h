@@ -48,7 +48,24 @@ struct Params {
     double divider_latency_s = 0.0;
     double comparator_up_s = 0.0;
     double comparator_dn_s = 0.0;
+
+    // Tracking path: vtrack at each code, its filter, and the oscillator's pull against vtrack
+    // with band and vctrl at the lock point, from the tuning table's vtrack
+    std::vector<double> track_code_v;
+    double track_tau_s = 0.0;
+    double track_mid_v = 0.0;
+    std::vector<double> track_vtrack_v;
+    std::vector<double> track_offset_hz;
+    double vint_low_v = 0.0;
+    double vint_high_v = 0.0;
+
+    // Pump current at each icp code over the tables' code
+    std::array<double, 4> pump_code_ratio{};
 };
+
+constexpr int track_codes = 32;
+constexpr int track_mid_code = 16;
+constexpr int pump_table_code = 2;
 
 Params parse_params(const std::string& text, const std::string& label);
 Params read_params(const std::string& path);

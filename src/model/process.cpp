@@ -145,8 +145,15 @@ Params Process::at(double temp_c) const
          {&Params::pump_clamp_v, &Params::pump_vsearch_v, &Params::pump_hold_ohm, &Params::pump_vsearch_vint_v,
           &Params::pump_hold_vint_ohm, &Params::filter_r1_ohm, &Params::filter_c1_f, &Params::filter_c2_f,
           &Params::filter_r3_ohm, &Params::filter_c3_f, &Params::pfd_reset_s, &Params::pfd_offset_s,
-          &Params::divider_latency_s, &Params::comparator_up_s, &Params::comparator_dn_s})
+          &Params::divider_latency_s, &Params::comparator_up_s, &Params::comparator_dn_s, &Params::track_tau_s,
+          &Params::track_mid_v, &Params::vint_low_v, &Params::vint_high_v})
         out.*member = blend(low.*member, high.*member, w);
+    for (size_t code = 0; code < out.track_code_v.size(); ++code)
+        out.track_code_v[code] = blend(low.track_code_v[code], high.track_code_v[code], w);
+    out.track_offset_hz = blend_table(low.track_vtrack_v, low.track_offset_hz, high.track_vtrack_v,
+                                      high.track_offset_hz, w);
+    for (size_t code = 0; code < out.pump_code_ratio.size(); ++code)
+        out.pump_code_ratio[code] = blend(low.pump_code_ratio[code], high.pump_code_ratio[code], w);
     return out;
 }
 

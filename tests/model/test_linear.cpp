@@ -1,5 +1,7 @@
 #include "common.h"
 #include "linear.h"
+#include "controller.h"
+#include "tuning.h"
 
 #include <complex>
 
@@ -92,4 +94,23 @@ TEST(linear_rejects_bad_values)
     loop.kvco_hz_v = 110e6;
     loop.divider_delay_s = -1e-9;
     CHECK_FAILS_WITH(model::analyse(loop), "delay");
+}
+
+TEST(linear_lock_point_takes_the_band_pump_code)
+{
+    // The test file's pump gives 500 uA at every vctrl of the window. pll_ctl gives bands up to
+    // ICP_BAND_LOW code 1 (0.875 of code 2), bands from ICP_BAND_HIGH code 3 (1.125).
+    auto params = test_params();
+    model::Tuning tuning(params);
+    model::Pump pump(params);
+    double target = params.f_ref_hz * params.divide;
+    int low = model::Controller::icp_for_band(0);
+    CHECK(low == 1);
+    CHECK(model::Controller::icp_for_band(15) == 3);
+    model::LockPoint point;
+    CHECK(model::lock_point(params, tuning, pump, 6, target, point));
+    int code = model::Controller::icp_for_band(6);
+    double share[] = {0.75, 0.875, 1.0, 1.125};
+    CHECK(point.icp_code == code);
+    CHECK_NEAR(point.icp_a, 500e-6 * share[code], 1e-12);
 }

@@ -126,3 +126,32 @@ TEST(params_missing_file_fails)
 {
     CHECK_FAILS_WITH(model::read_params(check::work_dir + "/no_such_params.txt"), "cannot open");
 }
+
+// TRACKING PATH AND PUMP CODE
+TEST(params_read_the_tracking_path)
+{
+    auto params = test_params();
+    CHECK(params.track_code_v.size() == 32);
+    CHECK_NEAR(params.track_code_v[16], 0.714, 0.0);
+    CHECK_NEAR(params.track_tau_s, 10e-6, 0.0);
+    CHECK_NEAR(params.track_offset_hz.back(), 43.6e6, 0.0);
+    CHECK_NEAR(params.vint_low_v, 0.45, 0.0);
+    CHECK_NEAR(params.vint_high_v, 0.95, 0.0);
+    CHECK_NEAR(params.pump_code_ratio[3], 1.125, 0.0);
+}
+
+TEST(params_bad_tracking_lines_fail)
+{
+    std::string text = read_text(test_params_path());
+    CHECK_FAILS_WITH(parse_params(replace_line(text, "track_code_v", "track_code_v = 0.25 0.5"), "t"),
+                     "track_code_v takes 32 values, got 2");
+    CHECK_FAILS_WITH(parse_params(replace_line(text, "vint_window_v", "vint_window_v = 0.95 0.45"), "t"),
+                     "high level must lie above the low level");
+    CHECK_FAILS_WITH(parse_params(replace_line(text, "pump_code_ratio", "pump_code_ratio = 0.75 1 1.125"), "t"),
+                     "pump_code_ratio takes 4 values, got 3");
+    CHECK_FAILS_WITH(parse_params(replace_line(text, "track_offset_hz", "track_offset_hz = 0 1e6"), "t"),
+                     "track_offset_hz has 2 values, the grid has 3");
+    CHECK_FAILS_WITH(parse_params(replace_line(text, "track_mid_v", "track_mid_v = 1.3"), "t"),
+                     "track_mid_v lies outside track_vtrack_v");
+    CHECK_FAILS_WITH(parse_params(replace_line(text, "track_tau_s", ""), "t"), "missing key track_tau_s");
+}

@@ -1,0 +1,175 @@
+"""Tracking path and pump code for the loop model: the DAC, its filter, the window comparators and the icp ratios."""
+
+import os
+
+import benchlib as bl
+import blocks
+
+TRACK_CODES = 32
+TRACK_MID = 16
+TRACK_LOAD = "0.5p"                     # tracking varactors' wells on vtrack
+TRACK_STEP_US = 2.0
+TRACK_STOP_US = 80.0
+TRACK_TSTEP_NS = 20.0
+WINDOW_SWEEP = (0.15, 1.35, 0.0005)
+PUMP_CODES = (0, 1, 2, 3)
+PUMP_TABLE_CODE = 2
+
+
+def code_sources(code, prefix="vtrack_bit"):
+    return "\n".join("%s%d track%d 0 %s" % (prefix, bit, bit, "{vdd}" if code >> bit & 1 else "0")
+                     for bit in range(5))
+
+
+def dac_levels():
+    """vtrack at every code, each an operating point, and the filter's time constant from a one-code step."""
+    folder = bl.workdir("track_dac")
+    output = os.path.join(folder, "levels.txt")
+    if os.path.exists(output):
+        os.remove(output)
+    steps = []
+    for code in range(TRACK_CODES):
+        for bit in range(5):
+            steps.append("alter vtrack_bit%d = %s" % (bit, "%g" % bl.VDD if code >> bit & 1 else "0"))
+        steps += ["op", "echo %d $&v(vtrack) >> %s" % (code, output), "destroy all"]
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+{bits}
+xdac track4 track3 track2 track1 track0 vtrack vdd vss vco_track
+cload vtrack 0 {load}
+.control
+{pre}{steps}
+.endc
+""".format(bits=code_sources(0), load=TRACK_LOAD, pre=bl.CONTROL_PRE, steps="\n".join(steps))
+    blocks.simulate("track_dac", body)
+    codes, levels = blocks.read_pairs(output)
+    if [int(code) for code in codes] != list(range(TRACK_CODES)):
+        raise bl.BenchError("track_dac: %d levels for %d codes" % (len(levels), TRACK_CODES))
+
+    # Code 15 to 16 flips every bit, the step that rings most in a ladder
+    pulse = "\n".join("vtrack_bit%d track%d 0 pwl(0 %s %gu %s %gu %s)"
+                      % (bit, bit, "{vdd}" if 15 >> bit & 1 else "0", TRACK_STEP_US,
+                         "{vdd}" if 15 >> bit & 1 else "0", TRACK_STEP_US + 0.001,
+                         "{vdd}" if 16 >> bit & 1 else "0") for bit in range(5))
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+{bits}
+xdac track4 track3 track2 track1 track0 vtrack vdd vss vco_track
+cload vtrack 0 {load}
+.control
+{pre}tran {step}n {stop}u
+wrdata step.txt v(vtrack)
+.endc
+""".format(bits=pulse, load=TRACK_LOAD, pre=bl.CONTROL_PRE, step=TRACK_TSTEP_NS, stop=TRACK_STOP_US)
+    folder = blocks.simulate("track_step", body)
+    wave = bl.read_table(os.path.join(folder, "step.txt"))
+    time, vtrack = wave["time"], wave["v(vtrack)"]
+    start = blocks.interpolate(time, vtrack, TRACK_STEP_US * 1e-6)
+    end = vtrack[-1]
+    if abs(end - levels[TRACK_MID]) > 0.02 * abs(levels[TRACK_MID] - levels[TRACK_MID - 1]) + 1e-4:
+        raise bl.BenchError("track_step: vtrack ends at %.4f V, not at code 16's %.4f V" % (end, levels[TRACK_MID]))
+    reached = blocks.crossing(time, vtrack, start + (1 - 1 / 2.718281828459045) * (end - start),
+                              falling=end < start)
+    if reached is None:
+        raise bl.BenchError("track_step: vtrack never covers 63% of the step")
+    return levels, reached - TRACK_STEP_US * 1e-6
+
+
+def window_levels():
+    """vint at which vint_hi rises on the way up and vint_lo rises on the way down."""
+    low, high, step = WINDOW_SWEEP
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vvint vint 0 {low}
+xwindow vint vint_hi vint_lo vdd vss vint_window
+.control
+{pre}dc vvint {low} {high} {step}
+wrdata up.txt v(vint_hi) v(vint_lo)
+dc vvint {high} {low} -{step}
+wrdata down.txt v(vint_hi) v(vint_lo)
+.endc
+""".format(low=low, high=high, step=step, pre=bl.CONTROL_PRE)
+    folder = blocks.simulate("vint_window", body)
+    up = bl.read_table(os.path.join(folder, "up.txt"))
+    down = bl.read_table(os.path.join(folder, "down.txt"))
+    half = 0.5 * bl.VDD
+    rise = blocks.crossing(up["v-sweep"], up["v(vint_hi)"], half)
+    fall = blocks.crossing(down["v-sweep"], down["v(vint_lo)"], half)
+    if rise is None or fall is None:
+        raise bl.BenchError("vint_window: an output never switches over %g to %g V" % (low, high))
+    return fall, rise
+
+
+def pump_ratios(vctrl):
+    """Mean of the up and down currents into vctrl at each icp code, over code 2's."""
+    folder = bl.workdir("pump_codes")
+    output = os.path.join(folder, "currents.txt")
+    if os.path.exists(output):
+        os.remove(output)
+    steps = []
+    for code in PUMP_CODES:
+        steps += ["alter vicp1 = %s" % ("%g" % bl.VDD if code >> 1 & 1 else "0"),
+                  "alter vicp0 = %s" % ("%g" % bl.VDD if code & 1 else "0")]
+        for up in (True, False):
+            steps += ["alter vup = %s" % ("%g" % bl.VDD if up else "0"),
+                      "alter vupb = %s" % ("0" if up else "%g" % bl.VDD),
+                      "alter vdn = %s" % ("0" if up else "%g" % bl.VDD),
+                      "alter vdnb = %s" % ("%g" % bl.VDD if up else "0"),
+                      "op", "let current = abs(i(vprobe))",
+                      "echo %d $&current >> %s" % (code, output), "destroy all"]
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+{bias}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vsense vint 0 {vctrl}
+venable cp_en 0 {{vdd}}
+vhold hold 0 0
+vicp1 icp1 0 {{vdd}}
+vicp0 icp0 0 0
+vout out 0 {vctrl}
+vprobe out pin 0
+xpump up upb dn dnb pin vint cp_en hold icp1 icp0 ib_cp vdd vss cp
+.control
+{pre}{steps}
+.endc
+""".format(bias=blocks.bias(("ib_cp",)), vctrl="%.6g" % vctrl, pre=bl.CONTROL_PRE, steps="\n".join(steps))
+    blocks.simulate("pump_codes", body)
+    codes, currents = blocks.read_pairs(output)
+    if len(currents) != 2 * len(PUMP_CODES):
+        raise bl.BenchError("pump_codes: %d currents for %d codes" % (len(currents), len(PUMP_CODES)))
+    means = [0.5 * (currents[2 * index] + currents[2 * index + 1]) for index in range(len(PUMP_CODES))]
+    return [mean / means[PUMP_TABLE_CODE] for mean in means]
+
+
+def track_offsets(band, vctrl, levels):
+    """Frequency change from mid-scale at codes 0, 8, 24 and 31, band and vctrl held, from one staircase run.
+
+    vtrack steps down from code 31 like the tuning staircase, so the settling left after each step
+    has one sign.
+    """
+    codes = (31, 24, TRACK_MID, 8, 0)
+    steps, time = [], 0.0
+    for index, code in enumerate(codes):
+        hold = blocks.START_NS if index == 0 else blocks.RAMP_NS + blocks.SETTLE_NS + blocks.MEASURE_NS
+        steps.append((code, time, time + hold))
+        time += hold
+    points = []
+    for code, start, end in steps:
+        moved = start + blocks.RAMP_NS if start > 0 else 0.0
+        points.append("%.6gn %.6g %.6gn %.6g" % (moved, levels[code], end, levels[code]))
+    sources = "\n".join("vband%d band%d 0 %s" % (bit, bit, level)
+                        for bit, level in zip((3, 2, 1, 0), blocks.band_levels(band)))
+    deck = blocks.oscillator_deck("%.6g" % vctrl, sources, time, track="pwl(%s)" % " ".join(points))
+    folder = blocks.simulate("track_offsets", deck)
+    table = bl.read_table(os.path.join(folder, "wave.txt"))
+    freqs = {code: blocks.frequency(table["time"], table["vdiff"], (end - blocks.MEASURE_NS) * 1e-9, end * 1e-9)
+             for code, start, end in steps}
+    grid = sorted(codes)
+    return [levels[code] for code in grid], [freqs[code] - freqs[TRACK_MID] for code in grid]
