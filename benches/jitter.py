@@ -7,6 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
 import blocks
+import tracking
 
 BOLTZMANN = 1.380649e-23
 COIL_HENRY = 1.6e-9
@@ -650,7 +651,7 @@ def oscillator_sources(osc, isf_found, freq):
     return found
 
 
-def phase_noise(loop, osc, isf_found, pump, edge, duty):
+def phase_noise(loop, osc, isf_found, pump, edge, duty, track):
     """Rows of (offset, free-running oscillator L, and the output L of every source) over BAND."""
     temp_k = bl.TEMP + 273.15
     pump_freqs, pump_density = pump
@@ -668,6 +669,10 @@ def phase_noise(loop, osc, isf_found, pump, edge, duty):
         # vgp + vgn moves the varactors' bias on both sides, half as far as vctrl would
         gates = interpolate_log(osc["low_freqs"], osc["gates"], freq)
         row["varbias"] = 0.5 * abs(0.5 * tuning * error) ** 2 * gates
+        # vtrack's noise moves the tracking varactor as vctrl moves the main one
+        track_freqs, track_density, track_gain = track
+        row["track"] = 0.5 * abs(track_gain / freq * error) ** 2 * interpolate_log(
+            track_freqs, [value * value for value in track_density], freq)
         for name, transfer, ohms in (("r1", from_r1, loop["r1"]), ("r3", from_r3, loop["r3"])):
             row[name] = 0.5 * abs(tuning * transfer * error) ** 2 * 4 * BOLTZMANN * temp_k * ohms
         # The pump is on for the reset overlap only. Noise faster than the overlap (the floor) adds
@@ -720,7 +725,7 @@ def parameter_loop(path, band):
         raise bl.BenchError("%s or its linear loop lacks %s" % (path, error))
 
 
-SOURCES = ("osc", "bias", "varbias", "pump", "r1", "r3", "edges")
+SOURCES = ("osc", "bias", "varbias", "track", "pump", "r1", "r3", "edges")
 
 
 def write_rows(path, rows):
@@ -747,7 +752,9 @@ def estimate(found, params, loop_model):
             "kvco": linear["kvco_mhz_v"] * 1e6, "icp": linear["icp_ua"] * 1e-6, "delay": linear["delay_ns"] * 1e-9,
             "divide": blocks.DIVIDE, "f_ref": blocks.F_REF}
     duty = found["detector"]["reset"] / blocks.T_REF
-    rows = phase_noise(loop, osc, isf_found, pump, edge, duty)
+    track_freqs, track_density = tracking.dac_noise()
+    track = (track_freqs, track_density, tracking.track_gain(found["track"]))
+    rows = phase_noise(loop, osc, isf_found, pump, edge, duty, track)
     write_rows(os.path.join(bl.env("DIR"), "phase_noise.txt"), rows)
 
     freqs = [row["offset"] for row in rows]
@@ -773,6 +780,7 @@ def estimate(found, params, loop_model):
     bl.emit("tail_gain_mhz_ma", isf_found["tail_gain"] * 1e-9)
     bl.emit("tail_gain_isf_mhz_ma", sum(isf_found["sensitivity"]) / len(isf_found["sensitivity"]) / (2 * math.pi) * 1e-9)
     bl.emit("pump_duty_pct", duty * 100)
+    bl.emit("track_gain_mhz_v", track[2] * 1e-6)
     bl.emit("edge_stage_fs", stage * 1e15)
 
 

@@ -173,3 +173,32 @@ def track_offsets(band, vctrl, levels):
              for code, start, end in steps}
     grid = sorted(codes)
     return [levels[code] for code in grid], [freqs[code] - freqs[TRACK_MID] for code in grid]
+
+
+def dac_noise(low=1e3, high=1e8, points=4):
+    """Frequencies and the noise density (V/sqrt(Hz)) at vtrack, the DAC at mid-scale into its load."""
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+{bits}
+xdac track4 track3 track2 track1 track0 vtrack vdd vss vco_track
+cload vtrack 0 {load}
+.control
+{pre}noise v(vtrack) vsupply dec {points} {low:g} {high:g}
+setplot previous
+wrdata track_noise.txt onoise_spectrum
+.endc
+""".format(bits=code_sources(TRACK_MID), load=TRACK_LOAD, pre=bl.CONTROL_PRE, points=points, low=low, high=high)
+    folder = blocks.simulate("track_noise", body)
+    table = bl.read_table(os.path.join(folder, "track_noise.txt"))
+    freqs, density = table["frequency"], table["onoise_spectrum"]
+    if not density or min(density) <= 0:
+        raise bl.BenchError("the DAC noise is not positive in %s" % folder)
+    return freqs, density
+
+
+def track_gain(found_track):
+    """Hz/V of the tracking varactor about mid-scale, from the offsets on either side of it."""
+    grid, offsets = found_track["vtrack"], found_track["offsets"]
+    middle = grid.index(found_track["levels"][TRACK_MID])
+    return (offsets[middle + 1] - offsets[middle - 1]) / (grid[middle + 1] - grid[middle - 1])

@@ -12,6 +12,7 @@ LABELS = {
     "osc_dbc": "oscillator tank and tail",
     "bias_dbc": "ptat_bias through the tail",
     "varbias_dbc": "varactor gate bias",
+    "track_dbc": "tracking DAC through vtrack",
     "pump_dbc": "charge pump",
     "r1_dbc": "R1",
     "r3_dbc": "R3",

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
 import benchlib as bl
 import blocks
 import model
+import tracking
 
 
 def sine(freq, step, stop, phase=0.0):
@@ -199,7 +200,11 @@ class ParameterFile(unittest.TestCase):
                 "hold_vint_ohm": 620.0, "drift": -210.0,
                 "filter": {"r1": 16e3, "c1": 40e-12, "c2": 0.5e-12, "r3": 1.9e3, "c3": 0.4e-12},
                 "detector": {"reset": 300e-12, "offset": 7.5e-12, "up": 43e-12, "dn": 85e-12},
-                "latencies": [0.19e-9, 0.21e-9]}
+                "latencies": [0.19e-9, 0.21e-9],
+                "track": {"levels": [0.25 + 0.029 * code for code in range(32)], "tau": 1e-5,
+                          "window": (0.45, 0.95), "ratios": [0.75, 0.875, 1.0, 1.125],
+                          "vtrack": [0.25, 0.482, 0.714, 0.946, 1.149],
+                          "offsets": [-4.6e7, -2.3e7, 0.0, 2.3e7, 4.3e7]}}
 
     def test_every_key_once(self):
         os.environ["SIGNOFF_CORNER"] = "tt"
@@ -215,7 +220,8 @@ class ParameterFile(unittest.TestCase):
                     "pump_up_a pump_dn_a pump_leak_a pump_clamp_v pump_vsearch_v pump_hold_ohm "
                     "pump_vsearch_vint_v pump_hold_vint_ohm filter_r1_ohm "
                     "filter_c1_f filter_c2_f filter_r3_ohm filter_c3_f pfd_reset_s pfd_offset_s "
-                    "divider_latency_s comparator_up_s comparator_dn_s").split()
+                    "divider_latency_s comparator_up_s comparator_dn_s track_code_v track_tau_s track_mid_v "
+                    "track_vtrack_v track_offset_hz vint_window_v pump_code_ratio").split()
         for name in required:
             self.assertIn(name, keys)
         for band in range(16):
@@ -223,6 +229,9 @@ class ParameterFile(unittest.TestCase):
         self.assertEqual(len(keys["pump_leak_a"]), 4)
         self.assertAlmostEqual(float(keys["divider_latency_s"][0]), 0.21e-9)
         self.assertAlmostEqual(float(keys["comparator_dn_s"][0]), 85e-12)
+        self.assertEqual(len(keys["track_code_v"]), 32)
+        self.assertAlmostEqual(float(keys["track_mid_v"][0]), 0.25 + 0.029 * 16)
+        self.assertEqual(keys["pump_code_ratio"], ["0.75", "0.875", "1", "1.125"])
         self.assertTrue(text.startswith("# "))
         self.assertIn("fitted", text)
         found = self.found()
@@ -299,3 +308,11 @@ class ModelRuns(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TrackingGain(unittest.TestCase):
+    def test_gain_from_the_points_beside_mid_scale(self):
+        # 46 MHz over the 0.464 V between codes 8 and 24 is 99.1 MHz/V
+        found = {"levels": [0.25 + 0.029 * code for code in range(32)],
+                 "vtrack": [0.25, 0.482, 0.714, 0.946, 1.149], "offsets": [-4.6e7, -2.3e7, 0.0, 2.3e7, 4.3e7]}
+        self.assertAlmostEqual(tracking.track_gain(found) * 1e-6, 99.138, 3)
