@@ -256,6 +256,86 @@ def held_core(extra=("tail",) + VARACTOR_GATES, name="vco_core_tail"):
     return "".join(lines).replace(".ends vco_core", ".ends " + name), pins
 
 
+# SILENT RESISTORS
+# The combined models give the body of res_xhigh_po a resistance that is an expression of its own
+# voltage, and ngspice gives such a resistor no thermal noise. In the noise decks every one of
+# them gets a generator across it: a plain resistor of the same value drives a transconductance
+# of 1/R, which adds 4kT/R of current noise and nothing at DC.
+SILENT_MODEL = "res_xhigh_po"
+
+
+def subckt_text(cell):
+    """The text of one subcircuit of the netlist under test."""
+    lines, inside = [], False
+    with open(bl.env("NETLIST")) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == [".subckt", cell]:
+                inside = True
+            if inside:
+                lines.append(line)
+                if words[:1] == [".ends"]:
+                    break
+    if not lines or not lines[-1].startswith(".ends"):
+        raise bl.BenchError("no complete %s in %s" % (cell, bl.env("NETLIST")))
+    return "".join(lines)
+
+
+def silent_resistors(text):
+    """(instance, end, end, model and parameters) of every res_xhigh_po in a subcircuit's text."""
+    found = []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) >= 5 and words[0].lower().startswith("x") and SILENT_MODEL in words[4]:
+            found.append((words[0].lower(), words[1], words[2], " ".join(words[4:])))
+    return found
+
+
+def resistances(resistors, name):
+    """Value of each resistor at the corner, from 1 uA through a copy of it."""
+    lines, prints = [], []
+    for index, (instance, _, _, device) in enumerate(resistors):
+        lines.append("icopy%d 0 copy%d 1u\nxcopy%d copy%d 0 0 %s" % (index, index, index, index, device))
+        prints.append("echo %s $&v(copy%d)" % (instance, index))
+    body = """
+{copies}
+.control
+{pre}op
+{prints}
+.endc
+""".format(copies="\n".join(lines), pre=bl.CONTROL_PRE, prints="\n".join(prints))
+    folder = blocks.simulate(name, body)
+    values = {}
+    with open(os.path.join(folder, "ngspice.log")) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0] in {item[0] for item in resistors}:
+                values[words[0]] = float(words[1]) / 1e-6
+    missing = [item[0] for item in resistors if not values.get(item[0], 0.0) > 0.0]
+    if missing:
+        raise bl.BenchError("%s: no value for %s" % (name, ", ".join(missing)))
+    return values
+
+
+def with_resistor_noise(text, name, renamed=None):
+    """A subcircuit's text with a noise generator across every res_xhigh_po, optionally renamed."""
+    resistors = silent_resistors(text)
+    cell = text.split()[1]
+    if renamed:
+        text = text.replace(".subckt %s " % cell, ".subckt %s " % renamed, 1).replace(
+            ".ends %s" % cell, ".ends %s" % renamed)
+    if not resistors:
+        return text
+    values = resistances(resistors, name)
+    generators = []
+    for instance, first, second, _ in resistors:
+        ohms = values[instance]
+        generators.append("rnoise_%s noise_%s 0 %.6g" % (instance, instance, ohms))
+        generators.append("gnoise_%s %s %s noise_%s 0 %.6g" % (instance, first, second, instance, 1 / ohms))
+    head, _, tail = text.rpartition(".ends")
+    return head + "\n".join(generators) + "\n.ends" + tail
+
+
 def bias_points(table, rise, period):
     """outp, outn and tail at BIAS_POINTS phases after a rising crossing of vdiff."""
     time = table["time"]
@@ -312,10 +392,13 @@ vfast fast 0 0
 .control
 {pre}{runs}
 .endc
-""".format(vctrl=vctrl, bands=bands, bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml")), henry=HOLD_HENRY,
+{bias_cell}
+""".format(vctrl=vctrl, bands=bands, henry=HOLD_HENRY,
+           bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml")).replace(" ptat_bias", " ptat_bias_noisy"),
            oscillator=OSCILLATOR, loads=blocks.OSCILLATOR_LOADS,
-           wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")), core=held_core()[0], pre=bl.CONTROL_PRE,
-           runs="\n".join(runs))
+           wires=blocks.wire_loads(("outp", "outn", "div_p", "div_n")),
+           core=with_resistor_noise(held_core()[0], "core_resistors"), pre=bl.CONTROL_PRE, runs="\n".join(runs),
+           bias_cell=with_resistor_noise(subckt_text("ptat_bias"), "bias_resistors", "ptat_bias_noisy"))
 
 
 def read_noise(path):
@@ -376,6 +459,8 @@ def core_groups(core):
 
 def group_of(device, core):
     parts = device.split(".")
+    if parts[0] == "xcore" and len(parts) == 2 and parts[1].startswith("rnoise_"):
+        return core.get(parts[1][len("rnoise_"):])
     if parts[0] == "xcore" and len(parts) > 2:
         return core.get(parts[1])
     for name, pattern in GROUPS:
@@ -477,8 +562,8 @@ def oscillator_noise(band, vctrl, isf_found):
 
 # PUMP NOISE
 
-def pump_noise_deck(vctrl):
-    """The pump on its own bias with up and dn both on, its output held at vctrl through a noiseless 1 ohm."""
+def pump_noise_deck(vctrl, code):
+    """The pump on its own bias with up and dn both on at an icp code, its output held at vctrl through a noiseless 1 ohm."""
     return """
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
@@ -489,22 +574,28 @@ vdn dn 0 {{vdd}}
 vdnb dnb 0 0
 venable cp_en 0 {{vdd}}
 vhold hold 0 0
+vicp1 icp1 0 {icp1}
+vicp0 icp0 0 {icp0}
 vint vint 0 {vctrl:.6g}
 vout held 0 dc {vctrl:.6g} ac 0
 rsense held out 1 noisy=0
-xpump up upb dn dnb out vint cp_en hold ib_cp vdd vss cp
+xpump up upb dn dnb out vint cp_en hold icp1 icp0 ib_cp vdd vss cp_noisy
 .control
 {pre}noise v(held,out) vout dec {points} {low:g} {high:g}
 setplot previous
 wrdata pump_noise.txt onoise_spectrum
 .endc
-""".format(bias=blocks.bias(("ib_cp",)), vctrl=vctrl, pre=bl.CONTROL_PRE, points=LOW_POINTS_PER_DECADE * 2,
-           low=LOW_BAND[0], high=LOW_BAND[1])
+{cells}
+""".format(bias=blocks.bias(("ib_cp",)).replace(" ptat_bias", " ptat_bias_noisy"), vctrl=vctrl,
+           icp1="{vdd}" if code >> 1 & 1 else "0", icp0="{vdd}" if code & 1 else "0", pre=bl.CONTROL_PRE,
+           points=LOW_POINTS_PER_DECADE * 2, low=LOW_BAND[0], high=LOW_BAND[1],
+           cells=with_resistor_noise(subckt_text("cp"), "pump_resistors", "cp_noisy")
+           + with_resistor_noise(subckt_text("ptat_bias"), "pump_bias_resistors", "ptat_bias_noisy"))
 
 
-def pump_noise(vctrl):
+def pump_noise(vctrl, code):
     """Frequencies and the output current density (A/sqrt(Hz)) of the pump with both sources on."""
-    folder = blocks.simulate("pump_noise", pump_noise_deck(vctrl))
+    folder = blocks.simulate("pump_noise", pump_noise_deck(vctrl, code))
     table = bl.read_table(os.path.join(folder, "pump_noise.txt"))
     freqs, density = table["frequency"], table["onoise_spectrum"]
     if not density or min(density) <= 0:
@@ -742,11 +833,11 @@ def estimate(found, params, loop_model):
     band, vctrl = found["band"], found["vctrl"]
     isf_found = isf(band, vctrl)
     osc = oscillator_noise(band, vctrl, isf_found)
-    pump = pump_noise(vctrl)
+    linear = loop_model("linear", params, "--band", band)
+    pump = pump_noise(vctrl, int(linear["icp_code"]))
     stage, _, _ = edge_jitter()
     edge = stage * math.sqrt(sum(EDGE_STAGES.values()))
 
-    linear = loop_model("linear", params, "--band", band)
     values = found["filter"]
     loop = {"r1": values["r1"], "c1": values["c1"], "c2": values["c2"], "r3": values["r3"], "c3": values["c3"],
             "kvco": linear["kvco_mhz_v"] * 1e6, "icp": linear["icp_ua"] * 1e-6, "delay": linear["delay_ns"] * 1e-9,
