@@ -1,6 +1,7 @@
 #include "controller.h"
 
 #include "Vpll_ctl.h"
+#include "Vpll_ctl_pll_ctl.h"
 #include "verilated.h"
 
 namespace model {
@@ -55,6 +56,15 @@ ControllerOutputs Controller::evaluate(const ControllerInputs& inputs)
     outputs.div_rst = top.div_rst;
     outputs.lock = top.lock;
     return outputs;
+}
+
+int Controller::icp_for_band(int band)
+{
+    if (band <= int(Vpll_ctl_pll_ctl::ICP_BAND_LOW))
+        return 1;
+    if (band >= int(Vpll_ctl_pll_ctl::ICP_BAND_HIGH))
+        return 3;
+    return 2;
 }
 
 }

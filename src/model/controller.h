@@ -44,6 +44,9 @@ public:
 
     ControllerOutputs evaluate(const ControllerInputs& inputs);
 
+    // The icp code that pll_ctl sets at calibration for a band, from its own parameters
+    static int icp_for_band(int band);
+
 private:
     struct Core;
     std::unique_ptr<Core> core_;
