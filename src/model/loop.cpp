@@ -252,10 +252,13 @@ private:
         return params_.pump_code_ratio[outputs_.icp & 3] / params_.pump_code_ratio[pump_table_code];
     }
 
-    // vtrack follows the DAC through its RC, which runs whether or not the oscillator does
+    // vtrack follows the DAC through its RC, which runs whether or not the oscillator does. Until
+    // pll_ctl raises bias_en after a reset its code is the reset value, mid-scale, which the
+    // Verilated flops only show after their first clock edge.
     void settle_track(double h)
     {
-        double target = params_.track_code_v[outputs_.track & (track_codes - 1)];
+        int code = outputs_.bias_en ? outputs_.track & (track_codes - 1) : track_mid_code;
+        double target = params_.track_code_v[size_t(code)];
         vtrack_ += (target - vtrack_) * -std::expm1(-h / params_.track_tau_s);
     }
 

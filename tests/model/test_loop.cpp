@@ -2,6 +2,7 @@
 #include "linear.h"
 #include "loop.h"
 #include "tuning.h"
+#include "controller.h"
 
 #include <algorithm>
 #include <array>
@@ -297,4 +298,54 @@ TEST(loop_offset_charge_formula)
     CHECK_NEAR(model::offset_charge(params, 155.52e6), -500e-6 * 20e-12, 1e-20);
     params.pfd_offset_s = -20e-12;
     CHECK_NEAR(model::offset_charge(params, 155.52e6), 500e-6 * 20e-12, 1e-20);
+}
+
+// TRACKING PATH
+// Band 6 of the test file runs at 4.99 GHz at 0.7 V and rises by 110 MHz/V, so a target of
+// 5.023 GHz locks it at 1.0 V, above vint_hi's 0.95 V. Each tracking code adds 29 mV of vtrack
+// and 100 MHz/V of it, 2.9 MHz, which the loop takes back with 26.4 mV less vctrl: 0.974 V
+// after the first step, still above 0.95 V, and 0.947 V after the second, where it stops at
+// code 18 with vtrack at 0.772 V.
+TEST(loop_tracking_steps_until_vint_is_inside)
+{
+    auto params = test_params();
+    Stimulus stimulus;
+    stimulus.target_hz = 5.023e9;
+    stimulus.force_band = 6;
+    stimulus.stop_s = 150e-6;
+    auto figures = model::run_loop(params, stimulus);
+    CHECK(figures.get("lock") == 1);
+    CHECK(figures.get("lock_falls") == 0);
+    CHECK(figures.get("track_code") == 18);
+    CHECK(figures.get("track_steps") == 2);
+    CHECK_NEAR(figures.get("vtrack_final_v"), 0.772, 1e-4);
+    CHECK_NEAR(figures.get("vctrl_final_v"), 1.0 - 2 * 0.0264, 0.002);
+    CHECK(figures.get("wide_reads_after_lock") == 0);
+    CHECK_NEAR(figures.get("held_vctrl_max_v"), 1.0, 0.01);
+}
+
+// A locked loop at 0.58 V, inside the window, never steps the code, and band 6 takes pump code 2
+TEST(loop_tracking_holds_inside_the_window)
+{
+    auto params = test_params();
+    Stimulus stimulus;
+    stimulus.stop_s = 60e-6;
+    auto figures = model::run_loop(params, stimulus);
+    CHECK(figures.get("band") == 6);
+    CHECK(figures.get("track_code") == 16);
+    CHECK(figures.get("track_steps") == 0);
+    CHECK(figures.get("icp_code") == 2);
+    CHECK_NEAR(figures.get("vtrack_final_v"), 0.714, 1e-9);
+}
+
+// A forced band from ICP_BAND_HIGH up takes pump code 3 at the calibration
+TEST(loop_forced_high_band_takes_pump_code_3)
+{
+    auto params = test_params();
+    Stimulus stimulus;
+    stimulus.force_band = 12;
+    stimulus.stop_s = 6e-6;
+    auto figures = model::run_loop(params, stimulus);
+    CHECK(model::Controller::icp_for_band(12) == 3);
+    CHECK(figures.get("icp_code") == 3);
 }
