@@ -6,7 +6,7 @@ import benchlib as bl
 import blocks
 
 TRACK_CODES = 32
-TRACK_MID = 16
+TRACK_MID_CODE = 16
 TRACK_LOAD = "0.5p"                     # tracking varactors' wells on vtrack
 TRACK_STEP_US = 2.0
 TRACK_STOP_US = 80.0
@@ -68,8 +68,8 @@ wrdata step.txt v(vtrack)
     time, vtrack = wave["time"], wave["v(vtrack)"]
     start = blocks.interpolate(time, vtrack, TRACK_STEP_US * 1e-6)
     end = vtrack[-1]
-    if abs(end - levels[TRACK_MID]) > 0.02 * abs(levels[TRACK_MID] - levels[TRACK_MID - 1]) + 1e-4:
-        raise bl.BenchError("track_step: vtrack ends at %.4f V, not at code 16's %.4f V" % (end, levels[TRACK_MID]))
+    if abs(end - levels[TRACK_MID_CODE]) > 0.02 * abs(levels[TRACK_MID_CODE] - levels[TRACK_MID_CODE - 1]) + 1e-4:
+        raise bl.BenchError("track_step: vtrack ends at %.4f V, not at code 16's %.4f V" % (end, levels[TRACK_MID_CODE]))
     reached = blocks.crossing(time, vtrack, start + (1 - 1 / 2.718281828459045) * (end - start),
                               falling=end < start)
     if reached is None:
@@ -149,30 +149,31 @@ xpump up upb dn dnb pin vint cp_en hold icp1 icp0 ib_cp vdd vss cp
 
 
 def track_offsets(band, vctrl, levels):
-    """Frequency change from mid-scale at codes 0, 8, 24 and 31, band and vctrl held, from one staircase run.
+    """Frequency change from the tuning tables' vtrack at codes 0, 8, 16, 24 and 31, band and vctrl held.
 
-    vtrack steps down from code 31 like the tuning staircase, so the settling left after each step
-    has one sign.
+    One staircase run steps vtrack down from code 31 like the tuning staircase, so the settling left
+    after each step has one sign. The tuning tables are measured at blocks.TRACK_MID, which the
+    DAC's code 16 meets only at tt, so that level is a step of its own.
     """
-    codes = (31, 24, TRACK_MID, 8, 0)
+    points = sorted({levels[code] for code in (0, 8, TRACK_MID_CODE, 24, 31)} | {blocks.TRACK_MID}, reverse=True)
     steps, time = [], 0.0
-    for index, code in enumerate(codes):
+    for index, level in enumerate(points):
         hold = blocks.START_NS if index == 0 else blocks.RAMP_NS + blocks.SETTLE_NS + blocks.MEASURE_NS
-        steps.append((code, time, time + hold))
+        steps.append((level, time, time + hold))
         time += hold
-    points = []
-    for code, start, end in steps:
+    pieces = []
+    for level, start, end in steps:
         moved = start + blocks.RAMP_NS if start > 0 else 0.0
-        points.append("%.6gn %.6g %.6gn %.6g" % (moved, levels[code], end, levels[code]))
-    sources = "\n".join("vband%d band%d 0 %s" % (bit, bit, level)
-                        for bit, level in zip((3, 2, 1, 0), blocks.band_levels(band)))
-    deck = blocks.oscillator_deck("%.6g" % vctrl, sources, time, track="pwl(%s)" % " ".join(points))
+        pieces.append("%.6gn %.6g %.6gn %.6g" % (moved, level, end, level))
+    sources = "\n".join("vband%d band%d 0 %s" % (bit, bit, value)
+                        for bit, value in zip((3, 2, 1, 0), blocks.band_levels(band)))
+    deck = blocks.oscillator_deck("%.6g" % vctrl, sources, time, track="pwl(%s)" % " ".join(pieces))
     folder = blocks.simulate("track_offsets", deck)
     table = bl.read_table(os.path.join(folder, "wave.txt"))
-    freqs = {code: blocks.frequency(table["time"], table["vdiff"], (end - blocks.MEASURE_NS) * 1e-9, end * 1e-9)
-             for code, start, end in steps}
-    grid = sorted(codes)
-    return [levels[code] for code in grid], [freqs[code] - freqs[TRACK_MID] for code in grid]
+    freqs = {level: blocks.frequency(table["time"], table["vdiff"], (end - blocks.MEASURE_NS) * 1e-9, end * 1e-9)
+             for level, start, end in steps}
+    grid = sorted(points)
+    return grid, [freqs[level] - freqs[blocks.TRACK_MID] for level in grid]
 
 
 def dac_noise(low=1e3, high=1e8, points=4):
@@ -188,7 +189,7 @@ cload vtrack 0 {load}
 setplot previous
 wrdata track_noise.txt onoise_spectrum
 .endc
-""".format(bits=code_sources(TRACK_MID), load=TRACK_LOAD, pre=bl.CONTROL_PRE, points=points, low=low, high=high)
+""".format(bits=code_sources(TRACK_MID_CODE), load=TRACK_LOAD, pre=bl.CONTROL_PRE, points=points, low=low, high=high)
     folder = blocks.simulate("track_noise", body)
     table = bl.read_table(os.path.join(folder, "track_noise.txt"))
     freqs, density = table["frequency"], table["onoise_spectrum"]
@@ -198,7 +199,7 @@ wrdata track_noise.txt onoise_spectrum
 
 
 def track_gain(found_track):
-    """Hz/V of the tracking varactor about mid-scale, from the offsets on either side of it."""
-    grid, offsets = found_track["vtrack"], found_track["offsets"]
-    middle = grid.index(found_track["levels"][TRACK_MID])
-    return (offsets[middle + 1] - offsets[middle - 1]) / (grid[middle + 1] - grid[middle - 1])
+    """Hz/V of the tracking varactor about mid-scale, from codes 8 and 24."""
+    grid, offsets, levels = found_track["vtrack"], found_track["offsets"], found_track["levels"]
+    low, high = grid.index(levels[8]), grid.index(levels[24])
+    return (offsets[high] - offsets[low]) / (grid[high] - grid[low])
