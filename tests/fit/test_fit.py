@@ -313,6 +313,7 @@ if __name__ == "__main__":
 class TrackingGain(unittest.TestCase):
     def test_gain_from_the_points_beside_mid_scale(self):
         # 46 MHz over the 0.464 V between codes 8 and 24 is 99.1 MHz/V
-        found = {"levels": [0.25 + 0.029 * code for code in range(32)],
-                 "vtrack": [0.25, 0.482, 0.714, 0.946, 1.149], "offsets": [-4.6e7, -2.3e7, 0.0, 2.3e7, 4.3e7]}
+        levels = [0.25 + 0.029 * code for code in range(32)]
+        found = {"levels": levels, "vtrack": [levels[code] for code in (0, 8, 16, 24, 31)],
+                 "offsets": [-4.6e7, -2.3e7, 0.0, 2.3e7, 4.3e7]}
         self.assertAlmostEqual(tracking.track_gain(found) * 1e-6, 99.138, 3)
