@@ -21,6 +21,20 @@ def code_sources(code, prefix="vtrack_bit"):
                      for bit in range(5))
 
 
+def dac_deck(bits, control):
+    """The DAC on its load, its bits from the given sources, with a control block."""
+    return """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+{bits}
+xdac track4 track3 track2 track1 track0 vtrack vdd vss vco_track
+cload vtrack 0 {load}
+.control
+{pre}{control}
+.endc
+""".format(bits=bits, load=TRACK_LOAD, pre=bl.CONTROL_PRE, control=control)
+
+
 def dac_levels():
     """vtrack at every code, each an operating point, and the filter's time constant from a one-code step."""
     folder = bl.workdir("track_dac")
@@ -32,16 +46,7 @@ def dac_levels():
         for bit in range(5):
             steps.append("alter vtrack_bit%d = %s" % (bit, "%g" % bl.VDD if code >> bit & 1 else "0"))
         steps += ["op", "echo %d $&v(vtrack) >> %s" % (code, output), "destroy all"]
-    body = """
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-{bits}
-xdac track4 track3 track2 track1 track0 vtrack vdd vss vco_track
-cload vtrack 0 {load}
-.control
-{pre}{steps}
-.endc
-""".format(bits=code_sources(0), load=TRACK_LOAD, pre=bl.CONTROL_PRE, steps="\n".join(steps))
+    body = dac_deck(code_sources(0), "\n".join(steps))
     blocks.simulate("track_dac", body)
     codes, levels = blocks.read_pairs(output)
     if [int(code) for code in codes] != list(range(TRACK_CODES)):
@@ -52,17 +57,7 @@ cload vtrack 0 {load}
                       % (bit, bit, "{vdd}" if 15 >> bit & 1 else "0", TRACK_STEP_US,
                          "{vdd}" if 15 >> bit & 1 else "0", TRACK_STEP_US + 0.001,
                          "{vdd}" if 16 >> bit & 1 else "0") for bit in range(5))
-    body = """
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-{bits}
-xdac track4 track3 track2 track1 track0 vtrack vdd vss vco_track
-cload vtrack 0 {load}
-.control
-{pre}tran {step}n {stop}u
-wrdata step.txt v(vtrack)
-.endc
-""".format(bits=pulse, load=TRACK_LOAD, pre=bl.CONTROL_PRE, step=TRACK_TSTEP_NS, stop=TRACK_STOP_US)
+    body = dac_deck(pulse, "tran %gn %gu\nwrdata step.txt v(vtrack)" % (TRACK_TSTEP_NS, TRACK_STOP_US))
     folder = blocks.simulate("track_step", body)
     wave = bl.read_table(os.path.join(folder, "step.txt"))
     time, vtrack = wave["time"], wave["v(vtrack)"]
@@ -178,18 +173,8 @@ def track_offsets(band, vctrl, levels):
 
 def dac_noise(low=1e3, high=1e8, points=4):
     """Frequencies and the noise density (V/sqrt(Hz)) at vtrack, the DAC at mid-scale into its load."""
-    body = """
-vsupply vdd 0 {{vdd}}
-vground vss 0 0
-{bits}
-xdac track4 track3 track2 track1 track0 vtrack vdd vss vco_track
-cload vtrack 0 {load}
-.control
-{pre}noise v(vtrack) vsupply dec {points} {low:g} {high:g}
-setplot previous
-wrdata track_noise.txt onoise_spectrum
-.endc
-""".format(bits=code_sources(TRACK_MID_CODE), load=TRACK_LOAD, pre=bl.CONTROL_PRE, points=points, low=low, high=high)
+    body = dac_deck(code_sources(TRACK_MID_CODE), "noise v(vtrack) vsupply dec %d %g %g\nsetplot previous\n"
+                    "wrdata track_noise.txt onoise_spectrum" % (points, low, high))
     folder = blocks.simulate("track_noise", body)
     table = bl.read_table(os.path.join(folder, "track_noise.txt"))
     freqs, density = table["frequency"], table["onoise_spectrum"]
