@@ -14,6 +14,8 @@ STEP_PS = 4
 TOP = os.path.join(bl.ROOT, "spice", "rambist.spice")
 
 BIAS_PINS = ("ib_vco", "ib_buf", "ib_cml", "ib_cp", "ib_det")
+# Tracking DAC at mid-scale (code 16), where a bench holds vtrack unless it measures the tracking
+TRACK_MID = 0.7145
 TERMINATION = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 # Clock output and next divider stage, as rambist loads the oscillator
@@ -205,10 +207,11 @@ def oscillator_deck(tune, band_sources, stop_ns, temp=None, sensed=False):
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 vtune vctrl 0 {tune}
+vtrack vtrack 0 {track}
 {bands}
 {bias}
 * en and fast high: the tail filter is bypassed, so the tail settles within the run
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vdd vss vco_core
+xcore outp outn vctrl vtrack band3 band2 band1 band0 ib_vco vdd vdd vdd vss vco_core
 xcoil outp outn vss coil
 xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
@@ -224,7 +227,7 @@ let vdiff = v(outp) - v(outn)
 let itune = -i(vtune)
 wrdata wave.txt vdiff itune
 {currents}.endc
-""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune, bands=band_sources,
+""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune, track=TRACK_MID, bands=band_sources,
            bias=bias(("ib_vco", "ib_buf", "ib_cml"), sensed=sensed), loads=OSCILLATOR_LOADS,
            wires=wire_loads(("outp", "outn", "div_p", "div_n")), pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns,
            currents=current_lines("currents.txt") + "\n" if sensed else "")

@@ -49,11 +49,12 @@ TAIL_GROUPS = ("tail", "bias")
 
 # Core with its tail brought out, its coil and its loads
 OSCILLATOR = """vcore vdd_core 0 {vdd}
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd fast vdd_core vss tail vgp vgn vco_core_tail
+xcore outp outn vctrl vtrack band3 band2 band1 band0 ib_vco vdd fast vdd_core vss tail vgp vgn vco_core_tail
+vtrack vtrack 0 %g
 xcoil outp outn vss coil
 xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
-"""
+""" % blocks.TRACK_MID
 
 
 # IMPULSE SENSITIVITY
@@ -373,6 +374,25 @@ def core_groups(core):
     return groups
 
 
+def varactor_share(core):
+    """All varactor units on vgp and vgn over those that vctrl tunes, from the vco_core text.
+
+    Noise on the gates moves the tracking varactors too, whose units match the vctrl ones and sit
+    near the same bias with vtrack at mid-scale, so the gates' gain is Kvco times this share.
+    """
+    units = {}
+    for line in core.splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nets = [word.lower() for word in words[1:] if "=" not in word]
+        if len(nets) == 5 and "fet_" in nets[-1] and nets[1] in VARACTOR_GATES and nets[0] == nets[2] == nets[3]:
+            units[nets[0]] = units.get(nets[0], 0) + 1
+    if not units.get("vctrl"):
+        raise bl.BenchError("no varactor of vco_core has its body on vctrl")
+    return sum(units.values()) / units["vctrl"]
+
+
 def group_of(device, core):
     parts = device.split(".")
     if parts[0] == "xcore" and len(parts) > 2:
@@ -471,7 +491,7 @@ def oscillator_noise(band, vctrl, isf_found):
     folder = blocks.simulate("tank_noise", noise_deck(band, vctrl, points, isf_found["freq"]))
     low_freqs, powers, white, current, gates = tank_noise(folder, points, isf_found)
     return {"points": points, "low_freqs": low_freqs, "direct": powers, "white": white, "current": current,
-            "gates": gates}
+            "gates": gates, "gate_share": varactor_share(held_core()[0])}
 
 
 # PUMP NOISE
@@ -667,7 +687,7 @@ def phase_noise(loop, osc, isf_found, pump, edge, duty):
         tuning = 2 * math.pi * loop["kvco"] / (2 * math.pi * freq)
         # vgp + vgn moves the varactors' bias on both sides, half as far as vctrl would
         gates = interpolate_log(osc["low_freqs"], osc["gates"], freq)
-        row["varbias"] = 0.5 * abs(0.5 * tuning * error) ** 2 * gates
+        row["varbias"] = 0.5 * abs(0.5 * tuning * osc["gate_share"] * error) ** 2 * gates
         for name, transfer, ohms in (("r1", from_r1, loop["r1"]), ("r3", from_r3, loop["r3"])):
             row[name] = 0.5 * abs(tuning * transfer * error) ** 2 * 4 * BOLTZMANN * temp_k * ohms
         # The pump is on for the reset overlap only. Noise faster than the overlap (the floor) adds

@@ -8,6 +8,7 @@ import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as bl
+import blocks
 import model
 
 F_REF = 155.52e6
@@ -206,12 +207,13 @@ def oscillator_deck(band_sources, vctrl_source, stop_ns):
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 vtune vctrl 0 {vctrl}
+vtrack vtrack 0 {track}
 {bands}
 xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
 xload_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * en and fast high: the tail filter is bypassed, so the tail settles within the run
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco vdd vdd vdd vss vco_core
+xcore outp outn vctrl vtrack band3 band2 band1 band0 ib_vco vdd vdd vdd vss vco_core
 xcoil outp outn vss coil
 xbuffer outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 xdivider div_p div_n i_p i_n q_p q_n ib_cml vdd vss div2_cml
@@ -235,7 +237,8 @@ let osc = v(outp) - v(outn)
 let itune = -i(vtune)
 wrdata wave.txt osc itune
 .endc
-""".format(vctrl=vctrl_source, bands=band_sources, pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop_ns)
+""".format(vctrl=vctrl_source, track=blocks.TRACK_MID, bands=band_sources, pre=bl.CONTROL_PRE, step=STEP_PS,
+           stop=stop_ns)
 
 
 def window_frequency(wave, start, stop, name):
@@ -488,7 +491,7 @@ def transistor_deck(band, vctrl, cycles):
     early = release + T_REF + 2e-9
     return """
 .include {top}
-xdut ref_in clk_p clk_n clk_ctl fb_half wide {bits} cp_en vss div_rst bias_en osc_en tail_fast vdd vss rambist
+xdut ref_in clk_p clk_n clk_ctl fb_half wide {bits} cp_en vss div_rst bias_en osc_en tail_fast vtrack vdd vss rambist
 {reference}
 * ENABLES
 * Bias and oscillator run from the start, so the tail bias has settled by the release.
@@ -501,6 +504,9 @@ rosc_en osc_source osc_en 1k
 * so the filter stays bypassed as through pll_ctl's start.
 vtail_fast tail_source 0 {{vdd}}
 rtail_fast tail_source tail_fast 1k
+
+* TRACKING DAC AT MID-SCALE
+vtrack vtrack 0 {track}
 
 * RELEASE
 * A flop on clk_ctl with the controller's delays takes div_rst low and cp_en high on
@@ -536,7 +542,7 @@ resume
 let osc = v(xdut.outp) - v(xdut.outn)
 wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vctrl_cp) v(xdut.vint) v(div_rst) osc i(vsupply)
 .endc
-""".format(top=TOP, bits=" ".join(bits(band)), reference=reference(), bridges=bridges(),
+""".format(top=TOP, bits=" ".join(bits(band)), reference=reference(), bridges=bridges(), track=blocks.TRACK_MID,
            arm=release - 1.5 * T_REF, arm_end=release - 1.5 * T_REF + 0.1e-9,
            flop_delay=CONTROLLER_DELAY - 1e-12, ic=filter_ic(vctrl, "xdut"), pre=bl.CONTROL_PRE,
            step=STEP_PS, stop=stop, early=early)

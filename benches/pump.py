@@ -79,19 +79,20 @@ def vctrl_capacitance(band, vlock):
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 vtune vctrl 0 {vlock} ac 1
+vtrack vtrack 0 {track}
 xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
 xload_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_cml ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcore outp outn vctrl {bands} ib_vco vdd vdd vdd vss vco_core
+xcore outp outn vctrl vtrack {bands} ib_vco vdd vdd vdd vss vco_core
 xcoil outp outn vss coil
 .control
 {pre}ac lin 1 10meg 10meg
 let cap = imag(-i(vtune)) / (2 * pi * 10e6)
 wrdata cap.txt cap
 .endc
-""".format(vlock=vlock, bands=band_nodes(band), pre=bl.CONTROL_PRE)
+""".format(vlock=vlock, track=blocks.TRACK_MID, bands=band_nodes(band), pre=bl.CONTROL_PRE)
     folder = bl.run("pump_vctrl_cap", body)
     table = bl.read_table(os.path.join(folder, "cap.txt"))
     cap = table["cap"][-1]

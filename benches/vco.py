@@ -33,6 +33,18 @@ SUPPLY_STEP_NS = 16.0
 SUPPLY_STOP_NS = 30.0
 SUPPLY_MEASURE_NS = 4.0
 
+# Tracking: band and vctrl held at the same point, vtrack at the DAC's ends and one code either
+# side of mid-scale, whose frequency is taken as the mean of those two. Each level is a run of its
+# own from the DC point, because a step of vtrack couples into the varactor gates and takes some
+# 50 ns to leave them. For the same reason the runs start with the tank's common mode where the
+# supply-step run found it: from the usual start at 0.9 V the drop of the common mode reaches the
+# gates through the coupling MIMs, and after 8 ns the high side at ff read 13% low.
+TRACK_ENDS = (0.25, 1.15)
+TRACK_CODE_V = 0.029
+TRACK_NS = 8.0
+TRACK_MEASURE_NS = 3.0
+START_V = (1.0, 0.8)
+
 # The whole bank runs as one transient, its bands in Gray order so that one bit switches at a
 # time. A band switch moves the frequency for some ns while the tail bias settles, about 6 ns
 # for eight units switched on and 10 ns for four units switched off, so the first point after
@@ -64,7 +76,7 @@ def band_sources(band):
     return "\n".join(lines)
 
 
-def deck(band, tune, stop_ns, temp=None, supply="{vdd}"):
+def deck(band, tune, stop_ns, temp=None, supply="{vdd}", track=blocks.TRACK_MID, start=START_V):
     """Oscillator on ptat_bias with its coil, buffer and loads: 50 fF per clock output and div2_cml on dp, dn."""
     return """
 {temp}
@@ -73,6 +85,7 @@ vbuffer vdd_buf 0 {supply}
 vdivider vdd_div 0 {supply}
 vbias vdd_bias 0 {supply}
 vtune vctrl 0 {tune}
+vtrack vtrack 0 {track}
 venable en 0 {{vdd}}
 * The tail filter is bypassed, as through the start, so the tail follows each band and vctrl step
 * in nanoseconds. The steady frequencies do not depend on it.
@@ -80,7 +93,7 @@ vfast fast 0 {{vdd}}
 {bands}
 {bias}
 
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco en fast vdd 0 vco_core
+xcore outp outn vctrl vtrack band3 band2 band1 band0 ib_vco en fast vdd 0 vco_core
 xcoil outp outn 0 coil
 xbuffer outp outn clk_p clk_n dp dn ib_buf vdd_buf 0 vco_buffer
 xdivider dp dn i_p i_n q_p q_n ib_cml vdd_div 0 div2_cml
@@ -94,7 +107,7 @@ cnext_q_p q_p 0 5f
 cnext_q_n q_n 0 5f
 
 * Unequal starting voltages on the tank let the oscillation build up without a kick source.
-.ic v(outp)=1.0 v(outn)=0.8
+.ic v(outp)={outp} v(outn)={outn}
 .options method=trap
 .control
 {pre}tran {step}p {stop}n 0 {step}p
@@ -103,11 +116,12 @@ let icore = -i(vsupply)
 let ibuffer = -i(vbuffer)
 let itune = -i(vtune)
 let ibias = -i(vbias)
-wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune v(ib_vco) ibias v(xcore.tail)
+let vcm = 0.5 * (v(outp) + v(outn))
+wrdata wave.txt vdiff v(dp) v(dn) v(clk_p) icore ibuffer itune v(ib_vco) ibias v(xcore.tail) vcm
 .endc
-""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune, bands=band_sources(band), supply=supply,
-           bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml"), enable="vdd_bias", supply="vdd_bias", ground="0"),
-           pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns)
+""".format(temp=".temp %g" % temp if temp is not None else "", tune=tune, track=track, supply=supply,
+           bands=band_sources(band), outp=start[0], outn=start[1], pre=bl.TRANSIENT_PRE, step=STEP_PS, stop=stop_ns,
+           bias=blocks.bias(("ib_vco", "ib_buf", "ib_cml"), enable="vdd_bias", supply="vdd_bias", ground="0"))
 
 
 _swings = {}
@@ -140,9 +154,10 @@ def frequency(folder, start_s, stop_s, name):
     return figures["freq_hz"]
 
 
-def measure_frequency(name, band, vctrl, stop_ns=16.0, temp=None, measure_ns=None):
+def measure_frequency(name, band, vctrl, stop_ns=16.0, temp=None, measure_ns=None, track=blocks.TRACK_MID,
+                      start=START_V):
     """Frequency in Hz with band and vctrl held, over the last measure_ns of the run or its second half."""
-    folder = bl.run(name, deck(band, "%.6g" % vctrl, stop_ns, temp))
+    folder = bl.run(name, deck(band, "%.6g" % vctrl, stop_ns, temp, track="%.6g" % track, start=start))
     start_ns = stop_ns - measure_ns if measure_ns else 0.5 * stop_ns
     return frequency(folder, 1e-9 * start_ns, 1e-9 * stop_ns, name)
 
@@ -416,8 +431,26 @@ def main():
     after = frequency(folder, 1e-9 * (SUPPLY_STOP_NS - SUPPLY_MEASURE_NS), 1e-9 * SUPPLY_STOP_NS, "supply_step")
     bl.emit("supply_pushing_mhz_v", (after - before) / SUPPLY_STEP_V / 1e6)
     table = bl.read_table(os.path.join(folder, "wave.txt"))
-    tail = window_mean(table, "v(xcore.tail)", 1e-9 * (SUPPLY_STEP_NS - SUPPLY_MEASURE_NS), 1e-9 * SUPPLY_STEP_NS)
+    window = (1e-9 * (SUPPLY_STEP_NS - SUPPLY_MEASURE_NS), 1e-9 * SUPPLY_STEP_NS)
+    tail = window_mean(table, "v(xcore.tail)", *window)
     bl.emit("tail_headroom_v", bl.VDD - tail)
+    common = window_mean(table, "vcm", *window)
+
+    # tracking at the same point
+    levels = {"track_low": TRACK_ENDS[0], "track_below": blocks.TRACK_MID - TRACK_CODE_V,
+              "track_above": blocks.TRACK_MID + TRACK_CODE_V, "track_high": TRACK_ENDS[1]}
+    half = 0.5 * (START_V[0] - START_V[1])
+    start = (round(common + half, 4), round(common - half, 4))
+    freqs = {name: measure_frequency(name, band, vlock, TRACK_NS, measure_ns=TRACK_MEASURE_NS, track=level,
+                                     start=start)
+             for name, level in levels.items()}
+    code_step = 0.5 * (freqs["track_above"] - freqs["track_below"])
+    middle = 0.5 * (freqs["track_above"] + freqs["track_below"])
+    bl.emit("track_gain_mhz_v", code_step / TRACK_CODE_V / 1e6)
+    bl.emit("track_step_mhz", code_step / 1e6)
+    bl.emit("track_range_mhz", (freqs["track_high"] - freqs["track_low"]) / 1e6)
+    bl.emit("track_low_mhz", (freqs["track_low"] - middle) / 1e6)
+    bl.emit("track_high_mhz", (freqs["track_high"] - middle) / 1e6)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-.subckt rambist ref_in clk_p clk_n clk_ctl fb_half wide band3 band2 band1 band0 cp_en hold div_rst bias_en osc_en tail_fast vdd vss
+.subckt rambist ref_in clk_p clk_n clk_ctl fb_half wide band3 band2 band1 band0 cp_en hold div_rst bias_en osc_en tail_fast vtrack vdd vss
 
 * BIAS
 xbias bias_en ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
@@ -14,7 +14,8 @@ xcp up upb dn dnb vctrl_cp vint cp_en hold ib_cp vdd vss cp
 xfilter vctrl_cp vctrl vint vss loop_filter
 
 * OSCILLATOR
-xvco outp outn vctrl band3 band2 band1 band0 ib_vco osc_en tail_fast vdd vss vco_core
+* vtrack stays a pin until the tracking DAC is placed here.
+xvco outp outn vctrl vtrack band3 band2 band1 band0 ib_vco osc_en tail_fast vdd vss vco_core
 xcoil outp outn vss coil
 xbuf outp outn clk_p clk_n div_p div_n ib_buf vdd vss vco_buffer
 

@@ -11,7 +11,7 @@ xupa a sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 xupb b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xupa
 .ends vco_bank_unit
 
-.subckt vco_core outp outn vctrl band3 band2 band1 band0 ib_vco en fast vdd vss
+.subckt vco_core outp outn vctrl vtrack band3 band2 band1 band0 ib_vco en fast vdd vss
 
 * TAIL BIAS
 xbias ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the 20 uA input, long for matching
@@ -72,117 +72,127 @@ xvbres vb vss vss sky130_fd_pr__res_xhigh_po_0p69 l=3.4 $ about 10 kohm, vb 1.04
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds vb against the swing coupled through xrbp and xrbn
 
 * VARACTORS
-xccp vgp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF, 18 times the varactors, since a smaller swing on them raises their AM-FM conversion. Bottom plate on the tank
+xccp vgp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF, some nine times the varactors and tracking units on its gates, since a smaller swing on them raises their AM-FM conversion. Bottom plate on the tank
 xrbp vgp vb vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2 $ about 9 kohm, so vgp follows a change of swing within 20 ns. Costs the tank 3% of its Q
-xvarp_1 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the gain, about 120 MHz/V
-xvarp_2 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 8, as xvarp_1
-xvarp_3 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 8, as xvarp_1
-xvarp_4 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 8, as xvarp_1
-xvarp_5 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 8, as xvarp_1
-xvarp_6 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 8, as xvarp_1
-xvarp_7 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 8, as xvarp_1
-xvarp_8 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 8, as xvarp_1
+xvarp_1 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 units set the gain, about 120 MHz/V. The tracking units on the same gates cost the gain a unit
+xvarp_2 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 9, as xvarp_1
+xvarp_3 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 9, as xvarp_1
+xvarp_4 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 9, as xvarp_1
+xvarp_5 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 9, as xvarp_1
+xvarp_6 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 9, as xvarp_1
+xvarp_7 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 9, as xvarp_1
+xvarp_8 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 9, as xvarp_1
+xvarp_9 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 9, as xvarp_1
 xccn vgn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to xccp
 xrbn vgn vb vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2 $ matched to xrbp
 xvarn_1 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xvarp
-xvarn_2 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 8, as xvarn_1
-xvarn_3 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 8, as xvarn_1
-xvarn_4 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 8, as xvarn_1
-xvarn_5 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 8, as xvarn_1
-xvarn_6 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 8, as xvarn_1
-xvarn_7 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 8, as xvarn_1
-xvarn_8 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 8, as xvarn_1
+xvarn_2 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 9, as xvarn_1
+xvarn_3 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 9, as xvarn_1
+xvarn_4 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 9, as xvarn_1
+xvarn_5 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 9, as xvarn_1
+xvarn_6 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 9, as xvarn_1
+xvarn_7 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 9, as xvarn_1
+xvarn_8 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 9, as xvarn_1
+xvarn_9 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 9, as xvarn_1
+
+* TRACKING VARACTORS
+* The tracking DAC drives vtrack between 0.25 and 1.15 V. These units match the varactors above and
+* share their gates, so the frequency rises with vtrack as with vctrl, and vb reaches it through both sets.
+xtrackp_1 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 units: about 100 MHz over the DAC's range at tt and 4 MHz a code. More units raise the code step at ss
+xtrackp_2 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 9, as xtrackp_1
+xtrackp_3 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 9, as xtrackp_1
+xtrackp_4 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 9, as xtrackp_1
+xtrackp_5 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 9, as xtrackp_1
+xtrackp_6 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 9, as xtrackp_1
+xtrackp_7 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 9, as xtrackp_1
+xtrackp_8 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 9, as xtrackp_1
+xtrackp_9 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 9, as xtrackp_1
+xtrackn_1 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xtrackp
+xtrackn_2 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 9, as xtrackn_1
+xtrackn_3 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 9, as xtrackn_1
+xtrackn_4 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 9, as xtrackn_1
+xtrackn_5 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 9, as xtrackn_1
+xtrackn_6 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 9, as xtrackn_1
+xtrackn_7 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 9, as xtrackn_1
+xtrackn_8 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 9, as xtrackn_1
+xtrackn_9 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 9, as xtrackn_1
 
 * FIXED CAPACITANCE
 * Accumulation pfets take the place of the removed pair units. Their oxide moves the other way from
 * the mim bank between the process corners, which holds the band edges within 0.3% at ss and ff,
 * where mim alone moved them by 4%. One unit per instance keeps their body resistance, and Q, as it was.
-xpadp_1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 42 units of about 11 fF
-xpadp_2 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 42, as xpadp_1
-xpadp_3 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 42, as xpadp_1
-xpadp_4 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 42, as xpadp_1
-xpadp_5 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 42, as xpadp_1
-xpadp_6 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 42, as xpadp_1
-xpadp_7 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 42, as xpadp_1
-xpadp_8 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 42, as xpadp_1
-xpadp_9 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 42, as xpadp_1
-xpadp_10 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 10 of 42, as xpadp_1
-xpadp_11 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 11 of 42, as xpadp_1
-xpadp_12 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 12 of 42, as xpadp_1
-xpadp_13 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 13 of 42, as xpadp_1
-xpadp_14 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 14 of 42, as xpadp_1
-xpadp_15 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 15 of 42, as xpadp_1
-xpadp_16 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 16 of 42, as xpadp_1
-xpadp_17 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 17 of 42, as xpadp_1
-xpadp_18 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 18 of 42, as xpadp_1
-xpadp_19 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 19 of 42, as xpadp_1
-xpadp_20 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 20 of 42, as xpadp_1
-xpadp_21 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 21 of 42, as xpadp_1
-xpadp_22 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 22 of 42, as xpadp_1
-xpadp_23 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 23 of 42, as xpadp_1
-xpadp_24 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 24 of 42, as xpadp_1
-xpadp_25 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 25 of 42, as xpadp_1
-xpadp_26 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 26 of 42, as xpadp_1
-xpadp_27 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 27 of 42, as xpadp_1
-xpadp_28 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 28 of 42, as xpadp_1
-xpadp_29 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 29 of 42, as xpadp_1
-xpadp_30 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 30 of 42, as xpadp_1
-xpadp_31 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 31 of 42, as xpadp_1
-xpadp_32 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 32 of 42, as xpadp_1
-xpadp_33 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 33 of 42, as xpadp_1
-xpadp_34 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 34 of 42, as xpadp_1
-xpadp_35 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 35 of 42, as xpadp_1
-xpadp_36 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 36 of 42, as xpadp_1
-xpadp_37 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 37 of 42, as xpadp_1
-xpadp_38 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 38 of 42, as xpadp_1
-xpadp_39 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 39 of 42, as xpadp_1
-xpadp_40 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 40 of 42, as xpadp_1
-xpadp_41 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 41 of 42, as xpadp_1
-xpadp_42 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 42 of 42, as xpadp_1
+xpadp_1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 35 units of about 11 fF, seven fewer than before the tracking varactors
+xpadp_2 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 35, as xpadp_1
+xpadp_3 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 35, as xpadp_1
+xpadp_4 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 35, as xpadp_1
+xpadp_5 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 35, as xpadp_1
+xpadp_6 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 35, as xpadp_1
+xpadp_7 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 35, as xpadp_1
+xpadp_8 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 35, as xpadp_1
+xpadp_9 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 35, as xpadp_1
+xpadp_10 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 10 of 35, as xpadp_1
+xpadp_11 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 11 of 35, as xpadp_1
+xpadp_12 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 12 of 35, as xpadp_1
+xpadp_13 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 13 of 35, as xpadp_1
+xpadp_14 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 14 of 35, as xpadp_1
+xpadp_15 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 15 of 35, as xpadp_1
+xpadp_16 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 16 of 35, as xpadp_1
+xpadp_17 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 17 of 35, as xpadp_1
+xpadp_18 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 18 of 35, as xpadp_1
+xpadp_19 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 19 of 35, as xpadp_1
+xpadp_20 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 20 of 35, as xpadp_1
+xpadp_21 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 21 of 35, as xpadp_1
+xpadp_22 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 22 of 35, as xpadp_1
+xpadp_23 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 23 of 35, as xpadp_1
+xpadp_24 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 24 of 35, as xpadp_1
+xpadp_25 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 25 of 35, as xpadp_1
+xpadp_26 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 26 of 35, as xpadp_1
+xpadp_27 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 27 of 35, as xpadp_1
+xpadp_28 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 28 of 35, as xpadp_1
+xpadp_29 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 29 of 35, as xpadp_1
+xpadp_30 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 30 of 35, as xpadp_1
+xpadp_31 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 31 of 35, as xpadp_1
+xpadp_32 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 32 of 35, as xpadp_1
+xpadp_33 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 33 of 35, as xpadp_1
+xpadp_34 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 34 of 35, as xpadp_1
+xpadp_35 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 35 of 35, as xpadp_1
 xpadn_1 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xpadp
-xpadn_2 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 42, as xpadn_1
-xpadn_3 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 42, as xpadn_1
-xpadn_4 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 42, as xpadn_1
-xpadn_5 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 42, as xpadn_1
-xpadn_6 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 42, as xpadn_1
-xpadn_7 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 42, as xpadn_1
-xpadn_8 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 42, as xpadn_1
-xpadn_9 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 42, as xpadn_1
-xpadn_10 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 10 of 42, as xpadn_1
-xpadn_11 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 11 of 42, as xpadn_1
-xpadn_12 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 12 of 42, as xpadn_1
-xpadn_13 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 13 of 42, as xpadn_1
-xpadn_14 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 14 of 42, as xpadn_1
-xpadn_15 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 15 of 42, as xpadn_1
-xpadn_16 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 16 of 42, as xpadn_1
-xpadn_17 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 17 of 42, as xpadn_1
-xpadn_18 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 18 of 42, as xpadn_1
-xpadn_19 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 19 of 42, as xpadn_1
-xpadn_20 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 20 of 42, as xpadn_1
-xpadn_21 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 21 of 42, as xpadn_1
-xpadn_22 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 22 of 42, as xpadn_1
-xpadn_23 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 23 of 42, as xpadn_1
-xpadn_24 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 24 of 42, as xpadn_1
-xpadn_25 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 25 of 42, as xpadn_1
-xpadn_26 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 26 of 42, as xpadn_1
-xpadn_27 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 27 of 42, as xpadn_1
-xpadn_28 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 28 of 42, as xpadn_1
-xpadn_29 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 29 of 42, as xpadn_1
-xpadn_30 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 30 of 42, as xpadn_1
-xpadn_31 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 31 of 42, as xpadn_1
-xpadn_32 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 32 of 42, as xpadn_1
-xpadn_33 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 33 of 42, as xpadn_1
-xpadn_34 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 34 of 42, as xpadn_1
-xpadn_35 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 35 of 42, as xpadn_1
-xpadn_36 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 36 of 42, as xpadn_1
-xpadn_37 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 37 of 42, as xpadn_1
-xpadn_38 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 38 of 42, as xpadn_1
-xpadn_39 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 39 of 42, as xpadn_1
-xpadn_40 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 40 of 42, as xpadn_1
-xpadn_41 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 41 of 42, as xpadn_1
-xpadn_42 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 42 of 42, as xpadn_1
-xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ trims band 8 onto the target
-xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ matched to xcfp
+xpadn_2 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 35, as xpadn_1
+xpadn_3 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 35, as xpadn_1
+xpadn_4 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 35, as xpadn_1
+xpadn_5 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 5 of 35, as xpadn_1
+xpadn_6 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 6 of 35, as xpadn_1
+xpadn_7 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 7 of 35, as xpadn_1
+xpadn_8 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 8 of 35, as xpadn_1
+xpadn_9 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 9 of 35, as xpadn_1
+xpadn_10 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 10 of 35, as xpadn_1
+xpadn_11 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 11 of 35, as xpadn_1
+xpadn_12 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 12 of 35, as xpadn_1
+xpadn_13 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 13 of 35, as xpadn_1
+xpadn_14 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 14 of 35, as xpadn_1
+xpadn_15 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 15 of 35, as xpadn_1
+xpadn_16 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 16 of 35, as xpadn_1
+xpadn_17 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 17 of 35, as xpadn_1
+xpadn_18 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 18 of 35, as xpadn_1
+xpadn_19 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 19 of 35, as xpadn_1
+xpadn_20 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 20 of 35, as xpadn_1
+xpadn_21 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 21 of 35, as xpadn_1
+xpadn_22 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 22 of 35, as xpadn_1
+xpadn_23 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 23 of 35, as xpadn_1
+xpadn_24 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 24 of 35, as xpadn_1
+xpadn_25 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 25 of 35, as xpadn_1
+xpadn_26 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 26 of 35, as xpadn_1
+xpadn_27 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 27 of 35, as xpadn_1
+xpadn_28 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 28 of 35, as xpadn_1
+xpadn_29 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 29 of 35, as xpadn_1
+xpadn_30 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 30 of 35, as xpadn_1
+xpadn_31 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 31 of 35, as xpadn_1
+xpadn_32 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 32 of 35, as xpadn_1
+xpadn_33 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 33 of 35, as xpadn_1
+xpadn_34 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 34 of 35, as xpadn_1
+xpadn_35 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 35 of 35, as xpadn_1
+xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ trims band 8 onto the target with vtrack at mid-scale
+xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ matched to xcfp
 
 * BAND BANK
 xb3a outp outn band3 vdd vss vco_bank_unit

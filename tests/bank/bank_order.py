@@ -36,13 +36,14 @@ def deck():
 .lib {lib} tt
 .include {core}
 .temp 27
-xcore outp outn vctrl band3 band2 band1 band0 ib_vco en fast vdd vss vco_core
+xcore outp outn vctrl vtrack band3 band2 band1 band0 ib_vco en fast vdd vss vco_core
 vdd vdd 0 1.8
 vss vss 0 0
 ven en 0 0
 vfast fast 0 0
 vib ib_vco 0 0
 vctrl vctrl 0 0.7
+vtrack vtrack 0 0.7145
 vb3 band3 0 0
 vb2 band2 0 0
 vb1 band1 0 0

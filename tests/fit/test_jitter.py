@@ -117,7 +117,7 @@ class ReadNoise(unittest.TestCase):
         self.assertEqual(jitter.group_of("xcore.xn1.msky130_fd_pr__nfet_01v8", core), "nmos_pair")
 
     def test_core_groups_by_nets(self):
-        core = """.subckt vco_core outp outn vctrl band3 band2 band1 band0 ib_vco en fast vdd vss
+        core = """.subckt vco_core outp outn vctrl vtrack band3 band2 band1 band0 ib_vco en fast vdd vss
 X0 tail outp outn tail sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 X2 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5
@@ -132,13 +132,17 @@ X10 vgn vb vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 X11 pdio tail_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=35
 X12 pdio fast tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 X13 vgp outp sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X14 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5
+X15 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5
 Cw0 outp vss 1f
 .ends vco_core
 """
         self.assertEqual(jitter.core_groups(core),
                          {"x0": "pmos_pair", "x1": "nmos_pair", "x2": "varactor", "x3": "fixed_cap",
                           "x4": "tail", "x5": "tail", "x6": "bank", "x8": "varactor_bias",
-                          "x9": "varactor_bias", "x10": "varactor_bias", "x11": "tail", "x12": "tail"})
+                          "x9": "varactor_bias", "x10": "varactor_bias", "x11": "tail", "x12": "tail",
+                          "x14": "varactor", "x15": "varactor"})
+        self.assertEqual(jitter.varactor_share(core), 1.5)
 
     def test_garbled_and_missing_fail(self):
         with self.assertRaises(bl.BenchError):
