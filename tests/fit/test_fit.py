@@ -230,7 +230,7 @@ class ParameterFile(unittest.TestCase):
         self.assertAlmostEqual(float(keys["divider_latency_s"][0]), 0.21e-9)
         self.assertAlmostEqual(float(keys["comparator_dn_s"][0]), 85e-12)
         self.assertEqual(len(keys["track_code_v"]), 32)
-        self.assertAlmostEqual(float(keys["track_mid_v"][0]), 0.25 + 0.029 * 16)
+        self.assertAlmostEqual(float(keys["track_mid_v"][0]), blocks.TRACK_MID)
         self.assertEqual(keys["pump_code_ratio"], ["0.75", "0.875", "1", "1.125"])
         self.assertTrue(text.startswith("# "))
         self.assertIn("fitted", text)
