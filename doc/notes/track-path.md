@@ -1,7 +1,7 @@
 # Tracking path and pump code: state of the build
 
 ## Design
-We follow the plan. The new oscillator core drifts by only -9, -27 and +4 MHz from -40 to 105 C with its code held (vco bench, drift_mhz, run Q), so a calibrated band alone keeps lock over the range at the CI target. It does not keep the loop inside its window for every target, because the search leaves the lock point anywhere within a band step below vsearch. `loop_model run` on the committed parameter files of the core of 0908608, with the target swept over one band step either side of nominal and a 20 us ramp from 105 C to -40 C, ends with vctrl at 0.19 V at ss for a target 30 MHz low, and with the linear loop's bandwidth at 2.0 MHz, although lock never fell. So the tracking path still has work to do, but it only needs a range of about ±45 MHz, not the 140 to 200 MHz of the earlier core.
+We follow the plan. The new oscillator core drifts by only -9, -27 and +4 MHz from -40 to 105 C with its code held (vco bench, drift_mhz, run Q), so a calibrated band alone keeps lock over the range at the CI target. It does not keep the loop inside its window for every target, because the search leaves the lock point anywhere within a band step below vsearch. `loop_model run` on the committed parameter files of the core of 0908608, with the target swept over one band step either side of nominal and a 20 us ramp from 105 C to -40 C, ends with vctrl at 0.19 V at ss for a target 30 MHz low, and the same ramp over 1 ms takes the linear loop's bandwidth to 2.0 MHz, although lock never falls. So the tracking path still has work to do, but it only needs a range of about ±45 MHz, not the 140 to 200 MHz of the earlier core.
 
 ## Built
 - vco_track (5-bit resistor string and a 10 us RC) and vint_window (two continuous comparators at 0.95 and 0.45 V), with their decks and rows (doc/tracking.md).
