@@ -2,7 +2,7 @@
 # Writes build/layout/vco_core.gds. Coordinates are in um, with x = 0 on the tank axis and y = 0 on the top edge.
 
 # Side of the trim MIMs xcfp and xcfn, re-trimmed after extraction
-set trim_side 5.6
+set trim_side 5.25
 
 # HELPERS
 
@@ -233,13 +233,16 @@ set supply_x 27.0
 set ground_x 29.5
 set vb_x 38.7
 set edge_x 39.2
+set right_x 37.2
 
 # Rows from the top edge down
 set var_y -4.0
-set couple_y -24.23
-set pad_top -42.8
+set track_y -10.6
+set couple_y -30.83
+set pad_top -49.4
 set pad_pitch 5.19
-set trim_y [expr {$pad_top - 5 * $pad_pitch - 0.35 - $trim_side / 2.0}]
+set pad_rows 5
+set trim_y [expr {$pad_top - ($pad_rows - 1) * $pad_pitch - 0.35 - $trim_side / 2.0}]
 set nmos_top [expr {$trim_y - $trim_side / 2.0 - 4.3}]
 set nmos_rows [list $nmos_top 0 -1 [expr {$nmos_top - 6.49}] h 1]
 set bank_top [expr {$nmos_top - 15.605}]
@@ -255,12 +258,13 @@ set store_y [expr {$filter_y - 19.0}]
 set vb_row_y [expr {$store_y - 22.0}]
 set cvb_y [expr {$store_y - 26.6}]
 set gate_y [expr {$var_y + 1.82}]
+set track_gate_y [expr {$track_y + 1.82}]
 
 # VARACTORS
-# Left eight on vgp, right eight on vgn; wells and bodies on vctrl.
+# Left nine on vgp, right nine on vgn; wells and bodies on vctrl.
 
-for {set j 0} {$j < 16} {incr j} {
-    place vco_cap_unit [expr {-18.45 + 2.46 * $j}] $var_y
+for {set j 0} {$j < 18} {incr j} {
+    place vco_cap_unit [expr {-20.91 + 2.46 * $j}] $var_y
 }
 wire var_body m2 [expr {-$tail_x}] [expr {$var_y - 0.22}] $tail_x [expr {$var_y + 0.22}]
 foreach s {-1 1} {
@@ -292,10 +296,27 @@ wire vb m2 -32.2 -1.1 32.2 -0.7
 wire vb m2 [expr {-$vb_x - 0.2}] [expr {$gate_y - 0.2}] -31.8 [expr {$gate_y + 0.2}]
 via vb.v2 via2 [expr {-$vb_x}] $gate_y s
 
-# FIXED CAPACITORS
-# Six rows of seven units a side, abutted, wells and bodies on vss
+# TRACKING VARACTORS
+# One row under the varactors, its n-well 1.4 um clear of theirs. The left half has its gates on
+# vgp and the right half on vgn, each track reaching the gate drop beside its coupling MIM.
+# vtrack runs along the body track to the right edge.
 
-for {set row 0} {$row < 6} {incr row} {
+set track_count 9
+set track_left [expr {-2.46 * ($track_count - 0.5)}]
+for {set j 0} {$j < 2 * $track_count} {incr j} {
+    place vco_cap_unit [expr {$track_left + 2.46 * $j}] $track_y
+}
+wire vtrack m2 [expr {$track_left - 0.6}] [expr {$track_y - 0.22}] $right_x [expr {$track_y + 0.22}]
+foreach s {-1 1} {
+    set gate [expr {$s < 0 ? "vgp" : "vgn"}]
+    wire $gate m2 [expr {$s * 0.4}] [expr {$track_gate_y - 0.22}] [expr {$s * 27.1}] [expr {$track_gate_y + 0.22}]
+    stack $gate [expr {$s * 26.8}] $track_gate_y
+}
+
+# FIXED CAPACITORS
+# Five rows of seven units a side, abutted, wells and bodies on vss
+
+for {set row 0} {$row < $pad_rows} {incr row} {
     set y [expr {$pad_top - $pad_pitch * $row}]
     for {set j 0} {$j < 7} {incr j} {
         place vco_cap_unit [expr {-1.23 - 2.46 * $j}] $y
@@ -591,6 +612,7 @@ wire vb m3 [expr {-$vb_x - 0.3}] [expr {$vb_row_y + 0.6}] [expr {-$vb_x + 0.3}] 
 label_port outp m4 [expr {-$tank_x}] -0.5
 label_port outn m4 $tank_x -0.5
 label_port vctrl m3 [expr {-$tail_x}] -0.5
+label_port vtrack m2 [expr {$right_x - 0.3}] $track_y
 foreach bit {3 2 1 0} { label_port band$bit m4 [expr {-[dict get $band_x $bit]}] -0.5 }
 label_port ib_vco m4 [expr {-$edge_x + 0.3}] [expr {$bias_y + 1.275}]
 label_port en m4 [expr {-$edge_x + 0.3}] [expr {$bias_y - 1.6}]

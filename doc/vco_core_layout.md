@@ -4,11 +4,12 @@ The oscillator core is drawn in Magic by `layout/vco_core.tcl`, which places the
 
 ## Floorplan
 
-The cell is 76.4 um wide and 350.2 um tall (26757 um², vco_core.area_um2), with x = 0 on the tank axis. From the top edge down it contains:
+The cell is 76.4 um wide and 351.3 um tall (26838 um², vco_core.area_um2), with x = 0 on the tank axis. From the top edge down it contains:
 
-- the 16 varactors in one row, xvarp on the left with their gates on vgp and xvarn on the right on vgn, in one n-well on vctrl, with the bias resistors xrbp and xrbn turned on their side at the two ends of the row,
+- the 18 varactors in one row, xvarp on the left with their gates on vgp and xvarn on the right on vgn, in one n-well on vctrl, with the bias resistors xrbp and xrbn turned on their side at the two ends of the row,
+- the 18 tracking varactors in the row below, xtrackp on the left on vgp and xtrackn on the right on vgn, in one n-well on vtrack 1.4 um clear of the varactors' well,
 - the coupling MIMs xccp and xccn, 30 x 30 um, centred on the tank spines,
-- the 84 accumulation capacitors xpadp and xpadn in six abutted rows of seven units a side, in one n-well on vss,
+- the 70 accumulation capacitors xpadp and xpadn in five abutted rows of seven units a side, in one n-well on vss,
 - the trim MIMs xcfp and xcfn, centred on the tank spines,
 - xn1 and xn2 in a row each,
 - the 15 band units stacked on the axis, 8, 4, 2 and 1 from the top,
@@ -22,6 +23,8 @@ The cell is 76.4 um wide and 350.2 um tall (26757 um², vco_core.area_um2), with
 outp and outn run as m4 spines at x = -22 and +22 um from the top edge down to the last pair row. Each spine lands on the bottom plate of its coupling MIM through two via3 above the MIM, and leaves again from the generator's m4 strip along the MIM's bottom edge, so the bottom plate carries the spine for 30 um and the m4 over the top plate stays on vgp or vgn. The trim MIMs sit under the spines, whose m4 joins their top plates, and their bottom plates reach the vss spine from the outer strip. The side of the trim MIMs is the variable trim_side at the top of the script. The rows below them and their via to vss move with it, and the script stays clean in DRC at sides of 3 and 8 um.
 
 Every tank row meets the spines on m2 through a via2 and via3 stack. The tail spines are m3 at x = ±24.5 um, the vdd spines m3 at ±27 um and the vss spines m2 at ±29.5 um. Below the tank the right tail spine drops onto the top plate of xctail, the left vdd spine runs into the bottom plate of xcfilt and on to the sources of xvbcopy, and the right vss spine continues to the strips of xctail and xcvb and to the lower end of xvbres. Each band select runs up to the top edge on a pair of m4 buses mirrored about the axis, band3 at x = ±0.5 um, band2 at ±1.5 um, band1 at ±2.5 um and band0 at ±3.5 um, so that the band wiring couples equally to outp and outn. They pass between the two coupling MIMs. Every nfet ring and every resistor's guard ring taps the substrate, which is the one ground, vss.
+
+The tracking row has its own gate tracks on m2, 1.82 um above the row's centre as in the varactor row. Each runs out to x = ±26.8 um, where a via2 and via3 stack lands it on the m4 drop from the varactor gate track to the top plate of the coupling MIM, so both rows share vgp and vgn. vtrack runs on m2 along the row's body contacts and on to the right edge, where the tracking DAC's wire will come in.
 
 The tail units' gates meet on m3 tracks at x = -19 and +19 um, which miss the gate of the diode in the third row. pdio runs on one m3 track at x = 4 um from that diode's gate down through the bias row to xbypass and the right end of xfilter. The left tail-gate track continues to xbypass's source and the left end of xfilter, and from there on m4 to the top plate of xcfilt and on to the gate of xvbcopy. vb is joined across the top edge on m2 between the outer ends of xrbp and xrbn and runs down the left edge on m3 at x = -38.7 um to the drain track of xvbcopy. That track goes on along the row over the upper end of xvbres to the top plate of xcvb.
 
@@ -45,10 +48,11 @@ The only break is the vb track on the left edge, 1.5 um outside the bottom plate
 |---|---|---|
 | outp, outn | m4 | top edge, x = -22 and +22 um |
 | vctrl | m3 | top edge, x = ±24.5 um |
+| vtrack | m2 | right edge, y = -10.6 um |
 | band3, band2, band1, band0 | m4 | top edge, x = -0.5, -1.5, -2.5, -3.5 um, with a mirrored bus of the same net at +x |
-| ib_vco | m4 | left edge, y = -285.2 um |
-| en | m4 | left edge, y = -288.0 um |
-| fast | m4 | left edge, y = -289.7 um |
+| ib_vco | m4 | left edge, y = -286.2 um |
+| en | m4 | left edge, y = -289.1 um |
+| fast | m4 | left edge, y = -290.7 um |
 | vdd | m3 | spines at x = ±27 um |
 | vss | m2 | spines at x = ±29.5 um |
 
@@ -68,12 +72,12 @@ We summed the C elements of the extracted netlist per net (`signoff extract sign
 
 | net | total | to vss | to vgp or vgn | to tail | to the other tank node | to vdd | to vb |
 |---|---|---|---|---|---|---|---|
-| outp | 224.5 fF | 93.8 fF | 79.4 fF | 16.0 fF | 6.9 fF | 3.3 fF | 1.5 fF |
-| outn | 224.3 fF | 95.6 fF | 79.4 fF | 15.4 fF | 6.9 fF | 3.3 fF | 0.1 fF |
+| outp | 218.2 fF | 87.2 fF | 79.7 fF | 16.0 fF | 6.9 fF | 3.3 fF | 1.5 fF |
+| outn | 218.0 fF | 89.0 fF | 79.7 fF | 15.4 fF | 6.9 fF | 3.3 fF | 0.0 fF |
 
-The 79.4 fF to vgp and vgn is the m4 over the top plate of xccp and xccn facing the MIM's own bottom plate, which Magic counts as m3 to m4 overlap beside the MIM device. It lies in parallel with the 1.9 pF of the coupling MIM and does not load the tank, which leaves 145 fF on each node. The previous drawing, with 14 pair units and 3 fixed capacitors a side and extracted with the same Magic settings, carried 169 fF on outp and 171 fF on outn, of which 72 fF went to the pair's n-well on tail and 27 fF across the tank.
+The 79.7 fF to vgp and vgn is the m4 over the top plate of xccp and xccn facing the MIM's own bottom plate, which Magic counts as m3 to m4 overlap beside the MIM device. It lies in parallel with the 1.9 pF of the coupling MIM and does not load the tank, which leaves 138 fF on each node. The spines cross the tracking row and take 0.5 fF from vtrack. Before the tracking row went in, with six capacitor rows, each node carried 224.4 fF, of which 94.7 fF went to vss. vtrack carries 44.1 fF, 28.4 fF of it to the substrate and 6.5 fF to each of vgp and vgn. The previous drawing, with 14 pair units and 3 fixed capacitors a side and extracted with the same Magic settings, carried 169 fF on outp and 171 fF on outn, of which 72 fF went to the pair's n-well on tail and 27 fF across the tank.
 
-The pair now couples 16 fF to tail and 7 fF across. The vss share grew from 39 to 94 fF. A trial drawing without the six capacitor rows, extracted the same way, gives 57 fF to vss and 186.5 fF in all, so the 42 units a side with their gate tracks add 37 fF to each node, about 0.9 fF a unit. Most of the rest is the bottom plate of the coupling MIM over the substrate, about 17 fF by the kit's m3 area and fringe figures.
+The pair couples 16 fF to tail and 7 fF across. A trial drawing without the six capacitor rows, extracted the same way, gives 57 fF to vss and 186.5 fF in all, so the 42 units a side with their gate tracks add 37 fF to each node, about 0.9 fF a unit. Most of the rest is the bottom plate of the coupling MIM over the substrate, about 17 fF by the kit's m3 area and fringe figures.
 
 ## Drawing the schematic
 
@@ -82,35 +86,36 @@ The schematic carries no wiring elements, because ideal elements fail LVS and th
 - the NMOS unit is redrawn for nf = 4 at 4 um a finger, with drains on the second and fourth strips, and the outer source strips tied to the ring at opposite corners, clear of the gate contacts,
 - xvbcopy is the same 16 x 4 / 0.5 device as a tail unit and is placed as the tail unit cell, with its drain track on vb, its source track on the left vdd spine and a second gate contact under the tail-gate drop from xcfilt,
 - xvbres is the kit's straight res_xhigh_po_0p69 at l = 3.4 um, with its upper contact under the vb track and its lower one on the vss track of xcvb,
+- xtrackp and xtrackn are the capacitor unit of the varactors and the fixed capacitors, so their rows abut like the others,
 - xfilter, xrbp and xrbn are the kit's straight res_xhigh_po_0p35 at l = 35, 1.2 and 1.2 um,
 - every resistor's guard ring sits on the substrate.
 
 xrbp and xrbn keep their inner contacts where the 3.5 um resistors had them, so the vgp and vgn tracks are unchanged. Their outer ends moved 2.3 um towards the axis, which shortens the vb link across the top edge.
 
-The planted fault tests/faults/layout_diode_via.patch still removes the via2 on the jumper of the diode unit, now at line 166 of the script. The patch names line 167 and applies one line off.
+The planted fault tests/faults/layout_diode_via.patch still removes the via2 on the jumper of the diode unit, at line 166 of the script, and applies without an offset.
 
 ## Results
 
-Every figure below is from `signoff run signoff/vco_core.toml` on this drawing and the schematic of 54e5510, on the extracted layout with capacitance only.
+Every figure below is from `signoff run signoff/vco_core.toml` on this drawing and its schematic, with the tracking varactors, on the extracted layout with capacitance only.
 
 | item | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
-| LVS | circuits match uniquely, 250 devices and 12 ports |
-| wiring capacitance, all nets | 1896 fF (vco_core.wiring_fF) |
-| cell area | 26757 um² (vco_core.area_um2) |
+| LVS | circuits match uniquely, 256 devices and 13 ports |
+| wiring capacitance, all nets | 1932 fF (vco_core.wiring_fF) |
+| cell area | 26838 um² (vco_core.area_um2) |
 | layout fault layout_diode_via | caught by lvs |
 | core_range_high, at least 5.10 GHz | met at tt, ss and ff, SIGNOFF PASS |
 
-The core bench (`benches/core.py`) runs one transient per corner through band 0 at 0.9 V, band 0 at 1.1 V and band 1 at 1.1 V on the extracted core, with the oscillator deck of the vco bench. Band 0 at the top of the window came out highest at every corner (top_is_highest = 1). The schematic of 55b3600 on the previous drawing reached 5.375, 5.350 and 5.388 GHz.
+The core bench (`benches/core.py`) runs one transient per corner through band 0 at 0.9 V, band 0 at 1.1 V and band 1 at 1.1 V on the extracted core, with the oscillator deck of the vco bench and vtrack at mid-scale (0.7145 V). Band 0 at the top of the window came out highest at every corner (top_is_highest = 1). The drawing before the tracking varactors reached 5.336, 5.303 and 5.359 GHz.
 
 | corner | core.fmax_ghz | band 0 at 0.9 V | band 1 at 1.1 V | bench CPU |
 |---|---|---|---|---|
-| tt | 5.336 | 5.313 | 5.294 | 34 s |
-| ss | 5.303 | 5.280 | 5.252 | 33 s |
-| ff | 5.359 | 5.338 | 5.325 | 33 s |
+| tt | 5.381 | 5.358 | 5.339 | 22 s |
+| ss | 5.347 | 5.323 | 5.294 | 26 s |
+| ff | 5.410 | 5.388 | 5.373 | 28 s |
 
-The vco, bias and model benches of signoff/rambist.toml have not been run on this drawing, so the position of band 8 and the setting of trim_side are still open.
+trim_side is 5.25 um, which puts band 8 on the target at 0.69 V at tt in the vco bench on this extraction. The bias bench on it (`signoff sim signoff/rambist.toml bias --corner tt --samples 0`) meets its rows at the four points of tt, with the C-V minimum 156 mV or more above the clamp. The tracking varactors' sizing and the vco bench's figures are in doc/notes/vco-tracking-varactor.md.
 
 ## Rebuilding
 
