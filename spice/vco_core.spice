@@ -74,7 +74,7 @@ xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds vb against the s
 * VARACTORS
 xccp vgp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF, some nine times the varactors and tracking units on its gates, since a smaller swing on them raises their AM-FM conversion. Bottom plate on the tank
 xrbp vgp vb vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2 $ about 9 kohm, so vgp follows a change of swing within 20 ns. Costs the tank 3% of its Q
-xvarp_1 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 units set the gain, about 120 MHz/V. The tracking units on the same gates cost the gain a unit
+xvarp_1 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 units set the gain, about 120 MHz/V. Eight gave 9% less once the tracking units shared the gates
 xvarp_2 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 9, as xvarp_1
 xvarp_3 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 9, as xvarp_1
 xvarp_4 vctrl vgp vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 9, as xvarp_1
@@ -98,7 +98,7 @@ xvarn_9 vctrl vgn vctrl vctrl sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 
 * TRACKING VARACTORS
 * The tracking DAC drives vtrack between 0.25 and 1.15 V. These units match the varactors above and
 * share their gates, so the frequency rises with vtrack as with vctrl, and vb reaches it through both sets.
-xtrackp_1 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 units: about 100 MHz over the DAC's range at tt and 4 MHz a code. More units raise the code step at ss
+xtrackp_1 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 units give 94 to 115 MHz over the DAC's range, 46 MHz or more each side of mid-scale. Fewer miss 45 MHz at ff, more raise the code step at ss
 xtrackp_2 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 9, as xtrackp_1
 xtrackp_3 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 9, as xtrackp_1
 xtrackp_4 vtrack vgp vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 9, as xtrackp_1
@@ -121,7 +121,7 @@ xtrackn_9 vtrack vgn vtrack vtrack sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=
 * Accumulation pfets take the place of the removed pair units. Their oxide moves the other way from
 * the mim bank between the process corners, which holds the band edges within 0.3% at ss and ff,
 * where mim alone moved them by 4%. One unit per instance keeps their body resistance, and Q, as it was.
-xpadp_1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 35 units of about 11 fF, seven fewer than before the tracking varactors
+xpadp_1 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 35 units of about 11 fF. A row of seven a side made room for the tracking varactors' capacitance
 xpadp_2 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 2 of 35, as xpadp_1
 xpadp_3 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 3 of 35, as xpadp_1
 xpadp_4 vss outp vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 4 of 35, as xpadp_1
@@ -191,7 +191,7 @@ xpadn_32 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6
 xpadn_33 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 33 of 35, as xpadn_1
 xpadn_34 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 34 of 35, as xpadn_1
 xpadn_35 vss outn vss vss sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit 35 of 35, as xpadn_1
-xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ trims band 8 onto the target with vtrack at mid-scale
+xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ trims band 8 onto the target at tt, 0.69 V, with vtrack at mid-scale
 xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ matched to xcfp
 
 * BAND BANK

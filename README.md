@@ -110,5 +110,6 @@ These stand open in `signoff/pending`, which CI prints after every run:
 - At the crossings outside CI every row is met, but the filter bench has no parameter file there, the loop bench was not run there, and at ss with low passives the tail keeps only 0.14 V of headroom (crossings, doc/crossings.md).
 - No bench runs the oscillator's start from rest with pll_ctl's timing; it was run once outside CI (start_from_rest).
 - Four controller cases of heating and cooling ramps with auto_recal fail only their check that a second search starts, because the held code now keeps lock over the whole range.
+- The tracking code step is 4.74 MHz at ss, over its row of 4 MHz, with the range rows met at every corner (rambist:spec:track_step, doc/notes/vco-tracking-code-step.md).
 
 doc/design_review.rst lists each finding with the test or run that covers it.

@@ -26,6 +26,7 @@ The oscillator core is drawn and extracted. Every other analog block is a hand-w
 | bias_en | in | ptat_bias enable |
 | osc_en | in | vco_core enable |
 | tail_fast | in | high bypasses the oscillator's tail filter, for the start |
+| vtrack | in | tracking varactor voltage, 0.25 to 1.15 V, from the tracking DAC once it is placed (the benches hold it at mid-scale, 0.7145 V) |
 | vdd, vss | supply | 1.8 V ±5% |
 
 The analog inputs above are driven by pll_ctl. The host sees pll_ctl's register port (reg_addr, reg_write, reg_wdata, reg_rdata), its lock output and rst_n.
@@ -219,6 +220,7 @@ Every open item stands in `signoff/pending`, which CI prints after every run:
 - The oscillator's pull by its tail current is -75 and -96 MHz/mA at tt and ff, over the architecture's 70 MHz/mA, and its figure of merit at 1 MHz is -177 and -173 dBc/Hz there, short of the -180 of the stretch row. Neither gates anything; the jitter rows are met at every corner.
 - The bandwidth spans 3.33 to 4.77 MHz over the corners, so its margin to either bound is small.
 - The whole transistor loop's records in doc/runs/ are of the netlists of 78604a9, before the present oscillator core (Loop model and closed loop).
+- The tracking code step is 4.74 MHz at ss against its row of 4 MHz, because no number of tracking units meets both that row and the 45 MHz half-range at ff (rambist:spec:track_step, doc/notes/vco-tracking-code-step.md).
 
 Only a run whose last line is SIGNOFF PASS is signed off.
 
@@ -226,7 +228,7 @@ Only a run whose last line is SIGNOFF PASS is signed off.
 
 The oscillator is a complementary cross-coupled LC VCO with current reuse. An NMOS and a PMOS cross-coupled pair share one current from a PMOS tail with a 1.8 pF MIM capacitor on the tail node (the core draws 1.87 mA at tt with its tail reference and varactor bias, run Q). The NMOS pair is nfet_01v8_lvt, 16 um wide, which starts the tank from a small signal at ss, -40 °C and 1.71 V (doc/notes/vco-ss-cold-start.md), following the current-reuse oscillator of "Design of a New LC VCO with Low Phase Noise and Wide Tuning Range in the 8 to 10.9 GHz Band for SONET Communication Systems" (Section III). The PMOS pair is three units a side, because the fourteen of the first drawing pulled the frequency by more than 200 MHz/mA of tail current through their own capacitance (doc/notes/vco-tail-pushing.md). The 1.6 nH coil is a pi model with a Q of 11 at 4.98 GHz and lies outside the drawn cell, whose two ports sit on its top edge 44 µm apart.
 
-Tuning uses pfet_01v8 varactors with source, drain and body on vctrl. Their gates reach the tank through 1.9 pF of MIM a side and take their DC level from vb through 9 kΩ, so their bias does not ride on the tank's common mode. vb is a copy of the tail current into res_xhigh_po, 1.04 V at tt, rising by about 1.5 mV/K so that the varactor's C-V minimum stays above the pump's clamp when hot (doc/notes/vco-varactor-bias-temperature.md). The fixed capacitance is 42 accumulation pfets a side, whose oxide moves the other way from the MIM bank between the corners, and a MIM trim. The band bank is 15 repeated MIM units with NMOS switches (8, 4, 2 and 1 units).
+Tuning uses nine pfet_01v8 varactors a side with source, drain and body on vctrl, and nine more with source, drain and body on vtrack for the tracking path. Both sets share their gates, which reach the tank through 1.9 pF of MIM a side and take their DC level from vb through 9 kΩ, so their bias does not ride on the tank's common mode. vb is a copy of the tail current into res_xhigh_po, 1.04 V at tt, rising by about 1.5 mV/K so that the varactor's C-V minimum stays above the pump's clamp when hot (doc/notes/vco-varactor-bias-temperature.md). The fixed capacitance is 35 accumulation pfets a side, whose oxide moves the other way from the MIM bank between the corners, and a MIM trim. The band bank is 15 repeated MIM units with NMOS switches (8, 4, 2 and 1 units).
 
 The tail gates sit behind a 130 kHz low-pass of 260 kΩ and about 5 pF, so the noise of ptat_bias and of the tail mirror no longer sets the jitter. pll_ctl holds tail_fast high through its bias wait, which shorts the filter's resistor, raises osc_en half way through the wait and drops tail_fast at its end, so the oscillator starts in nanoseconds and the first trial sees it within 0.33 MHz of its final frequency at the slowest point (doc/notes/vco-tail-filter-start.md).
 
@@ -236,7 +238,9 @@ With the code and vctrl held, the frequency moves by -9, -27 and +4 MHz from -40
 
 The supply moves the frequency by +33, -84 and -51 MHz/V at tt, ss and ff with band and vctrl held (vco bench, supply_pushing_mhz_v, run Q), and the tail keeps 0.31, 0.20 and 0.38 V of headroom. White supply noise of 380 nV/√Hz adds 0.3 ps at tt through this path (doc/jitter.md).
 
-The layout is described in doc/vco_core_layout.md. DRC (the kit's KLayout deck and Magic's full rules) finds no error, netgen matches the circuits (250 devices and 12 ports), and the extraction is capacitance only (run Q, `signoff run signoff/vco_core.toml`).
+The tracking varactors came in after run Q, so the oscillator figures above and in Results are those of the core without them. On the extracted core with them (`signoff sim signoff/rambist.toml vco --corner tt`, then ss and ff), with band and vctrl held at the lock point nearest the window centre, vtrack moves the frequency by 103.6, 114.7 and 94.5 MHz over the DAC's range at tt, ss and ff, at least 45.9 MHz either side of mid-scale, in code steps of 3.99, 4.74 and 3.52 MHz. The step at ss is over its row of 4 MHz (doc/notes/vco-tracking-code-step.md). The band 8 lock point lies at 0.69 V at tt, the range in the window spans 4.547 to 5.400 GHz over the corners, and the held-code drift is -17, -43 and -5 MHz at tt, ss and ff, because vb now reaches the frequency through both sets of varactors (doc/notes/vco-tracking-varactor.md).
+
+The layout is described in doc/vco_core_layout.md. DRC (the kit's KLayout deck and Magic's full rules) finds no error, netgen matches the circuits (256 devices and 13 ports), and the extraction is capacitance only (`signoff run signoff/vco_core.toml` on the drawing with the tracking varactors).
 
 ## Bias
 
