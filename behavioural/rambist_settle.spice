@@ -17,7 +17,7 @@ xpfd ref fb up upb dn dnb vdd vss pfd
 xdet up dn ref wide ib_det vdd vss phase_det
 
 * PUMP AND FILTER
-xcp up upb dn dnb vctrl_cp vint cp_en hold ib_cp vdd vss cp
+xcp up upb dn dnb vctrl_cp vint cp_en hold vdd vss ib_cp vdd vss cp
 xfilter vctrl_cp vctrl vint vss loop_filter
 
 * OSCILLATOR AND DIVIDERS

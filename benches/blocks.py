@@ -455,7 +455,7 @@ venable cp_en 0 {{vdd}}
 vhold hold 0 0
 vout out 0 0
 vprobe out pin 0
-xpump up upb dn dnb pin vint cp_en hold ib_cp vdd vss cp
+xpump up upb dn dnb pin vint cp_en hold vdd vss ib_cp vdd vss cp
 .control
 {pre}{leak}alter vup = {vdd}
 alter vupb = 0
@@ -569,7 +569,7 @@ def filter_deck(port_farads, vctrl, temp=None):
 {temp}vsupply vdd 0 {{vdd}}
 vground vss 0 0
 {bias}
-xpump vss vdd vss vdd vctrl_cp vint vdd vss ib_cp vdd vss cp
+xpump vss vdd vss vdd vctrl_cp vint vdd vss vdd vss ib_cp vdd vss cp
 xfilter vctrl_cp vctrl vint vss loop_filter
 cport vctrl 0 {port:.6g}
 {wires}
@@ -678,7 +678,7 @@ xfb_out fb_drive vss fb vdd vss div8_fb_out
 {bias}
 xpfd ref fb up upb dn dnb vdd vss pfd
 xdet up dn ref wide ib_det vdd vss phase_det
-xpump up upb dn dnb out vint vdd vss ib_cp vdd vss cp
+xpump up upb dn dnb out vint vdd vss vdd vss ib_cp vdd vss cp
 vprobe out vctrl_cp 0
 xfilter vctrl_cp vctrl vint vss loop_filter
 cport vctrl 0 {port:.6g}

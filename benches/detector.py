@@ -64,7 +64,7 @@ rfb fb_src fb {FB_SOURCE_OHMS}
 xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
 xref ref_in ref clk_ctl vdd vss ref_buf
 xpfd ref fb up upb dn dnb vdd vss pfd
-xpump up upb dn dnb vctrl_cp vint vdd vss ib_cp vdd vss cp
+xpump up upb dn dnb vctrl_cp vint vdd vss vdd vss ib_cp vdd vss cp
 xfilter vctrl_cp vctrl vint vss loop_filter
 xdet up dn ref wide ib_det vdd vss phase_det
 

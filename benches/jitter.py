@@ -491,7 +491,7 @@ vhold hold 0 0
 vint vint 0 {vctrl:.6g}
 vout held 0 dc {vctrl:.6g} ac 0
 rsense held out 1 noisy=0
-xpump up upb dn dnb out vint cp_en hold ib_cp vdd vss cp
+xpump up upb dn dnb out vint cp_en hold vdd vss ib_cp vdd vss cp
 .control
 {pre}noise v(held,out) vout dec {points} {low:g} {high:g}
 setplot previous

@@ -334,7 +334,7 @@ xload_vco ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 xload_buf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_cml ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_det ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpump vss vdd vss vdd vctrl_cp vint vss vdd ib_cp vdd vss cp
+xpump vss vdd vss vdd vctrl_cp vint vss vdd vdd vss ib_cp vdd vss cp
 xfilter vctrl_cp vctrl vint vss loop_filter
 .control
 %sop

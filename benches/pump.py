@@ -32,6 +32,10 @@ AVERAGE_CYCLES = 4
 EXTRA_RUNS = 2
 OFFSET_TOLERANCE = 1.5e-12    # the line through the trials misses the zero by up to about 1.3 ps
 
+# Current codes other than code 2, the one that every other run uses
+CODE_RATIOS = {0: 0.75, 1: 0.875, 3: 1.125}
+CODE_GRID = ((WINDOW[0], 0.5, 0.05), (0.6, WINDOW[1], 0.1))    # the mismatch is flat above 0.5 V
+
 BIAS_LOADS = """
 * BIAS TERMINATIONS
 xload_vco ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -115,7 +119,7 @@ vsupply vdd 0 {{vdd}}
 vground vss 0 0
 xbias_se vdd {se} vdd vss ptat_bias
 {loads}
-xsearch vss vdd vss vdd search vint_se vss vdd ib_se vdd vss cp
+xsearch vss vdd vss vdd search vint_se vss vdd vdd vss ib_se vdd vss cp
 xfilter_se search search_vco vint_se vss loop_filter
 cvco_se search_vco 0 {cvco}
 .control
@@ -143,8 +147,8 @@ vprobe_dn out out_dn 0
 xbias_up vdd {up} vdd vss ptat_bias
 xbias_dn vdd {dn} vdd vss ptat_bias
 {loads}
-xup vdd vss vss vdd out_up out vdd vss ib_up vdd vss cp
-xdn vss vdd vdd vss out_dn out vdd vss ib_dn vdd vss cp
+xup vdd vss vss vdd out_up out vdd vss vdd vss ib_up vdd vss cp
+xdn vss vdd vdd vss out_dn out vdd vss vdd vss ib_dn vdd vss cp
 .control
 {pre}dc vout {start} {stop} 0.01
 let up = -i(vprobe_up)
@@ -158,6 +162,55 @@ wrdata sweep.txt up dn
     folder = bl.run("pump_sweep", body)
     sweep = bl.read_table(os.path.join(folder, "sweep.txt"))
     return sweep[list(sweep)[0]], sweep["up"], sweep["dn"]
+
+
+def code_sweeps():
+    """Held-on up and down currents over the window at the other codes, as pump_sweep does at code 2."""
+    pins = ["ib_vco", "ib_buf", "ib_cml", "ib_det"]
+    runs = ""
+    for code in sorted(CODE_RATIOS):
+        runs += "alter vcode1 dc = %g\nalter vcode0 dc = %g\n" % (bl.VDD if code & 2 else 0, bl.VDD if code & 1 else 0)
+        for part, (start, stop, step) in enumerate(CODE_GRID):
+            runs += ("dc vout %g %g %g\nlet up = -i(vprobe_up)\nlet dn = i(vprobe_dn)\nwrdata code%d_%d.txt up dn\n"
+                     % (start, stop, step, code, part))
+    body = """
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vout out 0 0.7
+vcode1 icp1 0 0
+vcode0 icp0 0 0
+vprobe_up out out_up 0
+vprobe_dn out out_dn 0
+xbias_up vdd {up} vdd vss ptat_bias
+xbias_dn vdd {dn} vdd vss ptat_bias
+{loads}
+xup vdd vss vss vdd out_up out vdd vss icp1 icp0 ib_up vdd vss cp
+xdn vss vdd vdd vss out_dn out vdd vss icp1 icp0 ib_dn vdd vss cp
+.control
+{pre}{runs}.endc
+""".format(up=" ".join(p + "_up" for p in pins[:3]) + " ib_up ib_det_up",
+           dn=" ".join(p + "_dn" for p in pins[:3]) + " ib_dn ib_det_dn",
+           loads="".join(termination(p + s) for s in ("_up", "_dn") for p in pins),
+           pre=bl.CONTROL_PRE, runs=runs)
+    folder = bl.run("pump_codes", body)
+    currents = {}
+    for code in CODE_RATIOS:
+        voltage, up, dn = [], [], []
+        for part in range(len(CODE_GRID)):
+            table = bl.read_table(os.path.join(folder, "code%d_%d.txt" % (code, part)))
+            voltage += table[list(table)[0]]
+            up += table["up"]
+            dn += table["dn"]
+        currents[code] = (voltage, up, dn)
+    return currents
+
+
+def worst_mismatch(voltage, up, dn, top):
+    worst = 0.0
+    for v, iu, idn in zip(voltage, up, dn):
+        if WINDOW[0] - 1e-9 <= v <= top + 1e-9:
+            worst = max(worst, abs(200.0 * (iu - idn) / (iu + idn)))
+    return worst
 
 
 def clamp_level(voltage, up):
@@ -222,7 +275,7 @@ xbias vdd ib_vco ib_buf ib_cml ib_cp ib_det vdd vss ptat_bias
 xpfd ref fb up upb dn dnb vddl vss pfd
 xdetector up dn ref wide ib_det vddl vss phase_det
 cwide wide 0 5f
-xpump up upb dn dnb out vint vdd vss ib_cp vdd vss cp
+xpump up upb dn dnb out vint vdd vss vdd vss ib_cp vdd vss cp
 vprobe out vctrl_cp 0
 xfilter vctrl_cp vctrl vint vss loop_filter
 cvco vctrl 0 {cvco}
@@ -333,11 +386,8 @@ def bench():
     clamp_v = clamp_level(voltage, up)
     icp_up, icp_dn = interpolate(voltage, up, vlock), interpolate(voltage, dn, vlock)
     top = min(WINDOW[1], clamp_v - 0.02)
-    worst = 0.0
-    for v, iu, idn in zip(voltage, up, dn):
-        if WINDOW[0] - 1e-9 <= v <= top + 1e-9:
-            mismatch = 200.0 * (iu - idn) / (iu + idn)
-            worst = max(worst, abs(mismatch))
+    worst = worst_mismatch(voltage, up, dn, top)
+    coded = code_sweeps()
 
     filter_fit, bandwidth, margin = linear_estimate(0.5 * (icp_up + icp_dn), kvco, c_vco, vlock)
 
@@ -355,6 +405,13 @@ def bench():
     bl.emit("icp_up_ua", icp_up * 1e6)
     bl.emit("icp_dn_ua", icp_dn * 1e6)
     bl.emit("icp_mismatch_pct", worst)
+    for code, nominal in sorted(CODE_RATIOS.items()):
+        code_voltage, code_up, code_dn = coded[code]
+        up_k, dn_k = interpolate(code_voltage, code_up, vlock), interpolate(code_voltage, code_dn, vlock)
+        bl.emit("icp_up_ua_code%d" % code, up_k * 1e6)
+        bl.emit("icp_dn_ua_code%d" % code, dn_k * 1e6)
+        bl.emit("icp_ratio_code%d" % code, max(up_k / icp_up, dn_k / icp_dn, key=lambda ratio: abs(ratio - nominal)))
+        bl.emit("icp_mismatch_pct_code%d" % code, worst_mismatch(code_voltage, code_up, code_dn, top))
     bl.emit("reset_overlap_ps", overlap)
     bl.emit("kvco_mhz_v", kvco / 1e6)
     bl.emit("lock_band", band)

@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb out vint cp_en hold ib_cp vdd vss
+.subckt cp up upb dn dnb out vint cp_en hold icp1 icp0 ib_cp vdd vss
 
 * CONTROL INVERTERS
 xenp cp_enb cp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
@@ -22,7 +22,7 @@ xcptl ptail vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF keeps dump steps off
 xnng vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode sets the nfet cascode gate near 0.9 V
 
 * MAIN UP SOURCE
-xpus psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ 500 uA, ten times the reference
+xpus psrc pbias_main vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ 500 uA, ten times the reference
 xpuc pcas vcasp_main psrc vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ cascode, output resistance
 * The dump paths copy the series enable devices, so pcas and ncas stay put when the current
 * changes side. With a single dump switch they moved by a switch drop at every pulse edge.
@@ -33,7 +33,7 @@ xpude dump upen_b upd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.92 
 xpudo dump upen pcas vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ dumps while disabled, so the source stays biased for the first up pulse
 
 * MAIN DOWN SINK
-xnds nsrc ib_cp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ fixed 400 uA, twenty times ib_cp
+xnds nsrc nfixed vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ fixed 400 uA at code 2, twenty times ib_cp
 xndt nsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ trimmed 100 uA, long so nbias sits inside the follower range
 xndc ncas vcasn nsrc vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18 $ cascode, 3 um fingers like the replica
 xndo dno dn ncas vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ steers from out while dn is high
@@ -43,14 +43,14 @@ xndde dump cp_en dnd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=
 xnddo dump cp_enb ncas vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ dumps while disabled
 
 * REPLICA
-xprs prsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ one tenth of the up source
+xprs prsrc pbias_main vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ one tenth of the up source
 xprc prcas vcasp prsrc vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ cascode
 xprw prsw vss prcas vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ closed switch, one tenth of xpuo
 xprw2 rep vss prsw vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ closed switch, one tenth of xpuoe
 xnrw nrsw vdd nrcas vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ closed switch, one tenth of xndo
 xnrw2 rep vdd nrsw vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ closed switch, one tenth of xndoe
 xnrc nrcas vcasn nrsrc vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ cascode
-xnrs nrsrc ib_cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ one tenth of xnds
+xnrs nrsrc nfixed vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ one tenth of xnds
 xnrt nrsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ one tenth of xndt
 xrrep rep out vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 660 kohm to out gives the replica node a finite impedance, so the amplifier output keeps the only slow pole
 
@@ -77,9 +77,12 @@ xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF holds dump through s
 * The varactor's C-V minimum falls by about 0.6 mV/K, so the clamp must not rise when hot. Its
 * resistor is res_xhigh_po, flat over temperature in the kit model, where res_high_po added
 * 514 ppm/K. The cascode holds the copy's drain as the main source's, so vclamp does not follow vdd.
+* The diode on vclamp is always reverse biased. It keeps DC solutions off a false root of the
+* xhigh_po model, with vclamp near -3 kV and the clamp tripped, which a mismatch sample at ss reached.
 xpcr clampsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 18 uA copy of the bandgap-like reference
 xpcrc vclamp vcasp clampsrc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode, as xpuc
 xrcl vclamp vss vss sky130_fd_pr__res_xhigh_po_0p35 l=9 $ about 66 kohm, vclamp near 1.10 V at tt
+xdcl vss vclamp sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 $ 1 um square, only a few fF on vclamp
 xnct cmpt ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA comparator tail
 xnca cmpa vclamp cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
 xncb cmpo vint cmpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator pair
@@ -129,5 +132,47 @@ xnih3 ibot holdv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=1
 xnih4 ibot holdv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xnsh
 xtin vint holdv vsearch_int vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ vint hold gate
 xtip vint holdv_b vsearch_int vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ vint hold gate
+
+* CURRENT CODE
+xk0p icp0_b icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
+xk0n icp0_b icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
+xk1p icp1_b icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
+xk1n icp1_b icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
+xkp1 code2_b icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand, low only at code 2
+xkp2 code2_b icp0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+xkn1 code2_b icp1 kmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+xkn2 kmid icp0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+xksp code2 code2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
+xksn code2 code2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
+
+* SCALED REFERENCE
+* Codes 0, 1 and 3 run six, seven and nine 10 uA units into eight fingers of the pfet reference,
+* which gives 6/8, 7/8 and 9/8 of the code 2 current.
+xnsb scale_legs ib_cp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ six units, a copy of xnpd
+xnsu1 scale_unit1 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 2 um finger as xnref
+xnsw1 scale_legs icp0 scale_unit1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, under 10 mV at 10 uA
+xnsu2 scale_unit2 ib_cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, 2 um fingers
+xnsw2 scale_legs icp1 scale_unit2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, twice xnsw1 for twice the current
+xnse pbias_scaled code2_b scale_legs vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ enable, wide so that 90 uA drops under 15 mV
+xpsd pbias_scaled pbias_scaled vdd vdd sky130_fd_pr__pfet_01v8 w=35.2 l=0.5 nf=8 ad=5.104 as=6.38 pd=37.52 ps=46.9 $ eight 4.4 um fingers of xppd
+
+* SCALED FIXED SINK GATE
+* Codes 0 and 1 cut the fixed sink much further than the code, so the trim device carries more of
+* the down current. A fixed sink that followed the code left the mismatch at 0.3 V near 3% at ss
+* (doc/notes/pump-current-code.md). The finger current of xnsd is 0.25, 0.44 and 1.19 times that
+* of xnref at codes 0, 1 and 3.
+xpsf nfixed_scaled pbias_scaled vdd vdd sky130_fd_pr__pfet_01v8 w=52.8 l=0.5 nf=12 ad=7.656 as=8.932 pd=56.28 ps=65.66 $ twelve fingers of xpsd, 1.5 times its current
+xnss nfixed_scaled ib_cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ takes 40 uA back
+xnst scale_sub ib_cp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ takes 30 uA more at codes 0 and 1
+xnsw3 nfixed_scaled icp1_b scale_sub vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, as xnsw1
+xnsd nfixed_scaled nfixed_scaled vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ eight 2 um fingers of xnref
+
+* BIAS SELECT
+* At code 2 the up source and the fixed sink take their gates from pbias and ib_cp through closed
+* switches, and the scaled reference is off.
+xmpa pbias_main code2 pbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 100 ohm, small beside the reference diode
+xmpb pbias_main code2_b pbias_scaled vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmpa
+xmna nfixed code2 ib_cp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmpa
+xmnb nfixed code2_b nfixed_scaled vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmpa
 
 .ends cp

@@ -10,7 +10,8 @@ xdet up dn ref wide ib_det vdd vss phase_det
 
 * PUMP AND FILTER
 * Kvco is positive below the varactor's C-V minimum, so up (fb late) charges vctrl.
-xcp up upb dn dnb vctrl_cp vint cp_en hold ib_cp vdd vss cp
+* The pump's current code is tied to code 2 (icp1 high, icp0 low).
+xcp up upb dn dnb vctrl_cp vint cp_en hold vdd vss ib_cp vdd vss cp
 xfilter vctrl_cp vctrl vint vss loop_filter
 
 * OSCILLATOR

@@ -258,6 +258,15 @@ A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by
 
 The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 216 to 433 ps over the corners. phase_det compares the error pulse with an RC delay, res_high_po into the gate capacitance of an nfet, sensed at mid-rail, so its threshold takes no bias current (doc/notes/edge-rc-comparator.md). The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). While hold is high, one transmission gate holds vctrl_cp at vsearch and a second drives vint there too, so the C1 node is at vsearch before the first band trial. The pump reference is a bandgap-like voltage over res_high_po, so Icp·R1 stays near 7 V over the corners.
 
+The pump has a 2-bit current code on icp1 and icp0, static CMOS inputs that change only at calibration, so that the high bands, which have less Kvco, can run more current. Code 2 (icp1 high, icp0 low) is the pump described above. Codes 0, 1 and 3 switch the up source and the fixed part of the down sink to a second reference of six, seven or nine 10 uA units into eight diode fingers, and the replica trims the down current to the up current at every code (doc/notes/pump-current-code.md). The clamp level does not depend on the code. rambist ties the code to 2 (icp1 to vdd, icp0 to vss). Currents at the pump bench's lock point, from `signoff sim signoff/rambist.toml pump --corner C --samples 0` (pump schematic, lock point on the extracted core):
+
+| code | icp1, icp0 | Icp up / down at tt (uA) | at ss (uA) | at ff (uA) | against code 2, tt / ss / ff | mismatch over 0.3 to 1.1 V, tt / ss / ff (%) |
+|---|---|---|---|---|---|---|
+| 0 | low, low | 376 / 376 | 333 / 334 | 431 / 429 | 0.7577 / 0.7582 / 0.7575 | 0.53 / 0.54 / 0.41 |
+| 1 | low, high | 436 / 437 | 384 / 386 | 502 / 500 | 0.8790 / 0.8741 / 0.8835 | 0.41 / 0.53 / 0.45 |
+| 2 | high, low | 496 / 497 | 439 / 441 | 569 / 566 | 1 | 1.26 / 1.81 / 0.49 |
+| 3 | high, high | 555 / 555 | 487 / 489 | 641 / 638 | 1.1178 / 1.1099 / 1.1273 | 0.99 / 1.07 / 0.45 |
+
 The loop filter is passive and third order: R1 13.0 kΩ and C1 16 pF, C2 0.1 pF, R3 1.65 kΩ and C3 0.1 pF of MIM. The pump's output adds about 0.25 pF to C2, and the extracted varactor wiring and the route bring C3 to 0.32 to 0.36 pF. The zero sits near 770 kHz. The filter brings out its C1 node as vint, and the pump's clamp compares vint, not the pump output, because each up pulse lifts the pump output by up to Icp·R1 and a clamp on the output would block acquisition from a large phase error. Above the clamp the up current is steered to dump.
 
 ## Loop model and closed loop

@@ -10,6 +10,7 @@ The pump follows the replica-feedback scheme of "Design of a Low-Power Low-Noise
 | vint | in | C1 node of the loop filter, watched by the clamp |
 | cp_en | in | low steers both currents to dump, and out is driven by nothing |
 | hold | in | high connects out to vsearch through a transmission gate |
+| icp1, icp0 | in | static current code. Code 2 (icp1 high, icp0 low) gives the currents below, and codes 0, 1 and 3 give 0.75, 0.875 and 1.125 of them (pump-current-code.md) |
 | ib_cp | in | 20 uA from ptat_bias into a diode nfet |
 | vdd, vss | supply | |
 
@@ -43,6 +44,7 @@ benches/pump.py runs, at one corner:
 - a band search and two gain points on the transistor oscillator (vco_core, coil, vco_buffer, div2_cml) for the lock vctrl and Kvco;
 - an .ac run for the capacitance of the oscillator's vctrl port at that point;
 - a DC sweep of the held-on up and down currents from 0.2 to 1.4 V, each pump with its own ptat_bias, which gives Icp, the mismatch over the window and the clamp level (where the up current falls to 1% of its mid-window value);
+- a DC sweep of the same two pumps at current codes 0, 1 and 3, in 50 mV steps up to 0.5 V and 0.1 V steps above, which gives their currents at the lock point against code 2 and their mismatch over the window;
 - an operating point with hold high for vsearch;
 - an .ac run of loop_filter loaded by the measured port capacitance, for R1 and the exact open loop with a lag of Tref/2 plus 1 ns;
 - transient runs of ptat_bias, pfd, phase_det, cp and loop_filter with ref and fb as 155.52 MHz clocks (60 ps edges through 50 ohm), started at the lock vctrl, with the fb delay searched until the mean pump current over the last six cycles is zero (a step on the measured Icp, then secant steps, eight runs at most).
