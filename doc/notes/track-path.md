@@ -12,7 +12,7 @@ We follow the plan. The new oscillator core drifts by only -9, -27 and +4 MHz fr
 
 ## Not yet done
 - spice/rambist.spice does not yet place vco_track and vint_window or bring out track, icp, vint_hi and vint_lo, and the loop bench's decks do not drive them.
-- cp's current code is not merged, so the model bench's pump ratios cannot run.
+- The pump's current code is built (doc/notes/pump-current-code.md: ratios 0.758, 0.874 to 0.884 and 1.110 to 1.127 of code 2 over the corners, code 2 unchanged), but its eight mismatch samples at tt have not been run through signoff, and no bench has yet driven the code from pll_ctl.
 - The core with nine tracking units a side (drawn, vco_core SIGNOFF PASS) misses the code step at ss (4.74 MHz against 4, doc/notes/vco-tracking-code-step.md), and with vtrack held by an ideal source in the vco bench its held-code drift grew to -17, -43 and -5 MHz and its supply pushing to -120, -252 and -217 MHz/V at tt, ss and ff (from -9, -27 and +4 MHz and +33, -84 and -51 MHz/V), because vb now reaches the frequency through both sets of varactors. The tracking varactor's bias must be reworked before the core can replace the one on main.
 - `make model-params` has not been run, so the committed parameter files lack the tracking keys and `make logic` cannot read them.
 - ICP_BAND_LOW and ICP_BAND_HIGH (5 and 10) are not yet chosen from data. On synthetic tracking figures (100 MHz/V, 29 mV a code) added to the parameter files of 0908608, a ramp from 105 C to -40 C at ss with the target 30 MHz low held vctrl at 0.44 to 0.47 V through 9 tracking steps, but code 1 on band 5 took the bandwidth to 2.95 MHz there.
