@@ -79,6 +79,7 @@ The bench writes the table of L(f) by source to `phase_noise.txt` in its run fol
 
 ### What is left out
 
+- The thermal noise of every res_xhigh_po body. The combined models give that body a resistance that is an expression of its own voltage, and ngspice's .noise gives such a resistor no thermal noise (a lone res_xhigh_po_0p35 of 1.29 Mohm reads 1.93 nV/√Hz against 146 nV/√Hz). So run Q's figures leave out the tail filter's 260 kohm (xfilter), the varactor bias (xvbres, xrbp, xrbn), ptat_bias's xrcas and the pump's xrrep and xrcl. A hand estimate of the largest, xfilter's 4kTR into the tail gates through 13.6 mS of tail transconductance and the tail gain of -75 MHz/mA, shaped by the same linear loop, gives about 0.10 ps at tt, which adds 0.01 ps to the total in quadrature. That is an estimate by hand, not a simulation.
 - Noise of the supply. The vco bench measures the oscillator's supply pushing, and the supply noise that the estimate leaves out is stated below. Noise of vctrl's source other than R1 and R3 is also left out, and the loop filter's capacitors and the pump's leakage while it is off are noiseless in the model.
 - The slow part of a kick's phase response. After the fast amplitude transient (about two cycles) a kick leaves a drift of some 3 fs a cycle while the tail node follows the amplitude. Only its first cycles are in the ISF, and the tail's own path goes through the measured bias gain.
 - The frequency dependence of the tail gain. Its value 16 ns after the step, while the frequency still creeps, is used from 10 kHz to 77.76 MHz.
