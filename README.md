@@ -107,7 +107,7 @@ Every part of the specification is built: the analog loop with its drawn and ext
 These stand open in `signoff/pending`, which CI prints after every run:
 
 - The pump's locked offset at the pfd pins reaches 31.3 ps at ss and -40 °C, over the architecture's budget of 20 ps, with at least 24.3 ps of comparator margin at every end (comparator_centre).
-- At the crossings outside CI every row is met, but the filter bench has no parameter file there, the loop bench was not run there, and at ss with low passives the tail keeps only 0.14 V of headroom (crossings, doc/crossings.md).
+- At the crossings outside CI every gating row is met, and the tail-gain and figure-of-merit stretch rows miss at ff_hot and ff_passive_high. The filter bench has no parameter file there, the loop bench was not run there, and at ss with low passives the tail keeps only 0.14 V of headroom (crossings, doc/crossings.md).
 - No bench runs the oscillator's start from rest with pll_ctl's timing; it was run once outside CI (start_from_rest).
 - Four controller cases of heating and cooling ramps with auto_recal fail only their check that a second search starts, because the held code now keeps lock over the whole range.
 

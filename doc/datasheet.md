@@ -120,7 +120,7 @@ Every row of the specification at every corner, from run Q, the clean-clone CI r
 | supply pushing, band and vctrl held (MHz/V) | printed | +33 | -84 | -51 | | vco, extracted core |
 | tail headroom (V) | printed | 0.31 | 0.20 | 0.38 | | vco, extracted core |
 
-The core row comes from `signoff run signoff/vco_core.toml` in run Q, which also passed DRC, LVS, extraction and its fault. The jitter figure is an estimate from the oscillator's impulse sensitivity function and the .noise of every source, shaped by the loop (doc/jitter.md): at ss 0.57 ps comes from the pump, 0.19 ps from the edges, 0.10 ps from the varactor gate bias, 0.06 ps from the oscillator and 0.01 ps from ptat_bias through the tail. ngspice's devices are silent in transient, so no transient's jitter is given as random jitter. On the core of ceb38a2 the same estimate gave 2.49, 1.31 and 2.83 ps at tt, ss and ff; the Oscillator section below says what changed.
+The core row comes from `signoff run signoff/vco_core.toml` in run Q, which also passed DRC, LVS, extraction and its fault. The jitter figure is an estimate from the oscillator's impulse sensitivity function and the .noise of every source, shaped by the loop (doc/jitter.md), except the thermal noise of the res_xhigh_po resistors, which ngspice's .noise leaves silent (about 0.10 ps at tt from the tail filter by a hand estimate, doc/jitter.md): at ss 0.57 ps comes from the pump, 0.19 ps from the edges, 0.10 ps from the varactor gate bias, 0.06 ps from the oscillator and 0.01 ps from ptat_bias through the tail. ngspice's devices are silent in transient, so no transient's jitter is given as random jitter. On the core of ceb38a2 the same estimate gave 2.49, 1.31 and 2.83 ps at tt, ss and ff; the Oscillator section below says what changed.
 
 The model follows the settling run and the ten transistor cycles within 7.0, 9.9 and 12.4% of the step at tt, ss and ff. On the core of run P it was 19.8% at tt, where the pump slewed vctrl_cp past the varactor's C-V minimum; with the new core's tuning the settling run's vctrl peaks at 1.36, 1.21 and 1.51 V.
 
@@ -213,10 +213,11 @@ The whole loop draws 12.00 mW at ss and 16.39 mW at ff (loop bench, ten transist
 Every open item stands in `signoff/pending`, which CI prints after every run:
 
 - The pump's switching charge moves the locked point at the pfd pins from -13.3 ps (ff, 105 °C) to 31.3 ps (ss, -40 °C). The ss end is outside the architecture's budget of 20 ps. The comparator keeps at least 24.3 ps of margin on either side at every end of the CI corners, and no locked wide read was seen (comparator_centre, doc/notes/pump-hot-ff-offset.md).
-- At the crossings outside CI every row that was run is met (doc/crossings.md), but the filter bench has no parameter file for those corners and the loop bench was not run there. At ss with low passives the tail keeps only 0.14 V of headroom and the supply pushing rises to -185 MHz/V.
+- At the crossings outside CI every gating row that was run is met (doc/crossings.md), and the tail-gain and figure-of-merit stretch rows miss at ff_hot and ff_passive_high (-73 and -110 MHz/mA, -173.9 and -177.0 dBc/Hz). The filter bench has no parameter file for those corners and the loop bench was not run there. At ss with low passives the tail keeps only 0.14 V of headroom and the supply pushing rises to -185 MHz/V.
 - No bench runs the oscillator's start from rest with pll_ctl's timing: the bias bench's settling row starts from the DC point. It was run once outside CI at tt and at ss, -40 °C and 1.71 V (start_from_rest, doc/notes/vco-tail-filter-start.md).
 - Four controller cases of heating and cooling ramps with auto_recal expect a second search, and none starts because the held code now keeps lock over the whole range; they stand as listed misses.
 - The oscillator's pull by its tail current is -75 and -96 MHz/mA at tt and ff, over the architecture's 70 MHz/mA, and its figure of merit at 1 MHz is -177 and -173 dBc/Hz there, short of the -180 of the stretch row. Neither gates anything; the jitter rows are met at every corner.
+- The jitter estimate leaves out the thermal noise of every res_xhigh_po resistor, which ngspice's .noise gives none. A hand estimate of the largest, the tail filter, is about 0.10 ps at tt (doc/jitter.md).
 - The bandwidth spans 3.33 to 4.77 MHz over the corners, so its margin to either bound is small.
 - The whole transistor loop's records in doc/runs/ are of the netlists of 78604a9, before the present oscillator core (Loop model and closed loop).
 
