@@ -1,8 +1,10 @@
 * SETTLING TOP LEVEL
 * spice/rambist.spice with vco_divider_behav in place of the oscillator, its buffer and
-* the divider chain up to div8's fb output stage.
+* the divider chain up to div8's fb output stage. The tracking DAC and the window comparators
+* are left out: the behavioural oscillator has no tracking input, and the settling runs end
+* long before the tracking code could step.
 
-.subckt rambist_settle ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en vdd vss
+.subckt rambist_settle ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en icp1 icp0 vdd vss
 + grid_latency=0 sharpness=30 t_armed=5e-9
 
 * BIAS
@@ -17,7 +19,7 @@ xpfd ref fb up upb dn dnb vdd vss pfd
 xdet up dn ref wide ib_det vdd vss phase_det
 
 * PUMP AND FILTER
-xcp up upb dn dnb vctrl_cp vint cp_en hold vdd vss ib_cp vdd vss cp
+xcp up upb dn dnb vctrl_cp vint cp_en hold icp1 icp0 ib_cp vdd vss cp
 xfilter vctrl_cp vctrl vint vss loop_filter
 
 * OSCILLATOR AND DIVIDERS

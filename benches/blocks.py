@@ -16,6 +16,8 @@ TOP = os.path.join(bl.ROOT, "spice", "rambist.spice")
 BIAS_PINS = ("ib_vco", "ib_buf", "ib_cml", "ib_cp", "ib_det")
 # Tracking DAC at mid-scale (code 16), where a bench holds vtrack unless it measures the tracking
 TRACK_MID = 0.7145
+TRACK_MID_CODE = 16
+CONTROLLER = os.path.join(bl.ROOT, "rtl", "pll_ctl.sv")
 TERMINATION = "sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 # Clock output and next divider stage, as rambist loads the oscillator
@@ -134,6 +136,30 @@ def wire_loads(nodes):
     if found != set(nodes):
         raise bl.BenchError("rambist.spice has no wire load on %s" % ", ".join(sorted(set(nodes) - found)))
     return "\n".join(lines)
+
+
+def controller_parameter(name):
+    """An integer parameter of pll_ctl, read from its source so that a bench follows the logic."""
+    import re
+    with open(CONTROLLER) as handle:
+        found = re.findall(r"parameter\s+int\s+%s\b[^=]*=\s*(\d+)" % name, handle.read())
+    if len(found) != 1:
+        raise bl.BenchError("pll_ctl.sv has %d parameters %s" % (len(found), name))
+    return int(found[0])
+
+
+def icp_code(band):
+    """The pump current code that pll_ctl sets for a band, by its rule (doc/pll_ctl.md)."""
+    if band <= controller_parameter("ICP_BAND_LOW"):
+        return 1
+    if band >= controller_parameter("ICP_BAND_HIGH"):
+        return 3
+    return 2
+
+
+def track_levels(code):
+    """Levels of the tracking code's bits, track4 first."""
+    return ["{vdd}" if code & (1 << bit) else "0" for bit in (4, 3, 2, 1, 0)]
 
 
 def band_levels(band):

@@ -180,6 +180,11 @@ def bits(band):
     return ["vdd" if band & (1 << index) else "vss" for index in (3, 2, 1, 0)]
 
 
+def code_bits(code, width):
+    """Nodes that tie a code's bits high or low, most significant first."""
+    return ["vdd" if code & (1 << index) else "vss" for index in range(width - 1, -1, -1)]
+
+
 def band_sources(band):
     return "\n".join("vband%d band%d 0 %s" % (bit, bit, "{vdd}" if band & (1 << bit) else "0")
                      for bit in (3, 2, 1, 0))
@@ -491,7 +496,8 @@ def transistor_deck(band, vctrl, cycles):
     early = release + T_REF + 2e-9
     return """
 .include {top}
-xdut ref_in clk_p clk_n clk_ctl fb_half wide {bits} cp_en vss div_rst bias_en osc_en tail_fast vtrack vdd vss rambist
+xdut ref_in clk_p clk_n clk_ctl fb_half wide {bits} cp_en vss div_rst bias_en osc_en tail_fast
++ {track} {icp} vint_hi vint_lo vdd vss rambist
 {reference}
 * ENABLES
 * Bias and oscillator run from the start, so the tail bias has settled by the release.
@@ -505,8 +511,10 @@ rosc_en osc_source osc_en 1k
 vtail_fast tail_source 0 {{vdd}}
 rtail_fast tail_source tail_fast 1k
 
-* TRACKING DAC AT MID-SCALE
-vtrack vtrack 0 {track}
+* TRACKING AND PUMP CODES
+* The tracking code stays at mid-scale ({track_code}), where pll_ctl starts it at every search; ten
+* reference cycles are far shorter than its settling time. The pump code is the one that pll_ctl
+* sets for this band ({icp_code}).
 
 * RELEASE
 * A flop on clk_ctl with the controller's delays takes div_rst low and cp_en high on
@@ -522,6 +530,8 @@ aoutputs [released_d held_d] [cp_en div_rst] bridge_out
 * LOADS
 cfb_half fb_half 0 10f
 cwide wide 0 10f
+cvint_hi vint_hi 0 10f
+cvint_lo vint_lo 0 10f
 cclk_ctl clk_ctl 0 10f
 cclk_p clk_p 0 50f
 cclk_n clk_n 0 50f
@@ -542,7 +552,9 @@ resume
 let osc = v(xdut.outp) - v(xdut.outn)
 wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vctrl_cp) v(xdut.vint) v(div_rst) osc i(vsupply)
 .endc
-""".format(top=TOP, bits=" ".join(bits(band)), reference=reference(), bridges=bridges(), track=blocks.TRACK_MID,
+""".format(top=TOP, bits=" ".join(bits(band)), reference=reference(), bridges=bridges(),
+           track=" ".join(code_bits(blocks.TRACK_MID_CODE, 5)), track_code=blocks.TRACK_MID_CODE,
+           icp=" ".join(code_bits(blocks.icp_code(band), 2)), icp_code=blocks.icp_code(band),
            arm=release - 1.5 * T_REF, arm_end=release - 1.5 * T_REF + 0.1e-9,
            flop_delay=CONTROLLER_DELAY - 1e-12, ic=filter_ic(vctrl, "xdut"), pre=bl.CONTROL_PRE,
            step=STEP_PS, stop=stop, early=early)
@@ -735,7 +747,7 @@ def settling_deck(curve, vctrl, gate_grid, sharpness, t_armed, stop, delay):
 .include {behavioural}/rambist_settle.spice
 {ftune}
 {qwells}
-xdut ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en vdd vss rambist_settle
+xdut ref_in clk_ctl fb_half wide cp_en hold div_rst bias_en icp1 icp0 vdd vss rambist_settle
 + grid_latency={grid:.6g} sharpness={sharpness:.4g} t_armed={armed:.6g}
 {reference}
 * BIAS
@@ -754,21 +766,23 @@ rbias_en bias_source bias_en 1k
 ainputs [clk_ctl fb_half wide] [clock_d half_d wide_d] bridge_in
 aregisters [rst_n_d addr3_d addr2_d addr1_d addr0_d write_d data7_d data6_d data5_d data4_d data3_d
 + data2_d data1_d data0_d] registers
-* The window comparators are tied low, so the tracking code stays at 16, and track and icp
-* drive nothing, because the behavioural oscillator and the filter have no inputs for them.
+* The window comparators are tied low, so the tracking code stays at 16, and track drives
+* nothing, because the behavioural oscillator has no input for it. icp drives the pump.
 acomparators [0 0] [vint_hi_d vint_lo_d] bridge_in
 acontroller [clock_d half_d rst_n_d wide_d vint_hi_d vint_lo_d addr3_d addr2_d addr1_d addr0_d write_d
 + data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d] [read7_d read6_d read5_d read4_d
 + read3_d read2_d read1_d read0_d bias_en_d osc_en_d tail_fast_d band3_d band2_d band1_d band0_d hold_d
 + cp_en_d div_rst_d lock_d track4_d track3_d track2_d track1_d track0_d icp1_d icp0_d] controller
-aoutputs [cp_en_d hold_d div_rst_d lock_d osc_en_d tail_fast_d band3_d band2_d band1_d band0_d]
-+ [cp_en hold div_rst lock osc_en tail_fast band3 band2 band1 band0] bridge_out
+aoutputs [cp_en_d hold_d div_rst_d lock_d osc_en_d tail_fast_d band3_d band2_d band1_d band0_d icp1_d icp0_d]
++ [cp_en hold div_rst lock osc_en tail_fast band3 band2 band1 band0 icp1 icp0] bridge_out
 
 * LOADS
 cwide wide 0 10f
 cclk_ctl clk_ctl 0 10f
 cfb_half fb_half 0 10f
 clock_load lock 0 10f
+cicp1 icp1 0 5f
+cicp0 icp0 0 5f
 
 * TIME STEPS AT CLK_CTL EDGES
 {comb}
@@ -1112,6 +1126,7 @@ def main():
 
     # preset and oscillator table
     bl.emit("band", band)
+    bl.emit("icp_code", blocks.icp_code(band))
     bl.emit("preset_vctrl_v", vctrl)
     bl.emit("hold_level_v", chosen["vsearch"])
     bl.emit("kvco_mhz_v", spline_slope(pieces, vctrl) / 1e6)

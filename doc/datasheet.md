@@ -26,7 +26,9 @@ The oscillator core is drawn and extracted. Every other analog block is a hand-w
 | bias_en | in | ptat_bias enable |
 | osc_en | in | vco_core enable |
 | tail_fast | in | high bypasses the oscillator's tail filter, for the start |
-| vtrack | in | tracking varactor voltage, 0.25 to 1.15 V, from the tracking DAC once it is placed (the benches hold it at mid-scale, 0.7145 V) |
+| track4 to track0 | in | tracking DAC code, 16 (mid-scale) at every calibration |
+| icp1, icp0 | in | pump current code, 2 (icp1 high) is nominal |
+| vint_hi, vint_lo | out | high while vint lies above about 0.95 V, or below about 0.45 V |
 | vdd, vss | supply | 1.8 V ±5% |
 
 The analog inputs above are driven by pll_ctl. The host sees pll_ctl's register port (reg_addr, reg_write, reg_wdata, reg_rdata), its lock output and rst_n.
@@ -48,7 +50,7 @@ reg_addr is 4 bits wide. Writes take effect on the clk_ctl edge. Writes in the f
 | 8 | ICP | read: [1:0] pump current code in use, [7] force. Write: [1:0] forced code, [7] force | read and write | force 0, code 2 |
 | 9 to 15 | | | reads 0 | |
 
-lost_lock, ref_lost, freq_err, phase_err and track_end are sticky. A calibration or a reset that opens the loop on purpose does not set lost_lock. force_band, BAND and ICP are read only when a calibration starts, so a register write never opens a running loop or changes its pump current. While locked, the tracking code steps by one after vint has stayed above about 0.95 V (up) or below about 0.45 V (down) for 2048 clk_ctl cycles (26.3 us), and it returns to 16 at every calibration. track_end records a step asked past 0 or 31, which starts a calibration with auto_recal set. Unless forced, the pump current code is chosen with the band: 1 for bands 0 to 5, 2 for bands 6 to 9 and 3 for bands 10 to 15. doc/pll_ctl.md has every rule.
+lost_lock, ref_lost, freq_err, phase_err and track_end are sticky. A calibration or a reset that opens the loop on purpose does not set lost_lock. force_band, BAND and ICP are read only when a calibration starts, so a register write never opens a running loop or changes its pump current. While locked, the tracking code steps by one after vint has stayed above about 0.95 V (up) or below about 0.45 V (down) for 2048 clk_ctl cycles (26.3 us), and it returns to 16 at every calibration. track_end records a step asked past 0 or 31, which starts a calibration with auto_recal set. Unless forced, the pump current code is chosen with the band: 1 for bands 0 to 6, 2 for bands 7 to 9 and 3 for bands 10 to 15. doc/pll_ctl.md has every rule.
 
 ## Start-up and calibration
 
@@ -266,7 +268,7 @@ A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by
 
 The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 216 to 433 ps over the corners. phase_det compares the error pulse with an RC delay, res_high_po into the gate capacitance of an nfet, sensed at mid-rail, so its threshold takes no bias current (doc/notes/edge-rc-comparator.md). The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). While hold is high, one transmission gate holds vctrl_cp at vsearch and a second drives vint there too, so the C1 node is at vsearch before the first band trial. The pump reference is a bandgap-like voltage over res_high_po, so Icp·R1 stays near 7 V over the corners.
 
-The pump has a 2-bit current code on icp1 and icp0, static CMOS inputs that change only at calibration, so that the high bands, which have less Kvco, can run more current. Code 2 (icp1 high, icp0 low) is the pump described above. Codes 0, 1 and 3 switch the up source and the fixed part of the down sink to a second reference of six, seven or nine 10 uA units into eight diode fingers, and the replica trims the down current to the up current at every code (doc/notes/pump-current-code.md). The clamp level does not depend on the code. rambist ties the code to 2 (icp1 to vdd, icp0 to vss). Currents at the pump bench's lock point, from `signoff sim signoff/rambist.toml pump --corner C --samples 0` (pump schematic, lock point on the extracted core):
+The pump has a 2-bit current code on icp1 and icp0, static CMOS inputs that change only at calibration, so that the high bands, which have less Kvco, can run more current. Code 2 (icp1 high, icp0 low) is the pump described above. Codes 0, 1 and 3 switch the up source and the fixed part of the down sink to a second reference of six, seven or nine 10 uA units into eight diode fingers, and the replica trims the down current to the up current at every code (doc/notes/pump-current-code.md). The clamp level does not depend on the code. pll_ctl drives the code on rambist's icp1 and icp0 pins. Currents at the pump bench's lock point, from `signoff sim signoff/rambist.toml pump --corner C --samples 0` (pump schematic, lock point on the extracted core):
 
 | code | icp1, icp0 | Icp up / down at tt (uA) | at ss (uA) | at ff (uA) | against code 2, tt / ss / ff | mismatch over 0.3 to 1.1 V, tt / ss / ff (%) |
 |---|---|---|---|---|---|---|
