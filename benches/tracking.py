@@ -11,7 +11,8 @@ TRACK_LOAD = "0.5p"                     # tracking varactors' wells on vtrack
 TRACK_STEP_US = 2.0
 TRACK_STOP_US = 80.0
 TRACK_TSTEP_NS = 20.0
-WINDOW_SWEEP = (0.15, 1.35, 0.0005)
+WINDOW_RAMP = (0.3, 1.1, 1e-3)           # V, V and V/us, as slow as the window's own deck
+WINDOW_STEP_US = 0.2
 PUMP_CODES = (0, 1, 2, 3)
 PUMP_TABLE_CODE = 2
 
@@ -74,27 +75,32 @@ def dac_levels():
 
 def window_levels():
     """vint at which vint_hi rises on the way up and vint_lo rises on the way down."""
-    low, high, step = WINDOW_SWEEP
+    low, high, slope = WINDOW_RAMP
+    ramp_us = (high - low) / slope
+    # A DC sweep lost convergence at the hysteresis and left the xhigh_po bodies far outside
+    # their range, so vint is a slow triangle as in the window's own deck.
     body = """
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
-vvint vint 0 {low}
+vvint vint 0 pwl(0 {low} {top:.6g}u {high} {end:.6g}u {low})
 xwindow vint vint_hi vint_lo vdd vss vint_window
 .control
-{pre}dc vvint {low} {high} {step}
-wrdata up.txt v(vint_hi) v(vint_lo)
-dc vvint {high} {low} -{step}
-wrdata down.txt v(vint_hi) v(vint_lo)
+{pre}tran {step:.6g}u {end:.6g}u 0 {step:.6g}u
+wrdata ramp.txt v(vint) v(vint_hi) v(vint_lo)
 .endc
-""".format(low=low, high=high, step=step, pre=bl.CONTROL_PRE)
+""".format(low=low, high=high, top=ramp_us, end=2 * ramp_us, step=WINDOW_STEP_US, pre=bl.CONTROL_PRE)
     folder = blocks.simulate("vint_window", body)
-    up = bl.read_table(os.path.join(folder, "up.txt"))
-    down = bl.read_table(os.path.join(folder, "down.txt"))
+    table = bl.read_table(os.path.join(folder, "ramp.txt"))
+    time, vint = table["time"], table["v(vint)"]
     half = 0.5 * bl.VDD
-    rise = blocks.crossing(up["v-sweep"], up["v(vint_hi)"], half)
-    fall = blocks.crossing(down["v-sweep"], down["v(vint_lo)"], half)
-    if rise is None or fall is None:
+    rising = blocks.crossing(time, table["v(vint_hi)"], half)
+    top = ramp_us * 1e-6
+    later = [index for index, moment in enumerate(time) if moment >= top]
+    fall_time = blocks.crossing([time[index] for index in later], [table["v(vint_lo)"][index] for index in later], half)
+    if rising is None or fall_time is None:
         raise bl.BenchError("vint_window: an output never switches over %g to %g V" % (low, high))
+    rise = blocks.interpolate(time, vint, rising)
+    fall = blocks.interpolate(time, vint, fall_time)
     return fall, rise
 
 
