@@ -11,7 +11,7 @@ module pll_ctl #(
   parameter int REF_LOSS_EDGES = 4,    // fb_half edges tolerated without a change of the reference count
   parameter int MONITOR_CYCLES = 512,  // frequency monitor window in clk_ctl cycles (6.584 us)
   parameter int TRACK_SETTLE   = 2048, // clk_ctl cycles of one window comparator per tracking step (26.3 us), at least 2
-  parameter int ICP_BAND_LOW   /*verilator public*/ = 5,    // bands up to this one take pump code 1
+  parameter int ICP_BAND_LOW   /*verilator public*/ = 6,    // bands up to this one take pump code 1
   parameter int ICP_BAND_HIGH  /*verilator public*/ = 10    // bands from this one up take pump code 3
 ) (
   input  logic       clk_ctl,          // ref / 2, 77.76 MHz

@@ -70,7 +70,7 @@ constexpr double follow_step_c = 0.02;
 constexpr double held_step_c = 1.0;
 
 enum : int { ctrl_address = 0, band_address = 1, status_address = 2, clear_address = 3, count_low_address = 4,
-             count_high_address = 5 };
+             count_high_address = 5, icp_address = 8 };
 enum : uint8_t { freq_err_bit = 0x20, phase_err_bit = 0x40 };
 
 class Simulation {
@@ -544,6 +544,8 @@ private:
             host_writes_.push_back({at, band_address, forced});
             ctrl |= 4;
         }
+        if (stimulus_.force_icp >= 0)
+            host_writes_.push_back({at, icp_address, 0x80 | stimulus_.force_icp});
         host_writes_.push_back({at, ctrl_address, ctrl});
     }
 

@@ -32,6 +32,7 @@ struct Stimulus {
     double stop_s = 0.0;                      // 0 runs until the figures are decided
     bool auto_recal = false;
     int force_band = -1;
+    int force_icp = -1;                       // ICP register's forced code at set-up, -1 for the band's
     std::vector<Gap> gaps;
     double temp_c = std::nan("");             // nan takes the first parameter file's temperature
     std::vector<Ramp> ramps;

@@ -112,7 +112,7 @@ int run_command(int argc, char** argv)
 {
     Arguments arguments = parse_arguments(
         argc, argv,
-        {"--target-hz", "--stop-us", "--force-band", "--temp-c", "--preset", "--step-ps", "--grid-latency-ps",
+        {"--target-hz", "--stop-us", "--force-band", "--force-icp", "--temp-c", "--preset", "--step-ps", "--grid-latency-ps",
          "--clk-ctl-delay-ps", "--controller-delay-ps", "--dump", "--ref-step", "--osc-offset", "--freq-error",
          "--clear-every", "--held-bandwidth", "--held-margin"},
         {"--gap", "--temp-ramp", "--wide-after-lock", "--reset-at-us", "--write", "--write-after-lock"},
@@ -137,6 +137,8 @@ int run_command(int argc, char** argv)
     stimulus.hold_pump_off = arguments.has("--hold-pump-off");
     if (arguments.has("--force-band"))
         stimulus.force_band = arguments.whole("--force-band", 0, 15);
+    if (arguments.has("--force-icp"))
+        stimulus.force_icp = arguments.whole("--force-icp", 0, 3);
     if (arguments.has("--temp-c"))
         stimulus.temp_c = arguments.number("--temp-c");
     for (const auto& text : arguments.all("--gap")) {

@@ -431,8 +431,8 @@ module track_tb;
 
     // icp from the band
     calibrate(3, 2'd1, "band 3");
-    calibrate(5, 2'd1, "band 5");
-    calibrate(6, 2'd2, "band 6");
+    calibrate(6, 2'd1, "band 6");
+    calibrate(7, 2'd2, "band 7");
     calibrate(9, 2'd2, "band 9");
     calibrate(10, 2'd3, "band 10");
     calibrate(14, 2'd3, "band 14");

@@ -102,9 +102,10 @@ std::string steeper_band(const std::string& text, int band, double gain)
 TEST(cli_run_prints_figures_and_dump)
 {
     std::string dump = check::work_dir + "/dump.txt";
-    Result result = run({"run", test_params_path(), "--stop-us", "7", "--dump", dump});
+    Result result = run({"run", test_params_path(), "--stop-us", "7", "--force-icp", "2", "--dump", dump});
     CHECK(succeeded(result));
     CHECK(result["band"] == 6);
+    CHECK(result["icp_code"] == 2);
     CHECK(result["lock"] == 1);
     CHECK(result["cold_lock_us"] > 1.0 && result["cold_lock_us"] < 6.0);
     CHECK_NEAR(result["stop_us"], 7.0, 1e-9);
@@ -132,6 +133,7 @@ TEST(cli_run_rejects_bad_input)
     CHECK(failed_with(run({"run", params, "--gap", "3"}), "option --gap needs 2 numbers"));
     CHECK(failed_with(run({"run", params, "--gap", "3:x"}), "option --gap needs 2 numbers"));
     CHECK(failed_with(run({"run", params, "--force-band", "16"}), "--force-band needs a whole number"));
+    CHECK(failed_with(run({"run", params, "--force-icp", "4"}), "--force-icp needs a whole number"));
     CHECK(failed_with(run({"run", params, "--stop-us", "5", "--stop-us", "6"}), "given twice"));
     CHECK(failed_with(run({"run", params, "--speed"}), "unknown option --speed"));
     CHECK(failed_with(run({"run", params, "--step-ps", "30"}), "--step-ps needs --preset"));

@@ -92,11 +92,14 @@ StepRun phase_step(const model::Params& params, double step)
     model::LockPoint point;
     if (!model::lock_point(params, tuning, pump, 6, target, point))
         throw model::Error("band 6 does not reach the target");
+    // the run forces pump code 2, the current that the hand-worked figures take
+    point.loop.icp_a *= params.pump_code_ratio[2] / params.pump_code_ratio[size_t(point.icp_code)];
 
     Stimulus stimulus;
     stimulus.preset = true;
     stimulus.preset_band = 6;
     stimulus.preset_vctrl_v = point.vctrl_v;
+    stimulus.force_icp = 2;
     stimulus.step_s = params.pfd_offset_s + step;
     stimulus.stop_s = 3e-6;
     std::vector<CycleRecord> cycles;
@@ -263,6 +266,7 @@ TEST(loop_settles_at_pfd_offset)
     auto params = test_params();
     Stimulus stimulus;
     stimulus.stop_s = 12e-6;
+    stimulus.force_icp = 2;
     auto figures = model::run_loop(params, stimulus);
     CHECK(figures.get("lock") == 1);
     CHECK(figures.get("band") == 6);
@@ -286,6 +290,7 @@ TEST(loop_offset_charge_cancels_pump_mismatch)
 
     Stimulus stimulus;
     stimulus.stop_s = 12e-6;
+    stimulus.force_icp = 2;
     auto figures = model::run_loop(params, stimulus);
     CHECK(figures.get("lock") == 1);
     CHECK_NEAR(figures.get("phase_error_mean_ps"), 15.0, 0.5);
@@ -324,7 +329,8 @@ TEST(loop_tracking_steps_until_vint_is_inside)
     CHECK_NEAR(figures.get("held_vctrl_max_v"), 1.0, 0.01);
 }
 
-// A locked loop at 0.58 V, inside the window, never steps the code, and band 6 takes pump code 2
+// A locked loop at 0.58 V, inside the window, never steps the code, and band 6 (ICP_BAND_LOW)
+// takes pump code 1
 TEST(loop_tracking_holds_inside_the_window)
 {
     auto params = test_params();
@@ -334,7 +340,8 @@ TEST(loop_tracking_holds_inside_the_window)
     CHECK(figures.get("band") == 6);
     CHECK(figures.get("track_code") == 16);
     CHECK(figures.get("track_steps") == 0);
-    CHECK(figures.get("icp_code") == 2);
+    CHECK(model::Controller::icp_for_band(6) == 1);
+    CHECK(figures.get("icp_code") == 1);
     CHECK_NEAR(figures.get("vtrack_final_v"), 0.714, 1e-9);
 }
 

@@ -142,6 +142,7 @@ PARAMS are the files of one process, the home file first. `linear` takes the val
 | --stop-us T | simulated time; without it the run stops once the figures are decided |
 | --auto-recal | CTRL.auto_recal set after every reset |
 | --force-band N | BAND written with N and CTRL.force_band set after every reset |
+| --force-icp N | ICP written with its force bit and code N after every reset, so the next calibration takes that pump code |
 | --gap AT:LENGTH | no reference from AT for LENGTH (µs), repeatable |
 | --temp-c T | temperature at reset (default the home file's temp_c) |
 | --temp-ramp AT:TO:OVER | linear ramp to TO °C starting at AT, lasting OVER (µs), repeatable |
