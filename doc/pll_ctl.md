@@ -268,11 +268,11 @@ phase_err is set by any wide read after the monitor is armed and stays set until
 - monitor_en clear stops the frequency monitor, and setting it restarts the window (monitor_off_tt, monitor_enable_tt);
 - a band calibrated at -40 C and run at 105 C, and the reverse, holds: lock never falls, no new search starts, the band stays the one calibrated and vctrl stays inside 0.3 to 1.1 V while locked, with or without auto_recal (drift_cold_to_hot_auto_tt, drift_cold_to_hot_held_ss, drift_hot_to_cold_held_tt and the three drift_hot_to_cold_*_auto_ff cases, over 20 us, 200 us and a step);
 - a locked loop ramped from -40 to 105 C over 1 ms raises no flag and keeps its count (monitor_ramp_quiet_tt);
-- a lock point above vint_hi's level or below vint_lo's steps the tracking code until vint lies inside, with no wide read (track_step_up_tt, track_step_down_ff), also across a reference gap, a reset and a CLEAR (track_gap_tt, track_reset_tt, track_clear_ss);
+- a lock point above vint_hi's level or below vint_lo's steps the tracking code until vint lies inside, with no wide read (track_step_up_tt, track_step_down_ff), also across a reference gap, a reset and a CLEAR (track_gap_tt, track_reset_tt, track_clear_mid_ss; track_clear_ss, whose target band 5 cannot reach at ss, is a listed miss in signoff/pending);
 - a drift past the tracking code's reach runs the code to 31 or 0 and sets track_end, and with auto_recal starts a new search (track_end_high, track_end_low and their _auto cases, on the synthetic loop of model_test_params.txt, which drifts by -130 ppm/K);
 - a target above and below the bank ends in cal_fail.
 
-The drift cases first asked for a second search with auto_recal, because a code held from one end of the range lost lock at the other. The oscillator core now holds its frequency within 27 MHz over the range with its code held, and the tracking path carries what is left, so a held code keeps lock everywhere and no second search starts. The cases now ask for what the tracking path promises instead.
+The drift cases first asked for a second search with auto_recal, because a code held from one end of the range lost lock at the other. The oscillator core now holds its frequency within 43 MHz over the range with its code held (vco bench, ss, extracted core with the tracking varactors), and the tracking path carries what is left, so a held code keeps lock everywhere and no second search starts. The cases now ask for what the tracking path promises instead.
 
 ## Reset test
 
