@@ -159,7 +159,10 @@ def stop_running():
     """Ends the bench's own simulations that are still running after a failure."""
     for run in list(RUNNING):
         run.process.terminate()
-        os.wait4(run.process.pid, 0)
+        try:
+            os.wait4(run.process.pid, 0)
+        except ChildProcessError:
+            pass    # reaped already; the bench's own error is the one to report
         RUNNING.remove(run)
 
 

@@ -22,10 +22,10 @@ def code_sources(code, prefix="vtrack_bit"):
                      for bit in range(5))
 
 
-def dac_deck(bits, control):
+def dac_deck(bits, control, supply_ac=""):
     """The DAC on its load, its bits from the given sources, with a control block."""
     return """
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 {{vdd}}{ac}
 vground vss 0 0
 {bits}
 xdac track4 track3 track2 track1 track0 vtrack vdd vss vco_track
@@ -33,7 +33,7 @@ cload vtrack 0 {load}
 .control
 {pre}{control}
 .endc
-""".format(bits=bits, load=TRACK_LOAD, pre=bl.CONTROL_PRE, control=control)
+""".format(bits=bits, load=TRACK_LOAD, pre=bl.CONTROL_PRE, control=control, ac=supply_ac)
 
 
 def dac_levels():
@@ -179,8 +179,9 @@ def track_offsets(band, vctrl, levels):
 
 def dac_noise(low=1e3, high=1e8, points=4):
     """Frequencies and the noise density (V/sqrt(Hz)) at vtrack, the DAC at mid-scale into its load."""
+    # noise needs an input source with an AC value, though only the output density is used
     body = dac_deck(code_sources(TRACK_MID_CODE), "noise v(vtrack) vsupply dec %d %g %g\nsetplot previous\n"
-                    "wrdata track_noise.txt onoise_spectrum" % (points, low, high))
+                    "wrdata track_noise.txt onoise_spectrum" % (points, low, high), supply_ac=" ac 1")
     folder = blocks.simulate("track_noise", body)
     table = bl.read_table(os.path.join(folder, "track_noise.txt"))
     freqs, density = table["frequency"], table["onoise_spectrum"]
