@@ -139,22 +139,19 @@ def wire_loads(nodes):
 
 
 def controller_parameter(name):
-    """An integer parameter of pll_ctl, read from its source so that a bench follows the logic."""
+    """A parameter of pll_ctl, decimal or a sized hex literal, read from its source."""
     import re
     with open(CONTROLLER) as handle:
-        found = re.findall(r"parameter\s+int\s+%s\b[^=]*=\s*(\d+)" % name, handle.read())
+        found = re.findall(r"parameter\s+[^=;]*?\b%s\b[^=]*=\s*(\d+'h[0-9A-Fa-f_]+|\d+)" % name, handle.read())
     if len(found) != 1:
         raise bl.BenchError("pll_ctl.sv has %d parameters %s" % (len(found), name))
-    return int(found[0])
+    text = found[0].replace("_", "")
+    return int(text.split("'h")[1], 16) if "'h" in text else int(text)
 
 
 def icp_code(band):
-    """The pump current code that pll_ctl sets for a band, by its rule (doc/pll_ctl.md)."""
-    if band <= controller_parameter("ICP_BAND_LOW"):
-        return 1
-    if band >= controller_parameter("ICP_BAND_HIGH"):
-        return 3
-    return 2
+    """The pump current code that pll_ctl sets for a band, from its ICP_TABLE (doc/pll_ctl.md)."""
+    return controller_parameter("ICP_TABLE") >> (2 * band) & 3
 
 
 def track_levels(code):

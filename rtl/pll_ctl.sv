@@ -11,8 +11,9 @@ module pll_ctl #(
   parameter int REF_LOSS_EDGES = 4,    // fb_half edges tolerated without a change of the reference count
   parameter int MONITOR_CYCLES = 512,  // frequency monitor window in clk_ctl cycles (6.584 us)
   parameter int TRACK_SETTLE   = 2048, // clk_ctl cycles of one window comparator per tracking step (26.3 us), at least 2
-  parameter int ICP_BAND_LOW   /*verilator public*/ = 6,    // bands up to this one take pump code 1
-  parameter int ICP_BAND_HIGH  /*verilator public*/ = 10    // bands from this one up take pump code 3
+  // Pump code of each band, two bits a band from band 0 in [1:0]: 1 for band 6, 3 from band 10
+  // up and 2 for every other band (doc/notes/pump-code-by-band.md)
+  parameter logic [31:0] ICP_TABLE /*verilator public*/ = 32'hFFFA_9AAA
 ) (
   input  logic       clk_ctl,          // ref / 2, 77.76 MHz
   input  logic       fb_half,          // oscillator / 64, stops while div_rst is high or the oscillator is off
@@ -61,8 +62,6 @@ module pll_ctl #(
   localparam logic [COUNT_WIDTH-1:0] COUNT_LOCKED = COUNT_WIDTH'(MONITOR_CYCLES);
   localparam logic [TRACK_WIDTH-1:0] TRACK_LAST   = TRACK_WIDTH'(TRACK_SETTLE - 1);
   localparam logic [4:0]             TRACK_MID    = 5'd16;
-  localparam logic [3:0]             ICP_LOW      = 4'(ICP_BAND_LOW);
-  localparam logic [3:0]             ICP_HIGH     = 4'(ICP_BAND_HIGH);
 
   typedef enum logic [2:0] {
     IDLE,
@@ -215,9 +214,7 @@ module pll_ctl #(
   assign kept          = race_fast ? (result | trial_mask) : result;
 
   function automatic logic [1:0] icp_for(input logic [3:0] code);
-    if (code <= ICP_LOW) return 2'd1;
-    if (code >= ICP_HIGH) return 2'd3;
-    return 2'd2;
+    return ICP_TABLE[{code, 1'b0} +: 2];
   endfunction
 
   // SEQUENCER

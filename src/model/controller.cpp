@@ -60,11 +60,7 @@ ControllerOutputs Controller::evaluate(const ControllerInputs& inputs)
 
 int Controller::icp_for_band(int band)
 {
-    if (band <= int(Vpll_ctl_pll_ctl::ICP_BAND_LOW))
-        return 1;
-    if (band >= int(Vpll_ctl_pll_ctl::ICP_BAND_HIGH))
-        return 3;
-    return 2;
+    return int(uint32_t(Vpll_ctl_pll_ctl::ICP_TABLE) >> (2 * band) & 3u);
 }
 
 }

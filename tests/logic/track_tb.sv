@@ -430,7 +430,8 @@ module track_tb;
     write_reg(CLEAR, 8'h80);
 
     // icp from the band
-    calibrate(3, 2'd1, "band 3");
+    calibrate(3, 2'd2, "band 3");
+    calibrate(5, 2'd2, "band 5");
     calibrate(6, 2'd1, "band 6");
     calibrate(7, 2'd2, "band 7");
     calibrate(9, 2'd2, "band 9");

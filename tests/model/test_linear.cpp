@@ -98,15 +98,15 @@ TEST(linear_rejects_bad_values)
 
 TEST(linear_lock_point_takes_the_band_pump_code)
 {
-    // The test file's pump gives 500 uA at every vctrl of the window. pll_ctl gives bands up to
-    // ICP_BAND_LOW code 1 (0.875 of code 2), bands from ICP_BAND_HIGH code 3 (1.125).
+    // The test file's pump gives 500 uA at every vctrl of the window. pll_ctl's ICP_TABLE gives
+    // band 6 code 1 (0.875 of code 2), bands from 10 up code 3 (1.125) and the rest code 2.
     auto params = test_params();
     model::Tuning tuning(params);
     model::Pump pump(params);
     double target = params.f_ref_hz * params.divide;
-    int low = model::Controller::icp_for_band(0);
-    CHECK(low == 1);
-    CHECK(model::Controller::icp_for_band(15) == 3);
+    int expected[] = {2, 2, 2, 2, 2, 2, 1, 2, 2, 2, 3, 3, 3, 3, 3, 3};
+    for (int band = 0; band < model::band_count; ++band)
+        CHECK(model::Controller::icp_for_band(band) == expected[band]);
     model::LockPoint point;
     CHECK(model::lock_point(params, tuning, pump, 6, target, point));
     int code = model::Controller::icp_for_band(6);

@@ -329,8 +329,7 @@ TEST(loop_tracking_steps_until_vint_is_inside)
     CHECK_NEAR(figures.get("held_vctrl_max_v"), 1.0, 0.01);
 }
 
-// A locked loop at 0.58 V, inside the window, never steps the code, and band 6 (ICP_BAND_LOW)
-// takes pump code 1
+// A locked loop at 0.58 V, inside the window, never steps the code, and band 6 takes pump code 1
 TEST(loop_tracking_holds_inside_the_window)
 {
     auto params = test_params();
@@ -345,7 +344,7 @@ TEST(loop_tracking_holds_inside_the_window)
     CHECK_NEAR(figures.get("vtrack_final_v"), 0.714, 1e-9);
 }
 
-// A forced band from ICP_BAND_HIGH up takes pump code 3 at the calibration
+// A forced band from 10 up takes pump code 3 at the calibration
 TEST(loop_forced_high_band_takes_pump_code_3)
 {
     auto params = test_params();

@@ -6,8 +6,10 @@ Rambist is a 4.97664 GHz integer-N charge-pump PLL in SKY130 at 1.8 V (±5%, -40
 
 ```
 ref_in ─► ref_buf ─┬─ ref ─────────────────► pfd ─ up, dn ─► cp ─► vctrl_cp ─► loop_filter ─► vctrl
-                   └─ clk_ctl = ref/2 ─► pll_ctl (rtl/)                                          │
-                                          band[3:0], cp_en, hold, div_rst ◄─ wide ◄─ phase_det    ▼
+                   └─ clk_ctl = ref/2 ─► pll_ctl (rtl/)                     vint │              │
+                      outputs: band[3:0], icp[1:0], cp_en, hold, div_rst         ▼              │
+                               track[4:0] ─► vco_track ─► vtrack       vint_window              │
+                      inputs:  wide ◄─ phase_det, vint_hi and vint_lo ◄─ vint_window            ▼
   clk_p, clk_n ◄─ vco_buffer ◄──────────────────────────────── vco_core + coil (pi model) ◄──────┘
                       │
                       └─► div2_cml ─► cml2cmos ─► div2_tspc ─► div8 ─┬─ fb ─► pfd

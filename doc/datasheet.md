@@ -50,7 +50,7 @@ reg_addr is 4 bits wide. Writes take effect on the clk_ctl edge. Writes in the f
 | 8 | ICP | read: [1:0] pump current code in use, [7] force. Write: [1:0] forced code, [7] force | read and write | force 0, code 2 |
 | 9 to 15 | | | reads 0 | |
 
-lost_lock, ref_lost, freq_err, phase_err and track_end are sticky. A calibration or a reset that opens the loop on purpose does not set lost_lock. force_band, BAND and ICP are read only when a calibration starts, so a register write never opens a running loop or changes its pump current. While locked, the tracking code steps by one after vint has stayed above about 0.95 V (up) or below about 0.45 V (down) for 2048 clk_ctl cycles (26.3 us), and it returns to 16 at every calibration. track_end records a step asked past 0 or 31, which starts a calibration with auto_recal set. Unless forced, the pump current code is chosen with the band: 1 for bands 0 to 6, 2 for bands 7 to 9 and 3 for bands 10 to 15. doc/pll_ctl.md has every rule.
+lost_lock, ref_lost, freq_err, phase_err and track_end are sticky. A calibration or a reset that opens the loop on purpose does not set lost_lock. force_band, BAND and ICP are read only when a calibration starts, so a register write never opens a running loop or changes its pump current. While locked, the tracking code steps by one after vint has stayed above about 0.95 V (up) or below about 0.45 V (down) for 2048 clk_ctl cycles (26.3 us), and it returns to 16 at every calibration. track_end records a step asked past 0 or 31, which starts a calibration with auto_recal set. Unless forced, the pump current code is chosen with the band: 1 for band 6, 3 for bands 10 to 15 and 2 for every other band. doc/pll_ctl.md has every rule.
 
 ## Start-up and calibration
 

@@ -165,13 +165,14 @@ hold stays low with a forced band, so vctrl starts from wherever the filter hold
 
 ## Pump current
 
-icp sets cp's current. Code 2 gives the nominal current, and codes 0, 1 and 3 give 0.75, 0.875 and 1.125 of it. The loop bandwidth goes with Icp·Kvco. The band that a search ends on marks the process, because the held-code drift is smaller than a band step: on the committed parameter files ss locks on bands 5 to 7, tt on 7 to 9 and ff on 10 to 12 from -40 to 105 °C. ss has the most Kvco and ff the least, so pll_ctl picks the current from the band to keep the bandwidth within 3 to 5 MHz:
+icp sets cp's current. Code 2 gives the nominal current, and codes 0, 1 and 3 give 0.75, 0.875 and 1.125 of it. The loop bandwidth goes with Icp·Kvco. The band that a search ends on marks the process, because the held-code drift is smaller than a band step: on the committed parameter files ss locks on bands 5 to 7, tt on 7 to 9 and ff on 10 to 12 from -40 to 105 °C. ff has the least Kvco, so its bands take more current. At ss Kvco rises steeply across the window, from about 106 MHz/V where band 5 locks at 0.42 V to 162 MHz/V where band 6 locks at 0.75 V, so band 6 takes less current and band 5 keeps the nominal one. The parameter ICP_TABLE holds the code of every band (doc/notes/pump-code-by-band.md):
 
 | band | icp | current |
 |---|---|---|
-| 0 to ICP_BAND_LOW (6) | 1 | 0.875 |
+| 0 to 5 | 2 | 1.0 |
+| 6 | 1 | 0.875 |
 | 7 to 9 | 2 | 1.0 |
-| ICP_BAND_HIGH (10) to 15 | 3 | 1.125 |
+| 10 to 15 | 3 | 1.125 |
 
 icp is 2 from reset. It is set when the band is chosen, that is on the edge that ends a successful search (hold falls there) or on the calibration start with a forced band. The pump is off on both edges, so icp never changes under a running pump. A search that ends in cal_fail leaves icp as it was.
 
@@ -303,11 +304,11 @@ Simulators apply an asynchronous reset only on a falling edge of rst_n or on a c
 | ends without auto_recal | TRACK reads 0xdf at 31 and 0xa0 at 0, a step asked past either end keeps the code and sets track_end, no search starts, and CLEAR bit 7 clears track_end |
 | CLEAR during tracking | CLEAR bit 7 clears track_end and leaves phase_err, the code, the count and the monitor's window cycle as they were |
 | ends with auto_recal | a step asked above 31 or below 0 starts a search on that edge with the code back to 16, the code stays at 16 with vint_hi high through the search, and the loop locks again on the same band |
-| icp from the band | a start write sets the code from 17 to 16, icp holds through the search, and it becomes 1, 1, 2, 2, 3 and 3 when the search ends on bands 3, 6, 7, 9, 10 and 14 |
+| icp from the band | a start write sets the code from 17 to 16, icp holds through the search, and it becomes 2, 2, 1, 2, 2, 3 and 3 when the search ends on bands 3, 5, 6, 7, 9, 10 and 14 |
 | icp forced | an ICP write leaves icp as it is until the next calibration start, which applies the forced code with a search and with a forced band. With force clear, forced band 12 gives icp 3 |
 | reset during tracking | rst_n returns the code to 16, icp to 2 and TRACK and ICP to their reset values, and the cold start locks with the code at 16 |
 
-The current RTL passes all 191 checks. Copies of the RTL with any one of these faults fail at least one check: a step one cycle early, no restart of the count on loss_event or on a change of direction, tracking while lock is low, no return to 16 at a calibration start, no calibration on track_end with auto_recal, a CLEAR that restarts the monitor's window, an icp threshold off by one, a forced icp applied on the write, a code that wraps past its end, comparators read without their synchronisers, and TRACK's bits 5 and 6 swapped.
+The current RTL passes all 199 checks. Copies of the RTL with any one of these faults fail at least one check: a step one cycle early, no restart of the count on loss_event or on a change of direction, tracking while lock is low, no return to 16 at a calibration start, no calibration on track_end with auto_recal, a CLEAR that restarts the monitor's window, an icp threshold off by one, a forced icp applied on the write, a code that wraps past its end, comparators read without their synchronisers, and TRACK's bits 5 and 6 swapped. Those copies were made from the RTL before ICP_TABLE, when the code came from two band thresholds. On the present RTL, copies that read ICP_TABLE one band up or one band down fail the checks of bands 5, 6, 7 and 9.
 
 ## Lint and synthesis
 
