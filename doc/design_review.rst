@@ -246,8 +246,8 @@ Every row of the specification was met at tt, ss and ff on the clean-clone CI ru
    * - H1
      - A code calibrated at -40 C kept lock only up to -10, 5 and -15 C at tt, ss and ff, and one calibrated at 105 C only down to 50, 65 and 60 C, because the held code drifted by 140 to 200 MHz over the range, more than one band tunes inside the window.
      - serious
-     - The drift came mostly from ib_vco's PTAT share through the frequency's pull by the tail current. With the pull cut for H2, and vb rising with temperature as the tank's common mode did, the held code now moves by less than 30 MHz over the range (doc/notes/vco-varactor-bias-temperature.md). The tracking path of the plan is not built.
-     - ``vco`` bench: drift_mhz -9.1, -27.0 and 4.1 MHz at tt, ss and ff (run Q of doc/datasheet.md). ``model`` bench: a code calibrated at 27 C keeps lock from -40 to 105 C at every corner (hold_low_c -40, hold_high_c 105, run Q of doc/datasheet.md). Spans from a calibration at -40 and 105 C are not yet a row, and the logic bench's four drift cases with auto_recal no longer see a second search (listed misses in ``signoff/pending``).
+     - The drift came mostly from ib_vco's PTAT share through the frequency's pull by the tail current, and the rework for H2 cut it below a band step. The tracking path of the plan is built: nine tracking varactors a side in vco_core on vtrack, vco_track (a 5-bit resistor string with a 10 us filter), vint_window (comparators at about 0.95 and 0.45 V on vint) and pll_ctl's tracking code, which steps after 26.3 us off centre, returns to 16 at every search, holds while the reference is lost and ends in track_end (doc/tracking.md, doc/pll_ctl.md).
+     - ``model`` bench on c51b75c: calibrated at 27, -40 and 105 C, the held code keeps lock to both ends of -40 to 105 C at tt, ss and ff over 1 ms ramps (rows model_hold_high, model_hold_low, model_hold_from_cold, model_hold_from_hot), with the linear loop at 3.41 to 4.80 MHz and at least 56.6 degrees at every temperature visited (rows model_held_bandwidth_min and _max, model_held_phase_margin), doc/tracking.md. ``logic`` bench: the drift cases and the tracking cases pass, one listed miss (track_clear_ss). ``vco`` bench: the tracking code step is 4.74 MHz at ss against its own row of 4 MHz (rambist:spec:track_step in ``signoff/pending``).
    * - H2
      - The jitter estimate met its row at ss alone: 2.49, 1.31 and 2.83 ps at tt, ss and ff. The frequency fell by 221, 151 and 226 MHz/mA of tail current, and through that gain the low-frequency noise of ptat_bias and the tail mirror set the jitter.
      - serious
@@ -256,8 +256,8 @@ Every row of the specification was met at tt, ss and ff on the clean-clone CI ru
    * - H3
      - The pump current by band was planned and never built. The bandwidth falls to 2.68 MHz at ff, 105 C and 1.71 V with low passives.
      - serious
-     - Not built here.
-     - The bandwidth at the crossings is now 3.17 to 3.68 MHz (doc/crossings.md), without a pump code. The code is still open for the tracking path.
+     - cp takes a 2-bit current code (0.75, 0.875, 1 and 1.125 of the nominal current, doc/notes/pump-current-code.md), and pll_ctl sets it from the band at calibration through the table ICP_TABLE: code 1 for band 6, where ss locks high on its steep Kvco, code 3 from band 10 up and code 2 elsewhere (doc/notes/pump-code-by-band.md). A rule monotonic in the band missed either the bandwidth or the phase margin at ss.
+     - ``model`` bench on c51b75c: bandwidth 3.36 to 3.90 MHz and phase margin 56.0 to 62.3 degrees over every band that locks at tt, ss and ff, and 3.41 to 4.80 MHz on the held ramps (doc/tracking.md). ``loop`` bench at tt, ss and ff with the code of the preset band (2, 1 and 3): every loop row met. The crossings are in doc/crossings.md.
    * - H4
      - The clamp does not follow the varactor's turn-over. At ff with high passives, 105 C and 1.89 V the C-V minimum came within 16 mV of the clamp.
      - serious

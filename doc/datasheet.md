@@ -73,6 +73,17 @@ After rst_n rises, pll_ctl starts by itself:
 
 Cold lock takes 3.7 to 3.9 us at every corner, and relock after a 1 us reference gap 1.13 to 1.24 us (run Q, model).
 
+## Operation over temperature
+
+The band is calibrated once, at whatever temperature the part starts. After that pll_ctl keeps the loop's lock point inside the window with the tracking path while the die warms or cools:
+
+- vint_window compares vint, the loop filter's C1 node, with about 0.95 and 0.45 V (fixed fractions of vdd).
+- While lock holds and vint stays above the upper level, or below the lower one, for 2048 clk_ctl cycles (26.3 us), pll_ctl steps the tracking code by one, up or down. vco_track turns the code into vtrack, 29 mV a code at tt, through a 10 us filter, and the tracking varactors in vco_core move the frequency by 3.5 to 4.7 MHz a code over the corners. The loop answers with vctrl.
+- The code returns to 16 at every calibration and holds while the reference is lost. At code 0 or 31 a step that is asked for sets track_end, and with auto_recal a new search starts.
+- The pump current code is set from the band at calibration and holds until the next one.
+
+The model bench calibrates at 27, -40 and 105 °C and ramps the held code to the other ends of the range in 1 ms, far faster than a package heats. Lock never fell, no search started, no monitor flag was raised and vctrl stayed inside 0.3 to 1.1 V on every ramp at tt, ss and ff. doc/tracking.md gives the bandwidth, phase margin and tracking codes along the ramps.
+
 ## Results
 
 Every row of the specification at every corner, from run Q, the clean-clone CI run of a028c53 (`bash .ci/run` with an empty HOME), whose `signoff run signoff/rambist.toml` and `signoff run signoff/vco_core.toml` both ended SIGNOFF PASS, with all four faults caught; the open items of `signoff/pending` are listed under Known limitations. The oscillator core is its extraction in every bench that uses it; every other block is its schematic. The margin is that of the worst corner, as a share of the limit. A row judged at several points gives the corner's worst point.

@@ -100,6 +100,27 @@ Over the eight samples at tt the least step is 28.65 to 28.77 mV, the largest 29
 
 Over the eight samples at tt the upper switching points lie from 0.9435 to 0.9557 V and the lower from 0.4435 to 0.4573 V. The centres of the two levels spread with a sigma of 1.9 and 2.5 mV (rows window_upper_sigma and window_lower_sigma, at most 5 mV). With three sigma, half the hysteresis and the supply's 47 mV, the upper level stays within ±57 mV of 0.95 V, and the lower within ±33 mV of 0.45 V, far inside the vctrl window of 0.3 to 1.1 V.
 
+## Lock over temperature
+
+The model bench calibrates at 27, -40 and 105 °C and then ramps the die to the other ends of the range in 1 ms with the band held, far faster than a package heats. The loop model carries the tracking DAC's levels, its filter, the tracking varactor's pull, the window comparators into the Verilated pll_ctl and the pump code of the band, all from the parameter files of make model-params. At every 1 K the linear loop is solved at the present lock point. A ramp counts as held only while lock never falls, no search starts, no monitor flag is raised, vctrl stays inside 0.3 to 1.1 V, and the linear loop keeps 3 to 5 MHz and 55 degrees.
+
+From `signoff sim signoff/rambist.toml model --corner tt,ss,ff -j 3` on c51b75c (model, extracted core, every other block from its schematic):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| held from 27 °C up to (°C) | ≥ 105 | 105 | 105 | 105 |
+| held from 27 °C down to (°C) | ≤ -40 | -40 | -40 | -40 |
+| held from -40 °C up to (°C) | ≥ 105 | 105 | 105 | 105 |
+| held from 105 °C down to (°C) | ≤ -40 | -40 | -40 | -40 |
+| least bandwidth on the ramps (MHz) | ≥ 3 | 3.59 | 3.41 | 3.85 |
+| largest bandwidth on the ramps (MHz) | ≤ 5 | 4.27 | 4.25 | 4.80 |
+| least phase margin on the ramps (degrees) | ≥ 55 | 57.3 | 56.6 | 60.5 |
+| vctrl on the ramps (V) | 0.3 to 1.1 | 0.52 to 0.94 | 0.41 to 0.80 | 0.72 to 0.75 |
+| tracking steps, most on one ramp | | 0 | 11 | 0 |
+| tracking codes reached | | 16 | 5 to 16 | 16 |
+
+At tt and ff the held-code drift (-17 and -5 MHz over the range, vco bench) stays inside the window, so the code never steps. At ss the drift is -43 MHz, and the code walks down by eleven steps on the ramp from 105 to -40 °C, which the loop follows with no lock fall or wide read. A step waits 26 us and the filter takes about 13 us at ss, so vctrl runs below vint_lo's level of 0.42 V for a while before each step, down to 0.41 V. The same run meets the specification's bandwidth and phase margin at every band that locks at each corner (3.36 to 3.90 MHz, 56.0 to 62.3 degrees) with the pump code table of doc/notes/pump-code-by-band.md.
+
 ## Rows
 
 The own rows in `signoff/rambist.toml` are track_monotonic and track_monotonic_mismatch (least step above 0 mV), track_time_constant (5 to 20 us at every code), track_mid_level (code 16 within 0.6 to 0.85 V), track_supply (at most 20 uA), window_upper and window_upper_mismatch (0.85 to 1.05 V), window_lower and window_lower_mismatch (0.35 to 0.55 V), window_upper_sigma and window_lower_sigma, window_edges and window_supply (at most 10 uA). Every switching point, rising and falling, is judged against the level's row.

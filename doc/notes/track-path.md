@@ -1,18 +1,18 @@
-# Tracking path and pump code: state of the build
+# Tracking path and pump code
 
 ## Design
-We follow the plan. The new oscillator core drifts by only -9, -27 and +4 MHz from -40 to 105 C with its code held (vco bench, drift_mhz, run Q), so a calibrated band alone keeps lock over the range at the CI target. It does not keep the loop inside its window for every target, because the search leaves the lock point anywhere within a band step below vsearch. `loop_model run` on the committed parameter files of the core of 0908608, with the target swept over one band step either side of nominal and a 20 us ramp from 105 C to -40 C, ends with vctrl at 0.19 V at ss for a target 30 MHz low, and the same ramp over 1 ms takes the linear loop's bandwidth to 2.0 MHz, although lock never falls. So the tracking path still has work to do, but it only needs a range of about ±45 MHz, not the 140 to 200 MHz of the earlier core.
+We followed the plan: a share of the varactor in vco_core on vtrack, a resistor DAC with a filter far below the loop bandwidth (vco_track), two comparators on vint (vint_window), and pll_ctl stepping the code while vint stays off centre. The core rework against the tail's pull had already cut the held-code drift below a band step, so the path needs a range of about ±45 MHz rather than the 140 to 200 MHz of the earlier core. It still has work to do, because the search leaves the lock point anywhere within a band step, and at ss the drift is -43 MHz on the core with the tracking units.
 
-## Built
-- vco_track (5-bit resistor string and a 10 us RC) and vint_window (two continuous comparators at 0.95 and 0.45 V), with their decks and rows (doc/tracking.md).
-- vco_core's tracking varactors on vtrack, nine units a side on vgp and vgn.
-- pll_ctl's tracking code, track_end, TRACK and ICP registers and the icp code from the band (doc/pll_ctl.md), its Icarus testbench and the flow.
-- The loop model's DAC, filter, tracking pull, window comparators and pump code, the held span of a locked loop with its linear loop at every point (held_kept, held_end_c, held_bandwidth_*, held_phase_margin_deg), tests worked by hand, and the model bench's 1 ms ramps from 27 C and from either end.
-- Controller cases of the tracking path, and the drift cases' new rule.
+The pump code is set from the band at calibration by a table (doc/notes/pump-code-by-band.md). rambist places vco_track and vint_window and brings out track4 to track0, icp1 and icp0, vint_hi and vint_lo for pll_ctl. The loop bench's ten transistor cycles drive code 16 and the pump code of their preset band, and its settling run takes icp from the Verilated pll_ctl.
 
-## Not yet done
-- spice/rambist.spice does not yet place vco_track and vint_window or bring out track, icp, vint_hi and vint_lo, and the loop bench's decks do not drive them.
-- The pump's current code is built (doc/notes/pump-current-code.md: ratios 0.758, 0.874 to 0.884 and 1.110 to 1.127 of code 2 over the corners, code 2 unchanged), but its eight mismatch samples at tt have not been run through signoff, and no bench has yet driven the code from pll_ctl.
-- The core with nine tracking units a side (drawn, vco_core SIGNOFF PASS) misses the code step at ss (4.74 MHz against 4, doc/notes/vco-tracking-code-step.md), and with vtrack held by an ideal source in the vco bench its held-code drift grew to -17, -43 and -5 MHz and its supply pushing to -120, -252 and -217 MHz/V at tt, ss and ff (from -9, -27 and +4 MHz and +33, -84 and -51 MHz/V), because vb now reaches the frequency through both sets of varactors. The tracking varactor's bias must be reworked before the core can replace the one on main.
-- `make model-params` has not been run, so the committed parameter files lack the tracking keys and `make logic` cannot read them.
-- ICP_BAND_LOW and ICP_BAND_HIGH (5 and 10) are not yet chosen from data. On synthetic tracking figures (100 MHz/V, 29 mV a code) added to the parameter files of 0908608, a ramp from 105 C to -40 C at ss with the target 30 MHz low held vctrl at 0.44 to 0.47 V through 9 tracking steps, but code 1 on band 5 took the bandwidth to 2.95 MHz there.
+## Results
+Held lock over temperature and the bandwidth on the ramps are in doc/tracking.md, with the run that made them. The loop bench at tt, ss and ff met every loop row with pump codes 2, 1 and 3 (`signoff sim signoff/rambist.toml loop --corner C` on the integration of this path, schematic blocks and extracted core).
+
+## Faults found on the way
+- The loop bench's cell list lacked vco_track and vint_window, so its transistor deck failed on an unknown subcircuit, and the bench reported "No child processes" from its clean-up instead. The cells are listed, and the clean-up no longer hides the first error.
+- The model bench's window levels came from a DC sweep that lost convergence at the hysteresis (doc/notes/window-dc-sweep.md), and its DAC noise deck gave ngspice's noise analysis an input source without an AC value.
+- The transistor oscillator now runs 9.8, 6.4 and 15.3 MHz above the loop bench's staircase at tt, ss and ff (table_offset_mhz), against 1.6 to 2.0 MHz on the core without tracking units. At ff the DAC's code 16 sits 36 mV above the staircase's vtrack, which accounts for about 4.5 MHz. We have not isolated the rest. A likely part is the slow settling of the varactor gates, which now carry twice the varactor capacitance (doc/notes/vco-tracking-varactor.md). The model still follows both runs within 7 to 10% of the step.
+
+## Open
+- The tracking code step is 4.74 MHz at ss against its row of 4 MHz (doc/notes/vco-tracking-code-step.md). Three ways were tried: the unit count, other units and lengths, and gates of their own biased from a share of vdd (doc/notes/vco-tracking-gate-bias.md). A six-bit DAC would halve the step and has not been tried.
+- The tracking units share their gates with the vctrl varactors, so vb moves the frequency through both. The supply pushing grew from +33, -84 and -51 to -120, -252 and -217 MHz/V at tt, ss and ff, and the held-code drift from -9, -27 and +4 to -17, -43 and -5 MHz (vco bench, extracted core). The stretch rows on the tail's pull and the figure of merit moved the same way. Gates of their own cut the pushing by 30 to 50% in a schematic trial but lost the half-ranges.
