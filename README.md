@@ -111,7 +111,8 @@ These stand open in `signoff/pending`, which CI prints after every run:
 - The pump's locked offset at the pfd pins reaches 31.3 ps at ss and -40 °C, over the architecture's budget of 20 ps, with at least 24.3 ps of comparator margin at every end (comparator_centre).
 - At the crossings outside CI every gating row is met, and the tail-gain and figure-of-merit stretch rows miss at ff_hot and ff_passive_high. The filter bench has no parameter file there, the loop bench was not run there, and at ss with low passives the tail keeps only 0.14 V of headroom (crossings, doc/crossings.md).
 - No bench runs the oscillator's start from rest with pll_ctl's timing; it was run once outside CI (start_from_rest).
-- Four controller cases of heating and cooling ramps with auto_recal fail only their check that a second search starts, because the held code now keeps lock over the whole range.
 - The tracking code step is 4.74 MHz at ss, over its row of 4 MHz, with the range rows met at every corner (rambist:spec:track_step, doc/notes/vco-tracking-code-step.md).
+- The tracking varactors share their gates with the vctrl varactors, so vb reaches the frequency through both, and the supply pushing and the held-code drift grew (tracking_gate_bias, doc/notes/track-path.md).
+- One controller case, track_clear_ss, never locks, because its target lies beyond band 5's reach at ss; track_clear_mid_ss runs the same sequence at a reachable target.
 
 doc/design_review.rst lists each finding with the test or run that covers it.

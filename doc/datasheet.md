@@ -232,7 +232,9 @@ Every open item stands in `signoff/pending`, which CI prints after every run:
 - The pump's switching charge moves the locked point at the pfd pins from -13.3 ps (ff, 105 °C) to 31.3 ps (ss, -40 °C). The ss end is outside the architecture's budget of 20 ps. The comparator keeps at least 24.3 ps of margin on either side at every end of the CI corners, and no locked wide read was seen (comparator_centre, doc/notes/pump-hot-ff-offset.md).
 - At the crossings outside CI every gating row that was run is met (doc/crossings.md), and the tail-gain and figure-of-merit stretch rows miss at ff_hot and ff_passive_high (-73 and -110 MHz/mA, -173.9 and -177.0 dBc/Hz). The filter bench has no parameter file for those corners and the loop bench was not run there. At ss with low passives the tail keeps only 0.14 V of headroom and the supply pushing rises to -185 MHz/V.
 - No bench runs the oscillator's start from rest with pll_ctl's timing: the bias bench's settling row starts from the DC point. It was run once outside CI at tt and at ss, -40 °C and 1.71 V (start_from_rest, doc/notes/vco-tail-filter-start.md).
-- Four controller cases of heating and cooling ramps with auto_recal expect a second search, and none starts because the held code now keeps lock over the whole range; they stand as listed misses.
+- The controller case track_clear_ss never locks, because its target lies beyond band 5's reach at ss; it stands as a listed miss, and track_clear_mid_ss runs its sequence at a reachable target.
+- The tracking varactors share their gates with the vctrl varactors, so vb reaches the frequency through both, and the supply pushing and the held-code drift grew (tracking_gate_bias, doc/notes/track-path.md).
+- The pump code table (ICP_TABLE) is set from the three process corners, so a part between ss and tt that locks band 6 low in the window may run near 3 MHz of bandwidth (doc/notes/pump-code-by-band.md).
 - The oscillator's pull by its tail current is -75 and -96 MHz/mA at tt and ff, over the architecture's 70 MHz/mA, and its figure of merit at 1 MHz is -177 and -173 dBc/Hz there, short of the -180 of the stretch row. Neither gates anything; the jitter rows are met at every corner.
 - The jitter estimate leaves out the thermal noise of every res_xhigh_po resistor, which ngspice's .noise gives none. A hand estimate of the largest, the tail filter, is about 0.10 ps at tt (doc/jitter.md).
 - The bandwidth spans 3.33 to 4.77 MHz over the corners, so its margin to either bound is small.
