@@ -230,7 +230,7 @@ The whole loop draws 12.00 mW at ss and 16.39 mW at ff (loop bench, ten transist
 Every open item stands in `signoff/pending`, which CI prints after every run:
 
 - The pump's switching charge moves the locked point at the pfd pins from -13.3 ps (ff, 105 °C) to 31.3 ps (ss, -40 °C). The ss end is outside the architecture's budget of 20 ps. The comparator keeps at least 24.3 ps of margin on either side at every end of the CI corners, and no locked wide read was seen (comparator_centre, doc/notes/pump-hot-ff-offset.md).
-- At the crossings outside CI every gating row that was run is met (doc/crossings.md), and the tail-gain and figure-of-merit stretch rows miss at ff_hot and ff_passive_high (-73 and -110 MHz/mA, -173.9 and -177.0 dBc/Hz). The filter bench has no parameter file for those corners and the loop bench was not run there. At ss with low passives the tail keeps only 0.14 V of headroom and the supply pushing rises to -185 MHz/V.
+- At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 MHz of 5 at ss_passive_low and 0.05 MHz of 3 at ff_passive_high, where the band that marks the process also moves with the passives. The tracking step misses its own row at three crossings, mid-scale to code 0 reaches 44.7 MHz at ff_passive_high, and the pump's codes 0, 1 and 3 miss their mismatch rows at ff_hot (up to 11.9%) and ss_passive_low (up to 6.3%). The filter bench has no parameter file for those corners, and the loop and bias benches were not run there on this core (doc/crossings.md).
 - No bench runs the oscillator's start from rest with pll_ctl's timing: the bias bench's settling row starts from the DC point. It was run once outside CI at tt and at ss, -40 °C and 1.71 V (start_from_rest, doc/notes/vco-tail-filter-start.md).
 - The controller case track_clear_ss never locks, because its target lies beyond band 5's reach at ss; it stands as a listed miss, and track_clear_mid_ss runs its sequence at a reachable target.
 - The tracking varactors share their gates with the vctrl varactors, so vb reaches the frequency through both, and the supply pushing and the held-code drift grew (tracking_gate_bias, doc/notes/track-path.md).
@@ -313,6 +313,6 @@ At tt the run of 140 cycles ended with 13.3 ps of wander over its last 32 cycles
 - Q: the clean-clone CI run of a028c53 (`bash .ci/run` with an empty HOME), 26.7 minutes and 196.2 CPU-minutes on this 8-core machine (doc/notes/ci-cost.md). Extracted oscillator core of 0908608 (three PMOS pair units a side, varactors coupled through MIM with their own bias, tail filter with its start bypass), every other block from its schematic. Its circuits are those of every later commit.
 - P: the clean-clone CI run of 67e0033, 34.0 minutes and 221.0 CPU-minutes, shared with one whole-loop run. The earlier extracted core, with fourteen PMOS pair units a side and the varactors on the tank.
 - Whole loop: `make loop-whole CORNER=C` on the netlists of 78604a9, after `make loop CORNER=C`, at ss and ff with 140 reference cycles and at tt with 200 (the Makefile's default for each corner); the records are in doc/runs/.
-- Crossings: `make crossings` on 6aa079e, with the core of run Q (doc/crossings.md).
+- Crossings: `make crossings` on c51b75c, with the core with the tracking varactors (doc/crossings.md).
 - M: the clean-clone CI run of 1f04b3d, 23.0 minutes and 168.6 CPU-minutes, the first drawn core with the standard-threshold NMOS pair and R1 at 14.0 kohm; it is named only in the comparison of schematic and extraction above.
 - J: `signoff sim signoff/rambist.toml BENCH --corner tt,ss,ff` of a59f785 for the bias, vco, pump, filter, detector, model and loop benches after `make model-params`, all on the schematic before the core was drawn.
