@@ -16,3 +16,4 @@ Held lock over temperature and the bandwidth on the ramps are in doc/tracking.md
 ## Open
 - The tracking code step is 4.74 MHz at ss against its row of 4 MHz (doc/notes/vco-tracking-code-step.md). Three ways were tried: the unit count, other units and lengths, and gates of their own biased from a share of vdd (doc/notes/vco-tracking-gate-bias.md). A six-bit DAC would halve the step and has not been tried.
 - The tracking units share their gates with the vctrl varactors, so vb moves the frequency through both. The supply pushing grew from +33, -84 and -51 to -120, -252 and -217 MHz/V at tt, ss and ff, and the held-code drift from -9, -27 and +4 to -17, -43 and -5 MHz (vco bench, extracted core). The stretch rows on the tail's pull and the figure of merit moved the same way. Gates of their own cut the pushing by 30 to 50% in a schematic trial but lost the half-ranges.
+- The bias bench fails at three of its twelve points on this core (ss at -40 °C with 1.71 and 1.89 V, ss at 105 °C with 1.89 V, clean-clone CI of 993a909). Its 28 ns run from the DC point ends with the frequency still drifting, by 2.2 to 3.1 MHz over the last 8 ns. A scratch copy of that run at ss, -40 °C and 1.71 V taken to 150 ns reads 4919 MHz at 20 ns and 4890 MHz at 150 ns, still falling by about 1 MHz each 10 ns. We take it to be the varactor gates and vb settling after the oscillation's common-mode step, which the tracking units made larger, but we have not isolated it. Whether the first race at 0.82 us sees a settled oscillator on this core is not run. The five bias rows stand in signoff/pending.
