@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -138,25 +139,13 @@ def wire_loads(nodes):
     return "\n".join(lines)
 
 
-def controller_parameter(name):
-    """A parameter of pll_ctl, decimal or a sized hex literal, read from its source."""
-    import re
-    with open(CONTROLLER) as handle:
-        found = re.findall(r"parameter\s+[^=;]*?\b%s\b[^=]*=\s*(\d+'h[0-9A-Fa-f_]+|\d+)" % name, handle.read())
-    if len(found) != 1:
-        raise bl.BenchError("pll_ctl.sv has %d parameters %s" % (len(found), name))
-    text = found[0].replace("_", "")
-    return int(text.split("'h")[1], 16) if "'h" in text else int(text)
-
-
 def icp_code(band):
-    """The pump current code that pll_ctl sets for a band, from its ICP_TABLE (doc/pll_ctl.md)."""
-    return controller_parameter("ICP_TABLE") >> (2 * band) & 3
-
-
-def track_levels(code):
-    """Levels of the tracking code's bits, track4 first."""
-    return ["{vdd}" if code & (1 << bit) else "0" for bit in (4, 3, 2, 1, 0)]
+    """The pump current code that pll_ctl sets for a band, from ICP_TABLE in its source (doc/pll_ctl.md)."""
+    with open(CONTROLLER) as handle:
+        found = re.findall(r"\bICP_TABLE\b[^=;]*=\s*32'h([0-9A-Fa-f_]+)", handle.read())
+    if len(found) != 1:
+        raise bl.BenchError("pll_ctl.sv has %d values of ICP_TABLE" % len(found))
+    return int(found[0].replace("_", ""), 16) >> (2 * band) & 3
 
 
 def band_levels(band):

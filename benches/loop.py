@@ -179,13 +179,13 @@ RUNNING = []
 
 # OSCILLATOR MEASUREMENTS
 
-def bits(band):
-    return ["vdd" if band & (1 << index) else "vss" for index in (3, 2, 1, 0)]
-
-
 def code_bits(code, width):
     """Nodes that tie a code's bits high or low, most significant first."""
     return ["vdd" if code & (1 << index) else "vss" for index in range(width - 1, -1, -1)]
+
+
+def bits(band):
+    return code_bits(band, 4)
 
 
 def band_sources(band):
