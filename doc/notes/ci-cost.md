@@ -298,3 +298,5 @@ It is inside the 200 CPU-minutes of the budget by 3.8 minutes, so a growth of a 
 The clean-clone CI run of f5b6d4f, whose circuits and benches are those of run Q (the commits after a028c53 change documents, plots and the Makefile's plot target), took 35.2 minutes of wall time, 33.8 of them in signoff's checks, and 259.4 CPU-minutes, and both sign-off runs ended SIGNOFF PASS. Every bench took some 30% more CPU than in run Q (loop 21.5 to 24.4, model 19.7 to 21.9 and vco 9.0 to 9.4 CPU-minutes a run), with the same decks, so the growth is the shared host's. It is over the 200 CPU-minutes of the budget by that much. This is noted and not chased.
 
 The clean-clone CI run of 993a909, the first with the tracking path (vco_track and vint_window with their decks and mismatch samples, the vco bench's four tracking runs, the pump's current codes, the model bench's tracking runs and held ramps), took 31.4 minutes of wall time, 30.2 of them in signoff's checks, and 219.6 CPU-minutes over 55 runs (.ci/bench_times.py), with `make crossings` running on three cores beside it for its first 25 minutes. That is over the budget of about 200 CPU-minutes. rambist ended SIGNOFF FAIL: the bias bench stopped at three points (signoff/pending, doc/notes/track-path.md) and the tracking step missed at ss.
+
+The clean-clone CI run of fb73339, with the bias bench's three failing points in signoff/pending, took 27.6 minutes of wall time, 26.4 of them in signoff's checks, and 198.0 CPU-minutes over 55 runs (.ci/bench_times.py). rambist ended SIGNOFF OPEN (the tracking step at ss and the bias bench's three points are open), vco_core SIGNOFF PASS, and .ci/run exited 0.
