@@ -40,9 +40,9 @@ VERILATED_LIBS := $(VERILATED_DIR)/Vpll_ctl__ALL.a $(VERILATED_DIR)/libverilated
 VERILATOR_ROOT  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 VERILATED_FLAGS = -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd -isystem $(VERILATED_DIR)
 
-.PHONY: all measure model cosim layout layout-plot test clean loop loop-whole signoff plots logic
+.PHONY: all measure model cosim layout kit-cells layout-plot test clean loop loop-whole signoff plots logic
 
-all: measure model cosim layout
+all: measure model cosim layout kit-cells
 
 measure: $(MEASURE_BIN)
 
@@ -87,6 +87,17 @@ $(LAYOUT_GDS): layout/vco_core.tcl
 	@mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vco_core.tcl > $(BUILD)/layout/magic.log 2>&1
 	@test -f $@ || { cat $(BUILD)/layout/magic.log; echo "magic did not write $@"; exit 1; }
+
+# KIT CELLS AS DRAWN
+KIT_CELLS := $(BUILD)/kitcells/sky130_fd_sc_hd_drawn.spice
+
+kit-cells: $(KIT_CELLS)
+
+$(KIT_CELLS): layout/kit_cells.tcl
+	@mkdir -p $(dir $@)
+	KIT_CELLS_DIR=$(abspath $(dir $@)) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/kit_cells.tcl \
+	  > $(BUILD)/kitcells/magic.log 2>&1
+	@test -f $@ || { cat $(BUILD)/kitcells/magic.log; echo "magic did not write $@"; exit 1; }
 
 layout-plot: $(LAYOUT_GDS)
 	$(PYTHON_EXE) doc/plots/vco_core_layout.py $(LAYOUT_GDS) doc/plots/vco_core_layout.png
@@ -140,7 +151,7 @@ CORNER ?= tt
 # fit's block runs print one line each as they end.
 LOOP_RUN := $(BUILD)/signoff/rambist.sim.loop/spec/loop/$(CORNER)
 
-loop: $(MEASURE_BIN) $(MODEL_BIN) $(COSIM_LIB) $(LAYOUT_GDS)
+loop: $(MEASURE_BIN) $(MODEL_BIN) $(COSIM_LIB) $(LAYOUT_GDS) $(KIT_CELLS)
 	@rm -f $(LOOP_RUN)/command.log; signoff sim $(CONFIG) loop --corner $(CORNER) & sim=$$!; \
 	  tail -F -n +1 --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null \
 	  | grep --line-buffered -E '^loop |^[a-z_0-9]+: [0-9.]+ s CPU$$' >&2; \
@@ -161,7 +172,7 @@ WHOLE_CYCLES ?= $(if $(filter tt,$(CORNER)),200,140)
 LOOP_SPICEINIT := $(BUILD)/signoff/rambist.sim.loop/spice/.spiceinit
 WHOLE_DIR      := $(BUILD)/loop-whole/$(CORNER)
 
-loop-whole: $(MEASURE_BIN)
+loop-whole: $(MEASURE_BIN) $(LAYOUT_GDS) $(KIT_CELLS)
 	@test -f $(LOOP_RUN)/header.spice -a -f $(LOOP_SPICEINIT) || { echo "run make loop CORNER=$(CORNER) first"; exit 1; }
 	@mkdir -p $(WHOLE_DIR)/spice doc/runs
 	cp $(LOOP_SPICEINIT) $(WHOLE_DIR)/spice/.spiceinit
@@ -232,7 +243,7 @@ MODEL_PARAMS_RUNS ?= tt,ss,ff: tt,ss:-40 tt,ff:105
 
 .PHONY: model-params test-fit
 
-model-params: $(MEASURE_BIN) $(MODEL_BIN) $(LAYOUT_GDS)
+model-params: $(MEASURE_BIN) $(MODEL_BIN) $(LAYOUT_GDS) $(KIT_CELLS)
 	@missing=""; \
 	for run in $(MODEL_PARAMS_RUNS); do \
 	  corners=$${run%%:*}; temp=$${run#*:}; \

@@ -7,8 +7,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# The kit's cells as drawn, from their extraction (make kit-cells). The kit's plain netlist has
+# no junction areas and no wiring, and its flops run faster there than the drawn cells do.
+KIT_CELLS = os.path.join(ROOT, "build/kitcells/sky130_fd_sc_hd_drawn.spice")
 MEASURE = os.path.join(ROOT, "build/bin/measure")
 
 CONTROL_PRE = "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit\n"
@@ -62,6 +63,8 @@ def write_deck(name, body, kit_cells=False):
     folder = workdir(name)
     lines = ["* %s" % name, ".include %s" % env("HEADER")]
     if kit_cells:
+        if not os.path.exists(KIT_CELLS):
+            raise BenchError("no %s: run make kit-cells" % KIT_CELLS)
         lines.append(".include %s" % KIT_CELLS)
     lines += [".include %s" % env("NETLIST"), body, ".end"]
     deck = os.path.join(folder, "deck.sp")

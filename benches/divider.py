@@ -15,6 +15,8 @@ SETTLE_S = 2e-9
 LOW_S = 2.5e-9
 RELEASE_CYCLES = 5
 RATIO_PERIODS = 1
+COUNT_FREQUENCIES = (4.60e9, F_NOMINAL, 5.35e9)
+COUNT_SLACK = 1.3
 STEPS_PER_CYCLE = 50
 
 
@@ -86,16 +88,27 @@ def average(wave, column, start, stop):
     return total / (stop - start)
 
 
-def ratios(wave, freq, vdd, release):
-    """fb and fb_half periods in input periods, skipping the first period after release."""
+def counts(wave, vdd, release):
+    """Input periods in each fb and fb_half period after the first edge that follows release,
+    and the fb edges counted."""
     input_period = period(wave, "v(inp)", 0, release, minus="v(inn)")
-    fb_edges = edges(wave, "v(fb)", vdd / 2, release)
-    half_edges = edges(wave, "v(fb_half)", vdd / 2, release)
-    if len(fb_edges) < 3 or len(half_edges) < 2 + RATIO_PERIODS:
-        raise benchlib.BenchError("too few fb or fb_half edges at %.4g Hz" % freq)
-    fb_ratio = period(wave, "v(fb)", vdd / 2, fb_edges[1] - 0.1e-9) / input_period
-    half_ratio = (half_edges[1 + RATIO_PERIODS] - half_edges[1]) / RATIO_PERIODS / input_period
-    return fb_ratio, half_ratio, half_edges
+    fb_edges = edges(wave, "v(fb)", vdd / 2, release)[1:]
+    half_edges = edges(wave, "v(fb_half)", vdd / 2, release)[1:]
+    fb_counts = [(late - early) / input_period for early, late in zip(fb_edges, fb_edges[1:])]
+    half_counts = [(late - early) / input_period for early, late in zip(half_edges, half_edges[1:])]
+    return fb_counts, half_counts, fb_edges
+
+
+def exact(fb_counts, half_counts):
+    """Every period counted, fb in 32 input periods and fb_half in 64."""
+    return (bool(fb_counts) and bool(half_counts)
+            and all(abs(count - 32) < 0.05 for count in fb_counts)
+            and all(abs(count - 64) < 0.05 for count in half_counts))
+
+
+def worst(counts, nominal):
+    """The count furthest from nominal, or 0 when no whole period was seen."""
+    return max(counts, key=lambda count: abs(count - nominal)) if counts else 0.0
 
 
 def release_run(vdd):
@@ -116,10 +129,11 @@ def release_run(vdd):
     return transient("release", F_NOMINAL, source, stop), releases
 
 
-def check_run(freq):
+def check_run(freq, slack=1.0):
+    """Release at SETTLE_S and run for two fb_half periods, stretched by slack to count a slow chain."""
     release = SETTLE_S
     source = "vreset div_rst 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 20e-12)
-    stop = release + (1 + RATIO_PERIODS) * 64 / freq + 1.5e-9
+    stop = release + slack * (1 + RATIO_PERIODS) * 64 / freq + 1.5e-9
     return transient("check_%.0fmhz" % (freq / 1e6), freq, source, stop), release
 
 
@@ -176,25 +190,40 @@ def bench():
         held_still = held_still and not moved
 
     # RATIOS AND CURRENT AT THE NOMINAL INPUT
-    fb_ratio, half_ratio, last_half = ratios(wave, F_NOMINAL, vdd, falls[-1])
-    current = -average(wave, "i(vdd)", last_half[1], last_half[1 + RATIO_PERIODS])
+    fb_counts, half_counts, last_fb = counts(wave, vdd, falls[-1])
+    divide_ok = held_still and exact(fb_counts, half_counts)
+    if len(last_fb) < 3:
+        raise benchlib.BenchError("fewer than two whole fb periods after the last release")
+    current = -average(wave, "i(vdd)", last_fb[0], last_fb[2])
 
     # RATIOS AT THE BANK ENDS
-    divide_ok = held_still and abs(fb_ratio - 32) < 0.01 and abs(half_ratio - 64) < 0.02
     for freq in F_CHECK:
         check_wave, release = check_run(freq)
-        check_fb, check_half, _ = ratios(check_wave, freq, vdd, release)
-        divide_ok = divide_ok and abs(check_fb - 32) < 0.01 and abs(check_half - 64) < 0.02
+        divide_ok = divide_ok and exact(*counts(check_wave, vdd, release)[:2])
 
     capacitance = input_capacitance()
 
     benchlib.emit("release_latency_ns", latency * 1e9)
-    benchlib.emit("fb_ratio", fb_ratio)
-    benchlib.emit("fb_half_ratio", half_ratio)
+    benchlib.emit("fb_ratio", worst(fb_counts, 32))
+    benchlib.emit("fb_half_ratio", worst(half_counts, 64))
     benchlib.emit("divide_ok", 1 if divide_ok else 0)
     benchlib.emit("current_ma", current * 1e3)
     benchlib.emit("div2_cml_input_cap_ff", capacitance * 1e15)
 
 
+def count_bench():
+    """fb and fb_half counted against the input over the window and its margin."""
+    vdd = float(benchlib.env("VDD"))
+    every_fb, every_half = [], []
+    for freq in COUNT_FREQUENCIES:
+        wave, release = check_run(freq, slack=COUNT_SLACK)
+        fb_counts, half_counts, _ = counts(wave, vdd, release)
+        every_fb += fb_counts or [0.0]
+        every_half += half_counts or [0.0]
+    benchlib.emit("count_ok", 1 if exact(every_fb, every_half) else 0)
+    benchlib.emit("count_fb", worst(every_fb, 32))
+    benchlib.emit("count_fb_half", worst(every_half, 64))
+
+
 if __name__ == "__main__":
-    benchlib.main(bench)
+    benchlib.main(count_bench if sys.argv[1:] == ["count"] else bench)
