@@ -16,7 +16,8 @@ LOW_S = 2.5e-9
 RELEASE_CYCLES = 5
 RATIO_PERIODS = 1
 COUNT_FREQUENCIES = (4.60e9, F_NOMINAL, 5.35e9)
-COUNT_SLACK = 1.3
+COUNT_SLACK = 1.0
+COUNT_STEPS_PER_CYCLE = 25
 STEPS_PER_CYCLE = 50
 
 
@@ -50,8 +51,8 @@ cfb_half fb_half 0 10f
 """
 
 
-def transient(name, freq, reset_source, stop):
-    step = 1.0 / (freq * STEPS_PER_CYCLE)
+def transient(name, freq, reset_source, stop, steps=STEPS_PER_CYCLE):
+    step = 1.0 / (freq * steps)
     body = chain(freq, reset_source) + f"""
 .options method=trap
 .control
@@ -129,12 +130,12 @@ def release_run(vdd):
     return transient("release", F_NOMINAL, source, stop), releases
 
 
-def check_run(freq, slack=1.0):
+def check_run(freq, slack=1.0, steps=STEPS_PER_CYCLE):
     """Release at SETTLE_S and run for two fb_half periods, stretched by slack to count a slow chain."""
     release = SETTLE_S
     source = "vreset div_rst 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 20e-12)
     stop = release + slack * (1 + RATIO_PERIODS) * 64 / freq + 1.5e-9
-    return transient("check_%.0fmhz" % (freq / 1e6), freq, source, stop), release
+    return transient("check_%.0fmhz" % (freq / 1e6), freq, source, stop, steps), release
 
 
 def input_capacitance():
@@ -216,7 +217,7 @@ def count_bench():
     vdd = float(benchlib.env("VDD"))
     every_fb, every_half = [], []
     for freq in COUNT_FREQUENCIES:
-        wave, release = check_run(freq, slack=COUNT_SLACK)
+        wave, release = check_run(freq, COUNT_SLACK, COUNT_STEPS_PER_CYCLE)
         fb_counts, half_counts, _ = counts(wave, vdd, release)
         every_fb += fb_counts or [0.0]
         every_half += half_counts or [0.0]
