@@ -264,7 +264,7 @@ Every row of the specification was met at tt, ss and ff on the clean-clone CI ru
      - The replica clamp is not built. In the oscillator rework a flat varactor bias let the minimum fall onto the clamp at 105 C, so vb now rises by about 1.5 mV/K, as the tank's common mode did (doc/notes/vco-varactor-bias-temperature.md).
      - ``bias`` bench: cv_margin_v at least 139 mV at the twelve points (row bias_cv_margin, run Q of doc/datasheet.md), and at least 97 mV at the sixteen crossing points (doc/crossings.md).
    * - H5
-     - The comparator window is not centred on the locked point, which reaches 31.3 ps at ss and -40 C.
+     - The comparator window is not centred on the locked point, which reaches 49.2 ps at ss and -40 C with the kit cells as drawn.
      - serious
      - Not built here.
      - Open: comparator_centre in ``signoff/pending``.
@@ -283,3 +283,8 @@ Every row of the specification was met at tt, ss and ff on the clean-clone CI ru
      - serious
      - The vco bench steps every supply of the oscillator deck by 20 mV at the lock point nearest the window centre, and prints the pushing and the tail's headroom. doc/jitter.md gives the white supply noise at which the supply would add 0.3 ps at tt.
      - ``vco`` bench: supply_pushing_mhz_v 33, -84 and -51 MHz/V and tail_headroom_v 0.31, 0.20 and 0.38 V at tt, ss and ff (run Q of doc/datasheet.md).
+   * - H9
+     - div8 divided by 40 to 52 at ss and 1.71 V with the kit flops as drawn.
+     - serious
+     - Own static flops, and every bench takes the extracted kit cells.
+     - ``divider_count`` row and ``make divider-sweep``.

@@ -1,6 +1,4 @@
-# Extracts the kit's standard cells that rambist uses from their drawn layouts, with junction
-# areas and wiring capacitance, into one netlist that the benches include in place of the kit's
-# plain cell netlist. Generated into build/; run by make kit-cells.
+# Run in batch by make kit-cells, with KIT_CELLS_DIR set to the output folder.
 
 set kit_mag $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 set out_dir $::env(KIT_CELLS_DIR)

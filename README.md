@@ -69,14 +69,15 @@ Every command below does all the set-up on a fresh machine of this project's kin
 | the drawn oscillator core: GDS, DRC, LVS, extraction and its own bench | `bash .ci/setup && make layout && signoff run signoff/vco_core.toml` |
 | each block's shortest bench at the crossings, outside CI (doc/crossings.md) | `bash .ci/setup && make crossings` |
 
-`make loop CORNER=ss` runs the loop at another corner. `make model-params` reruns the model bench for each process at its own corner temperature and at the other end of -40 to 105 °C, and tt at both ends as well, and rewrites the seven parameter files `tests/cases/params_PROCESS_TEMPc.txt` that the logic and filter benches read; they are generated files and are committed with that command. `make model-params MODEL_PARAMS_JOBS=1` runs one bench at a time. `make loop-whole` runs the whole transistor loop until it settles, outside CI, and `make plots` redraws the tuning and lock plots in `doc/plots/` from the last `make signoff`, and `make phase-noise-plot PHASE_NOISE_CORNER=ss` (or tt) the phase noise by source (both need matplotlib, which CI does not install). `make pushing-split CORNER=C` splits the oscillator's pull by its tail current into the part through the tank's common mode and the rest, outside CI (doc/runs/pushing-split-C.txt).
+`make loop CORNER=ss` runs the loop at another corner. `make model-params` reruns the model bench for each process at its own corner temperature and at the other end of -40 to 105 °C, and tt at both ends as well, and rewrites the seven parameter files `tests/cases/params_PROCESS_TEMPc.txt` that the logic and filter benches read; they are generated files and are committed with that command. `make model-params MODEL_PARAMS_JOBS=1` runs one bench at a time. `make loop-whole` runs the whole transistor loop until it settles, outside CI, and `make plots` redraws the tuning and lock plots in `doc/plots/` from the last `make signoff`, and `make phase-noise-plot PHASE_NOISE_CORNER=ss` (or tt) the phase noise by source (both need matplotlib, which CI does not install). `make divider-sweep` counts the divider chain against its input at every process with -40, 27 and 105 °C and 1.71 and 1.89 V, outside CI (doc/runs/divider-sweep.txt). `make pushing-split CORNER=C` splits the oscillator's pull by its tail current into the part through the tank's common mode and the rest, outside CI (doc/runs/pushing-split-C.txt).
 
 ## Tools
 
-The project needs these tools. The machine image carries the first three, and `.ci/setup` installs the rest from Debian when they are missing:
+The project needs these tools. The machine image carries the first four, and `.ci/setup` installs the rest from Debian when they are missing:
 
 - `signoff`, the sign-off command, which runs the benches at the corners of `signoff/rambist.limits.toml` and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 and the sky130A PDK under `$PDK_ROOT`, whose combined model library and `sky130_fd_sc_hd` cells are used.
+- ngspice 45 and the sky130A PDK under `$PDK_ROOT`, whose combined model library and `sky130_fd_sc_hd` cells are used. `make kit-cells` extracts each kit cell that rambist uses from the kit's Magic view, with junction areas and wiring, and every bench simulates those extractions, because the kit's plain cell netlist has neither and its flops run faster there than as drawn (doc/notes/divider-drawn-cells.md).
+- Magic, which writes the oscillator core's GDS and extracts the kit's cells, and netgen and KLayout, which sign-off uses on the core.
 - OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow), which take pll_ctl through the flow.
 - Verilator, which builds pll_ctl into the loop model and into the settling run's cosimulation, and Icarus Verilog, which runs the reset test.
 - g++, make and python3 (standard library only).
@@ -108,7 +109,7 @@ Every part of the specification is built: the analog loop with its drawn and ext
 
 These stand open in `signoff/pending`, which CI prints after every run:
 
-- The pump's locked offset at the pfd pins reaches 31.3 ps at ss and -40 °C, over the architecture's budget of 20 ps, with at least 24.3 ps of comparator margin at every end (comparator_centre).
+- With the kit cells as drawn, the pump's locked offset at the pfd pins reaches 49.2 ps at ss and -40 °C, over the architecture's budget of 20 ps, and the comparator's fb-late threshold lies 15.9 ps from it there (comparator_centre).
 - At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 and 0.05 MHz of its bounds at ss_passive_low and ff_passive_high. Own rows miss there: the tracking step at three crossings, mid-scale to code 0 at ff_passive_high, and the pump's codes 0, 1 and 3 on mismatch at ff_hot and ss_passive_low. The filter bench has no parameter file there, and the loop and bias benches were not run on this core (crossings, doc/crossings.md).
 - No bench runs the oscillator's start from rest with pll_ctl's timing; it was run once outside CI (start_from_rest).
 - The tracking code step is 4.74 MHz at ss, over its row of 4 MHz, with the range rows met at every corner (rambist:spec:track_step, doc/notes/vco-tracking-code-step.md).

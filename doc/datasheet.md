@@ -65,6 +65,8 @@ After rst_n rises, pll_ctl starts by itself:
 | earliest lock flag | 267 | 3.43 us |
 | cal_fail for a target above the bank | 269 | 3.46 us |
 
+Hold rst_n low for at least 70 us after vdd reaches its level (five of vtrack's slowest time constant, 13.6 us), because vco_track has no enable and vtrack starts from 0 V. A search started earlier calibrates against a frequency that is still moving, and with auto_recal clear the loop can stay unlocked once vtrack settles.
+
 - The bias wait of 0.72 us is more than twice the bias bench's slowest settling (0.27 us at ss, -40 °C and 1.71 V). osc_en rises half way through it with the tail filter bypassed, and the filter closes at its end, so the first trial sees the oscillator within 0.33 MHz of its final frequency at ss, -40 °C and 1.71 V (doc/notes/vco-tail-filter-start.md).
 - Each trial races 32 clk_ctl cycles against 32 whole fb_half periods with vctrl held at vsearch, and the search ends on the largest code at or above the target.
 - Lock is declared after 32 quiet reads of wide and lost on four wide reads in sixteen. A lock time-out of 4 us reruns the search once and then sets cal_fail.
@@ -151,23 +153,23 @@ Figures that have no limit, from the same run:
 | held-code drift, -40 to 105 °C (MHz) | -9.1 | -27.0 | +4.1 | vco |
 | Icp up / down at the lock point (uA) | 496 / 497 | 439 / 441 | 569 / 566 | pump |
 | Icp mismatch over 0.3 to 1.1 V (%) | 1.26 | 1.81 | 0.49 | pump |
-| static phase error, pump bench (ps) | 10.7 | 13.9 | 0.1 | pump |
+| static phase error, pump bench with the pfd pins driven by equal 60 ps edges through 50 Ω, kit cells as drawn (ps) | 22.2 | 33.8 | 5.6 | pump |
 | clamp level (V) | 1.100 | 1.110 | 1.070 | pump |
 | vctrl past the varactor's turn-over in cold starts (V) | 0.06 | none (0.015 short of it) | 0.09 | model |
 | oscillator phase noise, free running, at 1 / 10 MHz (dBc/Hz) | -108.3 / -136.8 | -112.4 / -134.7 | -104.8 / -137.3 | model, an estimate |
 | ISF DC term / rms | -0.18 / 0.41 | -0.18 / 0.42 | -0.15 / 0.39 | model |
 
-The locked point at the pfd pins and the comparator's thresholds there, from the seven parameter files of `make model-params` on the core of 0908608 (the netlists of run Q), in ps:
+Driven by ref_buf and div8's output stage, as in rambist, the locked offset at the pfd pins is larger. The model bench measures it so, and gives the locked point and the comparator's thresholds there, from the seven parameter files of `make model-params` on 415ce59 (kit cells as drawn), in ps:
 
 | end | locked point | fb late threshold | fb early threshold | least margin |
 |---|---|---|---|---|
-| tt, -40 °C | 15.9 | 57.9 | 61.2 | 42.1 |
-| tt, 27 °C | 7.4 | 67.1 | 58.6 | 59.7 |
-| tt, 105 °C | 5.8 | 71.6 | 54.9 | 60.7 |
-| ss, -40 °C | 31.3 | 70.8 | 84.1 | 39.5 |
-| ss, 105 °C | 14.4 | 84.5 | 70.8 | 70.1 |
-| ff, -40 °C | -1.7 | 51.5 | 39.6 | 37.9 |
-| ff, 105 °C | -13.3 | 68.0 | 37.6 | 24.3 |
+| tt, -40 °C | 20.5 | 62.0 | 59.6 | 41.6 |
+| tt, 27 °C | 19.6 | 61.8 | 64.8 | 42.3 |
+| tt, 105 °C | 15.8 | 72.6 | 54.0 | 56.8 |
+| ss, -40 °C | 49.2 | 65.1 | 82.7 | 15.9 |
+| ss, 105 °C | 30.1 | 76.1 | 72.9 | 46.0 |
+| ff, -40 °C | 2.3 | 46.4 | 43.3 | 44.1 |
+| ff, 105 °C | -10.9 | 63.9 | 33.6 | 22.8 |
 
 ## Oscillator core, schematic and extraction
 
@@ -229,7 +231,7 @@ The whole loop draws 12.00 mW at ss and 16.39 mW at ff (loop bench, ten transist
 
 Every open item stands in `signoff/pending`, which CI prints after every run:
 
-- The pump's switching charge moves the locked point at the pfd pins from -13.3 ps (ff, 105 °C) to 31.3 ps (ss, -40 °C). The ss end is outside the architecture's budget of 20 ps. The comparator keeps at least 24.3 ps of margin on either side at every end of the CI corners, and no locked wide read was seen (comparator_centre, doc/notes/pump-hot-ff-offset.md).
+- The pump's switching charge moves the locked point at the pfd pins from -10.9 ps (ff, 105 °C) to 49.2 ps (ss, -40 °C) with the kit cells as drawn. Both ss ends are outside the architecture's budget of 20 ps, and at ss and -40 °C the fb-late threshold lies only 15.9 ps from lock (comparator_centre, doc/notes/pump-hot-ff-offset.md).
 - At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 MHz of 5 at ss_passive_low and 0.05 MHz of 3 at ff_passive_high, where the band that marks the process also moves with the passives. The tracking step misses its own row at three crossings, mid-scale to code 0 reaches 44.7 MHz at ff_passive_high, and the pump's codes 0, 1 and 3 miss their mismatch rows at ff_hot (up to 11.9%) and ss_passive_low (up to 6.3%). The filter bench has no parameter file for those corners, and the loop and bias benches were not run there on this core (doc/crossings.md).
 - No bench runs the oscillator's start from rest with pll_ctl's timing: the bias bench's settling row starts from the DC point. It was run once outside CI at tt and at ss, -40 °C and 1.71 V (start_from_rest, doc/notes/vco-tail-filter-start.md).
 - The controller case track_clear_ss never locks, because its target lies beyond band 5's reach at ss; it stands as a listed miss, and track_clear_mid_ss runs its sequence at a reachable target.
@@ -275,11 +277,11 @@ ptat_bias is a ΔVbe core of kit PNPs with an lvt mirror and a pfet kick into th
 
 ## Divider
 
-A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by-2 and a Johnson counter of kit flip-flops divide by 32 to fb and by 64 to fb_half. div_rst holds the counter just after fb and fb_half rise, so both rise again about 0.2 ns after release. fb leaves through a nor2_1, an inv_2 and an inv_8, whose edge into the pfd matches ref's from ref_buf's inv_12 (about 60 to 80 ps, 10 to 90%), because a slow fb edge moves the pfd's zero-charge point by tens of ps.
+A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by-2 and a static CMOS Johnson counter divide by 32 to fb and by 64 to fb_half. The counter's four stages are static master-slave flops of our own, with transmission-gate latches and one pair of clock-phase inverters, because the kit's reset flops as drawn need more than one 0.75 ns clock period for clock-to-Q and setup at ss and 1.71 V (doc/notes/divider-drawn-cells.md). div8 alone counts correctly up to 2.4 GHz there, against 1.34 GHz at the top of the divider bench's range. The fb_half toggle is a kit flop clocked at 155.52 MHz. div_rst holds the counter just before fb and fb_half rise, so both rise again 0.2 to 0.33 ns after release. The chain divides by exactly 32 and 64 from 4.60 to 5.35 GHz at every process with -40, 27 and 105 °C and 1.71 and 1.89 V (`make divider-sweep`, doc/runs/divider-sweep.txt, schematic with the kit cells as drawn). fb leaves through a nor2_1, an inv_2 and an inv_8, whose edge into the pfd matches ref's from ref_buf's inv_12 (about 60 to 80 ps, 10 to 90%), because a slow fb edge moves the pfd's zero-charge point by tens of ps.
 
 ## Detector, pump and filter
 
-The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 216 to 433 ps over the corners. phase_det compares the error pulse with an RC delay, res_high_po into the gate capacitance of an nfet, sensed at mid-rail, so its threshold takes no bias current (doc/notes/edge-rc-comparator.md). The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). While hold is high, one transmission gate holds vctrl_cp at vsearch and a second drives vint there too, so the C1 node is at vsearch before the first band trial. The pump reference is a bandgap-like voltage over res_high_po, so Icp·R1 stays near 7 V over the corners.
+The pfd uses two kit reset flip-flops with a reset delay of kit inverters, and drives the pump through complementary pairs sized to the pump's switch loads. The reset overlap of up and dn is 337 to 656 ps over the corners with the kit cells as drawn (detector bench). phase_det compares the error pulse with an RC delay, res_high_po into the gate capacitance of an nfet, sensed at mid-rail, so its threshold takes no bias current (doc/notes/edge-rc-comparator.md). The pump is cascoded, with current-steering switches, a dump node held at the output, and a 1:10 replica whose amplifier trims the down sink, following the replica-feedback pump of "Design of a Low-Power Low-Noise Clock Synthesizer PLL" (Section 2.3). While hold is high, one transmission gate holds vctrl_cp at vsearch and a second drives vint there too, so the C1 node is at vsearch before the first band trial. The pump reference is a bandgap-like voltage over res_high_po, so Icp·R1 stays near 7 V over the corners.
 
 The pump has a 2-bit current code on icp1 and icp0, static CMOS inputs that change only at calibration, so that the high bands, which have less Kvco, can run more current. Code 2 (icp1 high, icp0 low) is the pump described above. Codes 0, 1 and 3 switch the up source and the fixed part of the down sink to a second reference of six, seven or nine 10 uA units into eight diode fingers, and the replica trims the down current to the up current at every code (doc/notes/pump-current-code.md). The clamp level does not depend on the code. pll_ctl drives the code on rambist's icp1 and icp0 pins. Currents at the pump bench's lock point, from `signoff sim signoff/rambist.toml pump --corner C --samples 0` (pump schematic, lock point on the extracted core):
 
