@@ -277,7 +277,7 @@ ptat_bias is a ΔVbe core of kit PNPs with an lvt mirror and a pfet kick into th
 
 ## Divider
 
-A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by-2 and a static CMOS Johnson counter divide by 32 to fb and by 64 to fb_half. The counter's four stages are static master-slave flops of our own, with transmission-gate latches and one pair of clock-phase inverters, because the kit's reset flops as drawn need more than one 0.75 ns clock period for clock-to-Q and setup at ss and 1.71 V (doc/notes/divider-drawn-cells.md). div8 alone counts correctly up to 2.4 GHz there, against 1.34 GHz at the top of the divider bench's range. The fb_half toggle is a kit flop clocked at 155.52 MHz. div_rst holds the counter just before fb and fb_half rise, so both rise again 0.2 to 0.33 ns after release. The chain divides by exactly 32 and 64 from 4.60 to 5.35 GHz at every process with -40, 27 and 105 °C and 1.71 and 1.89 V (`make divider-sweep`, doc/runs/divider-sweep.txt, schematic with the kit cells as drawn). fb leaves through a nor2_1, an inv_2 and an inv_8, whose edge into the pfd matches ref's from ref_buf's inv_12 (about 60 to 80 ps, 10 to 90%), because a slow fb edge moves the pfd's zero-charge point by tens of ps.
+A CML divide-by-2 (AC-coupled inputs), a CML-to-CMOS converter, a TSPC divide-by-2 and a static CMOS Johnson counter divide by 32 to fb and by 64 to fb_half. The counter's four stages are static master-slave flops of our own, with transmission-gate latches and one pair of clock-phase inverters, because the kit's reset flops as drawn need more than one 0.75 ns clock period for clock-to-Q and setup at ss and 1.71 V (doc/notes/divider-drawn-cells.md). div8 alone counts correctly up to 2.6 GHz there, against 1.34 GHz at the top of the divider bench's range. The fb_half toggle is a kit flop clocked at 155.52 MHz. div_rst holds the counter just before fb and fb_half rise, so both rise again 0.2 to 0.33 ns after release. The chain divides by exactly 32 and 64 from 4.60 to 5.35 GHz at every process with -40, 27 and 105 °C and 1.71 and 1.89 V (`make divider-sweep`, doc/runs/divider-sweep.txt, schematic with the kit cells as drawn). fb leaves through a nor2_1, an inv_2 and an inv_8, whose edge into the pfd matches ref's from ref_buf's inv_12 (about 60 to 80 ps, 10 to 90%), because a slow fb edge moves the pfd's zero-charge point by tens of ps.
 
 ## Detector, pump and filter
 

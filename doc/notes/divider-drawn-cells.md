@@ -12,6 +12,6 @@ The four stages are now static master-slave flops of our own in spice/div8.spice
 
 We checked the result in three runs on the schematic, kit cells as drawn:
 
-- div8 alone at ss, 1.71 V, -40 °C, clocked from a 60 ps square through a kit inv_2 and inv_4 with its wire and pfd loads (a scratch deck, not kept), counts 8 clocks per fb period at 1.3, 1.6, 2.0 and 2.4 GHz and 12 at 2.8 GHz. The top of the bench's range needs 1.34 GHz.
+- div8 alone at ss, 1.71 V, -40 °C, clocked from a 60 ps square through a kit inv_2 and inv_4 with its wire and pfd loads (a scratch deck, not kept), counts 8 clocks per fb period at 1.3, 2.0, 2.4 and 2.6 GHz and 12 at 2.8 GHz. The top of the bench's range needs 1.34 GHz.
 - `make divider-sweep` (doc/runs/divider-sweep.txt) counts exactly 32 and 64 at 4.60, 4.977 and 5.35 GHz at tt, ss and ff with -40, 27 and 105 °C and 1.71 and 1.89 V.
 - The divider bench at tt, ss and ff gives a release latency of 0.248, 0.324 and 0.197 ns and divides by 32 and 64 at 4.60, 4.977 and 5.35 GHz.
