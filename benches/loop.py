@@ -24,6 +24,7 @@ TRANSISTOR_CYCLES = 10
 WANDER_CYCLES = 32
 LOCK_CAP_CYCLES = 200
 WANDER_LIMIT_PS = 10.0
+START_TOLERANCE_V = 0.05
 
 # Release stand-ins and bridges. The controller's flops are taken as 300 ps from clk_ctl
 # to output and 100 ps edges, the same in both runs.
@@ -463,6 +464,18 @@ def ref_edge(k):
     return REF_DELAY + k * T_REF
 
 
+def clk_ctl_ic():
+    """ref_buf's divide-by-2 starts with clk_ctl low, so that clk_ctl rises on the even reference edges.
+
+    clk_ctl alone does not set the flop. The .ic also holds its slave latch (a_891_413# drives
+    Q and a_1062_300# is its inverse), whose names the kit cell's plain and drawn netlists
+    share. Without it the drawn flop started high at ff, clk_ctl gave pll_ctl no edge in
+    reset, and the controller never started.
+    """
+    flop = "xdut.xref.xdiv_ff."
+    return "v(clk_ctl)=0 v(%sa_891_413#)=0 v(%sa_1062_300#)=%.4g" % (flop, flop, bl.VDD)
+
+
 def filter_ic(vctrl, prefix):
     """Initial voltage on every node inside the loop filter, so it starts charged at the preset."""
     text = open(bl.env("NETLIST")).read()
@@ -540,7 +553,7 @@ cclk_p clk_p 0 50f
 cclk_n clk_n 0 50f
 
 * The tank starts unbalanced so that the oscillator starts at once.
-.ic {ic} v(xdut.outp)=1.0 v(xdut.outn)=0.8 v(xdut.xref.divq)=0
+.ic {ic} v(xdut.outp)=1.0 v(xdut.outn)=0.8 {clk_ctl_ic}
 .options method=trap klu
 .control
 {pre}save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vctrl_cp) v(xdut.vint) v(div_rst) v(xdut.outp) v(xdut.outn)
@@ -559,8 +572,8 @@ wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vctrl_cp) v(xdut.vin
            track=" ".join(code_bits(blocks.TRACK_MID_CODE, 5)), track_code=blocks.TRACK_MID_CODE,
            icp=" ".join(code_bits(blocks.icp_code(band), 2)), icp_code=blocks.icp_code(band),
            arm=release - 1.5 * T_REF, arm_end=release - 1.5 * T_REF + 0.1e-9,
-           flop_delay=CONTROLLER_DELAY - 1e-12, ic=filter_ic(vctrl, "xdut"), pre=bl.CONTROL_PRE,
-           step=STEP_PS, stop=stop, early=early)
+           flop_delay=CONTROLLER_DELAY - 1e-12, ic=filter_ic(vctrl, "xdut"), clk_ctl_ic=clk_ctl_ic(),
+           pre=bl.CONTROL_PRE, step=STEP_PS, stop=stop, early=early)
 
 
 def release_time(table, start=0.0):
@@ -706,14 +719,16 @@ def read_errors(dump):
 def register_writes(band):
     """rst_n and the register port as a d_source table.
 
-    rst_n rises half a reference cycle after the first clk_ctl edge, so every flop sees a
-    clk_ctl edge in reset. Each write is held for one clk_ctl period, so it holds exactly one
+    rst_n falls 1 ns after time zero, so that it resets every flop of pll_ctl by itself
+    (doc/notes/ctl-reset-without-edge.md), and rises half a reference cycle after the first
+    clk_ctl edge. Each write is held for one clk_ctl period, so it holds exactly one
     clk_ctl edge whichever reference edges clk_ctl follows. CTRL must land on the sequencer's
     first edge out of IDLE, the third after rst_n, because pll_ctl raises hold on the next
     edge unless force_band is set by then. BAND follows one edge later, before the bias wait
     ends.
     """
-    rows = [(0.0, 0, 0, 0, 0),
+    rows = [(0.0, 1, 0, 0, 0),
+            (1e-9, 0, 0, 0, 0),
             (ref_edge(0.5), 1, 0, 0, 0),
             (ref_edge(4.5), 1, CTRL_ADDRESS, 1, FORCE_BAND),
             (ref_edge(6.5), 1, BAND_ADDRESS, 1, band),
@@ -790,11 +805,14 @@ cicp0 icp0 0 5f
 * TIME STEPS AT CLK_CTL EDGES
 {comb}
 
-.ic {ic} v(xdut.xref.divq)=0
+.ic {ic} {clk_ctl_ic}
 * At the default reltol of 1e-3 the error of each cycle carried 2 to 4 ps of numerical
 * noise. reltol 1e-4 takes it near 1 ps, and xtrtol 7, ngspice's own default in place of
 * the 1 that XSPICE forces, keeps the cost within 25% (doc/notes/loop-settling-tolerance.md).
-.options method=trap klu reltol=1e-4
+* With the kit cells as drawn the operating point failed at ff and the transient op left
+* vctrl near -200 V. A 1 Tohm shunt on every node lets gmin stepping converge, and leaks
+* under 0.2 uV from C1 over the run.
+.options method=trap klu reltol=1e-4 rshunt=1e12
 .control
 {pre}set xtrtol=7
 save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold) v(cp_en) v(osc_en) v(band3) v(band2) v(band1) v(band0) v(clk_ctl)
@@ -814,7 +832,7 @@ wrdata settle.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold
            qwells=table_function("qwells", spline(curve["vctrl"], curve["charge"])),
            grid=gate_grid, sharpness=sharpness,
            armed=t_armed, reference=reference(), bridges=bridges(), library=COSIM_LIBRARY,
-           delay=CONTROLLER_DELAY, ic=filter_ic(vctrl, "xdut"), pre=bl.CONTROL_PRE,
+           delay=CONTROLLER_DELAY, ic=filter_ic(vctrl, "xdut"), clk_ctl_ic=clk_ctl_ic(), pre=bl.CONTROL_PRE,
            half_vdd=bl.VDD / 2, window=(WANDER_CYCLES + 1) * T_REF + 1e-9, step=SETTLE_STEP_PS, stop=stop,
            comb=clock_comb(delay, stop))
 
@@ -892,10 +910,13 @@ def window_slope(errors):
     return sum((k - middle) * (e - mean) for k, e in enumerate(errors)) / sum((k - middle) ** 2 for k in range(count))
 
 
-def settling_analysis(folder, band):
+def settling_analysis(folder, band, vctrl):
     table = os.path.join(folder, "settle.txt")
-    t_release = release_time(table, start=ref_edge(1))
     columns = bl.read_table(table)
+    if abs(columns["v(xdut.vctrl)"][0] - vctrl) > START_TOLERANCE_V:
+        raise bl.BenchError("the settling run starts from vctrl %.3g V, not the preset %.3g V, so its "
+                            "operating point failed" % (columns["v(xdut.vctrl)"][0], vctrl))
+    t_release = release_time(table, start=ref_edge(1))
 
     # controller state at the release
     index = next(k for k, moment in enumerate(columns["time"]) if moment >= t_release)
@@ -1120,7 +1141,7 @@ def main():
     CPU["loop_model"] = sum(model.model_cpu)
 
     tran = transistor_analysis(transistors.folder, TRANSISTOR_CYCLES)
-    settle = settling_analysis(settling.folder, band)
+    settle = settling_analysis(settling.folder, band, vctrl)
     record_step(band, vctrl, offset, tran, settle)
     settling_pct, settling_cycle = compare(settling.folder, settle["t_release"], modelled["cycles"],
                                            timing["step"], "settling run")

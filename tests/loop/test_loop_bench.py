@@ -84,8 +84,9 @@ class Settling(unittest.TestCase):
         rows = [line.split() for line in text.splitlines()]
         times = [float(row[0]) for row in rows]
         self.assertEqual(times, sorted(times))
-        self.assertEqual(rows[0][1], "0s")
-        self.assertAlmostEqual(float(rows[1][0]), armed, delta=1e-15)
+        self.assertEqual([row[1] for row in rows[:3]], ["1s", "0s", "1s"])
+        self.assertGreater(float(rows[1][0]), 0)
+        self.assertAlmostEqual(float(rows[2][0]), armed, delta=1e-15)
         band = [row for row in rows if row[2:7] == ["0s", "0s", "0s", "1s", "1s"]]
         self.assertEqual(len(band), 1)
         self.assertEqual("".join(state[0] for state in band[0][7:]), "00001011")
