@@ -465,15 +465,13 @@ def ref_edge(k):
 
 
 def clk_ctl_ic():
-    """ref_buf's divide-by-2 starts with clk_ctl low, so that clk_ctl rises on the even reference edges.
+    """ref_buf's divide-by-2 starts with Q low, so that clk_ctl rises on the even reference edges.
 
-    clk_ctl alone does not set the flop. The .ic also holds its slave latch (a_891_413# drives
-    Q and a_1062_300# is its inverse), whose names the kit cell's plain and drawn netlists
-    share. Without it the drawn flop started high at ff, clk_ctl gave pll_ctl no edge in
-    reset, and the controller never started.
+    Q alone does not set the flop. The .ic also holds its slave latch (a_891_413# drives Q and
+    a_1059_315# is its inverse), whose names the kit cell's plain and drawn netlists share.
     """
     flop = "xdut.xref.xdiv_ff."
-    return "v(clk_ctl)=0 v(%sa_891_413#)=0 v(%sa_1062_300#)=%.4g" % (flop, flop, bl.VDD)
+    return "v(xdut.xref.divq)=0 v(%sa_891_413#)=0 v(%sa_1059_315#)=%.4g" % (flop, flop, bl.VDD)
 
 
 def filter_ic(vctrl, prefix):

@@ -4,7 +4,7 @@ set kit_mag $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 set out_dir $::env(KIT_CELLS_DIR)
 set cells {
     inv_1 inv_2 inv_4 inv_8 inv_12 inv_16 buf_2 buf_4 clkbuf_1
-    nand2_1 nor2_1 or2_1 dfrtp_1 dfrbp_1 dfxtp_1 dfxtp_4
+    nand2_1 nor2_1 or2_1 dfrtp_1 dfrbp_1 dfxtp_1
 }
 
 addpath $kit_mag

@@ -6,7 +6,8 @@ xin_b refi vss vss vdd vdd ref sky130_fd_sc_hd__inv_12 $ matches the fb edge fro
 cw_ref ref vss 10f $ 100 um route to pfd and phase_det
 
 * DIVIDE BY TWO
-xdiv_ff ref divd vss vss vdd vdd clk_ctl sky130_fd_sc_hd__dfxtp_4 $ drives the route itself, 160 ps sooner at ss than a dfxtp_1 and buf_2 as drawn
-xdiv_fb clk_ctl vss vss vdd vdd divd sky130_fd_sc_hd__inv_1
+xdiv_ff ref divd vss vss vdd vdd divq sky130_fd_sc_hd__dfxtp_1
+xdiv_fb divq vss vss vdd vdd divd sky130_fd_sc_hd__inv_1
+xout divq vss vss vdd vdd clk_ctl sky130_fd_sc_hd__buf_2
 cw_clk_ctl clk_ctl vss 10f $ 100 um route to the controller
 .ends
