@@ -111,6 +111,7 @@ These stand open in `signoff/pending`, which CI prints after every run:
 
 - With the kit cells as drawn, the pump's locked offset at the pfd pins reaches 49.2 ps at ss and -40 °C, over the architecture's budget of 20 ps, and the comparator's fb-late threshold lies 15.9 ps from it there (comparator_centre).
 - At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 and 0.05 MHz of its bounds at ss_passive_low and ff_passive_high. Own rows miss there: the tracking step at three crossings, mid-scale to code 0 at ff_passive_high, and the pump's codes 0, 1 and 3 on mismatch at ff_hot and ss_passive_low. The filter bench has no parameter file there, and the loop and bias benches were not run on this core (crossings, doc/crossings.md).
+- The error that the loop pulls in after the first fb period depends on where the release of div_rst falls in div8's clock period, and the loop bench tries one point of that 0.8 ns span. At ss its wander and the model's agreement are met by less than 0.5 ps and 0.1% (loop_release_phase).
 - No bench runs the oscillator's start from rest with pll_ctl's timing; it was run once outside CI (start_from_rest).
 - The tracking code step is 4.74 MHz at ss, over its row of 4 MHz, with the range rows met at every corner (rambist:spec:track_step, doc/notes/vco-tracking-code-step.md).
 - The tracking varactors share their gates with the vctrl varactors, so vb reaches the frequency through both, and the supply pushing and the held-code drift grew (tracking_gate_bias, doc/notes/track-path.md).

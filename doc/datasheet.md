@@ -159,7 +159,7 @@ Figures that have no limit, from the same run:
 | oscillator phase noise, free running, at 1 / 10 MHz (dBc/Hz) | -108.3 / -136.8 | -112.4 / -134.7 | -104.8 / -137.3 | model, an estimate |
 | ISF DC term / rms | -0.18 / 0.41 | -0.18 / 0.42 | -0.15 / 0.39 | model |
 
-Driven by ref_buf and div8's output stage, as in rambist, the locked offset at the pfd pins is larger. The model bench measures it so, and gives the locked point and the comparator's thresholds there, from the seven parameter files of `make model-params` on 415ce59 (kit cells as drawn), in ps:
+Driven by ref_buf and div8's output stage, as in rambist, the locked offset at the pfd pins is larger. The model bench measures it so, and gives the locked point and the comparator's thresholds there, from the seven parameter files of `make model-params` on a4832b8 (kit cells as drawn), in ps:
 
 | end | locked point | fb late threshold | fb early threshold | least margin |
 |---|---|---|---|---|
@@ -233,6 +233,7 @@ Every open item stands in `signoff/pending`, which CI prints after every run:
 
 - The pump's switching charge moves the locked point at the pfd pins from -10.9 ps (ff, 105 °C) to 49.2 ps (ss, -40 °C) with the kit cells as drawn. Both ss ends are outside the architecture's budget of 20 ps, and at ss and -40 °C the fb-late threshold lies only 15.9 ps from lock (comparator_centre, doc/notes/pump-hot-ff-offset.md).
 - At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 MHz of 5 at ss_passive_low and 0.05 MHz of 3 at ff_passive_high, where the band that marks the process also moves with the passives. The tracking step misses its own row at three crossings, mid-scale to code 0 reaches 44.7 MHz at ff_passive_high, and the pump's codes 0, 1 and 3 miss their mismatch rows at ff_hot (up to 11.9%) and ss_passive_low (up to 6.3%). The filter bench has no parameter file for those corners, and the loop and bias benches were not run there on this core (doc/crossings.md).
+- The error that the loop pulls in after the first fb period depends on where the release of div_rst falls in div8's 0.8 ns clock period, a span of about 0.8 ns, and the loop bench tries one point of it. At ss that point drives vctrl past the varactor's C-V minimum, and the wander and the model's agreement are met by less than 0.5 ps and 0.1% (loop_release_phase, doc/notes/loop-start-drawn-cells.md).
 - No bench runs the oscillator's start from rest with pll_ctl's timing: the bias bench's settling row starts from the DC point. It was run once outside CI at tt and at ss, -40 °C and 1.71 V (start_from_rest, doc/notes/vco-tail-filter-start.md).
 - The controller case track_clear_ss never locks, because its target lies beyond band 5's reach at ss; it stands as a listed miss, and track_clear_mid_ss runs its sequence at a reachable target.
 - The tracking varactors share their gates with the vctrl varactors, so vb reaches the frequency through both, and the supply pushing and the held-code drift grew (tracking_gate_bias, doc/notes/track-path.md).

@@ -1,0 +1,22 @@
+# Loop bench on the kit cells as drawn
+
+Once every bench simulated the kit cells from their extraction (doc/notes/divider-drawn-cells.md), the loop bench failed at ff and missed its wander row at ss. Runs: `signoff sim signoff/rambist.toml loop --corner C --samples 0`, schematic with the extracted core.
+
+## ff: the settling run never started
+
+pll_ctl never left its reset in the settling run, so div_rst never fell and the bench stopped. Two faults of the bench were behind it:
+
+- The operating point did not converge. Gmin and source stepping failed, and the transient op that ngspice falls back on left vctrl near -200 V. The run then went on without a word. With the kit's plain cells, or with any of the drawn ref_buf, pfd or fb stage cells swapped for plain ones, gmin stepping converged, so the operating point was only just solvable. The settling deck now puts 1 Tohm on every node (rshunt), and the bench stops when vctrl does not start at the preset.
+- The register table held rst_n low from time zero, so pll_ctl was reset only by a clk_ctl edge before rst_n rose. That edge came only because ref_buf's divide-by-2 started in the state that the bench wanted. The .ic on the flop's output did not set the drawn flop, whose slave latch held the other state. rst_n now falls once 1 ns after time zero (doc/notes/ctl-reset-without-edge.md), and the .ic also holds the flop's slave latch.
+
+## ss: wander over its row
+
+The settling run at ss gave 10.3 ps of wander over the 32 cycles after the lock flag, against 10 ps, and 7.9 ps with the plain cells on the same netlists. The model followed it within 19.9% of the step, against 20%.
+
+The first fb edge follows the release by the output stage's delay, but the counter starts on the first clock of div8 that it accepts after the release. Which clock that is depends on where the release falls in div8's 0.8 ns clock period, so the first fb period is 32 oscillator periods and up to one clock of div8 more or less. On the plain cells the bench's release at ss fell so that the first fb period was short (5.97 ns) and the error after it was 0.66 ns. On the drawn cells it fell the other way (6.70 ns), and the error after it was 1.50 ns. vctrl then rose to 1.48 V, past the varactor's C-V minimum near 1.35 V, where the gain falls to zero, and stayed there for some 15 cycles. Lock was declared at 0.90 us, with the loop still closing on its locked point (0.27 ps a cycle).
+
+We tried moving clk_ctl 160 ps earlier, with a dfxtp_4 in ref_buf driving the route itself. The first edge's error fell from 1.39 to 1.23 ns, but the error after the first fb period stayed 1.51 ns, because the fb edges that follow are set by div8's clock and not by the release. The wander grew to 10.8 ps and the model's agreement to 22.5% of the smaller step, so ref_buf went back to its dfxtp_1 and buf_2.
+
+With the bench's operating point mended (rshunt and the rst_n edge above) the same netlists give 9.50 ps of wander and 19.9% agreement at ss, and 3.80 ps and 4.4% at tt, so both rows are met at ss by less than 0.5 ps and 0.1%. The numbers moved although the release did not, which shows how little margin there is.
+
+In silicon the release falls anywhere in div8's clock period, so the error after the first fb period spans about 0.8 ns at every corner, and the bench tries one point of that span. The far end of the span at ss is not run. This stays open in signoff/pending (loop_release_phase).
