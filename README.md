@@ -21,39 +21,41 @@ Every analog block is one hand-written subcircuit in `spice/`, and `spice/rambis
 
 ## Results
 
-The oscillator core is drawn in Magic and simulated from its extraction in every bench that uses it. Every other analog block is a schematic (SPICE with junction areas), and the loop model is fitted to both at the corner: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from the clean-clone CI run of a028c53 (run Q of doc/datasheet.md, which has every row with its margin); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
+The oscillator core is drawn in Magic and simulated from its extraction in every bench that uses it, and so are the kit's standard cells (`make kit-cells`). Every other analog block is a schematic (SPICE with junction areas), and the loop model is fitted to both at the corner: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from the clean-clone CI run of 95d7552 (run R of doc/datasheet.md, which has every row with its margin); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency in the window | ≤ 4.85 GHz | 4.677 | 4.530 | 4.792 | vco, extracted core |
-| highest frequency in the window | ≥ 5.10 GHz | 5.335 | 5.302 | 5.358 | vco, extracted core |
-| least band overlap | ≥ 0.25 steps | 1.28 | 1.09 | 1.47 | vco, extracted core |
-| drawn core alone, highest frequency | ≥ 5.10 GHz | 5.336 | 5.303 | 5.359 | core, extracted core |
-| reference spur | ≤ -40 dBc | -62.6 | -56.0 | -63.6 | pump (eight mismatch samples at tt: -65.3 to -57.7) |
-| comparator threshold, least margin | 40 to 100 ps | 61.2 | 86.7 | 42.8 | detector, schematic (eight samples at tt: 59.0 to 76.5) |
-| cold lock | ≤ 8 us | 3.82 | 3.72 | 3.80 | model |
-| relock after a 1 us reference gap | ≤ 3 us | 1.24 | 1.13 | 1.23 | model |
-| phase margin, worst band | ≥ 55° | 62.8 | 57.2 | 60.8 | model |
-| bandwidth, worst band | 3 to 5 MHz | 3.80 | 4.77 | 3.33 | model |
-| random jitter, 10 kHz to 77.76 MHz, an estimate | ≤ 1.5 ps at ss | | 0.61 | | model, extracted core (doc/jitter.md) |
-| the same at every corner (own row; stretch row 1.0 ps) | ≤ 1.5 ps | 0.49 | 0.61 | 0.45 | model, extracted core |
+| lowest frequency in the window | ≤ 4.85 GHz | 4.698 | 4.547 | 4.816 | vco, extracted core |
+| highest frequency in the window | ≥ 5.10 GHz | 5.373 | 5.337 | 5.400 | vco, extracted core |
+| least band overlap | ≥ 0.25 steps | 1.10 | 1.12 | 1.22 | vco, extracted core |
+| drawn core alone, highest frequency | ≥ 5.10 GHz | 5.381 | 5.347 | 5.410 | core, extracted core |
+| reference spur | ≤ -40 dBc | -60.1 | -56.3 | -60.3 | pump (eight mismatch samples at tt: -66.2 to -56.3) |
+| comparator threshold, least margin | 40 to 100 ps | 62.1 | 85.6 | 45.7 | detector, schematic (eight samples at tt: 60.1 to 77.2) |
+| cold lock | ≤ 8 us | 3.78 | 3.84 | 3.78 | model |
+| relock after a 1 us reference gap | ≤ 3 us | 1.30 | 1.14 | 0.95 | model |
+| phase margin, worst band | ≥ 55° | 62.3 | 55.9 | 60.8 | model |
+| bandwidth, worst band | 3 to 5 MHz | 3.90 | 3.36 | 3.36 | model |
+| random jitter, 10 kHz to 77.76 MHz, an estimate | ≤ 1.5 ps at ss | | 0.93 | | model, extracted core (doc/jitter.md) |
+| the same at every corner (own row; stretch row 1.0 ps) | ≤ 1.5 ps | 0.62 | 0.93 | 0.55 | model, extracted core |
 | 1% frequency error to freq_err | ≤ 13.2 us | 10.3 | 10.3 | 10.3 | model with the Verilated pll_ctl |
 | monitor flags in lock | 0 | 0 | 0 | 0 | model with the Verilated pll_ctl |
 | held code keeps lock up to (own row) | ≥ 67 °C | 105 | 105 | 105 | model |
 | held code keeps lock down to (own row) | ≤ -13 °C | -40 | -40 | -40 | model |
-| bias outputs against tt, -40 and 105 °C, 1.71 and 1.89 V (own rows) | 0.7 to 1.4 | 0.87 to 1.11 | 0.76 to 0.98 | 1.01 to 1.31 | bias |
-| C-V minimum above the clamp, the same points (own row) | ≥ 50 mV | 164 | 139 | 166 | bias |
-| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 3.46 | 7.02 | 0.35 | loop, settling run |
-| model against the transistors, worst cycle | ≤ 20% of the step | 7.0 | 9.9 | 12.4 | loop |
-| supply power | ≤ 36 mW | 13.96 | 12.00 | 16.39 | loop, ten transistor cycles (the row is judged at tt) |
-| controller cases failed | 0 | 0 of 53 | | | logic (four listed misses) |
-| pll_ctl routed, worst setup and hold slack of ss and ff with a 5% derate | ≥ 0 ns | 0.60 and 0.12 | | | flow, stock OpenROAD flow (doc/flow.md) |
-| oscillator's pull by its tail current (own stretch row) | within ±70 MHz/mA | -75 | -41 | -96 | model, extracted core (missed at tt and ff) |
-| oscillator's figure of merit at 1 MHz (own stretch row) | ≤ -180 dBc/Hz | -177.0 | -181.4 | -173.0 | model, an estimate (missed at tt and ff) |
-| supply pushing with band and vctrl held (no bound) | | +33 | -84 | -51 MHz/V | vco, extracted core |
-| tail headroom (no bound) | | 0.31 | 0.20 | 0.38 V | vco, extracted core |
+| divides by exactly 32 and 64 at 1.71 V, -40 and 27 °C (own row) | yes | yes | yes | yes | divider_count, schematic |
+| bias outputs against tt, -40 and 105 °C, 1.71 and 1.89 V (own rows) | 0.7 to 1.4 | 0.87 to 1.11 | 0.85 to 0.96, three points not measured | 1.01 to 1.31 | bias |
+| C-V minimum above the clamp, the same points (own row) | ≥ 50 mV | 156 | 184, three points not measured | 157 | bias |
+| phase wander, 32 cycles after the lock flag | ≤ 10 ps | 4.45 | 12.6 (missed) | 1.75 | loop, settling run |
+| model against the transistors, worst cycle | ≤ 20% of the step | 4.4 | 19.9 | 7.4 | loop |
+| supply power | ≤ 36 mW | 14.14 | 12.27 | 17.24 | loop, ten transistor cycles (the row is judged at tt) |
+| controller cases failed | 0 | 0 of 64 | | | logic (one listed miss) |
+| pll_ctl routed, worst setup and hold slack of ss and ff with a 5% derate | ≥ 0 ns | 0.91 and 0.11 | | | flow, stock OpenROAD flow (doc/flow.md) |
+| tracking code step (own row) | ≤ 4 MHz | 3.99 | 4.74 (missed) | 3.52 | vco, extracted core |
+| oscillator's pull by its tail current (own stretch row) | within ±70 MHz/mA | -100 | -58 | -121 | model, extracted core (missed at tt and ff) |
+| oscillator's figure of merit at 1 MHz (own stretch row) | ≤ -180 dBc/Hz | -168.8 | -175.8 | -165.4 | model, an estimate (missed at every corner) |
+| supply pushing with band and vctrl held (no bound) | | -121 | -252 | -217 MHz/V | vco, extracted core |
+| tail headroom (no bound) | | 0.31 | 0.19 | 0.38 V | vco, extracted core |
 
-The whole transistor loop takes about 20 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors takes over an hour of CPU a corner, over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model follows both runs within 12.4% of the step (run Q). `make loop-whole` runs the whole transistor loop until it settles, outside CI; its records at the three corners are in `doc/runs/` (doc/datasheet.md, "Loop model and closed loop").
+The whole transistor loop takes about 20 s of CPU a reference cycle at 4 ps steps, so a settling run of some 200 cycles on transistors takes over an hour of CPU a corner, over the 30 minutes that the specification allows. The loop bench therefore makes the two runs that the specification allows in its place: a settling run with the behavioural oscillator and dividers fitted at that corner and pll_ctl cosimulated through Verilator, and ten reference cycles of the whole transistor loop started from the same preset band and vctrl with the same phase step. The loop model follows both runs within 19.9% of the step (run R). `make loop-whole` runs the whole transistor loop until it settles, outside CI; its records at the three corners are in `doc/runs/` (doc/datasheet.md, "Loop model and closed loop").
 
 ## Running it
 
@@ -105,16 +107,17 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 ## Status
 
-Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. The last clean-clone CI run (a028c53, run Q) took 26.7 minutes and 196.2 CPU-minutes on this 8-core machine, and its two sign-off runs ended SIGNOFF PASS for rambist and for vco_core, with all four faults caught (doc/notes/ci-cost.md). The stretch rows on the oscillator's pull by its tail current and its figure of merit are missed at tt and ff; they gate nothing.
+Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. Since the kit's cells are simulated as drawn, div8 counts with static flops of its own, because the kit's flops missed counts at ss and 1.71 V (doc/notes/divider-drawn-cells.md). The clean-clone CI run of 95d7552 (run R) took 31.9 minutes and 227.4 CPU-minutes on this 8-core machine, over the budget of about 200 (doc/notes/ci-cost.md). Its rambist sign-off ended SIGNOFF FAIL on the wander at ss, which now stands in `signoff/pending`, with all three of its faults caught, and vco_core ended SIGNOFF PASS. The stretch rows on the oscillator's pull by its tail current and its figure of merit are missed; they gate nothing.
 
 These stand open in `signoff/pending`, which CI prints after every run:
 
 - With the kit cells as drawn, the pump's locked offset at the pfd pins reaches 49.2 ps at ss and -40 °C, over the architecture's budget of 20 ps, and the comparator's fb-late threshold lies 15.9 ps from it there (comparator_centre).
 - At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 and 0.05 MHz of its bounds at ss_passive_low and ff_passive_high. Own rows miss there: the tracking step at three crossings, mid-scale to code 0 at ff_passive_high, and the pump's codes 0, 1 and 3 on mismatch at ff_hot and ss_passive_low. The filter bench has no parameter file there, and the loop and bias benches were not run on this core (crossings, doc/crossings.md).
-- The error that the loop pulls in after the first fb period depends on where the release of div_rst falls in div8's clock period, and the loop bench tries one point of that 0.8 ns span. At ss its wander and the model's agreement are met by less than 0.5 ps and 0.1% (loop_release_phase).
+- The error that the loop pulls in after the first fb period depends on where the release of div_rst falls in div8's clock period, and the loop bench tries one point of that 0.8 ns span. At ss its wander 32 cycles after the lock flag is 12.6 ps against 10 in the last CI run, and the model's agreement 19.9% against 20 (rambist:spec:lock_corners).
 - No bench runs the oscillator's start from rest with pll_ctl's timing; it was run once outside CI (start_from_rest).
 - The tracking code step is 4.74 MHz at ss, over its row of 4 MHz, with the range rows met at every corner (rambist:spec:track_step, doc/notes/vco-tracking-code-step.md).
 - The tracking varactors share their gates with the vctrl varactors, so vb reaches the frequency through both, and the supply pushing and the held-code drift grew (tracking_gate_bias, doc/notes/track-path.md).
+- The bias bench stops at ss, -40 °C at either supply and at ss, 105 °C, 1.89 V, because the oscillator is still drifting at the end of its 28 ns run, so its five rows have no value there (rambist:spec:bias_output_low and the four rows after it).
 - One controller case, track_clear_ss, never locks, because its target lies beyond band 5's reach at ss; track_clear_mid_ss runs the same sequence at a reachable target.
 
 doc/design_review.rst lists each finding with the test or run that covers it.

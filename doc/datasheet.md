@@ -73,7 +73,7 @@ Hold rst_n low for at least 70 us after vdd reaches its level (five of vtrack's 
 - When the reference stops, every code is held, ref_lost is set on its return and the loop relocks from the held band.
 - Once lock is first declared, the frequency monitor compares the fb_half count of every window of 512 clk_ctl cycles (6.58 us) with 512 and sets freq_err at FTHR counts or more. phase_err records any wide read. With auto_recal set, a frequency flag or a loss of lock that lasts 4 us starts a new calibration.
 
-Cold lock takes 3.7 to 3.9 us at every corner, and relock after a 1 us reference gap 1.13 to 1.24 us (run Q, model).
+Cold lock takes 3.8 to 3.9 us at every corner, and relock after a 1 us reference gap 0.95 to 1.30 us (run R, model).
 
 ## Operation over temperature
 
@@ -88,76 +88,83 @@ The model bench calibrates at 27, -40 and 105 °C and ramps the held code to the
 
 ## Results
 
-Every row of the specification at every corner, from run Q, the clean-clone CI run of a028c53 (`bash .ci/run` with an empty HOME), whose `signoff run signoff/rambist.toml` and `signoff run signoff/vco_core.toml` both ended SIGNOFF PASS, with all four faults caught; the open items of `signoff/pending` are listed under Known limitations. The oscillator core is its extraction in every bench that uses it; every other block is its schematic. The margin is that of the worst corner, as a share of the limit. A row judged at several points gives the corner's worst point.
+Every row of the specification at every corner, from run R, the clean-clone CI run of 95d7552 (`bash .ci/run` with an empty HOME). Its `signoff run signoff/rambist.toml` ended SIGNOFF FAIL on the wander at ss, which now stands in `signoff/pending` with the other open items listed under Known limitations, and caught all three of its faults. `signoff run signoff/vco_core.toml` ended SIGNOFF PASS. The oscillator core is its extraction in every bench that uses it, and so are the kit's standard cells; every other block is its schematic. The margin is that of the worst corner, as a share of the limit. A row judged at several points gives the corner's worst point.
 
 | row | limit | tt | ss | ff | margin | source |
 |---|---|---|---|---|---|---|
-| lowest frequency in the vctrl window (GHz) | ≤ 4.85 | 4.677 | 4.530 | 4.792 | 1.2% | vco, extracted core |
-| highest frequency in the vctrl window (GHz) | ≥ 5.10 | 5.335 | 5.302 | 5.358 | 4.0% | vco, extracted core |
-| least overlap of adjacent bands (steps) | ≥ 0.25 | 1.28 | 1.09 | 1.47 | 0.84 steps | vco, extracted core |
+| lowest frequency in the vctrl window (GHz) | ≤ 4.85 | 4.698 | 4.547 | 4.816 | 0.7% | vco, extracted core |
+| highest frequency in the vctrl window (GHz) | ≥ 5.10 | 5.373 | 5.337 | 5.400 | 4.6% | vco, extracted core |
+| least overlap of adjacent bands (steps) | ≥ 0.25 | 1.10 | 1.12 | 1.22 | 0.85 steps | vco, extracted core |
 | frequency rises with vctrl in the window | yes | yes | yes | yes | | vco, extracted core |
-| drawn core alone, highest frequency (GHz) | ≥ 5.10 | 5.336 | 5.303 | 5.359 | 4.0% | core, extracted core with the coil model |
-| divider release latency (ns) | ≤ 1 | 0.198 | 0.258 | 0.159 | 74% | divider, schematic |
-| divides by 32 and 64 | yes | yes | yes | yes | | divider, schematic |
-| reference spur (dBc) | ≤ -40 | -62.6 | -56.0 | -63.6 | 16.0 dB | pump, schematic and extracted core |
-| reference spur over eight mismatch samples at tt (dBc) | ≤ -40 | -65.3 to -57.7 | | | 17.7 dB | pump |
-| comparator threshold, side with least margin (ps) | 40 to 100 | 61.2 | 86.7 | 42.8 | 2.8 ps | detector, schematic |
-| comparator threshold over eight samples at tt (ps) | 40 to 100 | 59.0 to 76.5 | | | 19.0 ps | detector |
-| comparator threshold sigma at tt, fb late / fb early (ps) | ≤ 5 (own rows) | 2.35 / 1.93 | | | 2.65 ps | detector |
-| cold lock, reset to lock flag (us) | ≤ 8 | 3.82 | 3.72 | 3.80 | 52% | model |
-| relock after a 1 us reference gap (us) | ≤ 3 | 1.24 | 1.13 | 1.23 | 59% | model |
-| phase margin, worst band (deg) | ≥ 55 | 62.8 | 57.2 | 60.8 | 2.2 deg | model |
-| bandwidth, worst band (MHz) | 3 to 5 | 3.80 | 4.77 | 3.33 | 0.23 MHz | model |
+| drawn core alone, highest frequency (GHz) | ≥ 5.10 | 5.381 | 5.347 | 5.410 | 4.8% | core, extracted core with the coil model |
+| divider release latency (ns) | ≤ 1 | 0.248 | 0.324 | 0.197 | 68% | divider, schematic |
+| divides by 32 and 64 at 4.60, 4.977 and 5.35 GHz | yes | yes | yes | yes | | divider, schematic |
+| the same at 1.71 V, -40 and 27 °C (own row) | yes | yes | yes | yes | | divider_count, schematic |
+| reference spur (dBc) | ≤ -40 | -60.1 | -56.3 | -60.3 | 16.3 dB | pump, schematic and extracted core |
+| reference spur over eight mismatch samples at tt (dBc) | ≤ -40 | -66.2 to -56.3 | | | 16.3 dB | pump |
+| comparator threshold, side with least margin (ps) | 40 to 100 | 62.1 | 85.6 | 45.7 | 5.7 ps | detector, schematic |
+| comparator threshold over eight samples at tt (ps) | 40 to 100 | 60.1 to 77.2 | | | 20.1 ps | detector |
+| comparator threshold sigma at tt, fb late / fb early (ps) | ≤ 5 (own rows) | 2.54 / 2.58 | | | 2.42 ps | detector |
+| cold lock, reset to lock flag (us) | ≤ 8 | 3.78 | 3.84 | 3.78 | 52% | model |
+| relock after a 1 us reference gap (us) | ≤ 3 | 1.30 | 1.14 | 0.95 | 57% | model |
+| phase margin, worst band (deg) | ≥ 55 | 62.3 | 55.9 | 60.8 | 0.9 deg | model |
+| bandwidth, worst band (MHz) | 3 to 5 | 3.90 | 3.36 | 3.36 | 0.36 MHz | model |
 | out-of-bank targets ending in cal_fail | 2 of 2 | 2 | 2 | 2 | | model |
-| random jitter, 10 kHz to 77.76 MHz (ps rms), an estimate | ≤ 1.5 at ss | | 0.61 | | 0.89 ps | model, extracted core (doc/jitter.md) |
-| random jitter, stretch (ps rms) | ≤ 1.2 at ss | | 0.61 | | 0.59 ps | model, gates nothing |
-| random jitter at every corner (ps rms) | ≤ 1.5 (own row) | 0.49 | 0.61 | 0.45 | 0.89 ps | model, extracted core |
-| the same, stretch (ps rms) | ≤ 1.0 (own row) | 0.49 | 0.61 | 0.45 | 0.39 ps | model, gates nothing |
+| random jitter, 10 kHz to 77.76 MHz (ps rms), an estimate | ≤ 1.5 at ss | | 0.93 | | 0.57 ps | model, extracted core (doc/jitter.md) |
+| random jitter, stretch (ps rms) | ≤ 1.2 at ss | | 0.93 | | 0.27 ps | model, gates nothing |
+| random jitter at every corner (ps rms) | ≤ 1.5 (own row) | 0.62 | 0.93 | 0.55 | 0.57 ps | model, extracted core |
+| the same, stretch (ps rms) | ≤ 1.0 (own row) | 0.62 | 0.93 | 0.55 | 0.07 ps | model, gates nothing |
 | 1% frequency error to freq_err, worst onset and sign (us) | ≤ 13.2 | 10.30 | 10.30 | 10.30 | 22% | model with the Verilated pll_ctl |
 | monitor flags on a locked loop over 150 us | 0 | 0 | 0 | 0 | | model with the Verilated pll_ctl |
 | held code keeps lock from 27 °C up to (°C) | ≥ 67 (own row) | 105 | 105 | 105 | 38 K | model |
 | held code keeps lock from 27 °C down to (°C) | ≤ -13 (own row) | -40 | -40 | -40 | 27 K | model |
-| phase margin, filter of the netlist in the parameter file (deg) | ≥ 55 (own row) | 62.8 | 57.2 | 60.8 | 2.2 deg | filter, schematic in the model's linear loop |
-| bandwidth, the same (MHz) | 3 to 5 (own row) | 3.80 | 4.77 | 3.33 | 0.23 MHz | filter |
-| filter against the committed parameter file (%) | ≤ 1 (own row) | 0.00 | 0.04 | 0.56 | 0.44% | filter |
-| bias outputs against tt, -40 and 105 °C, 1.71 and 1.89 V | 0.7 to 1.4 (own rows) | 0.87 to 1.11 | 0.76 to 0.98 | 1.01 to 1.31 | 0.06 | bias, schematic with the extracted core |
-| bias and oscillator settling from en, the same points (us) | ≤ 0.36 (own row) | 0.23 | 0.27 | 0.21 | 26% | bias |
-| held frequency spread, the same points (MHz) | ≤ 2 (own row) | 0.81 | 1.11 | 0.44 | 45% | bias |
-| C-V minimum above the clamp, the same points (mV) | ≥ 50 (own row) | 164 | 139 | 166 | 89 mV | bias |
-| phase wander, 32 cycles after the lock flag (ps) | ≤ 10 | 3.46 | 7.02 | 0.35 | 30% | loop, settling run |
-| phase error at start (ps) | ≥ 100 | 928 | 1120 | 810 | | loop, settling run |
-| model against the transistors, worst cycle (% of the step) | ≤ 20 | 7.0 | 9.9 | 12.4 | 38% | loop, model against both runs |
-| oscillator periods per fb period | 31.5 to 32.5 | 31.986 | 31.991 | 31.992 | | loop, ten transistor cycles |
+| held bandwidth over the ramps (MHz) | 3 to 5 (own rows) | 3.59 to 4.27 | 3.41 to 4.25 | 3.85 to 4.80 | 0.20 MHz | model |
+| held phase margin over the ramps (deg) | ≥ 55 (own row) | 57.2 | 56.5 | 60.4 | 1.5 deg | model |
+| phase margin, filter of the netlist in the parameter file (deg) | ≥ 55 (own row) | 62.3 | 55.9 | 60.8 | 0.9 deg | filter, schematic in the model's linear loop |
+| bandwidth, the same (MHz) | 3 to 5 (own row) | 3.90 | 3.36 | 3.36 | 0.36 MHz | filter |
+| filter against the committed parameter file (%) | ≤ 1 (own row) | 0.00 | 0.29 | 0.18 | 0.71% | filter |
+| bias outputs against tt, -40 and 105 °C, 1.71 and 1.89 V | 0.7 to 1.4 (own rows) | 0.87 to 1.11 | 0.85 to 0.96, three points open | 1.01 to 1.31 | 0.09 | bias, schematic with the extracted core |
+| bias and oscillator settling from en, the same points (us) | ≤ 0.36 (own row) | 0.23 | 0.25, three points open | 0.22 | 29% | bias |
+| held frequency spread, the same points (MHz) | ≤ 2 (own row) | 1.16 | 1.49, three points open | 1.79 | 10% | bias |
+| C-V minimum above the clamp, the same points (mV) | ≥ 50 (own row) | 156 | 184, three points open | 157 | 106 mV | bias |
+| phase wander, 32 cycles after the lock flag (ps) | ≤ 10 | 4.45 | 12.6 | 1.75 | missed at ss | loop, settling run |
+| phase error at start (ps) | ≥ 100 | 1117 | 1390 | 952 | | loop, settling run |
+| model against the transistors, worst cycle (% of the step) | ≤ 20 | 4.4 | 19.9 | 7.4 | 0.6% | loop, model against both runs |
+| oscillator periods per fb period | 31.5 to 32.5 | 31.991 | 31.993 | 31.994 | | loop, ten transistor cycles |
 | vctrl moves to shorten the error | yes | yes | yes | yes | | loop, ten transistor cycles |
-| supply power of the locked loop (mW) | ≤ 36 at tt | 13.96 | 12.00 | 16.39 | 61% | loop, ten transistor cycles |
-| controller cases failed / run | 0 | 0 of 53 | | | | logic, four listed misses |
+| supply power of the locked loop (mW) | ≤ 36 at tt | 14.14 | 12.27 | 17.24 | 61% | loop, ten transistor cycles |
+| controller cases failed / run | 0 | 0 of 64 | | | | logic, one listed miss |
 | outputs unknown after reset | 0 | 0 | | | | logic, Icarus |
-| pll_ctl setup / hold slack, slow and fast with a 5% derate (ns) | ≥ 0 | 0.60 / 0.12 | | | | flow, stock OpenROAD flow (doc/flow.md) |
+| pll_ctl setup / hold slack, slow and fast with a 5% derate (ns) | ≥ 0 | 0.91 / 0.11 | | | | flow, stock OpenROAD flow (doc/flow.md) |
 | route violations | 0 | 0 | | | | flow |
-| oscillator's pull by its tail current (MHz/mA) | within ±70 (own stretch row) | -75.4 | -41.4 | -96.2 | missed at tt and ff | model, extracted core, gates nothing |
-| oscillator's figure of merit at 1 MHz (dBc/Hz) | ≤ -180 (own stretch row) | -177.0 | -181.4 | -173.0 | missed at tt and ff | model, an estimate, gates nothing |
-| supply pushing, band and vctrl held (MHz/V) | printed | +33 | -84 | -51 | | vco, extracted core |
-| tail headroom (V) | printed | 0.31 | 0.20 | 0.38 | | vco, extracted core |
+| tracking range over the DAC, band and vctrl held (MHz) | ≥ 90 (own row) | 103.6 | 114.7 | 94.5 | 5.0% | vco, extracted core |
+| tracking code step (MHz) | ≤ 4 (own row) | 3.99 | 4.74 | 3.52 | missed at ss | vco, extracted core |
+| mid-scale to code 0 / code 31 (MHz) | ≤ -45 / ≥ 45 (own rows) | -48.5 / 55.0 | -53.1 / 61.6 | -45.9 / 48.6 | 0.9 MHz | vco, extracted core |
+| oscillator's pull by its tail current (MHz/mA) | within ±70 (own stretch row) | -100.2 | -58.1 | -120.6 | missed at tt and ff | model, extracted core, gates nothing |
+| oscillator's figure of merit at 1 MHz (dBc/Hz) | ≤ -180 (own stretch row) | -168.8 | -175.8 | -165.4 | missed at every corner | model, an estimate, gates nothing |
+| supply pushing, band and vctrl held (MHz/V) | printed | -121 | -252 | -217 | | vco, extracted core |
+| tail headroom (V) | printed | 0.31 | 0.19 | 0.38 | | vco, extracted core |
 
-The core row comes from `signoff run signoff/vco_core.toml` in run Q, which also passed DRC, LVS, extraction and its fault. The jitter figure is an estimate from the oscillator's impulse sensitivity function and the .noise of every source, shaped by the loop (doc/jitter.md), except the thermal noise of the res_xhigh_po resistors, which ngspice's .noise leaves silent (about 0.10 ps at tt from the tail filter by a hand estimate, doc/jitter.md): at ss 0.57 ps comes from the pump, 0.19 ps from the edges, 0.10 ps from the varactor gate bias, 0.06 ps from the oscillator and 0.01 ps from ptat_bias through the tail. ngspice's devices are silent in transient, so no transient's jitter is given as random jitter. On the core of ceb38a2 the same estimate gave 2.49, 1.31 and 2.83 ps at tt, ss and ff; the Oscillator section below says what changed.
+The core row comes from `signoff run signoff/vco_core.toml` in run R, which also passed DRC, LVS, extraction and its fault. The jitter figure is an estimate from the oscillator's impulse sensitivity function and the .noise of every source, shaped by the loop (doc/jitter.md), except the thermal noise of the res_xhigh_po resistors, which ngspice's .noise leaves silent (about 0.10 ps at tt from the tail filter by a hand estimate, doc/jitter.md). At ss 0.84 ps comes from the pump, 0.32 ps from the varactor gate bias, 0.20 ps from the edges, 0.09 ps from the oscillator and 0.02 ps from ptat_bias through the tail. The pump's share grew from 0.57 ps in run Q, because the pfd's reset overlap on the drawn cells (656 ps at ss) keeps both pump currents on for longer. ngspice's devices are silent in transient, so no transient's jitter is given as random jitter.
 
-The model follows the settling run and the ten transistor cycles within 7.0, 9.9 and 12.4% of the step at tt, ss and ff. On the core of run P it was 19.8% at tt, where the pump slewed vctrl_cp past the varactor's C-V minimum; with the new core's tuning the settling run's vctrl peaks at 1.36, 1.21 and 1.51 V.
+The model follows the settling run and the ten transistor cycles within 4.4, 19.9 and 7.4% of the step at tt, ss and ff. At ss the bench's release leaves 1.50 ns of error after the first fb period, and the settling run's vctrl peaks at 1.48 V, past the varactor's C-V minimum, where the model's tuning table is least exact (doc/notes/loop-start-drawn-cells.md). The peaks are 1.37 and 1.51 V at tt and ff.
 
 Figures that have no limit, from the same run:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| mean band step (MHz) | 37.7 | 44.9 | 32.0 | vco |
-| Kvco at the lock points (MHz/V) | 111 to 126 | 137 to 141 | 91 to 110 | vco |
-| varactor C-V minimum (V) | 1.367 | 1.355 | 1.368 | vco |
-| held-code drift, -40 to 105 °C (MHz) | -9.1 | -27.0 | +4.1 | vco |
+| mean band step (MHz) | 38.8 | 46.0 | 33.1 | vco |
+| mean Kvco over the bands at their lock points (MHz/V) | 116 | 126 | 108 | vco |
+| varactor C-V minimum (V) | 1.353 | 1.342 | 1.356 | vco |
+| held-code drift, -40 to 105 °C (MHz) | -17.2 | -43.2 | -5.2 | vco |
 | Icp up / down at the lock point (uA) | 496 / 497 | 439 / 441 | 569 / 566 | pump |
 | Icp mismatch over 0.3 to 1.1 V (%) | 1.26 | 1.81 | 0.49 | pump |
 | static phase error, pump bench with the pfd pins driven by equal 60 ps edges through 50 Ω, kit cells as drawn (ps) | 22.2 | 33.8 | 5.6 | pump |
+| pfd reset overlap of up and dn (ps) | 467 | 656 | 337 | detector |
 | clamp level (V) | 1.100 | 1.110 | 1.070 | pump |
-| vctrl past the varactor's turn-over in cold starts (V) | 0.06 | none (0.015 short of it) | 0.09 | model |
-| oscillator phase noise, free running, at 1 / 10 MHz (dBc/Hz) | -108.3 / -136.8 | -112.4 / -134.7 | -104.8 / -137.3 | model, an estimate |
-| ISF DC term / rms | -0.18 / 0.41 | -0.18 / 0.42 | -0.15 / 0.39 | model |
+| vctrl peak in cold starts (V) | 1.38 | 1.34 | 1.51 | model |
+| oscillator phase noise, free running, at 1 / 10 MHz (dBc/Hz) | -100.2 / -134.8 | -106.8 / -134.2 | -97.2 / -133.9 | model, an estimate |
+| ISF DC term / rms | -0.18 / 0.42 | -0.20 / 0.43 | -0.16 / 0.41 | model |
 
 Driven by ref_buf and div8's output stage, as in rambist, the locked offset at the pfd pins is larger. The model bench measures it so, and gives the locked point and the comparator's thresholds there, from the seven parameter files of `make model-params` on a4832b8 (kit cells as drawn), in ps:
 
@@ -209,23 +216,23 @@ The drawn oscillator core (`doc/plots/vco_core_layout.png`, made by `make layout
 
 ![layout](plots/vco_core_layout.png)
 
-The first four were drawn from the bench folders of run Q, the layout from the GDS of 0908608, whose core is that of run Q. The phase noise is an estimate (doc/jitter.md).
+The first four were drawn from the bench folders of run Q, on the core without the tracking varactors and on the kit's plain cell netlists, and were not redrawn for run R, because CI does not install matplotlib. The layout was drawn from the GDS of 0908608, before the tracking varactors. The phase noise is an estimate (doc/jitter.md).
 
 ## Power by block
 
-Currents at tt, 1.8 V and 27 °C, run Q:
+Currents at tt, 1.8 V and 27 °C, run R:
 
 | block | current (mA) | bench |
 |---|---|---|
 | vco_core, with its tail reference and varactor bias | 1.87 | vco |
 | vco_buffer | 2.06 | vco |
 | ptat_bias | 0.15 | vco |
-| dividers (div2_cml, cml2cmos, div2_tspc, div8) | 2.59 | divider |
+| dividers (div2_cml, cml2cmos, div2_tspc, div8) | 2.63 | divider |
 | cp | 0.94 | pump |
-| ref_buf, pfd, phase_det and the rest | 0.15 | loop total less the above |
-| whole loop, locked | 7.76 (13.96 mW) | loop |
+| ref_buf, pfd, phase_det and the rest | 0.21 | loop total less the above |
+| whole loop, locked | 7.86 (14.14 mW) | loop |
 
-The whole loop draws 12.00 mW at ss and 16.39 mW at ff (loop bench, ten transistor cycles). pll_ctl's supply is not simulated, and the architecture budgets 0.3 mW for it.
+The whole loop draws 12.27 mW at ss and 17.24 mW at ff (loop bench, ten transistor cycles). pll_ctl's supply is not simulated, and the architecture budgets 0.3 mW for it.
 
 ## Known limitations
 
@@ -233,15 +240,16 @@ Every open item stands in `signoff/pending`, which CI prints after every run:
 
 - The pump's switching charge moves the locked point at the pfd pins from -10.9 ps (ff, 105 °C) to 49.2 ps (ss, -40 °C) with the kit cells as drawn. Both ss ends are outside the architecture's budget of 20 ps, and at ss and -40 °C the fb-late threshold lies only 15.9 ps from lock (comparator_centre, doc/notes/pump-hot-ff-offset.md).
 - At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 MHz of 5 at ss_passive_low and 0.05 MHz of 3 at ff_passive_high, where the band that marks the process also moves with the passives. The tracking step misses its own row at three crossings, mid-scale to code 0 reaches 44.7 MHz at ff_passive_high, and the pump's codes 0, 1 and 3 miss their mismatch rows at ff_hot (up to 11.9%) and ss_passive_low (up to 6.3%). The filter bench has no parameter file for those corners, and the loop and bias benches were not run there on this core (doc/crossings.md).
-- The error that the loop pulls in after the first fb period depends on where the release of div_rst falls in div8's 0.8 ns clock period, a span of about 0.8 ns, and the loop bench tries one point of it. At ss that point drives vctrl past the varactor's C-V minimum, and the wander and the model's agreement are met by less than 0.5 ps and 0.1% (loop_release_phase, doc/notes/loop-start-drawn-cells.md).
+- The error that the loop pulls in after the first fb period depends on where the release of div_rst falls in div8's 0.8 ns clock period, a span of about 0.8 ns, and the loop bench tries one point of it. At ss that point drives vctrl past the varactor's C-V minimum, the wander 32 cycles after the lock flag is 12.6 ps against 10 in run R (9.5 ps in another run of the same decks), and the model's agreement is 19.9% against 20 (rambist:spec:lock_corners, doc/notes/loop-start-drawn-cells.md).
 - No bench runs the oscillator's start from rest with pll_ctl's timing: the bias bench's settling row starts from the DC point. It was run once outside CI at tt and at ss, -40 °C and 1.71 V (start_from_rest, doc/notes/vco-tail-filter-start.md).
 - The controller case track_clear_ss never locks, because its target lies beyond band 5's reach at ss; it stands as a listed miss, and track_clear_mid_ss runs its sequence at a reachable target.
 - The tracking varactors share their gates with the vctrl varactors, so vb reaches the frequency through both, and the supply pushing and the held-code drift grew (tracking_gate_bias, doc/notes/track-path.md).
 - The pump code table (ICP_TABLE) is set from the three process corners, so a part between ss and tt that locks band 6 low in the window may run near 3 MHz of bandwidth (doc/notes/pump-code-by-band.md).
-- The oscillator's pull by its tail current is -75 and -96 MHz/mA at tt and ff, over the architecture's 70 MHz/mA, and its figure of merit at 1 MHz is -177 and -173 dBc/Hz there, short of the -180 of the stretch row. Neither gates anything; the jitter rows are met at every corner.
+- The oscillator's pull by its tail current is -100 and -121 MHz/mA at tt and ff, over the architecture's 70 MHz/mA, and its figure of merit at 1 MHz is -168.8 to -175.8 dBc/Hz, short of the -180 of the stretch row. Neither gates anything; the jitter rows are met at every corner.
 - The jitter estimate leaves out the thermal noise of every res_xhigh_po resistor, which ngspice's .noise gives none. A hand estimate of the largest, the tail filter, is about 0.10 ps at tt (doc/jitter.md).
-- The bandwidth spans 3.33 to 4.77 MHz over the corners, so its margin to either bound is small.
-- The whole transistor loop's records in doc/runs/ are of the netlists of 78604a9, before the present oscillator core (Loop model and closed loop).
+- The bandwidth spans 3.36 to 3.90 MHz over the corners and the phase margin at ss is 55.9 deg, 0.9 deg over its bound.
+- The whole transistor loop's records in doc/runs/ are of the netlists of 78604a9, before the present oscillator core, the kit cells as drawn and div8's own flops (Loop model and closed loop).
+- The bias bench stops at ss, -40 °C at either supply and at ss, 105 °C, 1.89 V, because the oscillator is still drifting at the end of its 28 ns run, so its five rows have no value at those points (rambist:spec:bias_output_low and the four rows after it, doc/notes/track-path.md).
 - The tracking code step is 4.74 MHz at ss against its row of 4 MHz, because no number of tracking units meets both that row and the 45 MHz half-range at ff (rambist:spec:track_step, doc/notes/vco-tracking-code-step.md).
 
 Only a run whose last line is SIGNOFF PASS is signed off.
@@ -254,13 +262,13 @@ Tuning uses nine pfet_01v8 varactors a side with source, drain and body on vctrl
 
 The tail gates sit behind a 130 kHz low-pass of 260 kΩ and about 5 pF, so the noise of ptat_bias and of the tail mirror no longer sets the jitter. pll_ctl holds tail_fast high through its bias wait, which shorts the filter's resistor, raises osc_en half way through the wait and drops tail_fast at its end, so the oscillator starts in nanoseconds and the first trial sees it within 0.33 MHz of its final frequency at the slowest point (doc/notes/vco-tail-filter-start.md).
 
-The varactor's C-V minimum lies near vctrl 1.36 to 1.37 V at the three corners, so the gain is positive over the vctrl window of 0.3 to 1.1 V. The pump's clamp holds vint at 1.07 to 1.11 V. The minimum lies at least 139 mV above the clamp at every one of the bias bench's twelve points (run Q), and at least 97 mV above it at the crossings (doc/crossings.md).
+The varactor's C-V minimum lies near vctrl 1.34 to 1.36 V at the three corners, so the gain is positive over the vctrl window of 0.3 to 1.1 V. The pump's clamp holds vint at 1.07 to 1.11 V. The minimum lies at least 156 mV above the clamp at the nine points of the bias bench's twelve that it measured in run R, and at least 97 mV above it at the crossings (doc/crossings.md).
 
-With the code and vctrl held, the frequency moves by -9, -27 and +4 MHz from -40 to 105 °C at tt, ss and ff (vco bench, drift_mhz, run Q), under one band step, against -144 to -147 MHz on the earlier core. A code calibrated at 27 °C therefore keeps lock over the whole range at every corner (model bench).
+With the code and vctrl held, the frequency moves by -17, -43 and -5 MHz from -40 to 105 °C at tt, ss and ff (vco bench, drift_mhz, run R), under one band step, against -144 to -147 MHz on an earlier core. The tracking varactors share their gates with the vctrl varactors, so vb reaches the frequency through both (doc/notes/vco-tracking-varactor.md). A code calibrated at 27 °C keeps lock over the whole range at every corner (model bench).
 
-The supply moves the frequency by +33, -84 and -51 MHz/V at tt, ss and ff with band and vctrl held (vco bench, supply_pushing_mhz_v, run Q), and the tail keeps 0.31, 0.20 and 0.38 V of headroom. White supply noise of 380 nV/√Hz adds 0.3 ps at tt through this path (doc/jitter.md).
+The supply moves the frequency by -121, -252 and -217 MHz/V at tt, ss and ff with band and vctrl held (vco bench, supply_pushing_mhz_v, run R), and the tail keeps 0.31, 0.19 and 0.38 V of headroom. Without the tracking varactors it was +33, -84 and -51 MHz/V (run Q). doc/jitter.md gives the supply noise that this path turns into jitter at the pushing of run Q; it was not recomputed for run R.
 
-The tracking varactors came in after run Q, so the oscillator figures above and in Results are those of the core without them. On the extracted core with them (`signoff sim signoff/rambist.toml vco --corner tt`, then ss and ff), with band and vctrl held at the lock point nearest the window centre, vtrack moves the frequency by 103.6, 114.7 and 94.5 MHz over the DAC's range at tt, ss and ff, at least 45.9 MHz either side of mid-scale, in code steps of 3.99, 4.74 and 3.52 MHz. The step at ss is over its row of 4 MHz (doc/notes/vco-tracking-code-step.md). The band 8 lock point lies at 0.69 V at tt, the range in the window spans 4.547 to 5.400 GHz over the corners, and the held-code drift is -17, -43 and -5 MHz at tt, ss and ff, because vb now reaches the frequency through both sets of varactors (doc/notes/vco-tracking-varactor.md).
+With band and vctrl held at the lock point nearest the window centre, vtrack moves the frequency by 103.6, 114.7 and 94.5 MHz over the DAC's range at tt, ss and ff, at least 45.9 MHz either side of mid-scale, in code steps of 3.99, 4.74 and 3.52 MHz (vco bench, run R). The step at ss is over its row of 4 MHz (doc/notes/vco-tracking-code-step.md).
 
 The layout is described in doc/vco_core_layout.md. DRC (the kit's KLayout deck and Magic's full rules) finds no error, netgen matches the circuits (256 devices and 13 ports), and the extraction is capacitance only (`signoff run signoff/vco_core.toml` on the drawing with the tracking varactors).
 
@@ -299,7 +307,7 @@ The loop filter is passive and third order: R1 13.0 kΩ and C1 16 pF, C2 0.1 pF,
 
 The loop model in src/model integrates the oscillator's phase from the measured tuning table f(band, vctrl) at the corner, including its turn-over past the varactor's minimum, holds the filter's exact state between pump events, and takes the pump's measured currents with their mismatch, leakage and clamp, the dividers' release latency, the comparator's thresholds and the locked offset from the model bench (doc/model.md). It closes the Verilated pll_ctl around these for cold start, relock, calibration, the monitor and long runs.
 
-The loop bench makes the two runs that the specification allows in place of a whole transistor loop settling, each from the same preset band, vctrl and phase step: ten reference cycles of the whole transistor loop, which give the count, the sign of the correction and the power, and a settling run with the behavioural oscillator and dividers fitted at the corner, every other block on transistors and pll_ctl cosimulated, which declares lock at 0.76, 0.60 and 0.86 us at tt, ss and ff. The model follows both within 7.0, 9.9 and 12.4% of the step at tt, ss and ff (run Q).
+The loop bench makes the two runs that the specification allows in place of a whole transistor loop settling, each from the same preset band, vctrl and phase step: ten reference cycles of the whole transistor loop, which give the count, the sign of the correction and the power, and a settling run with the behavioural oscillator and dividers fitted at the corner, every other block on transistors and pll_ctl cosimulated, which declares lock at 0.73, 0.90 and 0.81 us at tt, ss and ff. The model follows both within 4.4, 19.9 and 7.4% of the step at tt, ss and ff (run R).
 
 `make loop-whole` runs the whole transistor loop, with every analog block on transistors and a flop on clk_ctl that takes div_rst low and cp_en high on one edge, as pll_ctl does with a forced band, from the same preset and step until it settles, outside CI (records in doc/runs/, netlists of 78604a9):
 
@@ -313,7 +321,8 @@ At tt the run of 140 cycles ended with 13.3 ps of wander over its last 32 cycles
 
 ## Runs
 
-- Q: the clean-clone CI run of a028c53 (`bash .ci/run` with an empty HOME), 26.7 minutes and 196.2 CPU-minutes on this 8-core machine (doc/notes/ci-cost.md). Extracted oscillator core of 0908608 (three PMOS pair units a side, varactors coupled through MIM with their own bias, tail filter with its start bypass), every other block from its schematic. Its circuits are those of every later commit.
+- R: the clean-clone CI run of 95d7552 (`bash .ci/run` with an empty HOME), 31.9 minutes and 227.4 CPU-minutes on this 8-core machine (doc/notes/ci-cost.md). Extracted oscillator core with the tracking varactors, the kit's cells from their extraction (`make kit-cells`), div8 with its own flops, every other block from its schematic. Its circuits are those of every later commit.
+- Q: the clean-clone CI run of a028c53 (`bash .ci/run` with an empty HOME), 26.7 minutes and 196.2 CPU-minutes on this 8-core machine (doc/notes/ci-cost.md). Extracted oscillator core of 0908608 (three PMOS pair units a side, varactors coupled through MIM with their own bias, tail filter with its start bypass), every other block from its schematic, on the kit's plain cell netlists.
 - P: the clean-clone CI run of 67e0033, 34.0 minutes and 221.0 CPU-minutes, shared with one whole-loop run. The earlier extracted core, with fourteen PMOS pair units a side and the varactors on the tank.
 - Whole loop: `make loop-whole CORNER=C` on the netlists of 78604a9, after `make loop CORNER=C`, at ss and ff with 140 reference cycles and at tt with 200 (the Makefile's default for each corner); the records are in doc/runs/.
 - Crossings: `make crossings` on c51b75c, with the core with the tracking varactors (doc/crossings.md).

@@ -300,3 +300,19 @@ The clean-clone CI run of f5b6d4f, whose circuits and benches are those of run Q
 The clean-clone CI run of 993a909, the first with the tracking path (vco_track and vint_window with their decks and mismatch samples, the vco bench's four tracking runs, the pump's current codes, the model bench's tracking runs and held ramps), took 31.4 minutes of wall time, 30.2 of them in signoff's checks, and 219.6 CPU-minutes over 55 runs (.ci/bench_times.py), with `make crossings` running on three cores beside it for its first 25 minutes. That is over the budget of about 200 CPU-minutes. rambist ended SIGNOFF FAIL: the bias bench stopped at three points (signoff/pending, doc/notes/track-path.md) and the tracking step missed at ss.
 
 The clean-clone CI run of fb73339, with the bias bench's three failing points in signoff/pending, took 27.6 minutes of wall time, 26.4 of them in signoff's checks, and 198.0 CPU-minutes over 55 runs (.ci/bench_times.py). rambist ended SIGNOFF OPEN (the tracking step at ss and the bias bench's three points are open), vco_core SIGNOFF PASS, and .ci/run exited 0.
+
+The clean-clone CI run of 95d7552 (run R of doc/datasheet.md: every bench on the kit cells as drawn, div8 with its own flops, the new divider_count bench) took 31.9 minutes of wall time, 30.7 of them in signoff's checks, and 227.4 CPU-minutes over 61 runs (.ci/bench_times.py), with nothing else running on the host. That is over the budget of about 200 CPU-minutes.
+
+| bench | CPU a run (minutes) | runs |
+|---|---|---|
+| loop | 19.8 to 22.3 | 3 |
+| model | 16.4 to 18.4 | 3 |
+| vco | 8.1 to 8.6 | 3 |
+| flow | 5.0 | 1 |
+| pump | 2.2 to 4.1 | 11 |
+| detector | 1.6 to 2.5 | 11 |
+| bias | 1.5 to 2.4 | 12 |
+| divider | 0.8 | 3 |
+| divider_count | 0.4 | 6 |
+
+The loop bench grew by some 4 CPU-minutes a corner against the run of fb73339. Its decks carry the extracted kit cells, whose wiring capacitances add to every flop and gate of ref_buf, pfd, phase_det and div8, and the settling run's 1 Tohm shunts. The divider_count bench adds 2.4 CPU-minutes. This is noted and not chased.
