@@ -107,12 +107,12 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 ## Status
 
-Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. Since the kit's cells are simulated as drawn, div8 counts with static flops of its own, because the kit's flops missed counts at ss and 1.71 V (doc/notes/divider-drawn-cells.md). The clean-clone CI run of 95d7552 (run R) took 31.9 minutes and 227.4 CPU-minutes on this 8-core machine, over the budget of about 200 (doc/notes/ci-cost.md). Its rambist sign-off ended SIGNOFF FAIL on the wander at ss, which now stands in `signoff/pending`, with all three of its faults caught, and vco_core ended SIGNOFF PASS. The stretch rows on the oscillator's pull by its tail current and its figure of merit are missed; they gate nothing.
+Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. Since the kit's cells are simulated as drawn, div8 counts with static flops of its own, because the kit's flops missed counts at ss and 1.71 V (doc/notes/divider-drawn-cells.md). The clean-clone CI run of 95d7552 (run R) took 31.9 minutes and 227.4 CPU-minutes on this 8-core machine, over the budget of about 200 (doc/notes/ci-cost.md). Its rambist sign-off ended SIGNOFF FAIL on the wander at ss, which now stands in `signoff/pending`, with all three of its faults caught, and vco_core ended SIGNOFF PASS. The CI run of the next commit, 2783572, with the same circuits and benches, ended SIGNOFF OPEN for rambist (12.4 ps of wander at ss) and SIGNOFF PASS for vco_core, and exited 0. The stretch rows on the oscillator's pull by its tail current and its figure of merit are missed; they gate nothing.
 
 These stand open in `signoff/pending`, which CI prints after every run:
 
 - With the kit cells as drawn, the pump's locked offset at the pfd pins reaches 49.2 ps at ss and -40 °C, over the architecture's budget of 20 ps, and the comparator's fb-late threshold lies 15.9 ps from it there (comparator_centre).
-- At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 and 0.05 MHz of its bounds at ss_passive_low and ff_passive_high. Own rows miss there: the tracking step at three crossings, mid-scale to code 0 at ff_passive_high, and the pump's codes 0, 1 and 3 on mismatch at ff_hot and ss_passive_low. The filter bench has no parameter file there, and the loop and bias benches were not run on this core (crossings, doc/crossings.md).
+- At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 and 0.05 MHz of its bounds at ss_passive_low and ff_passive_high. Own rows miss there: the tracking step at three crossings, mid-scale to code 0 at ff_passive_high, and the pump's codes 0, 1 and 3 on mismatch at ff_hot and ss_passive_low. The filter bench has no parameter file there, and the loop and bias benches were not run on this core (crossings, doc/crossings.md). On the kit cells as drawn (95d7552) the divider divides correctly at every crossing, but the detector bench stops at ss_cold and the model bench did not finish at ss_passive_low on a shared host.
 - The error that the loop pulls in after the first fb period depends on where the release of div_rst falls in div8's clock period, and the loop bench tries one point of that 0.8 ns span. At ss its wander 32 cycles after the lock flag is 12.6 ps against 10 in the last CI run, and the model's agreement 19.9% against 20 (rambist:spec:lock_corners).
 - No bench runs the oscillator's start from rest with pll_ctl's timing; it was run once outside CI (start_from_rest).
 - The tracking code step is 4.74 MHz at ss, over its row of 4 MHz, with the range rows met at every corner (rambist:spec:track_step, doc/notes/vco-tracking-code-step.md).

@@ -75,3 +75,13 @@ These come from `signoff sim crossings/crossings.toml bias --corner ss_cold,ff_h
 - **The tail keeps only 0.14 V of headroom at ss_passive_low**, where the supply pushing reaches -343 MHz/V with band and vctrl held.
 - **The tail-gain and figure-of-merit stretch rows miss at three crossings each**, as they do at the CI corners.
 - **The bias bench was not rerun** on the core with the tracking varactors.
+
+## Run on the kit cells as drawn
+
+`make crossings` ran again from a fresh clone of 95d7552, with the kit cells from their extraction and div8's own flops, on a host shared with a CI run. The divider divides by 32 and 64 at all four crossings, with a release latency of 0.20 to 0.37 ns (ss_cold). The model bench meets every row of the specification and the held-span rows at ss_cold, ff_hot and ff_passive_high: cold lock 3.81 to 3.85 us, relock 0.90 to 2.05 us (ss_cold), phase margin 57.1 to 61.9 deg, bandwidth 3.05 to 4.62 MHz and jitter 0.63 to 0.74 ps. Still open:
+
+- The model bench at ss_passive_low did not finish within signoff's 30 minutes, so none of its rows has a value there.
+- The detector bench stops at ss_cold, because the comparator's hits fell on one parity of the reference only. Its reset overlap there is 679 ps.
+- The static phase error of the pump bench reaches 54.1 ps at ss_cold.
+- The own rows missed on c51b75c miss again: the tracking step (up to 4.22 MHz at ss_passive_low), mid-scale to code 0 at ff_passive_high (-44.7 MHz) and the pump codes' mismatch at ff_hot (up to 11.9%).
+- The filter bench still has no parameter file at the crossings.

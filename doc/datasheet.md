@@ -239,7 +239,7 @@ The whole loop draws 12.27 mW at ss and 17.24 mW at ff (loop bench, ten transist
 Every open item stands in `signoff/pending`, which CI prints after every run:
 
 - The pump's switching charge moves the locked point at the pfd pins from -10.9 ps (ff, 105 °C) to 49.2 ps (ss, -40 °C) with the kit cells as drawn. Both ss ends are outside the architecture's budget of 20 ps, and at ss and -40 °C the fb-late threshold lies only 15.9 ps from lock (comparator_centre, doc/notes/pump-hot-ff-offset.md).
-- At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 MHz of 5 at ss_passive_low and 0.05 MHz of 3 at ff_passive_high, where the band that marks the process also moves with the passives. The tracking step misses its own row at three crossings, mid-scale to code 0 reaches 44.7 MHz at ff_passive_high, and the pump's codes 0, 1 and 3 miss their mismatch rows at ff_hot (up to 11.9%) and ss_passive_low (up to 6.3%). The filter bench has no parameter file for those corners, and the loop and bias benches were not run there on this core (doc/crossings.md).
+- At the crossings outside CI every row of the specification and the held-span rows are met, the bandwidth within 0.17 MHz of 5 at ss_passive_low and 0.05 MHz of 3 at ff_passive_high, where the band that marks the process also moves with the passives. The tracking step misses its own row at three crossings, mid-scale to code 0 reaches 44.7 MHz at ff_passive_high, and the pump's codes 0, 1 and 3 miss their mismatch rows at ff_hot (up to 11.9%) and ss_passive_low (up to 6.3%). The filter bench has no parameter file for those corners, and the loop and bias benches were not run there on this core (doc/crossings.md). On the kit cells as drawn (95d7552) the divider divides correctly at every crossing, but the detector bench stops at ss_cold and the model bench did not finish at ss_passive_low on a shared host.
 - The error that the loop pulls in after the first fb period depends on where the release of div_rst falls in div8's 0.8 ns clock period, a span of about 0.8 ns, and the loop bench tries one point of it. At ss that point drives vctrl past the varactor's C-V minimum, the wander 32 cycles after the lock flag is 12.6 ps against 10 in run R (9.5 ps in another run of the same decks), and the model's agreement is 19.9% against 20 (rambist:spec:lock_corners, doc/notes/loop-start-drawn-cells.md).
 - No bench runs the oscillator's start from rest with pll_ctl's timing: the bias bench's settling row starts from the DC point. It was run once outside CI at tt and at ss, -40 °C and 1.71 V (start_from_rest, doc/notes/vco-tail-filter-start.md).
 - The controller case track_clear_ss never locks, because its target lies beyond band 5's reach at ss; it stands as a listed miss, and track_clear_mid_ss runs its sequence at a reachable target.
@@ -325,6 +325,6 @@ At tt the run of 140 cycles ended with 13.3 ps of wander over its last 32 cycles
 - Q: the clean-clone CI run of a028c53 (`bash .ci/run` with an empty HOME), 26.7 minutes and 196.2 CPU-minutes on this 8-core machine (doc/notes/ci-cost.md). Extracted oscillator core of 0908608 (three PMOS pair units a side, varactors coupled through MIM with their own bias, tail filter with its start bypass), every other block from its schematic, on the kit's plain cell netlists.
 - P: the clean-clone CI run of 67e0033, 34.0 minutes and 221.0 CPU-minutes, shared with one whole-loop run. The earlier extracted core, with fourteen PMOS pair units a side and the varactors on the tank.
 - Whole loop: `make loop-whole CORNER=C` on the netlists of 78604a9, after `make loop CORNER=C`, at ss and ff with 140 reference cycles and at tt with 200 (the Makefile's default for each corner); the records are in doc/runs/.
-- Crossings: `make crossings` on c51b75c, with the core with the tracking varactors (doc/crossings.md).
+- Crossings: `make crossings` on 95d7552 from a fresh clone, with the kit cells as drawn (doc/crossings.md), and earlier on c51b75c, with the core with the tracking varactors (doc/crossings.md).
 - M: the clean-clone CI run of 1f04b3d, 23.0 minutes and 168.6 CPU-minutes, the first drawn core with the standard-threshold NMOS pair and R1 at 14.0 kohm; it is named only in the comparison of schematic and extraction above.
 - J: `signoff sim signoff/rambist.toml BENCH --corner tt,ss,ff` of a59f785 for the bias, vco, pump, filter, detector, model and loop benches after `make model-params`, all on the schematic before the core was drawn.

@@ -316,3 +316,5 @@ The clean-clone CI run of 95d7552 (run R of doc/datasheet.md: every bench on the
 | divider_count | 0.4 | 6 |
 
 The loop bench grew by some 4 CPU-minutes a corner against the run of fb73339. Its decks carry the extracted kit cells, whose wiring capacitances add to every flop and gate of ref_buf, pfd, phase_det and div8, and the settling run's 1 Tohm shunts. The divider_count bench adds 2.4 CPU-minutes. This is noted and not chased.
+
+The clean-clone CI run of 2783572, whose circuits and benches are those of run R (the commit after 95d7552 changes documents, the divider sweep's record and signoff/pending), took 49.6 minutes of wall time, 48.1 of them in signoff's checks, and 276.8 CPU-minutes over 61 runs, with a fresh clone's `make crossings` on three cores beside it for the whole run. The loop bench took 23.5 to 26.9 and the model bench 20.0 to 22.5 CPU-minutes a run, some 15 to 20% over run R with the same decks, so the growth is the shared host's. rambist ended SIGNOFF OPEN, vco_core SIGNOFF PASS, and .ci/run exited 0.

@@ -17,6 +17,6 @@ The first fb edge follows the release by the output stage's delay, but the count
 
 We tried moving clk_ctl 160 ps earlier, with a dfxtp_4 in ref_buf driving the route itself. The first edge's error fell from 1.39 to 1.23 ns, but the error after the first fb period stayed 1.51 ns, because the fb edges that follow are set by div8's clock and not by the release. The wander grew to 10.8 ps and the model's agreement to 22.5% of the smaller step, so ref_buf went back to its dfxtp_1 and buf_2.
 
-With the bench's operating point mended (rshunt and the rst_n edge above) a run of a4832b8's netlists gave 9.50 ps of wander and 19.9% agreement at ss, and 3.80 ps and 4.4% at tt. The clean-clone CI run of 95d7552, with the same decks, gave 12.6 ps at ss (19.9% agreement). The two runs differ cycle by cycle by 2 to 3 ps from the first cycles on, so the settling run is not repeatable to that level, and the loop's own tail (0.27 to 0.31 ps a cycle over the window) takes most of the 10 ps already.
+With the bench's operating point mended (rshunt and the rst_n edge above) a run of a4832b8's netlists gave 9.50 ps of wander and 19.9% agreement at ss, and 3.80 ps and 4.4% at tt. The clean-clone CI run of 95d7552, with the same decks, gave 12.6 ps at ss (19.9% agreement). The two runs differ cycle by cycle by 2 to 3 ps from the first cycles on, so the settling run is not repeatable to that level (at tt the same decks gave 3.80, 4.45 and 5.33 ps in three runs), and the loop's own tail (0.27 to 0.31 ps a cycle over the window) takes most of the 10 ps already.
 
 In silicon the release falls anywhere in div8's clock period, so the error after the first fb period spans about 0.8 ns at every corner, and the bench tries one point of that span. The far end of the span at ss is not run. The wander row at ss stays open in signoff/pending (rambist:spec:lock_corners).
