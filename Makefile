@@ -284,9 +284,6 @@ check-track:
 -include $(MEASURE_OBJECTS:.o=.d) $(MEASURE_MAIN:.o=.d) $(TEST_OBJECTS:.o=.d)
 -include $(MODEL_OBJECTS:.o=.d) $(MODEL_MAIN:.o=.d) $(LOGIC_MAIN:.o=.d) $(MODEL_TEST_OBJECTS:.o=.d)
 
-# CROSSINGS
-# Each block's shortest bench at the crossings of crossings/crossings.toml, outside CI. Its
-# figures are recorded in doc/crossings.md, failures too.
 # DIVIDER COUNT OVER PROCESS, SUPPLY AND TEMPERATURE
 divider-sweep: $(MEASURE_BIN) $(KIT_CELLS)
 	@mkdir -p doc/runs
@@ -299,6 +296,9 @@ divider-sweep: $(MEASURE_BIN) $(KIT_CELLS)
 
 DIVIDER_SWEEP_JOBS ?= 4
 
+# CROSSINGS
+# Each block's shortest bench at the crossings of crossings/crossings.toml, outside CI. Its
+# figures are recorded in doc/crossings.md, failures too.
 CROSSINGS_CORNERS ?= ss_cold,ff_hot,ss_passive_low,ff_passive_high
 CROSSINGS_BENCHES ?= vco pump filter detector divider model vco_track vint_window
 CROSSINGS_JOBS ?= 3

@@ -15,8 +15,9 @@ SETTLE_S = 2e-9
 LOW_S = 2.5e-9
 RELEASE_CYCLES = 5
 RATIO_PERIODS = 1
+FB_TOLERANCE = 0.01
+HALF_TOLERANCE = 0.02
 COUNT_FREQUENCIES = (4.60e9, F_NOMINAL, 5.35e9)
-COUNT_SLACK = 1.0
 COUNT_STEPS_PER_CYCLE = 25
 STEPS_PER_CYCLE = 50
 
@@ -103,8 +104,8 @@ def counts(wave, vdd, release):
 def exact(fb_counts, half_counts):
     """Every period counted, fb in 32 input periods and fb_half in 64."""
     return (bool(fb_counts) and bool(half_counts)
-            and all(abs(count - 32) < 0.05 for count in fb_counts)
-            and all(abs(count - 64) < 0.05 for count in half_counts))
+            and all(abs(count - 32) < FB_TOLERANCE for count in fb_counts)
+            and all(abs(count - 64) < HALF_TOLERANCE for count in half_counts))
 
 
 def worst(counts, nominal):
@@ -130,11 +131,11 @@ def release_run(vdd):
     return transient("release", F_NOMINAL, source, stop), releases
 
 
-def check_run(freq, slack=1.0, steps=STEPS_PER_CYCLE):
-    """Release at SETTLE_S and run for two fb_half periods, stretched by slack to count a slow chain."""
+def check_run(freq, steps=STEPS_PER_CYCLE):
+    """Release at SETTLE_S and run for two fb_half periods."""
     release = SETTLE_S
     source = "vreset div_rst 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 20e-12)
-    stop = release + slack * (1 + RATIO_PERIODS) * 64 / freq + 1.5e-9
+    stop = release + (1 + RATIO_PERIODS) * 64 / freq + 1.5e-9
     return transient("check_%.0fmhz" % (freq / 1e6), freq, source, stop, steps), release
 
 
@@ -217,7 +218,7 @@ def count_bench():
     vdd = float(benchlib.env("VDD"))
     every_fb, every_half = [], []
     for freq in COUNT_FREQUENCIES:
-        wave, release = check_run(freq, COUNT_SLACK, COUNT_STEPS_PER_CYCLE)
+        wave, release = check_run(freq, COUNT_STEPS_PER_CYCLE)
         fb_counts, half_counts, _ = counts(wave, vdd, release)
         every_fb += fb_counts or [0.0]
         every_half += half_counts or [0.0]
