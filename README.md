@@ -107,7 +107,7 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 ## Status
 
-Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. Since the kit's cells are simulated as drawn, div8 counts with static flops of its own, because the kit's flops missed counts at ss and 1.71 V (doc/notes/divider-drawn-cells.md). The clean-clone CI run of 95d7552 (run R) took 31.9 minutes and 227.4 CPU-minutes on this 8-core machine, over the budget of about 200 (doc/notes/ci-cost.md). Its rambist sign-off ended SIGNOFF FAIL on the wander at ss, which now stands in `signoff/pending`, with all three of its faults caught, and vco_core ended SIGNOFF PASS. The CI run of the next commit, 2783572, with the same circuits and benches, ended SIGNOFF OPEN for rambist (12.4 ps of wander at ss) and SIGNOFF PASS for vco_core, and exited 0. The stretch rows on the oscillator's pull by its tail current and its figure of merit are missed; they gate nothing.
+Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. Since the kit's cells are simulated as drawn, div8 counts with static flops of its own, because the kit's flops missed counts at ss and 1.71 V (doc/notes/divider-drawn-cells.md). The clean-clone CI run of 95d7552 (run R) took 31.9 minutes and 227.4 CPU-minutes on this 8-core machine, over the budget of about 200 (doc/notes/ci-cost.md). Its rambist sign-off ended SIGNOFF FAIL on the wander at ss, which now stands in `signoff/pending`, with all three of its faults caught, and vco_core ended SIGNOFF PASS. The last CI run, of 395e304, with the same circuits, ended SIGNOFF OPEN for rambist (11.4 ps of wander at ss) and SIGNOFF PASS for vco_core, and exited 0 after 37.4 minutes and 269.0 CPU-minutes on a slower host. The stretch rows on the oscillator's pull by its tail current and its figure of merit are missed; they gate nothing.
 
 These stand open in `signoff/pending`, which CI prints after every run:
 

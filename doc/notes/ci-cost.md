@@ -318,3 +318,5 @@ The clean-clone CI run of 95d7552 (run R of doc/datasheet.md: every bench on the
 The loop bench grew by some 4 CPU-minutes a corner against the run of fb73339. Its decks carry the extracted kit cells, whose wiring capacitances add to every flop and gate of ref_buf, pfd, phase_det and div8, and the settling run's 1 Tohm shunts. The divider_count bench adds 2.4 CPU-minutes. This is noted and not chased.
 
 The clean-clone CI run of 2783572, whose circuits and benches are those of run R (the commit after 95d7552 changes documents, the divider sweep's record and signoff/pending), took 49.6 minutes of wall time, 48.1 of them in signoff's checks, and 276.8 CPU-minutes over 61 runs, with a fresh clone's `make crossings` on three cores beside it for the whole run. The loop bench took 23.5 to 26.9 and the model bench 20.0 to 22.5 CPU-minutes a run, some 15 to 20% over run R with the same decks, so the growth is the shared host's. rambist ended SIGNOFF OPEN, vco_core SIGNOFF PASS, and .ci/run exited 0.
+
+The clean-clone CI run of 395e304 (the divider bench's per-period tolerances back at 0.01 and 0.02, otherwise the circuits and benches of run R) took 37.4 minutes of wall time, 35.9 of them in signoff's checks, and 269.0 CPU-minutes over 61 runs, with nothing else running. Every bench took 15 to 25% more CPU than in run R with the same decks, the vco bench too (9.4 to 9.9 against 8.1 to 8.6 CPU-minutes), so the growth is the host's. rambist ended SIGNOFF OPEN (wander 11.4 ps at ss), vco_core SIGNOFF PASS, and .ci/run exited 0. This is noted and not chased.
