@@ -24,6 +24,14 @@ TRANSISTOR_CYCLES = 10
 WANDER_CYCLES = 32
 LOCK_CAP_CYCLES = 200
 WANDER_LIMIT_PS = 10.0
+# pll_ctl raises lock after 32 quiet reads of wide, while the error still closes on its locked
+# point through the filter's zero, with a time constant of some 37 reference cycles at ss. The
+# settling run goes on this many cycles after the flag, three and a half of those time
+# constants, and the lock rows are judged over its last WANDER_CYCLES; a run whose error still
+# drifts over that window by more than DRIFT_SHARE of the limit has ended before the loop
+# settled, and stops the bench.
+AFTER_LOCK_CYCLES = 128
+DRIFT_SHARE = 0.25
 START_TOLERANCE_V = 0.05
 
 # Release stand-ins and bridges. The controller's flops are taken as 300 ps from clk_ctl
@@ -757,7 +765,7 @@ def clock_comb(delay, stop):
     return "vcomb comb 0 pwl(%s)" % "\n+ ".join(lines)
 
 
-def settling_deck(curve, vctrl, gate_grid, sharpness, t_armed, stop, delay):
+def settling_deck(curve, vctrl, gate_grid, sharpness, t_armed, lock_cap, stop, delay):
     return """
 .include {behavioural}/vco_divider.spice
 .include {behavioural}/rambist_settle.spice
@@ -775,7 +783,7 @@ rbias_en bias_source bias_en 1k
 * pll_ctl, Verilated, with BIAS_WAIT cut from 56 to 3 cycles and SETTLE_WAIT from 8 to 2 in
 * behavioural/pll_ctl_cosim.v, because the bias here is on from the start and the behavioural
 * oscillator has no plates to settle, so the full waits would be idle simulation.
-* The run ends 32 reference cycles after lock rises, and the wander is taken over them.
+* The run ends {after} reference cycles after lock rises, and the wander is taken over the last 32.
 {bridges}
 .model controller d_cosim simulation="{library}" delay={delay}
 .model registers d_source input_file="registers.txt"
@@ -815,6 +823,7 @@ cicp0 icp0 0 5f
 {pre}set xtrtol=7
 save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold) v(cp_en) v(osc_en) v(band3) v(band2) v(band1) v(band0) v(clk_ctl)
 stop when v(lock) > {half_vdd:.6g}
+stop when time > {lock_cap:.6g}
 tran {step}p {stop:.6g} 0 {step}p
 let lock_seen = v(lock)[length(time) - 1]
 if lock_seen > {half_vdd:.6g}
@@ -831,8 +840,8 @@ wrdata settle.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(div_rst) v(lock) v(hold
            grid=gate_grid, sharpness=sharpness,
            armed=t_armed, reference=reference(), bridges=bridges(), library=COSIM_LIBRARY,
            delay=CONTROLLER_DELAY, ic=filter_ic(vctrl, "xdut"), clk_ctl_ic=clk_ctl_ic(), pre=bl.CONTROL_PRE,
-           half_vdd=bl.VDD / 2, window=(WANDER_CYCLES + 1) * T_REF + 1e-9, step=SETTLE_STEP_PS, stop=stop,
-           comb=clock_comb(delay, stop))
+           half_vdd=bl.VDD / 2, window=(AFTER_LOCK_CYCLES + 1) * T_REF + 1e-9, after=AFTER_LOCK_CYCLES,
+           lock_cap=lock_cap, step=SETTLE_STEP_PS, stop=stop, comb=clock_comb(delay, stop))
 
 
 def subcircuit(text, name):
@@ -881,9 +890,10 @@ def start_settling(curve, vctrl, band, gate_grid, sharpness, delay):
     folder = bl.workdir("settling")
     with open(os.path.join(folder, "registers.txt"), "w") as handle:
         handle.write(writes)
-    stop = ref_edge(40) + LOCK_CAP_CYCLES * T_REF
-    return Simulation("settling", settling_deck(curve, vctrl, gate_grid, sharpness, t_armed + T_REF, stop, delay),
-                      kit_cells=True, stop=stop)
+    lock_cap = ref_edge(40) + LOCK_CAP_CYCLES * T_REF
+    stop = lock_cap + (AFTER_LOCK_CYCLES + 2) * T_REF
+    return Simulation("settling", settling_deck(curve, vctrl, gate_grid, sharpness, t_armed + T_REF, lock_cap, stop,
+                                                delay), kit_cells=True, stop=stop)
 
 
 def settled_cycle(errors, limit):
@@ -908,6 +918,24 @@ def window_slope(errors):
     return sum((k - middle) * (e - mean) for k, e in enumerate(errors)) / sum((k - middle) ** 2 for k in range(count))
 
 
+def after_flag(errors, after_lock):
+    """Slope over the judged window and wander over the WANDER_CYCLES right after the lock flag.
+
+    errors are the run's errors in ps, the last after_lock of them after the flag. The run must
+    hold AFTER_LOCK_CYCLES after the flag, and its error must have stopped drifting over the last
+    WANDER_CYCLES, or the window judged would not be that of a settled loop.
+    """
+    if after_lock < AFTER_LOCK_CYCLES or after_lock > len(errors):
+        raise bl.BenchError("the settling run holds %d cycles after lock, not %d" % (after_lock, AFTER_LOCK_CYCLES))
+    slope = window_slope(errors[-WANDER_CYCLES:])
+    drift = slope * (WANDER_CYCLES - 1)
+    if abs(drift) > DRIFT_SHARE * WANDER_LIMIT_PS:
+        raise bl.BenchError("the error still drifts by %.2f ps over the last %d cycles, %d after lock, so the run "
+                            "ends before the loop settles" % (drift, WANDER_CYCLES, after_lock))
+    flagged = errors[len(errors) - after_lock:][:WANDER_CYCLES]
+    return slope, max(flagged) - min(flagged)
+
+
 def settling_analysis(folder, band, vctrl):
     table = os.path.join(folder, "settle.txt")
     columns = bl.read_table(table)
@@ -930,16 +958,13 @@ def settling_analysis(folder, band, vctrl):
     phase = bl.measure("phase", table, "v(xdut.ref)", "v(xdut.fb)", "--from", t_release - T_REF / 2,
                        "--last", WANDER_CYCLES, "--dump", os.path.join(folder, "phase.txt"))
     errors = read_errors(os.path.join(folder, "phase.txt"))
-    with open(os.path.join(folder, "phase.txt")) as handle:
-        after_lock = sum(1 for line in handle if float(line.split()[0]) > lock[0])
-    if after_lock < WANDER_CYCLES:
-        raise bl.BenchError("the settling run ends %d cycles after lock, fewer than the wander window" % after_lock)
+    after_lock = sum(1 for moment, _ in read_cycles(os.path.join(folder, "phase.txt")) if moment > lock[0])
+    slope, flag_wander = after_flag(errors, after_lock)
     settled = settled_cycle(errors, WANDER_LIMIT_PS)
     vctrl = [v for moment, v in zip(columns["time"], columns["v(xdut.vctrl)"]) if moment >= t_release]
     return {"t_release": t_release, "phase": phase, "lock_us": (lock[0] - t_release) * 1e6,
-            "settled": settled, "cycles": len(errors), "vctrl_peak": max(vctrl),
-            "slope": window_slope(errors[-WANDER_CYCLES:]),
-            "offset": release_offset(table, t_release)}
+            "settled": settled, "cycles": len(errors), "vctrl_peak": max(vctrl), "slope": slope,
+            "flag_wander": flag_wander, "offset": release_offset(table, t_release)}
 
 
 # MODEL COMPARISON
@@ -1176,6 +1201,7 @@ def main():
     bl.emit("settling_release_after_ref_ps", settle["offset"] * 1e12)
     bl.emit("start_phase_error_ps", phase["start_phase_error_ps"])
     bl.emit("phase_wander_ps", phase["phase_wander_ps"])
+    bl.emit("flag_wander_ps", settle["flag_wander"])
     bl.emit("mean_phase_error_ps", phase["mean_phase_error_ps"])
     bl.emit("settle_cycles", settle["settled"])
     bl.emit("settling_cycles", settle["cycles"])

@@ -197,6 +197,20 @@ class Comparison(unittest.TestCase):
         finally:
             shutil.rmtree(folder)
 
+    def test_after_flag(self):
+        count = loop.AFTER_LOCK_CYCLES
+        settled = [0.0] * 10 + [20.0 - 10.0 * k / count for k in range(count - 32)] + [10.0 + (k % 2) for k in range(32)]
+        slope, wander = loop.after_flag(settled, count)
+        self.assertAlmostEqual(wander, 10.0 * 31 / count, delta=1e-9)
+        self.assertLess(abs(slope), 0.05)
+        with self.assertRaises(loop.bl.BenchError):
+            loop.after_flag(settled, count - 1)
+        with self.assertRaises(loop.bl.BenchError):
+            loop.after_flag(settled[:count], count + 1)
+        drifting = settled[:-32] + [10.0 + 0.1 * k for k in range(32)]
+        with self.assertRaises(loop.bl.BenchError):
+            loop.after_flag(drifting, count)
+
     def test_window_slope(self):
         self.assertAlmostEqual(loop.window_slope([10.0 + 0.25 * k for k in range(32)]), 0.25, delta=1e-12)
         self.assertAlmostEqual(loop.window_slope([10.0 - 0.5 * k + (k % 2) for k in range(32)]), -0.5, delta=0.01)
