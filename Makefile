@@ -160,9 +160,9 @@ loop: $(MEASURE_BIN) $(MODEL_BIN) $(COSIM_LIB) $(LAYOUT_GDS) $(KIT_CELLS)
 signoff: all
 	signoff run $(CONFIG)
 
-# The whole transistor loop through 140 reference cycles, as long as the settling run
-# takes at tt to lock and a wander window, is about 50 CPU-minutes, over the bench's 30
-# minutes, so it runs outside signoff on the header and netlist of the last make loop.
+# The whole transistor loop through 140 reference cycles is about 50 CPU-minutes, over
+# the bench's 30 minutes, so it runs outside signoff on the header and netlist of the
+# last make loop.
 # At tt the whole loop's tail outlasts 140 cycles (13.3 ps of wander over the last 32
 # on 78604a9), so tt runs 200.
 WHOLE_CYCLES ?= $(if $(filter tt,$(CORNER)),200,140)

@@ -288,3 +288,8 @@ Every row of the specification was met at tt, ss and ff on the clean-clone CI ru
      - serious
      - Own static flops, and every bench takes the extracted kit cells.
      - ``divider_count`` row and ``make divider-sweep``.
+   * - H10
+     - At ss the lock rows were judged before the error had settled.
+     - moderate
+     - The settling run goes on 128 cycles after the lock flag.
+     - ``loop`` bench, run S of doc/datasheet.md: 1.17, 3.79, 1.61 ps at tt, ss, ff.

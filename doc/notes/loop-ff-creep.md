@@ -36,4 +36,4 @@ CPU times: open-loop 1 us run 21.5 min, offset step 12.9 min, each 160-cycle set
 
 ## Wander window after the loop bench change
 
-The loop bench now takes the wander over the 32 cycles after pll_ctl declares lock, and stops the settling run there, with the old filter and pump. At ff (band 10, preset 0.676 V) that window held cycles 103 to 135, where the error still rose by about 0.25 ps a cycle, and the wander was 8.9 ps. A 280-cycle run at tt with the measured tuning table (loop-slew-settling.md) showed the rise ending near the static error after some 250 cycles, so it is the tail of the settling after the release step rather than a node that drifts on its own. Those runs predate the filter above, and the loop bench's figures with it are in README.md.
+The loop bench then took the wander over the 32 cycles after pll_ctl declared lock, and stopped the settling run there, with the old filter and pump. At ff (band 10, preset 0.676 V) that window held cycles 103 to 135, where the error still rose by about 0.25 ps a cycle, and the wander was 8.9 ps. A 280-cycle run at tt with the measured tuning table (loop-slew-settling.md) showed the rise ending near the static error after some 250 cycles, so it is the tail of the settling after the release step rather than a node that drifts on its own. Those runs predate the filter above, and the loop bench's figures with it are in README.md.

@@ -20,7 +20,7 @@ Each side's phase errors are keyed by reference cycle, the ref edge at or before
 
 | figure | run compared | cycles |
 |---|---|---|
-| step_error_settling_pct | settling run | all of it, to 32 cycles after lock |
+| step_error_settling_pct | settling run | all of it, to 128 cycles after lock |
 | step_error_transistor_pct | whole transistor loop | ten |
 | step_error_pct | the worse of the two | |
 

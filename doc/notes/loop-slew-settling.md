@@ -13,6 +13,6 @@ A run of 280 cycles after the release (outside CI, same preset) gave this wander
 | wander (ps) | 13.9 | 11.1 | 7.9 | 6.9 | 5.4 | 2.4 | 2.0 |
 
 ## Fix
-The settling run now lasts until pll_ctl declares lock and then 32 reference cycles more, and the wander is taken over those. Lock needs 32 quiet reads of wide, so the window starts after the error has stayed under the comparator threshold for 64 cycles. At tt the window is cycles 107 to 139 and the wander 7.98 ps.
+The settling run then lasted until pll_ctl declared lock and 32 reference cycles more, and the wander was taken over those (128 cycles more since 9b526c4, loop-start-drawn-cells.md). Lock needs 32 quiet reads of wide, so the window starts after the error has stayed under the comparator threshold for 64 cycles. At tt the window is cycles 107 to 139 and the wander 7.98 ps.
 
 The tail itself is open. It sets how long the loop takes to reach its static error after every loop close, and it grows with the release error (about 0.93 ns at tt, set by the clk_ctl delay, the controller's flop and the divider's first-edge latency) and with how close the lock point sits to the top of the tuning curve.

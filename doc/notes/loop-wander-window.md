@@ -1,7 +1,7 @@
 # Wander window on the settling tail
 
 ## What was seen
-The wander row takes the peak-to-peak phase error over the 32 reference cycles after pll_ctl declares lock, and the settling run ends with that window. With the matched fb and ref output stages, the hold path on vint and C1 at 48 pF, the window at tt still lies on the tail that follows pull-in (loop-slew-settling.md). The bench now prints the least-squares slope of the error over the window (wander_slope_ps_cycle), so the window's state is on record at every corner.
+The wander row took the peak-to-peak phase error over the 32 reference cycles after pll_ctl declared lock, and the settling run ended with that window (until 9b526c4, loop-start-drawn-cells.md). With the matched fb and ref output stages, the hold path on vint and C1 at 48 pF, the window at tt still lies on the tail that follows pull-in (loop-slew-settling.md). The bench now prints the least-squares slope of the error over the window (wander_slope_ps_cycle), so the window's state is on record at every corner.
 
 `signoff sim signoff/rambist.toml loop --corner C` (tt through `make loop`), schematic:
 
