@@ -107,7 +107,7 @@ The filter bench (`benches/filter.py`) measures the loop filter of the netlist w
 
 ## Status
 
-Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. Since the kit's cells are simulated as drawn, div8 counts with static flops of its own, because the kit's flops missed counts at ss and 1.71 V (doc/notes/divider-drawn-cells.md). The clean-clone CI run of 95d7552 (run R) took 31.9 minutes and 227.4 CPU-minutes on this 8-core machine, over the budget of about 200 (doc/notes/ci-cost.md). Its rambist sign-off ended SIGNOFF FAIL on the wander at ss, with all three of its faults caught, and vco_core ended SIGNOFF PASS. That wander was taken over the 32 cycles right after the lock flag, while the error still closed on its locked point; the settling run now goes on 128 cycles after the flag, and the row is met at every corner (run S: 1.17, 3.79 and 1.61 ps at tt, ss and ff, doc/notes/loop-start-drawn-cells.md). The stretch rows on the oscillator's pull by its tail current and its figure of merit are missed; they gate nothing.
+Every part of the specification is built: the analog loop with its drawn and extracted oscillator core, pll_ctl with its frequency and phase monitors and its OpenROAD flow, the loop model, the jitter estimate, the whole transistor loop's records, and the bias, crossing and fault runs. Since the kit's cells are simulated as drawn, div8 counts with static flops of its own, because the kit's flops missed counts at ss and 1.71 V (doc/notes/divider-drawn-cells.md). The clean-clone CI run of 95d7552 (run R) took 31.9 minutes and 227.4 CPU-minutes on this 8-core machine, over the budget of about 200 (doc/notes/ci-cost.md). Its rambist sign-off ended SIGNOFF FAIL on the wander at ss, with all three of its faults caught, and vco_core ended SIGNOFF PASS. That wander was taken over the 32 cycles right after the lock flag, while the error still closed on its locked point; the settling run now goes on 128 cycles after the flag, and the row is met at every corner (run S: 1.17, 3.79 and 1.61 ps at tt, ss and ff, doc/notes/loop-start-drawn-cells.md). The last CI run, the clean clone of 4638b77 with the same circuits, ended SIGNOFF OPEN for rambist, with the wander met at every corner (1.34, 3.60 and 2.08 ps) and all three faults caught, and SIGNOFF PASS for vco_core, and exited 0 after 32.5 minutes and 235.4 CPU-minutes, over the budget of about 200 (doc/notes/ci-cost.md). The stretch rows on the oscillator's pull by its tail current and its figure of merit are missed; they gate nothing.
 
 These stand open in `signoff/pending`, which CI prints after every run:
 

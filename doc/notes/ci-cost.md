@@ -320,3 +320,19 @@ The loop bench grew by some 4 CPU-minutes a corner against the run of fb73339. I
 The clean-clone CI run of 2783572, whose circuits and benches are those of run R (the commit after 95d7552 changes documents, the divider sweep's record and signoff/pending), took 49.6 minutes of wall time, 48.1 of them in signoff's checks, and 276.8 CPU-minutes over 61 runs, with a fresh clone's `make crossings` on three cores beside it for the whole run. The loop bench took 23.5 to 26.9 and the model bench 20.0 to 22.5 CPU-minutes a run, some 15 to 20% over run R with the same decks, so the growth is the shared host's. rambist ended SIGNOFF OPEN, vco_core SIGNOFF PASS, and .ci/run exited 0.
 
 The clean-clone CI run of 395e304 (the divider bench's per-period tolerances back at 0.01 and 0.02, otherwise the circuits and benches of run R) took 37.4 minutes of wall time, 35.9 of them in signoff's checks, and 269.0 CPU-minutes over 61 runs, with nothing else running. Every bench took 15 to 25% more CPU than in run R with the same decks, the vco bench too (9.4 to 9.9 against 8.1 to 8.6 CPU-minutes), so the growth is the host's. rambist ended SIGNOFF OPEN (wander 11.4 ps at ss), vco_core SIGNOFF PASS, and .ci/run exited 0. This is noted and not chased.
+
+The clean-clone CI run of 4638b77 (the settling run goes on 128 cycles after the lock flag, otherwise the circuits and benches of run R) took 32.5 minutes of wall time, 31.2 of them in signoff's checks, and 235.4 CPU-minutes over 61 runs (.ci/bench_times.py), with nothing else running. rambist ended SIGNOFF OPEN (the rows in signoff/pending; the wander is met at every corner, 1.34, 3.60 and 2.08 ps), vco_core SIGNOFF PASS, faults 3 of 3, and .ci/run exited 0.
+
+| bench | CPU a run (minutes) | runs |
+|---|---|---|
+| loop | 24.4 to 27.1 | 3 |
+| model | 15.2 to 16.9 | 3 |
+| vco | 8.1 to 8.5 | 3 |
+| flow | 4.8 | 1 |
+| pump | 2.3 to 4.1 | 11 |
+| bias | 1.6 to 2.7 | 12 |
+| detector | 1.5 to 2.0 | 11 |
+| divider | 0.8 | 3 |
+| divider_count | 0.4 | 6 |
+
+The model and vco benches took what they took in run R. The loop bench grew by 4.6 CPU-minutes a corner against run R: its settling run took 536 to 610 s of CPU, against 477 to 491 s in run S and 335 s at ss in a run of the old window, for the 95 cycles it now runs beyond the old window (about 1.6 s of CPU a cycle in run S), and its ten transistor cycles, whose deck did not change, took 416 to 463 s against 335 to 360 s in run S, so part of the growth is the host's. The run is 35 CPU-minutes over the budget of about 200; the loop, model and vco benches are 63% of it. This is noted and not chased.
