@@ -85,3 +85,5 @@ These come from `signoff sim crossings/crossings.toml bias --corner ss_cold,ff_h
 - The static phase error of the pump bench reaches 54.1 ps at ss_cold.
 - The own rows missed on c51b75c miss again: the tracking step (up to 4.22 MHz at ss_passive_low), mid-scale to code 0 at ff_passive_high (-44.7 MHz) and the pump codes' mismatch at ff_hot (up to 11.9%).
 - The filter bench still has no parameter file at the crossings.
+
+`make crossings` ran once more from a fresh clone of 2876858, whose circuits are those of 95d7552, beside `make signoff` and `make loop` in two other clones (a load of 12 to 20 on 8 cores), and took 75 minutes. The model bench did not finish within 30 minutes at any of the four crossings, so none of its rows has a value from that run. The other benches repeat the run above: release latency 0.20 to 0.37 ns, the detector's stop at ss_cold, a static phase error of 54.1 ps at ss_cold, the tracking step up to 4.22 MHz, mid-scale to code 0 at -44.7 MHz at ff_passive_high and the pump codes' mismatch up to 11.9% at ff_hot.

@@ -336,3 +336,5 @@ The clean-clone CI run of 4638b77 (the settling run goes on 128 cycles after the
 | divider_count | 0.4 | 6 |
 
 The model and vco benches took what they took in run R. The loop bench grew by 4.6 CPU-minutes a corner against run R: its settling run took 536 to 610 s of CPU, against 477 to 491 s in run S and 335 s at ss in a run of the old window, for the 95 cycles it now runs beyond the old window (about 1.6 s of CPU a cycle in run S), and its ten transistor cycles, whose deck did not change, took 416 to 463 s against 335 to 360 s in run S, so part of the growth is the host's. The run is 35 CPU-minutes over the budget of about 200; the loop, model and vco benches are 63% of it. This is noted and not chased.
+
+`make signoff` from a fresh clone of 2876858, run beside `make crossings` and `make loop` in two other clones (a load of 12 to 20 on 8 cores), ended SIGNOFF FAIL after 59 minutes: the model bench had not finished within signoff's 30 minutes at tt, ss and ff, so its rows had no value. On a quiet host it takes 14 to 15 minutes of wall time, so a developer's machine should run `make signoff` alone. Run alone from another fresh clone of 2876858 it ended SIGNOFF OPEN after 38 minutes, with the wander at 1.47, 3.61 and 1.53 ps at tt, ss and ff.
