@@ -21,7 +21,7 @@ Every analog block is one hand-written subcircuit in `spice/`, and `spice/rambis
 
 ## Results
 
-The oscillator core is drawn in Magic and simulated from its extraction in every bench that uses it, and so are the kit's standard cells (`make kit-cells`). Every other analog block is a schematic (SPICE with junction areas), and the loop model is fitted to both at the corner: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from the clean-clone CI run of 95d7552 (run R of doc/datasheet.md, which has every row with its margin), except the phase wander, which comes from `make loop` at each corner on 9b526c4 (run S), the bench whose settling run goes on 128 cycles after the lock flag; where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
+The oscillator core is drawn in Magic and simulated from its extraction in every bench that uses it, and so are the kit's standard cells (`make kit-cells`). Every other analog block is a schematic (SPICE with junction areas), and the loop model is fitted to both at the corner: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every figure in the table comes from the clean-clone CI run of 95d7552 (run R of doc/datasheet.md, which has every row with its margin), except the phase wander, which comes from `make loop` at each corner on 9b526c4 (run S); where a row is judged at several points, the figure is the worst over that corner's points. CI's sign-off run leaves its own table in `build/signoff/rambist/spec/table.md`.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The oscillator core is drawn in Magic and simulated from its extraction in every
 | divides by exactly 32 and 64 at 1.71 V, -40 and 27 °C (own row) | yes | yes | yes | yes | divider_count, schematic |
 | bias outputs against tt, -40 and 105 °C, 1.71 and 1.89 V (own rows) | 0.7 to 1.4 | 0.87 to 1.11 | 0.85 to 0.96, three points not measured | 1.01 to 1.31 | bias |
 | C-V minimum above the clamp, the same points (own row) | ≥ 50 mV | 156 | 184, three points not measured | 157 | bias |
-| phase wander, last 32 of 128 cycles after the lock flag | ≤ 10 ps | 1.17 | 3.79 | 1.61 | loop, settling run (run S) |
+| phase wander, last 32 of 128 cycles after the lock flag | ≤ 10 ps | 1.17 | 3.79 | 1.61 | loop, settling run: schematic blocks, behavioural oscillator (run S) |
 | model against the transistors, worst cycle | ≤ 20% of the step | 4.4 | 19.9 | 7.4 | loop |
 | supply power | ≤ 36 mW | 14.14 | 12.27 | 17.24 | loop, ten transistor cycles (the row is judged at tt) |
 | controller cases failed | 0 | 0 of 64 | | | logic (one listed miss) |

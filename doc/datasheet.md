@@ -88,7 +88,7 @@ The model bench calibrates at 27, -40 and 105 °C and ramps the held code to the
 
 ## Results
 
-Every row of the specification at every corner, from run R, the clean-clone CI run of 95d7552 (`bash .ci/run` with an empty HOME). Its `signoff run signoff/rambist.toml` ended SIGNOFF FAIL on the wander at ss, then taken over the 32 cycles right after the lock flag, and caught all three of its faults. The wander row below comes from run S, whose settling run goes on 128 cycles after the flag; it is met at every corner. The other open items stand in `signoff/pending` and are listed under Known limitations. `signoff run signoff/vco_core.toml` ended SIGNOFF PASS. The oscillator core is its extraction in every bench that uses it, and so are the kit's standard cells; every other block is its schematic. The margin is that of the worst corner, as a share of the limit. A row judged at several points gives the corner's worst point.
+Every row of the specification at every corner, from run R, the clean-clone CI run of 95d7552 (`bash .ci/run` with an empty HOME). Its `signoff run signoff/rambist.toml` ended SIGNOFF FAIL on the wander at ss, then taken over the 32 cycles right after the lock flag, and caught all three of its faults. The two wander rows below come from run S. The other open items stand in `signoff/pending` and are listed under Known limitations. `signoff run signoff/vco_core.toml` ended SIGNOFF PASS. The oscillator core is its extraction in every bench that uses it, and so are the kit's standard cells; every other block is its schematic. The margin is that of the worst corner, as a share of the limit. A row judged at several points gives the corner's worst point.
 
 | row | limit | tt | ss | ff | margin | source |
 |---|---|---|---|---|---|---|
@@ -127,8 +127,8 @@ Every row of the specification at every corner, from run R, the clean-clone CI r
 | bias and oscillator settling from en, the same points (us) | ≤ 0.36 (own row) | 0.23 | 0.25, three points open | 0.22 | 29% | bias |
 | held frequency spread, the same points (MHz) | ≤ 2 (own row) | 1.16 | 1.49, three points open | 1.79 | 10% | bias |
 | C-V minimum above the clamp, the same points (mV) | ≥ 50 (own row) | 156 | 184, three points open | 157 | 106 mV | bias |
-| phase wander, last 32 of 128 cycles after the lock flag (ps) | ≤ 10 | 1.17 | 3.79 | 1.61 | 62% | loop, settling run (run S) |
-| phase wander, 32 cycles right after the lock flag (ps) | no limit | 4.64 | 11.69 | 1.33 | | loop, settling run (run S) |
+| phase wander, last 32 of 128 cycles after the lock flag (ps) | ≤ 10 | 1.17 | 3.79 | 1.61 | 62% | loop, settling run: schematic blocks, behavioural oscillator (run S) |
+| phase wander, 32 cycles right after the lock flag (ps) | no limit | 4.64 | 11.69 | 1.33 | | loop, settling run: schematic blocks, behavioural oscillator (run S) |
 | phase error at start (ps) | ≥ 100 | 1117 | 1390 | 952 | | loop, settling run |
 | model against the transistors, worst cycle (% of the step) | ≤ 20 | 4.4 | 19.9 | 7.4 | 0.6% | loop, model against both runs |
 | oscillator periods per fb period | 31.5 to 32.5 | 31.991 | 31.993 | 31.994 | | loop, ten transistor cycles |
@@ -321,7 +321,7 @@ At tt the run of 140 cycles ended with 13.3 ps of wander over its last 32 cycles
 
 ## Runs
 
-- S: `make loop CORNER=C` at tt, ss and ff on 9b526c4, each in its own tree, the circuits and netlists of run R with the settling run going on 128 cycles after the lock flag. Only the wander rows are quoted from it; every other loop figure it gave matches run R to the digits quoted.
+- S: `make loop CORNER=C` at tt, ss and ff on 9b526c4, each in its own tree, with the circuits and netlists of run R. Only the wander rows are quoted from it; every other loop figure it gave matches run R to the digits quoted.
 - R: the clean-clone CI run of 95d7552 (`bash .ci/run` with an empty HOME), 31.9 minutes and 227.4 CPU-minutes on this 8-core machine (doc/notes/ci-cost.md). Extracted oscillator core with the tracking varactors, the kit's cells from their extraction (`make kit-cells`), div8 with its own flops, every other block from its schematic. Its circuits are those of every later commit.
 - Q: the clean-clone CI run of a028c53 (`bash .ci/run` with an empty HOME), 26.7 minutes and 196.2 CPU-minutes on this 8-core machine (doc/notes/ci-cost.md). Extracted oscillator core of 0908608 (three PMOS pair units a side, varactors coupled through MIM with their own bias, tail filter with its start bypass), every other block from its schematic, on the kit's plain cell netlists.
 - P: the clean-clone CI run of 67e0033, 34.0 minutes and 221.0 CPU-minutes, shared with one whole-loop run. The earlier extracted core, with fourteen PMOS pair units a side and the varactors on the tank.
